@@ -1,0 +1,45 @@
+# Thin wrappers around cmake, the forecastlib command and signoff.
+KIT     ?= ihp-sg13g2
+CORNER  ?= tt
+CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
+JOBS    ?= $(shell nproc)
+BUILD   ?= build
+PACKAGES = cmake g++ make libgtest-dev libgmock-dev libeigen3-dev libcli11-dev \
+           nlohmann-json3-dev libtomlplusplus-dev libssl-dev
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: deps build test char check offgrid powercheck signoff clean
+
+deps:
+	apt-get update
+	apt-get install -y --no-install-recommends $(PACKAGES)
+
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+# the main job: characterise the first cells into lib/
+char: build
+	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --out lib/fresh/$(CORNER) --jobs $(JOBS)
+
+test: build
+	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+
+# what CI runs after the tests: a fresh characterisation, the project's own checks, then signoff
+check: build
+	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --out $(BUILD)/lib/fresh/$(CORNER) --jobs $(JOBS)
+	$(MAKE) offgrid powercheck
+	$(MAKE) signoff
+
+offgrid:
+	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --lib $(BUILD)/lib/fresh/$(CORNER) --jobs $(JOBS)
+
+powercheck:
+	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --lib $(BUILD)/lib/fresh/$(CORNER)
+
+signoff:
+	signoff run signoff/fresh.toml
+
+clean:
+	rm -rf $(BUILD)

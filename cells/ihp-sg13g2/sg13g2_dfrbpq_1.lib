@@ -1,0 +1,40 @@
+/* Pins and port order from the kit's transistor netlist, function from its Verilog model, area from its LEF. No timing. */
+cell (sg13g2_dfrbpq_1) {
+  area : 48.9888;
+  pg_pin (VDD) {
+    voltage_name : VDD;
+    pg_type : primary_power;
+  }
+  pg_pin (VSS) {
+    voltage_name : VSS;
+    pg_type : primary_ground;
+  }
+  ff (IQ,IQN) {
+    clocked_on : "CLK";
+    next_state : "D";
+    clear : "!RESET_B";
+  }
+  pin (Q) {
+    direction : output;
+    function : "IQ";
+    related_power_pin : VDD;
+    related_ground_pin : VSS;
+  }
+  pin (CLK) {
+    direction : input;
+    clock : true;
+    related_power_pin : VDD;
+    related_ground_pin : VSS;
+  }
+  pin (D) {
+    direction : input;
+    nextstate_type : data;
+    related_power_pin : VDD;
+    related_ground_pin : VSS;
+  }
+  pin (RESET_B) {
+    direction : input;
+    related_power_pin : VDD;
+    related_ground_pin : VSS;
+  }
+}

@@ -1,0 +1,66 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "liberty/tree.hpp"
+
+namespace fl::charz {
+
+struct Error : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+enum class Storage { FlipFlop, Latch };
+
+// a pin named in a function string, with the level at which it acts
+struct Control {
+  std::string pin;
+  int active = 1;
+};
+
+struct Output {
+  std::string pin;
+  bool inverted = false;   // function IQN
+};
+
+using Vector = std::map<std::string, int>;   // input pin -> 0 or 1
+
+struct State {
+  Vector inputs;
+  int stored = 0;
+};
+
+struct CellModel {
+  std::string name;
+  liberty::Group skeleton;
+  std::filesystem::path skeleton_file;
+  Storage storage = Storage::FlipFlop;
+  Control clock;                   // ff: the edge to active captures; latch: transparent while active
+  std::string data;
+  std::optional<Control> clear;
+  std::optional<Control> preset;
+  std::vector<Output> outputs;
+  std::vector<std::string> inputs;  // netlist order
+  std::vector<std::string> ports;   // netlist order, supplies included
+  std::string power_pin;
+  std::string ground_pin;
+  double area = 0;
+
+  bool controls_active(const Vector& inputs) const;   // clear or preset asserted
+  bool transparent(const Vector& inputs) const;       // latch open, no clear or preset
+  bool consistent(const State& state) const;          // stored value possible with these inputs
+  int output_value(const Output& output, int stored) const;
+  std::vector<State> all_states() const;               // every consistent state
+  std::string when(const State& state, const std::vector<std::string>& skip = {}) const;  // Liberty when string
+};
+
+// reads cells/KIT/CELL.lib and checks it against the kit netlist's port list
+CellModel load_cell(const std::filesystem::path& skeleton_file, const std::vector<std::string>& netlist_ports,
+                    const std::string& power_pin, const std::string& ground_pin);
+
+}  // namespace fl::charz

@@ -1,0 +1,1099 @@
+#include "characterize/characterizer.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+
+#include "characterize/bisect.hpp"
+#include "characterize/logic.hpp"
+#include "characterize/measurements.hpp"
+#include "characterize/trial.hpp"
+#include "liberty/table.hpp"
+#include "spice/measure.hpp"
+
+namespace fl::charz {
+
+namespace {
+
+constexpr double kStart = 20e-12;            // first ramp starts here
+constexpr double kStateStep = 20e-12;
+
+double half(double slew) { return slew / 1.2; }
+
+// rough output slew for the step ceiling; only the run length and step depend on it
+double transition_estimate(double load) { return 15e-12 + 4.2e3 * load; }
+
+double delay_step(double load) {
+  double picoseconds = std::sqrt(2.0 * transition_estimate(load) * 1e12);
+  return std::clamp(picoseconds, 4.0, 50.0) * 1e-12;
+}
+
+std::string point_label(const GridPoint& point) {
+  char text[64];
+  std::snprintf(text, sizeof text, "(%.4g ps, %.4g fF)", point.first * 1e12, point.second * 1e15);
+  return text;
+}
+
+struct PassiveResult {
+  State state;
+  std::vector<double> rise_energy, fall_energy;
+  double rise_capacitance = 0, fall_capacitance = 0;
+};
+
+}  // namespace
+
+struct CellWork {
+  CellModel model;
+  Context context;
+  Arcs arcs;
+  std::map<std::string, std::map<std::string, double>> voltages;   // by state_key
+  std::vector<std::vector<std::unique_ptr<Refiner>>> delay_grids;        // arc, case
+  std::vector<std::vector<std::unique_ptr<Refiner>>> constraint_grids;   // arc, case
+  std::vector<std::unique_ptr<Refiner>> pulse_grids;
+  std::map<size_t, std::map<GridPoint, std::pair<double, double>>> energy;   // delay arc -> point -> rise, fall
+  std::vector<std::pair<State, double>> leakage;
+  std::map<std::string, std::vector<PassiveResult>> passive;
+  std::map<std::string, std::vector<std::pair<GridPoint, double>>> known;    // constraint series -> values so far
+  nlohmann::json report = nlohmann::json::object();
+};
+
+struct Characterizer::Batch {
+  std::vector<std::function<void(spice::Session&)>> tasks;
+  std::vector<std::function<void()>> finish;     // run in order once every task is done
+  std::string label;
+};
+
+Characterizer::Characterizer(const kit::Kit& kit, const kit::Corner& corner, spice::Pool& pool, Options options)
+    : kit_(kit), corner_(corner), pool_(pool), options_(std::move(options)), header_(read_kit_header(kit, corner)) {}
+
+Characterizer::~Characterizer() = default;
+
+CellWork& Characterizer::work(const std::string& cell) {
+  for (auto& each : cells_)
+    if (each->model.name == cell) return *each;
+  throw Error("cell " + cell + " was not added");
+}
+
+const CellWork& Characterizer::work(const std::string& cell) const {
+  for (const auto& each : cells_)
+    if (each->model.name == cell) return *each;
+  throw Error("cell " + cell + " was not added");
+}
+
+const Arcs& Characterizer::arcs(const std::string& cell) const { return work(cell).arcs; }
+
+double Characterizer::delay_bound(double value) const {
+  return std::max(options_.bound_percent / 100 * std::abs(value), options_.bound_seconds);
+}
+
+void Characterizer::add_cell(const std::string& name) {
+  auto subckt = kit::find_subcircuit(kit_.netlist, name);
+  auto cell = std::make_unique<CellWork>();
+  cell->model = load_cell(kit_.cells / (name + ".lib"), subckt.ports, kit_.power_pin, kit_.ground_pin);
+  cell->context.kit = &kit_;
+  cell->context.corner = &corner_;
+  cell->context.subckt = subckt.text;
+  cell->context.decks_dir = options_.root / "decks";
+  cell->arcs = infer_arcs(cell->model);
+  cells_.push_back(std::move(cell));
+  auto& added = *cells_.back();
+  added.context.cell = &added.model;
+}
+
+// ---------------------------------------------------------------------------------------------
+// decks
+
+namespace {
+
+Deck static_deck(const CellModel& cell, const State& state, const std::string& purpose) {
+  Deck deck;
+  deck.purpose = purpose;
+  for (const auto& pin : cell.inputs) deck.drives[pin].initial = state.inputs.at(pin);
+  return deck;
+}
+
+void load_outputs(const CellModel& cell, Deck& deck, const std::string& watched, const std::string& load) {
+  for (const auto& output : cell.outputs) deck.loads[output.pin] = output.pin == watched ? load : "cother";
+}
+
+std::map<std::string, double> state_initial(const CellWork& work, const State& state) {
+  auto found = work.voltages.find(state_key(state));
+  if (found == work.voltages.end()) throw Error(work.model.name + ": no settled state " + describe(state));
+  return found->second;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------------------------
+// settled states
+
+void Characterizer::settle_states(Batch& batch) {
+  for (auto& cell_ptr : cells_) {
+    CellWork& cell = *cell_ptr;
+    std::map<std::string, State> needed;
+    auto need = [&](const State& state) { needed[state_key(state)] = state; };
+    for (const auto& arc : cell.arcs.delays)
+      for (const auto& c : arc.cases)
+        for (const auto& state : c.states) need(state);
+    for (const auto& arc : cell.arcs.constraints)
+      for (const auto& c : arc.cases) need(c.initial);
+    for (const auto& arc : cell.arcs.pulses)
+      for (const auto& c : arc.cases) need(c.initial);
+    for (const auto& state : cell.model.all_states()) need(state);
+
+    for (const auto& [key, state] : needed) {
+      batch.tasks.push_back([this, &cell, key = key, state = state](spice::Session& session) {
+        auto sequence = settle_sequence(cell.model, state);
+        Deck deck;
+        deck.purpose = "settled state " + describe(state);
+        for (const auto& pin : cell.model.inputs) deck.drives[pin].initial = sequence.start.at(pin);
+        for (const auto& [pin, at] : sequence.edges)
+          deck.drives[pin].edges.push_back({number(at), "50e-12"});
+        for (const auto& output : cell.model.outputs) deck.loads[output.pin] = "cother";
+        deck.params["cother"] = options_.constraint_load;
+        session.load(render_transient(cell.context, deck));
+        spice::Point point;
+        point.tstop = sequence.stop;
+        point.tmax = kStateStep;
+        auto result = session.measure(point, {{"kind", "settled state"}}, [&](const spice::Waveform& wave) {
+          nlohmann::json nodes = nlohmann::json::object();
+          for (const auto& [name, values] : wave.vectors) {
+            bool internal = name.rfind("xdut.", 0) == 0 && std::count(name.begin(), name.end(), '.') == 1 &&
+                            name.find('#') == std::string::npos;
+            bool output = false;
+            for (const auto& out : cell.model.outputs) output = output || name == node(out.pin);
+            if (internal || output) nodes[name] = values.back();
+          }
+          return nodes;
+        });
+        double vdd = corner_.vdd;
+        for (const auto& output : cell.model.outputs) {
+          double want = cell.model.output_value(output, state.stored) ? vdd : 0.0;
+          double got = result.at(node(output.pin)).get<double>();
+          if (std::abs(got - want) > 0.1 * vdd)
+            throw Error(cell.model.name + ": the settling run for " + describe(state) + " left " + output.pin +
+                        " at " + std::to_string(got) + " V");
+        }
+        std::lock_guard<std::mutex> lock(mutex_);
+        for (auto& [name, value] : result.items()) cell.voltages[key][name] = value.get<double>();
+      });
+    }
+  }
+  batch.label = "settled states";
+}
+
+// ---------------------------------------------------------------------------------------------
+// delay series: one arc case in one side state, many (slew, load) points
+
+namespace {
+
+struct DelayRun {
+  double delay = NAN, transition = NAN, energy = NAN;
+};
+
+std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& cell, const DelayArc& arc,
+                                       const DelayCase& c, const State& state, const std::vector<GridPoint>& points,
+                                       const std::set<GridPoint>& with_energy, const KitHeader& header,
+                                       double vdd, double other_load) {
+  Deck deck = static_deck(cell.model, state, "delay " + arc.label() + (c.output_to ? " rise" : " fall"));
+  deck.drives[arc.related].edges.push_back({"tin", "slew"});
+  deck.params = {{"slew", 0.1e-9}, {"cload", 1e-15}, {"tin", 0.2e-9}, {"cother", other_load}};
+  load_outputs(cell.model, deck, arc.output.pin, "cload");
+  deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.output.pin) + ")", kPowerCurrent};
+  deck.initial = state_initial(cell, state);
+  session.load(render_transient(cell.context, deck));
+
+  std::vector<DelayRun> runs;
+  for (const auto& [slew, load] : points) {
+    bool energy = with_energy.count({slew, load}) > 0;
+    EdgeSpec spec;
+    spec.input = node(arc.related);
+    spec.output = node(arc.output.pin);
+    spec.supply_current = kPowerCurrent;
+    spec.input_to = c.related_to;
+    spec.output_to = c.output_to;
+    spec.vdd = vdd;
+    spec.thresholds = header.thresholds;
+    spec.t_input = kStart + half(slew);
+    spec.t_window = kStart - 10e-12;
+    spec.energy = energy;
+    spec.load = load;
+
+    spice::Point point;
+    point.params = {{"slew", slew}, {"cload", load}, {"tin", spec.t_input}};
+    point.tmax = delay_step(load);
+    double after = half(slew) + 0.6e-9 + 6e3 * load;
+    if (energy) after += 7 * transition_estimate(load) / 1.386;
+    nlohmann::json result;
+    for (int attempt = 0; attempt < 3; ++attempt) {
+      point.tstop = spec.t_input + after;
+      nlohmann::json description{{"kind", "edge"}, {"energy", energy}, {"output_to", c.output_to}};
+      result = session.measure(point, description, [&](const spice::Waveform& wave) { return measure_edge(wave, spec); });
+      if (result.at("complete").get<bool>()) break;
+      after *= 2;
+    }
+    if (!result.at("complete").get<bool>())
+      throw Error(cell.model.name + " " + arc.label() + " at " + point_label({slew, load}) + " in " + describe(state) +
+                  ": the output did not finish its edge in the run");
+    DelayRun run;
+    run.delay = result.at("delay");
+    run.transition = result.at("transition");
+    if (energy) run.energy = result.at("energy");
+    runs.push_back(run);
+  }
+  return runs;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------------------------
+// constraint and pulse trials
+
+namespace {
+
+struct TrialSetup {
+  spice::Point point;
+  nlohmann::json description;
+  std::function<Verdict(const spice::Waveform&)> judge;
+};
+
+class ConstraintTrials {
+ public:
+  ConstraintTrials(spice::Session& session, const CellWork& cell, const ConstraintArc& arc, const ConstraintCase& c,
+                   double vdd, const Options& options)
+      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step) {
+    double load = options.constraint_load;
+    Deck deck = static_deck(cell.model, c.initial, arc.label() + (c.constrained_to ? " rise" : " fall"));
+    deck.drives[arc.related].edges.push_back({"tc", "srel"});
+    if (!arc.latch) deck.drives[arc.related].edges.push_back({"tc+thigh", "srel"});
+    deck.drives[arc.constrained].edges.push_back({"td", "scon"});
+    deck.params = {{"srel", 0.1e-9}, {"scon", 0.1e-9}, {"tc", 1e-9}, {"td", 1e-9}, {"thigh", 1e-9},
+                   {"cload", load}, {"cother", load}};
+    load_outputs(cell.model, deck, arc.output.pin, "cload");
+    deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.constrained) + ")", "v(" + node(arc.output.pin) + ")"};
+    deck.initial = state_initial(cell, c.initial);
+    session.load(render_transient(cell.context, deck));
+  }
+
+  bool edge_kind() const { return arc_.kind == ConstraintKind::Setup || arc_.kind == ConstraintKind::Recovery; }
+
+  // the separation at which the data edge is distant; all trials lie at or below it
+  static double distant(double scon, double srel) { return half(scon) + half(srel) + 1.0e-9; }
+
+  Verdict trial(double scon, double srel, double separation, double reference_delay) {
+    double thigh = srel / 0.6 + 0.5e-9;
+    double signed_separation = edge_kind() ? separation : -separation;
+    double tc = kStart + std::max(half(srel), half(scon) + signed_separation) + 1e-12;
+    double td = tc - signed_separation;
+    double end = arc_.latch ? std::max(tc + half(srel), td + half(scon)) + 0.5e-9
+                            : std::max(tc + thigh + half(srel), td + half(scon)) + 0.4e-9;
+    spice::Point point;
+    point.params = {{"srel", srel}, {"scon", scon}, {"tc", tc}, {"td", td}, {"thigh", thigh}};
+    point.tstop = end + 1e-12;
+    point.tmax = step_;
+    std::string output = node(arc_.output.pin);
+    nlohmann::json description{{"kind", "constraint trial"}, {"rule", edge_kind() ? "edge" : "steady"},
+                               {"reference_delay", reference_delay}, {"output_from", case_.output_from}};
+    auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
+      Verdict verdict;
+      if (edge_kind()) {
+        EdgeRule rule;
+        rule.from = case_.output_from;
+        rule.t_event = arc_.latch ? td : tc;
+        rule.reference_delay = reference_delay;
+        rule.t_end = end;
+        verdict = judge(wave.time, wave.at(output), vdd_, rule);
+      } else {
+        SteadyRule rule;
+        rule.level = case_.output_from;
+        rule.t_start = wave.time.front();
+        rule.t_end = end;
+        verdict = judge(wave.time, wave.at(output), vdd_, rule);
+      }
+      return nlohmann::json{{"pass", verdict.pass}, {"reason", verdict.reason}, {"delay", verdict.delay}};
+    });
+    Verdict verdict;
+    verdict.pass = result.at("pass");
+    verdict.reason = result.at("reason");
+    verdict.delay = result.at("delay");
+    return verdict;
+  }
+
+  double value(double scon, double srel, std::optional<double> guess, double half_width, double tolerance) {
+    double reference = 0;
+    if (edge_kind()) {
+      auto distant_run = trial(scon, srel, distant(scon, srel), 1.0);
+      if (!distant_run.pass)
+        throw Error(where(scon, srel) + ": the run with a distant data edge fails: " + distant_run.reason);
+      reference = distant_run.delay;
+    }
+    double span = distant(scon, srel);
+    auto outcome = [&](double separation) { return trial(scon, srel, separation, reference).pass; };
+    try {
+      auto found = bisect_near(outcome, guess.value_or(0.0), half_width, true, -span, span, tolerance);
+      return found.value;
+    } catch (const BracketError& error) {
+      throw Error(where(scon, srel) + ": " + error.what());
+    }
+  }
+
+ private:
+  std::string where(double scon, double srel) const {
+    char text[160];
+    std::snprintf(text, sizeof text, "%s %s %s at %s slew %.4g ps, %s slew %.4g ps", cell_.model.name.c_str(),
+                  arc_.label().c_str(), case_.constrained_to ? "rise" : "fall", arc_.constrained.c_str(), scon * 1e12,
+                  arc_.related.c_str(), srel * 1e12);
+    return text;
+  }
+
+  spice::Session& session_;
+  const CellWork& cell_;
+  const ConstraintArc& arc_;
+  const ConstraintCase& case_;
+  double vdd_;
+  double step_;
+};
+
+class PulseTrials {
+ public:
+  PulseTrials(spice::Session& session, const CellWork& cell, const PulseArc& arc, const PulseCase& c, double vdd,
+              const Options& options)
+      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step) {
+    double load = options.constraint_load;
+    Deck deck = static_deck(cell.model, c.initial, arc.label());
+    auto& drive = deck.drives[arc.pin];
+    drive.pulse = Ramp{"t1", "slew"};
+    drive.width = "width";
+    deck.params = {{"slew", 0.1e-9}, {"width", 1e-9}, {"t1", 0.2e-9}, {"cload", load}, {"cother", load}};
+    load_outputs(cell.model, deck, arc.output.pin, "cload");
+    deck.saves = {"v(" + node(arc.pin) + ")", "v(" + node(arc.output.pin) + ")"};
+    deck.initial = state_initial(cell, c.initial);
+    session.load(render_transient(cell.context, deck));
+  }
+
+  static double wide(double slew) { return slew / 0.6 + 1.0e-9; }
+
+  Verdict trial(double slew, double width, double reference_delay) {
+    double t1 = kStart + half(slew);
+    double end = t1 + width + half(slew) + 0.5e-9;
+    spice::Point point;
+    point.params = {{"slew", slew}, {"width", width}, {"t1", t1}};
+    point.tstop = end + 1e-12;
+    point.tmax = step_;
+    int output_from = 1 - arc_.output_to;
+    nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", reference_delay}, {"output_from", output_from}};
+    std::string output = node(arc_.output.pin);
+    auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
+      EdgeRule rule;
+      rule.from = output_from;
+      rule.t_event = arc_.event_on_return ? t1 + width : t1;
+      rule.reference_delay = reference_delay;
+      rule.t_end = end;
+      auto verdict = judge(wave.time, wave.at(output), vdd_, rule);
+      return nlohmann::json{{"pass", verdict.pass}, {"reason", verdict.reason}, {"delay", verdict.delay}};
+    });
+    Verdict verdict;
+    verdict.pass = result.at("pass");
+    verdict.reason = result.at("reason");
+    verdict.delay = result.at("delay");
+    return verdict;
+  }
+
+  double value(double slew, std::optional<double> guess, double half_width, double tolerance) {
+    auto reference = trial(slew, wide(slew), 1.0);
+    if (!reference.pass)
+      throw Error(cell_.model.name + " " + arc_.label() + " at slew " + std::to_string(slew * 1e12) +
+                  " ps in " + describe(case_.initial) + ": the wide pulse fails: " + reference.reason);
+    auto outcome = [&](double width) { return trial(slew, width, reference.delay).pass; };
+    try {
+      auto found = bisect_near(outcome, guess.value_or(150e-12), half_width, true, 1e-12, wide(slew), tolerance);
+      return found.value;
+    } catch (const BracketError& error) {
+      throw Error(cell_.model.name + " " + arc_.label() + " at slew " + std::to_string(slew * 1e12) + " ps in " +
+                  describe(case_.initial) + ": " + error.what());
+    }
+  }
+
+ private:
+  spice::Session& session_;
+  const CellWork& cell_;
+  const PulseArc& arc_;
+  const PulseCase& case_;
+  double vdd_;
+  double step_;
+};
+
+std::optional<double> nearest(const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
+  std::optional<double> best;
+  double distance = 1e300;
+  for (const auto& [where, value] : known) {
+    double d = std::hypot(std::log(where.first / point.first), std::log((where.second + 1e-15) / (point.second + 1e-15)));
+    if (d < distance) {
+      distance = d;
+      best = value;
+    }
+  }
+  return best;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------------------------
+// leakage, pin capacitance and input power
+
+namespace {
+
+std::vector<State> passive_states(const CellModel& cell, const std::string& pin) {
+  std::vector<State> found;
+  for (const auto& state : cell.all_states()) {
+    if (state.inputs.at(pin) != 0) continue;
+    if (next_stored(cell, state, pin, 1) != state.stored) continue;
+    State raised = state;
+    raised.inputs[pin] = 1;
+    if (!cell.consistent(raised) || next_stored(cell, raised, pin, 0) != state.stored) continue;
+    found.push_back(state);
+  }
+  return found;
+}
+
+}  // namespace
+
+void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vector<double>& slews) {
+  double vdd = corner_.vdd;
+  auto states = cell.model.all_states();
+  batch.tasks.push_back([this, &cell, states, vdd](spice::Session& session) {
+    std::vector<std::pair<State, double>> results;
+    for (const auto& state : states) {
+      auto deck = render_operating_point(cell.context, "leakage " + describe(state), state.inputs,
+                                         state_initial(cell, state), cell.context.options);
+      session.load(deck);
+      spice::Point point;
+      point.analysis = spice::Point::Analysis::Op;
+      auto result = session.measure(point, {{"kind", "leakage"}}, [&](const spice::Waveform& wave) {
+        double power = -vdd * wave.at(kPowerCurrent).at(0);
+        for (const auto& pin : cell.model.inputs)
+          if (state.inputs.at(pin)) power -= vdd * wave.at(source_current(pin)).at(0);
+        nlohmann::json outputs = nlohmann::json::object();
+        for (const auto& output : cell.model.outputs) outputs[output.pin] = wave.at(node(output.pin)).at(0);
+        return nlohmann::json{{"power", power}, {"outputs", outputs}};
+      });
+      for (const auto& output : cell.model.outputs) {
+        double want = cell.model.output_value(output, state.stored) ? vdd : 0.0;
+        double got = result.at("outputs").at(output.pin).get<double>();
+        if (std::abs(got - want) > 0.1 * vdd)
+          throw Error(cell.model.name + ": the operating point for " + describe(state) + " has " + output.pin + " at " +
+                      std::to_string(got) + " V");
+      }
+      results.push_back({state, result.at("power").get<double>()});
+      session.unload();
+    }
+    std::lock_guard<std::mutex> lock(mutex_);
+    cell.leakage = results;
+  });
+
+  for (const auto& pin : cell.model.inputs) {
+    for (const auto& state : passive_states(cell.model, pin)) {
+      batch.tasks.push_back([this, &cell, pin, state, slews, vdd](spice::Session& session) {
+        Deck deck = static_deck(cell.model, state, "input power " + pin);
+        deck.drives[pin].edges = {{"trise", "slew"}, {"tfall", "slew"}};
+        deck.params = {{"slew", 0.1e-9}, {"trise", 0.2e-9}, {"tfall", 2e-9}, {"cother", options_.constraint_load}};
+        for (const auto& output : cell.model.outputs) deck.loads[output.pin] = "cother";
+        deck.saves = {"v(" + node(pin) + ")", kPowerCurrent, source_current(pin)};
+        for (const auto& output : cell.model.outputs) deck.saves.push_back("v(" + node(output.pin) + ")");
+        deck.initial = state_initial(cell, state);
+        session.load(render_transient(cell.context, deck));
+
+        PassiveResult passive;
+        passive.state = state;
+        for (size_t k = 0; k < slews.size(); ++k) {
+          double slew = slews[k];
+          double rise_at = kStart + half(slew);
+          double fall_at = rise_at + 2 * half(slew) + 1.2e-9;
+          PassiveSpec spec;
+          spec.input = node(pin);
+          spec.input_current = source_current(pin);
+          spec.supply_current = kPowerCurrent;
+          spec.vdd = vdd;
+          spec.rise_start = kStart - 10e-12;
+          spec.fall_start = fall_at - half(slew) - 10e-12;
+          spec.stop = fall_at + half(slew) + 1.2e-9;
+          spice::Point point;
+          point.params = {{"slew", slew}, {"trise", rise_at}, {"tfall", fall_at}};
+          point.tstop = spec.stop;
+          point.tmax = options_.trial_step;
+          auto result = session.measure(point, {{"kind", "passive"}}, [&](const spice::Waveform& wave) {
+            for (const auto& output : cell.model.outputs) {
+              double rail = cell.model.output_value(output, state.stored) ? vdd : 0.0;
+              double moved = spice::max_deviation(wave.time, wave.at(node(output.pin)), rail, wave.time.front(),
+                                                  wave.time.back());
+              if (moved > 0.1 * vdd)
+                throw Error(cell.model.name + ": " + output.pin + " moved " + std::to_string(moved) + " V while " + pin +
+                            " toggled in " + describe(state));
+            }
+            return measure_passive(wave, spec);
+          });
+          passive.rise_energy.push_back(result.at("rise_energy"));
+          passive.fall_energy.push_back(result.at("fall_energy"));
+          if (k == 0) {
+            passive.rise_capacitance = result.at("rise_capacitance");
+            passive.fall_capacitance = result.at("fall_capacitance");
+          }
+        }
+        std::lock_guard<std::mutex> lock(mutex_);
+        cell.passive[pin].push_back(passive);
+      });
+    }
+  }
+}
+
+// ---------------------------------------------------------------------------------------------
+// rounds
+
+void Characterizer::run_batch(Batch& batch) {
+  if (!batch.tasks.empty()) pool_.run_all(batch.tasks, batch.label);
+  for (auto& step : batch.finish) step();
+}
+
+void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<GridPoint>& base_grid) {
+  double vdd = corner_.vdd;
+  double tolerance = options_.bisection_tolerance;
+
+  // delays: every side state of a case, the slowest taken once all are in
+  for (size_t a = 0; a < cell.arcs.delays.size(); ++a) {
+    const DelayArc& arc = cell.arcs.delays[a];
+    for (size_t c = 0; c < arc.cases.size(); ++c) {
+      Refiner* refiner = cell.delay_grids[a][c].get();
+      if (refiner->done()) continue;
+      auto points = refiner->requests();
+      std::set<GridPoint> energy_points;
+      for (const auto& point : points)
+        if (base_grid.count(point)) energy_points.insert(point);
+      const DelayCase& the_case = arc.cases[c];
+      auto runs = std::make_shared<std::map<size_t, std::vector<DelayRun>>>();
+      for (size_t s = 0; s < the_case.states.size(); ++s)
+        batch.tasks.push_back([this, &cell, &arc, &the_case, s, points, energy_points, runs, vdd](spice::Session& session) {
+          auto result = run_delay_series(session, cell, arc, the_case, the_case.states[s], points, energy_points,
+                                         header_, vdd, options_.constraint_load);
+          std::lock_guard<std::mutex> lock(mutex_);
+          (*runs)[s] = std::move(result);
+        });
+      batch.finish.push_back([&cell, &the_case, a, refiner, points, energy_points, runs]() {
+        std::map<GridPoint, PointValues> values;
+        for (size_t p = 0; p < points.size(); ++p) {
+          std::vector<double> delays;
+          for (size_t s = 0; s < the_case.states.size(); ++s) delays.push_back(runs->at(s)[p].delay);
+          const DelayRun* slowest = &runs->at(worst_index(delays))[p];
+          values[points[p]] = {slowest->delay, slowest->transition};
+          if (energy_points.count(points[p])) {
+            auto& energy = cell.energy[a][points[p]];
+            if (the_case.output_to) {
+              energy.first = slowest->energy;
+            } else {
+              energy.second = slowest->energy;
+            }
+          }
+        }
+        refiner->provide(values);
+      });
+    }
+  }
+
+  // a bisection starts from the refined grid's interpolation once the grid is filled,
+  // else from the nearest value of the series so far
+  auto guesses = [](const Refiner& refiner, const std::vector<std::pair<GridPoint, double>>& known,
+                    const GridPoint& point) -> std::pair<std::optional<double>, double> {
+    if (refiner.filled()) return {refiner.interpolate(0, point.first, point.second), 4e-12};
+    auto near = nearest(known, point);
+    return {near, near ? 30e-12 : 100e-12};
+  };
+
+  // constraints: one task per case, points in order so each bisection starts near the last
+  for (size_t a = 0; a < cell.arcs.constraints.size(); ++a) {
+    const ConstraintArc& arc = cell.arcs.constraints[a];
+    for (size_t c = 0; c < arc.cases.size(); ++c) {
+      Refiner* refiner = cell.constraint_grids[a][c].get();
+      if (refiner->done()) continue;
+      auto points = refiner->requests();
+      auto values = std::make_shared<std::map<GridPoint, PointValues>>();
+      const ConstraintCase& the_case = arc.cases[c];
+      std::string series = cell.model.name + " " + arc.label() + (the_case.constrained_to ? " rise" : " fall");
+      // split long lists so that both workers stay busy in the later rounds
+      size_t chunks = std::max<size_t>(1, std::min<size_t>(points.size() / 4, static_cast<size_t>(pool_.jobs())));
+      for (size_t chunk = 0; chunk < chunks; ++chunk) {
+        std::vector<GridPoint> part;
+        for (size_t p = chunk; p < points.size(); p += chunks) part.push_back(points[p]);
+        batch.tasks.push_back([this, &cell, &arc, &the_case, part, values, series, refiner, guesses, vdd,
+                               tolerance](spice::Session& session) {
+          ConstraintTrials trials(session, cell, arc, the_case, vdd, options_);
+          std::vector<std::pair<GridPoint, double>> known;
+          {
+            std::lock_guard<std::mutex> lock(mutex_);
+            known = cell.known[series];
+          }
+          for (const auto& point : part) {
+            auto [guess, width] = guesses(*refiner, known, point);
+            double value = trials.value(point.first, point.second, guess, width, tolerance);
+            known.push_back({point, value});
+            std::lock_guard<std::mutex> lock(mutex_);
+            (*values)[point] = {value};
+            cell.known[series].push_back({point, value});
+          }
+        });
+      }
+      batch.finish.push_back([refiner, values]() { refiner->provide(*values); });
+    }
+  }
+
+  // pulses: the widest over the side states
+  for (size_t a = 0; a < cell.arcs.pulses.size(); ++a) {
+    Refiner* refiner = cell.pulse_grids[a].get();
+    if (refiner->done()) continue;
+    auto points = refiner->requests();
+    auto values = std::make_shared<std::map<GridPoint, PointValues>>();
+    for (const auto& point : points) (*values)[point] = PointValues(1, -1e300);
+    const PulseArc& arc = cell.arcs.pulses[a];
+    for (size_t c = 0; c < arc.cases.size(); ++c)
+      batch.tasks.push_back([this, &cell, &arc, c, points, values, refiner, guesses, vdd, tolerance](spice::Session& session) {
+        PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_);
+        std::string series = cell.model.name + " " + arc.label() + " " + describe(arc.cases[c].initial);
+        std::vector<std::pair<GridPoint, double>> known;
+        {
+          std::lock_guard<std::mutex> lock(mutex_);
+          known = cell.known[series];
+        }
+        for (const auto& point : points) {
+          auto [guess, width] = guesses(*refiner, known, point);
+          double value = trials.value(point.first, guess, width, tolerance);
+          known.push_back({point, value});
+          std::lock_guard<std::mutex> lock(mutex_);
+          (*values)[point][0] = std::max((*values)[point][0], value);
+          cell.known[series].push_back({point, value});
+        }
+      });
+    batch.finish.push_back([refiner, values]() { refiner->provide(*values); });
+  }
+}
+
+void Characterizer::run() {
+  std::vector<double> slews, loads, constraint_slews;
+  for (double value : header_.slews) slews.push_back(value * header_.time_unit);
+  for (double value : header_.loads) loads.push_back(value * header_.capacitance_unit);
+  for (double value : header_.constraint_slews) constraint_slews.push_back(value * header_.time_unit);
+  std::set<GridPoint> base_grid;
+  for (double slew : slews)
+    for (double load : loads) base_grid.insert({slew, load});
+
+  {
+    Batch states;
+    settle_states(states);
+    run_batch(states);
+  }
+
+  Trigger delay_trigger = [this](size_t, double value) { return 0.5 * delay_bound(value); };
+  // the two bisections' tolerances come off the bound before interpolation gets the rest
+  Trigger constraint_trigger = [this](size_t, double value) {
+    return 0.5 * (delay_bound(value) - 2 * options_.bisection_tolerance);
+  };
+
+  for (auto& cell : cells_) {
+    for (const auto& arc : cell->arcs.delays) {
+      cell->delay_grids.emplace_back();
+      for (size_t c = 0; c < arc.cases.size(); ++c)
+        cell->delay_grids.back().push_back(std::make_unique<Refiner>(slews, loads, delay_trigger, options_.refine_rounds));
+    }
+    for (const auto& arc : cell->arcs.constraints) {
+      cell->constraint_grids.emplace_back();
+      for (size_t c = 0; c < arc.cases.size(); ++c)
+        cell->constraint_grids.back().push_back(
+            std::make_unique<Refiner>(constraint_slews, constraint_slews, constraint_trigger, options_.refine_rounds));
+    }
+    for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
+      cell->pulse_grids.push_back(
+          std::make_unique<Refiner>(constraint_slews, std::vector<double>{}, constraint_trigger, options_.refine_rounds));
+  }
+
+  for (int round = 0;; ++round) {
+    Batch batch;
+    batch.label = round == 0 ? "grids" : "refinement " + std::to_string(round);
+    for (auto& cell : cells_) {
+      queue_requests(batch, *cell, base_grid);
+      if (round == 0) add_power_tasks(batch, *cell, slews);
+    }
+    if (batch.tasks.empty()) break;
+    run_batch(batch);
+  }
+}
+
+}  // namespace fl::charz
+
+// ---------------------------------------------------------------------------------------------
+// the written library
+
+namespace fl::charz {
+
+namespace {
+
+std::string format(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+std::string joined(const std::vector<double>& values, double scale) {
+  std::string text;
+  for (double value : values) text += (text.empty() ? "" : ", ") + format(value / scale);
+  return text;
+}
+
+liberty::Group make_template(const std::string& type, const std::string& name, const std::vector<std::string>& variables,
+                             const std::vector<std::string>& indices) {
+  liberty::Group group;
+  group.type = type;
+  group.names = {name};
+  for (size_t k = 0; k < variables.size(); ++k)
+    group.set_simple("variable_" + std::to_string(k + 1), variables[k], false);
+  for (size_t k = 0; k < indices.size(); ++k)
+    group.set_complex("index_" + std::to_string(k + 1), {{indices[k], true}});
+  return group;
+}
+
+liberty::Table grid_table(const std::string& template_name, const Refiner& grid, size_t column, double x1_scale,
+                          double x2_scale, double value_scale, bool one_d) {
+  liberty::Table table;
+  table.template_name = template_name;
+  for (double x : grid.axis_1()) table.index_1.push_back(std::stod(format(x / x1_scale)));
+  if (!one_d)
+    for (double x : grid.axis_2()) table.index_2.push_back(std::stod(format(x / x2_scale)));
+  if (one_d) {
+    std::vector<double> row;
+    for (double x : grid.axis_1()) row.push_back(grid.values().at({x, grid.axis_2()[0]})[column] / value_scale);
+    table.values.push_back(row);
+  } else {
+    for (double x1 : grid.axis_1()) {
+      std::vector<double> row;
+      for (double x2 : grid.axis_2()) row.push_back(grid.values().at({x1, x2})[column] / value_scale);
+      table.values.push_back(row);
+    }
+  }
+  return table;
+}
+
+liberty::Group& pin_group(liberty::Group& cell, const std::string& pin) {
+  auto* found = cell.group("pin", pin);
+  if (!found) throw Error("cell " + cell.names.at(0) + " has no pin " + pin);
+  return *found;
+}
+
+liberty::Group& timing_group(liberty::Group& pin, const std::string& related, const std::string& type,
+                             const std::string& sense, const std::string& when) {
+  for (auto* existing : pin.groups("timing"))
+    if (existing->simple("related_pin") == related && existing->simple("timing_type") == type &&
+        existing->simple("when").value_or("") == when)
+      return *existing;
+  auto& group = pin.add_group("timing", {});
+  group.set_simple("related_pin", related, true);
+  if (!sense.empty()) group.set_simple("timing_sense", sense, false);
+  group.set_simple("timing_type", type, false);
+  if (!when.empty()) group.set_simple("when", when, true);
+  return group;
+}
+
+}  // namespace
+
+liberty::Group Characterizer::library(const std::string& name) const {
+  const CellWork& cell = work(name);
+  const auto& model = cell.model;
+  double t = header_.time_unit, c = header_.capacitance_unit, e = header_.energy_unit;
+
+  auto library = library_header(header_, kit_, corner_, "forecastlib_" + name + "_" + corner_.name);
+  std::string delay_template = name + "_delay", energy_template = name + "_energy";
+  std::string constraint_template = name + "_constraint", pulse_template = name + "_pulse";
+  std::string passive_template = name + "_passive";
+  std::string slews = joined(header_.slews, 1), loads = joined(header_.loads, 1);
+  std::string constraint_slews = joined(header_.constraint_slews, 1);
+  library.children.push_back(make_template("lu_table_template", delay_template,
+                                           {"input_net_transition", "total_output_net_capacitance"}, {slews, loads}));
+  library.children.push_back(make_template("power_lut_template", energy_template,
+                                           {"input_transition_time", "total_output_net_capacitance"}, {slews, loads}));
+  library.children.push_back(make_template("lu_table_template", constraint_template,
+                                           {"constrained_pin_transition", "related_pin_transition"},
+                                           {constraint_slews, constraint_slews}));
+  library.children.push_back(
+      make_template("lu_table_template", pulse_template, {"constrained_pin_transition"}, {constraint_slews}));
+  library.children.push_back(make_template("power_lut_template", passive_template, {"input_transition_time"}, {slews}));
+
+  liberty::Group group = model.skeleton;
+  group.file.clear();
+
+  // leakage, right after the area
+  {
+    double sum = 0;
+    std::vector<liberty::Group> states;
+    for (const auto& [state, power] : cell.leakage) {
+      sum += power;
+      liberty::Group leakage;
+      leakage.type = "leakage_power";
+      leakage.set_simple("when", model.when(state), true);
+      leakage.set_simple("value", format(power / header_.leakage_unit), false);
+      states.push_back(leakage);
+    }
+    if (cell.leakage.empty()) throw Error(name + ": no leakage was measured");
+    auto at = group.children.begin();
+    while (at != group.children.end() &&
+           !(std::holds_alternative<liberty::Attribute>(*at) && std::get<liberty::Attribute>(*at).name == "area"))
+      ++at;
+    if (at != group.children.end()) ++at;
+    std::vector<std::variant<liberty::Attribute, liberty::Group>> added;
+    added.push_back(liberty::Attribute{"cell_leakage_power", {{format(sum / cell.leakage.size() / header_.leakage_unit), false}}, false, 0});
+    for (auto& state : states) added.push_back(state);
+    group.children.insert(at, added.begin(), added.end());
+  }
+
+  // output pins: delay arcs and their energy
+  double largest_load = *std::max_element(header_.loads.begin(), header_.loads.end());
+  for (const auto& output : model.outputs) pin_group(group, output.pin).set_simple("max_capacitance", format(largest_load), false);
+  for (size_t a = 0; a < cell.arcs.delays.size(); ++a) {
+    const auto& arc = cell.arcs.delays[a];
+    auto& pin = pin_group(group, arc.output.pin);
+    auto& timing = timing_group(pin, arc.related, arc.timing_type, arc.sense, arc.when);
+    for (size_t k = 0; k < arc.cases.size(); ++k) {
+      const auto& grid = *cell.delay_grids.at(a).at(k);
+      bool rise = arc.cases[k].output_to == 1;
+      liberty::write_table(timing, rise ? "cell_rise" : "cell_fall", grid_table(delay_template, grid, 0, t, c, t, false));
+      liberty::write_table(timing, rise ? "rise_transition" : "fall_transition",
+                           grid_table(delay_template, grid, 1, t, c, t, false));
+    }
+  }
+  for (size_t a = 0; a < cell.arcs.delays.size(); ++a) {
+    const auto& arc = cell.arcs.delays[a];
+    auto& pin = pin_group(group, arc.output.pin);
+    liberty::Group* power = nullptr;
+    for (auto* existing : pin.groups("internal_power"))
+      if (existing->simple("related_pin") == arc.related) power = existing;
+    if (!power) {
+      power = &pin.add_group("internal_power", {});
+      power->set_simple("related_pin", arc.related, true);
+    }
+    const auto& energy = cell.energy.at(a);
+    for (const auto& the_case : arc.cases) {
+      bool rise = the_case.output_to == 1;
+      liberty::Table table;
+      table.template_name = energy_template;
+      table.index_1 = header_.slews;
+      table.index_2 = header_.loads;
+      for (double slew : header_.slews) {
+        std::vector<double> row;
+        for (double load : header_.loads) {
+          auto value = energy.at({slew * t, load * c});
+          row.push_back((rise ? value.first : value.second) / e);
+        }
+        table.values.push_back(row);
+      }
+      liberty::write_table(*power, rise ? "rise_power" : "fall_power", table);
+    }
+  }
+
+  // constraints and pulse widths on the constrained pins
+  for (size_t a = 0; a < cell.arcs.constraints.size(); ++a) {
+    const auto& arc = cell.arcs.constraints[a];
+    auto& timing = timing_group(pin_group(group, arc.constrained), arc.related, arc.timing_type, "", "");
+    for (size_t k = 0; k < arc.cases.size(); ++k) {
+      bool rise = arc.cases[k].constrained_to == 1;
+      liberty::write_table(timing, rise ? "rise_constraint" : "fall_constraint",
+                           grid_table(constraint_template, *cell.constraint_grids.at(a).at(k), 0, t, t, t, false));
+    }
+  }
+  for (size_t a = 0; a < cell.arcs.pulses.size(); ++a) {
+    const auto& arc = cell.arcs.pulses[a];
+    auto& timing = timing_group(pin_group(group, arc.pin), arc.pin, "min_pulse_width", "", "");
+    liberty::write_table(timing, arc.level ? "rise_constraint" : "fall_constraint",
+                         grid_table(pulse_template, *cell.pulse_grids.at(a), 0, t, 1, t, true));
+  }
+
+  // input capacitance and input energy
+  for (const auto& pin_name : model.inputs) {
+    auto& pin = pin_group(group, pin_name);
+    auto found = cell.passive.find(pin_name);
+    if (found == cell.passive.end() || found->second.empty())
+      throw Error(name + ": no state lets " + pin_name + " toggle without an output change");
+    auto results = found->second;
+    std::sort(results.begin(), results.end(),
+              [](const PassiveResult& x, const PassiveResult& y) { return state_key(x.state) < state_key(y.state); });
+    double rise_sum = 0, fall_sum = 0;
+    double rise_low = 1e300, rise_high = -1e300, fall_low = 1e300, fall_high = -1e300;
+    for (const auto& result : results) {
+      rise_sum += result.rise_capacitance;
+      fall_sum += result.fall_capacitance;
+      rise_low = std::min(rise_low, result.rise_capacitance);
+      rise_high = std::max(rise_high, result.rise_capacitance);
+      fall_low = std::min(fall_low, result.fall_capacitance);
+      fall_high = std::max(fall_high, result.fall_capacitance);
+    }
+    double count = static_cast<double>(results.size());
+    pin.set_simple("capacitance", format((rise_sum + fall_sum) / (2 * count) / c), false);
+    pin.set_simple("rise_capacitance", format(rise_sum / count / c), false);
+    pin.set_complex("rise_capacitance_range", {{format(rise_low / c), false}, {format(rise_high / c), false}});
+    pin.set_simple("fall_capacitance", format(fall_sum / count / c), false);
+    pin.set_complex("fall_capacitance_range", {{format(fall_low / c), false}, {format(fall_high / c), false}});
+
+    auto energy_table = [&](const std::vector<double>& values) {
+      liberty::Table table;
+      table.template_name = passive_template;
+      table.index_1 = header_.slews;
+      std::vector<double> row;
+      for (double value : values) row.push_back(value / e);
+      table.values.push_back(row);
+      return table;
+    };
+    std::vector<double> rise_mean(header_.slews.size(), 0), fall_mean(header_.slews.size(), 0);
+    for (const auto& result : results) {
+      auto& power = pin.add_group("internal_power", {});
+      power.set_simple("when", model.when(result.state, {pin_name}), true);
+      liberty::write_table(power, "rise_power", energy_table(result.rise_energy));
+      liberty::write_table(power, "fall_power", energy_table(result.fall_energy));
+      for (size_t k = 0; k < rise_mean.size(); ++k) {
+        rise_mean[k] += result.rise_energy[k] / count;
+        fall_mean[k] += result.fall_energy[k] / count;
+      }
+    }
+    auto& fallback = pin.add_group("internal_power", {});
+    liberty::write_table(fallback, "rise_power", energy_table(rise_mean));
+    liberty::write_table(fallback, "fall_power", energy_table(fall_mean));
+  }
+
+  library.children.push_back(group);
+  return library;
+}
+
+nlohmann::json Characterizer::report() const {
+  nlohmann::json report = nlohmann::json::object();
+  auto grid_report = [](const Refiner& grid, const std::string& label) {
+    nlohmann::json entry{{"table", label},
+                         {"index_1", grid.axis_1().size()},
+                         {"index_2", grid.axis_2().size() > 1 ? grid.axis_2().size() : 0},
+                         {"insertions", grid.rounds()},
+                         {"evaluations", grid.evaluations()}};
+    nlohmann::json misses = nlohmann::json::array();
+    for (const auto& miss : grid.misses())
+      misses.push_back({{"x1", miss.point.first}, {"x2", miss.point.second}, {"column", miss.table},
+                        {"value", miss.value}, {"interpolated", miss.interpolated}});
+    entry["misses"] = misses;
+    return entry;
+  };
+  for (const auto& cell : cells_) {
+    nlohmann::json tables = nlohmann::json::array();
+    for (size_t a = 0; a < cell->arcs.delays.size(); ++a) {
+      const auto& arc = cell->arcs.delays[a];
+      for (size_t k = 0; k < arc.cases.size(); ++k)
+        tables.push_back(grid_report(*cell->delay_grids[a][k], "delay " + arc.label() + " " + arc.timing_type +
+                                                                  (arc.cases[k].output_to ? " rise" : " fall")));
+    }
+    for (size_t a = 0; a < cell->arcs.constraints.size(); ++a) {
+      const auto& arc = cell->arcs.constraints[a];
+      for (size_t k = 0; k < arc.cases.size(); ++k)
+        tables.push_back(grid_report(*cell->constraint_grids[a][k],
+                                     arc.label() + (arc.cases[k].constrained_to ? " rise" : " fall")));
+    }
+    for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
+      tables.push_back(grid_report(*cell->pulse_grids[a], cell->arcs.pulses[a].label()));
+    report[cell->model.name] = {{"tables", tables}, {"states", cell->voltages.size()}};
+  }
+  auto totals = pool_.totals();
+  report["runs"] = totals.runs;
+  report["cache_hits"] = totals.cache_hits;
+  report["retries"] = totals.retries;
+  return report;
+}
+
+// ---------------------------------------------------------------------------------------------
+// direct evaluation
+
+std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::string& cell_name, const DelayArc& arc,
+                                                                    const std::vector<GridPoint>& points) {
+  CellWork& cell = work(cell_name);
+  double vdd = corner_.vdd;
+  std::map<std::pair<size_t, size_t>, std::vector<DelayRun>> runs;
+  Batch batch;
+  batch.label = "off-grid " + arc.label();
+  for (size_t c = 0; c < arc.cases.size(); ++c)
+    for (size_t s = 0; s < arc.cases[c].states.size(); ++s)
+      batch.tasks.push_back([&, c, s](spice::Session& session) {
+        auto result = run_delay_series(session, cell, arc, arc.cases[c], arc.cases[c].states[s], points, {}, header_,
+                                       vdd, options_.constraint_load);
+        std::lock_guard<std::mutex> lock(mutex_);
+        runs[{c, s}] = std::move(result);
+      });
+  if (cell.voltages.empty()) {
+    Batch states;
+    settle_states(states);
+    run_batch(states);
+  }
+  run_batch(batch);
+  std::vector<DelayValues> values(points.size());
+  for (size_t p = 0; p < points.size(); ++p)
+    for (size_t c = 0; c < arc.cases.size(); ++c) {
+      std::vector<double> delays;
+      for (size_t s = 0; s < arc.cases[c].states.size(); ++s) delays.push_back(runs.at({c, s})[p].delay);
+      const DelayRun* slowest = &runs.at({c, worst_index(delays)})[p];
+      if (arc.cases[c].output_to) {
+        values[p].rise_delay = slowest->delay;
+        values[p].rise_transition = slowest->transition;
+      } else {
+        values[p].fall_delay = slowest->delay;
+        values[p].fall_transition = slowest->transition;
+      }
+    }
+  return values;
+}
+
+std::vector<std::pair<double, double>> Characterizer::constraint_points(
+    const std::string& cell_name, const ConstraintArc& arc, const std::vector<GridPoint>& points,
+    const std::vector<std::pair<std::optional<double>, std::optional<double>>>& guesses) {
+  CellWork& cell = work(cell_name);
+  if (cell.voltages.empty()) {
+    Batch states;
+    settle_states(states);
+    run_batch(states);
+  }
+  std::vector<std::pair<double, double>> values(points.size(), {NAN, NAN});
+  Batch batch;
+  batch.label = "off-grid " + arc.label();
+  for (size_t c = 0; c < arc.cases.size(); ++c)
+    for (size_t p = 0; p < points.size(); ++p)
+      batch.tasks.push_back([&, c, p](spice::Session& session) {
+        ConstraintTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_);
+        auto guess = arc.cases[c].constrained_to ? guesses.at(p).first : guesses.at(p).second;
+        double value = trials.value(points[p].first, points[p].second, guess, guess ? 4e-12 : 100e-12,
+                                    options_.bisection_tolerance);
+        std::lock_guard<std::mutex> lock(mutex_);
+        (arc.cases[c].constrained_to ? values[p].first : values[p].second) = value;
+      });
+  run_batch(batch);
+  return values;
+}
+
+std::vector<double> Characterizer::pulse_points(const std::string& cell_name, const PulseArc& arc,
+                                                const std::vector<double>& slews,
+                                                const std::vector<std::optional<double>>& guesses) {
+  CellWork& cell = work(cell_name);
+  if (cell.voltages.empty()) {
+    Batch states;
+    settle_states(states);
+    run_batch(states);
+  }
+  std::vector<double> values(slews.size(), -1e300);
+  Batch batch;
+  batch.label = "off-grid " + arc.label();
+  for (size_t c = 0; c < arc.cases.size(); ++c)
+    for (size_t p = 0; p < slews.size(); ++p)
+      batch.tasks.push_back([&, c, p](spice::Session& session) {
+        PulseTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_);
+        double value = trials.value(slews[p], guesses.at(p), guesses.at(p) ? 4e-12 : 60e-12, options_.bisection_tolerance);
+        std::lock_guard<std::mutex> lock(mutex_);
+        values[p] = std::max(values[p], value);
+      });
+  run_batch(batch);
+  return values;
+}
+
+}  // namespace fl::charz

@@ -1,0 +1,84 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <memory>
+#include <mutex>
+#include <optional>
+#include <set>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "characterize/arcs.hpp"
+#include "characterize/cell.hpp"
+#include "characterize/deck.hpp"
+#include "characterize/grid.hpp"
+#include "characterize/header.hpp"
+#include "kit/kit.hpp"
+#include "liberty/tree.hpp"
+#include "spice/pool.hpp"
+
+namespace fl::charz {
+
+// raised whenever a measurement's definition changes, so old cache entries no longer match
+inline constexpr int kMeasurementVersion = 1;
+
+struct Options {
+  std::filesystem::path root = ".";       // decks/ and cells/ live here
+  double constraint_load = 10e-15;        // F, on the watched output of constraint and pulse trials
+  int refine_rounds = 3;
+  double bound_percent = 5;               // the accuracy bound the grids are refined for
+  double bound_seconds = 2e-12;
+  double bisection_tolerance = 0.25e-12;
+  double trial_step = 5e-12;              // tmax of constraint, pulse and input-power runs
+};
+
+// one cell being characterised: its model, arcs, grids and results
+struct CellWork;
+
+class Characterizer {
+ public:
+  Characterizer(const kit::Kit& kit, const kit::Corner& corner, spice::Pool& pool, Options options);
+  ~Characterizer();
+
+  void add_cell(const std::string& name);
+  void run();                                              // every cell added, together
+  liberty::Group library(const std::string& cell) const;   // a library holding the finished cell
+  nlohmann::json report() const;
+
+  // direct evaluation, for the off-grid check; slews in s, loads in F
+  struct DelayValues {
+    double rise_delay = NAN, rise_transition = NAN, fall_delay = NAN, fall_transition = NAN;
+  };
+  std::vector<DelayValues> delay_points(const std::string& cell, const DelayArc& arc, const std::vector<GridPoint>& points);
+  // a guess only narrows the first bracket; both ends of the final bracket are simulated
+  std::vector<std::pair<double, double>> constraint_points(
+      const std::string& cell, const ConstraintArc& arc, const std::vector<GridPoint>& points,
+      const std::vector<std::pair<std::optional<double>, std::optional<double>>>& guesses);
+  std::vector<double> pulse_points(const std::string& cell, const PulseArc& arc, const std::vector<double>& slews,
+                                   const std::vector<std::optional<double>>& guesses);
+  const Arcs& arcs(const std::string& cell) const;
+  const KitHeader& kit_header() const { return header_; }
+  double delay_bound(double value) const;                  // 5 % or 2 ps
+
+ private:
+  struct Batch;
+  void settle_states(Batch& batch);
+  void add_power_tasks(Batch& batch, CellWork& cell, const std::vector<double>& slews);
+  void queue_requests(Batch& batch, CellWork& cell, const std::set<GridPoint>& base_grid);
+  void run_batch(Batch& batch);
+  CellWork& work(const std::string& cell);
+  const CellWork& work(const std::string& cell) const;
+
+  const kit::Kit& kit_;
+  const kit::Corner& corner_;
+  spice::Pool& pool_;
+  Options options_;
+  KitHeader header_;
+  std::vector<std::unique_ptr<CellWork>> cells_;
+  std::mutex mutex_;
+};
+
+}  // namespace fl::charz

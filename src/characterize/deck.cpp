@@ -1,0 +1,165 @@
+#include "characterize/deck.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace fl::charz {
+
+std::string number(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.12g", value);
+  return buffer;
+}
+
+std::string node(const std::string& pin) {
+  std::string lower = pin;
+  std::transform(lower.begin(), lower.end(), lower.begin(), ::tolower);
+  return lower;
+}
+
+std::string source_current(const std::string& pin) { return "v_" + node(pin) + "#branch"; }
+
+std::string load_template(const std::filesystem::path& decks_dir, const std::string& name) {
+  auto path = decks_dir / (name + ".sp");
+  std::ifstream in(path);
+  if (!in) throw Error(path.string() + ": no such deck template");
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string render_template(const std::string& text, const std::map<std::string, std::string>& fields,
+                            const std::string& template_name) {
+  std::string out;
+  std::set<std::string> used;
+  int line = 1;
+  for (size_t i = 0; i < text.size(); ++i) {
+    if (text[i] == '\n') ++line;
+    if (text[i] == '$' && i + 1 < text.size() && text[i + 1] == '{') {
+      auto end = text.find_first_of("}\n \t", i + 2);
+      if (end == std::string::npos || text[end] != '}')
+        throw Error(template_name + ":" + std::to_string(line) + ": unclosed ${");
+      std::string name = text.substr(i + 2, end - i - 2);
+      auto found = fields.find(name);
+      if (found == fields.end())
+        throw Error(template_name + ":" + std::to_string(line) + ": no value for ${" + name + "}");
+      out += found->second;
+      used.insert(name);
+      i = end;
+      continue;
+    }
+    out += text[i];
+  }
+  for (const auto& [name, value] : fields)
+    if (!used.count(name)) throw Error(template_name + ": has no field ${" + name + "}");
+  return out;
+}
+
+std::string source_line(const std::string& pin, const Drive& drive) {
+  std::ostringstream line;
+  auto level = [](int value) { return value ? std::string("{vdd}") : std::string("0"); };
+  line << "v_" << node(pin) << " " << node(pin) << " 0 ";
+  if (drive.edges.empty() && !drive.pulse) {
+    line << level(drive.initial);
+    return line.str();
+  }
+  line << "pwl(0 " << level(drive.initial);
+  if (drive.pulse) {
+    // the level reached is the fraction f of the swing; with f < 1 the plateau has no length
+    const auto& ramp = *drive.pulse;
+    std::string half = "((" + ramp.slew + ")/1.2)";
+    std::string fraction = "min(1, 0.5+0.3*(" + drive.width + ")/(" + ramp.slew + "))";
+    std::string peak = drive.initial ? "{vdd*(1-" + fraction + ")}" : "{vdd*" + fraction + "}";
+    std::string start = "(" + ramp.at + ")-" + half;
+    std::string stop = "(" + ramp.at + ")+(" + drive.width + ")+" + half;
+    line << " {" << start << "} " << level(drive.initial);
+    line << " {" << start << "+2*" << half << "*" << fraction << "} " << peak;
+    line << " {" << stop << "-2*" << half << "*" << fraction << "+1e-14} " << peak;
+    line << " {" << stop << "} " << level(drive.initial);
+  } else {
+    int value = drive.initial;
+    for (const auto& ramp : drive.edges) {
+      std::string half = "((" + ramp.slew + ")/1.2)";
+      line << " {(" << ramp.at << ")-" << half << "} " << level(value);
+      value = 1 - value;
+      line << " {(" << ramp.at << ")+" << half << "} " << level(value);
+    }
+  }
+  line << ")";
+  return line.str();
+}
+
+namespace {
+
+std::map<std::string, std::string> common_fields(const Context& context, const std::string& purpose) {
+  const auto& cell = *context.cell;
+  std::string ports;
+  for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
+  return {
+      {"purpose", purpose},
+      {"cell", cell.name},
+      {"corner", context.corner->name},
+      {"model_lib", context.kit->model_lib.string()},
+      {"section", context.corner->section},
+      {"subckt", context.subckt},
+      {"vdd", number(context.corner->vdd)},
+      {"temp", number(context.corner->temp)},
+      {"power_pin", node(cell.power_pin)},
+      {"ground_pin", node(cell.ground_pin)},
+      {"ports", ports},
+  };
+}
+
+}  // namespace
+
+std::string render_transient(const Context& context, const Deck& deck) {
+  auto fields = common_fields(context, deck.purpose);
+  std::string params, sources, loads, initial, save;
+  for (const auto& [name, value] : deck.params) params += ".param " + name + "=" + number(value) + "\n";
+  for (const auto& pin : context.cell->inputs) {
+    auto found = deck.drives.find(pin);
+    if (found == deck.drives.end()) throw Error(deck.purpose + ": input " + pin + " has no drive");
+    sources += source_line(pin, found->second) + "\n";
+  }
+  for (const auto& [pin, capacitance] : deck.loads)
+    loads += "c_" + node(pin) + " " + node(pin) + " 0 {" + capacitance + "}\n";
+  if (!deck.initial.empty()) {
+    initial = ".ic";
+    for (const auto& [name, volts] : deck.initial) initial += " v(" + name + ")=" + number(volts);
+  }
+  if (!deck.saves.empty()) {
+    save = ".save";
+    for (const auto& name : deck.saves) save += " " + name;
+  }
+  fields["params"] = params;
+  fields["options"] = context.options;
+  fields["sources"] = sources;
+  fields["loads"] = loads;
+  fields["initial"] = initial;
+  fields["save"] = save;
+  return render_template(load_template(context.decks_dir, "transient"), fields, "decks/transient.sp");
+}
+
+std::string render_operating_point(const Context& context, const std::string& purpose, const Vector& inputs,
+                                   const std::map<std::string, double>& nodeset, const std::string& options) {
+  auto fields = common_fields(context, purpose);
+  std::string sources, nodes;
+  for (const auto& pin : context.cell->inputs) {
+    Drive drive;
+    drive.initial = inputs.at(pin);
+    sources += source_line(pin, drive) + "\n";
+  }
+  if (!nodeset.empty()) {
+    nodes = ".nodeset";
+    for (const auto& [name, volts] : nodeset) nodes += " v(" + name + ")=" + number(volts);
+  }
+  fields["options"] = options;
+  fields["sources"] = sources;
+  fields["nodeset"] = nodes;
+  return render_template(load_template(context.decks_dir, "operating_point"), fields, "decks/operating_point.sp");
+}
+
+}  // namespace fl::charz

@@ -1,0 +1,64 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "characterize/cell.hpp"
+#include "kit/kit.hpp"
+
+namespace fl::charz {
+
+// fills ${name} fields; a field without a value or a value without a field is an error naming the template line
+std::string render_template(const std::string& text, const std::map<std::string, std::string>& fields,
+                            const std::string& template_name);
+std::string load_template(const std::filesystem::path& decks_dir, const std::string& name);
+
+// one ramp, 50 % crossing at `at`, 20-80 % time `slew`; both are deck expressions
+struct Ramp {
+  std::string at;
+  std::string slew;
+};
+
+// an input waveform: a level, then ramps that each toggle it, or one pulse whose
+// 50 % width is `width`; a pulse shorter than its ramps becomes a clipped triangle
+struct Drive {
+  int initial = 0;
+  std::vector<Ramp> edges;
+  std::optional<Ramp> pulse;
+  std::string width;
+};
+
+struct Deck {
+  std::string purpose;
+  std::map<std::string, double> params;
+  std::map<std::string, Drive> drives;               // every input pin
+  std::map<std::string, std::string> loads;          // output pin -> capacitance expression
+  std::vector<std::string> saves;                    // empty: every vector
+  std::map<std::string, double> initial;             // .ic node -> volts
+};
+
+struct Context {
+  const kit::Kit* kit = nullptr;
+  const kit::Corner* corner = nullptr;
+  const CellModel* cell = nullptr;
+  std::string subckt;                                // the cell's .subckt text
+  std::filesystem::path decks_dir;
+  std::string options = "method=gear";
+};
+
+std::string source_line(const std::string& pin, const Drive& drive);
+std::string render_transient(const Context&, const Deck&);
+std::string render_operating_point(const Context&, const std::string& purpose, const Vector& inputs,
+                                   const std::map<std::string, double>& nodeset, const std::string& options);
+
+std::string number(double value);   // full precision, for deck text
+
+// instance node names as ngspice reports them
+std::string node(const std::string& pin);                 // q
+std::string source_current(const std::string& pin);       // v_clk#branch
+inline const char* kPowerCurrent = "vpower#branch";
+
+}  // namespace fl::charz

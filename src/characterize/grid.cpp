@@ -1,0 +1,202 @@
+#include "characterize/grid.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace fl::charz {
+
+namespace {
+
+size_t interval(const std::vector<double>& axis, double x) {
+  if (axis.size() < 2) return 0;
+  auto upper = std::upper_bound(axis.begin(), axis.end(), x);
+  size_t i = static_cast<size_t>(upper - axis.begin());
+  if (i == 0) return 0;
+  return std::min(i - 1, axis.size() - 2);
+}
+
+void insert_sorted(std::vector<double>& axis, double x) {
+  auto at = std::lower_bound(axis.begin(), axis.end(), x);
+  if (at == axis.end() || *at != x) axis.insert(at, x);
+}
+
+GridPoint centre(const std::pair<GridPoint, GridPoint>& cell) {
+  return {0.5 * (cell.first.first + cell.second.first), 0.5 * (cell.first.second + cell.second.second)};
+}
+
+}  // namespace
+
+double bilinear(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
+                const std::function<double(size_t, size_t)>& at, double x1, double x2) {
+  size_t i = interval(axis_1, x1), j = interval(axis_2, x2);
+  double u = axis_1.size() < 2 ? 0 : (x1 - axis_1[i]) / (axis_1[i + 1] - axis_1[i]);
+  double v = axis_2.size() < 2 ? 0 : (x2 - axis_2[j]) / (axis_2[j + 1] - axis_2[j]);
+  size_t i1 = axis_1.size() < 2 ? i : i + 1, j1 = axis_2.size() < 2 ? j : j + 1;
+  return (1 - u) * (1 - v) * at(i, j) + u * (1 - v) * at(i1, j) + (1 - u) * v * at(i, j1) + u * v * at(i1, j1);
+}
+
+Refiner::Refiner(std::vector<double> axis_1, std::vector<double> axis_2, Trigger trigger, int rounds)
+    : axis_1_(std::move(axis_1)), axis_2_(std::move(axis_2)), trigger_(std::move(trigger)), rounds_(rounds) {
+  if (axis_2_.empty()) axis_2_ = {0};
+  if (axis_1_.empty()) throw std::invalid_argument("a grid needs at least one index value");
+  two_d_ = axis_2_.size() > 1;
+  plan_fill();
+  settle();
+}
+
+double Refiner::interpolate(size_t table, double x1, double x2) const {
+  return bilinear(axis_1_, axis_2_, [&](size_t i, size_t j) { return values_.at({axis_1_[i], axis_2_[j]})[table]; },
+                  x1, x2);
+}
+
+bool Refiner::miss(const PointValues& truth, const GridPoint& point, std::vector<GridMiss>* record) const {
+  bool any = false;
+  for (size_t table = 0; table < truth.size(); ++table) {
+    if (std::isnan(truth[table])) continue;
+    double guess = interpolate(table, point.first, point.second);
+    if (std::isnan(guess)) continue;
+    if (std::abs(guess - truth[table]) > trigger_(table, truth[table])) {
+      any = true;
+      if (record) record->push_back({point, table, truth[table], guess});
+    }
+  }
+  return any;
+}
+
+double Refiner::excess(const PointValues& truth, const GridPoint& point) const {
+  double worst = -1e300;
+  for (size_t table = 0; table < truth.size(); ++table) {
+    if (std::isnan(truth[table])) continue;
+    double guess = interpolate(table, point.first, point.second);
+    if (std::isnan(guess)) continue;
+    worst = std::max(worst, std::abs(guess - truth[table]) - trigger_(table, truth[table]));
+  }
+  return worst;
+}
+
+void Refiner::plan_fill() {
+  wanted_.clear();
+  for (double x1 : axis_1_)
+    for (double x2 : axis_2_)
+      if (!values_.count({x1, x2})) wanted_.push_back({x1, x2});
+  stage_ = Stage::Fill;
+}
+
+void Refiner::plan_centres() {
+  wanted_.clear();
+  size_t j_count = two_d_ ? axis_2_.size() - 1 : 1;
+  for (size_t i = 0; i + 1 < axis_1_.size(); ++i)
+    for (size_t j = 0; j < j_count; ++j) {
+      std::pair<GridPoint, GridPoint> cell{{axis_1_[i], axis_2_[j]}, {axis_1_[i + 1], axis_2_[two_d_ ? j + 1 : j]}};
+      if (checked_.insert(cell).second) wanted_.push_back(centre(cell));
+    }
+  stage_ = wanted_.empty() ? Stage::Done : Stage::Centres;
+}
+
+// asks only for what was never simulated, and moves on by itself while nothing is missing
+void Refiner::settle() {
+  while (stage_ != Stage::Done) {
+    pending_.clear();
+    for (const auto& point : wanted_)
+      if (!known_.count(point)) pending_.push_back(point);
+    if (!pending_.empty()) return;
+    advance();
+  }
+  pending_.clear();
+}
+
+void Refiner::provide(const std::map<GridPoint, PointValues>& found) {
+  if (stage_ == Stage::Done) throw std::logic_error("the refinement is already done");
+  for (const auto& point : pending_) {
+    auto value = found.find(point);
+    if (value == found.end()) throw std::invalid_argument("a requested grid point has no value");
+    known_[point] = value->second;
+  }
+  evaluations_ += static_cast<int>(pending_.size());
+  advance();
+  settle();
+}
+
+void Refiner::advance() {
+  switch (stage_) {
+    case Stage::Fill:
+      for (const auto& point : wanted_) values_[point] = known_.at(point);
+      plan_centres();
+      return;
+
+    case Stage::Centres: {
+      misses_.clear();
+      missed_cells_.clear();
+      for (const auto& point : wanted_) {
+        if (!miss(known_.at(point), point, &misses_)) continue;
+        // the checked cell whose centre this is
+        for (const auto& cell : checked_)
+          if (centre(cell) == point) missed_cells_.push_back(cell);
+      }
+      if (missed_cells_.empty() || inserted_ == rounds_) {
+        stage_ = Stage::Done;
+        wanted_.clear();
+        return;
+      }
+      misses_.clear();
+      if (!two_d_) {
+        for (const auto& cell : missed_cells_) insert_sorted(axis_1_, centre(cell).first);
+        ++inserted_;
+        plan_fill();
+        return;
+      }
+      wanted_.clear();
+      for (const auto& cell : missed_cells_) {
+        wanted_.push_back({centre(cell).first, cell.first.second});
+        wanted_.push_back({cell.first.first, centre(cell).second});
+      }
+      std::sort(wanted_.begin(), wanted_.end());
+      wanted_.erase(std::unique(wanted_.begin(), wanted_.end()), wanted_.end());
+      stage_ = Stage::Edges;
+      return;
+    }
+
+    case Stage::Edges: {
+      // decide every cell on the old grid before inserting anything
+      std::vector<double> new_1, new_2;
+      for (const auto& cell : missed_cells_) {
+        GridPoint along_1{centre(cell).first, cell.first.second};
+        GridPoint along_2{cell.first.first, centre(cell).second};
+        double excess_1 = excess(known_.at(along_1), along_1);
+        double excess_2 = excess(known_.at(along_2), along_2);
+        bool miss_1 = excess_1 > 0, miss_2 = excess_2 > 0;
+        if (miss_1 || (!miss_2 && excess_1 >= excess_2)) new_1.push_back(along_1.first);
+        if (miss_2 || (!miss_1 && excess_2 > excess_1)) new_2.push_back(along_2.second);
+      }
+      for (double x : new_1) insert_sorted(axis_1_, x);
+      for (double x : new_2) insert_sorted(axis_2_, x);
+      ++inserted_;
+      plan_fill();
+      return;
+    }
+
+    case Stage::Done:
+      return;
+  }
+}
+
+size_t worst_index(const std::vector<double>& values) {
+  if (values.empty()) throw std::invalid_argument("no values to pick the worst of");
+  size_t worst = 0;
+  for (size_t i = 1; i < values.size(); ++i) {
+    if (std::isnan(values[i])) throw std::invalid_argument("a value to compare is not a number");
+    if (values[i] > values[worst]) worst = i;
+  }
+  if (std::isnan(values[0])) throw std::invalid_argument("a value to compare is not a number");
+  return worst;
+}
+
+Refiner refine(std::vector<double> axis_1, std::vector<double> axis_2, const Evaluate& evaluate,
+               const Trigger& trigger, int rounds) {
+  Refiner refiner(std::move(axis_1), std::move(axis_2), trigger, rounds);
+  while (!refiner.done()) refiner.provide(evaluate(refiner.requests()));
+  return refiner;
+}
+
+}  // namespace fl::charz

@@ -1,0 +1,85 @@
+#pragma once
+
+#include <functional>
+#include <map>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace fl::charz {
+
+using GridPoint = std::pair<double, double>;
+// every table that shares the grid, one value per table at a point (NaN where a table has none)
+using PointValues = std::vector<double>;
+using Evaluate = std::function<std::map<GridPoint, PointValues>(const std::vector<GridPoint>&)>;
+// largest allowed interpolation miss at a true value, for table `table`
+using Trigger = std::function<double(size_t table, double value)>;
+
+struct GridMiss {
+  GridPoint point;
+  size_t table = 0;
+  double value = 0;
+  double interpolated = 0;
+};
+
+double bilinear(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
+                const std::function<double(size_t, size_t)>& at, double x1, double x2);
+
+// Midpoint refinement, driven from outside so that many grids can share one batch of runs:
+// ask requests(), simulate them, give the values to provide(), until done().
+// The grid is filled, then the centre of every cell not yet checked is simulated; where
+// interpolation misses a centre by more than the trigger, the two edge midpoints of that cell
+// decide the axis (the one whose edge misses more when neither misses alone) and the midpoint
+// is inserted. At most
+// `rounds` insertions are made, and the centres made by the last are checked once more.
+class Refiner {
+ public:
+  Refiner(std::vector<double> axis_1, std::vector<double> axis_2, Trigger trigger, int rounds = 3);
+
+  bool done() const { return stage_ == Stage::Done; }
+  bool filled() const { return stage_ != Stage::Fill; }      // every grid point has its value
+  std::vector<GridPoint> requests() const { return pending_; }
+  void provide(const std::map<GridPoint, PointValues>& values);
+
+  const std::vector<double>& axis_1() const { return axis_1_; }
+  const std::vector<double>& axis_2() const { return axis_2_; }
+  const std::map<GridPoint, PointValues>& values() const { return values_; }
+  const std::vector<GridMiss>& misses() const { return misses_; }   // centres still missed at the end
+  int rounds() const { return inserted_; }
+  int evaluations() const { return evaluations_; }
+  double interpolate(size_t table, double x1, double x2) const;
+
+ private:
+  enum class Stage { Fill, Centres, Edges, Done };
+  void plan_fill();
+  void plan_centres();
+  void advance();
+  void settle();
+  bool miss(const PointValues& truth, const GridPoint& point, std::vector<GridMiss>* record) const;
+  double excess(const PointValues& truth, const GridPoint& point) const;   // worst miss less its trigger
+
+  std::vector<double> axis_1_, axis_2_;
+  bool two_d_;
+  Trigger trigger_;
+  int rounds_;
+  int inserted_ = 0;
+  int evaluations_ = 0;
+  Stage stage_ = Stage::Fill;
+  std::vector<GridPoint> wanted_;     // every point the stage needs
+  std::vector<GridPoint> pending_;    // those not simulated yet
+  std::map<GridPoint, PointValues> values_;
+  std::map<GridPoint, PointValues> known_;    // every point simulated, grid or not
+  std::set<std::pair<GridPoint, GridPoint>> checked_;
+  std::vector<std::pair<GridPoint, GridPoint>> missed_cells_;
+  std::vector<GridMiss> misses_;
+};
+
+// index of the largest value, the first on a tie; the slowest side state or the worst miss
+size_t worst_index(const std::vector<double>& values);
+
+// convenience loop around one Refiner
+Refiner refine(std::vector<double> axis_1, std::vector<double> axis_2, const Evaluate& evaluate,
+               const Trigger& trigger, int rounds = 3);
+
+}  // namespace fl::charz

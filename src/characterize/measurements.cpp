@@ -1,0 +1,112 @@
+#include "characterize/measurements.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "characterize/cell.hpp"
+#include "spice/measure.hpp"
+
+namespace fl::charz {
+
+using spice::Edge;
+
+namespace {
+
+std::string ps(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.3f ps", seconds * 1e12);
+  return text;
+}
+
+}  // namespace
+
+double internal_energy(const spice::Samples& time, const spice::Samples& supply_current, double vdd,
+                       double t_start, double t_end, int output_to, double load) {
+  double charge = -spice::integrate(time, supply_current, t_start, t_end);
+  double leakage = -spice::value_at(time, supply_current, t_start) * (t_end - t_start);
+  double energy = vdd * (charge - leakage);
+  if (output_to == 1) energy -= load * vdd * vdd;
+  return energy;
+}
+
+std::optional<double> event_end(const spice::Samples& time, const spice::Samples& output, int output_to,
+                                const spice::Samples& supply_current, double vdd, double t_from) {
+  double rail = output_to ? vdd : 0.0;
+  auto settled = spice::settle_time(time, output, rail, 1e-3 * vdd, t_from);
+  if (!settled) return std::nullopt;
+  // the current must come back to the leakage drawn before the event, not merely stop moving
+  double leakage = supply_current.front();
+  double peak = 0;
+  for (size_t i = 0; i < time.size(); ++i)
+    if (time[i] >= t_from) peak = std::max(peak, std::abs(supply_current[i] - leakage));
+  auto quiet = spice::settle_time(time, supply_current, leakage, std::max(1e-3 * peak, 1e-12), t_from);
+  if (!quiet) return std::nullopt;
+  double end = std::max(*settled, *quiet);
+  if (time.back() - end < std::max(50e-12, 0.1 * (end - t_from))) return std::nullopt;
+  return end;
+}
+
+nlohmann::json measure_edge(const spice::Waveform& wave, const EdgeSpec& spec) {
+  const auto& time = wave.time;
+  const auto& input = wave.at(spec.input);
+  const auto& output = wave.at(spec.output);
+  const auto& th = spec.thresholds;
+  nlohmann::json result{{"complete", false}};
+
+  double input_level = (spec.input_to ? th.input_rise : th.input_fall) * spec.vdd;
+  auto t_in = spice::crossing(time, input, input_level, spec.input_to ? Edge::Rise : Edge::Fall);
+  if (!t_in) throw Error("the input " + spec.input + " never crossed " + std::to_string(input_level) + " V");
+  if (std::abs(*t_in - spec.t_input) > 0.05e-12)
+    throw Error("the input " + spec.input + " crossed at " + ps(*t_in) + ", not at the deck's " + ps(spec.t_input));
+
+  Edge out_edge = spec.output_to ? Edge::Rise : Edge::Fall;
+  double out_level = (spec.output_to ? th.output_rise : th.output_fall) * spec.vdd;
+  double lower = spec.output_to ? th.lower_rise : th.lower_fall;
+  double upper = spec.output_to ? th.upper_rise : th.upper_fall;
+  double far = (spec.output_to ? upper : lower) * spec.vdd;
+
+  // the output may start before the input's 50 % point with slow ramps
+  auto t_out = spice::crossing(time, output, out_level, out_edge, spec.t_window);
+  if (!t_out) {
+    double final_level = output.back();
+    if (std::abs(final_level - (spec.output_to ? 0.0 : spec.vdd)) < 0.1 * spec.vdd && time.back() > *t_in + 20e-9)
+      throw Error("the output " + spec.output + " never switched");
+    return result;
+  }
+  auto t_far = spice::crossing(time, output, far, out_edge, *t_out);
+  if (!t_far) return result;
+  auto slew = spice::transition(time, output, 0, spec.vdd, lower, upper, out_edge, spec.t_window);
+  if (!slew) return result;
+
+  result["delay"] = *t_out - *t_in;
+  result["transition"] = *slew / th.derate;
+  if (spec.energy) {
+    auto end = event_end(time, output, spec.output_to, wave.at(spec.supply_current), spec.vdd, *t_far);
+    if (!end) return result;
+    result["energy"] = internal_energy(time, wave.at(spec.supply_current), spec.vdd, spec.t_window, *end,
+                                       spec.output_to, spec.load);
+    result["window_end"] = *end;
+  }
+  double final_rail = spec.output_to ? spec.vdd : 0.0;
+  if (std::abs(output.back() - final_rail) > 0.1 * spec.vdd)
+    throw Error("the output " + spec.output + " did not stay at its new rail");
+  result["complete"] = true;
+  return result;
+}
+
+nlohmann::json measure_passive(const spice::Waveform& wave, const PassiveSpec& spec) {
+  const auto& time = wave.time;
+  const auto& pin = wave.at(spec.input_current);
+  const auto& supply = wave.at(spec.supply_current);
+  auto energy = [&](double from, double to) { return internal_energy(time, supply, spec.vdd, from, to, 0, 0); };
+  // the source's current flows into its positive node, so charge into the pin is its negative
+  double rise_charge = -spice::integrate(time, pin, spec.rise_start, spec.fall_start);
+  double fall_charge = -spice::integrate(time, pin, spec.fall_start, spec.stop);
+  return {{"rise_energy", energy(spec.rise_start, spec.fall_start)},
+          {"fall_energy", energy(spec.fall_start, spec.stop)},
+          {"rise_capacitance", rise_charge / spec.vdd},
+          {"fall_capacitance", -fall_charge / spec.vdd}};
+}
+
+}  // namespace fl::charz

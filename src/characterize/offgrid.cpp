@@ -1,0 +1,203 @@
+#include "characterize/offgrid.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+
+#include "characterize/characterizer.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/table.hpp"
+
+namespace fl::charz {
+
+namespace {
+
+double inside(const std::vector<double>& axis, size_t interval, double fraction) {
+  return axis[interval] + fraction * (axis[interval + 1] - axis[interval]);
+}
+
+const liberty::Group& find_timing(const liberty::Group& pin, const std::string& related, const std::string& type,
+                                  const std::string& when, const std::string& file) {
+  for (const auto* timing : pin.groups("timing"))
+    if (timing->simple("related_pin") == related && timing->simple("timing_type") == type &&
+        timing->simple("when").value_or("") == when)
+      return *timing;
+  throw Error(file + ": pin " + pin.names.at(0) + " has no timing group " + type + " from " + related);
+}
+
+const liberty::Group& find_table(const liberty::Group& timing, const std::string& type, const std::string& file) {
+  auto found = timing.groups(type);
+  if (found.empty())
+    throw Error(file + ":" + std::to_string(timing.line) + ": timing group has no " + type);
+  return *found.front();
+}
+
+std::string place(const std::string& cell, const std::string& table, double x1, double x2, bool one_d) {
+  char text[200];
+  if (one_d)
+    std::snprintf(text, sizeof text, "%s %s at %.4g ps", cell.c_str(), table.c_str(), x1 * 1e12);
+  else
+    std::snprintf(text, sizeof text, "%s %s at (%.4g ps, %.4g %s)", cell.c_str(), table.c_str(), x1 * 1e12,
+                  table.find("constraint") != std::string::npos || table.find("setup") != std::string::npos ||
+                          table.find("hold") != std::string::npos || table.find("recovery") != std::string::npos ||
+                          table.find("removal") != std::string::npos
+                      ? x2 * 1e12
+                      : x2 * 1e15,
+                  table.find("delay") != std::string::npos || table.find("slew") != std::string::npos ? "fF" : "ps");
+  return text;
+}
+
+}  // namespace
+
+std::vector<GridPoint> offgrid_points(const std::vector<double>& axis_1, const std::vector<double>& axis_2) {
+  if (axis_1.size() < 3 || axis_2.size() < 3) throw Error("an off-grid set needs three or more index values per axis");
+  size_t last_1 = axis_1.size() - 2, last_2 = axis_2.size() - 2;
+  size_t middle_1 = last_1 / 2, middle_2 = last_2 / 2;
+  return {{inside(axis_1, 0, 0.37), inside(axis_2, last_2, 0.61)},
+          {inside(axis_1, last_1, 0.61), inside(axis_2, 0, 0.37)},
+          {inside(axis_1, last_1, 0.37), inside(axis_2, last_2, 0.37)},
+          {inside(axis_1, middle_1, 0.61), inside(axis_2, middle_2, 0.61)}};
+}
+
+std::vector<double> offgrid_points(const std::vector<double>& axis) {
+  if (axis.size() < 3) throw Error("an off-grid set needs three or more index values");
+  size_t last = axis.size() - 2;
+  return {inside(axis, 0, 0.37), inside(axis, last / 2, 0.61), inside(axis, last, 0.61)};
+}
+
+double allowed_error(double direct, double percent, double seconds) {
+  return std::max(percent / 100 * std::abs(direct), seconds);
+}
+
+void ClassWorst::add(const std::string& where_text, double table_value, double direct_value) {
+  if (std::isnan(table_value) || std::isnan(direct_value))
+    throw Error(where_text + ": no value to compare");
+  double error_now = std::abs(table_value - direct_value);
+  double allowed_now = allowed_error(direct_value);
+  ++compared;
+  if (compared == 1 || error_now / allowed_now > error / allowed) {
+    where = where_text;
+    table = table_value;
+    direct = direct_value;
+    error = error_now;
+    allowed = allowed_now;
+  }
+}
+
+int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner, spice::Pool& pool,
+                const std::vector<std::string>& cells, const std::filesystem::path& lib,
+                const std::filesystem::path& report_path) {
+  Options options;
+  options.root = root;
+  Characterizer characterizer(kit, corner, pool, options);
+  for (const auto& cell : cells) characterizer.add_cell(cell);
+  const auto& header = characterizer.kit_header();
+  double t = header.time_unit, c = header.capacitance_unit;
+  std::vector<double> slews, loads, constraint_slews;
+  for (double value : header.slews) slews.push_back(value * t);
+  for (double value : header.loads) loads.push_back(value * c);
+  for (double value : header.constraint_slews) constraint_slews.push_back(value * t);
+  auto delay_points = offgrid_points(slews, loads);
+  auto constraint_points = offgrid_points(constraint_slews, constraint_slews);
+  auto pulse_slews = offgrid_points(constraint_slews);
+
+  std::map<std::string, ClassWorst> classes;
+  nlohmann::json rows = nlohmann::json::array();
+  auto compare = [&](const std::string& kind, const std::string& where, double table_value, double direct_value) {
+    classes[kind].add(where, table_value, direct_value);
+    rows.push_back({{"class", kind}, {"where", where}, {"table_ps", table_value * 1e12}, {"direct_ps", direct_value * 1e12},
+                    {"allowed_ps", allowed_error(direct_value) * 1e12}});
+  };
+
+  for (const auto& name : cells) {
+    auto file = lib / (name + ".lib");
+    if (!std::filesystem::exists(file)) throw Error(file.string() + ": no such library");
+    auto library = liberty::parse_file(file);
+    const liberty::Group* cell = library.group("cell", name);
+    if (!cell) throw Error(file.string() + ": no cell " + name);
+    const auto& arcs = characterizer.arcs(name);
+
+    for (const auto& arc : arcs.delays) {
+      const auto* pin = cell->group("pin", arc.output.pin);
+      if (!pin) throw Error(file.string() + ": no pin " + arc.output.pin);
+      const auto& timing = find_timing(*pin, arc.related, arc.timing_type, arc.when, file.string());
+      auto direct = characterizer.delay_points(name, arc, delay_points);
+      for (const auto& the_case : arc.cases) {
+        bool rise = the_case.output_to == 1;
+        auto delay_table = liberty::read_table(find_table(timing, rise ? "cell_rise" : "cell_fall", file.string()), &library);
+        auto slew_table =
+            liberty::read_table(find_table(timing, rise ? "rise_transition" : "fall_transition", file.string()), &library);
+        for (size_t p = 0; p < delay_points.size(); ++p) {
+          double x1 = delay_points[p].first, x2 = delay_points[p].second;
+          std::string label = arc.label() + " " + arc.timing_type + (rise ? " rise" : " fall");
+          compare("delay", place(name, "delay " + label, x1, x2, false), delay_table.interpolate(x1 / t, x2 / c) * t,
+                  rise ? direct[p].rise_delay : direct[p].fall_delay);
+          compare("slew", place(name, "slew " + label, x1, x2, false), slew_table.interpolate(x1 / t, x2 / c) * t,
+                  rise ? direct[p].rise_transition : direct[p].fall_transition);
+        }
+      }
+    }
+
+    for (const auto& arc : arcs.constraints) {
+      const auto* pin = cell->group("pin", arc.constrained);
+      if (!pin) throw Error(file.string() + ": no pin " + arc.constrained);
+      const auto& timing = find_timing(*pin, arc.related, arc.timing_type, "", file.string());
+      std::vector<liberty::Table> tables;
+      std::vector<std::pair<std::optional<double>, std::optional<double>>> guesses;
+      for (const auto& the_case : arc.cases)
+        tables.push_back(liberty::read_table(
+            find_table(timing, the_case.constrained_to ? "rise_constraint" : "fall_constraint", file.string()), &library));
+      for (const auto& point : constraint_points) {
+        std::pair<std::optional<double>, std::optional<double>> guess;
+        for (size_t k = 0; k < arc.cases.size(); ++k) {
+          double value = tables[k].interpolate(point.first / t, point.second / t) * t;
+          (arc.cases[k].constrained_to ? guess.first : guess.second) = value;
+        }
+        guesses.push_back(guess);
+      }
+      auto direct = characterizer.constraint_points(name, arc, constraint_points, guesses);
+      for (size_t k = 0; k < arc.cases.size(); ++k) {
+        bool rise = arc.cases[k].constrained_to == 1;
+        for (size_t p = 0; p < constraint_points.size(); ++p) {
+          double x1 = constraint_points[p].first, x2 = constraint_points[p].second;
+          compare(arc.kind_name(), place(name, arc.label() + (rise ? " rise" : " fall"), x1, x2, false),
+                  tables[k].interpolate(x1 / t, x2 / t) * t, rise ? direct[p].first : direct[p].second);
+        }
+      }
+    }
+
+    for (const auto& arc : arcs.pulses) {
+      const auto* pin = cell->group("pin", arc.pin);
+      if (!pin) throw Error(file.string() + ": no pin " + arc.pin);
+      const auto& timing = find_timing(*pin, arc.pin, "min_pulse_width", "", file.string());
+      auto table = liberty::read_table(find_table(timing, arc.level ? "rise_constraint" : "fall_constraint", file.string()),
+                                       &library);
+      std::vector<std::optional<double>> guesses;
+      for (double slew : pulse_slews) guesses.push_back(table.interpolate(slew / t) * t);
+      auto direct = characterizer.pulse_points(name, arc, pulse_slews, guesses);
+      for (size_t p = 0; p < pulse_slews.size(); ++p)
+        compare("min_pulse_width", place(name, arc.label(), pulse_slews[p], 0, true),
+                table.interpolate(pulse_slews[p] / t) * t, direct[p]);
+    }
+  }
+
+  bool pass = !classes.empty();
+  nlohmann::json summary = nlohmann::json::object();
+  std::printf("%-16s %9s %10s %10s %10s  %s\n", "class", "compared", "worst_ps", "allowed_ps", "verdict", "where");
+  for (const auto& [kind, worst] : classes) {
+    pass = pass && worst.pass();
+    std::printf("%-16s %9d %10.3f %10.3f %10s  %s (table %.2f ps, direct %.2f ps)\n", kind.c_str(), worst.compared,
+                worst.error * 1e12, worst.allowed * 1e12, worst.pass() ? "pass" : "FAIL", worst.where.c_str(),
+                worst.table * 1e12, worst.direct * 1e12);
+    summary[kind] = {{"compared", worst.compared}, {"worst_ps", worst.error * 1e12}, {"allowed_ps", worst.allowed * 1e12},
+                     {"where", worst.where}, {"table_ps", worst.table * 1e12}, {"direct_ps", worst.direct * 1e12},
+                     {"pass", worst.pass()}};
+  }
+  std::filesystem::create_directories(report_path.parent_path());
+  std::ofstream(report_path) << nlohmann::json{{"classes", summary}, {"points", rows}, {"pass", pass}}.dump(2) << "\n";
+  std::printf("off-grid check: %s\n", pass ? "PASS" : "FAIL");
+  return pass ? 0 : 1;
+}
+
+}  // namespace fl::charz

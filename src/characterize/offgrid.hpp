@@ -1,0 +1,42 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "characterize/grid.hpp"
+#include "kit/kit.hpp"
+#include "spice/pool.hpp"
+
+namespace fl::charz {
+
+// Points that no refined grid holds: every one is off the index in both axes, and the set
+// covers the last interval of each axis. Dyadic refinement never reaches 0.37 or 0.61 of an
+// interval.
+std::vector<GridPoint> offgrid_points(const std::vector<double>& axis_1, const std::vector<double>& axis_2);
+std::vector<double> offgrid_points(const std::vector<double>& axis);
+
+// 5 % of the direct value or 2 ps, whichever is larger
+double allowed_error(double direct, double percent = 5, double seconds = 2e-12);
+
+// the worst comparison of one arc class, by error over allowed error
+struct ClassWorst {
+  std::string where;
+  double table = 0, direct = 0, error = 0, allowed = 0;
+  int compared = 0;
+  double ratio() const { return compared ? error / allowed : 0; }
+  bool pass() const { return compared > 0 && error <= allowed; }
+  void add(const std::string& place, double table_value, double direct_value);
+};
+
+// Simulates the fixed off-grid points of every delay, slew, constraint and pulse-width table
+// of the cells in LIB and compares them with the tables; 0 when every class is within
+// 5 % or 2 ps, else 1. A missing library or table fails.
+int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner, spice::Pool& pool,
+                const std::vector<std::string>& cells, const std::filesystem::path& lib,
+                const std::filesystem::path& report);
+
+}  // namespace fl::charz

@@ -1,0 +1,155 @@
+// forecastlib command line
+#include <chrono>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include <CLI/CLI.hpp>
+#include <nlohmann/json.hpp>
+
+#include "characterize/characterizer.hpp"
+#include "characterize/offgrid.hpp"
+#include "characterize/power_check.hpp"
+#include "kit/kit.hpp"
+#include "liberty/writer.hpp"
+#include "spice/digest.hpp"
+#include "spice/pool.hpp"
+#include "version.hpp"
+
+namespace fs = std::filesystem;
+using namespace fl;
+
+namespace {
+
+std::vector<std::string> split(const std::string& text) {
+  std::vector<std::string> parts;
+  std::stringstream stream(text);
+  for (std::string part; std::getline(stream, part, ',');)
+    if (!part.empty()) parts.push_back(part);
+  return parts;
+}
+
+spice::WorkerOptions worker_options(const kit::Kit& kit, const fs::path& root, bool cache) {
+  spice::WorkerOptions options;
+  options.run_root = root / "build" / "run";
+  options.spiceinit = kit.spiceinit;
+  options.sourcepath = kit.sourcepath;
+  options.pdk = kit.pdk;
+  options.cache_dir = cache ? root / "build" / "cache" : fs::path();
+  options.measurement_version = charz::kMeasurementVersion;
+  return options;
+}
+
+std::string provenance(const kit::Kit& kit, const kit::Corner& corner, const std::string& ngspice) {
+  std::ostringstream text;
+  text << "Written by forecastlib char from its own ngspice runs of the kit's transistor netlist; not edited by hand.\n"
+       << "kit " << kit.name << ", corner " << corner.name << " (" << corner.vdd << " V, " << corner.temp
+       << " C), model section " << corner.section << "\n"
+       << "kit netlist sha256 " << spice::file_digest(kit.netlist) << "\n"
+       << "ageing: fresh\n"
+       << "ngspice: " << ngspice << "\n"
+       << "forecastlib: " << kVersion;
+  return text.str();
+}
+
+int run_char(const fs::path& root, const std::string& kit_name, const std::string& corner_name,
+             const std::string& cells, const fs::path& out, int jobs, bool cache, const fs::path& report_path) {
+  auto started = std::chrono::steady_clock::now();
+  auto kit = kit::load(kit_name, root / "kits");
+  const auto& corner = kit.corner(corner_name);
+  spice::Pool pool(jobs, worker_options(kit, root, cache));
+  charz::Options options;
+  options.root = root;
+  charz::Characterizer characterizer(kit, corner, pool, options);
+  auto names = split(cells);
+  if (names.empty()) throw charz::Error("--cells names no cell");
+  for (const auto& name : names) characterizer.add_cell(name);
+  characterizer.run();
+
+  std::string ngspice;
+  pool.run_all({[&](spice::Session& session) { ngspice = session.ngspice_version(); }}, "version");
+  auto comment = provenance(kit, corner, ngspice);
+
+  // build every library before writing any, so a failure leaves the folder as it was
+  std::vector<std::pair<fs::path, liberty::Group>> libraries;
+  for (const auto& name : names) libraries.push_back({out / (name + ".lib"), characterizer.library(name)});
+  fs::create_directories(out);
+  for (const auto& [path, library] : libraries) liberty::write_file_atomic(library, path, comment);
+
+  auto report = characterizer.report();
+  report["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  report["jobs"] = pool.jobs();
+  fs::path where = report_path.empty() ? root / "build" / "reports" / ("char-" + corner_name + ".json") : report_path;
+  fs::create_directories(where.parent_path());
+  std::ofstream(where) << report.dump(2) << "\n";
+  std::cerr << "wrote " << names.size() << " libraries to " << out.string() << " in " << report["seconds"].get<double>()
+            << " s; report " << where.string() << "\n";
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  CLI::App app{"forecastlib: fresh and aged Liberty for sequential cells, from ngspice"};
+  app.require_subcommand(1);
+  std::string root = ".";
+  app.add_option("--root", root, "project folder with kits/, cells/ and decks/");
+
+  std::string kit_name, corner_name, cells, out, lib, report;
+  int jobs = 0;
+  bool no_cache = false;
+
+  auto* characterize = app.add_subcommand("char", "characterise cells into one Liberty file each");
+  characterize->add_option("--kit", kit_name)->required();
+  characterize->add_option("--corner", corner_name)->required();
+  characterize->add_option("--cells", cells, "comma-separated cell names")->required();
+  characterize->add_option("--out", out)->required();
+  characterize->add_option("--jobs", jobs, "workers (default: the number of cores)");
+  characterize->add_option("--report", report, "run report (default build/reports/char-CORNER.json)");
+  characterize->add_flag("--no-cache", no_cache, "simulate every point again");
+
+  auto* offgrid = app.add_subcommand("offgrid", "check tables between their index values against direct runs");
+  offgrid->add_option("--kit", kit_name)->required();
+  offgrid->add_option("--corner", corner_name)->required();
+  offgrid->add_option("--cells", cells)->required();
+  offgrid->add_option("--lib", lib, "folder of CELL.lib files")->required();
+  offgrid->add_option("--jobs", jobs);
+  offgrid->add_option("--report", report);
+
+  auto* power = app.add_subcommand("powercheck", "check energy and leakage at one point against a hand calculation");
+  power->add_option("--kit", kit_name)->required();
+  power->add_option("--corner", corner_name)->required();
+  power->add_option("--cells", cells)->required();
+  power->add_option("--lib", lib)->required();
+  power->add_option("--report", report);
+
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError& error) {
+    return app.exit(error);
+  }
+
+  try {
+    fs::path project = fs::absolute(root);
+    if (characterize->parsed())
+      return run_char(project, kit_name, corner_name, cells, fs::absolute(out), jobs, !no_cache,
+                      report.empty() ? fs::path() : fs::absolute(report));
+    if (offgrid->parsed()) {
+      auto kit = kit::load(kit_name, project / "kits");
+      spice::Pool pool(jobs, worker_options(kit, project, true));
+      return charz::run_offgrid(project, kit, kit.corner(corner_name), pool, split(cells), fs::absolute(lib),
+                                report.empty() ? project / "build" / "reports" / ("offgrid-" + corner_name + ".json")
+                                               : fs::absolute(report));
+    }
+    if (power->parsed()) {
+      auto kit = kit::load(kit_name, project / "kits");
+      return charz::run_power_check(project, kit, kit.corner(corner_name), split(cells), fs::absolute(lib),
+                                    report.empty() ? project / "build" / "reports" / ("powercheck-" + corner_name + ".json")
+                                                   : fs::absolute(report));
+    }
+  } catch (const std::exception& error) {
+    std::cerr << "forecastlib: " << error.what() << "\n";
+    return 1;
+  }
+  return 2;
+}

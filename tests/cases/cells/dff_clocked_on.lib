@@ -1,0 +1,31 @@
+/* clocked_on is an expression, not a pin. */
+cell (dff_clocked_on) {
+  area : 10;
+  pg_pin (VDD) {
+    voltage_name : VDD;
+    pg_type : primary_power;
+  }
+  pg_pin (VSS) {
+    voltage_name : VSS;
+    pg_type : primary_ground;
+  }
+  ff (IQ,IQN) {
+    clocked_on : "CLK & RESET_B";
+    next_state : "D";
+    clear : "!RESET_B";
+  }
+  pin (Q) {
+    direction : output;
+    function : "IQ";
+  }
+  pin (CLK) {
+    direction : input;
+    clock : true;
+  }
+  pin (D) {
+    direction : input;
+  }
+  pin (RESET_B) {
+    direction : input;
+  }
+}

@@ -1,0 +1,5 @@
+# the string on line 4 is never closed
+name = "garbled"
+pdk = "none"
+root = "/nonexistent/kit
+spiceinit = "spiceinit"

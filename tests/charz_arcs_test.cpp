@@ -1,0 +1,286 @@
+#include "characterize/arcs.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "kit/kit.hpp"
+
+namespace fl::charz {
+namespace {
+
+namespace fs = std::filesystem;
+
+const fs::path kSource = FL_SOURCE_DIR;
+
+CellModel load(const std::string& name) {
+  auto kit = kit::load("ihp-sg13g2", kSource / "kits");
+  auto ports = kit::find_subcircuit(kit.netlist, name).ports;
+  return load_cell(kSource / "cells/ihp-sg13g2" / (name + ".lib"), ports, "VDD", "VSS");
+}
+
+std::string key(const State& state) {
+  std::string text;
+  for (const auto& [pin, value] : state.inputs) text += pin + "=" + std::to_string(value) + " ";
+  return text + "s=" + std::to_string(state.stored);
+}
+
+std::set<std::string> keys(const std::vector<State>& states) {
+  std::set<std::string> found;
+  for (const auto& state : states) found.insert(key(state));
+  return found;
+}
+
+const DelayArc& delay(const Arcs& arcs, const std::string& related, const std::string& type) {
+  for (const auto& arc : arcs.delays)
+    if (arc.related == related && arc.timing_type == type) return arc;
+  throw std::runtime_error("no delay arc " + type + " from " + related);
+}
+
+const ConstraintArc& constraint(const Arcs& arcs, const std::string& type) {
+  for (const auto& arc : arcs.constraints)
+    if (arc.timing_type == type) return arc;
+  throw std::runtime_error("no constraint arc " + type);
+}
+
+const PulseArc& pulse(const Arcs& arcs, const std::string& pin, int level) {
+  for (const auto& arc : arcs.pulses)
+    if (arc.pin == pin && arc.level == level) return arc;
+  throw std::runtime_error("no pulse arc on " + pin);
+}
+
+// sg13g2_dfrbpq_1
+
+class FlipFlopArcs : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    cell = load("sg13g2_dfrbpq_1");
+    arcs = infer_arcs(cell);
+  }
+  CellModel cell;
+  Arcs arcs;
+};
+
+TEST_F(FlipFlopArcs, Counts) {
+  EXPECT_EQ(arcs.delays.size(), 2u);
+  EXPECT_EQ(arcs.constraints.size(), 4u);
+  EXPECT_EQ(arcs.pulses.size(), 3u);
+}
+
+TEST_F(FlipFlopArcs, ClockToOutputBothSenses) {
+  const auto& arc = delay(arcs, "CLK", "rising_edge");
+  EXPECT_EQ(arc.output.pin, "Q");
+  EXPECT_EQ(arc.sense, "non_unate");
+  EXPECT_EQ(arc.when, "");
+  EXPECT_EQ(arc.label(), "CLK->Q");
+  ASSERT_EQ(arc.cases.size(), 2u);
+  EXPECT_EQ(arc.cases[0].output_to, 1);
+  EXPECT_EQ(arc.cases[0].related_to, 1);
+  EXPECT_EQ(keys(arc.cases[0].states), (std::set<std::string>{"CLK=0 D=1 RESET_B=1 s=0"}));
+  EXPECT_EQ(arc.cases[1].output_to, 0);
+  EXPECT_EQ(arc.cases[1].related_to, 1);
+  EXPECT_EQ(keys(arc.cases[1].states), (std::set<std::string>{"CLK=0 D=0 RESET_B=1 s=1"}));
+}
+
+TEST_F(FlipFlopArcs, ClearInFourSideStates) {
+  const auto& arc = delay(arcs, "RESET_B", "clear");
+  EXPECT_EQ(arc.sense, "positive_unate");
+  ASSERT_EQ(arc.cases.size(), 1u);
+  EXPECT_EQ(arc.cases[0].output_to, 0);
+  EXPECT_EQ(arc.cases[0].related_to, 0);
+  EXPECT_EQ(keys(arc.cases[0].states),
+            (std::set<std::string>{"CLK=0 D=0 RESET_B=1 s=1", "CLK=0 D=1 RESET_B=1 s=1", "CLK=1 D=0 RESET_B=1 s=1",
+                                   "CLK=1 D=1 RESET_B=1 s=1"}));
+}
+
+TEST_F(FlipFlopArcs, SetupAndHoldOfDataRising) {
+  for (const char* type : {"setup_rising", "hold_rising"}) {
+    SCOPED_TRACE(type);
+    const auto& arc = constraint(arcs, type);
+    EXPECT_EQ(arc.constrained, "D");
+    EXPECT_EQ(arc.related, "CLK");
+    EXPECT_EQ(arc.related_to, 1);
+    EXPECT_FALSE(arc.latch);
+    ASSERT_EQ(arc.cases.size(), 2u);
+    EXPECT_EQ(arc.cases[0].constrained_to, 1);
+    EXPECT_EQ(key(arc.cases[0].initial), "CLK=0 D=0 RESET_B=1 s=0");
+    EXPECT_EQ(arc.cases[0].output_from, 0);
+    EXPECT_EQ(arc.cases[1].constrained_to, 0);
+    EXPECT_EQ(key(arc.cases[1].initial), "CLK=0 D=1 RESET_B=1 s=1");
+    EXPECT_EQ(arc.cases[1].output_from, 1);
+  }
+  EXPECT_EQ(constraint(arcs, "setup_rising").kind, ConstraintKind::Setup);
+  EXPECT_EQ(constraint(arcs, "hold_rising").kind, ConstraintKind::Hold);
+  EXPECT_EQ(constraint(arcs, "setup_rising").label(), "setup D->CLK");
+}
+
+TEST_F(FlipFlopArcs, RecoveryAndRemovalOfResetRising) {
+  for (const char* type : {"recovery_rising", "removal_rising"}) {
+    SCOPED_TRACE(type);
+    const auto& arc = constraint(arcs, type);
+    EXPECT_EQ(arc.constrained, "RESET_B");
+    EXPECT_EQ(arc.related, "CLK");
+    EXPECT_EQ(arc.related_to, 1);
+    ASSERT_EQ(arc.cases.size(), 1u);
+    EXPECT_EQ(arc.cases[0].constrained_to, 1);
+    EXPECT_EQ(key(arc.cases[0].initial), "CLK=0 D=1 RESET_B=0 s=0");
+    EXPECT_EQ(arc.cases[0].output_from, 0);
+    EXPECT_TRUE(cell.consistent(arc.cases[0].initial));
+  }
+}
+
+TEST_F(FlipFlopArcs, ClockPulsesHighAndLow) {
+  const auto& high = pulse(arcs, "CLK", 1);
+  EXPECT_EQ(high.output_to, 1);
+  EXPECT_FALSE(high.event_on_return);
+  ASSERT_EQ(high.cases.size(), 1u);
+  EXPECT_EQ(key(high.cases[0].initial), "CLK=0 D=1 RESET_B=1 s=0");
+  EXPECT_EQ(high.label(), "pulse high CLK");
+
+  const auto& low = pulse(arcs, "CLK", 0);
+  EXPECT_EQ(low.output_to, 1);
+  EXPECT_TRUE(low.event_on_return);
+  ASSERT_EQ(low.cases.size(), 1u);
+  EXPECT_EQ(key(low.cases[0].initial), "CLK=1 D=1 RESET_B=1 s=0");
+}
+
+TEST_F(FlipFlopArcs, ResetPulseLowInFourStates) {
+  const auto& arc = pulse(arcs, "RESET_B", 0);
+  EXPECT_EQ(arc.output_to, 0);
+  std::vector<State> states;
+  for (const auto& each : arc.cases) states.push_back(each.initial);
+  EXPECT_EQ(states.size(), 4u);
+  EXPECT_EQ(keys(states),
+            (std::set<std::string>{"CLK=0 D=0 RESET_B=1 s=1", "CLK=0 D=1 RESET_B=1 s=1", "CLK=1 D=0 RESET_B=1 s=1",
+                                   "CLK=1 D=1 RESET_B=1 s=1"}));
+}
+
+TEST_F(FlipFlopArcs, EveryInitialStateIsConsistent) {
+  for (const auto& arc : arcs.delays)
+    for (const auto& each : arc.cases)
+      for (const auto& state : each.states) EXPECT_TRUE(cell.consistent(state)) << arc.label() << " " << key(state);
+  for (const auto& arc : arcs.constraints)
+    for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
+  for (const auto& arc : arcs.pulses)
+    for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
+}
+
+// sg13g2_dlhrq_1
+
+class LatchArcs : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    cell = load("sg13g2_dlhrq_1");
+    arcs = infer_arcs(cell);
+  }
+  CellModel cell;
+  Arcs arcs;
+};
+
+TEST_F(LatchArcs, Counts) {
+  EXPECT_EQ(arcs.delays.size(), 4u);
+  EXPECT_EQ(arcs.constraints.size(), 4u);
+  EXPECT_EQ(arcs.pulses.size(), 2u);
+}
+
+TEST_F(LatchArcs, EnableToOutput) {
+  const auto& arc = delay(arcs, "GATE", "rising_edge");
+  EXPECT_EQ(arc.sense, "non_unate");
+  ASSERT_EQ(arc.cases.size(), 2u);
+  EXPECT_EQ(arc.cases[0].output_to, 1);
+  EXPECT_EQ(keys(arc.cases[0].states), (std::set<std::string>{"D=1 GATE=0 RESET_B=1 s=0"}));
+  EXPECT_EQ(arc.cases[1].output_to, 0);
+  EXPECT_EQ(keys(arc.cases[1].states), (std::set<std::string>{"D=0 GATE=0 RESET_B=1 s=1"}));
+}
+
+TEST_F(LatchArcs, DataThroughTheOpenLatch) {
+  const auto& arc = delay(arcs, "D", "combinational");
+  EXPECT_EQ(arc.sense, "positive_unate");
+  EXPECT_EQ(arc.when, "");
+  ASSERT_EQ(arc.cases.size(), 2u);
+  EXPECT_EQ(arc.cases[0].output_to, 1);
+  EXPECT_EQ(arc.cases[0].related_to, 1);
+  EXPECT_EQ(keys(arc.cases[0].states), (std::set<std::string>{"D=0 GATE=1 RESET_B=1 s=0"}));
+  EXPECT_EQ(arc.cases[1].output_to, 0);
+  EXPECT_EQ(arc.cases[1].related_to, 0);
+  EXPECT_EQ(keys(arc.cases[1].states), (std::set<std::string>{"D=1 GATE=1 RESET_B=1 s=1"}));
+}
+
+TEST_F(LatchArcs, ClearInThreeSideStates) {
+  const auto& arc = delay(arcs, "RESET_B", "clear");
+  EXPECT_EQ(arc.sense, "positive_unate");
+  ASSERT_EQ(arc.cases.size(), 1u);
+  EXPECT_EQ(arc.cases[0].output_to, 0);
+  EXPECT_EQ(keys(arc.cases[0].states),
+            (std::set<std::string>{"D=1 GATE=1 RESET_B=1 s=1", "D=0 GATE=0 RESET_B=1 s=1", "D=1 GATE=0 RESET_B=1 s=1"}));
+}
+
+TEST_F(LatchArcs, ReleaseIntoAnOpenLatch) {
+  const auto& arc = delay(arcs, "RESET_B", "combinational_rise");
+  EXPECT_EQ(arc.sense, "positive_unate");
+  EXPECT_EQ(arc.when, "GATE&D");
+  ASSERT_EQ(arc.cases.size(), 1u);
+  EXPECT_EQ(arc.cases[0].output_to, 1);
+  EXPECT_EQ(arc.cases[0].related_to, 1);
+  EXPECT_EQ(keys(arc.cases[0].states), (std::set<std::string>{"D=1 GATE=1 RESET_B=0 s=0"}));
+}
+
+TEST_F(LatchArcs, ConstraintsAgainstTheClosingEdge) {
+  for (const char* type : {"setup_falling", "hold_falling"}) {
+    SCOPED_TRACE(type);
+    const auto& arc = constraint(arcs, type);
+    EXPECT_EQ(arc.constrained, "D");
+    EXPECT_EQ(arc.related, "GATE");
+    EXPECT_EQ(arc.related_to, 0);
+    EXPECT_TRUE(arc.latch);
+    ASSERT_EQ(arc.cases.size(), 2u);
+    EXPECT_EQ(arc.cases[0].constrained_to, 1);
+    EXPECT_EQ(key(arc.cases[0].initial), "D=0 GATE=1 RESET_B=1 s=0");
+    EXPECT_EQ(arc.cases[1].constrained_to, 0);
+    EXPECT_EQ(key(arc.cases[1].initial), "D=1 GATE=1 RESET_B=1 s=1");
+  }
+  for (const char* type : {"recovery_falling", "removal_falling"}) {
+    SCOPED_TRACE(type);
+    const auto& arc = constraint(arcs, type);
+    EXPECT_EQ(arc.constrained, "RESET_B");
+    EXPECT_EQ(arc.related, "GATE");
+    EXPECT_EQ(arc.related_to, 0);
+    ASSERT_EQ(arc.cases.size(), 1u);
+    EXPECT_EQ(arc.cases[0].constrained_to, 1);
+    EXPECT_EQ(key(arc.cases[0].initial), "D=1 GATE=1 RESET_B=0 s=0");
+  }
+}
+
+TEST_F(LatchArcs, EnableHighPulseOnly) {
+  const auto& arc = pulse(arcs, "GATE", 1);
+  EXPECT_EQ(arc.output_to, 1);
+  EXPECT_FALSE(arc.event_on_return);
+  ASSERT_EQ(arc.cases.size(), 1u);
+  EXPECT_EQ(key(arc.cases[0].initial), "D=1 GATE=0 RESET_B=1 s=0");
+  EXPECT_THROW(pulse(arcs, "GATE", 0), std::runtime_error);
+}
+
+TEST_F(LatchArcs, ResetPulseLowInTwoClosedStates) {
+  const auto& arc = pulse(arcs, "RESET_B", 0);
+  EXPECT_EQ(arc.output_to, 0);
+  std::vector<State> states;
+  for (const auto& each : arc.cases) states.push_back(each.initial);
+  EXPECT_EQ(states.size(), 2u);
+  EXPECT_EQ(keys(states), (std::set<std::string>{"D=0 GATE=0 RESET_B=1 s=1", "D=1 GATE=0 RESET_B=1 s=1"}));
+}
+
+TEST_F(LatchArcs, EveryInitialStateIsConsistent) {
+  for (const auto& arc : arcs.delays)
+    for (const auto& each : arc.cases)
+      for (const auto& state : each.states) EXPECT_TRUE(cell.consistent(state)) << arc.label() << " " << key(state);
+  for (const auto& arc : arcs.constraints)
+    for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
+  for (const auto& arc : arcs.pulses)
+    for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
+}
+
+}  // namespace
+}  // namespace fl::charz

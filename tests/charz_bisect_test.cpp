@@ -1,0 +1,209 @@
+#include "characterize/bisect.hpp"
+
+#include <gtest/gtest.h>
+
+#include <string>
+#include <vector>
+
+namespace fl::charz {
+namespace {
+
+constexpr double ps = 1e-12;
+
+// a trial with a sharp boundary that records every probe
+struct Recorder {
+  Recorder(double boundary_at, bool larger) : boundary(boundary_at), larger_passes(larger) {}
+
+  double boundary;
+  bool larger_passes;
+  std::vector<double> probes;
+
+  std::function<bool(double)> trial() {
+    return [this](double x) {
+      probes.push_back(x);
+      return larger_passes ? x >= boundary : x <= boundary;
+    };
+  }
+};
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// bisect
+
+TEST(Bisect, ConvergesToThePassingSideLargerPasses) {
+  Recorder recorder{123.4 * ps, true};
+  auto result = bisect(recorder.trial(), 300 * ps, 0, 0.25 * ps);
+  EXPECT_GE(result.value, 123.4 * ps);
+  EXPECT_LE(result.value - 123.4 * ps, 0.25 * ps);
+  EXPECT_LT(result.failing, 123.4 * ps);
+  EXPECT_LE(result.value - result.failing, 0.25 * ps);
+  EXPECT_EQ(result.trials, static_cast<int>(recorder.probes.size()));
+}
+
+TEST(Bisect, ConvergesToThePassingSideSmallerPasses) {
+  Recorder recorder{-41.7 * ps, false};
+  auto result = bisect(recorder.trial(), -200 * ps, 100 * ps, 0.25 * ps);
+  EXPECT_LE(result.value, -41.7 * ps);
+  EXPECT_LE(-41.7 * ps - result.value, 0.25 * ps);
+  EXPECT_GT(result.failing, -41.7 * ps);
+}
+
+TEST(Bisect, BothEndsAreSimulatedBeforeAnyMidpoint) {
+  Recorder recorder{123.4 * ps, true};
+  bisect(recorder.trial(), 300 * ps, 0, 0.25 * ps);
+  ASSERT_GE(recorder.probes.size(), 3u);
+  EXPECT_DOUBLE_EQ(recorder.probes[0], 300 * ps);
+  EXPECT_DOUBLE_EQ(recorder.probes[1], 0);
+  EXPECT_DOUBLE_EQ(recorder.probes[2], 150 * ps);
+}
+
+TEST(Bisect, BothEndsPassingIsRefusedNamingBothOutcomes) {
+  Recorder recorder{-10 * ps, true};
+  try {
+    bisect(recorder.trial(), 300 * ps, 0, 0.25 * ps);
+    ADD_FAILURE() << "no BracketError";
+  } catch (const BracketError& error) {
+    std::string text = error.what();
+    EXPECT_TRUE(contains(text, "300 ps passes")) << text;
+    EXPECT_TRUE(contains(text, "0 ps passes")) << text;
+  }
+  EXPECT_EQ(recorder.probes.size(), 2u);
+}
+
+TEST(Bisect, BothEndsFailingIsRefusedNamingBothOutcomes) {
+  Recorder recorder{400 * ps, true};
+  try {
+    bisect(recorder.trial(), 300 * ps, 0, 0.25 * ps);
+    ADD_FAILURE() << "no BracketError";
+  } catch (const BracketError& error) {
+    std::string text = error.what();
+    EXPECT_TRUE(contains(text, "300 ps fails")) << text;
+    EXPECT_TRUE(contains(text, "0 ps fails")) << text;
+  }
+  EXPECT_EQ(recorder.probes.size(), 2u);
+}
+
+TEST(Bisect, SwappedEndsAreRefused) {
+  Recorder recorder{123.4 * ps, true};
+  EXPECT_THROW(bisect(recorder.trial(), 0, 300 * ps, 0.25 * ps), BracketError);
+}
+
+TEST(Bisect, StepLimitExactlyEnoughAndOnePast) {
+  // 256 ps to 1.01 ps takes exactly 8 halvings
+  Recorder enough{100.3 * ps, true};
+  auto result = bisect(enough.trial(), 256 * ps, 0, 1.01 * ps, 8);
+  EXPECT_EQ(result.trials, 10);
+
+  Recorder short_of{100.3 * ps, true};
+  EXPECT_THROW(bisect(short_of.trial(), 256 * ps, 0, 1.01 * ps, 7), BracketError);
+}
+
+// bisect_near
+
+TEST(BisectNear, GuessOnTheFailingSideWidensUpward) {
+  // boundary 100 ps, guess 20 +- 10 ps: 30 and 10 both fail, then 50, 90, 170
+  Recorder recorder{100 * ps, true};
+  auto result = bisect_near(recorder.trial(), 20 * ps, 10 * ps, true, -1e-9, 1e-9, 0.25 * ps);
+  ASSERT_GE(recorder.probes.size(), 5u);
+  std::vector<double> widening(recorder.probes.begin(), recorder.probes.begin() + 5);
+  std::vector<double> expected{30 * ps, 10 * ps, 50 * ps, 90 * ps, 170 * ps};
+  for (size_t k = 0; k < expected.size(); ++k) EXPECT_NEAR(widening[k], expected[k], 1e-6 * ps) << k;
+  EXPECT_GE(result.value, 100 * ps);
+  EXPECT_LE(result.value - 100 * ps, 0.25 * ps);
+  EXPECT_LT(result.failing, 100 * ps);
+  EXPECT_EQ(result.trials, static_cast<int>(recorder.probes.size()));
+  // 80 ps bracket to 0.25 ps: 9 halvings
+  EXPECT_EQ(result.trials, 5 + 9);
+}
+
+TEST(BisectNear, GuessOnThePassingSideWidensDownward) {
+  // boundary 100 ps, guess 300 +- 20 ps: 320 and 280 pass, then 240, 160, 0
+  Recorder recorder{100 * ps, true};
+  auto result = bisect_near(recorder.trial(), 300 * ps, 20 * ps, true, -1e-9, 1e-9, 0.25 * ps);
+  ASSERT_GE(recorder.probes.size(), 5u);
+  std::vector<double> expected{320 * ps, 280 * ps, 240 * ps, 160 * ps, 0};
+  for (size_t k = 0; k < expected.size(); ++k) EXPECT_NEAR(recorder.probes[k], expected[k], 1e-6 * ps) << k;
+  EXPECT_GE(result.value, 100 * ps);
+  EXPECT_LE(result.value - 100 * ps, 0.25 * ps);
+  EXPECT_EQ(result.trials, static_cast<int>(recorder.probes.size()));
+  // 160 ps bracket to 0.25 ps: 10 halvings
+  EXPECT_EQ(result.trials, 5 + 10);
+}
+
+TEST(BisectNear, SmallerPassesWidensFromBothSides) {
+  Recorder low{-47 * ps, false};
+  auto from_below = bisect_near(low.trial(), -200 * ps, 10 * ps, false, -1e-9, 1e-9, 0.25 * ps);
+  EXPECT_LE(from_below.value, -47 * ps);
+  EXPECT_LE(-47 * ps - from_below.value, 0.25 * ps);
+  EXPECT_GT(from_below.failing, -47 * ps);
+
+  Recorder high{-47 * ps, false};
+  auto from_above = bisect_near(high.trial(), 100 * ps, 10 * ps, false, -1e-9, 1e-9, 0.25 * ps);
+  EXPECT_LE(from_above.value, -47 * ps);
+  EXPECT_LE(-47 * ps - from_above.value, 0.25 * ps);
+  EXPECT_GT(from_above.failing, -47 * ps);
+}
+
+TEST(BisectNear, GoodGuessNeedsNoWidening) {
+  Recorder recorder{100 * ps, true};
+  auto result = bisect_near(recorder.trial(), 102 * ps, 8 * ps, true, 0, 1e-9, 0.25 * ps);
+  EXPECT_NEAR(recorder.probes[0], 110 * ps, 1e-6 * ps);
+  EXPECT_NEAR(recorder.probes[1], 94 * ps, 1e-6 * ps);
+  EXPECT_NEAR(recorder.probes[2], 102 * ps, 1e-6 * ps);
+  EXPECT_GE(result.value, 100 * ps);
+}
+
+TEST(BisectNear, ProbesStayWithinTheLimits) {
+  // boundary 95 ps, highest 100 ps: the 170 ps probe is clamped and passes there
+  Recorder recorder{95 * ps, true};
+  auto result = bisect_near(recorder.trial(), 20 * ps, 10 * ps, true, 0, 100 * ps, 0.25 * ps);
+  for (double probe : recorder.probes) {
+    EXPECT_GE(probe, 0);
+    EXPECT_LE(probe, 100 * ps);
+  }
+  EXPECT_GE(result.value, 95 * ps);
+  EXPECT_LE(result.value - 95 * ps, 0.25 * ps);
+
+  Recorder low{5 * ps, true};
+  bisect_near(low.trial(), 300 * ps, 20 * ps, true, 2 * ps, 1e-9, 0.25 * ps);
+  for (double probe : low.probes) EXPECT_GE(probe, 2 * ps);
+}
+
+TEST(BisectNear, BoundaryBeyondTheLimitThrows) {
+  Recorder recorder{150 * ps, true};
+  EXPECT_THROW(bisect_near(recorder.trial(), 20 * ps, 10 * ps, true, 0, 100 * ps, 0.25 * ps), BracketError);
+  for (double probe : recorder.probes) EXPECT_LE(probe, 100 * ps);
+}
+
+TEST(BisectNear, WideningLimitExactlyEnoughAndOnePast) {
+  // boundary 300 ps from 20 +- 10 ps: 30, 10, then 50, 90, 170, 330 needs 4 widenings
+  Recorder enough{300 * ps, true};
+  auto result = bisect_near(enough.trial(), 20 * ps, 10 * ps, true, -1e-9, 1e-9, 0.25 * ps, 4);
+  EXPECT_GE(result.value, 300 * ps);
+
+  Recorder short_of{300 * ps, true};
+  try {
+    bisect_near(short_of.trial(), 20 * ps, 10 * ps, true, -1e-9, 1e-9, 0.25 * ps, 3);
+    ADD_FAILURE() << "no BracketError";
+  } catch (const BracketError& error) {
+    std::string text = error.what();
+    EXPECT_TRUE(contains(text, "fails")) << text;
+  }
+  EXPECT_EQ(short_of.probes.size(), 2u + 3u);
+}
+
+TEST(BisectNear, StepLimitThrows) {
+  Recorder recorder{100.3 * ps, true};
+  // 256 ps to 1.01 ps takes 8 halvings
+  EXPECT_THROW(bisect_near(recorder.trial(), 100 * ps, 128 * ps, true, -1e-9, 1e-9, 1.01 * ps, 6, 7), BracketError);
+}
+
+TEST(BisectNear, EmptyRangeIsRefused) {
+  Recorder recorder{100 * ps, true};
+  EXPECT_THROW(bisect_near(recorder.trial(), 100 * ps, 10 * ps, true, 200 * ps, 200 * ps, 0.25 * ps), BracketError);
+  EXPECT_THROW(bisect_near(recorder.trial(), 100 * ps, 0, true, 0, 1e-9, 0.25 * ps), BracketError);
+  EXPECT_TRUE(recorder.probes.empty());
+}
+
+}  // namespace
+}  // namespace fl::charz

@@ -1,0 +1,242 @@
+#include "characterize/trial.hpp"
+
+#include <gtest/gtest.h>
+
+#include <utility>
+#include <vector>
+
+namespace fl::charz {
+namespace {
+
+constexpr double kVdd = 1.2;
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+
+struct Wave {
+  spice::Samples time, value;
+};
+
+// piecewise-linear waveform through the corners, sampled every 5 ps like a transient
+Wave pwl(const std::vector<std::pair<double, double>>& corners) {
+  Wave wave;
+  for (size_t k = 0; k + 1 < corners.size(); ++k) {
+    auto [t0, v0] = corners[k];
+    auto [t1, v1] = corners[k + 1];
+    for (double t = t0; t < t1 - 1e-15; t += 5 * ps) {
+      wave.time.push_back(t);
+      wave.value.push_back(v0 + (v1 - v0) * (t - t0) / (t1 - t0));
+    }
+  }
+  wave.time.push_back(corners.back().first);
+  wave.value.push_back(corners.back().second);
+  return wave;
+}
+
+// an output edge with its 50 % point `delay` after an event at 1 ns, 200 ps long, run to 3 ns
+Wave edge(int from, double delay) {
+  double old_rail = from ? kVdd : 0, new_rail = from ? 0 : kVdd;
+  double middle = 1 * ns + delay;
+  return pwl({{0, old_rail}, {middle - 100 * ps, old_rail}, {middle + 100 * ps, new_rail}, {3 * ns, new_rail}});
+}
+
+EdgeRule edge_rule(int from, double reference) {
+  EdgeRule rule;
+  rule.from = from;
+  rule.t_event = 1 * ns;
+  rule.reference_delay = reference;
+  rule.t_end = 3 * ns;
+  return rule;
+}
+
+SteadyRule steady_rule(int level) {
+  SteadyRule rule;
+  rule.level = level;
+  rule.t_start = 0.5 * ns;
+  rule.t_end = 3 * ns;
+  return rule;
+}
+
+// a steady rail with a triangular excursion of `fraction` of the rail toward the other one at 1.5 ns
+Wave runt(int level, double fraction) {
+  double rail = level ? kVdd : 0;
+  double peak = level ? kVdd * (1 - fraction) : kVdd * fraction;
+  return pwl({{0, rail}, {1.4 * ns, rail}, {1.5 * ns, peak}, {1.6 * ns, rail}, {3 * ns, rail}});
+}
+
+// clean edges
+
+TEST(TrialEdge, CleanRisingEdgePasses) {
+  auto wave = edge(0, 300 * ps);
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+  EXPECT_TRUE(verdict.pass) << verdict.reason;
+  EXPECT_NEAR(verdict.delay, 300 * ps, 1e-3 * ps);
+}
+
+TEST(TrialEdge, CleanFallingEdgePasses) {
+  auto wave = edge(1, 250 * ps);
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(1, 300 * ps));
+  EXPECT_TRUE(verdict.pass) << verdict.reason;
+  EXPECT_NEAR(verdict.delay, 250 * ps, 1e-3 * ps);
+}
+
+TEST(TrialEdge, WrongSenseIsNoEdge) {
+  auto wave = edge(1, 300 * ps);
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+  EXPECT_FALSE(verdict.pass);
+}
+
+// pushout against a 300 ps reference, limit 330 ps
+
+TEST(TrialEdge, PushoutJustInsidePassesBothSenses) {
+  for (int from : {0, 1}) {
+    SCOPED_TRACE(from ? "falling" : "rising");
+    auto wave = edge(from, 329.9 * ps);
+    auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(from, 300 * ps));
+    EXPECT_TRUE(verdict.pass) << verdict.reason;
+    EXPECT_NEAR(verdict.delay, 329.9 * ps, 1e-3 * ps);
+  }
+}
+
+TEST(TrialEdge, PushoutJustPastFailsBothSenses) {
+  for (int from : {0, 1}) {
+    SCOPED_TRACE(from ? "falling" : "rising");
+    auto wave = edge(from, 330.1 * ps);
+    auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(from, 300 * ps));
+    EXPECT_FALSE(verdict.pass);
+    EXPECT_NE(verdict.reason.find("pushed out"), std::string::npos) << verdict.reason;
+  }
+}
+
+// edges that do not settle
+
+TEST(TrialEdge, ClippedPulseThatFallsBackFails) {
+  // reaches the new rail, then is pulled back to the old one
+  auto wave = pwl({{0, 0}, {1.2 * ns, 0}, {1.4 * ns, kVdd}, {1.5 * ns, kVdd}, {1.7 * ns, 0}, {3 * ns, 0}});
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_FALSE(verdict.reason.empty());
+}
+
+TEST(TrialEdge, ClippedFallingPulseFails) {
+  auto wave = pwl({{0, kVdd}, {1.2 * ns, kVdd}, {1.4 * ns, 0}, {1.5 * ns, 0}, {1.7 * ns, kVdd}, {3 * ns, kVdd}});
+  EXPECT_FALSE(judge(wave.time, wave.value, kVdd, edge_rule(1, 300 * ps)).pass);
+}
+
+TEST(TrialEdge, DipBackBelowHalfFails) {
+  auto wave = pwl({{0, 0}, {1.2 * ns, 0}, {1.35 * ns, 1.0}, {1.45 * ns, 0.5}, {1.6 * ns, kVdd}, {3 * ns, kVdd}});
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_NE(verdict.reason.find("returned"), std::string::npos) << verdict.reason;
+}
+
+TEST(TrialEdge, DropOutOfTheNewRailBandFails) {
+  // stays above 50 % but leaves the 10 % band after reaching the rail
+  auto wave = pwl({{0, 0}, {1.2 * ns, 0}, {1.4 * ns, kVdd}, {1.8 * ns, kVdd}, {1.9 * ns, 0.9}, {2.0 * ns, kVdd},
+                   {3 * ns, kVdd}});
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+  EXPECT_FALSE(verdict.pass);
+}
+
+TEST(TrialEdge, EdgeShortOfTheRailBandFails) {
+  // 1.0 V is 0.2 V short of the rail, outside the 0.12 V band
+  auto wave = pwl({{0, 0}, {1.2 * ns, 0}, {1.4 * ns, 1.0}, {3 * ns, 1.0}});
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_NE(verdict.reason.find("never reached"), std::string::npos) << verdict.reason;
+
+  auto falling = pwl({{0, kVdd}, {1.2 * ns, kVdd}, {1.4 * ns, 0.2}, {3 * ns, 0.2}});
+  EXPECT_FALSE(judge(falling.time, falling.value, kVdd, edge_rule(1, 300 * ps)).pass);
+}
+
+TEST(TrialEdge, OutputMovingBeforeTheEventFails) {
+  // a 0.3 V bump at 0.6 ns, before the 1 ns event, then a clean edge
+  auto wave = pwl({{0, 0}, {0.5 * ns, 0}, {0.6 * ns, 0.3}, {0.7 * ns, 0}, {1.2 * ns, 0}, {1.4 * ns, kVdd},
+                   {3 * ns, kVdd}});
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_NE(verdict.reason.find("before the event"), std::string::npos) << verdict.reason;
+}
+
+TEST(TrialEdge, EdgeAfterTheWindowFails) {
+  auto wave = edge(0, 300 * ps);
+  auto rule = edge_rule(0, 300 * ps);
+  rule.t_end = 1.25 * ns;
+  EXPECT_FALSE(judge(wave.time, wave.value, kVdd, rule).pass);
+}
+
+TEST(TrialEdge, WindowOutsideTheRunFails) {
+  auto wave = edge(0, 300 * ps);
+  auto rule = edge_rule(0, 300 * ps);
+  rule.t_end = 3.1 * ns;
+  auto verdict = judge(wave.time, wave.value, kVdd, rule);
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_NE(verdict.reason.find("outside the run"), std::string::npos) << verdict.reason;
+
+  rule.t_end = 0.9 * ns;
+  EXPECT_FALSE(judge(wave.time, wave.value, kVdd, rule).pass);
+}
+
+// steady outcomes
+
+TEST(TrialSteady, FlatRailsPass) {
+  for (int level : {0, 1}) {
+    SCOPED_TRACE(level);
+    auto wave = runt(level, 0);
+    auto verdict = judge(wave.time, wave.value, kVdd, steady_rule(level));
+    EXPECT_TRUE(verdict.pass) << verdict.reason;
+  }
+}
+
+TEST(TrialSteady, ReturningRuntOfThirtyPercentFails) {
+  for (int level : {0, 1}) {
+    SCOPED_TRACE(level);
+    auto wave = runt(level, 0.30);
+    auto verdict = judge(wave.time, wave.value, kVdd, steady_rule(level));
+    EXPECT_FALSE(verdict.pass);
+    EXPECT_NE(verdict.reason.find("moved"), std::string::npos) << verdict.reason;
+  }
+}
+
+TEST(TrialSteady, WiggleOfNinePercentPasses) {
+  for (int level : {0, 1}) {
+    SCOPED_TRACE(level);
+    auto wave = runt(level, 0.09);
+    auto verdict = judge(wave.time, wave.value, kVdd, steady_rule(level));
+    EXPECT_TRUE(verdict.pass) << verdict.reason;
+  }
+}
+
+TEST(TrialSteady, WiggleOfElevenPercentFails) {
+  for (int level : {0, 1}) {
+    SCOPED_TRACE(level);
+    auto wave = runt(level, 0.11);
+    EXPECT_FALSE(judge(wave.time, wave.value, kVdd, steady_rule(level)).pass);
+  }
+}
+
+TEST(TrialSteady, WrongRailFails) {
+  auto wave = runt(1, 0);
+  EXPECT_FALSE(judge(wave.time, wave.value, kVdd, steady_rule(0)).pass);
+}
+
+TEST(TrialSteady, RuntOutsideTheWindowIsIgnored) {
+  auto wave = runt(0, 0.30);
+  auto rule = steady_rule(0);
+  rule.t_start = 1.7 * ns;
+  EXPECT_TRUE(judge(wave.time, wave.value, kVdd, rule).pass);
+}
+
+TEST(TrialSteady, WindowOutsideTheRunFails) {
+  auto wave = runt(0, 0);
+  auto rule = steady_rule(0);
+  rule.t_end = 3.1 * ns;
+  auto verdict = judge(wave.time, wave.value, kVdd, rule);
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_NE(verdict.reason.find("outside the run"), std::string::npos) << verdict.reason;
+
+  rule.t_end = rule.t_start;
+  EXPECT_FALSE(judge(wave.time, wave.value, kVdd, rule).pass);
+}
+
+}  // namespace
+}  // namespace fl::charz
