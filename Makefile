@@ -4,20 +4,30 @@ CORNER  ?= tt
 CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
 JOBS    ?= $(shell nproc)
 BUILD   ?= build
-PACKAGES = cmake g++ make libgtest-dev libgmock-dev libeigen3-dev libcli11-dev \
+PACKAGES = cmake g++ make ccache patch libgtest-dev libgmock-dev libeigen3-dev libcli11-dev \
            nlohmann-json3-dev libtomlplusplus-dev libssl-dev
 
 export PDK_ROOT ?= /opt/pdk
+# signoff's fault runs rebuild a patched copy of the project; ccache keyed on paths relative to
+# the copy's root lets them recompile only the patched file
+export CCACHE_BASEDIR = $(CURDIR)
+export CCACHE_DIR = $(CURDIR)/$(BUILD)/ccache
+CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char check offgrid powercheck signoff clean
+.PHONY: deps build test char check offgrid powercheck signoff fault-build clean
 
 deps:
 	apt-get update
 	apt-get install -y --no-install-recommends $(PACKAGES)
 
 build:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake -S . -B $(BUILD) $(CMAKE_FLAGS)
 	cmake --build $(BUILD) -j $(JOBS)
+
+# a second build tree, because a copied tree's CMake cache still names the original folder
+fault-build:
+	cmake -S . -B $(BUILD)/fault $(CMAKE_FLAGS)
+	cmake --build $(BUILD)/fault -j $(JOBS)
 
 # the main job: characterise the first cells into lib/
 char: build

@@ -104,7 +104,7 @@ TEST_F(FlipFlopArcs, SetupAndHoldOfDataRising) {
     EXPECT_EQ(arc.related, "CLK");
     EXPECT_EQ(arc.related_to, 1);
     EXPECT_FALSE(arc.latch);
-    ASSERT_EQ(arc.cases.size(), 2u);
+    ASSERT_GE(arc.cases.size(), 2u);
     EXPECT_EQ(arc.cases[0].constrained_to, 1);
     EXPECT_EQ(key(arc.cases[0].initial), "CLK=0 D=0 RESET_B=1 s=0");
     EXPECT_EQ(arc.cases[0].output_from, 0);
@@ -112,6 +112,21 @@ TEST_F(FlipFlopArcs, SetupAndHoldOfDataRising) {
     EXPECT_EQ(key(arc.cases[1].initial), "CLK=0 D=1 RESET_B=1 s=1");
     EXPECT_EQ(arc.cases[1].output_from, 1);
   }
+  // setup is judged by the output edge; hold by a steady output, and from the opposite stored
+  // value by the edge that replaces it
+  const auto& setup = constraint(arcs, "setup_rising");
+  ASSERT_EQ(setup.cases.size(), 2u);
+  EXPECT_TRUE(setup.cases[0].edge && setup.cases[1].edge);
+  const auto& hold = constraint(arcs, "hold_rising");
+  ASSERT_EQ(hold.cases.size(), 4u);
+  EXPECT_FALSE(hold.cases[0].edge || hold.cases[1].edge);
+  EXPECT_TRUE(hold.cases[2].edge && hold.cases[3].edge);
+  EXPECT_EQ(hold.cases[2].constrained_to, 1);
+  EXPECT_EQ(key(hold.cases[2].initial), "CLK=0 D=0 RESET_B=1 s=1");
+  EXPECT_EQ(hold.cases[2].output_from, 1);
+  EXPECT_EQ(hold.cases[3].constrained_to, 0);
+  EXPECT_EQ(key(hold.cases[3].initial), "CLK=0 D=1 RESET_B=1 s=0");
+  EXPECT_EQ(hold.cases[3].output_from, 0);
   EXPECT_EQ(constraint(arcs, "setup_rising").kind, ConstraintKind::Setup);
   EXPECT_EQ(constraint(arcs, "hold_rising").kind, ConstraintKind::Hold);
   EXPECT_EQ(constraint(arcs, "setup_rising").label(), "setup D->CLK");

@@ -167,11 +167,11 @@ TEST(MeasureEdge, RisingOutputDelaySlewAndEnergy) {
   EXPECT_TRUE(result["complete"].get<bool>());
   EXPECT_NEAR(result["delay"].get<double>(), 300 * ps, 1e-6 * ps);
   EXPECT_NEAR(result["transition"].get<double>(), 120 * ps, 1e-6 * ps);
-  // the window ends 0.12 ps before the triangle does, which leaves out 1e-4 fJ
+  // the window ends 0.19 ps before the triangle does, which leaves out 2e-4 fJ
   EXPECT_NEAR(result["energy"].get<double>(), 24 * fJ, 1e-3 * fJ);
-  // from the 80 % point at 1360 ps the current's largest excursion is 2 mA * 120 / 190 = 1.263 mA;
-  // within 0.1 % of it, 1.263 uA, from 0.12 ps before the triangle ends at 1480 ps
-  EXPECT_NEAR(result["window_end"].get<double>(), 1479.88 * ps, 0.01 * ps);
+  // the band is 0.1 % of the run's 2 mA current swing, 2 uA, which the falling side of the
+  // triangle (2 mA over 190 ps) reaches 0.19 ps before it ends at 1480 ps
+  EXPECT_NEAR(result["window_end"].get<double>(), 1479.81 * ps, 0.01 * ps);
 }
 
 TEST(MeasureEdge, FallingOutputKeepsTheLoadTerm) {

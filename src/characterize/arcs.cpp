@@ -137,12 +137,24 @@ void add_constraints(const CellModel& cell, const Output& output, Arcs& arcs) {
       c.constrained_to = to;
       c.initial.inputs = quiet;
       c.initial.inputs[cell.clock.pin] = related_from;
-      // setup starts from the opposite stored value, so the correct outcome is an edge;
-      // hold starts with the old data stored, so the correct outcome is a steady output
+      // setup captures data that differs from the stored value, so the correct outcome is an
+      // edge; hold starts with the old data stored, so the correct outcome is a steady output
       c.initial.inputs[cell.data] = 1 - to;
       c.initial.stored = 1 - to;
       c.output_from = cell.output_value(output, c.initial.stored);
+      c.edge = kind == ConstraintKind::Setup;
       arc.cases.push_back(c);
+    }
+    // a flip-flop's hold must also let the old data replace an opposite stored value, with an
+    // edge that arrives in time and stays; a latch that is open already holds its data
+    if (kind == ConstraintKind::Hold && ff) {
+      for (int to : {1, 0}) {
+        ConstraintCase c = arc.cases[to ? 0 : 1];
+        c.initial.stored = to;
+        c.output_from = cell.output_value(output, c.initial.stored);
+        c.edge = true;
+        arc.cases.push_back(c);
+      }
     }
     arcs.constraints.push_back(arc);
   }
@@ -168,6 +180,7 @@ void add_constraints(const CellModel& cell, const Output& output, Arcs& arcs) {
       c.initial.inputs[cell.data] = is_clear ? 1 : 0;
       c.initial.stored = is_clear ? 0 : 1;
       c.output_from = cell.output_value(output, c.initial.stored);
+      c.edge = kind == ConstraintKind::Recovery;
       arc.cases.push_back(c);
       arcs.constraints.push_back(arc);
     }

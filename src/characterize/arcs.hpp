@@ -26,10 +26,12 @@ struct DelayArc {
 
 enum class ConstraintKind { Setup, Hold, Recovery, Removal };
 
+// One trial start; a table holds the largest value over the cases of its direction.
 struct ConstraintCase {
   int constrained_to = 1;         // 1: rise_constraint
   State initial;
   int output_from = 0;            // level of the watched output before the event
+  bool edge = false;              // output-edge rule, else steady-output rule
 };
 
 struct ConstraintArc {

@@ -17,15 +17,18 @@ namespace {
 
 constexpr double kStart = 20e-12;            // first ramp starts here
 constexpr double kStateStep = 20e-12;
+// a flip-flop's clock returns with this slew, so a slow constrained edge does not stretch every run
+constexpr double kReturnSlew = 20e-12;
 
 double half(double slew) { return slew / 1.2; }
 
 // rough output slew for the step ceiling; only the run length and step depend on it
 double transition_estimate(double load) { return 15e-12 + 4.2e3 * load; }
 
+// with reltol 1e-4 this keeps the delay and slew within 0.1 ps of a run at half the step
 double delay_step(double load) {
-  double picoseconds = std::sqrt(2.0 * transition_estimate(load) * 1e12);
-  return std::clamp(picoseconds, 4.0, 50.0) * 1e-12;
+  double picoseconds = 0.35 * std::sqrt(transition_estimate(load) * 1e12);
+  return std::clamp(picoseconds, 1.0, 12.5) * 1e-12;
 }
 
 std::string point_label(const GridPoint& point) {
@@ -48,12 +51,14 @@ struct CellWork {
   Arcs arcs;
   std::map<std::string, std::map<std::string, double>> voltages;   // by state_key
   std::vector<std::vector<std::unique_ptr<Refiner>>> delay_grids;        // arc, case
-  std::vector<std::vector<std::unique_ptr<Refiner>>> constraint_grids;   // arc, case
+  std::vector<std::map<int, std::unique_ptr<Refiner>>> constraint_grids; // arc, constrained edge (1 rise)
   std::vector<std::unique_ptr<Refiner>> pulse_grids;
   std::map<size_t, std::map<GridPoint, std::pair<double, double>>> energy;   // delay arc -> point -> rise, fall
   std::vector<std::pair<State, double>> leakage;
   std::map<std::string, std::vector<PassiveResult>> passive;
   std::map<std::string, std::vector<std::pair<GridPoint, double>>> known;    // constraint series -> values so far
+  std::map<std::string, double> references;                                 // delays with a distant data edge
+  std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
   nlohmann::json report = nlohmann::json::object();
 };
 
@@ -94,6 +99,7 @@ void Characterizer::add_cell(const std::string& name) {
   cell->context.corner = &corner_;
   cell->context.subckt = subckt.text;
   cell->context.decks_dir = options_.root / "decks";
+  cell->context.options = options_.spice_options;
   cell->arcs = infer_arcs(cell->model);
   cells_.push_back(std::move(cell));
   auto& added = *cells_.back();
@@ -142,7 +148,7 @@ void Characterizer::settle_states(Batch& batch) {
     for (const auto& state : cell.model.all_states()) need(state);
 
     for (const auto& [key, state] : needed) {
-      batch.tasks.push_back([this, &cell, key = key, state = state](spice::Session& session) {
+      add_task(batch, cell, "settled state", [this, &cell, key = key, state = state](spice::Session& session) {
         auto sequence = settle_sequence(cell.model, state);
         Deck deck;
         deck.purpose = "settled state " + describe(state);
@@ -194,14 +200,17 @@ struct DelayRun {
 std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& cell, const DelayArc& arc,
                                        const DelayCase& c, const State& state, const std::vector<GridPoint>& points,
                                        const std::set<GridPoint>& with_energy, const KitHeader& header,
-                                       double vdd, double other_load) {
+                                       double vdd, const Options& options) {
+  double other_load = options.constraint_load;
   Deck deck = static_deck(cell.model, state, "delay " + arc.label() + (c.output_to ? " rise" : " fall"));
   deck.drives[arc.related].edges.push_back({"tin", "slew"});
   deck.params = {{"slew", 0.1e-9}, {"cload", 1e-15}, {"tin", 0.2e-9}, {"cother", other_load}};
   load_outputs(cell.model, deck, arc.output.pin, "cload");
   deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.output.pin) + ")", kPowerCurrent};
   deck.initial = state_initial(cell, state);
-  session.load(render_transient(cell.context, deck));
+  Context context = cell.context;
+  context.options = options.delay_options;
+  session.load(render_transient(context, deck));
 
   std::vector<DelayRun> runs;
   for (const auto& [slew, load] : points) {
@@ -221,7 +230,7 @@ std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& 
 
     spice::Point point;
     point.params = {{"slew", slew}, {"cload", load}, {"tin", spec.t_input}};
-    point.tmax = delay_step(load);
+    point.tmax = delay_step(load) * options.delay_step_scale;
     double after = half(slew) + 0.6e-9 + 6e3 * load;
     if (energy) after += 7 * transition_estimate(load) / 1.386;
     nlohmann::json result;
@@ -234,7 +243,7 @@ std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& 
     }
     if (!result.at("complete").get<bool>())
       throw Error(cell.model.name + " " + arc.label() + " at " + point_label({slew, load}) + " in " + describe(state) +
-                  ": the output did not finish its edge in the run");
+                  ": the output did not finish its edge in the run: " + result.value("reason", std::string("?")));
     DelayRun run;
     run.delay = result.at("delay");
     run.transition = result.at("transition");
@@ -259,34 +268,36 @@ struct TrialSetup {
 
 class ConstraintTrials {
  public:
-  ConstraintTrials(spice::Session& session, const CellWork& cell, const ConstraintArc& arc, const ConstraintCase& c,
-                   double vdd, const Options& options)
-      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step) {
+  ConstraintTrials(spice::Session& session, CellWork& cell, const ConstraintArc& arc, const ConstraintCase& c,
+                   double vdd, const Options& options, std::mutex& mutex)
+      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step), mutex_(mutex) {
     double load = options.constraint_load;
     Deck deck = static_deck(cell.model, c.initial, arc.label() + (c.constrained_to ? " rise" : " fall"));
     deck.drives[arc.related].edges.push_back({"tc", "srel"});
-    if (!arc.latch) deck.drives[arc.related].edges.push_back({"tc+thigh", "srel"});
+    if (!arc.latch) deck.drives[arc.related].edges.push_back({"tc+thigh", "sreturn"});
     deck.drives[arc.constrained].edges.push_back({"td", "scon"});
     deck.params = {{"srel", 0.1e-9}, {"scon", 0.1e-9}, {"tc", 1e-9}, {"td", 1e-9}, {"thigh", 1e-9},
-                   {"cload", load}, {"cother", load}};
+                   {"sreturn", kReturnSlew}, {"cload", load}, {"cother", load}};
     load_outputs(cell.model, deck, arc.output.pin, "cload");
     deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.constrained) + ")", "v(" + node(arc.output.pin) + ")"};
     deck.initial = state_initial(cell, c.initial);
     session.load(render_transient(cell.context, deck));
   }
 
-  bool edge_kind() const { return arc_.kind == ConstraintKind::Setup || arc_.kind == ConstraintKind::Recovery; }
+  bool edge_kind() const { return case_.edge; }
+  bool data_first() const { return arc_.kind == ConstraintKind::Setup || arc_.kind == ConstraintKind::Recovery; }
 
   // the separation at which the data edge is distant; all trials lie at or below it
   static double distant(double scon, double srel) { return half(scon) + half(srel) + 1.0e-9; }
 
   Verdict trial(double scon, double srel, double separation, double reference_delay) {
-    double thigh = srel / 0.6 + 0.5e-9;
-    double signed_separation = edge_kind() ? separation : -separation;
+    // the active phase holds 0.5 ns between the two clock ramps
+    double thigh = half(srel) + 0.5e-9 + half(kReturnSlew);
+    double signed_separation = data_first() ? separation : -separation;
     double tc = kStart + std::max(half(srel), half(scon) + signed_separation) + 1e-12;
     double td = tc - signed_separation;
     double end = arc_.latch ? std::max(tc + half(srel), td + half(scon)) + 0.5e-9
-                            : std::max(tc + thigh + half(srel), td + half(scon)) + 0.4e-9;
+                            : std::max(tc + thigh + half(kReturnSlew), td + half(scon)) + 0.4e-9;
     spice::Point point;
     point.params = {{"srel", srel}, {"scon", scon}, {"tc", tc}, {"td", td}, {"thigh", thigh}};
     point.tstop = end + 1e-12;
@@ -299,7 +310,7 @@ class ConstraintTrials {
       if (edge_kind()) {
         EdgeRule rule;
         rule.from = case_.output_from;
-        rule.t_event = arc_.latch ? td : tc;
+        rule.t_event = arc_.latch && data_first() ? td : tc;
         rule.reference_delay = reference_delay;
         rule.t_end = end;
         verdict = judge(wave.time, wave.at(output), vdd_, rule);
@@ -319,16 +330,31 @@ class ConstraintTrials {
     return verdict;
   }
 
-  double value(double scon, double srel, std::optional<double> guess, double half_width, double tolerance) {
-    double reference = 0;
-    if (edge_kind()) {
-      auto distant_run = trial(scon, srel, distant(scon, srel), 1.0);
-      if (!distant_run.pass)
-        throw Error(where(scon, srel) + ": the run with a distant data edge fails: " + distant_run.reason);
-      reference = distant_run.delay;
+  // the delay with a distant data edge depends on one slew only: the clock's for a flip-flop,
+  // the data's for a latch, whose output follows the data
+  double reference(double scon, double srel) {
+    char key[160];
+    std::snprintf(key, sizeof key, "%s %s %.6e", arc_.label().c_str(), describe(case_.initial).c_str(),
+                  arc_.latch ? scon : srel);
+    {
+      std::lock_guard<std::mutex> lock(mutex_);
+      auto found = cell_.references.find(key);
+      if (found != cell_.references.end()) return found->second;
     }
+    // the other slew is fixed so that the reference does not depend on which point asked first
+    double scon_used = arc_.latch ? scon : kReturnSlew, srel_used = arc_.latch ? kReturnSlew : srel;
+    auto distant_run = trial(scon_used, srel_used, distant(scon_used, srel_used), 1.0);
+    if (!distant_run.pass)
+      throw Error(where(scon_used, srel_used) + ": the run with a distant data edge fails: " + distant_run.reason);
+    std::lock_guard<std::mutex> lock(mutex_);
+    cell_.references[key] = distant_run.delay;
+    return distant_run.delay;
+  }
+
+  double value(double scon, double srel, std::optional<double> guess, double half_width, double tolerance) {
+    double reference_delay = edge_kind() ? reference(scon, srel) : 0;
     double span = distant(scon, srel);
-    auto outcome = [&](double separation) { return trial(scon, srel, separation, reference).pass; };
+    auto outcome = [&](double separation) { return trial(scon, srel, separation, reference_delay).pass; };
     try {
       auto found = bisect_near(outcome, guess.value_or(0.0), half_width, true, -span, span, tolerance);
       return found.value;
@@ -347,11 +373,12 @@ class ConstraintTrials {
   }
 
   spice::Session& session_;
-  const CellWork& cell_;
+  CellWork& cell_;
   const ConstraintArc& arc_;
   const ConstraintCase& case_;
   double vdd_;
   double step_;
+  std::mutex& mutex_;
 };
 
 class PulseTrials {
@@ -461,7 +488,7 @@ std::vector<State> passive_states(const CellModel& cell, const std::string& pin)
 void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vector<double>& slews) {
   double vdd = corner_.vdd;
   auto states = cell.model.all_states();
-  batch.tasks.push_back([this, &cell, states, vdd](spice::Session& session) {
+  add_task(batch, cell, "leakage", [this, &cell, states, vdd](spice::Session& session) {
     std::vector<std::pair<State, double>> results;
     for (const auto& state : states) {
       auto deck = render_operating_point(cell.context, "leakage " + describe(state), state.inputs,
@@ -493,7 +520,7 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
 
   for (const auto& pin : cell.model.inputs) {
     for (const auto& state : passive_states(cell.model, pin)) {
-      batch.tasks.push_back([this, &cell, pin, state, slews, vdd](spice::Session& session) {
+      add_task(batch, cell, "input power", [this, &cell, pin, state, slews, vdd](spice::Session& session) {
         Deck deck = static_deck(cell.model, state, "input power " + pin);
         deck.drives[pin].edges = {{"trise", "slew"}, {"tfall", "slew"}};
         deck.params = {{"slew", 0.1e-9}, {"trise", 0.2e-9}, {"tfall", 2e-9}, {"cother", options_.constraint_load}};
@@ -549,6 +576,16 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
 // ---------------------------------------------------------------------------------------------
 // rounds
 
+void Characterizer::add_task(Batch& batch, CellWork& cell, const std::string& kind,
+                             std::function<void(spice::Session&)> task) {
+  batch.tasks.push_back([this, &cell, kind, task = std::move(task)](spice::Session& session) {
+    long before = session.counts().runs;
+    task(session);
+    std::lock_guard<std::mutex> lock(mutex_);
+    cell.runs_by_kind[kind] += session.counts().runs - before;
+  });
+}
+
 void Characterizer::run_batch(Batch& batch) {
   if (!batch.tasks.empty()) pool_.run_all(batch.tasks, batch.label);
   for (auto& step : batch.finish) step();
@@ -571,9 +608,9 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       const DelayCase& the_case = arc.cases[c];
       auto runs = std::make_shared<std::map<size_t, std::vector<DelayRun>>>();
       for (size_t s = 0; s < the_case.states.size(); ++s)
-        batch.tasks.push_back([this, &cell, &arc, &the_case, s, points, energy_points, runs, vdd](spice::Session& session) {
+        add_task(batch, cell, "delay", [this, &cell, &arc, &the_case, s, points, energy_points, runs, vdd](spice::Session& session) {
           auto result = run_delay_series(session, cell, arc, the_case, the_case.states[s], points, energy_points,
-                                         header_, vdd, options_.constraint_load);
+                                         header_, vdd, options_);
           std::lock_guard<std::mutex> lock(mutex_);
           (*runs)[s] = std::move(result);
         });
@@ -607,38 +644,43 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
     return {near, near ? 30e-12 : 100e-12};
   };
 
-  // constraints: one task per case, points in order so each bisection starts near the last
+  // constraints: one task per case and chunk of points, in order so each bisection starts near
+  // the last; a direction's table takes the largest value over its cases
   for (size_t a = 0; a < cell.arcs.constraints.size(); ++a) {
     const ConstraintArc& arc = cell.arcs.constraints[a];
-    for (size_t c = 0; c < arc.cases.size(); ++c) {
-      Refiner* refiner = cell.constraint_grids[a][c].get();
+    for (auto& [direction, grid] : cell.constraint_grids[a]) {
+      Refiner* refiner = grid.get();
       if (refiner->done()) continue;
       auto points = refiner->requests();
       auto values = std::make_shared<std::map<GridPoint, PointValues>>();
-      const ConstraintCase& the_case = arc.cases[c];
-      std::string series = cell.model.name + " " + arc.label() + (the_case.constrained_to ? " rise" : " fall");
-      // split long lists so that both workers stay busy in the later rounds
-      size_t chunks = std::max<size_t>(1, std::min<size_t>(points.size() / 4, static_cast<size_t>(pool_.jobs())));
-      for (size_t chunk = 0; chunk < chunks; ++chunk) {
-        std::vector<GridPoint> part;
-        for (size_t p = chunk; p < points.size(); p += chunks) part.push_back(points[p]);
-        batch.tasks.push_back([this, &cell, &arc, &the_case, part, values, series, refiner, guesses, vdd,
-                               tolerance](spice::Session& session) {
-          ConstraintTrials trials(session, cell, arc, the_case, vdd, options_);
-          std::vector<std::pair<GridPoint, double>> known;
-          {
-            std::lock_guard<std::mutex> lock(mutex_);
-            known = cell.known[series];
-          }
-          for (const auto& point : part) {
-            auto [guess, width] = guesses(*refiner, known, point);
-            double value = trials.value(point.first, point.second, guess, width, tolerance);
-            known.push_back({point, value});
-            std::lock_guard<std::mutex> lock(mutex_);
-            (*values)[point] = {value};
-            cell.known[series].push_back({point, value});
-          }
-        });
+      for (const auto& point : points) (*values)[point] = PointValues(1, -1e300);
+      for (size_t c = 0; c < arc.cases.size(); ++c) {
+        const ConstraintCase& the_case = arc.cases[c];
+        if (the_case.constrained_to != direction) continue;
+        std::string series = cell.model.name + " " + arc.label() + (direction ? " rise " : " fall ") + describe(the_case.initial);
+        // split long lists so that every worker stays busy in the later rounds
+        size_t chunks = std::max<size_t>(1, std::min<size_t>(points.size() / 4, static_cast<size_t>(pool_.jobs())));
+        for (size_t chunk = 0; chunk < chunks; ++chunk) {
+          std::vector<GridPoint> part;
+          for (size_t p = chunk; p < points.size(); p += chunks) part.push_back(points[p]);
+          add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, values, series, refiner, guesses,
+                                                  vdd, tolerance](spice::Session& session) {
+            ConstraintTrials trials(session, cell, arc, the_case, vdd, options_, mutex_);
+            std::vector<std::pair<GridPoint, double>> known;
+            {
+              std::lock_guard<std::mutex> lock(mutex_);
+              known = cell.known[series];
+            }
+            for (const auto& point : part) {
+              auto [guess, width] = guesses(*refiner, known, point);
+              double value = trials.value(point.first, point.second, guess, width, tolerance);
+              known.push_back({point, value});
+              std::lock_guard<std::mutex> lock(mutex_);
+              (*values)[point][0] = std::max((*values)[point][0], value);
+              cell.known[series].push_back({point, value});
+            }
+          });
+        }
       }
       batch.finish.push_back([refiner, values]() { refiner->provide(*values); });
     }
@@ -653,7 +695,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
     for (const auto& point : points) (*values)[point] = PointValues(1, -1e300);
     const PulseArc& arc = cell.arcs.pulses[a];
     for (size_t c = 0; c < arc.cases.size(); ++c)
-      batch.tasks.push_back([this, &cell, &arc, c, points, values, refiner, guesses, vdd, tolerance](spice::Session& session) {
+      add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, points, values, refiner, guesses, vdd, tolerance](spice::Session& session) {
         PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_);
         std::string series = cell.model.name + " " + arc.label() + " " + describe(arc.cases[c].initial);
         std::vector<std::pair<GridPoint, double>> known;
@@ -703,9 +745,10 @@ void Characterizer::run() {
     }
     for (const auto& arc : cell->arcs.constraints) {
       cell->constraint_grids.emplace_back();
-      for (size_t c = 0; c < arc.cases.size(); ++c)
-        cell->constraint_grids.back().push_back(
-            std::make_unique<Refiner>(constraint_slews, constraint_slews, constraint_trigger, options_.refine_rounds));
+      for (const auto& the_case : arc.cases)
+        if (!cell->constraint_grids.back().count(the_case.constrained_to))
+          cell->constraint_grids.back()[the_case.constrained_to] =
+              std::make_unique<Refiner>(constraint_slews, constraint_slews, constraint_trigger, options_.refine_rounds);
     }
     for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
       cell->pulse_grids.push_back(
@@ -897,10 +940,11 @@ liberty::Group Characterizer::library(const std::string& name) const {
   for (size_t a = 0; a < cell.arcs.constraints.size(); ++a) {
     const auto& arc = cell.arcs.constraints[a];
     auto& timing = timing_group(pin_group(group, arc.constrained), arc.related, arc.timing_type, "", "");
-    for (size_t k = 0; k < arc.cases.size(); ++k) {
-      bool rise = arc.cases[k].constrained_to == 1;
-      liberty::write_table(timing, rise ? "rise_constraint" : "fall_constraint",
-                           grid_table(constraint_template, *cell.constraint_grids.at(a).at(k), 0, t, t, t, false));
+    for (int direction : {1, 0}) {
+      auto found = cell.constraint_grids.at(a).find(direction);
+      if (found == cell.constraint_grids.at(a).end()) continue;
+      liberty::write_table(timing, direction ? "rise_constraint" : "fall_constraint",
+                           grid_table(constraint_template, *found->second, 0, t, t, t, false));
     }
   }
   for (size_t a = 0; a < cell.arcs.pulses.size(); ++a) {
@@ -990,13 +1034,12 @@ nlohmann::json Characterizer::report() const {
     }
     for (size_t a = 0; a < cell->arcs.constraints.size(); ++a) {
       const auto& arc = cell->arcs.constraints[a];
-      for (size_t k = 0; k < arc.cases.size(); ++k)
-        tables.push_back(grid_report(*cell->constraint_grids[a][k],
-                                     arc.label() + (arc.cases[k].constrained_to ? " rise" : " fall")));
+      for (const auto& [direction, grid] : cell->constraint_grids[a])
+        tables.push_back(grid_report(*grid, arc.label() + (direction ? " rise" : " fall")));
     }
     for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
       tables.push_back(grid_report(*cell->pulse_grids[a], cell->arcs.pulses[a].label()));
-    report[cell->model.name] = {{"tables", tables}, {"states", cell->voltages.size()}};
+    report[cell->model.name] = {{"tables", tables}, {"states", cell->voltages.size()}, {"runs", cell->runs_by_kind}};
   }
   auto totals = pool_.totals();
   report["runs"] = totals.runs;
@@ -1019,7 +1062,7 @@ std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::s
     for (size_t s = 0; s < arc.cases[c].states.size(); ++s)
       batch.tasks.push_back([&, c, s](spice::Session& session) {
         auto result = run_delay_series(session, cell, arc, arc.cases[c], arc.cases[c].states[s], points, {}, header_,
-                                       vdd, options_.constraint_load);
+                                       vdd, options_);
         std::lock_guard<std::mutex> lock(mutex_);
         runs[{c, s}] = std::move(result);
       });
@@ -1061,12 +1104,13 @@ std::vector<std::pair<double, double>> Characterizer::constraint_points(
   for (size_t c = 0; c < arc.cases.size(); ++c)
     for (size_t p = 0; p < points.size(); ++p)
       batch.tasks.push_back([&, c, p](spice::Session& session) {
-        ConstraintTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_);
+        ConstraintTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, mutex_);
         auto guess = arc.cases[c].constrained_to ? guesses.at(p).first : guesses.at(p).second;
         double value = trials.value(points[p].first, points[p].second, guess, guess ? 4e-12 : 100e-12,
                                     options_.bisection_tolerance);
         std::lock_guard<std::mutex> lock(mutex_);
-        (arc.cases[c].constrained_to ? values[p].first : values[p].second) = value;
+        double& slot = arc.cases[c].constrained_to ? values[p].first : values[p].second;
+        slot = std::isnan(slot) ? value : std::max(slot, value);
       });
   run_batch(batch);
   return values;

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <memory>
 #include <mutex>
@@ -23,7 +24,7 @@
 namespace fl::charz {
 
 // raised whenever a measurement's definition changes, so old cache entries no longer match
-inline constexpr int kMeasurementVersion = 1;
+inline constexpr int kMeasurementVersion = 6;
 
 struct Options {
   std::filesystem::path root = ".";       // decks/ and cells/ live here
@@ -32,6 +33,11 @@ struct Options {
   double bound_percent = 5;               // the accuracy bound the grids are refined for
   double bound_seconds = 2e-12;
   double bisection_tolerance = 0.25e-12;
+  // chgtol well below a femtofarad node's charge; the default 1e-14 C shifts fast edges by 1 ps
+  std::string spice_options = "method=gear trtol=0.5 chgtol=1e-16";
+  // delay and slew runs also take reltol 1e-4, which brings ngspice's own step noise under 0.1 ps
+  std::string delay_options = "method=gear trtol=0.5 chgtol=1e-16 reltol=1e-4";
+  double delay_step_scale = 1.0;           // multiplies the delay runs' step ceiling
   double trial_step = 5e-12;              // tmax of constraint, pulse and input-power runs
 };
 
@@ -69,6 +75,7 @@ class Characterizer {
   void add_power_tasks(Batch& batch, CellWork& cell, const std::vector<double>& slews);
   void queue_requests(Batch& batch, CellWork& cell, const std::set<GridPoint>& base_grid);
   void run_batch(Batch& batch);
+  void add_task(Batch& batch, CellWork& cell, const std::string& kind, std::function<void(spice::Session&)> task);
   CellWork& work(const std::string& cell);
   const CellWork& work(const std::string& cell) const;
 

@@ -22,9 +22,12 @@ std::string ps(double seconds) {
 }  // namespace
 
 double internal_energy(const spice::Samples& time, const spice::Samples& supply_current, double vdd,
-                       double t_start, double t_end, int output_to, double load) {
+                       double t_start, double t_end, int output_to, double load, std::optional<double> t_switch) {
   double charge = -spice::integrate(time, supply_current, t_start, t_end);
-  double leakage = -spice::value_at(time, supply_current, t_start) * (t_end - t_start);
+  // leakage of the old state up to the switching point, of the new one after it
+  double split = t_switch ? std::clamp(*t_switch, t_start, t_end) : t_end;
+  double leakage = -spice::value_at(time, supply_current, t_start) * (split - t_start) -
+                   supply_current.back() * (t_end - split);
   double energy = vdd * (charge - leakage);
   if (output_to == 1) energy -= load * vdd * vdd;
   return energy;
@@ -35,12 +38,12 @@ std::optional<double> event_end(const spice::Samples& time, const spice::Samples
   double rail = output_to ? vdd : 0.0;
   auto settled = spice::settle_time(time, output, rail, 1e-3 * vdd, t_from);
   if (!settled) return std::nullopt;
-  // the current must come back to the leakage drawn before the event, not merely stop moving
-  double leakage = supply_current.front();
+  // the band is 0.1 % of the whole event's current swing about the final current, and the
+  // current must have stayed in it for a stretch, so a run cut off mid-tail gives nothing
+  double final_current = supply_current.back();
   double peak = 0;
-  for (size_t i = 0; i < time.size(); ++i)
-    if (time[i] >= t_from) peak = std::max(peak, std::abs(supply_current[i] - leakage));
-  auto quiet = spice::settle_time(time, supply_current, leakage, std::max(1e-3 * peak, 1e-12), t_from);
+  for (double current : supply_current) peak = std::max(peak, std::abs(current - final_current));
+  auto quiet = spice::settle_time(time, supply_current, final_current, std::max(1e-3 * peak, 1e-12), t_from);
   if (!quiet) return std::nullopt;
   double end = std::max(*settled, *quiet);
   if (time.back() - end < std::max(50e-12, 0.1 * (end - t_from))) return std::nullopt;
@@ -75,17 +78,26 @@ nlohmann::json measure_edge(const spice::Waveform& wave, const EdgeSpec& spec) {
     return result;
   }
   auto t_far = spice::crossing(time, output, far, out_edge, *t_out);
-  if (!t_far) return result;
+  if (!t_far) {
+    result["reason"] = "the output did not reach " + std::to_string(far) + " V";
+    return result;
+  }
   auto slew = spice::transition(time, output, 0, spec.vdd, lower, upper, out_edge, spec.t_window);
   if (!slew) return result;
 
   result["delay"] = *t_out - *t_in;
   result["transition"] = *slew / th.derate;
   if (spec.energy) {
-    auto end = event_end(time, output, spec.output_to, wave.at(spec.supply_current), spec.vdd, *t_far);
-    if (!end) return result;
-    result["energy"] = internal_energy(time, wave.at(spec.supply_current), spec.vdd, spec.t_window, *end,
-                                       spec.output_to, spec.load);
+    const auto& supply = wave.at(spec.supply_current);
+    auto end = event_end(time, output, spec.output_to, supply, spec.vdd, *t_far);
+    if (!end) {
+      char text[200];
+      std::snprintf(text, sizeof text, "not settled by %.4g ns: output %.6g V, supply %.4g A", time.back() * 1e9,
+                    output.back(), supply.back());
+      result["reason"] = text;
+      return result;
+    }
+    result["energy"] = internal_energy(time, supply, spec.vdd, spec.t_window, *end, spec.output_to, spec.load, *t_out);
     result["window_end"] = *end;
   }
   double final_rail = spec.output_to ? spec.vdd : 0.0;

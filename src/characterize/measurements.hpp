@@ -29,14 +29,16 @@ struct EdgeSpec {
 // time throws Error.
 nlohmann::json measure_edge(const spice::Waveform& wave, const EdgeSpec& spec);
 
-// Supply energy over [t_start, t_end] less leakage (the supply current at t_start held over the
-// window) and, for a rising output, the load's C*V^2; J.
+// Supply energy over [t_start, t_end] less leakage and, for a rising output, the load's C*V^2; J.
+// Leakage is the supply current at t_start held up to t_switch and the run's last one after it
+// (without t_switch, the current at t_start over the whole window).
 double internal_energy(const spice::Samples& time, const spice::Samples& supply_current, double vdd,
-                       double t_start, double t_end, int output_to, double load);
+                       double t_start, double t_end, int output_to, double load,
+                       std::optional<double> t_switch = std::nullopt);
 
-// end of an event: output within 0.1 % of its rail and supply current back within 0.1 % of its
-// peak excursion from the leakage at the first sample, from t_from on, with a quiet stretch
-// after it; nullopt if the run ends first
+// end of an event: output within 0.1 % of its rail and supply current within 0.1 % of the run's
+// whole swing about its final value, from t_from on, and staying there for at least 50 ps or a
+// tenth of the event; nullopt if the run ends first
 std::optional<double> event_end(const spice::Samples& time, const spice::Samples& output, int output_to,
                                 const spice::Samples& supply_current, double vdd, double t_from);
 

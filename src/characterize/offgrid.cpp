@@ -143,26 +143,25 @@ int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const ki
       const auto* pin = cell->group("pin", arc.constrained);
       if (!pin) throw Error(file.string() + ": no pin " + arc.constrained);
       const auto& timing = find_timing(*pin, arc.related, arc.timing_type, "", file.string());
-      std::vector<liberty::Table> tables;
-      std::vector<std::pair<std::optional<double>, std::optional<double>>> guesses;
+      std::map<int, liberty::Table> tables;
       for (const auto& the_case : arc.cases)
-        tables.push_back(liberty::read_table(
-            find_table(timing, the_case.constrained_to ? "rise_constraint" : "fall_constraint", file.string()), &library));
+        if (!tables.count(the_case.constrained_to))
+          tables[the_case.constrained_to] = liberty::read_table(
+              find_table(timing, the_case.constrained_to ? "rise_constraint" : "fall_constraint", file.string()),
+              &library);
+      std::vector<std::pair<std::optional<double>, std::optional<double>>> guesses;
       for (const auto& point : constraint_points) {
         std::pair<std::optional<double>, std::optional<double>> guess;
-        for (size_t k = 0; k < arc.cases.size(); ++k) {
-          double value = tables[k].interpolate(point.first / t, point.second / t) * t;
-          (arc.cases[k].constrained_to ? guess.first : guess.second) = value;
-        }
+        for (const auto& [direction, table] : tables)
+          (direction ? guess.first : guess.second) = table.interpolate(point.first / t, point.second / t) * t;
         guesses.push_back(guess);
       }
       auto direct = characterizer.constraint_points(name, arc, constraint_points, guesses);
-      for (size_t k = 0; k < arc.cases.size(); ++k) {
-        bool rise = arc.cases[k].constrained_to == 1;
+      for (const auto& [direction, table] : tables) {
         for (size_t p = 0; p < constraint_points.size(); ++p) {
           double x1 = constraint_points[p].first, x2 = constraint_points[p].second;
-          compare(arc.kind_name(), place(name, arc.label() + (rise ? " rise" : " fall"), x1, x2, false),
-                  tables[k].interpolate(x1 / t, x2 / t) * t, rise ? direct[p].first : direct[p].second);
+          compare(arc.kind_name(), place(name, arc.label() + (direction ? " rise" : " fall"), x1, x2, false),
+                  table.interpolate(x1 / t, x2 / t) * t, direction ? direct[p].first : direct[p].second);
         }
       }
     }

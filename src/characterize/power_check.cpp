@@ -168,7 +168,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     std::ostringstream deck;
     deck << "* forecastlib power check: " << name << "\n"
          << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
-         << subckt.text << ".temp " << number(corner.temp) << "\n.option method=gear\n"
+         << subckt.text << ".temp " << number(corner.temp) << "\n.option method=gear trtol=0.5 chgtol=1e-16\n"
          << "vpower " << lower(kit.power_pin) << " 0 " << number(vdd) << "\n"
          << "vground " << lower(kit.ground_pin) << " 0 0\n";
     for (const auto& input : cell.inputs) {

@@ -10,6 +10,7 @@
 #include "characterize/characterizer.hpp"
 #include "characterize/offgrid.hpp"
 #include "characterize/power_check.hpp"
+#include "characterize/provenance.hpp"
 #include "kit/kit.hpp"
 #include "liberty/writer.hpp"
 #include "spice/digest.hpp"
@@ -40,26 +41,16 @@ spice::WorkerOptions worker_options(const kit::Kit& kit, const fs::path& root, b
   return options;
 }
 
-std::string provenance(const kit::Kit& kit, const kit::Corner& corner, const std::string& ngspice) {
-  std::ostringstream text;
-  text << "Written by forecastlib char from its own ngspice runs of the kit's transistor netlist; not edited by hand.\n"
-       << "kit " << kit.name << ", corner " << corner.name << " (" << corner.vdd << " V, " << corner.temp
-       << " C), model section " << corner.section << "\n"
-       << "kit netlist sha256 " << spice::file_digest(kit.netlist) << "\n"
-       << "ageing: fresh\n"
-       << "ngspice: " << ngspice << "\n"
-       << "forecastlib: " << kVersion;
-  return text.str();
-}
-
 int run_char(const fs::path& root, const std::string& kit_name, const std::string& corner_name,
-             const std::string& cells, const fs::path& out, int jobs, bool cache, const fs::path& report_path) {
+             const std::string& cells, const fs::path& out, int jobs, bool cache, const fs::path& report_path,
+             int refine_rounds) {
   auto started = std::chrono::steady_clock::now();
   auto kit = kit::load(kit_name, root / "kits");
   const auto& corner = kit.corner(corner_name);
   spice::Pool pool(jobs, worker_options(kit, root, cache));
   charz::Options options;
   options.root = root;
+  options.refine_rounds = refine_rounds;
   charz::Characterizer characterizer(kit, corner, pool, options);
   auto names = split(cells);
   if (names.empty()) throw charz::Error("--cells names no cell");
@@ -68,7 +59,7 @@ int run_char(const fs::path& root, const std::string& kit_name, const std::strin
 
   std::string ngspice;
   pool.run_all({[&](spice::Session& session) { ngspice = session.ngspice_version(); }}, "version");
-  auto comment = provenance(kit, corner, ngspice);
+  auto comment = charz::provenance(kit, corner, ngspice);
 
   // build every library before writing any, so a failure leaves the folder as it was
   std::vector<std::pair<fs::path, liberty::Group>> libraries;
@@ -96,7 +87,7 @@ int main(int argc, char** argv) {
   app.add_option("--root", root, "project folder with kits/, cells/ and decks/");
 
   std::string kit_name, corner_name, cells, out, lib, report;
-  int jobs = 0;
+  int jobs = 0, refine_rounds = 3;
   bool no_cache = false;
 
   auto* characterize = app.add_subcommand("char", "characterise cells into one Liberty file each");
@@ -107,6 +98,7 @@ int main(int argc, char** argv) {
   characterize->add_option("--jobs", jobs, "workers (default: the number of cores)");
   characterize->add_option("--report", report, "run report (default build/reports/char-CORNER.json)");
   characterize->add_flag("--no-cache", no_cache, "simulate every point again");
+  characterize->add_option("--refine-rounds", refine_rounds, "midpoint insertion rounds per table (default 3)");
 
   auto* offgrid = app.add_subcommand("offgrid", "check tables between their index values against direct runs");
   offgrid->add_option("--kit", kit_name)->required();
@@ -133,7 +125,7 @@ int main(int argc, char** argv) {
     fs::path project = fs::absolute(root);
     if (characterize->parsed())
       return run_char(project, kit_name, corner_name, cells, fs::absolute(out), jobs, !no_cache,
-                      report.empty() ? fs::path() : fs::absolute(report));
+                      report.empty() ? fs::path() : fs::absolute(report), refine_rounds);
     if (offgrid->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");
       spice::Pool pool(jobs, worker_options(kit, project, true));

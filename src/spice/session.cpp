@@ -155,13 +155,15 @@ struct Session::Impl {
     std::vector<std::string> environment;
     for (char** entry = environ; *entry; ++entry) {
       std::string text = *entry;
-      if (text.rfind("PDK_ROOT=", 0) == 0 || text.rfind("PDK=", 0) == 0 || text.rfind("OMP_NUM_THREADS=", 0) == 0)
+      if (text.rfind("PDK_ROOT=", 0) == 0 || text.rfind("PDK=", 0) == 0 || text.rfind("OMP_NUM_THREADS=", 0) == 0 ||
+          text.rfind("OMP_WAIT_POLICY=", 0) == 0)
         continue;
       environment.push_back(text);
     }
     environment.push_back("PDK_ROOT=" + pdk_root());
     environment.push_back("PDK=" + options.pdk);
     environment.push_back("OMP_NUM_THREADS=1");
+    environment.push_back("OMP_WAIT_POLICY=passive");
     std::vector<char*> argv, envp;
     for (auto& text : arguments) argv.push_back(text.data());
     argv.push_back(nullptr);

@@ -397,6 +397,8 @@ int main(int argc, char** argv) {
 
   // the initial transient solution table would fill the log with node names
   command("set noinit");
+  // ngspice evaluates devices on two OpenMP threads unless told otherwise; a run keeps to one
+  command("set num_threads=1");
   reply(hello);
 
   // jobs

@@ -1,0 +1,73 @@
+Design review findings
+======================
+
+These are the findings R1 to R11 of the review of the plan, made before any code, followed by the four cases of a second review of the plan that held against it. Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 38 30
+
+   * - Finding
+     - Severity
+     - Fix (or the reason for none)
+     - Covered by
+   * - R1. Composing a periodic pattern in double precision loses slow defects, because each step's factor rounds to 1.0 and the N-fold sum becomes 0/0.
+     - high
+     - Each step keeps its decrement through ``expm1``, the pattern composes the decrements, and the N-fold power goes through ``expm1`` and ``log1p``. Part of the ageing engine, not built.
+     - ``plan:proof:periodic-pattern``
+   * - R2. An aborted transient, or a deck that failed to load, returns 0 from ngSpice_Command and was read as a result, so a removal trial could pass on an empty run.
+     - high
+     - A run counts only with status 0 for each command, no error or abort line in the output and the last time point at the stop time. Failed transients are retried twice at a smaller step and then fail the job. Both ends of a bisection bracket are simulated first and must pass and fail.
+     - SpiceValidity.AbortedTransientFailsAfterTwoRetries, SpiceValidity.MissingIncludeFailsTheJob, SpiceValidity.StopTimeWithinOnePartPerMillion, SpiceValidity.EmptyPlotFails, SpiceValidity.ErrorLineInTheLogFailsACompleteRun, Bisect.BothEndsAreSimulatedBeforeAnyMidpoint, Bisect.BothEndsPassingIsRefusedNamingBothOutcomes, Bisect.BothEndsFailingIsRefusedNamingBothOutcomes; planted fault tests/faults/truncated_run_counts.patch
+   * - R3. Results were not tied to the netlist and dvth.json they came from, so a changed profile could be served from the cache and merged without notice.
+     - high
+     - The cache key hashes the content of each file a deck reads, the ngspice version, libngspice and the measurement version. Written libraries record the kit netlist's SHA-256 and "fresh". The dvth.json hash in the key and header, and merge's refusal of mixed provenance, come with ageing and merge.
+     - SpiceCache.ChangedIncludeContentIsAMiss, SpiceCache.ChangedMeasurementVersionIsAMiss, SpiceCache.MissingIncludeFailsTheKeyNamingTheFile; dvth and merge parts: ``plan:proof:merge-provenance``
+   * - R4. Constraints whose passing outcome is a steady output (hold, removal, the clock gate's disabling edge, pulses) converge onto a runt or a metastable boundary.
+     - high
+     - Steady-output rule: the output stays within 10 % of its rail over the whole run up to the end of the following clock phase. Output-edge rule: at most 10 % pushout, then held at the new rail to the window's end.
+     - TrialSteady.ReturningRuntOfThirtyPercentFails (a synthetic waveform), TrialSteady.WiggleOfElevenPercentFails, TrialEdge.PushoutJustPastFailsBothSenses; planted fault tests/faults/runt_passes.patch; ``forecastlib offgrid`` (hold and removal classes); clock gate: ``plan:cell:sg13g2_slgcp_1``, ``plan:proof:clock-gate-clipped-pulse``
+   * - R5. Constraint tables on the kit's unrefined 4 by 4 index miss 5 % or 2 ps between points.
+     - high
+     - Constraint and pulse-width grids are refined by the same midpoint rule as delays, with the two 0.25 ps bisection tolerances taken off the bound first.
+     - ``forecastlib offgrid`` (fails above 5 % or 2 ps per class), GridRefine.SquaresInBothAxesInsertAlongBoth, GridRefine.OneDimensionalGrid, GridRefine.InsertionsStopAtTheRoundLimitAndMissesAreReported, OffgridPoints.FourRoundsOfMidpointsNeverReachThem
+   * - R6. CI's aged sign-off needs aged netlists of all six cells, not only the characterised sample.
+     - high
+     - CI is to write the fixed-source aged netlists of all six cells, which needs operating points only. Not built.
+     - ``plan:ageing:aged-netlists``
+   * - R7. Transient counts and the cost per transient were under-budgeted.
+     - medium
+     - Decks are loaded once and swept with ``alterparam`` and ``reset``, states are set with ``.ic`` from a settling run to keep windows short, step ceilings follow the expected slew, reference runs are shared, and CI characterises a fixed sample.
+     - SpiceBenchmark.SecondsPerPointInBothModes, the run counts in build/reports/char-tt.json, the CI wall time printed by .ci/run, and the benchmark figures in the Budgets section of doc/design.md
+   * - R8. Internal energy at large loads is a small difference of large numbers, and a window ending at the 98 % crossing reads about a third low.
+     - medium
+     - The energy window ends only when the output is within 0.1 % of its rail and the supply current within 0.1 % of its swing about the final value, held for a stretch. Otherwise the run is repeated longer.
+     - MeasureEventEnd.SupplyCurrentDecidesWhenItSettlesLast, MeasureEventEnd.RunEndingWhileTheCurrentStillFallsGivesNothing, MeasureEdge.RunEndingBeforeTheSupplySettlesIsIncomplete; ``forecastlib powercheck`` at 300 fF
+   * - R9. Worker memory grows with every job, because ngspice keeps each circuit and plot.
+     - medium
+     - Plots are destroyed after each run, ``destroy all`` and ``remcirc`` follow each deck, and a worker is replaced after 40 decks.
+     - SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks, SpiceWorker.WorkerIsReplacedAfterItsDeckCount
+   * - R10. scale had no method for scalars, 1-D and constraint tables, and no configuration judged its output.
+     - medium
+     - Scalars and constraint tables are to be re-simulated at the new temperature and the output judged by its own signoff configuration. Not built.
+     - ``plan:tool:scale``
+   * - R11. An energy check that integrates the same event twice cannot catch swapped rise and fall energy.
+     - medium
+     - ``forecastlib powercheck`` compares rise_power and fall_power separately with a hand calculation from a separate batch ngspice run, where they differ by the load's C·V² (about 430 fJ at 300 fF).
+     - ``forecastlib powercheck``, PowerCompare.PlantedSwapOfRiseAndFallFailsBoth, PowerHand.OnlyTheRiseCarriesTheLoad; planted fault tests/faults/energy_edges_swapped.patch
+   * - Case 1. A mission profile did not give the cells' initial stored state or carry it through the profile.
+     - high
+     - The profile gives each cell's initial stored state and carries it through every vector and segment. A repeated pattern uses the N-fold map only once the state at a period's start repeats. Part of the ageing engine, not built.
+     - ``plan:ageing:profile-stored-state``
+   * - Case 2. A clipped pulse, which switches the output and lets it fall back, passed the output-edge rule.
+     - high
+     - The edge rule holds the output within 10 % of the new rail from its arrival to the end of the following clock phase and refuses any return across 50 %.
+     - TrialEdge.ClippedPulseThatFallsBackFails, TrialEdge.ClippedFallingPulseFails, TrialEdge.DipBackBelowHalfFails, TrialEdge.DropOutOfTheNewRailBandFails, TrialEdge.EdgeAfterTheWindowFails; clock gate part: ``plan:proof:clock-gate-clipped-pulse``
+   * - Case 3. The latch lacked its clear-to-output arcs and the clear pulse width.
+     - high
+     - RESET_B to Q on assertion (clear, in the three side states with Q high), RESET_B to Q on release while transparent (combinational_rise, when "GATE&D"), and min_pulse_width of RESET_B low in the two closed states.
+     - LatchArcs.ClearInThreeSideStates, LatchArcs.ReleaseIntoAnOpenLatch, LatchArcs.ResetPulseLowInTwoClosedStates, LatchArcs.Counts; signoff's liberty and arcs checks; ``forecastlib offgrid`` (min_pulse_width class)
+   * - Case 4. The per-time-step proof could pass with an engine that never ages, because two zero shifts agree.
+     - medium
+     - The proof uses a test ensemble with time constants near the transient's length and fails unless every stressed transistor it compares has at least 1 mV of final shift. Not built.
+     - ``plan:proof:per-time-step``

@@ -1,0 +1,70 @@
+#include <cmath>
+#include <cstdlib>
+
+#include <gtest/gtest.h>
+
+#include "characterize/characterizer.hpp"
+#include "characterize/provenance.hpp"
+#include "kit/kit.hpp"
+
+using namespace fl;
+
+namespace {
+
+spice::WorkerOptions worker(const kit::Kit& kit, const std::string& folder) {
+  spice::WorkerOptions options;
+  options.run_root = std::string(FL_BINARY_DIR) + "/test-run/" + folder;
+  options.spiceinit = kit.spiceinit;
+  options.sourcepath = kit.sourcepath;
+  options.pdk = kit.pdk;
+  options.cache_dir = "";
+  options.worker_executable = std::string(FL_BINARY_DIR) + "/forecastlib-worker";
+  return options;
+}
+
+std::vector<charz::Characterizer::DelayValues> clock_to_q(double step_scale, const std::vector<charz::GridPoint>& points) {
+  auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
+  spice::Pool pool(2, worker(kit, step_scale == 1.0 ? "step-full" : "step-half"));
+  charz::Options options;
+  options.root = FL_SOURCE_DIR;
+  options.delay_step_scale = step_scale;
+  charz::Characterizer characterizer(kit, kit.corner("tt"), pool, options);
+  characterizer.add_cell("sg13g2_dfrbpq_1");
+  const auto& arc = characterizer.arcs("sg13g2_dfrbpq_1").delays.front();
+  EXPECT_EQ(arc.related, "CLK");
+  return characterizer.delay_points("sg13g2_dfrbpq_1", arc, points);
+}
+
+}  // namespace
+
+// the delay runs' step ceiling keeps the crossing error of linear interpolation under 0.1 ps:
+// halving it moves no delay or slew by more than that, at the fastest output edge and a middle one
+TEST(DelayStep, HalfTheStepMovesNoCrossingByMoreThanATenthOfAPicosecond) {
+  std::vector<charz::GridPoint> points{{18.6e-12, 1e-15}, {329.4e-12, 23.4e-15}};
+  auto full = clock_to_q(1.0, points);
+  auto half = clock_to_q(0.5, points);
+  ASSERT_EQ(full.size(), points.size());
+  for (size_t p = 0; p < points.size(); ++p) {
+    EXPECT_NEAR(full[p].rise_delay, half[p].rise_delay, 0.1e-12) << "point " << p;
+    EXPECT_NEAR(full[p].fall_delay, half[p].fall_delay, 0.1e-12) << "point " << p;
+    EXPECT_NEAR(full[p].rise_transition, half[p].rise_transition, 0.1e-12) << "point " << p;
+    EXPECT_NEAR(full[p].fall_transition, half[p].fall_transition, 0.1e-12) << "point " << p;
+  }
+}
+
+TEST(Provenance, NamesTheNetlistDigestFreshAndBothVersions) {
+  auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
+  auto text = charz::provenance(kit, kit.corner("tt"), "ngspice-45");
+  // a second digest of the netlist, from the system's sha256sum
+  std::string command = "sha256sum '" + kit.netlist.string() + "'";
+  FILE* pipe = popen(command.c_str(), "r");
+  ASSERT_NE(pipe, nullptr);
+  char digest[65] = {};
+  ASSERT_EQ(fread(digest, 1, 64, pipe), 64u);
+  pclose(pipe);
+  EXPECT_NE(text.find(std::string("kit netlist sha256 ") + digest), std::string::npos) << text;
+  EXPECT_NE(text.find("ageing: fresh"), std::string::npos);
+  EXPECT_NE(text.find("ngspice: ngspice-45"), std::string::npos);
+  EXPECT_NE(text.find("forecastlib: "), std::string::npos);
+  EXPECT_NE(text.find("corner tt (1.2 V, 25 C)"), std::string::npos);
+}

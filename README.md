@@ -1,0 +1,42 @@
+# forecastlib
+
+forecastlib characterises sequential standard cells of the IHP SG13G2 kit and writes Liberty for them. Each cell is simulated from the kit's own transistor netlist and PSP models in ngspice, through worker processes that each load libngspice once, and every number in a written library comes from those runs: NLDM delay and slew tables refined between the kit's index values, setup, hold, recovery, removal and minimum pulse width found by bisection, pin capacitance, leakage by state and internal energy. The header (units, thresholds, slew derate, operating conditions) is read from the kit's Liberty for the corner; the kit's tables are only a reference for comparison. The design is described in [doc/design.md](doc/design.md), and the review findings it answers are tracked in [doc/design_review.rst](doc/design_review.rst).
+
+## Set-up on a fresh machine
+
+Characterise the first cells at the typical corner into `lib/fresh/tt/`:
+
+    make deps char
+
+Build and pass the tests:
+
+    make deps test
+
+`make deps` installs the Debian packages the build needs (it runs `apt-get`, so it needs root). ngspice 45 with libngspice and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) come with the machine.
+
+## Sign-off
+
+The project needs the `signoff` command. `make check` characterises the cells afresh into `build/lib/fresh/tt/`, runs the project's own off-grid and energy checks, and then `signoff run signoff/fresh.toml`. Only a last line of `SIGNOFF PASS` is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending).
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `forecastlib char --kit K --corner C --cells A,B --out DIR` | one Liberty file per cell, and a run report in build/reports |
+| `forecastlib offgrid --kit K --corner C --cells A,B --lib DIR` | simulates fixed points between the index values of every delay, slew, constraint and pulse-width table and reports the worst error per arc class; fails above 5 % or 2 ps |
+| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR` | compares rise_power and fall_power at 300 fF and one leakage state with a hand calculation from a separate batch ngspice run; fails above 5 % |
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| src/liberty | Liberty tree, parser, writer, table interpolation |
+| src/spice | worker processes, libngspice session, result cache, waveform measurement |
+| src/characterize | arc inference, decks, trial rules, bisection, grid refinement, library assembly, own checks |
+| src/kit | kit description, netlist and LEF readers |
+| decks | SPICE deck templates |
+| kits, cells | kit descriptions and cell skeletons |
+| signoff | sign-off configuration, locked limits, pending list |
+| lib | committed Liberty samples |
+| tests | GoogleTest units, cases/ (inputs the project writes), faults/ (planted faults) |
+| doc | design notes, design review table, reports |

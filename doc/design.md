@@ -1,0 +1,251 @@
+# forecastlib design
+
+forecastlib writes Liberty models of sequential standard cells of the IHP SG13G2 kit. We simulate each cell from the kit's transistor netlist and PSP models in ngspice, and every number in a library we write comes from those runs. The kit's shipped Liberty for the corner supplies the header (units, thresholds, slew derate, operating conditions) and the index values our grids start from. Its tables are used for comparison only.
+
+The current build characterises two cells fresh at the typical corner (tt, 1.20 V, 25 C): sg13g2_dfrbpq_1, a rising-edge flip-flop with an active-low reset, and sg13g2_dlhrq_1, a latch that is transparent while GATE is high, also with an active-low reset. The other four cells of the first release, the ss and ff corners (`plan:corner:ss`, `plan:corner:ff`), ECSM waveforms, BTI ageing and the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
+
+## The flow
+
+```
+cells/ihp-sg13g2/CELL.lib (pins and function, no timing) ─┐
+kit netlist, cornerMOSlv.lib section, .spiceinit ──────────┼─> char ─> CELL.lib ─> offgrid, powercheck, signoff
+kit Liberty of the corner (header, index values) ──────────┘
+```
+
+`char` settles the stored states the cell needs, simulates the delay, constraint and pulse-width grids and refines them, adds leakage, pin capacitance and internal energy, and writes one Liberty file per cell. Our off-grid and power checks and signoff then judge the written files.
+
+| Command | Status | Reads | Writes |
+|---|---|---|---|
+| `forecastlib char --kit K --corner C --cells A,B --out DIR [--jobs N] [--report F] [--no-cache] [--refine-rounds N]` | built | kit description, skeletons, decks/ | DIR/CELL.lib per cell, run report (default build/reports/char-C.json) |
+| `forecastlib offgrid --kit K --corner C --cells A,B --lib DIR [--jobs N] [--report F]` | built | DIR/CELL.lib | worst error per arc class, build/reports/offgrid-C.json |
+| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR [--report F]` | built | DIR/CELL.lib | energy and leakage comparison, build/reports/powercheck-C.json |
+| `forecastlib age`, `char --dvth` | planned | ensemble, mission profile | dvth.json, aged libraries (`plan:ageing:engine`, `plan:ageing:char-dvth`) |
+| `merge`, `subset`, `scale`, `edit`, `roundtrip`, `playback` | planned | Liberty | see the Liberty toolkit below |
+
+`char` builds all libraries in memory before writing any, and each file goes to a temporary name that is renamed once it is complete. A failed run therefore leaves the earlier files in place. Any error ends a command with exit status 1 and a one-line message on stderr.
+
+The Makefile wraps these commands for the default cells and corner.
+
+| Target | Action |
+|---|---|
+| `make deps` | installs the Debian packages of the build (needs root) |
+| `make build`, `make test` | CMake build with ccache, then ctest |
+| `make char` | characterises into lib/fresh/tt/ |
+| `make check` | characterises into build/lib/fresh/tt/, then `offgrid`, `powercheck` and `signoff run signoff/fresh.toml` |
+| `make fault-build` | builds a patched copy in build/fault (used by signoff's fault runs) |
+
+CI (.ci/run) runs `make deps test` and then `make check`, and prints signoff/pending and the wall time when it exits, pass or fail.
+
+## Simulation layer
+
+libngspice keeps global state, so we run it in separate worker processes (forecastlib-worker), one libngspice per process. The parent holds a pool of `--jobs` workers, by default one per core. Each worker starts in build/run/worker-N with the kit's .spiceinit (which loads the PSP OSDI models), PDK and PDK_ROOT set for the kit, and OMP_NUM_THREADS=1. Parent and worker exchange length-prefixed MessagePack messages over a pipe, and ngspice's SendStat feeds one progress line on stderr.
+
+A task loads one deck, typically one cell, arc edge and side state, and sweeps its points with `alterparam` and `reset`. The model section is then parsed once per deck rather than once per point. The worker can also reload the circuit for each point, and SpiceBenchmark.SecondsPerPointInBothModes times both modes (the figures are in the Budgets section). If a point leaves out a parameter that an earlier point altered, the worker reloads the deck so that the old value does not carry over. After each run the plot is copied out and destroyed, after each deck the worker issues `destroy all` and `remcirc`, and a worker is replaced after 40 decks, after a crash, or when ngspice calls ControlledExit.
+
+A run counts only when all of these hold:
+
+- ngSpice_Command returned 0 for each command of the point (`alterparam`, `reset`, the analysis),
+- no line of ngspice's output (through SendChar) matches an error or abort pattern, apart from the echo of the deck's title,
+- for a transient, the last time point received through SendData is within 1 ppm of the stop time,
+- for an operating point, a new `op` plot exists.
+
+A transient that fails is tried twice more, each time with a quarter of the previous step ceiling. A deck or parameter that fails to load is not retried. When the last attempt fails, the error carries ngspice's message and the path of a deck that repeats that attempt, and the run of `char` stops. No value is filled in and no table is written.
+
+Measurements are made in C++ on the SendData vectors. Threshold crossings are interpolated linearly between accepted time points, and supply and pin charge is integrated with the trapezoidal rule. As a guard against a misplaced source, the input's measured 50 % crossing must lie within 0.05 ps of the time the deck asked for.
+
+Results are cached in build/cache, one small JSON file per key. The key is the SHA-256 over the deck text, the point, the description of the measurement, a digest of the content of each file the deck reads (each `.include`, the named `.lib` section, the .spiceinit and the OSDI files it loads), the ngspice version, a digest of libngspice itself and the measurement version. Because the key follows content and not paths or time stamps, an edited model file or netlist is a miss. The cache holds measured numbers only, not waveforms, and is not committed. `--no-cache` simulates everything again.
+
+Decks are rendered from two templates in decks/, transient.sp and operating_point.sp, by filling `${name}` fields. A field with no value, or a value with no field, is an error that names the template line. Inputs are PWL ramps whose 20 % to 80 % time equals the index slew, so a ramp lasts slew / 0.6 and is centred on its 50 % time. Loads are ideal capacitors.
+
+All decks use `.option method=gear trtol=0.5 chgtol=1e-16`. ngspice's default charge tolerance of 1e-14 C is larger than the charge on a node of a few femtofarads, and it moved fast edges by about 1 ps (a 20 ps slew at 1 fF came out 1.1 ps long). With chgtol at 1e-16 C the tables agree within 0.1 ps with a run at a much tighter trtol. The step ceiling of a delay run follows the output slew we expect at its load (see Settings), and constraint, pulse and input-power runs use 5 ps.
+
+## Kit description and skeletons
+
+kits/ihp-sg13g2.toml holds what is specific to the kit: the kit root under $PDK_ROOT, the .spiceinit and the folders it searches, the model library cornerMOSlv.lib, the standard-cell netlist, Verilog and LEF, the supply pin names (VDD, VSS), the kit templates our grids start from (TIMING_DELAY_7x7ds1 and CONSTRAINT_4x4), the two MOSFET devices (sg13_lv_nmos, sg13_lv_pmos) with their oxide thickness, and the three corners with model section, supply, temperature and shipped Liberty. A kit name without a file in kits/ is refused with the list of known kits.
+
+A skeleton, cells/ihp-sg13g2/CELL.lib, is a Liberty cell group with area, pg_pins, the ff or latch group and the pins with their directions and functions, and no timing. We wrote it from the netlist's ports, the Verilog model and the LEF size, never from the shipped Liberty. On loading, its pins must match the netlist's port list. The characteriser infers its arcs from the skeleton.
+
+### Stored state
+
+A cell's stored value is set by a settling run for each state it needs. The run uses decks/transient.sp with the inputs sequenced so that the flip-flop or latch captures the wanted value. The data pin starts at that value and the path is opened (a flip-flop's clock rises at 1 ns and returns at 2 ns if the target has it low, a latch starts transparent and closes at 1 ns if the target has it closed). The data then moves to the target level at 3 ns, and the run ends at 6 ns. A state with the reset asserted is simply held. The output must end within 10 % of the expected rail, or the cell fails. The final voltages of the cell's internal nodes and outputs become `.ic` lines of each later deck that starts in that state, and the leakage operating points use them as `.nodeset`. The logic of these sequences is in src/characterize/logic.cpp.
+
+A state is an input vector with a stored value that the function allows. dfrbpq_1 has 12 of them and dlhrq_1 has 10.
+
+### Arcs
+
+Side inputs take every consistent state that leaves the arc's edge possible, and the slowest is written, which is what an arc without `when` must bound. Constraints and pulse widths are watched on the first output (Q for both cells).
+
+| Cell | Arc | timing_type (sense) | Side states, notes |
+|---|---|---|---|
+| dfrbpq_1 | CLK to Q | rising_edge (non_unate) | one per output edge |
+| | RESET_B to Q | clear (positive_unate) | all four CLK and D states with Q = 1 |
+| | D against CLK | setup_rising, hold_rising | rise and fall constraint |
+| | RESET_B against CLK | recovery_rising, removal_rising | release of the reset |
+| | min_pulse_width | CLK high, CLK low, RESET_B low | RESET_B in the four states with Q = 1 |
+| dlhrq_1 | GATE to Q | rising_edge (non_unate) | one per output edge |
+| | D to Q | combinational (positive_unate) | GATE high |
+| | RESET_B to Q on assertion | clear (positive_unate) | the three side states with Q = 1 |
+| | RESET_B to Q on release | combinational_rise (positive_unate), when "GATE&D" | latch transparent with D high |
+| | D against GATE | setup_falling, hold_falling | closing edge |
+| | RESET_B against GATE | recovery_falling, removal_falling | closing edge |
+| | min_pulse_width | GATE high, RESET_B low | RESET_B in the two closed states (GATE low) |
+
+The latch rows for RESET_B answer case 3 of the second plan review (the latch's clear-to-output arcs and clear pulse). The scan flip-flop's `when`-split arcs and select-pin constraints (`plan:cell:sg13g2_sdfbbp_1`) and the clock gate (`plan:cell:sg13g2_slgcp_1`) are not built.
+
+### Scheduling
+
+All cells named on the command line are characterised together, in batches that the pool runs in parallel. The first batch settles the stored states. Each later batch holds the runs that every unfinished grid asks for next, and the first of them also carries the leakage, capacitance and input-power tasks. A delay task sweeps one side state over all requested points, and the slowest state is taken once all states are in. Constraint points are split into a few chunks per table so that all workers stay busy in the late rounds, and inside a chunk the points run in order, so that each bisection can start near the previous value. The batches end when no grid asks for more.
+
+## Characterisation method
+
+Thresholds and derate come from the kit's header for the corner. At tt the delay is measured at 50 %, the slew between 20 % and 80 %, and slew_derate_from_library is 1.
+
+| Figure | Definition |
+|---|---|
+| cell_rise, cell_fall | input 50 % to output 50 %, of the slowest side state at each grid point |
+| rise_transition, fall_transition | output 20 % to 80 % time times the derate, from the same side state as the delay |
+| setup, hold, recovery, removal | least data-to-clock separation (50 % to 50 %) at which the trial passes |
+| min_pulse_width | least 50 % pulse width at which the trial passes, widest over the side states |
+| capacitance | charge drawn through the pin's source over the swing, divided by VDD, at the first index slew, for a rising and a falling ramp in each state where the pin toggles with no output change (the mean is written, with rise/fall_capacitance_range) |
+| leakage_power | VDD times the current of the supply and of each input held high, at an operating point of each state, written under `when` |
+| cell_leakage_power | mean of the states' leakage |
+| internal_power of an output | supply energy over the event window, less leakage over the window, less C·V² of the load for a rising output, on the kit's 7 by 7 index |
+| internal_power of an input | the same for each state where the pin toggles with no output change, under `when`, plus a mean without `when`, 1-D over the kit's slews |
+| max_capacitance | the largest load index (300 fF) |
+| ECSM | not built (`plan:ecsm`) |
+
+The energy window starts 10 ps before the input ramp. It ends when the output is within 0.1 % of its rail and the supply current is within 0.1 % of the run's whole current swing about its final value, and both have stayed there for at least 50 ps or a tenth of the event, whichever is longer. A run that ends earlier is repeated with a longer stop time, twice at most, and then the cell fails. Leakage over the window is the supply current before the input ramp, held up to the output's 50 % crossing, and the run's final current after it. A large load makes the internal energy a small difference of large numbers (at 300 fF the load takes about 432 fJ of some 457 fJ), which is why the window waits for the supply current and not only for the output.
+
+For input power, the pin rises and falls back 1.2 ns after its rising ramp ends. The rise window runs from 10 ps before the rising ramp to 10 ps before the falling one, the fall window from there to 1.2 ns after the falling ramp, and leakage is the current at each window's start. If an output moves by more than 10 % of VDD, the run fails.
+
+### Trial rules
+
+Constraint and pulse trials drive the watched output into a fixed 10 fF. In a flip-flop's constraint trial the clock rises with the table's related slew and falls back with a fixed 20 ps ramp that starts 0.5 ns after the rising ramp ends, so a slow related slew does not stretch every run. The constrained pin makes one edge, placed by the separation. A pulse trial applies one pulse to the pin, its width measured between the 50 % points.
+
+Each trial watches the output up to the end of the following clock phase:
+
+| Trial | Window ends |
+|---|---|
+| flip-flop constraint | 0.4 ns after the later of the clock's return ramp and the data ramp |
+| latch constraint | 0.5 ns after the later of the two ramps |
+| pulse width | 0.5 ns after the pulse's second ramp |
+
+The two rules are in src/characterize/trial.hpp.
+
+- **Output-edge rule.** The output stays within 10 % of VDD of its old rail up to the event, crosses 50 % at most 10 % later than the reference delay, and from the time it reaches within 10 % of the new rail it stays there until the window ends. A second crossing of 50 % fails. Setup, recovery and every pulse width use this rule.
+- **Steady-output rule.** The output stays within 10 % of its rail over the whole run up to the window's end. A runt that returns fails. Hold and removal use this rule.
+
+Because the edge rule holds the output at its new rail to the end of the next phase, a clipped clock pulse, or a pulse that switches the output and lets it revert, is refused. This was case 2 of the second plan review.
+
+The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
+
+Every searched value is the passing end of a bracket whose two ends were both simulated first, one passing and one failing. Bisection then halves the bracket down to 0.25 ps, in 24 steps at most. The first bracket is the refined grid's interpolation ±4 ps once the grid is filled, otherwise the nearest value found so far in the same table ±30 ps, and ±100 ps about a separation of zero (a width of 150 ps for pulses) when nothing is known yet. It is doubled at most six times within the search range (± the distant separation, or 1 ps up to the wide pulse). A bracket that cannot be found fails the cell with both runs described.
+
+As an example, take the setup of D rising on dfrbpq_1 at a 100 ps data slew and a 50 ps clock slew. The cell starts in the settled state with CLK low, D low and Q low. The reference run puts the data edge 1 ns clear of both ramps ahead of the clock (with a 20 ps data slew) and gives the CLK to Q delay d. A trial at separation s moves D to 1 with its 50 % point s before the clock's 50 % point, and passes if Q crosses 50 % no later than 1.1 d after the clock's 50 % point and stays high until 0.4 ns after the clock's return ramp. The written setup is the smallest s that passes, within 0.25 ps of one that fails. For hold, the same start and a D edge after the clock must leave Q low for the whole run.
+
+### Grids and refinement
+
+Tables are refined on grids of their own. A delay table shares its grid with the slew table of the same arc and output edge, and each constraint and pulse-width table has a grid to itself. Grids start from the kit's index: 7 slews from 18.6 ps to 2.507 ns by 7 loads from 1 fF to 300 fF for delays, the 4 by 4 constraint index, and its 4 slews for pulse widths.
+
+Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid simply gains the midpoint of each interval it misses. For constraints the two 0.25 ps bisection tolerances come off the bound before it is halved. At most three insertions are made, the centres made by the last one are checked once more, and misses that remain are listed in the run report (build/reports/char-CORNER.json). A delay point's value is that of the slowest side state at that point, with its slew from the same state.
+
+The run report also gives, per table, the final index sizes, the insertions made and the points simulated, and for the whole run the number of runs, cache hits, retries, workers and seconds.
+
+Each written table carries its own index_1 and index_2, under one template per kind per cell (CELL_delay, CELL_constraint, CELL_pulse, CELL_energy, CELL_passive) whose index is the kit's. The internal power tables of outputs stay on the kit's 7 by 7 index, because only the grid points carry energy runs.
+
+### Settings
+
+| Setting | Value |
+|---|---|
+| simulator options, all decks | `method=gear trtol=0.5 chgtol=1e-16` |
+| delay run step ceiling | sqrt(2 × expected slew in ps) ps, clamped to 4 to 50 ps |
+| expected output slew | 15 ps + 4.2 ps/fF × load |
+| delay run stop | half the ramp + 0.6 ns + 6 ps/fF × load after the input's 50 % point, plus seven time constants of the expected slew for energy runs, doubled up to twice if the edge or settling is not complete |
+| constraint, pulse and input-power step ceiling | 5 ps |
+| settling run | 6 ns, 50 ps edges, 20 ps step ceiling |
+| load in constraint and pulse trials | 10 fF on the watched output |
+| load on outputs not watched, all runs | 10 fF |
+| clock return in flip-flop constraint trials | 20 ps ramp, 0.5 ns after the rising ramp ends |
+| delay pushout allowed by the edge rule | 10 % |
+| rail band of both trial rules | 10 % of VDD |
+| bisection tolerance, step limit | 0.25 ps, 24 steps |
+| bracket widening | doubled at most 6 times |
+| refinement | half of 5 % or 2 ps, 3 insertions |
+| energy window settling | 0.1 % of VDD and of the current swing, held 50 ps or a tenth of the event |
+| retries of a failed transient | 2, each at a quarter of the step ceiling |
+| decks per worker before replacement | 40 |
+
+## Own checks and sign-off
+
+### Off-grid check
+
+`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±4 ps as the first bracket. The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
+
+### Power check
+
+`forecastlib powercheck` checks energy and leakage without libngspice or our measurement code. It writes a separate deck and runs it with batch ngspice. The deck clocks the cell through a rising and then a falling output edge at the first index slew (18.6 ps) and 300 fF, and integrates the supply current with `.meas tran ... integ` over a 15 ns window from 10 ps before each clock ramp. The hand value is the charge times VDD, less the leakage energy (VDD times the supply current at the window's start times 15 ns), less the load's C·V² for the rise. A second deck takes an operating point in a state with the reset asserted, named by one of the library's leakage_power groups. rise_power and fall_power of the clock arc and that leakage must each be within 5 %. Since the load's C·V² alone is about 430 fJ at 300 fF, swapped edges cannot pass.
+
+### Sign-off
+
+signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/*.lib, which CI builds just before. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed lib/fresh/tt/*.lib to the libraries just built.
+
+Three planted faults, each a patch in tests/faults/, are listed as [[fault]] entries:
+
+| Fault | Planted in | Caught by |
+|---|---|---|
+| energy_edges_swapped | the writer files rise energy as fall_power and the reverse | `forecastlib powercheck` |
+| runt_passes | the steady rule looks only at its window's end | the TrialSteady unit tests |
+| truncated_run_counts | a transient that stopped early counts as complete | the SpiceValidity unit tests |
+
+The fault builds use a second build tree (`make fault-build`, with ccache), because a copied CMake tree still names the folder it was configured in.
+
+The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules, bisection, refinement and the arcs of both cells. Their inputs are in tests/cases/.
+
+## Ageing engine (planned)
+
+The engine is not built yet (`plan:ageing:engine`). It is to follow the probabilistic mode of the BTI framework paper (An Efficient SPICE Framework for Simulation of BTI Effects at the Circuit Level), Section III-A. Each defect is a two-state trap whose capture and emission times depend on gate bias and temperature. Its occupancy evolves by Eq. (1) exactly over any interval at constant bias, and a transistor's threshold shift is the sum of Eq. (2).
+
+The defect ensemble will be a synthetic CSV written by us (depth, trap level, relaxation energy, curvature ratio and shift of each defect), illustrative and not a calibration of SG13G2. In probabilistic mode the mean shift does not depend on device area, so every transistor of one kind shares the ensemble and differs only by its bias history. The barriers follow from the two-parabola picture of Section I, and the capture and emission times are kept as voltage-major lookup tables of ln tau per temperature, as in Section IV-B, interpolated in log space. A bias outside the table is an error.
+
+A mission profile lists segments, each with a duration, temperature, supply and either one input vector or a short repeated pattern. Pins are named by role and mapped to each cell's pins through its skeleton. Gate biases come from operating points of each vector and stored state. Over a constant step Eq. (1) is an affine map of the occupancy, and a repeated pattern is the composition of its steps raised to the number of periods. To stay exact for slow defects, each step carries its decrement through expm1 and the N-fold power goes through expm1 and log1p rather than through factors that round to 1.0 in double precision.
+
+The second plan review added three rules that the engine must meet:
+
+- A mission profile gives each cell's initial stored state, and that state is carried through every vector and segment (`plan:ageing:profile-stored-state`).
+- The first periods of a repeated pattern are applied one at a time, and the N-fold map is used only once the state at a period's start repeats.
+- The per-time-step proof uses a test ensemble whose time constants are near the transient's length, and it requires at least 1 mV of final shift on every stressed transistor it compares, failing otherwise, so that an engine that never ages cannot pass (`plan:proof:per-time-step`).
+
+dvth.json will record the kit, corner, profile and ensemble with their SHA-256, and the shift of every transistor. Aged characterisation (`plan:ageing:char-dvth`) will put an external source in series with each gate, answered through GetVSRCData, while a separate writer produces fixed-source aged netlists for signoff (`plan:ageing:aged-netlists`). The two paths share only dvth.json, so a polarity fault in either shows as a disagreement. The aged cache key and the library header will carry the SHA-256 of dvth.json.
+
+## Liberty toolkit (planned)
+
+The Liberty layer that `char` and the checks use is built. It is a tree of groups and attributes that keeps their order, with a parser that names file and line on any fault, a writer with one fixed format (parse, write and parse again gives the same tree) and bilinear table interpolation with extrapolation outside the index. Written libraries carry their provenance in the header comment: the SHA-256 of the kit netlist, the word fresh for the ageing state, and the ngspice and forecastlib versions.
+
+The commands built on it are not built yet.
+
+| Command | Purpose | Pending row |
+|---|---|---|
+| merge | joins per-cell files into one library, refusing unlike headers or provenance | `plan:tool:merge` |
+| subset | copies named cells, optionally without ECSM groups | `plan:tool:subset` |
+| scale | re-targets a library to another temperature, re-simulating scalars and constraint tables | `plan:tool:scale` |
+| edit | sets attributes along a group path | `plan:tool:edit` |
+| roundtrip | compares trees and OpenSTA arrivals after a Yosys mapping | `plan:tool:roundtrip` |
+| playback | replays ECSM waveforms into a receiver against transistor runs | `plan:tool:playback` |
+
+## Repository layout
+
+| Folder | Contents |
+|---|---|
+| src/liberty | Liberty tree, parser, writer, table reading and interpolation |
+| src/spice | worker pool and processes, libngspice session, validity rules, measurement, result cache |
+| src/characterize | cell model, state logic, arc inference, decks, trial rules, bisection, refinement, library assembly, off-grid and power checks |
+| src/kit | kit description, netlist, LEF and header readers |
+| src/cli | the forecastlib command |
+| src/aging | empty until the ageing engine is built |
+| decks | transient.sp and operating_point.sp |
+| kits, cells | kit descriptions and cell skeletons |
+| signoff | configuration, locked limits, pending list |
+| lib | committed Liberty samples |
+| tests | GoogleTest sources, cases/ (inputs we wrote), faults/ (planted faults) |
+| doc | this document and design_review.rst |
+| sta, synth | OpenSTA and Yosys scripts, empty until timed paths (`plan:sta:timed-paths`) and mapping (`plan:synth:yosys-mapping`) are built |
