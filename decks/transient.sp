@@ -2,7 +2,6 @@
 .lib "${model_lib}" ${section}
 ${subckt}
 .param vdd=${vdd}
-${params}
 .temp ${temp}
 .option ${options}
 

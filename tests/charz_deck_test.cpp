@@ -34,117 +34,15 @@ std::string error_of(const std::string& text, const std::map<std::string, std::s
   return "";
 }
 
-// Evaluates the deck expressions that source_line writes: numbers, vdd, + - * /, parentheses
-// and min(a, b). Anything else is a test failure.
-class Expression {
- public:
-  Expression(std::string text, double vdd) : text_(std::move(text)), vdd_(vdd) {}
-
-  double value() {
-    double result = sum();
-    skip();
-    if (at_ < text_.size()) throw std::runtime_error("trailing text in " + text_);
-    return result;
-  }
-
- private:
-  void skip() {
-    while (at_ < text_.size() && text_[at_] == ' ') ++at_;
-  }
-  bool take(char c) {
-    skip();
-    if (at_ < text_.size() && text_[at_] == c) {
-      ++at_;
-      return true;
-    }
-    return false;
-  }
-  double sum() {
-    double result = product();
-    for (;;) {
-      if (take('+')) result += product();
-      else if (take('-')) result -= product();
-      else return result;
-    }
-  }
-  double product() {
-    double result = factor();
-    for (;;) {
-      if (take('*')) result *= factor();
-      else if (take('/')) result /= factor();
-      else return result;
-    }
-  }
-  double factor() {
-    if (take('-')) return -factor();
-    if (take('(')) {
-      double result = sum();
-      if (!take(')')) throw std::runtime_error("unbalanced ( in " + text_);
-      return result;
-    }
-    skip();
-    if (text_.compare(at_, 4, "min(") == 0) {
-      at_ += 4;
-      double left = sum();
-      if (!take(',')) throw std::runtime_error("min without a comma in " + text_);
-      double right = sum();
-      if (!take(')')) throw std::runtime_error("unclosed min in " + text_);
-      return std::min(left, right);
-    }
-    if (text_.compare(at_, 3, "vdd") == 0) {
-      at_ += 3;
-      return vdd_;
-    }
-    const char* begin = text_.c_str() + at_;
-    char* end = nullptr;
-    double number = std::strtod(begin, &end);
-    if (end == begin) throw std::runtime_error("no number at '" + text_.substr(at_) + "'");
-    at_ += static_cast<size_t>(end - begin);
-    return number;
-  }
-
-  std::string text_;
-  double vdd_;
-  size_t at_ = 0;
-};
-
-// the (time, value) corners of a pwl source line, with every braced expression evaluated
-std::pair<spice::Samples, spice::Samples> corners(const std::string& line, double vdd) {
-  auto open = line.find("pwl(");
-  if (open == std::string::npos) throw std::runtime_error("no pwl in " + line);
-  auto close = line.rfind(')');
-  std::string body = line.substr(open + 4, close - open - 4);
-  std::vector<double> numbers;
-  for (size_t at = 0; at < body.size();) {
-    if (body[at] == ' ') {
-      ++at;
-      continue;
-    }
-    size_t end;
-    std::string token;
-    if (body[at] == '{') {
-      end = body.find('}', at);
-      if (end == std::string::npos) throw std::runtime_error("unclosed { in " + line);
-      token = body.substr(at + 1, end - at - 1);
-      ++end;
-    } else {
-      end = body.find(' ', at);
-      if (end == std::string::npos) end = body.size();
-      token = body.substr(at, end - at);
-    }
-    numbers.push_back(Expression(token, vdd).value());
-    at = end;
-  }
-  if (numbers.size() % 2) throw std::runtime_error("odd pwl list in " + line);
+// the (time, value) corners of a drive, as the deck's pwl source holds them
+std::pair<spice::Samples, spice::Samples> corners(const Drive& drive, double vdd) {
   spice::Samples time, value;
-  for (size_t k = 0; k < numbers.size(); k += 2) {
-    time.push_back(numbers[k]);
-    value.push_back(numbers[k + 1]);
+  for (const auto& [t, v] : pwl_points(drive, vdd)) {
+    time.push_back(t);
+    value.push_back(v);
   }
   return {time, value};
 }
-
-// render_template
 
 TEST(DeckTemplate, FillsEveryField) {
   std::string text = "* ${purpose}\nv1 a 0 ${level}\n$notafield ${level}\n";
@@ -186,24 +84,23 @@ TEST(DeckTemplate, MissingTemplateFileIsAnError) {
 TEST(DeckSource, StaticPins) {
   Drive high;
   high.initial = 1;
-  EXPECT_EQ(source_line("RESET_B", high), "v_reset_b reset_b 0 {vdd}");
+  EXPECT_EQ(source_line("RESET_B", high, 1.2), "v_reset_b reset_b 0 1.2");
   Drive low;
-  EXPECT_EQ(source_line("CLK", low), "v_clk clk 0 0");
+  EXPECT_EQ(source_line("CLK", low, 1.2), "v_clk clk 0 0");
 }
 
 TEST(DeckSource, EdgesText) {
   Drive drive;
-  drive.edges = {{"t1", "s1"}, {"t2", "s2"}};
-  EXPECT_EQ(source_line("CLK", drive),
-            "v_clk clk 0 pwl(0 0 {(t1)-((s1)/1.2)} 0 {(t1)+((s1)/1.2)} {vdd} "
-            "{(t2)-((s2)/1.2)} {vdd} {(t2)+((s2)/1.2)} 0)");
+  // each ramp lasts slew / 0.6 and is centred on its time: 60 ps over 100 ps, 120 ps over 200 ps
+  drive.edges = {{1e-9, 60e-12}, {3e-9, 120e-12}};
+  EXPECT_EQ(source_line("CLK", drive, 1.2), "v_clk clk 0 pwl(0 0 9.5e-10 0 1.05e-09 1.2 2.9e-09 1.2 3.1e-09 0)");
 }
 
 TEST(DeckSource, EdgeRampHasTheIndexSlewAndFiftyPercentAtItsTime) {
   Drive drive;
   drive.initial = 1;
-  drive.edges = {{"2e-9", "120e-12"}};
-  auto [time, value] = corners(source_line("D", drive), 1.2);
+  drive.edges = {{2e-9, 120e-12}};
+  auto [time, value] = corners(drive, 1.2);
   auto middle = spice::crossing(time, value, 0.6, spice::Edge::Fall);
   ASSERT_TRUE(middle);
   EXPECT_NEAR(*middle, 2e-9, 1e-18);
@@ -219,9 +116,9 @@ TEST(DeckSource, PulseBelowRampLengthPeaksBelowTheRail) {
   // and the 50 % points are at 1000 ps and 1050 ps (the second 10 fs late at most, from the
   // step that keeps the pwl times increasing)
   Drive drive;
-  drive.pulse = Ramp{"1e-9", "100e-12"};
-  drive.width = "50e-12";
-  auto [time, value] = corners(source_line("CLK", drive), 1.2);
+  drive.pulse = Ramp{1e-9, 100e-12};
+  drive.width = 50e-12;
+  auto [time, value] = corners(drive, 1.2);
   ASSERT_EQ(time.size(), 5u);
   for (size_t k = 1; k < time.size(); ++k) EXPECT_GT(time[k], time[k - 1]) << k;
   EXPECT_NEAR(time[1], 1e-9 - 100e-12 / 1.2, 1e-18);
@@ -237,9 +134,9 @@ TEST(DeckSource, PulseBelowRampLengthPeaksBelowTheRail) {
 TEST(DeckSource, PulseJustBelowRampLengthStillClipped) {
   // slew/0.6 = 166.67 ps; a 160 ps pulse reaches 0.5 + 0.3 * 1.6 = 0.98 of the rail
   Drive drive;
-  drive.pulse = Ramp{"1e-9", "100e-12"};
-  drive.width = "160e-12";
-  auto [time, value] = corners(source_line("CLK", drive), 1.2);
+  drive.pulse = Ramp{1e-9, 100e-12};
+  drive.width = 160e-12;
+  auto [time, value] = corners(drive, 1.2);
   EXPECT_NEAR(*std::max_element(value.begin(), value.end()), 0.98 * 1.2, 1e-12);
   EXPECT_NEAR(*spice::crossing(time, value, 0.6, spice::Edge::Rise), 1000e-12, 1e-18);
   EXPECT_NEAR(*spice::crossing(time, value, 0.6, spice::Edge::Fall), 1160e-12, 0.01e-12);
@@ -247,9 +144,9 @@ TEST(DeckSource, PulseJustBelowRampLengthStillClipped) {
 
 TEST(DeckSource, PulseLongerThanTheRampReachesTheRail) {
   Drive drive;
-  drive.pulse = Ramp{"1e-9", "100e-12"};
-  drive.width = "300e-12";
-  auto [time, value] = corners(source_line("CLK", drive), 1.2);
+  drive.pulse = Ramp{1e-9, 100e-12};
+  drive.width = 300e-12;
+  auto [time, value] = corners(drive, 1.2);
   EXPECT_DOUBLE_EQ(*std::max_element(value.begin(), value.end()), 1.2);
   EXPECT_NEAR(*spice::crossing(time, value, 0.6, spice::Edge::Rise), 1000e-12, 1e-18);
   EXPECT_NEAR(*spice::crossing(time, value, 0.6, spice::Edge::Fall), 1300e-12, 0.01e-12);
@@ -261,15 +158,35 @@ TEST(DeckSource, LowPulseFromTheHighRail) {
   // same fraction 0.65: the low pulse bottoms at 0.35 of the rail
   Drive drive;
   drive.initial = 1;
-  drive.pulse = Ramp{"1e-9", "100e-12"};
-  drive.width = "50e-12";
-  auto line = source_line("RESET_B", drive);
-  EXPECT_EQ(line.rfind("v_reset_b reset_b 0 pwl(0 {vdd} ", 0), 0u) << line;
-  auto [time, value] = corners(line, 1.2);
+  drive.pulse = Ramp{1e-9, 100e-12};
+  drive.width = 50e-12;
+  auto line = source_line("RESET_B", drive, 1.2);
+  EXPECT_EQ(line.rfind("v_reset_b reset_b 0 pwl(0 1.2 ", 0), 0u) << line;
+  auto [time, value] = corners(drive, 1.2);
   EXPECT_NEAR(*std::min_element(value.begin(), value.end()), 0.35 * 1.2, 1e-12);
   EXPECT_NEAR(*spice::crossing(time, value, 0.6, spice::Edge::Fall), 1000e-12, 1e-18);
   EXPECT_NEAR(*spice::crossing(time, value, 0.6, spice::Edge::Rise), 1050e-12, 0.01e-12);
   EXPECT_DOUBLE_EQ(value.back(), 1.2);
+}
+
+TEST(DeckSource, OverlappingRampsAreRefused) {
+  Drive drive;
+  drive.edges = {{1e-9, 100e-12}, {1.05e-9, 100e-12}};
+  EXPECT_THROW(pwl_points(drive, 1.2), Error);
+  Drive early;
+  early.edges = {{10e-12, 100e-12}};
+  EXPECT_THROW(pwl_points(early, 1.2), Error);
+}
+
+TEST(DeckAlter, SwitchingSourcesAndLoadsOnly) {
+  Drive clock;
+  clock.edges = {{1e-9, 60e-12}};
+  Drive high;
+  high.initial = 1;
+  auto commands = alter_commands({{"CLK", clock}, {"RESET_B", high}}, {{"Q", 30e-15}}, 1.2);
+  ASSERT_EQ(commands.size(), 2u);
+  EXPECT_EQ(commands[0], "@v_clk[pwl] = [ 0 0 9.5e-10 0 1.05e-09 1.2 ]");
+  EXPECT_EQ(commands[1], "c_q = 3e-14");
 }
 
 // render_transient on the real flip-flop
@@ -287,13 +204,12 @@ class DeckTransient : public ::testing::Test {
     context.decks_dir = kSource / "decks";
 
     deck.purpose = "delay CLK->Q";
-    deck.params = {{"slew", 100e-12}, {"load", 30e-15}};
     Drive clock;
-    clock.edges = {{"1e-9", "slew"}};
+    clock.edges = {{1e-9, 100e-12}};
     Drive high;
     high.initial = 1;
     deck.drives = {{"CLK", clock}, {"D", high}, {"RESET_B", high}};
-    deck.loads = {{"Q", "load"}};
+    deck.loads = {{"Q", 30e-15}};
     deck.saves = {"v(q)", "v(clk)", "vpower#branch"};
     deck.initial = {{"q", 0}};
   }
@@ -318,14 +234,13 @@ TEST_F(DeckTransient, HoldsModelsSubcircuitSourcesAndControls) {
   EXPECT_TRUE(contains(text, ".lib \"" + kit.model_lib.string() + "\" mos_tt\n")) << text;
   EXPECT_TRUE(contains(text, subckt.text));
   EXPECT_TRUE(contains(text, ".param vdd=1.2\n"));
-  EXPECT_TRUE(contains(text, ".param slew=1e-10\n"));
   EXPECT_TRUE(contains(text, ".temp 25\n"));
   EXPECT_EQ(lines_starting(text, "v_clk ").size(), 1u);
   EXPECT_EQ(lines_starting(text, "v_d ").size(), 1u);
   EXPECT_EQ(lines_starting(text, "v_reset_b ").size(), 1u);
   EXPECT_EQ(lines_starting(text, "v_").size(), 3u);
-  EXPECT_EQ(lines_starting(text, "v_clk ")[0], source_line("CLK", deck.drives["CLK"]));
-  EXPECT_EQ(lines_starting(text, "c_q q 0 {load}").size(), 1u);
+  EXPECT_EQ(lines_starting(text, "v_clk ")[0], source_line("CLK", deck.drives["CLK"], 1.2));
+  EXPECT_EQ(lines_starting(text, "c_q q 0 3e-14").size(), 1u);
   EXPECT_EQ(lines_starting(text, "xdut q clk d reset_b vdd vss sg13g2_dfrbpq_1").size(), 1u);
   EXPECT_EQ(lines_starting(text, "vpower vdd 0 {vdd}").size(), 1u);
   EXPECT_EQ(lines_starting(text, "vground vss 0 0").size(), 1u);

@@ -147,6 +147,30 @@ TEST(SpiceSession, ReloadPerPointGivesTheSameWaveforms) {
   expect_same_waveform(alter.run(plain), reload.run(plain));
 }
 
+// alter moves a loaded circuit's source and capacitor without a reset, as the characteriser
+// does between points; the same waveform comes from a fresh load with those values
+TEST(SpiceSession, AlterMovesSourcesAndCapacitorsWithoutReset) {
+  auto options = options_for("alter-commands");
+  Session loaded(options);
+  loaded.load(case_deck("rc.sp"));
+  options.run_root = fs::path(FL_BINARY_DIR) / "test-run" / "session-alter-commands-reload";
+  options.reload_per_point = true;
+  Session reload(options);
+  reload.load(case_deck("rc.sp"));
+
+  for (double delay : {0.1e-9, 0.3e-9, 0.2e-9}) {
+    Point point = tran(2e-9, 5e-12);
+    point.alters = {"@v1[pwl] = [ 0 0 " + format_number(delay) + " 0 " + format_number(delay + 10e-12) + " 1 ]",
+                    "c1 = 2e-12"};
+    Waveform moved = loaded.run(point);
+    EXPECT_NEAR(value_at(moved, "out", delay + 1e-9), 1 - std::exp(-0.5), 0.01) << delay;
+    expect_same_waveform(moved, reload.run(point));
+  }
+  Point bad = tran(1e-9, 5e-12);
+  bad.alters = {"@nosuch[pwl] = [ 0 0 1e-9 1 ]"};
+  EXPECT_THROW(loaded.run(bad), SimulationError);
+}
+
 TEST(SpiceSession, KitInverterRunsInBothModes) {
   auto options = options_for("inverter");
   Session alter(options);

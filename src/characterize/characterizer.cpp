@@ -118,8 +118,11 @@ Deck static_deck(const CellModel& cell, const State& state, const std::string& p
   return deck;
 }
 
-void load_outputs(const CellModel& cell, Deck& deck, const std::string& watched, const std::string& load) {
-  for (const auto& output : cell.outputs) deck.loads[output.pin] = output.pin == watched ? load : "cother";
+std::map<std::string, double> output_loads(const CellModel& cell, const std::string& watched, double load,
+                                           double other) {
+  std::map<std::string, double> loads;
+  for (const auto& output : cell.outputs) loads[output.pin] = output.pin == watched ? load : other;
+  return loads;
 }
 
 std::map<std::string, double> state_initial(const CellWork& work, const State& state) {
@@ -153,10 +156,8 @@ void Characterizer::settle_states(Batch& batch) {
         Deck deck;
         deck.purpose = "settled state " + describe(state);
         for (const auto& pin : cell.model.inputs) deck.drives[pin].initial = sequence.start.at(pin);
-        for (const auto& [pin, at] : sequence.edges)
-          deck.drives[pin].edges.push_back({number(at), "50e-12"});
-        for (const auto& output : cell.model.outputs) deck.loads[output.pin] = "cother";
-        deck.params["cother"] = options_.constraint_load;
+        for (const auto& [pin, at] : sequence.edges) deck.drives[pin].edges.push_back({at, 50e-12});
+        for (const auto& output : cell.model.outputs) deck.loads[output.pin] = options_.constraint_load;
         session.load(render_transient(cell.context, deck));
         spice::Point point;
         point.tstop = sequence.stop;
@@ -203,9 +204,13 @@ std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& 
                                        double vdd, const Options& options) {
   double other_load = options.constraint_load;
   Deck deck = static_deck(cell.model, state, "delay " + arc.label() + (c.output_to ? " rise" : " fall"));
-  deck.drives[arc.related].edges.push_back({"tin", "slew"});
-  deck.params = {{"slew", 0.1e-9}, {"cload", 1e-15}, {"tin", 0.2e-9}, {"cother", other_load}};
-  load_outputs(cell.model, deck, arc.output.pin, "cload");
+  auto related_at = [&](double slew) {
+    Drive drive = deck.drives[arc.related];
+    drive.edges = {{kStart + half(slew), slew}};
+    return drive;
+  };
+  deck.drives[arc.related] = related_at(points.empty() ? 0.1e-9 : points.front().first);
+  deck.loads = output_loads(cell.model, arc.output.pin, points.empty() ? 1e-15 : points.front().second, other_load);
   deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.output.pin) + ")", kPowerCurrent};
   deck.initial = state_initial(cell, state);
   Context context = cell.context;
@@ -229,7 +234,8 @@ std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& 
     spec.load = load;
 
     spice::Point point;
-    point.params = {{"slew", slew}, {"cload", load}, {"tin", spec.t_input}};
+    point.alters = alter_commands({{arc.related, related_at(slew)}}, output_loads(cell.model, arc.output.pin, load, other_load),
+                                  vdd);
     point.tmax = delay_step(load) * options.delay_step_scale;
     double after = half(slew) + 0.6e-9 + 6e3 * load;
     if (energy) after += 7 * transition_estimate(load) / 1.386;
@@ -273,16 +279,28 @@ class ConstraintTrials {
       : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step), mutex_(mutex) {
     double load = options.constraint_load;
     Deck deck = static_deck(cell.model, c.initial, arc.label() + (c.constrained_to ? " rise" : " fall"));
-    deck.drives[arc.related].edges.push_back({"tc", "srel"});
-    if (!arc.latch) deck.drives[arc.related].edges.push_back({"tc+thigh", "sreturn"});
-    deck.drives[arc.constrained].edges.push_back({"td", "scon"});
-    deck.params = {{"srel", 0.1e-9}, {"scon", 0.1e-9}, {"tc", 1e-9}, {"td", 1e-9}, {"thigh", 1e-9},
-                   {"sreturn", kReturnSlew}, {"cload", load}, {"cother", load}};
-    load_outputs(cell.model, deck, arc.output.pin, "cload");
+    related_ = deck.drives[arc.related];
+    constrained_ = deck.drives[arc.constrained];
+    auto [related, constrained] = drives(1e-9, 0.5e-9, 0.1e-9, 0.1e-9);
+    deck.drives[arc.related] = related;
+    deck.drives[arc.constrained] = constrained;
+    deck.loads = output_loads(cell.model, arc.output.pin, load, load);
     deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.constrained) + ")", "v(" + node(arc.output.pin) + ")"};
     deck.initial = state_initial(cell, c.initial);
     session.load(render_transient(cell.context, deck));
   }
+
+  // the clock ramp at tc, a flip-flop's clock returning thigh later, the data ramp at td
+  std::pair<Drive, Drive> drives(double tc, double td, double srel, double scon) const {
+    Drive related = related_, constrained = constrained_;
+    related.edges = {{tc, srel}};
+    if (!arc_.latch) related.edges.push_back({tc + high_phase(srel), kReturnSlew});
+    constrained.edges = {{td, scon}};
+    return {related, constrained};
+  }
+
+  // the active phase holds 0.5 ns between the two clock ramps
+  static double high_phase(double srel) { return half(srel) + 0.5e-9 + half(kReturnSlew); }
 
   bool edge_kind() const { return case_.edge; }
   bool data_first() const { return arc_.kind == ConstraintKind::Setup || arc_.kind == ConstraintKind::Recovery; }
@@ -291,15 +309,15 @@ class ConstraintTrials {
   static double distant(double scon, double srel) { return half(scon) + half(srel) + 1.0e-9; }
 
   Verdict trial(double scon, double srel, double separation, double reference_delay) {
-    // the active phase holds 0.5 ns between the two clock ramps
-    double thigh = half(srel) + 0.5e-9 + half(kReturnSlew);
+    double thigh = high_phase(srel);
     double signed_separation = data_first() ? separation : -separation;
     double tc = kStart + std::max(half(srel), half(scon) + signed_separation) + 1e-12;
     double td = tc - signed_separation;
     double end = arc_.latch ? std::max(tc + half(srel), td + half(scon)) + 0.5e-9
                             : std::max(tc + thigh + half(kReturnSlew), td + half(scon)) + 0.4e-9;
     spice::Point point;
-    point.params = {{"srel", srel}, {"scon", scon}, {"tc", tc}, {"td", td}, {"thigh", thigh}};
+    auto [related, constrained] = drives(tc, td, srel, scon);
+    point.alters = alter_commands({{arc_.related, related}, {arc_.constrained, constrained}}, {}, vdd_);
     point.tstop = end + 1e-12;
     point.tmax = step_;
     std::string output = node(arc_.output.pin);
@@ -379,6 +397,7 @@ class ConstraintTrials {
   double vdd_;
   double step_;
   std::mutex& mutex_;
+  Drive related_, constrained_;
 };
 
 class PulseTrials {
@@ -388,11 +407,9 @@ class PulseTrials {
       : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step) {
     double load = options.constraint_load;
     Deck deck = static_deck(cell.model, c.initial, arc.label());
-    auto& drive = deck.drives[arc.pin];
-    drive.pulse = Ramp{"t1", "slew"};
-    drive.width = "width";
-    deck.params = {{"slew", 0.1e-9}, {"width", 1e-9}, {"t1", 0.2e-9}, {"cload", load}, {"cother", load}};
-    load_outputs(cell.model, deck, arc.output.pin, "cload");
+    pin_ = deck.drives[arc.pin];
+    deck.drives[arc.pin] = drive(0.1e-9, 1e-9);
+    deck.loads = output_loads(cell.model, arc.output.pin, load, load);
     deck.saves = {"v(" + node(arc.pin) + ")", "v(" + node(arc.output.pin) + ")"};
     deck.initial = state_initial(cell, c.initial);
     session.load(render_transient(cell.context, deck));
@@ -400,11 +417,18 @@ class PulseTrials {
 
   static double wide(double slew) { return slew / 0.6 + 1.0e-9; }
 
+  Drive drive(double slew, double width) const {
+    Drive pulse = pin_;
+    pulse.pulse = Ramp{kStart + half(slew), slew};
+    pulse.width = width;
+    return pulse;
+  }
+
   Verdict trial(double slew, double width, double reference_delay) {
     double t1 = kStart + half(slew);
     double end = t1 + width + half(slew) + 0.5e-9;
     spice::Point point;
-    point.params = {{"slew", slew}, {"width", width}, {"t1", t1}};
+    point.alters = alter_commands({{arc_.pin, drive(slew, width)}}, {}, vdd_);
     point.tstop = end + 1e-12;
     point.tmax = step_;
     int output_from = 1 - arc_.output_to;
@@ -448,6 +472,7 @@ class PulseTrials {
   const PulseCase& case_;
   double vdd_;
   double step_;
+  Drive pin_;
 };
 
 std::optional<double> nearest(const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
@@ -522,9 +547,14 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
     for (const auto& state : passive_states(cell.model, pin)) {
       add_task(batch, cell, "input power", [this, &cell, pin, state, slews, vdd](spice::Session& session) {
         Deck deck = static_deck(cell.model, state, "input power " + pin);
-        deck.drives[pin].edges = {{"trise", "slew"}, {"tfall", "slew"}};
-        deck.params = {{"slew", 0.1e-9}, {"trise", 0.2e-9}, {"tfall", 2e-9}, {"cother", options_.constraint_load}};
-        for (const auto& output : cell.model.outputs) deck.loads[output.pin] = "cother";
+        auto toggled = [&](double slew) {
+          Drive drive = deck.drives[pin];
+          double rise_at = kStart + half(slew);
+          drive.edges = {{rise_at, slew}, {rise_at + 2 * half(slew) + 1.2e-9, slew}};
+          return drive;
+        };
+        deck.drives[pin] = toggled(slews.front());
+        for (const auto& output : cell.model.outputs) deck.loads[output.pin] = options_.constraint_load;
         deck.saves = {"v(" + node(pin) + ")", kPowerCurrent, source_current(pin)};
         for (const auto& output : cell.model.outputs) deck.saves.push_back("v(" + node(output.pin) + ")");
         deck.initial = state_initial(cell, state);
@@ -545,7 +575,7 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
           spec.fall_start = fall_at - half(slew) - 10e-12;
           spec.stop = fall_at + half(slew) + 1.2e-9;
           spice::Point point;
-          point.params = {{"slew", slew}, {"trise", rise_at}, {"tfall", fall_at}};
+          point.alters = alter_commands({{pin, toggled(slew)}}, {}, vdd);
           point.tstop = spec.stop;
           point.tmax = options_.trial_step;
           auto result = session.measure(point, {{"kind", "passive"}}, [&](const spice::Waveform& wave) {

@@ -24,7 +24,7 @@
 namespace fl::charz {
 
 // raised whenever a measurement's definition changes, so old cache entries no longer match
-inline constexpr int kMeasurementVersion = 6;
+inline constexpr int kMeasurementVersion = 7;
 
 struct Options {
   std::filesystem::path root = ".";       // decks/ and cells/ live here

@@ -58,38 +58,59 @@ std::string render_template(const std::string& text, const std::map<std::string,
   return out;
 }
 
-std::string source_line(const std::string& pin, const Drive& drive) {
-  std::ostringstream line;
-  auto level = [](int value) { return value ? std::string("{vdd}") : std::string("0"); };
-  line << "v_" << node(pin) << " " << node(pin) << " 0 ";
-  if (drive.edges.empty() && !drive.pulse) {
-    line << level(drive.initial);
-    return line.str();
-  }
-  line << "pwl(0 " << level(drive.initial);
+std::vector<std::pair<double, double>> pwl_points(const Drive& drive, double vdd) {
+  auto level = [vdd](int value) { return value ? vdd : 0.0; };
+  std::vector<std::pair<double, double>> points{{0.0, level(drive.initial)}};
   if (drive.pulse) {
     // the level reached is the fraction f of the swing; with f < 1 the plateau has no length
     const auto& ramp = *drive.pulse;
-    std::string half = "((" + ramp.slew + ")/1.2)";
-    std::string fraction = "min(1, 0.5+0.3*(" + drive.width + ")/(" + ramp.slew + "))";
-    std::string peak = drive.initial ? "{vdd*(1-" + fraction + ")}" : "{vdd*" + fraction + "}";
-    std::string start = "(" + ramp.at + ")-" + half;
-    std::string stop = "(" + ramp.at + ")+(" + drive.width + ")+" + half;
-    line << " {" << start << "} " << level(drive.initial);
-    line << " {" << start << "+2*" << half << "*" << fraction << "} " << peak;
-    line << " {" << stop << "-2*" << half << "*" << fraction << "+1e-14} " << peak;
-    line << " {" << stop << "} " << level(drive.initial);
+    double half = ramp.slew / 1.2;
+    double fraction = std::min(1.0, 0.5 + 0.3 * drive.width / ramp.slew);
+    double peak = drive.initial ? vdd * (1 - fraction) : vdd * fraction;
+    double start = ramp.at - half, stop = ramp.at + drive.width + half;
+    points.push_back({start, level(drive.initial)});
+    points.push_back({start + 2 * half * fraction, peak});
+    points.push_back({stop - 2 * half * fraction + 1e-14, peak});
+    points.push_back({stop, level(drive.initial)});
   } else {
     int value = drive.initial;
     for (const auto& ramp : drive.edges) {
-      std::string half = "((" + ramp.slew + ")/1.2)";
-      line << " {(" << ramp.at << ")-" << half << "} " << level(value);
+      double half = ramp.slew / 1.2;
+      points.push_back({ramp.at - half, level(value)});
       value = 1 - value;
-      line << " {(" << ramp.at << ")+" << half << "} " << level(value);
+      points.push_back({ramp.at + half, level(value)});
     }
   }
-  line << ")";
-  return line.str();
+  for (size_t i = 1; i < points.size(); ++i)
+    if (!(points[i].first > points[i - 1].first))
+      throw Error("a drive's ramps overlap or start before 0 (corner " + std::to_string(i) + " at " +
+                  number(points[i].first) + " s)");
+  return points;
+}
+
+std::string source_line(const std::string& pin, const Drive& drive, double vdd) {
+  std::string line = "v_" + node(pin) + " " + node(pin) + " 0 ";
+  if (!drive.switching()) return line + (drive.initial ? number(vdd) : "0");
+  line += "pwl(";
+  bool first = true;
+  for (const auto& [time, volts] : pwl_points(drive, vdd)) {
+    line += (first ? "" : " ") + number(time) + " " + number(volts);
+    first = false;
+  }
+  return line + ")";
+}
+
+std::vector<std::string> alter_commands(const std::map<std::string, Drive>& drives,
+                                        const std::map<std::string, double>& loads, double vdd) {
+  std::vector<std::string> commands;
+  for (const auto& [pin, drive] : drives) {
+    if (!drive.switching()) continue;
+    std::string text = "@v_" + node(pin) + "[pwl] = [";
+    for (const auto& [time, volts] : pwl_points(drive, vdd)) text += " " + number(time) + " " + number(volts);
+    commands.push_back(text + " ]");
+  }
+  for (const auto& [pin, farads] : loads) commands.push_back("c_" + node(pin) + " = " + number(farads));
+  return commands;
 }
 
 namespace {
@@ -117,15 +138,18 @@ std::map<std::string, std::string> common_fields(const Context& context, const s
 
 std::string render_transient(const Context& context, const Deck& deck) {
   auto fields = common_fields(context, deck.purpose);
-  std::string params, sources, loads, initial, save;
-  for (const auto& [name, value] : deck.params) params += ".param " + name + "=" + number(value) + "\n";
+  std::string sources, loads, initial, save;
+  double vdd = context.corner->vdd;
   for (const auto& pin : context.cell->inputs) {
     auto found = deck.drives.find(pin);
     if (found == deck.drives.end()) throw Error(deck.purpose + ": input " + pin + " has no drive");
-    sources += source_line(pin, found->second) + "\n";
+    sources += source_line(pin, found->second, vdd) + "\n";
   }
-  for (const auto& [pin, capacitance] : deck.loads)
-    loads += "c_" + node(pin) + " " + node(pin) + " 0 {" + capacitance + "}\n";
+  for (const auto& output : context.cell->outputs) {
+    auto found = deck.loads.find(output.pin);
+    if (found == deck.loads.end()) throw Error(deck.purpose + ": output " + output.pin + " has no load");
+    loads += "c_" + node(output.pin) + " " + node(output.pin) + " 0 " + number(found->second) + "\n";
+  }
   if (!deck.initial.empty()) {
     initial = ".ic";
     for (const auto& [name, volts] : deck.initial) initial += " v(" + name + ")=" + number(volts);
@@ -134,7 +158,6 @@ std::string render_transient(const Context& context, const Deck& deck) {
     save = ".save";
     for (const auto& name : deck.saves) save += " " + name;
   }
-  fields["params"] = params;
   fields["options"] = context.options;
   fields["sources"] = sources;
   fields["loads"] = loads;
@@ -150,7 +173,7 @@ std::string render_operating_point(const Context& context, const std::string& pu
   for (const auto& pin : context.cell->inputs) {
     Drive drive;
     drive.initial = inputs.at(pin);
-    sources += source_line(pin, drive) + "\n";
+    sources += source_line(pin, drive, context.corner->vdd) + "\n";
   }
   if (!nodeset.empty()) {
     nodes = ".nodeset";

@@ -16,26 +16,31 @@ std::string render_template(const std::string& text, const std::map<std::string,
                             const std::string& template_name);
 std::string load_template(const std::filesystem::path& decks_dir, const std::string& name);
 
-// one ramp, 50 % crossing at `at`, 20-80 % time `slew`; both are deck expressions
+// one ramp: 50 % crossing at `at`, 20-80 % time `slew` (s), so it lasts slew / 0.6
 struct Ramp {
-  std::string at;
-  std::string slew;
+  double at = 0;
+  double slew = 0;
 };
 
-// an input waveform: a level, then ramps that each toggle it, or one pulse whose
-// 50 % width is `width`; a pulse shorter than its ramps becomes a clipped triangle
+// an input waveform: a level, then ramps that each toggle it, or one pulse whose 50 % width is
+// `width`; a pulse shorter than its ramps becomes a clipped triangle
 struct Drive {
   int initial = 0;
   std::vector<Ramp> edges;
   std::optional<Ramp> pulse;
-  std::string width;
+  double width = 0;
+  bool switching() const { return !edges.empty() || pulse.has_value(); }
 };
 
+// PWL corner points of a drive, starting at t = 0
+std::vector<std::pair<double, double>> pwl_points(const Drive& drive, double vdd);
+
+// A deck is rendered once with its first point's drives and loads; every point then sets the
+// switching sources and the loads with `alter`, which needs no reset of the circuit.
 struct Deck {
   std::string purpose;
-  std::map<std::string, double> params;
   std::map<std::string, Drive> drives;               // every input pin
-  std::map<std::string, std::string> loads;          // output pin -> capacitance expression
+  std::map<std::string, double> loads;               // every output pin, F
   std::vector<std::string> saves;                    // empty: every vector
   std::map<std::string, double> initial;             // .ic node -> volts
 };
@@ -49,8 +54,13 @@ struct Context {
   std::string options = "method=gear";
 };
 
-std::string source_line(const std::string& pin, const Drive& drive);
+std::string source_line(const std::string& pin, const Drive& drive, double vdd);
 std::string render_transient(const Context&, const Deck&);
+
+// alter commands (without the word alter) that move a loaded deck to these drives and loads;
+// static pins are left alone
+std::vector<std::string> alter_commands(const std::map<std::string, Drive>& drives,
+                                        const std::map<std::string, double>& loads, double vdd);
 std::string render_operating_point(const Context&, const std::string& purpose, const Vector& inputs,
                                    const std::map<std::string, double>& nodeset, const std::string& options);
 

@@ -7,6 +7,7 @@
 #include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
 
+#include "characterize/bench.hpp"
 #include "characterize/characterizer.hpp"
 #include "characterize/offgrid.hpp"
 #include "characterize/power_check.hpp"
@@ -115,6 +116,14 @@ int main(int argc, char** argv) {
   power->add_option("--lib", lib)->required();
   power->add_option("--report", report);
 
+  std::string char_report;
+  auto* bench = app.add_subcommand("bench", "seconds per run with alterparam and with a new circuit per point");
+  bench->add_option("--kit", kit_name)->required();
+  bench->add_option("--corner", corner_name)->required();
+  bench->add_option("--cells", cells)->required();
+  bench->add_option("--char-report", char_report, "a characterisation report whose run counts to print beside");
+  bench->add_option("--report", report);
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& error) {
@@ -132,6 +141,13 @@ int main(int argc, char** argv) {
       return charz::run_offgrid(project, kit, kit.corner(corner_name), pool, split(cells), fs::absolute(lib),
                                 report.empty() ? project / "build" / "reports" / ("offgrid-" + corner_name + ".json")
                                                : fs::absolute(report));
+    }
+    if (bench->parsed()) {
+      auto kit = kit::load(kit_name, project / "kits");
+      return charz::run_bench(project, kit, kit.corner(corner_name), split(cells), worker_options(kit, project, false),
+                              char_report.empty() ? fs::path() : fs::absolute(char_report),
+                              report.empty() ? project / "build" / "reports" / ("bench-" + corner_name + ".json")
+                                             : fs::absolute(report));
     }
     if (power->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");

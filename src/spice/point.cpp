@@ -32,6 +32,7 @@ nlohmann::json to_json(const Point& point) {
   nlohmann::json value;
   value["params"] = nlohmann::json::object();
   for (const auto& [name, number] : point.params) value["params"][name] = number;
+  if (!point.alters.empty()) value["alters"] = point.alters;
   if (point.analysis == Point::Analysis::Op) {
     value["analysis"] = "op";
   } else {
@@ -46,6 +47,7 @@ nlohmann::json to_json(const Point& point) {
 Point point_from_json(const nlohmann::json& value) {
   Point point;
   for (const auto& [name, number] : value.at("params").items()) point.params[name] = number.get<double>();
+  if (value.contains("alters")) point.alters = value.at("alters").get<std::vector<std::string>>();
   if (value.at("analysis") == "op") {
     point.analysis = Point::Analysis::Op;
   } else {

@@ -11,7 +11,8 @@
 namespace fl::spice {
 
 struct Point {
-  std::map<std::string, double> params;          // alterparam NAME=VALUE
+  std::map<std::string, double> params;          // alterparam NAME=VALUE, then reset
+  std::vector<std::string> alters;               // `alter TEXT` on the loaded circuit, with no reset
   enum class Analysis { Tran, Op } analysis = Analysis::Tran;
   double tstep = 1e-12, tstop = 0, tmax = 5e-12;  // seconds
 };

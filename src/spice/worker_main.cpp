@@ -43,7 +43,6 @@ struct State {
   std::string deck_text;
   bool reload_per_point = false;
   bool circuit = false;
-  bool fresh = false;                // loaded and not run since
   std::set<std::string> altered;     // parameters changed by alterparam since the load
 };
 
@@ -170,7 +169,6 @@ std::optional<std::string> load_circuit(const std::vector<std::string>& lines) {
   if (auto line = find_error_line(state.log)) return "while loading: " + *line;
   if (status != 0) return "ngSpice_Circ returned " + std::to_string(status);
   state.circuit = true;
-  state.fresh = true;
   state.altered.clear();
   return std::nullopt;
 }
@@ -196,6 +194,17 @@ Attempt failure(std::string message) {
   return attempt;
 }
 
+Attempt apply_alters(const Point& point) {
+  state.log.clear();
+  for (const auto& text : point.alters) {
+    int status = command("alter " + text);
+    if (state.exit_requested) return failure("ngspice asked to exit");
+    if (auto line = find_error_line(state.log)) return failure("alter " + text + ": " + *line);
+    if (status != 0) return failure("alter " + text + " returned " + std::to_string(status));
+  }
+  return ready();
+}
+
 Attempt prepare(const Point& point) {
   if (state.reload_per_point) {
     for (const auto& [name, value] : point.params)
@@ -203,7 +212,7 @@ Attempt prepare(const Point& point) {
         return failure("parameter '" + name + "' has no .param line in the deck");
     if (state.circuit) remove_circuit();
     if (auto problem = load_circuit(deck_lines(state.deck_text, parameter_lines(point.params)))) return failure(*problem);
-    return ready();
+    return apply_alters(point);
   }
 
   if (!state.circuit) return failure("no circuit loaded");
@@ -224,13 +233,15 @@ Attempt prepare(const Point& point) {
     if (status != 0) return failure("alterparam " + name + " returned " + std::to_string(status));
     state.altered.insert(name);
   }
-  if (!state.fresh || !point.params.empty()) {
+  // reset re-reads the whole deck, so it is paid only when a parameter changed; each analysis
+  // starts from its own operating point either way
+  if (!point.params.empty()) {
     int status = command("reset");
     if (state.exit_requested) return failure("ngspice asked to exit");
     if (auto line = find_error_line(state.log)) return failure("reset: " + *line);
     if (status != 0) return failure("reset returned " + std::to_string(status));
   }
-  return ready();
+  return apply_alters(point);
 }
 
 Attempt simulate(const Point& point, double max_step) {
@@ -239,7 +250,6 @@ Attempt simulate(const Point& point, double max_step) {
     prepared.retry = false;
     return prepared;
   }
-  state.fresh = false;
 
   std::string analysis = analysis_command(point, max_step);
   state.log.clear();

@@ -1,0 +1,97 @@
+#include "characterize/bench.hpp"
+
+#include <chrono>
+#include <cstdio>
+#include <fstream>
+
+#include <nlohmann/json.hpp>
+
+#include "characterize/characterizer.hpp"
+#include "spice/pool.hpp"
+
+namespace fl::charz {
+
+namespace {
+
+struct Timing {
+  long runs = 0;
+  double seconds = 0;
+  double per_run() const { return runs ? seconds / static_cast<double>(runs) : 0; }
+};
+
+// the same sample in one mode: delay points of the first arc and one bisection per trial arc
+std::map<std::string, Timing> sample(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
+                                     const std::string& cell, spice::WorkerOptions workers, bool reload) {
+  workers.reload_per_point = reload;
+  workers.cache_dir.clear();
+  workers.run_root /= reload ? "bench-reload" : "bench-alter";
+  std::map<std::string, Timing> timings;
+  auto timed = [&](const std::string& kind, spice::Pool& pool, const std::function<void()>& work) {
+    long before = pool.totals().runs;
+    auto started = std::chrono::steady_clock::now();
+    work();
+    timings[kind].seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    timings[kind].runs += pool.totals().runs - before;
+  };
+
+  spice::Pool pool(1, workers);
+  Options options;
+  options.root = root;
+  Characterizer characterizer(kit, corner, pool, options);
+  characterizer.add_cell(cell);
+  const auto& header = characterizer.kit_header();
+  const auto& arcs = characterizer.arcs(cell);
+  std::vector<GridPoint> points;
+  for (size_t k = 0; k < header.slews.size(); k += 3)
+    points.push_back({header.slews[k] * header.time_unit, header.loads[k] * header.capacitance_unit});
+  double slew = header.constraint_slews[1] * header.time_unit;
+
+  // the settling runs are not timed; both modes need them once
+  characterizer.delay_points(cell, arcs.delays.front(), {points.front()});
+  timed("delay", pool, [&] { characterizer.delay_points(cell, arcs.delays.front(), points); });
+  for (const auto& arc : arcs.constraints)
+    timed(arc.kind_name(), pool, [&] { characterizer.constraint_points(cell, arc, {{slew, slew}}, {{}}); });
+  for (const auto& arc : arcs.pulses)
+    timed("min_pulse_width", pool, [&] { characterizer.pulse_points(cell, arc, {slew}, {std::nullopt}); });
+  return timings;
+}
+
+}  // namespace
+
+int run_bench(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
+              const std::vector<std::string>& cells, spice::WorkerOptions workers,
+              const std::filesystem::path& char_report, const std::filesystem::path& report_path) {
+  nlohmann::json counts = nlohmann::json::object();
+  if (!char_report.empty()) {
+    std::ifstream in(char_report);
+    if (!in) throw Error(char_report.string() + ": no characterisation report");
+    counts = nlohmann::json::parse(in);
+  }
+  nlohmann::json report = nlohmann::json::object();
+  std::printf("%-18s %-16s %8s %14s %14s %8s\n", "cell", "kind", "runs", "alterparam_s", "new_circuit_s", "faster");
+  for (const auto& cell : cells) {
+    auto alter = sample(root, kit, corner, cell, workers, false);
+    auto reload = sample(root, kit, corner, cell, workers, true);
+    for (const auto& [kind, timing] : alter) {
+      long runs = 0;
+      if (counts.contains(cell) && counts[cell].contains("runs") && counts[cell]["runs"].contains(kind))
+        runs = counts[cell]["runs"][kind].get<long>();
+      double fresh = reload.at(kind).per_run();
+      std::printf("%-18s %-16s %8ld %14.3f %14.3f %8s\n", cell.c_str(), kind.c_str(), runs, timing.per_run(), fresh,
+                  timing.per_run() <= fresh ? "alter" : "new");
+      report[cell][kind] = {{"runs_in_characterisation", runs}, {"alterparam_seconds_per_run", timing.per_run()},
+                            {"new_circuit_seconds_per_run", fresh}, {"sample_runs", timing.runs}};
+    }
+    if (counts.contains(cell) && counts[cell].contains("runs"))
+      for (const auto& [kind, runs] : counts[cell]["runs"].items())
+        if (!alter.count(kind)) {
+          std::printf("%-18s %-16s %8ld %14s %14s\n", cell.c_str(), kind.c_str(), runs.get<long>(), "-", "-");
+          report[cell][kind] = {{"runs_in_characterisation", runs}};
+        }
+  }
+  std::filesystem::create_directories(report_path.parent_path());
+  std::ofstream(report_path) << report.dump(2) << "\n";
+  return 0;
+}
+
+}  // namespace fl::charz
