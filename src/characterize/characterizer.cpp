@@ -1,6 +1,7 @@
 #include "characterize/characterizer.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <set>
 
@@ -59,6 +60,7 @@ struct CellWork {
   std::map<std::string, std::vector<std::pair<GridPoint, double>>> known;    // constraint series -> values so far
   std::map<std::string, double> references;                                 // delays with a distant data edge
   std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
+  std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks
   nlohmann::json report = nlohmann::json::object();
 };
 
@@ -287,7 +289,9 @@ class ConstraintTrials {
     deck.loads = output_loads(cell.model, arc.output.pin, load, load);
     deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.constrained) + ")", "v(" + node(arc.output.pin) + ")"};
     deck.initial = state_initial(cell, c.initial);
-    session.load(render_transient(cell.context, deck));
+    Context context = cell.context;
+    context.options = options.trial_options;
+    session.load(render_transient(context, deck));
   }
 
   // the clock ramp at tc, a flip-flop's clock returning thigh later, the data ramp at td
@@ -412,7 +416,9 @@ class PulseTrials {
     deck.loads = output_loads(cell.model, arc.output.pin, load, load);
     deck.saves = {"v(" + node(arc.pin) + ")", "v(" + node(arc.output.pin) + ")"};
     deck.initial = state_initial(cell, c.initial);
-    session.load(render_transient(cell.context, deck));
+    Context context = cell.context;
+    context.options = options.trial_options;
+    session.load(render_transient(context, deck));
   }
 
   static double wide(double slew) { return slew / 0.6 + 1.0e-9; }
@@ -474,6 +480,25 @@ class PulseTrials {
   double step_;
   Drive pin_;
 };
+
+std::optional<double> predict(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
+                              const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
+  if (axis_1.size() < 2) return std::nullopt;
+  std::map<GridPoint, double> values(known.begin(), known.end());
+  bool complete = true;
+  double value = bilinear(axis_1, axis_2,
+                          [&](size_t i, size_t j) {
+                            auto found = values.find({axis_1[i], axis_2[j]});
+                            if (found == values.end()) {
+                              complete = false;
+                              return 0.0;
+                            }
+                            return found->second;
+                          },
+                          point.first, point.second);
+  if (!complete) return std::nullopt;
+  return value;
+}
 
 std::optional<double> nearest(const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
   std::optional<double> best;
@@ -610,9 +635,12 @@ void Characterizer::add_task(Batch& batch, CellWork& cell, const std::string& ki
                              std::function<void(spice::Session&)> task) {
   batch.tasks.push_back([this, &cell, kind, task = std::move(task)](spice::Session& session) {
     long before = session.counts().runs;
+    auto started = std::chrono::steady_clock::now();
     task(session);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     std::lock_guard<std::mutex> lock(mutex_);
     cell.runs_by_kind[kind] += session.counts().runs - before;
+    cell.seconds_by_kind[kind] += seconds;
   });
 }
 
@@ -667,9 +695,12 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
 
   // a bisection starts from the refined grid's interpolation once the grid is filled,
   // else from the nearest value of the series so far
+  // a bisection starts from the series' own values on the last complete grid where the point's
+  // cell has all four corners, else from the nearest value of the series so far
   auto guesses = [](const Refiner& refiner, const std::vector<std::pair<GridPoint, double>>& known,
                     const GridPoint& point) -> std::pair<std::optional<double>, double> {
-    if (refiner.filled()) return {refiner.interpolate(0, point.first, point.second), 4e-12};
+    if (auto predicted = predict(refiner.complete_axis_1(), refiner.complete_axis_2(), known, point))
+      return {predicted, 3e-12};
     auto near = nearest(known, point);
     return {near, near ? 30e-12 : 100e-12};
   };
@@ -1069,7 +1100,8 @@ nlohmann::json Characterizer::report() const {
     }
     for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
       tables.push_back(grid_report(*cell->pulse_grids[a], cell->arcs.pulses[a].label()));
-    report[cell->model.name] = {{"tables", tables}, {"states", cell->voltages.size()}, {"runs", cell->runs_by_kind}};
+    report[cell->model.name] = {{"tables", tables}, {"states", cell->voltages.size()}, {"runs", cell->runs_by_kind},
+                                {"worker_seconds", cell->seconds_by_kind}};
   }
   auto totals = pool_.totals();
   report["runs"] = totals.runs;

@@ -24,7 +24,7 @@
 namespace fl::charz {
 
 // raised whenever a measurement's definition changes, so old cache entries no longer match
-inline constexpr int kMeasurementVersion = 7;
+inline constexpr int kMeasurementVersion = 8;
 
 struct Options {
   std::filesystem::path root = ".";       // decks/ and cells/ live here
@@ -37,6 +37,9 @@ struct Options {
   std::string spice_options = "method=gear trtol=0.5 chgtol=1e-16";
   // delay and slew runs also take reltol 1e-4, which brings ngspice's own step noise under 0.1 ps
   std::string delay_options = "method=gear trtol=0.5 chgtol=1e-16 reltol=1e-4";
+  // constraint and pulse trials integrate with the trapezoidal rule, which ran a third faster
+  // and moved no constraint of a 32-point sample by more than 0.6 ps against gear
+  std::string trial_options = "method=trap trtol=0.5 chgtol=1e-16";
   double delay_step_scale = 1.0;           // multiplies the delay runs' step ceiling
   double trial_step = 5e-12;              // tmax of constraint, pulse and input-power runs
 };

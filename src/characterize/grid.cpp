@@ -122,6 +122,8 @@ void Refiner::advance() {
   switch (stage_) {
     case Stage::Fill:
       for (const auto& point : wanted_) values_[point] = known_.at(point);
+      complete_1_ = axis_1_;
+      complete_2_ = axis_2_;
       plan_centres();
       return;
 

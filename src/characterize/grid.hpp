@@ -43,6 +43,9 @@ class Refiner {
   void provide(const std::map<GridPoint, PointValues>& values);
 
   const std::vector<double>& axis_1() const { return axis_1_; }
+  // the axes of the last grid whose every point has its value
+  const std::vector<double>& complete_axis_1() const { return complete_1_; }
+  const std::vector<double>& complete_axis_2() const { return complete_2_; }
   const std::vector<double>& axis_2() const { return axis_2_; }
   const std::map<GridPoint, PointValues>& values() const { return values_; }
   const std::vector<GridMiss>& misses() const { return misses_; }   // centres still missed at the end
@@ -60,6 +63,7 @@ class Refiner {
   double excess(const PointValues& truth, const GridPoint& point) const;   // worst miss less its trigger
 
   std::vector<double> axis_1_, axis_2_;
+  std::vector<double> complete_1_, complete_2_;
   bool two_d_;
   Trigger trigger_;
   int rounds_;

@@ -31,9 +31,12 @@ std::vector<std::string> split(const std::string& text) {
   return parts;
 }
 
+// one run folder per worker under build/run, or under --run-dir for a second command at the same time
+fs::path run_dir;
+
 spice::WorkerOptions worker_options(const kit::Kit& kit, const fs::path& root, bool cache) {
   spice::WorkerOptions options;
-  options.run_root = root / "build" / "run";
+  options.run_root = run_dir.empty() ? root / "build" / "run" : fs::absolute(run_dir);
   options.spiceinit = kit.spiceinit;
   options.sourcepath = kit.sourcepath;
   options.pdk = kit.pdk;
@@ -86,6 +89,7 @@ int main(int argc, char** argv) {
   app.require_subcommand(1);
   std::string root = ".";
   app.add_option("--root", root, "project folder with kits/, cells/ and decks/");
+  app.add_option("--run-dir", run_dir, "folder of the workers' run folders (default ROOT/build/run)");
 
   std::string kit_name, corner_name, cells, out, lib, report;
   int jobs = 0, refine_rounds = 3;

@@ -40,7 +40,7 @@ CI (.ci/run) runs `make deps test` and then `make check`, and prints signoff/pen
 
 libngspice keeps global state, so we run it in separate worker processes (forecastlib-worker), one libngspice per process. The parent holds a pool of `--jobs` workers, by default one per core. Each worker starts in build/run/worker-N with the kit's .spiceinit (which loads the PSP OSDI models), PDK and PDK_ROOT set for the kit, and OMP_NUM_THREADS=1. Parent and worker exchange length-prefixed MessagePack messages over a pipe, and ngspice's SendStat feeds one progress line on stderr.
 
-A task loads one deck, typically one cell, arc edge and side state, and sweeps its points with `alterparam` and `reset`. The model section is then parsed once per deck rather than once per point. The worker can also reload the circuit for each point, and SpiceBenchmark.SecondsPerPointInBothModes times both modes (the figures are in the Budgets section). If a point leaves out a parameter that an earlier point altered, the worker reloads the deck so that the old value does not carry over. After each run the plot is copied out and destroyed, after each deck the worker issues `destroy all` and `remcirc`, and a worker is replaced after 40 decks, after a crash, or when ngspice calls ControlledExit.
+A task loads one deck, typically one cell, arc edge and side state, and sweeps its points by moving the switching sources and the loads of the loaded circuit with `alter` (a new PWL vector, a new capacitance). The model section is then parsed once per deck rather than once per point, and no `reset` is needed: ngspice's `reset` re-reads the whole deck and cost as much as a short transient, while each analysis starts from its own operating point anyway. A point can still carry `.param` values (`alterparam`, then `reset`), and if it leaves out a parameter that an earlier point altered, the worker reloads the deck so that the old value does not carry over. The worker can also reload the circuit for every point; `forecastlib bench` times both ways (the figures are in the Budgets section). After each run the plot is copied out and destroyed, after each deck the worker issues `destroy all` and `remcirc`, and a worker is replaced after 40 decks, after a crash, or when ngspice calls ControlledExit.
 
 A run counts only when all of these hold:
 
@@ -57,7 +57,7 @@ Results are cached in build/cache, one small JSON file per key. The key is the S
 
 Decks are rendered from two templates in decks/, transient.sp and operating_point.sp, by filling `${name}` fields. A field with no value, or a value with no field, is an error that names the template line. Inputs are PWL ramps whose 20 % to 80 % time equals the index slew, so a ramp lasts slew / 0.6 and is centred on its 50 % time. Loads are ideal capacitors.
 
-All decks use `.option method=gear trtol=0.5 chgtol=1e-16`. ngspice's default charge tolerance of 1e-14 C is larger than the charge on a node of a few femtofarads, and it moved fast edges by about 1 ps (a 20 ps slew at 1 fF came out 1.1 ps long). With chgtol at 1e-16 C the tables agree within 0.1 ps with a run at a much tighter trtol. The step ceiling of a delay run follows the output slew we expect at its load (see Settings), and constraint, pulse and input-power runs use 5 ps.
+All decks use `.option method=gear trtol=0.5 chgtol=1e-16`. ngspice's default charge tolerance of 1e-14 C is larger than the charge on a node of a few femtofarads, and it moved fast edges by about 1 ps (a 20 ps slew at 1 fF came out 1.1 ps long). With chgtol at 1e-16 C the tables agree within 0.1 ps with a run at a much tighter trtol. Delay and slew runs also take `reltol=1e-4`, and their step ceiling follows the output slew we expect at their load (see Settings); together these keep every delay and slew within 0.1 ps of a run at half the step (DelayStep.HalfTheStepMovesNoCrossingByMoreThanATenthOfAPicosecond). With ngspice's default reltol the simulator's own step noise was about 0.1 ps at any step. Constraint, pulse and input-power runs use the default reltol and a 5 ps step ceiling, which moves a constraint by no more than the 0.25 ps bisection tolerance.
 
 ## Kit description and skeletons
 
@@ -135,6 +135,8 @@ The two rules are in src/characterize/trial.hpp.
 - **Output-edge rule.** The output stays within 10 % of VDD of its old rail up to the event, crosses 50 % at most 10 % later than the reference delay, and from the time it reaches within 10 % of the new rail it stays there until the window ends. A second crossing of 50 % fails. Setup, recovery and every pulse width use this rule.
 - **Steady-output rule.** The output stays within 10 % of its rail over the whole run up to the window's end. A runt that returns fails. Hold and removal use this rule.
 
+A flip-flop's hold is also tried from the opposite stored value: the clock must replace it with the old data by an edge under the output-edge rule while the new data follows after the clock. The table holds the larger of the two hold values. Starting only with the old data stored cannot see a capture that is late or marginal, because the output is already at the value the capture produces; with a 1.263 ns data slew that left the hold 18 ps too small.
+
 Because the edge rule holds the output at its new rail to the end of the next phase, a clipped clock pulse, or a pulse that switches the output and lets it revert, is refused. This was case 2 of the second plan review.
 
 The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
@@ -158,7 +160,8 @@ Each written table carries its own index_1 and index_2, under one template per k
 | Setting | Value |
 |---|---|
 | simulator options, all decks | `method=gear trtol=0.5 chgtol=1e-16` |
-| delay run step ceiling | sqrt(2 × expected slew in ps) ps, clamped to 4 to 50 ps |
+| simulator options, delay and slew runs | the above and `reltol=1e-4` |
+| delay run step ceiling | 0.35 × sqrt(expected slew in ps) ps, clamped to 1 to 12.5 ps |
 | expected output slew | 15 ps + 4.2 ps/fF × load |
 | delay run stop | half the ramp + 0.6 ns + 6 ps/fF × load after the input's 50 % point, plus seven time constants of the expected slew for energy runs, doubled up to twice if the edge or settling is not complete |
 | constraint, pulse and input-power step ceiling | 5 ps |
@@ -241,11 +244,9 @@ The commands built on it are not built yet.
 | src/characterize | cell model, state logic, arc inference, decks, trial rules, bisection, refinement, library assembly, off-grid and power checks |
 | src/kit | kit description, netlist, LEF and header readers |
 | src/cli | the forecastlib command |
-| src/aging | empty until the ageing engine is built |
 | decks | transient.sp and operating_point.sp |
 | kits, cells | kit descriptions and cell skeletons |
 | signoff | configuration, locked limits, pending list |
 | lib | committed Liberty samples |
 | tests | GoogleTest sources, cases/ (inputs we wrote), faults/ (planted faults) |
 | doc | this document and design_review.rst |
-| sta, synth | OpenSTA and Yosys scripts, empty until timed paths (`plan:sta:timed-paths`) and mapping (`plan:synth:yosys-mapping`) are built |
