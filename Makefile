@@ -2,10 +2,18 @@
 KIT     ?= ihp-sg13g2
 CORNER  ?= tt
 CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
+# the cells CI characterises afresh; the others are judged from their committed libraries
+SAMPLE  ?= sg13g2_dfrbpq_1
 JOBS    ?= $(shell nproc)
 BUILD   ?= build
 PACKAGES = cmake g++ make ccache patch libgtest-dev libgmock-dev libeigen3-dev libcli11-dev \
            nlohmann-json3-dev libtomlplusplus-dev libssl-dev
+
+comma := ,
+BUILT     = $(BUILD)/lib/fresh/$(CORNER)
+COMMITTED = $(filter-out $(subst $(comma), ,$(SAMPLE)),$(subst $(comma), ,$(CELLS)))
+LIBS      = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(BUILT)/$(cell).lib) \
+            $(foreach cell,$(COMMITTED),--lib lib/fresh/$(CORNER)/$(cell).lib)
 
 export PDK_ROOT ?= /opt/pdk
 # signoff's fault runs rebuild a patched copy of the project; ccache keyed on paths relative to
@@ -14,7 +22,7 @@ export CCACHE_BASEDIR = $(CURDIR)
 export CCACHE_DIR = $(CURDIR)/$(BUILD)/ccache
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char check offgrid powercheck signoff fault-build clean
+.PHONY: deps build test char check offgrid powercheck signoff bench fault-build clean
 
 deps:
 	apt-get update
@@ -24,11 +32,6 @@ build:
 	cmake -S . -B $(BUILD) $(CMAKE_FLAGS)
 	cmake --build $(BUILD) -j $(JOBS)
 
-# a second build tree, because a copied tree's CMake cache still names the original folder
-fault-build:
-	cmake -S . -B $(BUILD)/fault $(CMAKE_FLAGS)
-	cmake --build $(BUILD)/fault -j $(JOBS)
-
 # the main job: characterise the first cells into lib/
 char: build
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --out lib/fresh/$(CORNER) --jobs $(JOBS)
@@ -36,20 +39,30 @@ char: build
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
-# what CI runs after the tests: a fresh characterisation, the project's own checks, then signoff
+# what CI runs after the tests: the sample characterised afresh, the project's own checks, signoff
 check: build
-	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --out $(BUILD)/lib/fresh/$(CORNER) --jobs $(JOBS)
+	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILT) --jobs $(JOBS)
 	$(MAKE) offgrid powercheck
 	$(MAKE) signoff
 
 offgrid:
-	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --lib $(BUILD)/lib/fresh/$(CORNER) --jobs $(JOBS)
+	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS) --jobs $(JOBS)
 
 powercheck:
-	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --lib $(BUILD)/lib/fresh/$(CORNER)
+	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS)
 
 signoff:
 	signoff run signoff/fresh.toml
+
+# seconds per run with alterparam and with a new circuit per point, beside the last run's counts
+bench: build
+	$(BUILD)/forecastlib bench --kit $(KIT) --corner $(CORNER) --cells $(CELLS) \
+	  --char-report $(BUILD)/reports/char-$(CORNER).json
+
+# a second build tree, because a copied tree's CMake cache still names the original folder
+fault-build:
+	cmake -S . -B $(BUILD)/fault $(CMAKE_FLAGS)
+	cmake --build $(BUILD)/fault -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

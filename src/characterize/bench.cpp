@@ -20,11 +20,14 @@ struct Timing {
 };
 
 // the same sample in one mode: delay points of the first arc and one bisection per trial arc
+enum class Mode { Alter, Reset, NewCircuit };
+
 std::map<std::string, Timing> sample(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
-                                     const std::string& cell, spice::WorkerOptions workers, bool reload) {
-  workers.reload_per_point = reload;
+                                     const std::string& cell, spice::WorkerOptions workers, Mode mode) {
+  workers.reload_per_point = mode == Mode::NewCircuit;
+  workers.reset_per_point = mode == Mode::Reset;
   workers.cache_dir.clear();
-  workers.run_root /= reload ? "bench-reload" : "bench-alter";
+  workers.run_root /= mode == Mode::Alter ? "bench-alter" : mode == Mode::Reset ? "bench-reset" : "bench-new";
   std::map<std::string, Timing> timings;
   auto timed = [&](const std::string& kind, spice::Pool& pool, const std::function<void()>& work) {
     long before = pool.totals().runs;
@@ -68,24 +71,27 @@ int run_bench(const std::filesystem::path& root, const kit::Kit& kit, const kit:
     counts = nlohmann::json::parse(in);
   }
   nlohmann::json report = nlohmann::json::object();
-  std::printf("%-18s %-16s %8s %14s %14s %8s\n", "cell", "kind", "runs", "alterparam_s", "new_circuit_s", "faster");
+  std::printf("%-18s %-16s %9s %11s %11s %11s\n", "cell", "kind", "char_runs", "alter_s", "reset_s", "new_deck_s");
   for (const auto& cell : cells) {
-    auto alter = sample(root, kit, corner, cell, workers, false);
-    auto reload = sample(root, kit, corner, cell, workers, true);
+    auto alter = sample(root, kit, corner, cell, workers, Mode::Alter);
+    auto reset = sample(root, kit, corner, cell, workers, Mode::Reset);
+    auto fresh = sample(root, kit, corner, cell, workers, Mode::NewCircuit);
     for (const auto& [kind, timing] : alter) {
       long runs = 0;
       if (counts.contains(cell) && counts[cell].contains("runs") && counts[cell]["runs"].contains(kind))
         runs = counts[cell]["runs"][kind].get<long>();
-      double fresh = reload.at(kind).per_run();
-      std::printf("%-18s %-16s %8ld %14.3f %14.3f %8s\n", cell.c_str(), kind.c_str(), runs, timing.per_run(), fresh,
-                  timing.per_run() <= fresh ? "alter" : "new");
-      report[cell][kind] = {{"runs_in_characterisation", runs}, {"alterparam_seconds_per_run", timing.per_run()},
-                            {"new_circuit_seconds_per_run", fresh}, {"sample_runs", timing.runs}};
+      std::printf("%-18s %-16s %9ld %11.3f %11.3f %11.3f\n", cell.c_str(), kind.c_str(), runs, timing.per_run(),
+                  reset.at(kind).per_run(), fresh.at(kind).per_run());
+      report[cell][kind] = {{"runs_in_characterisation", runs},
+                            {"alter_seconds_per_run", timing.per_run()},
+                            {"alterparam_reset_seconds_per_run", reset.at(kind).per_run()},
+                            {"new_circuit_seconds_per_run", fresh.at(kind).per_run()},
+                            {"sample_runs", timing.runs}};
     }
     if (counts.contains(cell) && counts[cell].contains("runs"))
       for (const auto& [kind, runs] : counts[cell]["runs"].items())
         if (!alter.count(kind)) {
-          std::printf("%-18s %-16s %8ld %14s %14s\n", cell.c_str(), kind.c_str(), runs.get<long>(), "-", "-");
+          std::printf("%-18s %-16s %9ld %11s %11s %11s\n", cell.c_str(), kind.c_str(), runs.get<long>(), "-", "-", "-");
           report[cell][kind] = {{"runs_in_characterisation", runs}};
         }
   }

@@ -10,9 +10,10 @@
 namespace fl::charz {
 
 // Times one worker on a fixed sample of each cell's runs (delay points of its first arc and one
-// bisection of each constraint and pulse arc), once with alterparam on a loaded circuit and once
-// with a fresh ngSpice_Circ per point, without the result cache, and prints seconds per run of
-// each mode beside the run counts by kind of the characterisation report `char_report`.
+// bisection of each constraint and pulse arc) in three ways, without the result cache: `alter`
+// on the loaded circuit (what char does), the same with a `reset` before every point (the cost
+// of moving points with alterparam), and a new ngSpice_Circ per point. It prints seconds per run
+// of each beside the run counts by kind of the characterisation report `char_report`.
 int run_bench(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
               const std::vector<std::string>& cells, spice::WorkerOptions workers,
               const std::filesystem::path& char_report, const std::filesystem::path& report);

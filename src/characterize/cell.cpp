@@ -89,6 +89,22 @@ std::string CellModel::when(const State& state, const std::vector<std::string>& 
   return text;
 }
 
+std::filesystem::path library_for(const std::string& cell, const std::vector<std::filesystem::path>& places) {
+  std::vector<std::filesystem::path> found;
+  std::string wanted = cell + ".lib";
+  for (const auto& place : places) {
+    if (std::filesystem::is_directory(place)) {
+      if (std::filesystem::exists(place / wanted)) found.push_back(place / wanted);
+    } else if (place.filename() == wanted) {
+      if (!std::filesystem::exists(place)) throw Error(place.string() + ": no such library");
+      found.push_back(place);
+    }
+  }
+  if (found.empty()) throw Error("no library " + wanted + " among the given files and folders");
+  if (found.size() > 1) throw Error(wanted + " is given twice: " + found[0].string() + " and " + found[1].string());
+  return found.front();
+}
+
 CellModel load_cell(const std::filesystem::path& skeleton_file, const std::vector<std::string>& netlist_ports,
                     const std::string& power_pin, const std::string& ground_pin) {
   if (!std::filesystem::exists(skeleton_file)) throw Error(skeleton_file.string() + ": no such cell skeleton");

@@ -59,6 +59,9 @@ struct CellModel {
   std::string when(const State& state, const std::vector<std::string>& skip = {}) const;  // Liberty when string
 };
 
+// the one CELL.lib among `places`: files named so, or folders holding one; none or two is an error
+std::filesystem::path library_for(const std::string& cell, const std::vector<std::filesystem::path>& places);
+
 // reads cells/KIT/CELL.lib and checks it against the kit netlist's port list
 CellModel load_cell(const std::filesystem::path& skeleton_file, const std::vector<std::string>& netlist_ports,
                     const std::string& power_pin, const std::string& ground_pin);

@@ -18,6 +18,8 @@ namespace {
 
 constexpr double kStart = 20e-12;            // first ramp starts here
 constexpr double kStateStep = 20e-12;
+constexpr double kPassiveStep = 5e-12;      // tmax of input capacitance and energy runs
+constexpr size_t kChunk = 4;                 // constraint points per task
 // a flip-flop's clock returns with this slew, so a slow constrained edge does not stretch every run
 constexpr double kReturnSlew = 20e-12;
 
@@ -602,7 +604,7 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
           spice::Point point;
           point.alters = alter_commands({{pin, toggled(slew)}}, {}, vdd);
           point.tstop = spec.stop;
-          point.tmax = options_.trial_step;
+          point.tmax = kPassiveStep;
           auto result = session.measure(point, {{"kind", "passive"}}, [&](const spice::Waveform& wave) {
             for (const auto& output : cell.model.outputs) {
               double rail = cell.model.output_value(output, state.stored) ? vdd : 0.0;
@@ -705,8 +707,9 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
     return {near, near ? 30e-12 : 100e-12};
   };
 
-  // constraints: one task per case and chunk of points, in order so each bisection starts near
-  // the last; a direction's table takes the largest value over its cases
+  // Constraints: one task per case and chunk of points. Each bisection starts from what the
+  // series knew when the batch was queued, plus the points before it in its own chunk; chunks
+  // have a fixed size, so the tables come out the same whatever the number of workers.
   for (size_t a = 0; a < cell.arcs.constraints.size(); ++a) {
     const ConstraintArc& arc = cell.arcs.constraints[a];
     for (auto& [direction, grid] : cell.constraint_grids[a]) {
@@ -715,65 +718,70 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       auto points = refiner->requests();
       auto values = std::make_shared<std::map<GridPoint, PointValues>>();
       for (const auto& point : points) (*values)[point] = PointValues(1, -1e300);
+      auto found = std::make_shared<std::map<std::string, std::map<GridPoint, double>>>();
       for (size_t c = 0; c < arc.cases.size(); ++c) {
         const ConstraintCase& the_case = arc.cases[c];
         if (the_case.constrained_to != direction) continue;
         std::string series = cell.model.name + " " + arc.label() + (direction ? " rise " : " fall ") + describe(the_case.initial);
-        // split long lists so that every worker stays busy in the later rounds
-        size_t chunks = std::max<size_t>(1, std::min<size_t>(points.size() / 4, static_cast<size_t>(pool_.jobs())));
-        for (size_t chunk = 0; chunk < chunks; ++chunk) {
-          std::vector<GridPoint> part;
-          for (size_t p = chunk; p < points.size(); p += chunks) part.push_back(points[p]);
-          add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, values, series, refiner, guesses,
-                                                  vdd, tolerance](spice::Session& session) {
+        auto known = cell.known[series];
+        for (size_t first = 0; first < points.size(); first += kChunk) {
+          std::vector<GridPoint> part(points.begin() + first, points.begin() + std::min(points.size(), first + kChunk));
+          add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, known, values, found, series, refiner,
+                                                  guesses, vdd, tolerance](spice::Session& session) {
             ConstraintTrials trials(session, cell, arc, the_case, vdd, options_, mutex_);
-            std::vector<std::pair<GridPoint, double>> known;
-            {
-              std::lock_guard<std::mutex> lock(mutex_);
-              known = cell.known[series];
-            }
+            auto so_far = known;
             for (const auto& point : part) {
-              auto [guess, width] = guesses(*refiner, known, point);
+              auto [guess, width] = guesses(*refiner, so_far, point);
               double value = trials.value(point.first, point.second, guess, width, tolerance);
-              known.push_back({point, value});
+              so_far.push_back({point, value});
               std::lock_guard<std::mutex> lock(mutex_);
               (*values)[point][0] = std::max((*values)[point][0], value);
-              cell.known[series].push_back({point, value});
+              (*found)[series][point] = value;
             }
           });
         }
       }
-      batch.finish.push_back([refiner, values]() { refiner->provide(*values); });
+      batch.finish.push_back([&cell, refiner, values, found, points]() {
+        for (const auto& [series, results] : *found)
+          for (const auto& point : points)
+            if (results.count(point)) cell.known[series].push_back({point, results.at(point)});
+        refiner->provide(*values);
+      });
     }
   }
 
-  // pulses: the widest over the side states
+  // pulses: the widest over the side states, one task per state, points in order
   for (size_t a = 0; a < cell.arcs.pulses.size(); ++a) {
     Refiner* refiner = cell.pulse_grids[a].get();
     if (refiner->done()) continue;
     auto points = refiner->requests();
     auto values = std::make_shared<std::map<GridPoint, PointValues>>();
     for (const auto& point : points) (*values)[point] = PointValues(1, -1e300);
+    auto found = std::make_shared<std::map<std::string, std::map<GridPoint, double>>>();
     const PulseArc& arc = cell.arcs.pulses[a];
-    for (size_t c = 0; c < arc.cases.size(); ++c)
-      add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, points, values, refiner, guesses, vdd, tolerance](spice::Session& session) {
+    for (size_t c = 0; c < arc.cases.size(); ++c) {
+      std::string series = cell.model.name + " " + arc.label() + " " + describe(arc.cases[c].initial);
+      auto known = cell.known[series];
+      add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, points, known, values, found, series, refiner,
+                                                guesses, vdd, tolerance](spice::Session& session) {
         PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_);
-        std::string series = cell.model.name + " " + arc.label() + " " + describe(arc.cases[c].initial);
-        std::vector<std::pair<GridPoint, double>> known;
-        {
-          std::lock_guard<std::mutex> lock(mutex_);
-          known = cell.known[series];
-        }
+        auto so_far = known;
         for (const auto& point : points) {
-          auto [guess, width] = guesses(*refiner, known, point);
+          auto [guess, width] = guesses(*refiner, so_far, point);
           double value = trials.value(point.first, guess, width, tolerance);
-          known.push_back({point, value});
+          so_far.push_back({point, value});
           std::lock_guard<std::mutex> lock(mutex_);
           (*values)[point][0] = std::max((*values)[point][0], value);
-          cell.known[series].push_back({point, value});
+          (*found)[series][point] = value;
         }
       });
-    batch.finish.push_back([refiner, values]() { refiner->provide(*values); });
+    }
+    batch.finish.push_back([&cell, refiner, values, found, points]() {
+      for (const auto& [series, results] : *found)
+        for (const auto& point : points)
+          if (results.count(point)) cell.known[series].push_back({point, results.at(point)});
+      refiner->provide(*values);
+    });
   }
 }
 

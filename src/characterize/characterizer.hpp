@@ -24,7 +24,7 @@
 namespace fl::charz {
 
 // raised whenever a measurement's definition changes, so old cache entries no longer match
-inline constexpr int kMeasurementVersion = 8;
+inline constexpr int kMeasurementVersion = 9;
 
 struct Options {
   std::filesystem::path root = ".";       // decks/ and cells/ live here
@@ -41,7 +41,9 @@ struct Options {
   // and moved no constraint of a 32-point sample by more than 0.6 ps against gear
   std::string trial_options = "method=trap trtol=0.5 chgtol=1e-16";
   double delay_step_scale = 1.0;           // multiplies the delay runs' step ceiling
-  double trial_step = 5e-12;              // tmax of constraint, pulse and input-power runs
+  // trials leave the step to ngspice's truncation-error control; a 25 ps ceiling ran nearly twice
+  // as fast as 5 ps and moved no value of a 48-bisection sample by more than 0.6 ps
+  double trial_step = 25e-12;              // tmax of constraint and pulse trials
 };
 
 // one cell being characterised: its model, arcs, grids and results

@@ -86,7 +86,7 @@ void ClassWorst::add(const std::string& where_text, double table_value, double d
 }
 
 int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner, spice::Pool& pool,
-                const std::vector<std::string>& cells, const std::filesystem::path& lib,
+                const std::vector<std::string>& cells, const std::vector<std::filesystem::path>& libraries,
                 const std::filesystem::path& report_path) {
   Options options;
   options.root = root;
@@ -111,8 +111,7 @@ int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const ki
   };
 
   for (const auto& name : cells) {
-    auto file = lib / (name + ".lib");
-    if (!std::filesystem::exists(file)) throw Error(file.string() + ": no such library");
+    auto file = library_for(name, libraries);
     auto library = liberty::parse_file(file);
     const liberty::Group* cell = library.group("cell", name);
     if (!cell) throw Error(file.string() + ": no cell " + name);

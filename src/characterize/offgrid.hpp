@@ -33,10 +33,10 @@ struct ClassWorst {
 };
 
 // Simulates the fixed off-grid points of every delay, slew, constraint and pulse-width table
-// of the cells in LIB and compares them with the tables; 0 when every class is within
+// of the cells, each read from CELL.lib in one of `libraries` (files or folders) and compares them with the tables; 0 when every class is within
 // 5 % or 2 ps, else 1. A missing library or table fails.
 int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner, spice::Pool& pool,
-                const std::vector<std::string>& cells, const std::filesystem::path& lib,
+                const std::vector<std::string>& cells, const std::vector<std::filesystem::path>& libraries,
                 const std::filesystem::path& report);
 
 }  // namespace fl::charz

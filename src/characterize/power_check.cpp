@@ -115,7 +115,7 @@ std::string pwl(const std::string& name, const std::string& node, int initial,
 }  // namespace
 
 int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner& corner,
-                    const std::vector<std::string>& cells, const fs::path& lib, const fs::path& report_path) {
+                    const std::vector<std::string>& cells, const std::vector<fs::path>& libraries, const fs::path& report_path) {
   auto header = read_kit_header(kit, corner);
   double vdd = corner.vdd;
   double slew = header.slews.front() * header.time_unit;
@@ -124,8 +124,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
   std::vector<Comparison> results;
 
   for (const auto& name : cells) {
-    auto file = lib / (name + ".lib");
-    if (!fs::exists(file)) throw Error(file.string() + ": no such library");
+    auto file = library_for(name, libraries);
     auto library = liberty::parse_file(file);
     const auto* cell_group = library.group("cell", name);
     if (!cell_group) throw Error(file.string() + ": no cell " + name);

@@ -32,7 +32,7 @@ Comparison compare(const std::string& figure, double library, double hand, doubl
 // and one leakage state, with a hand calculation from a separate batch ngspice run; 0 when
 // every figure is within 5 %, else 1.
 int run_power_check(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
-                    const std::vector<std::string>& cells, const std::filesystem::path& lib,
+                    const std::vector<std::string>& cells, const std::vector<std::filesystem::path>& libraries,
                     const std::filesystem::path& report);
 
 }  // namespace fl::charz

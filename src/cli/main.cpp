@@ -31,6 +31,12 @@ std::vector<std::string> split(const std::string& text) {
   return parts;
 }
 
+std::vector<fs::path> absolute(const std::vector<std::string>& places) {
+  std::vector<fs::path> paths;
+  for (const auto& place : places) paths.push_back(fs::absolute(place));
+  return paths;
+}
+
 // one run folder per worker under build/run, or under --run-dir for a second command at the same time
 fs::path run_dir;
 
@@ -91,7 +97,8 @@ int main(int argc, char** argv) {
   app.add_option("--root", root, "project folder with kits/, cells/ and decks/");
   app.add_option("--run-dir", run_dir, "folder of the workers' run folders (default ROOT/build/run)");
 
-  std::string kit_name, corner_name, cells, out, lib, report;
+  std::string kit_name, corner_name, cells, out, report;
+  std::vector<std::string> libraries;
   int jobs = 0, refine_rounds = 3;
   bool no_cache = false;
 
@@ -109,7 +116,7 @@ int main(int argc, char** argv) {
   offgrid->add_option("--kit", kit_name)->required();
   offgrid->add_option("--corner", corner_name)->required();
   offgrid->add_option("--cells", cells)->required();
-  offgrid->add_option("--lib", lib, "folder of CELL.lib files")->required();
+  offgrid->add_option("--lib", libraries, "CELL.lib files, or folders holding them (repeatable)")->required();
   offgrid->add_option("--jobs", jobs);
   offgrid->add_option("--report", report);
 
@@ -117,7 +124,7 @@ int main(int argc, char** argv) {
   power->add_option("--kit", kit_name)->required();
   power->add_option("--corner", corner_name)->required();
   power->add_option("--cells", cells)->required();
-  power->add_option("--lib", lib)->required();
+  power->add_option("--lib", libraries, "CELL.lib files, or folders holding them (repeatable)")->required();
   power->add_option("--report", report);
 
   std::string char_report;
@@ -142,7 +149,7 @@ int main(int argc, char** argv) {
     if (offgrid->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");
       spice::Pool pool(jobs, worker_options(kit, project, true));
-      return charz::run_offgrid(project, kit, kit.corner(corner_name), pool, split(cells), fs::absolute(lib),
+      return charz::run_offgrid(project, kit, kit.corner(corner_name), pool, split(cells), absolute(libraries),
                                 report.empty() ? project / "build" / "reports" / ("offgrid-" + corner_name + ".json")
                                                : fs::absolute(report));
     }
@@ -155,7 +162,7 @@ int main(int argc, char** argv) {
     }
     if (power->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");
-      return charz::run_power_check(project, kit, kit.corner(corner_name), split(cells), fs::absolute(lib),
+      return charz::run_power_check(project, kit, kit.corner(corner_name), split(cells), absolute(libraries),
                                     report.empty() ? project / "build" / "reports" / ("powercheck-" + corner_name + ".json")
                                                    : fs::absolute(report));
     }

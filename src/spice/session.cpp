@@ -323,7 +323,8 @@ struct Session::Impl {
 
     nlohmann::json reply;
     try {
-      reply = request({{"op", "load"}, {"deck", *deck}, {"reload_per_point", options.reload_per_point}},
+      reply = request({{"op", "load"}, {"deck", *deck}, {"reload_per_point", options.reload_per_point},
+                        {"reset_per_point", options.reset_per_point}},
                       "loading the deck");
     } catch (const WorkerLost& lost) {
       fs::path file = write_failed_deck(nullptr, 0, lost.message);

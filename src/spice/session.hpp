@@ -20,7 +20,8 @@ struct WorkerOptions {
   std::vector<std::filesystem::path> sourcepath;   // folders for .lib/.include lookups, as the kit's .spiceinit sets them
   std::string pdk = "ihp-sg13g2";
   int decks_per_worker = 40;
-  bool reload_per_point = false;                   // the benchmark's second mode
+  bool reload_per_point = false;                   // the benchmark: a new circuit for every point
+  bool reset_per_point = false;                    // the benchmark: reset before every point, as alterparam needs
   std::filesystem::path worker_executable;         // empty: next to the running binary
   std::filesystem::path cache_dir = "build/cache"; // empty: no cache
   int measurement_version = 1;

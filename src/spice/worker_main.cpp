@@ -42,6 +42,7 @@ struct State {
 
   std::string deck_text;
   bool reload_per_point = false;
+  bool reset_per_point = false;      // the benchmark's alterparam-and-reset mode
   bool circuit = false;
   std::set<std::string> altered;     // parameters changed by alterparam since the load
 };
@@ -235,7 +236,7 @@ Attempt prepare(const Point& point) {
   }
   // reset re-reads the whole deck, so it is paid only when a parameter changed; each analysis
   // starts from its own operating point either way
-  if (!point.params.empty()) {
+  if (!point.params.empty() || state.reset_per_point) {
     int status = command("reset");
     if (state.exit_requested) return failure("ngspice asked to exit");
     if (auto line = find_error_line(state.log)) return failure("reset: " + *line);
@@ -298,6 +299,7 @@ void handle_load(const json& message) {
   if (state.circuit) remove_circuit();
   state.deck_text = message.at("deck").get<std::string>();
   state.reload_per_point = message.value("reload_per_point", false);
+  state.reset_per_point = message.value("reset_per_point", false);
   if (state.reload_per_point) {
     reply({{"ok", true}});
     return;
