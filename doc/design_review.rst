@@ -25,8 +25,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - SpiceCache.ChangedIncludeContentIsAMiss, SpiceCache.ChangedMeasurementVersionIsAMiss, SpiceCache.MissingIncludeFailsTheKeyNamingTheFile; dvth and merge parts: ``plan:proof:merge-provenance``
    * - R4. Constraints whose passing outcome is a steady output (hold, removal, the clock gate's disabling edge, pulses) converge onto a runt or a metastable boundary.
      - high
-     - Steady-output rule: the output stays within 10 % of its rail over the whole run up to the end of the following clock phase. Output-edge rule: at most 10 % pushout, then held at the new rail to the window's end.
-     - TrialSteady.ReturningRuntOfThirtyPercentFails (a synthetic waveform), TrialSteady.WiggleOfElevenPercentFails, TrialEdge.PushoutJustPastFailsBothSenses; planted fault tests/faults/runt_passes.patch; ``forecastlib offgrid`` (hold and removal classes); clock gate: ``plan:cell:sg13g2_slgcp_1``, ``plan:proof:clock-gate-clipped-pulse``
+     - Steady-output rule: the output stays within 10 % of its rail over the whole run up to the end of the following clock phase. Output-edge rule: at most 10 % pushout, then held at the new rail to the window's end. A flip-flop's hold is also tried from the opposite stored value under the edge rule, and the larger value is written.
+     - TrialSteady.ReturningRuntOfThirtyPercentFails (a synthetic waveform), TrialSteady.WiggleOfElevenPercentFails, TrialEdge.PushoutJustPastFailsBothSenses, FlipFlopArcs.SetupAndHoldOfDataRising; signoff's arcs check (each constraint works 5 % above its table value and is disturbed 30 % short of it); planted fault tests/faults/runt_passes.patch; ``forecastlib offgrid`` (hold and removal classes); clock gate: ``plan:cell:sg13g2_slgcp_1``, ``plan:proof:clock-gate-clipped-pulse``
    * - R5. Constraint tables on the kit's unrefined 4 by 4 index miss 5 % or 2 ps between points.
      - high
      - Constraint and pulse-width grids are refined by the same midpoint rule as delays, with the two 0.25 ps bisection tolerances taken off the bound first.
@@ -37,8 +37,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - ``plan:ageing:aged-netlists``
    * - R7. Transient counts and the cost per transient were under-budgeted.
      - medium
-     - Decks are loaded once and swept with ``alterparam`` and ``reset``, states are set with ``.ic`` from a settling run to keep windows short, step ceilings follow the expected slew, reference runs are shared, and CI characterises a fixed sample.
-     - SpiceBenchmark.SecondsPerPointInBothModes, the run counts in build/reports/char-tt.json, the CI wall time printed by .ci/run, and the benchmark figures in the Budgets section of doc/design.md
+     - Decks are loaded once and each point moves the sources and loads with ``alter``, without the ``reset`` that ``alterparam`` needs. States are set with ``.ic`` from a settling run to keep windows short, step ceilings follow the expected slew, trials leave the step to ngspice's error control, reference runs are shared, and CI characterises a fixed sample (sg13g2_dfrbpq_1); both cells do not fit in 45 minutes on two cores.
+     - ``forecastlib bench``, SpiceSession.AlterMovesSourcesAndCapacitorsWithoutReset, the run counts and worker seconds in build/reports/char-tt.json, the CI wall time printed by .ci/run, the Budgets section of doc/design.md; ``plan:ci:sample-dlhrq_1``
    * - R8. Internal energy at large loads is a small difference of large numbers, and a window ending at the 98 % crossing reads about a third low.
      - medium
      - The energy window ends only when the output is within 0.1 % of its rail and the supply current within 0.1 % of its swing about the final value, held for a stretch. Otherwise the run is repeated longer.
@@ -53,8 +53,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - ``plan:tool:scale``
    * - R11. An energy check that integrates the same event twice cannot catch swapped rise and fall energy.
      - medium
-     - ``forecastlib powercheck`` compares rise_power and fall_power separately with a hand calculation from a separate batch ngspice run, where they differ by the load's C·V² (about 430 fJ at 300 fF).
-     - ``forecastlib powercheck``, PowerCompare.PlantedSwapOfRiseAndFallFailsBoth, PowerHand.OnlyTheRiseCarriesTheLoad; planted fault tests/faults/energy_edges_swapped.patch
+     - ``forecastlib powercheck`` compares rise_power and fall_power separately with a hand calculation from a separate batch ngspice run, so energy with the load's C·V² (about 430 fJ at 300 fF) on the wrong edge cannot pass. A swap of the two tables' labels still passes, because the two internal energies of these cells lie within 5 % of each other at 300 fF.
+     - ``forecastlib powercheck``, PowerCompare.PlantedSwapOfRiseAndFallFailsBoth, PowerHand.OnlyTheRiseCarriesTheLoad; planted fault tests/faults/load_energy_on_wrong_edge.patch; label swap: ``miss:powercheck:label-swap``
    * - Case 1. A mission profile did not give the cells' initial stored state or carry it through the profile.
      - high
      - The profile gives each cell's initial stored state and carries it through every vector and segment. A repeated pattern uses the N-fold map only once the state at a period's start repeats. Part of the ageing engine, not built.

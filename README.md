@@ -16,7 +16,7 @@ Build and pass the tests:
 
 ## Sign-off
 
-The project needs the `signoff` command. `make check` characterises the cells afresh into `build/lib/fresh/tt/`, runs the project's own off-grid and energy checks, and then `signoff run signoff/fresh.toml`. Only a last line of `SIGNOFF PASS` is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending).
+The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dfrbpq_1) afresh into `build/lib/fresh/tt/`, runs the project's own off-grid and power checks on both cells (sg13g2_dlhrq_1 from its committed library), and then `signoff run signoff/fresh.toml`, which also holds the committed library of the sample to the one just built. Only a last line of `SIGNOFF PASS` is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list.
 
 ## Commands
 
@@ -25,6 +25,9 @@ The project needs the `signoff` command. `make check` characterises the cells af
 | `forecastlib char --kit K --corner C --cells A,B --out DIR` | one Liberty file per cell, and a run report in build/reports |
 | `forecastlib offgrid --kit K --corner C --cells A,B --lib DIR` | simulates fixed points between the index values of every delay, slew, constraint and pulse-width table and reports the worst error per arc class; fails above 5 % or 2 ps |
 | `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR` | compares rise_power and fall_power at 300 fF and one leakage state with a hand calculation from a separate batch ngspice run; fails above 5 % |
+| `forecastlib bench --kit K --corner C --cells A,B` | seconds per run with `alter` on a loaded circuit, with a `reset` before each point and with a new circuit per point, beside a characterisation report's run counts |
+
+`--lib` takes a folder of CELL.lib files or a file, and may be repeated.
 
 ## Layout
 
