@@ -16,13 +16,14 @@ LIBS      = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(BUILT)/$(cell).
             $(foreach cell,$(COMMITTED),--lib lib/fresh/$(CORNER)/$(cell).lib)
 
 export PDK_ROOT ?= /opt/pdk
-# signoff's fault runs rebuild a patched copy of the project; ccache keyed on paths relative to
-# the copy's root lets them recompile only the patched file
+# signoff's fault runs rebuild a patched copy of the project in BUILD/fault; ccache keyed on
+# paths relative to the copy's root, kept outside the project so that every copy shares it, lets
+# them recompile only the patched file once `check` has built BUILD/fault here
 export CCACHE_BASEDIR = $(CURDIR)
-export CCACHE_DIR = $(CURDIR)/$(BUILD)/ccache
+export CCACHE_DIR ?= /tmp/forecastlib-ccache
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char check offgrid powercheck signoff bench fault-build clean
+.PHONY: deps build test char check offgrid powercheck signoff bench fault-build fault-test clean
 
 deps:
 	apt-get update
@@ -43,6 +44,7 @@ test: build
 check: build
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILT) --jobs $(JOBS)
 	$(MAKE) offgrid powercheck
+	$(MAKE) fault-build
 	$(MAKE) signoff
 
 offgrid:
@@ -59,10 +61,14 @@ bench: build
 	$(BUILD)/forecastlib bench --kit $(KIT) --corner $(CORNER) --cells $(CELLS) \
 	  --char-report $(BUILD)/reports/char-$(CORNER).json
 
-# a second build tree, because a copied tree's CMake cache still names the original folder
+# signoff's fault runs: a second build tree, because a copied tree's CMake files still name the
+# original folder, then the unit tests that FILTER selects
 fault-build:
 	cmake -S . -B $(BUILD)/fault $(CMAKE_FLAGS)
 	cmake --build $(BUILD)/fault -j $(JOBS)
+
+fault-test: fault-build
+	$(BUILD)/fault/unit_tests --gtest_filter='$(FILTER)'
 
 clean:
 	rm -rf $(BUILD)
