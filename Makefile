@@ -64,6 +64,7 @@ bench: build
 # signoff's fault runs: a second build tree, because a copied tree's CMake files still name the
 # original folder, then the unit tests that FILTER selects
 fault-build:
+	rm -rf $(BUILD)/fault
 	cmake -S . -B $(BUILD)/fault $(CMAKE_FLAGS)
 	cmake --build $(BUILD)/fault -j $(JOBS)
 
