@@ -8,36 +8,20 @@
 #include <gtest/gtest.h>
 
 #include "spice/session.hpp"
+#include "spice_support.hpp"
 
 using namespace fl::spice;
+using namespace fl::spice::test_support;
 namespace fs = std::filesystem;
 
 namespace {
 
-fs::path kit() { return fs::path(pdk_root()) / "ihp-sg13g2"; }
-
-std::string inverter_deck() {
-  fs::path file = fs::path(FL_SOURCE_DIR) / "tests/cases/spice/inverter.sp";
-  std::ifstream stream(file);
-  if (!stream) throw std::runtime_error("missing test deck " + file.string());
-  std::stringstream text;
-  text << stream.rdbuf();
-  std::string deck = text.str();
-  for (auto at = deck.find("$PDK_ROOT"); at != std::string::npos; at = deck.find("$PDK_ROOT", at))
-    deck.replace(at, 9, pdk_root());
-  return deck;
-}
-
 // seconds per point over `points` input slews, after one point that loads the deck; the last waveform is kept
 double seconds_per_point(bool reload_per_point, int points, Waveform& last) {
-  WorkerOptions options;
-  options.run_root = fs::path(FL_BINARY_DIR) / "test-run" / (reload_per_point ? "benchmark-reload" : "benchmark-alter");
-  options.spiceinit = kit() / "libs.tech/ngspice/.spiceinit";
-  options.sourcepath = {kit() / "libs.tech/ngspice/models", kit() / "libs.ref/sg13g2_stdcell/spice"};
-  options.cache_dir.clear();
+  auto options = worker_options(reload_per_point ? "benchmark-reload" : "benchmark-alter");
   options.reload_per_point = reload_per_point;
   Session session(options);
-  session.load(inverter_deck());
+  session.load(case_deck("inverter.sp"));
 
   Point point;
   point.tstop = 2e-9;

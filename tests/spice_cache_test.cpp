@@ -9,13 +9,13 @@
 #include "spice/cache.hpp"
 #include "spice/digest.hpp"
 #include "spice/session.hpp"
+#include "spice_support.hpp"
 
 using namespace fl::spice;
+using namespace fl::spice::test_support;
 namespace fs = std::filesystem;
 
 namespace {
-
-fs::path kit() { return fs::path(pdk_root()) / "ihp-sg13g2"; }
 
 fs::path scratch(const std::string& name) {
   fs::path folder = fs::path(FL_BINARY_DIR) / "test-run" / ("cache-" + name);
@@ -24,24 +24,10 @@ fs::path scratch(const std::string& name) {
   return folder;
 }
 
-std::string case_deck(const std::string& name) {
-  fs::path file = fs::path(FL_SOURCE_DIR) / "tests/cases/spice" / name;
-  std::ifstream stream(file);
-  if (!stream) throw std::runtime_error("missing test deck " + file.string());
-  std::stringstream text;
-  text << stream.rdbuf();
-  std::string deck = text.str();
-  for (auto at = deck.find("$PDK_ROOT"); at != std::string::npos; at = deck.find("$PDK_ROOT", at))
-    deck.replace(at, 9, pdk_root());
-  return deck;
-}
-
 WorkerOptions options_in(const fs::path& folder) {
-  WorkerOptions options;
+  auto options = worker_options("unused");
   options.run_root = folder / "run";
   options.cache_dir = folder / "cache";
-  options.spiceinit = kit() / "libs.tech/ngspice/.spiceinit";
-  options.sourcepath = {kit() / "libs.tech/ngspice/models", kit() / "libs.ref/sg13g2_stdcell/spice"};
   return options;
 }
 

@@ -6,40 +6,19 @@
 #include <gtest/gtest.h>
 
 #include "spice/session.hpp"
+#include "spice_support.hpp"
 #include "spice/validity.hpp"
 
 using namespace fl::spice;
+using namespace fl::spice::test_support;
 namespace fs = std::filesystem;
 
 namespace {
 
-fs::path kit() { return fs::path(pdk_root()) / "ihp-sg13g2"; }
-
-std::string case_deck(const std::string& name) {
-  fs::path file = fs::path(FL_SOURCE_DIR) / "tests/cases/spice" / name;
-  std::ifstream stream(file);
-  if (!stream) throw std::runtime_error("missing test deck " + file.string());
-  std::stringstream text;
-  text << stream.rdbuf();
-  return text.str();
-}
-
 WorkerOptions options_for(const std::string& name, bool reload_per_point = false) {
-  WorkerOptions options;
-  options.run_root = fs::path(FL_BINARY_DIR) / "test-run" / ("validity-" + name);
-  options.spiceinit = kit() / "libs.tech/ngspice/.spiceinit";
-  options.sourcepath = {kit() / "libs.tech/ngspice/models", kit() / "libs.ref/sg13g2_stdcell/spice"};
-  options.cache_dir.clear();
+  auto options = worker_options("validity-" + name);
   options.reload_per_point = reload_per_point;
   return options;
-}
-
-Point tran(double tstop, double tmax, std::map<std::string, double> params = {}) {
-  Point point;
-  point.params = std::move(params);
-  point.tstop = tstop;
-  point.tmax = tmax;
-  return point;
 }
 
 // the SimulationError of a run, with its message and failed deck checked

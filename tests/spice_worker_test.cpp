@@ -9,39 +9,15 @@
 #include <gtest/gtest.h>
 
 #include "spice/pool.hpp"
+#include "spice_support.hpp"
 
 using namespace fl::spice;
+using namespace fl::spice::test_support;
 namespace fs = std::filesystem;
 
 namespace {
 
-fs::path kit() { return fs::path(pdk_root()) / "ihp-sg13g2"; }
-
-std::string case_deck(const std::string& name) {
-  fs::path file = fs::path(FL_SOURCE_DIR) / "tests/cases/spice" / name;
-  std::ifstream stream(file);
-  if (!stream) throw std::runtime_error("missing test deck " + file.string());
-  std::stringstream text;
-  text << stream.rdbuf();
-  return text.str();
-}
-
-WorkerOptions options_for(const std::string& name) {
-  WorkerOptions options;
-  options.run_root = fs::path(FL_BINARY_DIR) / "test-run" / ("worker-" + name);
-  options.spiceinit = kit() / "libs.tech/ngspice/.spiceinit";
-  options.sourcepath = {kit() / "libs.tech/ngspice/models", kit() / "libs.ref/sg13g2_stdcell/spice"};
-  options.cache_dir.clear();
-  return options;
-}
-
-Point tran(double tstop, double tmax, std::map<std::string, double> params = {}) {
-  Point point;
-  point.params = std::move(params);
-  point.tstop = tstop;
-  point.tmax = tmax;
-  return point;
-}
+WorkerOptions options_for(const std::string& name) { return worker_options("worker-" + name); }
 
 }  // namespace
 

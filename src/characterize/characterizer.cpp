@@ -483,6 +483,15 @@ class PulseTrials {
   Drive pin_;
 };
 
+// a batch's values join their series in the order of the requested points, whatever order
+// the workers finished in
+void remember(CellWork& cell, const std::map<std::string, std::map<GridPoint, double>>& found,
+              const std::vector<GridPoint>& points) {
+  for (const auto& [series, results] : found)
+    for (const auto& point : points)
+      if (results.count(point)) cell.known[series].push_back({point, results.at(point)});
+}
+
 std::optional<double> predict(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
                               const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
   if (axis_1.size() < 2) return std::nullopt;
@@ -742,9 +751,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
         }
       }
       batch.finish.push_back([&cell, refiner, values, found, points]() {
-        for (const auto& [series, results] : *found)
-          for (const auto& point : points)
-            if (results.count(point)) cell.known[series].push_back({point, results.at(point)});
+        remember(cell, *found, points);
         refiner->provide(*values);
       });
     }
@@ -777,9 +784,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       });
     }
     batch.finish.push_back([&cell, refiner, values, found, points]() {
-      for (const auto& [series, results] : *found)
-        for (const auto& point : points)
-          if (results.count(point)) cell.known[series].push_back({point, results.at(point)});
+      remember(cell, *found, points);
       refiner->provide(*values);
     });
   }

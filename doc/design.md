@@ -31,8 +31,9 @@ The Makefile wraps these commands for the default cells and corner.
 | `make deps` | installs the Debian packages of the build (needs root) |
 | `make build`, `make test` | CMake build with ccache, then ctest |
 | `make char` | characterises into lib/fresh/tt/ |
-| `make check` | characterises into build/lib/fresh/tt/, then `offgrid`, `powercheck` and `signoff run signoff/fresh.toml` |
-| `make fault-build` | builds a patched copy in build/fault (used by signoff's fault runs) |
+| `make check` | characterises the CI sample (dfrbpq_1) into build/lib/fresh/tt/, runs `offgrid` and `powercheck` on both cells (dlhrq_1 from lib/), builds build/fault once so that ccache holds its objects, then `signoff run signoff/fresh.toml` |
+| `make fault-build`, `make fault-test FILTER=...` | a fresh build tree in build/fault, and the unit tests FILTER selects in it (signoff's fault runs) |
+| `make bench` | `forecastlib bench` on both cells |
 
 CI (.ci/run) runs `make deps test` and then `make check`, and prints signoff/pending and the wall time when it exits, pass or fail.
 
@@ -192,7 +193,7 @@ Each written table carries its own index_1 and index_2, under one template per k
 
 ### Sign-off
 
-signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/*.lib, which CI builds just before. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed lib/fresh/tt/*.lib to the libraries just built.
+signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dfrbpq_1.lib, which CI builds just before, and the committed lib/fresh/tt/sg13g2_dlhrq_1.lib. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed library of dfrbpq_1 to the one just built.
 
 Three planted faults, each a patch in tests/faults/, are listed as [[fault]] entries:
 
@@ -202,9 +203,59 @@ Three planted faults, each a patch in tests/faults/, are listed as [[fault]] ent
 | runt_passes | the steady rule looks only at its window's end | the TrialSteady unit tests |
 | truncated_run_counts | a transient that stopped early counts as complete | the SpiceValidity unit tests |
 
-The fault builds use a second build tree (`make fault-build`, with ccache), because a copied CMake tree still names the folder it was configured in.
+signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test`, builds a fresh tree in build/fault, because a copied CMake tree still names the folder it was configured in, and the tests that catch the fault. ccache keys the compiler calls on paths relative to the copy's root and keeps its store outside the project, so a copy recompiles only the patched file; the test sources get the project folders from one generated file for the same reason.
 
 The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules, bisection, refinement and the arcs of both cells. Their inputs are in tests/cases/.
+
+## Budgets
+
+The figures below come from runs on 2026-12-20 on an 8-core machine of the project's kind, each named by what was run. Worker seconds are the wall time of the tasks that ran the simulations, summed over workers; a worker keeps one core busy.
+
+| Run | Cells | Workers | Runs | Worker seconds | Wall |
+|---|---|---|---|---|---|
+| `char`, empty cache, pinned to six cores | dfrbpq_1 and dlhrq_1 | 6 | 29,154 | 4,322 | 735 s |
+| `char --no-cache`, pinned to two cores | dfrbpq_1 | 2 | 14,972 | 3,297 | 1,662 s |
+| `offgrid`, pinned to six cores, cache of the char run | both | 6 | about 1,000 | | 56 s |
+
+By kind, in the first run (runs, worker seconds):
+
+| Kind | dfrbpq_1 | dlhrq_1 |
+|---|---|---|
+| delay and slew (with energy on the 7 by 7 grid) | 550, 237 | 1,268, 308 |
+| setup | 3,699, 722 | 3,370, 279 |
+| hold (both starting states for dfrbpq_1) | 7,256, 1,400 | 3,968, 310 |
+| recovery | 1,262, 236 | 2,469, 169 |
+| removal | 1,288, 238 | 2,458, 180 |
+| min_pulse_width | 872, 121 | 475, 40 |
+| input power and capacitance | 98, 46 | 77, 20 |
+| leakage and settled states | 24, 10 | 20, 5 |
+
+A flip-flop trial costs about 0.2 s and a latch trial under 0.1 s; a delay run with its energy window 0.2 to 0.4 s. Refined constraint tables end at 7 to 13 index values per axis, because a table that crosses zero must meet 2 ps there, and refining them is most of the cost.
+
+`forecastlib bench` (run of 2026-12-20, one worker on one core, cache off, the run counts of the first run above) timed the same sample three ways. Moving the points with `alter` on the loaded circuit was the fastest for every trial kind and is what `char` does:
+
+| Cell, kind | alter (s per run) | alterparam and reset | new circuit per point |
+|---|---|---|---|
+| dfrbpq_1 setup | 0.264 | 0.289 | 0.383 |
+| dfrbpq_1 hold | 0.268 | 0.298 | 0.592 |
+| dfrbpq_1 recovery | 0.290 | 0.357 | 0.648 |
+| dfrbpq_1 min_pulse_width | 0.169 | 0.235 | 0.636 |
+| dfrbpq_1 delay | 0.556 | 0.439 | 0.636 |
+| dlhrq_1 setup | 0.074 | 0.106 | 0.297 |
+| dlhrq_1 hold | 0.059 | 0.143 | 0.467 |
+| dlhrq_1 recovery | 0.055 | 0.149 | 0.579 |
+| dlhrq_1 delay | 0.270 | 0.336 | 0.355 |
+
+The delay sample has only three points, one of them at 2.5 ns and 300 fF, and the first point of each way pays for loading the deck, so its figures are the least steady.
+
+| Item | Budget | Measured |
+|---|---|---|
+| one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
+| both cells at tt, fresh | | 735 s on six workers |
+| CI on two cores | under 45 minutes | see the closing figure below; it rebuilds dfrbpq_1 only |
+| memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
+
+Both cells do not fit CI's 45 minutes on two cores: their 4,322 worker seconds alone are 36 minutes on two workers, before the build, the tests, the checks and the three fault builds. CI therefore rebuilds the sample (dfrbpq_1, 28 minutes on two cores in the second run), holds its committed library to the rebuilt one, and judges dlhrq_1 from its committed library with signoff, the off-grid check and the power check (`plan:ci:sample-dlhrq_1`). `make char` rebuilds both.
 
 ## Ageing engine (planned)
 
