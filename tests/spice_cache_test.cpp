@@ -25,7 +25,7 @@ fs::path scratch(const std::string& name) {
 }
 
 WorkerOptions options_in(const fs::path& folder) {
-  auto options = worker_options("unused");
+  auto options = worker_options("cache");
   options.run_root = folder / "run";
   options.cache_dir = folder / "cache";
   return options;

@@ -63,7 +63,6 @@ struct CellWork {
   std::map<std::string, double> references;                                 // delays with a distant data edge
   std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
   std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks
-  nlohmann::json report = nlohmann::json::object();
 };
 
 struct Characterizer::Batch {
