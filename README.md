@@ -4,7 +4,7 @@ forecastlib characterises sequential standard cells of the IHP SG13G2 kit and wr
 
 ## Set-up on a fresh machine
 
-Characterise the first cells at the typical corner into `lib/fresh/tt/`:
+Characterise the first cells at the typical corner into `lib/fresh/tt/` (12 minutes on six cores, or about 40 on two, in the runs of 2026-12-20 that doc/design.md names):
 
     make deps char
 
