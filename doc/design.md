@@ -252,10 +252,10 @@ The delay sample has only three points, one of them at 2.5 ns and 300 fF, and th
 |---|---|---|
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
 | both cells at tt, fresh | | 735 s on six workers |
-| CI on two cores | under 45 minutes | see the closing figure below; it rebuilds dfrbpq_1 only |
+| CI on two cores | under 45 minutes | 2,122 s (35 min) in a clean clone pinned to two cores with an empty HOME, 2026-12-20: dfrbpq_1 characterised in 1,517 s, the three fault runs 261 s |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
 
-Both cells do not fit CI's 45 minutes on two cores: their 4,322 worker seconds alone are 36 minutes on two workers, before the build, the tests, the checks and the three fault builds. CI therefore rebuilds the sample (dfrbpq_1, 28 minutes on two cores in the second run), holds its committed library to the rebuilt one, and judges dlhrq_1 from its committed library with signoff, the off-grid check and the power check (`plan:ci:sample-dlhrq_1`). `make char` rebuilds both.
+Both cells do not fit CI's 45 minutes on two cores: their 4,322 worker seconds alone are 36 minutes on two workers, before the build, the tests, the checks and the three fault builds. CI therefore rebuilds the sample (dfrbpq_1, 25 to 28 minutes on two cores in the runs above), holds its committed library to the rebuilt one, and judges dlhrq_1 from its committed library with signoff, the off-grid check and the power check (`plan:ci:sample-dlhrq_1`). `make char` rebuilds both.
 
 ## Ageing engine (planned)
 
