@@ -523,6 +523,35 @@ std::optional<double> nearest(const std::vector<std::pair<GridPoint, double>>& k
   return best;
 }
 
+// The values one batch gives a grid: the largest over the grid's series at each point, and
+// each series' own values, which join it once the batch is done.
+struct Sweep {
+  std::map<GridPoint, PointValues> values;
+  std::map<std::string, std::map<GridPoint, double>> found;
+};
+
+// One series' bisections over `points` in order. Each starts from the series' own values on the
+// last complete grid where the point's cell has all four corners, else from the nearest value
+// so far.
+void sweep(const std::vector<GridPoint>& points, std::vector<std::pair<GridPoint, double>> so_far,
+           const Refiner& refiner, const std::string& series, Sweep& results, std::mutex& mutex,
+           const std::function<double(const GridPoint&, std::optional<double>, double)>& search) {
+  for (const auto& point : points) {
+    std::optional<double> guess = predict(refiner.complete_axis_1(), refiner.complete_axis_2(), so_far, point);
+    double width = 3e-12;
+    if (!guess) {
+      guess = nearest(so_far, point);
+      width = guess ? 30e-12 : 100e-12;
+    }
+    double value = search(point, guess, width);
+    so_far.push_back({point, value});
+    std::lock_guard<std::mutex> lock(mutex);
+    auto& slot = results.values[point];
+    slot = {slot.empty() ? value : std::max(slot[0], value)};
+    results.found[series][point] = value;
+  }
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------------------------
@@ -705,16 +734,6 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
 
   // a bisection starts from the refined grid's interpolation once the grid is filled,
   // else from the nearest value of the series so far
-  // a bisection starts from the series' own values on the last complete grid where the point's
-  // cell has all four corners, else from the nearest value of the series so far
-  auto guesses = [](const Refiner& refiner, const std::vector<std::pair<GridPoint, double>>& known,
-                    const GridPoint& point) -> std::pair<std::optional<double>, double> {
-    if (auto predicted = predict(refiner.complete_axis_1(), refiner.complete_axis_2(), known, point))
-      return {predicted, 3e-12};
-    auto near = nearest(known, point);
-    return {near, near ? 30e-12 : 100e-12};
-  };
-
   // Constraints: one task per case and chunk of points. Each bisection starts from what the
   // series knew when the batch was queued, plus the points before it in its own chunk; chunks
   // have a fixed size, so the tables come out the same whatever the number of workers.
@@ -724,9 +743,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       Refiner* refiner = grid.get();
       if (refiner->done()) continue;
       auto points = refiner->requests();
-      auto values = std::make_shared<std::map<GridPoint, PointValues>>();
-      for (const auto& point : points) (*values)[point] = PointValues(1, -1e300);
-      auto found = std::make_shared<std::map<std::string, std::map<GridPoint, double>>>();
+      auto results = std::make_shared<Sweep>();
       for (size_t c = 0; c < arc.cases.size(); ++c) {
         const ConstraintCase& the_case = arc.cases[c];
         if (the_case.constrained_to != direction) continue;
@@ -734,24 +751,19 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
         auto known = cell.known[series];
         for (size_t first = 0; first < points.size(); first += kChunk) {
           std::vector<GridPoint> part(points.begin() + first, points.begin() + std::min(points.size(), first + kChunk));
-          add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, known, values, found, series, refiner,
-                                                  guesses, vdd, tolerance](spice::Session& session) {
+          add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, known, results, series, refiner, vdd,
+                                                  tolerance](spice::Session& session) {
             ConstraintTrials trials(session, cell, arc, the_case, vdd, options_, mutex_);
-            auto so_far = known;
-            for (const auto& point : part) {
-              auto [guess, width] = guesses(*refiner, so_far, point);
-              double value = trials.value(point.first, point.second, guess, width, tolerance);
-              so_far.push_back({point, value});
-              std::lock_guard<std::mutex> lock(mutex_);
-              (*values)[point][0] = std::max((*values)[point][0], value);
-              (*found)[series][point] = value;
-            }
+            sweep(part, known, *refiner, series, *results, mutex_,
+                  [&](const GridPoint& point, std::optional<double> guess, double width) {
+                    return trials.value(point.first, point.second, guess, width, tolerance);
+                  });
           });
         }
       }
-      batch.finish.push_back([&cell, refiner, values, found, points]() {
-        remember(cell, *found, points);
-        refiner->provide(*values);
+      batch.finish.push_back([&cell, refiner, results, points]() {
+        remember(cell, results->found, points);
+        refiner->provide(results->values);
       });
     }
   }
@@ -761,30 +773,23 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
     Refiner* refiner = cell.pulse_grids[a].get();
     if (refiner->done()) continue;
     auto points = refiner->requests();
-    auto values = std::make_shared<std::map<GridPoint, PointValues>>();
-    for (const auto& point : points) (*values)[point] = PointValues(1, -1e300);
-    auto found = std::make_shared<std::map<std::string, std::map<GridPoint, double>>>();
+    auto results = std::make_shared<Sweep>();
     const PulseArc& arc = cell.arcs.pulses[a];
     for (size_t c = 0; c < arc.cases.size(); ++c) {
       std::string series = cell.model.name + " " + arc.label() + " " + describe(arc.cases[c].initial);
       auto known = cell.known[series];
-      add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, points, known, values, found, series, refiner,
-                                                guesses, vdd, tolerance](spice::Session& session) {
+      add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, points, known, results, series, refiner, vdd,
+                                                tolerance](spice::Session& session) {
         PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_);
-        auto so_far = known;
-        for (const auto& point : points) {
-          auto [guess, width] = guesses(*refiner, so_far, point);
-          double value = trials.value(point.first, guess, width, tolerance);
-          so_far.push_back({point, value});
-          std::lock_guard<std::mutex> lock(mutex_);
-          (*values)[point][0] = std::max((*values)[point][0], value);
-          (*found)[series][point] = value;
-        }
+        sweep(points, known, *refiner, series, *results, mutex_,
+              [&](const GridPoint& point, std::optional<double> guess, double width) {
+                return trials.value(point.first, guess, width, tolerance);
+              });
       });
     }
-    batch.finish.push_back([&cell, refiner, values, found, points]() {
-      remember(cell, *found, points);
-      refiner->provide(*values);
+    batch.finish.push_back([&cell, refiner, results, points]() {
+      remember(cell, results->found, points);
+      refiner->provide(results->values);
     });
   }
 }
