@@ -23,7 +23,7 @@ export CCACHE_BASEDIR = $(CURDIR)
 export CCACHE_DIR ?= /tmp/forecastlib-ccache
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char check offgrid powercheck signoff bench fault-build fault-test clean
+.PHONY: deps build test char check offgrid powercheck signoff bench fault-build fault-test fault-powercheck clean
 
 deps:
 	apt-get update
@@ -53,8 +53,11 @@ offgrid:
 powercheck:
 	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS)
 
+# the kit error report is printed whatever signoff's verdict, and judges nothing
 signoff:
-	signoff run signoff/fresh.toml
+	signoff run signoff/fresh.toml; status=$$?; \
+	$(BUILD)/forecastlib kiterrors build/signoff/fresh/models/reference.tt.csv || status=1; \
+	exit $$status
 
 # seconds per run with alterparam and with a new circuit per point, beside the last run's counts
 bench: build
@@ -70,6 +73,13 @@ fault-build:
 
 fault-test: fault-build
 	$(BUILD)/fault/unit_tests --gtest_filter='$(FILTER)'
+
+# the sample's library rewritten by the fault tree from the result cache of `check`, then its power check
+fault-powercheck: fault-build
+	$(BUILD)/fault/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILD)/fault/lib \
+	  --jobs $(JOBS) --report $(BUILD)/fault/char.json
+	$(BUILD)/fault/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --lib $(BUILD)/fault/lib \
+	  --report $(BUILD)/fault/powercheck.json
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 #include <string>
 
 #include "characterize/cell.hpp"
@@ -39,41 +40,117 @@ TEST(PowerHand, OnlyTheRiseCarriesTheLoad) {
 
 // compare
 
-TEST(PowerCompare, JustInsideAndJustPastFivePercentAboveAndBelow) {
+TEST(PowerCompare, JustInsideAndJustPastTheBoundAboveAndBelow) {
   double hand = 25.182 * fJ;
-  EXPECT_TRUE(compare("rise", hand * 1.049, hand).pass);
-  EXPECT_FALSE(compare("rise", hand * 1.051, hand).pass);
-  EXPECT_TRUE(compare("rise", hand * 0.951, hand).pass);
-  EXPECT_FALSE(compare("rise", hand * 0.949, hand).pass);
-  EXPECT_NEAR(compare("rise", hand * 1.049, hand).error_percent, 4.9, 1e-9);
+  EXPECT_TRUE(compare("rise", hand * 1.0149, hand, kEnergyPercent).pass);
+  EXPECT_FALSE(compare("rise", hand * 1.0151, hand, kEnergyPercent).pass);
+  EXPECT_TRUE(compare("rise", hand * 0.9851, hand, kEnergyPercent).pass);
+  EXPECT_FALSE(compare("rise", hand * 0.9849, hand, kEnergyPercent).pass);
+  EXPECT_NEAR(compare("rise", hand * 1.0149, hand, kEnergyPercent).error_percent, 1.49, 1e-9);
+  EXPECT_DOUBLE_EQ(compare("rise", hand, hand, kEnergyPercent).bound_percent, kEnergyPercent);
 }
 
 TEST(PowerCompare, NegativeHandValue) {
   // a falling edge can return charge to the supply
   double hand = -3.0 * fJ;
-  EXPECT_TRUE(compare("fall", hand * 1.049, hand).pass);
-  EXPECT_FALSE(compare("fall", hand * 1.051, hand).pass);
-  EXPECT_TRUE(compare("fall", hand * 0.951, hand).pass);
-  EXPECT_FALSE(compare("fall", hand * 0.949, hand).pass);
-  EXPECT_FALSE(compare("fall", -hand, hand).pass);
+  EXPECT_TRUE(compare("fall", hand * 1.049, hand, 5).pass);
+  EXPECT_FALSE(compare("fall", hand * 1.051, hand, 5).pass);
+  EXPECT_TRUE(compare("fall", hand * 0.951, hand, 5).pass);
+  EXPECT_FALSE(compare("fall", hand * 0.949, hand, 5).pass);
+  EXPECT_FALSE(compare("fall", -hand, hand, 5).pass);
 }
 
 TEST(PowerCompare, ZeroOrNaNNeverPasses) {
-  EXPECT_FALSE(compare("zero hand", 0, 0).pass);
-  EXPECT_FALSE(compare("nan hand", 1 * fJ, NAN).pass);
-  EXPECT_FALSE(compare("nan library", NAN, 1 * fJ).pass);
+  EXPECT_FALSE(compare("zero hand", 0, 0, 5).pass);
+  EXPECT_FALSE(compare("nan hand", 1 * fJ, NAN, 5).pass);
+  EXPECT_FALSE(compare("nan library", NAN, 1 * fJ, 5).pass);
 }
 
 TEST(PowerCompare, PlantedSwapOfRiseAndFallFailsBoth) {
   auto hand = sample_case();
   // the library's rise and fall values swapped
   double library_rise = hand.fall, library_fall = hand.rise;
-  auto rise = compare("CLK->Q rise_power", library_rise, hand.rise);
-  auto fall = compare("CLK->Q fall_power", library_fall, hand.fall);
+  auto rise = compare("CLK->Q rise_power", library_rise, hand.rise, kEnergyPercent);
+  auto fall = compare("CLK->Q fall_power", library_fall, hand.fall, kEnergyPercent);
   EXPECT_FALSE(rise.pass) << rise.error_percent;
   EXPECT_FALSE(fall.pass) << fall.error_percent;
-  EXPECT_TRUE(compare("CLK->Q rise_power", hand.rise, hand.rise).pass);
-  EXPECT_TRUE(compare("CLK->Q fall_power", hand.fall, hand.fall).pass);
+  EXPECT_TRUE(compare("CLK->Q rise_power", hand.rise, hand.rise, kEnergyPercent).pass);
+  EXPECT_TRUE(compare("CLK->Q fall_power", hand.fall, hand.fall, kEnergyPercent).pass);
+}
+
+// The figures of the first cells at 18.6 ps and 300 fF (library, then hand, fJ; power check of
+// 2026-12-20): the clean tables pass, and the two labels swapped fail on both edges of both cells.
+TEST(PowerCompare, LabelSwapOfTheFirstCellsIsRefused) {
+  struct Arc {
+    double library_rise, library_fall, hand_rise, hand_fall;
+  };
+  for (const Arc& arc : {Arc{21.616, 22.379, 21.654, 22.307}, Arc{18.110, 18.898, 18.260, 18.931}}) {
+    EXPECT_TRUE(compare("rise", arc.library_rise * fJ, arc.hand_rise * fJ, kEnergyPercent).pass);
+    EXPECT_TRUE(compare("fall", arc.library_fall * fJ, arc.hand_fall * fJ, kEnergyPercent).pass);
+    EXPECT_FALSE(compare("rise", arc.library_fall * fJ, arc.hand_rise * fJ, kEnergyPercent).pass);
+    EXPECT_FALSE(compare("fall", arc.library_rise * fJ, arc.hand_fall * fJ, kEnergyPercent).pass);
+  }
+}
+
+TEST(PowerCompare, ReportPowerOffByAFactorOfOnePointFiveFails) {
+  double spice = 1.97e-6;
+  EXPECT_TRUE(compare("report_power", spice * 1.099, spice, kStaPowerPercent).pass);
+  EXPECT_FALSE(compare("report_power", spice * 1.101, spice, kStaPowerPercent).pass);
+  EXPECT_FALSE(compare("report_power", spice * 1.5, spice, kStaPowerPercent).pass);
+  EXPECT_FALSE(compare("report_power", spice / 1.5, spice, kStaPowerPercent).pass);
+  EXPECT_FALSE(compare("report_power", spice * 2, spice, kStaPowerPercent).pass);
+}
+
+// read_sta_internal on report_power's table
+
+const char* kReport =
+    "Group                    Internal    Switching      Leakage        Total\n"
+    "                            Power        Power        Power        Power (Watts)\n"
+    "------------------------------------------------------------------------\n"
+    "Sequential           1.992312e-06 0.000000e+00 4.433985e-10 1.992756e-06 100.0%\n"
+    "Combinational        0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%\n"
+    "------------------------------------------------------------------------\n"
+    "Total                1.992312e-06 0.000000e+00 4.433985e-10 1.992756e-06 100.0%\n"
+    "                           100.0%         0.0%         0.0%\n";
+
+TEST(PowerStaReport, ReadsTheTotalInternalPower) { EXPECT_DOUBLE_EQ(read_sta_internal(kReport), 1.992312e-06); }
+
+TEST(PowerStaReport, MissingTotalRowThrows) {
+  std::string text = kReport;
+  text = text.substr(0, text.find("Total       "));
+  EXPECT_THROW(read_sta_internal(text), Error);
+}
+
+TEST(PowerStaReport, MissingHeadingThrows) {
+  std::string text = kReport;
+  text.replace(text.find("Power (Watts)"), 13, "Power");
+  EXPECT_THROW(read_sta_internal(text), Error);
+}
+
+TEST(PowerStaReport, GarbledOrShortTotalRowThrows) {
+  std::string text = kReport;
+  EXPECT_THROW(read_sta_internal(text + "Total 1.0e-6 x 0 0 100.0%\n"), Error);
+  text.replace(text.find("Total                1.992312e-06"), 33, "Total                ");
+  EXPECT_THROW(read_sta_internal(text), Error);
+  EXPECT_THROW(read_sta_internal(""), Error);
+}
+
+// when_levels
+
+TEST(PowerWhen, LevelsOfAConjunction) {
+  auto levels = when_levels("!CLK&D&RESET_B");
+  EXPECT_EQ(levels.size(), 3u);
+  EXPECT_EQ(levels.at("CLK"), 0);
+  EXPECT_EQ(levels.at("D"), 1);
+  EXPECT_EQ(levels.at("RESET_B"), 1);
+}
+
+TEST(PowerWhen, AnythingElseThrows) {
+  EXPECT_THROW(when_levels(""), Error);
+  EXPECT_THROW(when_levels("CLK|D"), Error);
+  EXPECT_THROW(when_levels("CLK&&D"), Error);
+  EXPECT_THROW(when_levels("CLK&!CLK"), Error);
+  EXPECT_THROW(when_levels("!(CLK&D)"), Error);
 }
 
 // read_values on ngspice batch output
@@ -152,6 +229,38 @@ TEST(PowerReadValues, NumberWithTrailingJunkThrows) {
 
 TEST(PowerReadValues, EmptyOutputThrows) {
   EXPECT_THROW(read_values("", {"rise_charge"}), Error);
+}
+
+// sta_internal_power on a made-up flip-flop, clock at 100 MHz with D held low: the group of the
+// state D and Q low gives (8 + 12) / 2 fJ per transition at 2e8 transitions a second, 2.0 uW,
+// and a group without when beside it adds its own 10 fJ on top, 4.0 uW.
+TEST(PowerSta, WhenGroupsAloneGiveTheHeldStatesEnergy) {
+  namespace fs = std::filesystem;
+  fs::path cases = fs::path(FL_SOURCE_DIR) / "tests" / "cases" / "power";
+  fs::path folder = fs::path(FL_BINARY_DIR) / "test-sta-power";
+  double when_only = sta_internal_power(folder / "when", cases / "clock_when.lib", "tinyff", {"CLK", "D"}, {"Q"}, "CLK",
+                                        {{"D", 0}}, 100e6, 18.6e-12, 1e-15, 1e-9, 1e-12);
+  EXPECT_NEAR(when_only, 2.0e-6, 1e-9);
+  double with_default = sta_internal_power(folder / "default", cases / "clock_default.lib", "tinyff", {"CLK", "D"}, {"Q"},
+                                           "CLK", {{"D", 0}}, 100e6, 18.6e-12, 1e-15, 1e-9, 1e-12);
+  EXPECT_NEAR(with_default, 4.0e-6, 1e-9);
+  EXPECT_FALSE(compare("report_power", with_default, when_only, kStaPowerPercent).pass);
+}
+
+TEST(PowerSta, UnheldInputThrows) {
+  namespace fs = std::filesystem;
+  fs::path cases = fs::path(FL_SOURCE_DIR) / "tests" / "cases" / "power";
+  EXPECT_THROW(sta_internal_power(fs::path(FL_BINARY_DIR) / "test-sta-power" / "unheld", cases / "clock_when.lib",
+                                  "tinyff", {"CLK", "D"}, {"Q"}, "CLK", {}, 100e6, 18.6e-12, 1e-15, 1e-9, 1e-12),
+               Error);
+}
+
+TEST(PowerSta, MissingLibraryFails) {
+  namespace fs = std::filesystem;
+  EXPECT_THROW(sta_internal_power(fs::path(FL_BINARY_DIR) / "test-sta-power" / "missing",
+                                  fs::path(FL_SOURCE_DIR) / "tests" / "cases" / "power" / "no_such.lib", "tinyff",
+                                  {"CLK", "D"}, {"Q"}, "CLK", {{"D", 0}}, 100e6, 18.6e-12, 1e-15, 1e-9, 1e-12),
+               Error);
 }
 
 }  // namespace

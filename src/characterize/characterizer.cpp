@@ -6,9 +6,11 @@
 #include <set>
 
 #include "characterize/bisect.hpp"
+#include "characterize/library.hpp"
 #include "characterize/logic.hpp"
 #include "characterize/measurements.hpp"
 #include "characterize/trial.hpp"
+#include "characterize/work.hpp"
 #include "liberty/table.hpp"
 #include "spice/measure.hpp"
 
@@ -40,30 +42,8 @@ std::string point_label(const GridPoint& point) {
   return text;
 }
 
-struct PassiveResult {
-  State state;
-  std::vector<double> rise_energy, fall_energy;
-  double rise_capacitance = 0, fall_capacitance = 0;
-};
-
 }  // namespace
 
-struct CellWork {
-  CellModel model;
-  Context context;
-  Arcs arcs;
-  std::map<std::string, std::map<std::string, double>> voltages;   // by state_key
-  std::vector<std::vector<std::unique_ptr<Refiner>>> delay_grids;        // arc, case
-  std::vector<std::map<int, std::unique_ptr<Refiner>>> constraint_grids; // arc, constrained edge (1 rise)
-  std::vector<std::unique_ptr<Refiner>> pulse_grids;
-  std::map<size_t, std::map<GridPoint, std::pair<double, double>>> energy;   // delay arc -> point -> rise, fall
-  std::vector<std::pair<State, double>> leakage;
-  std::map<std::string, std::vector<PassiveResult>> passive;
-  std::map<std::string, std::vector<std::pair<GridPoint, double>>> known;    // constraint series -> values so far
-  std::map<std::string, double> references;                                 // delays with a distant data edge
-  std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
-  std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks
-};
 
 struct Characterizer::Batch {
   std::vector<std::function<void(spice::Session&)>> tasks;
@@ -197,11 +177,7 @@ void Characterizer::settle_states(Batch& batch) {
 
 namespace {
 
-struct DelayRun {
-  double delay = NAN, transition = NAN, energy = NAN;
-};
-
-std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& cell, const DelayArc& arc,
+std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& cell, const DelayArc& arc,
                                        const DelayCase& c, const State& state, const std::vector<GridPoint>& points,
                                        const std::set<GridPoint>& with_energy, const KitHeader& header,
                                        double vdd, const Options& options) {
@@ -220,7 +196,7 @@ std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& 
   context.options = options.delay_options;
   session.load(render_transient(context, deck));
 
-  std::vector<DelayRun> runs;
+  std::vector<StateRun> runs;
   for (const auto& [slew, load] : points) {
     bool energy = with_energy.count({slew, load}) > 0;
     EdgeSpec spec;
@@ -253,7 +229,7 @@ std::vector<DelayRun> run_delay_series(spice::Session& session, const CellWork& 
     if (!result.at("complete").get<bool>())
       throw Error(cell.model.name + " " + arc.label() + " at " + point_label({slew, load}) + " in " + describe(state) +
                   ": the output did not finish its edge in the run: " + result.value("reason", std::string("?")));
-    DelayRun run;
+    StateRun run;
     run.delay = result.at("delay");
     run.transition = result.at("transition");
     if (energy) run.energy = result.at("energy");
@@ -703,7 +679,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       for (const auto& point : points)
         if (base_grid.count(point)) energy_points.insert(point);
       const DelayCase& the_case = arc.cases[c];
-      auto runs = std::make_shared<std::map<size_t, std::vector<DelayRun>>>();
+      auto runs = std::make_shared<std::map<size_t, std::vector<StateRun>>>();
       for (size_t s = 0; s < the_case.states.size(); ++s)
         add_task(batch, cell, "delay", [this, &cell, &arc, &the_case, s, points, energy_points, runs, vdd](spice::Session& session) {
           auto result = run_delay_series(session, cell, arc, the_case, the_case.states[s], points, energy_points,
@@ -711,23 +687,15 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
           std::lock_guard<std::mutex> lock(mutex_);
           (*runs)[s] = std::move(result);
         });
-      batch.finish.push_back([&cell, &the_case, a, refiner, points, energy_points, runs]() {
-        std::map<GridPoint, PointValues> values;
-        for (size_t p = 0; p < points.size(); ++p) {
-          std::vector<double> delays;
-          for (size_t s = 0; s < the_case.states.size(); ++s) delays.push_back(runs->at(s)[p].delay);
-          const DelayRun* slowest = &runs->at(worst_index(delays))[p];
-          values[points[p]] = {slowest->delay, slowest->transition};
-          if (energy_points.count(points[p])) {
-            auto& energy = cell.energy[a][points[p]];
-            if (the_case.output_to) {
-              energy.first = slowest->energy;
-            } else {
-              energy.second = slowest->energy;
-            }
-          }
-        }
-        refiner->provide(values);
+      batch.finish.push_back([&cell, &the_case, a, c, refiner, points, energy_points, runs]() {
+        std::vector<std::vector<StateRun>> by_state;
+        for (size_t s = 0; s < the_case.states.size(); ++s) by_state.push_back(runs->at(s));
+        auto values = combine_side_states(points, by_state, energy_points);
+        auto& energy = cell.energy[a][c];
+        energy.resize(the_case.states.size());
+        for (size_t s = 0; s < energy.size(); ++s)
+          for (const auto& [point, value] : values.energy[s]) energy[s][point] = value;
+        refiner->provide(values.timing);
       });
     }
   }
@@ -845,248 +813,6 @@ void Characterizer::run() {
   }
 }
 
-}  // namespace fl::charz
-
-// ---------------------------------------------------------------------------------------------
-// the written library
-
-namespace fl::charz {
-
-namespace {
-
-std::string format(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
-
-std::string joined(const std::vector<double>& values, double scale) {
-  std::string text;
-  for (double value : values) text += (text.empty() ? "" : ", ") + format(value / scale);
-  return text;
-}
-
-liberty::Group make_template(const std::string& type, const std::string& name, const std::vector<std::string>& variables,
-                             const std::vector<std::string>& indices) {
-  liberty::Group group;
-  group.type = type;
-  group.names = {name};
-  for (size_t k = 0; k < variables.size(); ++k)
-    group.set_simple("variable_" + std::to_string(k + 1), variables[k], false);
-  for (size_t k = 0; k < indices.size(); ++k)
-    group.set_complex("index_" + std::to_string(k + 1), {{indices[k], true}});
-  return group;
-}
-
-liberty::Table grid_table(const std::string& template_name, const Refiner& grid, size_t column, double x1_scale,
-                          double x2_scale, double value_scale, bool one_d) {
-  liberty::Table table;
-  table.template_name = template_name;
-  for (double x : grid.axis_1()) table.index_1.push_back(std::stod(format(x / x1_scale)));
-  if (!one_d)
-    for (double x : grid.axis_2()) table.index_2.push_back(std::stod(format(x / x2_scale)));
-  if (one_d) {
-    std::vector<double> row;
-    for (double x : grid.axis_1()) row.push_back(grid.values().at({x, grid.axis_2()[0]})[column] / value_scale);
-    table.values.push_back(row);
-  } else {
-    for (double x1 : grid.axis_1()) {
-      std::vector<double> row;
-      for (double x2 : grid.axis_2()) row.push_back(grid.values().at({x1, x2})[column] / value_scale);
-      table.values.push_back(row);
-    }
-  }
-  return table;
-}
-
-liberty::Group& pin_group(liberty::Group& cell, const std::string& pin) {
-  auto* found = cell.group("pin", pin);
-  if (!found) throw Error("cell " + cell.names.at(0) + " has no pin " + pin);
-  return *found;
-}
-
-liberty::Group& timing_group(liberty::Group& pin, const std::string& related, const std::string& type,
-                             const std::string& sense, const std::string& when) {
-  for (auto* existing : pin.groups("timing"))
-    if (existing->simple("related_pin") == related && existing->simple("timing_type") == type &&
-        existing->simple("when").value_or("") == when)
-      return *existing;
-  auto& group = pin.add_group("timing", {});
-  group.set_simple("related_pin", related, true);
-  if (!sense.empty()) group.set_simple("timing_sense", sense, false);
-  group.set_simple("timing_type", type, false);
-  if (!when.empty()) group.set_simple("when", when, true);
-  return group;
-}
-
-}  // namespace
-
-liberty::Group Characterizer::library(const std::string& name) const {
-  const CellWork& cell = work(name);
-  const auto& model = cell.model;
-  double t = header_.time_unit, c = header_.capacitance_unit, e = header_.energy_unit;
-
-  auto library = library_header(header_, kit_, corner_, "forecastlib_" + name + "_" + corner_.name);
-  std::string delay_template = name + "_delay", energy_template = name + "_energy";
-  std::string constraint_template = name + "_constraint", pulse_template = name + "_pulse";
-  std::string passive_template = name + "_passive";
-  std::string slews = joined(header_.slews, 1), loads = joined(header_.loads, 1);
-  std::string constraint_slews = joined(header_.constraint_slews, 1);
-  library.children.push_back(make_template("lu_table_template", delay_template,
-                                           {"input_net_transition", "total_output_net_capacitance"}, {slews, loads}));
-  library.children.push_back(make_template("power_lut_template", energy_template,
-                                           {"input_transition_time", "total_output_net_capacitance"}, {slews, loads}));
-  library.children.push_back(make_template("lu_table_template", constraint_template,
-                                           {"constrained_pin_transition", "related_pin_transition"},
-                                           {constraint_slews, constraint_slews}));
-  library.children.push_back(
-      make_template("lu_table_template", pulse_template, {"constrained_pin_transition"}, {constraint_slews}));
-  library.children.push_back(make_template("power_lut_template", passive_template, {"input_transition_time"}, {slews}));
-
-  liberty::Group group = model.skeleton;
-  group.file.clear();
-
-  // leakage, right after the area
-  {
-    double sum = 0;
-    std::vector<liberty::Group> states;
-    for (const auto& [state, power] : cell.leakage) {
-      sum += power;
-      liberty::Group leakage;
-      leakage.type = "leakage_power";
-      leakage.set_simple("when", model.when(state), true);
-      leakage.set_simple("value", format(power / header_.leakage_unit), false);
-      states.push_back(leakage);
-    }
-    if (cell.leakage.empty()) throw Error(name + ": no leakage was measured");
-    auto at = group.children.begin();
-    while (at != group.children.end() &&
-           !(std::holds_alternative<liberty::Attribute>(*at) && std::get<liberty::Attribute>(*at).name == "area"))
-      ++at;
-    if (at != group.children.end()) ++at;
-    std::vector<std::variant<liberty::Attribute, liberty::Group>> added;
-    added.push_back(liberty::Attribute{"cell_leakage_power", {{format(sum / cell.leakage.size() / header_.leakage_unit), false}}, false, 0});
-    for (auto& state : states) added.push_back(state);
-    group.children.insert(at, added.begin(), added.end());
-  }
-
-  // output pins: delay arcs and their energy
-  double largest_load = *std::max_element(header_.loads.begin(), header_.loads.end());
-  for (const auto& output : model.outputs) pin_group(group, output.pin).set_simple("max_capacitance", format(largest_load), false);
-  for (size_t a = 0; a < cell.arcs.delays.size(); ++a) {
-    const auto& arc = cell.arcs.delays[a];
-    auto& pin = pin_group(group, arc.output.pin);
-    auto& timing = timing_group(pin, arc.related, arc.timing_type, arc.sense, arc.when);
-    for (size_t k = 0; k < arc.cases.size(); ++k) {
-      const auto& grid = *cell.delay_grids.at(a).at(k);
-      bool rise = arc.cases[k].output_to == 1;
-      liberty::write_table(timing, rise ? "cell_rise" : "cell_fall", grid_table(delay_template, grid, 0, t, c, t, false));
-      liberty::write_table(timing, rise ? "rise_transition" : "fall_transition",
-                           grid_table(delay_template, grid, 1, t, c, t, false));
-    }
-  }
-  for (size_t a = 0; a < cell.arcs.delays.size(); ++a) {
-    const auto& arc = cell.arcs.delays[a];
-    auto& pin = pin_group(group, arc.output.pin);
-    liberty::Group* power = nullptr;
-    for (auto* existing : pin.groups("internal_power"))
-      if (existing->simple("related_pin") == arc.related) power = existing;
-    if (!power) {
-      power = &pin.add_group("internal_power", {});
-      power->set_simple("related_pin", arc.related, true);
-    }
-    const auto& energy = cell.energy.at(a);
-    for (const auto& the_case : arc.cases) {
-      bool rise = the_case.output_to == 1;
-      liberty::Table table;
-      table.template_name = energy_template;
-      table.index_1 = header_.slews;
-      table.index_2 = header_.loads;
-      for (double slew : header_.slews) {
-        std::vector<double> row;
-        for (double load : header_.loads) {
-          auto value = energy.at({slew * t, load * c});
-          row.push_back((rise ? value.first : value.second) / e);
-        }
-        table.values.push_back(row);
-      }
-      liberty::write_table(*power, rise ? "rise_power" : "fall_power", table);
-    }
-  }
-
-  // constraints and pulse widths on the constrained pins
-  for (size_t a = 0; a < cell.arcs.constraints.size(); ++a) {
-    const auto& arc = cell.arcs.constraints[a];
-    auto& timing = timing_group(pin_group(group, arc.constrained), arc.related, arc.timing_type, "", "");
-    for (int direction : {1, 0}) {
-      auto found = cell.constraint_grids.at(a).find(direction);
-      if (found == cell.constraint_grids.at(a).end()) continue;
-      liberty::write_table(timing, direction ? "rise_constraint" : "fall_constraint",
-                           grid_table(constraint_template, *found->second, 0, t, t, t, false));
-    }
-  }
-  for (size_t a = 0; a < cell.arcs.pulses.size(); ++a) {
-    const auto& arc = cell.arcs.pulses[a];
-    auto& timing = timing_group(pin_group(group, arc.pin), arc.pin, "min_pulse_width", "", "");
-    liberty::write_table(timing, arc.level ? "rise_constraint" : "fall_constraint",
-                         grid_table(pulse_template, *cell.pulse_grids.at(a), 0, t, 1, t, true));
-  }
-
-  // input capacitance and input energy
-  for (const auto& pin_name : model.inputs) {
-    auto& pin = pin_group(group, pin_name);
-    auto found = cell.passive.find(pin_name);
-    if (found == cell.passive.end() || found->second.empty())
-      throw Error(name + ": no state lets " + pin_name + " toggle without an output change");
-    auto results = found->second;
-    std::sort(results.begin(), results.end(),
-              [](const PassiveResult& x, const PassiveResult& y) { return state_key(x.state) < state_key(y.state); });
-    double rise_sum = 0, fall_sum = 0;
-    double rise_low = 1e300, rise_high = -1e300, fall_low = 1e300, fall_high = -1e300;
-    for (const auto& result : results) {
-      rise_sum += result.rise_capacitance;
-      fall_sum += result.fall_capacitance;
-      rise_low = std::min(rise_low, result.rise_capacitance);
-      rise_high = std::max(rise_high, result.rise_capacitance);
-      fall_low = std::min(fall_low, result.fall_capacitance);
-      fall_high = std::max(fall_high, result.fall_capacitance);
-    }
-    double count = static_cast<double>(results.size());
-    pin.set_simple("capacitance", format((rise_sum + fall_sum) / (2 * count) / c), false);
-    pin.set_simple("rise_capacitance", format(rise_sum / count / c), false);
-    pin.set_complex("rise_capacitance_range", {{format(rise_low / c), false}, {format(rise_high / c), false}});
-    pin.set_simple("fall_capacitance", format(fall_sum / count / c), false);
-    pin.set_complex("fall_capacitance_range", {{format(fall_low / c), false}, {format(fall_high / c), false}});
-
-    auto energy_table = [&](const std::vector<double>& values) {
-      liberty::Table table;
-      table.template_name = passive_template;
-      table.index_1 = header_.slews;
-      std::vector<double> row;
-      for (double value : values) row.push_back(value / e);
-      table.values.push_back(row);
-      return table;
-    };
-    std::vector<double> rise_mean(header_.slews.size(), 0), fall_mean(header_.slews.size(), 0);
-    for (const auto& result : results) {
-      auto& power = pin.add_group("internal_power", {});
-      power.set_simple("when", model.when(result.state, {pin_name}), true);
-      liberty::write_table(power, "rise_power", energy_table(result.rise_energy));
-      liberty::write_table(power, "fall_power", energy_table(result.fall_energy));
-      for (size_t k = 0; k < rise_mean.size(); ++k) {
-        rise_mean[k] += result.rise_energy[k] / count;
-        fall_mean[k] += result.fall_energy[k] / count;
-      }
-    }
-    auto& fallback = pin.add_group("internal_power", {});
-    liberty::write_table(fallback, "rise_power", energy_table(rise_mean));
-    liberty::write_table(fallback, "fall_power", energy_table(fall_mean));
-  }
-
-  library.children.push_back(group);
-  return library;
-}
-
 nlohmann::json Characterizer::report() const {
   nlohmann::json report = nlohmann::json::object();
   auto grid_report = [](const Refiner& grid, const std::string& label) {
@@ -1134,7 +860,7 @@ std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::s
                                                                     const std::vector<GridPoint>& points) {
   CellWork& cell = work(cell_name);
   double vdd = corner_.vdd;
-  std::map<std::pair<size_t, size_t>, std::vector<DelayRun>> runs;
+  std::map<std::pair<size_t, size_t>, std::vector<StateRun>> runs;
   Batch batch;
   batch.label = "off-grid " + arc.label();
   for (size_t c = 0; c < arc.cases.size(); ++c)
@@ -1156,7 +882,7 @@ std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::s
     for (size_t c = 0; c < arc.cases.size(); ++c) {
       std::vector<double> delays;
       for (size_t s = 0; s < arc.cases[c].states.size(); ++s) delays.push_back(runs.at({c, s})[p].delay);
-      const DelayRun* slowest = &runs.at({c, worst_index(delays)})[p];
+      const StateRun* slowest = &runs.at({c, worst_index(delays)})[p];
       if (arc.cases[c].output_to) {
         values[p].rise_delay = slowest->delay;
         values[p].rise_transition = slowest->transition;

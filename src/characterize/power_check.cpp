@@ -12,6 +12,7 @@
 
 #include "characterize/cell.hpp"
 #include "characterize/header.hpp"
+#include "characterize/logic.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
 
@@ -57,6 +58,7 @@ Comparison compare(const std::string& figure, double library, double hand, doubl
   result.figure = figure;
   result.library = library;
   result.hand = hand;
+  result.bound_percent = percent;
   if (hand == 0 || std::isnan(hand) || std::isnan(library)) {
     result.error_percent = NAN;
     return result;
@@ -112,7 +114,148 @@ std::string pwl(const std::string& name, const std::string& node, int initial,
   return text + ")";
 }
 
+
+// one input's source: a level, then a ramp of `slew` (20 % to 80 %) centred on each toggle
+struct Stimulus {
+  int initial = 0;
+  std::vector<double> toggles;
+};
+
+std::string deck_head(const std::string& title, const kit::Kit& kit, const kit::Corner& corner,
+                      const kit::Subcircuit& subckt) {
+  std::ostringstream deck;
+  deck << "* forecastlib power check: " << title << "\n"
+       << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
+       << subckt.text << ".temp " << number(corner.temp) << "\n.option method=gear trtol=0.5 chgtol=1e-16\n"
+       << "vpower " << lower(kit.power_pin) << " 0 " << number(corner.vdd) << "\n"
+       << "vground " << lower(kit.ground_pin) << " 0 0\n";
+  return deck.str();
+}
+
+std::string deck_body(const CellModel& cell, const kit::Subcircuit& subckt, const std::map<std::string, Stimulus>& inputs,
+                      const std::string& loaded, double load, double slew, double vdd) {
+  std::ostringstream deck;
+  for (const auto& input : cell.inputs) {
+    auto found = inputs.find(input);
+    if (found == inputs.end()) throw Error(cell.name + ": the power check has no level for input " + input);
+    deck << pwl("v_" + lower(input), lower(input), found->second.initial, found->second.toggles, slew, vdd) << "\n";
+  }
+  for (const auto& each : cell.outputs)
+    deck << "c_" << lower(each.pin) << " " << lower(each.pin) << " 0 " << number(each.pin == loaded ? load : 1e-15) << "\n";
+  deck << "xdut";
+  for (const auto& port : subckt.ports) deck << " " << lower(port);
+  deck << " " << cell.name << "\n";
+  return deck.str();
+}
+
+const liberty::Group* power_group(const liberty::Group& pin, const std::string& related, bool with_when) {
+  for (const auto* group : pin.groups("internal_power"))
+    if (group->simple("related_pin") == related && group->simple("when").has_value() == with_when) return group;
+  return nullptr;
+}
+
+std::string run_sta(const fs::path& folder, const std::string& script) {
+  fs::create_directories(folder);
+  std::ofstream(folder / "power.tcl") << script;
+  std::string command = "cd '" + folder.string() + "' && sta -no_init -no_splash -exit power.tcl 2>&1";
+  FILE* pipe = popen(command.c_str(), "r");
+  if (!pipe) throw Error("cannot start sta for the power check");
+  std::string output;
+  std::array<char, 4096> buffer{};
+  while (fgets(buffer.data(), buffer.size(), pipe)) output += buffer.data();
+  int status = pclose(pipe);
+  std::ofstream(folder / "power.log") << output;
+  if (status != 0)
+    throw Error("sta exited with status " + std::to_string(status) + "; see " + (folder / "power.log").string());
+  std::regex bad("^(Error|Warning)", std::regex::icase);
+  std::istringstream lines(output);
+  for (std::string line; std::getline(lines, line);)
+    if (std::regex_search(line, bad)) throw Error("sta reported: " + line + " (" + (folder / "power.log").string() + ")");
+  return output;
+}
+
 }  // namespace
+
+double read_sta_internal(const std::string& report) {
+  std::istringstream lines(report);
+  bool header = false;
+  std::optional<double> internal;
+  for (std::string line; std::getline(lines, line);) {
+    if (line.find("Power (Watts)") != std::string::npos) header = true;
+    std::istringstream words(line);
+    std::string first;
+    words >> first;
+    if (first != "Total") continue;
+    std::vector<double> numbers;
+    for (std::string word; words >> word;) {
+      double value = 0;
+      if (word.back() == '%') continue;
+      if (!liberty::parse_number(word, value)) throw Error("report_power's Total row has a garbled value: " + line);
+      numbers.push_back(value);
+    }
+    if (numbers.size() != 4) throw Error("report_power's Total row does not hold four figures: " + line);
+    if (internal) throw Error("report_power printed two Total rows");
+    internal = numbers[0];
+  }
+  if (!header) throw Error("the report has no report_power table (no \"Power (Watts)\" heading)");
+  if (!internal) throw Error("the report has no report_power Total row");
+  return *internal;
+}
+
+std::map<std::string, int> when_levels(const std::string& when) {
+  std::map<std::string, int> levels;
+  std::istringstream terms(when);
+  for (std::string term; std::getline(terms, term, '&');) {
+    int level = 1;
+    if (!term.empty() && term.front() == '!') {
+      level = 0;
+      term.erase(0, 1);
+    }
+    bool name = !term.empty() && std::all_of(term.begin(), term.end(), [](char c) {
+      return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+    });
+    if (!name) throw Error("when \"" + when + "\" is not a conjunction of pins and their complements");
+    if (levels.count(term)) throw Error("when \"" + when + "\" names " + term + " twice");
+    levels[term] = level;
+  }
+  if (levels.empty()) throw Error("an empty when");
+  return levels;
+}
+
+double sta_internal_power(const fs::path& folder, const fs::path& library, const std::string& cell,
+                          const std::vector<std::string>& inputs, const std::vector<std::string>& outputs,
+                          const std::string& clock, const std::map<std::string, int>& held, double frequency,
+                          double slew, double load, double time_unit, double capacitance_unit) {
+  fs::create_directories(folder);
+  std::ofstream verilog(folder / "top.v");
+  verilog << "module top (";
+  std::string ports, connections;
+  for (const auto& pin : inputs) ports += (ports.empty() ? "" : ", ") + pin;
+  for (const auto& pin : outputs) ports += ", " + pin;
+  verilog << ports << ");\n";
+  for (const auto& pin : inputs) verilog << "  input " << pin << ";\n";
+  for (const auto& pin : outputs) verilog << "  output " << pin << ";\n";
+  for (const auto& pin : inputs) connections += std::string(connections.empty() ? "" : ", ") + "." + pin + "(" + pin + ")";
+  for (const auto& pin : outputs) connections += ", ." + pin + "(" + pin + ")";
+  verilog << "  " << cell << " dut (" << connections << ");\nendmodule\n";
+  verilog.close();
+
+  std::ostringstream script;
+  script << "read_liberty {" << library.string() << "}\n"
+         << "read_verilog top.v\nlink_design top\n"
+         << "create_clock -name clock -period " << number(1 / frequency / time_unit) << " [get_ports " << clock << "]\n"
+         << "set_clock_transition " << number(slew / time_unit) << " [get_clocks clock]\n"
+         << "set_input_transition " << number(slew / time_unit) << " [all_inputs]\n"
+         << "set_load " << number(load / capacitance_unit) << " [all_outputs]\n";
+  for (const auto& pin : inputs) {
+    if (pin == clock) continue;
+    auto found = held.find(pin);
+    if (found == held.end()) throw Error(cell + ": no level for " + pin + " in the report_power run");
+    script << "set_power_activity -input_ports " << pin << " -activity 0 -duty " << found->second << "\n";
+  }
+  script << "report_power -digits 6\n";
+  return read_sta_internal(run_sta(folder, script.str()));
+}
 
 int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner& corner,
                     const std::vector<std::string>& cells, const std::vector<fs::path>& libraries, const fs::path& report_path) {
@@ -131,136 +274,217 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     auto subckt = kit::find_subcircuit(kit.netlist, name);
     auto cell = load_cell(kit.cells / (name + ".lib"), subckt.ports, kit.power_pin, kit.ground_pin);
     const auto& output = cell.outputs.front();
-
-    // library figures at the first slew and the largest load
     const auto* pin = cell_group->group("pin", output.pin);
     if (!pin) throw Error(file.string() + ": no pin " + output.pin);
-    const liberty::Group* power = nullptr;
-    for (const auto* group : pin->groups("internal_power"))
-      if (group->simple("related_pin") == cell.clock.pin) power = group;
-    if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + cell.clock.pin);
-    auto table = [&](const char* type) {
-      auto found = power->groups(type);
-      if (found.empty()) throw Error(file.string() + ":" + std::to_string(power->line) + ": no " + type);
-      return liberty::read_table(*found.front(), &library);
+    if (!cell.clear) throw Error(name + ": the power check needs a clear pin");
+    const auto& clear = *cell.clear;
+    fs::path folder = root / "build" / "powercheck" / name;
+    auto table_at = [&](const liberty::Group& power, const char* type) {
+      auto found = power.groups(type);
+      if (found.empty()) throw Error(file.string() + ":" + std::to_string(power.line) + ": no " + type);
+      return liberty::read_table(*found.front(), &library).interpolate(slew / header.time_unit, load / header.capacitance_unit) *
+             header.energy_unit;
     };
-    double energy_unit = header.energy_unit;
-    double library_rise = table("rise_power").interpolate(slew / header.time_unit, load / header.capacitance_unit) * energy_unit;
-    double library_fall = table("fall_power").interpolate(slew / header.time_unit, load / header.capacitance_unit) * energy_unit;
+    auto switched = [&](double volts, int level) { return std::abs(volts - level * vdd) < 0.01 * vdd; };
 
-    // stimulus: store 0, then a clock edge that raises the output, then one that lowers it
-    int active = cell.clock.active;
-    bool ff = cell.storage == Storage::FlipFlop;
-    double rise_at = 5e-9, fall_at = rise_at + window + 5e-9;
-    std::vector<double> clock_toggles, data_toggles;
-    int clock_initial;
-    if (ff) {
-      clock_initial = 1 - active;
-      clock_toggles = {1e-9, 2e-9, rise_at, rise_at + window + 1e-9, fall_at};
-      data_toggles = {3e-9, rise_at + window + 2e-9};
-    } else {
-      clock_initial = active;
-      clock_toggles = {1e-9, rise_at, rise_at + window + 1e-9, fall_at};
-      data_toggles = {2e-9, rise_at + window + 2e-9};
+    // clock arc: store 0, then a clock edge that raises the output, then one that lowers it
+    {
+      const auto* power = power_group(*pin, cell.clock.pin, false);
+      if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + cell.clock.pin + " without when");
+      double library_rise = table_at(*power, "rise_power"), library_fall = table_at(*power, "fall_power");
+      int active = cell.clock.active;
+      bool ff = cell.storage == Storage::FlipFlop;
+      double rise_at = 5e-9, fall_at = rise_at + window + 5e-9;
+      std::map<std::string, Stimulus> inputs;
+      int data_from = output.inverted ? 1 : 0;
+      if (ff) {
+        inputs[cell.clock.pin] = {1 - active, {1e-9, 2e-9, rise_at, rise_at + window + 1e-9, fall_at}};
+        inputs[cell.data] = {data_from, {3e-9, rise_at + window + 2e-9}};
+      } else {
+        inputs[cell.clock.pin] = {active, {1e-9, rise_at, rise_at + window + 1e-9, fall_at}};
+        inputs[cell.data] = {data_from, {2e-9, rise_at + window + 2e-9}};
+      }
+      inputs[clear.pin] = {1 - clear.active, {}};
+      if (cell.preset) inputs[cell.preset->pin] = {1 - cell.preset->active, {}};
+      double rise_start = rise_at - slew / 1.2 - 10e-12, fall_start = fall_at - slew / 1.2 - 10e-12;
+      std::string q = lower(output.pin);
+      std::ostringstream deck;
+      deck << deck_head(name, kit, corner, subckt) << deck_body(cell, subckt, inputs, output.pin, load, slew, vdd)
+           << ".tran 1p " << number(fall_start + window + 1e-9) << " 0 5p\n"
+           << ".meas tran rise_charge integ i(vpower) from=" << number(rise_start) << " to=" << number(rise_start + window) << "\n"
+           << ".meas tran rise_current find i(vpower) at=" << number(rise_start) << "\n"
+           << ".meas tran rise_before find v(" << q << ") at=" << number(rise_start) << "\n"
+           << ".meas tran rise_after find v(" << q << ") at=" << number(rise_start + window) << "\n"
+           << ".meas tran fall_charge integ i(vpower) from=" << number(fall_start) << " to=" << number(fall_start + window) << "\n"
+           << ".meas tran fall_current find i(vpower) at=" << number(fall_start) << "\n"
+           << ".meas tran fall_after find v(" << q << ") at=" << number(fall_start + window) << "\n"
+           << ".end\n";
+      auto values = read_values(run_ngspice(folder, deck.str(), kit),
+                                {"rise_charge", "rise_current", "rise_before", "rise_after", "fall_charge", "fall_current",
+                                 "fall_after"});
+      int low = output.inverted ? 1 : 0;
+      if (!switched(values["rise_before"], low) || !switched(values["rise_after"], 1 - low) ||
+          !switched(values["fall_after"], low))
+        throw Error(name + ": the power check's stimulus did not switch " + output.pin + " as planned");
+      auto hand = hand_energy(vdd, load, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
+                              values["fall_current"], window);
+      std::string arc = name + " " + cell.clock.pin + "->" + output.pin;
+      results.push_back(compare(arc + " rise_power", library_rise, hand.rise, kEnergyPercent));
+      results.push_back(compare(arc + " fall_power", library_fall, hand.fall, kEnergyPercent));
     }
-    int data_from = output.inverted ? 1 : 0;
-    std::ostringstream deck;
-    deck << "* forecastlib power check: " << name << "\n"
-         << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
-         << subckt.text << ".temp " << number(corner.temp) << "\n.option method=gear trtol=0.5 chgtol=1e-16\n"
-         << "vpower " << lower(kit.power_pin) << " 0 " << number(vdd) << "\n"
-         << "vground " << lower(kit.ground_pin) << " 0 0\n";
-    for (const auto& input : cell.inputs) {
-      std::string source = "v_" + lower(input);
-      if (input == cell.clock.pin)
-        deck << pwl(source, lower(input), clock_initial, clock_toggles, slew, vdd) << "\n";
-      else if (input == cell.data)
-        deck << pwl(source, lower(input), data_from, data_toggles, slew, vdd) << "\n";
-      else if (cell.clear && input == cell.clear->pin)
-        deck << source << " " << lower(input) << " 0 " << number((1 - cell.clear->active) * vdd) << "\n";
-      else if (cell.preset && input == cell.preset->pin)
-        deck << source << " " << lower(input) << " 0 " << number((1 - cell.preset->active) * vdd) << "\n";
-      else
-        throw Error(name + ": the power check has no level for input " + input);
+
+    // the first when group of the clear arc: settle into its side state with the output set,
+    // then assert the clear
+    {
+      int output_to = cell.output_value(output, 0);
+      const char* type = output_to ? "rise_power" : "fall_power";
+      const liberty::Group* power = nullptr;
+      for (const auto* group : pin->groups("internal_power"))
+        if (!power && group->simple("related_pin") == clear.pin && group->simple("when") && !group->groups(type).empty())
+          power = group;
+      if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + clear.pin + " with when and " + type);
+      std::string when = *power->simple("when");
+      double library_energy = table_at(*power, type);
+      State state;
+      for (const auto& input : cell.inputs) state.inputs[input] = 0;
+      state.inputs[clear.pin] = 1 - clear.active;
+      if (cell.preset) state.inputs[cell.preset->pin] = 1 - cell.preset->active;
+      for (const auto& [input, level] : when_levels(when)) {
+        if (!state.inputs.count(input) || input == clear.pin)
+          throw Error(file.string() + ":" + std::to_string(power->line) + ": when \"" + when + "\" names " + input +
+                      ", which is not a side input of " + clear.pin);
+        state.inputs[input] = level;
+      }
+      state.stored = 1;
+      if (!cell.consistent(state)) throw Error(name + ": when \"" + when + "\" cannot hold a stored 1");
+      auto sequence = settle_sequence(cell, state);
+      std::map<std::string, Stimulus> inputs;
+      for (const auto& input : cell.inputs) inputs[input] = {sequence.start.at(input), {}};
+      for (const auto& [input, at] : sequence.edges) inputs[input].toggles.push_back(at);
+      double event = sequence.stop;
+      inputs[clear.pin].toggles.push_back(event);
+      double start = event - slew / 1.2 - 10e-12;
+      std::string q = lower(output.pin);
+      std::ostringstream deck;
+      deck << deck_head(name + " " + clear.pin + " when " + when, kit, corner, subckt)
+           << deck_body(cell, subckt, inputs, output.pin, load, slew, vdd) << ".tran 1p "
+           << number(start + window + 1e-9) << " 0 5p\n"
+           << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(start + window) << "\n"
+           << ".meas tran current find i(vpower) at=" << number(start) << "\n"
+           << ".meas tran before find v(" << q << ") at=" << number(start) << "\n"
+           << ".meas tran after find v(" << q << ") at=" << number(start + window) << "\n"
+           << ".end\n";
+      auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clear"), deck.str(), kit),
+                                {"charge", "current", "before", "after"});
+      if (!switched(values["before"], 1 - output_to) || !switched(values["after"], output_to))
+        throw Error(name + ": the clear did not switch " + output.pin + " when " + when);
+      // the same hand calculation as the clock arc's: charge times VDD less the leakage
+      // current held over the window, and the load's C*V^2 only where the output rises
+      auto hand = hand_energy(vdd, load, values["charge"], values["current"], window, values["charge"], values["current"], window);
+      results.push_back(compare(name + " " + clear.pin + "->" + output.pin + " " + type + " when " + when, library_energy,
+                                output_to ? hand.rise : hand.fall, kEnergyPercent));
     }
-    for (const auto& each : cell.outputs)
-      deck << "c_" << lower(each.pin) << " " << lower(each.pin) << " 0 " << number(each.pin == output.pin ? load : 1e-15) << "\n";
-    deck << "xdut";
-    for (const auto& port : subckt.ports) deck << " " << lower(port);
-    deck << " " << name << "\n";
-    double rise_start = rise_at - slew / 1.2 - 10e-12, fall_start = fall_at - slew / 1.2 - 10e-12;
-    std::string q = lower(output.pin);
-    deck << ".tran 1p " << number(fall_start + window + 1e-9) << " 0 5p\n"
-         << ".meas tran rise_charge integ i(vpower) from=" << number(rise_start) << " to=" << number(rise_start + window) << "\n"
-         << ".meas tran rise_current find i(vpower) at=" << number(rise_start) << "\n"
-         << ".meas tran rise_before find v(" << q << ") at=" << number(rise_start) << "\n"
-         << ".meas tran rise_after find v(" << q << ") at=" << number(rise_start + window) << "\n"
-         << ".meas tran fall_charge integ i(vpower) from=" << number(fall_start) << " to=" << number(fall_start + window) << "\n"
-         << ".meas tran fall_current find i(vpower) at=" << number(fall_start) << "\n"
-         << ".meas tran fall_after find v(" << q << ") at=" << number(fall_start + window) << "\n"
-         << ".end\n";
-    auto text = run_ngspice(root / "build" / "powercheck" / name, deck.str(), kit);
-    auto values = read_values(text, {"rise_charge", "rise_current", "rise_before", "rise_after", "fall_charge",
-                                     "fall_current", "fall_after"});
-    int low = output.inverted ? 1 : 0;
-    auto near = [&](double volts, int level) { return std::abs(volts - level * vdd) < 0.01 * vdd; };
-    if (!near(values["rise_before"], low) || !near(values["rise_after"], 1 - low) || !near(values["fall_after"], low))
-      throw Error(name + ": the power check's stimulus did not switch " + output.pin + " as planned");
-    auto hand = hand_energy(vdd, load, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
-                            values["fall_current"], window);
-    results.push_back(compare(name + " " + cell.clock.pin + "->" + output.pin + " rise_power", library_rise, hand.rise));
-    results.push_back(compare(name + " " + cell.clock.pin + "->" + output.pin + " fall_power", library_fall, hand.fall));
 
     // leakage in a state the clear pin fixes, so the operating point needs no stored value
-    if (!cell.clear) throw Error(name + ": the leakage check needs a clear pin to fix the state");
-    const liberty::Group* state = nullptr;
-    for (const auto* group : cell_group->groups("leakage_power")) {
-      auto when = group->simple("when").value_or("");
-      if (when.find("!" + cell.clear->pin) != std::string::npos || (cell.clear->active && when.find(cell.clear->pin) == 0)) {
-        state = group;
-        break;
+    {
+      const liberty::Group* state = nullptr;
+      for (const auto* group : cell_group->groups("leakage_power")) {
+        auto when = group->simple("when").value_or("");
+        if (when.find("!" + clear.pin) != std::string::npos || (clear.active && when.find(clear.pin) == 0)) {
+          state = group;
+          break;
+        }
       }
+      if (!state) throw Error(file.string() + ": no leakage_power state with " + clear.pin + " asserted");
+      std::string when = *state->simple("when");
+      std::ostringstream op;
+      op << "* forecastlib power check: leakage of " << name << " when " << when << "\n"
+         << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
+         << subckt.text << ".temp " << number(corner.temp) << "\n"
+         << "vpower " << lower(kit.power_pin) << " 0 " << number(vdd) << "\n"
+         << "vground " << lower(kit.ground_pin) << " 0 0\n";
+      std::vector<std::string> high;
+      for (const auto& input : cell.inputs) {
+        bool negated = when.find("!" + input) != std::string::npos;
+        bool named = std::regex_search(when, std::regex("(^|[&!])" + input + "($|&)"));
+        if (!named) throw Error(file.string() + ": leakage state " + when + " does not name " + input);
+        op << "v_" << lower(input) << " " << lower(input) << " 0 " << (negated ? "0" : number(vdd)) << "\n";
+        if (!negated) high.push_back("v_" + lower(input));
+      }
+      op << "xdut";
+      for (const auto& port : subckt.ports) op << " " << lower(port);
+      op << " " << name << "\n.control\nop\nprint vpower#branch";
+      for (const auto& source : high) op << " " << source << "#branch";
+      op << "\n.endc\n.end\n";
+      auto op_text = run_ngspice(root / "build" / "powercheck" / (name + "-leakage"), op.str(), kit);
+      std::vector<std::string> names{"vpower#branch"};
+      for (const auto& source : high) names.push_back(source + "#branch");
+      auto currents = read_values(op_text, names);
+      double hand_leakage = 0;
+      for (const auto& [source, current] : currents) hand_leakage += -vdd * current;
+      double library_leakage = state->number("value") * header.leakage_unit;
+      results.push_back(compare(name + " leakage when " + when, library_leakage, hand_leakage, kLeakagePercent));
     }
-    if (!state) throw Error(file.string() + ": no leakage_power state with " + cell.clear->pin + " asserted");
-    std::string when = *state->simple("when");
-    std::ostringstream op;
-    op << "* forecastlib power check: leakage of " << name << " when " << when << "\n"
-       << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
-       << subckt.text << ".temp " << number(corner.temp) << "\n"
-       << "vpower " << lower(kit.power_pin) << " 0 " << number(vdd) << "\n"
-       << "vground " << lower(kit.ground_pin) << " 0 0\n";
-    std::vector<std::string> high;
-    for (const auto& input : cell.inputs) {
-      bool negated = when.find("!" + input) != std::string::npos;
-      bool named = std::regex_search(when, std::regex("(^|[&!])" + input + "($|&)"));
-      if (!named) throw Error(file.string() + ": leakage state " + when + " does not name " + input);
-      op << "v_" << lower(input) << " " << lower(input) << " 0 " << (negated ? "0" : number(vdd)) << "\n";
-      if (!negated) high.push_back("v_" + lower(input));
+
+    // OpenSTA's report_power with the clock at 100 MHz, the data at the output's low level
+    // and the controls inactive, against the supply power of the same stimulus in ngspice
+    {
+      double frequency = 100e6, period = 1 / frequency;
+      int warm = 2, cycles = 20;
+      std::map<std::string, int> held;
+      held[cell.data] = output.inverted ? 1 : 0;
+      held[clear.pin] = 1 - clear.active;
+      if (cell.preset) held[cell.preset->pin] = 1 - cell.preset->active;
+      std::map<std::string, Stimulus> inputs;
+      for (const auto& [input, level] : held) inputs[input] = {level, {}};
+      // the active edge at 1 ns plus whole periods, the other edge half a period later
+      Stimulus clock{1 - cell.clock.active, {}};
+      for (int k = 0; k < warm + cycles; ++k) {
+        clock.toggles.push_back(1e-9 + k * period);
+        clock.toggles.push_back(1e-9 + (k + 0.5) * period);
+      }
+      inputs[cell.clock.pin] = clock;
+      double start = 1e-9 + warm * period - period / 4, stop = start + cycles * period;
+      double before_active = 1e-9 + (warm + cycles - 1) * period - 1e-9;   // settled, clock inactive
+      double before_return = before_active + period / 2;                    // settled, clock active
+      std::string q = lower(output.pin);
+      std::ostringstream deck;
+      deck << deck_head(name + " clock at 100 MHz", kit, corner, subckt)
+           << deck_body(cell, subckt, inputs, output.pin, header.loads.front() * header.capacitance_unit, slew, vdd)
+           << ".tran 1p " << number(stop + 1e-9) << " 0 5p\n"
+           << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(stop) << "\n"
+           << ".meas tran inactive_current find i(vpower) at=" << number(before_active) << "\n"
+           << ".meas tran active_current find i(vpower) at=" << number(before_return) << "\n"
+           << ".meas tran lowest min v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
+           << ".meas tran highest max v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
+           << ".end\n";
+      auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked"), deck.str(), kit),
+                                {"charge", "inactive_current", "active_current", "lowest", "highest"});
+      int level = cell.output_value(output, 0);
+      if (!switched(values["lowest"], level) || !switched(values["highest"], level))
+        throw Error(name + ": " + output.pin + " moved while only the clock toggled");
+      double leakage = -0.5 * (values["inactive_current"] + values["active_current"]) * vdd;
+      double spice_power = -values["charge"] * vdd / (stop - start) - leakage;
+      std::vector<std::string> outputs;
+      for (const auto& each : cell.outputs) outputs.push_back(each.pin);
+      double sta_power = sta_internal_power(root / "build" / "powercheck" / (name + "-sta"), file, name, cell.inputs, outputs,
+                                            cell.clock.pin, held, frequency, slew,
+                                            header.loads.front() * header.capacitance_unit, header.time_unit,
+                                            header.capacitance_unit);
+      results.push_back(compare(name + " report_power internal, " + cell.clock.pin + " at 100 MHz", sta_power, spice_power,
+                                kStaPowerPercent));
     }
-    op << "xdut";
-    for (const auto& port : subckt.ports) op << " " << lower(port);
-    op << " " << name << "\n.control\nop\nprint vpower#branch";
-    for (const auto& source : high) op << " " << source << "#branch";
-    op << "\n.endc\n.end\n";
-    auto op_text = run_ngspice(root / "build" / "powercheck" / (name + "-leakage"), op.str(), kit);
-    std::vector<std::string> names{"vpower#branch"};
-    for (const auto& source : high) names.push_back(source + "#branch");
-    auto currents = read_values(op_text, names);
-    double hand_leakage = 0;
-    for (const auto& [source, current] : currents) hand_leakage += -vdd * current;
-    double library_leakage = state->number("value") * header.leakage_unit;
-    results.push_back(compare(name + " leakage when " + when, library_leakage, hand_leakage));
   }
 
   bool pass = !results.empty();
   nlohmann::json rows = nlohmann::json::array();
-  std::printf("%-52s %14s %14s %9s  %s\n", "figure", "library", "hand", "error_%", "verdict");
+  std::printf("%-60s %14s %14s %9s %7s  %s\n", "figure", "library", "hand", "error_%", "bound", "verdict");
   for (const auto& result : results) {
     pass = pass && result.pass;
-    std::printf("%-52s %14.5g %14.5g %9.3f  %s\n", result.figure.c_str(), result.library, result.hand,
-                result.error_percent, result.pass ? "pass" : "FAIL");
+    std::printf("%-60s %14.5g %14.5g %9.3f %7.2f  %s\n", result.figure.c_str(), result.library, result.hand,
+                result.error_percent, result.bound_percent, result.pass ? "pass" : "FAIL");
     rows.push_back({{"figure", result.figure}, {"library", result.library}, {"hand", result.hand},
-                    {"error_percent", result.error_percent}, {"pass", result.pass}});
+                    {"error_percent", result.error_percent}, {"bound_percent", result.bound_percent}, {"pass", result.pass}});
   }
   fs::create_directories(report_path.parent_path());
   std::ofstream(report_path) << nlohmann::json{{"figures", rows}, {"pass", pass}}.dump(2) << "\n";

@@ -24,13 +24,40 @@ struct Comparison {
   std::string figure;
   double library = 0, hand = 0;
   double error_percent = 0;
+  double bound_percent = 0;
   bool pass = false;
 };
-Comparison compare(const std::string& figure, double library, double hand, double percent = 5);
+Comparison compare(const std::string& figure, double library, double hand, double percent);
 
-// Compares rise_power and fall_power of the clock arc at the first slew and the largest load,
-// and one leakage state, with a hand calculation from a separate batch ngspice run; 0 when
-// every figure is within 5 %, else 1.
+// Bounds. The two energy runs agreed within 0.17 to 0.82 % on every clock-arc energy of both
+// first cells (CI run of 2026-12-20), while those energies' rise and fall differ by 3.1 to 4.4 %,
+// so 1.5 % passes the clean tables and refuses the two labels swapped.
+inline constexpr double kEnergyPercent = 1.5;
+inline constexpr double kLeakagePercent = 5;
+// OpenSTA's report_power against ngspice: a group without `when` added on top of the `when`
+// groups doubles the clock pin's energy, and 10 % sees a factor of 1.5 either way
+inline constexpr double kStaPowerPercent = 10;
+
+// internal power of report_power's Total row, in watts; a report without it throws
+double read_sta_internal(const std::string& report);
+
+// levels of the pins a `when` string names, such as "!CLK&D"; anything but a conjunction of
+// pins and complements throws
+std::map<std::string, int> when_levels(const std::string& when);
+
+// Runs OpenSTA (sta) on one instance of `cell` from `library`, with `clock` toggling at
+// `frequency` with `slew` (s) and the other inputs held at `held`; report_power's internal power, W.
+double sta_internal_power(const std::filesystem::path& folder, const std::filesystem::path& library,
+                          const std::string& cell, const std::vector<std::string>& inputs,
+                          const std::vector<std::string>& outputs, const std::string& clock,
+                          const std::map<std::string, int>& held, double frequency, double slew, double load,
+                          double time_unit, double capacitance_unit);
+
+// Compares, against separate batch ngspice runs: rise_power and fall_power of the clock arc and
+// the first `when` group of the clear arc at the first slew and the largest load, and one
+// leakage state, by hand calculation; and OpenSTA's report_power with the clock toggling at
+// 100 MHz and the other inputs held, against the supply power of the same stimulus less leakage.
+// 0 when every figure is within its bound, else 1.
 int run_power_check(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
                     const std::vector<std::string>& cells, const std::vector<std::filesystem::path>& libraries,
                     const std::filesystem::path& report);

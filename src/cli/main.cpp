@@ -9,6 +9,7 @@
 
 #include "characterize/bench.hpp"
 #include "characterize/characterizer.hpp"
+#include "characterize/kit_errors.hpp"
 #include "characterize/offgrid.hpp"
 #include "characterize/power_check.hpp"
 #include "characterize/provenance.hpp"
@@ -135,6 +136,10 @@ int main(int argc, char** argv) {
   bench->add_option("--char-report", char_report, "a characterisation report whose run counts to print beside");
   bench->add_option("--report", report);
 
+  std::string kit_csv;
+  auto* kit_errors = app.add_subcommand("kiterrors", "error of our tables against the kit's, per cell and arc class");
+  kit_errors->add_option("csv", kit_csv, "the sign-off tool's reference CSV")->required();
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& error) {
@@ -160,6 +165,7 @@ int main(int argc, char** argv) {
                               report.empty() ? project / "build" / "reports" / ("bench-" + corner_name + ".json")
                                              : fs::absolute(report));
     }
+    if (kit_errors->parsed()) return charz::run_kit_errors(kit_csv, std::cout);
     if (power->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");
       return charz::run_power_check(project, kit, kit.corner(corner_name), split(cells), absolute(libraries),

@@ -1,0 +1,55 @@
+// Pieces of the written library that are decided apart from the simulations
+#pragma once
+
+#include <cmath>
+#include <map>
+#include <optional>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "characterize/grid.hpp"
+#include "liberty/table.hpp"
+#include "liberty/tree.hpp"
+
+namespace fl::charz {
+
+// one side state's delay run at one grid point
+struct StateRun {
+  double delay = NAN, transition = NAN, energy = NAN;
+};
+
+// A delay case over its side states: the delay and slew of the slowest state at each point,
+// which a table without `when` must bound, and each state's own energy where one was run.
+// Energy never follows the delay's choice of state.
+struct CaseValues {
+  std::map<GridPoint, PointValues> timing;
+  std::vector<std::map<GridPoint, double>> energy;   // by side state
+};
+CaseValues combine_side_states(const std::vector<GridPoint>& points, const std::vector<std::vector<StateRun>>& runs,
+                               const std::set<GridPoint>& with_energy);
+
+// one rise_power or fall_power table of an output, for one side state or for all
+struct EnergyTable {
+  std::string when;          // empty: the related pin's arcs have one side state each
+  int output_to = 1;
+  liberty::Table table;
+};
+
+// The internal_power groups of an output from one related pin: one group per distinct `when`,
+// in the order given, holding that state's rise_power and fall_power. No group without `when`
+// stands beside them, because OpenSTA's report_power adds such a group on top of the `when`
+// groups instead of using it for the states they leave out.
+std::vector<liberty::Group> output_power_groups(const std::string& related, const std::vector<EnergyTable>& tables);
+
+// A table's largest step: over every three neighbouring values along a row or a column whose
+// outer two agree within `agree_percent` of their mean, the middle one's distance from that
+// mean, in percent of it. Nothing when no three qualify.
+struct Step {
+  double percent = 0;
+  size_t row = 0, column = 0;   // the middle value
+  bool along_row = true;
+};
+std::optional<Step> largest_step(const liberty::Table& table, double agree_percent);
+
+}  // namespace fl::charz

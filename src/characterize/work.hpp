@@ -1,0 +1,42 @@
+// What the characteriser holds for one cell while it runs; shared by the run and the library writer
+#pragma once
+
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "characterize/arcs.hpp"
+#include "characterize/cell.hpp"
+#include "characterize/deck.hpp"
+#include "characterize/grid.hpp"
+
+namespace fl::charz {
+
+struct PassiveResult {
+  State state;
+  std::vector<double> rise_energy, fall_energy;
+  double rise_capacitance = 0, fall_capacitance = 0;
+};
+
+// internal energy of one side state of a delay case at each grid point with an energy run (J)
+using StateEnergy = std::map<GridPoint, double>;
+
+struct CellWork {
+  CellModel model;
+  Context context;
+  Arcs arcs;
+  std::map<std::string, std::map<std::string, double>> voltages;   // by state_key
+  std::vector<std::vector<std::unique_ptr<Refiner>>> delay_grids;        // arc, case
+  std::vector<std::map<int, std::unique_ptr<Refiner>>> constraint_grids; // arc, constrained edge (1 rise)
+  std::vector<std::unique_ptr<Refiner>> pulse_grids;
+  std::map<size_t, std::map<size_t, std::vector<StateEnergy>>> energy;   // delay arc -> case -> side state
+  std::vector<std::pair<State, double>> leakage;
+  std::map<std::string, std::vector<PassiveResult>> passive;
+  std::map<std::string, std::vector<std::pair<GridPoint, double>>> known;    // constraint series -> values so far
+  std::map<std::string, double> references;                                 // delays with a distant data edge
+  std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
+  std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks
+};
+
+}  // namespace fl::charz

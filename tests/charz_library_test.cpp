@@ -1,0 +1,211 @@
+#include "characterize/library.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <iostream>
+
+#include "characterize/cell.hpp"
+#include "liberty/parser.hpp"
+
+namespace fl::charz {
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double fJ = 1e-15;
+
+const std::vector<GridPoint> kPoints{{20 * ps, 1e-15}, {100 * ps, 1e-15}, {400 * ps, 1e-15}};
+
+// state 1 is slower at the first and last point, state 0 at the middle one, and state 1
+// draws 10 % more energy everywhere
+std::vector<std::vector<StateRun>> crossing_states() {
+  return {{{100 * ps, 30 * ps, 20.0 * fJ}, {106 * ps, 31 * ps, 21.0 * fJ}, {110 * ps, 32 * ps, 22.0 * fJ}},
+          {{102 * ps, 40 * ps, 22.0 * fJ}, {105 * ps, 41 * ps, 23.1 * fJ}, {112 * ps, 42 * ps, 24.2 * fJ}}};
+}
+
+liberty::Table energy_table(const std::map<GridPoint, double>& energy) {
+  liberty::Table table;
+  table.template_name = "cell_energy";
+  table.index_1 = {0.02, 0.1, 0.4};
+  table.index_2 = {0.001};
+  for (const auto& point : kPoints) table.values.push_back({energy.at(point) / 1e-12});
+  return table;
+}
+
+// combine_side_states
+
+TEST(SideStates, DelayFollowsTheSlowestStateAtEachPoint) {
+  auto values = combine_side_states(kPoints, crossing_states(), {kPoints.begin(), kPoints.end()});
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[0], 102 * ps);
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[1], 40 * ps);
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[0], 106 * ps);
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[1], 31 * ps);
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[2])[0], 112 * ps);
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[2])[1], 42 * ps);
+}
+
+TEST(SideStates, SlowestStateIsFoundInEitherOrder) {
+  auto states = crossing_states();
+  std::swap(states[0], states[1]);
+  auto values = combine_side_states(kPoints, states, {});
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[0], 102 * ps);
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[0], 106 * ps);
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[2])[0], 112 * ps);
+}
+
+TEST(SideStates, EachStateKeepsItsOwnEnergy) {
+  auto values = combine_side_states(kPoints, crossing_states(), {kPoints.begin(), kPoints.end()});
+  ASSERT_EQ(values.energy.size(), 2u);
+  EXPECT_DOUBLE_EQ(values.energy[0].at(kPoints[0]), 20.0 * fJ);
+  EXPECT_DOUBLE_EQ(values.energy[0].at(kPoints[1]), 21.0 * fJ);
+  EXPECT_DOUBLE_EQ(values.energy[0].at(kPoints[2]), 22.0 * fJ);
+  EXPECT_DOUBLE_EQ(values.energy[1].at(kPoints[0]), 22.0 * fJ);
+  EXPECT_DOUBLE_EQ(values.energy[1].at(kPoints[1]), 23.1 * fJ);
+  EXPECT_DOUBLE_EQ(values.energy[1].at(kPoints[2]), 24.2 * fJ);
+}
+
+TEST(SideStates, EnergyOnlyWhereItWasRun) {
+  auto values = combine_side_states(kPoints, crossing_states(), {kPoints[1]});
+  EXPECT_EQ(values.energy[0].size(), 1u);
+  EXPECT_EQ(values.energy[1].count(kPoints[1]), 1u);
+}
+
+TEST(SideStates, MissingEnergyRunFails) {
+  auto states = crossing_states();
+  states[1][2].energy = NAN;
+  EXPECT_THROW(combine_side_states(kPoints, states, {kPoints[2]}), Error);
+  EXPECT_NO_THROW(combine_side_states(kPoints, states, {kPoints[0], kPoints[1]}));
+}
+
+// output_power_groups
+
+TEST(OutputPower, TwoStatesGiveTwoWhenTablesWithTheirOwnValues) {
+  auto values = combine_side_states(kPoints, crossing_states(), {kPoints.begin(), kPoints.end()});
+  auto groups = output_power_groups("RESET_B", {{"!CLK&!D", 0, energy_table(values.energy[0])},
+                                                {"CLK&D", 0, energy_table(values.energy[1])}});
+  ASSERT_EQ(groups.size(), 2u);
+  EXPECT_EQ(groups[0].simple("when"), "!CLK&!D");
+  EXPECT_EQ(groups[1].simple("when"), "CLK&D");
+  for (size_t g = 0; g < 2; ++g) {
+    EXPECT_EQ(groups[g].simple("related_pin"), "RESET_B");
+    EXPECT_TRUE(groups[g].groups("rise_power").empty());
+    auto table = liberty::read_table(*groups[g].groups("fall_power").front());
+    for (size_t p = 0; p < kPoints.size(); ++p)
+      EXPECT_NEAR(table.values[p][0] * 1e-12, values.energy[g].at(kPoints[p]), 1e-6 * fJ);
+  }
+}
+
+TEST(OutputPower, OneStatePerCaseGivesOneGroupWithoutWhen) {
+  std::map<GridPoint, double> rise{{kPoints[0], 21 * fJ}, {kPoints[1], 22 * fJ}, {kPoints[2], 23 * fJ}};
+  std::map<GridPoint, double> fall{{kPoints[0], 24 * fJ}, {kPoints[1], 25 * fJ}, {kPoints[2], 26 * fJ}};
+  auto groups = output_power_groups("CLK", {{"", 1, energy_table(rise)}, {"", 0, energy_table(fall)}});
+  ASSERT_EQ(groups.size(), 1u);
+  EXPECT_FALSE(groups[0].simple("when"));
+  EXPECT_NEAR(liberty::read_table(*groups[0].groups("rise_power").front()).values[0][0], 0.021, 1e-9);
+  EXPECT_NEAR(liberty::read_table(*groups[0].groups("fall_power").front()).values[0][0], 0.024, 1e-9);
+}
+
+TEST(OutputPower, RiseAndFallOfOneStateShareAGroup) {
+  std::map<GridPoint, double> energy{{kPoints[0], 1 * fJ}, {kPoints[1], 2 * fJ}, {kPoints[2], 3 * fJ}};
+  auto groups = output_power_groups("RESET_B", {{"D&GATE", 0, energy_table(energy)},
+                                                {"!D&!GATE", 0, energy_table(energy)},
+                                                {"D&GATE", 1, energy_table(energy)}});
+  ASSERT_EQ(groups.size(), 2u);
+  EXPECT_EQ(groups[0].simple("when"), "D&GATE");
+  EXPECT_EQ(groups[0].groups("rise_power").size(), 1u);
+  EXPECT_EQ(groups[0].groups("fall_power").size(), 1u);
+  EXPECT_TRUE(groups[1].groups("rise_power").empty());
+}
+
+TEST(OutputPower, GroupWithoutWhenBesideWhenGroupsIsRefused) {
+  std::map<GridPoint, double> energy{{kPoints[0], 1 * fJ}, {kPoints[1], 2 * fJ}, {kPoints[2], 3 * fJ}};
+  EXPECT_THROW(output_power_groups("RESET_B", {{"CLK", 0, energy_table(energy)}, {"", 1, energy_table(energy)}}),
+               Error);
+  EXPECT_THROW(output_power_groups("RESET_B", {{"", 1, energy_table(energy)}, {"CLK", 0, energy_table(energy)}}),
+               Error);
+}
+
+TEST(OutputPower, TwoTablesOfOneEdgeInOneStateAreRefused) {
+  std::map<GridPoint, double> energy{{kPoints[0], 1 * fJ}, {kPoints[1], 2 * fJ}, {kPoints[2], 3 * fJ}};
+  EXPECT_THROW(output_power_groups("RESET_B", {{"CLK", 0, energy_table(energy)}, {"CLK", 0, energy_table(energy)}}),
+               Error);
+}
+
+// largest_step
+
+liberty::Table row_table(std::vector<double> row) {
+  liberty::Table table;
+  table.values = {row};
+  return table;
+}
+
+TEST(EnergySteps, StepJustPastThreePercentWhereNeighboursAgree) {
+  auto inside = largest_step(row_table({10.0, 10.299, 10.0}), 1);
+  auto past = largest_step(row_table({10.0, 10.301, 10.0}), 1);
+  ASSERT_TRUE(inside && past);
+  EXPECT_LT(inside->percent, 3);
+  EXPECT_GT(past->percent, 3);
+  EXPECT_NEAR(past->percent, 3.01, 1e-9);
+}
+
+TEST(EnergySteps, NeighboursJustPastOnePercentApartDoNotCount) {
+  // mean 10.0: the outer two 0.99 % and 1.01 % apart
+  EXPECT_TRUE(largest_step(row_table({9.9505, 11.0, 10.0495}), 1));
+  EXPECT_FALSE(largest_step(row_table({9.9495, 11.0, 10.0505}), 1));
+}
+
+TEST(EnergySteps, LargestIsFoundInEitherOrderAndAlongColumns) {
+  liberty::Table table;
+  table.values = {{10.0, 10.0, 10.0}, {10.5, 10.0, 10.2}, {10.0, 10.0, 10.0}};
+  auto step = largest_step(table, 1);
+  ASSERT_TRUE(step);
+  EXPECT_NEAR(step->percent, 5.0, 1e-9);
+  EXPECT_EQ(step->row, 1u);
+  EXPECT_EQ(step->column, 0u);
+  EXPECT_FALSE(step->along_row);
+  table.values = {{10.0, 10.0, 10.0}, {10.2, 10.0, 10.5}, {10.0, 10.0, 10.0}};
+  step = largest_step(table, 1);
+  ASSERT_TRUE(step);
+  EXPECT_NEAR(step->percent, 5.0, 1e-9);
+  EXPECT_EQ(step->column, 2u);
+}
+
+TEST(EnergySteps, RaggedTableFails) {
+  liberty::Table table;
+  table.values = {{1.0, 1.0, 1.0}, {1.0, 1.0}};
+  EXPECT_THROW(largest_step(table, 1), Error);
+}
+
+// The committed libraries: no energy table steps by more than 3 % at a point whose neighbours
+// along a row or column agree within 1 %.
+TEST(EnergySteps, CommittedLibrariesHaveNoStepsPastThreePercent) {
+  namespace fs = std::filesystem;
+  const fs::path folder = fs::path(FL_SOURCE_DIR) / "lib" / "fresh" / "tt";
+  int tables = 0;
+  double worst = 0;
+  std::string where;
+  for (const char* cell : {"sg13g2_dfrbpq_1", "sg13g2_dlhrq_1"}) {
+    auto library = liberty::parse_file(folder / (std::string(cell) + ".lib"));
+    const auto* group = library.group("cell", cell);
+    ASSERT_TRUE(group) << cell;
+    for (const auto* pin : group->groups("pin"))
+      for (const auto* power : pin->groups("internal_power"))
+        for (const char* type : {"rise_power", "fall_power"})
+          for (const auto* table_group : power->groups(type)) {
+            auto table = liberty::read_table(*table_group, &library);
+            ++tables;
+            auto step = largest_step(table, 1);
+            if (step && step->percent > worst) {
+              worst = step->percent;
+              where = std::string(cell) + " " + pin->names.at(0) + " " + type + " when " +
+                      power->simple("when").value_or("-") + " related " + power->simple("related_pin").value_or("-");
+            }
+          }
+  }
+  EXPECT_GT(tables, 20);
+  std::cout << "largest energy step " << worst << " % (" << where << ")\n";
+  EXPECT_LE(worst, 3.0) << where;
+}
+
+}  // namespace
+}  // namespace fl::charz

@@ -110,10 +110,14 @@ Thresholds and derate come from the kit's header for the corner. At tt the delay
 | capacitance | charge drawn through the pin's source over the swing, divided by VDD, at the first index slew, for a rising and a falling ramp in each state where the pin toggles with no output change (the mean is written, with rise/fall_capacitance_range) |
 | leakage_power | VDD times the current of the supply and of each input held high, at an operating point of each state, written under `when` |
 | cell_leakage_power | mean of the states' leakage |
-| internal_power of an output | supply energy over the event window, less leakage over the window, less C·V² of the load for a rising output, on the kit's 7 by 7 index |
-| internal_power of an input | the same for each state where the pin toggles with no output change, under `when`, plus a mean without `when`, 1-D over the kit's slews |
+| internal_power of an output | supply energy over the event window, less leakage over the window, less C·V² of the load for a rising output, on the kit's 7 by 7 index; where an arc from that related pin has several side states, one group per side state under `when` |
+| internal_power of an input | the same for each state where the pin toggles with no output change, under `when`, 1-D over the kit's slews |
 | max_capacitance | the largest load index (300 fF) |
 | ECSM | not built (`plan:ecsm`) |
+
+Energy is not a bound, so it never follows the delay's choice of side state. Each side state's energy comes from its own delay runs, and where an output's arcs from one related pin have more than one side state, internal_power is written once per state under `when`, naming the other inputs (RESET_B to Q of dfrbpq_1 has four groups, `!CLK&!D` to `CLK&D`, and RESET_B to Q of dlhrq_1 three, the release into the open latch sharing the group of `D&GATE`). Taking each point's energy from whichever state was slowest made RESET_B to Q's fall_power of dfrbpq_1 jump by up to 11.4 % between neighbouring points whose own neighbours agreed within 1 %, because the four states' delays differ by a fraction of a picosecond while their energies differ by about 10 %. EnergySteps.CommittedLibrariesHaveNoStepsPastThreePercent holds every energy table of the committed libraries to 3 % at such points.
+
+No internal_power group without `when` is written beside `when` groups, for inputs or outputs. OpenSTA's report_power adds such a group on top of the `when` groups with a weight of one, instead of using it for the states they leave out: with dfrbpq_1's CLK toggling at 100 MHz and D and RESET_B held, it reported 3.99 µW of internal power for the first library, which had a mean group beside the four `when` groups, and 1.99 µW once that group was gone, against 2.0 µW from the table of the held state. The input groups name only the states in which the pin toggles without moving an output. In the others the pin's edge is part of an output event, whose energy is in the output's group, so OpenSTA counts nothing for them at the input. The power check below compares report_power with an ngspice run of the same stimulus.
 
 The energy window starts 10 ps before the input ramp. It ends when the output is within 0.1 % of its rail and the supply current is within 0.1 % of the run's whole current swing about its final value, and both have stayed there for at least 50 ps or a tenth of the event, whichever is longer. A run that ends earlier is repeated with a longer stop time, twice at most, and then the cell fails. Leakage over the window is the supply current before the input ramp, held up to the output's 50 % crossing, and the run's final current after it. A large load makes the internal energy a small difference of large numbers (at 300 fF the load takes about 432 fJ of some 457 fJ), which is why the window waits for the supply current and not only for the output.
 
@@ -206,6 +210,10 @@ Three planted faults, each a patch in tests/faults/, are listed as [[fault]] ent
 signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test`, builds a fresh tree in build/fault, because a copied CMake tree still names the folder it was configured in, and the tests that catch the fault. ccache keys the compiler calls on paths relative to the copy's root and keeps its store outside the project, so a copy recompiles only the patched file; the test sources get the project folders from one generated file for the same reason.
 
 The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules, bisection, refinement and the arcs of both cells. Their inputs are in tests/cases/.
+
+### Kit table report
+
+`forecastlib kiterrors CSV` reads the file that signoff's reference check leaves at build/signoff/fresh/models/reference.tt.csv, one row per compared table entry, and prints how far our tables lie from the kit's. Entries are grouped per cell into delay and slew classes for each arc and timing type, and into setup, hold, recovery, removal and min_pulse_width classes over all arcs of the cell. Each class gets its count, the median, 90th percentile and worst of the absolute percent error, the worst with its sign, the median absolute difference in ps and a histogram of the absolute percent error in 5 % bins. Percentiles are taken by the nearest-rank method. Constraint entries near zero give very large percentages, so for those classes the ps figure says more. The report judges nothing, since signoff holds the limit on the median, and it exits 0 once it has printed. A missing file, a wrong header, a row it cannot parse, a kit value of 0 or a file without rows stops it with exit status 1 and a one-line message that names the file, and the line where there is one.
 
 ## Budgets
 
