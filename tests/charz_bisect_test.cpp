@@ -2,6 +2,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -10,18 +12,45 @@ namespace {
 
 constexpr double ps = 1e-12;
 
+// How a trial's margin depends on the separation's distance past the boundary (positive on
+// the passing side): the outcome itself follows the sign, so the margin never decides it.
+using Margin = std::function<double(double)>;
+
+// step-like with a flat passing side, as a hold trial's feedthrough: 0.75 until the flip, then -1
+Margin step_margin() {
+  return [](double past) { return past >= 0 ? 0.75 : -1.0; };
+}
+
+// smooth, as a setup trial's pushout slack: about 0.06 a picosecond near the boundary
+Margin smooth_margin() {
+  return [](double past) { return std::tanh(past / (15 * ps)); };
+}
+
+// an edge rule whose failing trials push out by only 2 % but clip the output: their pushout
+// slack stays positive, the rail-hold slack is negative, and the margin is the smaller
+Margin clipped_margin() {
+  return [](double past) {
+    double pushout_slack = past >= 0 ? 0.08 + 0.002 * past / ps : 0.08;
+    double rail_slack = past >= 0 ? 0.9 : -0.4;
+    return std::min(pushout_slack, rail_slack);
+  };
+}
+
 // a trial with a sharp boundary that records every probe
 struct Recorder {
-  Recorder(double boundary_at, bool larger) : boundary(boundary_at), larger_passes(larger) {}
+  Recorder(double boundary_at, bool larger, Margin shape = step_margin())
+      : boundary(boundary_at), larger_passes(larger), margin(std::move(shape)) {}
 
   double boundary;
   bool larger_passes;
+  Margin margin;
   std::vector<double> probes;
 
-  std::function<bool(double)> trial() {
+  TrialFunction trial() {
     return [this](double x) {
       probes.push_back(x);
-      return larger_passes ? x >= boundary : x <= boundary;
+      double past = larger_passes ? x - boundary : boundary - x;
+      return Outcome{past >= 0, margin(past)};
     };
   }
 };
@@ -54,7 +83,10 @@ TEST(Bisect, BothEndsAreSimulatedBeforeAnyMidpoint) {
   ASSERT_GE(recorder.probes.size(), 3u);
   EXPECT_DOUBLE_EQ(recorder.probes[0], 300 * ps);
   EXPECT_DOUBLE_EQ(recorder.probes[1], 0);
-  EXPECT_DOUBLE_EQ(recorder.probes[2], 150 * ps);
+  for (size_t k = 2; k < recorder.probes.size(); ++k) {
+    EXPECT_GT(recorder.probes[k], 0);
+    EXPECT_LT(recorder.probes[k], 300 * ps);
+  }
 }
 
 TEST(Bisect, BothEndsPassingIsRefusedNamingBothOutcomes) {
@@ -89,10 +121,10 @@ TEST(Bisect, SwappedEndsAreRefused) {
 }
 
 TEST(Bisect, StepLimitExactlyEnoughAndOnePast) {
-  // 256 ps to 1.01 ps takes exactly 8 halvings
+  // 256 ps to 1.01 ps takes 8 halvings, and no more with the margins
   Recorder enough{100.3 * ps, true};
   auto result = bisect(enough.trial(), 256 * ps, 0, 1.01 * ps, 8);
-  EXPECT_EQ(result.trials, 10);
+  EXPECT_LE(result.trials, 10);
 
   Recorder short_of{100.3 * ps, true};
   EXPECT_THROW(bisect(short_of.trial(), 256 * ps, 0, 1.01 * ps, 7), BracketError);
@@ -112,8 +144,9 @@ TEST(BisectNear, GuessOnTheFailingSideWidensUpward) {
   EXPECT_LE(result.value - 100 * ps, 0.25 * ps);
   EXPECT_LT(result.failing, 100 * ps);
   EXPECT_EQ(result.trials, static_cast<int>(recorder.probes.size()));
-  // 80 ps bracket to 0.25 ps: 9 halvings
-  EXPECT_EQ(result.trials, 5 + 9);
+  // 80 ps bracket to 0.25 ps: 9 halvings at most
+  EXPECT_EQ(halving_steps(80 * ps, 0.25 * ps), 9);
+  EXPECT_LE(result.trials, 5 + 9);
 }
 
 TEST(BisectNear, GuessOnThePassingSideWidensDownward) {
@@ -126,8 +159,9 @@ TEST(BisectNear, GuessOnThePassingSideWidensDownward) {
   EXPECT_GE(result.value, 100 * ps);
   EXPECT_LE(result.value - 100 * ps, 0.25 * ps);
   EXPECT_EQ(result.trials, static_cast<int>(recorder.probes.size()));
-  // 160 ps bracket to 0.25 ps: 10 halvings
-  EXPECT_EQ(result.trials, 5 + 10);
+  // 160 ps bracket to 0.25 ps: 10 halvings at most
+  EXPECT_EQ(halving_steps(160 * ps, 0.25 * ps), 10);
+  EXPECT_LE(result.trials, 5 + 10);
 }
 
 TEST(BisectNear, SmallerPassesWidensFromBothSides) {
@@ -149,8 +183,18 @@ TEST(BisectNear, GoodGuessNeedsNoWidening) {
   auto result = bisect_near(recorder.trial(), 102 * ps, 8 * ps, true, 0, 1e-9, 0.25 * ps);
   EXPECT_NEAR(recorder.probes[0], 110 * ps, 1e-6 * ps);
   EXPECT_NEAR(recorder.probes[1], 94 * ps, 1e-6 * ps);
-  EXPECT_NEAR(recorder.probes[2], 102 * ps, 1e-6 * ps);
+  for (size_t k = 2; k < recorder.probes.size(); ++k) {
+    EXPECT_GT(recorder.probes[k], 94 * ps);
+    EXPECT_LT(recorder.probes[k], 110 * ps);
+  }
   EXPECT_GE(result.value, 100 * ps);
+}
+
+TEST(BisectNear, BracketOfTheToleranceNeedsTwoTrials) {
+  Recorder recorder{100 * ps, true};
+  auto result = bisect_near(recorder.trial(), 100.05 * ps, 0.125 * ps, true, 0, 1e-9, 0.25 * ps);
+  EXPECT_EQ(result.trials, 2);
+  EXPECT_NEAR(result.value, 100.175 * ps, 1e-6 * ps);
 }
 
 TEST(BisectNear, ProbesStayWithinTheLimits) {
@@ -203,6 +247,77 @@ TEST(BisectNear, EmptyRangeIsRefused) {
   EXPECT_THROW(bisect_near(recorder.trial(), 100 * ps, 10 * ps, true, 200 * ps, 200 * ps, 0.25 * ps), BracketError);
   EXPECT_THROW(bisect_near(recorder.trial(), 100 * ps, 0, true, 0, 1e-9, 0.25 * ps), BracketError);
   EXPECT_TRUE(recorder.probes.empty());
+}
+
+// The search on synthetic margins, from the same brackets as halving: a pass and a fail within
+// 0.25 ps, the passing one written, and never more trials than halving.
+
+struct Shape {
+  const char* name;
+  Margin margin;
+};
+
+std::vector<Shape> shapes() {
+  return {{"smooth", smooth_margin()}, {"step", step_margin()}, {"clipped", clipped_margin()}};
+}
+
+TEST(SearchMargins, EveryShapeEndsWithAPassAndAFailWithinTheTolerance) {
+  for (const auto& shape : shapes())
+    for (double boundary : {-2.9, -1.7, -0.4, 0.0, 0.33, 1.1, 2.2, 2.95}) {
+      for (bool larger : {true, false}) {
+        Recorder recorder{boundary * ps, larger, shape.margin};
+        auto result = bisect_near(recorder.trial(), 0, 3 * ps, larger, -1e-9, 1e-9, 0.25 * ps);
+        std::string where = std::string(shape.name) + " at " + std::to_string(boundary) + (larger ? " up" : " down");
+        EXPECT_LE(std::abs(result.value - result.failing), 0.25 * ps * (1 + 1e-9)) << where;
+        EXPECT_TRUE(larger ? result.value >= boundary * ps : result.value <= boundary * ps) << where;
+        EXPECT_TRUE(larger ? result.failing < boundary * ps : result.failing > boundary * ps) << where;
+        EXPECT_LE(result.trials, 2 + halving_steps(6 * ps, 0.25 * ps)) << where;
+        // every probe's outcome is in the record, and the written value is a probe that passed
+        bool written_passed = false;
+        for (const auto& probe : result.probes) written_passed |= probe.at == result.value && probe.outcome.pass;
+        EXPECT_TRUE(written_passed) << where;
+      }
+    }
+}
+
+TEST(SearchMargins, SmoothMarginNeedsAtMostFiveTrialsFromThreePicoseconds) {
+  for (double boundary : {-2.9, -1.7, -0.4, 0.0, 0.33, 1.1, 2.2, 2.95}) {
+    Recorder recorder{boundary * ps, true, smooth_margin()};
+    auto result = bisect_near(recorder.trial(), 0, 3 * ps, true, -1e-9, 1e-9, 0.25 * ps);
+    EXPECT_LE(result.trials, 5) << boundary;
+  }
+}
+
+TEST(SearchMargins, NeverMoreThanHalvingOverManyBrackets) {
+  // boundaries spread over brackets of 0.3 to 200 ps, for each shape
+  for (const auto& shape : shapes())
+    for (int k = 0; k < 400; ++k) {
+      double width = 0.3 * ps * std::pow(1.0173, k);
+      double boundary = width * (0.013 + 0.97 * std::fmod(k * 0.618034, 1.0));
+      Recorder recorder{boundary, true, shape.margin};
+      auto result = bisect(recorder.trial(), width, 0, 0.25 * ps);
+      EXPECT_LE(result.trials, 2 + halving_steps(width, 0.25 * ps)) << shape.name << " " << width / ps;
+      EXPECT_GE(result.value, boundary);
+      EXPECT_LT(result.failing, boundary);
+    }
+}
+
+TEST(SearchMargins, MarginOfTheWrongSignDoesNotMoveTheBracket) {
+  // a fail reported with a positive margin and a pass with a negative one: outcomes decide
+  auto lying = [](double past) { return past >= 0 ? -0.5 : 0.5; };
+  Recorder recorder{1.3 * ps, true, lying};
+  auto result = bisect_near(recorder.trial(), 0, 3 * ps, true, -1e-9, 1e-9, 0.25 * ps);
+  EXPECT_GE(result.value, 1.3 * ps);
+  EXPECT_LT(result.failing, 1.3 * ps);
+  EXPECT_LE(result.trials, 2 + halving_steps(6 * ps, 0.25 * ps));
+}
+
+TEST(SearchMargins, HalvingStepsJustEitherSideOfAPowerOfTwo) {
+  EXPECT_EQ(halving_steps(0.25 * ps, 0.25 * ps), 0);
+  EXPECT_EQ(halving_steps(0.2501 * ps, 0.25 * ps), 1);
+  EXPECT_EQ(halving_steps(1.0 * ps, 0.25 * ps), 2);
+  EXPECT_EQ(halving_steps(1.001 * ps, 0.25 * ps), 3);
+  EXPECT_EQ(halving_steps(6 * ps, 0.25 * ps), 5);
 }
 
 }  // namespace

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <functional>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <string>
@@ -286,6 +287,85 @@ TEST(GridRefine, NoRepeatsOnAnExponentialSurface) {
   refine({0, 1, 2, 4}, {0, 1, 2, 4}, counting.evaluate(),
          [](size_t, double value) { return 0.025 * std::abs(value); });
   EXPECT_TRUE(counting.repeats.empty()) << joined(counting.repeats);
+}
+
+// first_guess
+
+std::function<std::optional<double>(size_t, size_t)> lookup(const std::vector<double>& axis_1,
+                                                            const std::vector<double>& axis_2,
+                                                            const std::function<double(double, double)>& f) {
+  return [=](size_t i, size_t j) -> std::optional<double> { return f(axis_1.at(i), axis_2.at(j)); };
+}
+
+TEST(GridFirstGuess, LinearInTheLogarithmsOffTheGridInBothAxes) {
+  // the 3 by 4 table: log-linear between its corners, all of which differ
+  auto at = [](size_t i, size_t j) -> std::optional<double> { return kTable[i][j]; };
+  // ln 3 is 0.5849625 of the way from ln 2 to ln 4, and ln 60 0.5849625 from ln 40 to ln 80
+  double u = std::log(1.5), v = std::log(1.5);
+  double expected = (1 - u / std::log(2)) * (1 - v / std::log(2)) * 19 + u / std::log(2) * (1 - v / std::log(2)) * 37 +
+                    (1 - u / std::log(2)) * v / std::log(2) * 23 + u / std::log(2) * v / std::log(2) * 43;
+  auto guess = first_guess(kAxis1, kAxis2, at, {3, 60});
+  ASSERT_TRUE(guess);
+  EXPECT_NEAR(guess->linear, expected, 1e-12);
+  EXPECT_TRUE(guess->quadratic);
+}
+
+TEST(GridFirstGuess, QuadraticInOneLogAxisIsExactInTheLastInterval) {
+  // quadratic in ln x1 and linear in ln x2, so the correction along axis 1 is the larger and exact
+  std::vector<double> axis_1{20, 40, 80, 160}, axis_2{1, 3, 9};
+  auto f = [](double x1, double x2) {
+    double a = std::log(x1), b = std::log(x2);
+    return 2 + 0.7 * a * a - 1.3 * a + 0.4 * b;
+  };
+  for (GridPoint point : {GridPoint{120, 5}, GridPoint{27, 2}, GridPoint{150, 8.5}}) {
+    auto guess = first_guess(axis_1, axis_2, lookup(axis_1, axis_2, f), point);
+    ASSERT_TRUE(guess);
+    EXPECT_NEAR(guess->value, f(point.first, point.second), 1e-9) << point.first << " " << point.second;
+    EXPECT_GT(std::abs(guess->value - guess->linear), 1e-3);
+  }
+}
+
+TEST(GridFirstGuess, TheAxisThatBendsMoreIsTakenInEitherOrder) {
+  std::vector<double> axis{10, 20, 40, 80};
+  auto bends_in_one = [](double x1, double x2) { return 5 * std::pow(std::log(x1), 2) + 0.1 * std::pow(std::log(x2), 2); };
+  auto bends_in_two = [](double x1, double x2) { return 0.1 * std::pow(std::log(x1), 2) + 5 * std::pow(std::log(x2), 2); };
+  GridPoint point{30, 30};
+  auto one = first_guess(axis, axis, lookup(axis, axis, bends_in_one), point);
+  auto two = first_guess(axis, axis, lookup(axis, axis, bends_in_two), point);
+  ASSERT_TRUE(one && two);
+  // the larger curvature is removed exactly, the smaller one's share of the error remains
+  EXPECT_LT(std::abs(one->value - bends_in_one(30, 30)), 0.1 * std::abs(one->linear - bends_in_one(30, 30)));
+  EXPECT_LT(std::abs(two->value - bends_in_two(30, 30)), 0.1 * std::abs(two->linear - bends_in_two(30, 30)));
+}
+
+TEST(GridFirstGuess, OneDimensionalGridUsesItsOnlyAxis) {
+  std::vector<double> axis_1{10, 20, 40}, axis_2{0};
+  auto f = [](double x1, double) { return 3 * std::pow(std::log(x1), 2) + 1; };
+  auto guess = first_guess(axis_1, axis_2, lookup(axis_1, axis_2, f), {30, 0});
+  ASSERT_TRUE(guess);
+  EXPECT_NEAR(guess->value, f(30, 0), 1e-9);
+  EXPECT_TRUE(guess->quadratic);
+}
+
+TEST(GridFirstGuess, TwoIndexValuesGiveTheLinearGuessOnly) {
+  std::vector<double> axis_1{10, 40}, axis_2{1, 4};
+  auto f = [](double x1, double x2) { return std::log(x1) * std::log(x1) + x2; };
+  auto guess = first_guess(axis_1, axis_2, lookup(axis_1, axis_2, f), {20, 2});
+  ASSERT_TRUE(guess);
+  EXPECT_FALSE(guess->quadratic);
+  EXPECT_DOUBLE_EQ(guess->value, guess->linear);
+}
+
+TEST(GridFirstGuess, MissingValueOrSingleValueGivesNothing) {
+  auto at = [](size_t i, size_t j) -> std::optional<double> {
+    if (i == 2 && j == 3) return std::nullopt;
+    return kTable[i][j];
+  };
+  EXPECT_FALSE(first_guess(kAxis1, kAxis2, at, {3, 60}));
+  EXPECT_FALSE(first_guess({5}, {0}, [](size_t, size_t) -> std::optional<double> { return 1.0; }, {5, 0}));
+  EXPECT_THROW(first_guess({0, 1, 2}, kAxis2, [](size_t i, size_t j) -> std::optional<double> { return kTable[i][j]; },
+                           {1, 20}),
+               std::invalid_argument);
 }
 
 }  // namespace

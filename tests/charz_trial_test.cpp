@@ -238,5 +238,62 @@ TEST(TrialSteady, WindowOutsideTheRunFails) {
   EXPECT_FALSE(judge(wave.time, wave.value, kVdd, rule).pass);
 }
 
+// margins: at least 0 on every pass, below 0 on every fail, whatever the delay looks like
+
+TEST(TrialMargin, EveryFailingEdgeTrialHasANegativeMargin) {
+  std::vector<std::pair<const char*, Wave>> failing{
+      {"pushed out", edge(0, 330.1 * ps)},
+      {"wrong sense", edge(1, 300 * ps)},
+      {"clipped, normal delay",
+       pwl({{0, 0}, {1.2 * ns, 0}, {1.4 * ns, kVdd}, {1.5 * ns, kVdd}, {1.7 * ns, 0}, {3 * ns, 0}})},
+      {"dip back below half",
+       pwl({{0, 0}, {1.2 * ns, 0}, {1.35 * ns, 1.0}, {1.45 * ns, 0.5}, {1.6 * ns, kVdd}, {3 * ns, kVdd}})},
+      {"drop out of the band",
+       pwl({{0, 0}, {1.2 * ns, 0}, {1.4 * ns, kVdd}, {1.8 * ns, kVdd}, {1.9 * ns, 0.9}, {2.0 * ns, kVdd}, {3 * ns, kVdd}})},
+      {"short of the band", pwl({{0, 0}, {1.2 * ns, 0}, {1.4 * ns, 0.85 * kVdd}, {3 * ns, 0.85 * kVdd}})},
+      {"moved before the event", pwl({{0, 0}, {0.5 * ns, 0.2 * kVdd}, {0.6 * ns, 0}, {1.2 * ns, 0}, {1.4 * ns, kVdd},
+                                      {3 * ns, kVdd}})},
+  };
+  for (const auto& [name, wave] : failing) {
+    auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+    EXPECT_FALSE(verdict.pass) << name;
+    EXPECT_LT(verdict.margin, 0) << name;
+    EXPECT_GE(verdict.margin, -1) << name;
+  }
+}
+
+TEST(TrialMargin, ClippedOutputWithANormalDelayIsNegativeThoughItsPushoutSlackIsNot) {
+  // the 50 % crossing at 1.3 ns is 300 ps after the event: no pushout at all
+  auto wave = pwl({{0, 0}, {1.2 * ns, 0}, {1.4 * ns, kVdd}, {1.5 * ns, kVdd}, {1.7 * ns, 0}, {3 * ns, 0}});
+  auto verdict = judge(wave.time, wave.value, kVdd, edge_rule(0, 300 * ps));
+  EXPECT_NEAR(verdict.delay, 300 * ps, 1 * ps);
+  EXPECT_LT(verdict.margin, 0);
+}
+
+TEST(TrialMargin, PushoutSlackEitherSideOfTheLimit) {
+  for (int from : {0, 1}) {
+    auto inside = edge(from, 329.9 * ps), past = edge(from, 330.1 * ps), early = edge(from, 297 * ps);
+    auto pass = judge(inside.time, inside.value, kVdd, edge_rule(from, 300 * ps));
+    auto fail = judge(past.time, past.value, kVdd, edge_rule(from, 300 * ps));
+    auto clear = judge(early.time, early.value, kVdd, edge_rule(from, 300 * ps));
+    EXPECT_GE(pass.margin, 0);
+    EXPECT_LT(pass.margin, 1e-3);
+    EXPECT_LT(fail.margin, 0);
+    EXPECT_GT(fail.margin, -1e-3);
+    // 297 ps against a 330 ps limit: 10 % slack
+    EXPECT_NEAR(clear.margin, 0.1, 1e-3);
+  }
+}
+
+TEST(TrialMargin, SteadyMarginIsTheBandLessTheExcursion) {
+  auto small = runt(0, 0.03), nine = runt(1, 0.09), eleven = runt(0, 0.11), big = runt(1, 0.3);
+  EXPECT_NEAR(judge(small.time, small.value, kVdd, steady_rule(0)).margin, 0.7, 1e-3);
+  EXPECT_NEAR(judge(nine.time, nine.value, kVdd, steady_rule(1)).margin, 0.1, 1e-3);
+  auto just_past = judge(eleven.time, eleven.value, kVdd, steady_rule(0));
+  EXPECT_FALSE(just_past.pass);
+  EXPECT_NEAR(just_past.margin, -0.1, 1e-3);
+  EXPECT_NEAR(judge(big.time, big.value, kVdd, steady_rule(1)).margin, -1, 1e-9);
+}
+
 }  // namespace
 }  // namespace fl::charz

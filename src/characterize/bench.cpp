@@ -100,4 +100,46 @@ int run_bench(const std::filesystem::path& root, const kit::Kit& kit, const kit:
   return 0;
 }
 
+int run_margins(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
+                const std::vector<std::string>& cells, spice::WorkerOptions workers, const std::filesystem::path& report_path) {
+  workers.cache_dir.clear();
+  workers.run_root /= "margins";
+  spice::Pool pool(1, workers);
+  Options options;
+  options.root = root;
+  Characterizer characterizer(kit, corner, pool, options);
+  std::vector<double> offsets;
+  for (int k = -6; k <= 6; ++k) offsets.push_back(k * 0.5e-12);
+  nlohmann::json report = nlohmann::json::array();
+  std::printf("%-16s %-34s %9s  %s\n", "cell", "table", "value_ps", "margin at value + k * 0.5 ps, k = -6 .. 6 (* fails)");
+  auto print = [&](const std::string& cell, const std::string& table, const Characterizer::MarginStudy& study) {
+    std::printf("%-16s %-34s %9.2f ", cell.c_str(), table.c_str(), study.value * 1e12);
+    nlohmann::json samples = nlohmann::json::array();
+    for (const auto& [at, verdict] : study.samples) {
+      std::printf(" %6.3f%s", verdict.margin, verdict.pass ? " " : "*");
+      samples.push_back({{"at", at}, {"pass", verdict.pass}, {"margin", verdict.margin}, {"reason", verdict.reason}});
+    }
+    std::printf("\n");
+    report.push_back({{"cell", cell}, {"table", table}, {"value", study.value}, {"samples", samples}});
+  };
+  for (const auto& cell : cells) {
+    characterizer.add_cell(cell);
+    const auto& header = characterizer.kit_header();
+    double slew = header.constraint_slews[1] * header.time_unit;
+    const auto& arcs = characterizer.arcs(cell);
+    for (const auto& arc : arcs.constraints)
+      for (int direction : {1, 0})
+        for (size_t c = 0; c < arc.cases.size(); ++c) {
+          if (arc.cases[c].constrained_to != direction) continue;
+          auto study = characterizer.margin_study(cell, &arc, nullptr, c, {slew, slew}, offsets);
+          print(cell, arc.label() + (direction ? " rise" : " fall") + (arc.cases[c].edge ? " (edge)" : " (steady)"), study);
+        }
+    for (const auto& arc : arcs.pulses)
+      print(cell, arc.label(), characterizer.margin_study(cell, nullptr, &arc, 0, {slew, 0}, offsets));
+  }
+  std::filesystem::create_directories(report_path.parent_path());
+  std::ofstream(report_path) << report.dump(2) << "\n";
+  return 0;
+}
+
 }  // namespace fl::charz

@@ -18,4 +18,10 @@ int run_bench(const std::filesystem::path& root, const kit::Kit& kit, const kit:
               const std::vector<std::string>& cells, spice::WorkerOptions workers,
               const std::filesystem::path& char_report, const std::filesystem::path& report);
 
+// For every constraint case and the first case of each pulse of each cell, at the second index
+// slew on both pins: one search, then trials from 3 ps below to 3 ps above the value found in
+// steps of 0.5 ps, whose margins it prints. No result cache.
+int run_margins(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
+                const std::vector<std::string>& cells, spice::WorkerOptions workers, const std::filesystem::path& report);
+
 }  // namespace fl::charz

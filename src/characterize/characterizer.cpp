@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cmath>
 #include <set>
+#include <tuple>
 
 #include "characterize/bisect.hpp"
 #include "characterize/library.hpp"
@@ -24,6 +25,13 @@ constexpr double kPassiveStep = 5e-12;      // tmax of input capacitance and ene
 constexpr size_t kChunk = 4;                 // constraint points per task
 // a flip-flop's clock returns with this slew, so a slow constrained edge does not stretch every run
 constexpr double kReturnSlew = 20e-12;
+
+// first brackets, half widths by the kind of guess; a quadratic through refined neighbours
+// missed the final value by 0.1 to 0.9 ps at the median and 90th percentile (doc/design.md, Search)
+constexpr double kQuadraticGuessWidth = 0.25e-12;
+constexpr double kLinearGuessWidth = 1e-12;
+constexpr double kNearestGuessWidth = 30e-12;
+constexpr double kNoGuessWidth = 100e-12;
 
 double half(double slew) { return slew / 1.2; }
 
@@ -251,6 +259,15 @@ struct TrialSetup {
   std::function<Verdict(const spice::Waveform&)> judge;
 };
 
+Verdict verdict_of(const nlohmann::json& result) {
+  Verdict verdict;
+  verdict.pass = result.at("pass");
+  verdict.reason = result.at("reason");
+  verdict.delay = result.at("delay");
+  verdict.margin = result.at("margin");
+  return verdict;
+}
+
 class ConstraintTrials {
  public:
   ConstraintTrials(spice::Session& session, CellWork& cell, const ConstraintArc& arc, const ConstraintCase& c,
@@ -303,7 +320,8 @@ class ConstraintTrials {
     point.tmax = step_;
     std::string output = node(arc_.output.pin);
     nlohmann::json description{{"kind", "constraint trial"}, {"rule", edge_kind() ? "edge" : "steady"},
-                               {"reference_delay", reference_delay}, {"output_from", case_.output_from}};
+                               {"reference_delay", reference_delay}, {"output_from", case_.output_from},
+                               {"with", "margin"}};
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
       Verdict verdict;
       if (edge_kind()) {
@@ -320,13 +338,10 @@ class ConstraintTrials {
         rule.t_end = end;
         verdict = judge(wave.time, wave.at(output), vdd_, rule);
       }
-      return nlohmann::json{{"pass", verdict.pass}, {"reason", verdict.reason}, {"delay", verdict.delay}};
+      return nlohmann::json{{"pass", verdict.pass}, {"reason", verdict.reason}, {"delay", verdict.delay},
+                            {"margin", verdict.margin}};
     });
-    Verdict verdict;
-    verdict.pass = result.at("pass");
-    verdict.reason = result.at("reason");
-    verdict.delay = result.at("delay");
-    return verdict;
+    return verdict_of(result);
   }
 
   // the delay with a distant data edge depends on one slew only: the clock's for a flip-flop,
@@ -350,13 +365,22 @@ class ConstraintTrials {
     return distant_run.delay;
   }
 
-  double value(double scon, double srel, std::optional<double> guess, double half_width, double tolerance) {
+  std::vector<Verdict> around(double scon, double srel, const std::vector<double>& separations) {
+    double reference_delay = edge_kind() ? reference(scon, srel) : 0;
+    std::vector<Verdict> verdicts;
+    for (double separation : separations) verdicts.push_back(trial(scon, srel, separation, reference_delay));
+    return verdicts;
+  }
+
+  Bisection value(double scon, double srel, std::optional<double> guess, double half_width, double tolerance) {
     double reference_delay = edge_kind() ? reference(scon, srel) : 0;
     double span = distant(scon, srel);
-    auto outcome = [&](double separation) { return trial(scon, srel, separation, reference_delay).pass; };
+    auto outcome = [&](double separation) {
+      auto verdict = trial(scon, srel, separation, reference_delay);
+      return Outcome{verdict.pass, verdict.margin};
+    };
     try {
-      auto found = bisect_near(outcome, guess.value_or(0.0), half_width, true, -span, span, tolerance);
-      return found.value;
+      return bisect_near(outcome, guess.value_or(0.0), half_width, true, -span, span, tolerance);
     } catch (const BracketError& error) {
       throw Error(where(scon, srel) + ": " + error.what());
     }
@@ -415,7 +439,8 @@ class PulseTrials {
     point.tstop = end + 1e-12;
     point.tmax = step_;
     int output_from = 1 - arc_.output_to;
-    nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", reference_delay}, {"output_from", output_from}};
+    nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", reference_delay}, {"output_from", output_from},
+                               {"with", "margin"}};
     std::string output = node(arc_.output.pin);
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
       EdgeRule rule;
@@ -424,24 +449,30 @@ class PulseTrials {
       rule.reference_delay = reference_delay;
       rule.t_end = end;
       auto verdict = judge(wave.time, wave.at(output), vdd_, rule);
-      return nlohmann::json{{"pass", verdict.pass}, {"reason", verdict.reason}, {"delay", verdict.delay}};
+      return nlohmann::json{{"pass", verdict.pass}, {"reason", verdict.reason}, {"delay", verdict.delay},
+                            {"margin", verdict.margin}};
     });
-    Verdict verdict;
-    verdict.pass = result.at("pass");
-    verdict.reason = result.at("reason");
-    verdict.delay = result.at("delay");
-    return verdict;
+    return verdict_of(result);
   }
 
-  double value(double slew, std::optional<double> guess, double half_width, double tolerance) {
+  std::vector<Verdict> around(double slew, const std::vector<double>& widths) {
+    auto reference = trial(slew, wide(slew), 1.0);
+    std::vector<Verdict> verdicts;
+    for (double width : widths) verdicts.push_back(trial(slew, width, reference.delay));
+    return verdicts;
+  }
+
+  Bisection value(double slew, std::optional<double> guess, double half_width, double tolerance) {
     auto reference = trial(slew, wide(slew), 1.0);
     if (!reference.pass)
       throw Error(cell_.model.name + " " + arc_.label() + " at slew " + std::to_string(slew * 1e12) +
                   " ps in " + describe(case_.initial) + ": the wide pulse fails: " + reference.reason);
-    auto outcome = [&](double width) { return trial(slew, width, reference.delay).pass; };
+    auto outcome = [&](double width) {
+      auto verdict = trial(slew, width, reference.delay);
+      return Outcome{verdict.pass, verdict.margin};
+    };
     try {
-      auto found = bisect_near(outcome, guess.value_or(150e-12), half_width, true, 1e-12, wide(slew), tolerance);
-      return found.value;
+      return bisect_near(outcome, guess.value_or(150e-12), half_width, true, 1e-12, wide(slew), tolerance);
     } catch (const BracketError& error) {
       throw Error(cell_.model.name + " " + arc_.label() + " at slew " + std::to_string(slew * 1e12) + " ps in " +
                   describe(case_.initial) + ": " + error.what());
@@ -467,25 +498,6 @@ void remember(CellWork& cell, const std::map<std::string, std::map<GridPoint, do
       if (results.count(point)) cell.known[series].push_back({point, results.at(point)});
 }
 
-std::optional<double> predict(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
-                              const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
-  if (axis_1.size() < 2) return std::nullopt;
-  std::map<GridPoint, double> values(known.begin(), known.end());
-  bool complete = true;
-  double value = bilinear(axis_1, axis_2,
-                          [&](size_t i, size_t j) {
-                            auto found = values.find({axis_1[i], axis_2[j]});
-                            if (found == values.end()) {
-                              complete = false;
-                              return 0.0;
-                            }
-                            return found->second;
-                          },
-                          point.first, point.second);
-  if (!complete) return std::nullopt;
-  return value;
-}
-
 std::optional<double> nearest(const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
   std::optional<double> best;
   double distance = 1e300;
@@ -504,27 +516,53 @@ std::optional<double> nearest(const std::vector<std::pair<GridPoint, double>>& k
 struct Sweep {
   std::map<GridPoint, PointValues> values;
   std::map<std::string, std::map<GridPoint, double>> found;
+  std::vector<SearchRecord> searches;
 };
 
-// One series' bisections over `points` in order. Each starts from the series' own values on the
-// last complete grid where the point's cell has all four corners, else from the nearest value
-// so far.
+// One series' searches over `points` in order. Each starts from the series' own values on the
+// last complete grid where the point's cell has all its neighbours, else from the nearest value
+// so far, with a first bracket as wide as that guess is usually wrong (doc/design.md, Search).
 void sweep(const std::vector<GridPoint>& points, std::vector<std::pair<GridPoint, double>> so_far,
-           const Refiner& refiner, const std::string& series, Sweep& results, std::mutex& mutex,
-           const std::function<double(const GridPoint&, std::optional<double>, double)>& search) {
+           const Refiner& refiner, const std::string& table, const std::string& series, Sweep& results,
+           std::mutex& mutex, const std::function<Bisection(const GridPoint&, std::optional<double>, double)>& search) {
   for (const auto& point : points) {
-    std::optional<double> guess = predict(refiner.complete_axis_1(), refiner.complete_axis_2(), so_far, point);
-    double width = 3e-12;
-    if (!guess) {
-      guess = nearest(so_far, point);
-      width = guess ? 30e-12 : 100e-12;
+    std::map<GridPoint, double> values(so_far.begin(), so_far.end());
+    const auto& axis_1 = refiner.complete_axis_1();
+    const auto& axis_2 = refiner.complete_axis_2();
+    auto guess = axis_1.size() < 2 ? std::nullopt : first_guess(axis_1, axis_2, [&](size_t i, size_t j) -> std::optional<double> {
+      auto found = values.find({axis_1[i], axis_2[j]});
+      if (found == values.end()) return std::nullopt;
+      return found->second;
+    }, point);
+    SearchRecord record;
+    record.table = table;
+    record.series = series;
+    record.point = point;
+    std::optional<double> start;
+    double width;
+    if (guess) {
+      start = guess->value;
+      record.linear_guess = guess->linear;
+      record.guess_kind = guess->quadratic ? "quadratic" : "linear";
+      width = guess->quadratic ? kQuadraticGuessWidth : kLinearGuessWidth;
+    } else {
+      start = nearest(so_far, point);
+      record.guess_kind = start ? "nearest" : "none";
+      width = start ? kNearestGuessWidth : kNoGuessWidth;
     }
-    double value = search(point, guess, width);
-    so_far.push_back({point, value});
+    record.guess = start.value_or(NAN);
+    auto found = search(point, start, width);
+    record.value = found.value;
+    record.trials = found.trials;
+    so_far.push_back({point, found.value});
     std::lock_guard<std::mutex> lock(mutex);
     auto& slot = results.values[point];
-    slot = {slot.empty() ? value : std::max(slot[0], value)};
-    results.found[series][point] = value;
+    if (slot.empty())
+      slot.push_back(found.value);
+    else
+      slot[0] = std::max(slot[0], found.value);
+    results.found[series][point] = found.value;
+    results.searches.push_back(record);
   }
 }
 
@@ -700,9 +738,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
     }
   }
 
-  // a bisection starts from the refined grid's interpolation once the grid is filled,
-  // else from the nearest value of the series so far
-  // Constraints: one task per case and chunk of points. Each bisection starts from what the
+  // Constraints: one task per case and chunk of points. Each search starts from what the
   // series knew when the batch was queued, plus the points before it in its own chunk; chunks
   // have a fixed size, so the tables come out the same whatever the number of workers.
   for (size_t a = 0; a < cell.arcs.constraints.size(); ++a) {
@@ -712,6 +748,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       if (refiner->done()) continue;
       auto points = refiner->requests();
       auto results = std::make_shared<Sweep>();
+      std::string table = arc.label() + (direction ? " rise" : " fall");
       for (size_t c = 0; c < arc.cases.size(); ++c) {
         const ConstraintCase& the_case = arc.cases[c];
         if (the_case.constrained_to != direction) continue;
@@ -719,10 +756,10 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
         auto known = cell.known[series];
         for (size_t first = 0; first < points.size(); first += kChunk) {
           std::vector<GridPoint> part(points.begin() + first, points.begin() + std::min(points.size(), first + kChunk));
-          add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, known, results, series, refiner, vdd,
-                                                  tolerance](spice::Session& session) {
+          add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, known, results, table, series,
+                                                  refiner, vdd, tolerance](spice::Session& session) {
             ConstraintTrials trials(session, cell, arc, the_case, vdd, options_, mutex_);
-            sweep(part, known, *refiner, series, *results, mutex_,
+            sweep(part, known, *refiner, table, series, *results, mutex_,
                   [&](const GridPoint& point, std::optional<double> guess, double width) {
                     return trials.value(point.first, point.second, guess, width, tolerance);
                   });
@@ -731,6 +768,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       }
       batch.finish.push_back([&cell, refiner, results, points]() {
         remember(cell, results->found, points);
+        cell.searches.insert(cell.searches.end(), results->searches.begin(), results->searches.end());
         refiner->provide(results->values);
       });
     }
@@ -749,7 +787,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, points, known, results, series, refiner, vdd,
                                                 tolerance](spice::Session& session) {
         PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_);
-        sweep(points, known, *refiner, series, *results, mutex_,
+        sweep(points, known, *refiner, arc.label(), series, *results, mutex_,
               [&](const GridPoint& point, std::optional<double> guess, double width) {
                 return trials.value(point.first, guess, width, tolerance);
               });
@@ -757,6 +795,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
     }
     batch.finish.push_back([&cell, refiner, results, points]() {
       remember(cell, results->found, points);
+      cell.searches.insert(cell.searches.end(), results->searches.begin(), results->searches.end());
       refiner->provide(results->values);
     });
   }
@@ -843,8 +882,40 @@ nlohmann::json Characterizer::report() const {
     }
     for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
       tables.push_back(grid_report(*cell->pulse_grids[a], cell->arcs.pulses[a].label()));
+    // transients per search, by table and by kind, and each search's first guess
+    std::map<std::string, std::pair<long, long>> by_table, by_kind;   // searches, trials
+    nlohmann::json searches = nlohmann::json::array();
+    auto records = cell->searches;
+    std::sort(records.begin(), records.end(), [](const SearchRecord& x, const SearchRecord& y) {
+      return std::tie(x.table, x.series, x.point) < std::tie(y.table, y.series, y.point);
+    });
+    for (const auto& record : records) {
+      std::string kind = record.table.substr(0, record.table.find(' '));
+      if (kind == "pulse") kind = "min_pulse_width";
+      for (auto* tally : {&by_table[record.table], &by_kind[kind]}) {
+        tally->first += 1;
+        tally->second += record.trials;
+      }
+      auto number = [](double value) { return std::isnan(value) ? nlohmann::json(nullptr) : nlohmann::json(value); };
+      searches.push_back({{"table", record.table}, {"series", record.series}, {"x1", record.point.first},
+                          {"x2", record.point.second}, {"guess_kind", record.guess_kind}, {"guess", number(record.guess)},
+                          {"linear_guess", number(record.linear_guess)}, {"value", record.value},
+                          {"trials", record.trials}});
+    }
+    for (auto& table : tables) {
+      auto found = by_table.find(table["table"].get<std::string>());
+      if (found == by_table.end()) continue;
+      table["searches"] = found->second.first;
+      table["search_trials"] = found->second.second;
+      table["trials_per_search"] = static_cast<double>(found->second.second) / static_cast<double>(found->second.first);
+    }
+    nlohmann::json kinds = nlohmann::json::object();
+    for (const auto& [kind, tally] : by_kind)
+      kinds[kind] = {{"searches", tally.first}, {"trials", tally.second},
+                     {"trials_per_search", static_cast<double>(tally.second) / static_cast<double>(tally.first)}};
     report[cell->model.name] = {{"tables", tables}, {"states", cell->voltages.size()}, {"runs", cell->runs_by_kind},
-                                {"worker_seconds", cell->seconds_by_kind}};
+                                {"worker_seconds", cell->seconds_by_kind}, {"search_kinds", kinds},
+                                {"searches", searches}};
   }
   auto totals = pool_.totals();
   report["runs"] = totals.runs;
@@ -912,7 +983,7 @@ std::vector<std::pair<double, double>> Characterizer::constraint_points(
         ConstraintTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, mutex_);
         auto guess = arc.cases[c].constrained_to ? guesses.at(p).first : guesses.at(p).second;
         double value = trials.value(points[p].first, points[p].second, guess, guess ? 4e-12 : 100e-12,
-                                    options_.bisection_tolerance);
+                                    options_.bisection_tolerance).value;
         std::lock_guard<std::mutex> lock(mutex_);
         double& slot = arc.cases[c].constrained_to ? values[p].first : values[p].second;
         slot = std::isnan(slot) ? value : std::max(slot, value);
@@ -937,12 +1008,47 @@ std::vector<double> Characterizer::pulse_points(const std::string& cell_name, co
     for (size_t p = 0; p < slews.size(); ++p)
       batch.tasks.push_back([&, c, p](spice::Session& session) {
         PulseTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_);
-        double value = trials.value(slews[p], guesses.at(p), guesses.at(p) ? 4e-12 : 60e-12, options_.bisection_tolerance);
+        double value =
+            trials.value(slews[p], guesses.at(p), guesses.at(p) ? 4e-12 : 60e-12, options_.bisection_tolerance).value;
         std::lock_guard<std::mutex> lock(mutex_);
         values[p] = std::max(values[p], value);
       });
   run_batch(batch);
   return values;
+}
+
+Characterizer::MarginStudy Characterizer::margin_study(const std::string& cell_name, const ConstraintArc* constraint,
+                                                       const PulseArc* pulse, size_t case_index, const GridPoint& point,
+                                                       const std::vector<double>& offsets) {
+  CellWork& cell = work(cell_name);
+  if (cell.voltages.empty()) {
+    Batch states;
+    settle_states(states);
+    run_batch(states);
+  }
+  MarginStudy study;
+  Batch batch;
+  batch.label = "margins";
+  batch.tasks.push_back([&](spice::Session& session) {
+    std::vector<double> at;
+    std::vector<Verdict> verdicts;
+    if (constraint) {
+      ConstraintTrials trials(session, cell, *constraint, constraint->cases.at(case_index), corner_.vdd, options_, mutex_);
+      auto found = trials.value(point.first, point.second, std::nullopt, 100e-12, options_.bisection_tolerance);
+      study.value = found.value;
+      for (double offset : offsets) at.push_back(found.value + offset);
+      verdicts = trials.around(point.first, point.second, at);
+    } else {
+      PulseTrials trials(session, cell, *pulse, pulse->cases.at(case_index), corner_.vdd, options_);
+      auto found = trials.value(point.first, std::nullopt, 100e-12, options_.bisection_tolerance);
+      study.value = found.value;
+      for (double offset : offsets) at.push_back(found.value + offset);
+      verdicts = trials.around(point.first, at);
+    }
+    for (size_t k = 0; k < at.size(); ++k) study.samples.push_back({at[k], verdicts[k]});
+  });
+  run_batch(batch);
+  return study;
 }
 
 }  // namespace fl::charz

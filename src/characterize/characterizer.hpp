@@ -17,6 +17,7 @@
 #include "characterize/deck.hpp"
 #include "characterize/grid.hpp"
 #include "characterize/header.hpp"
+#include "characterize/trial.hpp"
 #include "kit/kit.hpp"
 #include "liberty/tree.hpp"
 #include "spice/pool.hpp"
@@ -70,6 +71,14 @@ class Characterizer {
       const std::vector<std::pair<std::optional<double>, std::optional<double>>>& guesses);
   std::vector<double> pulse_points(const std::string& cell, const PulseArc& arc, const std::vector<double>& slews,
                                    const std::vector<std::optional<double>>& guesses);
+  // One search of a constraint (or pulse) case at a point, then trials at the found value plus
+  // each offset, for a study of the trial margin; no result is kept.
+  struct MarginStudy {
+    double value = NAN;
+    std::vector<std::pair<double, Verdict>> samples;
+  };
+  MarginStudy margin_study(const std::string& cell, const ConstraintArc* constraint, const PulseArc* pulse,
+                           size_t case_index, const GridPoint& point, const std::vector<double>& offsets);
   const Arcs& arcs(const std::string& cell) const;
   const KitHeader& kit_header() const { return header_; }
   double delay_bound(double value) const;                  // 5 % or 2 ps

@@ -1,6 +1,7 @@
 #include "characterize/grid.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <stdexcept>
 
@@ -181,6 +182,95 @@ void Refiner::advance() {
     case Stage::Done:
       return;
   }
+}
+
+namespace {
+
+// where x lies on one axis, in the logarithm of its values
+struct Place {
+  bool used = false;            // two or more index values
+  size_t low = 0;
+  double share = 0;             // of the way from low to low + 1
+  std::optional<size_t> third;  // the other neighbour for a quadratic
+  std::vector<double> logs;
+  double log_x = 0;
+};
+
+Place locate(const std::vector<double>& axis, double x) {
+  Place place;
+  place.used = axis.size() >= 2;
+  if (!place.used) return place;
+  for (double value : axis) {
+    if (!(value > 0)) throw std::invalid_argument("a guess needs index values above zero");
+    place.logs.push_back(std::log(value));
+  }
+  if (!(x > 0)) throw std::invalid_argument("a guess needs a point above zero");
+  place.log_x = std::log(x);
+  place.low = interval(place.logs, place.log_x);
+  place.share = (place.log_x - place.logs[place.low]) / (place.logs[place.low + 1] - place.logs[place.low]);
+  size_t n = axis.size();
+  if (n >= 3) {
+    if (place.low == 0)
+      place.third = 2;
+    else if (place.low + 2 >= n)
+      place.third = place.low - 1;
+    else
+      place.third = place.share <= 0.5 ? place.low - 1 : place.low + 2;
+  }
+  return place;
+}
+
+double lagrange(const std::array<double, 3>& x, const std::array<double, 3>& y, double at) {
+  double sum = 0;
+  for (size_t i = 0; i < 3; ++i) {
+    double term = y[i];
+    for (size_t j = 0; j < 3; ++j)
+      if (j != i) term *= (at - x[j]) / (x[i] - x[j]);
+    sum += term;
+  }
+  return sum;
+}
+
+}  // namespace
+
+std::optional<Guess> first_guess(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
+                                 const std::function<std::optional<double>(size_t, size_t)>& at, const GridPoint& point) {
+  if (axis_1.empty() || axis_2.empty()) return std::nullopt;
+  Place one = locate(axis_1, point.first), two = locate(axis_2, point.second);
+  if (!one.used && !two.used) return std::nullopt;
+  bool missing = false;
+  auto value = [&](size_t i, size_t j) {
+    auto found = at(i, j);
+    if (!found) missing = true;
+    return found.value_or(0.0);
+  };
+  // a line of one axis, interpolated along the other
+  auto along_one = [&](size_t i) {
+    return two.used ? (1 - two.share) * value(i, two.low) + two.share * value(i, two.low + 1) : value(i, 0);
+  };
+  auto along_two = [&](size_t j) {
+    return one.used ? (1 - one.share) * value(one.low, j) + one.share * value(one.low + 1, j) : value(0, j);
+  };
+
+  Guess guess;
+  guess.linear = one.used ? (1 - one.share) * along_one(one.low) + one.share * along_one(one.low + 1) : along_one(0);
+  guess.value = guess.linear;
+  double correction = 0;
+  if (one.third) {
+    double quadratic = lagrange({one.logs[one.low], one.logs[one.low + 1], one.logs[*one.third]},
+                                {along_one(one.low), along_one(one.low + 1), along_one(*one.third)}, one.log_x);
+    correction = quadratic - guess.linear;
+    guess.quadratic = true;
+  }
+  if (two.third) {
+    double quadratic = lagrange({two.logs[two.low], two.logs[two.low + 1], two.logs[*two.third]},
+                                {along_two(two.low), along_two(two.low + 1), along_two(*two.third)}, two.log_x);
+    if (!guess.quadratic || std::abs(quadratic - guess.linear) > std::abs(correction)) correction = quadratic - guess.linear;
+    guess.quadratic = true;
+  }
+  if (missing) return std::nullopt;
+  guess.value += correction;
+  return guess;
 }
 
 size_t worst_index(const std::vector<double>& values) {

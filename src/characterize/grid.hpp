@@ -2,6 +2,7 @@
 
 #include <functional>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <utility>
@@ -78,6 +79,19 @@ class Refiner {
   std::vector<std::pair<GridPoint, GridPoint>> missed_cells_;
   std::vector<GridMiss> misses_;
 };
+
+// A first guess at `point` from a series' values on a complete grid (`at` gives nothing where a
+// value is missing, and then there is no guess): linear in the logarithm of each index, plus the
+// correction of a quadratic through three neighbouring index values along the axis where that
+// correction is larger, which is the axis that bends most. An axis of one value is not
+// interpolated. Index values must be above zero.
+struct Guess {
+  double value = 0;
+  double linear = 0;        // without the quadratic correction
+  bool quadratic = false;   // an axis had three index values
+};
+std::optional<Guess> first_guess(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
+                                 const std::function<std::optional<double>(size_t, size_t)>& at, const GridPoint& point);
 
 // index of the largest value, the first on a tie; the slowest side state or the worst miss
 size_t worst_index(const std::vector<double>& values);

@@ -6,15 +6,21 @@
 
 namespace fl::charz {
 
+// `margin` is dimensionless, at least 0 on a pass and below 0 on every fail, and clamped to
+// [-1, 1]: each limit's slack over the limit (the allowed delay, the rail band), the smallest
+// of them. A search may place its next trial by it, but keeps its bracket by `pass`.
 struct Verdict {
   bool pass = false;
   std::string reason;
   double delay = 0;          // edge rule: output 50 % time less the event time
+  double margin = -1;
 };
 
 // The output must switch from `from` to the other rail: steady at the old rail up to the event,
 // a 50 % crossing at most `pushout` later than the reference delay, then within `band` of the
-// new rail from the time it gets there up to t_end, never back across 50 %.
+// new rail from the time it gets there up to t_end, never back across 50 %. The margin is the
+// smallest of the old-rail, pushout and new-rail slacks, so a clipped or reverting output whose
+// delay looks normal still has a negative margin.
 struct EdgeRule {
   int from = 0;
   double t_event = 0;
@@ -24,7 +30,8 @@ struct EdgeRule {
   double band = 0.10;
 };
 
-// The output must stay within `band` of the rail `level` over [t_start, t_end]; a runt that returns fails.
+// The output must stay within `band` of the rail `level` over [t_start, t_end]; a runt that returns
+// fails. The margin is the band less the largest excursion, over the band.
 struct SteadyRule {
   int level = 0;
   double t_start = 0;

@@ -1,6 +1,7 @@
 // What the characteriser holds for one cell while it runs; shared by the run and the library writer
 #pragma once
 
+#include <cmath>
 #include <map>
 #include <memory>
 #include <string>
@@ -17,6 +18,18 @@ struct PassiveResult {
   State state;
   std::vector<double> rise_energy, fall_energy;
   double rise_capacitance = 0, fall_capacitance = 0;
+};
+
+// one constraint or pulse search, for the run report
+struct SearchRecord {
+  std::string table;        // CLK->D setup_rising rise
+  std::string series;       // the table's side state
+  GridPoint point;
+  std::string guess_kind;   // quadratic, linear, nearest or none
+  double guess = NAN;       // the first bracket's centre
+  double linear_guess = NAN;   // the guess without its quadratic correction, where there was one
+  double value = NAN;
+  int trials = 0;
 };
 
 // internal energy of one side state of a delay case at each grid point with an energy run (J)
@@ -37,6 +50,7 @@ struct CellWork {
   std::map<std::string, double> references;                                 // delays with a distant data edge
   std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
   std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks
+  std::vector<SearchRecord> searches;
 };
 
 }  // namespace fl::charz

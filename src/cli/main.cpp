@@ -84,6 +84,11 @@ int run_char(const fs::path& root, const std::string& kit_name, const std::strin
   fs::path where = report_path.empty() ? root / "build" / "reports" / ("char-" + corner_name + ".json") : report_path;
   fs::create_directories(where.parent_path());
   std::ofstream(where) << report.dump(2) << "\n";
+  for (const auto& name : names)
+    for (const auto& [kind, tally] : report[name]["search_kinds"].items())
+      std::cerr << name << " " << kind << ": " << tally["searches"].get<long>() << " searches, "
+                << tally["trials"].get<long>() << " transients, " << tally["trials_per_search"].get<double>()
+                << " a search\n";
   std::cerr << "wrote " << names.size() << " libraries to " << out.string() << " in " << report["seconds"].get<double>()
             << " s; report " << where.string() << "\n";
   return 0;
@@ -134,6 +139,8 @@ int main(int argc, char** argv) {
   bench->add_option("--corner", corner_name)->required();
   bench->add_option("--cells", cells)->required();
   bench->add_option("--char-report", char_report, "a characterisation report whose run counts to print beside");
+  bool margins = false;
+  bench->add_flag("--margins", margins, "instead, trial margins about one search of each constraint and pulse case");
   bench->add_option("--report", report);
 
   std::string kit_csv;
@@ -156,6 +163,12 @@ int main(int argc, char** argv) {
       spice::Pool pool(jobs, worker_options(kit, project, true));
       return charz::run_offgrid(project, kit, kit.corner(corner_name), pool, split(cells), absolute(libraries),
                                 report.empty() ? project / "build" / "reports" / ("offgrid-" + corner_name + ".json")
+                                               : fs::absolute(report));
+    }
+    if (bench->parsed() && margins) {
+      auto kit = kit::load(kit_name, project / "kits");
+      return charz::run_margins(project, kit, kit.corner(corner_name), split(cells), worker_options(kit, project, false),
+                                report.empty() ? project / "build" / "reports" / ("margins-" + corner_name + ".json")
                                                : fs::absolute(report));
     }
     if (bench->parsed()) {
