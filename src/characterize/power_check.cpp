@@ -361,7 +361,9 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       std::map<std::string, Stimulus> inputs;
       for (const auto& input : cell.inputs) inputs[input] = {sequence.start.at(input), {}};
       for (const auto& [input, at] : sequence.edges) inputs[input].toggles.push_back(at);
-      double event = sequence.stop;
+      // the output's tail into 300 fF must be over before the window opens, because the current
+      // at its start is taken as leakage (at the settling run's 6 ns it still drew 0.3 uA)
+      double event = sequence.stop + 14e-9;
       inputs[clear.pin].toggles.push_back(event);
       double start = event - slew / 1.2 - 10e-12;
       std::string q = lower(output.pin);

@@ -250,6 +250,41 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
       }
       internal_power () {
         related_pin : "RESET_B";
+        when : "!CLK&!D";
+        fall_power (sg13g2_dfrbpq_1_energy) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0184858, 0.0189967, 0.0190662, 0.0191174, 0.0191549, 0.019185, 0.0192107", \
+            "0.0182786, 0.0187867, 0.0188528, 0.0189021, 0.0189368, 0.0189617, 0.0189814", \
+            "0.0181955, 0.0187045, 0.0187705, 0.0188189, 0.0188534, 0.0188782, 0.018897", \
+            "0.0181786, 0.0186871, 0.0187536, 0.0188026, 0.0188367, 0.0188612, 0.0188808", \
+            "0.0183892, 0.0188946, 0.0189615, 0.0190112, 0.0190458, 0.01907, 0.0190888", \
+            "0.0190645, 0.0195623, 0.0196266, 0.0196678, 0.0197033, 0.0197284, 0.0197467", \
+            "0.0205428, 0.0210337, 0.0211004, 0.0211458, 0.021176, 0.0211943, 0.021213" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "!CLK&D";
+        fall_power (sg13g2_dfrbpq_1_energy) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0293653, 0.0299066, 0.0299936, 0.0300748, 0.0301425, 0.0302015, 0.0302541", \
+            "0.0289107, 0.0294492, 0.0295286, 0.0296025, 0.0296706, 0.0297293, 0.0297818", \
+            "0.0287788, 0.0293176, 0.0293961, 0.029468, 0.0295359, 0.029595, 0.0296473", \
+            "0.0287688, 0.0293047, 0.0293818, 0.0294497, 0.0295162, 0.0295745, 0.0296275", \
+            "0.0293807, 0.0299059, 0.0299782, 0.0300386, 0.0301016, 0.0301554, 0.0302034", \
+            "0.0312678, 0.031789, 0.0318604, 0.0319122, 0.0319655, 0.0320236, 0.0320714", \
+            "0.0355916, 0.0361023, 0.0361764, 0.0362297, 0.0362669, 0.0363009, 0.0363625" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "CLK&!D";
         fall_power (sg13g2_dfrbpq_1_energy) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -257,8 +292,25 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
             "0.0267789, 0.0272985, 0.0273595, 0.0274039, 0.0274382, 0.0274679, 0.0274954", \
             "0.0264332, 0.0269479, 0.0270054, 0.0270472, 0.0270777, 0.0271015, 0.0271223", \
             "0.0262502, 0.0267662, 0.0268228, 0.0268634, 0.0268931, 0.0269157, 0.0269346", \
-            "0.0262009, 0.0267154, 0.0267728, 0.0268139, 0.0268426, 0.0299341, 0.0268833", \
-            "0.0300411, 0.0271717, 0.03062, 0.0306754, 0.0307202, 0.0273267, 0.0307885", \
+            "0.0262009, 0.0267154, 0.0267728, 0.0268139, 0.0268426, 0.0268645, 0.0268833", \
+            "0.0266626, 0.0271717, 0.0272318, 0.0272747, 0.0273048, 0.0273267, 0.0273443", \
+            "0.0282073, 0.0287023, 0.0287587, 0.0287984, 0.0288311, 0.0288538, 0.0288713", \
+            "0.0316912, 0.0321767, 0.0322383, 0.0322804, 0.0323078, 0.0323279, 0.0323461" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "CLK&D";
+        fall_power (sg13g2_dfrbpq_1_energy) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0297186, 0.0302486, 0.0303183, 0.0303716, 0.0304148, 0.0304518, 0.0304852", \
+            "0.0292828, 0.029805, 0.0298669, 0.0299195, 0.029962, 0.0299983, 0.0300312", \
+            "0.0291337, 0.0296581, 0.0297185, 0.02977, 0.0298119, 0.0298478, 0.0298793", \
+            "0.0292205, 0.0297428, 0.0298051, 0.0298569, 0.0298981, 0.0299341, 0.0299657", \
+            "0.0300411, 0.0305562, 0.03062, 0.0306754, 0.0307202, 0.0307565, 0.0307885", \
             "0.0324075, 0.0329142, 0.0329741, 0.0330207, 0.0330787, 0.0331211, 0.033155", \
             "0.037719, 0.0382201, 0.0382869, 0.0383342, 0.0383667, 0.0384061, 0.0384531" \
           );
@@ -348,20 +400,6 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
             "0.0122997, 0.0120099, 0.0120883, 0.012456, 0.013473, 0.0158775, 0.0212132" \
-          );
-        }
-      }
-      internal_power () {
-        rise_power (sg13g2_dfrbpq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.00750659, 0.00714436, 0.00720251, 0.00754869, 0.00855095, 0.0109477, 0.0162791" \
-          );
-        }
-        fall_power (sg13g2_dfrbpq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.0123737, 0.0120799, 0.0121554, 0.0125193, 0.013536, 0.0159405, 0.0212765" \
           );
         }
       }
@@ -537,20 +575,6 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
           );
         }
       }
-      internal_power () {
-        rise_power (sg13g2_dfrbpq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.00246551, 0.00240668, 0.00242132, 0.00250719, 0.00276163, 0.00338164, 0.00476892" \
-          );
-        }
-        fall_power (sg13g2_dfrbpq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.00472704, 0.00464994, 0.00466026, 0.00474893, 0.00501666, 0.00565327, 0.00706103" \
-          );
-        }
-      }
     }
     pin (RESET_B) {
       direction : input;
@@ -662,20 +686,6 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
             "0.00557014, 0.0054543, 0.00549093, 0.00562421, 0.00598472, 0.00682679, 0.00866016" \
-          );
-        }
-      }
-      internal_power () {
-        rise_power (sg13g2_dfrbpq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "4.37534e-05, -3.06108e-05, -4.79736e-05, -3.52467e-05, 8.37578e-05, 0.000500276, 0.00156103" \
-          );
-        }
-        fall_power (sg13g2_dfrbpq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.00604389, 0.00593553, 0.00592957, 0.00596232, 0.00614678, 0.0066626, 0.00783156" \
           );
         }
       }

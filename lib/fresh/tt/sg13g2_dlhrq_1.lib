@@ -372,17 +372,52 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
       }
       internal_power () {
         related_pin : "RESET_B";
+        when : "!D&!GATE";
         fall_power (sg13g2_dlhrq_1_energy) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00958497, 0.0176967, 0.0177597, 0.0178042, 0.0178379, 0.0178664, 0.0178933", \
-            "0.00936098, 0.0172104, 0.0172983, 0.0173604, 0.01742, 0.0174601, 0.0174941", \
-            "0.00941282, 0.0169878, 0.0170853, 0.0171687, 0.0172343, 0.0172645, 0.0173259", \
-            "0.00973874, 0.0169415, 0.0170448, 0.0171401, 0.0172206, 0.0172844, 0.017335", \
-            "0.0106619, 0.0174522, 0.0175463, 0.017644, 0.0177364, 0.0178128, 0.0178747", \
+            "0.0171421, 0.0177, 0.0177597, 0.0178042, 0.0178379, 0.0178664, 0.0178933", \
+            "0.0167169, 0.017214, 0.0172983, 0.0173681, 0.01742, 0.0174601, 0.0174941", \
+            "0.0165554, 0.0169878, 0.0170853, 0.0171687, 0.0172343, 0.0172851, 0.0173259", \
+            "0.0166212, 0.0169415, 0.0170448, 0.0171401, 0.0172206, 0.0172844, 0.017335", \
+            "0.0173197, 0.0174522, 0.0175463, 0.017644, 0.0177364, 0.0178128, 0.0178747", \
             "0.0192459, 0.0190658, 0.0191244, 0.0192005, 0.0192855, 0.0193697, 0.0194413", \
-            "0.0233079, 0.0225941, 0.0225873, 0.0226188, 0.0171634, 0.01724, 0.0173115" \
+            "0.0233079, 0.0225941, 0.0225873, 0.0226188, 0.0226749, 0.0227376, 0.022811" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "D&!GATE";
+        fall_power (sg13g2_dlhrq_1_energy) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.017141, 0.0176967, 0.017755, 0.0177962, 0.0178245, 0.0178445, 0.0178597", \
+            "0.0167157, 0.0172104, 0.0172933, 0.0173604, 0.0174071, 0.017439, 0.0174614", \
+            "0.0165541, 0.0169841, 0.0170803, 0.0171611, 0.0172216, 0.0172645, 0.0172938", \
+            "0.0166196, 0.0169377, 0.0170395, 0.0171327, 0.0172083, 0.0172643, 0.0173038", \
+            "0.017318, 0.0174475, 0.0175408, 0.0176367, 0.0177246, 0.0177936, 0.0178448", \
+            "0.0192427, 0.0190601, 0.0191178, 0.0191926, 0.0192745, 0.0193519, 0.0194138", \
+            "0.0233019, 0.0225854, 0.0225776, 0.0226075, 0.0226617, 0.0227219, 0.022787" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "D&GATE";
+        fall_power (sg13g2_dlhrq_1_energy) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00958497, 0.0101356, 0.0101968, 0.0102423, 0.0102767, 0.0103041, 0.0103272", \
+            "0.00936098, 0.00984152, 0.00992744, 0.00999578, 0.0100484, 0.0100874, 0.0101176", \
+            "0.00941282, 0.00983146, 0.00992844, 0.0100091, 0.0100759, 0.010126, 0.0101634", \
+            "0.00973874, 0.0100482, 0.0101497, 0.0102424, 0.0103206, 0.0103853, 0.010433", \
+            "0.0106619, 0.0108018, 0.0108958, 0.0109914, 0.0110792, 0.0111539, 0.0112152", \
+            "0.0128321, 0.0127151, 0.0127839, 0.0128693, 0.0129571, 0.0130376, 0.013109", \
+            "0.0175387, 0.0170233, 0.0170402, 0.0170913, 0.0171634, 0.01724, 0.0173115" \
           );
         }
         rise_power (sg13g2_dlhrq_1_energy) {
@@ -541,20 +576,6 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           );
         }
       }
-      internal_power () {
-        rise_power (sg13g2_dlhrq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.00270722, 0.00250989, 0.0025753, 0.00284954, 0.0035718, 0.00524893, 0.0089231" \
-          );
-        }
-        fall_power (sg13g2_dlhrq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.00656627, 0.00642549, 0.00650831, 0.00679953, 0.00753173, 0.00922507, 0.0129225" \
-          );
-        }
-      }
     }
     pin (GATE) {
       direction : input;
@@ -633,20 +654,6 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
             "0.0090135, 0.00879692, 0.00888411, 0.00922547, 0.0101284, 0.0122216, 0.016825" \
-          );
-        }
-      }
-      internal_power () {
-        rise_power (sg13g2_dlhrq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.00628544, 0.00595748, 0.00600293, 0.00630855, 0.00719489, 0.00931258, 0.0140044" \
-          );
-        }
-        fall_power (sg13g2_dlhrq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.0102576, 0.0100059, 0.0100791, 0.0104161, 0.0113312, 0.0134666, 0.0181663" \
           );
         }
       }
@@ -756,20 +763,6 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
             "0.00208186, 0.00205913, 0.00205892, 0.00205743, 0.00205646, 0.00205595, 0.00205565" \
-          );
-        }
-      }
-      internal_power () {
-        rise_power (sg13g2_dlhrq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "-0.00205505, -0.00205549, -0.00205502, -0.00205457, -0.00205496, -0.00205503, -0.00205512" \
-          );
-        }
-        fall_power (sg13g2_dlhrq_1_passive) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( \
-            "0.00208349, 0.0020593, 0.00205894, 0.00205744, 0.00205643, 0.00205593, 0.0020556" \
           );
         }
       }
