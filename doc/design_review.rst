@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the review of the plan, made before any code, followed by the four cases of a second review of the plan that held against it. Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
+These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, and the findings made after the first cells landed (R11 again, R12 to R14) and in the review of the changed plan (R15 to R19). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
 
 .. list-table::
    :header-rows: 1
@@ -71,3 +71,19 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - medium
      - The proof uses a test ensemble with time constants near the transient's length and fails unless every stressed transistor it compares has at least 1 mV of final shift. Not built.
      - ``plan:proof:per-time-step``
+   * - R11, second look. A swap of the rise_power and fall_power labels passed the power check, because the two internal energies at 300 fF differ by only 3.6 % (dfrbpq_1) and 4.4 % (dlhrq_1) against its 5 %.
+     - medium
+     - The energy bound is 1.5 %, from the measured agreement of the two simulations (0.17 to 0.82 % on all four energies), so the swap fails both edges of both cells. The check also compares the first ``when`` group of the clear arc.
+     - PowerCompare.LabelSwapOfTheFirstCellsIsRefused, PowerCompare.JustInsideAndJustPastTheBoundAboveAndBelow; planted fault tests/faults/energy_labels_swapped.patch, caught by ``make fault-powercheck``
+   * - R12. An output arc's energy followed the slowest side state, so RESET_B to Q's fall_power of dfrbpq_1 jumped between states whose delays differ by a fraction of a picosecond and whose energies differ by about 10 % (11.4 % between neighbours that agreed within 1 %).
+     - medium
+     - Each side state keeps its own energy, and where an output's arcs from one related pin have several side states, internal_power is written per state under ``when``. The delay still follows the slowest state.
+     - SideStates.EachStateKeepsItsOwnEnergy, SideStates.DelayFollowsTheSlowestStateAtEachPoint, OutputPower.TwoStatesGiveTwoWhenTablesWithTheirOwnValues, EnergySteps.CommittedLibrariesHaveNoStepsPastThreePercent (largest step now 2.3 %); ``forecastlib powercheck`` (clear arc ``when`` group)
+   * - R14. The specification's error histograms per arc class against the kit's tables were neither reported nor listed.
+     - low
+     - ``forecastlib kiterrors`` reads signoff's comparison file and prints count, median, 90th percentile, worst and 5 % bins per cell and arc class. It judges nothing.
+     - KitErrorsSummary and KitErrorsFailure suites; printed by ``make signoff`` in CI; doc/kit_errors.txt
+   * - R19. OpenSTA's report_power adds an internal_power group without ``when`` on top of the ``when`` groups, so the input pins' mean groups made a clock-only dfrbpq_1 draw 3.99 µW where its tables give 2.0 µW.
+     - medium
+     - No group without ``when`` is written beside ``when`` groups, on inputs or outputs. Report_power then agrees with an ngspice run of the same stimulus within 0.06 % (dfrbpq_1) and 0.01 % (dlhrq_1).
+     - ``forecastlib powercheck`` (report_power at 100 MHz against ngspice, 10 %), PowerSta.WhenGroupsAloneGiveTheHeldStatesEnergy, OutputPower.GroupWithoutWhenBesideWhenGroupsIsRefused

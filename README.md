@@ -24,7 +24,7 @@ The project needs the `signoff` command. `make check` characterises the CI sampl
 |---|---|
 | `forecastlib char --kit K --corner C --cells A,B --out DIR` | one Liberty file per cell, and a run report in build/reports |
 | `forecastlib offgrid --kit K --corner C --cells A,B --lib DIR` | simulates fixed points between the index values of every delay, slew, constraint and pulse-width table and reports the worst error per arc class; fails above 5 % or 2 ps |
-| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR` | compares rise_power and fall_power at 300 fF and one leakage state with a hand calculation from a separate batch ngspice run; fails above 5 % |
+| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR` | compares the clock arc's rise_power and fall_power and one `when` group of the clear arc at 300 fF with a hand calculation from separate batch ngspice runs (1.5 %), one leakage state likewise (5 %), and OpenSTA's report_power with the clock at 100 MHz with an ngspice run of the same stimulus (10 %) |
 | `forecastlib kiterrors CSV` | reads the sign-off tool's comparison of our tables with the kit's (build/signoff/fresh/models/reference.tt.csv) and prints, per cell and arc class, the count, median, 90th percentile and worst percent error, the median difference in ps and a histogram; judges nothing |
 | `forecastlib bench --kit K --corner C --cells A,B` | seconds per run with `alter` on a loaded circuit, with a `reset` before each point and with a new circuit per point, beside a characterisation report's run counts |
 

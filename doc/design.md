@@ -193,27 +193,39 @@ Each written table carries its own index_1 and index_2, under one template per k
 
 ### Power check
 
-`forecastlib powercheck` checks energy and leakage without libngspice or our measurement code. It writes a separate deck and runs it with batch ngspice. The deck clocks the cell through a rising and then a falling output edge at the first index slew (18.6 ps) and 300 fF, and integrates the supply current with `.meas tran ... integ` over a 15 ns window from 10 ps before each clock ramp. The hand value is the charge times VDD, less the leakage energy (VDD times the supply current at the window's start times 15 ns), less the load's C·V² for the rise. A second deck takes an operating point in a state with the reset asserted, named by one of the library's leakage_power groups. rise_power and fall_power of the clock arc and that leakage must each be within 5 %. The load's C·V² alone is about 430 fJ at 300 fF, so energy measured with that term on the wrong edge cannot pass. A swap of the two tables' labels can: at 300 fF the rise and fall internal energies of these cells lie within 5 % of each other (dfrbpq_1 21.6 and 22.4 fJ, dlhrq_1 18.1 and 18.9 fJ), so such a swap moves neither by more than the check allows; it is listed in signoff/pending (`miss:powercheck:label-swap`).
+`forecastlib powercheck` checks energy and leakage without libngspice or our measurement code. It writes separate decks and runs them with batch ngspice, and it runs OpenSTA. Every figure is at the first index slew (18.6 ps).
+
+| Figure | Stimulus | Hand value | Bound |
+|---|---|---|---|
+| rise_power and fall_power of the clock arc, 300 fF | the cell clocked through a rising and then a falling output edge | supply charge over a 15 ns window from 10 ps before the clock ramp, times VDD, less VDD times the current at the window's start over the window, less the load's C·V² for the rise | 1.5 % |
+| the first `when` group of the clear arc, 300 fF | the cell settled into that side state with the output set, 14 ns of quiet for the output's tail, then the clear asserted | as above | 1.5 % |
+| one leakage state with the clear asserted | an operating point | VDD times the supply current and the currents of the inputs held high | 5 % |
+| OpenSTA's report_power, internal | the clock at 100 MHz for 20 cycles after 2, the data at the output's low level and the clear inactive, 1 fF on the output | mean supply power over the 20 cycles, less the mean of the supply currents settled in each clock phase times VDD | 10 % |
+
+For report_power the check writes a one-instance Verilog netlist and a Tcl script that creates the clock, sets its transition to the same slew and gives each held input `set_power_activity -activity 0` with its level as the duty. It reads the internal column of the Total row. A group without `when` added on top of the `when` groups doubles the clock pin's energy, and the 10 % bound sees a factor of 1.5 either way (PowerSta.WhenGroupsAloneGiveTheHeldStatesEnergy shows both structures on a made-up flip-flop). Report_power agreed with ngspice within 0.06 % on dfrbpq_1 (1.973 µW against 1.972 µW) and 0.01 % on dlhrq_1 (1.451 µW) in the power check of 2026-12-21 on the committed libraries. On the first dfrbpq_1 library, which had a mean group beside the `when` groups of each input, OpenSTA gave 3.99 µW for the same stimulus.
+
+The energy bound is 1.5 % because the two runs agreed within 0.17 to 0.82 % on all four clock-arc energies of the first cells (CI run of 2026-12-20, and again on 2026-12-21), while rise and fall differ by 3.1 to 4.4 % there (dfrbpq_1 21.6 and 22.4 fJ, dlhrq_1 18.1 and 18.9 fJ). A swap of the two labels therefore fails both figures of both cells (PowerCompare.LabelSwapOfTheFirstCellsIsRefused), and it is planted as the fault energy_labels_swapped. The load's C·V² alone is about 430 fJ at 300 fF, so energy with that term on the wrong edge fails too (fault load_energy_on_wrong_edge). The clear check names a state, so a `when` group holding another state's energy, some 10 % away, fails it.
 
 ### Sign-off
 
 signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dfrbpq_1.lib, which CI builds just before, and the committed lib/fresh/tt/sg13g2_dlhrq_1.lib. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed library of dfrbpq_1 to the one just built.
 
-Three planted faults, each a patch in tests/faults/, are listed as [[fault]] entries:
+Four planted faults, each a patch in tests/faults/, are listed as [[fault]] entries:
 
 | Fault | Planted in | Caught by |
 |---|---|---|
 | load_energy_on_wrong_edge | the load's C·V² comes off the falling edge's energy instead of the rising one's | the MeasureEnergy and MeasureEdge unit tests |
 | runt_passes | the steady rule looks only at its window's end | the TrialSteady unit tests |
 | truncated_run_counts | a transient that stopped early counts as complete | the SpiceValidity unit tests |
+| energy_labels_swapped | the library writer swaps rise_power and fall_power of the output energy that is not split by side state | `make fault-powercheck`: the fault tree rewrites the sample's library from the result cache that `make check` filled, in a few seconds, and `forecastlib powercheck` fails on it |
 
-signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test`, builds a fresh tree in build/fault, because a copied CMake tree still names the folder it was configured in, and the tests that catch the fault. ccache keys the compiler calls on paths relative to the copy's root and keeps its store outside the project, so a copy recompiles only the patched file; the test sources get the project folders from one generated file for the same reason.
+signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test` or `make fault-powercheck`, builds a fresh tree in build/fault, because a copied CMake tree still names the folder it was configured in, and the tests that catch the fault. ccache keys the compiler calls on paths relative to the copy's root and keeps its store outside the project, so a copy recompiles only the patched file; the test sources get the project folders from one generated file for the same reason.
 
 The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules, bisection, refinement and the arcs of both cells. Their inputs are in tests/cases/.
 
 ### Kit table report
 
-`forecastlib kiterrors CSV` reads the file that signoff's reference check leaves at build/signoff/fresh/models/reference.tt.csv, one row per compared table entry, and prints how far our tables lie from the kit's. Entries are grouped per cell into delay and slew classes for each arc and timing type, and into setup, hold, recovery, removal and min_pulse_width classes over all arcs of the cell. Each class gets its count, the median, 90th percentile and worst of the absolute percent error, the worst with its sign, the median absolute difference in ps and a histogram of the absolute percent error in 5 % bins. Percentiles are taken by the nearest-rank method. Constraint entries near zero give very large percentages, so for those classes the ps figure says more. The report judges nothing, since signoff holds the limit on the median, and it exits 0 once it has printed. A missing file, a wrong header, a row it cannot parse, a kit value of 0 or a file without rows stops it with exit status 1 and a one-line message that names the file, and the line where there is one.
+`forecastlib kiterrors CSV` reads the file that signoff's reference check leaves at build/signoff/fresh/models/reference.tt.csv, one row per compared table entry, and prints how far our tables lie from the kit's. Entries are grouped per cell into delay and slew classes for each arc and timing type, and into setup, hold, recovery, removal and min_pulse_width classes over all arcs of the cell. Each class gets its count, the median, 90th percentile and worst of the absolute percent error, the worst with its sign, the median absolute difference in ps and a histogram of the absolute percent error in 5 % bins. Percentiles are taken by the nearest-rank method. Constraint entries near zero give very large percentages, so for those classes the ps figure says more. The report judges nothing, since signoff holds the limit on the median, and it exits 0 once it has printed. `make signoff` prints it after signoff's verdict, whatever that is, and doc/kit_errors.txt keeps the report of one run. A missing file, a wrong header, a row it cannot parse, a kit value of 0 or a file without rows stops it with exit status 1 and a one-line message that names the file, and the line where there is one.
 
 ## Budgets
 
