@@ -2,8 +2,8 @@
 KIT     ?= ihp-sg13g2
 CORNER  ?= tt
 CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
-# the cells CI characterises afresh; the others are judged from their committed libraries
-SAMPLE  ?= sg13g2_dfrbpq_1
+# the cells CI characterises afresh; any others are judged from their committed libraries
+SAMPLE  ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
 JOBS    ?= $(shell nproc)
 BUILD   ?= build
 PACKAGES = cmake g++ make ccache patch libgtest-dev libgmock-dev libeigen3-dev libcli11-dev \

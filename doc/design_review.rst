@@ -87,3 +87,19 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - medium
      - No group without ``when`` is written beside ``when`` groups, on inputs or outputs. Report_power then agrees with an ngspice run of the same stimulus within 0.06 % (dfrbpq_1) and 0.01 % (dlhrq_1).
      - ``forecastlib powercheck`` (report_power at 100 MHz against ngspice, 10 %), PowerSta.WhenGroupsAloneGiveTheHeldStatesEnergy, OutputPower.GroupWithoutWhenBesideWhenGroupsIsRefused
+   * - R13. Constraint and pulse searches cost about 8 transients each (15 per hold value), twice the plan's budget, so CI held only one cell fresh.
+     - medium
+     - The first bracket is centred on a guess from the series' refined neighbours (log-linear plus a quadratic along the axis that bends most) and is 0.5 ps wide where that guess exists; inside the bracket ITP places trials on the margins. Runs per search fell to 4.3 to 7.9 by kind and cell (from 7.5 to 10.9), and all runs of both cells from 29,441 to 21,118.
+     - GridFirstGuess suite, SearchMargins suite; per-table and per-kind counts in the run report (Search in doc/design.md)
+   * - R15. False position on a step-like hold margin keeps landing on the flat side and needs more runs than halving.
+     - medium
+     - ITP with no slack over halving: it interpolates where the margin allows and falls back to the midpoint otherwise, so no search needs more trials than halving the same bracket.
+     - SearchMargins.NeverMoreThanHalvingOverManyBrackets (smooth, step-like and clipped margins over brackets of 0.3 to 200 ps), SearchMargins.EveryShapeEndsWithAPassAndAFailWithinTheTolerance
+   * - R16. A failing edge-rule trial whose output is clipped or reverts has nearly the passing trial's pushout, so a margin of pushout alone keeps its sign.
+     - medium
+     - The edge rule's margin is the smallest of the old-rail, pushout and new-rail slacks, and is negative on every fail; brackets are kept by outcome.
+     - TrialMargin.EveryFailingEdgeTrialHasANegativeMargin, TrialMargin.ClippedOutputWithANormalDelayIsNegativeThoughItsPushoutSlackIsNot, SearchMargins.MarginOfTheWrongSignDoesNotMoveTheBracket
+   * - R17. Fresh and aged dfrbpq_1 with the brief's faults would come to about 50 minutes of CI on two cores.
+     - medium
+     - The CI budget is built from measured figures (Budgets in doc/design.md); both first cells are now the fresh sample, the latch, at about 40 % of the flip-flop's cost, is the planned aged sample, and each planted fault runs the cheapest test that sees it.
+     - the CI wall time that .ci/run prints; Budgets in doc/design.md

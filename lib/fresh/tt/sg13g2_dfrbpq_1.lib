@@ -328,13 +328,13 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         rise_constraint (sg13g2_dfrbpq_1_pulse) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.0849609, 0.114521, 0.150832, 0.206953, 0.28582, 0.368297, 0.430898, 0.580195" \
+            "0.085, 0.114694, 0.150907, 0.206979, 0.285756, 0.368252, 0.430787, 0.580188" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_pulse) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.133008, 0.137338, 0.161918, 0.203203, 0.258398, 0.353789, 0.441445" \
+            "0.133015, 0.137242, 0.161761, 0.203356, 0.258515, 0.353765, 0.441515" \
           );
         }
       }
@@ -413,33 +413,32 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.120312, 0.0958848, 0.082707, 0.0668516, 0.0460156, 0.0230703, 0.005, -0.00760938, -0.0187188, -0.0371875", \
-            "0.167814, 0.143549, 0.130159, 0.113504, 0.0920059, 0.0686445, 0.0501582, 0.0373291, 0.0261875, 0.00699805", \
-            "0.211941, 0.187558, 0.173299, 0.155281, 0.131996, 0.107469, 0.0885664, 0.0753301, 0.0639687, 0.0444336", \
-            "0.249318, 0.224628, 0.209313, 0.189746, 0.164861, 0.139168, 0.119475, 0.105972, 0.0943437, 0.0747441", \
-            "0.281445, 0.256074, 0.240078, 0.219336, 0.192852, 0.165992, 0.145508, 0.131738, 0.119844, 0.0998047", \
-            "0.35843, 0.331734, 0.314039, 0.290461, 0.260367, 0.230402, 0.208125, 0.193043, 0.180305, 0.159422", \
-            "0.418164, 0.390426, 0.371687, 0.346211, 0.313633, 0.281312, 0.257617, 0.241598, 0.228203, 0.206289", \
-            "0.560156, 0.530432, 0.509332, 0.480258, 0.442734, 0.40568, 0.37875, 0.360984, 0.345844, 0.321562" \
+            "0.120166, 0.0958255, 0.082666, 0.0668529, 0.0459157, 0.0231709, 0.00497135, -0.00756773, -0.0185618, -0.0372787", \
+            "0.167892, 0.143584, 0.130235, 0.113587, 0.0920284, 0.0686711, 0.0501845, 0.0373395, 0.0261139, 0.00720664", \
+            "0.211802, 0.187771, 0.173408, 0.155423, 0.132101, 0.107591, 0.0885901, 0.0754544, 0.06401, 0.0446513", \
+            "0.281317, 0.256219, 0.240087, 0.219294, 0.192894, 0.165829, 0.145644, 0.131605, 0.119926, 0.0998937", \
+            "0.358395, 0.331774, 0.314047, 0.29036, 0.260368, 0.230545, 0.208301, 0.193144, 0.180321, 0.159291", \
+            "0.418004, 0.39063, 0.371722, 0.34617, 0.313574, 0.281533, 0.257653, 0.241765, 0.228351, 0.206403", \
+            "0.560114, 0.530289, 0.509337, 0.480344, 0.442662, 0.40563, 0.378912, 0.360843, 0.345794, 0.321534" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_constraint) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.116406, 0.0878125, 0.0655937, 0.0339063, 0.0100938, -0.00921875, -0.0336758, -0.0543828, -0.0724648, -0.0886719, -0.112637, -0.133602, -0.152316, -0.169531", \
-            "0.169281, 0.140614, 0.118697, 0.0870508, 0.0631387, 0.0433516, 0.018751, -0.00228711, -0.0206064, -0.0368633, -0.0610332, -0.0822031, -0.101123, -0.118543", \
-            "0.217281, 0.189291, 0.167301, 0.135695, 0.111496, 0.0914219, 0.0663027, 0.0449336, 0.026377, 0.00969531, -0.0146797, -0.0360547, -0.0553672, -0.0728047", \
-            "0.258906, 0.231288, 0.20967, 0.178246, 0.154088, 0.133867, 0.108651, 0.0871855, 0.0683447, 0.0515664, 0.0269395, 0.0053125, -0.0141582, -0.0319414", \
-            "0.294531, 0.267098, 0.245664, 0.214422, 0.190305, 0.170312, 0.144813, 0.123438, 0.1045, 0.0878125, 0.0629336, 0.0410547, 0.0214258, 0.00367187", \
-            "0.340215, 0.313032, 0.291849, 0.26092, 0.237022, 0.21725, 0.191853, 0.170393, 0.151651, 0.134785, 0.109845, 0.0879043, 0.068167, 0.0501172", \
-            "0.379898, 0.352778, 0.331658, 0.301043, 0.277553, 0.257812, 0.232705, 0.211348, 0.192615, 0.175758, 0.150756, 0.128754, 0.109096, 0.0909375", \
-            "0.447266, 0.420084, 0.398902, 0.368914, 0.345863, 0.326562, 0.302035, 0.280883, 0.262355, 0.245703, 0.220859, 0.199016, 0.179234, 0.161328", \
-            "0.53875, 0.510968, 0.489561, 0.45959, 0.4374, 0.41868, 0.395084, 0.374488, 0.356518, 0.340047, 0.315836, 0.29425, 0.274727, 0.256891", \
-            "0.615234, 0.586945, 0.564656, 0.534328, 0.512437, 0.494297, 0.471258, 0.451594, 0.433805, 0.417891, 0.394125, 0.372984, 0.353906, 0.336328" \
+            "0.11638, 0.0879394, 0.0656086, 0.033871, 0.00998202, -0.00937019, -0.0336182, -0.0542898, -0.0723825, -0.0886202, -0.112458, -0.133479, -0.152338, -0.169477", \
+            "0.169375, 0.140758, 0.118757, 0.0871411, 0.0632664, 0.0435198, 0.0186633, -0.0021992, -0.0205527, -0.0368834, -0.0608842, -0.0821112, -0.101187, -0.118448", \
+            "0.217368, 0.189213, 0.167516, 0.135815, 0.111551, 0.0916319, 0.0661819, 0.0448682, 0.0264304, 0.00983644, -0.0146721, -0.0361812, -0.0554084, -0.0728349", \
+            "0.258975, 0.231302, 0.209597, 0.178259, 0.154028, 0.133955, 0.10854, 0.0871928, 0.0684726, 0.051584, 0.0270037, 0.00530215, -0.0141321, -0.0319212", \
+            "0.29456, 0.267112, 0.245749, 0.214453, 0.190252, 0.17031, 0.144824, 0.123328, 0.104645, 0.0878102, 0.062961, 0.0410481, 0.0213911, 0.00352643", \
+            "0.340413, 0.313179, 0.291758, 0.260804, 0.237192, 0.217136, 0.191843, 0.170588, 0.1517, 0.13467, 0.109904, 0.0878005, 0.0680812, 0.0500448", \
+            "0.379976, 0.35293, 0.331716, 0.301077, 0.277453, 0.257871, 0.23285, 0.211461, 0.192707, 0.175818, 0.150707, 0.128948, 0.109149, 0.0911154", \
+            "0.44725, 0.420148, 0.398953, 0.368855, 0.345933, 0.3265, 0.302123, 0.281061, 0.262468, 0.245683, 0.220901, 0.198941, 0.179422, 0.161156", \
+            "0.538786, 0.51112, 0.489611, 0.459607, 0.437377, 0.418856, 0.395145, 0.374675, 0.356601, 0.340111, 0.315832, 0.294319, 0.274896, 0.256815", \
+            "0.61525, 0.586818, 0.564582, 0.534501, 0.512403, 0.49425, 0.471297, 0.451467, 0.433962, 0.418, 0.394178, 0.372956, 0.353778, 0.33625" \
           );
         }
       }
@@ -450,33 +449,33 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
           index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0490234, -0.0291484, -0.0190234, -0.00402344, 0.01325, 0.0271484, 0.0463437, 0.0625391", \
-            "-0.095502, -0.0749385, -0.064125, -0.0487793, -0.0312598, -0.0170215, 0.00254883, 0.0188379", \
-            "-0.113866, -0.094271, -0.0836758, -0.0683447, -0.0507021, -0.0364814, -0.0167236, -0.000387695", \
-            "-0.12923, -0.110604, -0.100227, -0.0849102, -0.0675195, -0.0533164, -0.0337461, -0.0173633", \
-            "-0.153959, -0.137737, -0.127891, -0.112791, -0.0954355, -0.0813613, -0.0620723, -0.0456895", \
-            "-0.173437, -0.159996, -0.151055, -0.136172, -0.118852, -0.104531, -0.0851484, -0.0691406", \
-            "-0.21527, -0.209932, -0.204219, -0.191105, -0.173891, -0.159676, -0.140105, -0.12391", \
-            "-0.244727, -0.245055, -0.243508, -0.232539, -0.21618, -0.20207, -0.182875, -0.16668", \
-            "-0.279387, -0.285838, -0.291727, -0.285504, -0.271594, -0.258059, -0.239145, -0.22323", \
-            "-0.304297, -0.314434, -0.32607, -0.326094, -0.31482, -0.302422, -0.284352, -0.268906" \
+            "-0.0489532, -0.0292238, -0.0191469, -0.00395319, 0.0131027, 0.0270652, 0.046565, 0.0625652", \
+            "-0.0954368, -0.0749295, -0.064103, -0.04877, -0.0313374, -0.0169987, 0.00248907, 0.0187922", \
+            "-0.113902, -0.0941337, -0.0835875, -0.0682956, -0.0506091, -0.0364737, -0.0167207, -0.000399827", \
+            "-0.129186, -0.110401, -0.100006, -0.0850273, -0.0675873, -0.0533175, -0.0337908, -0.0172464", \
+            "-0.153844, -0.137635, -0.127884, -0.112772, -0.0953258, -0.0814464, -0.0618664, -0.0456927", \
+            "-0.17323, -0.159987, -0.151063, -0.13623, -0.118836, -0.104732, -0.0851431, -0.0691264", \
+            "-0.215382, -0.209874, -0.204314, -0.190948, -0.173802, -0.15956, -0.140025, -0.124046", \
+            "-0.244754, -0.245095, -0.243434, -0.232662, -0.216074, -0.202235, -0.182704, -0.166571", \
+            "-0.279354, -0.285696, -0.291515, -0.285607, -0.271386, -0.258086, -0.239082, -0.223253", \
+            "-0.304439, -0.314314, -0.326067, -0.326138, -0.314445, -0.302452, -0.284209, -0.268862" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_constraint) {
           index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0228516, -0.00169922, 0.0149531, 0.0400078, 0.0590625, 0.0751172, 0.0954961, 0.112875, 0.128379, 0.142383, 0.163453, 0.182273, 0.215039", \
-            "-0.0747402, -0.053311, -0.0363818, -0.0111484, 0.00799121, 0.0241309, 0.0445156, 0.0620879, 0.0776914, 0.0917949, 0.113249, 0.132266, 0.165611", \
-            "-0.0956221, -0.0751326, -0.0585806, -0.0337266, -0.0147319, 0.0014502, 0.0219316, 0.0395068, 0.0551602, 0.069501, 0.0909595, 0.110074, 0.14371", \
-            "-0.113129, -0.0937666, -0.0777793, -0.0533047, -0.0344551, -0.0186055, 0.00159766, 0.0191758, 0.0348789, 0.049082, 0.0705449, 0.0897578, 0.123684", \
-            "-0.141205, -0.124449, -0.109942, -0.0867422, -0.068417, -0.0529043, -0.0330234, -0.0155801, -1.17188e-05, 0.0140566, 0.0354814, 0.0546562, 0.0885059", \
-            "-0.163281, -0.149412, -0.136293, -0.114555, -0.0971289, -0.0819531, -0.062582, -0.0454609, -0.0300273, -0.0160938, 0.00529297, 0.0244297, 0.0582031", \
-            "-0.189752, -0.179924, -0.169347, -0.149879, -0.133646, -0.119475, -0.100552, -0.0840664, -0.0691279, -0.0553145, -0.0342705, -0.0152891, 0.0182676", \
-            "-0.211348, -0.205093, -0.196963, -0.179953, -0.164725, -0.151371, -0.133459, -0.117422, -0.102791, -0.0892852, -0.0687715, -0.0501328, -0.016793", \
-            "-0.246289, -0.245727, -0.242164, -0.229414, -0.216852, -0.205039, -0.189055, -0.174195, -0.160461, -0.147852, -0.12793, -0.109883, -0.0775391", \
-            "-0.291016, -0.297062, -0.300109, -0.294203, -0.285391, -0.276203, -0.262967, -0.25048, -0.238275, -0.22682, -0.208791, -0.191887, -0.161078", \
-            "-0.326367, -0.337102, -0.345586, -0.346055, -0.340711, -0.333867, -0.323379, -0.312516, -0.302215, -0.291914, -0.27559, -0.260016, -0.230742" \
+            "-0.0229001, -0.00180079, 0.0150107, 0.0399767, 0.0592006, 0.0750999, 0.0954571, 0.112997, 0.128521, 0.142308, 0.163435, 0.182313, 0.215058", \
+            "-0.0747189, -0.0534595, -0.0364102, -0.0110706, 0.00817727, 0.024084, 0.0445573, 0.0621342, 0.0776503, 0.0920184, 0.113157, 0.132245, 0.165489", \
+            "-0.0956251, -0.0750752, -0.0585264, -0.0337765, -0.014552, 0.00153218, 0.021779, 0.0394593, 0.0553528, 0.0695237, 0.0908098, 0.110049, 0.143774", \
+            "-0.113015, -0.0937051, -0.0777317, -0.0532791, -0.0345571, -0.0185473, 0.00177362, 0.0191779, 0.0348536, 0.0491937, 0.0705329, 0.0898281, 0.123683", \
+            "-0.141182, -0.124502, -0.109902, -0.0866837, -0.0684032, -0.0528057, -0.0330265, -0.0155385, 9.28201e-05, 0.0141378, 0.0354719, 0.0547647, 0.0884738", \
+            "-0.163308, -0.149428, -0.136317, -0.114492, -0.0970612, -0.0821349, -0.0625787, -0.0453676, -0.029904, -0.0160919, 0.00531676, 0.0242872, 0.0581581", \
+            "-0.189654, -0.179899, -0.169356, -0.149971, -0.133624, -0.119241, -0.100453, -0.0839119, -0.0689784, -0.0553095, -0.0341252, -0.0151599, 0.0182869", \
+            "-0.211376, -0.204981, -0.197094, -0.179997, -0.164716, -0.151316, -0.133355, -0.117503, -0.102703, -0.0894002, -0.0686276, -0.0501058, -0.0168115", \
+            "-0.24629, -0.245573, -0.242148, -0.229404, -0.216755, -0.20507, -0.188785, -0.17418, -0.160436, -0.147877, -0.128036, -0.109866, -0.0776027", \
+            "-0.290862, -0.297145, -0.299913, -0.294205, -0.285499, -0.276208, -0.263009, -0.250481, -0.238194, -0.226826, -0.20863, -0.191671, -0.161073", \
+            "-0.326438, -0.337202, -0.345435, -0.346123, -0.340666, -0.333973, -0.323258, -0.312444, -0.302321, -0.292127, -0.275611, -0.259806, -0.230627" \
           );
         }
       }
@@ -585,15 +584,15 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         timing_type : recovery_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.128906, 0.10466, 0.0916641, 0.0757969, 0.0553125, 0.0323672, 0.0142969, -0.00953906, -0.028125", \
-            "0.173607, 0.149303, 0.136248, 0.120076, 0.0987949, 0.07575, 0.0574863, 0.0337559, 0.0147129", \
-            "0.214559, 0.190383, 0.176707, 0.15948, 0.137402, 0.113883, 0.0954258, 0.0714258, 0.0523008", \
-            "0.281836, 0.257074, 0.242062, 0.222914, 0.198867, 0.173836, 0.154805, 0.130266, 0.110977", \
-            "0.360176, 0.334749, 0.318322, 0.297187, 0.270574, 0.243879, 0.223559, 0.197836, 0.177738", \
-            "0.425391, 0.39958, 0.382395, 0.359648, 0.331406, 0.303234, 0.282187, 0.255094, 0.234375", \
-            "0.6, 0.572918, 0.554461, 0.529172, 0.497344, 0.466313, 0.443906, 0.414867, 0.392578" \
+            "0.129, 0.104732, 0.0916638, 0.0759922, 0.05525, 0.0323589, 0.0141088, 0.00155549, -0.00944016, -0.0281412", \
+            "0.173742, 0.149263, 0.136196, 0.120082, 0.0989188, 0.0757639, 0.0575738, 0.0449359, 0.0336752, 0.0149092", \
+            "0.214714, 0.190408, 0.176784, 0.159655, 0.137593, 0.113965, 0.0955325, 0.0826455, 0.0713782, 0.0522508", \
+            "0.281829, 0.257039, 0.241983, 0.222982, 0.19873, 0.173978, 0.15473, 0.141629, 0.130232, 0.11098", \
+            "0.360321, 0.334717, 0.318318, 0.297185, 0.270698, 0.243971, 0.22372, 0.209728, 0.197764, 0.17782", \
+            "0.425415, 0.399517, 0.382449, 0.359729, 0.331456, 0.303191, 0.282118, 0.267724, 0.255274, 0.234368", \
+            "0.6, 0.572889, 0.554528, 0.529365, 0.497248, 0.466432, 0.443708, 0.428274, 0.414969, 0.392708" \
           );
         }
       }
@@ -601,16 +600,17 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0994141, -0.0818301, -0.0717461, -0.0583281, -0.0401172, -0.0203594, -0.00472656, 0.01625, 0.0334766", \
-            "-0.144113, -0.126374, -0.116135, -0.102219, -0.083668, -0.0636406, -0.0479258, -0.0268262, -0.00957031", \
-            "-0.184688, -0.166137, -0.155461, -0.140859, -0.121594, -0.101297, -0.0855, -0.0642773, -0.0469922", \
-            "-0.247461, -0.227943, -0.216301, -0.200516, -0.180195, -0.159359, -0.143398, -0.122305, -0.104961", \
-            "-0.319648, -0.299431, -0.286713, -0.269809, -0.248094, -0.22618, -0.209516, -0.187883, -0.170375", \
-            "-0.378711, -0.358168, -0.345125, -0.327664, -0.305117, -0.2825, -0.265508, -0.243336, -0.225664", \
-            "-0.534375, -0.513826, -0.500402, -0.482555, -0.459609, -0.436523, -0.419063, -0.396656, -0.37875" \
+            "-0.0994135, -0.081726, -0.0717733, -0.0583836, -0.0401166, -0.020287, -0.00472598, 0.00651935, 0.0161711, 0.0334771", \
+            "-0.122239, -0.104614, -0.0944882, -0.0808454, -0.0625619, -0.0427977, -0.0270921, -0.0158634, -0.00608048, 0.01116", \
+            "-0.144026, -0.126256, -0.116048, -0.102237, -0.0837386, -0.0637036, -0.0479276, -0.0366738, -0.0267969, -0.00939284", \
+            "-0.184677, -0.166082, -0.155338, -0.140798, -0.121433, -0.101408, -0.0855458, -0.0742443, -0.0642365, -0.0470289", \
+            "-0.24746, -0.227916, -0.216287, -0.200446, -0.180195, -0.159361, -0.143398, -0.132247, -0.122275, -0.10496", \
+            "-0.319613, -0.299327, -0.2867, -0.269803, -0.248101, -0.226048, -0.209629, -0.198052, -0.187866, -0.170229", \
+            "-0.37871, -0.358197, -0.34517, -0.327636, -0.305117, -0.282441, -0.265507, -0.25361, -0.243234, -0.225663", \
+            "-0.534375, -0.513654, -0.500173, -0.482399, -0.459609, -0.436319, -0.419063, -0.407215, -0.396739, -0.37875" \
           );
         }
       }
@@ -620,7 +620,7 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         fall_constraint (sg13g2_dfrbpq_1_pulse) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.110156, 0.223547, 0.314812, 0.435469, 0.556359, 0.645, 0.857344" \
+            "0.110115, 0.223568, 0.314799, 0.435367, 0.556493, 0.644891, 0.857152" \
           );
         }
       }

@@ -446,31 +446,32 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0996094, 0.0853477, 0.0819609, 0.0815625, 0.0897656, 0.131719, 0.210234", \
-            "0.124563, 0.110376, 0.106688, 0.105969, 0.112124, 0.147614, 0.217024", \
-            "0.143518, 0.129216, 0.125415, 0.124, 0.128482, 0.159385, 0.221939", \
-            "0.171301, 0.15696, 0.152369, 0.149937, 0.152199, 0.176926, 0.23027", \
-            "0.210742, 0.196182, 0.190621, 0.186625, 0.186133, 0.203008, 0.24543", \
-            "0.288086, 0.272641, 0.265445, 0.258555, 0.253398, 0.258086, 0.283164", \
-            "0.372656, 0.355816, 0.347227, 0.337922, 0.329063, 0.323438, 0.335156" \
+            "0.0994491, 0.085324, 0.0819488, 0.0815978, 0.0897608, 0.131434, 0.210175", \
+            "0.124718, 0.110393, 0.106909, 0.10593, 0.11222, 0.147787, 0.217159", \
+            "0.143719, 0.129389, 0.125396, 0.124021, 0.128476, 0.159374, 0.221988", \
+            "0.171451, 0.156924, 0.152312, 0.149909, 0.152136, 0.176934, 0.230136", \
+            "0.21075, 0.196018, 0.1907, 0.186623, 0.185957, 0.202932, 0.245268", \
+            "0.288085, 0.272581, 0.265573, 0.25875, 0.253335, 0.257887, 0.283084", \
+            "0.372728, 0.355987, 0.347375, 0.338068, 0.329228, 0.323478, 0.335128" \
           );
         }
         fall_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.0548828, 0.0286797, 0.00622656, -0.0115391, -0.0259297, -0.0381641, -0.0488984, -0.0669922, -0.0890938, -0.107445, -0.137773, -0.158867, -0.177336, -0.209023", \
-            "0.0790068, 0.0529634, 0.0302949, 0.0127358, -0.00163574, -0.0138628, -0.0244023, -0.0425752, -0.0648101, -0.0831074, -0.113608, -0.134764, -0.153481, -0.185573", \
-            "0.0975059, 0.0714346, 0.0487383, 0.0311982, 0.0166582, 0.00443848, -0.00628125, -0.0245332, -0.0467139, -0.0655195, -0.0961934, -0.11741, -0.136377, -0.168873", \
-            "0.123629, 0.0974082, 0.0745625, 0.0567793, 0.0423711, 0.0299785, 0.0190859, 0.000675781, -0.021959, -0.0408437, -0.0718633, -0.0935781, -0.112668, -0.145973", \
-            "0.143189, 0.116796, 0.0937773, 0.0758213, 0.0612402, 0.0488389, 0.0379375, 0.0191348, -0.00371973, -0.0228242, -0.0542832, -0.0762148, -0.0955215, -0.129072", \
-            "0.159375, 0.132527, 0.10943, 0.0913945, 0.0767344, 0.0641367, 0.0530391, 0.0342187, 0.010957, -0.00817969, -0.0400781, -0.0622266, -0.08175, -0.115547", \
-            "0.179332, 0.15219, 0.128985, 0.110843, 0.0958887, 0.0831606, 0.0721201, 0.0528516, 0.0294785, 0.00985547, -0.0224531, -0.0448066, -0.0645352, -0.0987422", \
-            "0.196289, 0.168853, 0.145166, 0.127104, 0.112043, 0.0991846, 0.0878262, 0.0684844, 0.044625, 0.0248906, -0.00782813, -0.0303867, -0.0503203, -0.0849375", \
-            "0.223828, 0.19585, 0.171996, 0.153393, 0.138164, 0.125092, 0.11352, 0.09375, 0.0694805, 0.0493359, 0.0161719, -0.00717188, -0.0275156, -0.0625781", \
-            "0.242682, 0.214558, 0.190185, 0.171436, 0.156062, 0.142658, 0.131128, 0.111068, 0.0865029, 0.065875, 0.0321191, 0.00874316, -0.0120078, -0.0476973", \
-            "0.25891, 0.230454, 0.205748, 0.186854, 0.171336, 0.157786, 0.146111, 0.125762, 0.1009, 0.0801641, 0.0458164, 0.0222207, 0.00125, -0.0346914", \
-            "0.285742, 0.25709, 0.231812, 0.212348, 0.196633, 0.18298, 0.170828, 0.150273, 0.12482, 0.103492, 0.0687109, 0.0443945, 0.0230781, -0.0135547" \
+            "0.0548723, 0.00614033, -0.0114772, -0.0258785, -0.0381856, -0.0488717, -0.0668777, -0.0891733, -0.107421, -0.137628, -0.158673, -0.177201, -0.208878", \
+            "0.0790042, 0.0302996, 0.0127343, -0.00162617, -0.0138124, -0.0243422, -0.0425323, -0.0645857, -0.0831015, -0.11362, -0.134806, -0.153272, -0.185461", \
+            "0.0975371, 0.0488074, 0.0310921, 0.0166737, 0.00446001, -0.00626283, -0.0245408, -0.0467491, -0.0654592, -0.0960368, -0.117333, -0.136291, -0.169057", \
+            "0.112013, 0.0629579, 0.0452598, 0.030763, 0.0185155, 0.00772834, -0.0107459, -0.0331437, -0.0519996, -0.082848, -0.104352, -0.123401, -0.156325", \
+            "0.123745, 0.0744672, 0.0569463, 0.042446, 0.0299405, 0.0190565, 0.000671553, -0.0218666, -0.0408477, -0.0719468, -0.0935354, -0.112733, -0.145877", \
+            "0.143349, 0.0937725, 0.0759198, 0.0613208, 0.0487216, 0.0380045, 0.0190892, -0.00365325, -0.0228422, -0.0543815, -0.0761205, -0.095523, -0.129143", \
+            "0.159207, 0.109429, 0.0915312, 0.0768198, 0.0642968, 0.0532231, 0.0342071, 0.0109654, -0.00818924, -0.0400429, -0.062163, -0.0817763, -0.115543", \
+            "0.179312, 0.129024, 0.110917, 0.0959793, 0.0831541, 0.0719484, 0.0529425, 0.0294674, 0.00975618, -0.0223371, -0.0448606, -0.0644571, -0.0987901", \
+            "0.196248, 0.145299, 0.12707, 0.11201, 0.0990717, 0.0877507, 0.0685198, 0.0447177, 0.0247943, -0.00767153, -0.0303758, -0.050463, -0.084971", \
+            "0.224, 0.171825, 0.153361, 0.138122, 0.125122, 0.113596, 0.09375, 0.0696453, 0.0493244, 0.016, -0.00713577, -0.027322, -0.06275", \
+            "0.242656, 0.190047, 0.171531, 0.156093, 0.142752, 0.131042, 0.111086, 0.0863383, 0.0658658, 0.0322324, 0.00883628, -0.011891, -0.047546", \
+            "0.259036, 0.205882, 0.186774, 0.171353, 0.157833, 0.14599, 0.125848, 0.10092, 0.0800464, 0.0460204, 0.0221263, 0.00141481, -0.0346676", \
+            "0.285731, 0.231833, 0.212411, 0.196478, 0.182971, 0.170963, 0.150231, 0.124937, 0.103634, 0.0687311, 0.0445562, 0.0231806, -0.0135189" \
           );
         }
       }
@@ -479,35 +480,36 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         timing_type : hold_falling;
         rise_constraint (sg13g2_dlhrq_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0902344, -0.0768398, -0.0720703, -0.0670313, -0.0588281, -0.0389062, -0.02625, -0.0154687", \
-            "-0.116021, -0.102448, -0.0976875, -0.0925723, -0.0844512, -0.064623, -0.051668, -0.0410566", \
-            "-0.135434, -0.121682, -0.116555, -0.111363, -0.103324, -0.0839648, -0.0710859, -0.0602695", \
-            "-0.163758, -0.149836, -0.144164, -0.138445, -0.13057, -0.111773, -0.0990469, -0.0881953", \
-            "-0.203906, -0.189457, -0.182883, -0.176109, -0.167813, -0.149766, -0.137344, -0.126797", \
-            "-0.247754, -0.232707, -0.22516, -0.217191, -0.208004, -0.190145, -0.178086, -0.167715", \
-            "-0.282227, -0.266676, -0.258625, -0.249648, -0.23957, -0.221523, -0.209641, -0.199258", \
-            "-0.367578, -0.350621, -0.341164, -0.330125, -0.317422, -0.297734, -0.286203, -0.276172" \
+            "-0.0902369, -0.0721239, -0.0669602, -0.0587369, -0.0389869, -0.0261419, -0.0154869", \
+            "-0.115848, -0.0976819, -0.0925064, -0.0845374, -0.0644857, -0.0517447, -0.0409628", \
+            "-0.135506, -0.116567, -0.11116, -0.1035, -0.0840306, -0.0709824, -0.0601561", \
+            "-0.163799, -0.144027, -0.138219, -0.130535, -0.111657, -0.0990434, -0.0881715", \
+            "-0.203815, -0.182882, -0.176053, -0.167815, -0.149815, -0.137481, -0.126565", \
+            "-0.247677, -0.2252, -0.217017, -0.207894, -0.190246, -0.178026, -0.167612", \
+            "-0.282337, -0.25858, -0.249525, -0.239542, -0.221542, -0.209689, -0.199298", \
+            "-0.367555, -0.341162, -0.329992, -0.317555, -0.297555, -0.286148, -0.276055" \
           );
         }
         fall_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0433594, -0.0185449, 0.00326953, 0.0203965, 0.0341484, 0.0565898, 0.0745312, 0.0967031, 0.1155, 0.146719, 0.168703, 0.188437, 0.222656", \
-            "-0.068624, -0.0436543, -0.0216846, -0.00468359, 0.00912988, 0.0315771, 0.0494307, 0.0716831, 0.090373, 0.121706, 0.143875, 0.163606, 0.197819", \
-            "-0.0878887, -0.0625762, -0.0406387, -0.0235762, -0.00951367, 0.0129395, 0.0310801, 0.0534131, 0.0723711, 0.103818, 0.125984, 0.145525, 0.180107", \
-            "-0.102653, -0.0771855, -0.0550928, -0.0377813, -0.0238447, -0.00101074, 0.017042, 0.0396431, 0.0584941, 0.0900557, 0.112312, 0.132132, 0.166521", \
-            "-0.114793, -0.0891699, -0.0669219, -0.0497363, -0.0355508, -0.0127109, 0.00562891, 0.028123, 0.0472422, 0.078918, 0.101266, 0.120988, 0.155559", \
-            "-0.13476, -0.108873, -0.0863613, -0.0690059, -0.0546504, -0.0316113, -0.0130723, 0.00967676, 0.0288633, 0.0609551, 0.0832031, 0.103201, 0.137947", \
-            "-0.150977, -0.124826, -0.102426, -0.0847129, -0.070375, -0.0471367, -0.0283984, -0.00520703, 0.0142344, 0.0463672, 0.0689844, 0.0889766, 0.123711", \
-            "-0.17141, -0.144904, -0.122147, -0.10436, -0.0895723, -0.0660908, -0.0471094, -0.0236807, -0.00418945, 0.0285117, 0.05129, 0.0714434, 0.1065", \
-            "-0.188469, -0.161606, -0.138494, -0.120632, -0.10577, -0.0820449, -0.0628203, -0.0391543, -0.0192383, 0.0136562, 0.0365957, 0.0569102, 0.0922891", \
-            "-0.216211, -0.188918, -0.165375, -0.14727, -0.132164, -0.107953, -0.0882422, -0.0641953, -0.0438984, -0.0104297, 0.0129258, 0.0336563, 0.0694922", \
-            "-0.235113, -0.207488, -0.183612, -0.165174, -0.150111, -0.125423, -0.105609, -0.0810937, -0.0605156, -0.0266719, -0.00291504, 0.0178418, 0.0541055", \
-            "-0.251391, -0.223526, -0.199412, -0.180735, -0.165434, -0.140455, -0.120352, -0.0955547, -0.0748828, -0.0406641, -0.0167402, 0.00455859, 0.0409687", \
-            "-0.27832, -0.250025, -0.22548, -0.206373, -0.190641, -0.165363, -0.144961, -0.119602, -0.0983672, -0.0633984, -0.0391875, -0.0176016, 0.0195703" \
+            "-0.04325, -0.0185709, 0.00329672, 0.0205094, 0.034174, 0.0564554, 0.0745915, 0.0968097, 0.115423, 0.131887, 0.146854, 0.168885, 0.188323, 0.222854", \
+            "-0.0686045, -0.0434252, -0.0217147, -0.00477401, 0.00912859, 0.0314813, 0.0493962, 0.0716529, 0.0904, 0.106858, 0.121848, 0.143885, 0.163503, 0.197806", \
+            "-0.0879041, -0.0625543, -0.0406746, -0.0235223, -0.00944666, 0.0130999, 0.0310963, 0.0535938, 0.0723339, 0.0887886, 0.103735, 0.125891, 0.145712, 0.180132", \
+            "-0.102641, -0.0770297, -0.0549113, -0.0378787, -0.0236562, -0.0011556, 0.0171574, 0.0397234, 0.0585426, 0.0752538, 0.0902055, 0.11233, 0.132122, 0.166706", \
+            "-0.114643, -0.0891916, -0.0669079, -0.0497035, -0.0354997, -0.0126339, 0.00555981, 0.0282411, 0.0471608, 0.0638839, 0.0789737, 0.101338, 0.120967, 0.155648", \
+            "-0.134631, -0.108886, -0.086388, -0.0690418, -0.0547684, -0.0317667, -0.0130413, 0.00968369, 0.029066, 0.0458511, 0.0608397, 0.083325, 0.103179, 0.137941", \
+            "-0.151051, -0.124754, -0.102421, -0.084624, -0.0701447, -0.0471186, -0.0283005, -0.00525289, 0.0142313, 0.0310342, 0.0462623, 0.0690312, 0.0888864, 0.123735", \
+            "-0.171301, -0.144825, -0.12204, -0.104188, -0.0895186, -0.0659945, -0.0471984, -0.0238203, -0.00413303, 0.0130891, 0.0284699, 0.0513078, 0.0715579, 0.106422", \
+            "-0.188346, -0.161507, -0.138524, -0.120565, -0.105749, -0.0819117, -0.0628861, -0.0390612, -0.0193228, -0.00199333, 0.0136216, 0.0365812, 0.0569929, 0.0922258", \
+            "-0.203184, -0.175985, -0.15283, -0.134795, -0.119846, -0.0957016, -0.0763517, -0.0525529, -0.0323283, -0.0147428, 0.000763394, 0.0239246, 0.0445353, 0.0801455", \
+            "-0.216259, -0.188779, -0.165262, -0.147265, -0.132217, -0.107741, -0.0882591, -0.0641315, -0.0438093, -0.0263198, -0.0105091, 0.0130713, 0.0335989, 0.0695249", \
+            "-0.235014, -0.207421, -0.183615, -0.165312, -0.150095, -0.125458, -0.105671, -0.0809758, -0.0605409, -0.0426288, -0.0265727, -0.00287091, 0.017808, 0.0540688", \
+            "-0.251475, -0.223494, -0.199352, -0.180763, -0.165343, -0.140424, -0.120489, -0.0956817, -0.0748114, -0.0568555, -0.0406483, -0.0167398, 0.00447202, 0.0410125", \
+            "-0.278297, -0.250087, -0.225426, -0.206262, -0.190572, -0.165487, -0.144944, -0.119488, -0.0984209, -0.0799318, -0.0633653, -0.0389893, -0.0176995, 0.0196347" \
           );
         }
       }
@@ -588,7 +590,7 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         rise_constraint (sg13g2_dlhrq_1_pulse) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.0828125, 0.105723, 0.135758, 0.182328, 0.247344, 0.311961, 0.358203, 0.456406" \
+            "0.0826557, 0.105815, 0.135722, 0.182457, 0.247406, 0.311895, 0.358107, 0.456317" \
           );
         }
       }
@@ -666,21 +668,19 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         related_pin : "GATE";
         timing_type : recovery_falling;
         rise_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.00625, -0.0293125, -0.047125, -0.060625, -0.071875, -0.0904375, -0.105625, -0.124844, -0.141062, -0.1675, -0.202117, -0.229609", \
-            "0.0138096, -0.0101362, -0.028832, -0.0430747, -0.0548799, -0.0740137, -0.0897725, -0.109681, -0.12659, -0.154642, -0.191474, -0.221228", \
-            "0.0289941, 0.00472754, -0.0146641, -0.0294619, -0.0416348, -0.0617148, -0.0780449, -0.0986436, -0.116242, -0.145533, -0.18458, -0.216221", \
-            "0.0402412, 0.0157944, -0.00396484, -0.0191772, -0.0317646, -0.0525098, -0.0693174, -0.0905122, -0.10852, -0.138675, -0.179187, -0.212151", \
-            "0.0492383, 0.0247988, 0.00485937, -0.0107676, -0.0237695, -0.0448047, -0.0620898, -0.0838809, -0.102297, -0.133316, -0.174918, -0.208832", \
-            "0.0625449, 0.0382842, 0.0181484, 0.0023252, -0.010873, -0.0327227, -0.0504473, -0.0730557, -0.0921016, -0.124475, -0.167787, -0.203506", \
-            "0.0728516, 0.0487695, 0.0284375, 0.012418, -0.000976562, -0.0230781, -0.0410547, -0.0641055, -0.0837812, -0.116758, -0.161406, -0.198555", \
-            "0.0854277, 0.061397, 0.0411162, 0.0249604, 0.0114297, -0.0110381, -0.0295684, -0.0528682, -0.072793, -0.106643, -0.152592, -0.190666", \
-            "0.0965039, 0.0724307, 0.0521074, 0.0359092, 0.0223359, -0.000498047, -0.019207, -0.0427559, -0.0629297, -0.0972773, -0.143777, -0.182777", \
-            "0.116406, 0.0923887, 0.0721211, 0.055791, 0.0420859, 0.0191758, 0.000390625, -0.0236562, -0.0443281, -0.0792969, -0.126523, -0.16625", \
-            "0.145918, 0.122305, 0.102066, 0.0859531, 0.0720898, 0.0491445, 0.0299492, 0.00572656, -0.0151211, -0.0506289, -0.0987578, -0.139012", \
-            "0.17168, 0.148283, 0.128262, 0.112178, 0.0983438, 0.0753633, 0.0561328, 0.0317344, 0.0107109, -0.0249609, -0.0734297, -0.114023" \
+            "-0.00628638, -0.0292288, -0.047049, -0.0607332, -0.071817, -0.0903834, -0.105761, -0.124826, -0.140961, -0.167511, -0.202268, -0.229695", \
+            "0.0290038, 0.00470053, -0.0146299, -0.0293689, -0.0416848, -0.0617064, -0.0780609, -0.0987401, -0.116224, -0.145537, -0.18459, -0.216262", \
+            "0.0403613, 0.0159795, -0.00394012, -0.0191443, -0.0318691, -0.0524611, -0.0691984, -0.0904357, -0.108388, -0.138658, -0.179178, -0.21201", \
+            "0.0491643, 0.0248648, 0.00488833, -0.0107819, -0.0237887, -0.0448194, -0.0619891, -0.0836809, -0.102309, -0.133352, -0.174784, -0.208884", \
+            "0.062576, 0.0384665, 0.0180979, 0.00242339, -0.0108114, -0.0325062, -0.0505258, -0.072941, -0.0920322, -0.124296, -0.167807, -0.203354", \
+            "0.0729325, 0.0488221, 0.0284243, 0.0124027, -0.0010329, -0.0229377, -0.041268, -0.0641473, -0.0836288, -0.116936, -0.161405, -0.198627", \
+            "0.0965794, 0.0726381, 0.0522883, 0.035887, 0.0223749, -0.000345982, -0.0190322, -0.0426556, -0.0630736, -0.0972863, -0.14386, -0.182838", \
+            "0.1165, 0.0925122, 0.0721154, 0.055924, 0.042132, 0.0193674, 0.000202323, -0.023594, -0.0443316, -0.0793208, -0.126664, -0.166366", \
+            "0.145996, 0.122332, 0.102231, 0.0858125, 0.0721837, 0.0491391, 0.0300582, 0.00561322, -0.0151577, -0.050535, -0.0987162, -0.139016", \
+            "0.171809, 0.148354, 0.128368, 0.112034, 0.0984685, 0.0755171, 0.0560948, 0.0318988, 0.0107521, -0.0250128, -0.0732375, -0.114154" \
           );
         }
       }
@@ -691,18 +691,18 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.0216797, 0.046623, 0.0674414, 0.0837598, 0.0974531, 0.120152, 0.139102, 0.162926, 0.18375, 0.219023, 0.267117, 0.308086", \
-            "0.00299902, 0.0278677, 0.0489863, 0.0654644, 0.0791299, 0.101984, 0.120808, 0.144922, 0.165474, 0.200718, 0.248812, 0.289593", \
-            "-0.0100566, 0.0149248, 0.0361563, 0.0527939, 0.0668066, 0.0898164, 0.108889, 0.132918, 0.153572, 0.188787, 0.236881, 0.277475", \
-            "-0.0202998, 0.00470068, 0.0261387, 0.042936, 0.0571084, 0.0803672, 0.0995947, 0.12382, 0.144671, 0.180044, 0.228091, 0.268731", \
-            "-0.028668, -0.00383594, 0.0176211, 0.0347656, 0.0489102, 0.072418, 0.0918008, 0.116223, 0.13727, 0.172801, 0.221176, 0.261863", \
-            "-0.0424043, -0.0175342, 0.00396094, 0.0211436, 0.0353262, 0.0592383, 0.0788379, 0.103746, 0.125092, 0.161127, 0.210064, 0.251127", \
-            "-0.0535156, -0.0287012, -0.00726172, 0.00986523, 0.0243672, 0.0483086, 0.068125, 0.0931445, 0.114789, 0.151328, 0.200734, 0.242266", \
-            "-0.0674434, -0.0427051, -0.0213418, -0.00429102, 0.0101348, 0.0342988, 0.0541504, 0.0792754, 0.101025, 0.137963, 0.188008, 0.22999", \
-            "-0.0794961, -0.0549277, -0.0337344, -0.016666, -0.00222266, 0.0217891, 0.0416758, 0.0670937, 0.0887617, 0.125723, 0.176219, 0.218465", \
-            "-0.100977, -0.0766543, -0.055707, -0.0386973, -0.0243125, -0.000230469, 0.0197266, 0.0449805, 0.0668594, 0.103867, 0.154328, 0.196914", \
-            "-0.131742, -0.107646, -0.0869238, -0.0701396, -0.0559805, -0.0321621, -0.0120938, 0.0130664, 0.0348516, 0.0720469, 0.122566, 0.165211", \
-            "-0.158008, -0.134184, -0.113734, -0.0970352, -0.0829609, -0.059125, -0.0394141, -0.0141602, 0.00771875, 0.0447266, 0.0953047, 0.138008" \
+            "0.021653, 0.0467314, 0.0675421, 0.083693, 0.0974757, 0.120257, 0.139094, 0.163151, 0.183694, 0.218844, 0.267164, 0.307892", \
+            "0.00294157, 0.0280663, 0.0490859, 0.0653664, 0.0792183, 0.102071, 0.120985, 0.144974, 0.165542, 0.200754, 0.248894, 0.289673", \
+            "-0.010124, 0.0149111, 0.0361576, 0.0528244, 0.06686, 0.0898198, 0.108906, 0.133008, 0.153603, 0.188774, 0.236766, 0.277503", \
+            "-0.0202185, 0.00466779, 0.0262234, 0.0430641, 0.0571276, 0.0803014, 0.0995298, 0.123904, 0.144595, 0.179944, 0.228195, 0.268769", \
+            "-0.0286729, -0.00370833, 0.0177835, 0.0346089, 0.0489304, 0.0725554, 0.0919217, 0.116238, 0.137372, 0.172952, 0.221228, 0.26188", \
+            "-0.0424428, -0.017591, 0.00388123, 0.0210441, 0.0355197, 0.0592278, 0.0788431, 0.103698, 0.125022, 0.161084, 0.210157, 0.251218", \
+            "-0.0534739, -0.0287786, -0.00726468, 0.00994906, 0.0244854, 0.0483162, 0.0680261, 0.0931751, 0.114634, 0.151276, 0.200828, 0.242276", \
+            "-0.0673676, -0.0426884, -0.021472, -0.00432029, 0.0102618, 0.0342947, 0.0540633, 0.0792461, 0.101101, 0.137816, 0.188048, 0.229957", \
+            "-0.079475, -0.0549745, -0.0338267, -0.016721, -0.00216751, 0.0218319, 0.0417469, 0.0670447, 0.0889646, 0.125772, 0.176266, 0.218464", \
+            "-0.10098, -0.0766031, -0.0556375, -0.0384944, -0.0242645, -0.000248756, 0.0196798, 0.0449552, 0.066929, 0.10393, 0.154441, 0.19693", \
+            "-0.131674, -0.107761, -0.0870157, -0.070259, -0.0559089, -0.0321249, -0.0122728, 0.0130724, 0.0350488, 0.0719722, 0.122686, 0.165254", \
+            "-0.158126, -0.134138, -0.11361, -0.0971223, -0.0828999, -0.0591959, -0.0394321, -0.0140333, 0.00763983, 0.0446386, 0.0955048, 0.137889" \
           );
         }
       }
@@ -710,9 +710,9 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dlhrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.0736328, 0.121756, 0.164254, 0.221875, 0.295117, 0.366039, 0.417461, 0.533008" \
+            "0.07375, 0.164406, 0.221899, 0.29525, 0.366102, 0.417295, 0.532909" \
           );
         }
       }

@@ -95,7 +95,7 @@ The latch rows for RESET_B answer case 3 of the second plan review (the latch's 
 
 ### Scheduling
 
-All cells named on the command line are characterised together, in batches that the pool runs in parallel. The first batch settles the stored states. Each later batch holds the runs that every unfinished grid asks for next, and the first of them also carries the leakage, capacitance and input-power tasks. A delay task sweeps one side state over all requested points, and the slowest state is taken once all states are in. Constraint points are split into chunks of four per table and side state, so that all workers stay busy in the late rounds, and inside a chunk the points run in order, so that each bisection can start near the previous value. A bisection's first bracket depends only on what its series knew when the batch was queued and on the points before it in its chunk, so the written tables do not depend on the number of workers; the [[rebuilt]] check in CI holds a library built on two workers to one built on six. The batches end when no grid asks for more.
+All cells named on the command line are characterised together, in batches that the pool runs in parallel. The first batch settles the stored states. Each later batch holds the runs that every unfinished grid asks for next, and the first of them also carries the leakage, capacitance and input-power tasks. A delay task sweeps one side state over all requested points, and the slowest state is taken once all states are in. Constraint points are split into chunks of four per table and side state, so that all workers stay busy in the late rounds, and inside a chunk the points run in order, so that each search can start near the previous value. A search's first bracket depends only on what its series knew when the batch was queued and on the points before it in its chunk, so the written tables do not depend on the number of workers; the [[rebuilt]] check in CI holds a library built on two workers to one built on six. The batches end when no grid asks for more.
 
 ## Characterisation method
 
@@ -146,7 +146,39 @@ Because the edge rule holds the output at its new rail to the end of the next ph
 
 The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
 
-Every searched value is the passing end of a bracket whose two ends were both simulated first, one passing and one failing. Bisection then halves the bracket down to 0.25 ps, in 24 steps at most. The first bracket is the series' own values interpolated on the last complete grid ±3 ps where the point's cell has all four corners, otherwise the nearest value found so far in the same series ±30 ps, and ±100 ps about a separation of zero (a width of 150 ps for pulses) when nothing is known yet. It is doubled at most six times within the search range (± the distant separation, or 1 ps up to the wide pulse). A bracket that cannot be found fails the cell with both runs described.
+### Search
+
+Every searched value is the passing end of a bracket whose two ends were both simulated first, one passing and one failing, and the search stops when a passing and a failing trial lie within 0.25 ps of each other, in 24 steps at most. The first bracket is centred on a guess from the series' own values on the last complete grid, and its half width follows from how good that guess usually is:
+
+| Guess | Half width |
+|---|---|
+| on a complete grid with three index values along an axis: linear in the logarithm of both indices, plus the correction of a quadratic through three neighbouring index values along the axis where that correction is larger | 0.25 ps |
+| on a complete grid of two index values per axis: linear in the logarithm of both indices | 1 ps |
+| otherwise the nearest value found so far in the same series | 30 ps |
+| nothing known yet: a separation of zero (a width of 150 ps for pulses) | 100 ps |
+
+A bracket whose ends do not pass and fail is widened by doubling, at most six times and within the search range (± the distant separation, or 1 ps up to the wide pulse), and each probe that lands on the wrong side becomes the bracket's other end. A bracket that cannot be found fails the cell with both runs described. With a good guess the first bracket is half a picosecond wide and the search needs three trials; a guess within 0.125 ps of a bracket end needs only its two ends.
+
+Inside the bracket the next trial is placed by ITP (interpolate, truncate, project) on the trials' margins, with no slack over halving, so a search never needs more trials than halving the same bracket (SearchMargins.NeverMoreThanHalvingOverManyBrackets). The bracket is kept by the pass and fail outcomes, never by the margin's sign. A trial's margin is dimensionless and clamped to [−1, 1]: for the output-edge rule the smallest of the old-rail slack, the pushout slack (the allowed delay less the delay, over the allowed delay) and the new-rail slack (the band less the largest excursion after the output is within half the band, over the band, or the closest approach for an output that never gets there); for the steady-output rule the band less the largest excursion, over the band. Every failing trial has a negative margin, including one whose output switches on time and is clipped or reverts, whose pushout slack alone would be positive (TrialMargin.EveryFailingEdgeTrialHasANegativeMargin).
+
+`forecastlib bench --margins` samples the margins at the second constraint index slew on both pins, 3 ps either side of the value found in 0.5 ps steps (run of 2026-12-21). Edge-rule trials have a margin that is linear through zero, about 0.005 a picosecond for setup, recovery, the edge-rule hold and the pulses, and 0.02 for the latch's falling setup and the flip-flop's low clock pulse. Steady-rule trials are a step: 0.98 to 0.99 on the passing side of the flip-flop's hold and removal (a millivolt of feedthrough) and −1 on the failing side, and 0.02 to 0.9 against −1 for the latch. On a step the interpolation cannot help, and ITP then falls back to the midpoint.
+
+The guess is what saves most. In the characterisation of both cells of 2026-12-21 (build/reports/char-tt.json keeps every search with its guess, the guess without its quadratic correction, the value and the trials), the quadratic guess missed the final value by 0.25 to 1.25 ps at the median and 1 to 6.75 ps at the 90th percentile, by kind and cell, where the linear guess alone missed by 0.8 to 3.3 ps and 7.9 to 18.7 ps. The nearest-value guesses of the first grid missed by 40 to 200 ps at the median. Trials per search, reference runs included:
+
+| Cell | Kind | Before: runs, searches, per search | After: runs, searches, per search |
+|---|---|---|---|
+| dfrbpq_1 | setup | 3,687, 468, 7.9 | 2,652, 446, 5.9 |
+| | hold | 7,481, 976, 7.7 | 5,543, 976, 5.7 |
+| | recovery | 1,163, 140, 8.3 | 1,102, 152, 7.3 |
+| | removal | 1,115, 139, 8.0 | 1,245, 176, 7.1 |
+| | min_pulse_width | 872, 80, 10.9 | 635, 80, 7.9 |
+| dlhrq_1 | setup | 3,709, 481, 7.7 | 2,245, 486, 4.6 |
+| | hold | 3,966, 521, 7.6 | 2,418, 556, 4.3 |
+| | recovery | 2,465, 328, 7.5 | 1,368, 273, 5.0 |
+| | removal | 2,471, 330, 7.5 | 1,575, 330, 4.8 |
+| | min_pulse_width | 475, 45, 10.6 | 298, 41, 7.3 |
+
+Before is the characterisation of 2026-12-20's code, run again on 2026-12-21 with an empty cache (29,441 runs in all), and after the present code (21,118 runs). A pulse search also runs its wide reference pulse. The search counts differ where the values moved a refinement decision (the dfrbpq_1 removal table gained an index value on each axis). Searches from a first grid with nothing or only a neighbour known still cost 10 to 14 trials each, and make up about 10 % of the searches. The run report gives, per constraint and pulse table, its searches, their trials and the trials per search, and the same per kind, and `char` prints the per-kind figures.
 
 As an example, take the setup of D rising on dfrbpq_1 at a 100 ps data slew and a 50 ps clock slew. The cell starts in the settled state with CLK low, D low and Q low. The reference run puts the data edge 1 ns clear of both ramps ahead of the clock (with a 20 ps data slew) and gives the CLK to Q delay d. A trial at separation s moves D to 1 with its 50 % point s before the clock's 50 % point, and passes if Q crosses 50 % no later than 1.1 d after the clock's 50 % point and stays high until 0.4 ns after the clock's return ramp. The written setup is the smallest s that passes, within 0.25 ps of one that fails. For hold, the same start and a D edge after the clock must leave Q low for the whole run.
 
@@ -154,7 +186,7 @@ As an example, take the setup of D rising on dfrbpq_1 at a 100 ps data slew and 
 
 Tables are refined on grids of their own. A delay table shares its grid with the slew table of the same arc and output edge, and each constraint and pulse-width table has a grid to itself. Grids start from the kit's index: 7 slews from 18.6 ps to 2.507 ns by 7 loads from 1 fF to 300 fF for delays, the 4 by 4 constraint index, and its 4 slews for pulse widths.
 
-Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid simply gains the midpoint of each interval it misses. For constraints the two 0.25 ps bisection tolerances come off the bound before it is halved. At most three insertions are made, the centres made by the last one are checked once more, and misses that remain are listed in the run report (build/reports/char-CORNER.json). A delay point's value is that of the slowest side state at that point, with its slew from the same state.
+Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid simply gains the midpoint of each interval it misses. For constraints the two 0.25 ps search tolerances come off the bound before it is halved. At most three insertions are made, the centres made by the last one are checked once more, and misses that remain are listed in the run report (build/reports/char-CORNER.json). A delay point's value is that of the slowest side state at that point, with its slew from the same state.
 
 The run report also gives, per table, the final index sizes, the insertions made and the points simulated, and for the whole run the number of runs, cache hits, retries, workers and seconds.
 
@@ -178,8 +210,10 @@ Each written table carries its own index_1 and index_2, under one template per k
 | clock return in flip-flop constraint trials | 20 ps ramp, 0.5 ns after the rising ramp ends |
 | delay pushout allowed by the edge rule | 10 % |
 | rail band of both trial rules | 10 % of VDD |
-| bisection tolerance, step limit | 0.25 ps, 24 steps |
+| search tolerance, step limit | 0.25 ps, 24 steps |
+| first bracket, half width | 0.25 ps, 1 ps, 30 ps or 100 ps by the guess (see Search) |
 | bracket widening | doubled at most 6 times |
+| ITP truncation | 0.004 per ps times the bracket width squared; no slack over halving |
 | refinement | half of 5 % or 2 ps, 3 insertions |
 | energy window settling | 0.1 % of VDD and of the current swing, held 50 ps or a tenth of the event |
 | retries of a failed transient | 2, each at a quarter of the step ceiling |
@@ -221,7 +255,7 @@ Four planted faults, each a patch in tests/faults/, are listed as [[fault]] entr
 
 signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test` or `make fault-powercheck`, builds a fresh tree in build/fault, because a copied CMake tree still names the folder it was configured in, and the tests that catch the fault. ccache keys the compiler calls on paths relative to the copy's root and keeps its store outside the project, so a copy recompiles only the patched file; the test sources get the project folders from one generated file for the same reason.
 
-The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules, bisection, refinement and the arcs of both cells. Their inputs are in tests/cases/.
+The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement and the arcs of both cells. Their inputs are in tests/cases/.
 
 ### Kit table report
 
@@ -314,7 +348,7 @@ The commands built on it are not built yet.
 |---|---|
 | src/liberty | Liberty tree, parser, writer, table reading and interpolation |
 | src/spice | worker pool and processes, libngspice session, validity rules, measurement, result cache |
-| src/characterize | cell model, state logic, arc inference, decks, trial rules, bisection, refinement, library assembly, off-grid and power checks |
+| src/characterize | cell model, state logic, arc inference, decks, trial rules, search, refinement, library assembly, off-grid and power checks |
 | src/kit | kit description, netlist, LEF and header readers |
 | src/cli | the forecastlib command |
 | decks | transient.sp and operating_point.sp |
