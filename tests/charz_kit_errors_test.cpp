@@ -2,6 +2,8 @@
 
 #include <gtest/gtest.h>
 
+#include "command_support.hpp"
+
 #include <array>
 #include <cstdio>
 #include <filesystem>
@@ -300,23 +302,10 @@ TEST(KitErrorsFailure, HeaderOnly) {
 
 // the built command
 
-struct Outcome {
-  int status = 0;
-  std::string output;
-};
+using test::Outcome;
 
 Outcome run(const std::string& arguments) {
-  std::string command = std::string(FL_BINARY_DIR) + "/forecastlib kiterrors " + arguments;
-  FILE* pipe = popen(command.c_str(), "r");
-  Outcome outcome;
-  if (!pipe) {
-    outcome.status = -1;
-    return outcome;
-  }
-  std::array<char, 4096> buffer{};
-  while (fgets(buffer.data(), buffer.size(), pipe)) outcome.output += buffer.data();
-  outcome.status = pclose(pipe);
-  return outcome;
+  return test::run_command(std::string(FL_BINARY_DIR) + "/forecastlib kiterrors " + arguments);
 }
 
 TEST(KitErrorsCommand, PrintsTheReportAndExitsZero) {

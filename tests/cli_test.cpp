@@ -7,27 +7,16 @@
 
 #include <gtest/gtest.h>
 
+#include "command_support.hpp"
+
 namespace fs = std::filesystem;
 
 namespace {
 
-struct Outcome {
-  int status = 0;
-  std::string output;
-};
+using fl::test::Outcome;
 
 Outcome run(const std::string& arguments) {
-  std::string command = std::string(FL_BINARY_DIR) + "/forecastlib " + arguments + " 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  Outcome outcome;
-  if (!pipe) {
-    outcome.status = -1;
-    return outcome;
-  }
-  std::array<char, 4096> buffer{};
-  while (fgets(buffer.data(), buffer.size(), pipe)) outcome.output += buffer.data();
-  outcome.status = pclose(pipe);
-  return outcome;
+  return fl::test::run_command(std::string(FL_BINARY_DIR) + "/forecastlib " + arguments + " 2>&1");
 }
 
 // a project folder with the real kits/, cells/ and decks/, one file of which the test spoils

@@ -81,25 +81,33 @@ std::string lower(std::string text) {
   return text;
 }
 
-std::string run_ngspice(const fs::path& folder, const std::string& deck, const kit::Kit& kit) {
+// writes `text` to FOLDER/FILE, runs `command` there and keeps its output in FOLDER/LOG; a
+// non-zero exit or a line matching `bad` (other than one holding `ignore`) is an error
+std::string run_tool(const fs::path& folder, const std::string& file, const std::string& text, const std::string& command,
+                     const std::string& log, const std::regex& bad, const std::string& ignore) {
   fs::create_directories(folder);
-  fs::copy_file(kit.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
-  std::ofstream(folder / "check.sp") << deck;
-  std::string command = "cd '" + folder.string() + "' && PDK=" + kit.pdk + " ngspice -b check.sp 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) throw Error("cannot start ngspice for the power check");
+  std::ofstream(folder / file) << text;
+  FILE* pipe = popen(("cd '" + folder.string() + "' && " + command + " 2>&1").c_str(), "r");
+  if (!pipe) throw Error("cannot start " + command + " for the power check");
   std::string output;
   std::array<char, 4096> buffer{};
   while (fgets(buffer.data(), buffer.size(), pipe)) output += buffer.data();
   int status = pclose(pipe);
-  std::ofstream(folder / "check.log") << output;
-  if (status != 0) throw Error("ngspice exited with status " + std::to_string(status) + "; see " + (folder / "check.log").string());
-  std::regex bad("(error|abort|timestep too small|singular matrix)", std::regex::icase);
+  std::ofstream(folder / log) << output;
+  if (status != 0)
+    throw Error(command + " exited with status " + std::to_string(status) + "; see " + (folder / log).string());
   std::istringstream lines(output);
   for (std::string line; std::getline(lines, line);)
-    if (std::regex_search(line, bad) && line.find("power check") == std::string::npos)
-      throw Error("ngspice reported: " + line + " (" + (folder / "check.log").string() + ")");
+    if (std::regex_search(line, bad) && (ignore.empty() || line.find(ignore) == std::string::npos))
+      throw Error(command + " reported: " + line + " (" + (folder / log).string() + ")");
   return output;
+}
+
+std::string run_ngspice(const fs::path& folder, const std::string& deck, const kit::Kit& kit) {
+  fs::create_directories(folder);
+  fs::copy_file(kit.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
+  return run_tool(folder, "check.sp", deck, "PDK=" + kit.pdk + " ngspice -b check.sp", "check.log",
+                  std::regex("(error|abort|timestep too small|singular matrix)", std::regex::icase), "power check");
 }
 
 std::string pwl(const std::string& name, const std::string& node, int initial,
@@ -155,23 +163,8 @@ const liberty::Group* power_group(const liberty::Group& pin, const std::string& 
 }
 
 std::string run_sta(const fs::path& folder, const std::string& script) {
-  fs::create_directories(folder);
-  std::ofstream(folder / "power.tcl") << script;
-  std::string command = "cd '" + folder.string() + "' && sta -no_init -no_splash -exit power.tcl 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) throw Error("cannot start sta for the power check");
-  std::string output;
-  std::array<char, 4096> buffer{};
-  while (fgets(buffer.data(), buffer.size(), pipe)) output += buffer.data();
-  int status = pclose(pipe);
-  std::ofstream(folder / "power.log") << output;
-  if (status != 0)
-    throw Error("sta exited with status " + std::to_string(status) + "; see " + (folder / "power.log").string());
-  std::regex bad("^(Error|Warning)", std::regex::icase);
-  std::istringstream lines(output);
-  for (std::string line; std::getline(lines, line);)
-    if (std::regex_search(line, bad)) throw Error("sta reported: " + line + " (" + (folder / "power.log").string() + ")");
-  return output;
+  return run_tool(folder, "power.tcl", script, "sta -no_init -no_splash -exit power.tcl", "power.log",
+                  std::regex("^(Error|Warning)", std::regex::icase), "");
 }
 
 }  // namespace
