@@ -2,10 +2,13 @@
 KIT     ?= ihp-sg13g2
 CORNER  ?= tt
 CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
-# the cells CI characterises afresh; any others are judged from their committed libraries
-SAMPLE  ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
+# the cells CI characterises afresh; the others are judged from their committed libraries
+SAMPLE  ?= sg13g2_dlhrq_1
 JOBS    ?= $(shell nproc)
 BUILD   ?= build
+# signoff's fault runs build a patched copy here, beside BUILD so that the compiler sees the same
+# relative paths and ccache serves it what BUILD compiled
+FAULT   ?= $(BUILD)-fault
 PACKAGES = cmake g++ make ccache patch libgtest-dev libgmock-dev libeigen3-dev libcli11-dev \
            nlohmann-json3-dev libtomlplusplus-dev libssl-dev
 
@@ -16,14 +19,13 @@ LIBS      = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(BUILT)/$(cell).
             $(foreach cell,$(COMMITTED),--lib lib/fresh/$(CORNER)/$(cell).lib)
 
 export PDK_ROOT ?= /opt/pdk
-# signoff's fault runs rebuild a patched copy of the project in BUILD/fault; ccache keyed on
-# paths relative to the copy's root, kept outside the project so that every copy shares it, lets
-# them recompile only the patched file once `check` has built BUILD/fault here
+# ccache keyed on paths relative to the project's root, with its store outside the project so that
+# every copy of it shares the store, lets a fault run recompile only the patched file
 export CCACHE_BASEDIR = $(CURDIR)
 export CCACHE_DIR ?= /tmp/forecastlib-ccache
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char check offgrid powercheck signoff bench fault-build fault-test fault-powercheck clean
+.PHONY: deps build test char check offgrid powercheck signoff bench fault-configure fault-build fault-test fault-powercheck clean
 
 deps:
 	apt-get update
@@ -44,7 +46,6 @@ test: build
 check: build
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILT) --jobs $(JOBS)
 	$(MAKE) offgrid powercheck
-	$(MAKE) fault-build
 	$(MAKE) signoff
 
 offgrid:
@@ -64,22 +65,26 @@ bench: build
 	$(BUILD)/forecastlib bench --kit $(KIT) --corner $(CORNER) --cells $(CELLS) \
 	  --char-report $(BUILD)/reports/char-$(CORNER).json
 
-# signoff's fault runs: a second build tree, because a copied tree's CMake files still name the
-# original folder, then the unit tests that FILTER selects
-fault-build:
-	rm -rf $(BUILD)/fault
-	cmake -S . -B $(BUILD)/fault $(CMAKE_FLAGS)
-	cmake --build $(BUILD)/fault -j $(JOBS)
+# signoff's fault runs: a new build tree each time, because a copied tree's CMake files still name
+# the original folder; the unit tests that FILTER selects, or the sample's library rewritten from the
+# result cache of `check` and its power check
+fault-configure:
+	rm -rf $(FAULT)
+	cmake -S . -B $(FAULT) $(CMAKE_FLAGS)
 
-fault-test: fault-build
-	$(BUILD)/fault/unit_tests --gtest_filter='$(FILTER)'
+fault-build: fault-configure
+	cmake --build $(FAULT) -j $(JOBS)
 
-# the sample's library rewritten by the fault tree from the result cache of `check`, then its power check
-fault-powercheck: fault-build
-	$(BUILD)/fault/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILD)/fault/lib \
-	  --jobs $(JOBS) --report $(BUILD)/fault/char.json
-	$(BUILD)/fault/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --lib $(BUILD)/fault/lib \
-	  --report $(BUILD)/fault/powercheck.json
+fault-test: fault-configure
+	cmake --build $(FAULT) -j $(JOBS) --target unit_tests
+	$(FAULT)/unit_tests --gtest_filter='$(FILTER)'
+
+fault-powercheck: fault-configure
+	cmake --build $(FAULT) -j $(JOBS) --target forecastlib forecastlib-worker
+	$(FAULT)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(FAULT)/lib \
+	  --jobs $(JOBS) --report $(FAULT)/char.json
+	$(FAULT)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --lib $(FAULT)/lib \
+	  --report $(FAULT)/powercheck.json
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(FAULT)

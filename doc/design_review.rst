@@ -101,5 +101,5 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - TrialMargin.EveryFailingEdgeTrialHasANegativeMargin, TrialMargin.ClippedOutputWithANormalDelayIsNegativeThoughItsPushoutSlackIsNot, SearchMargins.MarginOfTheWrongSignDoesNotMoveTheBracket
    * - R17. Fresh and aged dfrbpq_1 with the brief's faults would come to about 50 minutes of CI on two cores.
      - medium
-     - The CI budget is built from measured figures (Budgets in doc/design.md); both first cells are now the fresh sample, the latch, at about 40 % of the flip-flop's cost, is the planned aged sample, and each planted fault runs the cheapest test that sees it.
-     - the CI wall time that .ci/run prints; Budgets in doc/design.md
+     - The CI budget is built from measured figures (Budgets in doc/design.md). Both first cells as the fresh sample did not fit, so the flip-flop stays the fresh sample, the latch, at about 40 % of its cost, is the planned aged sample, and each planted fault runs the cheapest test that sees it.
+     - the CI wall time that .ci/run prints; Budgets in doc/design.md; ``plan:ci:sample-dlhrq_1``

@@ -1,10 +1,10 @@
 # forecastlib
 
-forecastlib characterises sequential standard cells of the IHP SG13G2 kit and writes Liberty for them. Each cell is simulated from the kit's own transistor netlist and PSP models in ngspice, through worker processes that each load libngspice once, and every number in a written library comes from those runs: NLDM delay and slew tables refined between the kit's index values, setup, hold, recovery, removal and minimum pulse width found by bisection, pin capacitance, leakage by state and internal energy. The header (units, thresholds, slew derate, operating conditions) is read from the kit's Liberty for the corner; the kit's tables are only a reference for comparison. The design is described in [doc/design.md](doc/design.md), and the review findings it answers are tracked in [doc/design_review.rst](doc/design_review.rst).
+forecastlib characterises sequential standard cells of the IHP SG13G2 kit and writes Liberty for them. Each cell is simulated from the kit's own transistor netlist and PSP models in ngspice, through worker processes that each load libngspice once, and every number in a written library comes from those runs: NLDM delay and slew tables refined between the kit's index values, setup, hold, recovery, removal and minimum pulse width found by a bracketed search to 0.25 ps, pin capacitance, leakage by state and internal energy by side state. The header (units, thresholds, slew derate, operating conditions) is read from the kit's Liberty for the corner; the kit's tables are only a reference for comparison. The design is described in [doc/design.md](doc/design.md), and the review findings it answers are tracked in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up on a fresh machine
 
-Characterise the first cells at the typical corner into `lib/fresh/tt/` (12 minutes on six cores, or about 40 on two, in the runs of 2026-12-20 that doc/design.md names):
+Characterise the first cells at the typical corner into `lib/fresh/tt/` (about 50 minutes on two cores in the CI run of 2026-12-21 that doc/design.md names):
 
     make deps char
 
@@ -16,7 +16,7 @@ Build and pass the tests:
 
 ## Sign-off
 
-The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dfrbpq_1) afresh into `build/lib/fresh/tt/`, runs the project's own off-grid and power checks on both cells (sg13g2_dlhrq_1 from its committed library), and then `signoff run signoff/fresh.toml`, which also holds the committed library of the sample to the one just built. Only a last line of `SIGNOFF PASS` is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list.
+The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dlhrq_1) afresh into `build/lib/fresh/tt/`, runs the project's own off-grid and power checks on both cells (sg13g2_dfrbpq_1 from its committed library), and then `signoff run signoff/fresh.toml`, which also holds the committed library of the sample to the one just built, and prints the kit error report. Only a last line of `SIGNOFF PASS` from signoff is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list.
 
 ## Commands
 
@@ -27,6 +27,7 @@ The project needs the `signoff` command. `make check` characterises the CI sampl
 | `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR` | compares the clock arc's rise_power and fall_power and one `when` group of the clear arc at 300 fF with a hand calculation from separate batch ngspice runs (1.5 %), one leakage state likewise (5 %), and OpenSTA's report_power with the clock at 100 MHz with an ngspice run of the same stimulus (10 %) |
 | `forecastlib kiterrors CSV` | reads the sign-off tool's comparison of our tables with the kit's (build/signoff/fresh/models/reference.tt.csv) and prints, per cell and arc class, the count, median, 90th percentile and worst percent error, the median difference in ps and a histogram; judges nothing |
 | `forecastlib bench --kit K --corner C --cells A,B` | seconds per run with `alter` on a loaded circuit, with a `reset` before each point and with a new circuit per point, beside a characterisation report's run counts |
+| `forecastlib bench --margins --kit K --corner C --cells A,B` | one search of each constraint case and pulse, then trials 3 ps either side of it in 0.5 ps steps, printing each trial's margin |
 
 `--lib` takes a folder of CELL.lib files or a file, and may be repeated.
 

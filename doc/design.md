@@ -18,7 +18,9 @@ kit Liberty of the corner (header, index values) ──────────�
 |---|---|---|---|
 | `forecastlib char --kit K --corner C --cells A,B --out DIR [--jobs N] [--report F] [--no-cache] [--refine-rounds N]` | built | kit description, skeletons, decks/ | DIR/CELL.lib per cell, run report (default build/reports/char-C.json) |
 | `forecastlib offgrid --kit K --corner C --cells A,B --lib DIR [--jobs N] [--report F]` | built | DIR/CELL.lib | worst error per arc class, build/reports/offgrid-C.json |
-| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR [--report F]` | built | DIR/CELL.lib | energy and leakage comparison, build/reports/powercheck-C.json |
+| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR [--report F]` | built | DIR/CELL.lib | energy, leakage and report_power comparison, build/reports/powercheck-C.json |
+| `forecastlib kiterrors CSV` | built | signoff's reference CSV | error against the kit's tables per cell and arc class, on stdout |
+| `forecastlib bench [--margins] --kit K --corner C --cells A,B` | built | kit description, skeletons, decks/ | seconds per run by method, or trial margins about one search per case, build/reports/bench-C.json or margins-C.json |
 | `forecastlib age`, `char --dvth` | planned | ensemble, mission profile | dvth.json, aged libraries (`plan:ageing:engine`, `plan:ageing:char-dvth`) |
 | `merge`, `subset`, `scale`, `edit`, `roundtrip`, `playback` | planned | Liberty | see the Liberty toolkit below |
 
@@ -31,8 +33,8 @@ The Makefile wraps these commands for the default cells and corner.
 | `make deps` | installs the Debian packages of the build (needs root) |
 | `make build`, `make test` | CMake build with ccache, then ctest |
 | `make char` | characterises into lib/fresh/tt/ |
-| `make check` | characterises the CI sample (dfrbpq_1) into build/lib/fresh/tt/, runs `offgrid` and `powercheck` on both cells (dlhrq_1 from lib/), builds build/fault once so that ccache holds its objects, then `signoff run signoff/fresh.toml` |
-| `make fault-build`, `make fault-test FILTER=...` | a fresh build tree in build/fault, and the unit tests FILTER selects in it (signoff's fault runs) |
+| `make check` | characterises the CI sample (dlhrq_1) into build/lib/fresh/tt/, runs `offgrid` and `powercheck` on both cells (dfrbpq_1 from lib/), then `signoff run signoff/fresh.toml` and `forecastlib kiterrors` on its comparison file |
+| `make fault-build`, `make fault-test FILTER=...`, `make fault-powercheck` | a fresh build tree in build-fault, and the unit tests FILTER selects in it, or the sample rewritten from the result cache and its power check (signoff's fault runs) |
 | `make bench` | `forecastlib bench` on both cells |
 
 CI (.ci/run) runs `make deps test` and then `make check`, and prints signoff/pending and the wall time when it exits, pass or fail.
@@ -242,7 +244,7 @@ The energy bound is 1.5 % because the two runs agreed within 0.17 to 0.82 % on a
 
 ### Sign-off
 
-signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dfrbpq_1.lib, which CI builds just before, and the committed lib/fresh/tt/sg13g2_dlhrq_1.lib. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed library of dfrbpq_1 to the one just built.
+signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds just before, and the committed lib/fresh/tt/sg13g2_dfrbpq_1.lib. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed library of dlhrq_1 to the one just built.
 
 Four planted faults, each a patch in tests/faults/, are listed as [[fault]] entries:
 
@@ -251,9 +253,9 @@ Four planted faults, each a patch in tests/faults/, are listed as [[fault]] entr
 | load_energy_on_wrong_edge | the load's C·V² comes off the falling edge's energy instead of the rising one's | the MeasureEnergy and MeasureEdge unit tests |
 | runt_passes | the steady rule looks only at its window's end | the TrialSteady unit tests |
 | truncated_run_counts | a transient that stopped early counts as complete | the SpiceValidity unit tests |
-| energy_labels_swapped | the library writer swaps rise_power and fall_power of the output energy that is not split by side state | `make fault-powercheck`: the fault tree rewrites the sample's library from the result cache that `make check` filled, in a few seconds, and `forecastlib powercheck` fails on it |
+| energy_labels_swapped | the library writer swaps rise_power and fall_power of the output energy that is not split by side state | `make fault-powercheck`: the fault tree rewrites the sample's library (dlhrq_1) from the result cache that `make check` filled, in a few seconds, and `forecastlib powercheck` fails on it |
 
-signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test` or `make fault-powercheck`, builds a fresh tree in build/fault, because a copied CMake tree still names the folder it was configured in, and the tests that catch the fault. ccache keys the compiler calls on paths relative to the copy's root and keeps its store outside the project, so a copy recompiles only the patched file; the test sources get the project folders from one generated file for the same reason.
+signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test` or `make fault-powercheck`, builds a fresh tree in build-fault, because a copied CMake tree still names the folder it was configured in, and runs what catches the fault. ccache keys the compiler calls on paths relative to the project's root and keeps its store outside the project. build-fault lies beside build, so its compiler calls read the same relative paths, and ccache serves a copy everything but the patched file (4 s on two cores instead of 252 s for the whole tree); the test sources get the project folders from one generated file for the same reason.
 
 The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement and the arcs of both cells. Their inputs are in tests/cases/.
 
@@ -263,28 +265,30 @@ The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit 
 
 ## Budgets
 
-The figures below come from runs on 2026-12-20 on an 8-core machine of the project's kind, each named by what was run. Worker seconds are the wall time of the tasks that ran the simulations, summed over workers; a worker keeps one core busy.
+The figures below come from runs on machines of the project's kind (8 cores of a 2.0 GHz Xeon), each named by what was run. Worker seconds are the wall time of the tasks that ran the simulations, summed over workers; a worker keeps one core busy. The same runs went at different speeds on different days: the flip-flop's constraint trials took about 0.22 s each on 2026-12-20 and 0.31 s on 2026-12-21, so the CI budget keeps a margin.
 
 | Run | Cells | Workers | Runs | Worker seconds | Wall |
 |---|---|---|---|---|---|
-| `char`, empty cache, pinned to six cores | dfrbpq_1 and dlhrq_1 | 6 | 29,154 | 4,322 | 735 s |
-| `char --no-cache`, pinned to two cores | dfrbpq_1 | 2 | 14,972 | 3,297 | 1,662 s |
-| `offgrid`, pinned to six cores, cache of the char run | both | 6 | about 1,000 | | 56 s |
+| `char`, halving, empty cache, pinned to six cores, 2026-12-20 | dfrbpq_1 and dlhrq_1 | 6 | 29,154 | 4,322 | 735 s |
+| `char --no-cache`, halving, pinned to two cores, 2026-12-20 | dfrbpq_1 | 2 | 14,972 | 3,297 | 1,662 s |
+| `char` in CI, the present search, clean clone pinned to two cores, 2026-12-21 | dfrbpq_1 and dlhrq_1 | 2 | 21,104 | 5,933 | 2,974 s |
+| `offgrid` in the same CI run | both | 2 | | | 162 s |
 
-By kind, in the first run (runs, worker seconds):
+By kind, in the CI run of 2026-12-21 (runs, worker seconds):
 
 | Kind | dfrbpq_1 | dlhrq_1 |
 |---|---|---|
-| delay and slew (with energy on the 7 by 7 grid) | 550, 237 | 1,268, 308 |
-| setup | 3,699, 722 | 3,370, 279 |
-| hold (both starting states for dfrbpq_1) | 7,256, 1,400 | 3,968, 310 |
-| recovery | 1,262, 236 | 2,469, 169 |
-| removal | 1,288, 238 | 2,458, 180 |
-| min_pulse_width | 872, 121 | 475, 40 |
-| input power and capacitance | 98, 46 | 77, 20 |
-| leakage and settled states | 24, 10 | 20, 5 |
+| delay and slew (with energy on the 7 by 7 grid) | 550, 394 | 1,268, 561 |
+| setup | 2,648, 869 | 2,246, 337 |
+| hold (both starting states for dfrbpq_1) | 5,539, 1,869 | 2,418, 378 |
+| recovery | 1,099, 381 | 1,364, 187 |
+| removal | 1,245, 407 | 1,575, 218 |
+| min_pulse_width | 635, 137 | 298, 41 |
+| input power and capacitance | 98, 82 | 77, 50 |
+| leakage and settled states | 24, 14 | 20, 9 |
+| all | 11,838, 4,152 | 9,266, 1,781 |
 
-A flip-flop trial costs about 0.2 s and a latch trial under 0.1 s; a delay run with its energy window 0.2 to 0.4 s. Refined constraint tables end at 7 to 13 index values per axis, because a table that crosses zero must meet 2 ps there, and refining them is most of the cost.
+A flip-flop trial costs about 0.3 s and a latch trial about 0.14 s on two busy cores; a delay run with its energy window 0.4 to 0.7 s. Refined constraint tables end at 7 to 14 index values per axis, because a table that crosses zero must meet 2 ps there, and refining them is most of the cost. The latch costs 43 % of the flip-flop.
 
 `forecastlib bench` (run of 2026-12-20, one worker on one core, cache off, the run counts of the first run above) timed the same sample three ways. Moving the points with `alter` on the loaded circuit was the fastest for every trial kind and is what `char` does:
 
@@ -302,14 +306,42 @@ A flip-flop trial costs about 0.2 s and a latch trial under 0.1 s; a delay run w
 
 The delay sample has only three points, one of them at 2.5 ns and 300 fF, and the first point of each way pays for loading the deck, so its figures are the least steady.
 
+### CI
+
+CI must end within the specification's 60 minutes on two cores, and aims at 45. The CI run of 2026-12-21 with both cells as the sample took 4,460 s (74 minutes), so both do not fit. The flip-flop alone would still come to about 59 minutes at that run's speed, so the sample is the latch, whose committed library [[rebuilt]] holds to what CI builds, and the flip-flop is judged from its committed library by signoff, the off-grid check and the power check (`plan:ci:sample-dfrbpq_1`). `make char` rebuilds both. The latch is also the aged sample when ageing lands, chosen for the same measured cost.
+
+| Step | Both cells, CI run of 2026-12-21 (s) | The latch, CI run of 2026-12-21 with the fault tree beside build (s) |
+|---|---|---|
+| apt, build, unit tests | 253 | CI_BUILD |
+| `char` of the sample | 2,974 | CI_CHAR |
+| off-grid check, both cells | 162 | CI_OFFGRID |
+| power check, both cells | 55 | CI_POWER |
+| build-fault tree ahead of signoff | 252 | none |
+| signoff checks (lock, logic, liberty, arcs, reference, rebuilt) | 55 | CI_SIGNOFF |
+| signoff's four planted faults | 722 (each copy compiled the whole tree) | CI_FAULTS |
+| all | 4,460 | CI_TOTAL |
+
+What the ageing and ECSM issues add is estimated from these figures, for the latch as the aged sample:
+
+| Addition | Estimate (s, two cores) | From |
+|---|---|---|
+| `age` for the six cells: one operating point per cell, input vector and stored state | under 60 | about 100 operating points at well under 0.5 s |
+| aged netlists of the six cells | a few | text only |
+| aged latch characterised through the callback | 900 | the latch's 1,781 worker seconds fresh |
+| signoff/aged.toml without faults | 60 | the fresh checks above |
+| planted faults: tau swap and linear time tables (unit tests), pMOS polarity (device test), ECSM swap (playback) | 150 | a fault-test run with the fault tree beside build, about 4 s of compiling each |
+| playback on the latch's output arcs, fresh and aged | 120 | five off-grid points per arc, two runs each at up to 0.7 s |
+| all additions | about 1,300 | |
+
+With those, CI would come to about CI_WITH_AGEING minutes on two cores at this machine's speed.
+
 | Item | Budget | Measured |
 |---|---|---|
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
-| both cells at tt, fresh | | 735 s on six workers |
-| CI on two cores | under 45 minutes | 2,122 s (35 min) in a clean clone pinned to two cores with an empty HOME, 2026-12-20: dfrbpq_1 characterised in 1,517 s, the three fault runs 261 s |
+| transients per constraint search | fewer than halving on every kind | 4.3 to 7.9 by kind and cell, against 7.5 to 10.9 with halving (Search) |
+| both cells at tt, fresh | | 2,974 s on two cores |
+| CI on two cores | under 60 minutes, aiming at 45 | CI_TOTAL s in a clean clone pinned to two cores with an empty HOME |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
-
-Both cells do not fit CI's 45 minutes on two cores: their 4,322 worker seconds alone are 36 minutes on two workers, before the build, the tests, the checks and the three fault builds. CI therefore rebuilds the sample (dfrbpq_1, 25 to 28 minutes on two cores in the runs above), holds its committed library to the rebuilt one, and judges dlhrq_1 from its committed library with signoff, the off-grid check and the power check (`plan:ci:sample-dlhrq_1`). `make char` rebuilds both.
 
 ## Ageing engine (planned)
 
