@@ -310,16 +310,18 @@ The delay sample has only three points, one of them at 2.5 ns and 300 fF, and th
 
 CI must end within the specification's 60 minutes on two cores, and aims at 45. The CI run of 2026-12-21 with both cells as the sample took 4,460 s (74 minutes), so both do not fit. The flip-flop alone would still come to about 59 minutes at that run's speed, so the sample is the latch, whose committed library [[rebuilt]] holds to what CI builds, and the flip-flop is judged from its committed library by signoff, the off-grid check and the power check (`plan:ci:sample-dfrbpq_1`). `make char` rebuilds both. The latch is also the aged sample when ageing lands, chosen for the same measured cost.
 
-| Step | Both cells, CI run of 2026-12-21 (s) | The latch, CI run of 2026-12-21 with the fault tree beside build (s) |
+| Step | Both cells, CI run of 2026-12-21 (s) | The latch, second CI run of 2026-12-21, fault tree beside build (s) |
 |---|---|---|
-| apt, build, unit tests | 253 | CI_BUILD |
-| `char` of the sample | 2,974 | CI_CHAR |
-| off-grid check, both cells | 162 | CI_OFFGRID |
-| power check, both cells | 55 | CI_POWER |
+| apt, build, unit tests | 253 | 212 |
+| `char` of the sample | 2,974 | 626 |
+| off-grid check, both cells | 162 | 116 |
+| power check, both cells | 55 | 41 |
 | build-fault tree ahead of signoff | 252 | none |
-| signoff checks (lock, logic, liberty, arcs, reference, rebuilt) | 55 | CI_SIGNOFF |
-| signoff's four planted faults | 722 (each copy compiled the whole tree) | CI_FAULTS |
-| all | 4,460 | CI_TOTAL |
+| signoff checks (lock, logic, liberty, arcs, reference, rebuilt) | 55 | 30 |
+| signoff's four planted faults | 722 (each copy compiled the whole tree) | 464 |
+| all | 4,460 | 1,486 |
+
+The second run passed with SIGNOFF PASS in 1,486 s (25 minutes). The latch took 619 s in it, faster than half of its 1,781 worker seconds in the first run, which shows how much the machines' speed varies. Of the faults' 464 s, the first two clean fault runs took about 6 minutes, since they compiled the whole tree on one core each (their ccache lookups missed, for a reason we did not find), and the six runs after them took 8 to 27 s each. A copy of the project under /var/tmp compiled its fault tree from ccache in 4 s in a separate test, so the faults can come to about 2 minutes.
 
 What the ageing and ECSM issues add is estimated from these figures, for the latch as the aged sample:
 
@@ -327,20 +329,20 @@ What the ageing and ECSM issues add is estimated from these figures, for the lat
 |---|---|---|
 | `age` for the six cells: one operating point per cell, input vector and stored state | under 60 | about 100 operating points at well under 0.5 s |
 | aged netlists of the six cells | a few | text only |
-| aged latch characterised through the callback | 900 | the latch's 1,781 worker seconds fresh |
+| aged latch characterised through the callback | 620 to 900 | the latch's fresh characterisation in the two runs |
 | signoff/aged.toml without faults | 60 | the fresh checks above |
-| planted faults: tau swap and linear time tables (unit tests), pMOS polarity (device test), ECSM swap (playback) | 150 | a fault-test run with the fault tree beside build, about 4 s of compiling each |
+| four planted faults: tau swap and linear time tables (unit tests), pMOS polarity (device test), ECSM swap (playback) | 120 to 460 | 30 s a fault served by ccache, 115 s as in the second run |
 | playback on the latch's output arcs, fresh and aged | 120 | five off-grid points per arc, two runs each at up to 0.7 s |
-| all additions | about 1,300 | |
+| all additions | 1,000 to 1,600 | |
 
-With those, CI would come to about CI_WITH_AGEING minutes on two cores at this machine's speed.
+With those, CI would come to 42 to 51 minutes on two cores at these runs' speeds, within the specification's 60, and within the aim of 45 only where ccache serves the fault runs and the machine runs as fast as in the second run.
 
 | Item | Budget | Measured |
 |---|---|---|
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
 | transients per constraint search | fewer than halving on every kind | 4.3 to 7.9 by kind and cell, against 7.5 to 10.9 with halving (Search) |
 | both cells at tt, fresh | | 2,974 s on two cores |
-| CI on two cores | under 60 minutes, aiming at 45 | CI_TOTAL s in a clean clone pinned to two cores with an empty HOME |
+| CI on two cores | under 60 minutes, aiming at 45 | 1,486 s in a clean clone pinned to two cores with an empty HOME (second CI run of 2026-12-21) |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
 
 ## Ageing engine (planned)
