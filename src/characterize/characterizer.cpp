@@ -26,8 +26,8 @@ constexpr size_t kChunk = 4;                 // constraint points per task
 // a flip-flop's clock returns with this slew, so a slow constrained edge does not stretch every run
 constexpr double kReturnSlew = 20e-12;
 
-// first brackets, half widths by the kind of guess; a quadratic through refined neighbours
-// missed the final value by 0.1 to 0.9 ps at the median and 90th percentile (doc/design.md, Search)
+// first brackets, half widths by the kind of guess; in the run of 2026-12-21 a quadratic through
+// refined neighbours missed the final value by 0.25 to 1.25 ps at the median (doc/design.md, Search)
 constexpr double kQuadraticGuessWidth = 0.25e-12;
 constexpr double kLinearGuessWidth = 1e-12;
 constexpr double kNearestGuessWidth = 30e-12;
@@ -949,19 +949,21 @@ std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::s
   }
   run_batch(batch);
   std::vector<DelayValues> values(points.size());
-  for (size_t p = 0; p < points.size(); ++p)
-    for (size_t c = 0; c < arc.cases.size(); ++c) {
-      std::vector<double> delays;
-      for (size_t s = 0; s < arc.cases[c].states.size(); ++s) delays.push_back(runs.at({c, s})[p].delay);
-      const StateRun* slowest = &runs.at({c, worst_index(delays)})[p];
+  for (size_t c = 0; c < arc.cases.size(); ++c) {
+    std::vector<std::vector<StateRun>> by_state;
+    for (size_t s = 0; s < arc.cases[c].states.size(); ++s) by_state.push_back(runs.at({c, s}));
+    auto timing = combine_side_states(points, by_state, {}).timing;
+    for (size_t p = 0; p < points.size(); ++p) {
+      const auto& slowest = timing.at(points[p]);
       if (arc.cases[c].output_to) {
-        values[p].rise_delay = slowest->delay;
-        values[p].rise_transition = slowest->transition;
+        values[p].rise_delay = slowest[0];
+        values[p].rise_transition = slowest[1];
       } else {
-        values[p].fall_delay = slowest->delay;
-        values[p].fall_transition = slowest->transition;
+        values[p].fall_delay = slowest[0];
+        values[p].fall_transition = slowest[1];
       }
     }
+  }
   return values;
 }
 
