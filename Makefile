@@ -12,11 +12,21 @@ FAULT   ?= $(BUILD)-fault
 PACKAGES = cmake g++ make ccache patch libgtest-dev libgmock-dev libeigen3-dev libcli11-dev \
            nlohmann-json3-dev libtomlplusplus-dev libssl-dev
 
+# the mission profile and defect ensemble of the aged libraries
+PROFILE  ?= tests/cases/idle_then_burst.prof
+ENSEMBLE ?= tests/cases/ens_nbti.csv
+
 comma := ,
+AGED_CORNER = $(CORNER)_aged
+DVTH        = $(BUILD)/aged/dvth.json
+AGED_NETS   = $(BUILD)/aged/$(AGED_CORNER)
+AGED_BUILT  = $(BUILD)/lib/aged/$(AGED_CORNER)
 BUILT     = $(BUILD)/lib/fresh/$(CORNER)
 COMMITTED = $(filter-out $(subst $(comma), ,$(SAMPLE)),$(subst $(comma), ,$(CELLS)))
 LIBS      = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(BUILT)/$(cell).lib) \
             $(foreach cell,$(COMMITTED),--lib lib/fresh/$(CORNER)/$(cell).lib)
+AGED_LIBS = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(AGED_BUILT)/$(cell).lib) \
+            $(foreach cell,$(COMMITTED),--lib lib/aged/$(AGED_CORNER)/$(cell).lib)
 
 export PDK_ROOT ?= /opt/pdk
 # ccache keyed on paths relative to the project's root, with its store outside the project so that
@@ -25,7 +35,7 @@ export CCACHE_BASEDIR = $(CURDIR)
 export CCACHE_DIR ?= /tmp/forecastlib-ccache
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char check offgrid powercheck signoff bench fault-configure fault-build fault-test fault-powercheck clean
+.PHONY: deps build test char age char-aged check offgrid offgrid-aged powercheck signoff bench fault-configure fault-build fault-test fault-powercheck clean
 
 deps:
 	apt-get update
@@ -39,17 +49,36 @@ build:
 char: build
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --out lib/fresh/$(CORNER) --jobs $(JOBS)
 
+# shifts of every transistor of the profile's cells, and their fixed-source netlists
+age: build
+	$(BUILD)/forecastlib age --ensemble $(ENSEMBLE) --profile $(PROFILE) --out $(DVTH) --jobs $(JOBS)
+	$(BUILD)/forecastlib netlists --dvth $(DVTH) --out $(AGED_NETS)
+
+# the first cells aged by those shifts into lib/
+char-aged: age
+	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --dvth $(DVTH) \
+	  --out lib/aged/$(AGED_CORNER) --jobs $(JOBS)
+
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
-# what CI runs after the tests: the sample characterised afresh, the project's own checks, signoff
+# what CI runs after the tests: the sample characterised fresh and aged, the project's own checks,
+# signoff of both
 check: build
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILT) --jobs $(JOBS)
-	$(MAKE) offgrid powercheck
+	$(MAKE) age
+	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --dvth $(DVTH) --out $(AGED_BUILT) \
+	  --jobs $(JOBS)
+	$(MAKE) offgrid offgrid-aged powercheck
 	$(MAKE) signoff
 
 offgrid:
 	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS) --jobs $(JOBS)
+
+# aged tables against direct runs of the fixed-source netlists, not of the callback path
+offgrid-aged:
+	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(AGED_LIBS) --netlists $(AGED_NETS) \
+	  --jobs $(JOBS) --report $(BUILD)/reports/offgrid-$(AGED_CORNER).json
 
 powercheck:
 	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS)
@@ -58,6 +87,7 @@ powercheck:
 signoff:
 	signoff run signoff/fresh.toml; status=$$?; \
 	$(BUILD)/forecastlib kiterrors build/signoff/fresh/models/reference.tt.csv || status=1; \
+	signoff run signoff/aged.toml || status=1; \
 	exit $$status
 
 # seconds per run with alterparam and with a new circuit per point, beside the last run's counts

@@ -297,5 +297,99 @@ TEST_F(LatchArcs, EveryInitialStateIsConsistent) {
     for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
 }
 
+// sg13g2_dfrbp_2: the flip-flop's arcs for Q and again for the inverted Q_N
+
+TEST(ArcsTwoOutputFlipFlop, CountsAndKinds) {
+  auto cell = load("sg13g2_dfrbp_2");
+  auto arcs = infer_arcs(cell);
+  EXPECT_EQ(arcs.delays.size(), 4u);
+  EXPECT_EQ(arcs.constraints.size(), 4u);
+  EXPECT_EQ(arcs.pulses.size(), 3u);
+  std::set<std::string> delays;
+  for (const auto& arc : arcs.delays) delays.insert(arc.label() + " " + arc.timing_type + " " + arc.sense);
+  EXPECT_EQ(delays, (std::set<std::string>{"CLK->Q rising_edge non_unate", "CLK->Q_N rising_edge non_unate",
+                                           "RESET_B->Q clear positive_unate", "RESET_B->Q_N clear negative_unate"}));
+  std::set<std::string> constraints;
+  for (const auto& arc : arcs.constraints) constraints.insert(arc.constrained + " " + arc.timing_type);
+  EXPECT_EQ(constraints, (std::set<std::string>{"D setup_rising", "D hold_rising", "RESET_B recovery_rising",
+                                                "RESET_B removal_rising"}));
+  for (const auto& arc : arcs.constraints) EXPECT_EQ(arc.output.pin, "Q");
+  EXPECT_EQ(pulse(arcs, "CLK", 1).output.pin, "Q");
+  EXPECT_EQ(pulse(arcs, "CLK", 0).output.pin, "Q");
+  EXPECT_EQ(pulse(arcs, "RESET_B", 0).cases.size(), 4u);
+}
+
+TEST(ArcsTwoOutputFlipFlop, InvertedOutputEdges) {
+  auto cell = load("sg13g2_dfrbp_2");
+  auto arcs = infer_arcs(cell);
+  const DelayArc* clock = nullptr;
+  const DelayArc* clear = nullptr;
+  for (const auto& arc : arcs.delays) {
+    if (arc.output.pin != "Q_N") continue;
+    if (arc.timing_type == "rising_edge") clock = &arc;
+    if (arc.timing_type == "clear") clear = &arc;
+  }
+  ASSERT_TRUE(clock && clear);
+  EXPECT_TRUE(clock->output.inverted);
+  ASSERT_EQ(clock->cases.size(), 2u);
+  EXPECT_EQ(clock->cases[0].output_to, 1);
+  EXPECT_EQ(keys(clock->cases[0].states), (std::set<std::string>{"CLK=0 D=0 RESET_B=1 s=1"}));
+  EXPECT_EQ(clock->cases[1].output_to, 0);
+  EXPECT_EQ(keys(clock->cases[1].states), (std::set<std::string>{"CLK=0 D=1 RESET_B=1 s=0"}));
+  ASSERT_EQ(clear->cases.size(), 1u);
+  EXPECT_EQ(clear->cases[0].output_to, 1);
+  EXPECT_EQ(clear->cases[0].states.size(), 4u);
+  for (const auto& arc : arcs.delays)
+    for (const auto& each : arc.cases)
+      for (const auto& state : each.states) EXPECT_TRUE(cell.consistent(state)) << arc.label() << " " << key(state);
+}
+
+// sg13g2_dllrq_1: the latch's arcs with the enable active low
+
+TEST(ArcsActiveLowLatch, CountsAndKinds) {
+  auto cell = load("sg13g2_dllrq_1");
+  auto arcs = infer_arcs(cell);
+  EXPECT_EQ(arcs.delays.size(), 4u);
+  EXPECT_EQ(arcs.constraints.size(), 4u);
+  EXPECT_EQ(arcs.pulses.size(), 2u);
+  std::set<std::string> delays;
+  for (const auto& arc : arcs.delays) delays.insert(arc.label() + " " + arc.timing_type + " " + arc.sense);
+  EXPECT_EQ(delays, (std::set<std::string>{"GATE_N->Q falling_edge non_unate", "D->Q combinational positive_unate",
+                                           "RESET_B->Q clear positive_unate",
+                                           "RESET_B->Q combinational_rise positive_unate"}));
+  EXPECT_EQ(delay(arcs, "RESET_B", "combinational_rise").when, "!GATE_N&D");
+  std::set<std::string> constraints;
+  for (const auto& arc : arcs.constraints) constraints.insert(arc.constrained + " " + arc.timing_type);
+  EXPECT_EQ(constraints, (std::set<std::string>{"D setup_rising", "D hold_rising", "RESET_B recovery_rising",
+                                                "RESET_B removal_rising"}));
+  for (const auto& arc : arcs.constraints) {
+    EXPECT_EQ(arc.related, "GATE_N");
+    EXPECT_EQ(arc.related_to, 1);
+    EXPECT_TRUE(arc.latch);
+  }
+  const auto& open = pulse(arcs, "GATE_N", 0);
+  ASSERT_EQ(open.cases.size(), 1u);
+  EXPECT_EQ(key(open.cases[0].initial), "D=1 GATE_N=1 RESET_B=1 s=0");
+  EXPECT_THROW(pulse(arcs, "GATE_N", 1), std::runtime_error);
+  EXPECT_EQ(pulse(arcs, "RESET_B", 0).cases.size(), 2u);
+  for (const auto& arc : arcs.constraints)
+    for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
+}
+
+// cells whose arcs are not built yet are refused, not half inferred
+
+TEST(ArcsNotBuiltYet, ScanFlipFlopAndClockGateAreRefused) {
+  for (const auto& [name, kind] : {std::pair{std::string("sg13g2_sdfbbp_1"), std::string("a scan flip-flop")},
+                                   std::pair{std::string("sg13g2_slgcp_1"), std::string("a clock gate")}}) {
+    auto cell = load(name);
+    try {
+      infer_arcs(cell);
+      ADD_FAILURE() << name << ": arcs were inferred";
+    } catch (const Error& error) {
+      EXPECT_EQ(std::string(error.what()), name + ": arcs of " + kind + " are not built yet");
+    }
+  }
+}
+
 }  // namespace
 }  // namespace fl::charz

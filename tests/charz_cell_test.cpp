@@ -4,6 +4,8 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <vector>
@@ -27,8 +29,12 @@ std::vector<std::string> netlist_ports(const std::string& cell) {
   return kit::find_subcircuit(kit.netlist, cell).ports;
 }
 
-CellModel flip_flop() { return load_cell(skeleton("sg13g2_dfrbpq_1"), netlist_ports("sg13g2_dfrbpq_1"), "VDD", "VSS"); }
-CellModel latch() { return load_cell(skeleton("sg13g2_dlhrq_1"), netlist_ports("sg13g2_dlhrq_1"), "VDD", "VSS"); }
+CellModel load(const std::string& cell) { return load_cell(skeleton(cell), netlist_ports(cell), "VDD", "VSS"); }
+CellModel flip_flop() { return load("sg13g2_dfrbpq_1"); }
+CellModel latch() { return load("sg13g2_dlhrq_1"); }
+
+const std::vector<std::string> kCells{"sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_sdfbbp_1",
+                                      "sg13g2_dlhrq_1", "sg13g2_dllrq_1",  "sg13g2_slgcp_1"};
 
 State state(Vector inputs, int stored) { return State{std::move(inputs), stored}; }
 
@@ -47,6 +53,76 @@ std::set<std::string> keys(const std::vector<State>& states) {
 TEST(CellNetlist, PortsAreAsTheKitNetlistHasThem) {
   EXPECT_EQ(netlist_ports("sg13g2_dfrbpq_1"), kFlipFlopPorts);
   EXPECT_EQ(netlist_ports("sg13g2_dlhrq_1"), kLatchPorts);
+}
+
+TEST(CellNetlist, PortsOfTheFourLaterCells) {
+  EXPECT_EQ(netlist_ports("sg13g2_dfrbp_2"), (std::vector<std::string>{"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"}));
+  EXPECT_EQ(netlist_ports("sg13g2_sdfbbp_1"),
+            (std::vector<std::string>{"Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"}));
+  EXPECT_EQ(netlist_ports("sg13g2_dllrq_1"), (std::vector<std::string>{"Q", "D", "GATE_N", "RESET_B", "VDD", "VSS"}));
+  EXPECT_EQ(netlist_ports("sg13g2_slgcp_1"), (std::vector<std::string>{"GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"}));
+}
+
+// all six skeletons
+
+TEST(CellSkeletons, AllSixLoadAgainstTheKitNetlistPorts) {
+  for (const auto& name : kCells) {
+    SCOPED_TRACE(name);
+    auto cell = load(name);
+    EXPECT_EQ(cell.name, name);
+    EXPECT_EQ(cell.ports, netlist_ports(name));
+    std::vector<std::string> signals;
+    for (const auto& port : cell.ports)
+      if (port != "VDD" && port != "VSS") signals.push_back(port);
+    std::vector<std::string> pins = cell.inputs;
+    for (const auto& output : cell.outputs) pins.push_back(output.pin);
+    std::sort(signals.begin(), signals.end());
+    std::sort(pins.begin(), pins.end());
+    EXPECT_EQ(pins, signals);
+    EXPECT_FALSE(cell.all_states().empty());
+  }
+}
+
+TEST(CellSkeletons, AreaIsTheLefWidthTimesHeight) {
+  auto kit = kit::load("ihp-sg13g2", kSource / "kits");
+  for (const auto& name : kCells) {
+    SCOPED_TRACE(name);
+    auto [width, height] = kit::lef_size(kit.lef, name);
+    EXPECT_NEAR(load(name).area, width * height, 1e-9);
+  }
+  EXPECT_NEAR(load("sg13g2_dfrbp_2").area, 14.4 * 3.78, 1e-9);
+  EXPECT_NEAR(load("sg13g2_sdfbbp_1").area, 16.8 * 3.78, 1e-9);
+  EXPECT_NEAR(load("sg13g2_dllrq_1").area, 7.68 * 3.78, 1e-9);
+  EXPECT_NEAR(load("sg13g2_slgcp_1").area, 8.16 * 3.78, 1e-9);
+}
+
+// roles
+
+using Roles = std::map<std::string, std::string>;
+
+TEST(CellRoles, PinOfEachRolePerCell) {
+  EXPECT_EQ(roles(load("sg13g2_dfrbpq_1")), (Roles{{"clock", "CLK"}, {"data", "D"}, {"reset", "RESET_B"}}));
+  EXPECT_EQ(roles(load("sg13g2_dfrbp_2")), (Roles{{"clock", "CLK"}, {"data", "D"}, {"reset", "RESET_B"}}));
+  EXPECT_EQ(roles(load("sg13g2_sdfbbp_1")), (Roles{{"clock", "CLK"},
+                                                    {"data", "D"},
+                                                    {"reset", "RESET_B"},
+                                                    {"set", "SET_B"},
+                                                    {"scan_enable", "SCE"},
+                                                    {"scan_data", "SCD"}}));
+  EXPECT_EQ(roles(load("sg13g2_dlhrq_1")), (Roles{{"clock", "GATE"}, {"data", "D"}, {"reset", "RESET_B"}}));
+  EXPECT_EQ(roles(load("sg13g2_dllrq_1")), (Roles{{"clock", "GATE_N"}, {"data", "D"}, {"reset", "RESET_B"}}));
+  EXPECT_EQ(roles(load("sg13g2_slgcp_1")), (Roles{{"clock", "CLK"}, {"enable", "GATE"}, {"scan_enable", "SCE"}}));
+}
+
+TEST(CellRoles, EveryInputHasExactlyOneRole) {
+  for (const auto& name : kCells) {
+    SCOPED_TRACE(name);
+    auto cell = load(name);
+    std::map<std::string, int> count;
+    for (const auto& [role, pin] : roles(cell)) ++count[pin];
+    for (const auto& pin : cell.inputs) EXPECT_EQ(count[pin], 1) << pin;
+    EXPECT_EQ(count.size(), cell.inputs.size());
+  }
 }
 
 // the flip-flop skeleton
@@ -149,6 +225,134 @@ TEST(CellLatch, WhenStrings) {
   EXPECT_EQ(cell.when(state({{"D", 1}, {"GATE", 1}, {"RESET_B", 1}}, 1), {"D"}), "GATE&RESET_B&Q");
 }
 
+// the two-output flip-flop
+
+TEST(CellTwoOutputFlipFlop, QAndInvertedQN) {
+  auto cell = load("sg13g2_dfrbp_2");
+  EXPECT_EQ(cell.storage, Storage::FlipFlop);
+  EXPECT_EQ(cell.clock.pin, "CLK");
+  EXPECT_EQ(cell.data, "D");
+  ASSERT_EQ(cell.outputs.size(), 2u);
+  EXPECT_EQ(cell.outputs[0].pin, "Q");
+  EXPECT_FALSE(cell.outputs[0].inverted);
+  EXPECT_EQ(cell.outputs[1].pin, "Q_N");
+  EXPECT_TRUE(cell.outputs[1].inverted);
+  EXPECT_FALSE(cell.scan_enable);
+  EXPECT_EQ(cell.all_states().size(), 12u);
+  EXPECT_EQ(cell.when(state({{"CLK", 0}, {"D", 1}, {"RESET_B", 1}}, 1)), "!CLK&D&RESET_B&Q&!Q_N");
+}
+
+// the latch with an active-low enable
+
+TEST(CellActiveLowLatch, OpenWhileGateNIsLow) {
+  auto cell = load("sg13g2_dllrq_1");
+  EXPECT_EQ(cell.storage, Storage::Latch);
+  EXPECT_EQ(cell.clock.pin, "GATE_N");
+  EXPECT_EQ(cell.clock.active, 0);
+  EXPECT_EQ(cell.data, "D");
+  ASSERT_TRUE(cell.clear);
+  EXPECT_EQ(cell.clear->pin, "RESET_B");
+  EXPECT_TRUE(cell.transparent({{"D", 1}, {"GATE_N", 0}, {"RESET_B", 1}}));
+  EXPECT_FALSE(cell.transparent({{"D", 1}, {"GATE_N", 1}, {"RESET_B", 1}}));
+  EXPECT_FALSE(cell.transparent({{"D", 1}, {"GATE_N", 0}, {"RESET_B", 0}}));
+  EXPECT_FALSE(cell.consistent(state({{"D", 1}, {"GATE_N", 0}, {"RESET_B", 1}}, 0)));
+  EXPECT_TRUE(cell.consistent(state({{"D", 1}, {"GATE_N", 1}, {"RESET_B", 1}}, 0)));
+  EXPECT_EQ(cell.all_states().size(), 10u);
+}
+
+// the scan flip-flop with clear and preset
+
+State scan_state(int clk, int d, int reset_b, int scd, int sce, int set_b, int stored) {
+  return state({{"CLK", clk}, {"D", d}, {"RESET_B", reset_b}, {"SCD", scd}, {"SCE", sce}, {"SET_B", set_b}}, stored);
+}
+
+TEST(CellScanFlop, ScanMuxClearAndPresetFromTheSkeleton) {
+  auto cell = load("sg13g2_sdfbbp_1");
+  EXPECT_EQ(cell.storage, Storage::FlipFlop);
+  EXPECT_EQ(cell.clock.pin, "CLK");
+  EXPECT_EQ(cell.clock.active, 1);
+  EXPECT_EQ(cell.data, "D");
+  EXPECT_EQ(cell.scan_enable, std::optional<std::string>("SCE"));
+  EXPECT_EQ(cell.scan_data, std::optional<std::string>("SCD"));
+  EXPECT_FALSE(cell.enable);
+  ASSERT_TRUE(cell.clear && cell.preset);
+  EXPECT_EQ(cell.clear->pin, "RESET_B");
+  EXPECT_EQ(cell.clear->active, 0);
+  EXPECT_EQ(cell.preset->pin, "SET_B");
+  EXPECT_EQ(cell.preset->active, 0);
+  EXPECT_EQ(cell.clear_and_preset, std::optional<int>(1));
+  EXPECT_EQ(cell.inputs, (std::vector<std::string>{"CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"}));
+  ASSERT_EQ(cell.outputs.size(), 2u);
+  EXPECT_TRUE(cell.outputs[1].inverted);
+}
+
+TEST(CellScanFlop, ScanEnableSelectsTheCapturedPin) {
+  auto cell = load("sg13g2_sdfbbp_1");
+  EXPECT_EQ(cell.captured(scan_state(0, 1, 1, 0, 0, 1, 0).inputs), 1);
+  EXPECT_EQ(cell.captured(scan_state(0, 0, 1, 1, 0, 1, 0).inputs), 0);
+  EXPECT_EQ(cell.captured(scan_state(0, 1, 1, 0, 1, 1, 0).inputs), 0);
+  EXPECT_EQ(cell.captured(scan_state(0, 0, 1, 1, 1, 1, 0).inputs), 1);
+}
+
+TEST(CellScanFlop, BothControlsLowStoreOneAsTheVerilogDoes) {
+  // ihp_dff_sr_1 gives set the upper hand
+  auto cell = load("sg13g2_sdfbbp_1");
+  EXPECT_TRUE(cell.consistent(scan_state(0, 0, 0, 0, 0, 0, 1)));
+  EXPECT_FALSE(cell.consistent(scan_state(0, 0, 0, 0, 0, 0, 0)));
+  EXPECT_FALSE(cell.consistent(scan_state(1, 1, 0, 1, 1, 1, 1)));
+  EXPECT_FALSE(cell.consistent(scan_state(1, 0, 1, 0, 1, 0, 0)));
+  EXPECT_TRUE(cell.consistent(scan_state(1, 0, 1, 0, 1, 1, 1)));
+  // 16 free vectors hold either value, 48 with a control low force one
+  EXPECT_EQ(cell.all_states().size(), 80u);
+  EXPECT_EQ(cell.when(scan_state(0, 0, 0, 0, 0, 0, 1)), "!CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N");
+}
+
+// the clock gate
+
+State gate_state(int clk, int gate, int sce, int stored) { return state({{"CLK", clk}, {"GATE", gate}, {"SCE", sce}}, stored); }
+
+TEST(CellClockGate, LatchAndGatedOutputFromTheSkeleton) {
+  auto cell = load("sg13g2_slgcp_1");
+  EXPECT_EQ(cell.storage, Storage::ClockGate);
+  EXPECT_EQ(cell.clock.pin, "CLK");
+  EXPECT_EQ(cell.clock.active, 0);
+  EXPECT_EQ(cell.enable, std::optional<std::string>("GATE"));
+  EXPECT_EQ(cell.scan_enable, std::optional<std::string>("SCE"));
+  EXPECT_FALSE(cell.scan_data);
+  EXPECT_TRUE(cell.data.empty());
+  EXPECT_FALSE(cell.clear || cell.preset);
+  EXPECT_EQ(cell.inputs, (std::vector<std::string>{"CLK", "GATE", "SCE"}));
+  ASSERT_EQ(cell.outputs.size(), 1u);
+  EXPECT_EQ(cell.outputs[0].pin, "GCLK");
+  EXPECT_TRUE(cell.outputs[0].gated);
+  EXPECT_EQ(cell.skeleton.simple("clock_gating_integrated_cell"), std::optional<std::string>("latch_posedge_precontrol"));
+}
+
+TEST(CellClockGate, LowClockStoresGateOrScanEnable) {
+  auto cell = load("sg13g2_slgcp_1");
+  for (int gate : {0, 1})
+    for (int sce : {0, 1}) {
+      EXPECT_TRUE(cell.transparent(gate_state(0, gate, sce, 0).inputs));
+      EXPECT_TRUE(cell.consistent(gate_state(0, gate, sce, gate | sce)));
+      EXPECT_FALSE(cell.consistent(gate_state(0, gate, sce, 1 - (gate | sce))));
+      EXPECT_FALSE(cell.transparent(gate_state(1, gate, sce, 0).inputs));
+      EXPECT_TRUE(cell.consistent(gate_state(1, gate, sce, 0)));
+      EXPECT_TRUE(cell.consistent(gate_state(1, gate, sce, 1)));
+    }
+  EXPECT_EQ(cell.all_states().size(), 12u);
+}
+
+TEST(CellClockGate, GatedClockIsClockAndStored) {
+  auto cell = load("sg13g2_slgcp_1");
+  const auto& gclk = cell.outputs[0];
+  EXPECT_EQ(cell.output_value(gclk, gate_state(1, 0, 0, 1)), 1);
+  EXPECT_EQ(cell.output_value(gclk, gate_state(1, 1, 0, 0)), 0);
+  EXPECT_EQ(cell.output_value(gclk, gate_state(0, 1, 0, 1)), 0);
+  EXPECT_THROW(cell.output_value(gclk, 1), Error);
+  EXPECT_EQ(cell.when(gate_state(1, 0, 1, 1)), "CLK&!GATE&SCE&GCLK");
+  EXPECT_EQ(cell.when(gate_state(0, 0, 1, 1)), "!CLK&!GATE&SCE&!GCLK");
+}
+
 // faulty skeletons and port lists
 
 void expect_error(const fs::path& file, const std::vector<std::string>& ports, const std::string& where) {
@@ -214,6 +418,65 @@ TEST(CellFaults, ClockedOnNamesTheOutput) {
   auto file = case_file("dff_clocked_on_output.lib");
   ASSERT_TRUE(fs::exists(file));
   expect_error(file, kFlipFlopPorts, file.string() + ":12:");
+}
+
+const std::vector<std::string> kScanFlopPorts{"Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"};
+const std::vector<std::string> kClockGatePorts{"GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"};
+
+TEST(CellFaults, PlainScanFlopAndClockGateLoad) {
+  // the garbled scan and clock gate cases differ from these in one place each
+  auto flop = load_cell(case_file("sdff_plain.lib"), kScanFlopPorts, "VDD", "VSS");
+  EXPECT_EQ(flop.scan_data, std::optional<std::string>("SCD"));
+  auto gate = load_cell(case_file("icg_plain.lib"), kClockGatePorts, "VDD", "VSS");
+  EXPECT_EQ(gate.storage, Storage::ClockGate);
+}
+
+TEST(CellFaults, NextStateNamesAnUnknownPin) {
+  auto file = case_file("sdff_next_state_unknown.lib");
+  ASSERT_TRUE(fs::exists(file));
+  expect_error(file, kScanFlopPorts, file.string() + ":12: next_state names SCX, which is not an input pin");
+}
+
+TEST(CellFaults, NextStateThatIsNoMux) {
+  auto file = case_file("sdff_next_state_no_mux.lib");
+  ASSERT_TRUE(fs::exists(file));
+  expect_error(file, kScanFlopPorts, file.string() + ":12: next_state");
+}
+
+TEST(CellFaults, NextStateWithAnOpenParenthesis) {
+  auto file = case_file("sdff_next_state_open.lib");
+  ASSERT_TRUE(fs::exists(file));
+  expect_error(file, kScanFlopPorts, file.string() + ":12: next_state");
+}
+
+TEST(CellFaults, TestCellMarksAnotherScanInput) {
+  auto file = case_file("sdff_test_cell_differs.lib");
+  ASSERT_TRUE(fs::exists(file));
+  expect_error(file, kScanFlopPorts, file.string() + ":20:");
+}
+
+TEST(CellFaults, ClearPresetVarsThatAreNoComplements) {
+  auto file = case_file("sdff_clear_preset_var.lib");
+  ASSERT_TRUE(fs::exists(file));
+  expect_error(file, kScanFlopPorts, file.string() + ":12:");
+}
+
+TEST(CellFaults, StatetableThatIgnoresTheTestPin) {
+  auto file = case_file("icg_statetable.lib");
+  ASSERT_TRUE(fs::exists(file));
+  expect_error(file, kClockGatePorts, file.string() + ":13:");
+}
+
+TEST(CellFaults, StateFunctionThatIsNotClockAndStored) {
+  auto file = case_file("icg_state_function.lib");
+  ASSERT_TRUE(fs::exists(file));
+  expect_error(file, kClockGatePorts, file.string() + ":20:");
+}
+
+TEST(CellFaults, PrecontrolClockGateWithoutATestPin) {
+  auto file = case_file("icg_no_test_pin.lib");
+  ASSERT_TRUE(fs::exists(file));
+  expect_error(file, kClockGatePorts, file.string() + ":2:");
 }
 
 TEST(CellFaults, SkeletonOfAnotherCell) {

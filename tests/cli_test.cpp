@@ -112,3 +112,79 @@ TEST(CharCommand, GarbledLibertyHeaderNamesFileAndLine) {
       << outcome.output;
   EXPECT_TRUE(nothing_written(root));
 }
+
+namespace {
+
+// a dvth.json for one latch, every transistor shifted by `volts`, written with the project's writer
+fs::path latch_dvth(const fs::path& folder, double volts) {
+  std::string text = "{\"kit\":\"ihp-sg13g2\",\"corner\":\"tt\",\"aged_corner\":\"tt_aged\","
+                     "\"profile\":{\"file\":\"p\",\"sha256\":\"0\"},\"ensemble\":{\"file\":\"e\",\"sha256\":\"0\"},"
+                     "\"table_size\":256,\"segments\":[\"idle\"],\"cells\":{\"sg13g2_dlhrq_1\":{\"stored\":\"0\","
+                     "\"transistors\":{";
+  const char* names[] = {"XN0", "XN1", "XN2", "XN3", "XN4", "XN5", "XN6", "XN7", "XN8", "XN9",
+                         "XP0", "XP1", "XP2", "XP3", "XP4", "XP5", "XP6", "XP7", "XP8", "XP9"};
+  bool first = true;
+  for (const char* name : names) {
+    std::string kind = name[1] == 'N' ? "nmos" : "pmos";
+    text += std::string(first ? "" : ",") + "\"" + name + "\":{\"kind\":\"" + kind + "\",\"shift_v\":" +
+            std::to_string(volts) + ",\"segment_shifts_v\":[" + std::to_string(volts) + "]}";
+    first = false;
+  }
+  text += "}}}}\n";
+  fs::path file = folder / ("dvth-" + std::to_string(volts) + ".json");
+  std::ofstream(file) << text;
+  return file;
+}
+
+}  // namespace
+
+TEST(CharCommand, AgedRunRefusesToOverwriteAFreshLibrary) {
+  auto root = project("aged-overwrite");
+  fs::create_directories(root / "out");
+  std::ofstream(root / "out/sg13g2_dlhrq_1.lib") << "/*\n  ageing: fresh\n*/\nlibrary (x) {\n}\n";
+  auto dvth = latch_dvth(root, 0.01);
+  auto outcome = run("--root " + root.string() + " char --kit ihp-sg13g2 --corner tt --cells sg13g2_dlhrq_1 --out " +
+                     (root / "out").string() + " --dvth " + dvth.string() + " --jobs 1");
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("ageing fresh"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("--force"), std::string::npos) << outcome.output;
+}
+
+TEST(CharCommand, AgedRunRefusesALibraryOfOtherShifts) {
+  auto root = project("aged-other");
+  fs::create_directories(root / "out");
+  std::ofstream(root / "out/sg13g2_dlhrq_1.lib") << "/*\n  ageing: dvth.json sha256 0123\n*/\nlibrary (x) {\n}\n";
+  auto dvth = latch_dvth(root, 0.01);
+  auto outcome = run("--root " + root.string() + " char --kit ihp-sg13g2 --corner tt --cells sg13g2_dlhrq_1 --out " +
+                     (root / "out").string() + " --dvth " + dvth.string() + " --jobs 1");
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("sha256 0123"), std::string::npos) << outcome.output;
+}
+
+TEST(CharCommand, FreshRunRefusesToOverwriteAnAgedLibrary) {
+  auto root = project("fresh-over-aged");
+  fs::create_directories(root / "out");
+  std::ofstream(root / "out/sg13g2_dlhrq_1.lib") << "/*\n  ageing: dvth.json sha256 0123\n*/\nlibrary (x) {\n}\n";
+  auto outcome = run("--root " + root.string() + " char --kit ihp-sg13g2 --corner tt --cells sg13g2_dlhrq_1 --out " +
+                     (root / "out").string() + " --jobs 1");
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("not fresh"), std::string::npos) << outcome.output;
+}
+
+TEST(CharCommand, DvthForAnotherCornerIsRefused) {
+  auto root = project("aged-corner");
+  auto dvth = latch_dvth(root, 0.01);
+  auto outcome = run("--root " + root.string() + " char --kit ihp-sg13g2 --corner ss --cells sg13g2_dlhrq_1 --out " +
+                     (root / "out").string() + " --dvth " + dvth.string() + " --jobs 1");
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("not ihp-sg13g2 at ss"), std::string::npos) << outcome.output;
+}
+
+TEST(CharCommand, GarbledDvthIsRefused) {
+  auto root = project("aged-garbled");
+  std::ofstream(root / "dvth.json") << "{\"kit\": \"ihp-sg13g2\", \"corner\": ";
+  auto outcome = run("--root " + root.string() + " char --kit ihp-sg13g2 --corner tt --cells sg13g2_dlhrq_1 --out " +
+                     (root / "out").string() + " --dvth " + (root / "dvth.json").string() + " --jobs 1");
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("dvth.json"), std::string::npos) << outcome.output;
+}

@@ -259,6 +259,8 @@ std::string ConstraintArc::label() const { return kind_name() + " " + constraine
 std::string PulseArc::label() const { return std::string("pulse ") + (level ? "high " : "low ") + pin; }
 
 Arcs infer_arcs(const CellModel& cell) {
+  if (cell.storage == Storage::ClockGate) throw Error(cell.name + ": arcs of a clock gate are not built yet");
+  if (cell.scan_enable) throw Error(cell.name + ": arcs of a scan flip-flop are not built yet");
   Arcs arcs;
   for (const auto& output : cell.outputs) {
     add_delay_arcs(cell, output, arcs);

@@ -15,7 +15,7 @@ struct Error : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-enum class Storage { FlipFlop, Latch };
+enum class Storage { FlipFlop, Latch, ClockGate };
 
 // a pin named in a function string, with the level at which it acts
 struct Control {
@@ -26,6 +26,7 @@ struct Control {
 struct Output {
   std::string pin;
   bool inverted = false;   // function IQN
+  bool gated = false;      // clock gate: state_function of the clock and the stored value
 };
 
 using Vector = std::map<std::string, int>;   // input pin -> 0 or 1
@@ -40,10 +41,14 @@ struct CellModel {
   liberty::Group skeleton;
   std::filesystem::path skeleton_file;
   Storage storage = Storage::FlipFlop;
-  Control clock;                   // ff: the edge to active captures; latch: transparent while active
-  std::string data;
+  Control clock;                   // ff: the edge to active captures; latch and clock gate: transparent while active
+  std::string data;                // ff and latch
+  std::optional<std::string> scan_enable;   // selects scan_data in a scan flop, the test pin of a clock gate
+  std::optional<std::string> scan_data;
+  std::optional<std::string> enable;        // clock gate
   std::optional<Control> clear;
   std::optional<Control> preset;
+  std::optional<int> clear_and_preset;      // stored while both are asserted (clear_preset_var1), none if not allowed
   std::vector<Output> outputs;
   std::vector<std::string> inputs;  // netlist order
   std::vector<std::string> ports;   // netlist order, supplies included
@@ -54,10 +59,15 @@ struct CellModel {
   bool controls_active(const Vector& inputs) const;   // clear or preset asserted
   bool transparent(const Vector& inputs) const;       // latch open, no clear or preset
   bool consistent(const State& state) const;          // stored value possible with these inputs
-  int output_value(const Output& output, int stored) const;
+  int captured(const Vector& inputs) const;           // what a capturing edge or an open latch stores
+  int output_value(const Output& output, int stored) const;   // not for a gated output
+  int output_value(const Output& output, const State& state) const;
   std::vector<State> all_states() const;               // every consistent state
   std::string when(const State& state, const std::vector<std::string>& skip = {}) const;  // Liberty when string
 };
+
+// role -> pin for the roles a mission profile names (clock, data, reset, set, scan_enable, scan_data, enable)
+std::map<std::string, std::string> roles(const CellModel& cell);
 
 // the one CELL.lib among `places`: files named so, or folders holding one; none or two is an error
 std::filesystem::path library_for(const std::string& cell, const std::vector<std::filesystem::path>& places);

@@ -6,6 +6,7 @@
 #include <set>
 #include <tuple>
 
+#include "characterize/aged.hpp"
 #include "characterize/bisect.hpp"
 #include "characterize/library.hpp"
 #include "characterize/logic.hpp"
@@ -85,10 +86,20 @@ double Characterizer::delay_bound(double value) const {
 void Characterizer::add_cell(const std::string& name) {
   auto subckt = kit::find_subcircuit(kit_.netlist, name);
   auto cell = std::make_unique<CellWork>();
+  if (!options_.netlist_dir.empty()) {
+    auto replaced = kit::find_subcircuit(options_.netlist_dir / (name + ".sp"), name);
+    if (replaced.ports != subckt.ports) throw Error((options_.netlist_dir / (name + ".sp")).string() + ": ports differ from the kit netlist's");
+    subckt = replaced;
+  }
   cell->model = load_cell(kit_.cells / (name + ".lib"), subckt.ports, kit_.power_pin, kit_.ground_pin);
   cell->context.kit = &kit_;
   cell->context.corner = &corner_;
   cell->context.subckt = subckt.text;
+  if (options_.dvth) {
+    auto aged = callback_subcircuit(subckt.text, kit_, options_.dvth->cell(name), options_.dvth->sha256);
+    cell->context.subckt = aged.subckt;
+    cell->context.external = aged.external;
+  }
   cell->context.decks_dir = options_.root / "decks";
   cell->context.options = options_.spice_options;
   cell->arcs = infer_arcs(cell->model);
@@ -149,7 +160,7 @@ void Characterizer::settle_states(Batch& batch) {
         for (const auto& pin : cell.model.inputs) deck.drives[pin].initial = sequence.start.at(pin);
         for (const auto& [pin, at] : sequence.edges) deck.drives[pin].edges.push_back({at, 50e-12});
         for (const auto& output : cell.model.outputs) deck.loads[output.pin] = options_.constraint_load;
-        session.load(render_transient(cell.context, deck));
+        session.load(render_transient(cell.context, deck), cell.context.external);
         spice::Point point;
         point.tstop = sequence.stop;
         point.tmax = kStateStep;
@@ -202,7 +213,7 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
   deck.initial = state_initial(cell, state);
   Context context = cell.context;
   context.options = options.delay_options;
-  session.load(render_transient(context, deck));
+  session.load(render_transient(context, deck), context.external);
 
   std::vector<StateRun> runs;
   for (const auto& [slew, load] : points) {
@@ -285,7 +296,7 @@ class ConstraintTrials {
     deck.initial = state_initial(cell, c.initial);
     Context context = cell.context;
     context.options = options.trial_options;
-    session.load(render_transient(context, deck));
+    session.load(render_transient(context, deck), context.external);
   }
 
   // the clock ramp at tc, a flip-flop's clock returning thigh later, the data ramp at td
@@ -419,7 +430,7 @@ class PulseTrials {
     deck.initial = state_initial(cell, c.initial);
     Context context = cell.context;
     context.options = options.trial_options;
-    session.load(render_transient(context, deck));
+    session.load(render_transient(context, deck), context.external);
   }
 
   static double wide(double slew) { return slew / 0.6 + 1.0e-9; }
@@ -596,7 +607,7 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
     for (const auto& state : states) {
       auto deck = render_operating_point(cell.context, "leakage " + describe(state), state.inputs,
                                          state_initial(cell, state), cell.context.options);
-      session.load(deck);
+      session.load(deck, cell.context.external);
       spice::Point point;
       point.analysis = spice::Point::Analysis::Op;
       auto result = session.measure(point, {{"kind", "leakage"}}, [&](const spice::Waveform& wave) {
@@ -636,7 +647,7 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
         deck.saves = {"v(" + node(pin) + ")", kPowerCurrent, source_current(pin)};
         for (const auto& output : cell.model.outputs) deck.saves.push_back("v(" + node(output.pin) + ")");
         deck.initial = state_initial(cell, state);
-        session.load(render_transient(cell.context, deck));
+        session.load(render_transient(cell.context, deck), cell.context.external);
 
         PassiveResult passive;
         passive.state = state;

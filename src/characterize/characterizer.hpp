@@ -12,6 +12,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "aging/dvth.hpp"
 #include "characterize/arcs.hpp"
 #include "characterize/cell.hpp"
 #include "characterize/deck.hpp"
@@ -45,6 +46,10 @@ struct Options {
   // trials leave the step to ngspice's truncation-error control; a 25 ps ceiling ran nearly twice
   // as fast as 5 ps and moved no value of a 48-bisection sample by more than 0.6 ps
   double trial_step = 25e-12;              // tmax of constraint and pulse trials
+  // aged runs: every gate through an external source answered from these shifts
+  const aging::Dvth* dvth = nullptr;
+  // cells from DIR/CELL.sp instead of the kit netlist (the fixed-source aged netlists)
+  std::filesystem::path netlist_dir;
 };
 
 // one cell being characterised: its model, arcs, grids and results

@@ -8,6 +8,7 @@
 
 #include "characterize/cell.hpp"
 #include "kit/kit.hpp"
+#include "spice/session.hpp"
 
 namespace fl::charz {
 
@@ -52,6 +53,7 @@ struct Context {
   std::string subckt;                                // the cell's .subckt text
   std::filesystem::path decks_dir;
   std::string options = "method=gear";
+  spice::External external;                          // aged runs: the gate sources' values
 };
 
 std::string source_line(const std::string& pin, const Drive& drive, double vdd);

@@ -87,9 +87,10 @@ void ClassWorst::add(const std::string& where_text, double table_value, double d
 
 int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner, spice::Pool& pool,
                 const std::vector<std::string>& cells, const std::vector<std::filesystem::path>& libraries,
-                const std::filesystem::path& report_path) {
+                const std::filesystem::path& report_path, const std::filesystem::path& netlist_dir) {
   Options options;
   options.root = root;
+  options.netlist_dir = netlist_dir;
   Characterizer characterizer(kit, corner, pool, options);
   for (const auto& cell : cells) characterizer.add_cell(cell);
   const auto& header = characterizer.kit_header();

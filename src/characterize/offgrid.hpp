@@ -37,6 +37,6 @@ struct ClassWorst {
 // 5 % or 2 ps, else 1. A missing library or table fails.
 int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner, spice::Pool& pool,
                 const std::vector<std::string>& cells, const std::vector<std::filesystem::path>& libraries,
-                const std::filesystem::path& report);
+                const std::filesystem::path& report, const std::filesystem::path& netlist_dir = {});
 
 }  // namespace fl::charz

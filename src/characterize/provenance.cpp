@@ -1,5 +1,6 @@
 #include "characterize/provenance.hpp"
 
+#include <fstream>
 #include <sstream>
 
 #include "spice/digest.hpp"
@@ -7,16 +8,36 @@
 
 namespace fl::charz {
 
-std::string provenance(const kit::Kit& kit, const kit::Corner& corner, const std::string& ngspice_version) {
+std::string provenance(const kit::Kit& kit, const kit::Corner& corner, const std::string& ngspice_version,
+                       const aging::Dvth* dvth) {
   std::ostringstream text;
   text << "Written by forecastlib char from its own ngspice runs of the kit's transistor netlist; not edited by hand.\n"
        << "kit " << kit.name << ", corner " << corner.name << " (" << corner.vdd << " V, " << corner.temp
        << " C), model section " << corner.section << "\n"
        << "kit netlist sha256 " << spice::file_digest(kit.netlist) << "\n"
-       << "ageing: fresh\n"
-       << "ngspice: " << ngspice_version << "\n"
+       << "ageing: " << (dvth ? "dvth.json sha256 " + dvth->sha256 : std::string("fresh")) << "\n";
+  if (dvth) {
+    text << "dvth.json " << dvth->file.string() << ", profile " << dvth->profile_file << " (sha256 "
+         << dvth->profile_sha256 << "), ensemble " << dvth->ensemble_file << " (sha256 " << dvth->ensemble_sha256
+         << ")\n";
+    bool either = false;
+    for (const auto& [name, cell] : dvth->cells) either = either || cell.stored == "either";
+    if (either)
+      text << "cells that idle at either level carry, per transistor, the larger of the two levels' shifts\n";
+  }
+  text << "ngspice: " << ngspice_version << "\n"
        << "forecastlib: " << kVersion;
   return text.str();
+}
+
+std::string ageing_of(const std::filesystem::path& library) {
+  std::ifstream in(library);
+  int line_number = 0;
+  for (std::string line; std::getline(in, line) && ++line_number <= 20;) {
+    auto at = line.find("ageing: ");
+    if (at != std::string::npos) return line.substr(at + 8);
+  }
+  return "";
 }
 
 }  // namespace fl::charz

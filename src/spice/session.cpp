@@ -108,6 +108,7 @@ struct Session::Impl {
 
   // deck
   std::optional<std::string> deck;
+  External external;
   bool deck_on_worker = false;
 
   Counts counts;
@@ -323,9 +324,10 @@ struct Session::Impl {
 
     nlohmann::json reply;
     try {
-      reply = request({{"op", "load"}, {"deck", *deck}, {"reload_per_point", options.reload_per_point},
-                        {"reset_per_point", options.reset_per_point}},
-                      "loading the deck");
+      nlohmann::json message = {{"op", "load"}, {"deck", *deck}, {"reload_per_point", options.reload_per_point},
+                                 {"reset_per_point", options.reset_per_point}};
+      if (!external.empty()) message["external"] = external.values;
+      reply = request(message, "loading the deck");
     } catch (const WorkerLost& lost) {
       fs::path file = write_failed_deck(nullptr, 0, lost.message);
       throw SimulationError(lost.message + "; deck in " + file.string(), file);
@@ -418,6 +420,7 @@ struct Session::Impl {
         {"library", file_digest(library)},
         {"measurement_version", options.measurement_version},
     };
+    if (!external.empty()) source["external"] = external.digest;
     return sha256_hex(source.dump());
   }
 };
@@ -426,10 +429,12 @@ Session::Session(WorkerOptions options, int index) : impl_(std::make_unique<Impl
 
 Session::~Session() = default;
 
-void Session::load(const std::string& deck_text) {
+void Session::load(const std::string& deck_text, const External& external) {
   if (deck_text.find_first_not_of(" \t\r\n") == std::string::npos) throw std::invalid_argument("empty deck");
+  if (!external.empty() && external.digest.empty()) throw std::invalid_argument("external values without a digest");
   if (impl_->deck) unload();
   impl_->deck = deck_text;
+  impl_->external = external;
 }
 
 Waveform Session::run(const Point& point) { return impl_->run(point); }

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <memory>
 #include <string>
 #include <vector>
@@ -30,6 +31,15 @@ struct WorkerOptions {
 // PDK_ROOT from the environment, /opt/pdk when unset
 std::string pdk_root();
 
+// values the worker gives the deck's `external` voltage sources (full ngspice names, v.xdut.vage_xn8),
+// and the digest of the file they came from, which the cache key carries because the deck text
+// does not hold the values
+struct External {
+  std::map<std::string, double> values;
+  std::string digest;
+  bool empty() const { return values.empty(); }
+};
+
 // one worker process, handed to one task at a time; started on first need and restarted after a
 // crash, a controlled exit or decks_per_worker decks, always in RUN_ROOT/worker-INDEX
 class Session {
@@ -40,7 +50,7 @@ class Session {
   Session& operator=(const Session&) = delete;
 
   // the deck goes to ngspice with the first run that needs it
-  void load(const std::string& deck_text);
+  void load(const std::string& deck_text, const External& external = {});
   // alterparam/reset/analysis, validity, retries; throws SimulationError
   Waveform run(const Point& point);
   // what `measure` returned for this deck, point and description, from the cache when present

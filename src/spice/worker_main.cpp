@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <cstring>
 #include <iostream>
+#include <map>
 #include <optional>
 #include <set>
 #include <string>
@@ -45,6 +46,10 @@ struct State {
   bool reset_per_point = false;      // the benchmark's alterparam-and-reset mode
   bool circuit = false;
   std::set<std::string> altered;     // parameters changed by alterparam since the load
+
+  // values of the deck's `external` voltage sources, by ngspice's full name (v.xdut.vage_xn8)
+  std::map<std::string, double> external;
+  std::set<std::string> unanswered;  // external sources asked for that have no value
 };
 
 State state;
@@ -114,6 +119,17 @@ int on_init_data(pvecinfoall, int, void*) {
 }
 
 int on_background(NG_BOOL, int, void*) { return 0; }
+
+int on_external_voltage(double* value, double, char* name, int, void*) {
+  auto found = state.external.find(lower(name ? name : ""));
+  if (found == state.external.end()) {
+    state.unanswered.insert(name ? name : "");
+    *value = 0;
+    return 0;
+  }
+  *value = found->second;
+  return 0;
+}
 
 // ngspice calls
 
@@ -252,7 +268,12 @@ Attempt simulate(const Point& point, double max_step) {
     return prepared;
   }
 
-  std::string analysis = analysis_command(point, max_step);
+  // ngspice's .op takes an external source at its dc value without asking, while a transient's
+  // operating point asks the callback, so an aged deck's operating point is the first point of a
+  // transient of one step
+  bool op_by_transient = point.analysis == Point::Analysis::Op && !state.external.empty();
+  std::string analysis = op_by_transient ? "tran 1e-12 1e-12" : analysis_command(point, max_step);
+  state.unanswered.clear();
   state.log.clear();
   state.layout_known = false;
   state.columns.clear();
@@ -262,9 +283,19 @@ Attempt simulate(const Point& point, double max_step) {
   if (state.exit_requested) return failure("ngspice asked to exit");
   if (status != 0) return failure("ngspice returned " + std::to_string(status) + " for '" + analysis + "'");
   if (auto line = find_error_line(state.log)) return failure("'" + analysis + "': " + *line);
+  if (!state.unanswered.empty()) {
+    Attempt failed = failure("external source " + *state.unanswered.begin() + " has no value");
+    failed.retry = false;
+    return failed;
+  }
 
   Attempt result;
-  if (point.analysis == Point::Analysis::Tran) {
+  if (op_by_transient) {
+    if (state.scale < 0 || state.columns.empty() || state.columns[state.scale].empty())
+      return failure("'" + analysis + "' left an empty plot");
+    for (std::size_t i = 0; i < state.columns.size(); ++i)
+      if (static_cast<int>(i) != state.scale) result.vectors[state.names[i]] = json::array({state.columns[i].front()});
+  } else if (point.analysis == Point::Analysis::Tran) {
     if (state.scale < 0 || state.columns.empty() || state.columns[state.scale].empty())
       return failure("'" + analysis + "' left an empty plot");
     double last = state.columns[state.scale].back();
@@ -300,6 +331,9 @@ void handle_load(const json& message) {
   state.deck_text = message.at("deck").get<std::string>();
   state.reload_per_point = message.value("reload_per_point", false);
   state.reset_per_point = message.value("reset_per_point", false);
+  state.external.clear();
+  if (message.contains("external"))
+    for (const auto& [name, value] : message.at("external").items()) state.external[lower(name)] = value.get<double>();
   if (state.reload_per_point) {
     reply({{"ok", true}});
     return;
@@ -347,6 +381,7 @@ void handle_run(const json& message) {
 void handle_unload() {
   remove_circuit();
   state.deck_text.clear();
+  state.external.clear();
   reply({{"ok", true}});
 }
 
@@ -398,6 +433,8 @@ int main(int argc, char** argv) {
 
   // start-up
   ngSpice_Init(on_char, on_stat, on_exit, on_data, on_init_data, on_background, nullptr);
+  int ident = 0;
+  ngSpice_Init_Sync(on_external_voltage, nullptr, nullptr, &ident, nullptr);
   json hello = {{"type", "hello"}, {"pid", static_cast<int>(::getpid())}};
   hello["version"] = ngspice_version();
   hello["library"] = library_path();

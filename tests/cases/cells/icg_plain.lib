@@ -1,0 +1,37 @@
+/* A clock gate with the ports of sg13g2_slgcp_1 and no fault. */
+cell (icg_plain) {
+  area : 10;
+  clock_gating_integrated_cell : "latch_posedge_precontrol";
+  pg_pin (VDD) {
+    voltage_name : VDD;
+    pg_type : primary_power;
+  }
+  pg_pin (VSS) {
+    voltage_name : VSS;
+    pg_type : primary_ground;
+  }
+  statetable ("CLK GATE SCE", "IQ") {
+    table : "L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N";
+  }
+  pin (IQ) {
+    direction : internal;
+    internal_node : "IQ";
+  }
+  pin (GCLK) {
+    direction : output;
+    clock_gate_out_pin : true;
+    state_function : "CLK&IQ";
+  }
+  pin (CLK) {
+    direction : input;
+    clock_gate_clock_pin : true;
+  }
+  pin (GATE) {
+    direction : input;
+    clock_gate_enable_pin : true;
+  }
+  pin (SCE) {
+    direction : input;
+    clock_gate_test_pin : true;
+  }
+}
