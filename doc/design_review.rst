@@ -13,16 +13,16 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - Covered by
    * - R1. Composing a periodic pattern in double precision loses slow defects, because each step's factor rounds to 1.0 and the N-fold sum becomes 0/0.
      - high
-     - Each step keeps its decrement through ``expm1``, the pattern composes the decrements, and the N-fold power goes through ``expm1`` and ``log1p``. Part of the ageing engine, not built.
-     - ``plan:proof:periodic-pattern``
+     - Each step keeps its decrement through ``expm1``, the pattern composes the decrements (1 − A = d1 + d2 − d1·d2 step by step), and the N-fold power goes through ``expm1`` and ``log1p``.
+     - AgingPattern.TenYearsAt100MHz (15 defects with tau from 1e3 to 1e10 s against a binary128 reference, 1 µV; measured 3e-12 µV), AgingClosedForm.StressStep, AgingClosedForm.StressThenRecovery; planted fault tests/faults/tau_swap.patch
    * - R2. An aborted transient, or a deck that failed to load, returns 0 from ngSpice_Command and was read as a result, so a removal trial could pass on an empty run.
      - high
      - A run counts only with status 0 for each command, no error or abort line in the output and the last time point at the stop time. Failed transients are retried twice at a smaller step and then fail the job. Both ends of a bisection bracket are simulated first and must pass and fail.
      - SpiceValidity.AbortedTransientFailsAfterTwoRetries, SpiceValidity.MissingIncludeFailsTheJob, SpiceValidity.StopTimeWithinOnePartPerMillion, SpiceValidity.EmptyPlotFails, SpiceValidity.ErrorLineInTheLogFailsACompleteRun, Bisect.BothEndsAreSimulatedBeforeAnyMidpoint, Bisect.BothEndsPassingIsRefusedNamingBothOutcomes, Bisect.BothEndsFailingIsRefusedNamingBothOutcomes; planted fault tests/faults/truncated_run_counts.patch
    * - R3. Results were not tied to the netlist and dvth.json they came from, so a changed profile could be served from the cache and merged without notice.
      - high
-     - The cache key hashes the content of each file a deck reads, the ngspice version, libngspice and the measurement version. Written libraries record the kit netlist's SHA-256 and "fresh". The dvth.json hash in the key and header, and merge's refusal of mixed provenance, come with ageing and merge.
-     - SpiceCache.ChangedIncludeContentIsAMiss, SpiceCache.ChangedMeasurementVersionIsAMiss, SpiceCache.MissingIncludeFailsTheKeyNamingTheFile; dvth and merge parts: ``plan:proof:merge-provenance``
+     - The cache key hashes the content of each file a deck reads, the ngspice version, libngspice and the measurement version, and for an aged run the SHA-256 of the dvth.json whose shifts reach ngspice through the callback. Written libraries record the kit netlist's SHA-256 and "fresh" or the dvth.json's SHA-256, with the profile and ensemble and their hashes. ``char`` refuses to overwrite a library made with other shifts (or fresh where aged is asked) unless given ``--force``. Merge's refusal of mixed provenance comes with merge.
+     - SpiceCache.ChangedIncludeContentIsAMiss, SpiceCache.ChangedMeasurementVersionIsAMiss, SpiceCache.MissingIncludeFailsTheKeyNamingTheFile, AgedCache.OtherShiftsMissTheCacheAndChangeTheResult, CharCommand.AgedRunRefusesToOverwriteAFreshLibrary, CharCommand.AgedRunRefusesALibraryOfOtherShifts, CharCommand.FreshRunRefusesToOverwriteAnAgedLibrary; merge part: ``plan:proof:merge-provenance``
    * - R4. Constraints whose passing outcome is a steady output (hold, removal, the clock gate's disabling edge, pulses) converge onto a runt or a metastable boundary.
      - high
      - Steady-output rule: the output stays within 10 % of its rail over the whole run up to the end of the following clock phase. Output-edge rule: at most 10 % pushout, then held at the new rail to the window's end. A flip-flop's hold is also tried from the opposite stored value under the edge rule, and the larger value is written.
@@ -33,8 +33,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - ``forecastlib offgrid`` (fails above 5 % or 2 ps per class), GridRefine.SquaresInBothAxesInsertAlongBoth, GridRefine.OneDimensionalGrid, GridRefine.InsertionsStopAtTheRoundLimitAndMissesAreReported, OffgridPoints.FourRoundsOfMidpointsNeverReachThem
    * - R6. CI's aged sign-off needs aged netlists of all six cells, not only the characterised sample.
      - high
-     - CI is to write the fixed-source aged netlists of all six cells, which needs operating points only. Not built.
-     - ``plan:ageing:aged-netlists``
+     - CI runs ``forecastlib age`` on all six cells of the profile and ``forecastlib netlists`` writes the fixed-source aged netlist of each into build/aged/tt_aged. This costs one settling run per cell and distinct state.
+     - CI itself (``make check``, then ``signoff run signoff/aged.toml``, which fails on a missing netlist); AgedNetlist.LatchOfTheKit, AgedNetlist.WriterRefusesBeforeWritingAny
    * - R7. Transient counts and the cost per transient were under-budgeted.
      - medium
      - Decks are loaded once and each point moves the sources and loads with ``alter``, without the ``reset`` that ``alterparam`` needs. States are set with ``.ic`` from a settling run to keep windows short, step ceilings follow the expected slew, trials leave the step to ngspice's error control, reference runs are shared, and CI characterises a fixed sample (sg13g2_dfrbpq_1); both cells do not fit in 45 minutes on two cores.
@@ -57,8 +57,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - ``forecastlib powercheck``, PowerCompare.PlantedSwapOfRiseAndFallFailsBoth, PowerHand.OnlyTheRiseCarriesTheLoad; planted fault tests/faults/load_energy_on_wrong_edge.patch; label swap: ``miss:powercheck:label-swap``
    * - Case 1. A mission profile did not give the cells' initial stored state or carry it through the profile.
      - high
-     - The profile gives each cell's initial stored state and carries it through every vector and segment. A repeated pattern uses the N-fold map only once the state at a period's start repeats. Part of the ageing engine, not built.
-     - ``plan:ageing:profile-stored-state``
+     - The profile gives each cell's initial stored state (0, 1 or ``either``) and ``age`` carries it through every vector and segment by the cell's function. A repeated pattern steps its first periods one at a time and uses the N-fold map only from the first period whose start state came before. With ``either``, each transistor takes the larger of its shifts from the two levels, and the aged library's header says so.
+     - AgePlan suite; dvth.json of the CI run (segment shifts per transistor)
    * - Case 2. A clipped pulse, which switches the output and lets it fall back, passed the output-edge rule.
      - high
      - The edge rule holds the output within 10 % of the new rail from its arrival to the end of the following clock phase and refuses any return across 50 %.

@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <string>
@@ -318,6 +319,20 @@ TEST(SearchMargins, HalvingStepsJustEitherSideOfAPowerOfTwo) {
   EXPECT_EQ(halving_steps(1.0 * ps, 0.25 * ps), 2);
   EXPECT_EQ(halving_steps(1.001 * ps, 0.25 * ps), 3);
   EXPECT_EQ(halving_steps(6 * ps, 0.25 * ps), 5);
+}
+
+TEST(BisectNear, GuessThirtyThreePicosecondsOffFromTheNarrowestBracket) {
+  // an aged setup value 32.6 ps above its guess, from a first bracket of +-0.25 ps
+  Recorder recorder{159.4 * ps, true};
+  auto result = bisect_near(recorder.trial(), 126.8 * ps, 0.25 * ps, true, -1e-9, 1e-9, 0.25 * ps);
+  EXPECT_GE(result.value, 159.4 * ps);
+  EXPECT_LE(result.value - 159.4 * ps, 0.25 * ps);
+}
+
+TEST(BisectNear, AnEndHeldAtItsLimitIsNotProbedAgain) {
+  Recorder recorder{150 * ps, true};
+  EXPECT_THROW(bisect_near(recorder.trial(), 90 * ps, 10 * ps, true, 0, 100 * ps, 0.25 * ps), BracketError);
+  EXPECT_EQ(std::count(recorder.probes.begin(), recorder.probes.end(), 100 * ps), 1);
 }
 
 }  // namespace

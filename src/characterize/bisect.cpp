@@ -106,15 +106,20 @@ Bisection bisect_near(const TrialFunction& trial, double guess, double half_widt
   double width = half_width;
   for (int widen = 0; (!at_pass.pass || at_fail.pass) && widen < max_widen; ++widen) {
     width *= 2;
+    // an end held at its limit cannot move, so a further probe there is wasted
     if (!at_pass.pass) {
+      double next = clamp(pass_end + sign * width);
+      if (next == pass_end) break;
       fail_end = pass_end;
       at_fail = at_pass;
-      pass_end = clamp(pass_end + sign * width);
+      pass_end = next;
       at_pass = run(pass_end);
     } else {
+      double next = clamp(fail_end - sign * width);
+      if (next == fail_end) break;
       pass_end = fail_end;
       at_pass = at_fail;
-      fail_end = clamp(fail_end - sign * width);
+      fail_end = next;
       at_fail = run(fail_end);
     }
   }

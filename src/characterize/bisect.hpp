@@ -43,7 +43,7 @@ Bisection bisect(const TrialFunction& trial, double pass_end, double fail_end, d
 // that lands on the wrong side becomes the bracket's other end. `larger_passes` says which side
 // passes.
 Bisection bisect_near(const TrialFunction& trial, double guess, double half_width, bool larger_passes, double lowest,
-                      double highest, double tolerance, int max_widen = 6, int max_steps = 24);
+                      double highest, double tolerance, int max_widen = 12, int max_steps = 24);
 
 // trials that plain halving needs from a bracket of `width` down to `tolerance`, ends excluded
 int halving_steps(double width, double tolerance);

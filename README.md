@@ -4,9 +4,9 @@ forecastlib characterises sequential standard cells of the IHP SG13G2 kit and wr
 
 ## Set-up on a fresh machine
 
-Characterise the first cells at the typical corner into `lib/fresh/tt/` (about 50 minutes on two cores in the CI run of 2026-12-21 that doc/design.md names):
+Characterise the first cells at the typical corner into `lib/fresh/tt/`, fresh, and into `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof (the fresh part took about 50 minutes on two cores in the CI run of 2026-12-21 that doc/design.md names, and the aged part costs about as much):
 
-    make deps char
+    make deps char char-aged
 
 Build and pass the tests:
 
@@ -16,7 +16,7 @@ Build and pass the tests:
 
 ## Sign-off
 
-The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dlhrq_1) afresh into `build/lib/fresh/tt/`, runs the project's own off-grid and power checks on both cells (sg13g2_dfrbpq_1 from its committed library), and then `signoff run signoff/fresh.toml`, which also holds the committed library of the sample to the one just built, and prints the kit error report. Only a last line of `SIGNOFF PASS` from signoff is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list.
+The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dlhrq_1) afresh into `build/lib/fresh/tt/`, runs `forecastlib age` and writes the fixed-source aged netlists of all six cells into `build/aged/tt_aged/`, characterises the sample aged into `build/lib/aged/tt_aged/`, runs the project's own off-grid checks on both cells fresh and aged (the aged one against the fixed-source netlists) and the power check (sg13g2_dfrbpq_1 from its committed libraries), and then `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, which also hold the committed libraries of the sample to the ones just built, and prints the kit error report. Only a last line of `SIGNOFF PASS` from signoff is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list.
 
 ## Commands
 
@@ -25,6 +25,11 @@ The project needs the `signoff` command. `make check` characterises the CI sampl
 | `forecastlib char --kit K --corner C --cells A,B --out DIR` | one Liberty file per cell, and a run report in build/reports |
 | `forecastlib offgrid --kit K --corner C --cells A,B --lib DIR` | simulates fixed points between the index values of every delay, slew, constraint and pulse-width table and reports the worst error per arc class; fails above 5 % or 2 ps |
 | `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR` | compares the clock arc's rise_power and fall_power and one `when` group of the clear arc at 300 fF with a hand calculation from separate batch ngspice runs (1.5 %), one leakage state likewise (5 %), and OpenSTA's report_power with the clock at 100 MHz with an ngspice run of the same stimulus (10 %) |
+| `forecastlib age --ensemble F --profile F --out dvth.json` | the BTI shift of every transistor of the profile's cells, from one settling run per cell and state and the engine of the BTI framework paper's probabilistic mode; prints the largest shifts and the engine's time and defect updates per second |
+| `forecastlib netlists --dvth F [--cells A,B] [--out DIR]` | each cell's netlist with a fixed DC source on every gate, for signoff's aged corner (default build/aged/AGED_CORNER) |
+| `forecastlib char ... --dvth F [--force]` | the cells aged by those shifts, through external gate sources; refuses to overwrite a library made with other shifts unless forced |
+| `forecastlib offgrid ... --netlists DIR` | the off-grid check against DIR/CELL.sp instead of the kit netlist |
+| `forecastlib lutstudy --ensemble F --kit K` | relative RMS error of the shift with time tables of 8 to 4096 entries against 16384, the time to build each, and defect updates per second |
 | `forecastlib kiterrors CSV` | reads the sign-off tool's comparison of our tables with the kit's (build/signoff/fresh/models/reference.tt.csv) and prints, per cell and arc class, the count, median, 90th percentile and worst percent error, the median difference in ps and a histogram; judges nothing |
 | `forecastlib bench --kit K --corner C --cells A,B` | seconds per run with `alter` on a loaded circuit, with a `reset` before each point and with a new circuit per point, beside a characterisation report's run counts |
 | `forecastlib bench --margins --kit K --corner C --cells A,B` | one search of each constraint case and pulse, then trials 3 ps either side of it in 0.5 ps steps, printing each trial's margin |
@@ -37,11 +42,13 @@ The project needs the `signoff` command. `make check` characterises the CI sampl
 |---|---|
 | src/liberty | Liberty tree, parser, writer, table interpolation |
 | src/spice | worker processes, libngspice session, result cache, waveform measurement |
-| src/characterize | arc inference, decks, trial rules, bisection, grid refinement, library assembly, own checks |
+| src/characterize | arc inference, decks, trial rules, bisection, grid refinement, library assembly, the callback path of aged runs, own checks |
+| src/aging | defect ensemble, rates, time tables, Eq. (1), mission profiles, `age`, dvth.json, fixed-source aged netlists |
 | src/kit | kit description, netlist and LEF readers |
 | decks | SPICE deck templates |
 | kits, cells | kit descriptions and cell skeletons |
 | signoff | sign-off configuration, locked limits, pending list |
 | lib | committed Liberty samples |
-| tests | GoogleTest units, cases/ (inputs the project writes), faults/ (planted faults) |
+| tests | GoogleTest units, cases/ (inputs the project writes, the synthetic ensemble and the mission profile among them), faults/ (planted faults) |
+| tools | the ensemble's generator |
 | doc | design notes, design review table, reports |

@@ -2,7 +2,7 @@
 
 forecastlib writes Liberty models of sequential standard cells of the IHP SG13G2 kit. We simulate each cell from the kit's transistor netlist and PSP models in ngspice, and every number in a library we write comes from those runs. The kit's shipped Liberty for the corner supplies the header (units, thresholds, slew derate, operating conditions) and the index values our grids start from. Its tables are used for comparison only.
 
-The current build characterises two cells fresh at the typical corner (tt, 1.20 V, 25 C): sg13g2_dfrbpq_1, a rising-edge flip-flop with an active-low reset, and sg13g2_dlhrq_1, a latch that is transparent while GATE is high, also with an active-low reset. The other four cells of the first release, the ss and ff corners (`plan:corner:ss`, `plan:corner:ff`), ECSM waveforms, BTI ageing and the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
+The current build characterises two cells at the typical corner (tt, 1.20 V, 25 C), fresh and aged by a ten-year mission profile: sg13g2_dfrbpq_1, a rising-edge flip-flop with an active-low reset, and sg13g2_dlhrq_1, a latch that is transparent while GATE is high, also with an active-low reset. The ageing engine works out shifts for all six cells of the first release, whose skeletons are written. Characterising the other four, the ss and ff corners (`plan:corner:ss`, `plan:corner:ff`), ECSM waveforms and the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
 
 ## The flow
 
@@ -21,7 +21,10 @@ kit Liberty of the corner (header, index values) ──────────�
 | `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR [--report F]` | built | DIR/CELL.lib | energy, leakage and report_power comparison, build/reports/powercheck-C.json |
 | `forecastlib kiterrors CSV` | built | signoff's reference CSV | error against the kit's tables per cell and arc class, on stdout |
 | `forecastlib bench [--margins] --kit K --corner C --cells A,B` | built | kit description, skeletons, decks/ | seconds per run by method, or trial margins about one search per case, build/reports/bench-C.json or margins-C.json |
-| `forecastlib age`, `char --dvth` | planned | ensemble, mission profile | dvth.json, aged libraries (`plan:ageing:engine`, `plan:ageing:char-dvth`) |
+| `forecastlib age --ensemble F --profile F --out F [--table-size N] [--jobs N]` | built | ensemble, mission profile, skeletons | dvth.json, run report build/reports/age.json |
+| `forecastlib netlists --dvth F [--cells A,B] [--out DIR]` | built | dvth.json, kit netlist | DIR/CELL.sp with fixed gate sources (default build/aged/tt_aged) |
+| `forecastlib char ... --dvth F [--force]`, `offgrid ... --netlists DIR` | built | dvth.json, or the fixed-source netlists | aged libraries, and the off-grid check against the fixed-source netlists |
+| `forecastlib lutstudy --ensemble F --kit K` | built | ensemble | the lookup-table size study and defect updates per second, on stdout |
 | `merge`, `subset`, `scale`, `edit`, `roundtrip`, `playback` | planned | Liberty | see the Liberty toolkit below |
 
 `char` builds all libraries in memory before writing any, and each file goes to a temporary name that is renamed once it is complete. A failed run therefore leaves the earlier files in place. Any error ends a command with exit status 1 and a one-line message on stderr.
@@ -33,7 +36,9 @@ The Makefile wraps these commands for the default cells and corner.
 | `make deps` | installs the Debian packages of the build (needs root) |
 | `make build`, `make test` | CMake build with ccache, then ctest |
 | `make char` | characterises into lib/fresh/tt/ |
-| `make check` | characterises the CI sample (dlhrq_1) into build/lib/fresh/tt/, runs `offgrid` and `powercheck` on both cells (dfrbpq_1 from lib/), then `signoff run signoff/fresh.toml` and `forecastlib kiterrors` on its comparison file |
+| `make age` | `age` on tests/cases/idle_then_burst.prof and tests/cases/ens_nbti.csv into build/aged/dvth.json, and the fixed-source netlists of all six cells into build/aged/tt_aged |
+| `make char-aged` | `make age`, then characterises both cells aged into lib/aged/tt_aged/ |
+| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, runs `offgrid` fresh and aged (`make offgrid-aged`, against the fixed-source netlists) and `powercheck` on both cells (dfrbpq_1 from lib/), then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
 | `make fault-build`, `make fault-test FILTER=...`, `make fault-powercheck` | a fresh build tree in build-fault, and the unit tests FILTER selects in it, or the sample rewritten from the result cache and its power check (signoff's fault runs) |
 | `make bench` | `forecastlib bench` on both cells |
 
@@ -345,21 +350,76 @@ With those, CI would come to 42 to 51 minutes on two cores at these runs' speeds
 | CI on two cores | under 60 minutes, aiming at 45 | 1,486 s in a clean clone pinned to two cores with an empty HOME (second CI run of 2026-12-21) |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
 
-## Ageing engine (planned)
+## Ageing
 
-The engine is not built yet (`plan:ageing:engine`). It is to follow the probabilistic mode of the BTI framework paper (An Efficient SPICE Framework for Simulation of BTI Effects at the Circuit Level), Section III-A. Each defect is a two-state trap whose capture and emission times depend on gate bias and temperature. Its occupancy evolves by Eq. (1) exactly over any interval at constant bias, and a transistor's threshold shift is the sum of Eq. (2).
+Aged libraries take the same cells and method as the fresh ones, with a DC shift in series with every transistor's gate. `forecastlib age` works out each transistor's shift from a defect ensemble and a mission profile, `char --dvth` characterises through ngspice's external-source callback with those shifts, and `forecastlib netlists` writes the same shifts as fixed sources into netlists that signoff simulates on its own. The two paths share only dvth.json, so a sign or polarity slip in either shows up as a disagreement in signoff's arcs check.
 
-The defect ensemble will be a synthetic CSV written by us (depth, trap level, relaxation energy, curvature ratio and shift of each defect), illustrative and not a calibration of SG13G2. In probabilistic mode the mean shift does not depend on device area, so every transistor of one kind shares the ensemble and differs only by its bias history. The barriers follow from the two-parabola picture of Section I, and the capture and emission times are kept as voltage-major lookup tables of ln tau per temperature, as in Section IV-B, interpolated in log space. A bias outside the table is an error.
+```
+tests/cases/ens_nbti.csv ──┐
+tests/cases/idle_then_burst.prof ─┴─> age ─> dvth.json ─┬─> char --dvth ─> lib/aged/tt_aged/CELL.lib ─> offgrid --netlists, signoff aged
+                                                        └─> netlists ─> build/aged/tt_aged/CELL.sp ──┘
+```
 
-A mission profile lists segments, each with a duration, temperature, supply and either one input vector or a short repeated pattern. Pins are named by role and mapped to each cell's pins through its skeleton. Gate biases come from operating points of each vector and stored state. Over a constant step Eq. (1) is an affine map of the occupancy, and a repeated pattern is the composition of its steps raised to the number of periods. To stay exact for slow defects, each step carries its decrement through expm1 and the N-fold power goes through expm1 and log1p rather than through factors that round to 1.0 in double precision.
+### Engine
 
-The second plan review added three rules that the engine must meet:
+The engine follows the probabilistic mode of "An Efficient SPICE Framework for Simulation of BTI Effects at the Circuit Level" (Section III-A). A defect is a two-state trap. Its capture and emission times come from the barrier of the two-parabola picture, with the level difference ΔE(u) = E_T − (x_T/t_ox)·u at stress bias u (V_GS for an nMOS, −V_GS for a pMOS) and t_ox from the kit description. Over a step of constant bias the occupancy moves by Eq. (1), p ← p + (p∞ − p)·d with d = −expm1(−Δt·(1/tau_c + 1/tau_e)), and a transistor's shift is the sum of Eq. (2). At start-up `age` builds, for each device kind and each temperature of the profile, tables of ln tau_c and ln tau_e over 256 equidistant biases from −1.05 to 1.05 times the profile's highest supply. They are voltage-major (Section IV-B), look-ups interpolate linearly in ln tau, and a bias outside the table is an error.
 
-- A mission profile gives each cell's initial stored state, and that state is carried through every vector and segment (`plan:ageing:profile-stored-state`).
-- The first periods of a repeated pattern are applied one at a time, and the N-fold map is used only once the state at a period's start repeats.
-- The per-time-step proof uses a test ensemble whose time constants are near the transient's length, and it requires at least 1 mV of final shift on every stressed transistor it compares, failing otherwise, so that an engine that never ages cannot pass (`plan:proof:per-time-step`).
+A repeated pattern is the composition of its steps' affine maps, and N periods are one map. We carry the decrements and never the factors: 1 − A is built as d1 + d2 − d1·d2 step by step, and 1 − A^N = −expm1(N·log1p(−(1 − A))). In double precision a 5 ns step of a defect with tau near 1e8 s has exp(−x) equal to 1.0, and the plain form turns ten years into 0/0 (review R1). AgingPattern.TenYearsAt100MHz holds fifteen defects with tau from 1e3 to 1e10 s to a binary128 reference within 1 µV, and the plain-factor form misses the same case by 25 µV, with five defects at 0/0.
 
-dvth.json will record the kit, corner, profile and ensemble with their SHA-256, and the shift of every transistor. Aged characterisation (`plan:ageing:char-dvth`) will put an external source in series with each gate, answered through GetVSRCData, while a separate writer produces fixed-source aged netlists for signoff (`plan:ageing:aged-netlists`). The two paths share only dvth.json, so a polarity fault in either shows as a disagreement. The aged cache key and the library header will carry the SHA-256 of dvth.json.
+The ensemble, tests/cases/ens_nbti.csv, is synthetic and is no calibration of SG13G2. doc/ageing_ensemble.md says how it was chosen, gives its ten-year shifts under constant stress (pMOS 48.5 mV, nMOS 10.7 mV at 1.2 V and 25 C) and holds the lookup-table size study.
+
+### Mission profile and stored state
+
+A profile names the kit, corner and cells, each cell's stored level at the start (0, 1 or `either`) and its segments (doc/ageing_ensemble.md gives the syntax). Pins are named by role, and each skeleton maps the roles to its pins.
+
+| Cell | clock | data | reset | set | scan_enable | scan_data | enable |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbpq_1, sg13g2_dfrbp_2 | CLK | D | RESET_B | | | | |
+| sg13g2_sdfbbp_1 | CLK | D | RESET_B | SET_B | SCE | SCD | |
+| sg13g2_dlhrq_1 | GATE | D | RESET_B | | | | |
+| sg13g2_dllrq_1 | GATE_N | D | RESET_B | | | | |
+| sg13g2_slgcp_1 | CLK | | | | SCE | | GATE |
+
+`age` carries each cell's stored value through every vector by the cell's function. When the inputs move to a new vector, the other pins move first and the clock last, so a pattern's data is set up before its clock edge. A repeated pattern is stepped one period at a time until a period starts in a state that an earlier period started in. The periods before it are applied one by one, the cycle from it on is applied as one N-fold map, and the periods and part period left over at the end are applied one by one again. On the profile in tests/cases/idle_then_burst.prof, a flip-flop that idled holding 1 captures the burst's 0 at the first clock edge, so its first period differs from all the others.
+
+With `either`, each transistor is aged from both levels the cell can hold under the first vector and takes the larger of its two shifts at each segment end. That bounds delays for both levels at some cost in pessimism, and the aged library's header says so. A latch that is transparent under the first vector can hold only one level, so it is aged from that one.
+
+The bias of each transistor comes from one settling run per cell, state, supply and temperature (the same settling sequence that `char` uses, ended with the state's inputs). V_GS is taken against the terminal that stresses the device more, the lower of drain and source for an nMOS and the higher for a pMOS, because the kit's devices are symmetric and a pass device's netlist source is not its electrical one.
+
+### dvth.json
+
+| Field | Contents |
+|---|---|
+| kit, corner, aged_corner | ihp-sg13g2, tt, tt_aged |
+| profile, ensemble | file and SHA-256 of each |
+| table_size | entries of each time table |
+| segments | the segment names in order |
+| cells.CELL.stored | 0, 1 or either |
+| cells.CELL.transistors.NAME | kind, shift_v (the increase of abs(Vth) at the profile's end) and segment_shifts_v (at each segment's end) |
+
+### The two aged paths
+
+`char --dvth` rewrites each transistor line of the cell's subcircuit so that its gate is reached through `vage_NAME GATE gage_NAME dc 0 external`, and the worker answers ngspice's GetVSRCData for each source from dvth.json (+ΔVth for an nMOS, so that the device sees V(gate) − ΔVth, and −ΔVth for a pMOS). The deck text holds no shift, so the result cache key carries the SHA-256 of dvth.json. ngspice's `.op` takes an external source at its `dc` value without asking the callback, while a transient's operating point does ask it, so an aged operating point (leakage) is run as a transient of one step and read at its first point. A source that ngspice asks for and the worker has no value for fails the run.
+
+`forecastlib netlists` writes build/aged/tt_aged/CELL.sp with a fixed source `Vaged_NAME aged_gate_NAME GATE DC value` per transistor, −ΔVth for an nMOS and +ΔVth for a pMOS. It was written separately from the callback path and shares no sign or node-naming code with it. signoff/aged.toml points signoff at these files, and `forecastlib offgrid --netlists` simulates them too.
+
+The header of an aged library names the dvth.json, its SHA-256, the profile and the ensemble with theirs, and says when the `either` rule was used. `char` refuses to overwrite a library whose header names other shifts (or fresh, where aged is asked, and the other way round) unless given `--force`.
+
+### Proofs
+
+| Claim | Covered by | Bound | Measured |
+|---|---|---|---|
+| Eq. (1) against the closed-form two-state master equation, stress step and stress then recovery | AgingClosedForm.StressStep, AgingClosedForm.StressThenRecovery | 1 µV | below 1e-12 µV |
+| ten years at 100 MHz against a binary128 reference, tau from 1e3 to 1e10 s | AgingPattern.TenYearsAt100MHz | 1 µV | 3e-12 µV |
+| time tables at off-grid biases in the first and last interval, against direct evaluation | AgingTimeTable.OffGridInTheFirstInterval, AgingTimeTable.OffGridInTheLastInterval | 2e-4 in ln tau | 1.07e-4 and 0.96e-4 (linear interpolation in tau: 1.5e-2 and 0.96e-2) |
+| an aged pMOS and nMOS each conduct less than fresh at abs(V_GS) = VDD, through the callback | AgedDevice.AgedPmosAndNmosEachConductLess | 2 % less | nMOS 400.5 to 357.4 µA, pMOS 211.5 to 189.1 µA at 50 mV |
+| the fixed-source netlists likewise, in batch ngspice | AgedNetlist.ShiftedDevicesConductLess | less, and equal to a fresh device with the gate 50 mV weaker | 401.1 to 357.9 µA and 211.7 to 189.2 µA |
+| changed shifts miss the cache and change the result | AgedCache.OtherShiftsMissTheCacheAndChangeTheResult | | |
+| aged constraints against direct bisection on the fixed-source netlists at off-grid points | `make offgrid-aged` (`forecastlib offgrid --netlists`) | 5 % or 2 ps, worst | see CI |
+
+Three planted faults in signoff/aged.toml check these proofs: tau_swap (tau_c and tau_e swapped in Eq. (1), caught by AgingClosedForm), linear_time_tables (tau interpolated linearly, caught by the off-grid AgingTimeTable tests) and pmos_source_reversed (the callback path's pMOS source given the nMOS sign, caught by the device test). The polarity fault is caught by the cheapest test that sees it, not by re-characterising a patched copy.
+
+The per-time-step mode, which would run the engine inside a transient, is not built (`plan:proof:per-time-step`).
 
 ## Liberty toolkit (planned)
 
