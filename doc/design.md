@@ -262,6 +262,8 @@ Four planted faults, each a patch in tests/faults/, are listed as [[fault]] entr
 
 signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test` or `make fault-powercheck`, builds a fresh tree in build-fault, because a copied CMake tree still names the folder it was configured in, and runs what catches the fault. ccache keys the compiler calls on paths relative to the project's root and keeps its store outside the project. build-fault lies beside build, so its compiler calls read the same relative paths, and ccache serves a copy everything but the patched file (4 s on two cores instead of 252 s for the whole tree); the test sources get the project folders from one generated file for the same reason.
 
+signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed lib/aged/tt_aged/sg13g2_dfrbpq_1.lib, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
+
 The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement and the arcs of both cells. Their inputs are in tests/cases/.
 
 ### Kit table report
