@@ -63,22 +63,24 @@ Levels are pin levels (0 or 1), so an active-low reset is held inactive with `re
 
 Like Fig. 11 of the BTI framework paper (Section IV-A), we compare ΔVth(t) from tables of 8 to 4096 entries with the trace from a table of 16384 entries. The case is the 400 pMOS defects of ens_nbti.csv at 25 C, with tables from −1.5 to 1.5 V. The device is stressed for 1000 s at 1.2 V and then recovers for 1000 s at 0 V, and the shift is sampled ten times per decade from 1 µs after the start of each phase. Neither bias falls on a table entry for these sizes. The error is the RMS of the difference over the RMS of the reference trace, and the build time is the median of five builds.
 
-The figures are one run of `lut_study()` and `update_speed()` with their default options, made on 2026-12-21 by a small driver linked against the Release build of fl_core (-O2), on an 8-core 2.0 GHz Xeon that other builds were sharing (load average 2.3 at the start).
+The figures are from one run of `forecastlib lutstudy --ensemble tests/cases/ens_nbti.csv --kit ihp-sg13g2` on 2026-12-21, a Release build (-O2) pinned to one core of an 8-core 2.0 GHz Xeon while a CI run used two others (load average 0.7).
 
 | Entries | Relative RMS error | Build time (ms) |
 |---|---|---|
-| 8 | 3.0e-3 | 0.12 |
-| 16 | 7.6e-4 | 0.24 |
-| 32 | 1.1e-4 | 0.56 |
-| 64 | 3.6e-5 | 1.17 |
-| 128 | 9.0e-6 | 2.45 |
-| 256 | 2.6e-6 | 5.12 |
-| 512 | 4.0e-7 | 10.9 |
-| 1024 | 1.4e-7 | 21.4 |
-| 2048 | 3.4e-8 | 43.2 |
-| 4096 | 9.6e-9 | 87.0 |
-| 16384 (reference) | | 347 |
+| 8 | 3.0e-3 | 0.13 |
+| 16 | 7.6e-4 | 0.25 |
+| 32 | 1.1e-4 | 0.55 |
+| 64 | 3.6e-5 | 1.25 |
+| 128 | 9.0e-6 | 2.59 |
+| 256 | 2.6e-6 | 5.59 |
+| 512 | 4.0e-7 | 11.2 |
+| 1024 | 1.4e-7 | 22.8 |
+| 2048 | 3.4e-8 | 49.1 |
+| 4096 | 9.6e-9 | 96.8 |
+| 16384 (reference) | | 371 |
 
 The error falls roughly with the square of the entry count, as expected of linear interpolation in ln tau, and the build time grows linearly at about 50 ns per defect and entry. At 256 entries our error is far below the 0.1 % that the paper reports at that size (Fig. 11). Note that our trace holds two constant biases while the paper's follows the changing gate bias of a circuit, and the ensembles differ.
 
-In the same run, Occupancy::apply made 4.0e7 defect updates (400 defects, 100,000 steps of 5 ns whose biases walk a 256-entry table in 97 positions) in 1.46 s, 1.62 s and 1.58 s on three repeats. The median is 2.5e7 defect updates per second, about 40 ns per update including the table look-up.
+In the same run, Occupancy::apply made 4.0e7 defect updates (400 defects, 100,000 steps of 5 ns whose biases walk a 256-entry table) in 1.78 s, 2.25e7 defect updates per second, about 44 ns per update including the table look-up.
+
+The whole of `age` on the six cells of tests/cases/idle_then_burst.prof is dominated by its settling runs. With the runs served by the result cache it took 0.37 s on 2026-12-21 (26 settling runs read from the cache in 0.15 s, tables in 0.02 s, the engine 0.04 s for 620,000 defect updates), so the engine itself is well under the one-second goal.

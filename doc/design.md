@@ -423,6 +423,26 @@ Three planted faults in signoff/aged.toml check these proofs: tau_swap (tau_c an
 
 The per-time-step mode, which would run the engine inside a transient, is not built (`plan:proof:per-time-step`).
 
+### Results on the first profile
+
+`age` on tests/cases/idle_then_burst.prof (9.9 years idle at 25 C with the clock stopped, then 0.1 year of a 100 MHz clock at 85 C, every cell at either level) gives the same largest shifts in every cell, because each cell has a pMOS and an nMOS whose gate stays at the stressing level through both segments: 51.4 mV on a pMOS and 11.4 mV on an nMOS (run of 2026-12-21 on the committed dvth). Most other transistors end much lower, because the burst relaxes what the idle years charged. XP15 of sg13g2_dfrbpq_1, the output pull-up that only an idling Q = 1 stresses, has 48.5 mV at the end of the idle segment and 1.5 mV after the burst, in which the flip-flop holds 0.
+
+The aged libraries against the fresh ones, read at the index points both tables share (lib/aged/tt_aged and lib/fresh/tt as committed on 2026-12-21):
+
+| Class | dfrbpq_1 median change | dfrbpq_1 range (ps) | dlhrq_1 median change | dlhrq_1 range (ps) |
+|---|---|---|---|---|
+| delay, clock or enable to Q | +0.37 ps (+0.08 %) | −18.5 to +24.1 | +2.31 ps (+0.29 %) | −17.0 to +26.4 |
+| delay, D to Q | | | +7.00 ps (+1.88 %) | −56.7 to +145.2 |
+| delay, RESET_B to Q | +10.9 ps (+2.26 %) | +2.2 to +24.2 | +3.86 ps (+1.28 %) | −10.1 to +30.1 |
+| slew | +1.6 and +5.0 ps | 0 to +22.2 | +0.9 to +2.1 ps | −3.4 to +22.2 |
+| setup | +26.0 ps | −34.8 to +161.6 | +5.4 ps | −84.1 to +121.8 |
+| hold | −15.0 ps | −138.9 to +61.0 | −4.8 ps | −122.8 to +96.9 |
+| recovery | +15.7 ps | +1.3 to +50.5 | −4.4 ps | −40.7 to +18.8 |
+| removal | −11.4 ps | −42.2 to +0.6 | +6.4 ps | −17.7 to +46.8 |
+| min_pulse_width | +2.1 ps | −40.3 to +74.0 | −1.1 ps | −36.5 to +1.3 |
+
+The largest changes sit at the slowest input slews. There a shift of a few tens of millivolts on an input inverter moves its switching point along a ramp of about 0.3 mV per picosecond, so the data's crossing moves by some 100 ps against the clock's, and setup and hold move with it in opposite directions. The aged off-grid check against the fixed-source netlists passed on both cells (worst: delay 8.91 of 21.36 ps, slew 1.26 of 2.57, setup 9.00 of 19.95, hold 2.50 of 12.66, recovery 4.75 of 13.62, removal 4.00 of 16.91, min_pulse_width 7.00 of 17.84; `make offgrid-aged` of 2026-12-21).
+
 ## Liberty toolkit (planned)
 
 The Liberty layer that `char` and the checks use is built. It is a tree of groups and attributes that keeps their order, with a parser that names file and line on any fault, a writer with one fixed format (parse, write and parse again gives the same tree) and bilinear table interpolation with extrapolation outside the index. Written libraries carry their provenance in the header comment: the SHA-256 of the kit netlist, the word fresh for the ageing state, and the ngspice and forecastlib versions.
