@@ -20,13 +20,21 @@ comma := ,
 AGED_CORNER = $(CORNER)_aged
 DVTH        = $(BUILD)/aged/dvth.json
 AGED_NETS   = $(BUILD)/aged/$(AGED_CORNER)
+# char writes full libraries with ECSM groups into build/lib; subset --nldm makes their NLDM views
 AGED_BUILT  = $(BUILD)/lib/aged/$(AGED_CORNER)
-BUILT     = $(BUILD)/lib/fresh/$(CORNER)
+AGED_NLDM   = $(BUILD)/lib/nldm/aged/$(AGED_CORNER)
+BUILT       = $(BUILD)/lib/fresh/$(CORNER)
+BUILT_NLDM  = $(BUILD)/lib/nldm/fresh/$(CORNER)
+ECSM_SAMPLE = sg13g2_dfrbpq_1
 COMMITTED = $(filter-out $(subst $(comma), ,$(SAMPLE)),$(subst $(comma), ,$(CELLS)))
 LIBS      = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(BUILT)/$(cell).lib) \
             $(foreach cell,$(COMMITTED),--lib lib/fresh/$(CORNER)/$(cell).lib)
 AGED_LIBS = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(AGED_BUILT)/$(cell).lib) \
             $(foreach cell,$(COMMITTED),--lib lib/aged/$(AGED_CORNER)/$(cell).lib)
+
+# NLDM views: $(call views,CELLS,FROM,TO)
+views = mkdir -p $(3) && $(foreach cell,$(subst $(comma), ,$(1)),\
+        $(BUILD)/forecastlib subset --cells $(cell) --nldm $(2)/$(cell).lib --out $(3)/$(cell).lib &&) true
 
 export PDK_ROOT ?= /opt/pdk
 # ccache keyed on paths relative to the project's root, with its store outside the project so that
@@ -35,7 +43,7 @@ export CCACHE_BASEDIR = $(CURDIR)
 export CCACHE_DIR ?= /tmp/forecastlib-ccache
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char age char-aged check offgrid offgrid-aged powercheck signoff bench fault-configure fault-build fault-test fault-powercheck clean
+.PHONY: deps build test char age char-aged check offgrid offgrid-aged powercheck playback playback-aged signoff bench fault-configure fault-build fault-test fault-powercheck clean
 
 deps:
 	apt-get update
@@ -45,19 +53,24 @@ build:
 	cmake -S . -B $(BUILD) $(CMAKE_FLAGS)
 	cmake --build $(BUILD) -j $(JOBS)
 
-# the main job: characterise the first cells into lib/
+# the main job: characterise the first cells with ECSM into build/lib, write their NLDM views into
+# lib/, and keep one full library as the ECSM sample
 char: build
-	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --out lib/fresh/$(CORNER) --jobs $(JOBS)
+	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --out $(BUILT) --jobs $(JOBS)
+	$(call views,$(CELLS),$(BUILT),lib/fresh/$(CORNER))
+	mkdir -p lib/ecsm/$(CORNER)
+	$(BUILD)/forecastlib subset --cells $(ECSM_SAMPLE) $(BUILT)/$(ECSM_SAMPLE).lib --out lib/ecsm/$(CORNER)/$(ECSM_SAMPLE).lib
 
 # shifts of every transistor of the profile's cells, and their fixed-source netlists
 age: build
 	$(BUILD)/forecastlib age --ensemble $(ENSEMBLE) --profile $(PROFILE) --out $(DVTH) --jobs $(JOBS)
 	$(BUILD)/forecastlib netlists --dvth $(DVTH) --out $(AGED_NETS)
 
-# the first cells aged by those shifts into lib/
+# the first cells aged by those shifts into build/lib, and their NLDM views into lib/
 char-aged: age
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --dvth $(DVTH) \
-	  --out lib/aged/$(AGED_CORNER) --jobs $(JOBS)
+	  --out $(AGED_BUILT) --jobs $(JOBS)
+	$(call views,$(CELLS),$(AGED_BUILT),lib/aged/$(AGED_CORNER))
 
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
@@ -66,10 +79,12 @@ test: build
 # signoff of both
 check: build
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILT) --jobs $(JOBS)
+	$(call views,$(SAMPLE),$(BUILT),$(BUILT_NLDM))
 	$(MAKE) age
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --dvth $(DVTH) --out $(AGED_BUILT) \
 	  --jobs $(JOBS)
-	$(MAKE) offgrid offgrid-aged powercheck
+	$(call views,$(SAMPLE),$(AGED_BUILT),$(AGED_NLDM))
+	$(MAKE) offgrid offgrid-aged powercheck playback playback-aged
 	$(MAKE) signoff
 
 offgrid:
@@ -82,6 +97,16 @@ offgrid-aged:
 
 powercheck:
 	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS)
+
+# every output arc of the sample, fresh and aged (against the fixed-source netlists)
+playback:
+	$(foreach cell,$(subst $(comma), ,$(SAMPLE)),\
+	  $(BUILD)/forecastlib playback --kit $(KIT) --corner $(CORNER) --cell $(cell) --lib $(BUILT) &&) true
+
+playback-aged:
+	$(foreach cell,$(subst $(comma), ,$(SAMPLE)),\
+	  $(BUILD)/forecastlib playback --kit $(KIT) --corner $(CORNER) --cell $(cell) --lib $(AGED_BUILT) \
+	    --netlists $(AGED_NETS) --report $(BUILD)/reports/aged &&) true
 
 # the kit error report is printed whatever signoff's verdict, and judges nothing
 signoff:
@@ -97,7 +122,7 @@ bench: build
 
 # signoff's fault runs: a new build tree each time, because a copied tree's CMake files still name
 # the original folder; the unit tests that FILTER selects, or the sample's library rewritten from the
-# result cache of `check` and its power check
+# result cache of `check` and its power check or playback
 fault-configure:
 	rm -rf $(FAULT)
 	cmake -S . -B $(FAULT) $(CMAKE_FLAGS)
@@ -115,6 +140,14 @@ fault-powercheck: fault-configure
 	  --jobs $(JOBS) --report $(FAULT)/char.json
 	$(FAULT)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --lib $(FAULT)/lib \
 	  --report $(FAULT)/powercheck.json
+
+fault-playback: fault-configure
+	cmake --build $(FAULT) -j $(JOBS) --target forecastlib forecastlib-worker
+	$(FAULT)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(FAULT)/lib \
+	  --jobs $(JOBS) --report $(FAULT)/char.json
+	$(foreach cell,$(subst $(comma), ,$(SAMPLE)),\
+	  $(FAULT)/forecastlib playback --kit $(KIT) --corner $(CORNER) --cell $(cell) --lib $(FAULT)/lib \
+	    --report $(FAULT)/reports &&) true
 
 clean:
 	rm -rf $(BUILD) $(FAULT)

@@ -6,6 +6,7 @@
 #include <iostream>
 
 #include "characterize/cell.hpp"
+#include "characterize/measurements.hpp"
 #include "liberty/parser.hpp"
 
 namespace fl::charz {
@@ -205,6 +206,104 @@ TEST(EnergySteps, CommittedLibrariesHaveNoStepsPastThreePercent) {
   EXPECT_GT(tables, 20);
   std::cout << "largest energy step " << worst << " % (" << where << ")\n";
   EXPECT_LE(worst, 3.0) << where;
+}
+
+
+// add_waveforms: a 2 by 2 table whose output ramps linearly from `start` over `length` (ps)
+
+std::vector<double> ramp_crossings(double start, double length) {
+  std::vector<double> times;
+  for (double fraction : liberty::kEcsmFractions) times.push_back((start + length * fraction) * ps);
+  return times;
+}
+
+struct WaveformCase {
+  std::map<GridPoint, std::vector<double>> crossings;
+  liberty::Table delay, transition;
+  WaveformTable table;
+};
+
+// delay = start + length/2, slew = 0.6 length, in ns; the table points into the case, which
+// therefore lives on the caller's side
+void fill(WaveformCase& c, int output_to) {
+  c.table.axis_1 = {20 * ps, 400 * ps};
+  c.table.axis_2 = {1e-15, 10e-15};
+  double starts[2][2] = {{10, 30}, {60, 90}}, lengths[2][2] = {{20, 80}, {40, 120}};
+  c.delay.index_1 = c.transition.index_1 = {0.02, 0.4};
+  c.delay.index_2 = c.transition.index_2 = {0.001, 0.01};
+  for (int i = 0; i < 2; ++i) {
+    c.delay.values.push_back({});
+    c.transition.values.push_back({});
+    for (int j = 0; j < 2; ++j) {
+      c.crossings[{c.table.axis_1[i], c.table.axis_2[j]}] = ramp_crossings(starts[i][j], lengths[i][j]);
+      c.delay.values.back().push_back((starts[i][j] + 0.5 * lengths[i][j]) * 1e-3);
+      c.transition.values.back().push_back(0.6 * lengths[i][j] * 1e-3);
+    }
+  }
+  c.table.crossings = &c.crossings;
+  c.table.delay = &c.delay;
+  c.table.transition = &c.transition;
+  c.table.output_to = output_to;
+  c.table.vdd = 1.2;
+}
+
+TEST(Waveforms, OneGroupPerPointRowMajorWithVoltagesInCrossingOrder) {
+  WaveformCase c;
+  fill(c, 1);
+  liberty::Group transition;
+  transition.type = "rise_transition";
+  add_waveforms(transition, c.table);
+  auto groups = transition.groups("ecsm_waveform");
+  ASSERT_EQ(groups.size(), 4u);
+  EXPECT_EQ(groups[1]->names.at(0), "1");
+  EXPECT_EQ(groups[0]->attribute("index_1")->values.at(0).text.rfind("0.024, 0.06,", 0), 0u);
+  // point 1 is (20 ps, 10 fF): start 30 ps, length 80 ps, so 2 % at 31.6 ps
+  EXPECT_EQ(groups[1]->attribute("values")->values.at(0).text.rfind("0.0316, 0.034,", 0), 0u)
+      << groups[1]->attribute("values")->values.at(0).text;
+}
+
+TEST(Waveforms, FallingOutputListsVoltagesDownwards) {
+  WaveformCase c;
+  fill(c, 0);
+  liberty::Group transition;
+  transition.type = "fall_transition";
+  add_waveforms(transition, c.table);
+  EXPECT_EQ(transition.groups("ecsm_waveform")[0]->attribute("index_1")->values.at(0).text.rfind("1.176, 1.14,", 0), 0u);
+}
+
+TEST(Waveforms, DelayOffByJustPastTheToleranceIsRefused) {
+  for (double offset : {0.11e-3, -0.11e-3}) {
+    WaveformCase c;
+    fill(c, 1);
+    c.delay.values[1][0] += offset;
+    liberty::Group transition;
+    EXPECT_THROW(add_waveforms(transition, c.table), Error) << offset;
+  }
+  WaveformCase c;
+  fill(c, 1);
+  c.delay.values[1][0] += 0.09e-3;
+  liberty::Group transition;
+  EXPECT_NO_THROW(add_waveforms(transition, c.table));
+}
+
+TEST(Waveforms, SlewOffIsRefused) {
+  WaveformCase c;
+  fill(c, 0);
+  c.transition.values[0][1] *= 1.01;
+  liberty::Group transition;
+  EXPECT_THROW(add_waveforms(transition, c.table), Error);
+}
+
+TEST(Waveforms, TimesGoingBackOrAMissingPointAreRefused) {
+  WaveformCase c;
+  fill(c, 1);
+  std::swap(c.crossings.begin()->second[3], c.crossings.begin()->second[4]);
+  liberty::Group transition;
+  EXPECT_THROW(add_waveforms(transition, c.table), Error);
+  WaveformCase missing;
+  fill(missing, 1);
+  missing.crossings.erase(missing.crossings.begin());
+  EXPECT_THROW(add_waveforms(transition, missing.table), Error);
 }
 
 }  // namespace

@@ -1,5 +1,7 @@
 #include "characterize/measurements.hpp"
 
+#include <iterator>
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -182,6 +184,30 @@ TEST(MeasureEdge, FallingOutputKeepsTheLoadTerm) {
   EXPECT_NEAR(result["delay"].get<double>(), 300 * ps, 1e-6 * ps);
   EXPECT_NEAR(result["transition"].get<double>(), 120 * ps, 1e-6 * ps);
   EXPECT_NEAR(result["energy"].get<double>(), 456 * fJ, 1e-3 * fJ);
+}
+
+TEST(MeasureEdge, WaveformCrossingsFollowTheOutputRampBothWays) {
+  // the output ramp starts 200 ps after the input's 50 % point and takes 200 ps, so fraction f
+  // of the swing is passed at 200 + 200 f ps whichever way it goes
+  for (int output_to : {1, 0}) {
+    EdgeCase c;
+    c.output_to = output_to;
+    auto result = measure_edge(edge_wave(c), edge_spec(output_to));
+    const auto& crossings = result["crossings"];
+    ASSERT_EQ(crossings.size(), std::size(liberty::kEcsmFractions));
+    for (size_t k = 0; k < crossings.size(); ++k)
+      EXPECT_NEAR(crossings[k].get<double>(), (200 + 200 * liberty::kEcsmFractions[k]) * ps, 1e-6 * ps) << output_to << " " << k;
+  }
+}
+
+TEST(MeasureEdge, OutputPastItsFarThresholdButShortOfTheWaveformsEndIsIncomplete) {
+  // 97 % of the rail passes the 80 % slew threshold and not the waveform's 98 %
+  EdgeCase c;
+  c.output_end_level = 0.97 * kVdd;
+  c.output_length = 200 * 0.97;
+  auto result = measure_edge(edge_wave(c), edge_spec(1));
+  EXPECT_FALSE(result["complete"].get<bool>());
+  EXPECT_NE(result["reason"].get<std::string>().find("did not reach"), std::string::npos);
 }
 
 TEST(MeasureEdge, DerateScalesTheTransition) {

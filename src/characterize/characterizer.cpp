@@ -240,7 +240,7 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
     nlohmann::json result;
     for (int attempt = 0; attempt < 3; ++attempt) {
       point.tstop = spec.t_input + after;
-      nlohmann::json description{{"kind", "edge"}, {"energy", energy}, {"output_to", c.output_to}};
+      nlohmann::json description{{"kind", "edge"}, {"energy", energy}, {"output_to", c.output_to}, {"waveform", 15}};
       result = session.measure(point, description, [&](const spice::Waveform& wave) { return measure_edge(wave, spec); });
       if (result.at("complete").get<bool>()) break;
       after *= 2;
@@ -251,6 +251,7 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
     StateRun run;
     run.delay = result.at("delay");
     run.transition = result.at("transition");
+    run.crossings = result.at("crossings").get<std::vector<double>>();
     if (energy) run.energy = result.at("energy");
     runs.push_back(run);
   }
@@ -740,6 +741,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
         std::vector<std::vector<StateRun>> by_state;
         for (size_t s = 0; s < the_case.states.size(); ++s) by_state.push_back(runs->at(s));
         auto values = combine_side_states(points, by_state, energy_points);
+        for (const auto& [point, crossings] : values.waveforms) cell.waveforms[a][c][point] = crossings;
         auto& energy = cell.energy[a][c];
         energy.resize(the_case.states.size());
         for (size_t s = 0; s < energy.size(); ++s)

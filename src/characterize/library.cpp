@@ -2,9 +2,11 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <iterator>
 
 #include "characterize/characterizer.hpp"
 #include "characterize/logic.hpp"
+#include "characterize/measurements.hpp"
 #include "characterize/work.hpp"
 
 namespace fl::charz {
@@ -137,9 +139,24 @@ liberty::Group Characterizer::library(const std::string& name) const {
     for (size_t k = 0; k < arc.cases.size(); ++k) {
       const auto& grid = *cell.delay_grids.at(a).at(k);
       bool rise = arc.cases[k].output_to == 1;
-      liberty::write_table(timing, rise ? "cell_rise" : "cell_fall", grid_table(delay_template, grid, 0, t, c, t, false));
-      liberty::write_table(timing, rise ? "rise_transition" : "fall_transition",
-                           grid_table(delay_template, grid, 1, t, c, t, false));
+      auto delay = grid_table(delay_template, grid, 0, t, c, t, false);
+      auto transition = grid_table(delay_template, grid, 1, t, c, t, false);
+      liberty::write_table(timing, rise ? "cell_rise" : "cell_fall", delay);
+      liberty::write_table(timing, rise ? "rise_transition" : "fall_transition", transition);
+      WaveformTable waveforms;
+      waveforms.axis_1 = grid.axis_1();
+      waveforms.axis_2 = grid.axis_2();
+      waveforms.crossings = &cell.waveforms.at(a).at(k);
+      waveforms.delay = &delay;
+      waveforms.transition = &transition;
+      waveforms.output_to = arc.cases[k].output_to;
+      waveforms.vdd = corner_.vdd;
+      waveforms.time_unit = t;
+      const auto& th = header_.thresholds;
+      waveforms.lower = rise ? th.lower_rise : th.lower_fall;
+      waveforms.upper = rise ? th.upper_rise : th.upper_fall;
+      waveforms.middle = rise ? th.output_rise : th.output_fall;
+      add_waveforms(*timing.groups(rise ? "rise_transition" : "fall_transition").front(), waveforms);
     }
   }
   // output energy by related pin, split by side state where any of its arcs has several
@@ -248,6 +265,57 @@ liberty::Group Characterizer::library(const std::string& name) const {
   return library;
 }
 
+namespace {
+
+// the time at a fraction of the swing, between the waveform's fractions
+double time_at(const std::vector<double>& crossings, double fraction) {
+  const auto* begin = std::begin(liberty::kEcsmFractions);
+  const auto* end = std::end(liberty::kEcsmFractions);
+  auto above = std::lower_bound(begin, end, fraction - 1e-12);
+  if (above == end || fraction < *begin) throw Error("threshold " + format(fraction) + " lies outside the waveform");
+  size_t i = above - begin;
+  if (std::abs(*above - fraction) < 1e-12) return crossings.at(i);
+  double f0 = liberty::kEcsmFractions[i - 1], f1 = liberty::kEcsmFractions[i];
+  return crossings.at(i - 1) + (crossings.at(i) - crossings.at(i - 1)) * (fraction - f0) / (f1 - f0);
+}
+
+}  // namespace
+
+void add_waveforms(liberty::Group& transition, const WaveformTable& table) {
+  const size_t count = std::size(liberty::kEcsmFractions);
+  std::string volts;
+  for (double fraction : liberty::kEcsmFractions)
+    volts += (volts.empty() ? "" : ", ") + format((table.output_to ? fraction : 1 - fraction) * table.vdd);
+  // thresholds are voltage fractions; a falling output passes its upper one first
+  auto swing = [&](double level) { return table.output_to ? level : 1 - level; };
+  size_t k = 0;
+  for (size_t i = 0; i < table.axis_1.size(); ++i)
+    for (size_t j = 0; j < table.axis_2.size(); ++j, ++k) {
+      auto found = table.crossings->find({table.axis_1[i], table.axis_2[j]});
+      if (found == table.crossings->end() || found->second.size() != count)
+        throw Error("no output waveform at point " + std::to_string(k) + " of a " + transition.type + " table");
+      const auto& crossings = found->second;
+      for (size_t n = 1; n < count; ++n)
+        if (!(crossings[n] >= crossings[n - 1]))
+          throw Error("the output waveform at point " + std::to_string(k) + " of a " + transition.type +
+                      " table goes back in time");
+      double delay = time_at(crossings, swing(table.middle)) / table.time_unit;
+      double slew = std::abs(time_at(crossings, swing(table.upper)) - time_at(crossings, swing(table.lower))) /
+                    table.time_unit;
+      double written_delay = table.delay->values.at(i).at(j), written_slew = table.transition->values.at(i).at(j);
+      if (std::abs(delay - written_delay) > table.tolerance || std::abs(slew - written_slew) > table.tolerance)
+        throw Error("the output waveform at point " + std::to_string(k) + " of a " + transition.type + " table gives " +
+                    format(delay) + " and " + format(slew) + " against the tables' " + format(written_delay) + " and " +
+                    format(written_slew));
+
+      auto& group = transition.add_group("ecsm_waveform", {std::to_string(k)});
+      group.set_complex("index_1", {{volts, true}});
+      std::string times;
+      for (double at : crossings) times += (times.empty() ? "" : ", ") + format(at / table.time_unit);
+      group.set_complex("values", {{times, true}});
+    }
+}
+
 CaseValues combine_side_states(const std::vector<GridPoint>& points, const std::vector<std::vector<StateRun>>& runs,
                                const std::set<GridPoint>& with_energy) {
   CaseValues values;
@@ -257,6 +325,7 @@ CaseValues combine_side_states(const std::vector<GridPoint>& points, const std::
     for (const auto& state : runs) delays.push_back(state.at(p).delay);
     const StateRun& slowest = runs.at(worst_index(delays)).at(p);
     values.timing[points[p]] = {slowest.delay, slowest.transition};
+    if (!slowest.crossings.empty()) values.waveforms[points[p]] = slowest.crossings;
     if (!with_energy.count(points[p])) continue;
     for (size_t s = 0; s < runs.size(); ++s) {
       double energy = runs[s].at(p).energy;

@@ -17,6 +17,7 @@ namespace fl::charz {
 // one side state's delay run at one grid point
 struct StateRun {
   double delay = NAN, transition = NAN, energy = NAN;
+  std::vector<double> crossings;   // the output waveform, s from the input's 50 % point
 };
 
 // A delay case over its side states: the delay and slew of the slowest state at each point,
@@ -24,10 +25,28 @@ struct StateRun {
 // Energy never follows the delay's choice of state.
 struct CaseValues {
   std::map<GridPoint, PointValues> timing;
+  std::map<GridPoint, std::vector<double>> waveforms;   // of the slowest state, as the timing
   std::vector<std::map<GridPoint, double>> energy;   // by side state
 };
 CaseValues combine_side_states(const std::vector<GridPoint>& points, const std::vector<std::vector<StateRun>>& runs,
                                const std::set<GridPoint>& with_energy);
+
+// One ecsm_waveform group per point of a rise_transition or fall_transition table, row-major,
+// each holding the output voltages in the order the output passes them and the times it does
+// (library units). The waveform's 50 % time must equal the table's delay and its 20-80 % time
+// the transition, within `tolerance` in the library's time unit, or it throws.
+struct WaveformTable {
+  std::vector<double> axis_1, axis_2;                           // s and F, as the grid holds them
+  const std::map<GridPoint, std::vector<double>>* crossings = nullptr;
+  const liberty::Table* delay = nullptr;                        // cell_rise or cell_fall as written
+  const liberty::Table* transition = nullptr;
+  int output_to = 1;
+  double vdd = 0;
+  double time_unit = 1e-9;
+  double lower = 0.2, upper = 0.8, middle = 0.5;                // thresholds, fractions of the swing
+  double tolerance = 1e-4;
+};
+void add_waveforms(liberty::Group& transition, const WaveformTable& table);
 
 // one rise_power or fall_power table of an output, for one side state or for all
 struct EnergyTable {

@@ -85,8 +85,23 @@ nlohmann::json measure_edge(const spice::Waveform& wave, const EdgeSpec& spec) {
   auto slew = spice::transition(time, output, 0, spec.vdd, lower, upper, out_edge, spec.t_window);
   if (!slew) return result;
 
+  // the waveform's ends, 2 % and 98 % of the swing, come after the far slew threshold
+  nlohmann::json crossings = nlohmann::json::array();
+  double from = spec.t_window;
+  for (double fraction : liberty::kEcsmFractions) {
+    double level = (spec.output_to ? fraction : 1 - fraction) * spec.vdd;
+    auto at = spice::crossing(time, output, level, out_edge, from);
+    if (!at) {
+      result["reason"] = "the output did not reach " + std::to_string(level) + " V";
+      return result;
+    }
+    crossings.push_back(*at - *t_in);
+    from = *at;
+  }
+
   result["delay"] = *t_out - *t_in;
   result["transition"] = *slew / th.derate;
+  result["crossings"] = crossings;
   if (spec.energy) {
     const auto& supply = wave.at(spec.supply_current);
     auto end = event_end(time, output, spec.output_to, supply, spec.vdd, *t_far);

@@ -3,6 +3,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterize/header.hpp"
+#include "liberty/ecsm.hpp"
 #include "spice/measure.hpp"
 #include "spice/point.hpp"
 
@@ -23,7 +24,9 @@ struct EdgeSpec {
   double load = 0;
 };
 
-// {"complete", "delay", "transition", "energy"}: complete is false when the run ended before the
+// {"complete", "delay", "transition", "crossings", "energy"}: crossings are the times from the
+// input's 50 % point at which the output passes each of liberty::kEcsmFractions of its swing, each
+// searched from the one before. complete is false when the run ended before the
 // output passed its far slew threshold (or, with energy, before it settled); the caller then
 // runs longer. An output that ends at the wrong rail or an input edge away from its expected
 // time throws Error.

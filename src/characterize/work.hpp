@@ -47,6 +47,7 @@ struct CellWork {
   std::vector<std::pair<State, double>> leakage;
   std::map<std::string, std::vector<PassiveResult>> passive;
   std::map<std::string, std::vector<std::pair<GridPoint, double>>> known;    // constraint series -> values so far
+  std::map<size_t, std::map<size_t, std::map<GridPoint, std::vector<double>>>> waveforms;  // delay arc, case
   std::map<std::string, double> references;                                 // delays with a distant data edge
   std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
   std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks

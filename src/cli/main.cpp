@@ -1,4 +1,6 @@
 // forecastlib command line
+#include <algorithm>
+#include <cctype>
 #include <chrono>
 #include <fstream>
 #include <iostream>
@@ -17,9 +19,12 @@
 #include "characterize/characterizer.hpp"
 #include "characterize/kit_errors.hpp"
 #include "characterize/offgrid.hpp"
+#include "characterize/playback.hpp"
 #include "characterize/power_check.hpp"
 #include "characterize/provenance.hpp"
 #include "kit/kit.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/subset.hpp"
 #include "liberty/writer.hpp"
 #include "spice/digest.hpp"
 #include "spice/pool.hpp"
@@ -161,6 +166,24 @@ int run_age(const fs::path& root, const fs::path& ensemble, const fs::path& prof
   return 0;
 }
 
+// CELL:RELATED->OUTPUT for every pair of an output pin and a related pin with a delay table
+std::vector<std::string> output_arcs(const std::string& cell, const std::vector<fs::path>& libraries) {
+  auto library = liberty::parse_file(charz::library_for(cell, libraries));
+  const liberty::Group* found = nullptr;
+  for (const auto* group : library.groups("cell"))
+    if (!group->names.empty() && group->names[0] == cell) found = group;
+  if (!found) throw charz::Error("no cell " + cell + " in its library");
+  std::vector<std::string> arcs;
+  for (const auto* pin : found->groups("pin"))
+    for (const auto* timing : pin->groups("timing")) {
+      if (timing->groups("cell_rise").empty() && timing->groups("cell_fall").empty()) continue;
+      std::string name = cell + ":" + timing->simple("related_pin").value_or("?") + "->" + pin->names.at(0);
+      if (std::find(arcs.begin(), arcs.end(), name) == arcs.end()) arcs.push_back(name);
+    }
+  if (arcs.empty()) throw charz::Error(cell + ": its library holds no delay arc");
+  return arcs;
+}
+
 int run_netlists(const fs::path& root, const fs::path& dvth_file, const std::string& cells, const std::string& out) {
   auto dvth = aging::read_dvth(dvth_file);
   auto kit = kit::load(dvth.kit, root / "kits");
@@ -246,6 +269,25 @@ int main(int argc, char** argv) {
   lut->add_option("--ensemble", ensemble_file, "defect ensemble CSV")->required();
   lut->add_option("--kit", kit_name, "kit whose oxide thickness applies")->required();
 
+  std::string arc;
+  auto* playback = app.add_subcommand("playback", "replay one arc's ECSM waveforms into a receiver against the real cell");
+  playback->add_option("--kit", kit_name)->required();
+  playback->add_option("--corner", corner_name)->required();
+  std::string playback_cell;
+  auto* arc_option = playback->add_option("--arc", arc, "CELL:PIN->PIN");
+  playback->add_option("--cell", playback_cell, "every output arc of this cell that its library holds")->excludes(arc_option);
+  playback->add_option("--lib", libraries, "CELL.lib files, or folders holding them (repeatable)")->required();
+  playback->add_option("--netlists", netlist_dir, "the real cell from DIR/CELL.sp (aged netlists)");
+  playback->add_option("--report", report);
+
+  std::string subset_lib;
+  bool nldm = false;
+  auto* subset = app.add_subcommand("subset", "a library with only the named cells, optionally without ECSM groups");
+  subset->add_option("--cells", cells, "comma-separated cell names")->required();
+  subset->add_option("lib", subset_lib, "the library to copy from")->required();
+  subset->add_flag("--nldm", nldm, "drop every ecsm_waveform group");
+  subset->add_option("--out", out, "file to write")->required();
+
   std::string kit_csv;
   auto* kit_errors = app.add_subcommand("kiterrors", "error of our tables against the kit's, per cell and arc class");
   kit_errors->add_option("csv", kit_csv, "the sign-off tool's reference CSV")->required();
@@ -290,6 +332,30 @@ int main(int argc, char** argv) {
       aging::LutStudyOptions study;
       std::cout << aging::lut_report(aging::lut_study(ensemble, kit.pmos.tox_nm, study), study);
       std::cout << aging::speed_report(aging::update_speed(ensemble, kit.pmos.tox_nm));
+      return 0;
+    }
+    if (playback->parsed()) {
+      auto kit = kit::load(kit_name, project / "kits");
+      std::vector<std::string> arcs;
+      if (!arc.empty()) arcs.push_back(arc);
+      if (!playback_cell.empty()) arcs = output_arcs(playback_cell, absolute(libraries));
+      if (arcs.empty()) throw charz::Error("playback needs --arc or --cell");
+      fs::path folder = report.empty() ? project / "build" / "reports" : fs::absolute(report);
+      int status = 0;
+      for (const auto& each : arcs) {
+        std::string name = each;
+        for (char& c : name)
+          if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_') c = '_';
+        status |= charz::run_playback(project, kit, kit.corner(corner_name), each, absolute(libraries),
+                                      folder / ("playback-" + corner_name + "-" + name + ".json"),
+                                      netlist_dir.empty() ? fs::path() : fs::absolute(netlist_dir));
+      }
+      if (arcs.size() > 1) std::cout << "playback of " << arcs.size() << " arcs: " << (status ? "FAIL" : "PASS") << "\n";
+      return status;
+    }
+    if (subset->parsed()) {
+      liberty::subset_file(subset_lib, split(cells), nldm, out);
+      std::cerr << "wrote " << out << "\n";
       return 0;
     }
     if (kit_errors->parsed()) return charz::run_kit_errors(kit_csv, std::cout);

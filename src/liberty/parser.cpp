@@ -1,10 +1,12 @@
 #include "liberty/parser.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cstring>
 #include <fstream>
 #include <iterator>
 #include <utility>
+#include <vector>
 
 namespace fl::liberty {
 
@@ -348,7 +350,9 @@ Group parse_string(std::string_view text, std::string file_name)
   return Parser(text, std::move(file_name)).parse();
 }
 
-Group parse_file(const std::filesystem::path& path)
+namespace {
+
+std::string read_file(const std::filesystem::path& path)
 {
   std::error_code status;
   if (!std::filesystem::is_regular_file(path, status))
@@ -360,7 +364,78 @@ Group parse_file(const std::filesystem::path& path)
   std::string text((std::istreambuf_iterator<char>(stream)), std::istreambuf_iterator<char>());
   if (stream.bad())
     throw Error(path.string(), 0, "cannot read Liberty file");
-  return parse_string(text, path.string());
+  return text;
+}
+
+}  // namespace
+
+Group parse_file(const std::filesystem::path& path)
+{
+  return parse_string(read_file(path), path.string());
+}
+
+Group parse_file(const std::filesystem::path& path, std::string& header_comment_text)
+{
+  std::string text = read_file(path);
+  Group root = parse_string(text, path.string());
+  header_comment_text = header_comment(text);
+  return root;
+}
+
+std::string header_comment(std::string_view text)
+{
+  std::size_t open = 0;
+  while (open < text.size() && (is_blank(text[open]) || text[open] == '\n'))
+    ++open;
+  if (text.substr(open, 2) != "/*")
+    return {};
+  std::size_t close = text.find("*/", open + 2);
+  if (close == std::string_view::npos)
+    return {};
+
+  std::vector<std::string_view> lines;
+  std::string_view body = text.substr(open + 2, close - open - 2);
+  while (true) {
+    std::size_t end = body.find('\n');
+    std::string_view line = body.substr(0, end);
+    while (!line.empty() && is_blank(line.back()))
+      line.remove_suffix(1);
+    lines.push_back(line);
+    if (end == std::string_view::npos)
+      break;
+    body.remove_prefix(end + 1);
+  }
+
+  // text on the line of the opening delimiter stands apart from the indent of the others
+  while (!lines.front().empty() && is_blank(lines.front().front()))
+    lines.front().remove_prefix(1);
+  std::size_t first = lines.front().empty() ? 1 : 0;
+  std::size_t indent = std::string_view::npos;
+  for (std::size_t i = 1; i < lines.size(); ++i) {
+    if (lines[i].empty())
+      continue;
+    std::size_t blanks = 0;
+    while (blanks < lines[i].size() && is_blank(lines[i][blanks]))
+      ++blanks;
+    indent = std::min(indent, blanks);
+  }
+
+  std::size_t last = lines.size();
+  while (last > first && lines[last - 1].empty())
+    --last;
+  while (first < last && lines[first].empty())
+    ++first;
+
+  std::string comment;
+  for (std::size_t i = first; i < last; ++i) {
+    if (i > first)
+      comment += '\n';
+    std::string_view line = lines[i];
+    if (i > 0 && !line.empty())
+      line.remove_prefix(indent);
+    comment += line;
+  }
+  return comment;
 }
 
 }  // namespace fl::liberty

@@ -7,6 +7,7 @@
   cells that idle at either level carry, per transistor, the larger of the two levels' shifts
   ngspice: ngspice-45
   forecastlib: 0.1.0
+  subset: cells sg13g2_dfrbpq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
   delay_model : table_lookup;

@@ -5,6 +5,7 @@
   ageing: fresh
   ngspice: ngspice-45
   forecastlib: 0.1.0
+  subset: cells sg13g2_dlhrq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dlhrq_1_tt) {
   delay_model : table_lookup;

@@ -1,10 +1,10 @@
 # forecastlib
 
-forecastlib characterises sequential standard cells of the IHP SG13G2 kit and writes Liberty for them. Each cell is simulated from the kit's own transistor netlist and PSP models in ngspice, through worker processes that each load libngspice once, and every number in a written library comes from those runs: NLDM delay and slew tables refined between the kit's index values, setup, hold, recovery, removal and minimum pulse width found by a bracketed search to 0.25 ps, pin capacitance, leakage by state and internal energy by side state. The header (units, thresholds, slew derate, operating conditions) is read from the kit's Liberty for the corner; the kit's tables are only a reference for comparison. The design is described in [doc/design.md](doc/design.md), and the review findings it answers are tracked in [doc/design_review.rst](doc/design_review.rst).
+forecastlib characterises sequential standard cells of the IHP SG13G2 kit and writes Liberty for them, fresh and aged by a BTI mission profile, with NLDM tables and ECSM voltage waveforms. Each cell is simulated from the kit's own transistor netlist and PSP models in ngspice, through worker processes that each load libngspice once, and every number in a written library comes from those runs: NLDM delay and slew tables refined between the kit's index values, setup, hold, recovery, removal and minimum pulse width found by a bracketed search to 0.25 ps, pin capacitance, leakage by state and internal energy by side state. The header (units, thresholds, slew derate, operating conditions) is read from the kit's Liberty for the corner; the kit's tables are only a reference for comparison. The design is described in [doc/design.md](doc/design.md), and the review findings it answers are tracked in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up on a fresh machine
 
-Characterise the first cells at the typical corner into `lib/fresh/tt/`, fresh, and into `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof (the fresh part took about 50 minutes on two cores in the CI run of 2026-12-21 that doc/design.md names, and the aged part costs about as much):
+Characterise the first cells at the typical corner with their ECSM waveforms into `build/lib/`, and write their NLDM views into `lib/fresh/tt/`, fresh, and `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof, with `lib/ecsm/tt/sg13g2_dfrbpq_1.lib` as the full ECSM sample. The fresh part took about 50 minutes on two cores in the CI run of 2026-12-21 that doc/design.md names, and the aged part costs about as much.
 
     make deps char char-aged
 
@@ -16,7 +16,7 @@ Build and pass the tests:
 
 ## Sign-off
 
-The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dlhrq_1) afresh into `build/lib/fresh/tt/`, runs `forecastlib age` and writes the fixed-source aged netlists of all six cells into `build/aged/tt_aged/`, characterises the sample aged into `build/lib/aged/tt_aged/`, runs the project's own off-grid checks on both cells fresh and aged (the aged one against the fixed-source netlists) and the power check (sg13g2_dfrbpq_1 from its committed libraries), and then `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, which also hold the committed libraries of the sample to the ones just built, and prints the kit error report. Only a last line of `SIGNOFF PASS` from signoff is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list.
+The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dlhrq_1) afresh into `build/lib/fresh/tt/`, runs `forecastlib age` and writes the fixed-source aged netlists of all six cells into `build/aged/tt_aged/`, characterises the sample aged into `build/lib/aged/tt_aged/`, writes NLDM views of both with `forecastlib subset --nldm`, runs the project's own off-grid checks on both cells fresh and aged (the aged one against the fixed-source netlists), the power check (sg13g2_dfrbpq_1 from its committed libraries) and `forecastlib playback` on every output arc of the sample, fresh and aged, and then `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, which also hold the committed libraries of the sample to the ones just built, and prints the kit error report. Only a last line of `SIGNOFF PASS` from signoff is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list.
 
 ## Commands
 
@@ -30,6 +30,8 @@ The project needs the `signoff` command. `make check` characterises the CI sampl
 | `forecastlib char ... --dvth F [--force]` | the cells aged by those shifts, through external gate sources; refuses to overwrite a library made with other shifts unless forced |
 | `forecastlib offgrid ... --netlists DIR` | the off-grid check against DIR/CELL.sp instead of the kit netlist |
 | `forecastlib lutstudy --ensemble F --kit K` | relative RMS error of the shift with time tables of 8 to 4096 entries against 16384, the time to build each, and defect updates per second |
+| `forecastlib subset --cells A,B LIB [--nldm] --out FILE` | a library with the header, the named cells and the templates they use; `--nldm` drops the ECSM groups |
+| `forecastlib playback --kit K --corner C (--arc CELL:PIN->PIN \| --cell CELL) --lib DIR [--netlists DIR]` | replays the ECSM waveforms of an arc, interpolated at off-grid slews and loads, as a PWL source into a kit inverter and compares its output with a transistor-level run of the real cell driving the same inverter; fails above 5 % or 2 ps |
 | `forecastlib kiterrors CSV` | reads the sign-off tool's comparison of our tables with the kit's (build/signoff/fresh/models/reference.tt.csv) and prints, per cell and arc class, the count, median, 90th percentile and worst percent error, the median difference in ps and a histogram; judges nothing |
 | `forecastlib bench --kit K --corner C --cells A,B` | seconds per run with `alter` on a loaded circuit, with a `reset` before each point and with a new circuit per point, beside a characterisation report's run counts |
 | `forecastlib bench --margins --kit K --corner C --cells A,B` | one search of each constraint case and pulse, then trials 3 ps either side of it in 0.5 ps steps, printing each trial's margin |
@@ -40,7 +42,7 @@ The project needs the `signoff` command. `make check` characterises the CI sampl
 
 | Folder | Contents |
 |---|---|
-| src/liberty | Liberty tree, parser, writer, table interpolation |
+| src/liberty | Liberty tree, parser, writer, table interpolation, ECSM reading and interpolation, subset |
 | src/spice | worker processes, libngspice session, result cache, waveform measurement |
 | src/characterize | arc inference, decks, trial rules, bisection, grid refinement, library assembly, the callback path of aged runs, own checks |
 | src/aging | defect ensemble, rates, time tables, Eq. (1), mission profiles, `age`, dvth.json, fixed-source aged netlists |
@@ -48,7 +50,7 @@ The project needs the `signoff` command. `make check` characterises the CI sampl
 | decks | SPICE deck templates |
 | kits, cells | kit descriptions and cell skeletons |
 | signoff | sign-off configuration, locked limits, pending list |
-| lib | committed Liberty samples |
+| lib | committed Liberty samples: NLDM views fresh (fresh/tt) and aged (aged/tt_aged), and one full library with ECSM groups (ecsm/tt) |
 | tests | GoogleTest units, cases/ (inputs the project writes, the synthetic ensemble and the mission profile among them), faults/ (planted faults) |
 | tools | the ensemble's generator |
 | doc | design notes, design review table, reports |

@@ -25,7 +25,9 @@ kit Liberty of the corner (header, index values) ──────────�
 | `forecastlib netlists --dvth F [--cells A,B] [--out DIR]` | built | dvth.json, kit netlist | DIR/CELL.sp with fixed gate sources (default build/aged/tt_aged) |
 | `forecastlib char ... --dvth F [--force]`, `offgrid ... --netlists DIR` | built | dvth.json, or the fixed-source netlists | aged libraries, and the off-grid check against the fixed-source netlists |
 | `forecastlib lutstudy --ensemble F --kit K` | built | ensemble | the lookup-table size study and defect updates per second, on stdout |
-| `merge`, `subset`, `scale`, `edit`, `roundtrip`, `playback` | planned | Liberty | see the Liberty toolkit below |
+| `forecastlib subset --cells A,B LIB [--nldm] --out FILE` | built | a library | the named cells, with or without ECSM groups |
+| `forecastlib playback --kit K --corner C (--arc CELL:PIN->PIN \| --cell CELL) --lib DIR [--netlists DIR] [--report DIR]` | built | libraries with ECSM groups | replayed against real receiver delays and slews, build/reports/playback-C-ARC.json |
+| `merge`, `scale`, `edit`, `roundtrip` | planned | Liberty | see the Liberty toolkit below |
 
 `char` builds all libraries in memory before writing any, and each file goes to a temporary name that is renamed once it is complete. A failed run therefore leaves the earlier files in place. Any error ends a command with exit status 1 and a one-line message on stderr.
 
@@ -35,10 +37,10 @@ The Makefile wraps these commands for the default cells and corner.
 |---|---|
 | `make deps` | installs the Debian packages of the build (needs root) |
 | `make build`, `make test` | CMake build with ccache, then ctest |
-| `make char` | characterises into lib/fresh/tt/ |
+| `make char` | characterises with ECSM into build/lib/fresh/tt/, writes the NLDM views into lib/fresh/tt/ and the ECSM sample into lib/ecsm/tt/ |
 | `make age` | `age` on tests/cases/idle_then_burst.prof and tests/cases/ens_nbti.csv into build/aged/dvth.json, and the fixed-source netlists of all six cells into build/aged/tt_aged |
-| `make char-aged` | `make age`, then characterises both cells aged into lib/aged/tt_aged/ |
-| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, runs `offgrid` fresh and aged (`make offgrid-aged`, against the fixed-source netlists) and `powercheck` on both cells (dfrbpq_1 from lib/), then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
+| `make char-aged` | `make age`, then characterises both cells aged into build/lib/aged/tt_aged/ and writes their NLDM views into lib/aged/tt_aged/ |
+| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, writes the sample's NLDM views into build/lib/nldm/, runs `offgrid` fresh and aged (`make offgrid-aged`, against the fixed-source netlists), `powercheck` on both cells (dfrbpq_1 from lib/) and `playback` on every output arc of the sample, fresh and aged, then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
 | `make fault-build`, `make fault-test FILTER=...`, `make fault-powercheck` | a fresh build tree in build-fault, and the unit tests FILTER selects in it, or the sample rewritten from the result cache and its power check (signoff's fault runs) |
 | `make bench` | `forecastlib bench` on both cells |
 
@@ -199,6 +201,28 @@ The run report also gives, per table, the final index sizes, the insertions made
 
 Each written table carries its own index_1 and index_2, under one template per kind per cell (CELL_delay, CELL_constraint, CELL_pulse, CELL_energy, CELL_passive) whose index is the kit's. The internal power tables of outputs stay on the kit's 7 by 7 index, because only the grid points carry energy runs.
 
+### ECSM waveforms
+
+Every delay run also records the output's voltage waveform as the times at which it passes 15 fixed fractions of its swing (0.02, 0.05, 0.1, 0.15, 0.2, 0.3 to 0.8 in steps of 0.1, 0.85, 0.9, 0.95 and 0.98), measured from the input's 50 % crossing. Each crossing is searched from the one before, so the times increase even where the output wobbles, and a run that ends before 98 % is run again longer, as for the slew. The waveform of the side state whose delay the table holds is written with the table, one `ecsm_waveform` group per grid point inside rise_transition and fall_transition, row-major:
+
+```
+rise_transition (sg13g2_dlhrq_1_delay) {
+  index_1 (...); index_2 (...); values (...);
+  ecsm_waveform ("0") {
+    index_1 ("0.024, 0.06, 0.12, ..., 1.176");   /* volts, in the order the output passes them */
+    values ("0.14097, 0.1433, ...");             /* ns from the input's 50 % crossing */
+  }
+  ...
+}
+```
+
+A falling output lists its voltages downwards. Before a table is written, each waveform's 50 % time must equal the delay and its 20 to 80 % time the transition within 0.1 ps, or the write fails (Waveforms suite). `forecastlib char` writes these full libraries into build/lib. `forecastlib subset --nldm` writes the NLDM view without them, which is what lib/fresh and lib/aged hold, and lib/ecsm/tt/sg13g2_dfrbpq_1.lib is one full library kept to show the form (EcsmSample suite). OpenSTA and Yosys read the full libraries without a warning, checked on 2026-12-21 with `read_liberty` in OpenSTA 3.1.0 and `read_liberty -lib` in Yosys, and signoff's liberty check reads the full library of the CI sample.
+
+| Library | NLDM view | with ECSM |
+|---|---|---|
+| sg13g2_dfrbpq_1, tt | 34.9 kB | 93.1 kB |
+| sg13g2_dlhrq_1, tt | 43.9 kB | 187.2 kB |
+
 ### Settings
 
 | Setting | Value |
@@ -249,9 +273,9 @@ The energy bound is 1.5 % because the two runs agreed within 0.17 to 0.82 % on a
 
 ### Sign-off
 
-signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds just before, and the committed lib/fresh/tt/sg13g2_dfrbpq_1.lib. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed library of dlhrq_1 to the one just built.
+signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds with its ECSM groups just before, and the committed NLDM view lib/fresh/tt/sg13g2_dfrbpq_1.lib. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed NLDM view of dlhrq_1 to the view of the one just built.
 
-Four planted faults, each a patch in tests/faults/, are listed as [[fault]] entries:
+Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entries of signoff/fresh.toml:
 
 | Fault | Planted in | Caught by |
 |---|---|---|
@@ -259,12 +283,29 @@ Four planted faults, each a patch in tests/faults/, are listed as [[fault]] entr
 | runt_passes | the steady rule looks only at its window's end | the TrialSteady unit tests |
 | truncated_run_counts | a transient that stopped early counts as complete | the SpiceValidity unit tests |
 | energy_labels_swapped | the library writer swaps rise_power and fall_power of the output energy that is not split by side state | `make fault-powercheck`: the fault tree rewrites the sample's library (dlhrq_1) from the result cache that `make check` filled, in a few seconds, and `forecastlib powercheck` fails on it |
+| ecsm_swapped | the library writer gives the first delay arc's rise_transition the falling waveform's times and the other way round | `make fault-playback`: the sample's library rewritten as above, then `forecastlib playback` on every output arc |
 
 signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test` or `make fault-powercheck`, builds a fresh tree in build-fault, because a copied CMake tree still names the folder it was configured in, and runs what catches the fault. ccache keys the compiler calls on paths relative to the project's root and keeps its store outside the project. build-fault lies beside build, so its compiler calls read the same relative paths, and ccache serves a copy everything but the patched file (4 s on two cores instead of 252 s for the whole tree); the test sources get the project folders from one generated file for the same reason.
 
 signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed lib/aged/tt_aged/sg13g2_dfrbpq_1.lib, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
 
 The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement and the arcs of both cells. Their inputs are in tests/cases/.
+
+### Playback
+
+`forecastlib playback` proves the ECSM waveforms where the grid never ran. For each rise_transition and fall_transition table of an arc, at five points off the table's index (the four of the off-grid check and one in the first interval of both axes), it interpolates the waveform bilinearly in time at each voltage and replays it as a PWL source into a receiver, the kit's sg13g2_inv_1 with 10 fF on its output. The 2 % and 98 % ends are joined to the rails by straight lines on the slope of their end intervals. The same receiver is then driven by a transistor-level run of the real cell at that input slew, with the point's load capacitor on its output, in each side state of the arc, and the state whose output is latest is compared. The replayed waveform is interpolated at the load plus the receiver's own input capacitance, 3.75 fF as measured from the charge it draws over the replay's swing. The receiver's output delay from the cell input's 50 % crossing and its 20 to 80 % slew must agree within 5 % or 2 ps. Runs are batch ngspice, two at a time, in build/playback. With `--netlists` the real cell comes from the fixed-source aged netlists. CI plays back every output arc of the sample, fresh and aged.
+
+Results of 2026-12-21 on both cells (the full libraries of build/lib, 5 points per table), worst error against its bound:
+
+| Arc | Fresh delay (ps) | Fresh slew (ps) | Aged delay (ps) | Aged slew (ps) | Seconds (fresh, aged) |
+|---|---|---|---|---|---|
+| dfrbpq_1 CLK->Q | 3.29 of 12.06 | 1.46 of 2.01 | 3.27 of 12.05 | 1.49 of 2.01 | 13.6, 17.7 |
+| dfrbpq_1 RESET_B->Q | 6.01 of 37.53 | 0.72 of 2.58 | 6.29 of 37.80 | 0.69 of 2.59 | 27.7, 29.0 |
+| dlhrq_1 D->Q | 2.78 of 23.19 | 0.68 of 2.59 | 3.11 of 24.40 | 0.61 of 2.30 | 9.7, 10.6 |
+| dlhrq_1 GATE->Q | 3.77 of 25.62 | 0.69 of 2.59 | 4.00 of 25.01 | 0.66 of 2.60 | 11.4, 11.0 |
+| dlhrq_1 RESET_B->Q | 3.70 of 7.53 | 2.06 of 2.24 | 3.78 of 7.59 | 2.10 of 2.24 | 23.8, 21.4 |
+
+The slew at the smallest load is the tightest figure. There the receiver's gate is most of the load, and the replay, which sees a fixed capacitance rather than the receiver's non-linear gate, comes out a little faster than the real cell every time. A swap of the rise and fall waveforms of one arc is planted as the fault ecsm_swapped and caught by `make fault-playback`, which rewrites the sample's library in the fault tree from the result cache and plays it back.
 
 ### Kit table report
 
@@ -443,20 +484,18 @@ The aged libraries against the fresh ones, read at the index points both tables 
 
 The largest changes sit at the slowest input slews. There a shift of a few tens of millivolts on an input inverter moves its switching point along a ramp of about 0.3 mV per picosecond, so the data's crossing moves by some 100 ps against the clock's, and setup and hold move with it in opposite directions. The aged off-grid check against the fixed-source netlists passed on both cells (worst: delay 8.91 of 21.36 ps, slew 1.26 of 2.57, setup 9.00 of 19.95, hold 2.50 of 12.66, recovery 4.75 of 13.62, removal 4.00 of 16.91, min_pulse_width 7.00 of 17.84; `make offgrid-aged` of 2026-12-21).
 
-## Liberty toolkit (planned)
+## Liberty toolkit
 
-The Liberty layer that `char` and the checks use is built. It is a tree of groups and attributes that keeps their order, with a parser that names file and line on any fault, a writer with one fixed format (parse, write and parse again gives the same tree) and bilinear table interpolation with extrapolation outside the index. Written libraries carry their provenance in the header comment: the SHA-256 of the kit netlist, the word fresh for the ageing state, and the ngspice and forecastlib versions.
+The Liberty layer that `char` and the checks use is built. It is a tree of groups and attributes that keeps their order, with a parser that names file and line on any fault, a writer with one fixed format (parse, write and parse again gives the same tree) and bilinear table interpolation with extrapolation outside the index. Written libraries carry their provenance in the header comment: the SHA-256 of the kit netlist, fresh or the dvth.json's SHA-256 for the ageing state, and the ngspice and forecastlib versions. The parser hands that comment back, so tools that rewrite a library keep it.
 
-The commands built on it are not built yet.
-
-| Command | Purpose | Pending row |
+| Command | Purpose | Status |
 |---|---|---|
+| subset | copies the header, the named cells and the templates they use, optionally without ECSM groups; an unknown cell writes nothing (SubsetLibrary and SubsetFile suites) | built |
+| playback | replays ECSM waveforms into a receiver against transistor runs (Playback above) | built |
 | merge | joins per-cell files into one library, refusing unlike headers or provenance | `plan:tool:merge` |
-| subset | copies named cells, optionally without ECSM groups | `plan:tool:subset` |
 | scale | re-targets a library to another temperature, re-simulating scalars and constraint tables | `plan:tool:scale` |
 | edit | sets attributes along a group path | `plan:tool:edit` |
 | roundtrip | compares trees and OpenSTA arrivals after a Yosys mapping | `plan:tool:roundtrip` |
-| playback | replays ECSM waveforms into a receiver against transistor runs | `plan:tool:playback` |
 
 ## Repository layout
 
