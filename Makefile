@@ -41,6 +41,13 @@ export PDK_ROOT ?= /opt/pdk
 # every copy of it shares the store, lets a fault run recompile only the patched file
 export CCACHE_BASEDIR = $(CURDIR)
 export CCACHE_DIR ?= /tmp/forecastlib-ccache
+# ccache hashes the locale variables, and signoff's Python runs its fault commands with LC_CTYPE set
+# where CI's own build has none, which made every fault build miss; the same values for all keep
+# those builds in one cache
+export LANG := C.UTF-8
+export LC_ALL := C.UTF-8
+export LC_CTYPE := C.UTF-8
+export LC_MESSAGES := C.UTF-8
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
 .PHONY: deps build test char age char-aged check offgrid offgrid-aged powercheck playback playback-aged signoff bench fault-configure fault-build fault-test fault-powercheck clean
