@@ -1,7 +1,9 @@
 # Thin wrappers around cmake, the forecastlib command and signoff.
 KIT     ?= ihp-sg13g2
 CORNER  ?= tt
-CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
+CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1,sg13g2_dfrbp_2,sg13g2_dllrq_1
+# the cells with aged libraries
+AGED_CELLS ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
 # the cells CI characterises afresh; the others are judged from their committed libraries
 SAMPLE  ?= sg13g2_dlhrq_1
 JOBS    ?= $(shell nproc)
@@ -29,8 +31,9 @@ ECSM_SAMPLE = sg13g2_dfrbpq_1
 COMMITTED = $(filter-out $(subst $(comma), ,$(SAMPLE)),$(subst $(comma), ,$(CELLS)))
 LIBS      = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(BUILT)/$(cell).lib) \
             $(foreach cell,$(COMMITTED),--lib lib/fresh/$(CORNER)/$(cell).lib)
+AGED_COMMITTED = $(filter-out $(subst $(comma), ,$(SAMPLE)),$(subst $(comma), ,$(AGED_CELLS)))
 AGED_LIBS = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(AGED_BUILT)/$(cell).lib) \
-            $(foreach cell,$(COMMITTED),--lib lib/aged/$(AGED_CORNER)/$(cell).lib)
+            $(foreach cell,$(AGED_COMMITTED),--lib lib/aged/$(AGED_CORNER)/$(cell).lib)
 
 # NLDM views: $(call views,CELLS,FROM,TO)
 views = mkdir -p $(3) && $(foreach cell,$(subst $(comma), ,$(1)),\
@@ -75,9 +78,9 @@ age: build
 
 # the first cells aged by those shifts into build/lib, and their NLDM views into lib/
 char-aged: age
-	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(CELLS) --dvth $(DVTH) \
+	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(AGED_CELLS) --dvth $(DVTH) \
 	  --out $(AGED_BUILT) --jobs $(JOBS)
-	$(call views,$(CELLS),$(AGED_BUILT),lib/aged/$(AGED_CORNER))
+	$(call views,$(AGED_CELLS),$(AGED_BUILT),lib/aged/$(AGED_CORNER))
 
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
@@ -99,7 +102,7 @@ offgrid:
 
 # aged tables against direct runs of the fixed-source netlists, not of the callback path
 offgrid-aged:
-	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(AGED_LIBS) --netlists $(AGED_NETS) \
+	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(AGED_CELLS) $(AGED_LIBS) --netlists $(AGED_NETS) \
 	  --jobs $(JOBS) --report $(BUILD)/reports/offgrid-$(AGED_CORNER).json
 
 powercheck:

@@ -308,7 +308,7 @@ TEST(ArcsTwoOutputFlipFlop, CountsAndKinds) {
   std::set<std::string> delays;
   for (const auto& arc : arcs.delays) delays.insert(arc.label() + " " + arc.timing_type + " " + arc.sense);
   EXPECT_EQ(delays, (std::set<std::string>{"CLK->Q rising_edge non_unate", "CLK->Q_N rising_edge non_unate",
-                                           "RESET_B->Q clear positive_unate", "RESET_B->Q_N clear negative_unate"}));
+                                           "RESET_B->Q clear positive_unate", "RESET_B->Q_N preset negative_unate"}));
   std::set<std::string> constraints;
   for (const auto& arc : arcs.constraints) constraints.insert(arc.constrained + " " + arc.timing_type);
   EXPECT_EQ(constraints, (std::set<std::string>{"D setup_rising", "D hold_rising", "RESET_B recovery_rising",
@@ -327,8 +327,9 @@ TEST(ArcsTwoOutputFlipFlop, InvertedOutputEdges) {
   for (const auto& arc : arcs.delays) {
     if (arc.output.pin != "Q_N") continue;
     if (arc.timing_type == "rising_edge") clock = &arc;
-    if (arc.timing_type == "clear") clear = &arc;
+    if (arc.timing_type == "preset") clear = &arc;
   }
+  // the reset raises Q_N, which Liberty calls a preset arc
   ASSERT_TRUE(clock && clear);
   EXPECT_TRUE(clock->output.inverted);
   ASSERT_EQ(clock->cases.size(), 2u);

@@ -210,6 +210,18 @@ TEST(MeasureEdge, OutputPastItsFarThresholdButShortOfTheWaveformsEndIsIncomplete
   EXPECT_NE(result["reason"].get<std::string>().find("did not reach"), std::string::npos);
 }
 
+TEST(MeasureEdge, OutputsThatSwitchTogetherShareTheInternalEnergy) {
+  // Q falls while Q_N rises into 100 fF: 456 fJ drawn, 144 fJ of it Q_N's load, the rest halved
+  EdgeCase c;
+  c.output_to = 0;
+  auto spec = edge_spec(0);
+  spec.other_rising_load = 100 * fF;
+  spec.sharing = 2;
+  EXPECT_NEAR(measure_edge(edge_wave(c), spec)["energy"].get<double>(), 156 * fJ, 1e-3 * fJ);
+  spec.sharing = 0;
+  EXPECT_THROW(measure_edge(edge_wave(c), spec), Error);
+}
+
 TEST(MeasureEdge, DerateScalesTheTransition) {
   auto spec = edge_spec(1);
   spec.thresholds.derate = 0.5;

@@ -7,6 +7,7 @@
 #include <string>
 
 #include "characterize/cell.hpp"
+#include "kit/kit.hpp"
 
 namespace fl::charz {
 namespace {
@@ -261,6 +262,33 @@ TEST(PowerSta, MissingLibraryFails) {
                                   fs::path(FL_SOURCE_DIR) / "tests" / "cases" / "power" / "no_such.lib", "tinyff",
                                   {"CLK", "D"}, {"Q"}, "CLK", {{"D", 0}}, 100e6, 18.6e-12, 1e-15, 1e-9, 1e-12),
                Error);
+}
+
+
+// an event's energy on a cell with two outputs
+
+CellModel kit_cell(const std::string& name) {
+  auto kit = kit::load("ihp-sg13g2", std::filesystem::path(FL_SOURCE_DIR) / "kits");
+  auto ports = kit::find_subcircuit(kit.netlist, name).ports;
+  return load_cell(kit.cells / (name + ".lib"), ports, kit.power_pin, kit.ground_pin);
+}
+
+TEST(PowerShared, TwoOutputsShareAndTheRisingOneDropsItsLoad) {
+  auto flop = kit_cell("sg13g2_dfrbp_2");
+  const auto& q = flop.outputs.at(0);
+  ASSERT_EQ(q.pin, "Q");
+  double volts = 1.2, load = 10e-15, energy = 60e-15;
+  // Q rises, Q_N falls: half each
+  EXPECT_NEAR(shared_energy(flop, q, 0, 1, energy, load, volts), 30e-15, 1e-21);
+  // Q falls, Q_N rises into 10 fF: 14.4 fJ off, then half
+  EXPECT_NEAR(shared_energy(flop, q, 1, 0, energy, load, volts), 22.8e-15, 1e-21);
+  const auto& q_n = flop.outputs.at(1);
+  EXPECT_NEAR(shared_energy(flop, q_n, 0, 1, energy, load, volts), 22.8e-15, 1e-21);
+}
+
+TEST(PowerShared, OneOutputKeepsTheWholeEvent) {
+  auto flop = kit_cell("sg13g2_dfrbpq_1");
+  EXPECT_DOUBLE_EQ(shared_energy(flop, flop.outputs.at(0), 1, 0, 60e-15, 10e-15, 1.2), 60e-15);
 }
 
 }  // namespace

@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <string>
 #include <utility>
 #include <vector>
 
@@ -293,6 +294,52 @@ TEST(TrialMargin, SteadyMarginIsTheBandLessTheExcursion) {
   EXPECT_FALSE(just_past.pass);
   EXPECT_NEAR(just_past.margin, -0.1, 1e-3);
   EXPECT_NEAR(judge(big.time, big.value, kVdd, steady_rule(1)).margin, -1, 1e-9);
+}
+
+
+// every output of a trial
+
+Verdict verdict(bool pass, double margin, double delay, const std::string& reason = "") {
+  Verdict v;
+  v.pass = pass;
+  v.margin = margin;
+  v.delay = delay;
+  v.reason = reason;
+  return v;
+}
+
+TEST(TrialOutputs, OneFailingOutputFailsTheTrialInEitherOrder) {
+  std::vector<Watched> watched{{"Q", 0}, {"Q_N", 1}};
+  auto own_fails = combined(watched, {verdict(false, -0.2, 100e-12, "runt"), verdict(true, 0.3, 80e-12)});
+  EXPECT_FALSE(own_fails["pass"].get<bool>());
+  EXPECT_EQ(own_fails["reason"], "Q: runt");
+  EXPECT_DOUBLE_EQ(own_fails["margin"].get<double>(), -0.2);
+  auto other_fails = combined(watched, {verdict(true, 0.3, 100e-12), verdict(false, -0.2, 80e-12, "runt")});
+  EXPECT_FALSE(other_fails["pass"].get<bool>());
+  EXPECT_EQ(other_fails["reason"], "Q_N: runt");
+  EXPECT_DOUBLE_EQ(other_fails["margin"].get<double>(), -0.2);
+  EXPECT_DOUBLE_EQ(other_fails["delay"].get<double>(), 100e-12);
+  EXPECT_EQ(other_fails["delays"].size(), 2u);
+}
+
+TEST(TrialOutputs, SmallestMarginOfPassingOutputsInEitherOrder) {
+  std::vector<Watched> watched{{"Q", 0}, {"Q_N", 1}};
+  auto first = combined(watched, {verdict(true, 0.1, 1e-12), verdict(true, 0.4, 2e-12)});
+  auto second = combined(watched, {verdict(true, 0.4, 1e-12), verdict(true, 0.1, 2e-12)});
+  EXPECT_TRUE(first["pass"].get<bool>());
+  EXPECT_DOUBLE_EQ(first["margin"].get<double>(), 0.1);
+  EXPECT_DOUBLE_EQ(second["margin"].get<double>(), 0.1);
+}
+
+TEST(TrialOutputs, OneOutputGivesWhatItsOwnVerdictSaid) {
+  auto alone = combined({{"Q", 1}}, {verdict(false, -0.5, 3e-12, "no output edge")});
+  EXPECT_EQ(alone["reason"], "no output edge");
+  EXPECT_FALSE(alone.contains("delays"));
+}
+
+TEST(TrialOutputs, VerdictsThatDoNotMatchTheOutputsAreRefused) {
+  EXPECT_THROW(combined({{"Q", 1}, {"Q_N", 0}}, {verdict(true, 0.1, 0)}), Error);
+  EXPECT_THROW(combined({}, {}), Error);
 }
 
 }  // namespace

@@ -136,3 +136,16 @@ TEST(SpiceProgress, TerminalLineIsRedrawnInPlace) {
   EXPECT_THAT(stream.str(), testing::EndsWith("\rspice: delay 1 | tran: 50%\x1b[K\n"));
   EXPECT_EQ(stream.str().find('\n'), stream.str().size() - 1);
 }
+
+TEST(SpiceProgress, SummaryReplacesTheCountsByKind) {
+  std::ostringstream stream;
+  Progress progress(stream, false);
+  progress.set_summary([] { return std::string("cell_a 3 of 10 tables"); });
+  for (int run = 0; run < 199; ++run) progress.finished("delay", true);
+  progress.finished("setup", false);
+  EXPECT_THAT(stream.str(), testing::StartsWith("cell_a 3 of 10 tables; 200 runs (1 failed); 0 min "));
+  EXPECT_THAT(stream.str(), testing::EndsWith(" s\n"));
+  progress.set_summary(nullptr);
+  for (int run = 0; run < 200; ++run) progress.finished("delay", true);
+  EXPECT_THAT(stream.str(), testing::EndsWith("spice: delay 399 setup 1 (1 failed)\n"));
+}

@@ -79,7 +79,9 @@ void add_delay_arcs(const CellModel& cell, const Output& output, Arcs& arcs) {
     DelayArc arc;
     arc.related = (*control)->pin;
     arc.output = output;
-    arc.timing_type = is_clear ? "clear" : "preset";
+    // Liberty names these arcs by the output's edge: clear makes it fall, preset rise, so the
+    // inverted output of a clear pin has a preset arc
+    arc.timing_type = output_to ? "preset" : "clear";
     bool follows = (output_to == (*control)->active);
     arc.sense = follows ? "positive_unate" : "negative_unate";
     Vector fixed = quiet;

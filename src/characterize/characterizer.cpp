@@ -215,6 +215,19 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
   context.options = options.delay_options;
   session.load(render_transient(context, deck), context.external);
 
+  // the other outputs that switch with this one share the event's internal energy with it, so
+  // that a tool adding every output's internal power counts the event once
+  int stored_after = arc.output.inverted ? 1 - c.output_to : c.output_to;
+  double other_rising_load = 0;
+  int sharing = 1;
+  for (const auto& other : cell.model.outputs) {
+    if (other.pin == arc.output.pin) continue;
+    int before = cell.model.output_value(other, state), after = cell.model.output_value(other, stored_after);
+    if (before == after) continue;
+    ++sharing;
+    if (after == 1) other_rising_load += other_load;
+  }
+
   std::vector<StateRun> runs;
   for (const auto& [slew, load] : points) {
     bool energy = with_energy.count({slew, load}) > 0;
@@ -230,6 +243,8 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
     spec.t_window = kStart - 10e-12;
     spec.energy = energy;
     spec.load = load;
+    spec.other_rising_load = other_rising_load;
+    spec.sharing = sharing;
 
     spice::Point point;
     point.alters = alter_commands({{arc.related, related_at(slew)}}, output_loads(cell.model, arc.output.pin, load, other_load),
@@ -241,6 +256,7 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
     for (int attempt = 0; attempt < 3; ++attempt) {
       point.tstop = spec.t_input + after;
       nlohmann::json description{{"kind", "edge"}, {"energy", energy}, {"output_to", c.output_to}, {"waveform", 15}};
+      if (cell.model.outputs.size() > 1) description["shared"] = {sharing, other_rising_load};
       result = session.measure(point, description, [&](const spice::Waveform& wave) { return measure_edge(wave, spec); });
       if (result.at("complete").get<bool>()) break;
       after *= 2;
@@ -280,6 +296,8 @@ Verdict verdict_of(const nlohmann::json& result) {
   return verdict;
 }
 
+
+
 class ConstraintTrials {
  public:
   ConstraintTrials(spice::Session& session, CellWork& cell, const ConstraintArc& arc, const ConstraintCase& c,
@@ -293,7 +311,9 @@ class ConstraintTrials {
     deck.drives[arc.related] = related;
     deck.drives[arc.constrained] = constrained;
     deck.loads = output_loads(cell.model, arc.output.pin, load, load);
-    deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.constrained) + ")", "v(" + node(arc.output.pin) + ")"};
+    watched_ = watched_outputs(cell.model, arc.output, c.output_from, c.initial);
+    deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.constrained) + ")"};
+    for (const auto& output : watched_) deck.saves.push_back("v(" + node(output.pin) + ")");
     deck.initial = state_initial(cell, c.initial);
     Context context = cell.context;
     context.options = options.trial_options;
@@ -318,7 +338,9 @@ class ConstraintTrials {
   // the separation at which the data edge is distant; all trials lie at or below it
   static double distant(double scon, double srel) { return half(scon) + half(srel) + 1.0e-9; }
 
-  Verdict trial(double scon, double srel, double separation, double reference_delay) {
+  // the verdict over every watched output, and each output's delay
+  Verdict trial(double scon, double srel, double separation, const std::vector<double>& references,
+                std::vector<double>* delays = nullptr) {
     double thigh = high_phase(srel);
     double signed_separation = data_first() ? separation : -separation;
     double tc = kStart + std::max(half(srel), half(scon) + signed_separation) + 1e-12;
@@ -330,65 +352,86 @@ class ConstraintTrials {
     point.alters = alter_commands({{arc_.related, related}, {arc_.constrained, constrained}}, {}, vdd_);
     point.tstop = end + 1e-12;
     point.tmax = step_;
-    std::string output = node(arc_.output.pin);
     nlohmann::json description{{"kind", "constraint trial"}, {"rule", edge_kind() ? "edge" : "steady"},
-                               {"reference_delay", reference_delay}, {"output_from", case_.output_from},
+                               {"reference_delay", references.at(0)}, {"output_from", case_.output_from},
                                {"with", "margin"}};
+    if (watched_.size() > 1) {
+      description["others"] = nlohmann::json::array();
+      for (size_t k = 1; k < watched_.size(); ++k)
+        description["others"].push_back({watched_[k].pin, watched_[k].from, references.at(k)});
+    }
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
-      Verdict verdict;
-      if (edge_kind()) {
-        EdgeRule rule;
-        rule.from = case_.output_from;
-        rule.t_event = arc_.latch && data_first() ? td : tc;
-        rule.reference_delay = reference_delay;
-        rule.t_end = end;
-        verdict = judge(wave.time, wave.at(output), vdd_, rule);
-      } else {
-        SteadyRule rule;
-        rule.level = case_.output_from;
-        rule.t_start = wave.time.front();
-        rule.t_end = end;
-        verdict = judge(wave.time, wave.at(output), vdd_, rule);
+      std::vector<Verdict> verdicts;
+      for (size_t k = 0; k < watched_.size(); ++k) {
+        const auto& output = wave.at(node(watched_[k].pin));
+        if (edge_kind()) {
+          EdgeRule rule;
+          rule.from = watched_[k].from;
+          rule.t_event = arc_.latch && data_first() ? td : tc;
+          rule.reference_delay = references.at(k);
+          rule.t_end = end;
+          verdicts.push_back(judge(wave.time, output, vdd_, rule));
+        } else {
+          SteadyRule rule;
+          rule.level = watched_[k].from;
+          rule.t_start = wave.time.front();
+          rule.t_end = end;
+          verdicts.push_back(judge(wave.time, output, vdd_, rule));
+        }
       }
-      return nlohmann::json{{"pass", verdict.pass}, {"reason", verdict.reason}, {"delay", verdict.delay},
-                            {"margin", verdict.margin}};
+      return combined(watched_, verdicts);
     });
+    if (delays) {
+      delays->assign(1, result.at("delay").get<double>());
+      if (result.contains("delays")) *delays = result.at("delays").get<std::vector<double>>();
+    }
     return verdict_of(result);
   }
 
   // the delay with a distant data edge depends on one slew only: the clock's for a flip-flop,
   // the data's for a latch, whose output follows the data
-  double reference(double scon, double srel) {
+  // each watched output's delay in that run, the first being the arc's own
+  std::vector<double> reference(double scon, double srel) {
     char key[160];
     std::snprintf(key, sizeof key, "%s %s %.6e", arc_.label().c_str(), describe(case_.initial).c_str(),
                   arc_.latch ? scon : srel);
     {
       std::lock_guard<std::mutex> lock(mutex_);
-      auto found = cell_.references.find(key);
-      if (found != cell_.references.end()) return found->second;
+      std::vector<double> found;
+      for (const auto& output : watched_) {
+        auto at = cell_.references.find(std::string(key) + " " + output.pin);
+        if (at != cell_.references.end()) found.push_back(at->second);
+      }
+      if (found.size() == watched_.size()) return found;
     }
     // the other slew is fixed so that the reference does not depend on which point asked first
     double scon_used = arc_.latch ? scon : kReturnSlew, srel_used = arc_.latch ? kReturnSlew : srel;
-    auto distant_run = trial(scon_used, srel_used, distant(scon_used, srel_used), 1.0);
+    std::vector<double> delays;
+    auto distant_run = trial(scon_used, srel_used, distant(scon_used, srel_used),
+                             std::vector<double>(watched_.size(), 1.0), &delays);
     if (!distant_run.pass)
       throw Error(where(scon_used, srel_used) + ": the run with a distant data edge fails: " + distant_run.reason);
     std::lock_guard<std::mutex> lock(mutex_);
-    cell_.references[key] = distant_run.delay;
-    return distant_run.delay;
+    for (size_t k = 0; k < watched_.size(); ++k) cell_.references[std::string(key) + " " + watched_[k].pin] = delays.at(k);
+    return delays;
+  }
+
+  std::vector<double> references(double scon, double srel) {
+    return edge_kind() ? reference(scon, srel) : std::vector<double>(watched_.size(), 0.0);
   }
 
   std::vector<Verdict> around(double scon, double srel, const std::vector<double>& separations) {
-    double reference_delay = edge_kind() ? reference(scon, srel) : 0;
+    auto delays = references(scon, srel);
     std::vector<Verdict> verdicts;
-    for (double separation : separations) verdicts.push_back(trial(scon, srel, separation, reference_delay));
+    for (double separation : separations) verdicts.push_back(trial(scon, srel, separation, delays));
     return verdicts;
   }
 
   Bisection value(double scon, double srel, std::optional<double> guess, double half_width, double tolerance) {
-    double reference_delay = edge_kind() ? reference(scon, srel) : 0;
+    auto delays = references(scon, srel);
     double span = distant(scon, srel);
     auto outcome = [&](double separation) {
-      auto verdict = trial(scon, srel, separation, reference_delay);
+      auto verdict = trial(scon, srel, separation, delays);
       return Outcome{verdict.pass, verdict.margin};
     };
     try {
@@ -415,6 +458,7 @@ class ConstraintTrials {
   double step_;
   std::mutex& mutex_;
   Drive related_, constrained_;
+  std::vector<Watched> watched_;
 };
 
 class PulseTrials {
@@ -427,7 +471,9 @@ class PulseTrials {
     pin_ = deck.drives[arc.pin];
     deck.drives[arc.pin] = drive(0.1e-9, 1e-9);
     deck.loads = output_loads(cell.model, arc.output.pin, load, load);
-    deck.saves = {"v(" + node(arc.pin) + ")", "v(" + node(arc.output.pin) + ")"};
+    watched_ = watched_outputs(cell.model, arc.output, 1 - arc.output_to, c.initial);
+    deck.saves = {"v(" + node(arc.pin) + ")"};
+    for (const auto& output : watched_) deck.saves.push_back("v(" + node(output.pin) + ")");
     deck.initial = state_initial(cell, c.initial);
     Context context = cell.context;
     context.options = options.trial_options;
@@ -443,7 +489,7 @@ class PulseTrials {
     return pulse;
   }
 
-  Verdict trial(double slew, double width, double reference_delay) {
+  Verdict trial(double slew, double width, const std::vector<double>& references, std::vector<double>* delays = nullptr) {
     double t1 = kStart + half(slew);
     double end = t1 + width + half(slew) + 0.5e-9;
     spice::Point point;
@@ -451,36 +497,53 @@ class PulseTrials {
     point.tstop = end + 1e-12;
     point.tmax = step_;
     int output_from = 1 - arc_.output_to;
-    nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", reference_delay}, {"output_from", output_from},
+    nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", references.at(0)}, {"output_from", output_from},
                                {"with", "margin"}};
-    std::string output = node(arc_.output.pin);
+    if (watched_.size() > 1) {
+      description["others"] = nlohmann::json::array();
+      for (size_t k = 1; k < watched_.size(); ++k)
+        description["others"].push_back({watched_[k].pin, watched_[k].from, references.at(k)});
+    }
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
-      EdgeRule rule;
-      rule.from = output_from;
-      rule.t_event = arc_.event_on_return ? t1 + width : t1;
-      rule.reference_delay = reference_delay;
-      rule.t_end = end;
-      auto verdict = judge(wave.time, wave.at(output), vdd_, rule);
-      return nlohmann::json{{"pass", verdict.pass}, {"reason", verdict.reason}, {"delay", verdict.delay},
-                            {"margin", verdict.margin}};
+      std::vector<Verdict> verdicts;
+      for (size_t k = 0; k < watched_.size(); ++k) {
+        EdgeRule rule;
+        rule.from = watched_[k].from;
+        rule.t_event = arc_.event_on_return ? t1 + width : t1;
+        rule.reference_delay = references.at(k);
+        rule.t_end = end;
+        verdicts.push_back(judge(wave.time, wave.at(node(watched_[k].pin)), vdd_, rule));
+      }
+      return combined(watched_, verdicts);
     });
+    if (delays) {
+      delays->assign(1, result.at("delay").get<double>());
+      if (result.contains("delays")) *delays = result.at("delays").get<std::vector<double>>();
+    }
     return verdict_of(result);
   }
 
+  // each watched output's delay after a pulse wide enough to pass
+  std::vector<double> reference(double slew) {
+    std::vector<double> delays;
+    auto wide_run = trial(slew, wide(slew), std::vector<double>(watched_.size(), 1.0), &delays);
+    if (!wide_run.pass)
+      throw Error(cell_.model.name + " " + arc_.label() + " at slew " + std::to_string(slew * 1e12) +
+                  " ps in " + describe(case_.initial) + ": the wide pulse fails: " + wide_run.reason);
+    return delays;
+  }
+
   std::vector<Verdict> around(double slew, const std::vector<double>& widths) {
-    auto reference = trial(slew, wide(slew), 1.0);
+    auto delays = reference(slew);
     std::vector<Verdict> verdicts;
-    for (double width : widths) verdicts.push_back(trial(slew, width, reference.delay));
+    for (double width : widths) verdicts.push_back(trial(slew, width, delays));
     return verdicts;
   }
 
   Bisection value(double slew, std::optional<double> guess, double half_width, double tolerance) {
-    auto reference = trial(slew, wide(slew), 1.0);
-    if (!reference.pass)
-      throw Error(cell_.model.name + " " + arc_.label() + " at slew " + std::to_string(slew * 1e12) +
-                  " ps in " + describe(case_.initial) + ": the wide pulse fails: " + reference.reason);
+    auto delays = reference(slew);
     auto outcome = [&](double width) {
-      auto verdict = trial(slew, width, reference.delay);
+      auto verdict = trial(slew, width, delays);
       return Outcome{verdict.pass, verdict.margin};
     };
     try {
@@ -499,6 +562,7 @@ class PulseTrials {
   double vdd_;
   double step_;
   Drive pin_;
+  std::vector<Watched> watched_;
 };
 
 // a batch's values join their series in the order of the requested points, whatever order
@@ -853,6 +917,41 @@ void Characterizer::run() {
           std::make_unique<Refiner>(constraint_slews, std::vector<double>{}, constraint_trigger, options_.refine_rounds));
   }
 
+  // tables finished per cell, counted between batches and read by the progress line
+  std::vector<std::pair<std::string, std::pair<int, int>>> finished;
+  std::mutex finished_mutex;
+  auto count_tables = [&]() {
+    std::lock_guard<std::mutex> lock(finished_mutex);
+    finished.clear();
+    for (const auto& cell : cells_) {
+      int done = 0, total = 0;
+      auto add = [&](const Refiner& grid) {
+        ++total;
+        if (grid.done()) ++done;
+      };
+      for (const auto& grids : cell->delay_grids)
+        for (const auto& grid : grids) add(*grid);
+      for (const auto& grids : cell->constraint_grids)
+        for (const auto& [direction, grid] : grids) add(*grid);
+      for (const auto& grid : cell->pulse_grids) add(*grid);
+      finished.push_back({cell->model.name, {done, total}});
+    }
+  };
+  count_tables();
+  // the summary reads this function's locals, so it goes when the function ends, thrown or not
+  struct Clear {
+    spice::Progress& progress;
+    ~Clear() { progress.set_summary(nullptr); }
+  } clear{pool_.progress()};
+  pool_.progress().set_summary([&]() {
+    std::lock_guard<std::mutex> lock(finished_mutex);
+    std::string text;
+    for (const auto& [name, count] : finished)
+      text += (text.empty() ? "" : ", ") + name + " " + std::to_string(count.first) + " of " +
+              std::to_string(count.second) + " tables";
+    return text;
+  });
+
   for (int round = 0;; ++round) {
     Batch batch;
     batch.label = round == 0 ? "grids" : "refinement " + std::to_string(round);
@@ -862,6 +961,7 @@ void Characterizer::run() {
     }
     if (batch.tasks.empty()) break;
     run_batch(batch);
+    count_tables();
   }
 }
 

@@ -112,7 +112,9 @@ nlohmann::json measure_edge(const spice::Waveform& wave, const EdgeSpec& spec) {
       result["reason"] = text;
       return result;
     }
-    result["energy"] = internal_energy(time, supply, spec.vdd, spec.t_window, *end, spec.output_to, spec.load, *t_out);
+    if (spec.sharing < 1) throw Error("an event's energy shared by " + std::to_string(spec.sharing) + " outputs");
+    double internal = internal_energy(time, supply, spec.vdd, spec.t_window, *end, spec.output_to, spec.load, *t_out);
+    result["energy"] = (internal - spec.other_rising_load * spec.vdd * spec.vdd) / spec.sharing;
     result["window_end"] = *end;
   }
   double final_rail = spec.output_to ? spec.vdd : 0.0;

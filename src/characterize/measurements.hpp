@@ -22,6 +22,10 @@ struct EdgeSpec {
   double t_window = 0;            // energy window start, before the input ramp starts
   bool energy = false;
   double load = 0;
+  // a cell with several outputs: the loads of the other outputs that rise in the event, whose
+  // C*V^2 is not internal either, and the number of outputs that switch, which share the rest
+  double other_rising_load = 0;
+  int sharing = 1;
 };
 
 // {"complete", "delay", "transition", "crossings", "energy"}: crossings are the times from the

@@ -20,6 +20,19 @@ namespace fl::charz {
 
 namespace fs = std::filesystem;
 
+double shared_energy(const CellModel& cell, const Output& output, int stored_from, int stored_to, double energy,
+                     double other_load, double vdd) {
+  int sharing = 1;
+  for (const auto& other : cell.outputs) {
+    if (other.pin == output.pin) continue;
+    int before = cell.output_value(other, stored_from), after = cell.output_value(other, stored_to);
+    if (before == after) continue;
+    ++sharing;
+    if (after == 1) energy -= other_load * vdd * vdd;
+  }
+  return energy / sharing;
+}
+
 HandEnergy hand_energy(double vdd, double load, double rise_charge, double rise_current, double rise_window,
                        double fall_charge, double fall_current, double fall_window) {
   HandEnergy energy;
@@ -149,7 +162,7 @@ std::string deck_body(const CellModel& cell, const kit::Subcircuit& subckt, cons
     deck << pwl("v_" + lower(input), lower(input), found->second.initial, found->second.toggles, slew, vdd) << "\n";
   }
   for (const auto& each : cell.outputs)
-    deck << "c_" << lower(each.pin) << " " << lower(each.pin) << " 0 " << number(each.pin == loaded ? load : 1e-15) << "\n";
+    deck << "c_" << lower(each.pin) << " " << lower(each.pin) << " 0 " << number(each.pin == loaded ? load : kOtherLoad) << "\n";
   deck << "xdut";
   for (const auto& port : subckt.ports) deck << " " << lower(port);
   deck << " " << cell.name << "\n";
@@ -322,8 +335,12 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       auto hand = hand_energy(vdd, load, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
                               values["fall_current"], window);
       std::string arc = name + " " + cell.clock.pin + "->" + output.pin;
-      results.push_back(compare(arc + " rise_power", library_rise, hand.rise, kEnergyPercent));
-      results.push_back(compare(arc + " fall_power", library_fall, hand.fall, kEnergyPercent));
+      // the output rises when the stored value becomes 1, or 0 for an inverted output
+      int rising_store = output.inverted ? 0 : 1;
+      double rise = shared_energy(cell, output, 1 - rising_store, rising_store, hand.rise, kOtherLoad, vdd);
+      double fall = shared_energy(cell, output, rising_store, 1 - rising_store, hand.fall, kOtherLoad, vdd);
+      results.push_back(compare(arc + " rise_power", library_rise, rise, kEnergyPercent));
+      results.push_back(compare(arc + " fall_power", library_fall, fall, kEnergyPercent));
     }
 
     // the first when group of the clear arc: settle into its side state with the output set,
@@ -376,8 +393,9 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       // the same hand calculation as the clock arc's: charge times VDD less the leakage
       // current held over the window, and the load's C*V^2 only where the output rises
       auto hand = hand_energy(vdd, load, values["charge"], values["current"], window, values["charge"], values["current"], window);
+      double energy = shared_energy(cell, output, 1, 0, output_to ? hand.rise : hand.fall, kOtherLoad, vdd);
       results.push_back(compare(name + " " + clear.pin + "->" + output.pin + " " + type + " when " + when, library_energy,
-                                output_to ? hand.rise : hand.fall, kEnergyPercent));
+                                energy, kEnergyPercent));
     }
 
     // leakage in a state the clear pin fixes, so the operating point needs no stored value

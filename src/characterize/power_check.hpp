@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "characterize/cell.hpp"
 #include "kit/kit.hpp"
 
 namespace fl::charz {
@@ -16,6 +17,12 @@ struct HandEnergy {
 };
 HandEnergy hand_energy(double vdd, double load, double rise_charge, double rise_current, double rise_window,
                        double fall_charge, double fall_current, double fall_window);
+
+// An event's internal energy as a library with several outputs writes it for one of them: less
+// the C*V^2 of the other outputs that rise (each loaded with `other_load`), shared among all the
+// outputs that switch. `stored_from` and `stored_to` are the stored value before and after.
+double shared_energy(const CellModel& cell, const Output& output, int stored_from, int stored_to, double energy,
+                     double other_load, double vdd);
 
 // "name = value" lines of ngspice's batch output; every name must appear once with a number
 std::map<std::string, double> read_values(const std::string& output, const std::vector<std::string>& names);
@@ -33,6 +40,8 @@ Comparison compare(const std::string& figure, double library, double hand, doubl
 // first cells (CI run of 2026-12-20), while those energies' rise and fall differ by 3.1 to 4.4 %,
 // so 1.5 % passes the clean tables and refuses the two labels swapped.
 inline constexpr double kEnergyPercent = 1.5;
+// the load on a cell's other outputs, as char puts on them in its delay and energy runs
+inline constexpr double kOtherLoad = 10e-15;
 inline constexpr double kLeakagePercent = 5;
 // OpenSTA's report_power against ngspice: a group without `when` added on top of the `when`
 // groups doubles the clock pin's energy, and 10 % sees a factor of 1.5 either way

@@ -115,4 +115,30 @@ Verdict judge(const spice::Samples& time, const spice::Samples& output, double v
   return verdict;
 }
 
+std::vector<Watched> watched_outputs(const CellModel& cell, const Output& own, int own_from, const State& initial) {
+  std::vector<Watched> watched{{own.pin, own_from}};
+  for (const auto& output : cell.outputs)
+    if (output.pin != own.pin) watched.push_back({output.pin, cell.output_value(output, initial)});
+  return watched;
+}
+
+nlohmann::json combined(const std::vector<Watched>& watched, const std::vector<Verdict>& verdicts) {
+  if (verdicts.empty() || verdicts.size() != watched.size())
+    throw Error(std::to_string(verdicts.size()) + " verdicts for " + std::to_string(watched.size()) + " outputs");
+  Verdict all = verdicts.front();
+  all.pass = true;
+  nlohmann::json delays = nlohmann::json::array();
+  for (size_t k = 0; k < verdicts.size(); ++k) {
+    delays.push_back(verdicts[k].delay);
+    all.margin = std::min(all.margin, verdicts[k].margin);
+    if (!verdicts[k].pass && all.pass) {
+      all.pass = false;
+      all.reason = watched.size() > 1 ? watched[k].pin + ": " + verdicts[k].reason : verdicts[k].reason;
+    }
+  }
+  nlohmann::json result{{"pass", all.pass}, {"reason", all.reason}, {"delay", all.delay}, {"margin", all.margin}};
+  if (watched.size() > 1) result["delays"] = delays;
+  return result;
+}
+
 }  // namespace fl::charz

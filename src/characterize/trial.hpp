@@ -1,6 +1,11 @@
 #pragma once
 
 #include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "characterize/cell.hpp"
 
 #include "spice/measure.hpp"
 
@@ -38,6 +43,21 @@ struct SteadyRule {
   double t_end = 0;
   double band = 0.10;
 };
+
+// A trial judges the arc's own output first and then every other output of the cell, each from
+// its level in the initial state. Q_N of sg13g2_dfrbp_2 hangs one inverter off the slave's storage
+// node and Q two, so a runt that Q's extra stage filters can still reach Q_N, and the same
+// lateness is a larger share of Q_N's shorter delay.
+struct Watched {
+  std::string pin;
+  int from = 0;
+};
+std::vector<Watched> watched_outputs(const CellModel& cell, const Output& own, int own_from, const State& initial);
+
+// {"pass", "reason", "delay", "margin"} over the outputs' verdicts in watched order: every one must
+// pass, the reason is the first fail's, the margin the smallest and the delay the first output's;
+// with more than one output also "delays", each output's
+nlohmann::json combined(const std::vector<Watched>& watched, const std::vector<Verdict>& verdicts);
 
 Verdict judge(const spice::Samples& time, const spice::Samples& output, double vdd, const EdgeRule&);
 Verdict judge(const spice::Samples& time, const spice::Samples& output, double vdd, const SteadyRule&);

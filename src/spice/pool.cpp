@@ -16,6 +16,8 @@ Pool::Pool(int jobs, WorkerOptions options)
 
 Pool::~Pool() = default;
 
+Progress& Pool::progress() { return *progress_; }
+
 int Pool::jobs() const { return static_cast<int>(sessions_.size()); }
 
 void Pool::run_all(const std::vector<std::function<void(Session&)>>& tasks, const std::string& progress_label) {

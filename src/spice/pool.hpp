@@ -21,6 +21,7 @@ class Pool {
   void run_all(const std::vector<std::function<void(Session&)>>& tasks, const std::string& progress_label);
 
   Session::Counts totals() const;
+  Progress& progress();
   int jobs() const;
 
  private:

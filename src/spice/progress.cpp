@@ -10,6 +10,11 @@ constexpr auto kRedrawInterval = std::chrono::milliseconds(100);
 
 Progress::Progress(std::ostream& stream, bool terminal) : stream_(stream), terminal_(terminal) {}
 
+void Progress::set_summary(std::function<std::string()> summary) {
+  std::lock_guard<std::mutex> lock(mutex_);
+  summary_ = std::move(summary);
+}
+
 bool Progress::stderr_is_terminal() { return ::isatty(STDERR_FILENO) == 1; }
 
 void Progress::status(const std::string& text) {
@@ -39,6 +44,17 @@ void Progress::end() {
 }
 
 std::string Progress::line() const {
+  if (summary_) {
+    long failed = 0;
+    for (const auto& [kind, count] : failed_) failed += count;
+    long seconds = static_cast<long>(
+        std::chrono::duration<double>(std::chrono::steady_clock::now() - started_).count());
+    std::string text = summary_() + "; " + std::to_string(total_) + " runs";
+    if (failed) text += " (" + std::to_string(failed) + " failed)";
+    text += "; " + std::to_string(seconds / 60) + " min " + std::to_string(seconds % 60) + " s";
+    if (terminal_ && !status_.empty()) text += " | " + status_;
+    return text;
+  }
   std::string text = "spice:";
   for (const auto& [kind, count] : runs_) {
     text += " " + kind + " " + std::to_string(count);

@@ -79,11 +79,13 @@ A skeleton, cells/ihp-sg13g2/CELL.lib, is a Liberty cell group with area, pg_pin
 
 A cell's stored value is set by a settling run for each state it needs. The run uses decks/transient.sp with the inputs sequenced so that the flip-flop or latch captures the wanted value. The data pin starts at that value and the path is opened (a flip-flop's clock rises at 1 ns and returns at 2 ns if the target has it low, a latch starts transparent and closes at 1 ns if the target has it closed). The data then moves to the target level at 3 ns, and the run ends at 6 ns. A state with the reset asserted is simply held. The output must end within 10 % of the expected rail, or the cell fails. The final voltages of the cell's internal nodes and outputs become `.ic` lines of each later deck that starts in that state, and the leakage operating points use them as `.nodeset`. The logic of these sequences is in src/characterize/logic.cpp.
 
-A state is an input vector with a stored value that the function allows. dfrbpq_1 has 12 of them and dlhrq_1 has 10.
+A state is an input vector with a stored value that the function allows. dfrbpq_1 and dfrbp_2 have 12 of them, dlhrq_1 and dllrq_1 have 10.
 
 ### Arcs
 
-Side inputs take every consistent state that leaves the arc's edge possible, and the slowest is written, which is what an arc without `when` must bound. Constraints and pulse widths are watched on the first output (Q for both cells).
+Side inputs take every consistent state that leaves the arc's edge possible, and the slowest is written, which is what an arc without `when` must bound. Arcs, inverted outputs and active-low pins follow from the skeleton's function strings, not from the cell's name, and Liberty names a clear or preset arc by the output's edge, so the reset's arc to an inverted output is a preset arc.
+
+A constraint or pulse-width trial judges every output of the cell, each under the same rule from its own level in the starting state and against its own delay with a distant data edge, and fails when any of them fails. Its margin is the smallest of theirs, and the table records the arc's own output (Q). One output would not bound the other. In dfrbp_2, Q_N is one inverter off the slave's storage node and Q is two, so a runt that Q's extra stage filters can still reach Q_N, and the same lateness is a larger share of Q_N's shorter delay (TrialOutputs suite). Both outputs carry the constraint load in every trial.
 
 | Cell | Arc | timing_type (sense) | Side states, notes |
 |---|---|---|---|
@@ -99,12 +101,25 @@ Side inputs take every consistent state that leaves the arc's edge possible, and
 | | D against GATE | setup_falling, hold_falling | closing edge |
 | | RESET_B against GATE | recovery_falling, removal_falling | closing edge |
 | | min_pulse_width | GATE high, RESET_B low | RESET_B in the two closed states (GATE low) |
+| dfrbp_2 | CLK to Q, CLK to Q_N | rising_edge (non_unate) | one per output edge, the other output at its own fixed load |
+| | RESET_B to Q | clear (positive_unate) | all four CLK and D states with Q = 1 |
+| | RESET_B to Q_N | preset (negative_unate) | the same four states, Q_N rises |
+| | D against CLK, RESET_B against CLK, min_pulse_width | as dfrbpq_1 | trials judge Q and Q_N |
+| dllrq_1 | GATE_N to Q | falling_edge (non_unate) | the opening edge |
+| | D to Q | combinational (positive_unate) | GATE_N low |
+| | RESET_B to Q on assertion | clear (positive_unate) | the side states with Q = 1 |
+| | RESET_B to Q on release | combinational_rise (positive_unate), when "!GATE_N&D" | latch transparent with D high |
+| | D against GATE_N | setup_rising, hold_rising | the closing edge |
+| | RESET_B against GATE_N | recovery_rising, removal_rising | the closing edge |
+| | min_pulse_width | GATE_N low, RESET_B low | |
 
 The latch rows for RESET_B answer case 3 of the second plan review (the latch's clear-to-output arcs and clear pulse). The scan flip-flop's `when`-split arcs and select-pin constraints (`plan:cell:sg13g2_sdfbbp_1`) and the clock gate (`plan:cell:sg13g2_slgcp_1`) are not built.
 
 ### Scheduling
 
 All cells named on the command line are characterised together, in batches that the pool runs in parallel. The first batch settles the stored states. Each later batch holds the runs that every unfinished grid asks for next, and the first of them also carries the leakage, capacitance and input-power tasks. A delay task sweeps one side state over all requested points, and the slowest state is taken once all states are in. Constraint points are split into chunks of four per table and side state, so that all workers stay busy in the late rounds, and inside a chunk the points run in order, so that each search can start near the previous value. A search's first bracket depends only on what its series knew when the batch was queued and on the points before it in its chunk, so the written tables do not depend on the number of workers; the [[rebuilt]] check in CI holds a library built on two workers to one built on six. The batches end when no grid asks for more.
+
+While `char` runs, one progress line on stderr gives, per cell, the tables finished out of all its delay, constraint and pulse-width tables, then the runs so far and the elapsed time (for example `sg13g2_dfrbp_2 9 of 15 tables, sg13g2_dllrq_1 14 of 14 tables; 5400 runs; 11 min 3 s`). On a terminal the line is rewritten in place and also shows ngspice's own status, and otherwise it is printed once every 200 runs. The count of finished tables is taken between batches.
 
 ## Characterisation method
 
