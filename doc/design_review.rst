@@ -37,8 +37,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - CI itself (``make check``, then ``signoff run signoff/aged.toml``, which fails on a missing netlist); AgedNetlist.LatchOfTheKit, AgedNetlist.WriterRefusesBeforeWritingAny
    * - R7. Transient counts and the cost per transient were under-budgeted.
      - medium
-     - Decks are loaded once and each point moves the sources and loads with ``alter``, without the ``reset`` that ``alterparam`` needs. States are set with ``.ic`` from a settling run to keep windows short, step ceilings follow the expected slew, trials leave the step to ngspice's error control, reference runs are shared, and CI characterises a fixed sample (sg13g2_dfrbpq_1); both cells do not fit in 45 minutes on two cores.
-     - ``forecastlib bench``, SpiceSession.AlterMovesSourcesAndCapacitorsWithoutReset, the run counts and worker seconds in build/reports/char-tt.json, the CI wall time printed by .ci/run, the Budgets section of doc/design.md; ``plan:ci:sample-dlhrq_1``
+     - Decks are loaded once and each point moves the sources and loads with ``alter``, without the ``reset`` that ``alterparam`` needs. States are set with ``.ic`` from a settling run to keep windows short, step ceilings follow the expected slew, trials leave the step to ngspice's error control, reference runs are shared, and CI characterises a fixed sample (sg13g2_dlhrq_1, fresh and aged); both first cells do not fit in 45 minutes on two cores.
+     - ``forecastlib bench``, SpiceSession.AlterMovesSourcesAndCapacitorsWithoutReset, the run counts and worker seconds in build/reports/char-tt.json, the CI wall time printed by .ci/run, the Budgets section of doc/design.md; ``plan:ci:sample-dfrbpq_1``
    * - R8. Internal energy at large loads is a small difference of large numbers, and a window ending at the 98 % crossing reads about a third low.
      - medium
      - The energy window ends only when the output is within 0.1 % of its rail and the supply current within 0.1 % of its swing about the final value, held for a stretch. Otherwise the run is repeated longer.
@@ -101,5 +101,5 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - TrialMargin.EveryFailingEdgeTrialHasANegativeMargin, TrialMargin.ClippedOutputWithANormalDelayIsNegativeThoughItsPushoutSlackIsNot, SearchMargins.MarginOfTheWrongSignDoesNotMoveTheBracket
    * - R17. Fresh and aged dfrbpq_1 with the brief's faults would come to about 50 minutes of CI on two cores.
      - medium
-     - The CI budget is built from measured figures (Budgets in doc/design.md). Both first cells as the fresh sample did not fit, so the flip-flop stays the fresh sample, the latch, at about 40 % of its cost, is the planned aged sample, and each planted fault runs the cheapest test that sees it.
-     - the CI wall time that .ci/run prints; Budgets in doc/design.md; ``plan:ci:sample-dlhrq_1``
+     - The CI budget is built from measured figures (Budgets in doc/design.md). Both first cells as the fresh sample did not fit, so the latch, at about 40 % of the flip-flop's cost, is the sample fresh and aged, and each planted fault runs the cheapest test that sees it (the pMOS polarity fault the device test). CI with ageing and ECSM took 2,942 s.
+     - the CI wall time that .ci/run prints; Budgets in doc/design.md; ``plan:ci:sample-dfrbpq_1``

@@ -371,41 +371,28 @@ The delay sample has only three points, one of them at 2.5 ns and 300 fF, and th
 
 ### CI
 
-CI must end within the specification's 60 minutes on two cores, and aims at 45. The CI run of 2026-12-21 with both cells as the sample took 4,460 s (74 minutes), so both do not fit. The flip-flop alone would still come to about 59 minutes at that run's speed, so the sample is the latch, whose committed library [[rebuilt]] holds to what CI builds, and the flip-flop is judged from its committed library by signoff, the off-grid check and the power check (`plan:ci:sample-dfrbpq_1`). `make char` rebuilds both. The latch is also the aged sample when ageing lands, chosen for the same measured cost.
+CI must end within the specification's 60 minutes on two cores, and aims at 45. The CI run of 2026-12-21 with both first cells as the sample took 4,460 s (74 minutes), so the sample is the latch alone, fresh and aged, and the other cells are judged from their committed libraries (`plan:ci:sample-dfrbpq_1`). `make char` and `make char-aged` rebuild them.
 
-| Step | Both cells, CI run of 2026-12-21 (s) | The latch, second CI run of 2026-12-21, fault tree beside build (s) |
+| Step | Ageing only, clean clone of 6fde61b (s) | Ageing and ECSM, clean clone of 20dd1ef (s) |
 |---|---|---|
-| apt, build, unit tests | 253 | 212 |
-| `char` of the sample | 2,974 | 626 |
-| off-grid check, both cells | 162 | 116 |
-| power check, both cells | 55 | 41 |
-| build-fault tree ahead of signoff | 252 | none |
-| signoff checks (lock, logic, liberty, arcs, reference, rebuilt) | 55 | 30 |
-| signoff's four planted faults | 722 (each copy compiled the whole tree) | 464 |
-| all | 4,460 | 1,486 |
+| `char` of the latch, fresh | 789 | 943 (with its waveforms) |
+| `age` for the six cells (26 settling runs) | 12 | 6 |
+| `char` of the latch, aged | 1,004 | 733 |
+| signoff's fresh faults | 745 (4 faults) | 341 (5 faults) |
+| signoff's aged faults | 110 (3 faults) | 107 (3 faults) |
+| the rest: apt, build, unit tests, off-grid and power checks, playback (87 s), signoff's other checks | 740 | 818 |
+| all | 3,400 | 2,942 |
 
-The second run passed with SIGNOFF PASS in 1,486 s (25 minutes). The latch took 619 s in it, faster than half of its 1,781 worker seconds in the first run, which shows how much the machines' speed varies. Of the faults' 464 s, the first two clean fault runs took about 6 minutes, since they compiled the whole tree on one core each (their ccache lookups missed, for a reason we did not find), and the six runs after them took 8 to 27 s each. A copy of the project under /var/tmp compiled its fault tree from ccache in 4 s in a separate test, so the faults can come to about 2 minutes.
+Both runs passed with SIGNOFF PASS on both configurations. Both ran pinned to two cores with an empty HOME and an empty ccache store while other characterisations used four other cores of the machine, so their times are on the slow side. The same latch took 626 s to characterise fresh in a quiet run.
 
-What the ageing and ECSM issues add is estimated from these figures, for the latch as the aged sample:
-
-| Addition | Estimate (s, two cores) | From |
-|---|---|---|
-| `age` for the six cells: one operating point per cell, input vector and stored state | under 60 | about 100 operating points at well under 0.5 s |
-| aged netlists of the six cells | a few | text only |
-| aged latch characterised through the callback | 620 to 900 | the latch's fresh characterisation in the two runs |
-| signoff/aged.toml without faults | 60 | the fresh checks above |
-| four planted faults: tau swap and linear time tables (unit tests), pMOS polarity (device test), ECSM swap (playback) | 120 to 460 | 30 s a fault served by ccache, 115 s as in the second run |
-| playback on the latch's output arcs, fresh and aged | 120 | five off-grid points per arc, two runs each at up to 0.7 s |
-| all additions | 1,000 to 1,600 | |
-
-With those, CI would come to 42 to 51 minutes on two cores at these runs' speeds, within the specification's 60, and within the aim of 45 only where ccache serves the fault runs and the machine runs as fast as in the second run.
+The fault runs of the first of these took 745 s because every build of a fault tree missed ccache. signoff runs its fault commands from Python, which sets LC_CTYPE where CI's own shell has none, and ccache hashes the locale variables. The Makefile now exports one value of LANG, LC_ALL, LC_CTYPE and LC_MESSAGES to every build, and the five fresh faults of the second run took 341 s.
 
 | Item | Budget | Measured |
 |---|---|---|
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
 | transients per constraint search | fewer than halving on every kind | 4.3 to 7.9 by kind and cell, against 7.5 to 10.9 with halving (Search) |
 | both cells at tt, fresh | | 2,974 s on two cores |
-| CI on two cores | under 60 minutes, aiming at 45 | 1,486 s in a clean clone pinned to two cores with an empty HOME (second CI run of 2026-12-21) |
+| CI on two cores | under 60 minutes, aiming at 45 | 2,942 s with ageing and ECSM, the latch fresh and aged as the sample (clean clone of 20dd1ef, empty ccache store, CI section above) |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
 
 ## Ageing
