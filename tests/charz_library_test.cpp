@@ -20,8 +20,8 @@ const std::vector<GridPoint> kPoints{{20 * ps, 1e-15}, {100 * ps, 1e-15}, {400 *
 // state 1 is slower at the first and last point, state 0 at the middle one, and state 1
 // draws 10 % more energy everywhere
 std::vector<std::vector<StateRun>> crossing_states() {
-  return {{{100 * ps, 30 * ps, 20.0 * fJ}, {106 * ps, 31 * ps, 21.0 * fJ}, {110 * ps, 32 * ps, 22.0 * fJ}},
-          {{102 * ps, 40 * ps, 22.0 * fJ}, {105 * ps, 41 * ps, 23.1 * fJ}, {112 * ps, 42 * ps, 24.2 * fJ}}};
+  return {{{100 * ps, 30 * ps, 20.0 * fJ, {}}, {106 * ps, 31 * ps, 21.0 * fJ, {}}, {110 * ps, 32 * ps, 22.0 * fJ, {}}},
+          {{102 * ps, 40 * ps, 22.0 * fJ, {}}, {105 * ps, 41 * ps, 23.1 * fJ, {}}, {112 * ps, 42 * ps, 24.2 * fJ, {}}}};
 }
 
 liberty::Table energy_table(const std::map<GridPoint, double>& energy) {

@@ -27,11 +27,6 @@ namespace {
 constexpr int kMaxLeadPeriods = 8;
 constexpr double kSettleStep = 20e-12;
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
 bool same(const State& a, const State& b) { return a.stored == b.stored && a.inputs == b.inputs; }
 
 std::string key(const State& state, double vdd, double temp) {
@@ -176,8 +171,8 @@ struct CellJob {
 
 std::string node_of(const CellModel& cell, const std::string& net) {
   for (const auto& port : cell.ports)
-    if (lower(port) == lower(net)) return charz::node(port);
-  return "xdut." + lower(net);
+    if (charz::node(port) == charz::node(net)) return charz::node(port);
+  return "xdut." + charz::node(net);
 }
 
 Stored initial_of(const Profile& profile, const std::string& cell) {
@@ -269,15 +264,10 @@ AgeResult age(const kit::Kit& kit, const std::filesystem::path& ensemble_file, c
       context.decks_dir = options.root / "decks";
       context.options = "method=gear";
 
-      auto sequence = charz::settle_sequence(job.model, need.state);
-      charz::Deck deck;
-      deck.purpose = "ageing bias " + charz::describe(need.state);
-      for (const auto& pin : job.model.inputs) deck.drives[pin].initial = sequence.start.at(pin);
-      for (const auto& [pin, at] : sequence.edges) deck.drives[pin].edges.push_back({at, 50e-12});
-      for (const auto& output : job.model.outputs) deck.loads[output.pin] = 1e-15;
-      session.load(charz::render_transient(context, deck));
+      auto settling = charz::settling_deck(job.model, need.state, 1e-15, "ageing bias " + charz::describe(need.state));
+      session.load(charz::render_transient(context, settling.deck));
       spice::Point point;
-      point.tstop = sequence.stop;
+      point.tstop = settling.stop;
       point.tmax = kSettleStep;
       auto result = session.measure(point, {{"kind", "ageing bias"}}, [&](const spice::Waveform& wave) {
         nlohmann::json nodes = nlohmann::json::object();

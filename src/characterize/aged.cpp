@@ -5,15 +5,11 @@
 #include <sstream>
 
 #include "characterize/cell.hpp"
+#include "characterize/deck.hpp"
 
 namespace fl::charz {
 
 namespace {
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
 
 std::vector<std::string> words(const std::string& line) {
   std::istringstream stream(line);
@@ -39,8 +35,8 @@ std::vector<std::string> logical_lines(const std::string& text) {
   return lines;
 }
 
-std::string source_name(const std::string& transistor) { return "vage_" + lower(transistor); }
-std::string gate_node(const std::string& transistor) { return "gage_" + lower(transistor); }
+std::string source_name(const std::string& transistor) { return "vage_" + node(transistor); }
+std::string gate_node(const std::string& transistor) { return "gage_" + node(transistor); }
 
 }  // namespace
 
@@ -80,7 +76,7 @@ CallbackCell callback_subcircuit(const std::string& subckt_text, const kit::Kit&
     auto parts = words(line);
     bool device = !parts.empty() && (parts[0][0] == 'X' || parts[0][0] == 'x') && names.count(parts[0]);
     if (!device) {
-      if (!parts.empty() && lower(parts[0]) == ".ends") out << "* gate sources answered through GetVSRCData\n";
+      if (!parts.empty() && node(parts[0]) == ".ends") out << "* gate sources answered through GetVSRCData\n";
       out << line << '\n';
       continue;
     }

@@ -411,6 +411,14 @@ void read_clock_gate(const liberty::Group& group, const liberty::Group& table, C
 
 }  // namespace
 
+std::vector<Output> switching_with(const CellModel& cell, const Output& own, int stored_from, int stored_to) {
+  std::vector<Output> switching;
+  for (const auto& other : cell.outputs)
+    if (other.pin != own.pin && cell.output_value(other, stored_from) != cell.output_value(other, stored_to))
+      switching.push_back(other);
+  return switching;
+}
+
 bool CellModel::controls_active(const Vector& vector) const {
   return (clear && vector.at(clear->pin) == clear->active) || (preset && vector.at(preset->pin) == preset->active);
 }

@@ -66,6 +66,9 @@ struct CellModel {
   std::string when(const State& state, const std::vector<std::string>& skip = {}) const;  // Liberty when string
 };
 
+// the outputs other than `own` that change when the stored value goes from `stored_from` to `stored_to`
+std::vector<Output> switching_with(const CellModel& cell, const Output& own, int stored_from, int stored_to);
+
 // role -> pin for the roles a mission profile names (clock, data, reset, set, scan_enable, scan_data, enable)
 std::map<std::string, std::string> roles(const CellModel& cell);
 

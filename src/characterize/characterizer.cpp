@@ -154,15 +154,10 @@ void Characterizer::settle_states(Batch& batch) {
 
     for (const auto& [key, state] : needed) {
       add_task(batch, cell, "settled state", [this, &cell, key = key, state = state](spice::Session& session) {
-        auto sequence = settle_sequence(cell.model, state);
-        Deck deck;
-        deck.purpose = "settled state " + describe(state);
-        for (const auto& pin : cell.model.inputs) deck.drives[pin].initial = sequence.start.at(pin);
-        for (const auto& [pin, at] : sequence.edges) deck.drives[pin].edges.push_back({at, 50e-12});
-        for (const auto& output : cell.model.outputs) deck.loads[output.pin] = options_.constraint_load;
-        session.load(render_transient(cell.context, deck), cell.context.external);
+        auto settling = settling_deck(cell.model, state, options_.constraint_load, "settled state " + describe(state));
+        session.load(render_transient(cell.context, settling.deck), cell.context.external);
         spice::Point point;
-        point.tstop = sequence.stop;
+        point.tstop = settling.stop;
         point.tmax = kStateStep;
         auto result = session.measure(point, {{"kind", "settled state"}}, [&](const spice::Waveform& wave) {
           nlohmann::json nodes = nlohmann::json::object();
@@ -218,15 +213,11 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
   // the other outputs that switch with this one share the event's internal energy with it, so
   // that a tool adding every output's internal power counts the event once
   int stored_after = arc.output.inverted ? 1 - c.output_to : c.output_to;
+  auto switching = switching_with(cell.model, arc.output, state.stored, stored_after);
+  int sharing = 1 + static_cast<int>(switching.size());
   double other_rising_load = 0;
-  int sharing = 1;
-  for (const auto& other : cell.model.outputs) {
-    if (other.pin == arc.output.pin) continue;
-    int before = cell.model.output_value(other, state), after = cell.model.output_value(other, stored_after);
-    if (before == after) continue;
-    ++sharing;
-    if (after == 1) other_rising_load += other_load;
-  }
+  for (const auto& other : switching)
+    if (cell.model.output_value(other, stored_after) == 1) other_rising_load += other_load;
 
   std::vector<StateRun> runs;
   for (const auto& [slew, load] : points) {
@@ -296,7 +287,21 @@ Verdict verdict_of(const nlohmann::json& result) {
   return verdict;
 }
 
+// the other outputs, their levels and reference delays join a trial's cache description; a cell
+// with one output keeps the description it had before
+void describe_others(nlohmann::json& description, const std::vector<Watched>& watched,
+                     const std::vector<double>& references) {
+  if (watched.size() < 2) return;
+  description["others"] = nlohmann::json::array();
+  for (size_t k = 1; k < watched.size(); ++k)
+    description["others"].push_back({watched[k].pin, watched[k].from, references.at(k)});
+}
 
+// each watched output's delay in a trial's result
+std::vector<double> delays_of(const nlohmann::json& result) {
+  if (result.contains("delays")) return result.at("delays").get<std::vector<double>>();
+  return {result.at("delay").get<double>()};
+}
 
 class ConstraintTrials {
  public:
@@ -355,11 +360,7 @@ class ConstraintTrials {
     nlohmann::json description{{"kind", "constraint trial"}, {"rule", edge_kind() ? "edge" : "steady"},
                                {"reference_delay", references.at(0)}, {"output_from", case_.output_from},
                                {"with", "margin"}};
-    if (watched_.size() > 1) {
-      description["others"] = nlohmann::json::array();
-      for (size_t k = 1; k < watched_.size(); ++k)
-        description["others"].push_back({watched_[k].pin, watched_[k].from, references.at(k)});
-    }
+    describe_others(description, watched_, references);
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
       std::vector<Verdict> verdicts;
       for (size_t k = 0; k < watched_.size(); ++k) {
@@ -381,10 +382,7 @@ class ConstraintTrials {
       }
       return combined(watched_, verdicts);
     });
-    if (delays) {
-      delays->assign(1, result.at("delay").get<double>());
-      if (result.contains("delays")) *delays = result.at("delays").get<std::vector<double>>();
-    }
+    if (delays) *delays = delays_of(result);
     return verdict_of(result);
   }
 
@@ -499,11 +497,7 @@ class PulseTrials {
     int output_from = 1 - arc_.output_to;
     nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", references.at(0)}, {"output_from", output_from},
                                {"with", "margin"}};
-    if (watched_.size() > 1) {
-      description["others"] = nlohmann::json::array();
-      for (size_t k = 1; k < watched_.size(); ++k)
-        description["others"].push_back({watched_[k].pin, watched_[k].from, references.at(k)});
-    }
+    describe_others(description, watched_, references);
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
       std::vector<Verdict> verdicts;
       for (size_t k = 0; k < watched_.size(); ++k) {
@@ -516,10 +510,7 @@ class PulseTrials {
       }
       return combined(watched_, verdicts);
     });
-    if (delays) {
-      delays->assign(1, result.at("delay").get<double>());
-      if (result.contains("delays")) *delays = result.at("delays").get<std::vector<double>>();
-    }
+    if (delays) *delays = delays_of(result);
     return verdict_of(result);
   }
 

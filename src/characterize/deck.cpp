@@ -6,6 +6,8 @@
 #include <set>
 #include <sstream>
 
+#include "characterize/logic.hpp"
+
 namespace fl::charz {
 
 std::string number(double value) {
@@ -86,6 +88,17 @@ std::vector<std::pair<double, double>> pwl_points(const Drive& drive, double vdd
       throw Error("a drive's ramps overlap or start before 0 (corner " + std::to_string(i) + " at " +
                   number(points[i].first) + " s)");
   return points;
+}
+
+Settling settling_deck(const CellModel& cell, const State& state, double load, const std::string& purpose) {
+  auto sequence = settle_sequence(cell, state);
+  Settling settling;
+  settling.deck.purpose = purpose;
+  for (const auto& pin : cell.inputs) settling.deck.drives[pin].initial = sequence.start.at(pin);
+  for (const auto& [pin, at] : sequence.edges) settling.deck.drives[pin].edges.push_back({at, 50e-12});
+  for (const auto& output : cell.outputs) settling.deck.loads[output.pin] = load;
+  settling.stop = sequence.stop;
+  return settling;
 }
 
 std::string source_line(const std::string& pin, const Drive& drive, double vdd) {

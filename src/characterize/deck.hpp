@@ -56,6 +56,14 @@ struct Context {
   spice::External external;                          // aged runs: the gate sources' values
 };
 
+// the drives and loads of a run that leaves the cell in `state` (settle_sequence, 50 ps edges),
+// and the time it stops
+struct Settling {
+  Deck deck;
+  double stop = 0;
+};
+Settling settling_deck(const CellModel& cell, const State& state, double load, const std::string& purpose);
+
 std::string source_line(const std::string& pin, const Drive& drive, double vdd);
 std::string render_transient(const Context&, const Deck&);
 

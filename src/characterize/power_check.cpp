@@ -22,15 +22,10 @@ namespace fs = std::filesystem;
 
 double shared_energy(const CellModel& cell, const Output& output, int stored_from, int stored_to, double energy,
                      double other_load, double vdd) {
-  int sharing = 1;
-  for (const auto& other : cell.outputs) {
-    if (other.pin == output.pin) continue;
-    int before = cell.output_value(other, stored_from), after = cell.output_value(other, stored_to);
-    if (before == after) continue;
-    ++sharing;
-    if (after == 1) energy -= other_load * vdd * vdd;
-  }
-  return energy / sharing;
+  auto switching = switching_with(cell, output, stored_from, stored_to);
+  for (const auto& other : switching)
+    if (cell.output_value(other, stored_to) == 1) energy -= other_load * vdd * vdd;
+  return energy / (1 + static_cast<double>(switching.size()));
 }
 
 HandEnergy hand_energy(double vdd, double load, double rise_charge, double rise_current, double rise_window,

@@ -169,9 +169,7 @@ int run_age(const fs::path& root, const fs::path& ensemble, const fs::path& prof
 // CELL:RELATED->OUTPUT for every pair of an output pin and a related pin with a delay table
 std::vector<std::string> output_arcs(const std::string& cell, const std::vector<fs::path>& libraries) {
   auto library = liberty::parse_file(charz::library_for(cell, libraries));
-  const liberty::Group* found = nullptr;
-  for (const auto* group : library.groups("cell"))
-    if (!group->names.empty() && group->names[0] == cell) found = group;
+  const auto* found = library.group("cell", cell);
   if (!found) throw charz::Error("no cell " + cell + " in its library");
   std::vector<std::string> arcs;
   for (const auto* pin : found->groups("pin"))
