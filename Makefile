@@ -3,7 +3,7 @@ KIT     ?= ihp-sg13g2
 CORNER  ?= tt
 CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1,sg13g2_dfrbp_2,sg13g2_dllrq_1
 # the cells with aged libraries
-AGED_CELLS ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1
+AGED_CELLS ?= $(CELLS)
 # the cells CI characterises afresh; the others are judged from their committed libraries
 SAMPLE  ?= sg13g2_dlhrq_1
 JOBS    ?= $(shell nproc)
@@ -53,7 +53,7 @@ export LC_CTYPE := C.UTF-8
 export LC_MESSAGES := C.UTF-8
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char age char-aged check offgrid offgrid-aged powercheck playback playback-aged signoff bench fault-configure fault-build fault-test fault-powercheck clean
+.PHONY: deps build test char age char-aged check offgrid offgrid-aged windows powercheck playback playback-aged signoff bench fault-configure fault-build fault-test fault-powercheck clean
 
 deps:
 	apt-get update
@@ -76,7 +76,7 @@ age: build
 	$(BUILD)/forecastlib age --ensemble $(ENSEMBLE) --profile $(PROFILE) --out $(DVTH) --jobs $(JOBS)
 	$(BUILD)/forecastlib netlists --dvth $(DVTH) --out $(AGED_NETS)
 
-# the first cells aged by those shifts into build/lib, and their NLDM views into lib/
+# the cells aged by those shifts into build/lib, and their NLDM views into lib/
 char-aged: age
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(AGED_CELLS) --dvth $(DVTH) \
 	  --out $(AGED_BUILT) --jobs $(JOBS)
@@ -94,7 +94,7 @@ check: build
 	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --dvth $(DVTH) --out $(AGED_BUILT) \
 	  --jobs $(JOBS)
 	$(call views,$(SAMPLE),$(AGED_BUILT),$(AGED_NLDM))
-	$(MAKE) offgrid offgrid-aged powercheck playback playback-aged
+	$(MAKE) offgrid offgrid-aged windows powercheck playback playback-aged
 	$(MAKE) signoff
 
 offgrid:
@@ -104,6 +104,11 @@ offgrid:
 offgrid-aged:
 	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(AGED_CELLS) $(AGED_LIBS) --netlists $(AGED_NETS) \
 	  --jobs $(JOBS) --report $(BUILD)/reports/offgrid-$(AGED_CORNER).json
+
+# setup plus hold and recovery plus removal of the libraries the off-grid checks judge
+windows:
+	$(BUILD)/forecastlib windows $(LIBS)
+	$(BUILD)/forecastlib windows $(AGED_LIBS)
 
 powercheck:
 	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS)

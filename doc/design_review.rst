@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, and the findings made after the first cells landed (R11 again, R12 to R14) and in the review of the changed plan (R15 to R19). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
+These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R25). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +53,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - ``plan:tool:scale``
    * - R11. An energy check that integrates the same event twice cannot catch swapped rise and fall energy.
      - medium
-     - ``forecastlib powercheck`` compares rise_power and fall_power separately with a hand calculation from a separate batch ngspice run, so energy with the load's C·V² (about 430 fJ at 300 fF) on the wrong edge cannot pass. A swap of the two tables' labels still passes, because the two internal energies of these cells lie within 5 % of each other at 300 fF.
-     - ``forecastlib powercheck``, PowerCompare.PlantedSwapOfRiseAndFallFailsBoth, PowerHand.OnlyTheRiseCarriesTheLoad; planted fault tests/faults/load_energy_on_wrong_edge.patch; label swap: ``miss:powercheck:label-swap``
+     - ``forecastlib powercheck`` compares rise_power and fall_power separately with a hand calculation from a separate batch ngspice run, so energy with the load's C·V² (about 430 fJ at 300 fF) on the wrong edge cannot pass. A swap of the two tables' labels is the second look below.
+     - ``forecastlib powercheck``, PowerCompare.PlantedSwapOfRiseAndFallFailsBoth, PowerHand.OnlyTheRiseCarriesTheLoad; planted fault tests/faults/load_energy_on_wrong_edge.patch; label swap: planted fault tests/faults/energy_labels_swapped.patch, caught by ``make fault-powercheck``
    * - Case 1. A mission profile did not give the cells' initial stored state or carry it through the profile.
      - high
      - The profile gives each cell's initial stored state (0, 1 or ``either``) and ``age`` carries it through every vector and segment by the cell's function. A repeated pattern steps its first periods one at a time and uses the N-fold map only from the first period whose start state came before. With ``either``, each transistor takes the larger of its shifts from the two levels, and the aged library's header says so.
@@ -77,8 +77,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - PowerCompare.LabelSwapOfTheFirstCellsIsRefused, PowerCompare.JustInsideAndJustPastTheBoundAboveAndBelow; planted fault tests/faults/energy_labels_swapped.patch, caught by ``make fault-powercheck``
    * - R12. An output arc's energy followed the slowest side state, so RESET_B to Q's fall_power of dfrbpq_1 jumped between states whose delays differ by a fraction of a picosecond and whose energies differ by about 10 % (11.4 % between neighbours that agreed within 1 %).
      - medium
-     - Each side state keeps its own energy, and where an output's arcs from one related pin have several side states, internal_power is written per state under ``when``. The delay still follows the slowest state.
-     - SideStates.EachStateKeepsItsOwnEnergy, SideStates.DelayFollowsTheSlowestStateAtEachPoint, OutputPower.TwoStatesGiveTwoWhenTablesWithTheirOwnValues, EnergySteps.CommittedLibrariesHaveNoStepsPastThreePercent (largest step now 2.3 %); ``forecastlib powercheck`` (clear arc ``when`` group)
+     - Each side state keeps its own energy, and where an output's arcs from one related pin have several side states, internal_power is written per state under ``when``. The delay is the slowest state's and the transition the largest (R22).
+     - SideStates.EachStateKeepsItsOwnEnergy, SideStates.EnergyOnlyFromTheNominalLoad, OutputPower.TwoStatesGiveTwoWhenTablesWithTheirOwnValues, EnergySteps.CommittedLibrariesHaveNoStepsPastThreePercent (largest step now 2.3 %); ``forecastlib powercheck`` (clear arc ``when`` group)
    * - R14. The specification's error histograms per arc class against the kit's tables were neither reported nor listed.
      - low
      - ``forecastlib kiterrors`` reads signoff's comparison file and prints count, median, 90th percentile, worst and 5 % bins per cell and arc class. It judges nothing.
@@ -103,3 +103,19 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - medium
      - The CI budget is built from measured figures (Budgets in doc/design.md). Both first cells as the fresh sample did not fit, so the latch, at about 40 % of the flip-flop's cost, is the sample fresh and aged, and each planted fault runs the cheapest test that sees it (the pMOS polarity fault the device test). CI with ageing and ECSM took 2,942 s.
      - the CI wall time that .ci/run prints; Budgets in doc/design.md; ``plan:ci:sample-dfrbpq_1``
+   * - R20. sg13g2_dfrbp_2's CLK to Q tables were taken with Q_N at 10 fF, and Q's delay falls as Q_N's load grows (221.3 ps with Q_N open, 210.3 ps at 10 fF, 201.1 ps at 100 fF, at an 18.6 ps clock slew and 1 fF on Q), so for the usual open Q_N the table was about 5 % fast.
+     - high
+     - Every delay and slew run of a cell with more than one output is made with the other outputs at 1, 10 and 300 fF (the smallest index load, the constraint load and max_capacitance) as further side conditions, and the slowest delay is written. Energy stays at 10 fF. Constraint trials take the other outputs at 1 fF, where setup, hold and recovery came out largest, and pulse trials run at all three loads because the high clock pulse grows with Q_N's load. The library header states the rule, and doc/design.md (The other outputs' load, Trial rules) gives the figures.
+     - SideStates.DelayFallingWithTheOtherLoadTakesTheSmallestLoad, SideStates.DelayRisingWithTheOtherLoadTakesTheLargestLoad, SideStates.StatesAndLoadsTogetherInEitherOrder, OtherLoads suite, Provenance.StatesTheBoundingRuleWithTheOtherLoads; ``forecastlib offgrid`` and ``forecastlib playback``, which run each point at all three loads; the ``bounds`` entries of the run report
+   * - R21. Aged libraries existed for two cells only, although ``age`` and the fixed-source netlists cover all six, and the pending list named neither missing aged corner.
+     - medium
+     - sg13g2_dfrbp_2 and sg13g2_dllrq_1 are characterised aged and committed under lib/aged/tt_aged, signoff/aged.toml judges all four cells, and ``make offgrid-aged`` runs on all four. The two cells not characterised at all stand in signoff/pending with no fresh or aged library.
+     - ``signoff run signoff/aged.toml`` in CI, ``make offgrid-aged``; ``plan:cell:sg13g2_sdfbbp_1``, ``plan:cell:sg13g2_slgcp_1``
+   * - R22. Transition tables took the slew of the side state whose delay was slowest, so where two states' delays cross and their slews differ the written edge was too fast: sg13g2_dfrbp_2's RESET_B to Q_N rise_transition fell with a growing input slew in 16 entries, about 30 % optimistic at 252 ps and 6.6 fF.
+     - high
+     - A transition table without ``when`` holds the largest transition over its side conditions, taken apart from the delay. The ECSM waveform is that of the largest transition, moved later so that it crosses 50 % at the written delay; its 50 % and 20 to 80 % check is unchanged, and playback compares the replay with the latest receiver delay and the slowest receiver slew over the real runs. The largest change of a committed transition table was +17.5 ps (+25.8 %), sg13g2_dfrbp_2's RESET_B to Q_N rise_transition at 329.4 ps and 23.4 fF.
+     - SideStates.SlowestDelayAndLargestTransitionAtEachPoint, SideStates.StatesWhoseDelaysCrossGiveTheLargerSlewInEitherOrder, SideStates.WaveformIsTheWidestEdgeMovedToTheSlowestDelay, Waveforms suite, PlaybackBounds suite; ``forecastlib offgrid`` (slew class); ``forecastlib playback`` of the sample in CI
+   * - R25. Choosing the other output's load by the slowest delay alone takes Q_N open for Q, while Q's rise slew peaks near 10 fF (22.65 ps against 20.57 ps at 1 fF).
+     - medium
+     - The transition is the largest over the other outputs' loads (1, 10 and 300 fF) as over side states, so Q's rise_transition comes from 10 fF at most points while its delay comes from 1 fF. Over eleven Q_N loads from open to 300 fF no slew exceeded the one at 10 fF by more than 0.14 ps.
+     - SideStates.DelayFallingWithTheOtherLoadTakesTheSmallestLoad (delay from one load, transition from another); ``forecastlib offgrid``, which draws every off-grid point at all three loads

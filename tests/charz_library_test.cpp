@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <iostream>
 
@@ -17,11 +18,34 @@ constexpr double fJ = 1e-15;
 
 const std::vector<GridPoint> kPoints{{20 * ps, 1e-15}, {100 * ps, 1e-15}, {400 * ps, 1e-15}};
 
-// state 1 is slower at the first and last point, state 0 at the middle one, and state 1
-// draws 10 % more energy everywhere
+// state 1 is slower at the first and last point, state 0 at the middle one, state 1's edge is
+// the slower one everywhere, and state 1 draws 10 % more energy everywhere
 std::vector<std::vector<StateRun>> crossing_states() {
   return {{{100 * ps, 30 * ps, 20.0 * fJ, {}}, {106 * ps, 31 * ps, 21.0 * fJ, {}}, {110 * ps, 32 * ps, 22.0 * fJ, {}}},
           {{102 * ps, 40 * ps, 22.0 * fJ, {}}, {105 * ps, 41 * ps, 23.1 * fJ, {}}, {112 * ps, 42 * ps, 24.2 * fJ, {}}}};
+}
+
+// a one-output cell: each state at the nominal load only
+SideRuns one_load(const std::vector<std::vector<StateRun>>& states) {
+  SideRuns runs;
+  for (const auto& state : states) runs.push_back({state});
+  return runs;
+}
+
+const OtherLoads kOneLoad{{10e-15}, 0};
+const OtherLoads kThreeLoads{{1e-15, 10e-15, 300e-15}, 1};
+
+// one state of a two-output cell at the three other loads, with the delay falling as the other
+// load grows and the transition largest at 10 fF, as Q of a flip-flop with Q_N beside it
+SideRuns falling_with_other_load() {
+  std::vector<std::vector<StateRun>> loads;
+  for (auto [delay, transition] : {std::pair{221.3, 20.2}, {210.3, 22.7}, {201.1, 19.7}}) {
+    std::vector<StateRun> series;
+    for (size_t p = 0; p < kPoints.size(); ++p)
+      series.push_back({(delay + 10.0 * p) * ps, transition * ps, 5.0 * fJ, {}});
+    loads.push_back(series);
+  }
+  return {loads};
 }
 
 liberty::Table energy_table(const std::map<GridPoint, double>& energy) {
@@ -35,27 +59,103 @@ liberty::Table energy_table(const std::map<GridPoint, double>& energy) {
 
 // combine_side_states
 
-TEST(SideStates, DelayFollowsTheSlowestStateAtEachPoint) {
-  auto values = combine_side_states(kPoints, crossing_states(), {kPoints.begin(), kPoints.end()});
+TEST(SideStates, SlowestDelayAndLargestTransitionAtEachPoint) {
+  auto values = combine_side_states(kPoints, one_load(crossing_states()), kOneLoad, {kPoints.begin(), kPoints.end()});
   EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[0], 102 * ps);
   EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[1], 40 * ps);
   EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[0], 106 * ps);
-  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[1], 31 * ps);
+  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[1], 41 * ps);
   EXPECT_DOUBLE_EQ(values.timing.at(kPoints[2])[0], 112 * ps);
   EXPECT_DOUBLE_EQ(values.timing.at(kPoints[2])[1], 42 * ps);
+  EXPECT_EQ(values.chosen.at(kPoints[1]).delay_state, 0u);
+  EXPECT_EQ(values.chosen.at(kPoints[1]).transition_state, 1u);
+  EXPECT_DOUBLE_EQ(values.chosen.at(kPoints[1]).slowest_transition, 31 * ps);
 }
 
-TEST(SideStates, SlowestStateIsFoundInEitherOrder) {
+// the delays cross between the points, and the state with the wider edge is never the slowest
+// at the middle point, whichever comes first
+TEST(SideStates, StatesWhoseDelaysCrossGiveTheLargerSlewInEitherOrder) {
+  for (bool swapped : {false, true}) {
+    auto states = crossing_states();
+    states[1][1].delay = 104 * ps;
+    states[0][0].transition = 45 * ps;
+    if (swapped) std::swap(states[0], states[1]);
+    auto values = combine_side_states(kPoints, one_load(states), kOneLoad, {});
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[0], 102 * ps) << swapped;
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[1], 45 * ps) << swapped;
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[0], 106 * ps) << swapped;
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[1], 41 * ps) << swapped;
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[2])[0], 112 * ps) << swapped;
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[2])[1], 42 * ps) << swapped;
+  }
+}
+
+TEST(SideStates, DelayFallingWithTheOtherLoadTakesTheSmallestLoad) {
+  auto values = combine_side_states(kPoints, falling_with_other_load(), kThreeLoads, {});
+  for (size_t p = 0; p < kPoints.size(); ++p) {
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[p])[0], (221.3 + 10.0 * p) * ps);
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[p])[1], 22.7 * ps);
+    EXPECT_EQ(values.chosen.at(kPoints[p]).delay_load, 0u);
+    EXPECT_EQ(values.chosen.at(kPoints[p]).transition_load, 1u);
+    ASSERT_EQ(values.chosen.at(kPoints[p]).delay_by_load.size(), 3u);
+    EXPECT_DOUBLE_EQ(values.chosen.at(kPoints[p]).delay_by_load[2], (201.1 + 10.0 * p) * ps);
+  }
+}
+
+TEST(SideStates, DelayRisingWithTheOtherLoadTakesTheLargestLoad) {
+  auto runs = falling_with_other_load();
+  std::swap(runs[0][0], runs[0][2]);
+  auto values = combine_side_states(kPoints, runs, kThreeLoads, {});
+  for (size_t p = 0; p < kPoints.size(); ++p) {
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[p])[0], (221.3 + 10.0 * p) * ps);
+    EXPECT_EQ(values.chosen.at(kPoints[p]).delay_load, 2u);
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[p])[1], 22.7 * ps);
+  }
+}
+
+// the slowest delay at one load of one state, the widest edge at another load of the other
+TEST(SideStates, StatesAndLoadsTogetherInEitherOrder) {
+  for (bool swapped : {false, true}) {
+    auto runs = falling_with_other_load();
+    auto second = runs[0];
+    for (auto& series : second)
+      for (auto& run : series) run.delay -= 30 * ps;
+    second[2][1].transition = 50 * ps;
+    runs.push_back(second);
+    if (swapped) std::swap(runs[0], runs[1]);
+    auto values = combine_side_states(kPoints, runs, kThreeLoads, {});
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[0], 231.3 * ps) << swapped;
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[1], 50 * ps) << swapped;
+    EXPECT_EQ(values.chosen.at(kPoints[1]).delay_state, swapped ? 1u : 0u);
+    EXPECT_EQ(values.chosen.at(kPoints[1]).transition_state, swapped ? 0u : 1u);
+    EXPECT_EQ(values.chosen.at(kPoints[1]).transition_load, 2u);
+    EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[1], 22.7 * ps) << swapped;
+  }
+}
+
+// a made-up edge of 15 crossings, 2 ps apart from `start`
+std::vector<double> edge(double start) {
+  std::vector<double> crossings;
+  for (size_t k = 0; k < std::size(liberty::kEcsmFractions); ++k) crossings.push_back(start + 2 * ps * k);
+  return crossings;
+}
+
+// the waveform is the widest edge moved so that it crosses 50 % at the slowest delay
+TEST(SideStates, WaveformIsTheWidestEdgeMovedToTheSlowestDelay) {
   auto states = crossing_states();
-  std::swap(states[0], states[1]);
-  auto values = combine_side_states(kPoints, states, {});
-  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[0])[0], 102 * ps);
-  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[1])[0], 106 * ps);
-  EXPECT_DOUBLE_EQ(values.timing.at(kPoints[2])[0], 112 * ps);
+  for (auto& state : states)
+    for (auto& run : state) run.crossings = edge(run.delay - 14 * ps);
+  auto values = combine_side_states(kPoints, one_load(states), kOneLoad, {});
+  const auto& crossings = values.waveforms.at(kPoints[1]);
+  size_t middle = std::find(liberty::kEcsmFractions.begin(), liberty::kEcsmFractions.end(), 0.5) -
+                  liberty::kEcsmFractions.begin();
+  EXPECT_DOUBLE_EQ(crossings.at(middle), 106 * ps);
+  EXPECT_DOUBLE_EQ(crossings.front(), 106 * ps - 14 * ps);
+  EXPECT_DOUBLE_EQ(values.waveforms.at(kPoints[0]).at(middle), 102 * ps);
 }
 
 TEST(SideStates, EachStateKeepsItsOwnEnergy) {
-  auto values = combine_side_states(kPoints, crossing_states(), {kPoints.begin(), kPoints.end()});
+  auto values = combine_side_states(kPoints, one_load(crossing_states()), kOneLoad, {kPoints.begin(), kPoints.end()});
   ASSERT_EQ(values.energy.size(), 2u);
   EXPECT_DOUBLE_EQ(values.energy[0].at(kPoints[0]), 20.0 * fJ);
   EXPECT_DOUBLE_EQ(values.energy[0].at(kPoints[1]), 21.0 * fJ);
@@ -66,7 +166,7 @@ TEST(SideStates, EachStateKeepsItsOwnEnergy) {
 }
 
 TEST(SideStates, EnergyOnlyWhereItWasRun) {
-  auto values = combine_side_states(kPoints, crossing_states(), {kPoints[1]});
+  auto values = combine_side_states(kPoints, one_load(crossing_states()), kOneLoad, {kPoints[1]});
   EXPECT_EQ(values.energy[0].size(), 1u);
   EXPECT_EQ(values.energy[1].count(kPoints[1]), 1u);
 }
@@ -74,14 +174,60 @@ TEST(SideStates, EnergyOnlyWhereItWasRun) {
 TEST(SideStates, MissingEnergyRunFails) {
   auto states = crossing_states();
   states[1][2].energy = NAN;
-  EXPECT_THROW(combine_side_states(kPoints, states, {kPoints[2]}), Error);
-  EXPECT_NO_THROW(combine_side_states(kPoints, states, {kPoints[0], kPoints[1]}));
+  EXPECT_THROW(combine_side_states(kPoints, one_load(states), kOneLoad, {kPoints[2]}), Error);
+  EXPECT_NO_THROW(combine_side_states(kPoints, one_load(states), kOneLoad, {kPoints[0], kPoints[1]}));
+}
+
+// energy comes from the nominal load's runs, the others carry none
+TEST(SideStates, EnergyOnlyFromTheNominalLoad) {
+  auto runs = falling_with_other_load();
+  for (size_t l : {0u, 2u})
+    for (auto& run : runs[0][l]) run.energy = NAN;
+  auto values = combine_side_states(kPoints, runs, kThreeLoads, {kPoints.begin(), kPoints.end()});
+  EXPECT_DOUBLE_EQ(values.energy[0].at(kPoints[0]), 5.0 * fJ);
+  runs[0][1][0].energy = NAN;
+  EXPECT_THROW(combine_side_states(kPoints, runs, kThreeLoads, {kPoints.begin(), kPoints.end()}), Error);
+}
+
+TEST(SideStates, MissingLoadsOrPointsFail) {
+  auto runs = falling_with_other_load();
+  EXPECT_THROW(combine_side_states(kPoints, runs, kOneLoad, {}), Error);
+  runs[0][2].pop_back();
+  EXPECT_THROW(combine_side_states(kPoints, runs, kThreeLoads, {}), Error);
+  EXPECT_THROW(combine_side_states(kPoints, {}, kThreeLoads, {}), Error);
+  auto garbled = falling_with_other_load();
+  garbled[0][1][1].transition = NAN;
+  EXPECT_ANY_THROW(combine_side_states(kPoints, garbled, kThreeLoads, {}));
+}
+
+// other_output_loads
+
+TEST(OtherLoads, OneOutputKeepsTheNominalLoad) {
+  auto other = other_output_loads(1, {1e-15, 10e-15, 300e-15}, 10e-15);
+  ASSERT_EQ(other.loads.size(), 1u);
+  EXPECT_DOUBLE_EQ(other.loads[0], 10e-15);
+  EXPECT_EQ(other.nominal, 0u);
+}
+
+TEST(OtherLoads, TwoOutputsGetBothEndsAndTheNominalLoad) {
+  auto other = other_output_loads(2, {300e-15, 1e-15, 3.5e-15, 100e-15}, 10e-15);
+  ASSERT_EQ(other.loads.size(), 3u);
+  EXPECT_DOUBLE_EQ(other.loads[0], 1e-15);
+  EXPECT_DOUBLE_EQ(other.loads[1], 10e-15);
+  EXPECT_DOUBLE_EQ(other.loads[2], 300e-15);
+  EXPECT_EQ(other.nominal, 1u);
+}
+
+TEST(OtherLoads, NominalOutsideTheIndexOrNoIndexFails) {
+  EXPECT_THROW(other_output_loads(2, {1e-15, 300e-15}, 0.5e-15), Error);
+  EXPECT_THROW(other_output_loads(2, {1e-15, 300e-15}, 300e-15), Error);
+  EXPECT_THROW(other_output_loads(2, {}, 10e-15), Error);
 }
 
 // output_power_groups
 
 TEST(OutputPower, TwoStatesGiveTwoWhenTablesWithTheirOwnValues) {
-  auto values = combine_side_states(kPoints, crossing_states(), {kPoints.begin(), kPoints.end()});
+  auto values = combine_side_states(kPoints, one_load(crossing_states()), kOneLoad, {kPoints.begin(), kPoints.end()});
   auto groups = output_power_groups("RESET_B", {{"!CLK&!D", 0, energy_table(values.energy[0])},
                                                 {"CLK&D", 0, energy_table(values.energy[1])}});
   ASSERT_EQ(groups.size(), 2u);

@@ -105,23 +105,28 @@ TEST(PlaybackArc, RefusesOtherShapes) {
     EXPECT_THROW(parse_arc(text), Error) << text;
 }
 
-// latest
+// bounding
 
-TEST(PlaybackLatest, LatestOutputWhicheverComesFirst) {
-  SideRun early{"early", 100 * ps, {150 * ps, 30 * ps}};
-  SideRun late{"late", 100.5 * ps, {149 * ps, 31 * ps}};
-  EXPECT_EQ(latest({early, late}), 1u);
-  EXPECT_EQ(latest({late, early}), 0u);
-  EXPECT_EQ(latest({early, early, late}), 2u);
-  EXPECT_EQ(latest({late}), 0u);
+TEST(PlaybackBounds, LatestReceiverAndSlowestEdgeWhicheverComesFirst) {
+  SideRun early{"early", 10e-15, 100 * ps, {150 * ps, 31 * ps}};
+  SideRun late{"late", 10e-15, 100.5 * ps, {151 * ps, 30 * ps}};
+  EXPECT_EQ(bounding({early, late}).delay, 1u);
+  EXPECT_EQ(bounding({early, late}).slew, 0u);
+  EXPECT_EQ(bounding({late, early}).delay, 0u);
+  EXPECT_EQ(bounding({late, early}).slew, 1u);
+  EXPECT_EQ(bounding({early, early, late}).delay, 2u);
+  EXPECT_EQ(bounding({late}).delay, 0u);
+  EXPECT_EQ(bounding({late}).slew, 0u);
 }
 
-TEST(PlaybackLatest, RefusesNoRunsAndARunWithoutDelay) {
-  EXPECT_THROW(latest({}), Error);
-  SideRun missing{"missing", NAN, {}};
-  SideRun good{"good", 100 * ps, {}};
-  EXPECT_THROW(latest({good, missing}), Error);
-  EXPECT_THROW(latest({missing, good}), Error);
+TEST(PlaybackBounds, RefusesNoRunsAndARunWithoutReceiverEdge) {
+  EXPECT_THROW(bounding({}), Error);
+  SideRun good{"good", 10e-15, 100 * ps, {150 * ps, 30 * ps}};
+  for (ReceiverEdge edge : {ReceiverEdge{NAN, 30 * ps}, ReceiverEdge{150 * ps, NAN}}) {
+    SideRun missing{"missing", 10e-15, 100 * ps, edge};
+    EXPECT_THROW(bounding({good, missing}), Error);
+    EXPECT_THROW(bounding({missing, good}), Error);
+  }
 }
 
 // the bound

@@ -67,4 +67,14 @@ TEST(Provenance, NamesTheNetlistDigestFreshAndBothVersions) {
   EXPECT_NE(text.find("ngspice: ngspice-45"), std::string::npos);
   EXPECT_NE(text.find("forecastlib: "), std::string::npos);
   EXPECT_NE(text.find("corner tt (1.2 V, 25 C)"), std::string::npos);
+  EXPECT_EQ(text.find("without when"), std::string::npos);
+}
+
+TEST(Provenance, StatesTheBoundingRuleWithTheOtherLoads) {
+  auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
+  auto text = charz::provenance(kit, kit.corner("tt"), "ngspice-45", nullptr, {1e-15, 10e-15, 300e-15}, 10e-15);
+  EXPECT_NE(text.find("other outputs' loads of 1 fF, 10 fF and 300 fF"), std::string::npos) << text;
+  EXPECT_NE(text.find("largest transition"), std::string::npos);
+  EXPECT_NE(text.find("internal power with the other outputs at 10 fF"), std::string::npos) << text;
+  EXPECT_NE(text.find("constraint trials with the other outputs at 1 fF"), std::string::npos) << text;
 }

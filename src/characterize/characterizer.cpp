@@ -26,6 +26,8 @@ constexpr double kPassiveStep = 5e-12;      // tmax of input capacitance and ene
 constexpr size_t kChunk = 4;                 // constraint points per task
 // a flip-flop's clock returns with this slew, so a slow constrained edge does not stretch every run
 constexpr double kReturnSlew = 20e-12;
+// a pulse trial's window grows by this much per farad on the other outputs above the constraint load
+constexpr double kSettlePerFarad = 10e3;
 
 // first brackets, half widths by the kind of guess; in the run of 2026-12-21 a quadratic through
 // refined neighbours missed the final value by 0.25 to 1.25 ps at the median (doc/design.md, Search)
@@ -49,6 +51,64 @@ std::string point_label(const GridPoint& point) {
   char text[64];
   std::snprintf(text, sizeof text, "(%.4g ps, %.4g fF)", point.first * 1e12, point.second * 1e15);
   return text;
+}
+
+// Where each table's bounds came from: how many points took their delay and their transition
+// from each load of the other outputs, how far that load moves them, and how often and by how
+// much the largest transition exceeds the slowest delay's own.
+nlohmann::json bounds_report(const std::map<GridPoint, Bounding>& bounds, const OtherLoads& other, size_t states) {
+  nlohmann::json report{{"side_states", states}, {"points", bounds.size()}};
+  std::vector<long> delay_from(other.loads.size()), transition_from(other.loads.size());
+  double delay_spread = 0, delay_spread_percent = 0, most_percent = 0, transition_spread = 0, widened = 0,
+         widened_percent = 0;
+  GridPoint delay_at{NAN, NAN}, most_percent_at{NAN, NAN}, transition_at{NAN, NAN}, widened_at{NAN, NAN};
+  long widened_points = 0;
+  for (const auto& [point, bound] : bounds) {
+    ++delay_from[bound.delay_load];
+    ++transition_from[bound.transition_load];
+    auto [low, high] = std::minmax_element(bound.delay_by_load.begin(), bound.delay_by_load.end());
+    if (*high - *low > delay_spread) {
+      delay_spread = *high - *low;
+      delay_spread_percent = 100 * delay_spread / *high;
+      delay_at = point;
+    }
+    if (100 * (*high - *low) / *high > most_percent) {
+      most_percent = 100 * (*high - *low) / *high;
+      most_percent_at = point;
+    }
+    auto [least, most] = std::minmax_element(bound.transition_by_load.begin(), bound.transition_by_load.end());
+    if (*most - *least > transition_spread) {
+      transition_spread = *most - *least;
+      transition_at = point;
+    }
+    double excess = *most - bound.slowest_transition;
+    if (excess > 0) ++widened_points;
+    if (excess > widened) {
+      widened = excess;
+      widened_percent = 100 * excess / bound.slowest_transition;
+      widened_at = point;
+    }
+  }
+  auto where = [](const GridPoint& point) { return nlohmann::json{point.first * 1e12, point.second * 1e15}; };
+  if (other.loads.size() > 1) {
+    std::vector<double> loads;
+    for (double load : other.loads) loads.push_back(load * 1e15);
+    report["other_loads_fF"] = loads;
+    report["slowest_delay_from_load"] = delay_from;
+    report["largest_transition_from_load"] = transition_from;
+    report["delay_moved_by_other_load_ps"] = delay_spread * 1e12;
+    report["delay_moved_by_other_load_percent"] = delay_spread_percent;
+    report["delay_moved_at_ps_fF"] = where(delay_at);
+    report["delay_moved_most_percent"] = most_percent;
+    report["delay_moved_most_percent_at_ps_fF"] = where(most_percent_at);
+    report["transition_moved_by_other_load_ps"] = transition_spread * 1e12;
+    report["transition_moved_at_ps_fF"] = where(transition_at);
+  }
+  report["transition_above_slowest_delays_points"] = widened_points;
+  report["transition_above_slowest_delays_ps"] = widened * 1e12;
+  report["transition_above_slowest_delays_percent"] = widened_percent;
+  report["transition_above_slowest_delays_at_ps_fF"] = where(widened_at);
+  return report;
 }
 
 }  // namespace
@@ -103,6 +163,9 @@ void Characterizer::add_cell(const std::string& name) {
   cell->context.decks_dir = options_.root / "decks";
   cell->context.options = options_.spice_options;
   cell->arcs = infer_arcs(cell->model);
+  std::vector<double> loads;
+  for (double value : header_.loads) loads.push_back(value * header_.capacitance_unit);
+  cell->other = other_output_loads(cell->model.outputs.size(), loads, options_.constraint_load);
   cells_.push_back(std::move(cell));
   auto& added = *cells_.back();
   added.context.cell = &added.model;
@@ -192,10 +255,9 @@ void Characterizer::settle_states(Batch& batch) {
 namespace {
 
 std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& cell, const DelayArc& arc,
-                                       const DelayCase& c, const State& state, const std::vector<GridPoint>& points,
-                                       const std::set<GridPoint>& with_energy, const KitHeader& header,
-                                       double vdd, const Options& options) {
-  double other_load = options.constraint_load;
+                                       const DelayCase& c, const State& state, double other_load,
+                                       const std::vector<GridPoint>& points, const std::set<GridPoint>& with_energy,
+                                       const KitHeader& header, double vdd, const Options& options) {
   Deck deck = static_deck(cell.model, state, "delay " + arc.label() + (c.output_to ? " rise" : " fall"));
   auto related_at = [&](double slew) {
     Drive drive = deck.drives[arc.related];
@@ -315,7 +377,9 @@ class ConstraintTrials {
     auto [related, constrained] = drives(1e-9, 0.5e-9, 0.1e-9, 0.1e-9);
     deck.drives[arc.related] = related;
     deck.drives[arc.constrained] = constrained;
-    deck.loads = output_loads(cell.model, arc.output.pin, load, load);
+    // the other outputs at their smallest load, where setup, hold and recovery came out largest
+    // over the other outputs' range (doc/design.md, Trial rules)
+    deck.loads = output_loads(cell.model, arc.output.pin, load, cell.other.loads.front());
     watched_ = watched_outputs(cell.model, arc.output, c.output_from, c.initial);
     deck.saves = {"v(" + node(arc.related) + ")", "v(" + node(arc.constrained) + ")"};
     for (const auto& output : watched_) deck.saves.push_back("v(" + node(output.pin) + ")");
@@ -461,14 +525,17 @@ class ConstraintTrials {
 
 class PulseTrials {
  public:
+  // the other outputs at `other_load`; above the constraint load the window grows by 10 ps a
+  // femtofarad, so that a heavily loaded output settles inside it
   PulseTrials(spice::Session& session, const CellWork& cell, const PulseArc& arc, const PulseCase& c, double vdd,
-              const Options& options)
-      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step) {
+              const Options& options, double other_load)
+      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step),
+        settle_(std::max(0.0, kSettlePerFarad * (other_load - options.constraint_load))) {
     double load = options.constraint_load;
     Deck deck = static_deck(cell.model, c.initial, arc.label());
     pin_ = deck.drives[arc.pin];
     deck.drives[arc.pin] = drive(0.1e-9, 1e-9);
-    deck.loads = output_loads(cell.model, arc.output.pin, load, load);
+    deck.loads = output_loads(cell.model, arc.output.pin, load, other_load);
     watched_ = watched_outputs(cell.model, arc.output, 1 - arc.output_to, c.initial);
     deck.saves = {"v(" + node(arc.pin) + ")"};
     for (const auto& output : watched_) deck.saves.push_back("v(" + node(output.pin) + ")");
@@ -489,7 +556,7 @@ class PulseTrials {
 
   Verdict trial(double slew, double width, const std::vector<double>& references, std::vector<double>* delays = nullptr) {
     double t1 = kStart + half(slew);
-    double end = t1 + width + half(slew) + 0.5e-9;
+    double end = t1 + width + half(slew) + 0.5e-9 + settle_;
     spice::Point point;
     point.alters = alter_commands({{arc_.pin, drive(slew, width)}}, {}, vdd_);
     point.tstop = end + 1e-12;
@@ -552,6 +619,7 @@ class PulseTrials {
   const PulseCase& case_;
   double vdd_;
   double step_;
+  double settle_;
   Drive pin_;
   std::vector<Watched> watched_;
 };
@@ -784,19 +852,23 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
       for (const auto& point : points)
         if (base_grid.count(point)) energy_points.insert(point);
       const DelayCase& the_case = arc.cases[c];
-      auto runs = std::make_shared<std::map<size_t, std::vector<StateRun>>>();
+      // every side state with the other outputs at each of their loads; energy at the nominal one
+      const auto& other = cell.other;
+      auto runs = std::make_shared<SideRuns>(the_case.states.size(), std::vector<std::vector<StateRun>>(other.loads.size()));
       for (size_t s = 0; s < the_case.states.size(); ++s)
-        add_task(batch, cell, "delay", [this, &cell, &arc, &the_case, s, points, energy_points, runs, vdd](spice::Session& session) {
-          auto result = run_delay_series(session, cell, arc, the_case, the_case.states[s], points, energy_points,
-                                         header_, vdd, options_);
-          std::lock_guard<std::mutex> lock(mutex_);
-          (*runs)[s] = std::move(result);
-        });
+        for (size_t l = 0; l < other.loads.size(); ++l)
+          add_task(batch, cell, "delay", [this, &cell, &arc, &the_case, s, l, points, energy_points, runs,
+                                          vdd](spice::Session& session) {
+            auto result = run_delay_series(session, cell, arc, the_case, the_case.states[s], cell.other.loads[l], points,
+                                           l == cell.other.nominal ? energy_points : std::set<GridPoint>{}, header_,
+                                           vdd, options_);
+            std::lock_guard<std::mutex> lock(mutex_);
+            (*runs)[s][l] = std::move(result);
+          });
       batch.finish.push_back([&cell, &the_case, a, c, refiner, points, energy_points, runs]() {
-        std::vector<std::vector<StateRun>> by_state;
-        for (size_t s = 0; s < the_case.states.size(); ++s) by_state.push_back(runs->at(s));
-        auto values = combine_side_states(points, by_state, energy_points);
+        auto values = combine_side_states(points, *runs, cell.other, energy_points);
         for (const auto& [point, crossings] : values.waveforms) cell.waveforms[a][c][point] = crossings;
+        for (const auto& [point, chosen] : values.chosen) cell.bounds[a][c][point] = chosen;
         auto& energy = cell.energy[a][c];
         energy.resize(the_case.states.size());
         for (size_t s = 0; s < energy.size(); ++s)
@@ -849,18 +921,21 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
     auto points = refiner->requests();
     auto results = std::make_shared<Sweep>();
     const PulseArc& arc = cell.arcs.pulses[a];
-    for (size_t c = 0; c < arc.cases.size(); ++c) {
-      std::string series = cell.model.name + " " + arc.label() + " " + describe(arc.cases[c].initial);
-      auto known = cell.known[series];
-      add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, points, known, results, series, refiner, vdd,
-                                                tolerance](spice::Session& session) {
-        PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_);
-        sweep(points, known, *refiner, arc.label(), series, *results, mutex_,
-              [&](const GridPoint& point, std::optional<double> guess, double width) {
-                return trials.value(point.first, guess, width, tolerance);
-              });
-      });
-    }
+    // the CLK high pulse of dfrbp_2 grows with Q_N's load, so pulses take every other load too
+    for (size_t c = 0; c < arc.cases.size(); ++c)
+      for (double other_load : cell.other.loads) {
+        std::string series = cell.model.name + " " + arc.label() + " " + describe(arc.cases[c].initial);
+        if (cell.other.loads.size() > 1) series += " other " + std::to_string(other_load * 1e15) + " fF";
+        auto known = cell.known[series];
+        add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, other_load, points, known, results, series,
+                                                  refiner, vdd, tolerance](spice::Session& session) {
+          PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_, other_load);
+          sweep(points, known, *refiner, arc.label(), series, *results, mutex_,
+                [&](const GridPoint& point, std::optional<double> guess, double width) {
+                  return trials.value(point.first, guess, width, tolerance);
+                });
+        });
+      }
     batch.finish.push_back([&cell, refiner, results, points]() {
       remember(cell, results->found, points);
       cell.searches.insert(cell.searches.end(), results->searches.begin(), results->searches.end());
@@ -975,9 +1050,12 @@ nlohmann::json Characterizer::report() const {
     nlohmann::json tables = nlohmann::json::array();
     for (size_t a = 0; a < cell->arcs.delays.size(); ++a) {
       const auto& arc = cell->arcs.delays[a];
-      for (size_t k = 0; k < arc.cases.size(); ++k)
-        tables.push_back(grid_report(*cell->delay_grids[a][k], "delay " + arc.label() + " " + arc.timing_type +
-                                                                  (arc.cases[k].output_to ? " rise" : " fall")));
+      for (size_t k = 0; k < arc.cases.size(); ++k) {
+        auto entry = grid_report(*cell->delay_grids[a][k], "delay " + arc.label() + " " + arc.timing_type +
+                                                              (arc.cases[k].output_to ? " rise" : " fall"));
+        entry["bounds"] = bounds_report(cell->bounds.at(a).at(k), cell->other, cell->arcs.delays[a].cases[k].states.size());
+        tables.push_back(entry);
+      }
     }
     for (size_t a = 0; a < cell->arcs.constraints.size(); ++a) {
       const auto& arc = cell->arcs.constraints[a];
@@ -1035,17 +1113,20 @@ std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::s
                                                                     const std::vector<GridPoint>& points) {
   CellWork& cell = work(cell_name);
   double vdd = corner_.vdd;
-  std::map<std::pair<size_t, size_t>, std::vector<StateRun>> runs;
+  std::vector<SideRuns> runs;
+  for (const auto& the_case : arc.cases)
+    runs.emplace_back(the_case.states.size(), std::vector<std::vector<StateRun>>(cell.other.loads.size()));
   Batch batch;
   batch.label = "off-grid " + arc.label();
   for (size_t c = 0; c < arc.cases.size(); ++c)
     for (size_t s = 0; s < arc.cases[c].states.size(); ++s)
-      batch.tasks.push_back([&, c, s](spice::Session& session) {
-        auto result = run_delay_series(session, cell, arc, arc.cases[c], arc.cases[c].states[s], points, {}, header_,
-                                       vdd, options_);
-        std::lock_guard<std::mutex> lock(mutex_);
-        runs[{c, s}] = std::move(result);
-      });
+      for (size_t l = 0; l < cell.other.loads.size(); ++l)
+        batch.tasks.push_back([&, c, s, l](spice::Session& session) {
+          auto result = run_delay_series(session, cell, arc, arc.cases[c], arc.cases[c].states[s], cell.other.loads[l],
+                                         points, {}, header_, vdd, options_);
+          std::lock_guard<std::mutex> lock(mutex_);
+          runs[c][s][l] = std::move(result);
+        });
   if (cell.voltages.empty()) {
     Batch states;
     settle_states(states);
@@ -1054,17 +1135,15 @@ std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::s
   run_batch(batch);
   std::vector<DelayValues> values(points.size());
   for (size_t c = 0; c < arc.cases.size(); ++c) {
-    std::vector<std::vector<StateRun>> by_state;
-    for (size_t s = 0; s < arc.cases[c].states.size(); ++s) by_state.push_back(runs.at({c, s}));
-    auto timing = combine_side_states(points, by_state, {}).timing;
+    auto timing = combine_side_states(points, runs[c], cell.other, {}).timing;
     for (size_t p = 0; p < points.size(); ++p) {
-      const auto& slowest = timing.at(points[p]);
+      const auto& bound = timing.at(points[p]);
       if (arc.cases[c].output_to) {
-        values[p].rise_delay = slowest[0];
-        values[p].rise_transition = slowest[1];
+        values[p].rise_delay = bound[0];
+        values[p].rise_transition = bound[1];
       } else {
-        values[p].fall_delay = slowest[0];
-        values[p].fall_transition = slowest[1];
+        values[p].fall_delay = bound[0];
+        values[p].fall_transition = bound[1];
       }
     }
   }
@@ -1112,13 +1191,14 @@ std::vector<double> Characterizer::pulse_points(const std::string& cell_name, co
   batch.label = "off-grid " + arc.label();
   for (size_t c = 0; c < arc.cases.size(); ++c)
     for (size_t p = 0; p < slews.size(); ++p)
-      batch.tasks.push_back([&, c, p](spice::Session& session) {
-        PulseTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_);
-        double value =
-            trials.value(slews[p], guesses.at(p), guesses.at(p) ? 4e-12 : 60e-12, options_.bisection_tolerance).value;
-        std::lock_guard<std::mutex> lock(mutex_);
-        values[p] = std::max(values[p], value);
-      });
+      for (double other_load : cell.other.loads)
+        batch.tasks.push_back([&, c, p, other_load](spice::Session& session) {
+          PulseTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, other_load);
+          double value =
+              trials.value(slews[p], guesses.at(p), guesses.at(p) ? 4e-12 : 60e-12, options_.bisection_tolerance).value;
+          std::lock_guard<std::mutex> lock(mutex_);
+          values[p] = std::max(values[p], value);
+        });
   run_batch(batch);
   return values;
 }
@@ -1145,7 +1225,8 @@ Characterizer::MarginStudy Characterizer::margin_study(const std::string& cell_n
       for (double offset : offsets) at.push_back(found.value + offset);
       verdicts = trials.around(point.first, point.second, at);
     } else {
-      PulseTrials trials(session, cell, *pulse, pulse->cases.at(case_index), corner_.vdd, options_);
+      PulseTrials trials(session, cell, *pulse, pulse->cases.at(case_index), corner_.vdd, options_,
+                         cell.other.loads.front());
       auto found = trials.value(point.first, std::nullopt, 100e-12, options_.bisection_tolerance);
       study.value = found.value;
       for (double offset : offsets) at.push_back(found.value + offset);

@@ -316,19 +316,67 @@ void add_waveforms(liberty::Group& transition, const WaveformTable& table) {
     }
 }
 
-CaseValues combine_side_states(const std::vector<GridPoint>& points, const std::vector<std::vector<StateRun>>& runs,
+OtherLoads other_output_loads(size_t outputs, const std::vector<double>& index_loads, double nominal) {
+  OtherLoads other;
+  other.loads = {nominal};
+  if (outputs < 2) return other;
+  if (index_loads.empty()) throw Error("no index loads to bound the other outputs over");
+  auto [least, largest] = std::minmax_element(index_loads.begin(), index_loads.end());
+  if (!(*least < nominal && nominal < *largest))
+    throw Error("the other outputs' nominal load " + format(nominal * 1e15) + " fF lies outside the index loads");
+  other.loads = {*least, nominal, *largest};
+  other.nominal = 1;
+  return other;
+}
+
+CaseValues combine_side_states(const std::vector<GridPoint>& points, const SideRuns& runs, const OtherLoads& other,
                                const std::set<GridPoint>& with_energy) {
+  if (runs.empty()) throw Error("a delay case has no side state");
+  for (const auto& state : runs) {
+    if (state.size() != other.loads.size()) throw Error("a side state lacks runs at some of the other outputs' loads");
+    for (const auto& series : state)
+      if (series.size() != points.size()) throw Error("a side state's runs do not match the points");
+  }
   CaseValues values;
   values.energy.resize(runs.size());
   for (size_t p = 0; p < points.size(); ++p) {
-    std::vector<double> delays;
-    for (const auto& state : runs) delays.push_back(state.at(p).delay);
-    const StateRun& slowest = runs.at(worst_index(delays)).at(p);
-    values.timing[points[p]] = {slowest.delay, slowest.transition};
-    if (!slowest.crossings.empty()) values.waveforms[points[p]] = slowest.crossings;
+    Bounding chosen;
+    std::vector<double> delays, transitions;
+    for (size_t l = 0; l < other.loads.size(); ++l) {
+      std::vector<double> at_load, transitions_at_load;
+      for (const auto& state : runs) {
+        at_load.push_back(state[l][p].delay);
+        transitions_at_load.push_back(state[l][p].transition);
+      }
+      chosen.delay_by_load.push_back(at_load.at(worst_index(at_load)));
+      chosen.transition_by_load.push_back(transitions_at_load.at(worst_index(transitions_at_load)));
+    }
+    for (const auto& state : runs)
+      for (const auto& series : state) {
+        delays.push_back(series[p].delay);
+        transitions.push_back(series[p].transition);
+      }
+    size_t slowest = worst_index(delays), widest = worst_index(transitions);
+    chosen.delay_state = slowest / other.loads.size();
+    chosen.delay_load = slowest % other.loads.size();
+    chosen.transition_state = widest / other.loads.size();
+    chosen.transition_load = widest % other.loads.size();
+    double delay = delays[slowest];
+    const StateRun& shape = runs[chosen.transition_state][chosen.transition_load][p];
+    chosen.slowest_transition = transitions[slowest];
+    values.timing[points[p]] = {delay, shape.transition};
+    values.chosen[points[p]] = chosen;
+
+    // the widest edge, moved so that it crosses 50 % at the slowest delay
+    if (!shape.crossings.empty()) {
+      std::vector<double> crossings = shape.crossings;
+      for (double& at : crossings) at += delay - shape.delay;
+      values.waveforms[points[p]] = crossings;
+    }
+
     if (!with_energy.count(points[p])) continue;
     for (size_t s = 0; s < runs.size(); ++s) {
-      double energy = runs[s].at(p).energy;
+      double energy = runs[s][other.nominal][p].energy;
       if (std::isnan(energy)) throw Error("a side state has no energy run at a grid point");
       values.energy[s][points[p]] = energy;
     }

@@ -20,15 +20,37 @@ struct StateRun {
   std::vector<double> crossings;   // the output waveform, s from the input's 50 % point
 };
 
-// A delay case over its side states: the delay and slew of the slowest state at each point,
-// which a table without `when` must bound, and each state's own energy where one was run.
-// Energy never follows the delay's choice of state.
+// The loads that an output's tables are bounded over on each other output of the cell: the
+// smallest index load, the nominal load of the energy runs and the largest (max_capacitance).
+// A cell with one output gets the nominal load alone.
+struct OtherLoads {
+  std::vector<double> loads;      // F, ascending
+  size_t nominal = 0;             // the entry whose runs carry the energy
+};
+OtherLoads other_output_loads(size_t outputs, const std::vector<double>& index_loads, double nominal);
+
+// where a bound came from at one point, and how far the other outputs' load moves the case
+struct Bounding {
+  size_t delay_state = 0, delay_load = 0;             // the slowest delay
+  size_t transition_state = 0, transition_load = 0;   // the largest transition
+  double slowest_transition = 0;                      // the transition of the slowest delay's condition
+  std::vector<double> delay_by_load, transition_by_load;   // the largest over the side states, per load
+};
+
+// A delay case over its side conditions, each side state with the other outputs at each of
+// their loads: the slowest delay and the largest transition at each point, which a table
+// without `when` must bound, though the two may come from different conditions. The waveform
+// is the one with the largest transition, moved later so that its 50 % point is the slowest
+// delay. Energy is each state's own at the nominal load, and never follows the delay's choice.
 struct CaseValues {
   std::map<GridPoint, PointValues> timing;
-  std::map<GridPoint, std::vector<double>> waveforms;   // of the slowest state, as the timing
+  std::map<GridPoint, std::vector<double>> waveforms;
+  std::map<GridPoint, Bounding> chosen;
   std::vector<std::map<GridPoint, double>> energy;   // by side state
 };
-CaseValues combine_side_states(const std::vector<GridPoint>& points, const std::vector<std::vector<StateRun>>& runs,
+// runs[state][load][point]; every state has one run list per entry of `other`
+using SideRuns = std::vector<std::vector<std::vector<StateRun>>>;
+CaseValues combine_side_states(const std::vector<GridPoint>& points, const SideRuns& runs, const OtherLoads& other,
                                const std::set<GridPoint>& with_energy);
 
 // One ecsm_waveform group per point of a rise_transition or fall_transition table, row-major,

@@ -167,12 +167,15 @@ std::vector<std::pair<double, double>> replay_points(const liberty::EcsmWaveform
   return points;
 }
 
-std::size_t latest(const std::vector<SideRun>& runs) {
+Bounds bounding(const std::vector<SideRun>& runs) {
   if (runs.empty()) throw Error("no side state was run");
-  std::size_t found = 0;
+  Bounds found;
   for (std::size_t s = 0; s < runs.size(); ++s) {
-    if (std::isnan(runs[s].output_delay)) throw Error("side state " + runs[s].state + " has no output delay");
-    if (runs[s].output_delay > runs[found].output_delay) found = s;
+    const auto& edge = runs[s].receiver;
+    if (std::isnan(edge.delay) || std::isnan(edge.slew))
+      throw Error("side state " + runs[s].state + " has no receiver delay or slew");
+    if (edge.delay > runs[found.delay].receiver.delay) found.delay = s;
+    if (edge.slew > runs[found.slew].receiver.slew) found.slew = s;
   }
   return found;
 }
@@ -231,6 +234,8 @@ Playback::Playback(const fs::path& root, const kit::Kit& kit, const kit::Corner&
   receiver_.text = renamed;
   receiver_.name = "playback_receiver";
 
+  std::vector<double> index_loads;
+  for (double value : header_.loads) index_loads.push_back(value * header_.capacitance_unit);
   bool related_found = false;
   for (const auto* timing : pin->groups("timing")) {
     if (timing->simple("related_pin") != name_.related) continue;
@@ -259,6 +264,7 @@ Playback::Playback(const fs::path& root, const kit::Kit& kit, const kit::Corner&
                       (output_to ? "rising" : "falling") + " output");
         table.arc = *match;
         table.delay_case = *found;
+        table.other = other_output_loads(cell_.outputs.size(), index_loads, Options{}.constraint_load);
 
         // a when the skeleton's arc does not carry names one side state
         if (match->when != when) {
@@ -358,13 +364,14 @@ std::string Playback::replay_deck(const std::string& purpose, const std::vector<
   return deck.str();
 }
 
-std::string Playback::real_deck(const PlaybackTable& table, const State& state, const std::vector<GridPoint>& points,
-                                std::vector<double>& t_inputs) const {
+std::string Playback::real_deck(const PlaybackTable& table, const State& state, double other_load,
+                                const std::vector<GridPoint>& points, std::vector<double>& t_inputs) const {
   const auto& arc = table.arc;
   const auto& the_case = table.delay_case;
   double vdd = corner_.vdd;
   const auto& levels = header_.thresholds;
   std::string title = arc.label() + " " + table.label + " in " + describe(state);
+  if (cell_.outputs.size() > 1) title += " with " + number(other_load * 1e15) + " fF on the other outputs";
 
   // settle as char does, then the related pin's ramp
   auto sequence = settle_sequence(cell_, state);
@@ -387,7 +394,7 @@ std::string Playback::real_deck(const PlaybackTable& table, const State& state, 
   auto loads_at = [&](double load) {
     std::map<std::string, double> loads;
     for (const auto& output : cell_.outputs)
-      loads[output.pin] = output.pin == arc.output.pin ? load : Options{}.constraint_load;
+      loads[output.pin] = output.pin == arc.output.pin ? load : other_load;
     return loads;
   };
 
@@ -494,6 +501,7 @@ std::vector<PlaybackRow> Playback::play(const std::vector<Plan>& plans) {
   struct Job {
     size_t plan = 0;
     std::optional<size_t> state;     // none: the replay
+    size_t load = 0;                 // of the other outputs, in the table's list
     std::vector<double> times;       // t0 or the input's 50 % crossing, per point
     double tstop = 0;
   };
@@ -506,16 +514,18 @@ std::vector<PlaybackRow> Playback::play(const std::vector<Plan>& plans) {
     std::vector<Replay> replays;
     for (const auto& [slew, load] : plan.points)
       replays.push_back({waveform(*plan.table, slew, load + c_rx), plan.table->delay_case.output_to});
-    Job replay{k, std::nullopt, {}, 0};
+    Job replay{k, std::nullopt, 0, {}, 0};
     decks.push_back({base + "_replay", replay_deck("replay of " + name_.text() + " " + plan.table->label, replays,
                                                    replay.times, replay.tstop)});
     jobs.push_back(replay);
-    for (size_t s = 0; s < plan.table->delay_case.states.size(); ++s) {
-      Job real{k, s, {}, 0};
-      decks.push_back({base + "_state" + std::to_string(s),
-                       real_deck(*plan.table, plan.table->delay_case.states[s], plan.points, real.times)});
-      jobs.push_back(real);
-    }
+    const auto& other = plan.table->other.loads;
+    for (size_t s = 0; s < plan.table->delay_case.states.size(); ++s)
+      for (size_t l = 0; l < other.size(); ++l) {
+        Job real{k, s, l, {}, 0};
+        decks.push_back({base + "_state" + std::to_string(s) + (other.size() > 1 ? "_load" + std::to_string(l) : ""),
+                         real_deck(*plan.table, plan.table->delay_case.states[s], other[l], plan.points, real.times)});
+        jobs.push_back(real);
+      }
   }
   auto outputs = run(decks);
 
@@ -571,14 +581,15 @@ std::vector<PlaybackRow> Playback::play(const std::vector<Plan>& plans) {
         throw Error(place + ": the edge did not finish in the run in " + describe(state) + " (" + decks[j].first + ".sp)");
       SideRun run;
       run.state = describe(state);
+      run.other_load = plan.table->other.loads[job.load];
       run.output_delay = values.at(prefix + "_output") - job.times[p];
       run.receiver = edge;
       row.states.push_back(run);
     }
   }
   for (auto& row : rows) {
-    row.compared = latest(row.states);
-    row.real = row.states[row.compared].receiver;
+    row.compared = bounding(row.states);
+    row.real = {row.states[row.compared.delay].receiver.delay, row.states[row.compared.slew].receiver.slew};
   }
   return rows;
 }
@@ -612,7 +623,8 @@ int run_playback(const fs::path& root, const kit::Kit& kit, const kit::Corner& c
                 row.slew_allowed() * 1e12, row.pass() ? "pass" : "FAIL");
     nlohmann::json states = nlohmann::json::array();
     for (const auto& state : row.states)
-      states.push_back({{"state", state.state}, {"output_delay_ps", state.output_delay * 1e12},
+      states.push_back({{"state", state.state}, {"other_load_fF", state.other_load * 1e15},
+                        {"output_delay_ps", state.output_delay * 1e12},
                         {"receiver_delay_ps", state.receiver.delay * 1e12}, {"receiver_slew_ps", state.receiver.slew * 1e12}});
     entries.push_back({{"table", row.table}, {"slew_ps", row.slew * 1e12}, {"load_fF", row.load * 1e15},
                        {"ecsm_load_fF", row.ecsm_load * 1e15},
@@ -621,7 +633,11 @@ int run_playback(const fs::path& root, const kit::Kit& kit, const kit::Corner& c
                        {"delay_error_ps", delay_error * 1e12}, {"delay_bound_ps", row.delay_allowed() * 1e12},
                        {"replay_slew_ps", row.replay.slew * 1e12}, {"real_slew_ps", row.real.slew * 1e12},
                        {"slew_error_ps", slew_error * 1e12}, {"slew_bound_ps", row.slew_allowed() * 1e12},
-                       {"compared_state", row.states[row.compared].state}, {"states", states}, {"pass", row.pass()}});
+                       {"delay_from", row.states[row.compared.delay].state},
+                       {"delay_from_other_load_fF", row.states[row.compared.delay].other_load * 1e15},
+                       {"slew_from", row.states[row.compared.slew].state},
+                       {"slew_from_other_load_fF", row.states[row.compared.slew].other_load * 1e15},
+                       {"states", states}, {"pass", row.pass()}});
   }
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::printf("playback: %s\n", pass ? "PASS" : "FAIL");

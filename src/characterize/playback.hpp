@@ -9,6 +9,7 @@
 #include "characterize/arcs.hpp"
 #include "characterize/grid.hpp"
 #include "characterize/header.hpp"
+#include "characterize/library.hpp"
 #include "kit/kit.hpp"
 #include "liberty/ecsm.hpp"
 
@@ -33,15 +34,21 @@ struct ReceiverEdge {
   double delay = NAN, slew = NAN;
 };
 
-// the real cell in one side state at one point
+// the real cell in one side state, with the other outputs at one load, at one point
 struct SideRun {
   std::string state;
+  double other_load = NAN;        // F, on the outputs other than the arc's own
   double output_delay = NAN;      // the cell output's 50 % time
   ReceiverEdge receiver;
 };
 
-// the run whose cell output crosses 50 % last, the one a table without `when` must bound
-std::size_t latest(const std::vector<SideRun>& runs);
+// the runs with the latest receiver output and with the slowest receiver edge, which a table
+// without `when` bounds together (the slowest delay and the largest transition over its
+// side conditions)
+struct Bounds {
+  std::size_t delay = 0, slew = 0;
+};
+Bounds bounding(const std::vector<SideRun>& runs);
 
 struct PlaybackRow {
   std::string table;
@@ -51,7 +58,7 @@ struct PlaybackRow {
   double replay_charge_capacitance = NAN;   // F, this replay's receiver charge over VDD
   ReceiverEdge replay, real;
   std::vector<SideRun> states;
-  std::size_t compared = 0;       // the state in `states` that `real` comes from
+  Bounds compared;                // the runs in `states` that `real` comes from
   double delay_allowed() const;
   double slew_allowed() const;
   bool pass() const;
@@ -63,6 +70,7 @@ struct PlaybackTable {
   liberty::EcsmSet set;           // library units
   DelayArc arc;
   DelayCase delay_case;           // its states cut to the table's `when`, if any
+  OtherLoads other;               // the other outputs' loads the table is bounded over
 };
 
 class Playback {
@@ -98,8 +106,8 @@ class Playback {
   };
   std::string replay_deck(const std::string& purpose, const std::vector<Replay>& replays,
                           std::vector<double>& t0s, double& tstop) const;
-  std::string real_deck(const PlaybackTable& table, const State& state, const std::vector<GridPoint>& points,
-                        std::vector<double>& t_inputs) const;
+  std::string real_deck(const PlaybackTable& table, const State& state, double other_load,
+                        const std::vector<GridPoint>& points, std::vector<double>& t_inputs) const;
   liberty::EcsmWaveform waveform(const PlaybackTable& table, double slew, double load) const;
   std::vector<std::string> run(const std::vector<std::pair<std::string, std::string>>& decks) const;
 

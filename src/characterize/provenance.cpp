@@ -9,7 +9,7 @@
 namespace fl::charz {
 
 std::string provenance(const kit::Kit& kit, const kit::Corner& corner, const std::string& ngspice_version,
-                       const aging::Dvth* dvth) {
+                       const aging::Dvth* dvth, const std::vector<double>& other_loads, double nominal_load) {
   std::ostringstream text;
   text << "Written by forecastlib char from its own ngspice runs of the kit's transistor netlist; not edited by hand.\n"
        << "kit " << kit.name << ", corner " << corner.name << " (" << corner.vdd << " V, " << corner.temp
@@ -27,6 +27,24 @@ std::string provenance(const kit::Kit& kit, const kit::Corner& corner, const std
   }
   text << "ngspice: " << ngspice_version << "\n"
        << "forecastlib: " << kVersion;
+  if (!other_loads.empty()) {
+    auto femtofarads = [](double load) {
+      std::ostringstream value;
+      value << load * 1e15 << " fF";
+      return value.str();
+    };
+    std::string loads;
+    for (size_t k = 0; k < other_loads.size(); ++k)
+      loads += (k == 0 ? "" : k + 1 == other_loads.size() ? " and " : ", ") + femtofarads(other_loads[k]);
+    text << "\ndelay and transition tables without when: the slowest delay and, apart from it, the largest "
+            "transition over the arc's side states and, in a cell with more than one output, over the other "
+            "outputs' loads of "
+         << loads << "; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay\n"
+         << "internal power with the other outputs at " << femtofarads(nominal_load)
+         << "; constraint and pulse-width trials with the arc's own output at " << femtofarads(nominal_load)
+         << ", constraint trials with the other outputs at " << femtofarads(other_loads.front())
+         << " and pulse-width trials with them at each of " << loads << ", the widest pulse written";
+  }
   return text.str();
 }
 

@@ -11,6 +11,7 @@
 #include "characterize/cell.hpp"
 #include "characterize/deck.hpp"
 #include "characterize/grid.hpp"
+#include "characterize/library.hpp"
 
 namespace fl::charz {
 
@@ -39,6 +40,7 @@ struct CellWork {
   CellModel model;
   Context context;
   Arcs arcs;
+  OtherLoads other;                                                 // on the outputs not timed
   std::map<std::string, std::map<std::string, double>> voltages;   // by state_key
   std::vector<std::vector<std::unique_ptr<Refiner>>> delay_grids;        // arc, case
   std::vector<std::map<int, std::unique_ptr<Refiner>>> constraint_grids; // arc, constrained edge (1 rise)
@@ -48,6 +50,7 @@ struct CellWork {
   std::map<std::string, std::vector<PassiveResult>> passive;
   std::map<std::string, std::vector<std::pair<GridPoint, double>>> known;    // constraint series -> values so far
   std::map<size_t, std::map<size_t, std::map<GridPoint, std::vector<double>>>> waveforms;  // delay arc, case
+  std::map<size_t, std::map<size_t, std::map<GridPoint, Bounding>>> bounds;               // delay arc, case
   std::map<std::string, double> references;                                 // delays with a distant data edge
   std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
   std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks

@@ -18,10 +18,12 @@
 #include "characterize/bench.hpp"
 #include "characterize/characterizer.hpp"
 #include "characterize/kit_errors.hpp"
+#include "characterize/library.hpp"
 #include "characterize/offgrid.hpp"
 #include "characterize/playback.hpp"
 #include "characterize/power_check.hpp"
 #include "characterize/provenance.hpp"
+#include "characterize/windows.hpp"
 #include "kit/kit.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/subset.hpp"
@@ -106,7 +108,11 @@ int run_char(const fs::path& root, const std::string& kit_name, const std::strin
 
   std::string ngspice;
   pool.run_all({[&](spice::Session& session) { ngspice = session.ngspice_version(); }}, "version");
-  auto comment = charz::provenance(kit, corner, ngspice, options.dvth);
+  std::vector<double> index_loads;
+  const auto& header = characterizer.kit_header();
+  for (double value : header.loads) index_loads.push_back(value * header.capacitance_unit);
+  auto other = charz::other_output_loads(2, index_loads, options.constraint_load);
+  auto comment = charz::provenance(kit, corner, ngspice, options.dvth, other.loads, options.constraint_load);
 
   // build every library before writing any, so a failure leaves the folder as it was
   std::vector<std::pair<fs::path, liberty::Group>> libraries;
@@ -290,6 +296,10 @@ int main(int argc, char** argv) {
   auto* kit_errors = app.add_subcommand("kiterrors", "error of our tables against the kit's, per cell and arc class");
   kit_errors->add_option("csv", kit_csv, "the sign-off tool's reference CSV")->required();
 
+  auto* windows = app.add_subcommand("windows", "setup plus hold and recovery plus removal at shared index points");
+  windows->add_option("--lib", libraries, "CELL.lib files, or folders holding them (repeatable)")->required();
+  windows->add_option("--cells", cells, "comma-separated cell names (default: every cell of the libraries)");
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& error) {
@@ -357,6 +367,8 @@ int main(int argc, char** argv) {
       return 0;
     }
     if (kit_errors->parsed()) return charz::run_kit_errors(kit_csv, std::cout);
+    if (windows->parsed())
+      return charz::run_windows(std::vector<fs::path>(libraries.begin(), libraries.end()), split(cells), std::cout);
     if (power->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");
       return charz::run_power_check(project, kit, kit.corner(corner_name), split(cells), absolute(libraries),

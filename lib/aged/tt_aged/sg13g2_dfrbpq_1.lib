@@ -7,6 +7,8 @@
   cells that idle at either level carry, per transistor, the larger of the two levels' shifts
   ngspice: ngspice-45
   forecastlib: 0.1.0
+  delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
+  internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
   subset: cells sg13g2_dfrbpq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
@@ -212,13 +214,13 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0143711, 0.079699, 0.126778, 0.205056, 0.336377, 0.555302, 0.920202", \
-            "0.0143662, 0.0796994, 0.126763, 0.205056, 0.336379, 0.555301, 0.920201", \
-            "0.0143717, 0.0797064, 0.126761, 0.205068, 0.336376, 0.555302, 0.920196", \
-            "0.0143833, 0.0796867, 0.126777, 0.20506, 0.336356, 0.555295, 0.920201", \
-            "0.0144559, 0.079701, 0.126785, 0.205068, 0.336374, 0.555293, 0.920187", \
-            "0.0146106, 0.0797544, 0.126803, 0.205051, 0.336353, 0.555303, 0.920199", \
-            "0.014862, 0.079808, 0.126808, 0.205072, 0.336363, 0.555302, 0.920188" \
+            "0.0157639, 0.0802122, 0.127078, 0.205204, 0.336409, 0.555308, 0.920202", \
+            "0.0157638, 0.0802057, 0.12708, 0.205203, 0.336414, 0.555305, 0.920204", \
+            "0.0157616, 0.0802062, 0.127083, 0.205203, 0.3364, 0.555308, 0.920204", \
+            "0.0157754, 0.0802084, 0.127077, 0.205204, 0.336408, 0.555295, 0.920202", \
+            "0.015802, 0.0802248, 0.127067, 0.205198, 0.336409, 0.555299, 0.920194", \
+            "0.0158689, 0.0802312, 0.127091, 0.205208, 0.336415, 0.555304, 0.920201", \
+            "0.0160025, 0.080268, 0.127099, 0.205213, 0.336416, 0.555307, 0.920202" \
           );
         }
       }

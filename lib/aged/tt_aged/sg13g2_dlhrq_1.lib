@@ -7,6 +7,8 @@
   cells that idle at either level carry, per transistor, the larger of the two levels' shifts
   ngspice: ngspice-45
   forecastlib: 0.1.0
+  delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
+  internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
   subset: cells sg13g2_dlhrq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
@@ -245,35 +247,33 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
         timing_sense : positive_unate;
         timing_type : clear;
         cell_fall (sg13g2_dlhrq_1_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.718575, 0.79635, 0.9519, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0634655, 0.0734576, 0.0819546, 0.0970401, 0.125075, 0.162406, 0.221019, 0.317977, 0.479637, 0.749179", \
             "0.0963131, 0.106199, 0.114657, 0.129766, 0.157888, 0.195231, 0.253874, 0.350887, 0.512589, 0.782153", \
             "0.123578, 0.13426, 0.143121, 0.158546, 0.18674, 0.223965, 0.282544, 0.379574, 0.541311, 0.810893", \
             "0.16152, 0.174115, 0.184032, 0.200679, 0.229976, 0.267292, 0.325667, 0.4226, 0.584289, 0.853838", \
+            "0.188845, 0.203244, 0.214191, 0.23205, 0.262366, 0.299687, 0.358002, 0.454957, 0.616553, 0.886064", \
             "0.210479, 0.226521, 0.238434, 0.257496, 0.288856, 0.326141, 0.384249, 0.481172, 0.642812, 0.912276", \
-            "0.219857, 0.236667, 0.249031, 0.268679, 0.300561, 0.337817, 0.395825, 0.492687, 0.654385, 0.923818", \
-            "0.228514, 0.246051, 0.258843, 0.27907, 0.311459, 0.348684, 0.406596, 0.503397, 0.665133, 0.934553", \
             "0.244294, 0.262954, 0.276556, 0.297889, 0.331272, 0.36842, 0.426154, 0.522837, 0.684502, 0.954026", \
             "0.270762, 0.291314, 0.306332, 0.329696, 0.364893, 0.401851, 0.459266, 0.555754, 0.717274, 0.986882", \
             "0.341503, 0.367056, 0.386086, 0.415552, 0.455522, 0.491616, 0.548087, 0.643959, 0.805103, 1.07478" \
           );
         }
         fall_transition (sg13g2_dlhrq_1_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.718575, 0.79635, 0.9519, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0158322, 0.0251033, 0.0335616, 0.0507126, 0.0849243, 0.130822, 0.206949, 0.335894, 0.554062, 0.918914", \
-            "0.0161289, 0.0253749, 0.0337565, 0.0508027, 0.0848483, 0.130672, 0.206796, 0.335817, 0.554061, 0.91892", \
-            "0.0190512, 0.0280125, 0.0358573, 0.052081, 0.0851768, 0.130596, 0.206614, 0.335747, 0.55405, 0.918892", \
-            "0.0245567, 0.0338905, 0.0414008, 0.0569218, 0.0882118, 0.132048, 0.206903, 0.335696, 0.554049, 0.918892", \
-            "0.0333421, 0.0441344, 0.0515734, 0.0661932, 0.0940253, 0.134945, 0.207826, 0.336186, 0.554385, 0.919014", \
-            "0.0351853, 0.0463828, 0.0539022, 0.0684072, 0.0954257, 0.135595, 0.207925, 0.33628, 0.554476, 0.919095", \
-            "0.0395484, 0.0485291, 0.0561364, 0.0705482, 0.0967785, 0.136245, 0.208027, 0.336344, 0.554555, 0.919189", \
-            "0.0431033, 0.0525705, 0.0603824, 0.0746869, 0.0993717, 0.137462, 0.208208, 0.33636, 0.554681, 0.919325", \
-            "0.0493974, 0.0597187, 0.0680464, 0.0822105, 0.104113, 0.13965, 0.208497, 0.33637, 0.554866, 0.919523", \
-            "0.0686657, 0.0814293, 0.0915306, 0.104649, 0.11792, 0.145621, 0.20916, 0.336426, 0.554883, 0.925813" \
+            "0.0164363, 0.0251036, 0.0335617, 0.0507126, 0.0849243, 0.130822, 0.206949, 0.336835, 0.555735, 0.920647", \
+            "0.016778, 0.025376, 0.0337565, 0.0508056, 0.0848513, 0.130672, 0.206796, 0.336844, 0.555754, 0.920639", \
+            "0.0199837, 0.0280129, 0.035858, 0.052081, 0.0851768, 0.130596, 0.206614, 0.336892, 0.555783, 0.920635", \
+            "0.026006, 0.0338909, 0.0414013, 0.0569222, 0.0882122, 0.132048, 0.206903, 0.337321, 0.555888, 0.920685", \
+            "0.0311551, 0.0392725, 0.0466568, 0.0616397, 0.0911642, 0.133612, 0.207912, 0.338188, 0.556428, 0.920785", \
+            "0.0356019, 0.0441347, 0.051574, 0.0661939, 0.0940311, 0.134945, 0.208802, 0.338952, 0.557078, 0.921189", \
+            "0.0431033, 0.0525707, 0.0603829, 0.0746871, 0.0993717, 0.137462, 0.210492, 0.340087, 0.558147, 0.922169", \
+            "0.0493974, 0.0597187, 0.068047, 0.0822115, 0.104113, 0.13965, 0.212537, 0.341077, 0.559039, 0.922965", \
+            "0.0686657, 0.0814293, 0.0915309, 0.104649, 0.118918, 0.154978, 0.222989, 0.347409, 0.562795, 0.925813" \
           );
         }
       }

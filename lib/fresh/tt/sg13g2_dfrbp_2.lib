@@ -5,6 +5,8 @@
   ageing: fresh
   ngspice: ngspice-45
   forecastlib: 0.1.0
+  delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
+  internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
   subset: cells sg13g2_dfrbp_2 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dfrbp_2_tt) {
@@ -140,52 +142,52 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.21028, 0.25091, 0.272882, 0.308664, 0.368257, 0.467394, 0.632526", \
-            "0.243696, 0.284306, 0.306283, 0.342065, 0.401646, 0.50079, 0.665921", \
-            "0.270456, 0.311064, 0.333025, 0.368808, 0.428403, 0.527532, 0.692662", \
-            "0.310413, 0.351043, 0.373007, 0.408768, 0.468342, 0.567478, 0.732626", \
-            "0.367251, 0.407909, 0.42987, 0.465637, 0.525202, 0.624309, 0.789462", \
-            "0.447242, 0.487954, 0.509911, 0.545663, 0.605253, 0.704378, 0.869499", \
-            "0.558865, 0.599866, 0.621805, 0.65755, 0.717129, 0.816264, 0.981402" \
+            "0.220302, 0.259159, 0.281102, 0.316919, 0.376585, 0.475798, 0.640993", \
+            "0.253731, 0.29257, 0.314517, 0.350339, 0.40999, 0.509206, 0.674399", \
+            "0.280494, 0.319327, 0.341263, 0.377074, 0.436746, 0.535947, 0.701149", \
+            "0.320477, 0.359326, 0.381252, 0.417054, 0.476722, 0.575917, 0.741119", \
+            "0.377284, 0.416165, 0.438097, 0.473904, 0.533544, 0.632725, 0.797933", \
+            "0.457353, 0.496269, 0.518196, 0.554007, 0.613663, 0.712856, 0.878033", \
+            "0.56974, 0.60881, 0.630723, 0.666506, 0.726171, 0.825373, 0.990567" \
           );
         }
         rise_transition (sg13g2_dfrbp_2_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022643, 0.0592274, 0.0883477, 0.138659, 0.224376, 0.367908, 0.607544", \
-            "0.0226532, 0.0592379, 0.0883504, 0.138664, 0.224364, 0.367926, 0.607533", \
-            "0.0226537, 0.0592392, 0.0883539, 0.138657, 0.224378, 0.367903, 0.607543", \
-            "0.022683, 0.0592484, 0.0883507, 0.138658, 0.224368, 0.367924, 0.607527", \
-            "0.0226942, 0.0592569, 0.0883631, 0.138641, 0.224368, 0.367927, 0.607554", \
-            "0.0228029, 0.05929, 0.0883851, 0.138677, 0.22438, 0.367916, 0.607552", \
-            "0.0234396, 0.0595482, 0.0885159, 0.138699, 0.224388, 0.367912, 0.607556" \
+            "0.022643, 0.0592274, 0.0883477, 0.138659, 0.224376, 0.367916, 0.607565", \
+            "0.0226532, 0.0592379, 0.0883504, 0.138664, 0.224364, 0.367926, 0.607569", \
+            "0.0226537, 0.0592392, 0.0883539, 0.138657, 0.224378, 0.367903, 0.607566", \
+            "0.022683, 0.0592484, 0.0883507, 0.138658, 0.224368, 0.367924, 0.607588", \
+            "0.0226942, 0.0592569, 0.0883631, 0.138641, 0.224368, 0.367927, 0.607582", \
+            "0.0228029, 0.05929, 0.0883851, 0.138677, 0.22438, 0.367916, 0.607555", \
+            "0.0234396, 0.0595482, 0.0885159, 0.138699, 0.224388, 0.367912, 0.607595" \
           );
         }
         cell_fall (sg13g2_dfrbp_2_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.181077, 0.216086, 0.234437, 0.263428, 0.311119, 0.390157, 0.52169", \
-            "0.214582, 0.249567, 0.267924, 0.296914, 0.344602, 0.42364, 0.555178", \
-            "0.241096, 0.276074, 0.294418, 0.323412, 0.3711, 0.45014, 0.581676", \
-            "0.279682, 0.314669, 0.33301, 0.361993, 0.409667, 0.488703, 0.62024", \
-            "0.332871, 0.367866, 0.38621, 0.415189, 0.462858, 0.541872, 0.673414", \
-            "0.402777, 0.437775, 0.456121, 0.48511, 0.53279, 0.611809, 0.743315", \
-            "0.492564, 0.527533, 0.545876, 0.57486, 0.622542, 0.701576, 0.833098" \
+            "0.187195, 0.221445, 0.239718, 0.26869, 0.316395, 0.395467, 0.527035", \
+            "0.220696, 0.254926, 0.273199, 0.302165, 0.349877, 0.428945, 0.560513", \
+            "0.247212, 0.281432, 0.299695, 0.328666, 0.376377, 0.455446, 0.587012", \
+            "0.2858, 0.320029, 0.338292, 0.367251, 0.41495, 0.494016, 0.625584", \
+            "0.338999, 0.373235, 0.391504, 0.420465, 0.468144, 0.547199, 0.678772", \
+            "0.408921, 0.443162, 0.461431, 0.490397, 0.538091, 0.61715, 0.748684", \
+            "0.498696, 0.532917, 0.551179, 0.580146, 0.627849, 0.706918, 0.838465" \
           );
         }
         fall_transition (sg13g2_dfrbp_2_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0178739, 0.0480023, 0.0696193, 0.1066, 0.169838, 0.276263, 0.454181", \
-            "0.017871, 0.0480006, 0.0696501, 0.106587, 0.169838, 0.276263, 0.454211", \
-            "0.0178699, 0.0480004, 0.0696523, 0.106591, 0.16983, 0.276253, 0.454212", \
-            "0.0178727, 0.0479933, 0.069618, 0.106568, 0.169809, 0.276256, 0.454229", \
-            "0.0178828, 0.0480065, 0.0696175, 0.106602, 0.169801, 0.276282, 0.454175", \
-            "0.0178803, 0.0479907, 0.0696552, 0.106593, 0.169833, 0.276253, 0.454203", \
-            "0.0178316, 0.0479843, 0.0696383, 0.10659, 0.169808, 0.276273, 0.454184" \
+            "0.0178739, 0.0480023, 0.0696193, 0.1066, 0.169838, 0.276263, 0.454237", \
+            "0.017871, 0.0480006, 0.0696501, 0.106587, 0.169838, 0.276263, 0.454224", \
+            "0.0178699, 0.0480004, 0.0696523, 0.106591, 0.16983, 0.276253, 0.454218", \
+            "0.0178727, 0.0479933, 0.069618, 0.106568, 0.169809, 0.276263, 0.454229", \
+            "0.0178828, 0.0480065, 0.0696175, 0.106602, 0.169801, 0.276282, 0.454237", \
+            "0.0178803, 0.0479907, 0.0696552, 0.106593, 0.169833, 0.276253, 0.45423", \
+            "0.0178316, 0.0479843, 0.0696383, 0.10659, 0.169808, 0.276273, 0.454246" \
           );
         }
       }
@@ -194,35 +196,29 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
         timing_sense : positive_unate;
         timing_type : clear;
         cell_fall (sg13g2_dfrbp_2_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.309975, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.272348, 0.309427, 0.328033, 0.357188, 0.404946, 0.483968, 0.61545", \
-            "0.305569, 0.342609, 0.361206, 0.390359, 0.438113, 0.51714, 0.648626", \
-            "0.334349, 0.371402, 0.389994, 0.419118, 0.466875, 0.545905, 0.677391", \
-            "0.357497, 0.394559, 0.413158, 0.442289, 0.49002, 0.569035, 0.700531", \
-            "0.367673, 0.404755, 0.423354, 0.452491, 0.500217, 0.579234, 0.71071", \
-            "0.37249, 0.409587, 0.428187, 0.457322, 0.505054, 0.584069, 0.715548", \
-            "0.379202, 0.414256, 0.432856, 0.461993, 0.509721, 0.58872, 0.720221", \
-            "0.470806, 0.50556, 0.523877, 0.552845, 0.600517, 0.679544, 0.811076", \
-            "0.596937, 0.631712, 0.650033, 0.679016, 0.726686, 0.805737, 0.937258", \
-            "0.76513, 0.799944, 0.818274, 0.847258, 0.894942, 0.973993, 1.10553" \
+            "0.284013, 0.319762, 0.338206, 0.367287, 0.415058, 0.494146, 0.625678", \
+            "0.317234, 0.352946, 0.371381, 0.400465, 0.448233, 0.527321, 0.658853", \
+            "0.346014, 0.38174, 0.400167, 0.429226, 0.476989, 0.556085, 0.687618", \
+            "0.388814, 0.424596, 0.44303, 0.472098, 0.519842, 0.598905, 0.730449", \
+            "0.476942, 0.510983, 0.529221, 0.558164, 0.605865, 0.684929, 0.816474", \
+            "0.603203, 0.637257, 0.655504, 0.684457, 0.732155, 0.811232, 0.942773", \
+            "0.771631, 0.805696, 0.823941, 0.852902, 0.900608, 0.979692, 1.11125" \
           );
         }
         fall_transition (sg13g2_dfrbp_2_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.29055, 0.309975, 0.3294, 0.6408, 1.263, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0215091, 0.0503509, 0.0713903, 0.107722, 0.170493, 0.276595, 0.454327", \
-            "0.0215128, 0.0503707, 0.0713805, 0.107723, 0.170473, 0.276596, 0.454301", \
-            "0.0215127, 0.0503705, 0.0713876, 0.107743, 0.170473, 0.276582, 0.454315", \
-            "0.0215109, 0.0503578, 0.0713595, 0.107723, 0.17049, 0.276596, 0.454328", \
-            "0.0215114, 0.0503566, 0.071386, 0.10776, 0.170469, 0.276596, 0.454289", \
-            "0.0215147, 0.0503724, 0.0713941, 0.107718, 0.170496, 0.276568, 0.454328", \
-            "0.0174846, 0.0503738, 0.0713941, 0.107715, 0.170461, 0.276598, 0.454329", \
-            "0.0175312, 0.0477484, 0.0694451, 0.106498, 0.169761, 0.27627, 0.454171", \
-            "0.017644, 0.0477871, 0.0694809, 0.106513, 0.169775, 0.27623, 0.454168", \
-            "0.0178147, 0.0478842, 0.0695464, 0.106539, 0.169783, 0.27623, 0.454228" \
+            "0.0215112, 0.0503544, 0.0713903, 0.107722, 0.170493, 0.276595, 0.454328", \
+            "0.0215128, 0.0503707, 0.0713905, 0.10776, 0.170489, 0.276596, 0.454328", \
+            "0.0215127, 0.0503713, 0.0713895, 0.107743, 0.170474, 0.276599, 0.454328", \
+            "0.0215162, 0.0503738, 0.0713941, 0.107743, 0.170461, 0.276598, 0.454329", \
+            "0.0215261, 0.0503798, 0.0713964, 0.107751, 0.170504, 0.276599, 0.454328", \
+            "0.0215727, 0.0503865, 0.0714065, 0.107739, 0.170502, 0.276596, 0.454299", \
+            "0.0216341, 0.0504321, 0.0714268, 0.10774, 0.170516, 0.276604, 0.454328" \
           );
         }
       }
@@ -338,52 +334,52 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.124189, 0.154133, 0.175564, 0.201378, 0.239697, 0.300561, 0.400145, 0.565532", \
-            "0.157705, 0.187623, 0.209046, 0.234855, 0.273169, 0.33403, 0.433605, 0.598997", \
-            "0.184218, 0.214137, 0.235551, 0.261346, 0.299652, 0.360511, 0.460085, 0.625478", \
-            "0.222788, 0.25273, 0.274146, 0.299931, 0.338217, 0.399063, 0.49864, 0.664044", \
-            "0.275953, 0.305909, 0.327337, 0.353136, 0.391438, 0.452278, 0.551823, 0.717229", \
-            "0.345952, 0.375821, 0.397237, 0.423038, 0.461357, 0.522211, 0.621773, 0.787151", \
-            "0.435989, 0.46567, 0.486978, 0.512705, 0.550996, 0.611844, 0.711411, 0.876798" \
+            "0.124197, 0.154152, 0.175564, 0.201633, 0.239997, 0.300613, 0.400145, 0.565532", \
+            "0.157713, 0.187642, 0.209046, 0.235111, 0.273469, 0.334074, 0.433605, 0.598997", \
+            "0.184225, 0.214157, 0.235551, 0.261602, 0.299951, 0.360562, 0.460085, 0.625478", \
+            "0.222796, 0.252748, 0.274146, 0.300186, 0.338517, 0.399105, 0.49864, 0.664044", \
+            "0.275961, 0.305928, 0.327337, 0.353392, 0.391737, 0.452322, 0.551823, 0.717229", \
+            "0.34596, 0.37584, 0.397237, 0.423294, 0.461654, 0.522244, 0.621773, 0.787151", \
+            "0.435997, 0.46569, 0.486978, 0.51296, 0.551293, 0.611891, 0.711411, 0.876798" \
           );
         }
         rise_transition (sg13g2_dfrbp_2_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0233288, 0.0480589, 0.0698004, 0.0986315, 0.146616, 0.229205, 0.370842, 0.609735", \
-            "0.0233131, 0.0480436, 0.0697852, 0.0986208, 0.146609, 0.229215, 0.370843, 0.609737", \
-            "0.0233063, 0.0480336, 0.0697828, 0.0986192, 0.146612, 0.229205, 0.370843, 0.609716", \
-            "0.0233222, 0.048052, 0.0697901, 0.0986258, 0.14657, 0.229214, 0.370844, 0.609735", \
-            "0.023312, 0.0480953, 0.0698338, 0.0986761, 0.146654, 0.229241, 0.370821, 0.609738", \
-            "0.023212, 0.0480573, 0.0698357, 0.098696, 0.146686, 0.22927, 0.370856, 0.609737", \
-            "0.0232055, 0.0478783, 0.0696266, 0.0985319, 0.14659, 0.229229, 0.370835, 0.60973" \
+            "0.0233333, 0.0480606, 0.0701347, 0.0989494, 0.146694, 0.229521, 0.370842, 0.609735", \
+            "0.0233173, 0.0480436, 0.0701249, 0.0989654, 0.146683, 0.22949, 0.370843, 0.609737", \
+            "0.0233104, 0.0480374, 0.0701174, 0.0989442, 0.146685, 0.229518, 0.370843, 0.609725", \
+            "0.0233262, 0.0480531, 0.0701317, 0.0989485, 0.146676, 0.229495, 0.370844, 0.609735", \
+            "0.0233161, 0.0480953, 0.0701752, 0.0990121, 0.146711, 0.229529, 0.370821, 0.609738", \
+            "0.0232164, 0.0480573, 0.0701765, 0.0990417, 0.146764, 0.229564, 0.370856, 0.609737", \
+            "0.0232099, 0.0478812, 0.0699654, 0.0988707, 0.146645, 0.229505, 0.370835, 0.60973" \
           );
         }
         cell_fall (sg13g2_dfrbp_2_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.143365, 0.16399, 0.179125, 0.203285, 0.230468, 0.266985, 0.319814, 0.401336, 0.533726", \
-            "0.176763, 0.197387, 0.212515, 0.236673, 0.26387, 0.300396, 0.353226, 0.434759, 0.567143", \
-            "0.203554, 0.224161, 0.239277, 0.263418, 0.290603, 0.327141, 0.379984, 0.461513, 0.593905", \
-            "0.243491, 0.264103, 0.27921, 0.303358, 0.330558, 0.367095, 0.419942, 0.501487, 0.633905", \
-            "0.300428, 0.320991, 0.336062, 0.360173, 0.387381, 0.423954, 0.476835, 0.558386, 0.69081", \
-            "0.380085, 0.400794, 0.415922, 0.440074, 0.467323, 0.503944, 0.556876, 0.638477, 0.770892", \
-            "0.488912, 0.510924, 0.526695, 0.551452, 0.579056, 0.615899, 0.668972, 0.750667, 0.883136" \
+            "0.143367, 0.163996, 0.179134, 0.203339, 0.2309, 0.26741, 0.319966, 0.401383, 0.53375", \
+            "0.176765, 0.197392, 0.212524, 0.236727, 0.264303, 0.300821, 0.353378, 0.434804, 0.567164", \
+            "0.203555, 0.224166, 0.239286, 0.263471, 0.291035, 0.327566, 0.380136, 0.461557, 0.593928", \
+            "0.243493, 0.264108, 0.279219, 0.303412, 0.33099, 0.36752, 0.420098, 0.50153, 0.633918", \
+            "0.30043, 0.320997, 0.336071, 0.360226, 0.387813, 0.424379, 0.476986, 0.558428, 0.690829", \
+            "0.380087, 0.4008, 0.415932, 0.440127, 0.46776, 0.504369, 0.557027, 0.638519, 0.770915", \
+            "0.488914, 0.510931, 0.526703, 0.551517, 0.579525, 0.616345, 0.669141, 0.750718, 0.883161" \
           );
         }
         fall_transition (sg13g2_dfrbp_2_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0313776, 0.0452741, 0.0565769, 0.0757447, 0.097896, 0.131625, 0.188357, 0.288224, 0.46174", \
-            "0.0314225, 0.0453229, 0.0566132, 0.0757876, 0.0979212, 0.13165, 0.188362, 0.288191, 0.461749", \
-            "0.0314151, 0.0453316, 0.0566231, 0.0758093, 0.0979442, 0.131659, 0.188369, 0.288196, 0.461743", \
-            "0.0315071, 0.045452, 0.0567769, 0.075937, 0.0980445, 0.131726, 0.188367, 0.2882, 0.46178", \
-            "0.0316487, 0.0455899, 0.0568978, 0.0760665, 0.0981586, 0.131812, 0.188407, 0.288273, 0.461773", \
-            "0.0329387, 0.0466083, 0.0577364, 0.0766832, 0.0985967, 0.13209, 0.188611, 0.288315, 0.46178", \
-            "0.0380123, 0.0510817, 0.0616059, 0.0796368, 0.100731, 0.133507, 0.189402, 0.288768, 0.462013" \
+            "0.0313793, 0.0452828, 0.0566198, 0.0762803, 0.0983866, 0.131802, 0.188856, 0.288252, 0.461744", \
+            "0.0314238, 0.0453347, 0.0566753, 0.0763196, 0.0984116, 0.131815, 0.188862, 0.288255, 0.461749", \
+            "0.0314164, 0.0453439, 0.0566931, 0.0763429, 0.0984231, 0.131819, 0.188868, 0.288243, 0.46176", \
+            "0.0315084, 0.0454623, 0.0568172, 0.0764745, 0.0985379, 0.131887, 0.188868, 0.288252, 0.46178", \
+            "0.03165, 0.0456018, 0.0569575, 0.0765982, 0.0986466, 0.131972, 0.18894, 0.288347, 0.461793", \
+            "0.0329403, 0.0466191, 0.0577999, 0.0772248, 0.0990828, 0.132264, 0.189119, 0.288389, 0.46181", \
+            "0.0380141, 0.0510934, 0.0616684, 0.0802036, 0.101226, 0.133668, 0.189929, 0.288809, 0.462013" \
           );
         }
       }
@@ -392,49 +388,29 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
         timing_sense : negative_unate;
         timing_type : preset;
         cell_rise (sg13g2_dfrbp_2_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.193425, 0.21285, 0.232275, 0.2517, 0.271125, 0.29055, 0.309975, 0.3294, 0.368325, 0.40725, 0.4851, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0273, 0.02925, 0.0312, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.202289, 0.214746, 0.224684, 0.233235, 0.240898, 0.254518, 0.266661, 0.27451, 0.278285, 0.281963, 0.295945, 0.337489, 0.400606, 0.501154, 0.666897", \
-            "0.235512, 0.247963, 0.257892, 0.266437, 0.274098, 0.287705, 0.299841, 0.307687, 0.311456, 0.315136, 0.329114, 0.370662, 0.433778, 0.534325, 0.700069", \
-            "0.264292, 0.276744, 0.286676, 0.295222, 0.302885, 0.316495, 0.328632, 0.336479, 0.340246, 0.343925, 0.357895, 0.399418, 0.462531, 0.563089, 0.728829", \
-            "0.27093, 0.282959, 0.29289, 0.301437, 0.309101, 0.322711, 0.334848, 0.342693, 0.346463, 0.350142, 0.364112, 0.405633, 0.468742, 0.569305, 0.735053", \
-            "0.278976, 0.288866, 0.298795, 0.307343, 0.315006, 0.328617, 0.340755, 0.3486, 0.352369, 0.356048, 0.370021, 0.411539, 0.474643, 0.575193, 0.740951", \
-            "0.286854, 0.296197, 0.304432, 0.312978, 0.320642, 0.334252, 0.34639, 0.354237, 0.358004, 0.361684, 0.375655, 0.417177, 0.480277, 0.580816, 0.746585", \
-            "0.294558, 0.303899, 0.311339, 0.318376, 0.326039, 0.339651, 0.351788, 0.359634, 0.363403, 0.367082, 0.381054, 0.422577, 0.485671, 0.58622, 0.751981", \
-            "0.302081, 0.311425, 0.318865, 0.325353, 0.331269, 0.344837, 0.356976, 0.364822, 0.36859, 0.372269, 0.38624, 0.427764, 0.490859, 0.591403, 0.757155", \
-            "0.309423, 0.318764, 0.326205, 0.332694, 0.338609, 0.349842, 0.36198, 0.369825, 0.373594, 0.377272, 0.391244, 0.432769, 0.495853, 0.596412, 0.76216", \
-            "0.316571, 0.325914, 0.333359, 0.339843, 0.345759, 0.356534, 0.366808, 0.374654, 0.378422, 0.382101, 0.396071, 0.437595, 0.50069, 0.601227, 0.766987", \
-            "0.32353, 0.332877, 0.340316, 0.346805, 0.352721, 0.363495, 0.373402, 0.379962, 0.383157, 0.386769, 0.40074, 0.442264, 0.505357, 0.605894, 0.771654", \
-            "0.336906, 0.346259, 0.353704, 0.360194, 0.36611, 0.376887, 0.386794, 0.393354, 0.396549, 0.399695, 0.411871, 0.451192, 0.514287, 0.614824, 0.780576", \
-            "0.349572, 0.358939, 0.36639, 0.372883, 0.378803, 0.389584, 0.399494, 0.406053, 0.409248, 0.412391, 0.424569, 0.462437, 0.523194, 0.623248, 0.788988", \
-            "0.373173, 0.382554, 0.390015, 0.396512, 0.402432, 0.413218, 0.423128, 0.429692, 0.432884, 0.436032, 0.448208, 0.486077, 0.546838, 0.646429, 0.811839", \
-            "0.414901, 0.424322, 0.431808, 0.438323, 0.444257, 0.455053, 0.464971, 0.471532, 0.474727, 0.477871, 0.490043, 0.5279, 0.588657, 0.688253, 0.853671", \
-            "0.540463, 0.550065, 0.557657, 0.564243, 0.570225, 0.581089, 0.59104, 0.597618, 0.600818, 0.603968, 0.616156, 0.654024, 0.714778, 0.814365, 0.979752", \
-            "0.707674, 0.717582, 0.725368, 0.732083, 0.738153, 0.749127, 0.759144, 0.765748, 0.768961, 0.772122, 0.784333, 0.822213, 0.882946, 0.982541, 1.14797" \
+            "0.202295, 0.224697, 0.240914, 0.266695, 0.296453, 0.338026, 0.400754, 0.501186, 0.666905", \
+            "0.235519, 0.257905, 0.274115, 0.299875, 0.329623, 0.371199, 0.433921, 0.534357, 0.700092", \
+            "0.264298, 0.28669, 0.302903, 0.328666, 0.358404, 0.399955, 0.462679, 0.563124, 0.728861", \
+            "0.323537, 0.340329, 0.352738, 0.373402, 0.401249, 0.442802, 0.5055, 0.60592, 0.771673", \
+            "0.414908, 0.431821, 0.444274, 0.464971, 0.490281, 0.528195, 0.588696, 0.688253, 0.853671", \
+            "0.54047, 0.557671, 0.570244, 0.59104, 0.616397, 0.654319, 0.714817, 0.814365, 0.979752", \
+            "0.70768, 0.725382, 0.738171, 0.759144, 0.784577, 0.822511, 0.882993, 0.982541, 1.14797" \
           );
         }
         rise_transition (sg13g2_dfrbp_2_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.193425, 0.21285, 0.232275, 0.2517, 0.271125, 0.29055, 0.309975, 0.3294, 0.368325, 0.40725, 0.4851, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0273, 0.02925, 0.0312, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0354164, 0.0436744, 0.0507376, 0.0571316, 0.0631222, 0.0743521, 0.0848261, 0.0919135, 0.0954441, 0.0989642, 0.112954, 0.159006, 0.238864, 0.377633, 0.614707", \
-            "0.0354128, 0.0436686, 0.0507316, 0.0571212, 0.0631165, 0.0743684, 0.0848281, 0.0919187, 0.0954439, 0.0989674, 0.112955, 0.159037, 0.238867, 0.377625, 0.614687", \
-            "0.0354198, 0.0436758, 0.0507256, 0.0571273, 0.0631314, 0.0743677, 0.0848272, 0.0919216, 0.0954452, 0.0989701, 0.11296, 0.159017, 0.238866, 0.377608, 0.614668", \
-            "0.0234741, 0.0436703, 0.0507272, 0.0571271, 0.063124, 0.0743705, 0.0848344, 0.0919215, 0.0954503, 0.0989689, 0.11296, 0.159041, 0.238867, 0.377635, 0.614705", \
-            "0.0234726, 0.0436721, 0.0507308, 0.0571269, 0.0631298, 0.0743678, 0.0848281, 0.0919231, 0.0954526, 0.0989741, 0.112961, 0.159032, 0.238867, 0.377632, 0.614689", \
-            "0.0234853, 0.0300107, 0.0507315, 0.0571277, 0.0631268, 0.0743732, 0.0848325, 0.0919246, 0.0954532, 0.0989714, 0.112964, 0.159024, 0.238867, 0.377608, 0.614692", \
-            "0.0234825, 0.0300246, 0.0358982, 0.0571247, 0.0631266, 0.0743733, 0.0848346, 0.091924, 0.0954511, 0.0989684, 0.112963, 0.159017, 0.238874, 0.377632, 0.614697", \
-            "0.0235055, 0.0300296, 0.0359114, 0.0414856, 0.0469416, 0.074384, 0.0848378, 0.0919297, 0.0954636, 0.0989808, 0.112965, 0.159046, 0.23887, 0.377633, 0.61467", \
-            "0.0235112, 0.0300439, 0.0359128, 0.0414975, 0.0469498, 0.0743859, 0.0848501, 0.091936, 0.0954661, 0.0989835, 0.112974, 0.15903, 0.238878, 0.377636, 0.614707", \
-            "0.0235318, 0.030061, 0.0359344, 0.0415163, 0.0469648, 0.0576285, 0.0848514, 0.0919432, 0.0954706, 0.098987, 0.112979, 0.159021, 0.238873, 0.377601, 0.614705", \
-            "0.0235546, 0.0300788, 0.0359526, 0.0415284, 0.0469839, 0.057633, 0.0679941, 0.0751545, 0.0787336, 0.098998, 0.112981, 0.159034, 0.238878, 0.377635, 0.614705", \
-            "0.0236209, 0.0301436, 0.0359887, 0.0415804, 0.0470254, 0.0576743, 0.0680279, 0.0751786, 0.0787585, 0.0823477, 0.0967982, 0.159041, 0.238878, 0.377633, 0.614706", \
-            "0.023689, 0.0302077, 0.0360738, 0.0416398, 0.0470822, 0.0577262, 0.0680619, 0.0752096, 0.0787891, 0.0823772, 0.0968198, 0.145242, 0.228565, 0.37763, 0.614665", \
-            "0.0238184, 0.0303136, 0.0361413, 0.041734, 0.047166, 0.0577946, 0.0681272, 0.0752688, 0.0788441, 0.0824327, 0.0968696, 0.145269, 0.228568, 0.370665, 0.609699", \
-            "0.0240975, 0.0305971, 0.0364117, 0.0419576, 0.0473695, 0.0579681, 0.0682684, 0.0753863, 0.0789536, 0.0825348, 0.0969357, 0.145254, 0.228581, 0.370631, 0.609696", \
-            "0.0252119, 0.0316393, 0.0373857, 0.0428566, 0.0481869, 0.0586655, 0.068858, 0.0759196, 0.0794638, 0.0830156, 0.0973357, 0.145466, 0.228639, 0.370603, 0.609579", \
-            "0.0270245, 0.0333373, 0.0389658, 0.0443044, 0.0495232, 0.0597864, 0.0698263, 0.0767872, 0.0802849, 0.0837967, 0.097971, 0.145844, 0.228768, 0.370655, 0.609605" \
+            "0.0354287, 0.0507376, 0.0632188, 0.0855134, 0.113556, 0.159173, 0.239305, 0.377633, 0.614707", \
+            "0.0354232, 0.0507494, 0.0632116, 0.0855197, 0.113553, 0.159169, 0.239292, 0.377629, 0.614687", \
+            "0.0354323, 0.0507498, 0.0632127, 0.0855214, 0.113561, 0.159176, 0.239297, 0.377634, 0.614705", \
+            "0.0354769, 0.0507827, 0.0632485, 0.0855429, 0.113581, 0.159192, 0.239297, 0.377635, 0.614705", \
+            "0.0356068, 0.0508995, 0.0633448, 0.0856249, 0.11362, 0.159184, 0.239303, 0.377602, 0.614704", \
+            "0.0359331, 0.0511943, 0.0636229, 0.0858336, 0.113801, 0.159311, 0.23932, 0.377551, 0.614572", \
+            "0.036699, 0.0518268, 0.0641281, 0.0862146, 0.114065, 0.159468, 0.239422, 0.377617, 0.614597" \
           );
         }
       }
@@ -545,15 +521,15 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (sg13g2_dfrbp_2_pulse) {
-          index_1 ("0.0186, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.139154, 0.303404, 0.393847, 0.464491, 0.633699" \
+            "0.17062, 0.317437, 0.474711, 0.643711" \
           );
         }
         fall_constraint (sg13g2_dfrbp_2_pulse) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.135111, 0.139209, 0.163236, 0.204505, 0.260111, 0.355861, 0.443361" \
+            "0.13869, 0.141311, 0.164013, 0.204839, 0.26019, 0.35594, 0.443506" \
           );
         }
       }
@@ -632,33 +608,32 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (sg13g2_dfrbp_2_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.121642, 0.0976574, 0.0844978, 0.0685952, 0.0478916, 0.0250182, 0.0068335, -0.0056572, -0.0165891, -0.0351665", \
-            "0.169244, 0.145155, 0.131891, 0.115336, 0.0936837, 0.0702618, 0.0522067, 0.0394405, 0.0282796, 0.00927934", \
-            "0.213343, 0.189445, 0.175348, 0.157295, 0.133804, 0.109177, 0.0903508, 0.0773215, 0.0659378, 0.0466261", \
-            "0.25112, 0.226693, 0.211672, 0.192145, 0.167019, 0.141024, 0.12158, 0.107905, 0.0964543, 0.0770175", \
-            "0.283597, 0.258595, 0.242696, 0.221785, 0.19515, 0.167876, 0.1474, 0.133688, 0.121881, 0.10215", \
-            "0.361498, 0.335067, 0.317394, 0.293756, 0.26312, 0.232648, 0.210147, 0.195167, 0.182738, 0.161759", \
-            "0.422288, 0.394942, 0.376188, 0.350398, 0.316977, 0.283868, 0.259956, 0.243988, 0.230565, 0.208706", \
-            "0.568183, 0.538413, 0.5172, 0.487242, 0.448089, 0.409257, 0.381589, 0.36333, 0.348268, 0.324251" \
+            "0.12525, 0.100037, 0.086565, 0.0699287, 0.04875, 0.0363985, 0.0256749, 0.00763851, -0.00521931, -0.0160278, -0.0348615", \
+            "0.172752, 0.147618, 0.134068, 0.116778, 0.0946902, 0.0820908, 0.071154, 0.0526381, 0.0398529, 0.0286763, 0.00978389", \
+            "0.216876, 0.192007, 0.177437, 0.158806, 0.135066, 0.121521, 0.110001, 0.0909654, 0.077861, 0.0664424, 0.0471245", \
+            "0.287613, 0.261687, 0.245134, 0.223813, 0.196358, 0.181528, 0.168986, 0.148358, 0.134265, 0.122579, 0.102608", \
+            "0.366381, 0.338846, 0.32081, 0.296318, 0.265096, 0.248079, 0.233922, 0.21113, 0.195926, 0.18333, 0.1625", \
+            "0.427817, 0.399442, 0.380161, 0.353215, 0.31909, 0.300727, 0.285548, 0.26109, 0.24477, 0.231251, 0.20959", \
+            "0.5766, 0.544806, 0.522886, 0.491708, 0.451078, 0.429439, 0.411434, 0.383328, 0.364829, 0.349589, 0.325328" \
           );
         }
         fall_constraint (sg13g2_dfrbp_2_constraint) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.12125, 0.0924699, 0.0699634, 0.0380049, 0.0142255, -0.0055, -0.0299346, -0.0507168, -0.0688787, -0.0851608, -0.109038, -0.130075, -0.166064", \
-            "0.173922, 0.145345, 0.123014, 0.0913081, 0.0673476, 0.0473587, 0.0225172, 0.00141616, -0.016902, -0.033413, -0.0574516, -0.0787547, -0.11498", \
-            "0.22213, 0.193844, 0.171809, 0.14005, 0.115709, 0.0954222, 0.0701564, 0.048714, 0.0300017, 0.013307, -0.0109671, -0.0324423, -0.0693328", \
-            "0.264015, 0.23603, 0.214127, 0.182522, 0.158124, 0.138181, 0.112558, 0.0909925, 0.0723256, 0.0555218, 0.0307364, 0.00907159, -0.0281737", \
-            "0.299707, 0.271959, 0.250019, 0.218789, 0.194696, 0.174457, 0.149113, 0.127526, 0.108643, 0.0917075, 0.0668575, 0.0449618, 0.00750034", \
-            "0.34621, 0.318253, 0.296451, 0.265511, 0.241608, 0.221771, 0.196458, 0.174688, 0.155976, 0.138885, 0.114112, 0.0920037, 0.054342", \
-            "0.386658, 0.358592, 0.33654, 0.30569, 0.282053, 0.262446, 0.237385, 0.215954, 0.197159, 0.180258, 0.15518, 0.133447, 0.0956569", \
-            "0.455872, 0.427024, 0.404786, 0.373809, 0.350597, 0.331372, 0.306923, 0.285813, 0.267185, 0.25043, 0.225648, 0.204001, 0.166058", \
-            "0.550942, 0.520777, 0.497303, 0.465499, 0.442628, 0.423837, 0.400021, 0.3798, 0.361653, 0.345417, 0.321124, 0.299522, 0.262372", \
-            "0.63125, 0.599659, 0.574597, 0.541382, 0.518337, 0.49975, 0.476635, 0.456721, 0.439174, 0.42325, 0.399712, 0.3786, 0.341842" \
+            "0.122, 0.0930116, 0.0706253, 0.0384308, 0.0144915, -0.005, -0.0295751, -0.0504479, -0.0686726, -0.085, -0.108929, -0.129999, -0.166022", \
+            "0.174872, 0.145862, 0.123655, 0.091778, 0.0676995, 0.0478058, 0.0229028, 0.00175481, -0.0166143, -0.0331681, -0.057222, -0.0785377, -0.114798", \
+            "0.223154, 0.194475, 0.172259, 0.140282, 0.116089, 0.0958316, 0.0704956, 0.0489932, 0.0302283, 0.0135023, -0.011037, -0.0322746, -0.0691848", \
+            "0.26502, 0.236732, 0.214642, 0.182788, 0.158461, 0.138319, 0.112852, 0.0912156, 0.0725135, 0.0554301, 0.0308714, 0.00918749, -0.0280622", \
+            "0.300817, 0.27273, 0.250581, 0.219071, 0.194812, 0.174817, 0.149357, 0.127702, 0.108776, 0.0918123, 0.0669367, 0.0450309, 0.0075733", \
+            "0.347638, 0.319149, 0.297075, 0.265798, 0.241899, 0.221816, 0.196648, 0.175047, 0.156018, 0.13912, 0.114107, 0.0922555, 0.0543533", \
+            "0.388266, 0.359324, 0.337212, 0.305981, 0.282362, 0.262717, 0.237549, 0.216019, 0.197135, 0.180191, 0.155374, 0.1334, 0.0956241", \
+            "0.457645, 0.428304, 0.405481, 0.374106, 0.350919, 0.331645, 0.307031, 0.285825, 0.267139, 0.250349, 0.225788, 0.203886, 0.165964", \
+            "0.553433, 0.52237, 0.498202, 0.465915, 0.442983, 0.424169, 0.400217, 0.379677, 0.361692, 0.345163, 0.321059, 0.299429, 0.262217", \
+            "0.634411, 0.601494, 0.575643, 0.541883, 0.518552, 0.500161, 0.476704, 0.456961, 0.439345, 0.423359, 0.39948, 0.378539, 0.341647" \
           );
         }
       }
@@ -666,39 +641,38 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (sg13g2_dfrbp_2_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0381324, -0.025596, -0.0194304, -0.0108436, -0.00357639, 0.00261756, 0.0187222, 0.0321879, 0.0512309, 0.0669781", \
-            "-0.0613672, -0.0486943, -0.0425893, -0.0335995, -0.0266249, -0.0202528, -0.00383449, 0.00968791, 0.0288602, 0.0447522", \
-            "-0.0807666, -0.0694265, -0.0640209, -0.0554623, -0.0481549, -0.0418388, -0.0254052, -0.011853, 0.00753334, 0.023508", \
-            "-0.0952453, -0.0856988, -0.0819383, -0.0741925, -0.0671694, -0.0610975, -0.0447066, -0.031065, -0.0116945, 0.0046051", \
-            "-0.107214, -0.098728, -0.0965091, -0.0897962, -0.0833288, -0.0771548, -0.0612705, -0.0476806, -0.0284515, -0.0123692", \
-            "-0.126501, -0.118707, -0.120678, -0.116108, -0.109953, -0.104219, -0.0887677, -0.0754274, -0.0565961, -0.0404994", \
-            "-0.142197, -0.1346, -0.138999, -0.137607, -0.132478, -0.126947, -0.111541, -0.0983343, -0.0794034, -0.0636167", \
-            "-0.160815, -0.15382, -0.159681, -0.164321, -0.160358, -0.155291, -0.140469, -0.127233, -0.1086, -0.0928358", \
-            "-0.175982, -0.169842, -0.176339, -0.18619, -0.183837, -0.179641, -0.16522, -0.152161, -0.133634, -0.117696", \
-            "-0.19901, -0.194224, -0.202267, -0.218948, -0.221663, -0.219158, -0.206338, -0.193861, -0.175297, -0.159872", \
-            "-0.225265, -0.223069, -0.233261, -0.255021, -0.267218, -0.268397, -0.259734, -0.248283, -0.230571, -0.215569", \
-            "-0.242699, -0.243026, -0.255505, -0.280116, -0.297919, -0.304888, -0.301073, -0.291425, -0.275033, -0.260499" \
+            "-0.0363934, -0.0241981, -0.0185891, -0.0142794, -0.0103881, -0.00368252, 0.00261191, 0.018607, 0.0320013, 0.0509621, 0.0666503", \
+            "-0.0589884, -0.047113, -0.0417623, -0.0372614, -0.0334118, -0.0264825, -0.0202986, -0.00405235, 0.00948826, 0.0283434, 0.044247", \
+            "-0.0774181, -0.0676775, -0.0630662, -0.0589268, -0.0549921, -0.0479731, -0.0418653, -0.0257823, -0.0120636, 0.00717124, 0.0232375", \
+            "-0.0910044, -0.0832137, -0.0807816, -0.0773168, -0.0737269, -0.0669951, -0.0608532, -0.0449025, -0.0312839, -0.0120148, 0.00406114", \
+            "-0.102836, -0.0955697, -0.0953287, -0.0924318, -0.089265, -0.0831408, -0.0771376, -0.0614014, -0.047907, -0.0289798, -0.0126845", \
+            "-0.121689, -0.114916, -0.118643, -0.117921, -0.115379, -0.109717, -0.104158, -0.0889063, -0.0756668, -0.0567734, -0.0408516", \
+            "-0.136895, -0.130308, -0.136138, -0.138441, -0.136983, -0.1322, -0.126859, -0.111676, -0.0985815, -0.079748, -0.0640107", \
+            "-0.16927, -0.164771, -0.172771, -0.181368, -0.184828, -0.183568, -0.179513, -0.165327, -0.15242, -0.133791, -0.118209", \
+            "-0.1912, -0.188768, -0.198555, -0.20913, -0.217183, -0.221193, -0.218931, -0.206442, -0.194143, -0.17575, -0.160425", \
+            "-0.216016, -0.216999, -0.228626, -0.241409, -0.252585, -0.266368, -0.26824, -0.25983, -0.248608, -0.231035, -0.216131", \
+            "-0.232307, -0.236051, -0.25057, -0.263874, -0.27688, -0.29647, -0.304307, -0.301164, -0.29179, -0.275562, -0.261045" \
           );
         }
         fall_constraint (sg13g2_dfrbp_2_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0196983, 0.00163365, 0.0187942, 0.0438118, 0.0629477, 0.0784971, 0.0983816, 0.114999, 0.143118, 0.163154, 0.181228, 0.212868", \
-            "-0.0464155, -0.0244684, -0.00712193, 0.0179231, 0.0369897, 0.0525668, 0.0723282, 0.0889135, 0.117438, 0.137416, 0.155412, 0.187281", \
-            "-0.071062, -0.0494618, -0.0322284, -0.0071511, 0.0118938, 0.0277236, 0.0474598, 0.064415, 0.0928939, 0.113177, 0.131314, 0.163551", \
-            "-0.0910286, -0.0706194, -0.0537979, -0.0292674, -0.0102199, 0.00527514, 0.025145, 0.0419715, 0.0703784, 0.0907563, 0.109182, 0.141448", \
-            "-0.107756, -0.0884801, -0.07241, -0.0482781, -0.0297511, -0.0144833, 0.00523968, 0.0218516, 0.0501501, 0.07048, 0.0888828, 0.121205", \
-            "-0.134, -0.117863, -0.103438, -0.080884, -0.0628802, -0.0479128, -0.028767, -0.0126438, 0.0154152, 0.0355011, 0.0535216, 0.0859765", \
-            "-0.154342, -0.141368, -0.129028, -0.10782, -0.0908245, -0.0765916, -0.0580301, -0.0421252, -0.0145916, 0.00514343, 0.023296, 0.0556584", \
-            "-0.17819, -0.17001, -0.160481, -0.141969, -0.126405, -0.113019, -0.0955476, -0.0800118, -0.0536591, -0.0341816, -0.0164095, 0.0156855", \
-            "-0.197915, -0.193129, -0.186567, -0.170878, -0.156729, -0.144361, -0.127663, -0.113112, -0.087482, -0.0683445, -0.0510038, -0.0192869", \
-            "-0.229712, -0.229974, -0.2287, -0.218459, -0.207105, -0.19668, -0.18216, -0.169075, -0.145314, -0.12712, -0.11044, -0.0795642", \
-            "-0.270074, -0.275696, -0.281952, -0.27999, -0.273281, -0.265674, -0.254535, -0.243862, -0.223417, -0.206958, -0.191172, -0.161969", \
-            "-0.301829, -0.311499, -0.323129, -0.329008, -0.326169, -0.321583, -0.31328, -0.304747, -0.287453, -0.272741, -0.258161, -0.230453" \
+            "-0.0174854, 0.00371261, 0.0206661, 0.045357, 0.0645316, 0.0800146, 0.099418, 0.116154, 0.131006, 0.144147, 0.164398, 0.182218, 0.213897", \
+            "-0.0438084, -0.0222073, -0.00539818, 0.0197435, 0.0385077, 0.0540603, 0.07341, 0.0901314, 0.104895, 0.118385, 0.13845, 0.156618, 0.188476", \
+            "-0.0679887, -0.0469026, -0.02999, -0.00534209, 0.0135908, 0.0293397, 0.048878, 0.0656822, 0.0803199, 0.0939504, 0.11428, 0.132205, 0.164434", \
+            "-0.0871786, -0.0677093, -0.0514492, -0.027047, -0.00858424, 0.00700555, 0.0265731, 0.0432068, 0.0582017, 0.0715435, 0.0919532, 0.110275, 0.142598", \
+            "-0.102975, -0.0850627, -0.0697365, -0.0460604, -0.0277262, -0.0126479, 0.00673463, 0.023189, 0.0381267, 0.0514167, 0.0717555, 0.0901655, 0.122499", \
+            "-0.127337, -0.113339, -0.0999316, -0.0781168, -0.0606527, -0.0458943, -0.0270868, -0.0109718, 0.00340747, 0.0168611, 0.0369044, 0.0551399, 0.0874011", \
+            "-0.145752, -0.135918, -0.124671, -0.104579, -0.0881806, -0.0740022, -0.0559034, -0.0402682, -0.0261162, -0.0130022, 0.00664663, 0.0247756, 0.0571871", \
+            "-0.16756, -0.162468, -0.154949, -0.138168, -0.123321, -0.110271, -0.09317, -0.078107, -0.0642303, -0.0516586, -0.0322155, -0.0147214, 0.0173332", \
+            "-0.185678, -0.184104, -0.180081, -0.166511, -0.153227, -0.141118, -0.12521, -0.111029, -0.0976808, -0.0855744, -0.0664848, -0.0491833, -0.0175284", \
+            "-0.215002, -0.218044, -0.220304, -0.213028, -0.202899, -0.193174, -0.179233, -0.166499, -0.154342, -0.143118, -0.125073, -0.108465, -0.077609", \
+            "-0.251742, -0.260406, -0.270316, -0.272955, -0.267987, -0.261339, -0.250909, -0.240696, -0.230552, -0.220811, -0.204698, -0.189037, -0.159742", \
+            "-0.280585, -0.293822, -0.308856, -0.320259, -0.319758, -0.316502, -0.30911, -0.301411, -0.293162, -0.284502, -0.270282, -0.255871, -0.228002" \
           );
         }
       }
@@ -809,13 +783,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.1305, 0.106528, 0.0934153, 0.0775909, 0.057, 0.0342777, 0.0161452, 0.00366919, -0.00726104, -0.0258548", \
-            "0.175236, 0.151183, 0.138108, 0.121872, 0.100762, 0.0776839, 0.0595074, 0.0468395, 0.0357591, 0.0172162", \
-            "0.216097, 0.192267, 0.178632, 0.161366, 0.139447, 0.11584, 0.0973316, 0.0846984, 0.0735733, 0.0545499", \
-            "0.284324, 0.259674, 0.244732, 0.225397, 0.201014, 0.175782, 0.156764, 0.143676, 0.132615, 0.113264", \
-            "0.364241, 0.338696, 0.322362, 0.300831, 0.273591, 0.246123, 0.225556, 0.211608, 0.199926, 0.179963", \
-            "0.431222, 0.405204, 0.387817, 0.364571, 0.335119, 0.305825, 0.284119, 0.269437, 0.25701, 0.236619", \
-            "0.611693, 0.583979, 0.56492, 0.538693, 0.504693, 0.471077, 0.446693, 0.430371, 0.416626, 0.394193" \
+            "0.134166, 0.109039, 0.0954174, 0.0789977, 0.0581661, 0.0349945, 0.0166475, 0.00406674, -0.00693205, -0.0256025", \
+            "0.178621, 0.153705, 0.140187, 0.123397, 0.101683, 0.0783033, 0.0600403, 0.047476, 0.0362757, 0.0175492", \
+            "0.219841, 0.194733, 0.180634, 0.162881, 0.140474, 0.116564, 0.0981105, 0.0852608, 0.0740241, 0.0549451", \
+            "0.288243, 0.262537, 0.246968, 0.227304, 0.202243, 0.176684, 0.157493, 0.144338, 0.132934, 0.113743", \
+            "0.368772, 0.342173, 0.325045, 0.302894, 0.275108, 0.247095, 0.226589, 0.212446, 0.200403, 0.180722", \
+            "0.436015, 0.408772, 0.39084, 0.366951, 0.336774, 0.307174, 0.285243, 0.27041, 0.257852, 0.237243", \
+            "0.618127, 0.588846, 0.569055, 0.541449, 0.506515, 0.472341, 0.447765, 0.431639, 0.417636, 0.395265" \
           );
         }
       }
@@ -824,15 +798,15 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
         timing_type : removal_rising;
         rise_constraint (sg13g2_dfrbp_2_constraint) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.102753, -0.0845847, -0.0743881, -0.0611914, -0.0433376, -0.0328654, -0.0239968, -0.00831636, 0.0127037, 0.0296836", \
-            "-0.147492, -0.129104, -0.118885, -0.105207, -0.0869318, -0.0764246, -0.067275, -0.0516387, -0.0304626, -0.0131626", \
-            "-0.188051, -0.169053, -0.158257, -0.143726, -0.124875, -0.114211, -0.104927, -0.0892755, -0.0680627, -0.0504959", \
-            "-0.251527, -0.231747, -0.219683, -0.204139, -0.184027, -0.172775, -0.163248, -0.147566, -0.12632, -0.108816", \
-            "-0.324675, -0.304148, -0.291204, -0.274317, -0.25248, -0.240732, -0.230742, -0.214116, -0.192456, -0.174715", \
-            "-0.384692, -0.363946, -0.350525, -0.332859, -0.310233, -0.297922, -0.287545, -0.270528, -0.248334, -0.230345", \
-            "-0.542793, -0.522286, -0.508611, -0.490445, -0.467043, -0.454195, -0.44343, -0.425871, -0.402863, -0.384756" \
+            "-0.102673, -0.0846605, -0.0744971, -0.0613193, -0.0434653, -0.0238943, -0.00841147, 0.0124809, 0.0298385", \
+            "-0.147304, -0.128973, -0.11883, -0.105269, -0.0869129, -0.0671091, -0.0516046, -0.0304415, -0.0131681", \
+            "-0.187971, -0.169108, -0.158179, -0.143882, -0.124965, -0.105008, -0.0893495, -0.0680165, -0.050542", \
+            "-0.251633, -0.231803, -0.219853, -0.204023, -0.183883, -0.163294, -0.1474, -0.126273, -0.1089", \
+            "-0.324616, -0.304044, -0.291105, -0.274237, -0.252645, -0.230637, -0.214248, -0.192482, -0.174843", \
+            "-0.384629, -0.363903, -0.350479, -0.332805, -0.310163, -0.28766, -0.270425, -0.24834, -0.230474", \
+            "-0.542951, -0.522339, -0.508701, -0.490628, -0.466951, -0.443296, -0.425766, -0.403091, -0.384828" \
           );
         }
       }
@@ -842,7 +816,7 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
         fall_constraint (sg13g2_dfrbp_2_pulse) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.115324, 0.227865, 0.320736, 0.444429, 0.569142, 0.660108, 0.876555" \
+            "0.115324, 0.228384, 0.322088, 0.445674, 0.570094, 0.660735, 0.876555" \
           );
         }
       }

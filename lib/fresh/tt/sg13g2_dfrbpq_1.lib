@@ -5,6 +5,8 @@
   ageing: fresh
   ngspice: ngspice-45
   forecastlib: 0.1.0
+  delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
+  internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
   subset: cells sg13g2_dfrbpq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dfrbpq_1_tt) {
@@ -210,13 +212,13 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0137447, 0.0776595, 0.123591, 0.200022, 0.328165, 0.541868, 0.898023", \
-            "0.0137452, 0.0776505, 0.123592, 0.200004, 0.328182, 0.541868, 0.898022", \
-            "0.013745, 0.0776541, 0.123591, 0.200022, 0.32817, 0.541868, 0.898022", \
-            "0.0137583, 0.0776587, 0.123587, 0.200024, 0.328185, 0.541861, 0.898023", \
-            "0.0138444, 0.0776562, 0.123616, 0.200015, 0.328185, 0.541862, 0.89801", \
-            "0.0140019, 0.0777056, 0.123637, 0.200009, 0.328182, 0.541848, 0.898005", \
-            "0.0142495, 0.0777615, 0.123643, 0.200037, 0.328182, 0.541869, 0.898025" \
+            "0.0151288, 0.0781618, 0.123923, 0.200156, 0.328218, 0.541868, 0.898029", \
+            "0.0151333, 0.0781616, 0.123923, 0.200156, 0.328219, 0.541868, 0.898029", \
+            "0.0151285, 0.0781765, 0.123923, 0.200157, 0.328219, 0.541868, 0.898029", \
+            "0.0151464, 0.078188, 0.123929, 0.200157, 0.328223, 0.541869, 0.898027", \
+            "0.0151757, 0.0781795, 0.123924, 0.200167, 0.328225, 0.541863, 0.898026", \
+            "0.0152533, 0.0782124, 0.123921, 0.200159, 0.328227, 0.541868, 0.898029", \
+            "0.0153983, 0.0782417, 0.123939, 0.200179, 0.328228, 0.541872, 0.898025" \
           );
         }
       }

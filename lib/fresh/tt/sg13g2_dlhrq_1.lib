@@ -5,6 +5,8 @@
   ageing: fresh
   ngspice: ngspice-45
   forecastlib: 0.1.0
+  delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
+  internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
   subset: cells sg13g2_dlhrq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dlhrq_1_tt) {
@@ -243,16 +245,15 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         timing_sense : positive_unate;
         timing_type : clear;
         cell_fall (sg13g2_dlhrq_1_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.718575, 0.79635, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0628038, 0.0726259, 0.0809644, 0.0957276, 0.123088, 0.159412, 0.216574, 0.311117, 0.468745, 0.731565", \
             "0.0956611, 0.105384, 0.113684, 0.128471, 0.155912, 0.192244, 0.249438, 0.34403, 0.501698, 0.764542", \
             "0.122876, 0.133427, 0.142144, 0.157266, 0.184783, 0.220997, 0.278118, 0.372737, 0.530435, 0.793293", \
             "0.160896, 0.173386, 0.183187, 0.199553, 0.228163, 0.264438, 0.321367, 0.415876, 0.57352, 0.836359", \
+            "0.188508, 0.202815, 0.213654, 0.231253, 0.260859, 0.297107, 0.353951, 0.448494, 0.606054, 0.868848", \
             "0.210597, 0.226543, 0.238341, 0.257153, 0.287761, 0.323936, 0.380583, 0.475078, 0.632691, 0.895439", \
-            "0.220241, 0.236953, 0.249199, 0.2686, 0.299698, 0.335833, 0.392377, 0.486814, 0.644487, 0.907198", \
-            "0.229276, 0.246624, 0.259294, 0.279271, 0.310841, 0.346929, 0.403388, 0.497767, 0.65546, 0.918166", \
             "0.245728, 0.264163, 0.277628, 0.298699, 0.331179, 0.367166, 0.42345, 0.517716, 0.675335, 0.938146", \
             "0.273705, 0.293959, 0.308799, 0.331867, 0.36595, 0.401708, 0.457688, 0.551764, 0.709252, 0.972126", \
             "0.317469, 0.340449, 0.357469, 0.383822, 0.420243, 0.455527, 0.511012, 0.604774, 0.762061, 1.02479", \
@@ -260,20 +261,19 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           );
         }
         fall_transition (sg13g2_dlhrq_1_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.718575, 0.79635, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156611, 0.0247109, 0.0329579, 0.0496432, 0.0828634, 0.127622, 0.201894, 0.327832, 0.540753, 0.896863", \
-            "0.0159708, 0.0250142, 0.0331782, 0.0497411, 0.0827937, 0.127485, 0.201771, 0.327783, 0.540759, 0.896861", \
-            "0.0189684, 0.0277225, 0.0353378, 0.0510951, 0.0831632, 0.127391, 0.201592, 0.327692, 0.540753, 0.896852", \
-            "0.0244896, 0.0336959, 0.0409919, 0.0559972, 0.0862058, 0.128842, 0.201853, 0.327659, 0.540751, 0.896874", \
-            "0.0331978, 0.0439361, 0.0512148, 0.0652643, 0.0918566, 0.131589, 0.202658, 0.328117, 0.541083, 0.896957", \
-            "0.0350212, 0.0461658, 0.0535243, 0.0674336, 0.0931997, 0.132196, 0.20276, 0.328179, 0.541143, 0.897058", \
-            "0.0393659, 0.0482981, 0.0557581, 0.0695488, 0.094502, 0.132786, 0.202826, 0.328239, 0.541237, 0.897147", \
-            "0.042879, 0.0522621, 0.0599606, 0.0735626, 0.0969903, 0.133878, 0.202994, 0.328252, 0.541355, 0.897278", \
-            "0.0490795, 0.0593112, 0.0675068, 0.0807784, 0.101429, 0.135804, 0.203208, 0.328236, 0.541506, 0.897467", \
-            "0.059398, 0.0709632, 0.0800886, 0.0925529, 0.10854, 0.13875, 0.203532, 0.328267, 0.541504, 0.897717", \
-            "0.0680672, 0.0806317, 0.0904793, 0.101827, 0.113985, 0.140798, 0.203725, 0.339829, 0.54979, 0.903885" \
+            "0.0162566, 0.024711, 0.0329581, 0.0496432, 0.0828634, 0.127622, 0.201909, 0.328796, 0.54244, 0.898598", \
+            "0.016631, 0.0250148, 0.0331793, 0.0497411, 0.0827981, 0.127485, 0.201783, 0.328811, 0.542465, 0.8986", \
+            "0.0199082, 0.0277231, 0.0353378, 0.0510961, 0.0831636, 0.127404, 0.201592, 0.328855, 0.542471, 0.898616", \
+            "0.0259703, 0.0336962, 0.0409923, 0.0559977, 0.0862058, 0.128842, 0.201861, 0.329286, 0.542569, 0.898666", \
+            "0.0310853, 0.0391038, 0.0462916, 0.0607325, 0.08909, 0.130314, 0.203043, 0.330152, 0.543149, 0.898764", \
+            "0.0354849, 0.0439364, 0.0512152, 0.0652644, 0.0918612, 0.131589, 0.20392, 0.330927, 0.543781, 0.899186", \
+            "0.042879, 0.0522622, 0.059961, 0.0735626, 0.0969903, 0.133879, 0.205714, 0.332011, 0.544855, 0.900132", \
+            "0.0490795, 0.0593112, 0.0675073, 0.0807784, 0.101429, 0.136699, 0.207829, 0.333079, 0.545711, 0.900916", \
+            "0.059398, 0.0709632, 0.0800888, 0.0925529, 0.10854, 0.144543, 0.212903, 0.335999, 0.547322, 0.902422", \
+            "0.0680672, 0.0806317, 0.0904793, 0.101827, 0.117756, 0.152714, 0.218757, 0.339829, 0.54979, 0.903885" \
           );
         }
       }

@@ -5,6 +5,8 @@
   ageing: fresh
   ngspice: ngspice-45
   forecastlib: 0.1.0
+  delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
+  internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
   subset: cells sg13g2_dllrq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dllrq_1_tt) {
@@ -243,16 +245,15 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
         timing_sense : positive_unate;
         timing_type : clear;
         cell_fall (sg13g2_dllrq_1_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.718575, 0.79635, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0628031, 0.0726288, 0.0809635, 0.0957206, 0.123082, 0.159412, 0.216576, 0.311118, 0.468747, 0.731568", \
             "0.09566, 0.105387, 0.113682, 0.128465, 0.155907, 0.192245, 0.249441, 0.344033, 0.501705, 0.764545", \
             "0.122875, 0.133429, 0.142144, 0.157263, 0.18478, 0.220997, 0.27812, 0.372739, 0.530436, 0.793295", \
             "0.160896, 0.173389, 0.183188, 0.199551, 0.22816, 0.264439, 0.321367, 0.415879, 0.573521, 0.836361", \
+            "0.188508, 0.202817, 0.213655, 0.231252, 0.260857, 0.297106, 0.353955, 0.448498, 0.606056, 0.868851", \
             "0.210596, 0.226544, 0.238342, 0.257153, 0.28776, 0.323939, 0.380584, 0.47508, 0.632697, 0.895442", \
-            "0.220241, 0.236955, 0.2492, 0.268599, 0.299697, 0.335832, 0.392388, 0.486818, 0.64449, 0.907203", \
-            "0.229277, 0.246625, 0.259296, 0.279271, 0.31084, 0.346931, 0.403391, 0.497767, 0.655457, 0.918165", \
             "0.245729, 0.264165, 0.277629, 0.298699, 0.331179, 0.367169, 0.423455, 0.517718, 0.67534, 0.938149", \
             "0.273705, 0.29396, 0.3088, 0.331867, 0.365951, 0.401713, 0.457694, 0.55177, 0.709258, 0.972131", \
             "0.317468, 0.340451, 0.357471, 0.383822, 0.420247, 0.455534, 0.511021, 0.604782, 0.762069, 1.0248", \
@@ -260,20 +261,19 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
           );
         }
         fall_transition (sg13g2_dllrq_1_delay) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.718575, 0.79635, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156599, 0.0247031, 0.0329346, 0.0496337, 0.0828652, 0.127618, 0.201909, 0.327837, 0.540755, 0.896874", \
-            "0.0159719, 0.0250059, 0.0331582, 0.049725, 0.0827819, 0.127498, 0.20177, 0.327786, 0.540751, 0.896872", \
-            "0.0189677, 0.0277127, 0.0353351, 0.051084, 0.0831647, 0.127415, 0.201598, 0.327698, 0.540758, 0.896852", \
-            "0.0244891, 0.0336831, 0.0409855, 0.0559975, 0.0862032, 0.128826, 0.201867, 0.327662, 0.540751, 0.896878", \
-            "0.0331976, 0.0439312, 0.0512098, 0.0652605, 0.0918699, 0.131591, 0.202657, 0.328111, 0.541085, 0.896959", \
-            "0.0350212, 0.0461613, 0.0535212, 0.0674259, 0.0932006, 0.132197, 0.202749, 0.328191, 0.541147, 0.89707", \
-            "0.0393594, 0.0482965, 0.0557545, 0.0695418, 0.0945081, 0.132769, 0.202852, 0.328252, 0.541238, 0.897145", \
-            "0.0428727, 0.0522591, 0.0599577, 0.0735522, 0.0969925, 0.133886, 0.202998, 0.32826, 0.541362, 0.897277", \
-            "0.0490743, 0.0593098, 0.0675048, 0.0807779, 0.10143, 0.135815, 0.20322, 0.328237, 0.541504, 0.897479", \
-            "0.0593955, 0.0709638, 0.0800882, 0.0925552, 0.108547, 0.13876, 0.203537, 0.328261, 0.541503, 0.897717", \
-            "0.0680672, 0.0806333, 0.0904797, 0.101831, 0.113992, 0.140809, 0.203729, 0.33983, 0.54979, 0.903885" \
+            "0.0162603, 0.0247033, 0.0329346, 0.0496337, 0.0828652, 0.127618, 0.201921, 0.328801, 0.542444, 0.898597", \
+            "0.0166268, 0.0250066, 0.0331644, 0.0497342, 0.0827896, 0.127498, 0.20177, 0.328783, 0.542466, 0.898601", \
+            "0.0199046, 0.0277133, 0.0353351, 0.0510844, 0.0831647, 0.127415, 0.201602, 0.328852, 0.542472, 0.898624", \
+            "0.0259654, 0.0336834, 0.040986, 0.0559979, 0.0862074, 0.128834, 0.201867, 0.329279, 0.542576, 0.898671", \
+            "0.0310795, 0.0390968, 0.04628, 0.0607178, 0.0890903, 0.130327, 0.203046, 0.330152, 0.543147, 0.898763", \
+            "0.0354785, 0.0439314, 0.0512104, 0.0652607, 0.0918734, 0.131595, 0.203919, 0.330928, 0.543781, 0.899192", \
+            "0.0428728, 0.0522592, 0.0599581, 0.0735522, 0.0969925, 0.133886, 0.205713, 0.332012, 0.544848, 0.900129", \
+            "0.0490743, 0.0593098, 0.0675052, 0.0807779, 0.10143, 0.136699, 0.207829, 0.33308, 0.545712, 0.900919", \
+            "0.0593955, 0.0709638, 0.0800883, 0.0925552, 0.108547, 0.144543, 0.212902, 0.335999, 0.54732, 0.902423", \
+            "0.0680672, 0.0806333, 0.0904797, 0.101831, 0.117755, 0.152714, 0.218757, 0.33983, 0.54979, 0.903885" \
           );
         }
       }

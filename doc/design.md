@@ -2,7 +2,7 @@
 
 forecastlib writes Liberty models of sequential standard cells of the IHP SG13G2 kit. We simulate each cell from the kit's transistor netlist and PSP models in ngspice, and every number in a library we write comes from those runs. The kit's shipped Liberty for the corner supplies the header (units, thresholds, slew derate, operating conditions) and the index values our grids start from. Its tables are used for comparison only.
 
-The current build characterises two cells at the typical corner (tt, 1.20 V, 25 C), fresh and aged by a ten-year mission profile: sg13g2_dfrbpq_1, a rising-edge flip-flop with an active-low reset, and sg13g2_dlhrq_1, a latch that is transparent while GATE is high, also with an active-low reset. The ageing engine works out shifts for all six cells of the first release, whose skeletons are written. Characterising the other four, the ss and ff corners (`plan:corner:ss`, `plan:corner:ff`), ECSM waveforms and the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
+The current build characterises four cells at the typical corner (tt, 1.20 V, 25 C), fresh and aged by a ten-year mission profile: sg13g2_dfrbpq_1 and sg13g2_dfrbp_2, rising-edge flip-flops with an active-low reset (the second with both Q and Q_N), and sg13g2_dlhrq_1 and sg13g2_dllrq_1, latches that are transparent while GATE is high and while GATE_N is low, also with an active-low reset. The ageing engine works out shifts for all six cells of the first release, whose skeletons are written. The scan flip-flop and the clock gate (`plan:cell:sg13g2_sdfbbp_1`, `plan:cell:sg13g2_slgcp_1`), the ss and ff corners (`plan:corner:ss`, `plan:corner:ff`) and most of the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
 
 ## The flow
 
@@ -39,10 +39,10 @@ The Makefile wraps these commands for the default cells and corner.
 | `make build`, `make test` | CMake build with ccache, then ctest |
 | `make char` | characterises with ECSM into build/lib/fresh/tt/, writes the NLDM views into lib/fresh/tt/ and the ECSM sample into lib/ecsm/tt/ |
 | `make age` | `age` on tests/cases/idle_then_burst.prof and tests/cases/ens_nbti.csv into build/aged/dvth.json, and the fixed-source netlists of all six cells into build/aged/tt_aged |
-| `make char-aged` | `make age`, then characterises both cells aged into build/lib/aged/tt_aged/ and writes their NLDM views into lib/aged/tt_aged/ |
-| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, writes the sample's NLDM views into build/lib/nldm/, runs `offgrid` fresh and aged (`make offgrid-aged`, against the fixed-source netlists), `powercheck` on both cells (dfrbpq_1 from lib/) and `playback` on every output arc of the sample, fresh and aged, then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
+| `make char-aged` | `make age`, then characterises the four cells aged into build/lib/aged/tt_aged/ and writes their NLDM views into lib/aged/tt_aged/ |
+| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, writes the sample's NLDM views into build/lib/nldm/, runs `offgrid` on the four cells fresh and aged (`make offgrid-aged`, against the fixed-source netlists), `windows` on the same libraries, `powercheck` on the four cells (the three other than the sample from lib/) and `playback` on every output arc of the sample, fresh and aged, then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
 | `make fault-build`, `make fault-test FILTER=...`, `make fault-powercheck` | a fresh build tree in build-fault, and the unit tests FILTER selects in it, or the sample rewritten from the result cache and its power check (signoff's fault runs) |
-| `make bench` | `forecastlib bench` on both cells |
+| `make bench` | `forecastlib bench` on the four cells |
 
 CI (.ci/run) runs `make deps test` and then `make check`, and prints signoff/pending and the wall time when it exits, pass or fail.
 
@@ -83,9 +83,9 @@ A state is an input vector with a stored value that the function allows. dfrbpq_
 
 ### Arcs
 
-Side inputs take every consistent state that leaves the arc's edge possible, and the slowest is written, which is what an arc without `when` must bound. Arcs, inverted outputs and active-low pins follow from the skeleton's function strings, not from the cell's name, and Liberty names a clear or preset arc by the output's edge, so the reset's arc to an inverted output is a preset arc.
+Side inputs take every consistent state that leaves the arc's edge possible, and the slowest delay and the largest transition over them are written, which is what an arc without `when` must bound. In a cell with more than one output, the loads of the other outputs are side conditions too (below). Arcs, inverted outputs and active-low pins follow from the skeleton's function strings, not from the cell's name, and Liberty names a clear or preset arc by the output's edge, so the reset's arc to an inverted output is a preset arc.
 
-A constraint or pulse-width trial judges every output of the cell, each under the same rule from its own level in the starting state and against its own delay with a distant data edge, and fails when any of them fails. Its margin is the smallest of theirs, and the table records the arc's own output (Q). One output would not bound the other. In dfrbp_2, Q_N is one inverter off the slave's storage node and Q is two, so a runt that Q's extra stage filters can still reach Q_N, and the same lateness is a larger share of Q_N's shorter delay (TrialOutputs suite). Both outputs carry the constraint load in every trial.
+A constraint or pulse-width trial judges every output of the cell, each under the same rule from its own level in the starting state and against its own delay with a distant data edge, and fails when any of them fails. Its margin is the smallest of theirs, and the table records the arc's own output (Q). One output would not bound the other. In dfrbp_2, Q_N is one inverter off the slave's storage node and Q is two, so a runt that Q's extra stage filters can still reach Q_N, and the same lateness is a larger share of Q_N's shorter delay (TrialOutputs suite). The arc's own output carries the constraint load (10 fF) in every trial, and the other outputs carry the loads that Trial rules gives.
 
 | Cell | Arc | timing_type (sense) | Side states, notes |
 |---|---|---|---|
@@ -101,7 +101,7 @@ A constraint or pulse-width trial judges every output of the cell, each under th
 | | D against GATE | setup_falling, hold_falling | closing edge |
 | | RESET_B against GATE | recovery_falling, removal_falling | closing edge |
 | | min_pulse_width | GATE high, RESET_B low | RESET_B in the two closed states (GATE low) |
-| dfrbp_2 | CLK to Q, CLK to Q_N | rising_edge (non_unate) | one per output edge, the other output at its own fixed load |
+| dfrbp_2 | CLK to Q, CLK to Q_N | rising_edge (non_unate) | one per output edge, the other output at 1, 10 and 300 fF |
 | | RESET_B to Q | clear (positive_unate) | all four CLK and D states with Q = 1 |
 | | RESET_B to Q_N | preset (negative_unate) | the same four states, Q_N rises |
 | | D against CLK, RESET_B against CLK, min_pulse_width | as dfrbpq_1 | trials judge Q and Q_N |
@@ -115,6 +115,49 @@ A constraint or pulse-width trial judges every output of the cell, each under th
 
 The latch rows for RESET_B answer case 3 of the second plan review (the latch's clear-to-output arcs and clear pulse). The scan flip-flop's `when`-split arcs and select-pin constraints (`plan:cell:sg13g2_sdfbbp_1`) and the clock gate (`plan:cell:sg13g2_slgcp_1`) are not built.
 
+### The other outputs' load
+
+In sg13g2_dfrbp_2 each output's delay depends on the load of the other one. A batch ngspice run on the kit netlist at an 18.6 ps clock slew gave these CLK to Q figures with 1 fF on Q (probe of 2026-12-21):
+
+| Q_N load | Q rise delay | Q rise slew | Q fall delay | Q fall slew |
+|---|---|---|---|---|
+| 1 aF (open) | 221.3 ps | 20.19 ps | 188.0 ps | 16.84 ps |
+| 1 fF | 220.4 ps | 20.57 ps | 187.2 ps | 17.04 ps |
+| 5 fF | 215.8 ps | 22.58 ps | 184.1 ps | 17.93 ps |
+| 10 fF | 210.4 ps | 22.65 ps | 181.1 ps | 17.88 ps |
+| 20 fF | 205.8 ps | 21.24 ps | 178.7 ps | 17.22 ps |
+| 100 fF | 201.2 ps | 19.63 ps | 176.3 ps | 16.46 ps |
+| 300 fF | 200.3 ps | 19.32 ps | 175.8 ps | 16.32 ps |
+
+The delay falls steadily as Q_N's load grows, while the slew peaks between 5 and 20 fF. The same run with 15 fF and 100 fF on Q, and again at a 232 ps clock slew, gave the same pattern, and over the eleven Q_N loads run (1 aF, standing for an open output, to 300 fF) no slew exceeded the one at 10 fF by more than 0.14 ps. A table without a condition on the other output must hold for any load on it, from the smallest index load (1 fF) to its max_capacitance (300 fF). So every delay and slew run of a cell with more than one output is made with the other outputs at 1, 10 and 300 fF, three more side conditions of each side state, and the table takes the slowest delay and the largest transition over all of them. The library's header comment states this rule. Energy runs keep the other outputs at 10 fF, because energy is no bound and the power check compares it at that load.
+
+In the characterisation of 2026-12-21 (build/reports/char-tt.json, `bounds` of each delay table), the other output's load moved sg13g2_dfrbp_2's tables as follows. The counts are grid points, out of all points of the refined table.
+
+| Arc | Slowest delay with the other output at 1, 10, 300 fF | Largest transition at 1, 10, 300 fF | Delay moved by the other load, largest in ps | In percent | Transition moved, largest |
+|---|---|---|---|---|---|
+| CLK to Q rise | 85, 0, 0 of 85 | 0, 72, 13 | 22.3 ps | 9.1 % | 3.35 ps |
+| CLK to Q fall | 85, 0, 0 of 85 | 1, 74, 10 | 11.7 ps | 6.1 % | 1.56 ps |
+| RESET_B to Q fall (clear) | 85, 0, 0 of 85 | 0, 84, 1 | 22.0 ps | 7.5 % | 2.94 ps |
+| CLK to Q_N rise | 38, 24, 48 of 110 | 41, 24, 45 | 0.58 ps | 0.29 % | 0.63 ps |
+| CLK to Q_N fall | 51, 6, 72 of 129 | 73, 9, 47 | 1.08 ps | 0.44 % | 1.17 ps |
+| RESET_B to Q_N rise (preset) | 54, 18, 57 of 129 | 50, 32, 47 | 1.04 ps | 0.35 % | 1.16 ps |
+
+The largest movement in ps lies at the slowest points, and the largest in percent at the fastest (18.6 ps and 1 fF for Q). The aged library gives the same picture within 0.7 ps.
+
+Q's tables now take its delay with Q_N at 1 fF everywhere, and its transition mostly with Q_N at 10 fF. Q_N hardly depends on Q's load, and which load is slowest there changes from point to point by less than a picosecond. Against the library committed before (Q_N at 10 fF), Q's rise delay went up by up to 10.9 ps and its fall delay by up to 6.1 ps. The constraint and pulse-width trials take the other outputs' loads that Trial rules gives.
+
+The transition is bounded apart from the delay, over the same side conditions. Where two side states' delays cross and their slews differ, the slew of the slowest state under-reports the edge the next stage sees. In dfrbp_2's RESET_B to Q_N arc the state with CLK high is slower by a picosecond or two at some points while the state with CLK low has the slower edge (at a 252 ps input slew and 6.6 fF, 311.1 ps and 35.8 ps against 309.5 ps and 50.7 ps, in the batch ngspice run of the review that found this on 2026-12-21), so the table that followed the slowest delay had a rise_transition that fell as the input slew grew, at 14 of its entries by more than 1 % and by up to 33.7 %, and RESET_B to Q's fall_transition had 4 such entries. The rebuilt libraries have none in any table. The largest changes of a transition table against the libraries committed before, at the new index points with the old table interpolated:
+
+| Table | Fresh | Aged |
+|---|---|---|
+| dfrbp_2 RESET_B to Q_N rise_transition | +17.5 ps (+25.8 %) at 329.4 ps, 23.4 fF | new library |
+| dfrbp_2 RESET_B to Q fall_transition | +4.0 ps (+23.1 %) at 329.4 ps, 1 fF | new library |
+| dlhrq_1 and dllrq_1 RESET_B to Q fall_transition | +15.0 ps (+7.4 %) at 2.507 ns, 64.8 fF | +13.8 ps (+6.6 %), dlhrq_1 (dllrq_1 is new) |
+| dfrbpq_1 RESET_B to Q fall_transition | +1.39 ps (+10.1 %) at 329.4 ps, 1 fF | +1.40 ps (+9.7 %) |
+
+Every other transition table moved by less than 0.6 ps. The run report's `bounds` entry of each delay table gives the same figures against the slowest delay's own transition in that run (`transition_above_slowest_delays`).
+
+
 ### Scheduling
 
 All cells named on the command line are characterised together, in batches that the pool runs in parallel. The first batch settles the stored states. Each later batch holds the runs that every unfinished grid asks for next, and the first of them also carries the leakage, capacitance and input-power tasks. A delay task sweeps one side state over all requested points, and the slowest state is taken once all states are in. Constraint points are split into chunks of four per table and side state, so that all workers stay busy in the late rounds, and inside a chunk the points run in order, so that each search can start near the previous value. A search's first bracket depends only on what its series knew when the batch was queued and on the points before it in its chunk, so the written tables do not depend on the number of workers; the [[rebuilt]] check in CI holds a library built on two workers to one built on six. The batches end when no grid asks for more.
@@ -127,8 +170,8 @@ Thresholds and derate come from the kit's header for the corner. At tt the delay
 
 | Figure | Definition |
 |---|---|
-| cell_rise, cell_fall | input 50 % to output 50 %, of the slowest side state at each grid point |
-| rise_transition, fall_transition | output 20 % to 80 % time times the derate, from the same side state as the delay |
+| cell_rise, cell_fall | input 50 % to output 50 %, the slowest over the side conditions (each side state and, in a cell with more than one output, each load of the other outputs) at each grid point |
+| rise_transition, fall_transition | output 20 % to 80 % time times the derate, the largest over the side conditions at each grid point, which need not be those of the delay |
 | setup, hold, recovery, removal | least data-to-clock separation (50 % to 50 %) at which the trial passes |
 | min_pulse_width | least 50 % pulse width at which the trial passes, widest over the side states |
 | capacitance | charge drawn through the pin's source over the swing, divided by VDD, at the first index slew, for a rising and a falling ramp in each state where the pin toggles with no output change (the mean is written, with rise/fall_capacitance_range) |
@@ -137,7 +180,7 @@ Thresholds and derate come from the kit's header for the corner. At tt the delay
 | internal_power of an output | supply energy over the event window, less leakage over the window, less C·V² of the load for a rising output, on the kit's 7 by 7 index; where an arc from that related pin has several side states, one group per side state under `when` |
 | internal_power of an input | the same for each state where the pin toggles with no output change, under `when`, 1-D over the kit's slews |
 | max_capacitance | the largest load index (300 fF) |
-| ECSM | not built (`plan:ecsm`) |
+| ECSM | output crossing times at 15 fractions of the swing (see ECSM waveforms) |
 
 Energy is not a bound, so it never follows the delay's choice of side state. Each side state's energy comes from its own delay runs, and where an output's arcs from one related pin have more than one side state, internal_power is written once per state under `when`, naming the other inputs (RESET_B to Q of dfrbpq_1 has four groups, `!CLK&!D` to `CLK&D`, and RESET_B to Q of dlhrq_1 three, the release into the open latch sharing the group of `D&GATE`). Taking each point's energy from whichever state was slowest made RESET_B to Q's fall_power of dfrbpq_1 jump by up to 11.4 % between neighbouring points whose own neighbours agreed within 1 %, because the four states' delays differ by a fraction of a picosecond while their energies differ by about 10 %. EnergySteps.CommittedLibrariesHaveNoStepsPastThreePercent holds every energy table of the committed libraries to 3 % at such points.
 
@@ -149,7 +192,7 @@ For input power, the pin rises and falls back 1.2 ns after its rising ramp ends.
 
 ### Trial rules
 
-Constraint and pulse trials drive the watched output into a fixed 10 fF. In a flip-flop's constraint trial the clock rises with the table's related slew and falls back with a fixed 20 ps ramp that starts 0.5 ns after the rising ramp ends, so a slow related slew does not stretch every run. The constrained pin makes one edge, placed by the separation. A pulse trial applies one pulse to the pin, its width measured between the 50 % points.
+Constraint and pulse trials drive the arc's own output into a fixed 10 fF. The other outputs of a cell with more than one take the loads below. In a flip-flop's constraint trial the clock rises with the table's related slew and falls back with a fixed 20 ps ramp that starts 0.5 ns after the rising ramp ends, so a slow related slew does not stretch every run. The constrained pin makes one edge, placed by the separation. A pulse trial applies one pulse to the pin, its width measured between the 50 % points.
 
 Each trial watches the output up to the end of the following clock phase:
 
@@ -157,7 +200,7 @@ Each trial watches the output up to the end of the following clock phase:
 |---|---|
 | flip-flop constraint | 0.4 ns after the later of the clock's return ramp and the data ramp |
 | latch constraint | 0.5 ns after the later of the two ramps |
-| pulse width | 0.5 ns after the pulse's second ramp |
+| pulse width | 0.5 ns after the pulse's second ramp, plus 10 ps for each femtofarad that the other outputs carry above 10 fF |
 
 The two rules are in src/characterize/trial.hpp.
 
@@ -169,6 +212,10 @@ A flip-flop's hold is also tried from the opposite stored value: the clock must 
 Because the edge rule holds the output at its new rail to the end of the next phase, a clipped clock pulse, or a pulse that switches the output and lets it revert, is refused. This was case 2 of the second plan review.
 
 The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
+
+The other outputs' load moves the constraints too, so the trials bound it as the delay tables do. We searched the off-grid points of sg13g2_dfrbp_2's committed constraint and pulse tables with Q_N at 1, 10, 100, 180 and 300 fF (`forecastlib offgrid` on a copy patched for the probe, runs of 2026-12-21). Setup, hold and recovery came out largest with Q_N at 1 fF, above the 10 fF values by up to 4.25, 9.50 and 3.25 ps (setup and recovery at a 2,022 ps constrained slew and a 202.8 ps clock slew, hold of a falling D there), and smaller again from 100 fF on. At 4 of the 24 points the 10 fF value lay above the 1 fF one, by 0.25 to 0.5 ps, which is one or two search tolerances. Removal did not move by more than 0.25 ps. Constraint trials therefore take the other outputs at the smallest index load (1 fF).
+
+Pulses differ. The high clock pulse grows with Q_N's load, to 220.2 ps at 300 fF against 200.4 ps at 1 fF and 196.9 ps at 10 fF (at a 202.8 ps slew), so pulse trials run with the other outputs at each of 1, 10 and 300 fF and the widest is written. With the window of the constraint trials, a 300 fF output did not reach its rail before the window ended, which failed one setup reference run and made the low RESET_B pulse 626 ps wide. A window extended by 3 ns moved no value at 1 fF and gave 273.4 ps for that pulse. The pulse window therefore grows by 10 ps per femtofarad above the constraint load, 2.9 ns at 300 fF. With that window the 300 fF values of setup, hold, recovery and removal lay at or below the 1 fF ones at every point.
 
 ### Search
 
@@ -210,7 +257,7 @@ As an example, take the setup of D rising on dfrbpq_1 at a 100 ps data slew and 
 
 Tables are refined on grids of their own. A delay table shares its grid with the slew table of the same arc and output edge, and each constraint and pulse-width table has a grid to itself. Grids start from the kit's index: 7 slews from 18.6 ps to 2.507 ns by 7 loads from 1 fF to 300 fF for delays, the 4 by 4 constraint index, and its 4 slews for pulse widths.
 
-Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid simply gains the midpoint of each interval it misses. For constraints the two 0.25 ps search tolerances come off the bound before it is halved. At most three insertions are made, the centres made by the last one are checked once more, and misses that remain are listed in the run report (build/reports/char-CORNER.json). A delay point's value is that of the slowest side state at that point, with its slew from the same state.
+Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid simply gains the midpoint of each interval it misses. For constraints the two 0.25 ps search tolerances come off the bound before it is halved. At most three insertions are made, the centres made by the last one are checked once more, and misses that remain are listed in the run report (build/reports/char-CORNER.json). A delay point's value is the slowest delay over the side conditions at that point, and its slew the largest slew over them.
 
 The run report also gives, per table, the final index sizes, the insertions made and the points simulated, and for the whole run the number of runs, cache hits, retries, workers and seconds.
 
@@ -218,7 +265,7 @@ Each written table carries its own index_1 and index_2, under one template per k
 
 ### ECSM waveforms
 
-Every delay run also records the output's voltage waveform as the times at which it passes 15 fixed fractions of its swing (0.02, 0.05, 0.1, 0.15, 0.2, 0.3 to 0.8 in steps of 0.1, 0.85, 0.9, 0.95 and 0.98), measured from the input's 50 % crossing. Each crossing is searched from the one before, so the times increase even where the output wobbles, and a run that ends before 98 % is run again longer, as for the slew. The waveform of the side state whose delay the table holds is written with the table, one `ecsm_waveform` group per grid point inside rise_transition and fall_transition, row-major:
+Every delay run also records the output's voltage waveform as the times at which it passes 15 fixed fractions of its swing (0.02, 0.05, 0.1, 0.15, 0.2, 0.3 to 0.8 in steps of 0.1, 0.85, 0.9, 0.95 and 0.98), measured from the input's 50 % crossing. Each crossing is searched from the one before, so the times increase even where the output wobbles, and a run that ends before 98 % is run again longer, as for the slew. At each grid point the waveform of the side condition with the largest transition is written, moved later by the difference between the slowest delay and its own delay, so that it crosses 50 % at the written delay and spans the written transition between 20 % and 80 %. Where both bounds come from one condition, as in most arcs, that is simply its waveform. The latest crossing at each voltage over the conditions would not do: its 20 to 80 % time can be shorter than the largest transition. There is one `ecsm_waveform` group per grid point inside rise_transition and fall_transition, row-major:
 
 ```
 rise_transition (sg13g2_dlhrq_1_delay) {
@@ -231,7 +278,7 @@ rise_transition (sg13g2_dlhrq_1_delay) {
 }
 ```
 
-A falling output lists its voltages downwards. Before a table is written, each waveform's 50 % time must equal the delay and its 20 to 80 % time the transition within 0.1 ps, or the write fails (Waveforms suite). `forecastlib char` writes these full libraries into build/lib. `forecastlib subset --nldm` writes the NLDM view without them, which is what lib/fresh and lib/aged hold, and lib/ecsm/tt/sg13g2_dfrbpq_1.lib is one full library kept to show the form (EcsmSample suite). OpenSTA and Yosys read the full libraries without a warning, checked on 2026-12-21 with `read_liberty` in OpenSTA 3.1.0 and `read_liberty -lib` in Yosys, and signoff's liberty check reads the full library of the CI sample.
+A falling output lists its voltages downwards. Before a table is written, each waveform's 50 % time must equal the delay and its 20 to 80 % time the transition within 0.1 ps, or the write fails (Waveforms suite). The check is the same as before the transition rule changed, because the moved waveform meets both by construction. It fails a waveform taken from another condition than the largest transition's, or not moved (SideStates.WaveformIsTheWidestEdgeMovedToTheSlowestDelay shows the construction). `forecastlib char` writes these full libraries into build/lib. `forecastlib subset --nldm` writes the NLDM view without them, which is what lib/fresh and lib/aged hold, and lib/ecsm/tt/sg13g2_dfrbpq_1.lib is one full library kept to show the form (EcsmSample suite). OpenSTA and Yosys read the full libraries without a warning, checked on 2026-12-21 with `read_liberty` in OpenSTA 3.1.0 and `read_liberty -lib` in Yosys, and signoff's liberty check reads the full library of the CI sample.
 
 | Library | NLDM view | with ECSM |
 |---|---|---|
@@ -251,8 +298,9 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | constraint and pulse trial step ceiling | 25 ps |
 | input-power and capacitance step ceiling | 5 ps |
 | settling run | 6 ns, 50 ps edges, 20 ps step ceiling |
-| load in constraint and pulse trials | 10 fF on the watched output |
-| load on outputs not watched, all runs | 10 fF |
+| load in constraint and pulse trials | 10 fF on the arc's own output |
+| load on the other outputs | delay and slew runs at 1, 10 and 300 fF, energy runs at 10 fF, constraint trials at 1 fF, pulse trials at 1, 10 and 300 fF, settling runs at 10 fF |
+| pulse trial window beyond 10 fF on the other outputs | 10 ps per fF |
 | clock return in flip-flop constraint trials | 20 ps ramp, 0.5 ns after the rising ramp ends |
 | delay pushout allowed by the edge rule | 10 % |
 | rail band of both trial rules | 10 % of VDD |
@@ -269,7 +317,25 @@ A falling output lists its voltages downwards. Before a table is written, each w
 
 ### Off-grid check
 
-`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±4 ps as the first bracket. The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
+`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±4 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
+
+`make offgrid` on the four fresh libraries committed on 2026-12-21 passed in 368 s on two cores. Worst error of each class against its bound, in ps:
+
+| Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
+|---|---|---|---|---|
+| delay | 6.66 of 22.08 | 8.66 of 21.98 | 7.42 of 24.19 | 7.13 of 19.77 |
+| slew | 0.78 of 2.00 | 1.25 of 2.56 | 0.68 of 2.00 | 1.13 of 2.54 |
+| setup | 5.50 of 14.23 | 2.50 of 15.70 | 5.50 of 14.39 | 2.75 of 14.01 |
+| hold | 2.50 of 14.90 | 3.50 of 12.23 | 3.00 of 14.20 | 3.00 of 10.35 |
+| recovery | 4.25 of 16.26 | 0.75 of 4.71 | 4.00 of 16.39 | 0.75 of 4.11 |
+| removal | 4.25 of 15.48 | 0.50 of 5.91 | 0.75 of 2.27 | 0.50 of 4.50 |
+| min_pulse_width | 6.75 of 16.17 | 7.00 of 21.25 | 5.00 of 11.00 | 6.25 of 15.48 |
+
+### Window check
+
+`forecastlib windows` adds each setup table to the hold table of the same pin edge against the same clock edge, and each recovery table to its removal table, at every index point that both tables hold. A window below −0.25 ps, the search tolerance, cannot be physical there, so one of the two tables would be wrong, and the check fails. It also prints the least window between index points, with both tables interpolated over the union of their grids, and does not judge that figure. Two tables refined on different grids each carry their own interpolation error, which the off-grid check bounds at 5 % or 2 ps, so their sum can dip below zero between points where the cell's window is a few picoseconds wide. A missing partner table, a table kind missing from the partner, a pair without a shared point or a library without a time unit fails the check (Windows suites). `make check` runs it on every library that the off-grid checks judge.
+
+On the libraries committed with this change no window at a shared point lies below the tolerance (the least is 4.2 ps, dfrbp_2's recovery and removal at an 18.6 ps RESET_B slew and a 2.507 ns clock slew). Between index points sg13g2_dlhrq_1's window for a rising D is −2.14 ps fresh and −1.76 ps aged, at an 889.7 ps data slew and an 80.8 ps GATE slew, where the setup table lacks that data slew and the hold table that GATE slew. This stands in signoff/pending as `miss:windows:dlhrq_1-between-points`.
 
 ### Power check
 
@@ -288,7 +354,7 @@ The energy bound is 1.5 % because the two runs agreed within 0.17 to 0.82 % on a
 
 ### Sign-off
 
-signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds with its ECSM groups just before, and the committed NLDM view lib/fresh/tt/sg13g2_dfrbpq_1.lib. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed NLDM view of dlhrq_1 to the view of the one just built.
+signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds with its ECSM groups just before, and the committed NLDM views of the other three cells in lib/fresh/tt. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed NLDM view of dlhrq_1 to the view of the one just built.
 
 Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entries of signoff/fresh.toml:
 
@@ -302,13 +368,13 @@ Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entr
 
 signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test` or `make fault-powercheck`, builds a fresh tree in build-fault, because a copied CMake tree still names the folder it was configured in, and runs what catches the fault. ccache keys the compiler calls on paths relative to the project's root and keeps its store outside the project. build-fault lies beside build, so its compiler calls read the same relative paths, and ccache serves a copy everything but the patched file (4 s on two cores instead of 252 s for the whole tree); the test sources get the project folders from one generated file for the same reason.
 
-signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed lib/aged/tt_aged/sg13g2_dfrbpq_1.lib, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
+signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed NLDM views of the other three cells in lib/aged/tt_aged, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
 
-The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement and the arcs of both cells. Their inputs are in tests/cases/.
+The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement, the bounds over side states and other outputs' loads, the window check and the arcs of the four cells. Their inputs are in tests/cases/.
 
 ### Playback
 
-`forecastlib playback` proves the ECSM waveforms where the grid never ran. For each rise_transition and fall_transition table of an arc, at five points off the table's index (the four of the off-grid check and one in the first interval of both axes), it interpolates the waveform bilinearly in time at each voltage and replays it as a PWL source into a receiver, the kit's sg13g2_inv_1 with 10 fF on its output. The 2 % and 98 % ends are joined to the rails by straight lines on the slope of their end intervals. The same receiver is then driven by a transistor-level run of the real cell at that input slew, with the point's load capacitor on its output, in each side state of the arc, and the state whose output is latest is compared. The replayed waveform is interpolated at the load plus the receiver's own input capacitance, 3.75 fF as measured from the charge it draws over the replay's swing. The receiver's output delay from the cell input's 50 % crossing and its 20 to 80 % slew must agree within 5 % or 2 ps. Runs are batch ngspice, two at a time, in build/playback. With `--netlists` the real cell comes from the fixed-source aged netlists. CI plays back every output arc of the sample, fresh and aged.
+`forecastlib playback` proves the ECSM waveforms where the grid never ran. For each rise_transition and fall_transition table of an arc, at five points off the table's index (the four of the off-grid check and one in the first interval of both axes), it interpolates the waveform bilinearly in time at each voltage and replays it as a PWL source into a receiver, the kit's sg13g2_inv_1 with 10 fF on its output. The 2 % and 98 % ends are joined to the rails by straight lines on the slope of their end intervals. The same receiver is then driven by a transistor-level run of the real cell at that input slew, with the point's load capacitor on its output, in each side state of the arc and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF. The replay's receiver delay is compared with the latest receiver delay over those runs and its slew with the slowest receiver slew, as the tables bound the delay and the transition apart. The replayed waveform is interpolated at the load plus the receiver's own input capacitance, 3.75 fF as measured from the charge it draws over the replay's swing. The receiver's output delay from the cell input's 50 % crossing and its 20 to 80 % slew must agree within 5 % or 2 ps. Runs are batch ngspice, two at a time, in build/playback. With `--netlists` the real cell comes from the fixed-source aged netlists. CI plays back every output arc of the sample, fresh and aged.
 
 Results of 2026-12-21 on both cells (the full libraries of build/lib, 5 points per table), worst error against its bound:
 
@@ -484,7 +550,19 @@ The aged libraries against the fresh ones, read at the index points both tables 
 | removal | −11.4 ps | −42.2 to +0.6 | +6.4 ps | −17.7 to +46.8 |
 | min_pulse_width | +2.1 ps | −40.3 to +74.0 | −1.1 ps | −36.5 to +1.3 |
 
-The largest changes sit at the slowest input slews. There a shift of a few tens of millivolts on an input inverter moves its switching point along a ramp of about 0.3 mV per picosecond, so the data's crossing moves by some 100 ps against the clock's, and setup and hold move with it in opposite directions. The aged off-grid check against the fixed-source netlists passed on both cells (worst: delay 8.91 of 21.36 ps, slew 1.26 of 2.57, setup 9.00 of 19.95, hold 2.50 of 12.66, recovery 4.75 of 13.62, removal 4.00 of 16.91, min_pulse_width 7.00 of 17.84; `make offgrid-aged` of 2026-12-21).
+The largest changes sit at the slowest input slews. There a shift of a few tens of millivolts on an input inverter moves its switching point along a ramp of about 0.3 mV per picosecond, so the data's crossing moves by some 100 ps against the clock's, and setup and hold move with it in opposite directions. The table above compares the first two cells as committed before the transition rule of R22, which moved only their RESET_B to Q slews.
+
+The aged off-grid check against the fixed-source netlists passed on all four cells (`make offgrid-aged` on the libraries committed with the aged corner of the two newer cells, 2026-12-21, 344 s on two cores). Worst error of each class against its bound, in ps:
+
+| Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
+|---|---|---|---|---|
+| delay | 7.05 of 22.01 | 8.91 of 21.36 | 7.85 of 24.25 | 7.89 of 20.74 |
+| slew | 0.83 of 2.00 | 1.26 of 2.57 | 0.73 of 2.00 | 2.23 of 4.55 |
+| setup | 9.00 of 19.95 | 3.25 of 13.34 | 6.25 of 13.90 | 0.50 of 2.21 |
+| hold | 2.50 of 12.66 | 0.75 of 9.04 | 3.50 of 19.54 | 3.50 of 13.59 |
+| recovery | 4.75 of 13.62 | 1.00 of 5.63 | 4.50 of 13.73 | 0.50 of 3.29 |
+| removal | 4.00 of 16.91 | 0.75 of 6.94 | 4.50 of 12.76 | 0.50 of 3.89 |
+| min_pulse_width | 7.00 of 17.83 | 7.25 of 19.86 | 5.75 of 10.83 | 6.75 of 17.07 |
 
 ## Liberty toolkit
 
