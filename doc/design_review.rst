@@ -106,7 +106,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
    * - R20. sg13g2_dfrbp_2's CLK to Q tables were taken with Q_N at 10 fF, and Q's delay falls as Q_N's load grows (221.3 ps with Q_N open, 210.3 ps at 10 fF, 201.1 ps at 100 fF, at an 18.6 ps clock slew and 1 fF on Q), so for the usual open Q_N the table was about 5 % fast.
      - high
      - Every delay and slew run of a cell with more than one output is made with the other outputs at 1, 10 and 300 fF (the smallest index load, the constraint load and max_capacitance) as further side conditions, and the slowest delay is written. Energy stays at 10 fF. Constraint trials take the other outputs at 1 fF, where setup, hold and recovery came out largest, and pulse trials run at all three loads because the high clock pulse grows with Q_N's load. The library header states the rule, and doc/design.md (The other outputs' load, Trial rules) gives the figures.
-     - SideStates.DelayFallingWithTheOtherLoadTakesTheSmallestLoad, SideStates.DelayRisingWithTheOtherLoadTakesTheLargestLoad, SideStates.StatesAndLoadsTogetherInEitherOrder, OtherLoads suite, Provenance.StatesTheBoundingRuleWithTheOtherLoads; ``forecastlib offgrid`` and ``forecastlib playback``, which run each point at all three loads; the ``bounds`` entries of the run report
+     - SideStates.DelayFallingWithTheOtherLoadTakesTheSmallestLoad, SideStates.DelayRisingWithTheOtherLoadTakesTheLargestLoad, SideStates.StatesAndLoadsTogetherInEitherOrder, OtherLoads suite, Provenance.StatesTheBoundingRuleWithTheOtherLoads, OtherOutputLoad.DirectDelayOfQTakesQNAtItsSlowestLoad (the off-grid check's direct runs against a batch ngspice run with Q_N at 1 fF and at 10 fF); ``forecastlib offgrid`` and ``forecastlib playback``, which run each point at all three loads (the off-grid check fails the library committed before, on the slew and min_pulse_width classes); the ``bounds`` entries of the run report
    * - R21. Aged libraries existed for two cells only, although ``age`` and the fixed-source netlists cover all six, and the pending list named neither missing aged corner.
      - medium
      - sg13g2_dfrbp_2 and sg13g2_dllrq_1 are characterised aged and committed under lib/aged/tt_aged, signoff/aged.toml judges all four cells, and ``make offgrid-aged`` runs on all four. The two cells not characterised at all stand in signoff/pending with no fresh or aged library.

@@ -78,3 +78,25 @@ TEST(Provenance, StatesTheBoundingRuleWithTheOtherLoads) {
   EXPECT_NE(text.find("internal power with the other outputs at 10 fF"), std::string::npos) << text;
   EXPECT_NE(text.find("constraint trials with the other outputs at 1 fF"), std::string::npos) << text;
 }
+
+// Q of dfrbp_2 is slowest with Q_N lightly loaded: a batch ngspice run of the kit netlist at an
+// 18.6 ps clock slew and 1 fF on Q gave 220.40 ps (rise) and 187.23 ps (fall) with 1 fF on Q_N,
+// and 210.37 ps and 181.11 ps with 10 fF (doc/design.md, The other outputs' load). The direct
+// evaluation that the off-grid check uses must take the first pair.
+TEST(OtherOutputLoad, DirectDelayOfQTakesQNAtItsSlowestLoad) {
+  auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
+  spice::Pool pool(2, worker(kit, "other-load"));
+  charz::Options options;
+  options.root = FL_SOURCE_DIR;
+  charz::Characterizer characterizer(kit, kit.corner("tt"), pool, options);
+  characterizer.add_cell("sg13g2_dfrbp_2");
+  const charz::DelayArc* clock_to_q = nullptr;
+  for (const auto& arc : characterizer.arcs("sg13g2_dfrbp_2").delays)
+    if (arc.related == "CLK" && arc.output.pin == "Q") clock_to_q = &arc;
+  ASSERT_NE(clock_to_q, nullptr);
+  auto values = characterizer.delay_points("sg13g2_dfrbp_2", *clock_to_q, {{18.6e-12, 1e-15}});
+  ASSERT_EQ(values.size(), 1u);
+  EXPECT_NEAR(values[0].rise_delay, 220.40e-12, 0.5e-12);
+  EXPECT_NEAR(values[0].fall_delay, 187.23e-12, 0.5e-12);
+  EXPECT_GT(values[0].rise_delay - 210.37e-12, 5e-12);
+}

@@ -4,7 +4,7 @@ forecastlib characterises sequential standard cells of the IHP SG13G2 kit and wr
 
 ## Set-up on a fresh machine
 
-Characterise the four cells built so far (sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_dfrbp_2, sg13g2_dllrq_1) at the typical corner with their ECSM waveforms into `build/lib/`, and write their NLDM views into `lib/fresh/tt/`, fresh, and into `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof, with `lib/ecsm/tt/sg13g2_dfrbpq_1.lib` as the full ECSM sample. The fresh part took about 50 minutes on two cores in the CI run of 2026-12-21 that doc/design.md names, and the aged part costs about as much.
+Characterise the four cells built so far (sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_dfrbp_2, sg13g2_dllrq_1) at the typical corner with their ECSM waveforms into `build/lib/`, and write their NLDM views into `lib/fresh/tt/`, fresh, and into `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof, with `lib/ecsm/tt/sg13g2_dfrbpq_1.lib` as the full ECSM sample. The fresh part took about 12,800 worker seconds in the runs of 2026-12-21 (doc/design.md, Budgets), which is roughly 30 minutes on eight cores and 1.8 hours on two, and the aged part costs about as much.
 
     make deps char char-aged
 

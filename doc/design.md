@@ -215,7 +215,7 @@ The event of a flip-flop trial is the clock edge and that of a latch trial the d
 
 The other outputs' load moves the constraints too, so the trials bound it as the delay tables do. We searched the off-grid points of sg13g2_dfrbp_2's committed constraint and pulse tables with Q_N at 1, 10, 100, 180 and 300 fF (`forecastlib offgrid` on a copy patched for the probe, runs of 2026-12-21). Setup, hold and recovery came out largest with Q_N at 1 fF, above the 10 fF values by up to 4.25, 9.50 and 3.25 ps (setup and recovery at a 2,022 ps constrained slew and a 202.8 ps clock slew, hold of a falling D there), and smaller again from 100 fF on. At 4 of the 24 points the 10 fF value lay above the 1 fF one, by 0.25 to 0.5 ps, which is one or two search tolerances. Removal did not move by more than 0.25 ps. Constraint trials therefore take the other outputs at the smallest index load (1 fF).
 
-Pulses differ. The high clock pulse grows with Q_N's load, to 220.2 ps at 300 fF against 200.4 ps at 1 fF and 196.9 ps at 10 fF (at a 202.8 ps slew), so pulse trials run with the other outputs at each of 1, 10 and 300 fF and the widest is written. With the window of the constraint trials, a 300 fF output did not reach its rail before the window ended, which failed one setup reference run and made the low RESET_B pulse 626 ps wide. A window extended by 3 ns moved no value at 1 fF and gave 273.4 ps for that pulse. The pulse window therefore grows by 10 ps per femtofarad above the constraint load, 2.9 ns at 300 fF. With that window the 300 fF values of setup, hold, recovery and removal lay at or below the 1 fF ones at every point.
+Pulses differ. The high clock pulse grows with Q_N's load, to 220.2 ps at 300 fF against 200.4 ps at 1 fF and 196.9 ps at 10 fF (at a 202.8 ps slew), so pulse trials run with the other outputs at each of 1, 10 and 300 fF and the widest is written. With the window of the constraint trials, a 300 fF output did not reach its rail before the window ended, which failed one setup reference run and made the low RESET_B pulse 626 ps wide. A window extended by 3 ns moved no value at 1 fF and gave 273.4 ps for that pulse. The pulse window therefore grows by 10 ps per femtofarad above the constraint load, 2.9 ns at 300 fF. With the window extended by 3 ns, the 300 fF values of setup, hold, recovery and removal also lay at or below the 1 fF ones at every point, so the constraint trials keep their window and the 1 fF load.
 
 ### Search
 
@@ -331,11 +331,13 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | removal | 4.25 of 15.48 | 0.50 of 5.91 | 0.75 of 2.27 | 0.50 of 4.50 |
 | min_pulse_width | 6.75 of 16.17 | 7.00 of 21.25 | 5.00 of 11.00 | 6.25 of 15.48 |
 
+The same check on the sg13g2_dfrbp_2 library committed before the bounds of R20 and R22 fails it: the slew class by 14.13 ps against 2.88 ps (RESET_B to Q_N rise at a 2,022 ps input slew and 9.3 fF, table 43.52 ps, direct 57.65 ps) and the min_pulse_width class by 20.25 ps against 11.01 ps (the high clock pulse at 202.8 ps, with Q_N at 300 fF). Its delay class passes at 17.77 of 27.41 ps (CLK to Q rise at 2,022 ps and 9.3 fF), since Q_N's load moves Q's delay by less than 5 % there.
+
 ### Window check
 
 `forecastlib windows` adds each setup table to the hold table of the same pin edge against the same clock edge, and each recovery table to its removal table, at every index point that both tables hold. A window below −0.25 ps, the search tolerance, cannot be physical there, so one of the two tables would be wrong, and the check fails. It also prints the least window between index points, with both tables interpolated over the union of their grids, and does not judge that figure. Two tables refined on different grids each carry their own interpolation error, which the off-grid check bounds at 5 % or 2 ps, so their sum can dip below zero between points where the cell's window is a few picoseconds wide. A missing partner table, a table kind missing from the partner, a pair without a shared point or a library without a time unit fails the check (Windows suites). `make check` runs it on every library that the off-grid checks judge.
 
-On the libraries committed with this change no window at a shared point lies below the tolerance (the least is 4.2 ps, dfrbp_2's recovery and removal at an 18.6 ps RESET_B slew and a 2.507 ns clock slew). Between index points sg13g2_dlhrq_1's window for a rising D is −2.14 ps fresh and −1.76 ps aged, at an 889.7 ps data slew and an 80.8 ps GATE slew, where the setup table lacks that data slew and the hold table that GATE slew. This stands in signoff/pending as `miss:windows:dlhrq_1-between-points`.
+On the libraries committed on 2026-12-21 no window at a shared point lies below the tolerance. The least is 4.24 ps fresh (dfrbp_2's recovery and removal at an 18.6 ps RESET_B slew and a 2.507 ns clock slew) and 4.23 ps aged (dlhrq_1's window for a falling D at a 2.507 ns data slew and a 1.076 ns GATE slew). Between index points sg13g2_dlhrq_1's window for a rising D is −2.14 ps fresh and −1.76 ps aged, at an 889.7 ps data slew and an 80.8 ps GATE slew, where the setup table lacks that data slew and the hold table that GATE slew. This stands in signoff/pending as `miss:windows:dlhrq_1-between-points`.
 
 ### Power check
 
@@ -386,6 +388,8 @@ Results of 2026-12-21 on both cells (the full libraries of build/lib, 5 points p
 | dlhrq_1 GATE->Q | 3.77 of 25.62 | 0.69 of 2.59 | 4.00 of 25.01 | 0.66 of 2.60 | 11.4, 11.0 |
 | dlhrq_1 RESET_B->Q | 3.70 of 7.53 | 2.06 of 2.24 | 3.78 of 7.59 | 2.10 of 2.24 | 23.8, 21.4 |
 
+With the transition rule of R22 and the other outputs' loads of R20, playback of the rebuilt full libraries of 2026-12-21 passed again. The latch's figures did not move (dlhrq_1 fresh: D->Q 2.78 of 23.19 ps and 0.68 of 2.59 ps, GATE->Q 3.77 of 25.62 and 0.69 of 2.59, RESET_B->Q 3.70 of 7.53 and 2.06 of 2.24). sg13g2_dfrbp_2 fresh, played back with Q_N or Q at 1, 10 and 300 fF in every side state, gave CLK->Q 4.75 of 27.06 ps and 0.67 of 2.43 ps, RESET_B->Q 7.11 of 39.33 and 0.65 of 2.44, CLK->Q_N 2.45 of 12.24 and 1.10 of 2.00, RESET_B->Q_N 2.80 of 15.15 and 1.33 of 2.00, in 412 s for the four arcs on two cores.
+
 The slew at the smallest load is the tightest figure. There the receiver's gate is most of the load, and the replay, which sees a fixed capacitance rather than the receiver's non-linear gate, comes out a little faster than the real cell every time. A swap of the rise and fall waveforms of one arc is planted as the fault ecsm_swapped and caught by `make fault-playback`, which rewrites the sample's library in the fault tree from the result cache and plays it back.
 
 ### Kit table report
@@ -402,6 +406,11 @@ The figures below come from runs on machines of the project's kind (8 cores of a
 | `char --no-cache`, halving, pinned to two cores, 2026-12-20 | dfrbpq_1 | 2 | 14,972 | 3,297 | 1,662 s |
 | `char` in CI, the present search, clean clone pinned to two cores, 2026-12-21 | dfrbpq_1 and dlhrq_1 | 2 | 21,104 | 5,933 | 2,974 s |
 | `offgrid` in the same CI run | both | 2 | | | 162 s |
+| `char`, empty cache, three processes sharing eight cores with other runs, 2026-12-21 | dfrbpq_1, dlhrq_1 and dllrq_1 | 4 | 30,065 | 8,288 | 2,082 s |
+| `char`, the same day and machine, other outputs at three loads (before the pulses took them too; 3,469 more runs came from the cache of a first, stopped run) | dfrbp_2 | 3 | 12,822 | 4,336 | 1,465 s |
+| `char --dvth`, the same day and machine | dfrbpq_1, dlhrq_1 and dllrq_1 | 3 | 30,231 | 8,741 | 2,924 s |
+| `make offgrid`, four cells fresh, pinned to two cores, 2026-12-21 | all four | 2 | | | 368 s |
+| `make offgrid-aged`, four cells aged, pinned to two cores, 2026-12-21 | all four | 2 | | | 344 s |
 
 By kind, in the CI run of 2026-12-21 (runs, worker seconds):
 
