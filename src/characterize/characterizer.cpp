@@ -1159,21 +1159,46 @@ std::vector<std::pair<double, double>> Characterizer::constraint_points(
     settle_states(states);
     run_batch(states);
   }
+  // A side condition that passes at the table's value less the first bracket's half width holds
+  // a value below that, so it cannot be the largest while another condition fails there; it
+  // costs one trial instead of a search. Where every condition of a point passes there, all are
+  // searched in a second batch.
+  constexpr double kWidth = 4e-12;
   std::vector<std::pair<double, double>> values(points.size(), {NAN, NAN});
+  std::set<std::pair<size_t, size_t>> below;   // point, case
+  auto guess_of = [&](size_t c, size_t p) {
+    return arc.cases[c].constrained_to ? guesses.at(p).first : guesses.at(p).second;
+  };
+  auto search = [&](Batch& batch, size_t c, size_t p, bool screen) {
+    batch.tasks.push_back([&, c, p, screen](spice::Session& session) {
+      ConstraintTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, mutex_);
+      auto guess = guess_of(c, p);
+      if (screen && guess && trials.around(points[p].first, points[p].second, {*guess - kWidth}).front().pass) {
+        std::lock_guard<std::mutex> lock(mutex_);
+        below.insert({p, c});
+        return;
+      }
+      double value = trials.value(points[p].first, points[p].second, guess, guess ? kWidth : 100e-12,
+                                  options_.bisection_tolerance).value;
+      std::lock_guard<std::mutex> lock(mutex_);
+      double& slot = arc.cases[c].constrained_to ? values[p].first : values[p].second;
+      slot = std::isnan(slot) ? value : std::max(slot, value);
+    });
+  };
   Batch batch;
   batch.label = "off-grid " + arc.label();
   for (size_t c = 0; c < arc.cases.size(); ++c)
-    for (size_t p = 0; p < points.size(); ++p)
-      batch.tasks.push_back([&, c, p](spice::Session& session) {
-        ConstraintTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, mutex_);
-        auto guess = arc.cases[c].constrained_to ? guesses.at(p).first : guesses.at(p).second;
-        double value = trials.value(points[p].first, points[p].second, guess, guess ? 4e-12 : 100e-12,
-                                    options_.bisection_tolerance).value;
-        std::lock_guard<std::mutex> lock(mutex_);
-        double& slot = arc.cases[c].constrained_to ? values[p].first : values[p].second;
-        slot = std::isnan(slot) ? value : std::max(slot, value);
-      });
+    for (size_t p = 0; p < points.size(); ++p) search(batch, c, p, true);
   run_batch(batch);
+
+  Batch rest;
+  rest.label = batch.label;
+  for (size_t c = 0; c < arc.cases.size(); ++c)
+    for (size_t p = 0; p < points.size(); ++p) {
+      double slot = arc.cases[c].constrained_to ? values[p].first : values[p].second;
+      if (below.count({p, c}) && std::isnan(slot)) search(rest, c, p, false);
+    }
+  run_batch(rest);
   return values;
 }
 
@@ -1186,20 +1211,38 @@ std::vector<double> Characterizer::pulse_points(const std::string& cell_name, co
     settle_states(states);
     run_batch(states);
   }
-  std::vector<double> values(slews.size(), -1e300);
+  // side conditions below the table's value less the bracket's half width are screened out by
+  // one trial, as for constraints
+  constexpr double kWidth = 4e-12;
+  std::vector<double> values(slews.size(), NAN);
+  std::set<std::tuple<size_t, size_t, double>> below;   // point, case, other load
+  auto search = [&](Batch& batch, size_t c, size_t p, double other_load, bool screen) {
+    batch.tasks.push_back([&, c, p, other_load, screen](spice::Session& session) {
+      PulseTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, other_load);
+      auto guess = guesses.at(p);
+      if (screen && guess && trials.around(slews[p], {*guess - kWidth}).front().pass) {
+        std::lock_guard<std::mutex> lock(mutex_);
+        below.insert({p, c, other_load});
+        return;
+      }
+      double value =
+          trials.value(slews[p], guess, guess ? kWidth : 60e-12, options_.bisection_tolerance).value;
+      std::lock_guard<std::mutex> lock(mutex_);
+      values[p] = std::isnan(values[p]) ? value : std::max(values[p], value);
+    });
+  };
   Batch batch;
   batch.label = "off-grid " + arc.label();
   for (size_t c = 0; c < arc.cases.size(); ++c)
     for (size_t p = 0; p < slews.size(); ++p)
-      for (double other_load : cell.other.loads)
-        batch.tasks.push_back([&, c, p, other_load](spice::Session& session) {
-          PulseTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, other_load);
-          double value =
-              trials.value(slews[p], guesses.at(p), guesses.at(p) ? 4e-12 : 60e-12, options_.bisection_tolerance).value;
-          std::lock_guard<std::mutex> lock(mutex_);
-          values[p] = std::max(values[p], value);
-        });
+      for (double other_load : cell.other.loads) search(batch, c, p, other_load, true);
   run_batch(batch);
+
+  Batch rest;
+  rest.label = batch.label;
+  for (const auto& [p, c, other_load] : below)
+    if (std::isnan(values[p])) search(rest, c, p, other_load, false);
+  run_batch(rest);
   return values;
 }
 

@@ -317,9 +317,9 @@ A falling output lists its voltages downwards. Before a table is written, each w
 
 ### Off-grid check
 
-`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±4 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
+`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±4 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less the bracket's 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
 
-`make offgrid` on the four fresh libraries committed on 2026-12-21 passed in 368 s on two cores. Worst error of each class against its bound, in ps:
+`make offgrid` on the four fresh libraries committed on 2026-12-21 passed. Worst error of each class against its bound, in ps:
 
 | Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
 |---|---|---|---|---|
@@ -409,8 +409,8 @@ The figures below come from runs on machines of the project's kind (8 cores of a
 | `char`, empty cache, three processes sharing eight cores with other runs, 2026-12-21 | dfrbpq_1, dlhrq_1 and dllrq_1 | 4 | 30,065 | 8,288 | 2,082 s |
 | `char`, the same day and machine, other outputs at three loads (before the pulses took them too; 3,469 more runs came from the cache of a first, stopped run) | dfrbp_2 | 3 | 12,822 | 4,336 | 1,465 s |
 | `char --dvth`, the same day and machine | dfrbpq_1, dlhrq_1 and dllrq_1 | 3 | 30,231 | 8,741 | 2,924 s |
-| `make offgrid`, four cells fresh, pinned to two cores, 2026-12-21 | all four | 2 | | | 368 s |
-| `make offgrid-aged`, four cells aged, pinned to two cores, 2026-12-21 | all four | 2 | | | 344 s |
+| `make offgrid`, four cells fresh, pinned to two cores, empty cache, 2026-12-21 | all four | 2 | | | 368 s, 276 s with the screen of side conditions |
+| `make offgrid-aged`, four cells aged, the same | all four | 2 | | | 555 s, 389 s with the screen |
 
 By kind, in the CI run of 2026-12-21 (runs, worker seconds):
 
@@ -448,17 +448,23 @@ The delay sample has only three points, one of them at 2.5 ns and 300 fF, and th
 
 CI must end within the specification's 60 minutes on two cores, and aims at 45. The CI run of 2026-12-21 with both first cells as the sample took 4,460 s (74 minutes), so the sample is the latch alone, fresh and aged, and the other cells are judged from their committed libraries (`plan:ci:sample-dfrbpq_1`). `make char` and `make char-aged` rebuild them.
 
-| Step | Ageing only, clean clone of 6fde61b (s) | Ageing and ECSM, clean clone of 20dd1ef (s) |
-|---|---|---|
-| `char` of the latch, fresh | 789 | 943 (with its waveforms) |
-| `age` for the six cells (26 settling runs) | 12 | 6 |
-| `char` of the latch, aged | 1,004 | 733 |
-| signoff's fresh faults | 745 (4 faults) | 341 (5 faults) |
-| signoff's aged faults | 110 (3 faults) | 107 (3 faults) |
-| the rest: apt, build, unit tests, off-grid and power checks, playback (87 s), signoff's other checks | 740 | 818 |
-| all | 3,400 | 2,942 |
+| Step | Ageing only, clean clone of 6fde61b (s) | Ageing and ECSM, clean clone of 20dd1ef (s) | Four cells judged fresh and aged, clean clone of 08043b6 (s) |
+|---|---|---|---|
+| apt, build and unit tests | | | 428 |
+| `char` of the latch, fresh | 789 | 943 (with its waveforms) | 715 |
+| `age` for the six cells (26 settling runs) | 12 | 6 | 7 |
+| `char` of the latch, aged | 1,004 | 733 | 864 |
+| off-grid checks, fresh and aged | | | 294 and 385 (four cells each) |
+| window and power checks | | | 87 |
+| playback of the sample, fresh and aged | | 87 | 101 |
+| signoff's fresh faults | 745 (4 faults) | 341 (5 faults) | 419 (5 faults) |
+| signoff's aged faults | 110 (3 faults) | 107 (3 faults) | 146 (3 faults) |
+| signoff's other checks | | | 111 |
+| all | 3,400 | 2,942 | 3,559 |
 
-Both runs passed with SIGNOFF PASS on both configurations. Both ran pinned to two cores with an empty HOME and an empty ccache store while other characterisations used four other cores of the machine, so their times are on the slow side. The same latch took 626 s to characterise fresh in a quiet run.
+The first two runs passed with SIGNOFF PASS on both configurations, and did not time every step apart (apt, build, unit tests, the off-grid and power checks and signoff's other checks took 740 s and 731 s there). Both ran pinned to two cores with an empty HOME and an empty ccache store while other characterisations used four other cores of the machine, so their times are on the slow side. The same latch took 626 s to characterise fresh in a quiet run.
+
+The run of 08043b6 passed too, with SIGNOFF PASS on both configurations, each judging four cells, in 3,559 s: inside the specification's 60 minutes but over the aim of 45. It ran the same way, with off-grid and playback runs of this change on four other cores for part of it. Its off-grid checks took 679 s, where both first cells took 162 s fresh before, because they now cover four cells aged as well as fresh and sg13g2_dfrbp_2 at three loads of Q_N. The screen of side conditions in the off-grid check, added after that run, takes about a quarter to a third off both checks with the same results (Off-grid check). The margin left is small, and the items still to come each add minutes, which is why room is made before the last cells.
 
 The fault runs of the first of these took 745 s because every build of a fault tree missed ccache. signoff runs its fault commands from Python, which sets LC_CTYPE where CI's own shell has none, and ccache hashes the locale variables. The Makefile now exports one value of LANG, LC_ALL, LC_CTYPE and LC_MESSAGES to every build, and the five fresh faults of the second run took 341 s.
 
@@ -467,7 +473,7 @@ The fault runs of the first of these took 745 s because every build of a fault t
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
 | transients per constraint search | fewer than halving on every kind | 4.3 to 7.9 by kind and cell, against 7.5 to 10.9 with halving (Search) |
 | both cells at tt, fresh | | 2,974 s on two cores |
-| CI on two cores | under 60 minutes, aiming at 45 | 2,942 s with ageing and ECSM, the latch fresh and aged as the sample (clean clone of 20dd1ef, empty ccache store, CI section above) |
+| CI on two cores | under 60 minutes, aiming at 45 | 3,559 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clone of 08043b6, empty ccache store, CI section above) |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
 
 ## Ageing
@@ -561,7 +567,7 @@ The aged libraries against the fresh ones, read at the index points both tables 
 
 The largest changes sit at the slowest input slews. There a shift of a few tens of millivolts on an input inverter moves its switching point along a ramp of about 0.3 mV per picosecond, so the data's crossing moves by some 100 ps against the clock's, and setup and hold move with it in opposite directions. The table above compares the first two cells as committed before the transition rule of R22, which moved only their RESET_B to Q slews.
 
-The aged off-grid check against the fixed-source netlists passed on all four cells (`make offgrid-aged` on the libraries committed with the aged corner of the two newer cells, 2026-12-21, 344 s on two cores). Worst error of each class against its bound, in ps:
+The aged off-grid check against the fixed-source netlists passed on all four cells (`make offgrid-aged` on the libraries committed with the aged corner of the two newer cells, 2026-12-21). Worst error of each class against its bound, in ps:
 
 | Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
 |---|---|---|---|---|
