@@ -8,6 +8,8 @@ AGED_CELLS ?= $(CELLS)
 SAMPLE  ?= sg13g2_dlhrq_1
 JOBS    ?= $(shell nproc)
 BUILD   ?= build
+# the arc whose waveforms the ecsm_swapped fault swaps: the sample's first delay arc
+ECSM_FAULT_ARC ?= sg13g2_dlhrq_1:GATE->Q
 # signoff's fault runs build a patched copy here, beside BUILD so that the compiler sees the same
 # relative paths and ccache serves it what BUILD compiled
 FAULT   ?= $(BUILD)-fault
@@ -35,6 +37,9 @@ AGED_COMMITTED = $(filter-out $(subst $(comma), ,$(SAMPLE)),$(subst $(comma), ,$
 AGED_LIBS = $(foreach cell,$(subst $(comma), ,$(SAMPLE)),--lib $(AGED_BUILT)/$(cell).lib) \
             $(foreach cell,$(AGED_COMMITTED),--lib lib/aged/$(AGED_CORNER)/$(cell).lib)
 
+# a step of `check` with its wall time, which CI prints: $(call timed,NAME,COMMAND)
+timed = start=$$(date +%s); $(2); status=$$?; echo "== step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
 # NLDM views: $(call views,CELLS,FROM,TO)
 views = mkdir -p $(3) && $(foreach cell,$(subst $(comma), ,$(1)),\
         $(BUILD)/forecastlib subset --cells $(cell) --nldm $(2)/$(cell).lib --out $(3)/$(cell).lib &&) true
@@ -53,7 +58,7 @@ export LC_CTYPE := C.UTF-8
 export LC_MESSAGES := C.UTF-8
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: deps build test char age char-aged check offgrid offgrid-aged windows powercheck playback playback-aged signoff bench fault-configure fault-build fault-test fault-powercheck clean
+.PHONY: deps build test char age char-aged check offgrid offgrid-aged windows powercheck playback playback-aged signoff bench fault-configure fault-build fault-test fault-powercheck fault-playback clean
 
 deps:
 	apt-get update
@@ -88,14 +93,20 @@ test: build
 # what CI runs after the tests: the sample characterised fresh and aged, the project's own checks,
 # signoff of both
 check: build
-	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILT) --jobs $(JOBS)
+	$(call timed,char,$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(BUILT) \
+	  --jobs $(JOBS))
 	$(call views,$(SAMPLE),$(BUILT),$(BUILT_NLDM))
-	$(MAKE) age
-	$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --dvth $(DVTH) --out $(AGED_BUILT) \
-	  --jobs $(JOBS)
+	$(call timed,age,$(MAKE) age)
+	$(call timed,char aged,$(BUILD)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --dvth $(DVTH) \
+	  --out $(AGED_BUILT) --jobs $(JOBS))
 	$(call views,$(SAMPLE),$(AGED_BUILT),$(AGED_NLDM))
-	$(MAKE) offgrid offgrid-aged windows powercheck playback playback-aged
-	$(MAKE) signoff
+	$(call timed,offgrid,$(MAKE) offgrid)
+	$(call timed,offgrid aged,$(MAKE) offgrid-aged)
+	$(call timed,windows,$(MAKE) windows)
+	$(call timed,powercheck,$(MAKE) powercheck)
+	$(call timed,playback,$(MAKE) playback)
+	$(call timed,playback aged,$(MAKE) playback-aged)
+	$(call timed,signoff,$(MAKE) signoff)
 
 offgrid:
 	$(BUILD)/forecastlib offgrid --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS) --jobs $(JOBS)
@@ -111,7 +122,7 @@ windows:
 	$(BUILD)/forecastlib windows $(AGED_LIBS)
 
 powercheck:
-	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS)
+	$(BUILD)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(CELLS) $(LIBS) --jobs $(JOBS)
 
 # every output arc of the sample, fresh and aged (against the fixed-source netlists)
 playback:
@@ -137,7 +148,7 @@ bench: build
 
 # signoff's fault runs: a new build tree each time, because a copied tree's CMake files still name
 # the original folder; the unit tests that FILTER selects, or the sample's library rewritten from the
-# result cache of `check` and its power check or playback
+# result cache of `check` and the part of its power check or playback that sees the fault
 fault-configure:
 	rm -rf $(FAULT)
 	cmake -S . -B $(FAULT) $(CMAKE_FLAGS)
@@ -154,15 +165,14 @@ fault-powercheck: fault-configure
 	$(FAULT)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(FAULT)/lib \
 	  --jobs $(JOBS) --report $(FAULT)/char.json
 	$(FAULT)/forecastlib powercheck --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --lib $(FAULT)/lib \
-	  --report $(FAULT)/powercheck.json
+	  --figures energy --jobs $(JOBS) --report $(FAULT)/powercheck.json
 
 fault-playback: fault-configure
 	cmake --build $(FAULT) -j $(JOBS) --target forecastlib forecastlib-worker
 	$(FAULT)/forecastlib char --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE) --out $(FAULT)/lib \
 	  --jobs $(JOBS) --report $(FAULT)/char.json
-	$(foreach cell,$(subst $(comma), ,$(SAMPLE)),\
-	  $(FAULT)/forecastlib playback --kit $(KIT) --corner $(CORNER) --cell $(cell) --lib $(FAULT)/lib \
-	    --report $(FAULT)/reports &&) true
+	$(FAULT)/forecastlib playback --kit $(KIT) --corner $(CORNER) --arc '$(ECSM_FAULT_ARC)' --lib $(FAULT)/lib \
+	  --report $(FAULT)/reports
 
 clean:
 	rm -rf $(BUILD) $(FAULT)

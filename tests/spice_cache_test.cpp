@@ -60,6 +60,13 @@ std::string include_deck(const fs::path& include) {
          ".end\n";
 }
 
+std::vector<fs::path> logs(const fs::path& folder) {
+  std::vector<fs::path> found;
+  for (const auto& entry : fs::directory_iterator(folder))
+    if (entry.path().extension() == ".jsonl") found.push_back(entry.path());
+  return found;
+}
+
 bool contains(const std::vector<fs::path>& files, const std::string& name) {
   return std::any_of(files.begin(), files.end(), [&](const fs::path& file) { return file.filename() == name; });
 }
@@ -88,13 +95,21 @@ TEST(SpiceCache, SameDeckPointAndDescriptionIsAHit) {
   EXPECT_EQ(measured, 3);
   EXPECT_EQ(session.counts().cache_hits, 1);
 
-  // the file holds only the measured JSON under its key
+  // one file of this process holds a line per result: the measured JSON under its key
   std::string key = session.cache_key(tran(), kDescription);
-  fs::path file = ResultCache(folder / "cache").file_for(key);
-  EXPECT_EQ(file.parent_path().filename(), key.substr(2, 2));
-  EXPECT_EQ(file.parent_path().parent_path().filename(), key.substr(0, 2));
-  std::ifstream stream(file);
-  EXPECT_EQ(nlohmann::json::parse(stream), (nlohmann::json{{"key", key}, {"result", first}}));
+  auto files = logs(folder / "cache");
+  ASSERT_EQ(files.size(), 1u);
+  std::ifstream stream(files.front());
+  std::string line;
+  ASSERT_TRUE(std::getline(stream, line));
+  EXPECT_EQ(nlohmann::json::parse(line), (nlohmann::json{{"key", key}, {"result", first}}));
+  int lines = 1;
+  while (std::getline(stream, line)) ++lines;
+  EXPECT_EQ(lines, 3);
+
+  // a second cache on the folder in this process shares them
+  ResultCache again(folder / "cache");
+  EXPECT_EQ(again.find(key), first);
 }
 
 TEST(SpiceCache, ChangedIncludeContentIsAMiss) {
@@ -143,26 +158,26 @@ TEST(SpiceCache, ChangedMeasurementVersionIsAMiss) {
   EXPECT_EQ(again.counts().cache_hits, 1);
 }
 
-TEST(SpiceCache, GarbledFileFailsNamingTheFile) {
-  fs::path folder = scratch("garbled");
-  Session session(options_in(folder));
-  session.load(case_deck("rc.sp"));
-  session.measure(tran(), kDescription, final_value);
-  fs::path file = ResultCache(folder / "cache").file_for(session.cache_key(tran(), kDescription));
-  ASSERT_TRUE(fs::exists(file));
-
-  for (std::string text : {std::string("{\"key\": \"abc\", \"resu"), std::string("{\"key\": \"0123456789abcdef\", \"result\": 1}"),
-                           std::string("[1, 2]"), std::string("")}) {
-    std::ofstream(file, std::ios::trunc) << text;
+TEST(SpiceCache, GarbledLineFailsNamingTheFileAndLine) {
+  int round = 0;
+  for (std::string text : {std::string("{\"key\": \"abc\", \"resu"), std::string("{\"key\": \"0123456789abcdef\"}"),
+                           std::string("{\"key\": \"not hex at all\", \"result\": 1}"), std::string("[1, 2]"),
+                           std::string("")}) {
+    fs::path folder = scratch("garbled-" + std::to_string(++round));
+    fs::path file = folder / "cache" / "results-1-1.jsonl";
+    fs::create_directories(file.parent_path());
+    std::ofstream(file) << "{\"key\": \"0123456789abcdef\", \"result\": 1}\n" << text << "\n";
+    Session session(options_in(folder));
+    session.load(case_deck("rc.sp"));
     try {
       session.measure(tran(), kDescription, final_value);
-      ADD_FAILURE() << "garbled file '" << text << "' was read as a hit";
+      ADD_FAILURE() << "garbled line '" << text << "' was read";
     } catch (const CacheError& error) {
-      EXPECT_THAT(error.what(), testing::HasSubstr(file.string()));
+      EXPECT_THAT(error.what(), testing::HasSubstr(file.string() + ":2"));
     }
+    EXPECT_EQ(session.counts().cache_hits, 0);
+    EXPECT_EQ(session.counts().runs, 0);
   }
-  EXPECT_EQ(session.counts().cache_hits, 0);
-  EXPECT_EQ(session.counts().runs, 1);
 }
 
 TEST(SpiceCache, MissingIncludeFailsTheKeyNamingTheFile) {

@@ -13,6 +13,7 @@
 #include "characterize/measurements.hpp"
 #include "characterize/trial.hpp"
 #include "characterize/work.hpp"
+#include "liberty/ecsm.hpp"
 #include "liberty/table.hpp"
 #include "spice/measure.hpp"
 
@@ -163,6 +164,7 @@ void Characterizer::add_cell(const std::string& name) {
   cell->context.decks_dir = options_.root / "decks";
   cell->context.options = options_.spice_options;
   cell->arcs = infer_arcs(cell->model);
+  if (!options_.guides.empty()) cell->guide = read_guide(library_for(name, options_.guides), name, cell->arcs);
   std::vector<double> loads;
   for (double value : header_.loads) loads.push_back(value * header_.capacitance_unit);
   cell->other = other_output_loads(cell->model.outputs.size(), loads, options_.constraint_load);
@@ -305,14 +307,35 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
     point.tmax = delay_step(load) * options.delay_step_scale;
     double after = half(slew) + 0.6e-9 + 6e3 * load;
     if (energy) after += 7 * transition_estimate(load) / 1.386;
+    // Without energy nothing is read past the output's 98 % crossing, which ends the run. An
+    // energy run needs the supply current settled and its final value, so it runs to the end.
+    if (!energy && options.stop_early) {
+      spice::Stop done;
+      done.kind = spice::Stop::Kind::Leaves;
+      done.vector = spec.output;
+      done.after = spec.t_input;
+      double level = liberty::kEcsmFractions.back() * vdd;
+      (c.output_to ? done.high : done.low) = c.output_to ? level : vdd - level;
+      point.stops = {done};
+    }
     nlohmann::json result;
-    for (int attempt = 0; attempt < 3; ++attempt) {
+    for (int lengthened = 0; lengthened <= 2;) {
       point.tstop = spec.t_input + after;
       nlohmann::json description{{"kind", "edge"}, {"energy", energy}, {"output_to", c.output_to}, {"waveform", 15}};
       if (cell.model.outputs.size() > 1) description["shared"] = {sharing, other_rising_load};
-      result = session.measure(point, description, [&](const spice::Waveform& wave) { return measure_edge(wave, spec); });
+      result = session.measure(point, description, [&](const spice::Waveform& wave) {
+        auto measured = measure_edge(wave, spec);
+        if (wave.stopped) measured["stopped"] = true;
+        return measured;
+      });
       if (result.at("complete").get<bool>()) break;
+      // an edge that wobbles past 98 % before its earlier thresholds is measured from a whole run
+      if (result.value("stopped", false)) {
+        point.stops.clear();
+        continue;
+      }
       after *= 2;
+      ++lengthened;
     }
     if (!result.at("complete").get<bool>())
       throw Error(cell.model.name + " " + arc.label() + " at " + point_label({slew, load}) + " in " + describe(state) +
@@ -369,7 +392,8 @@ class ConstraintTrials {
  public:
   ConstraintTrials(spice::Session& session, CellWork& cell, const ConstraintArc& arc, const ConstraintCase& c,
                    double vdd, const Options& options, std::mutex& mutex)
-      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step), mutex_(mutex) {
+      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step),
+        stop_early_(options.stop_early), mutex_(mutex) {
     double load = options.constraint_load;
     Deck deck = static_deck(cell.model, c.initial, arc.label() + (c.constrained_to ? " rise" : " fall"));
     related_ = deck.drives[arc.related];
@@ -421,28 +445,44 @@ class ConstraintTrials {
     point.alters = alter_commands({{arc_.related, related}, {arc_.constrained, constrained}}, {}, vdd_);
     point.tstop = end + 1e-12;
     point.tmax = step_;
+    std::vector<EdgeRule> edges;
+    std::vector<SteadyRule> steadies;
+    for (size_t k = 0; k < watched_.size(); ++k) {
+      if (edge_kind()) {
+        EdgeRule rule;
+        rule.from = watched_[k].from;
+        rule.t_event = arc_.latch && data_first() ? td : tc;
+        rule.reference_delay = references.at(k);
+        rule.t_end = end;
+        edges.push_back(rule);
+        if (stop_early_) for (auto& stop : stops_for(rule, node(watched_[k].pin), vdd_)) point.stops.push_back(stop);
+      } else {
+        SteadyRule rule;
+        rule.level = watched_[k].from;
+        rule.t_start = 0;
+        rule.t_end = end;
+        steadies.push_back(rule);
+        if (stop_early_) for (auto& stop : stops_for(rule, node(watched_[k].pin), vdd_)) point.stops.push_back(stop);
+      }
+    }
     nlohmann::json description{{"kind", "constraint trial"}, {"rule", edge_kind() ? "edge" : "steady"},
                                {"reference_delay", references.at(0)}, {"output_from", case_.output_from},
                                {"with", "margin"}};
     describe_others(description, watched_, references);
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
+      if (wave.stopped) {
+        std::vector<std::optional<Verdict>> verdicts;
+        for (size_t k = 0; k < watched_.size(); ++k) {
+          const auto& output = wave.at(node(watched_[k].pin));
+          verdicts.push_back(edge_kind() ? judge_stopped(wave.time, output, vdd_, edges[k])
+                                         : judge_stopped(wave.time, output, vdd_, steadies[k]));
+        }
+        return combined_stopped(watched_, verdicts);
+      }
       std::vector<Verdict> verdicts;
       for (size_t k = 0; k < watched_.size(); ++k) {
         const auto& output = wave.at(node(watched_[k].pin));
-        if (edge_kind()) {
-          EdgeRule rule;
-          rule.from = watched_[k].from;
-          rule.t_event = arc_.latch && data_first() ? td : tc;
-          rule.reference_delay = references.at(k);
-          rule.t_end = end;
-          verdicts.push_back(judge(wave.time, output, vdd_, rule));
-        } else {
-          SteadyRule rule;
-          rule.level = watched_[k].from;
-          rule.t_start = wave.time.front();
-          rule.t_end = end;
-          verdicts.push_back(judge(wave.time, output, vdd_, rule));
-        }
+        verdicts.push_back(edge_kind() ? judge(wave.time, output, vdd_, edges[k]) : judge(wave.time, output, vdd_, steadies[k]));
       }
       return combined(watched_, verdicts);
     });
@@ -518,6 +558,7 @@ class ConstraintTrials {
   const ConstraintCase& case_;
   double vdd_;
   double step_;
+  bool stop_early_;
   std::mutex& mutex_;
   Drive related_, constrained_;
   std::vector<Watched> watched_;
@@ -530,7 +571,7 @@ class PulseTrials {
   PulseTrials(spice::Session& session, const CellWork& cell, const PulseArc& arc, const PulseCase& c, double vdd,
               const Options& options, double other_load)
       : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step),
-        settle_(std::max(0.0, kSettlePerFarad * (other_load - options.constraint_load))) {
+        stop_early_(options.stop_early), settle_(std::max(0.0, kSettlePerFarad * (other_load - options.constraint_load))) {
     double load = options.constraint_load;
     Deck deck = static_deck(cell.model, c.initial, arc.label());
     pin_ = deck.drives[arc.pin];
@@ -562,19 +603,29 @@ class PulseTrials {
     point.tstop = end + 1e-12;
     point.tmax = step_;
     int output_from = 1 - arc_.output_to;
+    std::vector<EdgeRule> rules;
+    for (size_t k = 0; k < watched_.size(); ++k) {
+      EdgeRule rule;
+      rule.from = watched_[k].from;
+      rule.t_event = arc_.event_on_return ? t1 + width : t1;
+      rule.reference_delay = references.at(k);
+      rule.t_end = end;
+      rules.push_back(rule);
+      if (stop_early_) for (auto& stop : stops_for(rule, node(watched_[k].pin), vdd_)) point.stops.push_back(stop);
+    }
     nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", references.at(0)}, {"output_from", output_from},
                                {"with", "margin"}};
     describe_others(description, watched_, references);
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
-      std::vector<Verdict> verdicts;
-      for (size_t k = 0; k < watched_.size(); ++k) {
-        EdgeRule rule;
-        rule.from = watched_[k].from;
-        rule.t_event = arc_.event_on_return ? t1 + width : t1;
-        rule.reference_delay = references.at(k);
-        rule.t_end = end;
-        verdicts.push_back(judge(wave.time, wave.at(node(watched_[k].pin)), vdd_, rule));
+      if (wave.stopped) {
+        std::vector<std::optional<Verdict>> verdicts;
+        for (size_t k = 0; k < watched_.size(); ++k)
+          verdicts.push_back(judge_stopped(wave.time, wave.at(node(watched_[k].pin)), vdd_, rules[k]));
+        return combined_stopped(watched_, verdicts);
       }
+      std::vector<Verdict> verdicts;
+      for (size_t k = 0; k < watched_.size(); ++k)
+        verdicts.push_back(judge(wave.time, wave.at(node(watched_[k].pin)), vdd_, rules[k]));
       return combined(watched_, verdicts);
     });
     if (delays) *delays = delays_of(result);
@@ -619,6 +670,7 @@ class PulseTrials {
   const PulseCase& case_;
   double vdd_;
   double step_;
+  bool stop_early_;
   double settle_;
   Drive pin_;
   std::vector<Watched> watched_;
@@ -633,19 +685,6 @@ void remember(CellWork& cell, const std::map<std::string, std::map<GridPoint, do
       if (results.count(point)) cell.known[series].push_back({point, results.at(point)});
 }
 
-std::optional<double> nearest(const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
-  std::optional<double> best;
-  double distance = 1e300;
-  for (const auto& [where, value] : known) {
-    double d = std::hypot(std::log(where.first / point.first), std::log((where.second + 1e-15) / (point.second + 1e-15)));
-    if (d < distance) {
-      distance = d;
-      best = value;
-    }
-  }
-  return best;
-}
-
 // The values one batch gives a grid: the largest over the grid's series at each point, and
 // each series' own values, which join it once the batch is done.
 struct Sweep {
@@ -658,13 +697,15 @@ struct Sweep {
 // last complete grid where the point's cell has all its neighbours, else from the nearest value
 // so far, with a first bracket as wide as that guess is usually wrong (doc/design.md, Search).
 void sweep(const std::vector<GridPoint>& points, std::vector<std::pair<GridPoint, double>> so_far,
-           const Refiner& refiner, const std::string& table, const std::string& series, Sweep& results,
-           std::mutex& mutex, const std::function<Bisection(const GridPoint&, std::optional<double>, double)>& search) {
+           const Refiner& refiner, const std::string& table, const std::string& series, const Guide* guide,
+           double tolerance, Sweep& results, std::mutex& mutex,
+           const std::function<Bisection(const GridPoint&, std::optional<double>, double)>& search) {
   for (const auto& point : points) {
     std::map<GridPoint, double> values(so_far.begin(), so_far.end());
     const auto& axis_1 = refiner.complete_axis_1();
     const auto& axis_2 = refiner.complete_axis_2();
-    auto guess = axis_1.size() < 2 ? std::nullopt : first_guess(axis_1, axis_2, [&](size_t i, size_t j) -> std::optional<double> {
+    auto guided = guide ? guide->at(table, point) : std::nullopt;
+    auto guess = guided || axis_1.size() < 2 ? std::nullopt : first_guess(axis_1, axis_2, [&](size_t i, size_t j) -> std::optional<double> {
       auto found = values.find({axis_1[i], axis_2[j]});
       if (found == values.end()) return std::nullopt;
       return found->second;
@@ -675,13 +716,23 @@ void sweep(const std::vector<GridPoint>& points, std::vector<std::pair<GridPoint
     record.point = point;
     std::optional<double> start;
     double width;
-    if (guess) {
+    if (guided) {
+      // The guide's value moved by the series' offset from it; where the guide is the library
+      // this run rebuilds, that is the written value itself, a pass whose failing partner lay at
+      // most one tolerance below, so the first bracket spans exactly that tolerance under it.
+      std::vector<std::pair<GridPoint, double>> offsets;
+      for (const auto& [where, value] : so_far) offsets.push_back({where, value - *guide->at(table, where)});
+      auto moved = guided_guess(*guided, point, offsets, axis_1, axis_2);
+      record.guess_kind = moved.kind;
+      start = moved.value - tolerance / 2;
+      width = tolerance / 2;
+    } else if (guess) {
       start = guess->value;
       record.linear_guess = guess->linear;
       record.guess_kind = guess->quadratic ? "quadratic" : "linear";
       width = guess->quadratic ? kQuadraticGuessWidth : kLinearGuessWidth;
     } else {
-      start = nearest(so_far, point);
+      start = nearest_value(so_far, point);
       record.guess_kind = start ? "nearest" : "none";
       width = start ? kNearestGuessWidth : kNoGuessWidth;
     }
@@ -822,12 +873,13 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
 void Characterizer::add_task(Batch& batch, CellWork& cell, const std::string& kind,
                              std::function<void(spice::Session&)> task) {
   batch.tasks.push_back([this, &cell, kind, task = std::move(task)](spice::Session& session) {
-    long before = session.counts().runs;
+    long before = session.counts().runs, stopped_before = session.counts().stopped;
     auto started = std::chrono::steady_clock::now();
     task(session);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     std::lock_guard<std::mutex> lock(mutex_);
     cell.runs_by_kind[kind] += session.counts().runs - before;
+    cell.stopped_by_kind[kind] += session.counts().stopped - stopped_before;
     cell.seconds_by_kind[kind] += seconds;
   });
 }
@@ -899,7 +951,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
           add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, known, results, table, series,
                                                   refiner, vdd, tolerance](spice::Session& session) {
             ConstraintTrials trials(session, cell, arc, the_case, vdd, options_, mutex_);
-            sweep(part, known, *refiner, table, series, *results, mutex_,
+            sweep(part, known, *refiner, table, series, cell.guide ? &*cell.guide : nullptr, tolerance, *results, mutex_,
                   [&](const GridPoint& point, std::optional<double> guess, double width) {
                     return trials.value(point.first, point.second, guess, width, tolerance);
                   });
@@ -930,7 +982,8 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
         add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, other_load, points, known, results, series,
                                                   refiner, vdd, tolerance](spice::Session& session) {
           PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_, other_load);
-          sweep(points, known, *refiner, arc.label(), series, *results, mutex_,
+          sweep(points, known, *refiner, arc.label(), series, cell.guide ? &*cell.guide : nullptr, tolerance, *results,
+                mutex_,
                 [&](const GridPoint& point, std::optional<double> guess, double width) {
                   return trials.value(point.first, guess, width, tolerance);
                 });
@@ -1096,154 +1149,170 @@ nlohmann::json Characterizer::report() const {
       kinds[kind] = {{"searches", tally.first}, {"trials", tally.second},
                      {"trials_per_search", static_cast<double>(tally.second) / static_cast<double>(tally.first)}};
     report[cell->model.name] = {{"tables", tables}, {"states", cell->voltages.size()}, {"runs", cell->runs_by_kind},
-                                {"worker_seconds", cell->seconds_by_kind}, {"search_kinds", kinds},
+                                {"stopped_early", cell->stopped_by_kind}, {"worker_seconds", cell->seconds_by_kind},
+                                {"search_kinds", kinds},
                                 {"searches", searches}};
+    if (cell->guide)
+      report[cell->model.name]["guide"] = {{"file", cell->guide->file.string()}, {"sha256", cell->guide->sha256}};
   }
   auto totals = pool_.totals();
   report["runs"] = totals.runs;
   report["cache_hits"] = totals.cache_hits;
   report["retries"] = totals.retries;
+  report["stopped_early"] = totals.stopped;
   return report;
 }
 
 // ---------------------------------------------------------------------------------------------
 // direct evaluation
 
-std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::string& cell_name, const DelayArc& arc,
-                                                                    const std::vector<GridPoint>& points) {
-  CellWork& cell = work(cell_name);
-  double vdd = corner_.vdd;
-  std::vector<SideRuns> runs;
-  for (const auto& the_case : arc.cases)
-    runs.emplace_back(the_case.states.size(), std::vector<std::vector<StateRun>>(cell.other.loads.size()));
-  Batch batch;
-  batch.label = "off-grid " + arc.label();
-  for (size_t c = 0; c < arc.cases.size(); ++c)
-    for (size_t s = 0; s < arc.cases[c].states.size(); ++s)
-      for (size_t l = 0; l < cell.other.loads.size(); ++l)
-        batch.tasks.push_back([&, c, s, l](spice::Session& session) {
-          auto result = run_delay_series(session, cell, arc, arc.cases[c], arc.cases[c].states[s], cell.other.loads[l],
-                                         points, {}, header_, vdd, options_);
-          std::lock_guard<std::mutex> lock(mutex_);
-          runs[c][s][l] = std::move(result);
-        });
-  if (cell.voltages.empty()) {
+void Characterizer::evaluate(DirectPlan& plan) {
+  bool unsettled = false;
+  for (const auto& cell : cells_) unsettled = unsettled || cell->voltages.empty();
+  if (unsettled) {
     Batch states;
     settle_states(states);
     run_batch(states);
   }
-  run_batch(batch);
-  std::vector<DelayValues> values(points.size());
-  for (size_t c = 0; c < arc.cases.size(); ++c) {
-    auto timing = combine_side_states(points, runs[c], cell.other, {}).timing;
-    for (size_t p = 0; p < points.size(); ++p) {
-      const auto& bound = timing.at(points[p]);
-      if (arc.cases[c].output_to) {
-        values[p].rise_delay = bound[0];
-        values[p].rise_transition = bound[1];
-      } else {
-        values[p].fall_delay = bound[0];
-        values[p].fall_transition = bound[1];
-      }
-    }
-  }
-  return values;
-}
 
-std::vector<std::pair<double, double>> Characterizer::constraint_points(
-    const std::string& cell_name, const ConstraintArc& arc, const std::vector<GridPoint>& points,
-    const std::vector<std::pair<std::optional<double>, std::optional<double>>>& guesses) {
-  CellWork& cell = work(cell_name);
-  if (cell.voltages.empty()) {
-    Batch states;
-    settle_states(states);
-    run_batch(states);
-  }
   // A side condition that passes at the table's value less the first bracket's half width holds
   // a value below that, so it cannot be the largest while another condition fails there; it
   // costs one trial instead of a search. Where every condition of a point passes there, all are
-  // searched in a second batch.
+  // searched in the second batch.
   constexpr double kWidth = 4e-12;
-  std::vector<std::pair<double, double>> values(points.size(), {NAN, NAN});
-  std::set<std::pair<size_t, size_t>> below;   // point, case
-  auto guess_of = [&](size_t c, size_t p) {
-    return arc.cases[c].constrained_to ? guesses.at(p).first : guesses.at(p).second;
-  };
-  auto search = [&](Batch& batch, size_t c, size_t p, bool screen) {
-    batch.tasks.push_back([&, c, p, screen](spice::Session& session) {
-      ConstraintTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, mutex_);
-      auto guess = guess_of(c, p);
-      if (screen && guess && trials.around(points[p].first, points[p].second, {*guess - kWidth}).front().pass) {
-        std::lock_guard<std::mutex> lock(mutex_);
-        below.insert({p, c});
-        return;
-      }
-      double value = trials.value(points[p].first, points[p].second, guess, guess ? kWidth : 100e-12,
-                                  options_.bisection_tolerance).value;
-      std::lock_guard<std::mutex> lock(mutex_);
-      double& slot = arc.cases[c].constrained_to ? values[p].first : values[p].second;
-      slot = std::isnan(slot) ? value : std::max(slot, value);
-    });
-  };
-  Batch batch;
-  batch.label = "off-grid " + arc.label();
-  for (size_t c = 0; c < arc.cases.size(); ++c)
-    for (size_t p = 0; p < points.size(); ++p) search(batch, c, p, true);
-  run_batch(batch);
+  double vdd = corner_.vdd;
+  Batch first, second;
+  first.label = second.label = "off-grid";
 
-  Batch rest;
-  rest.label = batch.label;
-  for (size_t c = 0; c < arc.cases.size(); ++c)
-    for (size_t p = 0; p < points.size(); ++p) {
-      double slot = arc.cases[c].constrained_to ? values[p].first : values[p].second;
-      if (below.count({p, c}) && std::isnan(slot)) search(rest, c, p, false);
-    }
-  run_batch(rest);
-  return values;
-}
-
-std::vector<double> Characterizer::pulse_points(const std::string& cell_name, const PulseArc& arc,
-                                                const std::vector<double>& slews,
-                                                const std::vector<std::optional<double>>& guesses) {
-  CellWork& cell = work(cell_name);
-  if (cell.voltages.empty()) {
-    Batch states;
-    settle_states(states);
-    run_batch(states);
+  // delays: every case, side state and other outputs' load, the slowest taken afterwards
+  std::vector<std::vector<SideRuns>> delay_runs(plan.delays.size());
+  for (size_t d = 0; d < plan.delays.size(); ++d) {
+    auto& entry = plan.delays[d];
+    CellWork& cell = work(entry.cell);
+    const DelayArc& arc = *entry.arc;
+    for (const auto& the_case : arc.cases)
+      delay_runs[d].emplace_back(the_case.states.size(), std::vector<std::vector<StateRun>>(cell.other.loads.size()));
+    for (size_t c = 0; c < arc.cases.size(); ++c)
+      for (size_t s = 0; s < arc.cases[c].states.size(); ++s)
+        for (size_t l = 0; l < cell.other.loads.size(); ++l)
+          first.tasks.push_back([this, &entry, &cell, &arc, &delay_runs, d, c, s, l, vdd](spice::Session& session) {
+            auto result = run_delay_series(session, cell, arc, arc.cases[c], arc.cases[c].states[s], cell.other.loads[l],
+                                           entry.points, {}, header_, vdd, options_);
+            std::lock_guard<std::mutex> lock(mutex_);
+            delay_runs[d][c][s][l] = std::move(result);
+          });
   }
-  // side conditions below the table's value less the bracket's half width are screened out by
-  // one trial, as for constraints
-  constexpr double kWidth = 4e-12;
-  std::vector<double> values(slews.size(), NAN);
-  std::set<std::tuple<size_t, size_t, double>> below;   // point, case, other load
-  auto search = [&](Batch& batch, size_t c, size_t p, double other_load, bool screen) {
-    batch.tasks.push_back([&, c, p, other_load, screen](spice::Session& session) {
-      PulseTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, other_load);
-      auto guess = guesses.at(p);
-      if (screen && guess && trials.around(slews[p], {*guess - kWidth}).front().pass) {
+
+  // constraints: the screen in the first batch, the searches it leaves in the second
+  std::vector<std::set<std::pair<size_t, size_t>>> constraint_below(plan.constraints.size());   // point, case
+  auto search_constraint = [&](Batch& batch, size_t k, size_t c, size_t p, bool screen) {
+    batch.tasks.push_back([this, &plan, &constraint_below, k, c, p, screen](spice::Session& session) {
+      auto& entry = plan.constraints[k];
+      CellWork& cell = work(entry.cell);
+      const ConstraintArc& arc = *entry.arc;
+      ConstraintTrials trials(session, cell, arc, arc.cases[c], corner_.vdd, options_, mutex_);
+      auto guess = arc.cases[c].constrained_to ? entry.guesses.at(p).first : entry.guesses.at(p).second;
+      const auto& point = entry.points[p];
+      if (screen && guess && trials.around(point.first, point.second, {*guess - kWidth}).front().pass) {
         std::lock_guard<std::mutex> lock(mutex_);
-        below.insert({p, c, other_load});
+        constraint_below[k].insert({p, c});
         return;
       }
       double value =
-          trials.value(slews[p], guess, guess ? kWidth : 60e-12, options_.bisection_tolerance).value;
+          trials.value(point.first, point.second, guess, guess ? kWidth : 100e-12, options_.bisection_tolerance).value;
       std::lock_guard<std::mutex> lock(mutex_);
-      values[p] = std::isnan(values[p]) ? value : std::max(values[p], value);
+      double& slot = arc.cases[c].constrained_to ? entry.values[p].first : entry.values[p].second;
+      slot = std::isnan(slot) ? value : std::max(slot, value);
     });
   };
-  Batch batch;
-  batch.label = "off-grid " + arc.label();
-  for (size_t c = 0; c < arc.cases.size(); ++c)
-    for (size_t p = 0; p < slews.size(); ++p)
-      for (double other_load : cell.other.loads) search(batch, c, p, other_load, true);
-  run_batch(batch);
+  for (size_t k = 0; k < plan.constraints.size(); ++k) {
+    auto& entry = plan.constraints[k];
+    entry.values.assign(entry.points.size(), {NAN, NAN});
+    for (size_t c = 0; c < entry.arc->cases.size(); ++c)
+      for (size_t p = 0; p < entry.points.size(); ++p) search_constraint(first, k, c, p, true);
+  }
 
-  Batch rest;
-  rest.label = batch.label;
-  for (const auto& [p, c, other_load] : below)
-    if (std::isnan(values[p])) search(rest, c, p, other_load, false);
-  run_batch(rest);
-  return values;
+  // pulses: the same, over the side states and the other outputs' loads
+  std::vector<std::set<std::tuple<size_t, size_t, double>>> pulse_below(plan.pulses.size());   // point, case, load
+  auto search_pulse = [&](Batch& batch, size_t k, size_t c, size_t p, double other_load, bool screen) {
+    batch.tasks.push_back([this, &plan, &pulse_below, k, c, p, other_load, screen](spice::Session& session) {
+      auto& entry = plan.pulses[k];
+      CellWork& cell = work(entry.cell);
+      PulseTrials trials(session, cell, *entry.arc, entry.arc->cases[c], corner_.vdd, options_, other_load);
+      auto guess = entry.guesses.at(p);
+      double slew = entry.slews[p];
+      if (screen && guess && trials.around(slew, {*guess - kWidth}).front().pass) {
+        std::lock_guard<std::mutex> lock(mutex_);
+        pulse_below[k].insert({p, c, other_load});
+        return;
+      }
+      double value = trials.value(slew, guess, guess ? kWidth : 60e-12, options_.bisection_tolerance).value;
+      std::lock_guard<std::mutex> lock(mutex_);
+      entry.values[p] = std::isnan(entry.values[p]) ? value : std::max(entry.values[p], value);
+    });
+  };
+  for (size_t k = 0; k < plan.pulses.size(); ++k) {
+    auto& entry = plan.pulses[k];
+    entry.values.assign(entry.slews.size(), NAN);
+    for (size_t c = 0; c < entry.arc->cases.size(); ++c)
+      for (size_t p = 0; p < entry.slews.size(); ++p)
+        for (double other_load : work(entry.cell).other.loads) search_pulse(first, k, c, p, other_load, true);
+  }
+  run_batch(first);
+
+  for (size_t k = 0; k < plan.constraints.size(); ++k) {
+    const auto& entry = plan.constraints[k];
+    for (size_t c = 0; c < entry.arc->cases.size(); ++c)
+      for (size_t p = 0; p < entry.points.size(); ++p) {
+        double slot = entry.arc->cases[c].constrained_to ? entry.values[p].first : entry.values[p].second;
+        if (constraint_below[k].count({p, c}) && std::isnan(slot)) search_constraint(second, k, c, p, false);
+      }
+  }
+  for (size_t k = 0; k < plan.pulses.size(); ++k)
+    for (const auto& [p, c, other_load] : pulse_below[k])
+      if (std::isnan(plan.pulses[k].values[p])) search_pulse(second, k, c, p, other_load, false);
+  run_batch(second);
+
+  for (size_t d = 0; d < plan.delays.size(); ++d) {
+    auto& entry = plan.delays[d];
+    const DelayArc& arc = *entry.arc;
+    entry.values.assign(entry.points.size(), DelayValues{});
+    for (size_t c = 0; c < arc.cases.size(); ++c) {
+      auto timing = combine_side_states(entry.points, delay_runs[d][c], work(entry.cell).other, {}).timing;
+      for (size_t p = 0; p < entry.points.size(); ++p) {
+        const auto& bound = timing.at(entry.points[p]);
+        auto& values = entry.values[p];
+        (arc.cases[c].output_to ? values.rise_delay : values.fall_delay) = bound[0];
+        (arc.cases[c].output_to ? values.rise_transition : values.fall_transition) = bound[1];
+      }
+    }
+  }
+}
+
+std::vector<Characterizer::DelayValues> Characterizer::delay_points(const std::string& cell, const DelayArc& arc,
+                                                                    const std::vector<GridPoint>& points) {
+  DirectPlan plan;
+  plan.delays.push_back({cell, &arc, points, {}});
+  evaluate(plan);
+  return plan.delays.front().values;
+}
+
+std::vector<std::pair<double, double>> Characterizer::constraint_points(
+    const std::string& cell, const ConstraintArc& arc, const std::vector<GridPoint>& points,
+    const std::vector<std::pair<std::optional<double>, std::optional<double>>>& guesses) {
+  DirectPlan plan;
+  plan.constraints.push_back({cell, &arc, points, guesses, {}});
+  evaluate(plan);
+  return plan.constraints.front().values;
+}
+
+std::vector<double> Characterizer::pulse_points(const std::string& cell, const PulseArc& arc,
+                                                const std::vector<double>& slews,
+                                                const std::vector<std::optional<double>>& guesses) {
+  DirectPlan plan;
+  plan.pulses.push_back({cell, &arc, slews, guesses, {}});
+  evaluate(plan);
+  return plan.pulses.front().values;
 }
 
 Characterizer::MarginStudy Characterizer::margin_study(const std::string& cell_name, const ConstraintArc* constraint,

@@ -46,10 +46,16 @@ struct Options {
   // trials leave the step to ngspice's truncation-error control; a 25 ps ceiling ran nearly twice
   // as fast as 5 ps and moved no value of a 48-bisection sample by more than 0.6 ps
   double trial_step = 25e-12;              // tmax of constraint and pulse trials
+  // trials and delay runs end once the rest of the run can no longer change what is measured
+  // (trial.hpp, stops_for; run_delay_series); false runs every transient to its stop time
+  bool stop_early = true;
   // aged runs: every gate through an external source answered from these shifts
   const aging::Dvth* dvth = nullptr;
   // cells from DIR/CELL.sp instead of the kit netlist (the fixed-source aged netlists)
   std::filesystem::path netlist_dir;
+  // earlier libraries (files or folders of CELL.lib) whose constraint and pulse tables start each
+  // search (doc/design.md, Search); empty: every search starts from the series' own values
+  std::vector<std::filesystem::path> guides;
 };
 
 // one cell being characterised: its model, arcs, grids and results
@@ -69,6 +75,35 @@ class Characterizer {
   struct DelayValues {
     double rise_delay = NAN, rise_transition = NAN, fall_delay = NAN, fall_transition = NAN;
   };
+  // Everything the off-grid check asks of its cells, run in two batches so that no arc waits for
+  // another's last task: the delays and one screening trial per constraint and pulse condition,
+  // then the searches the screen left. `evaluate` fills each entry's values.
+  struct DirectPlan {
+    struct Delays {
+      std::string cell;
+      const DelayArc* arc = nullptr;
+      std::vector<GridPoint> points;
+      std::vector<DelayValues> values;
+    };
+    struct Constraints {
+      std::string cell;
+      const ConstraintArc* arc = nullptr;
+      std::vector<GridPoint> points;
+      std::vector<std::pair<std::optional<double>, std::optional<double>>> guesses;   // rise, fall
+      std::vector<std::pair<double, double>> values;
+    };
+    struct Pulses {
+      std::string cell;
+      const PulseArc* arc = nullptr;
+      std::vector<double> slews;
+      std::vector<std::optional<double>> guesses;
+      std::vector<double> values;
+    };
+    std::vector<Delays> delays;
+    std::vector<Constraints> constraints;
+    std::vector<Pulses> pulses;
+  };
+  void evaluate(DirectPlan& plan);
   std::vector<DelayValues> delay_points(const std::string& cell, const DelayArc& arc, const std::vector<GridPoint>& points);
   // a guess only narrows the first bracket; both ends of the final bracket are simulated
   std::vector<std::pair<double, double>> constraint_points(

@@ -6,6 +6,7 @@
 #include <iostream>
 
 #include "characterize/characterizer.hpp"
+#include "characterize/guide.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
 
@@ -15,22 +16,6 @@ namespace {
 
 double inside(const std::vector<double>& axis, size_t interval, double fraction) {
   return axis[interval] + fraction * (axis[interval + 1] - axis[interval]);
-}
-
-const liberty::Group& find_timing(const liberty::Group& pin, const std::string& related, const std::string& type,
-                                  const std::string& when, const std::string& file) {
-  for (const auto* timing : pin.groups("timing"))
-    if (timing->simple("related_pin") == related && timing->simple("timing_type") == type &&
-        timing->simple("when").value_or("") == when)
-      return *timing;
-  throw Error(file + ": pin " + pin.names.at(0) + " has no timing group " + type + " from " + related);
-}
-
-const liberty::Group& find_table(const liberty::Group& timing, const std::string& type, const std::string& file) {
-  auto found = timing.groups(type);
-  if (found.empty())
-    throw Error(file + ":" + std::to_string(timing.line) + ": timing group has no " + type);
-  return *found.front();
 }
 
 std::string place(const std::string& cell, const std::string& table, double x1, double x2, bool one_d) {
@@ -111,6 +96,29 @@ int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const ki
                     {"allowed_ps", allowed_error(direct_value) * 1e12}});
   };
 
+  // every table first, so that one plan runs the whole check in two batches
+  struct DelayTables {
+    std::string name, label;
+    liberty::Table delay, slew;
+    bool rise = false;
+    size_t entry = 0;
+  };
+  struct ConstraintTables {
+    std::string name;
+    const ConstraintArc* arc = nullptr;
+    std::map<int, liberty::Table> tables;
+    size_t entry = 0;
+  };
+  struct PulseTable {
+    std::string name;
+    const PulseArc* arc = nullptr;
+    liberty::Table table;
+    size_t entry = 0;
+  };
+  std::vector<DelayTables> delay_tables;
+  std::vector<ConstraintTables> constraint_tables;
+  std::vector<PulseTable> pulse_tables;
+  Characterizer::DirectPlan plan;
   for (const auto& name : cells) {
     auto file = library_for(name, libraries);
     auto library = liberty::parse_file(file);
@@ -122,62 +130,94 @@ int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const ki
       const auto* pin = cell->group("pin", arc.output.pin);
       if (!pin) throw Error(file.string() + ": no pin " + arc.output.pin);
       const auto& timing = find_timing(*pin, arc.related, arc.timing_type, arc.when, file.string());
-      auto direct = characterizer.delay_points(name, arc, delay_points);
       for (const auto& the_case : arc.cases) {
         bool rise = the_case.output_to == 1;
-        auto delay_table = liberty::read_table(find_table(timing, rise ? "cell_rise" : "cell_fall", file.string()), &library);
-        auto slew_table =
+        DelayTables tables;
+        tables.name = name;
+        tables.label = arc.label() + " " + arc.timing_type + (rise ? " rise" : " fall");
+        tables.delay = liberty::read_table(find_table(timing, rise ? "cell_rise" : "cell_fall", file.string()), &library);
+        tables.slew =
             liberty::read_table(find_table(timing, rise ? "rise_transition" : "fall_transition", file.string()), &library);
-        for (size_t p = 0; p < delay_points.size(); ++p) {
-          double x1 = delay_points[p].first, x2 = delay_points[p].second;
-          std::string label = arc.label() + " " + arc.timing_type + (rise ? " rise" : " fall");
-          compare("delay", place(name, "delay " + label, x1, x2, false), delay_table.interpolate(x1 / t, x2 / c) * t,
-                  rise ? direct[p].rise_delay : direct[p].fall_delay);
-          compare("slew", place(name, "slew " + label, x1, x2, false), slew_table.interpolate(x1 / t, x2 / c) * t,
-                  rise ? direct[p].rise_transition : direct[p].fall_transition);
-        }
+        tables.rise = rise;
+        tables.entry = plan.delays.size();
+        delay_tables.push_back(std::move(tables));
       }
+      plan.delays.push_back({name, &arc, delay_points, {}});
     }
 
     for (const auto& arc : arcs.constraints) {
       const auto* pin = cell->group("pin", arc.constrained);
       if (!pin) throw Error(file.string() + ": no pin " + arc.constrained);
       const auto& timing = find_timing(*pin, arc.related, arc.timing_type, "", file.string());
-      std::map<int, liberty::Table> tables;
+      ConstraintTables tables;
+      tables.name = name;
+      tables.arc = &arc;
       for (const auto& the_case : arc.cases)
-        if (!tables.count(the_case.constrained_to))
-          tables[the_case.constrained_to] = liberty::read_table(
+        if (!tables.tables.count(the_case.constrained_to))
+          tables.tables[the_case.constrained_to] = liberty::read_table(
               find_table(timing, the_case.constrained_to ? "rise_constraint" : "fall_constraint", file.string()),
               &library);
       std::vector<std::pair<std::optional<double>, std::optional<double>>> guesses;
       for (const auto& point : constraint_points) {
         std::pair<std::optional<double>, std::optional<double>> guess;
-        for (const auto& [direction, table] : tables)
+        for (const auto& [direction, table] : tables.tables)
           (direction ? guess.first : guess.second) = table.interpolate(point.first / t, point.second / t) * t;
         guesses.push_back(guess);
       }
-      auto direct = characterizer.constraint_points(name, arc, constraint_points, guesses);
-      for (const auto& [direction, table] : tables) {
-        for (size_t p = 0; p < constraint_points.size(); ++p) {
-          double x1 = constraint_points[p].first, x2 = constraint_points[p].second;
-          compare(arc.kind_name(), place(name, arc.label() + (direction ? " rise" : " fall"), x1, x2, false),
-                  table.interpolate(x1 / t, x2 / t) * t, direction ? direct[p].first : direct[p].second);
-        }
-      }
+      tables.entry = plan.constraints.size();
+      plan.constraints.push_back({name, &arc, constraint_points, guesses, {}});
+      constraint_tables.push_back(std::move(tables));
     }
 
     for (const auto& arc : arcs.pulses) {
       const auto* pin = cell->group("pin", arc.pin);
       if (!pin) throw Error(file.string() + ": no pin " + arc.pin);
       const auto& timing = find_timing(*pin, arc.pin, "min_pulse_width", "", file.string());
-      auto table = liberty::read_table(find_table(timing, arc.level ? "rise_constraint" : "fall_constraint", file.string()),
-                                       &library);
+      PulseTable table;
+      table.name = name;
+      table.arc = &arc;
+      table.table = liberty::read_table(find_table(timing, arc.level ? "rise_constraint" : "fall_constraint", file.string()),
+                                        &library);
       std::vector<std::optional<double>> guesses;
-      for (double slew : pulse_slews) guesses.push_back(table.interpolate(slew / t) * t);
-      auto direct = characterizer.pulse_points(name, arc, pulse_slews, guesses);
+      for (double slew : pulse_slews) guesses.push_back(table.table.interpolate(slew / t) * t);
+      table.entry = plan.pulses.size();
+      plan.pulses.push_back({name, &arc, pulse_slews, guesses, {}});
+      pulse_tables.push_back(std::move(table));
+    }
+  }
+
+  characterizer.evaluate(plan);
+
+  // compared cell by cell in the order the tables were read
+  for (const auto& name : cells) {
+    for (const auto& tables : delay_tables) {
+      if (tables.name != name) continue;
+      const auto& direct = plan.delays[tables.entry].values;
+      for (size_t p = 0; p < delay_points.size(); ++p) {
+        double x1 = delay_points[p].first, x2 = delay_points[p].second;
+        compare("delay", place(name, "delay " + tables.label, x1, x2, false), tables.delay.interpolate(x1 / t, x2 / c) * t,
+                tables.rise ? direct[p].rise_delay : direct[p].fall_delay);
+        compare("slew", place(name, "slew " + tables.label, x1, x2, false), tables.slew.interpolate(x1 / t, x2 / c) * t,
+                tables.rise ? direct[p].rise_transition : direct[p].fall_transition);
+      }
+    }
+    for (const auto& tables : constraint_tables) {
+      if (tables.name != name) continue;
+      const auto& direct = plan.constraints[tables.entry].values;
+      for (const auto& [direction, table] : tables.tables) {
+        for (size_t p = 0; p < constraint_points.size(); ++p) {
+          double x1 = constraint_points[p].first, x2 = constraint_points[p].second;
+          compare(tables.arc->kind_name(), place(name, tables.arc->label() + (direction ? " rise" : " fall"), x1, x2, false),
+                  table.interpolate(x1 / t, x2 / t) * t, direction ? direct[p].first : direct[p].second);
+        }
+      }
+    }
+    for (const auto& table : pulse_tables) {
+      if (table.name != name) continue;
+      const auto& direct = plan.pulses[table.entry].values;
       for (size_t p = 0; p < pulse_slews.size(); ++p)
-        compare("min_pulse_width", place(name, arc.label(), pulse_slews[p], 0, true),
-                table.interpolate(pulse_slews[p] / t) * t, direct[p]);
+        compare("min_pulse_width", place(name, table.arc->label(), pulse_slews[p], 0, true),
+                table.table.interpolate(pulse_slews[p] / t) * t, direct[p]);
     }
   }
 

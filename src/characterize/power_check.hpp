@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -67,8 +68,12 @@ double sta_internal_power(const std::filesystem::path& folder, const std::filesy
 // leakage state, by hand calculation; and OpenSTA's report_power with the clock toggling at
 // 100 MHz and the other inputs held, against the supply power of the same stimulus less leakage.
 // 0 when every figure is within its bound, else 1.
+// `figures` picks among "energy" (the clock arc and the clear arc's group), "leakage" and
+// "report_power"; the batch runs go `jobs` at a time.
+const std::set<std::string>& power_figures();
 int run_power_check(const std::filesystem::path& root, const kit::Kit& kit, const kit::Corner& corner,
                     const std::vector<std::string>& cells, const std::vector<std::filesystem::path>& libraries,
-                    const std::filesystem::path& report);
+                    const std::filesystem::path& report, const std::set<std::string>& figures = power_figures(),
+                    int jobs = 1);
 
 }  // namespace fl::charz

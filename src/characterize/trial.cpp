@@ -115,6 +115,124 @@ Verdict judge(const spice::Samples& time, const spice::Samples& output, double v
   return verdict;
 }
 
+namespace {
+
+// an excursion past this, and a crossing later than this, put a slack below -1, whatever the
+// rest of the run does; the small excess keeps rounding on the far side of the floor
+double floor_excursion(double band, double vdd) { return 2 * band * vdd * (1 + 1e-6); }
+double floor_deadline(const EdgeRule& rule) {
+  return rule.t_event + 2 * (1 + rule.pushout) * rule.reference_delay * (1 + 1e-6);
+}
+
+Verdict floored(const std::string& reason) {
+  Verdict verdict;
+  verdict.reason = reason;
+  verdict.margin = -1;
+  return verdict;
+}
+
+}  // namespace
+
+std::vector<spice::Stop> stops_for(const EdgeRule& rule, const std::string& vector, double vdd) {
+  double old_rail = rule.from ? vdd : 0.0, new_rail = rule.from ? 0.0 : vdd;
+  double far = floor_excursion(rule.band, vdd);
+  std::vector<spice::Stop> stops;
+
+  spice::Stop old_side;
+  old_side.kind = spice::Stop::Kind::Leaves;
+  old_side.vector = vector;
+  old_side.after = -1;
+  old_side.before = rule.t_event;
+  old_side.low = old_rail - far;
+  old_side.high = old_rail + far;
+  stops.push_back(old_side);
+
+  double deadline = floor_deadline(rule);
+  if (deadline < rule.t_end) {
+    spice::Stop late;
+    late.kind = spice::Stop::Kind::NoCrossingBy;
+    late.vector = vector;
+    late.after = rule.t_event;
+    late.level = 0.5 * vdd;
+    late.rising = rule.from == 0;
+    late.by = deadline;
+    stops.push_back(late);
+  }
+
+  spice::Stop new_side;
+  new_side.kind = spice::Stop::Kind::LeavesAfterCrossing;
+  new_side.vector = vector;
+  new_side.after = rule.t_event;
+  new_side.before = rule.t_end;
+  new_side.level = rule.from ? rule.band * vdd : vdd - rule.band * vdd;
+  new_side.rising = rule.from == 0;
+  new_side.low = new_rail - far;
+  new_side.high = new_rail + far;
+  stops.push_back(new_side);
+  return stops;
+}
+
+std::vector<spice::Stop> stops_for(const SteadyRule& rule, const std::string& vector, double vdd) {
+  double rail = rule.level ? vdd : 0.0, far = floor_excursion(rule.band, vdd);
+  spice::Stop moved;
+  moved.kind = spice::Stop::Kind::Leaves;
+  moved.vector = vector;
+  moved.after = rule.t_start - 1e-15;
+  moved.before = rule.t_end;
+  moved.low = rail - far;
+  moved.high = rail + far;
+  return {moved};
+}
+
+std::optional<Verdict> judge_stopped(const spice::Samples& time, const spice::Samples& output, double vdd,
+                                     const EdgeRule& rule) {
+  double old_rail = rule.from ? vdd : 0.0, new_rail = rule.from ? 0.0 : vdd;
+  double far = floor_excursion(rule.band, vdd);
+  double seen = time.back();
+
+  double before = spice::max_deviation(time, output, old_rail, time.front(), std::min(rule.t_event, seen));
+  if (before > far) return floored("output left its old rail by " + volts(before) + " before the event");
+
+  Edge edge = rule.from ? Edge::Fall : Edge::Rise;
+  auto half = spice::crossing(time, output, 0.5 * vdd, edge, rule.t_event);
+  double deadline = floor_deadline(rule);
+  if (deadline < rule.t_end && seen >= deadline && (!half || *half > deadline))
+    return floored("no output edge by " + picoseconds(deadline - rule.t_event) + " after the event, twice the allowed delay");
+
+  if (half) {
+    auto arrived = spice::crossing(time, output, rule.from ? rule.band * vdd : vdd - rule.band * vdd, edge, *half);
+    if (arrived && *arrived <= rule.t_end) {
+      double after = spice::max_deviation(time, output, new_rail, *arrived, std::min(rule.t_end, seen));
+      if (after > far) return floored("output left its new rail by " + volts(after) + " after its edge");
+    }
+  }
+  return std::nullopt;
+}
+
+std::optional<Verdict> judge_stopped(const spice::Samples& time, const spice::Samples& output, double vdd,
+                                     const SteadyRule& rule) {
+  double rail = rule.level ? vdd : 0.0;
+  double worst = spice::max_deviation(time, output, rail, rule.t_start, std::min(rule.t_end, time.back()));
+  if (worst > floor_excursion(rule.band, vdd)) return floored("output moved " + volts(worst) + " from its rail");
+  return std::nullopt;
+}
+
+nlohmann::json combined_stopped(const std::vector<Watched>& watched, const std::vector<std::optional<Verdict>>& verdicts) {
+  if (verdicts.empty() || verdicts.size() != watched.size())
+    throw Error(std::to_string(verdicts.size()) + " verdicts for " + std::to_string(watched.size()) + " outputs");
+  nlohmann::json delays = nlohmann::json::array();
+  std::string reason;
+  for (size_t k = 0; k < verdicts.size(); ++k) {
+    delays.push_back(0.0);
+    if (verdicts[k] && reason.empty())
+      reason = watched.size() > 1 ? watched[k].pin + ": " + verdicts[k]->reason : verdicts[k]->reason;
+  }
+  if (reason.empty()) throw Error("a trial's run stopped early, but no output's data prove a fail");
+  nlohmann::json result{{"pass", false}, {"reason", reason + " (run stopped there)"}, {"delay", 0.0}, {"margin", -1.0}};
+  if (watched.size() > 1) result["delays"] = delays;
+  return result;
+}
+
 std::vector<Watched> watched_outputs(const CellModel& cell, const Output& own, int own_from, const State& initial) {
   std::vector<Watched> watched{{own.pin, own_from}};
   for (const auto& output : cell.outputs)

@@ -1,13 +1,13 @@
 #include "characterize/windows.hpp"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <ostream>
 #include <utility>
 
 #include "characterize/cell.hpp"
+#include "characterize/guide.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
 
@@ -32,26 +32,6 @@ std::string location(const liberty::Group& group) { return group.file + ":" + st
 // Index values are written with 6 significant digits, so two tables refined apart can carry
 // the same point with a last digit rounded differently.
 bool same_index(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); }
-
-double time_unit(const liberty::Group& library) {
-  const auto* attribute = library.attribute("time_unit");
-  if (!attribute) throw Error(location(library) + ": the library has no time_unit");
-  std::string where = library.file + ":" + std::to_string(attribute->line);
-  auto text = library.simple("time_unit");
-  if (!text) throw Error(where + ": time_unit is not a simple attribute");
-
-  size_t split = 0;
-  while (split < text->size() && (std::isdigit(static_cast<unsigned char>((*text)[split])) || (*text)[split] == '.'))
-    ++split;
-  double count = 0;
-  std::string suffix = text->substr(split);
-  static const std::pair<const char*, double> units[] = {{"s", 1},     {"ms", 1e-3},  {"us", 1e-6},
-                                                         {"ns", 1e-9}, {"ps", 1e-12}, {"fs", 1e-15}};
-  if (liberty::parse_number(text->substr(0, split), count) && count > 0)
-    for (const auto& [name, scale] : units)
-      if (suffix == name) return count * scale;
-  throw Error(where + ": time_unit \"" + *text + "\" is not a time");
-}
 
 liberty::Group parse(const fs::path& file) {
   try {
@@ -292,7 +272,7 @@ std::string label(const WindowPair& pair) {
 std::vector<WindowPair> check_windows(const liberty::Group& library, const std::vector<std::string>& cells,
                                       double tolerance) {
   if (library.type != "library") throw Error(location(library) + ": the file holds a " + library.type + " group, not a library");
-  double unit = time_unit(library);
+  double unit = library_time_unit(library);
 
   std::vector<const liberty::Group*> chosen;
   if (cells.empty()) chosen = library.groups("cell");

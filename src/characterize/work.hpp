@@ -4,6 +4,7 @@
 #include <cmath>
 #include <map>
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -11,6 +12,7 @@
 #include "characterize/cell.hpp"
 #include "characterize/deck.hpp"
 #include "characterize/grid.hpp"
+#include "characterize/guide.hpp"
 #include "characterize/library.hpp"
 
 namespace fl::charz {
@@ -26,7 +28,7 @@ struct SearchRecord {
   std::string table;        // CLK->D setup_rising rise
   std::string series;       // the table's side state
   GridPoint point;
-  std::string guess_kind;   // quadratic, linear, nearest or none
+  std::string guess_kind;   // quadratic, linear, nearest or none, or from a guide (guide.hpp)
   double guess = NAN;       // the first bracket's centre
   double linear_guess = NAN;   // the guess without its quadratic correction, where there was one
   double value = NAN;
@@ -53,8 +55,10 @@ struct CellWork {
   std::map<size_t, std::map<size_t, std::map<GridPoint, Bounding>>> bounds;               // delay arc, case
   std::map<std::string, double> references;                                 // delays with a distant data edge
   std::map<std::string, long> runs_by_kind;                                 // transients and operating points run
+  std::map<std::string, long> stopped_by_kind;                              // of those, transients a stop ended
   std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks
   std::vector<SearchRecord> searches;
+  std::optional<Guide> guide;
 };
 
 }  // namespace fl::charz

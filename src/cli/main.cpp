@@ -5,7 +5,9 @@
 #include <fstream>
 #include <iostream>
 #include <optional>
+#include <set>
 #include <sstream>
+#include <thread>
 
 #include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
@@ -81,7 +83,7 @@ void check_overwrite(const fs::path& out, const std::vector<std::string>& names,
 
 int run_char(const fs::path& root, const std::string& kit_name, const std::string& corner_name,
              const std::string& cells, const fs::path& out, int jobs, bool cache, const fs::path& report_path,
-             int refine_rounds, const fs::path& dvth_file, bool force) {
+             int refine_rounds, const fs::path& dvth_file, bool force, const std::vector<fs::path>& guides) {
   auto started = std::chrono::steady_clock::now();
   auto kit = kit::load(kit_name, root / "kits");
   kit::Corner corner = kit.corner(corner_name);
@@ -102,6 +104,7 @@ int run_char(const fs::path& root, const std::string& kit_name, const std::strin
   options.root = root;
   options.refine_rounds = refine_rounds;
   options.dvth = dvth ? &*dvth : nullptr;
+  options.guides = guides;
   charz::Characterizer characterizer(kit, corner, pool, options);
   for (const auto& name : names) characterizer.add_cell(name);
   characterizer.run();
@@ -226,6 +229,9 @@ int main(int argc, char** argv) {
   characterize->add_option("--refine-rounds", refine_rounds, "midpoint insertion rounds per table (default 3)");
   characterize->add_option("--dvth", dvth_file, "age every transistor by the shifts in this dvth.json");
   characterize->add_flag("--force", force, "overwrite libraries made with other shifts");
+  std::vector<std::string> guides;
+  characterize->add_option("--guide", guides,
+                           "earlier CELL.lib files or folders whose constraint and pulse tables start each search (repeatable)");
 
   auto* offgrid = app.add_subcommand("offgrid", "check tables between their index values against direct runs");
   offgrid->add_option("--kit", kit_name)->required();
@@ -243,6 +249,9 @@ int main(int argc, char** argv) {
   power->add_option("--cells", cells)->required();
   power->add_option("--lib", libraries, "CELL.lib files, or folders holding them (repeatable)")->required();
   power->add_option("--report", report);
+  power->add_option("--jobs", jobs, "batch runs at a time (default: the number of cores)");
+  std::string power_figures = "energy,leakage,report_power";
+  power->add_option("--figures", power_figures, "comma-separated among energy, leakage and report_power (default: all)");
 
   std::string char_report;
   auto* bench = app.add_subcommand("bench", "seconds per run with alterparam and with a new circuit per point");
@@ -310,7 +319,8 @@ int main(int argc, char** argv) {
     fs::path project = fs::absolute(root);
     if (characterize->parsed())
       return run_char(project, kit_name, corner_name, cells, fs::absolute(out), jobs, !no_cache,
-                      report.empty() ? fs::path() : fs::absolute(report), refine_rounds, dvth_file, force);
+                      report.empty() ? fs::path() : fs::absolute(report), refine_rounds, dvth_file, force,
+                      absolute(guides));
     if (offgrid->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");
       spice::Pool pool(jobs, worker_options(kit, project, true));
@@ -371,9 +381,12 @@ int main(int argc, char** argv) {
       return charz::run_windows(std::vector<fs::path>(libraries.begin(), libraries.end()), split(cells), std::cout);
     if (power->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");
+      auto figures = split(power_figures);
       return charz::run_power_check(project, kit, kit.corner(corner_name), split(cells), absolute(libraries),
                                     report.empty() ? project / "build" / "reports" / ("powercheck-" + corner_name + ".json")
-                                                   : fs::absolute(report));
+                                                   : fs::absolute(report),
+                                    std::set<std::string>(figures.begin(), figures.end()),
+                                    jobs > 0 ? jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency())));
     }
   } catch (const std::exception& error) {
     std::cerr << "forecastlib: " << error.what() << "\n";

@@ -10,16 +10,37 @@
 
 namespace fl::spice {
 
+// A condition on one saved vector that ends a transient before its stop time, once what follows
+// can no longer change the measurement (stop.hpp). Only samples later than `after` count.
+struct Stop {
+  enum class Kind {
+    Leaves,              // the vector lies outside [low, high]
+    LeavesAfterCrossing, // the same, once the vector has crossed `level` in its sense
+    NoCrossingBy,        // a sample at or past `by` and no crossing of `level` in its sense yet
+  } kind = Kind::Leaves;
+  std::string vector;
+  double after = 0;
+  double before = 1e30;   // Leaves kinds: samples later than this do not count
+  double low = -1e30, high = 1e30;
+  double level = 0;
+  bool rising = true;
+  double by = 0;
+};
+
 struct Point {
   std::map<std::string, double> params;          // alterparam NAME=VALUE, then reset
   std::vector<std::string> alters;               // `alter TEXT` on the loaded circuit, with no reset
   enum class Analysis { Tran, Op } analysis = Analysis::Tran;
   double tstep = 1e-12, tstop = 0, tmax = 5e-12;  // seconds
+  std::vector<Stop> stops;                       // a transient ends at the first that fires
 };
 
 struct Waveform {
   std::vector<double> time;
   std::map<std::string, std::vector<double>> vectors;
+  // the run was ended by one of the point's stops at this time, and the data end a little after it
+  bool stopped = false;
+  double stopped_at = 0;
 
   // throws std::out_of_range naming the vector and the ones present
   const std::vector<double>& at(const std::string& name) const;
@@ -34,6 +55,8 @@ struct SimulationError : std::runtime_error {
 // canonical form, used on the pipe and in cache keys
 nlohmann::json to_json(const Point& point);
 Point point_from_json(const nlohmann::json& value);
+nlohmann::json to_json(const Stop& stop);
+Stop stop_from_json(const nlohmann::json& value);
 
 // the analysis line as sent to ngspice, with max_step for tran
 std::string analysis_command(const Point& point, double max_step);

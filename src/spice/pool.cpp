@@ -56,6 +56,7 @@ Session::Counts Pool::totals() const {
     sum.runs += session->counts().runs;
     sum.cache_hits += session->counts().cache_hits;
     sum.retries += session->counts().retries;
+    sum.stopped += session->counts().stopped;
   }
   return sum;
 }

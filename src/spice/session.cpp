@@ -374,10 +374,17 @@ struct Session::Impl {
       waveform.time = reply.at("time").get<std::vector<double>>();
       for (const auto& [name, values] : reply.at("vectors").items())
         waveform.vectors[name] = values.get<std::vector<double>>();
+      waveform.stopped = reply.value("stopped", false);
+      waveform.stopped_at = reply.value("stopped_at", 0.0);
       if (waveform.vectors.empty()) {
         valid = false;
         message = "the worker returned an empty plot";
-      } else if (point.analysis == Point::Analysis::Tran &&
+      } else if (waveform.stopped && (point.stops.empty() || waveform.time.empty() ||
+                                      waveform.time.back() < waveform.stopped_at)) {
+        valid = false;
+        message = "the worker returned a run stopped at " + format_number(waveform.stopped_at) +
+                  " s that no stop of the point explains";
+      } else if (point.analysis == Point::Analysis::Tran && !waveform.stopped &&
                  (waveform.time.empty() || !reached_stop_time(waveform.time.back(), point.tstop))) {
         valid = false;
         message = "the worker returned a run that stops short of " + format_number(point.tstop) + " s";
@@ -385,6 +392,7 @@ struct Session::Impl {
     } else {
       message = reply.value("message", std::string("no message"));
     }
+    if (valid && waveform.stopped) ++counts.stopped;
     if (progress) progress->finished(kind, valid);
     if (!valid) {
       fs::path file = write_failed_deck(&point, reply.value("max_step", point.tmax), message);

@@ -70,6 +70,7 @@ class Session {
 
   struct Counts {
     long runs = 0, cache_hits = 0, retries = 0;
+    long stopped = 0;   // transients a stop of their point ended early
   };
   const Counts& counts() const;
 

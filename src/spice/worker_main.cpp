@@ -2,11 +2,13 @@
 #include <algorithm>
 #include <cctype>
 #include <chrono>
+#include <condition_variable>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <iostream>
 #include <map>
+#include <mutex>
 #include <optional>
 #include <set>
 #include <string>
@@ -18,6 +20,7 @@
 
 #include "spice/point.hpp"
 #include "spice/protocol.hpp"
+#include "spice/stop.hpp"
 #include "spice/validity.hpp"
 
 using namespace fl::spice;
@@ -50,6 +53,16 @@ struct State {
   // values of the deck's `external` voltage sources, by ngspice's full name (v.xdut.vage_xn8)
   std::map<std::string, double> external;
   std::set<std::string> unanswered;  // external sources asked for that have no value
+
+  // a transient with stops runs in ngspice's background thread, which the data callback asks
+  // to halt; the main thread waits on `changed`
+  std::mutex run_mutex;
+  std::condition_variable changed;
+  bool background = false;           // the background thread runs
+  bool halt_wanted = false;
+  std::optional<StopWatch> watch;
+  std::string watch_error;
+  std::vector<double> row;
 };
 
 State state;
@@ -92,7 +105,16 @@ int on_stat(char* text, int, void*) {
 int on_exit(int status, NG_BOOL, NG_BOOL, int, void*) {
   state.exit_requested = true;
   state.exit_status = status;
+  state.changed.notify_all();
   return 0;
+}
+
+void want_halt() {
+  {
+    std::lock_guard<std::mutex> lock(state.run_mutex);
+    state.halt_wanted = true;
+  }
+  state.changed.notify_all();
 }
 
 int on_data(pvecvaluesall values, int, int, void*) {
@@ -108,6 +130,17 @@ int on_data(pvecvaluesall values, int, int, void*) {
   }
   int count = std::min<int>(values->veccount, static_cast<int>(state.columns.size()));
   for (int i = 0; i < count; ++i) state.columns[i].push_back(values->vecsa[i]->creal);
+  if (state.watch && !state.halt_wanted && state.scale >= 0) {
+    try {
+      if (state.columns[state.scale].size() == 1) state.watch->bind(state.names);
+      state.row.resize(static_cast<size_t>(count));
+      for (int i = 0; i < count; ++i) state.row[i] = values->vecsa[i]->creal;
+      if (state.watch->feed(values->vecsa[state.scale]->creal, state.row)) want_halt();
+    } catch (const std::exception& error) {
+      state.watch_error = error.what();
+      want_halt();
+    }
+  }
   return 0;
 }
 
@@ -118,7 +151,14 @@ int on_init_data(pvecinfoall, int, void*) {
   return 0;
 }
 
-int on_background(NG_BOOL, int, void*) { return 0; }
+int on_background(NG_BOOL exited, int, void*) {
+  {
+    std::lock_guard<std::mutex> lock(state.run_mutex);
+    state.background = !exited;
+  }
+  state.changed.notify_all();
+  return 0;
+}
 
 int on_external_voltage(double* value, double, char* name, int, void*) {
   auto found = state.external.find(lower(name ? name : ""));
@@ -196,7 +236,32 @@ struct Attempt {
   std::string message;
   json time = json::array();
   json vectors = json::object();
+  bool stopped = false;
+  double stopped_at = 0;
 };
+
+// Runs a transient in ngspice's background thread and halts it once a stop fires. The halt
+// costs ngspice's fixed 10 ms wait for its thread, so it pays only where more than that is left.
+int run_watched(const std::string& analysis, const std::vector<Stop>& stops) {
+  state.watch.emplace(stops);
+  state.watch_error.clear();
+  {
+    std::lock_guard<std::mutex> lock(state.run_mutex);
+    state.background = true;
+    state.halt_wanted = false;
+  }
+  int status = command("bg_" + analysis);
+  if (status != 0) return status;
+  std::unique_lock<std::mutex> lock(state.run_mutex);
+  state.changed.wait(lock, [] { return !state.background || state.halt_wanted || state.exit_requested; });
+  if (state.background && state.halt_wanted) {
+    lock.unlock();
+    status = command("bg_halt");
+    lock.lock();
+    state.changed.wait(lock, [] { return !state.background || state.exit_requested; });
+  }
+  return status;
+}
 
 Attempt ready() {
   Attempt attempt;
@@ -279,8 +344,18 @@ Attempt simulate(const Point& point, double max_step) {
   state.columns.clear();
   state.names.clear();
   std::string plot_before = ngSpice_CurPlot() ? ngSpice_CurPlot() : "";
-  int status = command(analysis);
+  bool watched = point.analysis == Point::Analysis::Tran && !point.stops.empty();
+  if (!watched) {
+    state.watch.reset();
+    state.watch_error.clear();
+  }
+  int status = watched ? run_watched(analysis, point.stops) : command(analysis);
   if (state.exit_requested) return failure("ngspice asked to exit");
+  if (!state.watch_error.empty()) {
+    Attempt failed = failure(state.watch_error);
+    failed.retry = false;
+    return failed;
+  }
   if (status != 0) return failure("ngspice returned " + std::to_string(status) + " for '" + analysis + "'");
   if (auto line = find_error_line(state.log)) return failure("'" + analysis + "': " + *line);
   if (!state.unanswered.empty()) {
@@ -299,7 +374,10 @@ Attempt simulate(const Point& point, double max_step) {
     if (state.scale < 0 || state.columns.empty() || state.columns[state.scale].empty())
       return failure("'" + analysis + "' left an empty plot");
     double last = state.columns[state.scale].back();
-    if (!reached_stop_time(last, point.tstop))
+    if (state.watch && state.watch->fired()) {
+      result.stopped = true;
+      result.stopped_at = state.watch->fired_at();
+    } else if (!reached_stop_time(last, point.tstop))
       return failure("'" + analysis + "' stopped at " + format_number(last) + " s of " + format_number(point.tstop) +
                      " s");
     result.time = state.columns[state.scale];
@@ -364,7 +442,12 @@ void handle_run(const json& message) {
     ++made;
     if (state.exit_requested) answer_and_exit({{"retries", retries}, {"max_step", max_step}});
     if (result.ok) {
-      reply({{"ok", true}, {"retries", retries}, {"time", result.time}, {"vectors", result.vectors}});
+      json answer{{"ok", true}, {"retries", retries}, {"time", result.time}, {"vectors", result.vectors}};
+      if (result.stopped) {
+        answer["stopped"] = true;
+        answer["stopped_at"] = result.stopped_at;
+      }
+      reply(answer);
       return;
     }
     reason = result.message;
