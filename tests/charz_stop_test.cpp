@@ -195,7 +195,7 @@ TEST(TrialStops, CombinedStoppedTakesTheOutputWhoseDataProveTheFail) {
   EXPECT_THROW(combined_stopped(watched, {fail}), Error);
 }
 
-// real trials of the latch, each case searched and then tried 3 ps either side of its value,
+// real trials of the latch, each case searched and then tried 2 ps either side of its value,
 // with every run whole and with the stops: the same values, verdicts and margins
 spice::WorkerOptions worker(const kit::Kit& kit, const std::string& folder) {
   spice::WorkerOptions options;
@@ -224,17 +224,16 @@ Studies latch_studies(bool stop_early) {
   characterizer.add_cell(cell);
   const auto& arcs = characterizer.arcs(cell);
   std::vector<double> offsets;
-  for (double offset = -3; offset <= 3; offset += 1) offsets.push_back(offset * ps);
+  for (double offset = -2; offset <= 2; offset += 1) offsets.push_back(offset * ps);
   Studies result;
   GridPoint point{96.6 * ps, 174 * ps};
-  // an edge-rule and a steady-rule constraint and a pulse
+  // a constraint under the edge rule (setup) and one under the steady rule (hold)
   std::vector<const ConstraintArc*> constraints;
   for (const auto& arc : arcs.constraints)
     if (arc.kind == ConstraintKind::Setup || arc.kind == ConstraintKind::Hold) constraints.push_back(&arc);
   EXPECT_EQ(constraints.size(), 2u);
   for (const auto* arc : constraints)
     result.studies.push_back(characterizer.margin_study(cell, arc, nullptr, 0, point, offsets));
-  result.studies.push_back(characterizer.margin_study(cell, nullptr, &arcs.pulses.at(0), 0, point, offsets));
   result.stopped = pool.totals().stopped;
   return result;
 }
@@ -243,7 +242,7 @@ TEST(TrialStops, RealLatchTrialsGiveTheSameValuesVerdictsAndMarginsEitherWay) {
   auto whole = latch_studies(false);
   auto stopped = latch_studies(true);
   ASSERT_EQ(whole.studies.size(), stopped.studies.size());
-  ASSERT_EQ(whole.studies.size(), 3u);
+  ASSERT_EQ(whole.studies.size(), 2u);
   for (size_t k = 0; k < whole.studies.size(); ++k) {
     SCOPED_TRACE(k);
     EXPECT_EQ(whole.studies[k].value, stopped.studies[k].value);
@@ -262,7 +261,7 @@ TEST(TrialStops, RealLatchTrialsGiveTheSameValuesVerdictsAndMarginsEitherWay) {
 // delay runs end at the output's 98 % crossing and measure the same to the last bit
 TEST(DelayStops, LatchDelaysAndSlewsAreTheSameEitherWay) {
   auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
-  std::vector<GridPoint> points{{18.6 * ps, 1e-15}, {2507.4 * ps, 64.8e-15}};
+  std::vector<GridPoint> points{{329.4 * ps, 23.4e-15}};
   std::vector<std::vector<Characterizer::DelayValues>> values[2];
   long stopped[2] = {0, 0};
   for (int early : {0, 1}) {

@@ -164,7 +164,6 @@ void Characterizer::add_cell(const std::string& name) {
   cell->context.decks_dir = options_.root / "decks";
   cell->context.options = options_.spice_options;
   cell->arcs = infer_arcs(cell->model);
-  if (!options_.guides.empty()) cell->guide = read_guide(library_for(name, options_.guides), name, cell->arcs);
   std::vector<double> loads;
   for (double value : header_.loads) loads.push_back(value * header_.capacitance_unit);
   cell->other = other_output_loads(cell->model.outputs.size(), loads, options_.constraint_load);
@@ -685,6 +684,19 @@ void remember(CellWork& cell, const std::map<std::string, std::map<GridPoint, do
       if (results.count(point)) cell.known[series].push_back({point, results.at(point)});
 }
 
+std::optional<double> nearest(const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
+  std::optional<double> best;
+  double distance = 1e300;
+  for (const auto& [where, value] : known) {
+    double d = std::hypot(std::log(where.first / point.first), std::log((where.second + 1e-15) / (point.second + 1e-15)));
+    if (d < distance) {
+      distance = d;
+      best = value;
+    }
+  }
+  return best;
+}
+
 // The values one batch gives a grid: the largest over the grid's series at each point, and
 // each series' own values, which join it once the batch is done.
 struct Sweep {
@@ -697,15 +709,13 @@ struct Sweep {
 // last complete grid where the point's cell has all its neighbours, else from the nearest value
 // so far, with a first bracket as wide as that guess is usually wrong (doc/design.md, Search).
 void sweep(const std::vector<GridPoint>& points, std::vector<std::pair<GridPoint, double>> so_far,
-           const Refiner& refiner, const std::string& table, const std::string& series, const Guide* guide,
-           double tolerance, Sweep& results, std::mutex& mutex,
-           const std::function<Bisection(const GridPoint&, std::optional<double>, double)>& search) {
+           const Refiner& refiner, const std::string& table, const std::string& series, Sweep& results,
+           std::mutex& mutex, const std::function<Bisection(const GridPoint&, std::optional<double>, double)>& search) {
   for (const auto& point : points) {
     std::map<GridPoint, double> values(so_far.begin(), so_far.end());
     const auto& axis_1 = refiner.complete_axis_1();
     const auto& axis_2 = refiner.complete_axis_2();
-    auto guided = guide ? guide->at(table, point) : std::nullopt;
-    auto guess = guided || axis_1.size() < 2 ? std::nullopt : first_guess(axis_1, axis_2, [&](size_t i, size_t j) -> std::optional<double> {
+    auto guess = axis_1.size() < 2 ? std::nullopt : first_guess(axis_1, axis_2, [&](size_t i, size_t j) -> std::optional<double> {
       auto found = values.find({axis_1[i], axis_2[j]});
       if (found == values.end()) return std::nullopt;
       return found->second;
@@ -716,23 +726,13 @@ void sweep(const std::vector<GridPoint>& points, std::vector<std::pair<GridPoint
     record.point = point;
     std::optional<double> start;
     double width;
-    if (guided) {
-      // The guide's value moved by the series' offset from it; where the guide is the library
-      // this run rebuilds, that is the written value itself, a pass whose failing partner lay at
-      // most one tolerance below, so the first bracket spans exactly that tolerance under it.
-      std::vector<std::pair<GridPoint, double>> offsets;
-      for (const auto& [where, value] : so_far) offsets.push_back({where, value - *guide->at(table, where)});
-      auto moved = guided_guess(*guided, point, offsets, axis_1, axis_2);
-      record.guess_kind = moved.kind;
-      start = moved.value - tolerance / 2;
-      width = tolerance / 2;
-    } else if (guess) {
+    if (guess) {
       start = guess->value;
       record.linear_guess = guess->linear;
       record.guess_kind = guess->quadratic ? "quadratic" : "linear";
       width = guess->quadratic ? kQuadraticGuessWidth : kLinearGuessWidth;
     } else {
-      start = nearest_value(so_far, point);
+      start = nearest(so_far, point);
       record.guess_kind = start ? "nearest" : "none";
       width = start ? kNearestGuessWidth : kNoGuessWidth;
     }
@@ -951,7 +951,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
           add_task(batch, cell, arc.kind_name(), [this, &cell, &arc, &the_case, part, known, results, table, series,
                                                   refiner, vdd, tolerance](spice::Session& session) {
             ConstraintTrials trials(session, cell, arc, the_case, vdd, options_, mutex_);
-            sweep(part, known, *refiner, table, series, cell.guide ? &*cell.guide : nullptr, tolerance, *results, mutex_,
+            sweep(part, known, *refiner, table, series, *results, mutex_,
                   [&](const GridPoint& point, std::optional<double> guess, double width) {
                     return trials.value(point.first, point.second, guess, width, tolerance);
                   });
@@ -982,8 +982,7 @@ void Characterizer::queue_requests(Batch& batch, CellWork& cell, const std::set<
         add_task(batch, cell, "min_pulse_width", [this, &cell, &arc, c, other_load, points, known, results, series,
                                                   refiner, vdd, tolerance](spice::Session& session) {
           PulseTrials trials(session, cell, arc, arc.cases[c], vdd, options_, other_load);
-          sweep(points, known, *refiner, arc.label(), series, cell.guide ? &*cell.guide : nullptr, tolerance, *results,
-                mutex_,
+          sweep(points, known, *refiner, arc.label(), series, *results, mutex_,
                 [&](const GridPoint& point, std::optional<double> guess, double width) {
                   return trials.value(point.first, guess, width, tolerance);
                 });
@@ -1152,8 +1151,6 @@ nlohmann::json Characterizer::report() const {
                                 {"stopped_early", cell->stopped_by_kind}, {"worker_seconds", cell->seconds_by_kind},
                                 {"search_kinds", kinds},
                                 {"searches", searches}};
-    if (cell->guide)
-      report[cell->model.name]["guide"] = {{"file", cell->guide->file.string()}, {"sha256", cell->guide->sha256}};
   }
   auto totals = pool_.totals();
   report["runs"] = totals.runs;
@@ -1180,6 +1177,9 @@ void Characterizer::evaluate(DirectPlan& plan) {
   // costs one trial instead of a search. Where every condition of a point passes there, all are
   // searched in the second batch.
   constexpr double kWidth = 4e-12;
+  // the tables missed the direct values by 0.5 to 0.75 ps at the median and 3 to 9 ps at worst
+  // (doc/design.md, Off-grid check), so a search starts 1 ps either side of the table's value
+  constexpr double kSearchWidth = 1e-12;
   double vdd = corner_.vdd;
   Batch first, second;
   first.label = second.label = "off-grid";
@@ -1218,8 +1218,8 @@ void Characterizer::evaluate(DirectPlan& plan) {
         constraint_below[k].insert({p, c});
         return;
       }
-      double value =
-          trials.value(point.first, point.second, guess, guess ? kWidth : 100e-12, options_.bisection_tolerance).value;
+      double value = trials.value(point.first, point.second, guess, guess ? kSearchWidth : 100e-12,
+                                  options_.bisection_tolerance).value;
       std::lock_guard<std::mutex> lock(mutex_);
       double& slot = arc.cases[c].constrained_to ? entry.values[p].first : entry.values[p].second;
       slot = std::isnan(slot) ? value : std::max(slot, value);
@@ -1246,7 +1246,7 @@ void Characterizer::evaluate(DirectPlan& plan) {
         pulse_below[k].insert({p, c, other_load});
         return;
       }
-      double value = trials.value(slew, guess, guess ? kWidth : 60e-12, options_.bisection_tolerance).value;
+      double value = trials.value(slew, guess, guess ? kSearchWidth : 60e-12, options_.bisection_tolerance).value;
       std::lock_guard<std::mutex> lock(mutex_);
       entry.values[p] = std::isnan(entry.values[p]) ? value : std::max(entry.values[p], value);
     });

@@ -53,9 +53,6 @@ struct Options {
   const aging::Dvth* dvth = nullptr;
   // cells from DIR/CELL.sp instead of the kit netlist (the fixed-source aged netlists)
   std::filesystem::path netlist_dir;
-  // earlier libraries (files or folders of CELL.lib) whose constraint and pulse tables start each
-  // search (doc/design.md, Search); empty: every search starts from the series' own values
-  std::vector<std::filesystem::path> guides;
 };
 
 // one cell being characterised: its model, arcs, grids and results

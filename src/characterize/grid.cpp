@@ -291,17 +291,4 @@ Refiner refine(std::vector<double> axis_1, std::vector<double> axis_2, const Eva
   return refiner;
 }
 
-std::optional<double> nearest_value(const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point) {
-  std::optional<double> best;
-  double distance = 1e300;
-  for (const auto& [where, value] : known) {
-    double d = std::hypot(std::log(where.first / point.first), std::log((where.second + 1e-15) / (point.second + 1e-15)));
-    if (d < distance) {
-      distance = d;
-      best = value;
-    }
-  }
-  return best;
-}
-
 }  // namespace fl::charz

@@ -93,10 +93,6 @@ struct Guess {
 std::optional<Guess> first_guess(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
                                  const std::function<std::optional<double>(size_t, size_t)>& at, const GridPoint& point);
 
-// the value of the known point nearest to `point` in the logarithm of both indices (a second
-// index of zero, as in a pulse table, counts as 1e-15), the first on a tie; none when nothing is known
-std::optional<double> nearest_value(const std::vector<std::pair<GridPoint, double>>& known, const GridPoint& point);
-
 // index of the largest value, the first on a tie; the slowest side state or the worst miss
 size_t worst_index(const std::vector<double>& values);
 

@@ -6,7 +6,7 @@
 #include <iostream>
 
 #include "characterize/characterizer.hpp"
-#include "characterize/guide.hpp"
+#include "characterize/lookup.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
 

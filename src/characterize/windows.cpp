@@ -7,7 +7,7 @@
 #include <utility>
 
 #include "characterize/cell.hpp"
-#include "characterize/guide.hpp"
+#include "characterize/lookup.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
 

@@ -4,7 +4,6 @@
 #include <cmath>
 #include <map>
 #include <memory>
-#include <optional>
 #include <string>
 #include <vector>
 
@@ -12,7 +11,6 @@
 #include "characterize/cell.hpp"
 #include "characterize/deck.hpp"
 #include "characterize/grid.hpp"
-#include "characterize/guide.hpp"
 #include "characterize/library.hpp"
 
 namespace fl::charz {
@@ -28,7 +26,7 @@ struct SearchRecord {
   std::string table;        // CLK->D setup_rising rise
   std::string series;       // the table's side state
   GridPoint point;
-  std::string guess_kind;   // quadratic, linear, nearest or none, or from a guide (guide.hpp)
+  std::string guess_kind;   // quadratic, linear, nearest or none
   double guess = NAN;       // the first bracket's centre
   double linear_guess = NAN;   // the guess without its quadratic correction, where there was one
   double value = NAN;
@@ -58,7 +56,6 @@ struct CellWork {
   std::map<std::string, long> stopped_by_kind;                              // of those, transients a stop ended
   std::map<std::string, double> seconds_by_kind;                            // worker seconds of those tasks
   std::vector<SearchRecord> searches;
-  std::optional<Guide> guide;
 };
 
 }  // namespace fl::charz

@@ -83,7 +83,7 @@ void check_overwrite(const fs::path& out, const std::vector<std::string>& names,
 
 int run_char(const fs::path& root, const std::string& kit_name, const std::string& corner_name,
              const std::string& cells, const fs::path& out, int jobs, bool cache, const fs::path& report_path,
-             int refine_rounds, const fs::path& dvth_file, bool force, const std::vector<fs::path>& guides) {
+             int refine_rounds, const fs::path& dvth_file, bool force) {
   auto started = std::chrono::steady_clock::now();
   auto kit = kit::load(kit_name, root / "kits");
   kit::Corner corner = kit.corner(corner_name);
@@ -104,7 +104,6 @@ int run_char(const fs::path& root, const std::string& kit_name, const std::strin
   options.root = root;
   options.refine_rounds = refine_rounds;
   options.dvth = dvth ? &*dvth : nullptr;
-  options.guides = guides;
   charz::Characterizer characterizer(kit, corner, pool, options);
   for (const auto& name : names) characterizer.add_cell(name);
   characterizer.run();
@@ -229,9 +228,6 @@ int main(int argc, char** argv) {
   characterize->add_option("--refine-rounds", refine_rounds, "midpoint insertion rounds per table (default 3)");
   characterize->add_option("--dvth", dvth_file, "age every transistor by the shifts in this dvth.json");
   characterize->add_flag("--force", force, "overwrite libraries made with other shifts");
-  std::vector<std::string> guides;
-  characterize->add_option("--guide", guides,
-                           "earlier CELL.lib files or folders whose constraint and pulse tables start each search (repeatable)");
 
   auto* offgrid = app.add_subcommand("offgrid", "check tables between their index values against direct runs");
   offgrid->add_option("--kit", kit_name)->required();
@@ -319,8 +315,7 @@ int main(int argc, char** argv) {
     fs::path project = fs::absolute(root);
     if (characterize->parsed())
       return run_char(project, kit_name, corner_name, cells, fs::absolute(out), jobs, !no_cache,
-                      report.empty() ? fs::path() : fs::absolute(report), refine_rounds, dvth_file, force,
-                      absolute(guides));
+                      report.empty() ? fs::path() : fs::absolute(report), refine_rounds, dvth_file, force);
     if (offgrid->parsed()) {
       auto kit = kit::load(kit_name, project / "kits");
       spice::Pool pool(jobs, worker_options(kit, project, true));

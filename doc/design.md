@@ -56,14 +56,16 @@ A run counts only when all of these hold:
 
 - ngSpice_Command returned 0 for each command of the point (`alterparam`, `reset`, the analysis),
 - no line of ngspice's output (through SendChar) matches an error or abort pattern, apart from the echo of the deck's title,
-- for a transient, the last time point received through SendData is within 1 ppm of the stop time,
+- for a transient, the last time point received through SendData is within 1 ppm of the stop time, unless one of the point's stops ended it (below),
 - for an operating point, a new `op` plot exists.
+
+A point may carry stops, conditions on a saved vector after which the rest of the transient cannot change what is measured. The worker then runs the transient in ngspice's background thread (`bg_tran`), checks every accepted time point against the stops in the SendData callback, and asks the main thread to halt the run (`bg_halt`) at the first one that fires. The run comes back marked as stopped, with its data up to the halt, and the parent accepts it only if the point has stops and the data reach the firing time. There are three kinds of stop (src/spice/stop.hpp): the vector leaves a band within a time window, the vector leaves a band after it has crossed a level in a given sense, and no crossing of a level by a given time. ngspice's halt waits a fixed 10 ms for its thread, so a stop pays only where more than that is left of the run. Delay runs without energy stop at the output's 98 % crossing, and constraint and pulse trials stop where their verdict and margin are already final (Trial rules). Neither changes any written value: DelayStops.LatchDelaysAndSlewsAreTheSameEitherWay and TrialStops.RealLatchTrialsGiveTheSameValuesVerdictsAndMarginsEitherWay compare runs with and without stops, and the latch characterised both ways gave byte-identical libraries (Budgets).
 
 A transient that fails is tried twice more, each time with a quarter of the previous step ceiling. A deck or parameter that fails to load is not retried. When the last attempt fails, the error carries ngspice's message and the path of a deck that repeats that attempt, and the run of `char` stops. No value is filled in and no table is written.
 
 Measurements are made in C++ on the SendData vectors. Threshold crossings are interpolated linearly between accepted time points, and supply and pin charge is integrated with the trapezoidal rule. As a guard against a misplaced source, the input's measured 50 % crossing must lie within 0.05 ps of the time the deck asked for.
 
-Results are cached in build/cache, one small JSON file per key. The key is the SHA-256 over the deck text, the point, the description of the measurement, a digest of the content of each file the deck reads (each `.include`, the named `.lib` section, the .spiceinit and the OSDI files it loads), the ngspice version, a digest of libngspice itself and the measurement version. Because the key follows content and not paths or time stamps, an edited model file or netlist is a miss. The cache holds measured numbers only, not waveforms, and is not committed. `--no-cache` simulates everything again.
+Results are cached in build/cache. The key is the SHA-256 over the deck text, the point, the description of the measurement, a digest of the content of each file the deck reads (each `.include`, the named `.lib` section, the .spiceinit and the OSDI files it loads), the ngspice version, a digest of libngspice itself and the measurement version. Because the key follows content and not paths or time stamps, an edited model file or netlist is a miss. The cache holds measured numbers only, not waveforms, and is not committed. `--no-cache` simulates everything again. Each process appends its results to a file of its own, build/cache/results-PID-TIME.jsonl, one line `{"key", "result"}` per result, and reads all such files once, when it first looks up a result. A cache used to be one file per result under two levels of folders, 22,078 files and 19,017 folders after `make check`, and signoff's fault runs copy the whole project twice for each fault: copying and removing those took about 25 s per fault of the 321 s that the five fresh faults took (clean clone of 34d2594). A garbled line stops the command with the file and line named.
 
 Decks are rendered from two templates in decks/, transient.sp and operating_point.sp, by filling `${name}` fields. A field with no value, or a value with no field, is an error that names the template line. Inputs are PWL ramps whose 20 % to 80 % time equals the index slew, so a ramp lasts slew / 0.6 and is centred on its 50 % time. Loads are ideal capacitors.
 
@@ -211,6 +213,17 @@ A flip-flop's hold is also tried from the opposite stored value: the clock must 
 
 Because the edge rule holds the output at its new rail to the end of the next phase, a clipped clock pulse, or a pulse that switches the output and lets it revert, is refused. This was case 2 of the second plan review.
 
+A failing trial often shows its verdict long before its window ends, but the search also reads the margin, so a trial is stopped only where the margin is final as well. The margin is clamped at −1, and once one of its slacks is at that floor, nothing later can raise it. Each watched output therefore gets these stops (stops_for in trial.hpp):
+
+| Rule | Stop | Why the margin is then −1 |
+|---|---|---|
+| edge | the output more than 2 × 10 % of VDD from its old rail before the event | the old-rail slack is 1 − 0.24/0.12 |
+| edge | no 50 % crossing by twice the allowed delay after the event | the pushout slack is at most 1 − 2 |
+| edge | after reaching within 10 % of the new rail, the output more than 2 × 10 % of VDD from it before the window ends | the new-rail slack is at most 1 − 2 |
+| steady | the output more than 2 × 10 % of VDD from its rail before the window ends | the slack is at most 1 − 2 |
+
+Each threshold is raised by one part in a million, so rounding stays on the far side of the floor. A run ended by a stop is judged by judge_stopped, which finds the same condition in the data it has and returns a fail with margin −1, the verdict and margin of the whole run. If no watched output's data prove it, the trial fails with an error instead of a verdict. TrialStops tests hold both ways on made-up waveforms that fail early and late in the window, in both senses, with excursions just either side of the floor, and on real latch trials around three searched values.
+
 The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
 
 The other outputs' load moves the constraints too, so the trials bound it as the delay tables do. We searched the off-grid points of sg13g2_dfrbp_2's committed constraint and pulse tables with Q_N at 1, 10, 100, 180 and 300 fF (`forecastlib offgrid` on a copy patched for the probe, runs of 2026-12-21). Setup, hold and recovery came out largest with Q_N at 1 fF, above the 10 fF values by up to 4.25, 9.50 and 3.25 ps (setup and recovery at a 2,022 ps constrained slew and a 202.8 ps clock slew, hold of a falling D there), and smaller again from 100 fF on. At 4 of the 24 points the 10 fF value lay above the 1 fF one, by 0.25 to 0.5 ps, which is one or two search tolerances. Removal did not move by more than 0.25 ps. Constraint trials therefore take the other outputs at the smallest index load (1 fF).
@@ -317,7 +330,7 @@ A falling output lists its voltages downwards. Before a table is written, each w
 
 ### Off-grid check
 
-`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±4 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less the bracket's 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
+`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. All the points of all the cells are run together in two batches, the delays and one screening trial per constraint and pulse condition in the first and the searches that the screen leaves in the second, so no arc waits for the last task of another (on two cores this took the four fresh libraries from 276 s to 247 s with the same report, before the stops of delay runs). A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±4 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less the bracket's 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
 
 `make offgrid` on the four fresh libraries committed on 2026-12-21 passed. Worst error of each class against its bound, in ps:
 
@@ -341,7 +354,7 @@ On the libraries committed on 2026-12-21 no window at a shared point lies below 
 
 ### Power check
 
-`forecastlib powercheck` checks energy and leakage without libngspice or our measurement code. It writes separate decks and runs them with batch ngspice, and it runs OpenSTA. Every figure is at the first index slew (18.6 ps).
+`forecastlib powercheck` checks energy and leakage without libngspice or our measurement code. It writes separate decks and runs them with batch ngspice, and it runs OpenSTA. Every figure is at the first index slew (18.6 ps). Each cell's four figures are separate runs, `--jobs` of them at a time (the figures are printed in the same order), and `--figures` picks among energy (the clock arc and the clear arc's group), leakage and report_power.
 
 | Figure | Stimulus | Hand value | Bound |
 |---|---|---|---|
@@ -365,10 +378,10 @@ Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entr
 | load_energy_on_wrong_edge | the load's C·V² comes off the falling edge's energy instead of the rising one's | the MeasureEnergy and MeasureEdge unit tests |
 | runt_passes | the steady rule looks only at its window's end | the TrialSteady unit tests |
 | truncated_run_counts | a transient that stopped early counts as complete | the SpiceValidity unit tests |
-| energy_labels_swapped | the library writer swaps rise_power and fall_power of the output energy that is not split by side state | `make fault-powercheck`: the fault tree rewrites the sample's library (dlhrq_1) from the result cache that `make check` filled, in a few seconds, and `forecastlib powercheck` fails on it |
-| ecsm_swapped | the library writer gives the first delay arc's rise_transition the falling waveform's times and the other way round | `make fault-playback`: the sample's library rewritten as above, then `forecastlib playback` on every output arc |
+| energy_labels_swapped | the library writer swaps rise_power and fall_power of the output energy that is not split by side state | `make fault-powercheck`: the fault tree rewrites the sample's library (dlhrq_1) from the result cache that `make check` filled, in a few seconds, and the energy figures of `forecastlib powercheck` fail on it |
+| ecsm_swapped | the library writer gives the first delay arc's rise_transition the falling waveform's times and the other way round | `make fault-playback`: the sample's library rewritten as above, then `forecastlib playback` of that arc (GATE->Q) |
 
-signoff runs each fault's command in a clean copy and in a patched copy of the project. The command, `make fault-test` or `make fault-powercheck`, builds a fresh tree in build-fault, because a copied CMake tree still names the folder it was configured in, and runs what catches the fault. ccache keys the compiler calls on paths relative to the project's root and keeps its store outside the project. build-fault lies beside build, so its compiler calls read the same relative paths, and ccache serves a copy everything but the patched file (4 s on two cores instead of 252 s for the whole tree); the test sources get the project folders from one generated file for the same reason.
+signoff runs each fault's command in a clean copy and in a patched copy of the project. Each command runs the least that catches its fault: the unit tests of the part it breaks, the power check's energy figures alone, or the playback of the one arc whose waveforms it swaps. The command (`make fault-test`, `make fault-powercheck` or `make fault-playback`) builds a fresh tree in build-fault, because a copied CMake tree still names the folder it was configured in, and runs what catches the fault. ccache keys the compiler calls on paths relative to the project's root and keeps its store outside the project. build-fault lies beside build, so its compiler calls read the same relative paths, and ccache serves a copy everything but the patched file (4 s on two cores instead of 252 s for the whole tree); the test sources get the project folders from one generated file for the same reason.
 
 signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed NLDM views of the other three cells in lib/aged/tt_aged, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
 
