@@ -2,9 +2,12 @@
 
 #include <gtest/gtest.h>
 
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
+
+#include "spice/stop.hpp"
 
 namespace fl::charz {
 namespace {
@@ -340,6 +343,158 @@ TEST(TrialOutputs, OneOutputGivesWhatItsOwnVerdictSaid) {
 TEST(TrialOutputs, VerdictsThatDoNotMatchTheOutputsAreRefused) {
   EXPECT_THROW(combined({{"Q", 1}, {"Q_N", 0}}, {verdict(true, 0.1, 0)}), Error);
   EXPECT_THROW(combined({}, {}), Error);
+}
+
+// early ends of trials
+
+// the samples a worker would send: up to the firing one and three more, which arrive while
+// ngspice's thread halts; the whole wave when nothing fires
+struct Run {
+  bool stopped = false;
+  Wave seen;
+};
+
+Run watched(const Wave& wave, const std::vector<spice::Stop>& stops) {
+  spice::StopWatch watch(stops);
+  watch.bind({"q"});
+  Run run;
+  size_t extra = 0;
+  for (size_t i = 0; i < wave.time.size(); ++i) {
+    run.seen.time.push_back(wave.time[i]);
+    run.seen.value.push_back(wave.value[i]);
+    if (watch.feed(wave.time[i], {wave.value[i]}) && ++extra > 3) break;
+  }
+  run.stopped = watch.fired();
+  return run;
+}
+
+double rail_of(int level) { return level ? kVdd : 0.0; }
+
+// an edge from `from` whose 50 % point lies `delay` after the 1 ns event, 100 ps long, then `after`
+// corners given for a rising output
+Wave shaped_edge(int from, double delay, std::vector<std::pair<double, double>> after) {
+  double middle = 1 * ns + delay;
+  std::vector<std::pair<double, double>> corners{
+      {0, rail_of(from)}, {middle - 50 * ps, rail_of(from)}, {middle + 50 * ps, rail_of(1 - from)}};
+  for (auto corner : after) corners.push_back({corner.first, from ? kVdd - corner.second : corner.second});
+  if (corners.back().first < 3 * ns) corners.push_back({3 * ns, corners.back().second});
+  return pwl(corners);
+}
+
+// The run a stop ends gives the same verdict and margin as the whole run, for fails found early
+// in the window and late in it, in both senses.
+TEST(TrialStops, EdgeFailsAtTheMarginFloorStopWithTheWholeRunsVerdict) {
+  struct Case {
+    const char* name;
+    std::vector<std::pair<double, double>> corners;   // in the rising sense, mirrored for falling
+  };
+  std::vector<Case> cases{
+      {"no edge at all", {{0, 0}, {3 * ns, 0}}},
+      {"edge at 700 ps, past twice the allowed 330 ps", {{0, 0}, {1.65 * ns, 0}, {1.75 * ns, kVdd}, {3 * ns, kVdd}}},
+      {"bump of 0.3 V before the event", {{0, 0}, {0.5 * ns, 0}, {0.6 * ns, 0.3}, {0.7 * ns, 0}, {1.25 * ns, 0},
+                                          {1.35 * ns, kVdd}, {3 * ns, kVdd}}},
+      {"clipped pulse falling back early", {{0, 0}, {1.25 * ns, 0}, {1.35 * ns, kVdd}, {1.5 * ns, kVdd}, {1.6 * ns, 0},
+                                            {3 * ns, 0}}},
+      {"dropping out of the new rail at the window's end", {{0, 0}, {1.25 * ns, 0}, {1.35 * ns, kVdd}, {2.9 * ns, kVdd},
+                                                             {2.95 * ns, 0.8}, {3 * ns, 0.8}}},
+  };
+  for (int from : {0, 1}) {
+    for (const auto& c : cases) {
+      SCOPED_TRACE(std::string(c.name) + (from ? ", falling" : ", rising"));
+      std::vector<std::pair<double, double>> corners;
+      for (auto [t, v] : c.corners) corners.push_back({t, from ? kVdd - v : v});
+      auto wave = pwl(corners);
+      auto rule = edge_rule(from, 300 * ps);
+      auto whole = judge(wave.time, wave.value, kVdd, rule);
+      auto run = watched(wave, stops_for(rule, "q", kVdd));
+      ASSERT_TRUE(run.stopped);
+      EXPECT_LT(run.seen.time.back(), 3 * ns);
+      auto stopped = judge_stopped(run.seen.time, run.seen.value, kVdd, rule);
+      ASSERT_TRUE(stopped.has_value());
+      EXPECT_FALSE(whole.pass);
+      EXPECT_FALSE(stopped->pass);
+      EXPECT_EQ(stopped->margin, whole.margin);
+      EXPECT_EQ(whole.margin, -1);
+    }
+  }
+}
+
+TEST(TrialStops, FailsAboveTheFloorAndPassesRunToTheEnd) {
+  struct Case {
+    const char* name;
+    Wave wave;
+    bool pass;
+  };
+  for (int from : {0, 1}) {
+    std::vector<Case> cases{
+        {"edge on time", shaped_edge(from, 300 * ps, {}), true},
+        {"edge at 400 ps, late but above the floor", shaped_edge(from, 400 * ps, {}), false},
+        {"edge at 650 ps, just inside twice the allowed delay", shaped_edge(from, 650 * ps, {}), false},
+        {"dip of 0.2 V from the new rail", shaped_edge(from, 300 * ps, {{2 * ns, kVdd}, {2.1 * ns, 1.0}, {2.2 * ns, kVdd}}),
+         false},
+        {"dip of 0.1 V from the new rail", shaped_edge(from, 300 * ps, {{2 * ns, kVdd}, {2.1 * ns, 1.1}, {2.2 * ns, kVdd}}),
+         true},
+    };
+    for (const auto& c : cases) {
+      SCOPED_TRACE(std::string(c.name) + (from ? ", falling" : ", rising"));
+      auto rule = edge_rule(from, 300 * ps);
+      auto whole = judge(c.wave.time, c.wave.value, kVdd, rule);
+      EXPECT_EQ(whole.pass, c.pass) << whole.reason;
+      EXPECT_GT(whole.margin, -1);
+      auto run = watched(c.wave, stops_for(rule, "q", kVdd));
+      EXPECT_FALSE(run.stopped);
+      EXPECT_FALSE(judge_stopped(c.wave.time, c.wave.value, kVdd, rule).has_value());
+    }
+  }
+}
+
+TEST(TrialStops, SteadyExcursionStopsOnlyPastTwiceTheBand) {
+  for (int level : {0, 1}) {
+    SteadyRule rule;
+    rule.level = level;
+    rule.t_start = 0;
+    rule.t_end = 3 * ns;
+    double toward = level ? -1 : 1;
+    for (double size : {0.15, 0.19, 0.21, 0.30, 1.0}) {
+      SCOPED_TRACE(std::to_string(size) + (level ? " from 1" : " from 0"));
+      // an excursion of `size` of VDD at 0.9 ns, early, and at 2.9 ns, late in the window
+      for (double at : {0.9 * ns, 2.9 * ns}) {
+        double peak = rail_of(level) + toward * size * kVdd;
+        auto wave = pwl({{0, rail_of(level)}, {at - 50 * ps, rail_of(level)}, {at, peak}, {at + 50 * ps, rail_of(level)},
+                         {3 * ns, rail_of(level)}});
+        auto whole = judge(wave.time, wave.value, kVdd, rule);
+        auto run = watched(wave, stops_for(rule, "q", kVdd));
+        EXPECT_FALSE(whole.pass);
+        // twice the 0.12 V band is 0.24 V, 0.2 of VDD
+        EXPECT_EQ(run.stopped, size > 0.2);
+        if (run.stopped) {
+          auto stopped = judge_stopped(run.seen.time, run.seen.value, kVdd, rule);
+          ASSERT_TRUE(stopped.has_value());
+          EXPECT_EQ(stopped->margin, whole.margin);
+          EXPECT_EQ(whole.margin, -1);
+        } else {
+          EXPECT_GT(whole.margin, -1);
+        }
+      }
+    }
+  }
+}
+
+TEST(TrialStops, CombinedStoppedTakesTheOutputWhoseDataProveTheFail) {
+  std::vector<Watched> watched{{"Q", 0}, {"Q_N", 1}};
+  Verdict fail;
+  fail.reason = "output moved 0.500 V from its rail";
+  fail.margin = -1;
+  for (auto order : {std::vector<std::optional<Verdict>>{fail, std::nullopt},
+                     std::vector<std::optional<Verdict>>{std::nullopt, fail}}) {
+    auto result = combined_stopped(watched, order);
+    EXPECT_FALSE(result.at("pass").get<bool>());
+    EXPECT_EQ(result.at("margin").get<double>(), -1);
+    EXPECT_EQ(result.at("reason").get<std::string>().rfind(order[0] ? "Q: " : "Q_N: ", 0), 0u);
+    EXPECT_EQ(result.at("delays").size(), 2u);
+  }
+  EXPECT_THROW(combined_stopped(watched, {std::nullopt, std::nullopt}), Error);
+  EXPECT_THROW(combined_stopped(watched, {fail}), Error);
 }
 
 }  // namespace

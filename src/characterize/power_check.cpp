@@ -292,6 +292,8 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     CellModel cell;
     const liberty::Group* pin = nullptr;
     fs::path folder;
+    Output output;
+    Control clear;
   };
   std::vector<std::unique_ptr<Read>> reads;
   std::vector<std::function<std::vector<Comparison>()>> parts;
@@ -309,6 +311,8 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     if (!read->pin) throw Error(read->file.string() + ": no pin " + output.pin);
     if (!read->cell.clear) throw Error(name + ": the power check needs a clear pin");
     read->folder = root / "build" / "powercheck" / name;
+    read->output = output;
+    read->clear = *read->cell.clear;
     reads.push_back(std::move(read));
     const Read& x = *reads.back();
     auto table_at = [&x, &header, slew, load](const liberty::Group& power, const char* type) {
@@ -321,9 +325,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     // clock arc: store 0, then a clock edge that raises the output, then one that lowers it
     if (figures.count("energy"))
       parts.push_back([=, &kit, &corner, &header, &x]() {
-        const auto& [file, library, cell_group, subckt, cell, pin, folder] = x;
-        const auto& output = cell.outputs.front();
-        const auto& clear = *cell.clear;
+        const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
         std::vector<Comparison> found;
         const auto* power = power_group(*pin, cell.clock.pin, false);
         if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + cell.clock.pin + " without when");
@@ -378,9 +380,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     // then assert the clear
     if (figures.count("energy"))
       parts.push_back([=, &kit, &corner, &header, &x]() {
-        const auto& [file, library, cell_group, subckt, cell, pin, folder] = x;
-        const auto& output = cell.outputs.front();
-        const auto& clear = *cell.clear;
+        const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
         std::vector<Comparison> found;
         int output_to = cell.output_value(output, 0);
         const char* type = output_to ? "rise_power" : "fall_power";
@@ -438,8 +438,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     // leakage in a state the clear pin fixes, so the operating point needs no stored value
     if (figures.count("leakage"))
       parts.push_back([=, &kit, &corner, &header, &x]() {
-        const auto& [file, library, cell_group, subckt, cell, pin, folder] = x;
-        const auto& clear = *cell.clear;
+        const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
         std::vector<Comparison> found;
         const liberty::Group* state = nullptr;
         for (const auto* group : cell_group->groups("leakage_power")) {
@@ -485,9 +484,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     // and the controls inactive, against the supply power of the same stimulus in ngspice
     if (figures.count("report_power"))
       parts.push_back([=, &kit, &corner, &header, &x]() {
-        const auto& [file, library, cell_group, subckt, cell, pin, folder] = x;
-        const auto& output = cell.outputs.front();
-        const auto& clear = *cell.clear;
+        const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
         std::vector<Comparison> found;
         double frequency = 100e6, period = 1 / frequency;
         int warm = 2, cycles = 20;

@@ -1,5 +1,6 @@
 // forecastlib-worker: one libngspice per process, driven over two pipes by fl::spice::Session
 #include <algorithm>
+#include <cmath>
 #include <cctype>
 #include <chrono>
 #include <condition_variable>
@@ -12,6 +13,7 @@
 #include <optional>
 #include <set>
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 #include <dlfcn.h>
@@ -53,6 +55,7 @@ struct State {
   // values of the deck's `external` voltage sources, by ngspice's full name (v.xdut.vage_xn8)
   std::map<std::string, double> external;
   std::set<std::string> unanswered;  // external sources asked for that have no value
+  std::unordered_map<const char*, double> external_by_name;   // the same values by ngspice's name pointer
 
   // a transient with stops runs in ngspice's background thread, which the data callback asks
   // to halt; the main thread waits on `changed`
@@ -161,12 +164,20 @@ int on_background(NG_BOOL exited, int, void*) {
 }
 
 int on_external_voltage(double* value, double, char* name, int, void*) {
+  // ngspice asks for every source at every iteration, with the same name string while the
+  // circuit is loaded, so the answer is kept by that pointer rather than looked up by text
+  auto known = state.external_by_name.find(name);
+  if (known != state.external_by_name.end()) {
+    *value = known->second;
+    return 0;
+  }
   auto found = state.external.find(lower(name ? name : ""));
   if (found == state.external.end()) {
     state.unanswered.insert(name ? name : "");
     *value = 0;
     return 0;
   }
+  state.external_by_name[name] = found->second;
   *value = found->second;
   return 0;
 }
@@ -187,6 +198,7 @@ int send_circuit(const std::vector<std::string>& lines) {
 void remove_circuit() {
   command("destroy all");
   command("remcirc");
+  state.external_by_name.clear();
   state.circuit = false;
   state.altered.clear();
   state.log.clear();
@@ -221,6 +233,7 @@ void log_failure(const std::string& message) {
 // empty when the circuit is in place; otherwise why not
 std::optional<std::string> load_circuit(const std::vector<std::string>& lines) {
   state.log.clear();
+  state.external_by_name.clear();
   int status = send_circuit(lines);
   if (state.exit_requested) return "ngspice asked to exit";
   if (auto line = find_error_line(state.log)) return "while loading: " + *line;
@@ -242,6 +255,45 @@ struct Attempt {
 
 // Runs a transient in ngspice's background thread and halts it once a stop fires. The halt
 // costs ngspice's fixed 10 ms wait for its thread, so it pays only where more than that is left.
+// A band on a vector over the whole run is ngspice's own breakpoint, `stop when v(x) gt y`, which
+// pauses the transient in the calling thread with no wait; the run's own stops still decide.
+// A trial's window ends a picosecond before its run, so a band up to that close counts as whole.
+bool whole_run_band(const Stop& stop, double tstop) {
+  return stop.kind == Stop::Kind::Leaves && stop.after < 0 && stop.before >= tstop - 2e-12;
+}
+
+int run_with_breakpoints(const std::string& analysis, const std::vector<Stop>& stops, double tstop) {
+  state.watch.emplace(stops);
+  state.watch_error.clear();
+  {
+    std::lock_guard<std::mutex> lock(state.run_mutex);
+    state.halt_wanted = false;
+  }
+  state.log.clear();
+  for (const auto& stop : stops) {
+    for (auto [sense, limit] : {std::pair{"gt", stop.high}, std::pair{"lt", stop.low}}) {
+      if (std::abs(limit) >= 1e29) continue;
+      int status = command("stop when v(" + stop.vector + ") " + sense + " " + format_number(limit));
+      if (status != 0 || find_error_line(state.log)) {
+        command("delete all");
+        return status != 0 ? status : 1;
+      }
+    }
+  }
+  int status = command(analysis);
+  command("delete all");
+  // paused after the band's end, where no stop of the run fired: run it again whole
+  bool short_run = state.scale >= 0 && !state.columns.empty() && !state.columns[state.scale].empty() &&
+                   !reached_stop_time(state.columns[state.scale].back(), tstop);
+  if (status == 0 && !state.watch->fired() && short_run) {
+    command("destroy all");
+    state.watch.reset();
+    state.log.clear();
+    status = command(analysis);
+  }
+  return status;
+}
+
 int run_watched(const std::string& analysis, const std::vector<Stop>& stops) {
   state.watch.emplace(stops);
   state.watch_error.clear();
@@ -318,6 +370,7 @@ Attempt prepare(const Point& point) {
   // reset re-reads the whole deck, so it is paid only when a parameter changed; each analysis
   // starts from its own operating point either way
   if (!point.params.empty() || state.reset_per_point) {
+    state.external_by_name.clear();
     int status = command("reset");
     if (state.exit_requested) return failure("ngspice asked to exit");
     if (auto line = find_error_line(state.log)) return failure("reset: " + *line);
@@ -349,7 +402,11 @@ Attempt simulate(const Point& point, double max_step) {
     state.watch.reset();
     state.watch_error.clear();
   }
-  int status = watched ? run_watched(analysis, point.stops) : command(analysis);
+  bool bands = watched && std::all_of(point.stops.begin(), point.stops.end(),
+                                      [&](const Stop& stop) { return whole_run_band(stop, point.tstop); });
+  int status = !watched ? command(analysis)
+               : bands  ? run_with_breakpoints(analysis, point.stops, point.tstop)
+                        : run_watched(analysis, point.stops);
   if (state.exit_requested) return failure("ngspice asked to exit");
   if (!state.watch_error.empty()) {
     Attempt failed = failure(state.watch_error);

@@ -59,7 +59,7 @@ A run counts only when all of these hold:
 - for a transient, the last time point received through SendData is within 1 ppm of the stop time, unless one of the point's stops ended it (below),
 - for an operating point, a new `op` plot exists.
 
-A point may carry stops, conditions on a saved vector after which the rest of the transient cannot change what is measured. The worker then runs the transient in ngspice's background thread (`bg_tran`), checks every accepted time point against the stops in the SendData callback, and asks the main thread to halt the run (`bg_halt`) at the first one that fires. The run comes back marked as stopped, with its data up to the halt, and the parent accepts it only if the point has stops and the data reach the firing time. There are three kinds of stop (src/spice/stop.hpp): the vector leaves a band within a time window, the vector leaves a band after it has crossed a level in a given sense, and no crossing of a level by a given time. ngspice's halt waits a fixed 10 ms for its thread, so a stop pays only where more than that is left of the run. Delay runs without energy stop at the output's 98 % crossing, and constraint and pulse trials stop where their verdict and margin are already final (Trial rules). Neither changes any written value: DelayStops.LatchDelaysAndSlewsAreTheSameEitherWay and TrialStops.RealLatchTrialsGiveTheSameValuesVerdictsAndMarginsEitherWay compare runs with and without stops, and the latch characterised both ways gave byte-identical libraries (Budgets).
+A point may carry stops, conditions on a saved vector after which the rest of the transient cannot change what is measured. There are three kinds (src/spice/stop.hpp): the vector leaves a band within a time window, the vector leaves a band after it has crossed a level in a given sense, and no crossing of a level by a given time. The worker checks every accepted time point against them in the SendData callback. Where every stop is a band over the whole run, the worker also gives ngspice its own breakpoints (`stop when v(q) gt 0.24`), which pause the transient in the calling thread at the point where the band is left, and deletes them after the run. Any other set of stops runs the transient in ngspice's background thread (`bg_tran`), and the callback asks the main thread to halt it (`bg_halt`) at the first stop that fires. That halt waits a fixed 10 ms for the thread, so it pays only where more than that is left of the run. A run comes back marked as stopped, with its data up to the end, and the parent accepts it only if the point has stops and the data reach the firing time. A run that ngspice paused where no stop of the point fired is run again whole. Delay runs without energy stop at the output's 98 % crossing, and constraint and pulse trials stop where their verdict and margin are already final (Trial rules). Neither changes any written value: DelayStops.LatchDelaysAndSlewsAreTheSameEitherWay and TrialStops.RealLatchTrialsGiveTheSameValuesVerdictsAndMarginsEitherWay compare runs with and without stops, and the latch characterised both ways gave byte-identical libraries (Budgets).
 
 A transient that fails is tried twice more, each time with a quarter of the previous step ceiling. A deck or parameter that fails to load is not retried. When the last attempt fails, the error carries ngspice's message and the path of a deck that repeats that attempt, and the run of `char` stops. No value is filled in and no table is written.
 
