@@ -120,7 +120,10 @@ std::string run_tool(const fs::path& folder, const std::string& file, const std:
 std::string run_ngspice(const fs::path& folder, const std::string& deck, const kit::Kit& kit) {
   fs::create_directories(folder);
   fs::copy_file(kit.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
-  return run_tool(folder, "check.sp", deck, "PDK=" + kit.pdk + " ngspice -b check.sp", "check.log",
+  // one thread a run: several run at once, and OpenMP threads that spin while waiting for
+  // each other made two of these runs take 17 times as long on two cores
+  return run_tool(folder, "check.sp", deck, "PDK=" + kit.pdk + " OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive ngspice -b check.sp",
+                  "check.log",
                   std::regex("(error|abort|timestep too small|singular matrix)", std::regex::icase), "power check");
 }
 
