@@ -1177,7 +1177,7 @@ void Characterizer::evaluate(DirectPlan& plan) {
   // costs one trial instead of a search. Where every condition of a point passes there, all are
   // searched in the second batch.
   constexpr double kWidth = 4e-12;
-  // the tables missed the direct values by 0.5 to 0.75 ps at the median and 3 to 9 ps at worst
+  // the tables missed the direct values by 0.5 to 0.75 ps at the median and by up to 9.25 ps
   // (doc/design.md, Off-grid check), so a search starts 1 ps either side of the table's value
   constexpr double kSearchWidth = 1e-12;
   double vdd = corner_.vdd;

@@ -323,6 +323,9 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | ITP truncation | 0.004 per ps times the bracket width squared; no slack over halving |
 | refinement | half of 5 % or 2 ps, 3 insertions |
 | energy window settling | 0.1 % of VDD and of the current swing, held 50 ps or a tenth of the event |
+| early end of a delay run without energy | the output's 98 % crossing |
+| early end of a trial | a slack of its margin at −1: an excursion of 2 × 10 % of VDD, or no 50 % crossing by twice the allowed delay |
+| off-grid search, first bracket | 1 ps either side of the table's value; screen of side conditions 4 ps below it |
 | retries of a failed transient | 2, each at a quarter of the step ceiling |
 | decks per worker before replacement | 40 |
 
@@ -330,7 +333,7 @@ A falling output lists its voltages downwards. Before a table is written, each w
 
 ### Off-grid check
 
-`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. All the points of all the cells are run together in two batches, the delays and one screening trial per constraint and pulse condition in the first and the searches that the screen leaves in the second, so no arc waits for the last task of another (on two cores this took the four fresh libraries from 276 s to 247 s with the same report, before the stops of delay runs). A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±4 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less the bracket's 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
+`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. All the points of all the cells are run together in two batches, the delays and one screening trial per constraint and pulse condition in the first and the searches that the screen leaves in the second, so no arc waits for the last task of another. On two cores this took the four fresh libraries from 276 s to 247 s with the same report, and the stops of delay runs and a first bracket of ±1 ps instead of ±4 ps took them to 196 s (runs of 2026-12-21 with an empty cache). The tables missed the direct values by 0.5 to 0.75 ps at the median and by up to 9.25 ps, and the narrower bracket gave the same direct value at every point, within 1e-13 ps. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±1 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
 
 `make offgrid` on the four fresh libraries committed on 2026-12-21 passed. Worst error of each class against its bound, in ps:
 
