@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <set>
 #include <string>
 
 #include "characterize/cell.hpp"
@@ -113,6 +114,22 @@ const char* kReport =
     "------------------------------------------------------------------------\n"
     "Total                1.992312e-06 0.000000e+00 4.433985e-10 1.992756e-06 100.0%\n"
     "                           100.0%         0.0%         0.0%\n";
+
+TEST(PowerFigures, UnknownOrNoFigureIsRefusedBeforeAnyRun) {
+  auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
+  namespace fs = std::filesystem;
+  fs::path report = fs::path(FL_BINARY_DIR) / "test-run" / "power-figures.json";
+  std::vector<fs::path> libraries{fs::path(FL_SOURCE_DIR) / "lib" / "fresh" / "tt"};
+  for (const std::set<std::string>& figures : {std::set<std::string>{"energy", "speed"}, std::set<std::string>{}}) {
+    try {
+      run_power_check(FL_SOURCE_DIR, kit, kit.corner("tt"), {"sg13g2_dlhrq_1"}, libraries, report, figures, 2);
+      ADD_FAILURE() << "the power check ran";
+    } catch (const Error& error) {
+      EXPECT_NE(std::string(error.what()).find("figure"), std::string::npos) << error.what();
+    }
+  }
+  EXPECT_EQ(power_figures(), (std::set<std::string>{"energy", "leakage", "report_power"}));
+}
 
 TEST(PowerStaReport, ReadsTheTotalInternalPower) { EXPECT_DOUBLE_EQ(read_sta_internal(kReport), 1.992312e-06); }
 

@@ -101,68 +101,10 @@ TEST(OtherOutputLoad, DirectDelayOfQTakesQNAtItsSlowestLoad) {
   EXPECT_GT(values[0].rise_delay - 210.37e-12, 5e-12);
 }
 
-namespace {
-
-constexpr double ps = 1e-12;
-
-// real trials of the latch, each case searched and then tried 2 ps either side of its value,
-// with every run whole and with the stops: the same values, verdicts and margins
-struct Studies {
-  std::vector<charz::Characterizer::MarginStudy> studies;
-  long stopped = 0;
-};
-
-Studies latch_studies(bool stop_early) {
-  auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
-  spice::Pool pool(2, worker(kit, stop_early ? "stops-on" : "stops-off"));
-  charz::Options options;
-  options.root = FL_SOURCE_DIR;
-  options.stop_early = stop_early;
-  charz::Characterizer characterizer(kit, kit.corner("tt"), pool, options);
-  const std::string cell = "sg13g2_dlhrq_1";
-  characterizer.add_cell(cell);
-  const auto& arcs = characterizer.arcs(cell);
-  std::vector<double> offsets;
-  for (double offset = -2; offset <= 2; offset += 1) offsets.push_back(offset * ps);
-  Studies result;
-  charz::GridPoint point{96.6 * ps, 174 * ps};
-  // a constraint under the edge rule (setup) and one under the steady rule (hold)
-  std::vector<const charz::ConstraintArc*> constraints;
-  for (const auto& arc : arcs.constraints)
-    if (arc.kind == charz::ConstraintKind::Setup || arc.kind == charz::ConstraintKind::Hold) constraints.push_back(&arc);
-  EXPECT_EQ(constraints.size(), 2u);
-  for (const auto* arc : constraints)
-    result.studies.push_back(characterizer.margin_study(cell, arc, nullptr, 0, point, offsets));
-  result.stopped = pool.totals().stopped;
-  return result;
-}
-
-}  // namespace
-
-TEST(TrialStops, RealLatchTrialsGiveTheSameValuesVerdictsAndMarginsEitherWay) {
-  auto whole = latch_studies(false);
-  auto stopped = latch_studies(true);
-  ASSERT_EQ(whole.studies.size(), stopped.studies.size());
-  ASSERT_EQ(whole.studies.size(), 2u);
-  for (size_t k = 0; k < whole.studies.size(); ++k) {
-    SCOPED_TRACE(k);
-    EXPECT_EQ(whole.studies[k].value, stopped.studies[k].value);
-    ASSERT_EQ(whole.studies[k].samples.size(), stopped.studies[k].samples.size());
-    for (size_t s = 0; s < whole.studies[k].samples.size(); ++s) {
-      const auto& a = whole.studies[k].samples[s].second;
-      const auto& b = stopped.studies[k].samples[s].second;
-      EXPECT_EQ(a.pass, b.pass) << s;
-      EXPECT_EQ(a.margin, b.margin) << s << ": " << a.reason << " / " << b.reason;
-    }
-  }
-  EXPECT_EQ(whole.stopped, 0);
-  EXPECT_GT(stopped.stopped, 0);
-}
-
 // delay runs end at the output's 98 % crossing and measure the same to the last bit
 TEST(DelayStops, LatchDelaysAndSlewsAreTheSameEitherWay) {
   auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
-  std::vector<charz::GridPoint> points{{329.4 * ps, 23.4e-15}};
+  std::vector<charz::GridPoint> points{{329.4e-12, 23.4e-15}};
   std::vector<std::vector<charz::Characterizer::DelayValues>> values[2];
   long stopped[2] = {0, 0};
   for (int early : {0, 1}) {

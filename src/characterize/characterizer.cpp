@@ -310,7 +310,6 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
     // energy run needs the supply current settled and its final value, so it runs to the end.
     if (!energy && options.stop_early) {
       spice::Stop done;
-      done.kind = spice::Stop::Kind::Leaves;
       done.vector = spec.output;
       done.after = spec.t_input;
       double level = liberty::kEcsmFractions.back() * vdd;
@@ -391,8 +390,7 @@ class ConstraintTrials {
  public:
   ConstraintTrials(spice::Session& session, CellWork& cell, const ConstraintArc& arc, const ConstraintCase& c,
                    double vdd, const Options& options, std::mutex& mutex)
-      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step),
-        stop_early_(options.stop_early), mutex_(mutex) {
+      : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step), mutex_(mutex) {
     double load = options.constraint_load;
     Deck deck = static_deck(cell.model, c.initial, arc.label() + (c.constrained_to ? " rise" : " fall"));
     related_ = deck.drives[arc.related];
@@ -444,44 +442,28 @@ class ConstraintTrials {
     point.alters = alter_commands({{arc_.related, related}, {arc_.constrained, constrained}}, {}, vdd_);
     point.tstop = end + 1e-12;
     point.tmax = step_;
-    std::vector<EdgeRule> edges;
-    std::vector<SteadyRule> steadies;
-    for (size_t k = 0; k < watched_.size(); ++k) {
-      if (edge_kind()) {
-        EdgeRule rule;
-        rule.from = watched_[k].from;
-        rule.t_event = arc_.latch && data_first() ? td : tc;
-        rule.reference_delay = references.at(k);
-        rule.t_end = end;
-        edges.push_back(rule);
-        if (stop_early_) for (auto& stop : stops_for(rule, node(watched_[k].pin), vdd_)) point.stops.push_back(stop);
-      } else {
-        SteadyRule rule;
-        rule.level = watched_[k].from;
-        rule.t_start = 0;
-        rule.t_end = end;
-        steadies.push_back(rule);
-        if (stop_early_) for (auto& stop : stops_for(rule, node(watched_[k].pin), vdd_)) point.stops.push_back(stop);
-      }
-    }
     nlohmann::json description{{"kind", "constraint trial"}, {"rule", edge_kind() ? "edge" : "steady"},
                                {"reference_delay", references.at(0)}, {"output_from", case_.output_from},
                                {"with", "margin"}};
     describe_others(description, watched_, references);
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
-      if (wave.stopped) {
-        std::vector<std::optional<Verdict>> verdicts;
-        for (size_t k = 0; k < watched_.size(); ++k) {
-          const auto& output = wave.at(node(watched_[k].pin));
-          verdicts.push_back(edge_kind() ? judge_stopped(wave.time, output, vdd_, edges[k])
-                                         : judge_stopped(wave.time, output, vdd_, steadies[k]));
-        }
-        return combined_stopped(watched_, verdicts);
-      }
       std::vector<Verdict> verdicts;
       for (size_t k = 0; k < watched_.size(); ++k) {
         const auto& output = wave.at(node(watched_[k].pin));
-        verdicts.push_back(edge_kind() ? judge(wave.time, output, vdd_, edges[k]) : judge(wave.time, output, vdd_, steadies[k]));
+        if (edge_kind()) {
+          EdgeRule rule;
+          rule.from = watched_[k].from;
+          rule.t_event = arc_.latch && data_first() ? td : tc;
+          rule.reference_delay = references.at(k);
+          rule.t_end = end;
+          verdicts.push_back(judge(wave.time, output, vdd_, rule));
+        } else {
+          SteadyRule rule;
+          rule.level = watched_[k].from;
+          rule.t_start = wave.time.front();
+          rule.t_end = end;
+          verdicts.push_back(judge(wave.time, output, vdd_, rule));
+        }
       }
       return combined(watched_, verdicts);
     });
@@ -557,7 +539,6 @@ class ConstraintTrials {
   const ConstraintCase& case_;
   double vdd_;
   double step_;
-  bool stop_early_;
   std::mutex& mutex_;
   Drive related_, constrained_;
   std::vector<Watched> watched_;
@@ -570,7 +551,7 @@ class PulseTrials {
   PulseTrials(spice::Session& session, const CellWork& cell, const PulseArc& arc, const PulseCase& c, double vdd,
               const Options& options, double other_load)
       : session_(session), cell_(cell), arc_(arc), case_(c), vdd_(vdd), step_(options.trial_step),
-        stop_early_(options.stop_early), settle_(std::max(0.0, kSettlePerFarad * (other_load - options.constraint_load))) {
+        settle_(std::max(0.0, kSettlePerFarad * (other_load - options.constraint_load))) {
     double load = options.constraint_load;
     Deck deck = static_deck(cell.model, c.initial, arc.label());
     pin_ = deck.drives[arc.pin];
@@ -602,29 +583,19 @@ class PulseTrials {
     point.tstop = end + 1e-12;
     point.tmax = step_;
     int output_from = 1 - arc_.output_to;
-    std::vector<EdgeRule> rules;
-    for (size_t k = 0; k < watched_.size(); ++k) {
-      EdgeRule rule;
-      rule.from = watched_[k].from;
-      rule.t_event = arc_.event_on_return ? t1 + width : t1;
-      rule.reference_delay = references.at(k);
-      rule.t_end = end;
-      rules.push_back(rule);
-      if (stop_early_) for (auto& stop : stops_for(rule, node(watched_[k].pin), vdd_)) point.stops.push_back(stop);
-    }
     nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", references.at(0)}, {"output_from", output_from},
                                {"with", "margin"}};
     describe_others(description, watched_, references);
     auto result = session_.measure(point, description, [&](const spice::Waveform& wave) {
-      if (wave.stopped) {
-        std::vector<std::optional<Verdict>> verdicts;
-        for (size_t k = 0; k < watched_.size(); ++k)
-          verdicts.push_back(judge_stopped(wave.time, wave.at(node(watched_[k].pin)), vdd_, rules[k]));
-        return combined_stopped(watched_, verdicts);
-      }
       std::vector<Verdict> verdicts;
-      for (size_t k = 0; k < watched_.size(); ++k)
-        verdicts.push_back(judge(wave.time, wave.at(node(watched_[k].pin)), vdd_, rules[k]));
+      for (size_t k = 0; k < watched_.size(); ++k) {
+        EdgeRule rule;
+        rule.from = watched_[k].from;
+        rule.t_event = arc_.event_on_return ? t1 + width : t1;
+        rule.reference_delay = references.at(k);
+        rule.t_end = end;
+        verdicts.push_back(judge(wave.time, wave.at(node(watched_[k].pin)), vdd_, rule));
+      }
       return combined(watched_, verdicts);
     });
     if (delays) *delays = delays_of(result);
@@ -669,7 +640,6 @@ class PulseTrials {
   const PulseCase& case_;
   double vdd_;
   double step_;
-  bool stop_early_;
   double settle_;
   Drive pin_;
   std::vector<Watched> watched_;

@@ -46,8 +46,8 @@ struct Options {
   // trials leave the step to ngspice's truncation-error control; a 25 ps ceiling ran nearly twice
   // as fast as 5 ps and moved no value of a 48-bisection sample by more than 0.6 ps
   double trial_step = 25e-12;              // tmax of constraint and pulse trials
-  // trials and delay runs end once the rest of the run can no longer change what is measured
-  // (trial.hpp, stops_for; run_delay_series); false runs every transient to its stop time
+  // a delay run without energy ends at the output's 98 % crossing, after which nothing is
+  // measured; false runs it to its stop time
   bool stop_early = true;
   // aged runs: every gate through an external source answered from these shifts
   const aging::Dvth* dvth = nullptr;

@@ -300,6 +300,12 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
   };
   std::vector<std::unique_ptr<Read>> reads;
   std::vector<std::function<std::vector<Comparison>()>> parts;
+  std::vector<bool> longest;
+  auto add = [&](const std::string& figure, std::function<std::vector<Comparison>()> part) {
+    if (!figures.count(figure)) return;
+    parts.push_back(std::move(part));
+    longest.push_back(figure == "report_power");
+  };
 
   for (const auto& name : cells) {
     auto read = std::make_unique<Read>();
@@ -326,223 +332,226 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     };
 
     // clock arc: store 0, then a clock edge that raises the output, then one that lowers it
-    if (figures.count("energy"))
-      parts.push_back([=, &kit, &corner, &header, &x]() {
-        const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
-        std::vector<Comparison> found;
-        const auto* power = power_group(*pin, cell.clock.pin, false);
-        if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + cell.clock.pin + " without when");
-        double library_rise = table_at(*power, "rise_power"), library_fall = table_at(*power, "fall_power");
-        int active = cell.clock.active;
-        bool ff = cell.storage == Storage::FlipFlop;
-        double rise_at = 5e-9, fall_at = rise_at + window + 5e-9;
-        std::map<std::string, Stimulus> inputs;
-        int data_from = output.inverted ? 1 : 0;
-        if (ff) {
-          inputs[cell.clock.pin] = {1 - active, {1e-9, 2e-9, rise_at, rise_at + window + 1e-9, fall_at}};
-          inputs[cell.data] = {data_from, {3e-9, rise_at + window + 2e-9}};
-        } else {
-          inputs[cell.clock.pin] = {active, {1e-9, rise_at, rise_at + window + 1e-9, fall_at}};
-          inputs[cell.data] = {data_from, {2e-9, rise_at + window + 2e-9}};
-        }
-        inputs[clear.pin] = {1 - clear.active, {}};
-        if (cell.preset) inputs[cell.preset->pin] = {1 - cell.preset->active, {}};
-        double rise_start = rise_at - slew / 1.2 - 10e-12, fall_start = fall_at - slew / 1.2 - 10e-12;
-        std::string q = lower(output.pin);
-        std::ostringstream deck;
-        deck << deck_head(name, kit, corner, subckt) << deck_body(cell, subckt, inputs, output.pin, load, slew, vdd)
-             << ".tran 1p " << number(fall_start + window + 1e-9) << " 0 5p\n"
-             << ".meas tran rise_charge integ i(vpower) from=" << number(rise_start) << " to=" << number(rise_start + window) << "\n"
-             << ".meas tran rise_current find i(vpower) at=" << number(rise_start) << "\n"
-             << ".meas tran rise_before find v(" << q << ") at=" << number(rise_start) << "\n"
-             << ".meas tran rise_after find v(" << q << ") at=" << number(rise_start + window) << "\n"
-             << ".meas tran fall_charge integ i(vpower) from=" << number(fall_start) << " to=" << number(fall_start + window) << "\n"
-             << ".meas tran fall_current find i(vpower) at=" << number(fall_start) << "\n"
-             << ".meas tran fall_after find v(" << q << ") at=" << number(fall_start + window) << "\n"
-             << ".end\n";
-        auto values = read_values(run_ngspice(folder, deck.str(), kit),
-                                  {"rise_charge", "rise_current", "rise_before", "rise_after", "fall_charge", "fall_current",
-                                   "fall_after"});
-        int low = output.inverted ? 1 : 0;
-        if (!switched(values["rise_before"], low) || !switched(values["rise_after"], 1 - low) ||
-            !switched(values["fall_after"], low))
-          throw Error(name + ": the power check's stimulus did not switch " + output.pin + " as planned");
-        auto hand = hand_energy(vdd, load, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
-                                values["fall_current"], window);
-        std::string arc = name + " " + cell.clock.pin + "->" + output.pin;
-        // the output rises when the stored value becomes 1, or 0 for an inverted output
-        int rising_store = output.inverted ? 0 : 1;
-        double rise = shared_energy(cell, output, 1 - rising_store, rising_store, hand.rise, kOtherLoad, vdd);
-        double fall = shared_energy(cell, output, rising_store, 1 - rising_store, hand.fall, kOtherLoad, vdd);
-        found.push_back(compare(arc + " rise_power", library_rise, rise, kEnergyPercent));
-        found.push_back(compare(arc + " fall_power", library_fall, fall, kEnergyPercent));
-        return found;
-      });
+    add("energy", [=, &kit, &corner, &header, &x]() {
+      const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
+      std::vector<Comparison> found;
+      const auto* power = power_group(*pin, cell.clock.pin, false);
+      if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + cell.clock.pin + " without when");
+      double library_rise = table_at(*power, "rise_power"), library_fall = table_at(*power, "fall_power");
+      int active = cell.clock.active;
+      bool ff = cell.storage == Storage::FlipFlop;
+      double rise_at = 5e-9, fall_at = rise_at + window + 5e-9;
+      std::map<std::string, Stimulus> inputs;
+      int data_from = output.inverted ? 1 : 0;
+      if (ff) {
+        inputs[cell.clock.pin] = {1 - active, {1e-9, 2e-9, rise_at, rise_at + window + 1e-9, fall_at}};
+        inputs[cell.data] = {data_from, {3e-9, rise_at + window + 2e-9}};
+      } else {
+        inputs[cell.clock.pin] = {active, {1e-9, rise_at, rise_at + window + 1e-9, fall_at}};
+        inputs[cell.data] = {data_from, {2e-9, rise_at + window + 2e-9}};
+      }
+      inputs[clear.pin] = {1 - clear.active, {}};
+      if (cell.preset) inputs[cell.preset->pin] = {1 - cell.preset->active, {}};
+      double rise_start = rise_at - slew / 1.2 - 10e-12, fall_start = fall_at - slew / 1.2 - 10e-12;
+      std::string q = lower(output.pin);
+      std::ostringstream deck;
+      deck << deck_head(name, kit, corner, subckt) << deck_body(cell, subckt, inputs, output.pin, load, slew, vdd)
+           << ".tran 1p " << number(fall_start + window + 1e-9) << " 0 5p\n"
+           << ".meas tran rise_charge integ i(vpower) from=" << number(rise_start) << " to=" << number(rise_start + window) << "\n"
+           << ".meas tran rise_current find i(vpower) at=" << number(rise_start) << "\n"
+           << ".meas tran rise_before find v(" << q << ") at=" << number(rise_start) << "\n"
+           << ".meas tran rise_after find v(" << q << ") at=" << number(rise_start + window) << "\n"
+           << ".meas tran fall_charge integ i(vpower) from=" << number(fall_start) << " to=" << number(fall_start + window) << "\n"
+           << ".meas tran fall_current find i(vpower) at=" << number(fall_start) << "\n"
+           << ".meas tran fall_after find v(" << q << ") at=" << number(fall_start + window) << "\n"
+           << ".end\n";
+      auto values = read_values(run_ngspice(folder, deck.str(), kit),
+                                {"rise_charge", "rise_current", "rise_before", "rise_after", "fall_charge", "fall_current",
+                                 "fall_after"});
+      int low = output.inverted ? 1 : 0;
+      if (!switched(values["rise_before"], low) || !switched(values["rise_after"], 1 - low) ||
+          !switched(values["fall_after"], low))
+        throw Error(name + ": the power check's stimulus did not switch " + output.pin + " as planned");
+      auto hand = hand_energy(vdd, load, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
+                              values["fall_current"], window);
+      std::string arc = name + " " + cell.clock.pin + "->" + output.pin;
+      // the output rises when the stored value becomes 1, or 0 for an inverted output
+      int rising_store = output.inverted ? 0 : 1;
+      double rise = shared_energy(cell, output, 1 - rising_store, rising_store, hand.rise, kOtherLoad, vdd);
+      double fall = shared_energy(cell, output, rising_store, 1 - rising_store, hand.fall, kOtherLoad, vdd);
+      found.push_back(compare(arc + " rise_power", library_rise, rise, kEnergyPercent));
+      found.push_back(compare(arc + " fall_power", library_fall, fall, kEnergyPercent));
+      return found;
+    });
 
     // the first when group of the clear arc: settle into its side state with the output set,
     // then assert the clear
-    if (figures.count("energy"))
-      parts.push_back([=, &kit, &corner, &header, &x]() {
-        const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
-        std::vector<Comparison> found;
-        int output_to = cell.output_value(output, 0);
-        const char* type = output_to ? "rise_power" : "fall_power";
-        const liberty::Group* power = nullptr;
-        for (const auto* group : pin->groups("internal_power"))
-          if (!power && group->simple("related_pin") == clear.pin && group->simple("when") && !group->groups(type).empty())
-            power = group;
-        if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + clear.pin + " with when and " + type);
-        std::string when = *power->simple("when");
-        double library_energy = table_at(*power, type);
-        State state;
-        for (const auto& input : cell.inputs) state.inputs[input] = 0;
-        state.inputs[clear.pin] = 1 - clear.active;
-        if (cell.preset) state.inputs[cell.preset->pin] = 1 - cell.preset->active;
-        for (const auto& [input, level] : when_levels(when)) {
-          if (!state.inputs.count(input) || input == clear.pin)
-            throw Error(file.string() + ":" + std::to_string(power->line) + ": when \"" + when + "\" names " + input +
-                        ", which is not a side input of " + clear.pin);
-          state.inputs[input] = level;
-        }
-        state.stored = 1;
-        if (!cell.consistent(state)) throw Error(name + ": when \"" + when + "\" cannot hold a stored 1");
-        auto sequence = settle_sequence(cell, state);
-        std::map<std::string, Stimulus> inputs;
-        for (const auto& input : cell.inputs) inputs[input] = {sequence.start.at(input), {}};
-        for (const auto& [input, at] : sequence.edges) inputs[input].toggles.push_back(at);
-        // the output's tail into 300 fF must be over before the window opens, because the current
-        // at its start is taken as leakage (at the settling run's 6 ns it still drew 0.3 uA)
-        double event = sequence.stop + 14e-9;
-        inputs[clear.pin].toggles.push_back(event);
-        double start = event - slew / 1.2 - 10e-12;
-        std::string q = lower(output.pin);
-        std::ostringstream deck;
-        deck << deck_head(name + " " + clear.pin + " when " + when, kit, corner, subckt)
-             << deck_body(cell, subckt, inputs, output.pin, load, slew, vdd) << ".tran 1p "
-             << number(start + window + 1e-9) << " 0 5p\n"
-             << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(start + window) << "\n"
-             << ".meas tran current find i(vpower) at=" << number(start) << "\n"
-             << ".meas tran before find v(" << q << ") at=" << number(start) << "\n"
-             << ".meas tran after find v(" << q << ") at=" << number(start + window) << "\n"
-             << ".end\n";
-        auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clear"), deck.str(), kit),
-                                  {"charge", "current", "before", "after"});
-        if (!switched(values["before"], 1 - output_to) || !switched(values["after"], output_to))
-          throw Error(name + ": the clear did not switch " + output.pin + " when " + when);
-        // the same hand calculation as the clock arc's: charge times VDD less the leakage
-        // current held over the window, and the load's C*V^2 only where the output rises
-        auto hand = hand_energy(vdd, load, values["charge"], values["current"], window, values["charge"], values["current"], window);
-        double energy = shared_energy(cell, output, 1, 0, output_to ? hand.rise : hand.fall, kOtherLoad, vdd);
-        found.push_back(compare(name + " " + clear.pin + "->" + output.pin + " " + type + " when " + when, library_energy,
-                                  energy, kEnergyPercent));
-        return found;
-      });
+    add("energy", [=, &kit, &corner, &header, &x]() {
+      const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
+      std::vector<Comparison> found;
+      int output_to = cell.output_value(output, 0);
+      const char* type = output_to ? "rise_power" : "fall_power";
+      const liberty::Group* power = nullptr;
+      for (const auto* group : pin->groups("internal_power"))
+        if (!power && group->simple("related_pin") == clear.pin && group->simple("when") && !group->groups(type).empty())
+          power = group;
+      if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + clear.pin + " with when and " + type);
+      std::string when = *power->simple("when");
+      double library_energy = table_at(*power, type);
+      State state;
+      for (const auto& input : cell.inputs) state.inputs[input] = 0;
+      state.inputs[clear.pin] = 1 - clear.active;
+      if (cell.preset) state.inputs[cell.preset->pin] = 1 - cell.preset->active;
+      for (const auto& [input, level] : when_levels(when)) {
+        if (!state.inputs.count(input) || input == clear.pin)
+          throw Error(file.string() + ":" + std::to_string(power->line) + ": when \"" + when + "\" names " + input +
+                      ", which is not a side input of " + clear.pin);
+        state.inputs[input] = level;
+      }
+      state.stored = 1;
+      if (!cell.consistent(state)) throw Error(name + ": when \"" + when + "\" cannot hold a stored 1");
+      auto sequence = settle_sequence(cell, state);
+      std::map<std::string, Stimulus> inputs;
+      for (const auto& input : cell.inputs) inputs[input] = {sequence.start.at(input), {}};
+      for (const auto& [input, at] : sequence.edges) inputs[input].toggles.push_back(at);
+      // the output's tail into 300 fF must be over before the window opens, because the current
+      // at its start is taken as leakage (at the settling run's 6 ns it still drew 0.3 uA)
+      double event = sequence.stop + 14e-9;
+      inputs[clear.pin].toggles.push_back(event);
+      double start = event - slew / 1.2 - 10e-12;
+      std::string q = lower(output.pin);
+      std::ostringstream deck;
+      deck << deck_head(name + " " + clear.pin + " when " + when, kit, corner, subckt)
+           << deck_body(cell, subckt, inputs, output.pin, load, slew, vdd) << ".tran 1p "
+           << number(start + window + 1e-9) << " 0 5p\n"
+           << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(start + window) << "\n"
+           << ".meas tran current find i(vpower) at=" << number(start) << "\n"
+           << ".meas tran before find v(" << q << ") at=" << number(start) << "\n"
+           << ".meas tran after find v(" << q << ") at=" << number(start + window) << "\n"
+           << ".end\n";
+      auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clear"), deck.str(), kit),
+                                {"charge", "current", "before", "after"});
+      if (!switched(values["before"], 1 - output_to) || !switched(values["after"], output_to))
+        throw Error(name + ": the clear did not switch " + output.pin + " when " + when);
+      // the same hand calculation as the clock arc's: charge times VDD less the leakage
+      // current held over the window, and the load's C*V^2 only where the output rises
+      auto hand = hand_energy(vdd, load, values["charge"], values["current"], window, values["charge"], values["current"], window);
+      double energy = shared_energy(cell, output, 1, 0, output_to ? hand.rise : hand.fall, kOtherLoad, vdd);
+      found.push_back(compare(name + " " + clear.pin + "->" + output.pin + " " + type + " when " + when, library_energy,
+                                energy, kEnergyPercent));
+      return found;
+    });
 
     // leakage in a state the clear pin fixes, so the operating point needs no stored value
-    if (figures.count("leakage"))
-      parts.push_back([=, &kit, &corner, &header, &x]() {
-        const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
-        std::vector<Comparison> found;
-        const liberty::Group* state = nullptr;
-        for (const auto* group : cell_group->groups("leakage_power")) {
-          auto when = group->simple("when").value_or("");
-          if (when.find("!" + clear.pin) != std::string::npos || (clear.active && when.find(clear.pin) == 0)) {
-            state = group;
-            break;
-          }
+    add("leakage", [=, &kit, &corner, &header, &x]() {
+      const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
+      std::vector<Comparison> found;
+      const liberty::Group* state = nullptr;
+      for (const auto* group : cell_group->groups("leakage_power")) {
+        auto when = group->simple("when").value_or("");
+        if (when.find("!" + clear.pin) != std::string::npos || (clear.active && when.find(clear.pin) == 0)) {
+          state = group;
+          break;
         }
-        if (!state) throw Error(file.string() + ": no leakage_power state with " + clear.pin + " asserted");
-        std::string when = *state->simple("when");
-        std::ostringstream op;
-        op << "* forecastlib power check: leakage of " << name << " when " << when << "\n"
-           << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
-           << subckt.text << ".temp " << number(corner.temp) << "\n"
-           << "vpower " << lower(kit.power_pin) << " 0 " << number(vdd) << "\n"
-           << "vground " << lower(kit.ground_pin) << " 0 0\n";
-        std::vector<std::string> high;
-        for (const auto& input : cell.inputs) {
-          bool negated = when.find("!" + input) != std::string::npos;
-          bool named = std::regex_search(when, std::regex("(^|[&!])" + input + "($|&)"));
-          if (!named) throw Error(file.string() + ": leakage state " + when + " does not name " + input);
-          op << "v_" << lower(input) << " " << lower(input) << " 0 " << (negated ? "0" : number(vdd)) << "\n";
-          if (!negated) high.push_back("v_" + lower(input));
-        }
-        op << "xdut";
-        for (const auto& port : subckt.ports) op << " " << lower(port);
-        op << " " << name << "\n.control\nop\nprint vpower#branch";
-        for (const auto& source : high) op << " " << source << "#branch";
-        op << "\n.endc\n.end\n";
-        auto op_text = run_ngspice(root / "build" / "powercheck" / (name + "-leakage"), op.str(), kit);
-        std::vector<std::string> names{"vpower#branch"};
-        for (const auto& source : high) names.push_back(source + "#branch");
-        auto currents = read_values(op_text, names);
-        double hand_leakage = 0;
-        for (const auto& [source, current] : currents) hand_leakage += -vdd * current;
-        double library_leakage = state->number("value") * header.leakage_unit;
-        found.push_back(compare(name + " leakage when " + when, library_leakage, hand_leakage, kLeakagePercent));
-        return found;
-      });
+      }
+      if (!state) throw Error(file.string() + ": no leakage_power state with " + clear.pin + " asserted");
+      std::string when = *state->simple("when");
+      std::ostringstream op;
+      op << "* forecastlib power check: leakage of " << name << " when " << when << "\n"
+         << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
+         << subckt.text << ".temp " << number(corner.temp) << "\n"
+         << "vpower " << lower(kit.power_pin) << " 0 " << number(vdd) << "\n"
+         << "vground " << lower(kit.ground_pin) << " 0 0\n";
+      std::vector<std::string> high;
+      for (const auto& input : cell.inputs) {
+        bool negated = when.find("!" + input) != std::string::npos;
+        bool named = std::regex_search(when, std::regex("(^|[&!])" + input + "($|&)"));
+        if (!named) throw Error(file.string() + ": leakage state " + when + " does not name " + input);
+        op << "v_" << lower(input) << " " << lower(input) << " 0 " << (negated ? "0" : number(vdd)) << "\n";
+        if (!negated) high.push_back("v_" + lower(input));
+      }
+      op << "xdut";
+      for (const auto& port : subckt.ports) op << " " << lower(port);
+      op << " " << name << "\n.control\nop\nprint vpower#branch";
+      for (const auto& source : high) op << " " << source << "#branch";
+      op << "\n.endc\n.end\n";
+      auto op_text = run_ngspice(root / "build" / "powercheck" / (name + "-leakage"), op.str(), kit);
+      std::vector<std::string> names{"vpower#branch"};
+      for (const auto& source : high) names.push_back(source + "#branch");
+      auto currents = read_values(op_text, names);
+      double hand_leakage = 0;
+      for (const auto& [source, current] : currents) hand_leakage += -vdd * current;
+      double library_leakage = state->number("value") * header.leakage_unit;
+      found.push_back(compare(name + " leakage when " + when, library_leakage, hand_leakage, kLeakagePercent));
+      return found;
+    });
 
     // OpenSTA's report_power with the clock at 100 MHz, the data at the output's low level
     // and the controls inactive, against the supply power of the same stimulus in ngspice
-    if (figures.count("report_power"))
-      parts.push_back([=, &kit, &corner, &header, &x]() {
-        const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
-        std::vector<Comparison> found;
-        double frequency = 100e6, period = 1 / frequency;
-        int warm = 2, cycles = 20;
-        std::map<std::string, int> held;
-        held[cell.data] = output.inverted ? 1 : 0;
-        held[clear.pin] = 1 - clear.active;
-        if (cell.preset) held[cell.preset->pin] = 1 - cell.preset->active;
-        std::map<std::string, Stimulus> inputs;
-        for (const auto& [input, level] : held) inputs[input] = {level, {}};
-        // the active edge at 1 ns plus whole periods, the other edge half a period later
-        Stimulus clock{1 - cell.clock.active, {}};
-        for (int k = 0; k < warm + cycles; ++k) {
-          clock.toggles.push_back(1e-9 + k * period);
-          clock.toggles.push_back(1e-9 + (k + 0.5) * period);
-        }
-        inputs[cell.clock.pin] = clock;
-        double start = 1e-9 + warm * period - period / 4, stop = start + cycles * period;
-        double before_active = 1e-9 + (warm + cycles - 1) * period - 1e-9;   // settled, clock inactive
-        double before_return = before_active + period / 2;                    // settled, clock active
-        std::string q = lower(output.pin);
-        std::ostringstream deck;
-        deck << deck_head(name + " clock at 100 MHz", kit, corner, subckt)
-             << deck_body(cell, subckt, inputs, output.pin, header.loads.front() * header.capacitance_unit, slew, vdd)
-             << ".tran 1p " << number(stop + 1e-9) << " 0 5p\n"
-             << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(stop) << "\n"
-             << ".meas tran inactive_current find i(vpower) at=" << number(before_active) << "\n"
-             << ".meas tran active_current find i(vpower) at=" << number(before_return) << "\n"
-             << ".meas tran lowest min v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
-             << ".meas tran highest max v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
-             << ".end\n";
-        auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked"), deck.str(), kit),
-                                  {"charge", "inactive_current", "active_current", "lowest", "highest"});
-        int level = cell.output_value(output, 0);
-        if (!switched(values["lowest"], level) || !switched(values["highest"], level))
-          throw Error(name + ": " + output.pin + " moved while only the clock toggled");
-        double leakage = -0.5 * (values["inactive_current"] + values["active_current"]) * vdd;
-        double spice_power = -values["charge"] * vdd / (stop - start) - leakage;
-        std::vector<std::string> outputs;
-        for (const auto& each : cell.outputs) outputs.push_back(each.pin);
-        double sta_power = sta_internal_power(root / "build" / "powercheck" / (name + "-sta"), file, name, cell.inputs, outputs,
-                                              cell.clock.pin, held, frequency, slew,
-                                              header.loads.front() * header.capacitance_unit, header.time_unit,
-                                              header.capacitance_unit);
-        found.push_back(compare(name + " report_power internal, " + cell.clock.pin + " at 100 MHz", sta_power, spice_power,
-                                  kStaPowerPercent));
-        return found;
-      });
+    add("report_power", [=, &kit, &corner, &header, &x]() {
+      const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
+      std::vector<Comparison> found;
+      double frequency = 100e6, period = 1 / frequency;
+      int warm = 2, cycles = 20;
+      std::map<std::string, int> held;
+      held[cell.data] = output.inverted ? 1 : 0;
+      held[clear.pin] = 1 - clear.active;
+      if (cell.preset) held[cell.preset->pin] = 1 - cell.preset->active;
+      std::map<std::string, Stimulus> inputs;
+      for (const auto& [input, level] : held) inputs[input] = {level, {}};
+      // the active edge at 1 ns plus whole periods, the other edge half a period later
+      Stimulus clock{1 - cell.clock.active, {}};
+      for (int k = 0; k < warm + cycles; ++k) {
+        clock.toggles.push_back(1e-9 + k * period);
+        clock.toggles.push_back(1e-9 + (k + 0.5) * period);
+      }
+      inputs[cell.clock.pin] = clock;
+      double start = 1e-9 + warm * period - period / 4, stop = start + cycles * period;
+      double before_active = 1e-9 + (warm + cycles - 1) * period - 1e-9;   // settled, clock inactive
+      double before_return = before_active + period / 2;                    // settled, clock active
+      std::string q = lower(output.pin);
+      std::ostringstream deck;
+      deck << deck_head(name + " clock at 100 MHz", kit, corner, subckt)
+           << deck_body(cell, subckt, inputs, output.pin, header.loads.front() * header.capacitance_unit, slew, vdd)
+           << ".tran 1p " << number(stop + 1e-9) << " 0 5p\n"
+           << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(stop) << "\n"
+           << ".meas tran inactive_current find i(vpower) at=" << number(before_active) << "\n"
+           << ".meas tran active_current find i(vpower) at=" << number(before_return) << "\n"
+           << ".meas tran lowest min v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
+           << ".meas tran highest max v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
+           << ".end\n";
+      auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked"), deck.str(), kit),
+                                {"charge", "inactive_current", "active_current", "lowest", "highest"});
+      int level = cell.output_value(output, 0);
+      if (!switched(values["lowest"], level) || !switched(values["highest"], level))
+        throw Error(name + ": " + output.pin + " moved while only the clock toggled");
+      double leakage = -0.5 * (values["inactive_current"] + values["active_current"]) * vdd;
+      double spice_power = -values["charge"] * vdd / (stop - start) - leakage;
+      std::vector<std::string> outputs;
+      for (const auto& each : cell.outputs) outputs.push_back(each.pin);
+      double sta_power = sta_internal_power(root / "build" / "powercheck" / (name + "-sta"), file, name, cell.inputs, outputs,
+                                            cell.clock.pin, held, frequency, slew,
+                                            header.loads.front() * header.capacitance_unit, header.time_unit,
+                                            header.capacitance_unit);
+      found.push_back(compare(name + " report_power internal, " + cell.clock.pin + " at 100 MHz", sta_power, spice_power,
+                                kStaPowerPercent));
+      return found;
+    });
   }
 
-  // the parts, `jobs` at a time; the first failure is rethrown once all have ended
+  // The parts, `jobs` at a time, the longest first: report_power's run of 22 clock cycles takes
+  // several times as long as the others. The first failure is rethrown once all have ended.
+  std::vector<size_t> order;
+  for (size_t k = 0; k < parts.size(); ++k)
+    if (longest[k]) order.push_back(k);
+  for (size_t k = 0; k < parts.size(); ++k)
+    if (!longest[k]) order.push_back(k);
   std::vector<std::vector<Comparison>> found(parts.size());
   std::vector<std::exception_ptr> failures(parts.size());
   std::atomic<size_t> next{0};
   auto work = [&]() {
-    for (size_t k = next++; k < parts.size(); k = next++) {
+    for (size_t n = next++; n < order.size(); n = next++) {
+      size_t k = order[n];
       try {
         found[k] = parts[k]();
       } catch (...) {

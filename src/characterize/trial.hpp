@@ -1,6 +1,5 @@
 #pragma once
 
-#include <optional>
 #include <string>
 #include <vector>
 
@@ -9,7 +8,6 @@
 #include "characterize/cell.hpp"
 
 #include "spice/measure.hpp"
-#include "spice/point.hpp"
 
 namespace fl::charz {
 
@@ -63,25 +61,5 @@ nlohmann::json combined(const std::vector<Watched>& watched, const std::vector<V
 
 Verdict judge(const spice::Samples& time, const spice::Samples& output, double vdd, const EdgeRule&);
 Verdict judge(const spice::Samples& time, const spice::Samples& output, double vdd, const SteadyRule&);
-
-// Early ends of a trial's run. Each stop fires only once the data prove a fail in which one
-// component of the margin has reached its floor of -1 (an excursion of twice the band, or no 50 %
-// crossing by twice the allowed delay), so the rest of the run could change neither the verdict
-// nor the margin, and a search takes the same path as with whole runs.
-std::vector<spice::Stop> stops_for(const EdgeRule& rule, const std::string& vector, double vdd);
-std::vector<spice::Stop> stops_for(const SteadyRule& rule, const std::string& vector, double vdd);
-
-// The verdict of a run that a stop ended, from the data up to the end: a fail with margin -1
-// where the data prove one as the stops do, else nothing (the stop may have fired on another
-// output of the cell).
-std::optional<Verdict> judge_stopped(const spice::Samples& time, const spice::Samples& output, double vdd,
-                                     const EdgeRule&);
-std::optional<Verdict> judge_stopped(const spice::Samples& time, const spice::Samples& output, double vdd,
-                                     const SteadyRule&);
-
-// combined() for a run a stop ended: the first output whose data prove the fail gives the reason;
-// an output without a verdict counts as undecided, and a run where every output is undecided
-// throws, because then nothing explains the stop
-nlohmann::json combined_stopped(const std::vector<Watched>& watched, const std::vector<std::optional<Verdict>>& verdicts);
 
 }  // namespace fl::charz

@@ -50,46 +50,16 @@ nlohmann::json to_json(const Point& point) {
 }
 
 nlohmann::json to_json(const Stop& stop) {
-  static const char* kinds[] = {"leaves", "leaves after crossing", "no crossing by"};
-  nlohmann::json value{{"kind", kinds[static_cast<int>(stop.kind)]}, {"vector", stop.vector}, {"after", stop.after}};
-  if (stop.kind == Stop::Kind::NoCrossingBy) {
-    value["by"] = stop.by;
-  } else {
-    value["before"] = stop.before;
-    value["low"] = stop.low;
-    value["high"] = stop.high;
-  }
-  if (stop.kind != Stop::Kind::Leaves) {
-    value["level"] = stop.level;
-    value["rising"] = stop.rising;
-  }
-  return value;
+  return {{"vector", stop.vector}, {"after", stop.after}, {"before", stop.before}, {"low", stop.low}, {"high", stop.high}};
 }
 
 Stop stop_from_json(const nlohmann::json& value) {
   Stop stop;
-  std::string kind = value.at("kind").get<std::string>();
-  if (kind == "leaves")
-    stop.kind = Stop::Kind::Leaves;
-  else if (kind == "leaves after crossing")
-    stop.kind = Stop::Kind::LeavesAfterCrossing;
-  else if (kind == "no crossing by")
-    stop.kind = Stop::Kind::NoCrossingBy;
-  else
-    throw std::invalid_argument("unknown stop kind '" + kind + "'");
   stop.vector = value.at("vector").get<std::string>();
   stop.after = value.at("after").get<double>();
-  if (stop.kind == Stop::Kind::NoCrossingBy) {
-    stop.by = value.at("by").get<double>();
-  } else {
-    stop.before = value.at("before").get<double>();
-    stop.low = value.at("low").get<double>();
-    stop.high = value.at("high").get<double>();
-  }
-  if (stop.kind != Stop::Kind::Leaves) {
-    stop.level = value.at("level").get<double>();
-    stop.rising = value.at("rising").get<bool>();
-  }
+  stop.before = value.at("before").get<double>();
+  stop.low = value.at("low").get<double>();
+  stop.high = value.at("high").get<double>();
   return stop;
 }
 

@@ -10,21 +10,14 @@
 
 namespace fl::spice {
 
-// A condition on one saved vector that ends a transient before its stop time, once what follows
-// can no longer change the measurement (stop.hpp). Only samples later than `after` count.
+// A band on one saved vector that ends a transient before its stop time once the vector leaves
+// it, because what follows can no longer change the measurement. Only samples later than
+// `after` and not later than `before` count.
 struct Stop {
-  enum class Kind {
-    Leaves,              // the vector lies outside [low, high]
-    LeavesAfterCrossing, // the same, once the vector has crossed `level` in its sense
-    NoCrossingBy,        // a sample at or past `by` and no crossing of `level` in its sense yet
-  } kind = Kind::Leaves;
   std::string vector;
   double after = 0;
-  double before = 1e30;   // Leaves kinds: samples later than this do not count
+  double before = 1e30;
   double low = -1e30, high = 1e30;
-  double level = 0;
-  bool rising = true;
-  double by = 0;
 };
 
 struct Point {

@@ -9,8 +9,7 @@
 namespace fl::spice {
 
 // Watches the accepted time points of a running transient for the first of a point's stops to
-// fire. A crossing is a pair of consecutive samples on either side of the level, counted when
-// the later sample is past `after`, as in spice::crossing.
+// fire.
 class StopWatch {
  public:
   explicit StopWatch(std::vector<Stop> stops);
@@ -25,14 +24,8 @@ class StopWatch {
   const Stop& fired_stop() const { return stops_.at(static_cast<size_t>(fired_)); }
 
  private:
-  struct Track {
-    size_t column = 0;
-    bool seen = false;      // a previous sample exists
-    double previous = 0;
-    bool crossed = false;   // armed, or the awaited crossing seen
-  };
   std::vector<Stop> stops_;
-  std::vector<Track> tracks_;
+  std::vector<size_t> columns_;
   bool bound_ = false;
   long fired_ = -1;
   double fired_at_ = 0;

@@ -1,6 +1,5 @@
 // forecastlib-worker: one libngspice per process, driven over two pipes by fl::spice::Session
 #include <algorithm>
-#include <cmath>
 #include <cctype>
 #include <chrono>
 #include <condition_variable>
@@ -253,47 +252,9 @@ struct Attempt {
   double stopped_at = 0;
 };
 
-// Runs a transient in ngspice's background thread and halts it once a stop fires. The halt
-// costs ngspice's fixed 10 ms wait for its thread, so it pays only where more than that is left.
-// A band on a vector over the whole run is ngspice's own breakpoint, `stop when v(x) gt y`, which
-// pauses the transient in the calling thread with no wait; the run's own stops still decide.
-// A trial's window ends a picosecond before its run, so a band up to that close counts as whole.
-bool whole_run_band(const Stop& stop, double tstop) {
-  return stop.kind == Stop::Kind::Leaves && stop.after < 0 && stop.before >= tstop - 2e-12;
-}
-
-int run_with_breakpoints(const std::string& analysis, const std::vector<Stop>& stops, double tstop) {
-  state.watch.emplace(stops);
-  state.watch_error.clear();
-  {
-    std::lock_guard<std::mutex> lock(state.run_mutex);
-    state.halt_wanted = false;
-  }
-  state.log.clear();
-  for (const auto& stop : stops) {
-    for (auto [sense, limit] : {std::pair{"gt", stop.high}, std::pair{"lt", stop.low}}) {
-      if (std::abs(limit) >= 1e29) continue;
-      int status = command("stop when v(" + stop.vector + ") " + sense + " " + format_number(limit));
-      if (status != 0 || find_error_line(state.log)) {
-        command("delete all");
-        return status != 0 ? status : 1;
-      }
-    }
-  }
-  int status = command(analysis);
-  command("delete all");
-  // paused after the band's end, where no stop of the run fired: run it again whole
-  bool short_run = state.scale >= 0 && !state.columns.empty() && !state.columns[state.scale].empty() &&
-                   !reached_stop_time(state.columns[state.scale].back(), tstop);
-  if (status == 0 && !state.watch->fired() && short_run) {
-    command("destroy all");
-    state.watch.reset();
-    state.log.clear();
-    status = command(analysis);
-  }
-  return status;
-}
-
+// Runs a transient in ngspice's background thread and halts it once a stop fires. The thread
+// and the halt, which waits a fixed 10 ms for it, cost some 10 ms a run on two cores, so stops
+// suit the long runs only.
 int run_watched(const std::string& analysis, const std::vector<Stop>& stops) {
   state.watch.emplace(stops);
   state.watch_error.clear();
@@ -402,11 +363,7 @@ Attempt simulate(const Point& point, double max_step) {
     state.watch.reset();
     state.watch_error.clear();
   }
-  bool bands = watched && std::all_of(point.stops.begin(), point.stops.end(),
-                                      [&](const Stop& stop) { return whole_run_band(stop, point.tstop); });
-  int status = !watched ? command(analysis)
-               : bands  ? run_with_breakpoints(analysis, point.stops, point.tstop)
-                        : run_watched(analysis, point.stops);
+  int status = watched ? run_watched(analysis, point.stops) : command(analysis);
   if (state.exit_requested) return failure("ngspice asked to exit");
   if (!state.watch_error.empty()) {
     Attempt failed = failure(state.watch_error);

@@ -18,7 +18,7 @@ kit Liberty of the corner (header, index values) ──────────�
 |---|---|---|---|
 | `forecastlib char --kit K --corner C --cells A,B --out DIR [--jobs N] [--report F] [--no-cache] [--refine-rounds N]` | built | kit description, skeletons, decks/ | DIR/CELL.lib per cell, run report (default build/reports/char-C.json) |
 | `forecastlib offgrid --kit K --corner C --cells A,B --lib DIR [--jobs N] [--report F]` | built | DIR/CELL.lib | worst error per arc class, build/reports/offgrid-C.json |
-| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR [--report F]` | built | DIR/CELL.lib | energy, leakage and report_power comparison, build/reports/powercheck-C.json |
+| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR [--figures LIST] [--jobs N] [--report F]` | built | DIR/CELL.lib | energy, leakage and report_power comparison, build/reports/powercheck-C.json |
 | `forecastlib kiterrors CSV` | built | signoff's reference CSV | error against the kit's tables per cell and arc class, on stdout |
 | `forecastlib bench [--margins] --kit K --corner C --cells A,B` | built | kit description, skeletons, decks/ | seconds per run by method, or trial margins about one search per case, build/reports/bench-C.json or margins-C.json |
 | `forecastlib age --ensemble F --profile F --out F [--table-size N] [--jobs N]` | built | ensemble, mission profile, skeletons | dvth.json, run report build/reports/age.json |
@@ -41,10 +41,10 @@ The Makefile wraps these commands for the default cells and corner.
 | `make age` | `age` on tests/cases/idle_then_burst.prof and tests/cases/ens_nbti.csv into build/aged/dvth.json, and the fixed-source netlists of all six cells into build/aged/tt_aged |
 | `make char-aged` | `make age`, then characterises the four cells aged into build/lib/aged/tt_aged/ and writes their NLDM views into lib/aged/tt_aged/ |
 | `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, writes the sample's NLDM views into build/lib/nldm/, runs `offgrid` on the four cells fresh and aged (`make offgrid-aged`, against the fixed-source netlists), `windows` on the same libraries, `powercheck` on the four cells (the three other than the sample from lib/) and `playback` on every output arc of the sample, fresh and aged, then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
-| `make fault-build`, `make fault-test FILTER=...`, `make fault-powercheck` | a fresh build tree in build-fault, and the unit tests FILTER selects in it, or the sample rewritten from the result cache and its power check (signoff's fault runs) |
+| `make fault-build`, `make fault-test FILTER=...`, `make fault-powercheck`, `make fault-playback` | a fresh build tree in build-fault, and the unit tests FILTER selects in it, or the sample rewritten from the result cache and the energy figures of its power check or the playback of the arc in ECSM_FAULT_ARC (signoff's fault runs) |
 | `make bench` | `forecastlib bench` on the four cells |
 
-CI (.ci/run) runs `make deps test` and then `make check`, and prints signoff/pending and the wall time when it exits, pass or fail.
+CI (.ci/run) runs `make deps test` and then `make check`, whose steps each print their wall time (`== step char: N s`), and prints signoff/pending and the whole wall time when it exits, pass or fail.
 
 ## Simulation layer
 
