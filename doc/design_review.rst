@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R25). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
+These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,10 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - high
      - A transition table without ``when`` holds the largest transition over its side conditions, taken apart from the delay. The ECSM waveform is that of the largest transition, moved later so that it crosses 50 % at the written delay; its 50 % and 20 to 80 % check is unchanged, and playback compares the replay with the latest receiver delay and the slowest receiver slew over the real runs. The largest change of a committed transition table was +17.5 ps (+25.8 %), sg13g2_dfrbp_2's RESET_B to Q_N rise_transition at 329.4 ps and 23.4 fF.
      - SideStates.SlowestDelayAndLargestTransitionAtEachPoint, SideStates.StatesWhoseDelaysCrossGiveTheLargerSlewInEitherOrder, SideStates.WaveformIsTheWidestEdgeMovedToTheSlowestDelay, Waveforms suite, PlaybackBounds suite; ``forecastlib offgrid`` (slew class); ``forecastlib playback`` of the sample in CI
+   * - R24. CI took 2,767 to 3,594 s of its 60 minutes, and every queued item adds minutes (two more cells, Slurm, round trip and timed paths, per-time-step, a third configuration).
+     - high
+     - Room made first, with every check kept and no written value moved: the result cache as one append-only file per process, so that signoff's two copies of the project for each fault no longer carry 22,078 result files; delay runs without energy end at the output's 98 % crossing; the off-grid check runs in two batches with ±1 ps first brackets; the power check runs two batch runs at a time, the longest first; each fault's command runs the least that catches it; the test sources compile without optimisation. Stops for failing trials were built and tested and taken out again, because on two cores they cost more than they saved. A quiet two-core clean clone took 2,421 s before and 1,819 s after (doc/design.md, Room in CI).
+     - DelayStops.LatchDelaysAndSlewsAreTheSameEitherWay, StopWatch suite, SpiceCache suite, PowerFigures.UnknownOrNoFigureIsRefusedBeforeAnyRun; signoff's [[rebuilt]] checks, which hold the committed sample to what CI builds; the step and wall times that .ci/run prints
    * - R25. Choosing the other output's load by the slowest delay alone takes Q_N open for Q, while Q's rise slew peaks near 10 fF (22.65 ps against 20.57 ps at 1 fF).
      - medium
      - The transition is the largest over the other outputs' loads (1, 10 and 300 fF) as over side states, so Q's rise_transition comes from 10 fF at most points while its delay comes from 1 fF. Over eleven Q_N loads from open to 300 fF no slew exceeded the one at 10 fF by more than 0.14 ps.

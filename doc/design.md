@@ -59,7 +59,7 @@ A run counts only when all of these hold:
 - for a transient, the last time point received through SendData is within 1 ppm of the stop time, unless one of the point's stops ended it (below),
 - for an operating point, a new `op` plot exists.
 
-A point may carry stops, conditions on a saved vector after which the rest of the transient cannot change what is measured. There are three kinds (src/spice/stop.hpp): the vector leaves a band within a time window, the vector leaves a band after it has crossed a level in a given sense, and no crossing of a level by a given time. The worker checks every accepted time point against them in the SendData callback. Where every stop is a band over the whole run, the worker also gives ngspice its own breakpoints (`stop when v(q) gt 0.24`), which pause the transient in the calling thread at the point where the band is left, and deletes them after the run. Any other set of stops runs the transient in ngspice's background thread (`bg_tran`), and the callback asks the main thread to halt it (`bg_halt`) at the first stop that fires. That halt waits a fixed 10 ms for the thread, so it pays only where more than that is left of the run. A run comes back marked as stopped, with its data up to the end, and the parent accepts it only if the point has stops and the data reach the firing time. A run that ngspice paused where no stop of the point fired is run again whole. Delay runs without energy stop at the output's 98 % crossing, and constraint and pulse trials stop where their verdict and margin are already final (Trial rules). Neither changes any written value: DelayStops.LatchDelaysAndSlewsAreTheSameEitherWay and TrialStops.RealLatchTrialsGiveTheSameValuesVerdictsAndMarginsEitherWay compare runs with and without stops, and the latch characterised both ways gave byte-identical libraries (Budgets).
+A point may carry stops, bands on a saved vector within a time window, after which the rest of the transient cannot change what is measured (src/spice/stop.hpp). The worker then runs the transient in ngspice's background thread (`bg_tran`), checks every accepted time point against the stops in the SendData callback, and asks the main thread to halt the run (`bg_halt`) at the first one the vector leaves. The run comes back marked as stopped, with its data up to the halt, and the parent accepts it only if the point has stops and the data reach the firing time. The thread and the halt, which waits a fixed 10 ms for it, cost some 10 ms a run on two cores, so only delay runs carry a stop: a delay run without energy ends at the output's 98 % crossing. DelayStops.LatchDelaysAndSlewsAreTheSameEitherWay compares runs with and without the stop bit for bit, and the latch characterised both ways gave byte-identical libraries, fresh and aged.
 
 A transient that fails is tried twice more, each time with a quarter of the previous step ceiling. A deck or parameter that fails to load is not retried. When the last attempt fails, the error carries ngspice's message and the path of a deck that repeats that attempt, and the run of `char` stops. No value is filled in and no table is written.
 
@@ -213,16 +213,7 @@ A flip-flop's hold is also tried from the opposite stored value: the clock must 
 
 Because the edge rule holds the output at its new rail to the end of the next phase, a clipped clock pulse, or a pulse that switches the output and lets it revert, is refused. This was case 2 of the second plan review.
 
-A failing trial often shows its verdict long before its window ends, but the search also reads the margin, so a trial is stopped only where the margin is final as well. The margin is clamped at −1, and once one of its slacks is at that floor, nothing later can raise it. Each watched output therefore gets these stops (stops_for in trial.hpp):
-
-| Rule | Stop | Why the margin is then −1 |
-|---|---|---|
-| edge | the output more than 2 × 10 % of VDD from its old rail before the event | the old-rail slack is 1 − 0.24/0.12 |
-| edge | no 50 % crossing by twice the allowed delay after the event | the pushout slack is at most 1 − 2 |
-| edge | after reaching within 10 % of the new rail, the output more than 2 × 10 % of VDD from it before the window ends | the new-rail slack is at most 1 − 2 |
-| steady | the output more than 2 × 10 % of VDD from its rail before the window ends | the slack is at most 1 − 2 |
-
-Each threshold is raised by one part in a million, so rounding stays on the far side of the floor. A run ended by a stop is judged by judge_stopped, which finds the same condition in the data it has and returns a fail with margin −1, the verdict and margin of the whole run. If no watched output's data prove it, the trial fails with an error instead of a verdict. TrialStops tests hold both ways on made-up waveforms that fail early and late in the window, in both senses, with excursions just either side of the floor, and on real latch trials around three searched values.
+Trials run to the end of their window. A failing trial often shows its verdict earlier, and stops that end it once a slack of its margin is at its floor of −1 (an excursion of twice the 10 % band, or no 50 % crossing by twice the allowed delay) give the verdict and the margin of the whole run, so a search takes the same path. They were built and tested both ways, on made-up waveforms that fail early and late and on real latch trials (commit a4d1969), and taken out again: in concurrent two-core characterisations of the latch on 2026-12-21 they ended 42 % of the hold trials, 16 % of removal, 8 % of the pulses, 2 % of setup and 1 % of recovery, but a trial in ngspice's background thread took 12 to 19 % longer (setup 90.6 against 101.8 ms, recovery 76.5 against 90.9 ms), and ngspice's own breakpoints (`stop when v(q) gt 0.24`), which cannot be bounded in time without also setting an integration breakpoint, left the hold trials where they were (88.8 against 88.5 ms) and made removal 9 % slower.
 
 The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
 
@@ -324,7 +315,6 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | refinement | half of 5 % or 2 ps, 3 insertions |
 | energy window settling | 0.1 % of VDD and of the current swing, held 50 ps or a tenth of the event |
 | early end of a delay run without energy | the output's 98 % crossing |
-| early end of a trial | a slack of its margin at −1: an excursion of 2 × 10 % of VDD, or no 50 % crossing by twice the allowed delay |
 | off-grid search, first bracket | 1 ps either side of the table's value; screen of side conditions 4 ps below it |
 | retries of a failed transient | 2, each at a quarter of the step ceiling |
 | decks per worker before replacement | 40 |
@@ -484,12 +474,61 @@ The run of 08043b6 passed too, with SIGNOFF PASS on both configurations, each ju
 
 The fault runs of the first of these took 745 s because every build of a fault tree missed ccache. signoff runs its fault commands from Python, which sets LC_CTYPE where CI's own shell has none, and ccache hashes the locale variables. The Makefile now exports one value of LANG, LC_ALL, LC_CTYPE and LC_MESSAGES to every build, and the five fresh faults of the second run took 341 s.
 
+### Room in CI
+
+Before the scan flip-flop, the clock gate and the remaining tools add their steps, CI was made shorter without moving any written value (review R24). Every change below left the sample's libraries byte for byte as they were, fresh and aged, so the committed libraries stand and signoff's [[rebuilt]] checks hold them to what CI builds; the run reports show the same searches with the same trials. `.ci/run` prints each step of `make check` as `== step NAME: N s`. Both columns are clean clones pinned to two cores with an empty HOME and an empty ccache store, each run alone on an otherwise idle 8-core AMD EPYC machine on 2026-12-21.
+
+| Step | Before, clean clone of 34d2594 (s) | After, clean clone of 7e4fedf (s) |
+|---|---|---|
+| apt, build and unit tests | 286 | 252 |
+| `char` of the latch, fresh | 544 | 470 |
+| `age` for the six cells | 7 | 7 |
+| `char` of the latch, aged | 598 | 519 |
+| off-grid check, four cells fresh | 199 | 159 |
+| off-grid check, four cells aged | 229 | 153 |
+| window check | 0 | 0 |
+| power check | 66 | 53 |
+| playback of the sample, fresh and aged | 38 and 39 | 32 and 29 |
+| signoff fresh: faults and the rest | 248 and 30 | 60 and 29 |
+| signoff aged: faults and the rest | 96 and 41 | 25 and 30 |
+| all | 2,421 | 1,819 |
+
+The same machine does not keep one speed. Playback, whose code did not change, took 16 to 26 % less in the second run, and the first landing's baseline of 34d2594, run earlier the same day while other work loaded the machine, took 2,723 s. The figures of each change below therefore come from runs of the old and new code side by side, where they could be made so.
+
+| Change | What it does | Measured |
+|---|---|---|
+| one result file per process | the cache kept one file per result, 22,078 files in 19,017 folders after `make check`, and signoff copies the project twice for each fault and removes the copies | the five fresh faults 248 s against 60 s and the three aged ones 96 s against 25 s (table above) |
+| early end of delay runs | a delay run without energy stops at the output's 98 % crossing; 786 of the fresh latch's 1,194 delay runs and 720 of the aged one's 1,129 stopped | 257 against 230 ms a delay run, old and new code characterising the latch side by side on two cores each |
+| off-grid check in two batches, first bracket ±1 ps | all arcs of all cells together; the tables miss the direct values by 0.5 to 0.75 ps at the median | the four fresh libraries in 276 s against 247 s, old and new code side by side on two cores each, and in 196 s with the delay stops and the narrower bracket in a later run; the same direct values |
+| power check | two batch runs at a time, each on one thread, the 22-cycle report_power runs first | 49 s against 66 to 73 s |
+| test sources compiled without optimisation | fl_core keeps -O2 | one test source (charz_trial_test.cpp) compiles in 5.4 s against 10.2 s |
+| least fault commands | the power check's energy figures only, the playback of GATE->Q only | part of the fault figures above |
+
+Measured and not kept:
+
+- Stops for failing trials (Trial rules). They ended 42 % of the latch's hold trials, but on two cores each trial in ngspice's background thread took 12 to 19 % longer and ngspice's breakpoints saved nothing, so the first run of this change, with them, took 2,148 s.
+- A first bracket from another library. The fresh values miss the aged ones by 7 to 19 ps at the median (the four cells' committed libraries, at every aged index point), where the guess from the aged series' own refined neighbours misses by 0.5 ps and the fresh value moved by the aged neighbours' offset by 0.25 to 0.5 ps. Only the searches on the first grid, 15 % of the aged latch's trials at 10.5 to 13 each, could gain, about 4 % of its trials at most. Any change to a search's path also moves values within the search tolerance, and with them refinement decisions: a fresh latch run that started each search from the committed library gave the same value at all 208 index points the two runs share, but another index in 4 of its 8 constraint and pulse tables.
+- A larger step ceiling for delay runs. Twice the ceiling saved 31 % of the delay runs' time but moved slews by up to 0.35 ps against a run at half the step, past the 0.1 ps that DelayStep holds.
+- A precompiled header for nlohmann/json. It saves about 0.5 s of the 2.3 s that one source spends on that header, and signoff's fault copies would have to keep their ccache hits with it.
+
+Transients per search in both runs, from their run reports (build/reports/char-tt.json and char-tt_aged.json), the same before and after:
+
+| Kind | Fresh: searches, transients, per search | Aged: searches, transients, per search |
+|---|---|---|
+| setup | 486, 2,202, 4.53 | 469, 2,332, 4.97 |
+| hold | 556, 2,418, 4.35 | 516, 2,560, 4.96 |
+| recovery | 273, 1,343, 4.92 | 273, 1,459, 5.34 |
+| removal | 330, 1,575, 4.77 | 320, 1,643, 5.13 |
+| min_pulse_width | 41, 257, 6.27 | 41, 277, 6.76 |
+
+No trial is stopped early now. Of the runs that stop, the delay runs, 786 of 1,194 stopped fresh (66 %) and 720 of 1,129 aged (64 %); the energy runs of the 7 by 7 grid run to their end.
+
 | Item | Budget | Measured |
 |---|---|---|
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
 | transients per constraint search | fewer than halving on every kind | 4.3 to 7.9 by kind and cell, against 7.5 to 10.9 with halving (Search) |
 | both cells at tt, fresh | | 2,974 s on two cores |
-| CI on two cores | under 60 minutes, aiming at 45 | 3,559 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clone of 08043b6, empty ccache store, CI section above) |
+| CI on two cores | under 60 minutes, aiming at 45; under 35 minutes before the last cells and tools (R24) | 1,819 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clone of 7e4fedf, empty ccache store, Room in CI) |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
 
 ## Ageing
