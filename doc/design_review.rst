@@ -117,7 +117,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - SideStates.SlowestDelayAndLargestTransitionAtEachPoint, SideStates.StatesWhoseDelaysCrossGiveTheLargerSlewInEitherOrder, SideStates.WaveformIsTheWidestEdgeMovedToTheSlowestDelay, Waveforms suite, PlaybackBounds suite; ``forecastlib offgrid`` (slew class); ``forecastlib playback`` of the sample in CI
    * - R24. CI took 2,767 to 3,594 s of its 60 minutes, and every queued item adds minutes (two more cells, Slurm, round trip and timed paths, per-time-step, a third configuration).
      - high
-     - Room made first, with every check kept and no written value moved: the result cache as one append-only file per process, so that signoff's two copies of the project for each fault no longer carry 22,078 result files; delay runs without energy end at the output's 98 % crossing; the off-grid check runs in two batches with ±1 ps first brackets; the power check runs two batch runs at a time, the longest first; each fault's command runs the least that catches it; the test sources compile without optimisation. Stops for failing trials were built and tested and taken out again, because on two cores they cost more than they saved. A quiet two-core clean clone took 2,421 s before and 1,819 s after (doc/design.md, Room in CI).
+     - Room made first, with every check kept and no written value moved: the result cache as one append-only file per process, so that signoff's two copies of the project for each fault no longer carry 22,078 result files; delay runs without energy end at the output's 98 % crossing; the off-grid check runs in two batches with ±1 ps first brackets; the power check runs two batch runs at a time, the longest first; each fault's command runs the least that catches it; the test sources compile without optimisation. Stops for failing trials were built and tested and taken out again, because on two cores they cost more than they saved. Quiet two-core clean clones took 2,421 s and 1,716 s before, 1,819 s and 1,368 s after, paired by time (doc/design.md, Room in CI).
      - DelayStops.LatchDelaysAndSlewsAreTheSameEitherWay, StopWatch suite, SpiceCache suite, PowerFigures.UnknownOrNoFigureIsRefusedBeforeAnyRun; signoff's [[rebuilt]] checks, which hold the committed sample to what CI builds; the step and wall times that .ci/run prints
    * - R25. Choosing the other output's load by the slowest delay alone takes Q_N open for Q, while Q's rise slew peaks near 10 fF (22.65 ps against 20.57 ps at 1 fF).
      - medium

@@ -476,33 +476,34 @@ The fault runs of the first of these took 745 s because every build of a fault t
 
 ### Room in CI
 
-Before the scan flip-flop, the clock gate and the remaining tools add their steps, CI was made shorter without moving any written value (review R24). Every change below left the sample's libraries byte for byte as they were, fresh and aged, so the committed libraries stand and signoff's [[rebuilt]] checks hold them to what CI builds; the run reports show the same searches with the same trials. `.ci/run` prints each step of `make check` as `== step NAME: N s`. Both columns are clean clones pinned to two cores with an empty HOME and an empty ccache store, each run alone on an otherwise idle 8-core AMD EPYC machine on 2026-12-21.
+Before the scan flip-flop, the clock gate and the remaining tools add their steps, CI was made shorter without moving any written value (review R24). Every change below left the sample's libraries byte for byte as they were, fresh and aged, so the committed libraries stand and signoff's [[rebuilt]] checks hold them to what CI builds. In the runs of 21:11 and 20:47 below, the full libraries with their ECSM groups came out identical, the run reports show the same searches with the same trials, and the off-grid checks gave the same direct value at all 294 points, fresh and aged, to 1e-13 ps. `.ci/run` prints each step of `make check` as `== step NAME: N s`. Every column is a clean clone pinned to two cores with an empty HOME and an empty ccache store, run alone on an otherwise idle 8-core AMD EPYC machine on 2026-12-21. The machine did not keep one speed that evening, so the runs are paired by time: the first pair ran between 18:43 and 20:45, the second between 20:47 and 21:40, and playback, whose code did not change, took 38 and 39 s, 32 and 29 s, 29 and 32 s, and 26 and 31 s in them.
 
-| Step | Before, clean clone of 34d2594 (s) | After, clean clone of 7e4fedf (s) |
-|---|---|---|
-| apt, build and unit tests | 286 | 252 |
-| `char` of the latch, fresh | 544 | 470 |
-| `age` for the six cells | 7 | 7 |
-| `char` of the latch, aged | 598 | 519 |
-| off-grid check, four cells fresh | 199 | 159 |
-| off-grid check, four cells aged | 229 | 153 |
-| window check | 0 | 0 |
-| power check | 66 | 53 |
-| playback of the sample, fresh and aged | 38 and 39 | 32 and 29 |
-| signoff fresh: faults and the rest | 248 and 30 | 60 and 29 |
-| signoff aged: faults and the rest | 96 and 41 | 25 and 30 |
-| all | 2,421 | 1,819 |
+| Step | Before, 34d2594, 18:43 (s) | After, 7e4fedf, 20:14 (s) | After, 42310bc, 20:47 (s) | Before, 34d2594, 21:11 (s) |
+|---|---|---|---|---|
+| apt, build and unit tests | 286 | 252 | 155 | 191 |
+| `char` of the latch, fresh | 544 | 470 | 347 | 380 |
+| `age` for the six cells | 7 | 7 | 4 | 4 |
+| `char` of the latch, aged | 598 | 519 | 368 | 427 |
+| off-grid check, four cells fresh | 199 | 159 | 126 | 138 |
+| off-grid check, four cells aged | 229 | 153 | 138 | 146 |
+| window check | 0 | 0 | 0 | 0 |
+| power check | 66 | 53 | 42 | 49 |
+| playback of the sample, fresh and aged | 38 and 39 | 32 and 29 | 29 and 32 | 26 and 31 |
+| signoff fresh: faults and the rest | 248 and 30 | 60 and 29 | 52 and 26 | 209 and 29 |
+| signoff aged: faults and the rest | 96 and 41 | 25 and 30 | 21 and 26 | 60 and 26 |
+| all | 2,421 | 1,819 | 1,368 | 1,716 |
 
-The same machine does not keep one speed. Playback, whose code did not change, took 16 to 26 % less in the second run, and the first landing's baseline of 34d2594, run earlier the same day while other work loaded the machine, took 2,723 s. The figures of each change below therefore come from runs of the old and new code side by side, where they could be made so.
+42310bc adds these notes to 7e4fedf and changes no code. Every run ended with SIGNOFF PASS on both configurations. The first landing's run of 34d2594, made earlier the same day while other work loaded the machine, took 2,723 s. Where a change could be measured apart, its figure below comes from the old and the new code side by side.
 
 | Change | What it does | Measured |
 |---|---|---|
-| one result file per process | the cache kept one file per result, 22,078 files in 19,017 folders after `make check`, and signoff copies the project twice for each fault and removes the copies | the five fresh faults 248 s against 60 s and the three aged ones 96 s against 25 s (table above) |
+| one result file per process | the cache kept one file per result, 22,078 files in 19,017 folders after `make check`, and signoff copies the project twice for each fault and removes the copies | the five fresh faults 248 and 209 s before against 60 and 52 s after, the three aged ones 96 and 60 s against 25 and 21 s (table above) |
 | early end of delay runs | a delay run without energy stops at the output's 98 % crossing; 786 of the fresh latch's 1,194 delay runs and 720 of the aged one's 1,129 stopped | 257 against 230 ms a delay run, old and new code characterising the latch side by side on two cores each |
 | off-grid check in two batches, first bracket ±1 ps | all arcs of all cells together; the tables miss the direct values by 0.5 to 0.75 ps at the median | the four fresh libraries in 276 s against 247 s, old and new code side by side on two cores each, and in 196 s with the delay stops and the narrower bracket in a later run; the same direct values |
 | power check | two batch runs at a time, each on one thread, the 22-cycle report_power runs first | 49 s against 66 to 73 s |
 | test sources compiled without optimisation | fl_core keeps -O2 | one test source (charz_trial_test.cpp) compiles in 5.4 s against 10.2 s |
 | least fault commands | the power check's energy figures only, the playback of GATE->Q only | part of the fault figures above |
+| external source values by name pointer | the aged runs' callback answers from a map keyed by ngspice's name string, which stays put while the circuit is loaded, instead of building a lower-case copy each time | not separated from the machine's variation |
 
 Measured and not kept:
 
@@ -528,7 +529,7 @@ No trial is stopped early now. Of the runs that stop, the delay runs, 786 of 1,1
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
 | transients per constraint search | fewer than halving on every kind | 4.3 to 7.9 by kind and cell, against 7.5 to 10.9 with halving (Search) |
 | both cells at tt, fresh | | 2,974 s on two cores |
-| CI on two cores | under 60 minutes, aiming at 45; under 35 minutes before the last cells and tools (R24) | 1,819 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clone of 7e4fedf, empty ccache store, Room in CI) |
+| CI on two cores | under 60 minutes, aiming at 45; under 35 minutes before the last cells and tools (R24) | 1,819 s and 1,368 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clones of 7e4fedf and 42310bc, empty ccache store, Room in CI) |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
 
 ## Ageing
