@@ -438,7 +438,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       auto hand = hand_energy(vdd, load, values["charge"], values["current"], window, values["charge"], values["current"], window);
       double energy = shared_energy(cell, output, 1, 0, output_to ? hand.rise : hand.fall, kOtherLoad, vdd);
       found.push_back(compare(name + " " + clear.pin + "->" + output.pin + " " + type + " when " + when, library_energy,
-                                energy, kEnergyPercent));
+                              energy, kEnergyPercent));
       return found;
     });
 
@@ -534,7 +534,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
                                             header.loads.front() * header.capacitance_unit, header.time_unit,
                                             header.capacitance_unit);
       found.push_back(compare(name + " report_power internal, " + cell.clock.pin + " at 100 MHz", sta_power, spice_power,
-                                kStaPowerPercent));
+                              kStaPowerPercent));
       return found;
     });
   }
