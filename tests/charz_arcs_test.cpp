@@ -103,7 +103,7 @@ TEST_F(FlipFlopArcs, SetupAndHoldOfDataRising) {
     EXPECT_EQ(arc.constrained, "D");
     EXPECT_EQ(arc.related, "CLK");
     EXPECT_EQ(arc.related_to, 1);
-    EXPECT_FALSE(arc.latch);
+    EXPECT_FALSE(arc.single_related_edge);
     ASSERT_GE(arc.cases.size(), 2u);
     EXPECT_EQ(arc.cases[0].constrained_to, 1);
     EXPECT_EQ(key(arc.cases[0].initial), "CLK=0 D=0 RESET_B=1 s=0");
@@ -250,7 +250,7 @@ TEST_F(LatchArcs, ConstraintsAgainstTheClosingEdge) {
     EXPECT_EQ(arc.constrained, "D");
     EXPECT_EQ(arc.related, "GATE");
     EXPECT_EQ(arc.related_to, 0);
-    EXPECT_TRUE(arc.latch);
+    EXPECT_TRUE(arc.single_related_edge);
     ASSERT_EQ(arc.cases.size(), 2u);
     EXPECT_EQ(arc.cases[0].constrained_to, 1);
     EXPECT_EQ(key(arc.cases[0].initial), "D=0 GATE=1 RESET_B=1 s=0");
@@ -366,7 +366,7 @@ TEST(ArcsActiveLowLatch, CountsAndKinds) {
   for (const auto& arc : arcs.constraints) {
     EXPECT_EQ(arc.related, "GATE_N");
     EXPECT_EQ(arc.related_to, 1);
-    EXPECT_TRUE(arc.latch);
+    EXPECT_TRUE(arc.single_related_edge);
   }
   const auto& open = pulse(arcs, "GATE_N", 0);
   ASSERT_EQ(open.cases.size(), 1u);
@@ -377,18 +377,224 @@ TEST(ArcsActiveLowLatch, CountsAndKinds) {
     for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
 }
 
-// cells whose arcs are not built yet are refused, not half inferred
+// sg13g2_sdfbbp_1: the scan flop with set and reset
 
-TEST(ArcsNotBuiltYet, ScanFlipFlopAndClockGateAreRefused) {
-  for (const auto& [name, kind] : {std::pair{std::string("sg13g2_sdfbbp_1"), std::string("a scan flip-flop")},
-                                   std::pair{std::string("sg13g2_slgcp_1"), std::string("a clock gate")}}) {
-    auto cell = load(name);
-    try {
-      infer_arcs(cell);
-      ADD_FAILURE() << name << ": arcs were inferred";
-    } catch (const Error& error) {
-      EXPECT_EQ(std::string(error.what()), name + ": arcs of " + kind + " are not built yet");
+std::string describe_case(const ConstraintCase& c) {
+  return key(c.initial) + (c.constrained_to ? " rise" : " fall") + (c.edge ? " edge" : " steady");
+}
+
+std::set<std::string> described(const ConstraintArc& arc) {
+  std::set<std::string> found;
+  for (const auto& each : arc.cases) found.insert(describe_case(each));
+  return found;
+}
+
+const ConstraintArc& constraint_on(const Arcs& arcs, const std::string& pin, const std::string& type) {
+  for (const auto& arc : arcs.constraints)
+    if (arc.constrained == pin && arc.timing_type == type) return arc;
+  throw std::runtime_error("no constraint arc " + type + " on " + pin);
+}
+
+class ScanFlopArcs : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    cell = load("sg13g2_sdfbbp_1");
+    arcs = infer_arcs(cell);
+  }
+  CellModel cell;
+  Arcs arcs;
+};
+
+TEST_F(ScanFlopArcs, CountsKindsSensesAndRelatedPins) {
+  EXPECT_EQ(arcs.delays.size(), 6u);
+  EXPECT_EQ(arcs.constraints.size(), 12u);
+  EXPECT_EQ(arcs.pulses.size(), 4u);
+  std::set<std::string> delays;
+  for (const auto& arc : arcs.delays) delays.insert(arc.label() + " " + arc.timing_type + " " + arc.sense + " " + arc.when);
+  EXPECT_EQ(delays, (std::set<std::string>{"CLK->Q rising_edge non_unate ", "CLK->Q_N rising_edge non_unate ",
+                                           "RESET_B->Q clear positive_unate ", "RESET_B->Q_N preset negative_unate ",
+                                           "SET_B->Q preset negative_unate ", "SET_B->Q_N clear positive_unate "}));
+  std::set<std::string> constraints;
+  for (const auto& arc : arcs.constraints)
+    constraints.insert(arc.constrained + " " + arc.timing_type + " " + arc.related + " " + arc.output.pin);
+  EXPECT_EQ(constraints, (std::set<std::string>{
+                             "D setup_rising CLK Q", "D hold_rising CLK Q", "SCD setup_rising CLK Q",
+                             "SCD hold_rising CLK Q", "SCE setup_rising CLK Q", "SCE hold_rising CLK Q",
+                             "RESET_B recovery_rising CLK Q", "RESET_B removal_rising CLK Q",
+                             "SET_B recovery_rising CLK Q", "SET_B removal_rising CLK Q",
+                             "SET_B non_seq_setup_rising RESET_B Q", "SET_B non_seq_hold_rising RESET_B Q"}));
+  std::set<std::string> pulses;
+  for (const auto& arc : arcs.pulses) pulses.insert(arc.label());
+  EXPECT_EQ(pulses, (std::set<std::string>{"pulse high CLK", "pulse low CLK", "pulse low RESET_B", "pulse low SET_B"}));
+  for (const auto& arc : arcs.constraints)
+    for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
+  for (const auto& arc : arcs.pulses)
+    for (const auto& each : arc.cases) EXPECT_TRUE(cell.consistent(each.initial)) << arc.label();
+}
+
+TEST_F(ScanFlopArcs, ClockToOutputInEveryStateThatLetsTheEdgeHappen) {
+  const DelayArc* clock = nullptr;
+  for (const auto& arc : arcs.delays)
+    if (arc.output.pin == "Q" && arc.related == "CLK") clock = &arc;
+  ASSERT_TRUE(clock);
+  ASSERT_EQ(clock->cases.size(), 2u);
+  EXPECT_EQ(clock->cases[0].output_to, 1);
+  EXPECT_EQ(keys(clock->cases[0].states),
+            (std::set<std::string>{"CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 SET_B=1 s=0", "CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=0",
+                                   "CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 s=0", "CLK=0 D=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 s=0"}));
+  EXPECT_EQ(clock->cases[1].output_to, 0);
+  EXPECT_EQ(clock->cases[1].states.size(), 4u);
+  for (const auto& arc : arcs.delays) {
+    if (arc.related == "CLK") continue;
+    // clear and preset act with the other one released, in all 16 levels of CLK, D, SCD and SCE
+    ASSERT_EQ(arc.cases.size(), 1u) << arc.label();
+    EXPECT_EQ(arc.cases[0].states.size(), 16u) << arc.label();
+    for (const auto& state : arc.cases[0].states)
+      EXPECT_EQ(state.inputs.at(arc.related == "RESET_B" ? "SET_B" : "RESET_B"), 1) << arc.label();
+  }
+}
+
+TEST_F(ScanFlopArcs, DataWithScanLowAndScanDataAtBothLevels) {
+  const auto& setup = constraint_on(arcs, "D", "setup_rising");
+  EXPECT_EQ(described(setup), (std::set<std::string>{
+                                  "CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 s=0 rise edge",
+                                  "CLK=0 D=0 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=0 rise edge",
+                                  "CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 SET_B=1 s=1 fall edge",
+                                  "CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=1 fall edge"}));
+  // hold from both stored values
+  const auto& hold = constraint_on(arcs, "D", "hold_rising");
+  EXPECT_EQ(hold.cases.size(), 8u);
+  EXPECT_TRUE(described(hold).count("CLK=0 D=0 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=0 rise steady"));
+  EXPECT_TRUE(described(hold).count("CLK=0 D=0 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=1 rise edge"));
+  for (const auto& each : hold.cases) EXPECT_EQ(each.initial.inputs.at("SCE"), 0);
+}
+
+TEST_F(ScanFlopArcs, ScanDataWithScanHighAndDataAtBothLevels) {
+  const auto& setup = constraint_on(arcs, "SCD", "setup_rising");
+  EXPECT_EQ(described(setup), (std::set<std::string>{
+                                  "CLK=0 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 s=0 rise edge",
+                                  "CLK=0 D=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 s=0 rise edge",
+                                  "CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 s=1 fall edge",
+                                  "CLK=0 D=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 s=1 fall edge"}));
+  EXPECT_EQ(constraint_on(arcs, "SCD", "hold_rising").cases.size(), 8u);
+}
+
+TEST_F(ScanFlopArcs, SelectForEitherStoredResultWithDataAndScanDataOpposite) {
+  // SCE rising hands the capture from D to SCD: storing 1 needs D=0 SCD=1, storing 0 D=1 SCD=0
+  const auto& setup = constraint_on(arcs, "SCE", "setup_rising");
+  EXPECT_EQ(described(setup), (std::set<std::string>{
+                                  "CLK=0 D=0 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=0 rise edge",
+                                  "CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 SET_B=1 s=1 rise edge",
+                                  "CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 s=1 fall edge",
+                                  "CLK=0 D=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 s=0 fall edge"}));
+  const auto& hold = constraint_on(arcs, "SCE", "hold_rising");
+  EXPECT_EQ(hold.cases.size(), 8u);
+  for (const auto& each : hold.cases) EXPECT_NE(each.initial.inputs.at("D"), each.initial.inputs.at("SCD"));
+  EXPECT_NO_THROW(check_select_cases(cell, setup));
+  EXPECT_NO_THROW(check_select_cases(cell, hold));
+}
+
+TEST_F(ScanFlopArcs, SelectJudgedFromOneStoredLevelIsRefused) {
+  for (const std::string type : {"setup_rising", "hold_rising"}) {
+    ConstraintArc one = constraint_on(arcs, "SCE", type);
+    // keep only the cases of a rising SCE that store 1 (setup) or keep 1 (hold)
+    std::vector<ConstraintCase> kept;
+    for (const auto& each : one.cases) {
+      Vector inputs = each.initial.inputs;
+      if (type == "setup_rising") inputs.at("SCE") = each.constrained_to;
+      if (each.constrained_to == 0 || cell.captured(inputs) == 1) kept.push_back(each);
     }
+    ASSERT_LT(kept.size(), one.cases.size());
+    one.cases = kept;
+    try {
+      check_select_cases(cell, one);
+      ADD_FAILURE() << type << ": a select pin judged from one level was accepted";
+    } catch (const Error& error) {
+      EXPECT_NE(std::string(error.what()).find("SCE->CLK rise: the select pin is judged from storing 1 only"),
+                std::string::npos)
+          << error.what();
+    }
+  }
+  // a data pin's cases are not held to it
+  ConstraintArc data = constraint_on(arcs, "D", "setup_rising");
+  data.cases.resize(1);
+  EXPECT_NO_THROW(check_select_cases(cell, data));
+}
+
+TEST_F(ScanFlopArcs, RecoveryAndRemovalWithTheOtherControlReleased) {
+  for (const std::string pin : {"RESET_B", "SET_B"}) {
+    for (const std::string type : {"recovery_rising", "removal_rising"}) {
+      const auto& arc = constraint_on(arcs, pin, type);
+      ASSERT_EQ(arc.cases.size(), 1u);
+      const auto& initial = arc.cases[0].initial;
+      EXPECT_EQ(initial.inputs.at(pin), 0);
+      EXPECT_EQ(initial.inputs.at(pin == "RESET_B" ? "SET_B" : "RESET_B"), 1);
+      EXPECT_EQ(initial.inputs.at("SCE"), 0);
+      // the data opposes the forced value
+      EXPECT_EQ(initial.inputs.at("D"), pin == "RESET_B" ? 1 : 0);
+      EXPECT_EQ(initial.stored, pin == "RESET_B" ? 0 : 1);
+    }
+  }
+}
+
+TEST_F(ScanFlopArcs, SetAgainstResetFromBothAsserted) {
+  const auto& setup = constraint_on(arcs, "SET_B", "non_seq_setup_rising");
+  const auto& hold = constraint_on(arcs, "SET_B", "non_seq_hold_rising");
+  for (const auto* arc : {&setup, &hold}) {
+    EXPECT_EQ(arc->related, "RESET_B");
+    EXPECT_EQ(arc->related_to, 1);
+    EXPECT_TRUE(arc->single_related_edge);
+    ASSERT_EQ(arc->cases.size(), 1u);
+    // clear_preset_var1 H: both low store 1, so Q starts high
+    EXPECT_EQ(key(arc->cases[0].initial), "CLK=0 D=1 RESET_B=0 SCD=1 SCE=0 SET_B=0 s=1");
+    EXPECT_EQ(arc->cases[0].constrained_to, 1);
+    EXPECT_EQ(arc->cases[0].output_from, 1);
+  }
+  // SET_B released first leaves the reset alone, so Q must fall; released after it, Q stays
+  EXPECT_TRUE(setup.cases[0].edge);
+  EXPECT_FALSE(hold.cases[0].edge);
+  EXPECT_EQ(setup.kind, ConstraintKind::NonSeqSetup);
+  EXPECT_EQ(hold.kind, ConstraintKind::NonSeqHold);
+}
+
+TEST_F(ScanFlopArcs, PulsesOfClockAndBothControls) {
+  const auto& high = pulse(arcs, "CLK", 1);
+  ASSERT_EQ(high.cases.size(), 1u);
+  EXPECT_EQ(key(high.cases[0].initial), "CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=0");
+  EXPECT_EQ(pulse(arcs, "RESET_B", 0).cases.size(), 16u);
+  EXPECT_EQ(pulse(arcs, "SET_B", 0).cases.size(), 16u);
+  for (const auto& each : pulse(arcs, "SET_B", 0).cases) EXPECT_EQ(each.initial.inputs.at("RESET_B"), 1);
+}
+
+TEST_F(ScanFlopArcs, SelectSenseInvertedGivesAnotherArcSet) {
+  // the same pins with SCD captured while SCE is low: D's and SCD's cases trade their SCE level
+  auto ports = kit::find_subcircuit(kit::load("ihp-sg13g2", kSource / "kits").netlist, "sg13g2_sdfbbp_1").ports;
+  auto inverted = load_cell(kSource / "tests/cases/cells/sdff_select_inverted.lib", ports, "VDD", "VSS");
+  auto other = infer_arcs(inverted);
+  ASSERT_EQ(other.constraints.size(), arcs.constraints.size());
+  for (const auto& each : constraint_on(other, "D", "setup_rising").cases) EXPECT_EQ(each.initial.inputs.at("SCE"), 1);
+  for (const auto& each : constraint_on(other, "SCD", "setup_rising").cases) EXPECT_EQ(each.initial.inputs.at("SCE"), 0);
+  EXPECT_NE(described(constraint_on(other, "SCE", "setup_rising")),
+            described(constraint_on(arcs, "SCE", "setup_rising")));
+  std::set<std::string> before, after;
+  for (const auto& arc : arcs.delays)
+    for (const auto& each : arc.cases)
+      for (const auto& state : each.states) before.insert(arc.label() + " " + key(state));
+  for (const auto& arc : other.delays)
+    for (const auto& each : arc.cases)
+      for (const auto& state : each.states) after.insert(arc.label() + " " + key(state));
+  EXPECT_NE(before, after);
+}
+
+// a clock gate's arcs are not built yet, and it is refused rather than half inferred
+
+TEST(ArcsNotBuiltYet, ClockGateIsRefused) {
+  auto cell = load("sg13g2_slgcp_1");
+  try {
+    infer_arcs(cell);
+    ADD_FAILURE() << "arcs were inferred";
+  } catch (const Error& error) {
+    EXPECT_EQ(std::string(error.what()), "sg13g2_slgcp_1: arcs of a clock gate are not built yet");
   }
 }
 

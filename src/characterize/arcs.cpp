@@ -1,5 +1,7 @@
 #include "characterize/arcs.hpp"
 
+#include <set>
+
 namespace fl::charz {
 
 namespace {
@@ -24,6 +26,42 @@ Vector inactive_controls(const CellModel& cell) {
   return vector;
 }
 
+// the inputs that feed next_state, set so that a capture stores `value` whatever the select pin
+Vector feeding(const CellModel& cell, int value) {
+  Vector vector;
+  vector[cell.data] = value;
+  if (cell.scan_enable) {
+    vector[*cell.scan_enable] = 0;
+    vector[*cell.scan_data] = value;
+  }
+  return vector;
+}
+
+Vector joined(Vector base, const Vector& more) {
+  for (const auto& [pin, value] : more) base[pin] = value;
+  return base;
+}
+
+// the levels of the other next_state inputs under which an edge of `pin` changes what a capture
+// stores, with `pin` itself at `from`; a plain data pin has one, each pin of a scan mux two
+std::vector<Vector> sensitizing(const CellModel& cell, const std::string& pin, int from) {
+  std::vector<std::string> pins{cell.data};
+  if (cell.scan_enable) pins = {cell.data, *cell.scan_data, *cell.scan_enable};
+  std::vector<std::string> others;
+  for (const auto& each : pins)
+    if (each != pin) others.push_back(each);
+  std::vector<Vector> found;
+  for (size_t bits = 0; bits < (size_t{1} << others.size()); ++bits) {
+    Vector before;
+    for (size_t i = 0; i < others.size(); ++i) before[others[i]] = (bits >> (others.size() - 1 - i)) & 1;
+    before[pin] = from;
+    Vector after = before;
+    after[pin] = 1 - from;
+    if (cell.captured(before) != cell.captured(after)) found.push_back(before);
+  }
+  return found;
+}
+
 void add_delay_arcs(const CellModel& cell, const Output& output, Arcs& arcs) {
   Vector quiet = inactive_controls(cell);
   bool ff = cell.storage == Storage::FlipFlop;
@@ -39,11 +77,12 @@ void add_delay_arcs(const CellModel& cell, const Output& output, Arcs& arcs) {
       int stored_after = output.inverted ? 1 - output_to : output_to;
       Vector fixed = quiet;
       fixed[cell.clock.pin] = 1 - cell.clock.active;
-      fixed[cell.data] = stored_after;
       DelayCase c;
       c.output_to = output_to;
       c.related_to = cell.clock.active;
-      c.states = states_with(cell, fixed, 1 - stored_after);
+      // every state of the next_state inputs that lets the edge happen
+      for (const auto& state : states_with(cell, fixed, 1 - stored_after))
+        if (cell.captured(state.inputs) == stored_after) c.states.push_back(state);
       if (!c.states.empty()) arc.cases.push_back(c);
     }
     arcs.delays.push_back(arc);
@@ -125,40 +164,48 @@ void add_constraints(const CellModel& cell, const Output& output, Arcs& arcs) {
   int related_from = 1 - related_to;
   std::string edge = related_to ? "rising" : "falling";
 
-  for (auto kind : {ConstraintKind::Setup, ConstraintKind::Hold}) {
-    ConstraintArc arc;
-    arc.kind = kind;
-    arc.constrained = cell.data;
-    arc.related = cell.clock.pin;
-    arc.related_to = related_to;
-    arc.output = output;
-    arc.latch = !ff;
-    arc.timing_type = std::string(kind == ConstraintKind::Setup ? "setup_" : "hold_") + edge;
-    for (int to : {1, 0}) {
-      ConstraintCase c;
-      c.constrained_to = to;
-      c.initial.inputs = quiet;
-      c.initial.inputs[cell.clock.pin] = related_from;
-      // setup captures data that differs from the stored value, so the correct outcome is an
-      // edge; hold starts with the old data stored, so the correct outcome is a steady output
-      c.initial.inputs[cell.data] = 1 - to;
-      c.initial.stored = 1 - to;
-      c.output_from = cell.output_value(output, c.initial.stored);
-      c.edge = kind == ConstraintKind::Setup;
-      arc.cases.push_back(c);
-    }
-    // a flip-flop's hold must also let the old data replace an opposite stored value, with an
-    // edge that arrives in time and stays; a latch that is open already holds its data
-    if (kind == ConstraintKind::Hold && ff) {
-      for (int to : {1, 0}) {
-        ConstraintCase c = arc.cases[to ? 0 : 1];
-        c.initial.stored = to;
-        c.output_from = cell.output_value(output, c.initial.stored);
-        c.edge = true;
-        arc.cases.push_back(c);
+  // each next_state input, under every level of the others that lets its edge matter; a table
+  // holds the largest over those cases
+  std::vector<std::string> constrained{cell.data};
+  if (cell.scan_enable) constrained = {cell.data, *cell.scan_data, *cell.scan_enable};
+  for (const auto& pin : constrained) {
+    for (auto kind : {ConstraintKind::Setup, ConstraintKind::Hold}) {
+      ConstraintArc arc;
+      arc.kind = kind;
+      arc.constrained = pin;
+      arc.related = cell.clock.pin;
+      arc.related_to = related_to;
+      arc.output = output;
+      arc.single_related_edge = !ff;
+      arc.timing_type = std::string(kind == ConstraintKind::Setup ? "setup_" : "hold_") + edge;
+      // setup captures what differs from the stored value, so the correct outcome is an edge;
+      // hold starts with the old capture stored, so the correct outcome is a steady output
+      for (int to : {1, 0})
+        for (const auto& levels : sensitizing(cell, pin, 1 - to)) {
+          ConstraintCase c;
+          c.constrained_to = to;
+          c.initial.inputs = joined(quiet, levels);
+          c.initial.inputs[cell.clock.pin] = related_from;
+          c.initial.stored = cell.captured(c.initial.inputs);
+          c.output_from = cell.output_value(output, c.initial.stored);
+          c.edge = kind == ConstraintKind::Setup;
+          arc.cases.push_back(c);
+        }
+      // a flip-flop's hold must also let the old capture replace an opposite stored value, with
+      // an edge that arrives in time and stays; a latch that is open already holds its data
+      if (kind == ConstraintKind::Hold && ff) {
+        size_t steady = arc.cases.size();
+        for (size_t k = 0; k < steady; ++k) {
+          ConstraintCase c = arc.cases[k];
+          c.initial.stored = 1 - c.initial.stored;
+          c.output_from = cell.output_value(output, c.initial.stored);
+          c.edge = true;
+          arc.cases.push_back(c);
+        }
       }
+      check_select_cases(cell, arc);
+      arcs.constraints.push_back(arc);
     }
-    arcs.constraints.push_back(arc);
   }
 
   for (const auto* control : {&cell.clear, &cell.preset}) {
@@ -171,18 +218,49 @@ void add_constraints(const CellModel& cell, const Output& output, Arcs& arcs) {
       arc.related = cell.clock.pin;
       arc.related_to = related_to;
       arc.output = output;
-      arc.latch = !ff;
+      arc.single_related_edge = !ff;
       arc.timing_type = std::string(kind == ConstraintKind::Recovery ? "recovery_" : "removal_") + edge;
       ConstraintCase c;
       c.constrained_to = 1 - (*control)->active;
-      c.initial.inputs = quiet;
+      // the data opposes the forced value, so a late release shows as a missing edge
+      c.initial.inputs = joined(quiet, feeding(cell, is_clear ? 1 : 0));
       c.initial.inputs[(*control)->pin] = (*control)->active;
       c.initial.inputs[cell.clock.pin] = related_from;
-      // the data opposes the forced value, so a late release shows as a missing edge
-      c.initial.inputs[cell.data] = is_clear ? 1 : 0;
       c.initial.stored = is_clear ? 0 : 1;
       c.output_from = cell.output_value(output, c.initial.stored);
       c.edge = kind == ConstraintKind::Recovery;
+      arc.cases.push_back(c);
+      arcs.constraints.push_back(arc);
+    }
+  }
+
+  // Both asserted, the stored value is the one clear_preset_var1 names, which is the forced
+  // value of one of the two (the leading pin). Released first, it hands the output to the other
+  // pin's forced value (setup, an edge); released after the other, it keeps it (hold, steady).
+  if (cell.clear && cell.preset && cell.clear_and_preset) {
+    int both = *cell.clear_and_preset;
+    const Control& leading = both ? *cell.preset : *cell.clear;
+    const Control& other = both ? *cell.clear : *cell.preset;
+    int other_to = 1 - other.active;
+    for (auto kind : {ConstraintKind::NonSeqSetup, ConstraintKind::NonSeqHold}) {
+      ConstraintArc arc;
+      arc.kind = kind;
+      arc.constrained = leading.pin;
+      arc.related = other.pin;
+      arc.related_to = other_to;
+      arc.output = output;
+      arc.single_related_edge = true;
+      arc.timing_type = std::string(kind == ConstraintKind::NonSeqSetup ? "non_seq_setup_" : "non_seq_hold_") +
+                        (other_to ? "rising" : "falling");
+      ConstraintCase c;
+      c.constrained_to = 1 - leading.active;
+      c.initial.inputs = joined(quiet, feeding(cell, both));
+      c.initial.inputs[leading.pin] = leading.active;
+      c.initial.inputs[other.pin] = other.active;
+      c.initial.inputs[cell.clock.pin] = 1 - cell.clock.active;
+      c.initial.stored = both;
+      c.output_from = cell.output_value(output, both);
+      c.edge = kind == ConstraintKind::NonSeqSetup;
       arc.cases.push_back(c);
       arcs.constraints.push_back(arc);
     }
@@ -201,9 +279,8 @@ void add_pulses(const CellModel& cell, const Output& output, Arcs& arcs) {
     arc.output = output;
     arc.output_to = cell.output_value(output, 1);
     PulseCase c;
-    c.initial.inputs = quiet;
+    c.initial.inputs = joined(quiet, feeding(cell, 1));
     c.initial.inputs[cell.clock.pin] = 1 - cell.clock.active;
-    c.initial.inputs[cell.data] = 1;
     c.initial.stored = 0;
     arc.cases.push_back(c);
     arcs.pulses.push_back(arc);
@@ -216,9 +293,8 @@ void add_pulses(const CellModel& cell, const Output& output, Arcs& arcs) {
     arc.output_to = cell.output_value(output, 1);
     arc.event_on_return = true;
     PulseCase c;
-    c.initial.inputs = quiet;
+    c.initial.inputs = joined(quiet, feeding(cell, 1));
     c.initial.inputs[cell.clock.pin] = cell.clock.active;
-    c.initial.inputs[cell.data] = 1;
     c.initial.stored = 0;
     arc.cases.push_back(c);
     arcs.pulses.push_back(arc);
@@ -252,6 +328,8 @@ std::string ConstraintArc::kind_name() const {
     case ConstraintKind::Hold: return "hold";
     case ConstraintKind::Recovery: return "recovery";
     case ConstraintKind::Removal: return "removal";
+    case ConstraintKind::NonSeqSetup: return "non_seq_setup";
+    case ConstraintKind::NonSeqHold: return "non_seq_hold";
   }
   return "";
 }
@@ -260,9 +338,29 @@ std::string ConstraintArc::label() const { return kind_name() + " " + constraine
 
 std::string PulseArc::label() const { return std::string("pulse ") + (level ? "high " : "low ") + pin; }
 
+void check_select_cases(const CellModel& cell, const ConstraintArc& arc) {
+  if (!cell.scan_enable || arc.constrained != *cell.scan_enable) return;
+  if (arc.kind != ConstraintKind::Setup && arc.kind != ConstraintKind::Hold) return;
+  for (int to : {1, 0}) {
+    std::set<int> stored;
+    bool any = false;
+    for (const auto& c : arc.cases) {
+      if (c.constrained_to != to) continue;
+      any = true;
+      Vector inputs = c.initial.inputs;
+      // setup stores the capture after the select's edge, hold the one before it
+      if (arc.kind == ConstraintKind::Setup) inputs.at(arc.constrained) = to;
+      stored.insert(cell.captured(inputs));
+    }
+    if (any && stored.size() < 2)
+      throw Error(cell.name + " " + arc.label() + (to ? " rise" : " fall") + ": the select pin is judged from storing " +
+                  std::to_string(*stored.begin()) + " only, where its " + arc.kind_name() +
+                  " must hold for storing either level");
+  }
+}
+
 Arcs infer_arcs(const CellModel& cell) {
   if (cell.storage == Storage::ClockGate) throw Error(cell.name + ": arcs of a clock gate are not built yet");
-  if (cell.scan_enable) throw Error(cell.name + ": arcs of a scan flip-flop are not built yet");
   Arcs arcs;
   for (const auto& output : cell.outputs) {
     add_delay_arcs(cell, output, arcs);

@@ -24,7 +24,7 @@ struct DelayArc {
   std::string label() const;      // CLK->Q
 };
 
-enum class ConstraintKind { Setup, Hold, Recovery, Removal };
+enum class ConstraintKind { Setup, Hold, Recovery, Removal, NonSeqSetup, NonSeqHold };
 
 // One trial start; a table holds the largest value over the cases of its direction.
 struct ConstraintCase {
@@ -42,9 +42,11 @@ struct ConstraintArc {
   Output output;                  // the output that shows the outcome
   std::string timing_type;        // setup_rising, hold_falling, ...
   std::vector<ConstraintCase> cases;
-  bool latch = false;             // the output follows the data while the related pin is active
+  // the related pin makes one edge, and a data-first trial's output edge follows the constrained
+  // pin: a latch's closing edge, or the release of clear against preset
+  bool single_related_edge = false;
   std::string label() const;
-  std::string kind_name() const;  // setup, hold, recovery, removal
+  std::string kind_name() const;  // setup, hold, recovery, removal, non_seq_setup, non_seq_hold
 };
 
 struct PulseCase {
@@ -68,5 +70,9 @@ struct Arcs {
 };
 
 Arcs infer_arcs(const CellModel& cell);
+
+// A scan flop's select pin must be constrained for storing either level: each direction's setup
+// cases must capture a 0 and a 1, and its hold cases must keep a 0 and a 1. Throws otherwise.
+void check_select_cases(const CellModel& cell, const ConstraintArc& arc);
 
 }  // namespace fl::charz

@@ -286,6 +286,7 @@ void read_clear_and_preset(const liberty::Group& storage, CellModel& cell) {
   if (!first || !second || (*first != "L" && *first != "H") || *second != (*first == "L" ? "H" : "L"))
     throw Error(location(storage) + ": clear_preset_var1 and clear_preset_var2 must be L and H or H and L, since IQN is !IQ");
   cell.clear_and_preset = *first == "H" ? 1 : 0;
+  cell.clear_and_preset_at = storage.file + ":" + std::to_string(storage.attribute("clear_preset_var1")->line);
 }
 
 // next value of a one-node statetable for every input level and current value

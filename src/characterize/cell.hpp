@@ -49,6 +49,7 @@ struct CellModel {
   std::optional<Control> clear;
   std::optional<Control> preset;
   std::optional<int> clear_and_preset;      // stored while both are asserted (clear_preset_var1), none if not allowed
+  std::string clear_and_preset_at;          // FILE:LINE of clear_preset_var1
   std::vector<Output> outputs;
   std::vector<std::string> inputs;  // netlist order
   std::vector<std::string> ports;   // netlist order, supplies included

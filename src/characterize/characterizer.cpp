@@ -168,12 +168,20 @@ void Characterizer::settle_states(Batch& batch) {
           return nodes;
         });
         double vdd = corner_.vdd;
-        for (const auto& output : cell.model.outputs) {
-          double want = cell.model.output_value(output, state.stored) ? vdd : 0.0;
+        const auto& model = cell.model;
+        bool both = model.clear && model.preset && state.inputs.at(model.clear->pin) == model.clear->active &&
+                    state.inputs.at(model.preset->pin) == model.preset->active;
+        for (const auto& output : model.outputs) {
+          double want = model.output_value(output, state.stored) ? vdd : 0.0;
           double got = result.at(node(output.pin)).get<double>();
-          if (std::abs(got - want) > 0.1 * vdd)
-            throw Error(cell.model.name + ": the settling run for " + describe(state) + " left " + output.pin +
-                        " at " + std::to_string(got) + " V");
+          if (std::abs(got - want) <= 0.1 * vdd) continue;
+          // with both asserted the skeleton's clear_preset_var1 and clear_preset_var2 said what is stored
+          if (both)
+            throw Error(model.clear_and_preset_at + ": clear_preset_var1 and clear_preset_var2 of " + model.name +
+                        " disagree with a settled run of " + describe(state) + ", which left " + output.pin + " at " +
+                        std::to_string(got) + " V");
+          throw Error(model.name + ": the settling run for " + describe(state) + " left " + output.pin + " at " +
+                      std::to_string(got) + " V");
         }
         std::lock_guard<std::mutex> lock(mutex_);
         for (auto& [name, value] : result.items()) cell.voltages[key][name] = value.get<double>();
@@ -438,6 +446,7 @@ void Characterizer::evaluate(DirectPlan& plan) {
       double value = trials.value(point.first, point.second, guess, guess ? kSearchWidth : 100e-12,
                                   options_.bisection_tolerance).value;
       std::lock_guard<std::mutex> lock(mutex_);
+      entry.case_values[p][c] = value;
       double& slot = arc.cases[c].constrained_to ? entry.values[p].first : entry.values[p].second;
       slot = std::isnan(slot) ? value : std::max(slot, value);
     });
@@ -445,6 +454,7 @@ void Characterizer::evaluate(DirectPlan& plan) {
   for (size_t k = 0; k < plan.constraints.size(); ++k) {
     auto& entry = plan.constraints[k];
     entry.values.assign(entry.points.size(), {NAN, NAN});
+    entry.case_values.assign(entry.points.size(), std::vector<double>(entry.arc->cases.size(), NAN));
     for (size_t c = 0; c < entry.arc->cases.size(); ++c)
       for (size_t p = 0; p < entry.points.size(); ++p) search_constraint(first, k, c, p, true);
   }

@@ -88,6 +88,7 @@ class Characterizer {
       std::vector<GridPoint> points;
       std::vector<std::pair<std::optional<double>, std::optional<double>>> guesses;   // rise, fall
       std::vector<std::pair<double, double>> values;
+      std::vector<std::vector<double>> case_values;   // point, case; NAN where the screen left a case out
     };
     struct Pulses {
       std::string cell;

@@ -196,13 +196,14 @@ ConstraintTrials::ConstraintTrials(spice::Session& session, CellWork& cell, cons
 std::pair<Drive, Drive> ConstraintTrials::drives(double tc, double td, double srel, double scon) const {
   Drive related = related_, constrained = constrained_;
   related.edges = {{tc, srel}};
-  if (!arc_.latch) related.edges.push_back({tc + high_phase(srel), kReturnSlew});
+  if (!arc_.single_related_edge) related.edges.push_back({tc + high_phase(srel), kReturnSlew});
   constrained.edges = {{td, scon}};
   return {related, constrained};
 }
 
 bool ConstraintTrials::data_first() const {
-  return arc_.kind == ConstraintKind::Setup || arc_.kind == ConstraintKind::Recovery;
+  return arc_.kind == ConstraintKind::Setup || arc_.kind == ConstraintKind::Recovery ||
+         arc_.kind == ConstraintKind::NonSeqSetup;
 }
 
 // the verdict over every watched output, and each output's delay
@@ -212,7 +213,7 @@ Verdict ConstraintTrials::trial(double scon, double srel, double separation, con
   double signed_separation = data_first() ? separation : -separation;
   double tc = kStart + std::max(half(srel), half(scon) + signed_separation) + 1e-12;
   double td = tc - signed_separation;
-  double end = arc_.latch ? std::max(tc + half(srel), td + half(scon)) + 0.5e-9
+  double end = arc_.single_related_edge ? std::max(tc + half(srel), td + half(scon)) + 0.5e-9
                           : std::max(tc + thigh + half(kReturnSlew), td + half(scon)) + 0.4e-9;
   spice::Point point;
   auto [related, constrained] = drives(tc, td, srel, scon);
@@ -230,7 +231,7 @@ Verdict ConstraintTrials::trial(double scon, double srel, double separation, con
       if (edge_kind()) {
         EdgeRule rule;
         rule.from = watched_[k].from;
-        rule.t_event = arc_.latch && data_first() ? td : tc;
+        rule.t_event = arc_.single_related_edge && data_first() ? td : tc;
         rule.reference_delay = references.at(k);
         rule.t_end = end;
         verdicts.push_back(judge(wave.time, output, vdd_, rule));
@@ -254,7 +255,7 @@ Verdict ConstraintTrials::trial(double scon, double srel, double separation, con
 std::vector<double> ConstraintTrials::reference(double scon, double srel) {
   char key[160];
   std::snprintf(key, sizeof key, "%s %s %.6e", arc_.label().c_str(), describe(case_.initial).c_str(),
-                arc_.latch ? scon : srel);
+                arc_.single_related_edge ? scon : srel);
   {
     std::lock_guard<std::mutex> lock(mutex_);
     std::vector<double> found;
@@ -265,7 +266,8 @@ std::vector<double> ConstraintTrials::reference(double scon, double srel) {
     if (found.size() == watched_.size()) return found;
   }
   // the other slew is fixed so that the reference does not depend on which point asked first
-  double scon_used = arc_.latch ? scon : kReturnSlew, srel_used = arc_.latch ? kReturnSlew : srel;
+  double scon_used = arc_.single_related_edge ? scon : kReturnSlew;
+  double srel_used = arc_.single_related_edge ? kReturnSlew : srel;
   std::vector<double> delays;
   auto distant_run = trial(scon_used, srel_used, distant(scon_used, srel_used),
                            std::vector<double>(watched_.size(), 1.0), &delays);
