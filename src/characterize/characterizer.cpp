@@ -528,7 +528,7 @@ std::vector<std::pair<double, double>> Characterizer::constraint_points(
     const std::string& cell, const ConstraintArc& arc, const std::vector<GridPoint>& points,
     const std::vector<std::pair<std::optional<double>, std::optional<double>>>& guesses) {
   DirectPlan plan;
-  plan.constraints.push_back({cell, &arc, points, guesses, {}});
+  plan.constraints.push_back({cell, &arc, points, guesses, {}, {}});
   evaluate(plan);
   return plan.constraints.front().values;
 }

@@ -165,7 +165,7 @@ int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const ki
         guesses.push_back(guess);
       }
       tables.entry = plan.constraints.size();
-      plan.constraints.push_back({name, &arc, constraint_points, guesses, {}});
+      plan.constraints.push_back({name, &arc, constraint_points, guesses, {}, {}});
       constraint_tables.push_back(std::move(tables));
     }
 
