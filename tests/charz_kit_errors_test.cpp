@@ -169,6 +169,21 @@ TEST(KitErrorsSummary, ClassesInCellThenKindOrder) {
                                              "sg13g2_dlhrq_1 min_pulse_width"}));
 }
 
+TEST(KitErrorsSummary, SetAgainstResetInClassesOfTheirOwn) {
+  auto classes = summarize_kit_errors(read_kit_errors(kCases / "non_seq.csv"));
+  std::vector<std::string> names;
+  for (const auto& summary : classes) names.push_back(summary.name);
+  EXPECT_EQ(names, (std::vector<std::string>{"setup", "non_seq_setup", "non_seq_hold"}));
+  // 10 % under and 30 % over the kit: the median takes the lower middle, the worst keeps its sign
+  const auto& setup = find_class(classes, "sg13g2_sdfbbp_1", "non_seq_setup");
+  EXPECT_EQ(setup.count, 2);
+  EXPECT_NEAR(setup.median_percent, 10, 1e-9);
+  EXPECT_NEAR(setup.worst_percent, 30, 1e-9);
+  const auto& hold = find_class(classes, "sg13g2_sdfbbp_1", "non_seq_hold");
+  EXPECT_NEAR(hold.worst_percent, 12.5, 1e-9);
+  EXPECT_NEAR(hold.median_ps, 10, 1e-9);
+}
+
 // printing
 
 TEST(KitErrorsPrint, RowsCarryTheHandFigures) {
@@ -285,6 +300,13 @@ TEST(KitErrorsFailure, UnknownTimingType) {
 TEST(KitErrorsFailure, DelayTableUnderAConstraint) {
   auto message = failure(kCases / "table_of_other_type.csv");
   EXPECT_NE(message.find("table_of_other_type.csv:2: table cell_rise does not belong to timing_type setup_rising"),
+            std::string::npos)
+      << message;
+}
+
+TEST(KitErrorsFailure, DelayTableUnderANonSequentialCheck) {
+  auto message = failure(kCases / "non_seq_delay_table.csv");
+  EXPECT_NE(message.find("non_seq_delay_table.csv:2: table cell_rise does not belong to timing_type non_seq_hold_rising"),
             std::string::npos)
       << message;
 }
