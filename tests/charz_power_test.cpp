@@ -9,6 +9,7 @@
 
 #include "characterize/cell.hpp"
 #include "kit/kit.hpp"
+#include "liberty/parser.hpp"
 
 namespace fl::charz {
 namespace {
@@ -306,6 +307,61 @@ TEST(PowerShared, TwoOutputsShareAndTheRisingOneDropsItsLoad) {
 TEST(PowerShared, OneOutputKeepsTheWholeEvent) {
   auto flop = kit_cell("sg13g2_dfrbpq_1");
   EXPECT_DOUBLE_EQ(shared_energy(flop, flop.outputs.at(0), 1, 0, 60e-15, 10e-15, 1.2), 60e-15);
+}
+
+// the clock arc's groups: one without when, or the groups of the stimulus' two states
+
+double first_value(const liberty::Group& power, const char* type) {
+  return std::stod(power.groups(type).front()->attribute("values")->values.front().text);
+}
+
+liberty::Group pin_of(const std::string& body) {
+  return liberty::parse_string("pin (Q) {\n" + body + "}\n", "clock_power.lib");
+}
+
+std::string group(const std::string& when, const char* type, int value) {
+  return "internal_power () {\n related_pin : \"CLK\";\n" + (when.empty() ? "" : " when : \"" + when + "\";\n") + " " + type +
+         " (scalar) { values (\"" + std::to_string(value) + "\"); }\n}\n";
+}
+
+TEST(PowerClockGroups, OneGroupWithoutWhenServesBothEdges) {
+  auto flop = kit_cell("sg13g2_dfrbpq_1");
+  auto pin = pin_of(group("", "rise_power", 1) + group("D&RESET_B", "rise_power", 2));
+  auto found = clock_power_groups(pin, flop, flop.outputs.at(0), {}, "clock_power.lib");
+  ASSERT_TRUE(found.rise && found.fall);
+  EXPECT_EQ(found.rise, found.fall);
+  EXPECT_EQ(first_value(*found.rise, "rise_power"), 1);
+}
+
+TEST(PowerClockGroups, ScanFlopTakesTheStatesItsStimulusPassesThrough) {
+  auto flop = kit_cell("sg13g2_sdfbbp_1");
+  // SCE and SCD held low: Q rises from D=1 and falls from D=0; the other states are decoys,
+  // listed before and after the wanted ones
+  auto pin = pin_of(group("D&RESET_B&SCD&!SCE&SET_B", "rise_power", 5) + group("D&RESET_B&!SCD&!SCE&SET_B", "rise_power", 1) +
+                    group("!D&RESET_B&!SCD&!SCE&SET_B", "fall_power", 2) + group("!D&RESET_B&SCD&!SCE&SET_B", "fall_power", 6) +
+                    group("!D&RESET_B&SCD&SCE&SET_B", "rise_power", 7));
+  std::map<std::string, int> held{{"SCE", 0}, {"SCD", 0}};
+  auto found = clock_power_groups(pin, flop, flop.outputs.at(0), held, "clock_power.lib");
+  ASSERT_TRUE(found.rise && found.fall);
+  EXPECT_EQ(first_value(*found.rise, "rise_power"), 1);
+  EXPECT_EQ(first_value(*found.fall, "fall_power"), 2);
+  // Q_N rises where Q falls
+  auto inverted = pin_of(group("!D&RESET_B&!SCD&!SCE&SET_B", "rise_power", 3) + group("D&RESET_B&!SCD&!SCE&SET_B", "fall_power", 4));
+  found = clock_power_groups(inverted, flop, flop.outputs.at(1), held, "clock_power.lib");
+  EXPECT_EQ(first_value(*found.rise, "rise_power"), 3);
+  EXPECT_EQ(first_value(*found.fall, "fall_power"), 4);
+}
+
+TEST(PowerClockGroups, MissingStateThrowsNamingIt) {
+  auto flop = kit_cell("sg13g2_sdfbbp_1");
+  auto pin = pin_of(group("D&RESET_B&!SCD&!SCE&SET_B", "rise_power", 1) + group("!D&RESET_B&!SCD&!SCE&SET_B", "rise_power", 2));
+  try {
+    clock_power_groups(pin, flop, flop.outputs.at(0), {{"SCE", 0}, {"SCD", 0}}, "clock_power.lib");
+    ADD_FAILURE() << "a missing fall_power group was accepted";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("fall_power when \"!D&RESET_B&!SCD&!SCE&SET_B\""), std::string::npos)
+        << error.what();
+  }
 }
 
 }  // namespace

@@ -20,13 +20,15 @@ namespace {
 const std::string kHeader = "cell,arc,timing_type,table,index,own_ps,kit_ps";
 constexpr size_t kFields = 7;
 
-enum class Kind { Delay, Slew, Setup, Hold, Recovery, Removal, MinPulseWidth };
+enum class Kind { Delay, Slew, Setup, Hold, Recovery, Removal, MinPulseWidth, NonSeqSetup, NonSeqHold };
 
 const std::map<std::string, Kind> kConstraintKinds{
     {"setup_rising", Kind::Setup},         {"setup_falling", Kind::Setup},
     {"hold_rising", Kind::Hold},           {"hold_falling", Kind::Hold},
     {"recovery_rising", Kind::Recovery},   {"recovery_falling", Kind::Recovery},
     {"removal_rising", Kind::Removal},     {"removal_falling", Kind::Removal},
+    {"non_seq_setup_rising", Kind::NonSeqSetup},   {"non_seq_setup_falling", Kind::NonSeqSetup},
+    {"non_seq_hold_rising", Kind::NonSeqHold},     {"non_seq_hold_falling", Kind::NonSeqHold},
     {"min_pulse_width", Kind::MinPulseWidth}};
 
 const std::set<std::string> kDelayTypes{"rising_edge", "falling_edge", "combinational", "combinational_rise",
@@ -41,6 +43,8 @@ const char* kind_name(Kind kind) {
     case Kind::Recovery: return "recovery";
     case Kind::Removal: return "removal";
     case Kind::MinPulseWidth: return "min_pulse_width";
+    case Kind::NonSeqSetup: return "non_seq_setup";
+    case Kind::NonSeqHold: return "non_seq_hold";
   }
   return "";
 }

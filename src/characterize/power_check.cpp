@@ -179,6 +179,49 @@ const liberty::Group* power_group(const liberty::Group& pin, const std::string& 
   return nullptr;
 }
 
+const liberty::Group* power_group_when(const liberty::Group& pin, const std::string& related, const std::string& when,
+                                       const std::string& type) {
+  for (const auto* group : pin.groups("internal_power"))
+    if (group->simple("related_pin") == related && group->simple("when") == when && !group->groups(type).empty())
+      return group;
+  return nullptr;
+}
+
+}  // namespace
+
+ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, const Output& output,
+                              const std::map<std::string, int>& held, const std::string& file) {
+  ClockPower found;
+  found.rise = found.fall = power_group(pin, cell.clock.pin, false);
+  if (found.rise) return found;
+  std::vector<std::string> skip{cell.clock.pin};
+  for (const auto& each : cell.outputs) skip.push_back(each.pin);
+  auto before = [&](int captured) {
+    State state;
+    for (const auto& input : cell.inputs) {
+      auto level = held.find(input);
+      state.inputs[input] = level == held.end() ? 0 : level->second;
+    }
+    state.inputs[cell.clock.pin] = cell.storage == Storage::FlipFlop ? 1 - cell.clock.active : cell.clock.active;
+    state.inputs[cell.data] = captured;
+    if (cell.clear) state.inputs[cell.clear->pin] = 1 - cell.clear->active;
+    if (cell.preset) state.inputs[cell.preset->pin] = 1 - cell.preset->active;
+    state.stored = 1 - captured;
+    return cell.when(state, skip);
+  };
+  // the output rises when a 1 is captured, or a 0 for an inverted output
+  int rising_store = output.inverted ? 0 : 1;
+  std::string rise_when = before(rising_store), fall_when = before(1 - rising_store);
+  found.rise = power_group_when(pin, cell.clock.pin, rise_when, "rise_power");
+  found.fall = power_group_when(pin, cell.clock.pin, fall_when, "fall_power");
+  if (!found.rise || !found.fall)
+    throw Error(file + ": " + output.pin + " has no internal_power from " + cell.clock.pin + " without when, nor rise_power when \"" +
+                rise_when + "\" and fall_power when \"" + fall_when + "\"");
+  return found;
+}
+
+namespace {
+
 std::string run_sta(const fs::path& folder, const std::string& script) {
   return run_tool(folder, "power.tcl", script, "sta -no_init -no_splash -exit power.tcl", "power.log",
                   std::regex("^(Error|Warning)", std::regex::icase), "");
@@ -335,14 +378,22 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     add("energy", [=, &kit, &corner, &header, &x]() {
       const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
       std::vector<Comparison> found;
-      const auto* power = power_group(*pin, cell.clock.pin, false);
-      if (!power) throw Error(file.string() + ": " + output.pin + " has no internal_power from " + cell.clock.pin + " without when");
-      double library_rise = table_at(*power, "rise_power"), library_fall = table_at(*power, "fall_power");
       int active = cell.clock.active;
       bool ff = cell.storage == Storage::FlipFlop;
       double rise_at = 5e-9, fall_at = rise_at + window + 5e-9;
       std::map<std::string, Stimulus> inputs;
       int data_from = output.inverted ? 1 : 0;
+      // a scan flop captures D with SCE and SCD held low
+      if (cell.scan_enable) {
+        inputs[*cell.scan_enable] = {0, {}};
+        inputs[*cell.scan_data] = {0, {}};
+      }
+      std::map<std::string, int> held;
+      for (const auto& [input, stimulus] : inputs) held[input] = stimulus.initial;
+      auto groups = clock_power_groups(*pin, cell, output, held, file.string());
+      const liberty::Group* rise_power = groups.rise;
+      const liberty::Group* fall_power = groups.fall;
+      double library_rise = table_at(*rise_power, "rise_power"), library_fall = table_at(*fall_power, "fall_power");
       if (ff) {
         inputs[cell.clock.pin] = {1 - active, {1e-9, 2e-9, rise_at, rise_at + window + 1e-9, fall_at}};
         inputs[cell.data] = {data_from, {3e-9, rise_at + window + 2e-9}};
@@ -495,6 +546,10 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       int warm = 2, cycles = 20;
       std::map<std::string, int> held;
       held[cell.data] = output.inverted ? 1 : 0;
+      if (cell.scan_enable) {
+        held[*cell.scan_enable] = 0;
+        held[*cell.scan_data] = held[cell.data];
+      }
       held[clear.pin] = 1 - clear.active;
       if (cell.preset) held[cell.preset->pin] = 1 - cell.preset->active;
       std::map<std::string, Stimulus> inputs;

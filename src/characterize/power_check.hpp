@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "characterize/cell.hpp"
+#include "liberty/tree.hpp"
 #include "kit/kit.hpp"
 
 namespace fl::charz {
@@ -47,6 +48,18 @@ inline constexpr double kLeakagePercent = 5;
 // OpenSTA's report_power against ngspice: a group without `when` added on top of the `when`
 // groups doubles the clock pin's energy, and 10 % sees a factor of 1.5 either way
 inline constexpr double kStaPowerPercent = 10;
+
+// The clock arc's internal_power groups of `output`: the group without when, or where the side
+// states are written apart, the rise_power group of the state before the capture of a 1 and the
+// fall_power group of the state before the capture of a 0. Both come from the levels `held` (the
+// scan flop's SCE and SCD), the clock at its idle level and the controls inactive. A missing
+// group throws.
+struct ClockPower {
+  const liberty::Group* rise = nullptr;
+  const liberty::Group* fall = nullptr;
+};
+ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, const Output& output,
+                              const std::map<std::string, int>& held, const std::string& file);
 
 // internal power of report_power's Total row, in watts; a report without it throws
 double read_sta_internal(const std::string& report);
