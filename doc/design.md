@@ -2,7 +2,7 @@
 
 forecastlib writes Liberty models of sequential standard cells of the IHP SG13G2 kit. We simulate each cell from the kit's transistor netlist and PSP models in ngspice, and every number in a library we write comes from those runs. The kit's shipped Liberty for the corner supplies the header (units, thresholds, slew derate, operating conditions) and the index values our grids start from. Its tables are used for comparison only.
 
-The current build characterises four cells at the typical corner (tt, 1.20 V, 25 C), fresh and aged by a ten-year mission profile: sg13g2_dfrbpq_1 and sg13g2_dfrbp_2, rising-edge flip-flops with an active-low reset (the second with both Q and Q_N), and sg13g2_dlhrq_1 and sg13g2_dllrq_1, latches that are transparent while GATE is high and while GATE_N is low, also with an active-low reset. The ageing engine works out shifts for all six cells of the first release, whose skeletons are written. The scan flip-flop and the clock gate (`plan:cell:sg13g2_sdfbbp_1`, `plan:cell:sg13g2_slgcp_1`), the ss and ff corners (`plan:corner:ss`, `plan:corner:ff`) and most of the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
+The current build characterises five cells at the typical corner (tt, 1.20 V, 25 C), fresh and aged by a ten-year mission profile: sg13g2_dfrbpq_1 and sg13g2_dfrbp_2, rising-edge flip-flops with an active-low reset (the second with both Q and Q_N), sg13g2_sdfbbp_1, a rising-edge scan flip-flop with Q and Q_N and active-low set and reset, and sg13g2_dlhrq_1 and sg13g2_dllrq_1, latches that are transparent while GATE is high and while GATE_N is low, also with an active-low reset. The ageing engine works out shifts for all six cells of the first release, whose skeletons are written. The clock gate (`plan:cell:sg13g2_slgcp_1`), the ss and ff corners (`plan:corner:ss`, `plan:corner:ff`) and most of the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
 
 ## The flow
 
@@ -81,7 +81,9 @@ A skeleton, cells/ihp-sg13g2/CELL.lib, is a Liberty cell group with area, pg_pin
 
 A cell's stored value is set by a settling run for each state it needs. The run uses decks/transient.sp with the inputs sequenced so that the flip-flop or latch captures the wanted value. The data pin starts at that value and the path is opened (a flip-flop's clock rises at 1 ns and returns at 2 ns if the target has it low, a latch starts transparent and closes at 1 ns if the target has it closed). The data then moves to the target level at 3 ns, and the run ends at 6 ns. A state with the reset asserted is simply held. The output must end within 10 % of the expected rail, or the cell fails. The final voltages of the cell's internal nodes and outputs become `.ic` lines of each later deck that starts in that state, and the leakage operating points use them as `.nodeset`. The logic of these sequences is in src/characterize/logic.cpp.
 
-A state is an input vector with a stored value that the function allows. dfrbpq_1 and dfrbp_2 have 12 of them, dlhrq_1 and dllrq_1 have 10.
+A state is an input vector with a stored value that the function allows. dfrbpq_1 and dfrbp_2 have 12 of them, dlhrq_1 and dllrq_1 have 10, and sdfbbp_1 has 80.
+
+With SET_B and RESET_B both low, sdfbbp_1 stores what the skeleton's clear_preset_var1 and clear_preset_var2 say (H and L, from the kit's Verilog primitive, which stores 1 there). The settling runs of those 16 states check it: if an output ends more than 10 % of VDD away from the rail these attributes give, the skeleton is refused with the file and line of clear_preset_var1 (ScanFlopClearAndPreset suite, on a copy of the skeleton with the two exchanged). In a batch ngspice run of the kit netlist, both pins falling from high with D low left Q at 1.2 V and Q_N at 81 nV.
 
 ### Arcs
 
@@ -115,7 +117,21 @@ A constraint or pulse-width trial judges every output of the cell, each under th
 | | RESET_B against GATE_N | recovery_rising, removal_rising | the closing edge |
 | | min_pulse_width | GATE_N low, RESET_B low | |
 
-The latch rows for RESET_B answer case 3 of the second plan review (the latch's clear-to-output arcs and clear pulse). The scan flip-flop's `when`-split arcs and select-pin constraints (`plan:cell:sg13g2_sdfbbp_1`) and the clock gate (`plan:cell:sg13g2_slgcp_1`) are not built.
+| sdfbbp_1 | CLK to Q, CLK to Q_N | rising_edge (non_unate) | per output edge, the four states of D, SCD and SCE that capture the new value; the other output at 1, 10 and 300 fF |
+| | RESET_B to Q, RESET_B to Q_N | clear (positive_unate), preset (negative_unate) | SET_B high, all 16 states of CLK, D, SCD and SCE |
+| | SET_B to Q, SET_B to Q_N | preset (negative_unate), clear (positive_unate) | RESET_B high, the same 16 states |
+| | D against CLK | setup_rising, hold_rising | SCE low, SCD at both levels; hold from both stored values |
+| | SCD against CLK | setup_rising, hold_rising | SCE high, D at both levels; hold from both stored values |
+| | SCE against CLK | setup_rising, hold_rising | D and SCD opposite, so each SCE edge stores a 1 in one case and a 0 in the other; hold from both stored values |
+| | RESET_B, SET_B against CLK | recovery_rising, removal_rising | the other pin high, SCE low, D and SCD opposing the forced value |
+| | SET_B against RESET_B | non_seq_setup_rising, non_seq_hold_rising | from both low (below) |
+| | min_pulse_width | CLK high, CLK low, RESET_B low, SET_B low | RESET_B and SET_B in the 16 states that hold the value they force |
+
+The latch rows for RESET_B answer case 3 of the second plan review (the latch's clear-to-output arcs and clear pulse). The clock gate (`plan:cell:sg13g2_slgcp_1`) is not built.
+
+A constrained pin of the scan mux is tried under every level of the other two mux inputs at which its edge changes what the clock captures, and the table holds the largest value over those cases. For D that is SCE low with SCD at either level, for SCD SCE high with D at either level, and for SCE the two levels of D and SCD that differ, which makes one SCE edge store a 1 and the other a 0. A select pin's setup and hold must hold for storing either level, so arc inference refuses SCE cases that store only one (check_select_cases, ScanFlopArcs suite). In a search at 80 ps on both slews, SCE's rising setup was 214.7 ps where it stores a 0 and 142.0 ps where it stores a 1 (ScanFlopSelect suite), so one level alone would have been 73 ps short. The constraints carry no `when`, as the kit's do not.
+
+The kit's Liberty lists SET_B against RESET_B as non_seq_setup_rising and non_seq_hold_rising on pin SET_B, and so do we. Both trials start from SET_B and RESET_B low, where Q is 1 and Q_N is 0, with CLK and SCE low and D and SCD high. Whichever pin is released last decides the outcome: released alone, RESET_B leaves SET_B's 1, and SET_B leaves RESET_B's 0. The setup trial releases SET_B first and watches Q fall to 0 (and Q_N rise) under the output-edge rule, with the SET_B edge as the event and the delay with a distant RESET_B release as the reference. The hold trial releases RESET_B first and watches Q stay at 1 (and Q_N at 0) under the steady-output rule. The separation is that of the two 50 % crossings, and RESET_B makes one edge, as a latch's closing edge does. Arc inference takes the pin whose forced value clear_preset_var1 names (SET_B here) as the constrained one, so a skeleton with L would give RESET_B against SET_B.
 
 ### The other outputs' load
 
@@ -162,7 +178,7 @@ Every other transition table moved by less than 0.6 ps. The run report's `bounds
 
 ### Scheduling
 
-All cells named on the command line are characterised together, in batches that the pool runs in parallel. The first batch settles the stored states. Each later batch holds the runs that every unfinished grid asks for next, and the first of them also carries the leakage, capacitance and input-power tasks. A delay task sweeps one side state over all requested points, and the slowest state is taken once all states are in. Constraint points are split into chunks of four per table and side state, so that all workers stay busy in the late rounds, and inside a chunk the points run in order, so that each search can start near the previous value. A search's first bracket depends only on what its series knew when the batch was queued and on the points before it in its chunk, so the written tables do not depend on the number of workers; the [[rebuilt]] check in CI holds a library built on two workers to one built on six. The batches end when no grid asks for more.
+All cells named on the command line are characterised together, in batches that the pool runs in parallel. src/characterize/schedule.cpp queues the batches and src/characterize/series.cpp holds the runs of one arc case (a delay series, a constraint or pulse-width search). The first batch settles the stored states. Each later batch holds the runs that every unfinished grid asks for next, and the first of them also carries the leakage, capacitance and input-power tasks. A delay task sweeps one side state over all requested points, and the slowest state is taken once all states are in. Constraint points are split into chunks of four per table and side state, so that all workers stay busy in the late rounds, and inside a chunk the points run in order, so that each search can start near the previous value. A search's first bracket depends only on what its series knew when the batch was queued and on the points before it in its chunk, so the written tables do not depend on the number of workers; the [[rebuilt]] check in CI holds a library built on two workers to one built on six. The batches end when no grid asks for more.
 
 While `char` runs, one progress line on stderr gives, per cell, the tables finished out of all its delay, constraint and pulse-width tables, then the runs so far and the elapsed time (for example `sg13g2_dfrbp_2 9 of 15 tables, sg13g2_dllrq_1 14 of 14 tables; 5400 runs; 11 min 3 s`). On a terminal the line is rewritten in place and also shows ngspice's own status, and otherwise it is printed once every 200 runs. The count of finished tables is taken between batches.
 
@@ -201,13 +217,13 @@ Each trial watches the output up to the end of the following clock phase:
 | Trial | Window ends |
 |---|---|
 | flip-flop constraint | 0.4 ns after the later of the clock's return ramp and the data ramp |
-| latch constraint | 0.5 ns after the later of the two ramps |
+| latch constraint, SET_B against RESET_B | 0.5 ns after the later of the two ramps |
 | pulse width | 0.5 ns after the pulse's second ramp, plus 10 ps for each femtofarad that the other outputs carry above 10 fF |
 
 The two rules are in src/characterize/trial.hpp.
 
-- **Output-edge rule.** The output stays within 10 % of VDD of its old rail up to the event, crosses 50 % at most 10 % later than the reference delay, and from the time it reaches within 10 % of the new rail it stays there until the window ends. A second crossing of 50 % fails. Setup, recovery and every pulse width use this rule.
-- **Steady-output rule.** The output stays within 10 % of its rail over the whole run up to the window's end. A runt that returns fails. Hold and removal use this rule.
+- **Output-edge rule.** The output stays within 10 % of VDD of its old rail up to the event, crosses 50 % at most 10 % later than the reference delay, and from the time it reaches within 10 % of the new rail it stays there until the window ends. A second crossing of 50 % fails. Setup, recovery, non_seq_setup and every pulse width use this rule.
+- **Steady-output rule.** The output stays within 10 % of its rail over the whole run up to the window's end. A runt that returns fails. Hold, removal and non_seq_hold use this rule.
 
 A flip-flop's hold is also tried from the opposite stored value: the clock must replace it with the old data by an edge under the output-edge rule while the new data follows after the clock. The table holds the larger of the two hold values. Starting only with the old data stored cannot see a capture that is late or marginal, because the output is already at the value the capture produces; with a 1.263 ns data slew that left the hold 18 ps too small.
 
@@ -215,7 +231,7 @@ Because the edge rule holds the output at its new rail to the end of the next ph
 
 Trials run to the end of their window. A failing trial often shows its verdict earlier, and stops that end it once a slack of its margin is at its floor of −1 (an excursion of twice the 10 % band, or no 50 % crossing by twice the allowed delay) give the verdict and the margin of the whole run, so a search takes the same path. They were built and tested both ways, on made-up waveforms that fail early and late and on real latch trials (commit a4d1969), and taken out again: in concurrent two-core characterisations of the latch on 2026-12-21 they ended 42 % of the hold trials, 16 % of removal, 8 % of the pulses, 2 % of setup and 1 % of recovery, but a trial in ngspice's background thread took 12 to 19 % longer (setup 90.6 against 101.8 ms, recovery 76.5 against 90.9 ms), and ngspice's own breakpoints (`stop when v(q) gt 0.24`), which cannot be bounded in time without also setting an integration breakpoint, left the hold trials where they were (88.8 against 88.5 ms) and made removal 9 % slower.
 
-The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
+The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The non-sequential setup's event is SET_B's release. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
 
 The other outputs' load moves the constraints too, so the trials bound it as the delay tables do. We searched the off-grid points of sg13g2_dfrbp_2's committed constraint and pulse tables with Q_N at 1, 10, 100, 180 and 300 fF (`forecastlib offgrid` on a copy patched for the probe, runs of 2026-12-21). Setup, hold and recovery came out largest with Q_N at 1 fF, above the 10 fF values by up to 4.25, 9.50 and 3.25 ps (setup and recovery at a 2,022 ps constrained slew and a 202.8 ps clock slew, hold of a falling D there), and smaller again from 100 fF on. At 4 of the 24 points the 10 fF value lay above the 1 fF one, by 0.25 to 0.5 ps, which is one or two search tolerances. Removal did not move by more than 0.25 ps. Constraint trials therefore take the other outputs at the smallest index load (1 fF).
 
