@@ -115,6 +115,10 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - high
      - A transition table without ``when`` holds the largest transition over its side conditions, taken apart from the delay. The ECSM waveform is that of the largest transition, moved later so that it crosses 50 % at the written delay; its 50 % and 20 to 80 % check is unchanged, and playback compares the replay with the latest receiver delay and the slowest receiver slew over the real runs. The largest change of a committed transition table was +17.5 ps (+25.8 %), sg13g2_dfrbp_2's RESET_B to Q_N rise_transition at 329.4 ps and 23.4 fF.
      - SideStates.SlowestDelayAndLargestTransitionAtEachPoint, SideStates.StatesWhoseDelaysCrossGiveTheLargerSlewInEitherOrder, SideStates.WaveformIsTheWidestEdgeMovedToTheSlowestDelay, Waveforms suite, PlaybackBounds suite; ``forecastlib offgrid`` (slew class); ``forecastlib playback`` of the sample in CI
+   * - R23. The scan flip-flop and clock gate items asked CI to play back their committed libraries, which are NLDM views without ECSM groups, so playback could not run on them.
+     - medium
+     - Those cells are played back from the full libraries that ``make char`` and ``make char-aged`` build, and doc/design.md (Playback) gives the figures with the run that made them. CI plays back the sample, whose full libraries it builds, as before.
+     - ``forecastlib playback`` of sg13g2_sdfbbp_1 on the full fresh and aged libraries (Playback in doc/design.md); ``plan:ci:sample-dfrbpq_1``, which names the cells CI does not rebuild
    * - R24. CI took 2,767 to 3,594 s of its 60 minutes, and every queued item adds minutes (two more cells, Slurm, round trip and timed paths, per-time-step, a third configuration).
      - high
      - Room made first, with every check kept and no written value moved: the result cache as one append-only file per process, so that signoff's two copies of the project for each fault no longer carry 22,078 result files; delay runs without energy end at the output's 98 % crossing; the off-grid check runs in two batches with ±1 ps first brackets; the power check runs two batch runs at a time, the longest first; each fault's command runs the least that catches it; the test sources compile without optimisation. Stops for failing trials were built and tested and taken out again, because on two cores they cost more than they saved. Quiet two-core clean clones took 2,421 s and 1,716 s before, 1,819 s and 1,368 s after, paired by time (doc/design.md, Room in CI).

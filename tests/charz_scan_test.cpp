@@ -4,22 +4,14 @@
 #include <gtest/gtest.h>
 
 #include "characterize/characterizer.hpp"
+#include "charz_support.hpp"
 #include "kit/kit.hpp"
 
 using namespace fl;
 
 namespace {
 
-spice::WorkerOptions worker(const kit::Kit& kit, const std::string& folder) {
-  spice::WorkerOptions options;
-  options.run_root = std::string(FL_BINARY_DIR) + "/test-run/" + folder;
-  options.spiceinit = kit.spiceinit;
-  options.sourcepath = kit.sourcepath;
-  options.pdk = kit.pdk;
-  options.cache_dir = "";
-  options.worker_executable = std::string(FL_BINARY_DIR) + "/forecastlib-worker";
-  return options;
-}
+using charz::test_support::worker;
 
 const charz::ConstraintArc& constraint_on(const charz::Arcs& arcs, const std::string& pin, const std::string& type) {
   for (const auto& arc : arcs.constraints)

@@ -5,22 +5,14 @@
 
 #include "characterize/characterizer.hpp"
 #include "characterize/provenance.hpp"
+#include "charz_support.hpp"
 #include "kit/kit.hpp"
 
 using namespace fl;
 
 namespace {
 
-spice::WorkerOptions worker(const kit::Kit& kit, const std::string& folder) {
-  spice::WorkerOptions options;
-  options.run_root = std::string(FL_BINARY_DIR) + "/test-run/" + folder;
-  options.spiceinit = kit.spiceinit;
-  options.sourcepath = kit.sourcepath;
-  options.pdk = kit.pdk;
-  options.cache_dir = "";
-  options.worker_executable = std::string(FL_BINARY_DIR) + "/forecastlib-worker";
-  return options;
-}
+using charz::test_support::worker;
 
 std::vector<charz::Characterizer::DelayValues> clock_to_q(double step_scale, const std::vector<charz::GridPoint>& points) {
   auto kit = kit::load("ihp-sg13g2", std::string(FL_SOURCE_DIR) + "/kits");
