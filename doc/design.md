@@ -39,10 +39,10 @@ The Makefile wraps these commands for the default cells and corner.
 | `make build`, `make test` | CMake build with ccache, then ctest |
 | `make char` | characterises with ECSM into build/lib/fresh/tt/, writes the NLDM views into lib/fresh/tt/ and the ECSM sample into lib/ecsm/tt/ |
 | `make age` | `age` on tests/cases/idle_then_burst.prof and tests/cases/ens_nbti.csv into build/aged/dvth.json, and the fixed-source netlists of all six cells into build/aged/tt_aged |
-| `make char-aged` | `make age`, then characterises the four cells aged into build/lib/aged/tt_aged/ and writes their NLDM views into lib/aged/tt_aged/ |
-| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, writes the sample's NLDM views into build/lib/nldm/, runs `offgrid` on the four cells fresh and aged (`make offgrid-aged`, against the fixed-source netlists), `windows` on the same libraries, `powercheck` on the four cells (the three other than the sample from lib/) and `playback` on every output arc of the sample, fresh and aged, then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
+| `make char-aged` | `make age`, then characterises the five cells aged into build/lib/aged/tt_aged/ and writes their NLDM views into lib/aged/tt_aged/ |
+| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, writes the sample's NLDM views into build/lib/nldm/, runs `offgrid` on the five cells fresh and aged (`make offgrid-aged`, against the fixed-source netlists), `windows` on the same libraries, `powercheck` on the five cells (the four other than the sample from lib/) and `playback` on every output arc of the sample, fresh and aged, then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
 | `make fault-build`, `make fault-test FILTER=...`, `make fault-powercheck`, `make fault-playback` | a fresh build tree in build-fault, and the unit tests FILTER selects in it, or the sample rewritten from the result cache and the energy figures of its power check or the playback of the arc in ECSM_FAULT_ARC (signoff's fault runs) |
-| `make bench` | `forecastlib bench` on the four cells |
+| `make bench` | `forecastlib bench` on the five cells |
 
 CI (.ci/run) runs `make deps test` and then `make check`, whose steps each print their wall time (`== step char: N s`), and prints signoff/pending and the whole wall time when it exits, pass or fail.
 
@@ -353,6 +353,22 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | removal | 4.25 of 15.48 | 0.50 of 5.91 | 0.75 of 2.27 | 0.50 of 4.50 |
 | min_pulse_width | 6.75 of 16.17 | 7.00 of 21.25 | 5.00 of 11.00 | 6.25 of 15.48 |
 
+`make offgrid` and `make offgrid-aged` passed with sg13g2_sdfbbp_1's committed libraries in the clean-clone CI run of 2026-12-22 (the aged check against the fixed-source netlists). That cell's worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
+
+| Class | sdfbbp_1 fresh | sdfbbp_1 aged |
+|---|---|---|
+| delay | 11.09 of 26.30 (CLK to Q_N rise at 2,022 ps and 9.3 fF) | 11.34 of 26.56 (CLK to Q_N rise at 2,022 ps and 9.3 fF) |
+| slew | 1.16 of 2.00 (RESET_B to Q fall at 2,022 ps and 9.3 fF) | 1.17 of 2.04 (RESET_B to Q fall at 2,022 ps and 9.3 fF) |
+| setup | 6.25 of 15.14 (SCD fall at 1,723 ps on both pins) | 1.25 of 2.53 (SCD fall at 202.8 ps data, 2,022 ps clock) |
+| hold | 1.50 of 4.03 (D fall at 202.8 ps data, 2,022 ps clock) | 7.75 of 17.27 (SCD fall at 1,723 ps on both pins) |
+| recovery | 2.50 of 9.25 (SET_B at 1,723 ps on both pins) | 3.00 of 10.73 (SET_B at 1,723 ps on both pins) |
+| removal | 1.00 of 5.89 (RESET_B at 1,723 ps on both pins) | 1.00 of 7.78 (RESET_B at 1,723 ps on both pins) |
+| min_pulse_width | 4.25 of 11.87 (SET_B low at 202.8 ps) | 7.50 of 17.76 (CLK low at 971.8 ps) |
+| non_seq_setup | 7.00 of 16.09 (1,723 ps on both pins) | 6.25 of 16.83 (1,723 ps on both pins) |
+| non_seq_hold | 2.25 of 8.14 (971.8 ps on both pins) | 2.00 of 8.55 (971.8 ps on both pins) |
+
+signoff's arcs check does not simulate the non-sequential types (it notes "entry types that are not simulated: non_seq_setup, non_seq_hold"), which stands in signoff/pending as `plan:tool:non-seq-arcs`. The off-grid check's two classes above stand in for it, and because they use the characteriser's own trials, NonSequentialSecondRun also runs the committed fresh values at 18.6 ps on both pins in plain batch ngspice decks written in the test. SET_B released 108.75 ps before RESET_B, the setup value, let Q fall to 0 V, and 32.6 ps less left it at 1.2 V. SET_B released 51.4 ps before RESET_B, the (negative) hold value, kept Q above 1.198 V and Q_N below 0.119 V, and 15.4 ps earlier Q_N reached 0.660 V. A table off by a factor of 2 either way, or with the two pins exchanged, fails these runs.
+
 The same check on the sg13g2_dfrbp_2 library committed before the bounds of R20 and R22 fails it: the slew class by 14.13 ps against 2.88 ps (RESET_B to Q_N rise at a 2,022 ps input slew and 9.3 fF, table 43.52 ps, direct 57.65 ps) and the min_pulse_width class by 20.25 ps against 11.01 ps (the high clock pulse at 202.8 ps, with Q_N at 300 fF). Its delay class passes at 17.77 of 27.41 ps (CLK to Q rise at 2,022 ps and 9.3 fF), since Q_N's load moves Q's delay by less than 5 % there.
 
 ### Window check
@@ -378,7 +394,7 @@ The energy bound is 1.5 % because the two runs agreed within 0.17 to 0.82 % on a
 
 ### Sign-off
 
-signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds with its ECSM groups just before, and the committed NLDM views of the other three cells in lib/fresh/tt. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed NLDM view of dlhrq_1 to the view of the one just built.
+signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds with its ECSM groups just before, and the committed NLDM views of the other four cells in lib/fresh/tt. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed NLDM view of dlhrq_1 to the view of the one just built.
 
 Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entries of signoff/fresh.toml:
 
@@ -392,9 +408,9 @@ Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entr
 
 signoff runs each fault's command in a clean copy and in a patched copy of the project. Each command runs the least that catches its fault: the unit tests of the part it breaks, the power check's energy figures alone, or the playback of the one arc whose waveforms it swaps. The command (`make fault-test`, `make fault-powercheck` or `make fault-playback`) builds a fresh tree in build-fault, because a copied CMake tree still names the folder it was configured in, and runs what catches the fault. ccache keys the compiler calls on paths relative to the project's root and keeps its store outside the project. build-fault lies beside build, so its compiler calls read the same relative paths, and ccache serves a copy everything but the patched file (4 s on two cores instead of 252 s for the whole tree); the test sources get the project folders from one generated file for the same reason.
 
-signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed NLDM views of the other three cells in lib/aged/tt_aged, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
+signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed NLDM views of the other four cells in lib/aged/tt_aged, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
 
-The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement, the bounds over side states and other outputs' loads, the window check and the arcs of the four cells. Their inputs are in tests/cases/.
+The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement, the bounds over side states and other outputs' loads, the window check and the arcs of the six cells (the clock gate's refusal). Their inputs are in tests/cases/.
 
 ### Playback
 
@@ -412,11 +428,39 @@ Results of 2026-12-21 on both cells (the full libraries of build/lib, 5 points p
 
 With the transition rule of R22 and the other outputs' loads of R20, playback of the rebuilt full libraries of 2026-12-21 passed again. The latch's figures did not move (dlhrq_1 fresh: D->Q 2.78 of 23.19 ps and 0.68 of 2.59 ps, GATE->Q 3.77 of 25.62 and 0.69 of 2.59, RESET_B->Q 3.70 of 7.53 and 2.06 of 2.24). sg13g2_dfrbp_2 fresh, played back with Q_N or Q at 1, 10 and 300 fF in every side state, gave CLK->Q 4.75 of 27.06 ps and 0.67 of 2.43 ps, RESET_B->Q 7.11 of 39.33 and 0.65 of 2.44, CLK->Q_N 2.45 of 12.24 and 1.10 of 2.00, RESET_B->Q_N 2.80 of 15.15 and 1.33 of 2.00, in 412 s for the four arcs on two cores.
 
+sg13g2_sdfbbp_1 is played back from the full libraries of the runs in Budgets (2026-12-21 and 22), because its committed views carry no ECSM groups and CI does not rebuild it. Each arc was replayed with the other output at 1, 10 and 300 fF in every side state (four for the clock arcs, sixteen for set and reset), on two processes, fresh while the aged characterisation used six cores and aged beside the CI run on two other cores. Both passed. Worst error against its bound, in ps:
+
+| Arc | Fresh delay | Fresh slew | Aged delay | Aged slew | Seconds (fresh, aged) |
+|---|---|---|---|---|---|
+| CLK->Q | 3.25 of 18.78 | 1.48 of 2.02 | 3.28 of 19.03 | 1.48 of 2.02 | 347, 134 |
+| CLK->Q_N | 6.38 of 30.06 | 1.49 of 2.54 | 3.70 of 17.47 | 1.49 of 2.54 | 247, 140 |
+| RESET_B->Q | 4.35 of 30.58 | 0.66 of 2.60 | 4.50 of 30.46 | 0.63 of 2.61 | 546, 282 |
+| RESET_B->Q_N | 3.44 of 13.79 | 1.21 of 2.19 | 3.76 of 14.25 | 1.27 of 2.23 | 499, 263 |
+| SET_B->Q | 3.83 of 10.61 | 1.50 of 2.04 | 3.83 of 10.60 | 1.50 of 2.04 | 589, 269 |
+| SET_B->Q_N | 4.32 of 8.58 | 2.47 of 2.84 | 4.31 of 8.56 | 2.51 of 2.86 | 379, 303 |
+
 The slew at the smallest load is the tightest figure. There the receiver's gate is most of the load, and the replay, which sees a fixed capacitance rather than the receiver's non-linear gate, comes out a little faster than the real cell every time. A swap of the rise and fall waveforms of one arc is planted as the fault ecsm_swapped and caught by `make fault-playback`, which rewrites the sample's library in the fault tree from the result cache and plays it back.
 
 ### Kit table report
 
 `forecastlib kiterrors CSV` reads the file that signoff's reference check leaves at build/signoff/fresh/models/reference.tt.csv, one row per compared table entry, and prints how far our tables lie from the kit's. Entries are grouped per cell into delay and slew classes for each arc and timing type, and into setup, hold, recovery, removal and min_pulse_width classes over all arcs of the cell. Each class gets its count, the median, 90th percentile and worst of the absolute percent error, the worst with its sign, the median absolute difference in ps and a histogram of the absolute percent error in 5 % bins. Percentiles are taken by the nearest-rank method. Constraint entries near zero give very large percentages, so for those classes the ps figure says more. The report judges nothing, since signoff holds the limit on the median, and it exits 0 once it has printed. `make signoff` prints it after signoff's verdict, whatever that is, and doc/kit_errors.txt keeps the report of one run. A missing file, a wrong header, a row it cannot parse, a kit value of 0 or a file without rows stops it with exit status 1 and a one-line message that names the file, and the line where there is one.
+
+In the reference file of signoff's fresh run of 2026-12-21, sg13g2_sdfbbp_1's median absolute error against the kit's tables was, per class:
+
+| Class | Entries | Median (%) | Median (ps) |
+|---|---|---|---|
+| delay CLK to Q, CLK to Q_N | 112, 112 | 3.57, 4.70 | 21.13, 24.05 |
+| slew CLK to Q, CLK to Q_N | 112, 112 | 0.97, 1.68 | 2.37, 2.87 |
+| delay RESET_B to Q, RESET_B to Q_N | 49, 56 | 3.95, 4.73 | 21.40, 24.53 |
+| slew RESET_B to Q, RESET_B to Q_N | 49, 56 | 0.99, 1.29 | 2.57, 3.03 |
+| delay SET_B to Q, SET_B to Q_N | 63, 80 | 1.41, 2.27 | 6.90, 8.67 |
+| slew SET_B to Q, SET_B to Q_N | 63, 80 | 0.81, 1.82 | 2.39, 3.62 |
+| setup, hold | 543, 684 | 7.64, 9.28 | 14.71, 11.90 |
+| recovery, removal | 406, 288 | 8.72, 11.12 | 10.96, 10.60 |
+| non_seq_setup, non_seq_hold | 90, 56 | 13.69, 19.80 | 31.90, 25.57 |
+| min_pulse_width | 31 | 60.09 | 490.83 |
+
+The kit's pulse widths grow with the slew as the whole ramp does (4,138 ps at a 2,507 ps slew, where ours are 441 to 673 ps), which is a difference of definition that the other cells show too, and signoff judges only delays and slews against the kit.
 
 ## Budgets
 
@@ -431,6 +475,8 @@ The figures below come from runs on machines of the project's kind (8 cores of a
 | `char`, empty cache, three processes sharing eight cores with other runs, 2026-12-21 | dfrbpq_1, dlhrq_1 and dllrq_1 | 4 | 30,065 | 8,288 | 2,082 s |
 | `char`, the same day and machine, other outputs at three loads (before the pulses took them too; 3,469 more runs came from the cache of a first, stopped run) | dfrbp_2 | 3 | 12,822 | 4,336 | 1,465 s |
 | `char --dvth`, the same day and machine | dfrbpq_1, dlhrq_1 and dllrq_1 | 3 | 30,231 | 8,741 | 2,924 s |
+| `char`, empty cache, seven workers on eight cores, 2026-12-21 | sdfbbp_1 | 7 | 99,656 | 29,333 | 4,212 s |
+| `char --dvth`, six workers; 22,704 results came from the cache of a first run on three workers, stopped after 51 minutes | sdfbbp_1 | 6 | 72,584 | 19,961 | 3,345 s |
 | `make offgrid`, four cells fresh, pinned to two cores, empty cache, 2026-12-21 | all four | 2 | | | 368 s, 276 s with the screen of side conditions |
 | `make offgrid-aged`, four cells aged, the same | all four | 2 | | | 555 s, 389 s with the screen |
 
@@ -447,6 +493,24 @@ By kind, in the CI run of 2026-12-21 (runs, worker seconds):
 | input power and capacitance | 98, 82 | 77, 50 |
 | leakage and settled states | 24, 14 | 20, 9 |
 | all | 11,838, 4,152 | 9,266, 1,781 |
+
+sg13g2_sdfbbp_1 by kind in the two runs above (runs, worker seconds; searches and transients per search):
+
+| Kind | Fresh | Aged (second run) | Transients per search, fresh and aged |
+|---|---|---|---|
+| delay and slew | 30,088, 11,965 | 17,892, 7,025 | |
+| setup | 14,082, 3,643 | 7,296, 1,771 | 5.88 over 2,350 searches, 6.14 over 1,496 |
+| hold | 32,701, 8,640 | 29,900, 7,247 | 5.49 over 5,908, 5.44 over 6,260 |
+| recovery | 4,627, 1,197 | 4,026, 916 | 5.25 over 867, 5.48 over 788 |
+| removal | 3,154, 771 | 2,686, 585 | 4.94 over 638, 4.91 over 625 |
+| non_seq_setup | 1,455, 248 | 1,286, 204 | 7.17 over 200, 7.07 over 206 |
+| non_seq_hold | 742, 95 | 639, 74 | 5.80 over 128, 6.17 over 128 |
+| min_pulse_width | 11,247, 1,893 | 7,379, 1,264 | 6.84 over 1,434, 7.60 over 1,140 |
+| input power and capacitance | 1,400, 827 | 1,400, 848 | |
+| leakage and settled states | 160, 53 | 80, 28 | |
+| all | 99,656, 29,333 | 72,584, 19,961 | |
+
+The scan flop costs about seven times dfrbp_2. Its clear and preset arcs each take 16 side states at three loads of the other output, so a refined delay point is 48 delay runs, and each of D, SCD and SCE carries a hold table of eight cases a direction. The searches per kind count those answered from the cache, so the aged transients per search cover both aged runs.
 
 A flip-flop trial costs about 0.3 s and a latch trial about 0.14 s on two busy cores; a delay run with its energy window 0.4 to 0.7 s. Refined constraint tables end at 7 to 14 index values per axis, because a table that crosses zero must meet 2 ps there, and refining them is most of the cost. The latch costs 43 % of the flip-flop.
 
@@ -545,8 +609,25 @@ No trial is stopped early now. Of the runs that stop, the delay runs, 786 of 1,1
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
 | transients per constraint search | fewer than halving on every kind | 4.3 to 7.9 by kind and cell, against 7.5 to 10.9 with halving (Search) |
 | both cells at tt, fresh | | 2,974 s on two cores |
-| CI on two cores | under 60 minutes, aiming at 45; under 35 minutes before the last cells and tools (R24) | 1,819 s and 1,368 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clones of 7e4fedf and 42310bc, empty ccache store, Room in CI) |
+| CI on two cores | under 60 minutes, aiming at 45; under 35 minutes before the last cells and tools (R24) | 1,819 s and 1,368 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clones of 7e4fedf and 42310bc, empty ccache store, Room in CI); 2,795 s with sg13g2_sdfbbp_1 judged too (clean clone of 8ec6a62, The scan flop's share of CI) |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
+
+### The scan flop's share of CI
+
+CI judges sg13g2_sdfbbp_1 from its committed NLDM views and does not characterise it (`plan:ci:sample-dfrbpq_1`). The clean-clone CI run of 8ec6a62 on 2026-12-22, pinned to two cores with an empty HOME and an empty ccache store while a playback used two other cores, passed with SIGNOFF PASS on both configurations in 2,795 s:
+
+| Step | 8ec6a62, five cells judged (s) | Four cells, 42310bc and 34d2594 of Room in CI (s) |
+|---|---|---|
+| apt, build and unit tests | 273 | 155 to 286 |
+| `char` of the latch, fresh and aged | 386 and 409 | 347 to 544 and 368 to 598 |
+| `age` | 4 | 4 to 7 |
+| off-grid check, fresh and aged | 724 and 702 | 126 to 199 and 138 to 229 |
+| window and power checks | 0 and 57 | 0 and 42 to 66 |
+| playback of the sample, fresh and aged | 27 and 26 | 26 to 38 and 29 to 39 |
+| signoff, both configurations with their faults and the kit error report | 187 | 125 to 415 |
+| all | 2,795 | 1,368 to 2,421 |
+
+The scan flop's share is almost all in the off-grid checks, about 570 s fresh and 560 s aged: its clear and preset arcs are each run in 16 side states at three loads of Q_N at every delay point, and its pulse-width tables screen 16 side states at three loads. Its power check adds about 10 s, its signoff items about 100 s (the checks other than the faults took 77 s a configuration, against 26 to 30 s before), and its four new unit tests that run ngspice about 50 s of test time, some 25 s of wall time on two workers, together about 1,265 s. That leaves CI inside the specification's 60 minutes, but 95 s past the aim of 45 minutes, with the clock gate and the remaining tools still to come.
 
 ## Ageing
 
