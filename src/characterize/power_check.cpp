@@ -391,9 +391,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       std::map<std::string, int> held;
       for (const auto& [input, stimulus] : inputs) held[input] = stimulus.initial;
       auto groups = clock_power_groups(*pin, cell, output, held, file.string());
-      const liberty::Group* rise_power = groups.rise;
-      const liberty::Group* fall_power = groups.fall;
-      double library_rise = table_at(*rise_power, "rise_power"), library_fall = table_at(*fall_power, "fall_power");
+      double library_rise = table_at(*groups.rise, "rise_power"), library_fall = table_at(*groups.fall, "fall_power");
       if (ff) {
         inputs[cell.clock.pin] = {1 - active, {1e-9, 2e-9, rise_at, rise_at + window + 1e-9, fall_at}};
         inputs[cell.data] = {data_from, {3e-9, rise_at + window + 2e-9}};

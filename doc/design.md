@@ -390,6 +390,8 @@ On the libraries committed on 2026-12-21 no window at a shared point lies below 
 
 For report_power the check writes a one-instance Verilog netlist and a Tcl script that creates the clock, sets its transition to the same slew and gives each held input `set_power_activity -activity 0` with its level as the duty. It reads the internal column of the Total row. A group without `when` added on top of the `when` groups doubles the clock pin's energy, and the 10 % bound sees a factor of 1.5 either way (PowerSta.WhenGroupsAloneGiveTheHeldStatesEnergy shows both structures on a made-up flip-flop). Report_power agreed with ngspice within 0.06 % on dfrbpq_1 (1.973 µW against 1.972 µW) and 0.01 % on dlhrq_1 (1.451 µW) in the power check of 2026-12-21 on the committed libraries. On the first dfrbpq_1 library, which had a mean group beside the `when` groups of each input, OpenSTA gave 3.99 µW for the same stimulus.
 
+sg13g2_sdfbbp_1 writes its clock arc's energy per side state under `when`, with no group without it, so the check holds SCE and SCD low and compares rise_power and fall_power of the two groups whose states its stimulus passes through (`D&RESET_B&!SCD&!SCE&SET_B` for the rise of Q, `!D&RESET_B&!SCD&!SCE&SET_B` for its fall; PowerClockGroups suite). In the power check of 2026-12-21 on its committed fresh library they agreed within 0.41 % and 0.12 %, the RESET_B group within 0.42 %, the leakage with both controls low within 0.001 %, and report_power gave 1.945 µW against 1.943 µW from ngspice (0.11 %).
+
 The energy bound is 1.5 % because the two runs agreed within 0.17 to 0.82 % on all four clock-arc energies of the first cells (CI run of 2026-12-20, and again on 2026-12-21), while rise and fall differ by 3.1 to 4.4 % there (dfrbpq_1 21.6 and 22.4 fJ, dlhrq_1 18.1 and 18.9 fJ). A swap of the two labels therefore fails both figures of both cells (PowerCompare.LabelSwapOfTheFirstCellsIsRefused), and it is planted as the fault energy_labels_swapped. The load's C·V² alone is about 430 fJ at 300 fF, so energy with that term on the wrong edge fails too (fault load_energy_on_wrong_edge). The clear check names a state, so a `when` group holding another state's energy, some 10 % away, fails it.
 
 ### Sign-off
