@@ -447,7 +447,7 @@ The slew at the smallest load is the tightest figure. There the receiver's gate 
 
 `forecastlib kiterrors CSV` reads the file that signoff's reference check leaves at build/signoff/fresh/models/reference.tt.csv, one row per compared table entry, and prints how far our tables lie from the kit's. Entries are grouped per cell into delay and slew classes for each arc and timing type, and into setup, hold, recovery, removal and min_pulse_width classes over all arcs of the cell. Each class gets its count, the median, 90th percentile and worst of the absolute percent error, the worst with its sign, the median absolute difference in ps and a histogram of the absolute percent error in 5 % bins. Percentiles are taken by the nearest-rank method. Constraint entries near zero give very large percentages, so for those classes the ps figure says more. The report judges nothing, since signoff holds the limit on the median, and it exits 0 once it has printed. `make signoff` prints it after signoff's verdict, whatever that is, and doc/kit_errors.txt keeps the report of one run. A missing file, a wrong header, a row it cannot parse, a kit value of 0 or a file without rows stops it with exit status 1 and a one-line message that names the file, and the line where there is one.
 
-In the reference file of signoff's fresh run of 2026-12-21, sg13g2_sdfbbp_1's median absolute error against the kit's tables was, per class:
+In the reference file that signoff's fresh run left in the clean-clone CI run of 8ec6a62 (2026-12-22, doc/kit_errors.txt), sg13g2_sdfbbp_1's median absolute error against the kit's tables was, per class:
 
 | Class | Entries | Median (%) | Median (ps) |
 |---|---|---|---|
