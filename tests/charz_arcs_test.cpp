@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "charz_support.hpp"
 #include "kit/kit.hpp"
 
 namespace fl::charz {
@@ -389,11 +390,7 @@ std::set<std::string> described(const ConstraintArc& arc) {
   return found;
 }
 
-const ConstraintArc& constraint_on(const Arcs& arcs, const std::string& pin, const std::string& type) {
-  for (const auto& arc : arcs.constraints)
-    if (arc.constrained == pin && arc.timing_type == type) return arc;
-  throw std::runtime_error("no constraint arc " + type + " on " + pin);
-}
+using test_support::constraint_on;
 
 class ScanFlopArcs : public ::testing::Test {
  protected:

@@ -11,13 +11,8 @@ using namespace fl;
 
 namespace {
 
+using charz::test_support::constraint_on;
 using charz::test_support::worker;
-
-const charz::ConstraintArc& constraint_on(const charz::Arcs& arcs, const std::string& pin, const std::string& type) {
-  for (const auto& arc : arcs.constraints)
-    if (arc.constrained == pin && arc.timing_type == type) return arc;
-  throw std::runtime_error("no constraint arc " + type + " on " + pin);
-}
 
 }  // namespace
 

@@ -1,8 +1,10 @@
 // helpers shared by the characteriser's tests that run ngspice
 #pragma once
 
+#include <stdexcept>
 #include <string>
 
+#include "characterize/arcs.hpp"
 #include "kit/kit.hpp"
 #include "spice/pool.hpp"
 
@@ -18,6 +20,13 @@ inline spice::WorkerOptions worker(const kit::Kit& kit, const std::string& folde
   options.cache_dir = "";
   options.worker_executable = std::string(FL_BINARY_DIR) + "/forecastlib-worker";
   return options;
+}
+
+// the constraint arc of `type` on `pin`
+inline const ConstraintArc& constraint_on(const Arcs& arcs, const std::string& pin, const std::string& type) {
+  for (const auto& arc : arcs.constraints)
+    if (arc.constrained == pin && arc.timing_type == type) return arc;
+  throw std::runtime_error("no constraint arc " + type + " on " + pin);
 }
 
 }  // namespace fl::charz::test_support
