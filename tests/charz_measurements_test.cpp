@@ -60,6 +60,18 @@ TEST(MeasureEnergy, RisingOutputSubtractsTheLoadAndLeakage) {
   EXPECT_NEAR(internal_energy(time, current, kVdd, 100 * ps, 1500 * ps, 1, 300 * fF), 24 * fJ, 1e-6 * fJ);
 }
 
+TEST(MeasureEnergy, RisingOutputShortOfItsRailTakesOffOnlyTheChargeTheLoadTook) {
+  // the output 1.2 mV (0.1 %) short of VDD at the window's end: the supply has delivered
+  // 300 fF * 1.1988 V of charge at 1.2 V, 431.568 fJ, so 0.432 fJ more is the event's own
+  auto time = grid(2000);
+  auto current = sample(2000, [](double t) { return supply(t, 500); });
+  double short_of_rail = internal_energy(time, current, kVdd, 0, 2000 * ps, 1, 300 * fF, std::nullopt, kVdd - 1.2e-3);
+  EXPECT_NEAR(short_of_rail, 24.432 * fJ, 1e-6 * fJ);
+  EXPECT_NEAR(internal_energy(time, current, kVdd, 0, 2000 * ps, 1, 300 * fF, std::nullopt, kVdd), 24 * fJ, 1e-6 * fJ);
+  // a falling output's swing is no supply charge
+  EXPECT_NEAR(internal_energy(time, current, kVdd, 0, 2000 * ps, 0, 300 * fF, std::nullopt, -kVdd), 456 * fJ, 1e-6 * fJ);
+}
+
 TEST(MeasureEnergy, FallingOutputKeepsTheLoadTerm) {
   auto time = grid(2000);
   auto current = sample(2000, [](double t) { return supply(t, 500); });

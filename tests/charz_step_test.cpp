@@ -69,6 +69,7 @@ TEST(Provenance, StatesTheBoundingRuleWithTheOtherLoads) {
   EXPECT_NE(text.find("largest transition"), std::string::npos);
   EXPECT_NE(text.find("internal power with the other outputs at 10 fF"), std::string::npos) << text;
   EXPECT_NE(text.find("constraint trials with the other outputs at 1 fF"), std::string::npos) << text;
+  EXPECT_NE(text.find("less VDD times the charge its load took in the window"), std::string::npos) << text;
 }
 
 // Q of dfrbp_2 is slowest with Q_N lightly loaded: a batch ngspice run of the kit netlist at an

@@ -22,14 +22,16 @@ std::string ps(double seconds) {
 }  // namespace
 
 double internal_energy(const spice::Samples& time, const spice::Samples& supply_current, double vdd,
-                       double t_start, double t_end, int output_to, double load, std::optional<double> t_switch) {
+                       double t_start, double t_end, int output_to, double load, std::optional<double> t_switch,
+                       std::optional<double> load_swing) {
   double charge = -spice::integrate(time, supply_current, t_start, t_end);
   // leakage of the old state up to the switching point, of the new one after it
   double split = t_switch ? std::clamp(*t_switch, t_start, t_end) : t_end;
   double leakage = -spice::value_at(time, supply_current, t_start) * (split - t_start) -
                    supply_current.back() * (t_end - split);
   double energy = vdd * (charge - leakage);
-  if (output_to == 1) energy -= load * vdd * vdd;
+  // the supply delivers a rising output's load charge at VDD; a falling one empties to ground
+  if (output_to == 1) energy -= load * vdd * load_swing.value_or(vdd);
   return energy;
 }
 
@@ -113,7 +115,12 @@ nlohmann::json measure_edge(const spice::Waveform& wave, const EdgeSpec& spec) {
       return result;
     }
     if (spec.sharing < 1) throw Error("an event's energy shared by " + std::to_string(spec.sharing) + " outputs");
-    double internal = internal_energy(time, supply, spec.vdd, spec.t_window, *end, spec.output_to, spec.load, *t_out);
+    // The load's charge up to the window's end: the output is then within 0.1 % of its rail, so
+    // taking the load's whole C*V^2 off took up to 0.43 fJ at 300 fF that the supply had not yet
+    // delivered, 3.6 % of the clock gate's 11.9 fJ rising energy there
+    double swing = spice::value_at(time, output, *end) - spice::value_at(time, output, spec.t_window);
+    double internal =
+        internal_energy(time, supply, spec.vdd, spec.t_window, *end, spec.output_to, spec.load, *t_out, swing);
     result["energy"] = (internal - spec.other_rising_load * spec.vdd * spec.vdd) / spec.sharing;
     result["window_end"] = *end;
   }

@@ -36,12 +36,14 @@ struct EdgeSpec {
 // time throws Error.
 nlohmann::json measure_edge(const spice::Waveform& wave, const EdgeSpec& spec);
 
-// Supply energy over [t_start, t_end] less leakage and, for a rising output, the load's C*V^2; J.
-// Leakage is the supply current at t_start held up to t_switch and the run's last one after it
-// (without t_switch, the current at t_start over the whole window).
+// Supply energy over [t_start, t_end] less leakage and, for a rising output, less VDD times the
+// charge the load took over the window, load * `load_swing` (its voltage change; without it the
+// whole swing, VDD, which makes the load's C*V^2); J. Leakage is the supply current at t_start
+// held up to t_switch and the run's last one after it (without t_switch, the current at t_start
+// over the whole window).
 double internal_energy(const spice::Samples& time, const spice::Samples& supply_current, double vdd,
                        double t_start, double t_end, int output_to, double load,
-                       std::optional<double> t_switch = std::nullopt);
+                       std::optional<double> t_switch = std::nullopt, std::optional<double> load_swing = std::nullopt);
 
 // end of an event: output within 0.1 % of its rail and supply current within 0.1 % of the run's
 // whole swing about its final value, from t_from on, and staying there for at least 50 ps or a

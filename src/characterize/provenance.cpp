@@ -45,6 +45,8 @@ std::string provenance(const kit::Kit& kit, const kit::Corner& corner, const std
          << ", constraint trials with the other outputs at " << femtofarads(other_loads.front())
          << " and pulse-width trials with them at each of " << loads << ", the widest pulse written";
   }
+  text << "\ninternal energy of an output event: supply energy over the event window less leakage and, for a "
+          "rising output, less VDD times the charge its load took in the window";
   return text.str();
 }
 

@@ -142,6 +142,8 @@ std::vector<StateRun> run_delay_series(spice::Session& session, const CellWork& 
     for (int lengthened = 0; lengthened <= 2;) {
       point.tstop = spec.t_input + after;
       nlohmann::json description{{"kind", "edge"}, {"energy", energy}, {"output_to", c.output_to}, {"waveform", 15}};
+      // the energy takes off the load's charge over the window, not its whole C*V^2
+      if (energy) description["load_energy"] = "charge taken";
       if (cell.model.outputs.size() > 1) description["shared"] = {sharing, other_rising_load};
       result = session.measure(point, description, [&](const spice::Waveform& wave) {
         auto measured = measure_edge(wave, spec);

@@ -9,6 +9,7 @@
   forecastlib: 0.1.0
   delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
   internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
+  internal energy of an output event: supply energy over the event window less leakage and, for a rising output, less VDD times the charge its load took in the window
   subset: cells sg13g2_dlhrq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
@@ -319,13 +320,13 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0175693, 0.0180213, 0.018104, 0.0181575, 0.0181832, 0.0181824, 0.0181514", \
-            "0.0171197, 0.0175676, 0.0176498, 0.0177039, 0.01773, 0.0177291, 0.0176982", \
-            "0.0170608, 0.017506, 0.0175884, 0.0176428, 0.0176688, 0.0176686, 0.0176383", \
-            "0.0172264, 0.0176664, 0.0177491, 0.0178042, 0.0178322, 0.0178332, 0.0178035", \
-            "0.0179115, 0.0183346, 0.0184196, 0.0184765, 0.0185067, 0.0185099, 0.018482", \
-            "0.0197322, 0.0201298, 0.0202044, 0.0202634, 0.0203003, 0.0203066, 0.0202816", \
-            "0.0239396, 0.0244465, 0.024514, 0.0245137, 0.0244742, 0.0244909, 0.0244723" \
+            "0.0175693, 0.0180296, 0.0181199, 0.0181861, 0.0182328, 0.0182671, 0.0182946", \
+            "0.0171197, 0.017576, 0.0176658, 0.0177325, 0.0177796, 0.0178138, 0.0178414", \
+            "0.0170608, 0.0175142, 0.0176044, 0.0176713, 0.0177184, 0.0177533, 0.0177815", \
+            "0.0172264, 0.0176747, 0.017765, 0.0178327, 0.0178817, 0.0179179, 0.0179467", \
+            "0.0179115, 0.0183427, 0.0184353, 0.0185048, 0.018556, 0.0185942, 0.0186247", \
+            "0.0197322, 0.0201298, 0.0202152, 0.0202915, 0.0203495, 0.020391, 0.0204247", \
+            "0.0239396, 0.0244521, 0.0245376, 0.0245607, 0.0245239, 0.0245766, 0.024618" \
           );
         }
         fall_power (sg13g2_dlhrq_1_energy) {
@@ -348,13 +349,13 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0154176, 0.0158655, 0.0159474, 0.0160026, 0.0160299, 0.0160308, 0.0160022", \
-            "0.0151303, 0.0155767, 0.0156593, 0.015714, 0.0157414, 0.0157425, 0.0157134", \
-            "0.0151189, 0.015564, 0.0156464, 0.0157014, 0.015729, 0.01573, 0.015701", \
-            "0.0152419, 0.0156842, 0.0157661, 0.0158212, 0.015849, 0.0158509, 0.0158228", \
-            "0.0156629, 0.0160987, 0.016181, 0.0162356, 0.0162637, 0.0162653, 0.0162382", \
-            "0.0167508, 0.0171752, 0.0172451, 0.0172963, 0.0173261, 0.0173283, 0.0173006", \
-            "0.0192496, 0.0198192, 0.0198713, 0.0198572, 0.0197995, 0.0198043, 0.019777" \
+            "0.0154176, 0.0158739, 0.0159635, 0.0160312, 0.0160795, 0.0161156, 0.0161454", \
+            "0.0151303, 0.015585, 0.0156752, 0.0157426, 0.0157911, 0.0158273, 0.0158566", \
+            "0.0151189, 0.0155723, 0.0156623, 0.01573, 0.0157787, 0.0158147, 0.0158442", \
+            "0.0152419, 0.0156925, 0.015782, 0.0158497, 0.0158986, 0.0159356, 0.015966", \
+            "0.0156629, 0.0161067, 0.0161967, 0.0162639, 0.016313, 0.0163497, 0.016381", \
+            "0.0167508, 0.0171752, 0.0172559, 0.0173244, 0.0173754, 0.0174127, 0.0174435", \
+            "0.0192496, 0.0198283, 0.0198964, 0.0199044, 0.0198489, 0.0198892, 0.0199209" \
           );
         }
         fall_power (sg13g2_dlhrq_1_energy) {
@@ -425,13 +426,13 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00696358, 0.00743846, 0.00749496, 0.00752244, 0.00752545, 0.00750599, 0.00745914", \
-            "0.00670902, 0.00713308, 0.0072014, 0.00724299, 0.00725738, 0.00724514, 0.00720251", \
-            "0.00665299, 0.00702483, 0.00710119, 0.00715398, 0.00717895, 0.00717419, 0.00713671", \
-            "0.00671055, 0.00699578, 0.00707599, 0.00714186, 0.00718178, 0.00719084, 0.00716222", \
-            "0.00716127, 0.00729796, 0.00737495, 0.00744472, 0.00749885, 0.00752294, 0.00750728", \
-            "0.00871107, 0.0086351, 0.00868542, 0.00874213, 0.00879815, 0.00883273, 0.00883107", \
-            "0.0126481, 0.012253, 0.0124326, 0.0123771, 0.0123202, 0.0123551, 0.0123603" \
+            "0.0069636, 0.00744857, 0.00751258, 0.00755251, 0.00757641, 0.00759187, 0.00760335", \
+            "0.00670904, 0.00714319, 0.00721903, 0.00727306, 0.00730835, 0.00733102, 0.00734672", \
+            "0.00665301, 0.00703487, 0.00711876, 0.007184, 0.00722987, 0.00726004, 0.00728088", \
+            "0.00671057, 0.00700538, 0.00709297, 0.00717109, 0.0072316, 0.00727508, 0.00730465", \
+            "0.00716131, 0.00730705, 0.00739143, 0.00747345, 0.00754821, 0.00760681, 0.00764882", \
+            "0.0087111, 0.00863527, 0.00869272, 0.00876997, 0.0088466, 0.0089157, 0.00897176", \
+            "0.0126481, 0.012253, 0.0124556, 0.0124262, 0.012367, 0.0124362, 0.0124988" \
           );
         }
       }

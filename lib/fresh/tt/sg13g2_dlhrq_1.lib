@@ -7,6 +7,7 @@
   forecastlib: 0.1.0
   delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
   internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
+  internal energy of an output event: supply energy over the event window less leakage and, for a rising output, less VDD times the charge its load took in the window
   subset: cells sg13g2_dlhrq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dlhrq_1_tt) {
@@ -319,13 +320,13 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0175246, 0.0179711, 0.018056, 0.0181117, 0.0181397, 0.0181404, 0.01811", \
-            "0.0170917, 0.0175345, 0.0176189, 0.0176751, 0.0177033, 0.017704, 0.0176737", \
-            "0.0170675, 0.0175079, 0.0175923, 0.0176488, 0.0176774, 0.0176785, 0.0176487", \
-            "0.0173098, 0.0177452, 0.0178298, 0.0178869, 0.0179167, 0.0179198, 0.0178906", \
-            "0.0181599, 0.0185792, 0.0186658, 0.0187247, 0.0187564, 0.0187605, 0.0187339", \
-            "0.0203331, 0.0207277, 0.0208031, 0.0208638, 0.0209017, 0.0209091, 0.020885", \
-            "0.0252656, 0.0257611, 0.0258348, 0.0258366, 0.0257999, 0.0258169, 0.025799" \
+            "0.0175246, 0.0179795, 0.018072, 0.0181403, 0.0181895, 0.0182253, 0.0182535", \
+            "0.0170917, 0.0175428, 0.0176349, 0.0177037, 0.017753, 0.0177889, 0.0178173", \
+            "0.0170675, 0.0175162, 0.0176083, 0.0176774, 0.0177271, 0.0177633, 0.0177922", \
+            "0.0173098, 0.0177534, 0.0178457, 0.0179155, 0.0179664, 0.0180047, 0.0180341", \
+            "0.0181599, 0.0185872, 0.0186815, 0.0187531, 0.0188059, 0.0188451, 0.018877", \
+            "0.0203331, 0.0207278, 0.0208145, 0.020892, 0.0209511, 0.0209937, 0.0210285", \
+            "0.0252656, 0.0257645, 0.0258571, 0.0258836, 0.0258498, 0.0259029, 0.0259451" \
           );
         }
         fall_power (sg13g2_dlhrq_1_energy) {
@@ -348,13 +349,13 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0153411, 0.0157842, 0.0158685, 0.0159255, 0.0159549, 0.0159572, 0.0159292", \
-            "0.0150831, 0.0155253, 0.0156096, 0.0156664, 0.0156959, 0.0156981, 0.0156702", \
-            "0.0151229, 0.0155638, 0.0156478, 0.0157057, 0.0157349, 0.0157372, 0.0157094", \
-            "0.0153622, 0.0158004, 0.0158842, 0.0159413, 0.0159713, 0.0159747, 0.0159468", \
-            "0.016043, 0.0164753, 0.0165594, 0.0166162, 0.0166462, 0.0166498, 0.0166227", \
-            "0.0176897, 0.0181108, 0.0181795, 0.0182363, 0.0182677, 0.0182707, 0.0182439", \
-            "0.0213439, 0.0218865, 0.0219525, 0.0219426, 0.0218958, 0.0219014, 0.0218753" \
+            "0.0153411, 0.0157926, 0.0158845, 0.0159542, 0.0160047, 0.0160421, 0.0160728", \
+            "0.0150831, 0.0155337, 0.0156257, 0.0156951, 0.0157456, 0.0157831, 0.0158138", \
+            "0.0151229, 0.0155721, 0.0156638, 0.0157343, 0.0157846, 0.0158222, 0.015853", \
+            "0.0153622, 0.0158086, 0.0159001, 0.0159698, 0.016021, 0.0160595, 0.0160904", \
+            "0.016043, 0.0164834, 0.0165751, 0.0166446, 0.0166957, 0.0167344, 0.0167658", \
+            "0.0176897, 0.0181108, 0.0181931, 0.0182645, 0.0183171, 0.0183554, 0.0183873", \
+            "0.0213439, 0.021891, 0.0219756, 0.0219897, 0.0219456, 0.0219869, 0.0220202" \
           );
         }
         fall_power (sg13g2_dlhrq_1_energy) {
@@ -425,13 +426,13 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00696376, 0.00743899, 0.00749751, 0.00752674, 0.00753091, 0.007512, 0.00746539", \
-            "0.00671128, 0.00713323, 0.00720346, 0.00724725, 0.00726325, 0.00725177, 0.00720961", \
-            "0.00666311, 0.00702954, 0.00710758, 0.00716177, 0.00718879, 0.00718579, 0.00714861", \
-            "0.00674557, 0.00701883, 0.00710051, 0.00716753, 0.00720931, 0.00721967, 0.00719165", \
-            "0.00727355, 0.00738939, 0.00746482, 0.00753522, 0.00759003, 0.00761552, 0.00760188", \
-            "0.00901173, 0.00890125, 0.00894889, 0.00900256, 0.00905792, 0.00909288, 0.00909335", \
-            "0.0133174, 0.0128639, 0.0130404, 0.0129813, 0.0129151, 0.0129482, 0.0129547" \
+            "0.00696378, 0.00744913, 0.00751518, 0.00755688, 0.00758199, 0.00759808, 0.00760992", \
+            "0.0067113, 0.00714337, 0.00722113, 0.0072774, 0.00731434, 0.00733785, 0.00735414", \
+            "0.00666313, 0.0070396, 0.00712518, 0.00719185, 0.00723982, 0.00727181, 0.00729306", \
+            "0.0067456, 0.00702845, 0.00711752, 0.00719681, 0.00725921, 0.00730405, 0.00733422", \
+            "0.00727359, 0.00739847, 0.00748133, 0.007564, 0.00763947, 0.00769954, 0.00774367", \
+            "0.00901177, 0.00890141, 0.00895482, 0.00903045, 0.00910645, 0.00917598, 0.00923426", \
+            "0.0133175, 0.0128639, 0.0130623, 0.0130303, 0.012962, 0.0130294, 0.0130934" \
           );
         }
       }
