@@ -583,15 +583,102 @@ TEST_F(ScanFlopArcs, SelectSenseInvertedGivesAnotherArcSet) {
   EXPECT_NE(before, after);
 }
 
-// a clock gate's arcs are not built yet, and it is refused rather than half inferred
+// sg13g2_slgcp_1: a latch open while CLK is low that stores GATE | SCE, and GCLK = CLK & stored
 
-TEST(ArcsNotBuiltYet, ClockGateIsRefused) {
-  auto cell = load("sg13g2_slgcp_1");
+class ClockGateArcs : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    cell = load("sg13g2_slgcp_1");
+    arcs = infer_arcs(cell);
+  }
+  CellModel cell;
+  Arcs arcs;
+};
+
+TEST_F(ClockGateArcs, TheArcsOfTheIssueAndNoOthers) {
+  ASSERT_EQ(arcs.delays.size(), 1u);
+  EXPECT_EQ(arcs.delays[0].label(), "CLK->GCLK");
+  std::set<std::string> constraints;
+  for (const auto& arc : arcs.constraints) constraints.insert(arc.constrained + " " + arc.timing_type + " " + arc.related);
+  EXPECT_EQ(constraints, (std::set<std::string>{"GATE setup_rising CLK", "GATE hold_rising CLK", "SCE setup_rising CLK",
+                                                "SCE hold_rising CLK"}));
+  ASSERT_EQ(arcs.pulses.size(), 2u);
+  EXPECT_EQ(pulse(arcs, "CLK", 1).label(), "pulse high CLK");
+  EXPECT_EQ(pulse(arcs, "CLK", 0).label(), "pulse low CLK");
+}
+
+TEST_F(ClockGateArcs, ClockToGatedClockInTheEnabledStates) {
+  const auto& arc = delay(arcs, "CLK", "combinational");
+  EXPECT_EQ(arc.sense, "positive_unate");
+  EXPECT_EQ(arc.when, "");
+  EXPECT_EQ(arc.output.pin, "GCLK");
+  ASSERT_EQ(arc.cases.size(), 2u);
+  // rise: the open latch already holds GATE | SCE = 1
+  EXPECT_EQ(arc.cases[0].output_to, 1);
+  EXPECT_EQ(arc.cases[0].related_to, 1);
+  EXPECT_EQ(keys(arc.cases[0].states), (std::set<std::string>{"CLK=0 GATE=0 SCE=1 s=1", "CLK=0 GATE=1 SCE=0 s=1",
+                                                              "CLK=0 GATE=1 SCE=1 s=1"}));
+  // fall: the closed latch holds a 1, whatever the enables have done since
+  EXPECT_EQ(arc.cases[1].output_to, 0);
+  EXPECT_EQ(arc.cases[1].related_to, 0);
+  EXPECT_EQ(keys(arc.cases[1].states), (std::set<std::string>{"CLK=1 GATE=0 SCE=0 s=1", "CLK=1 GATE=0 SCE=1 s=1",
+                                                              "CLK=1 GATE=1 SCE=0 s=1", "CLK=1 GATE=1 SCE=1 s=1"}));
+}
+
+TEST_F(ClockGateArcs, EnablesAgainstTheClosingEdgeWithTheOtherEnableLow) {
+  for (const std::string pin : {"GATE", "SCE"}) {
+    std::string other = pin == "GATE" ? "SCE" : "GATE";
+    for (const std::string type : {"setup_rising", "hold_rising"}) {
+      const auto& arc = constraint_on(arcs, pin, type);
+      SCOPED_TRACE(pin + " " + type);
+      EXPECT_EQ(arc.related, "CLK");
+      EXPECT_EQ(arc.related_to, 1);
+      EXPECT_TRUE(arc.single_related_edge);
+      EXPECT_TRUE(arc.output.gated);
+      ASSERT_EQ(arc.cases.size(), 2u);
+      bool setup = type == "setup_rising";
+      for (const auto& each : arc.cases) {
+        EXPECT_EQ(each.initial.inputs.at("CLK"), 0);
+        EXPECT_EQ(each.initial.inputs.at(other), 0);
+        EXPECT_EQ(each.initial.inputs.at(pin), 1 - each.constrained_to);
+        EXPECT_EQ(each.initial.stored, 1 - each.constrained_to);
+        EXPECT_EQ(each.output_from, 0);
+        EXPECT_TRUE(cell.consistent(each.initial));
+        // the edge rule where the closing edge captures an enable: a rising enable's setup and a
+        // falling enable's hold; the steady rule where it captures a disable
+        int captured = setup ? each.constrained_to : 1 - each.constrained_to;
+        EXPECT_EQ(each.edge, captured == 1);
+      }
+    }
+  }
+}
+
+TEST_F(ClockGateArcs, ClockPulsesInTheEnablingStates) {
+  const auto& high = pulse(arcs, "CLK", 1);
+  EXPECT_FALSE(high.event_on_return);
+  EXPECT_EQ(high.output_to, 1);
+  std::set<std::string> states;
+  for (const auto& each : high.cases) states.insert(key(each.initial));
+  EXPECT_EQ(states, (std::set<std::string>{"CLK=0 GATE=0 SCE=1 s=1", "CLK=0 GATE=1 SCE=0 s=1", "CLK=0 GATE=1 SCE=1 s=1"}));
+  // the low pulse is the open phase: a 0 is stored before it and the enable must be taken during it
+  const auto& low = pulse(arcs, "CLK", 0);
+  EXPECT_TRUE(low.event_on_return);
+  EXPECT_EQ(low.output_to, 1);
+  states.clear();
+  for (const auto& each : low.cases) states.insert(key(each.initial));
+  EXPECT_EQ(states, (std::set<std::string>{"CLK=1 GATE=0 SCE=1 s=0", "CLK=1 GATE=1 SCE=0 s=0", "CLK=1 GATE=1 SCE=1 s=0"}));
+}
+
+TEST(ClockGateSkeleton, LatchOpenWhileTheClockIsHighIsRefused) {
+  auto ports = kit::find_subcircuit(kit::load("ihp-sg13g2", kSource / "kits").netlist, "sg13g2_slgcp_1").ports;
+  auto file = kSource / "tests/cases/cells/icg_opens_high.lib";
+  ASSERT_TRUE(fs::exists(file));
   try {
-    infer_arcs(cell);
-    ADD_FAILURE() << "arcs were inferred";
+    infer_arcs(load_cell(file, ports, "VDD", "VSS"));
+    ADD_FAILURE() << "a latch open while CLK is high was read as latch_posedge_precontrol";
   } catch (const Error& error) {
-    EXPECT_EQ(std::string(error.what()), "sg13g2_slgcp_1: arcs of a clock gate are not built yet");
+    EXPECT_EQ(std::string(error.what()).rfind(file.string() + ":14: statetable is not a latch open while CLK is low", 0), 0u)
+        << error.what();
   }
 }
 

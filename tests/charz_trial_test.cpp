@@ -1,5 +1,8 @@
 #include "characterize/trial.hpp"
 
+#include "characterize/arcs.hpp"
+#include "characterize/series.hpp"
+
 #include <gtest/gtest.h>
 
 #include <string>
@@ -178,6 +181,76 @@ TEST(TrialEdge, WindowOutsideTheRunFails) {
 }
 
 // steady outcomes
+
+// A clock gate's output follows the clock, so a high clock pulse is judged up to the 50 % point
+// of the clock's return (PulseTrials::window_end), and the enabling setup and the disabling hold
+// up to the end of their window with the clock still high. A GCLK pulse that rises on time and is
+// cut off before then is the clipped-pulse case of the second plan review.
+
+PulseArc gated_clock_high_pulse() {
+  PulseArc arc;
+  arc.pin = "CLK";
+  arc.level = 1;
+  arc.output = {"GCLK", false, true};
+  arc.output_to = 1;
+  return arc;
+}
+
+TEST(TrialEdge, GatedClockCutOffBeforeTheClockFallsFailsWithANegativeMargin) {
+  double slew = 20 * ps, width = 600 * ps;
+  double t1 = kStart + half(slew);
+  double end = PulseTrials::window_end(gated_clock_high_pulse(), slew, width, 0);
+  EXPECT_NEAR(end, t1 + width, 1e-15);
+  EdgeRule rule;
+  rule.from = 0;
+  rule.t_event = t1;
+  rule.reference_delay = 80 * ps;
+  rule.t_end = end;
+  // GCLK crosses 50 % 80 ps after the clock, on time, reaches the rail and falls back 300 ps
+  // after the clock rose, while the clock stays high to t1 + 600 ps
+  double rise = t1 + 80 * ps;
+  auto clipped = pwl({{0, 0}, {rise - 20 * ps, 0}, {rise + 20 * ps, kVdd}, {t1 + 300 * ps, kVdd}, {t1 + 340 * ps, 0},
+                      {end + 200 * ps, 0}});
+  auto verdict = judge(clipped.time, clipped.value, kVdd, rule);
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_LT(verdict.margin, 0);
+  EXPECT_NEAR(verdict.delay, 80 * ps, 1 * ps);
+  EXPECT_NE(verdict.reason.find("returned"), std::string::npos) << verdict.reason;
+  // the same pulse falling only after the clock's 50 % point passes
+  auto whole = pwl({{0, 0}, {rise - 20 * ps, 0}, {rise + 20 * ps, kVdd}, {end + 20 * ps, kVdd}, {end + 60 * ps, 0},
+                    {end + 200 * ps, 0}});
+  auto passed = judge(whole.time, whole.value, kVdd, rule);
+  EXPECT_TRUE(passed.pass) << passed.reason;
+  EXPECT_GE(passed.margin, 0);
+}
+
+TEST(TrialEdge, GatedClockPulseShortOfTheRailWhenTheClockFallsFails) {
+  double slew = 20 * ps, width = 100 * ps;
+  double t1 = kStart + half(slew);
+  EdgeRule rule;
+  rule.from = 0;
+  rule.t_event = t1;
+  rule.reference_delay = 80 * ps;
+  rule.t_end = PulseTrials::window_end(gated_clock_high_pulse(), slew, width, 0);
+  // on time at 50 %, but only at 70 % of VDD when the clock's return crosses 50 %
+  double rise = t1 + 80 * ps;
+  auto wave = pwl({{0, 0}, {rise - 50 * ps, 0}, {rise + 50 * ps, kVdd}, {rise + 100 * ps, kVdd}, {rise + 200 * ps, 0}});
+  auto verdict = judge(wave.time, wave.value, kVdd, rule);
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_LT(verdict.margin, 0);
+}
+
+TEST(TrialEdge, FlipFlopPulseWindowRunsPastTheSecondRamp) {
+  auto arc = gated_clock_high_pulse();
+  arc.output = {"Q", false, false};
+  double slew = 20 * ps, width = 300 * ps;
+  EXPECT_NEAR(PulseTrials::window_end(arc, slew, width, 0), kStart + 2 * half(slew) + width + 0.5 * ns, 1e-15);
+  // a clock gate's low pulse is judged from the clock's return, which the output rises with
+  arc.output = {"GCLK", false, true};
+  arc.level = 0;
+  arc.event_on_return = true;
+  EXPECT_NEAR(PulseTrials::window_end(arc, slew, width, 0), kStart + 2 * half(slew) + width + 0.5 * ns, 1e-15);
+}
 
 TEST(TrialSteady, FlatRailsPass) {
   for (int level : {0, 1}) {

@@ -318,6 +318,83 @@ void add_pulses(const CellModel& cell, const Output& output, Arcs& arcs) {
   }
 }
 
+// A clock gate's latch is open while the clock is low and closes on its rising edge, and the
+// gated output is the clock and the stored enable. The output follows the clock, so every trial's
+// event is a clock edge, and the rule follows what the closing edge has captured: an enabled
+// phase must be a whole high pulse of the output (output-edge rule up to the end of the window),
+// a disabled phase must leave it low throughout (steady-output rule).
+void add_clock_gate_arcs(const CellModel& cell, Arcs& arcs) {
+  const Output& output = cell.outputs.front();
+  const std::string& clock = cell.clock.pin;
+  std::vector<std::string> enables{*cell.enable};
+  if (cell.scan_enable) enables.push_back(*cell.scan_enable);
+
+  // the clock to the output, in every state whose stored value lets the edge through
+  {
+    DelayArc arc;
+    arc.related = clock;
+    arc.output = output;
+    arc.timing_type = "combinational";
+    arc.sense = "positive_unate";
+    for (int output_to : {1, 0}) {
+      DelayCase c;
+      c.output_to = output_to;
+      c.related_to = output_to;
+      c.states = states_with(cell, {{clock, 1 - output_to}}, 1);
+      arc.cases.push_back(c);
+    }
+    arcs.delays.push_back(arc);
+  }
+
+  // each enable against the closing edge, the other enables low
+  for (const auto& pin : enables) {
+    for (auto kind : {ConstraintKind::Setup, ConstraintKind::Hold}) {
+      ConstraintArc arc;
+      arc.kind = kind;
+      arc.constrained = pin;
+      arc.related = clock;
+      arc.related_to = 1 - cell.clock.active;
+      arc.output = output;
+      arc.single_related_edge = true;
+      arc.timing_type = std::string(kind == ConstraintKind::Setup ? "setup_" : "hold_") +
+                        (arc.related_to ? "rising" : "falling");
+      for (int to : {1, 0}) {
+        ConstraintCase c;
+        c.constrained_to = to;
+        for (const auto& other : enables) c.initial.inputs[other] = 0;
+        c.initial.inputs[pin] = 1 - to;
+        c.initial.inputs[clock] = cell.clock.active;
+        c.initial.stored = cell.captured(c.initial.inputs);
+        c.output_from = cell.output_value(output, c.initial);
+        // setup: the capture is the new level; hold: the capture is the old one
+        int enabled = kind == ConstraintKind::Setup ? to : 1 - to;
+        c.edge = enabled == 1;
+        arc.cases.push_back(c);
+      }
+      arcs.constraints.push_back(arc);
+    }
+  }
+
+  // the clock's pulses, in every state that enables the gate: a high pulse must make a whole
+  // output pulse, and a low pulse must let the open latch take the enable so that the output
+  // rises with the clock's return
+  for (int level : {1, 0}) {
+    PulseArc arc;
+    arc.pin = clock;
+    arc.level = level;
+    arc.output = output;
+    arc.output_to = 1;
+    // a low pulse is the open phase: the latch holds a 0 before it and must take a 1 during it
+    bool open_phase = level == cell.clock.active;
+    arc.event_on_return = open_phase;
+    for (const auto& state : states_with(cell, {{clock, 1 - level}}, open_phase ? 0 : 1)) {
+      if (cell.captured(state.inputs) != 1) continue;
+      arc.cases.push_back({state});
+    }
+    arcs.pulses.push_back(arc);
+  }
+}
+
 }  // namespace
 
 std::string DelayArc::label() const { return related + "->" + output.pin; }
@@ -360,8 +437,11 @@ void check_select_cases(const CellModel& cell, const ConstraintArc& arc) {
 }
 
 Arcs infer_arcs(const CellModel& cell) {
-  if (cell.storage == Storage::ClockGate) throw Error(cell.name + ": arcs of a clock gate are not built yet");
   Arcs arcs;
+  if (cell.storage == Storage::ClockGate) {
+    add_clock_gate_arcs(cell, arcs);
+    return arcs;
+  }
   for (const auto& output : cell.outputs) {
     add_delay_arcs(cell, output, arcs);
   }

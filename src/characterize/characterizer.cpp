@@ -172,7 +172,7 @@ void Characterizer::settle_states(Batch& batch) {
         bool both = model.clear && model.preset && state.inputs.at(model.clear->pin) == model.clear->active &&
                     state.inputs.at(model.preset->pin) == model.preset->active;
         for (const auto& output : model.outputs) {
-          double want = model.output_value(output, state.stored) ? vdd : 0.0;
+          double want = model.output_value(output, state) ? vdd : 0.0;
           double got = result.at(node(output.pin)).get<double>();
           if (std::abs(got - want) <= 0.1 * vdd) continue;
           // with both asserted the skeleton's clear_preset_var1 and clear_preset_var2 said what is stored
@@ -197,15 +197,21 @@ void Characterizer::settle_states(Batch& batch) {
 
 namespace {
 
+// The states in which the pin rises and falls back with no output moving and the cell back in
+// its state. The stored value may follow the pin while no output shows it: a clock gate's
+// open latch takes GATE while GCLK stays low with the clock.
 std::vector<State> passive_states(const CellModel& cell, const std::string& pin) {
   std::vector<State> found;
   for (const auto& state : cell.all_states()) {
     if (state.inputs.at(pin) != 0) continue;
-    if (next_stored(cell, state, pin, 1) != state.stored) continue;
     State raised = state;
     raised.inputs[pin] = 1;
+    raised.stored = next_stored(cell, state, pin, 1);
     if (!cell.consistent(raised) || next_stored(cell, raised, pin, 0) != state.stored) continue;
-    found.push_back(state);
+    bool still = true;
+    for (const auto& output : cell.outputs)
+      still = still && cell.output_value(output, raised) == cell.output_value(output, state);
+    if (still) found.push_back(state);
   }
   return found;
 }
@@ -232,7 +238,7 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
         return nlohmann::json{{"power", power}, {"outputs", outputs}};
       });
       for (const auto& output : cell.model.outputs) {
-        double want = cell.model.output_value(output, state.stored) ? vdd : 0.0;
+        double want = cell.model.output_value(output, state) ? vdd : 0.0;
         double got = result.at("outputs").at(output.pin).get<double>();
         if (std::abs(got - want) > 0.1 * vdd)
           throw Error(cell.model.name + ": the operating point for " + describe(state) + " has " + output.pin + " at " +
@@ -282,7 +288,7 @@ void Characterizer::add_power_tasks(Batch& batch, CellWork& cell, const std::vec
           point.tmax = kPassiveStep;
           auto result = session.measure(point, {{"kind", "passive"}}, [&](const spice::Waveform& wave) {
             for (const auto& output : cell.model.outputs) {
-              double rail = cell.model.output_value(output, state.stored) ? vdd : 0.0;
+              double rail = cell.model.output_value(output, state) ? vdd : 0.0;
               double moved = spice::max_deviation(wave.time, wave.at(node(output.pin)), rail, wave.time.front(),
                                                   wave.time.back());
               if (moved > 0.1 * vdd)

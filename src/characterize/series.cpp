@@ -203,6 +203,8 @@ std::pair<Drive, Drive> ConstraintTrials::drives(double tc, double td, double sr
   return {related, constrained};
 }
 
+bool ConstraintTrials::output_follows_constrained() const { return arc_.single_related_edge && !arc_.output.gated; }
+
 bool ConstraintTrials::data_first() const {
   return arc_.kind == ConstraintKind::Setup || arc_.kind == ConstraintKind::Recovery ||
          arc_.kind == ConstraintKind::NonSeqSetup;
@@ -233,7 +235,7 @@ Verdict ConstraintTrials::trial(double scon, double srel, double separation, con
       if (edge_kind()) {
         EdgeRule rule;
         rule.from = watched_[k].from;
-        rule.t_event = arc_.single_related_edge && data_first() ? td : tc;
+        rule.t_event = output_follows_constrained() && data_first() ? td : tc;
         rule.reference_delay = references.at(k);
         rule.t_end = end;
         verdicts.push_back(judge(wave.time, output, vdd_, rule));
@@ -251,13 +253,14 @@ Verdict ConstraintTrials::trial(double scon, double srel, double separation, con
   return verdict_of(result);
 }
 
-// the delay with a distant data edge depends on one slew only: the clock's for a flip-flop,
-// the data's for a latch, whose output follows the data
+// the delay with a distant data edge depends on one slew only: the clock's for a flip-flop and a
+// clock gate, the data's for a latch, whose output follows the data
 // each watched output's delay in that run, the first being the arc's own
 std::vector<double> ConstraintTrials::reference(double scon, double srel) {
+  bool follows = output_follows_constrained();
   char key[160];
   std::snprintf(key, sizeof key, "%s %s %.6e", arc_.label().c_str(), describe(case_.initial).c_str(),
-                arc_.single_related_edge ? scon : srel);
+                follows ? scon : srel);
   {
     std::lock_guard<std::mutex> lock(mutex_);
     std::vector<double> found;
@@ -268,8 +271,8 @@ std::vector<double> ConstraintTrials::reference(double scon, double srel) {
     if (found.size() == watched_.size()) return found;
   }
   // the other slew is fixed so that the reference does not depend on which point asked first
-  double scon_used = arc_.single_related_edge ? scon : kReturnSlew;
-  double srel_used = arc_.single_related_edge ? kReturnSlew : srel;
+  double scon_used = follows ? scon : kReturnSlew;
+  double srel_used = follows ? kReturnSlew : srel;
   std::vector<double> delays;
   auto distant_run = trial(scon_used, srel_used, distant(scon_used, srel_used),
                            std::vector<double>(watched_.size(), 1.0), &delays);
@@ -334,6 +337,14 @@ PulseTrials::PulseTrials(spice::Session& session, const CellWork& cell, const Pu
   session.load(render_transient(context, deck), context.external);
 }
 
+double PulseTrials::window_end(const PulseArc& arc, double slew, double width, double settle) {
+  double t1 = kStart + half(slew);
+  // a clock gate's output follows the clock back, so its high pulse is watched up to the 50 %
+  // point of the clock's return and must be whole by then
+  if (arc.output.gated && !arc.event_on_return) return t1 + width;
+  return t1 + width + half(slew) + 0.5e-9 + settle;
+}
+
 Drive PulseTrials::drive(double slew, double width) const {
   Drive pulse = pin_;
   pulse.pulse = Ramp{kStart + half(slew), slew};
@@ -344,7 +355,7 @@ Drive PulseTrials::drive(double slew, double width) const {
 Verdict PulseTrials::trial(double slew, double width, const std::vector<double>& references,
                            std::vector<double>* delays) {
   double t1 = kStart + half(slew);
-  double end = t1 + width + half(slew) + 0.5e-9 + settle_;
+  double end = window_end(arc_, slew, width, settle_);
   spice::Point point;
   point.alters = alter_commands({{arc_.pin, drive(slew, width)}}, {}, vdd_);
   point.tstop = end + 1e-12;

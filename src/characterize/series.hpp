@@ -61,6 +61,10 @@ class ConstraintTrials {
 
   bool edge_kind() const { return case_.edge; }
   bool data_first() const;
+  // a latch's output follows its data and the output of SET_B against RESET_B the constrained
+  // pin, so a data-first trial's event is the constrained edge; a clock gate's output follows
+  // the clock
+  bool output_follows_constrained() const;
 
   // the verdict over every watched output, and each output's delay
   Verdict trial(double scon, double srel, double separation, const std::vector<double>& references,
@@ -94,6 +98,9 @@ class PulseTrials {
               const Options& options, double other_load);
 
   static double wide(double slew) { return slew / 0.6 + 1.0e-9; }
+  // the end of a trial's window: 0.5 ns after the pulse's second ramp plus `settle`, or for a
+  // clock gate's high pulse the 50 % point of the clock's return, which the output follows
+  static double window_end(const PulseArc& arc, double slew, double width, double settle);
   Drive drive(double slew, double width) const;
   Verdict trial(double slew, double width, const std::vector<double>& references, std::vector<double>* delays = nullptr);
   // each watched output's delay after a pulse wide enough to pass
