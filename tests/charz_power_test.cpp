@@ -364,5 +364,67 @@ TEST(PowerClockGroups, MissingStateThrowsNamingIt) {
   }
 }
 
+// a clock gate: both edges of the enabled gate from the held enables' group, the disabled
+// gate's energy from the clock pin's own group
+
+liberty::Group clock_pin_of(const std::string& body) {
+  return liberty::parse_string("pin (CLK) {\n" + body + "}\n", "clock_power.lib");
+}
+
+std::string input_group(const std::string& when, int rise, int fall) {
+  return "internal_power () {\n when : \"" + when + "\";\n rise_power (scalar) { values (\"" + std::to_string(rise) +
+         "\"); }\n fall_power (scalar) { values (\"" + std::to_string(fall) + "\"); }\n}\n";
+}
+
+TEST(PowerClockGroups, ClockGateTakesTheGroupOfTheHeldEnables) {
+  auto gate = kit_cell("sg13g2_slgcp_1");
+  // decoys before and after: the test pin's group and a group with only the fall
+  auto pin = pin_of(group("!GATE&SCE", "rise_power", 5) + group("!GATE&SCE", "fall_power", 6) +
+                    group("GATE&!SCE", "rise_power", 1) + group("GATE&!SCE", "fall_power", 2) +
+                    group("!GATE&!SCE", "fall_power", 7));
+  auto found = clock_power_groups(pin, gate, gate.outputs.at(0), {{"GATE", 1}, {"SCE", 0}}, "clock_power.lib");
+  ASSERT_TRUE(found.rise && found.fall);
+  EXPECT_EQ(first_value(*found.rise, "rise_power"), 1);
+  EXPECT_EQ(first_value(*found.fall, "fall_power"), 2);
+  found = clock_power_groups(pin, gate, gate.outputs.at(0), {{"GATE", 0}, {"SCE", 1}}, "clock_power.lib");
+  EXPECT_EQ(first_value(*found.rise, "rise_power"), 5);
+  EXPECT_EQ(first_value(*found.fall, "fall_power"), 6);
+}
+
+TEST(PowerClockGroups, ClockGateDisabledOrWithoutTheGroupThrows) {
+  auto gate = kit_cell("sg13g2_slgcp_1");
+  auto pin = pin_of(group("GATE&!SCE", "rise_power", 1) + group("!GATE&!SCE", "fall_power", 7));
+  // disabled: GCLK has no edge, so its groups cannot be compared
+  EXPECT_THROW(clock_power_groups(pin, gate, gate.outputs.at(0), {{"GATE", 0}, {"SCE", 0}}, "clock_power.lib"), Error);
+  try {
+    clock_power_groups(pin, gate, gate.outputs.at(0), {{"GATE", 1}, {"SCE", 0}}, "clock_power.lib");
+    ADD_FAILURE() << "a group without fall_power was accepted";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("when \"GATE&!SCE\""), std::string::npos) << error.what();
+  }
+}
+
+TEST(PowerClockGroups, DisabledGateTakesTheClockPinsGroupOfThatState) {
+  auto gate = kit_cell("sg13g2_slgcp_1");
+  auto pin = clock_pin_of(input_group("!GATE&SCE&!GCLK", 5, 6) + input_group("!GATE&!SCE&!GCLK", 1, 2) +
+                          input_group("GATE&!SCE&!GCLK", 7, 8));
+  const auto& found = disabled_clock_power_group(pin, gate, {{"GATE", 0}, {"SCE", 0}}, "clock_power.lib");
+  EXPECT_EQ(first_value(found, "rise_power"), 1);
+  EXPECT_EQ(first_value(found, "fall_power"), 2);
+}
+
+TEST(PowerClockGroups, DisabledGateRefusesEnablingLevelsAndAMissingGroup) {
+  auto gate = kit_cell("sg13g2_slgcp_1");
+  auto pin = clock_pin_of(input_group("!GATE&SCE&!GCLK", 5, 6));
+  EXPECT_THROW(disabled_clock_power_group(pin, gate, {{"GATE", 1}, {"SCE", 0}}, "clock_power.lib"), Error);
+  try {
+    disabled_clock_power_group(pin, gate, {{"GATE", 0}, {"SCE", 0}}, "clock_power.lib");
+    ADD_FAILURE() << "a missing group was accepted";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("when \"!GATE&!SCE&!GCLK\""), std::string::npos) << error.what();
+  }
+  EXPECT_THROW(disabled_clock_power_group(pin, kit_cell("sg13g2_dfrbpq_1"), {}, "clock_power.lib"), Error);
+}
+
 }  // namespace
 }  // namespace fl::charz

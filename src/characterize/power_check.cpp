@@ -196,6 +196,25 @@ ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, 
   if (found.rise) return found;
   std::vector<std::string> skip{cell.clock.pin};
   for (const auto& each : cell.outputs) skip.push_back(each.pin);
+  if (cell.storage == Storage::ClockGate) {
+    // both edges of an enabled gate pass through one state: the held enables, stored while the
+    // latch is open
+    State state;
+    for (const auto& input : cell.inputs) {
+      auto level = held.find(input);
+      state.inputs[input] = level == held.end() ? 0 : level->second;
+    }
+    state.inputs[cell.clock.pin] = cell.clock.active;
+    state.stored = cell.captured(state.inputs);
+    if (!state.stored) throw Error(cell.name + ": the held levels disable the gate, so " + output.pin + " has no clock edge");
+    std::string when = cell.when(state, skip);
+    found.rise = power_group_when(pin, cell.clock.pin, when, "rise_power");
+    found.fall = power_group_when(pin, cell.clock.pin, when, "fall_power");
+    if (!found.rise || !found.fall)
+      throw Error(file + ": " + output.pin + " has no internal_power from " + cell.clock.pin +
+                  " without when, nor rise_power and fall_power when \"" + when + "\"");
+    return found;
+  }
   auto before = [&](int captured) {
     State state;
     for (const auto& input : cell.inputs) {
@@ -218,6 +237,25 @@ ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, 
     throw Error(file + ": " + output.pin + " has no internal_power from " + cell.clock.pin + " without when, nor rise_power when \"" +
                 rise_when + "\" and fall_power when \"" + fall_when + "\"");
   return found;
+}
+
+const liberty::Group& disabled_clock_power_group(const liberty::Group& clock_pin, const CellModel& cell,
+                                                const std::map<std::string, int>& held, const std::string& file) {
+  if (cell.storage != Storage::ClockGate) throw Error(cell.name + " is no clock gate");
+  State state;
+  for (const auto& input : cell.inputs) {
+    auto level = held.find(input);
+    state.inputs[input] = level == held.end() ? 0 : level->second;
+  }
+  state.inputs[cell.clock.pin] = cell.clock.active;
+  state.stored = cell.captured(state.inputs);
+  if (state.stored) throw Error(cell.name + ": the held levels enable the gate, so its clock pin is not alone in toggling");
+  std::string when = cell.when(state, {cell.clock.pin});
+  for (const auto* group : clock_pin.groups("internal_power"))
+    if (!group->simple("related_pin") && group->simple("when") == when && !group->groups("rise_power").empty() &&
+        !group->groups("fall_power").empty())
+      return *group;
+  throw Error(file + ": pin " + cell.clock.pin + " has no internal_power with rise_power and fall_power when \"" + when + "\"");
 }
 
 namespace {
@@ -350,6 +388,142 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     longest.push_back(figure == "report_power");
   };
 
+  // A clock gate, enabled by its enable pin and disabled, the test pin low in both: the clock
+  // arc's energy of the enabled group and the clock pin's own energy of the disabled state, the
+  // leakage of an open latch, and report_power at both points. The enabled gate's output toggles,
+  // so its load's C*V^2 each cycle, which report_power counts as switching power, is taken off
+  // the ngspice figure.
+  using TableAt = std::function<double(const liberty::Group&, const char*)>;
+  auto add_clock_gate_parts = [&](const Read& x, TableAt table_at, std::function<std::vector<Comparison>()> leakage_part) {
+    const CellModel& cell = x.cell;
+    const std::string& name = cell.name;
+    std::map<std::string, int> enabled{{*cell.enable, 1}}, disabled{{*cell.enable, 0}};
+    if (cell.scan_enable) enabled[*cell.scan_enable] = disabled[*cell.scan_enable] = 0;
+    auto levels = [](const std::map<std::string, int>& held) {
+      std::string text;
+      for (const auto& [pin, level] : held) text += (text.empty() ? "" : ", ") + pin + "=" + std::to_string(level);
+      return text;
+    };
+    auto stimulus = [&x](const std::map<std::string, int>& held, std::vector<double> clock_toggles) {
+      std::map<std::string, Stimulus> inputs;
+      for (const auto& [input, level] : held) inputs[input] = {level, {}};
+      inputs[x.cell.clock.pin] = {x.cell.clock.active, std::move(clock_toggles)};
+      return inputs;
+    };
+    double rise_at = 5e-9, fall_at = rise_at + window + 5e-9;
+    double rise_start = rise_at - slew / 1.2 - 10e-12, fall_start = fall_at - slew / 1.2 - 10e-12;
+    auto energy_deck = [&kit, &corner, &x, load, slew, vdd, window, rise_start, fall_start](const std::string& title, const std::map<std::string, Stimulus>& inputs) {
+      std::string q = lower(x.output.pin);
+      std::ostringstream deck;
+      deck << deck_head(title, kit, corner, x.subckt) << deck_body(x.cell, x.subckt, inputs, x.output.pin, load, slew, vdd)
+           << ".tran 1p " << number(fall_start + window + 1e-9) << " 0 5p\n"
+           << ".meas tran rise_charge integ i(vpower) from=" << number(rise_start) << " to=" << number(rise_start + window) << "\n"
+           << ".meas tran rise_current find i(vpower) at=" << number(rise_start) << "\n"
+           << ".meas tran rise_before find v(" << q << ") at=" << number(rise_start) << "\n"
+           << ".meas tran rise_after find v(" << q << ") at=" << number(rise_start + window) << "\n"
+           << ".meas tran fall_charge integ i(vpower) from=" << number(fall_start) << " to=" << number(fall_start + window) << "\n"
+           << ".meas tran fall_current find i(vpower) at=" << number(fall_start) << "\n"
+           << ".meas tran fall_after find v(" << q << ") at=" << number(fall_start + window) << "\n"
+           << ".meas tran highest max v(" << q << ") from=" << number(rise_start) << " to=" << number(fall_start + window) << "\n"
+           << ".end\n";
+      return deck.str();
+    };
+    std::vector<std::string> names{"rise_charge", "rise_current", "rise_before", "rise_after",
+                                   "fall_charge", "fall_current", "fall_after", "highest"};
+
+    // enabled: the clock's rise raises the output into the largest load, its fall lowers it
+    add("energy", [=, &kit, &x]() {
+      auto groups = clock_power_groups(*x.pin, cell, x.output, enabled, x.file.string());
+      std::string when = *groups.rise->simple("when");
+      double library_rise = table_at(*groups.rise, "rise_power"), library_fall = table_at(*groups.fall, "fall_power");
+      auto values = read_values(run_ngspice(x.folder, energy_deck(name + " enabled", stimulus(enabled, {rise_at, fall_at})), kit),
+                                names);
+      if (!switched(values["rise_before"], 0) || !switched(values["rise_after"], 1) || !switched(values["fall_after"], 0))
+        throw Error(name + ": the enabled gate's stimulus did not switch " + x.output.pin + " as planned");
+      auto hand = hand_energy(vdd, load, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
+                              values["fall_current"], window);
+      std::string arc = name + " " + cell.clock.pin + "->" + x.output.pin;
+      std::string point = " when " + when + ", enabled (" + levels(enabled) + ")";
+      return std::vector<Comparison>{compare(arc + " rise_power" + point, library_rise, hand.rise, kEnergyPercent),
+                                     compare(arc + " fall_power" + point, library_fall, hand.fall, kEnergyPercent)};
+    });
+
+    // disabled: the clock toggles alone and its pin's own group holds the energy
+    add("energy", [=, &kit, &header, &x]() {
+      const auto* clock_pin = x.cell_group->group("pin", cell.clock.pin);
+      if (!clock_pin) throw Error(x.file.string() + ": no pin " + cell.clock.pin);
+      const auto& power = disabled_clock_power_group(*clock_pin, cell, disabled, x.file.string());
+      std::string when = *power.simple("when");
+      auto one_d = [&](const char* type) {
+        return liberty::read_table(*power.groups(type).front(), &x.library).interpolate(slew / header.time_unit) *
+               header.energy_unit;
+      };
+      auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-disabled"),
+                                            energy_deck(name + " disabled", stimulus(disabled, {rise_at, fall_at})), kit),
+                                names);
+      if (values["highest"] > 0.1 * vdd)
+        throw Error(name + ": " + x.output.pin + " moved in the disabled gate, up to " + number(values["highest"]) + " V");
+      auto hand = hand_energy(vdd, 0, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
+                              values["fall_current"], window);
+      std::string point = " when " + when + ", disabled (" + levels(disabled) + ")";
+      return std::vector<Comparison>{
+          compare(name + " " + cell.clock.pin + " rise_power" + point, one_d("rise_power"), hand.rise, kEnergyPercent),
+          compare(name + " " + cell.clock.pin + " fall_power" + point, one_d("fall_power"), hand.fall, kEnergyPercent)};
+    });
+
+    add("leakage", leakage_part);
+
+    // report_power with the clock at 100 MHz, enabled and disabled
+    for (bool on : {true, false}) {
+      add("report_power", [=, &kit, &header, &x]() {
+        const auto& held = on ? enabled : disabled;
+        double frequency = 100e6, period = 1 / frequency;
+        int warm = 2, cycles = 20;
+        // the clock rises at 1 ns plus whole periods, closing the latch, and falls half a period later
+        std::vector<double> toggles;
+        for (int k = 0; k < warm + cycles; ++k) {
+          toggles.push_back(1e-9 + k * period);
+          toggles.push_back(1e-9 + (k + 0.5) * period);
+        }
+        double start = 1e-9 + warm * period - period / 4, stop = start + cycles * period;
+        double before_rise = 1e-9 + (warm + cycles - 1) * period - 1e-9;   // settled, clock low
+        double before_fall = before_rise + period / 2;                      // settled, clock high
+        double first_load = header.loads.front() * header.capacitance_unit;
+        std::string q = lower(x.output.pin);
+        std::string label = on ? "enabled" : "disabled";
+        std::ostringstream deck;
+        deck << deck_head(name + " clock at 100 MHz, " + label, kit, corner, x.subckt)
+             << deck_body(cell, x.subckt, stimulus(held, toggles), x.output.pin, first_load, slew, vdd)
+             << ".tran 1p " << number(stop + 1e-9) << " 0 5p\n"
+             << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(stop) << "\n"
+             << ".meas tran low_current find i(vpower) at=" << number(before_rise) << "\n"
+             << ".meas tran high_current find i(vpower) at=" << number(before_fall) << "\n"
+             << ".meas tran lowest min v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
+             << ".meas tran highest max v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
+             << ".end\n";
+        auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked-" + label), deck.str(), kit),
+                                  {"charge", "low_current", "high_current", "lowest", "highest"});
+        // a fast clock edge couples into the 1 fF output past the rails by some 5 % of VDD
+        bool followed = on ? values["lowest"] < 0.1 * vdd && values["highest"] > 0.9 * vdd : values["highest"] < 0.1 * vdd;
+        if (!followed)
+          throw Error(name + ": " + x.output.pin + " did not " + (on ? "follow" : "stay low with") + " the clock in the " +
+                      label + " gate: it spanned " + number(values["lowest"]) + " to " + number(values["highest"]) + " V");
+        double leakage = -0.5 * (values["low_current"] + values["high_current"]) * vdd;
+        double spice_power = -values["charge"] * vdd / (stop - start) - leakage;
+        // report_power counts the output load's C*V^2 as switching power, once a cycle
+        if (on) spice_power -= first_load * vdd * vdd * frequency;
+        std::vector<std::string> outputs;
+        for (const auto& each : cell.outputs) outputs.push_back(each.pin);
+        double sta_power = sta_internal_power(root / "build" / "powercheck" / (name + "-sta-" + label), x.file, name,
+                                              cell.inputs, outputs, cell.clock.pin, held, frequency, slew, first_load,
+                                              header.time_unit, header.capacitance_unit);
+        return std::vector<Comparison>{compare(name + " report_power internal, " + cell.clock.pin + " at 100 MHz, " + label +
+                                                   " (" + levels(held) + ")",
+                                               sta_power, spice_power, kStaPowerPercent)};
+      });
+    }
+  };
+
   for (const auto& name : cells) {
     auto read = std::make_unique<Read>();
     read->file = library_for(name, libraries);
@@ -361,10 +535,11 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     const auto& output = read->cell.outputs.front();
     read->pin = read->cell_group->group("pin", output.pin);
     if (!read->pin) throw Error(read->file.string() + ": no pin " + output.pin);
-    if (!read->cell.clear) throw Error(name + ": the power check needs a clear pin");
+    bool gate = read->cell.storage == Storage::ClockGate;
+    if (!gate && !read->cell.clear) throw Error(name + ": the power check needs a clear pin");
     read->folder = root / "build" / "powercheck" / name;
     read->output = output;
-    read->clear = *read->cell.clear;
+    if (!gate) read->clear = *read->cell.clear;
     reads.push_back(std::move(read));
     const Read& x = *reads.back();
     auto table_at = [&x, &header, slew, load](const liberty::Group& power, const char* type) {
@@ -373,6 +548,66 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       return liberty::read_table(*found.front(), &x.library).interpolate(slew / header.time_unit, load / header.capacitance_unit) *
              header.energy_unit;
     };
+
+    // leakage in a state the clear pin fixes, or a clock gate's open latch, so the operating point
+    // needs no stored value
+    auto leakage_part = [=, &kit, &corner, &header, &x]() {
+      const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
+      std::vector<Comparison> found;
+      const liberty::Group* state = nullptr;
+      for (const auto* group : cell_group->groups("leakage_power")) {
+        auto when = group->simple("when").value_or("");
+        bool fixed = false;
+        if (cell.storage == Storage::ClockGate) {
+          auto levels = when_levels(when);
+          auto at = levels.find(cell.clock.pin);
+          fixed = at != levels.end() && at->second == cell.clock.active;
+        } else {
+          fixed = when.find("!" + clear.pin) != std::string::npos || (clear.active && when.find(clear.pin) == 0);
+        }
+        if (fixed) {
+          state = group;
+          break;
+        }
+      }
+      if (!state)
+        throw Error(file.string() + ": no leakage_power state with " +
+                    (cell.storage == Storage::ClockGate ? "the latch open" : clear.pin + " asserted"));
+      std::string when = *state->simple("when");
+      std::ostringstream op;
+      op << "* forecastlib power check: leakage of " << name << " when " << when << "\n"
+         << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
+         << subckt.text << ".temp " << number(corner.temp) << "\n"
+         << "vpower " << lower(kit.power_pin) << " 0 " << number(vdd) << "\n"
+         << "vground " << lower(kit.ground_pin) << " 0 0\n";
+      std::vector<std::string> high;
+      for (const auto& input : cell.inputs) {
+        bool negated = when.find("!" + input) != std::string::npos;
+        bool named = std::regex_search(when, std::regex("(^|[&!])" + input + "($|&)"));
+        if (!named) throw Error(file.string() + ": leakage state " + when + " does not name " + input);
+        op << "v_" << lower(input) << " " << lower(input) << " 0 " << (negated ? "0" : number(vdd)) << "\n";
+        if (!negated) high.push_back("v_" + lower(input));
+      }
+      op << "xdut";
+      for (const auto& port : subckt.ports) op << " " << lower(port);
+      op << " " << name << "\n.control\nop\nprint vpower#branch";
+      for (const auto& source : high) op << " " << source << "#branch";
+      op << "\n.endc\n.end\n";
+      auto op_text = run_ngspice(root / "build" / "powercheck" / (name + "-leakage"), op.str(), kit);
+      std::vector<std::string> names{"vpower#branch"};
+      for (const auto& source : high) names.push_back(source + "#branch");
+      auto currents = read_values(op_text, names);
+      double hand_leakage = 0;
+      for (const auto& [source, current] : currents) hand_leakage += -vdd * current;
+      double library_leakage = state->number("value") * header.leakage_unit;
+      found.push_back(compare(name + " leakage when " + when, library_leakage, hand_leakage, kLeakagePercent));
+      return found;
+    };
+
+    if (gate) {
+      add_clock_gate_parts(x, table_at, leakage_part);
+      continue;
+    }
 
     // clock arc: store 0, then a clock edge that raises the output, then one that lowers it
     add("energy", [=, &kit, &corner, &header, &x]() {
@@ -491,49 +726,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       return found;
     });
 
-    // leakage in a state the clear pin fixes, so the operating point needs no stored value
-    add("leakage", [=, &kit, &corner, &header, &x]() {
-      const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
-      std::vector<Comparison> found;
-      const liberty::Group* state = nullptr;
-      for (const auto* group : cell_group->groups("leakage_power")) {
-        auto when = group->simple("when").value_or("");
-        if (when.find("!" + clear.pin) != std::string::npos || (clear.active && when.find(clear.pin) == 0)) {
-          state = group;
-          break;
-        }
-      }
-      if (!state) throw Error(file.string() + ": no leakage_power state with " + clear.pin + " asserted");
-      std::string when = *state->simple("when");
-      std::ostringstream op;
-      op << "* forecastlib power check: leakage of " << name << " when " << when << "\n"
-         << ".lib \"" << kit.model_lib.string() << "\" " << corner.section << "\n"
-         << subckt.text << ".temp " << number(corner.temp) << "\n"
-         << "vpower " << lower(kit.power_pin) << " 0 " << number(vdd) << "\n"
-         << "vground " << lower(kit.ground_pin) << " 0 0\n";
-      std::vector<std::string> high;
-      for (const auto& input : cell.inputs) {
-        bool negated = when.find("!" + input) != std::string::npos;
-        bool named = std::regex_search(when, std::regex("(^|[&!])" + input + "($|&)"));
-        if (!named) throw Error(file.string() + ": leakage state " + when + " does not name " + input);
-        op << "v_" << lower(input) << " " << lower(input) << " 0 " << (negated ? "0" : number(vdd)) << "\n";
-        if (!negated) high.push_back("v_" + lower(input));
-      }
-      op << "xdut";
-      for (const auto& port : subckt.ports) op << " " << lower(port);
-      op << " " << name << "\n.control\nop\nprint vpower#branch";
-      for (const auto& source : high) op << " " << source << "#branch";
-      op << "\n.endc\n.end\n";
-      auto op_text = run_ngspice(root / "build" / "powercheck" / (name + "-leakage"), op.str(), kit);
-      std::vector<std::string> names{"vpower#branch"};
-      for (const auto& source : high) names.push_back(source + "#branch");
-      auto currents = read_values(op_text, names);
-      double hand_leakage = 0;
-      for (const auto& [source, current] : currents) hand_leakage += -vdd * current;
-      double library_leakage = state->number("value") * header.leakage_unit;
-      found.push_back(compare(name + " leakage when " + when, library_leakage, hand_leakage, kLeakagePercent));
-      return found;
-    });
+    add("leakage", leakage_part);
 
     // OpenSTA's report_power with the clock at 100 MHz, the data at the output's low level
     // and the controls inactive, against the supply power of the same stimulus in ngspice

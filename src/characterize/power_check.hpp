@@ -52,7 +52,8 @@ inline constexpr double kStaPowerPercent = 10;
 // The clock arc's internal_power groups of `output`: the group without when, or where the side
 // states are written apart, the rise_power group of the state before the capture of a 1 and the
 // fall_power group of the state before the capture of a 0. Both come from the levels `held` (the
-// scan flop's SCE and SCD), the clock at its idle level and the controls inactive. A missing
+// scan flop's SCE and SCD), the clock at its idle level and the controls inactive. For a clock
+// gate both edges come from the one group of the held enables, which must enable it. A missing
 // group throws.
 struct ClockPower {
   const liberty::Group* rise = nullptr;
@@ -60,6 +61,12 @@ struct ClockPower {
 };
 ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, const Output& output,
                               const std::map<std::string, int>& held, const std::string& file);
+
+// A disabled clock gate's clock pin: the internal_power group without related_pin of the state
+// the held enables give with the latch open, holding a 0. A missing group throws, and so do held
+// levels that enable the gate.
+const liberty::Group& disabled_clock_power_group(const liberty::Group& clock_pin, const CellModel& cell,
+                                                const std::map<std::string, int>& held, const std::string& file);
 
 // internal power of report_power's Total row, in watts; a report without it throws
 double read_sta_internal(const std::string& report);
