@@ -1,7 +1,7 @@
 # Thin wrappers around cmake, the forecastlib command and signoff.
 KIT     ?= ihp-sg13g2
 CORNER  ?= tt
-CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1,sg13g2_dfrbp_2,sg13g2_dllrq_1,sg13g2_sdfbbp_1
+CELLS   ?= sg13g2_dfrbpq_1,sg13g2_dlhrq_1,sg13g2_dfrbp_2,sg13g2_dllrq_1,sg13g2_sdfbbp_1,sg13g2_slgcp_1
 # the cells with aged libraries
 AGED_CELLS ?= $(CELLS)
 # the cells CI characterises afresh; the others are judged from their committed libraries
