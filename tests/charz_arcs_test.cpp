@@ -53,16 +53,19 @@ const PulseArc& pulse(const Arcs& arcs, const std::string& pin, int level) {
   throw std::runtime_error("no pulse arc on " + pin);
 }
 
-// sg13g2_dfrbpq_1
-
-class FlipFlopArcs : public ::testing::Test {
+// a kit cell's skeleton and the arcs inferred from it
+class CellArcs : public ::testing::Test {
  protected:
-  void SetUp() override {
-    cell = load("sg13g2_dfrbpq_1");
-    arcs = infer_arcs(cell);
-  }
+  explicit CellArcs(const std::string& name) : cell(load(name)), arcs(infer_arcs(cell)) {}
   CellModel cell;
   Arcs arcs;
+};
+
+// sg13g2_dfrbpq_1
+
+class FlipFlopArcs : public CellArcs {
+ protected:
+  FlipFlopArcs() : CellArcs("sg13g2_dfrbpq_1") {}
 };
 
 TEST_F(FlipFlopArcs, Counts) {
@@ -186,14 +189,9 @@ TEST_F(FlipFlopArcs, EveryInitialStateIsConsistent) {
 
 // sg13g2_dlhrq_1
 
-class LatchArcs : public ::testing::Test {
+class LatchArcs : public CellArcs {
  protected:
-  void SetUp() override {
-    cell = load("sg13g2_dlhrq_1");
-    arcs = infer_arcs(cell);
-  }
-  CellModel cell;
-  Arcs arcs;
+  LatchArcs() : CellArcs("sg13g2_dlhrq_1") {}
 };
 
 TEST_F(LatchArcs, Counts) {
@@ -392,14 +390,9 @@ std::set<std::string> described(const ConstraintArc& arc) {
 
 using test_support::constraint_on;
 
-class ScanFlopArcs : public ::testing::Test {
+class ScanFlopArcs : public CellArcs {
  protected:
-  void SetUp() override {
-    cell = load("sg13g2_sdfbbp_1");
-    arcs = infer_arcs(cell);
-  }
-  CellModel cell;
-  Arcs arcs;
+  ScanFlopArcs() : CellArcs("sg13g2_sdfbbp_1") {}
 };
 
 TEST_F(ScanFlopArcs, CountsKindsSensesAndRelatedPins) {
@@ -585,14 +578,9 @@ TEST_F(ScanFlopArcs, SelectSenseInvertedGivesAnotherArcSet) {
 
 // sg13g2_slgcp_1: a latch open while CLK is low that stores GATE | SCE, and GCLK = CLK & stored
 
-class ClockGateArcs : public ::testing::Test {
+class ClockGateArcs : public CellArcs {
  protected:
-  void SetUp() override {
-    cell = load("sg13g2_slgcp_1");
-    arcs = infer_arcs(cell);
-  }
-  CellModel cell;
-  Arcs arcs;
+  ClockGateArcs() : CellArcs("sg13g2_slgcp_1") {}
 };
 
 TEST_F(ClockGateArcs, TheArcsOfTheIssueAndNoOthers) {

@@ -4,16 +4,12 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <string>
 
-#include "characterize/lookup.hpp"
-#include "command_support.hpp"
+#include "charz_support.hpp"
 #include "kit/kit.hpp"
-#include "liberty/parser.hpp"
-#include "liberty/table.hpp"
 
 namespace fs = std::filesystem;
 
@@ -26,16 +22,7 @@ constexpr double kSlew = 18.6e-12;   // the first index value
 
 // the committed fresh min_pulse_width of CLK at 18.6 ps, rise_constraint (high) or fall_constraint (low)
 double table_value(const std::string& type) {
-  auto file = kSource / "lib/fresh/tt/sg13g2_slgcp_1.lib";
-  auto library = liberty::parse_file(file);
-  const auto* cell = library.group("cell", "sg13g2_slgcp_1");
-  if (!cell) throw std::runtime_error(file.string() + ": no sg13g2_slgcp_1");
-  const auto* pin = cell->group("pin", "CLK");
-  if (!pin) throw std::runtime_error(file.string() + ": no pin CLK");
-  const auto& timing = find_timing(*pin, "CLK", "min_pulse_width", "", file.string());
-  auto table = liberty::read_table(find_table(timing, type, file.string()), &library);
-  if (table.index_1.front() != kSlew * 1e9) throw std::runtime_error(file.string() + ": the pulse table does not start at 18.6 ps");
-  return table.values.front().front() * 1e-9;
+  return test_support::first_committed_value("sg13g2_slgcp_1", "CLK", "CLK", "min_pulse_width", type);
 }
 
 // GATE high and SCE low, CLK a high pulse `width` wide between its 50 % points, GCLK into the
@@ -56,22 +43,7 @@ double gated_at_return(const kit::Kit& kit, double width, const std::string& fol
        << ".control\nset numdgt=8\ntran 1p " << end << " 0 2p\n"
        << "meas tran at_return find v(gclk) at=" << fall_at << "\n"
        << ".endc\n.end\n";
-  auto folder = fs::path(FL_BINARY_DIR) / "test-run" / folder_name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  fs::copy_file(kit.spiceinit, folder / ".spiceinit");
-  std::ofstream(folder / "pulse.sp") << deck.str();
-  auto run = test::run_command("cd '" + folder.string() + "' && PDK_ROOT='" + kit.root.parent_path().string() +
-                               "' PDK='" + kit.pdk + "' ngspice -b pulse.sp 2>&1");
-  if (run.status != 0) throw std::runtime_error("ngspice failed:\n" + run.output);
-  std::istringstream lines(run.output);
-  for (std::string line; std::getline(lines, line);) {
-    std::istringstream words(line);
-    std::string name, equals;
-    double value = 0;
-    if (words >> name >> equals >> value && name == "at_return" && equals == "=") return value;
-  }
-  throw std::runtime_error("no at_return value printed:\n" + run.output);
+  return test_support::batch_values(kit, folder_name, deck.str(), {"at_return"}).at("at_return");
 }
 
 }  // namespace

@@ -1,15 +1,11 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
-#include <fstream>
 #include <sstream>
 #include <string>
 
-#include "characterize/lookup.hpp"
-#include "command_support.hpp"
+#include "charz_support.hpp"
 #include "kit/kit.hpp"
-#include "liberty/parser.hpp"
-#include "liberty/table.hpp"
 
 namespace fs = std::filesystem;
 
@@ -21,17 +17,7 @@ constexpr double kVdd = 1.2;
 constexpr double kSlew = 18.6e-12;   // both pins, the first index value of both axes
 
 double table_value(const std::string& type) {
-  auto file = kSource / "lib/fresh/tt/sg13g2_sdfbbp_1.lib";
-  auto library = liberty::parse_file(file);
-  const auto* cell = library.group("cell", "sg13g2_sdfbbp_1");
-  if (!cell) throw std::runtime_error(file.string() + ": no sg13g2_sdfbbp_1");
-  const auto* pin = cell->group("pin", "SET_B");
-  if (!pin) throw std::runtime_error(file.string() + ": no pin SET_B");
-  const auto& timing = find_timing(*pin, "RESET_B", type, "", file.string());
-  auto table = liberty::read_table(find_table(timing, "rise_constraint", file.string()), &library);
-  if (table.index_1.front() != kSlew * 1e9 || table.index_2.front() != kSlew * 1e9)
-    throw std::runtime_error(file.string() + ": " + type + " does not start at 18.6 ps");
-  return table.values.front().front() * 1e-9;
+  return test_support::first_committed_value("sg13g2_sdfbbp_1", "SET_B", "RESET_B", type, "rise_constraint");
 }
 
 struct Outcome {
@@ -66,28 +52,8 @@ Outcome release(const kit::Kit& kit, double lead, const std::string& folder_name
        << "meas tran last find v(q) at=" << end - 10e-12 << "\n"
        << "meas tran highest_n max v(q_n) from=" << first << " to=" << end - 10e-12 << "\n"
        << ".endc\n.end\n";
-  auto folder = fs::path(FL_BINARY_DIR) / "test-run" / folder_name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  fs::copy_file(kit.spiceinit, folder / ".spiceinit");
-  std::ofstream(folder / "release.sp") << deck.str();
-  auto run = test::run_command("cd '" + folder.string() + "' && PDK_ROOT='" + kit.root.parent_path().string() +
-                               "' PDK='" + kit.pdk + "' ngspice -b release.sp 2>&1");
-  if (run.status != 0) throw std::runtime_error("ngspice failed:\n" + run.output);
-  Outcome outcome;
-  int found = 0;
-  std::istringstream lines(run.output);
-  for (std::string line; std::getline(lines, line);) {
-    std::istringstream words(line);
-    std::string name, equals;
-    double value = 0;
-    if (!(words >> name >> equals >> value) || equals != "=") continue;
-    if (name == "lowest") outcome.lowest = value, ++found;
-    if (name == "last") outcome.last = value, ++found;
-    if (name == "highest_n") outcome.highest_n = value, ++found;
-  }
-  if (found != 3) throw std::runtime_error("no lowest, last and highest_n value printed:\n" + run.output);
-  return outcome;
+  auto values = test_support::batch_values(kit, folder_name, deck.str(), {"lowest", "last", "highest_n"});
+  return {values.at("lowest"), values.at("last"), values.at("highest_n")};
 }
 
 // 30 % short of the table's value, but at least 10 ps

@@ -173,6 +173,53 @@ std::string deck_body(const CellModel& cell, const kit::Subcircuit& subckt, cons
   return deck.str();
 }
 
+// Two output events, each with a window of `window` from rise_start and fall_start: the supply's
+// charge over each and its current at each start, the output before the first and after each,
+// and its highest value over both
+const std::vector<std::string> kTwoEventValues{"rise_charge", "rise_current", "rise_before", "rise_after",
+                                               "fall_charge", "fall_current", "fall_after", "highest"};
+
+std::string two_event_deck(const std::string& title, const kit::Kit& kit, const kit::Corner& corner,
+                           const kit::Subcircuit& subckt, const CellModel& cell,
+                           const std::map<std::string, Stimulus>& inputs, const std::string& output, double load,
+                           double slew, double vdd, double rise_start, double fall_start, double window) {
+  std::string q = lower(output);
+  std::ostringstream deck;
+  deck << deck_head(title, kit, corner, subckt) << deck_body(cell, subckt, inputs, output, load, slew, vdd)
+       << ".tran 1p " << number(fall_start + window + 1e-9) << " 0 5p\n"
+       << ".meas tran rise_charge integ i(vpower) from=" << number(rise_start) << " to=" << number(rise_start + window) << "\n"
+       << ".meas tran rise_current find i(vpower) at=" << number(rise_start) << "\n"
+       << ".meas tran rise_before find v(" << q << ") at=" << number(rise_start) << "\n"
+       << ".meas tran rise_after find v(" << q << ") at=" << number(rise_start + window) << "\n"
+       << ".meas tran fall_charge integ i(vpower) from=" << number(fall_start) << " to=" << number(fall_start + window) << "\n"
+       << ".meas tran fall_current find i(vpower) at=" << number(fall_start) << "\n"
+       << ".meas tran fall_after find v(" << q << ") at=" << number(fall_start + window) << "\n"
+       << ".meas tran highest max v(" << q << ") from=" << number(rise_start) << " to=" << number(fall_start + window) << "\n"
+       << ".end\n";
+  return deck.str();
+}
+
+// A clocked run: the supply's charge over [start, stop], its current at two settled times, one
+// in each clock phase, and the output's lowest and highest values over [start, stop]
+const std::vector<std::string> kClockedValues{"charge", "phase_current_1", "phase_current_2", "lowest", "highest"};
+
+std::string clocked_deck(const std::string& title, const kit::Kit& kit, const kit::Corner& corner,
+                         const kit::Subcircuit& subckt, const CellModel& cell, const std::map<std::string, Stimulus>& inputs,
+                         const std::string& output, double load, double slew, double vdd, double start, double stop,
+                         double settled_1, double settled_2) {
+  std::string q = lower(output);
+  std::ostringstream deck;
+  deck << deck_head(title, kit, corner, subckt) << deck_body(cell, subckt, inputs, output, load, slew, vdd)
+       << ".tran 1p " << number(stop + 1e-9) << " 0 5p\n"
+       << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(stop) << "\n"
+       << ".meas tran phase_current_1 find i(vpower) at=" << number(settled_1) << "\n"
+       << ".meas tran phase_current_2 find i(vpower) at=" << number(settled_2) << "\n"
+       << ".meas tran lowest min v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
+       << ".meas tran highest max v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
+       << ".end\n";
+  return deck.str();
+}
+
 const liberty::Group* power_group(const liberty::Group& pin, const std::string& related, bool with_when) {
   for (const auto* group : pin.groups("internal_power"))
     if (group->simple("related_pin") == related && group->simple("when").has_value() == with_when) return group;
@@ -187,6 +234,25 @@ const liberty::Group* power_group_when(const liberty::Group& pin, const std::str
   return nullptr;
 }
 
+// the inputs at their held levels, 0 where none is given
+Vector held_inputs(const CellModel& cell, const std::map<std::string, int>& held) {
+  Vector inputs;
+  for (const auto& input : cell.inputs) {
+    auto level = held.find(input);
+    inputs[input] = level == held.end() ? 0 : level->second;
+  }
+  return inputs;
+}
+
+// a clock gate under the held enables with its latch open, storing what they give
+State open_gate(const CellModel& cell, const std::map<std::string, int>& held) {
+  State state;
+  state.inputs = held_inputs(cell, held);
+  state.inputs[cell.clock.pin] = cell.clock.active;
+  state.stored = cell.captured(state.inputs);
+  return state;
+}
+
 }  // namespace
 
 ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, const Output& output,
@@ -199,13 +265,7 @@ ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, 
   if (cell.storage == Storage::ClockGate) {
     // both edges of an enabled gate pass through one state: the held enables, stored while the
     // latch is open
-    State state;
-    for (const auto& input : cell.inputs) {
-      auto level = held.find(input);
-      state.inputs[input] = level == held.end() ? 0 : level->second;
-    }
-    state.inputs[cell.clock.pin] = cell.clock.active;
-    state.stored = cell.captured(state.inputs);
+    State state = open_gate(cell, held);
     if (!state.stored) throw Error(cell.name + ": the held levels disable the gate, so " + output.pin + " has no clock edge");
     std::string when = cell.when(state, skip);
     found.rise = power_group_when(pin, cell.clock.pin, when, "rise_power");
@@ -217,10 +277,7 @@ ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, 
   }
   auto before = [&](int captured) {
     State state;
-    for (const auto& input : cell.inputs) {
-      auto level = held.find(input);
-      state.inputs[input] = level == held.end() ? 0 : level->second;
-    }
+    state.inputs = held_inputs(cell, held);
     state.inputs[cell.clock.pin] = cell.storage == Storage::FlipFlop ? 1 - cell.clock.active : cell.clock.active;
     state.inputs[cell.data] = captured;
     if (cell.clear) state.inputs[cell.clear->pin] = 1 - cell.clear->active;
@@ -242,13 +299,7 @@ ClockPower clock_power_groups(const liberty::Group& pin, const CellModel& cell, 
 const liberty::Group& disabled_clock_power_group(const liberty::Group& clock_pin, const CellModel& cell,
                                                 const std::map<std::string, int>& held, const std::string& file) {
   if (cell.storage != Storage::ClockGate) throw Error(cell.name + " is no clock gate");
-  State state;
-  for (const auto& input : cell.inputs) {
-    auto level = held.find(input);
-    state.inputs[input] = level == held.end() ? 0 : level->second;
-  }
-  state.inputs[cell.clock.pin] = cell.clock.active;
-  state.stored = cell.captured(state.inputs);
+  State state = open_gate(cell, held);
   if (state.stored) throw Error(cell.name + ": the held levels enable the gate, so its clock pin is not alone in toggling");
   std::string when = cell.when(state, {cell.clock.pin});
   for (const auto* group : clock_pin.groups("internal_power"))
@@ -412,24 +463,11 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
     };
     double rise_at = 5e-9, fall_at = rise_at + window + 5e-9;
     double rise_start = rise_at - slew / 1.2 - 10e-12, fall_start = fall_at - slew / 1.2 - 10e-12;
-    auto energy_deck = [&kit, &corner, &x, load, slew, vdd, window, rise_start, fall_start](const std::string& title, const std::map<std::string, Stimulus>& inputs) {
-      std::string q = lower(x.output.pin);
-      std::ostringstream deck;
-      deck << deck_head(title, kit, corner, x.subckt) << deck_body(x.cell, x.subckt, inputs, x.output.pin, load, slew, vdd)
-           << ".tran 1p " << number(fall_start + window + 1e-9) << " 0 5p\n"
-           << ".meas tran rise_charge integ i(vpower) from=" << number(rise_start) << " to=" << number(rise_start + window) << "\n"
-           << ".meas tran rise_current find i(vpower) at=" << number(rise_start) << "\n"
-           << ".meas tran rise_before find v(" << q << ") at=" << number(rise_start) << "\n"
-           << ".meas tran rise_after find v(" << q << ") at=" << number(rise_start + window) << "\n"
-           << ".meas tran fall_charge integ i(vpower) from=" << number(fall_start) << " to=" << number(fall_start + window) << "\n"
-           << ".meas tran fall_current find i(vpower) at=" << number(fall_start) << "\n"
-           << ".meas tran fall_after find v(" << q << ") at=" << number(fall_start + window) << "\n"
-           << ".meas tran highest max v(" << q << ") from=" << number(rise_start) << " to=" << number(fall_start + window) << "\n"
-           << ".end\n";
-      return deck.str();
+    auto energy_deck = [&kit, &corner, &x, load, slew, vdd, window, rise_start, fall_start](
+                           const std::string& title, const std::map<std::string, Stimulus>& inputs) {
+      return two_event_deck(title, kit, corner, x.subckt, x.cell, inputs, x.output.pin, load, slew, vdd, rise_start,
+                            fall_start, window);
     };
-    std::vector<std::string> names{"rise_charge", "rise_current", "rise_before", "rise_after",
-                                   "fall_charge", "fall_current", "fall_after", "highest"};
 
     // enabled: the clock's rise raises the output into the largest load, its fall lowers it
     add("energy", [=, &kit, &x]() {
@@ -437,7 +475,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       std::string when = *groups.rise->simple("when");
       double library_rise = table_at(*groups.rise, "rise_power"), library_fall = table_at(*groups.fall, "fall_power");
       auto values = read_values(run_ngspice(x.folder, energy_deck(name + " enabled", stimulus(enabled, {rise_at, fall_at})), kit),
-                                names);
+                                kTwoEventValues);
       if (!switched(values["rise_before"], 0) || !switched(values["rise_after"], 1) || !switched(values["fall_after"], 0))
         throw Error(name + ": the enabled gate's stimulus did not switch " + x.output.pin + " as planned");
       auto hand = hand_energy(vdd, load, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
@@ -460,7 +498,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       };
       auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-disabled"),
                                             energy_deck(name + " disabled", stimulus(disabled, {rise_at, fall_at})), kit),
-                                names);
+                                kTwoEventValues);
       if (values["highest"] > 0.1 * vdd)
         throw Error(name + ": " + x.output.pin + " moved in the disabled gate, up to " + number(values["highest"]) + " V");
       auto hand = hand_energy(vdd, 0, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
@@ -489,26 +527,17 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
         double before_rise = 1e-9 + (warm + cycles - 1) * period - 1e-9;   // settled, clock low
         double before_fall = before_rise + period / 2;                      // settled, clock high
         double first_load = header.loads.front() * header.capacitance_unit;
-        std::string q = lower(x.output.pin);
         std::string label = on ? "enabled" : "disabled";
-        std::ostringstream deck;
-        deck << deck_head(name + " clock at 100 MHz, " + label, kit, corner, x.subckt)
-             << deck_body(cell, x.subckt, stimulus(held, toggles), x.output.pin, first_load, slew, vdd)
-             << ".tran 1p " << number(stop + 1e-9) << " 0 5p\n"
-             << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(stop) << "\n"
-             << ".meas tran low_current find i(vpower) at=" << number(before_rise) << "\n"
-             << ".meas tran high_current find i(vpower) at=" << number(before_fall) << "\n"
-             << ".meas tran lowest min v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
-             << ".meas tran highest max v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
-             << ".end\n";
-        auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked-" + label), deck.str(), kit),
-                                  {"charge", "low_current", "high_current", "lowest", "highest"});
+        auto deck = clocked_deck(name + " clock at 100 MHz, " + label, kit, corner, x.subckt, cell, stimulus(held, toggles),
+                                 x.output.pin, first_load, slew, vdd, start, stop, before_rise, before_fall);
+        auto values =
+            read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked-" + label), deck, kit), kClockedValues);
         // a fast clock edge couples into the 1 fF output past the rails by some 5 % of VDD
         bool followed = on ? values["lowest"] < 0.1 * vdd && values["highest"] > 0.9 * vdd : values["highest"] < 0.1 * vdd;
         if (!followed)
           throw Error(name + ": " + x.output.pin + " did not " + (on ? "follow" : "stay low with") + " the clock in the " +
                       label + " gate: it spanned " + number(values["lowest"]) + " to " + number(values["highest"]) + " V");
-        double leakage = -0.5 * (values["low_current"] + values["high_current"]) * vdd;
+        double leakage = -0.5 * (values["phase_current_1"] + values["phase_current_2"]) * vdd;
         double spice_power = -values["charge"] * vdd / (stop - start) - leakage;
         // report_power counts the output load's C*V^2 as switching power, once a cycle
         if (on) spice_power -= first_load * vdd * vdd * frequency;
@@ -637,21 +666,9 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       inputs[clear.pin] = {1 - clear.active, {}};
       if (cell.preset) inputs[cell.preset->pin] = {1 - cell.preset->active, {}};
       double rise_start = rise_at - slew / 1.2 - 10e-12, fall_start = fall_at - slew / 1.2 - 10e-12;
-      std::string q = lower(output.pin);
-      std::ostringstream deck;
-      deck << deck_head(name, kit, corner, subckt) << deck_body(cell, subckt, inputs, output.pin, load, slew, vdd)
-           << ".tran 1p " << number(fall_start + window + 1e-9) << " 0 5p\n"
-           << ".meas tran rise_charge integ i(vpower) from=" << number(rise_start) << " to=" << number(rise_start + window) << "\n"
-           << ".meas tran rise_current find i(vpower) at=" << number(rise_start) << "\n"
-           << ".meas tran rise_before find v(" << q << ") at=" << number(rise_start) << "\n"
-           << ".meas tran rise_after find v(" << q << ") at=" << number(rise_start + window) << "\n"
-           << ".meas tran fall_charge integ i(vpower) from=" << number(fall_start) << " to=" << number(fall_start + window) << "\n"
-           << ".meas tran fall_current find i(vpower) at=" << number(fall_start) << "\n"
-           << ".meas tran fall_after find v(" << q << ") at=" << number(fall_start + window) << "\n"
-           << ".end\n";
-      auto values = read_values(run_ngspice(folder, deck.str(), kit),
-                                {"rise_charge", "rise_current", "rise_before", "rise_after", "fall_charge", "fall_current",
-                                 "fall_after"});
+      auto deck = two_event_deck(name, kit, corner, subckt, cell, inputs, output.pin, load, slew, vdd, rise_start,
+                                 fall_start, window);
+      auto values = read_values(run_ngspice(folder, deck, kit), kTwoEventValues);
       int low = output.inverted ? 1 : 0;
       if (!switched(values["rise_before"], low) || !switched(values["rise_after"], 1 - low) ||
           !switched(values["fall_after"], low))
@@ -755,23 +772,14 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       double start = 1e-9 + warm * period - period / 4, stop = start + cycles * period;
       double before_active = 1e-9 + (warm + cycles - 1) * period - 1e-9;   // settled, clock inactive
       double before_return = before_active + period / 2;                    // settled, clock active
-      std::string q = lower(output.pin);
-      std::ostringstream deck;
-      deck << deck_head(name + " clock at 100 MHz", kit, corner, subckt)
-           << deck_body(cell, subckt, inputs, output.pin, header.loads.front() * header.capacitance_unit, slew, vdd)
-           << ".tran 1p " << number(stop + 1e-9) << " 0 5p\n"
-           << ".meas tran charge integ i(vpower) from=" << number(start) << " to=" << number(stop) << "\n"
-           << ".meas tran inactive_current find i(vpower) at=" << number(before_active) << "\n"
-           << ".meas tran active_current find i(vpower) at=" << number(before_return) << "\n"
-           << ".meas tran lowest min v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
-           << ".meas tran highest max v(" << q << ") from=" << number(start) << " to=" << number(stop) << "\n"
-           << ".end\n";
-      auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked"), deck.str(), kit),
-                                {"charge", "inactive_current", "active_current", "lowest", "highest"});
+      auto deck = clocked_deck(name + " clock at 100 MHz", kit, corner, subckt, cell, inputs, output.pin,
+                               header.loads.front() * header.capacitance_unit, slew, vdd, start, stop, before_active,
+                               before_return);
+      auto values = read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked"), deck, kit), kClockedValues);
       int level = cell.output_value(output, 0);
       if (!switched(values["lowest"], level) || !switched(values["highest"], level))
         throw Error(name + ": " + output.pin + " moved while only the clock toggled");
-      double leakage = -0.5 * (values["inactive_current"] + values["active_current"]) * vdd;
+      double leakage = -0.5 * (values["phase_current_1"] + values["phase_current_2"]) * vdd;
       double spice_power = -values["charge"] * vdd / (stop - start) - leakage;
       std::vector<std::string> outputs;
       for (const auto& each : cell.outputs) outputs.push_back(each.pin);
