@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
+These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25), and with the clock gate (R26). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
    * - R4. Constraints whose passing outcome is a steady output (hold, removal, the clock gate's disabling edge, pulses) converge onto a runt or a metastable boundary.
      - high
      - Steady-output rule: the output stays within 10 % of its rail over the whole run up to the end of the following clock phase. Output-edge rule: at most 10 % pushout, then held at the new rail to the window's end. A flip-flop's hold is also tried from the opposite stored value under the edge rule, and the larger value is written.
-     - TrialSteady.ReturningRuntOfThirtyPercentFails (a synthetic waveform), TrialSteady.WiggleOfElevenPercentFails, TrialEdge.PushoutJustPastFailsBothSenses, FlipFlopArcs.SetupAndHoldOfDataRising; signoff's arcs check (each constraint works 5 % above its table value and is disturbed 30 % short of it); planted fault tests/faults/runt_passes.patch; ``forecastlib offgrid`` (hold and removal classes); clock gate: ``plan:cell:sg13g2_slgcp_1``, ``plan:proof:clock-gate-clipped-pulse``
+     - TrialSteady.ReturningRuntOfThirtyPercentFails (a synthetic waveform), TrialSteady.WiggleOfElevenPercentFails, TrialEdge.PushoutJustPastFailsBothSenses, FlipFlopArcs.SetupAndHoldOfDataRising; signoff's arcs check (each constraint works 5 % above its table value and is disturbed 30 % short of it); planted fault tests/faults/runt_passes.patch; ``forecastlib offgrid`` (hold and removal classes); clock gate: ClockGateArcs.EnablesAgainstTheClosingEdgeWithTheOtherEnableLow (the steady rule for a disabling setup and an enabling hold), ``forecastlib offgrid`` on sg13g2_slgcp_1's setup and hold
    * - R5. Constraint tables on the kit's unrefined 4 by 4 index miss 5 % or 2 ps between points.
      - high
      - Constraint and pulse-width grids are refined by the same midpoint rule as delays, with the two 0.25 ps bisection tolerances taken off the bound first.
@@ -62,7 +62,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
    * - Case 2. A clipped pulse, which switches the output and lets it fall back, passed the output-edge rule.
      - high
      - The edge rule holds the output within 10 % of the new rail from its arrival to the end of the following clock phase and refuses any return across 50 %.
-     - TrialEdge.ClippedPulseThatFallsBackFails, TrialEdge.ClippedFallingPulseFails, TrialEdge.DipBackBelowHalfFails, TrialEdge.DropOutOfTheNewRailBandFails, TrialEdge.EdgeAfterTheWindowFails; clock gate part: ``plan:proof:clock-gate-clipped-pulse``
+     - TrialEdge.ClippedPulseThatFallsBackFails, TrialEdge.ClippedFallingPulseFails, TrialEdge.DipBackBelowHalfFails, TrialEdge.DropOutOfTheNewRailBandFails, TrialEdge.EdgeAfterTheWindowFails; clock gate part: TrialEdge.GatedClockCutOffBeforeTheClockFallsFailsWithANegativeMargin, TrialEdge.GatedClockPulseShortOfTheRailWhenTheClockFallsFails, ClockGateSecondRun.HighPulseIsWholeAtTheTableValueAndNotShortOfIt
    * - Case 3. The latch lacked its clear-to-output arcs and the clear pulse width.
      - high
      - RESET_B to Q on assertion (clear, in the three side states with Q high), RESET_B to Q on release while transparent (combinational_rise, when "GATE&D"), and min_pulse_width of RESET_B low in the two closed states.
@@ -109,8 +109,8 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - SideStates.DelayFallingWithTheOtherLoadTakesTheSmallestLoad, SideStates.DelayRisingWithTheOtherLoadTakesTheLargestLoad, SideStates.StatesAndLoadsTogetherInEitherOrder, OtherLoads suite, Provenance.StatesTheBoundingRuleWithTheOtherLoads, OtherOutputLoad.DirectDelayOfQTakesQNAtItsSlowestLoad (the off-grid check's direct runs against a batch ngspice run with Q_N at 1 fF and at 10 fF); ``forecastlib offgrid`` and ``forecastlib playback``, which run each point at all three loads (the off-grid check fails the library committed before, on the slew and min_pulse_width classes); the ``bounds`` entries of the run report
    * - R21. Aged libraries existed for two cells only, although ``age`` and the fixed-source netlists cover all six, and the pending list named neither missing aged corner.
      - medium
-     - sg13g2_dfrbp_2 and sg13g2_dllrq_1 are characterised aged and committed under lib/aged/tt_aged, signoff/aged.toml judges all four cells, and ``make offgrid-aged`` runs on all four. The two cells not characterised at all stand in signoff/pending with no fresh or aged library.
-     - ``signoff run signoff/aged.toml`` in CI, ``make offgrid-aged``; ``plan:cell:sg13g2_sdfbbp_1``, ``plan:cell:sg13g2_slgcp_1``
+     - sg13g2_dfrbp_2 and sg13g2_dllrq_1 are characterised aged and committed under lib/aged/tt_aged, signoff/aged.toml judges all four cells, and ``make offgrid-aged`` runs on all four. The two cells not characterised then, sg13g2_sdfbbp_1 and sg13g2_slgcp_1, followed with fresh and aged libraries, and signoff/aged.toml judges all six.
+     - ``signoff run signoff/aged.toml`` in CI, ``make offgrid-aged``
    * - R22. Transition tables took the slew of the side state whose delay was slowest, so where two states' delays cross and their slews differ the written edge was too fast: sg13g2_dfrbp_2's RESET_B to Q_N rise_transition fell with a growing input slew in 16 entries, about 30 % optimistic at 252 ps and 6.6 fF.
      - high
      - A transition table without ``when`` holds the largest transition over its side conditions, taken apart from the delay. The ECSM waveform is that of the largest transition, moved later so that it crosses 50 % at the written delay; its 50 % and 20 to 80 % check is unchanged, and playback compares the replay with the latest receiver delay and the slowest receiver slew over the real runs. The largest change of a committed transition table was +17.5 ps (+25.8 %), sg13g2_dfrbp_2's RESET_B to Q_N rise_transition at 329.4 ps and 23.4 fF.
@@ -118,7 +118,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
    * - R23. The scan flip-flop and clock gate items asked CI to play back their committed libraries, which are NLDM views without ECSM groups, so playback could not run on them.
      - medium
      - Those cells are played back from the full libraries that ``make char`` and ``make char-aged`` build, and doc/design.md (Playback) gives the figures with the run that made them. CI plays back the sample, whose full libraries it builds, as before.
-     - ``forecastlib playback`` of sg13g2_sdfbbp_1 on the full fresh and aged libraries (Playback in doc/design.md); ``plan:ci:sample-dfrbpq_1``, which names the cells CI does not rebuild
+     - ``forecastlib playback`` of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 on their full fresh and aged libraries (Playback in doc/design.md); ``plan:ci:sample-dfrbpq_1``, which names the cells CI does not rebuild
    * - R24. CI took 2,767 to 3,594 s of its 60 minutes, and every queued item adds minutes (two more cells, Slurm, round trip and timed paths, per-time-step, a third configuration).
      - high
      - Room made first, with every check kept and no written value moved: the result cache as one append-only file per process, so that signoff's two copies of the project for each fault no longer carry 22,078 result files; delay runs without energy end at the output's 98 % crossing; the off-grid check runs in two batches with ±1 ps first brackets; the power check runs two batch runs at a time, the longest first; each fault's command runs the least that catches it; the test sources compile without optimisation. Stops for failing trials were built and tested and taken out again, because on two cores they cost more than they saved. Quiet two-core clean clones took 2,421 s and 1,716 s before, 1,819 s and 1,368 s after, paired by time (doc/design.md, Room in CI).
@@ -127,3 +127,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - medium
      - The transition is the largest over the other outputs' loads (1, 10 and 300 fF) as over side states, so Q's rise_transition comes from 10 fF at most points while its delay comes from 1 fF. Over eleven Q_N loads from open to 300 fF no slew exceeded the one at 10 fF by more than 0.14 ps.
      - SideStates.DelayFallingWithTheOtherLoadTakesTheSmallestLoad (delay from one load, transition from another); ``forecastlib offgrid``, which draws every off-grid point at all three loads
+   * - R26. A rising output's internal energy took the load's whole C·V² off, while the event window ends with the output within 0.1 % of VDD, so up to 0.43 fJ at 300 fF that the supply had not yet delivered was counted as the load's. The clock gate's CLK to GCLK rise_power at 300 fF came out 11.72 fJ against 11.90 fJ from the power check's 15 ns run, 1.51 % apart against a bound of 1.5 %.
+     - medium
+     - The load's share is VDD times the charge it took over the window (its capacitance times the output's rise there). The clock gate's table gives 11.86 fJ, 0.29 % from the power check. The energy runs carry a new cache description and the library header states the rule. The sample's views were rebuilt (only rise_power moved, by at most 0.146 fJ, 0.57 %); the four other cells' committed libraries keep the old rule until rebuilt.
+     - MeasureEnergy.RisingOutputShortOfItsRailTakesOffOnlyTheChargeTheLoadTook, Provenance.StatesTheBoundingRuleWithTheOtherLoads; ``forecastlib powercheck`` (the clock gate's enabled rise_power); planted fault tests/faults/load_energy_on_wrong_edge.patch; ``plan:rebuild:energy-load-charge``

@@ -4,7 +4,7 @@ forecastlib characterises sequential standard cells of the IHP SG13G2 kit and wr
 
 ## Set-up on a fresh machine
 
-Characterise the five cells built so far (sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_dfrbp_2, sg13g2_dllrq_1, sg13g2_sdfbbp_1) at the typical corner with their ECSM waveforms into `build/lib/`, and write their NLDM views into `lib/fresh/tt/`, fresh, and into `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof, with `lib/ecsm/tt/sg13g2_dfrbpq_1.lib` as the full ECSM sample. The fresh part took about 12,800 worker seconds for the first four cells and 29,333 for sg13g2_sdfbbp_1 in the runs of 2026-12-21 (doc/design.md, Budgets), which is roughly 1.5 hours on eight cores and 6 on two, and the aged part costs about as much.
+Characterise the six cells (sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_dfrbp_2, sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_slgcp_1) at the typical corner with their ECSM waveforms into `build/lib/`, and write their NLDM views into `lib/fresh/tt/`, fresh, and into `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof, with `lib/ecsm/tt/sg13g2_dfrbpq_1.lib` as the full ECSM sample. The fresh part took about 12,800 worker seconds for the first four cells and 29,333 for sg13g2_sdfbbp_1 in the runs of 2026-12-21, and 1,246 for sg13g2_slgcp_1 in the run of 2026-12-22 (doc/design.md, Budgets), which is roughly 1.5 hours on eight cores and 6 on two, and the aged part costs about as much.
 
     make deps char char-aged
 
@@ -16,7 +16,7 @@ Build and pass the tests:
 
 ## Sign-off
 
-The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dlhrq_1) afresh into `build/lib/fresh/tt/`, runs `forecastlib age` and writes the fixed-source aged netlists of all six cells into `build/aged/tt_aged/`, characterises the sample aged into `build/lib/aged/tt_aged/`, writes NLDM views of both with `forecastlib subset --nldm`, runs the project's own off-grid checks on all five cells, fresh and aged (aged against the fixed-source netlists), the window check on the same libraries, the power check on all five (the four other than the sample from their committed libraries) and `forecastlib playback` on every output arc of the sample, fresh and aged, and then `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, which also hold the committed libraries of the sample to the ones just built, and prints the kit error report. Each of these steps prints its wall time as a line `== step NAME: N s`. Only a last line of `SIGNOFF PASS` from signoff is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list. The locked limits files in signoff/ are copies of the specification's lock, and `signoff lock` compares them.
+The project needs the `signoff` command. `make check` characterises the CI sample (sg13g2_dlhrq_1) afresh into `build/lib/fresh/tt/`, runs `forecastlib age` and writes the fixed-source aged netlists of all six cells into `build/aged/tt_aged/`, characterises the sample aged into `build/lib/aged/tt_aged/`, writes NLDM views of both with `forecastlib subset --nldm`, runs the project's own off-grid checks on all six cells, fresh and aged (aged against the fixed-source netlists), the window check on the same libraries, the power check on all six (the five other than the sample from their committed libraries) and `forecastlib playback` on every output arc of the sample, fresh and aged, and then `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, which also hold the committed libraries of the sample to the ones just built, and prints the kit error report. Each of these steps prints its wall time as a line `== step NAME: N s`. Only a last line of `SIGNOFF PASS` from signoff is signed off. Everything that the specification asks for and that is not built or not met yet is listed, with its reason, in [signoff/pending](signoff/pending); CI prints that list. The locked limits files in signoff/ are copies of the specification's lock, and `signoff lock` compares them.
 
 ## Commands
 
@@ -24,7 +24,7 @@ The project needs the `signoff` command. `make check` characterises the CI sampl
 |---|---|
 | `forecastlib char --kit K --corner C --cells A,B --out DIR` | one Liberty file per cell, and a run report in build/reports |
 | `forecastlib offgrid --kit K --corner C --cells A,B --lib DIR` | simulates fixed points between the index values of every delay, slew, constraint and pulse-width table, over the same side states and other outputs' loads as char, and reports the worst error per arc class; fails above 5 % or 2 ps |
-| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR [--figures energy,leakage,report_power] [--jobs N]` | compares the clock arc's rise_power and fall_power and one `when` group of the clear arc at 300 fF with a hand calculation from separate batch ngspice runs (1.5 %), one leakage state likewise (5 %), and OpenSTA's report_power with the clock at 100 MHz with an ngspice run of the same stimulus (10 %); `--figures` picks some of them, and the runs go N at a time |
+| `forecastlib powercheck --kit K --corner C --cells A,B --lib DIR [--figures energy,leakage,report_power] [--jobs N]` | compares the clock arc's rise_power and fall_power and one `when` group of the clear arc at 300 fF with a hand calculation from separate batch ngspice runs (1.5 %), one leakage state likewise (5 %), and OpenSTA's report_power with the clock at 100 MHz with an ngspice run of the same stimulus (10 %); for a clock gate the clock arc's energy enabled, the clock pin's own energy disabled, and report_power at both points; `--figures` picks some of them, and the runs go N at a time |
 | `forecastlib age --ensemble F --profile F --out dvth.json` | the BTI shift of every transistor of the profile's cells, from one settling run per cell and state and the engine of the BTI framework paper's probabilistic mode; prints the largest shifts and the engine's time and defect updates per second |
 | `forecastlib netlists --dvth F [--cells A,B] [--out DIR]` | each cell's netlist with a fixed DC source on every gate, for signoff's aged corner (default build/aged/AGED_CORNER) |
 | `forecastlib char ... --dvth F [--force]` | the cells aged by those shifts, through external gate sources; refuses to overwrite a library made with other shifts unless forced |

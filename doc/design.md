@@ -2,7 +2,7 @@
 
 forecastlib writes Liberty models of sequential standard cells of the IHP SG13G2 kit. We simulate each cell from the kit's transistor netlist and PSP models in ngspice, and every number in a library we write comes from those runs. The kit's shipped Liberty for the corner supplies the header (units, thresholds, slew derate, operating conditions) and the index values our grids start from. Its tables are used for comparison only.
 
-The current build characterises five cells at the typical corner (tt, 1.20 V, 25 C), fresh and aged by a ten-year mission profile: sg13g2_dfrbpq_1 and sg13g2_dfrbp_2, rising-edge flip-flops with an active-low reset (the second with both Q and Q_N), sg13g2_sdfbbp_1, a rising-edge scan flip-flop with Q and Q_N and active-low set and reset, and sg13g2_dlhrq_1 and sg13g2_dllrq_1, latches that are transparent while GATE is high and while GATE_N is low, also with an active-low reset. The ageing engine works out shifts for all six cells of the first release, whose skeletons are written. The clock gate (`plan:cell:sg13g2_slgcp_1`), the ss and ff corners (`plan:corner:ss`, `plan:corner:ff`) and most of the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
+The current build characterises the six cells of the first release at the typical corner (tt, 1.20 V, 25 C), fresh and aged by a ten-year mission profile: sg13g2_dfrbpq_1 and sg13g2_dfrbp_2, rising-edge flip-flops with an active-low reset (the second with both Q and Q_N), sg13g2_sdfbbp_1, a rising-edge scan flip-flop with Q and Q_N and active-low set and reset, sg13g2_dlhrq_1 and sg13g2_dllrq_1, latches that are transparent while GATE is high and while GATE_N is low, also with an active-low reset, and sg13g2_slgcp_1, an integrated clock gate whose latch is open while CLK is low and whose GCLK is CLK and the stored GATE | SCE. The ageing engine works out shifts for all six. The ss and ff corners (`plan:corner:ss`, `plan:corner:ff`) and most of the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
 
 ## The flow
 
@@ -39,10 +39,10 @@ The Makefile wraps these commands for the default cells and corner.
 | `make build`, `make test` | CMake build with ccache, then ctest |
 | `make char` | characterises with ECSM into build/lib/fresh/tt/, writes the NLDM views into lib/fresh/tt/ and the ECSM sample into lib/ecsm/tt/ |
 | `make age` | `age` on tests/cases/idle_then_burst.prof and tests/cases/ens_nbti.csv into build/aged/dvth.json, and the fixed-source netlists of all six cells into build/aged/tt_aged |
-| `make char-aged` | `make age`, then characterises the five cells aged into build/lib/aged/tt_aged/ and writes their NLDM views into lib/aged/tt_aged/ |
-| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, writes the sample's NLDM views into build/lib/nldm/, runs `offgrid` on the five cells fresh and aged (`make offgrid-aged`, against the fixed-source netlists), `windows` on the same libraries, `powercheck` on the five cells (the four other than the sample from lib/) and `playback` on every output arc of the sample, fresh and aged, then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
+| `make char-aged` | `make age`, then characterises the six cells aged into build/lib/aged/tt_aged/ and writes their NLDM views into lib/aged/tt_aged/ |
+| `make check` | characterises the CI sample (dlhrq_1) fresh into build/lib/fresh/tt/, runs `make age`, characterises the sample aged into build/lib/aged/tt_aged/, writes the sample's NLDM views into build/lib/nldm/, runs `offgrid` on the six cells fresh and aged (`make offgrid-aged`, against the fixed-source netlists), `windows` on the same libraries, `powercheck` on the six cells (the five other than the sample from lib/) and `playback` on every output arc of the sample, fresh and aged, then `signoff run` of signoff/fresh.toml and signoff/aged.toml and `forecastlib kiterrors` on the fresh comparison file |
 | `make fault-build`, `make fault-test FILTER=...`, `make fault-powercheck`, `make fault-playback` | a fresh build tree in build-fault, and the unit tests FILTER selects in it, or the sample rewritten from the result cache and the energy figures of its power check or the playback of the arc in ECSM_FAULT_ARC (signoff's fault runs) |
-| `make bench` | `forecastlib bench` on the five cells |
+| `make bench` | `forecastlib bench` on the six cells |
 
 CI (.ci/run) runs `make deps test` and then `make check`, whose steps each print their wall time (`== step char: N s`), and prints signoff/pending and the whole wall time when it exits, pass or fail.
 
@@ -81,7 +81,7 @@ A skeleton, cells/ihp-sg13g2/CELL.lib, is a Liberty cell group with area, pg_pin
 
 A cell's stored value is set by a settling run for each state it needs. The run uses decks/transient.sp with the inputs sequenced so that the flip-flop or latch captures the wanted value. The data pin starts at that value and the path is opened (a flip-flop's clock rises at 1 ns and returns at 2 ns if the target has it low, a latch starts transparent and closes at 1 ns if the target has it closed). The data then moves to the target level at 3 ns, and the run ends at 6 ns. A state with the reset asserted is simply held. The output must end within 10 % of the expected rail, or the cell fails. The final voltages of the cell's internal nodes and outputs become `.ic` lines of each later deck that starts in that state, and the leakage operating points use them as `.nodeset`. The logic of these sequences is in src/characterize/logic.cpp.
 
-A state is an input vector with a stored value that the function allows. dfrbpq_1 and dfrbp_2 have 12 of them, dlhrq_1 and dllrq_1 have 10, and sdfbbp_1 has 80.
+A state is an input vector with a stored value that the function allows. dfrbpq_1 and dfrbp_2 have 12 of them, dlhrq_1 and dllrq_1 have 10, sdfbbp_1 has 80 and slgcp_1 has 12 (CLK low, where the open latch holds GATE | SCE, in 4, and CLK high with either value in 8).
 
 With SET_B and RESET_B both low, sdfbbp_1 stores what the skeleton's clear_preset_var1 and clear_preset_var2 say (H and L, from the kit's Verilog primitive, which stores 1 there). The settling runs of those 16 states check it: if an output ends more than 10 % of VDD away from the rail these attributes give, the skeleton is refused with the file and line of clear_preset_var1 (ScanFlopClearAndPreset suite, on a copy of the skeleton with the two exchanged). In a batch ngspice run of the kit netlist, both pins falling from high with D low left Q at 1.2 V and Q_N at 81 nV.
 
@@ -126,8 +126,25 @@ A constraint or pulse-width trial judges every output of the cell, each under th
 | | RESET_B, SET_B against CLK | recovery_rising, removal_rising | the other pin high, SCE low, D and SCD opposing the forced value |
 | | SET_B against RESET_B | non_seq_setup_rising, non_seq_hold_rising | from both low (below) |
 | | min_pulse_width | CLK high, CLK low, RESET_B low, SET_B low | RESET_B and SET_B in the 16 states that hold the value they force |
+| slgcp_1 | CLK to GCLK | combinational (positive_unate) | rise: the three states of GATE and SCE that enable the open latch; fall: CLK high with a 1 stored, all four states of GATE and SCE |
+| | GATE against CLK | setup_rising, hold_rising | SCE low; the closing edge |
+| | SCE against CLK | setup_rising, hold_rising | GATE low; the closing edge |
+| | min_pulse_width | CLK high, CLK low | the three enabling states of GATE and SCE |
 
-The latch rows for RESET_B answer case 3 of the second plan review (the latch's clear-to-output arcs and clear pulse). The clock gate (`plan:cell:sg13g2_slgcp_1`) is not built.
+The latch rows for RESET_B answer case 3 of the second plan review (the latch's clear-to-output arcs and clear pulse).
+
+sg13g2_slgcp_1's skeleton carries clock_gating_integrated_cell "latch_posedge_precontrol" and a statetable: a latch open while CLK is low that stores GATE | SCE, and GCLK = CLK & IQ. Loading the skeleton reads the pins from their clock_gate_* attributes and refuses a statetable that is not that latch (a table that opens on CLK high is refused at its line, ClockGateSkeleton suite), and arc inference builds the arcs below and no others (ClockGateArcs suite). It has 12 stored states. The clock to GCLK arc carries no `when`, as the kit's does not, and bounds the slowest of the enabling states. The enables are constrained against the rising edge of CLK, which closes the latch, each with the other enable low. The output follows the clock, not the data, so every clock gate trial's event is a clock edge and its reference delay is the CLK to GCLK delay with a distant enable edge, simulated once per clock slew. What the closing edge captures decides the rule:
+
+| Trial | Starting state | Passes when | Rule |
+|---|---|---|---|
+| setup of a rising enable | CLK low, enable low, 0 stored | GCLK rises with CLK, at most 10 % later than the reference, and stays high to the window's end | output-edge |
+| setup of a falling enable | CLK low, enable high, 1 stored | GCLK stays low | steady-output |
+| hold of a falling enable (edge after CLK) | CLK low, enable high, 1 stored | GCLK rises with CLK and stays high: the high phase is whole | output-edge |
+| hold of a rising enable (edge after CLK) | CLK low, enable low, 0 stored | GCLK stays low for the whole phase | steady-output |
+| CLK high pulse | CLK low, an enabling state, 1 stored | GCLK rises on time and is within 10 % of VDD by the 50 % point of CLK's return | output-edge, window to CLK's return |
+| CLK low pulse | CLK high, an enabling state, 0 stored | the open latch takes the enable, so GCLK rises on time with CLK's return and stays high | output-edge, from the return |
+
+CLK makes one edge in a constraint trial, and the window ends 0.5 ns after the later of the two ramps with CLK still high, as for a latch's closing edge. A GCLK pulse that rises on time and is cut off before the window ends fails the output-edge rule, however fast its rising edge, which is the clipped-pulse case of the second plan review (TrialEdge.GatedClockCutOffBeforeTheClockFallsFailsWithANegativeMargin, and TrialEdge.GatedClockPulseShortOfTheRailWhenTheClockFallsFails for a pulse that has not reached its rail when CLK falls). The high pulse's window ends at CLK's return (PulseTrials::window_end), since the output follows the clock back down.
 
 A constrained pin of the scan mux is tried under every level of the other two mux inputs at which its edge changes what the clock captures, and the table holds the largest value over those cases. For D that is SCE low with SCD at either level, for SCD SCE high with D at either level, and for SCE the two levels of D and SCD that differ, which makes one SCE edge store a 1 and the other a 0. A select pin's setup and hold must hold for storing either level, so arc inference refuses SCE cases that store only one (check_select_cases, ScanFlopArcs suite). In a search at 80 ps on both slews, SCE's rising setup was 214.7 ps where it stores a 0 and 142.0 ps where it stores a 1 (ScanFlopSelect suite), so one level alone would have been 73 ps short. The constraints carry no `when`, as the kit's do not.
 
@@ -195,8 +212,8 @@ Thresholds and derate come from the kit's header for the corner. At tt the delay
 | capacitance | charge drawn through the pin's source over the swing, divided by VDD, at the first index slew, for a rising and a falling ramp in each state where the pin toggles with no output change (the mean is written, with rise/fall_capacitance_range) |
 | leakage_power | VDD times the current of the supply and of each input held high, at an operating point of each state, written under `when` |
 | cell_leakage_power | mean of the states' leakage |
-| internal_power of an output | supply energy over the event window, less leakage over the window, less C·V² of the load for a rising output, on the kit's 7 by 7 index; where an arc from that related pin has several side states, one group per side state under `when` |
-| internal_power of an input | the same for each state where the pin toggles with no output change, under `when`, 1-D over the kit's slews |
+| internal_power of an output | supply energy over the event window, less leakage over the window, less VDD times the charge the load took over the window for a rising output (the load's C·V² for a whole swing), on the kit's 7 by 7 index; where an arc from that related pin has several side states, one group per side state under `when` |
+| internal_power of an input | supply energy less leakage for each state where the pin rises and falls back with no output moving, under `when`, 1-D over the kit's slews; the stored value may follow the pin where no output shows it (a clock gate's GATE and SCE while the latch is open) |
 | max_capacitance | the largest load index (300 fF) |
 | ECSM | output crossing times at 15 fractions of the swing (see ECSM waveforms) |
 
@@ -205,6 +222,8 @@ Energy is not a bound, so it never follows the delay's choice of side state. Eac
 No internal_power group without `when` is written beside `when` groups, for inputs or outputs. OpenSTA's report_power adds such a group on top of the `when` groups with a weight of one, instead of using it for the states they leave out: with dfrbpq_1's CLK toggling at 100 MHz and D and RESET_B held, it reported 3.99 µW of internal power for the first library, which had a mean group beside the four `when` groups, and 1.99 µW once that group was gone, against 2.0 µW from the table of the held state. The input groups name only the states in which the pin toggles without moving an output. In the others the pin's edge is part of an output event, whose energy is in the output's group, so OpenSTA counts nothing for them at the input. The power check below compares report_power with an ngspice run of the same stimulus.
 
 The energy window starts 10 ps before the input ramp. It ends when the output is within 0.1 % of its rail and the supply current is within 0.1 % of the run's whole current swing about its final value, and both have stayed there for at least 50 ps or a tenth of the event, whichever is longer. A run that ends earlier is repeated with a longer stop time, twice at most, and then the cell fails. Leakage over the window is the supply current before the input ramp, held up to the output's 50 % crossing, and the run's final current after it. A large load makes the internal energy a small difference of large numbers (at 300 fF the load takes about 432 fJ of some 457 fJ), which is why the window waits for the supply current and not only for the output.
+
+For a rising output, the load's share is VDD times the charge it took over the window, the load's capacitance times the output's rise from the window's start to its end, and not its whole C·V². At the window's end the output may still be 0.1 % short of VDD, and at 300 fF the charge of that last 1.2 mV, which the supply delivers after the window, is up to 0.43 fJ. Taking the whole C·V² off counted that energy as the load's although the window never paid for it. The clock gate showed it: its CLK to GCLK rise at 18.6 ps and 300 fF has about 11.9 fJ of internal energy, and the power check's 15 ns run gave 11.90 fJ where the table said 11.72 fJ, 1.51 % apart against a bound of 1.5 %. A batch ngspice run of the same edge, integrated to several window ends (probe of 2026-12-22), gave 11.73 fJ at 10 ns with the whole C·V² taken off, where the output was 0.40 mV short, and 11.88 fJ with the load's actual charge, which stayed within 0.03 fJ of the 15 ns value from there on. With the load's charge the table gives 11.86 fJ, 0.29 % from the power check. Rebuilt this way, the sample sg13g2_dlhrq_1 moved only in its rise_power tables, by at most 0.146 fJ (0.57 %), fresh and aged. The committed libraries of the other four cells were written before and are not rebuilt yet (`plan:rebuild:energy-load-charge`); the library header states the rule of the file.
 
 For input power, the pin rises and falls back 1.2 ns after its rising ramp ends. The rise window runs from 10 ps before the rising ramp to 10 ps before the falling one, the fall window from there to 1.2 ns after the falling ramp, and leakage is the current at each window's start. If an output moves by more than 10 % of VDD, the run fails.
 
@@ -217,13 +236,14 @@ Each trial watches the output up to the end of the following clock phase:
 | Trial | Window ends |
 |---|---|
 | flip-flop constraint | 0.4 ns after the later of the clock's return ramp and the data ramp |
-| latch constraint, SET_B against RESET_B | 0.5 ns after the later of the two ramps |
+| latch constraint, clock gate constraint, SET_B against RESET_B | 0.5 ns after the later of the two ramps |
 | pulse width | 0.5 ns after the pulse's second ramp, plus 10 ps for each femtofarad that the other outputs carry above 10 fF |
+| clock gate's high clock pulse | the 50 % point of the clock's return |
 
 The two rules are in src/characterize/trial.hpp.
 
-- **Output-edge rule.** The output stays within 10 % of VDD of its old rail up to the event, crosses 50 % at most 10 % later than the reference delay, and from the time it reaches within 10 % of the new rail it stays there until the window ends. A second crossing of 50 % fails. Setup, recovery, non_seq_setup and every pulse width use this rule.
-- **Steady-output rule.** The output stays within 10 % of its rail over the whole run up to the window's end. A runt that returns fails. Hold, removal and non_seq_hold use this rule.
+- **Output-edge rule.** The output stays within 10 % of VDD of its old rail up to the event, crosses 50 % at most 10 % later than the reference delay, and from the time it reaches within 10 % of the new rail it stays there until the window ends. A second crossing of 50 % fails. Setup, recovery, non_seq_setup and every pulse width use this rule, and of a clock gate's trials those whose closing edge captures an enable (the table in Arcs).
+- **Steady-output rule.** The output stays within 10 % of its rail over the whole run up to the window's end. A runt that returns fails. Hold, removal and non_seq_hold use this rule, and of a clock gate's trials those whose closing edge captures a disable.
 
 A flip-flop's hold is also tried from the opposite stored value: the clock must replace it with the old data by an edge under the output-edge rule while the new data follows after the clock. The table holds the larger of the two hold values. Starting only with the old data stored cannot see a capture that is late or marginal, because the output is already at the value the capture produces; with a 1.263 ns data slew that left the hold 18 ps too small.
 
@@ -231,7 +251,7 @@ Because the edge rule holds the output at its new rail to the end of the next ph
 
 Trials run to the end of their window. A failing trial often shows its verdict earlier, and stops that end it once a slack of its margin is at its floor of −1 (an excursion of twice the 10 % band, or no 50 % crossing by twice the allowed delay) give the verdict and the margin of the whole run, so a search takes the same path. They were built and tested both ways, on made-up waveforms that fail early and late and on real latch trials (commit a4d1969), and taken out again: in concurrent two-core characterisations of the latch on 2026-12-21 they ended 42 % of the hold trials, 16 % of removal, 8 % of the pulses, 2 % of setup and 1 % of recovery, but a trial in ngspice's background thread took 12 to 19 % longer (setup 90.6 against 101.8 ms, recovery 76.5 against 90.9 ms), and ngspice's own breakpoints (`stop when v(q) gt 0.24`), which cannot be bounded in time without also setting an integration breakpoint, left the hold trials where they were (88.8 against 88.5 ms) and made removal 9 % slower.
 
-The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. The non-sequential setup's event is SET_B's release. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's low clock pulse is judged from its second ramp.
+The event of a flip-flop trial is the clock edge and that of a latch trial the data edge, since a latch's output follows its data. A clock gate's output follows its clock, so there the event is the clock edge again. The non-sequential setup's event is SET_B's release. The reference delay is the delay with a distant data edge, 1 ns beyond both ramps. It is simulated once per related slew for a flip-flop and a clock gate and once per constrained slew for a latch, with the other slew at 20 ps, and shared by every point that needs it. A pulse trial's reference is a wide pulse (the ramp length plus 1 ns) at the same slew, and a flip-flop's or clock gate's low clock pulse is judged from its second ramp.
 
 The other outputs' load moves the constraints too, so the trials bound it as the delay tables do. We searched the off-grid points of sg13g2_dfrbp_2's committed constraint and pulse tables with Q_N at 1, 10, 100, 180 and 300 fF (`forecastlib offgrid` on a copy patched for the probe, runs of 2026-12-21). Setup, hold and recovery came out largest with Q_N at 1 fF, above the 10 fF values by up to 4.25, 9.50 and 3.25 ps (setup and recovery at a 2,022 ps constrained slew and a 202.8 ps clock slew, hold of a falling D there), and smaller again from 100 fF on. At 4 of the 24 points the 10 fF value lay above the 1 fF one, by 0.25 to 0.5 ps, which is one or two search tolerances. Removal did not move by more than 0.25 ps. Constraint trials therefore take the other outputs at the smallest index load (1 fF).
 
@@ -367,6 +387,16 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | non_seq_setup | 7.00 of 16.09 (1,723 ps on both pins) | 6.25 of 16.83 (1,723 ps on both pins) |
 | non_seq_hold | 2.25 of 8.14 (971.8 ps on both pins) | 2.00 of 8.55 (971.8 ps on both pins) |
 
+sg13g2_slgcp_1's committed libraries passed both checks (`forecastlib offgrid` on the cell alone, fresh and aged against the fixed-source netlists, 2026-12-22, 38 s and 28 s on two cores, and with the same figures in the clean-clone CI run of c6bbd08). Worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
+
+| Class | slgcp_1 fresh | slgcp_1 aged |
+|---|---|---|
+| delay | 5.54 of 18.04 (CLK to GCLK fall at 2,022 ps and 9.3 fF) | 5.45 of 18.02 (CLK to GCLK rise at 2,022 ps and 9.3 fF) |
+| slew | 1.07 of 4.63 (CLK to GCLK rise at 2,022 ps and 9.3 fF) | 1.02 of 4.70 (the same) |
+| setup | 5.75 of 11.54 (GATE fall at 1,723 ps on both pins) | 6.25 of 15.42 (SCE fall at 1,723 ps on both pins) |
+| hold | 1.25 of 3.52 (GATE rise at 202.8 ps GATE, 2,022 ps CLK) | 6.00 of 14.73 (SCE fall at 1,723 ps on both pins) |
+| min_pulse_width | 6.75 of 17.09 (CLK low at 971.8 ps) | 7.50 of 18.98 (CLK high at 971.8 ps) |
+
 signoff's arcs check does not simulate the non-sequential types (it notes "entry types that are not simulated: non_seq_setup, non_seq_hold"), which stands in signoff/pending as `plan:tool:non-seq-arcs`. The off-grid check's two classes above stand in for it, and because they use the characteriser's own trials, NonSequentialSecondRun also runs the committed fresh values at 18.6 ps on both pins in plain batch ngspice decks written in the test. SET_B released 108.75 ps before RESET_B, the setup value, let Q fall to 0 V, and 32.6 ps less left it at 1.2 V. SET_B released 51.4 ps before RESET_B, the (negative) hold value, kept Q above 1.198 V and Q_N below 0.119 V, and 15.4 ps earlier Q_N reached 0.660 V. A table off by a factor of 2 either way, or with the two pins exchanged, fails these runs.
 
 The same check on the sg13g2_dfrbp_2 library committed before the bounds of R20 and R22 fails it: the slew class by 14.13 ps against 2.88 ps (RESET_B to Q_N rise at a 2,022 ps input slew and 9.3 fF, table 43.52 ps, direct 57.65 ps) and the min_pulse_width class by 20.25 ps against 11.01 ps (the high clock pulse at 202.8 ps, with Q_N at 300 fF). Its delay class passes at 17.77 of 27.41 ps (CLK to Q rise at 2,022 ps and 9.3 fF), since Q_N's load moves Q's delay by less than 5 % there.
@@ -379,7 +409,7 @@ On the libraries committed on 2026-12-21 no window at a shared point lies below 
 
 ### Power check
 
-`forecastlib powercheck` checks energy and leakage without libngspice or our measurement code. It writes separate decks and runs them with batch ngspice, and it runs OpenSTA. Every figure is at the first index slew (18.6 ps). Each cell's four figures are separate runs, `--jobs` of them at a time (the figures are printed in the same order), and `--figures` picks among energy (the clock arc and the clear arc's group), leakage and report_power.
+`forecastlib powercheck` checks energy and leakage without libngspice or our measurement code. It writes separate decks and runs them with batch ngspice, and it runs OpenSTA. Every figure is at the first index slew (18.6 ps). Each cell's four figures (the clock gate's five) are separate runs, `--jobs` of them at a time (the figures are printed in the same order), and `--figures` picks among energy (the clock arc and the clear arc's group, or the clock gate's enabled and disabled clock), leakage and report_power.
 
 | Figure | Stimulus | Hand value | Bound |
 |---|---|---|---|
@@ -388,21 +418,32 @@ On the libraries committed on 2026-12-21 no window at a shared point lies below 
 | one leakage state with the clear asserted | an operating point | VDD times the supply current and the currents of the inputs held high | 5 % |
 | OpenSTA's report_power, internal | the clock at 100 MHz for 20 cycles after 2, the data at the output's low level and the clear inactive, 1 fF on the output | mean supply power over the 20 cycles, less the mean of the supply currents settled in each clock phase times VDD | 10 % |
 
+The clock gate has no data or clear pin, and its clock's energy depends on whether it is enabled, so its figures are taken at one enabled point (GATE high, SCE low) and one disabled point (both low):
+
+| Figure | Stimulus | Hand value | Bound |
+|---|---|---|---|
+| CLK to GCLK rise_power and fall_power of the group `GATE&!SCE`, 300 fF | enabled: CLK rises, then falls 20 ns later | as for the clock arc above | 1.5 % |
+| CLK's own rise_power and fall_power of the group `!GATE&!SCE&!GCLK` | disabled: the same clock; GCLK must stay below 10 % of VDD | supply charge over each 15 ns window times VDD, less the current at its start over the window | 1.5 % |
+| one leakage state with the latch open (CLK low) | an operating point | as above | 5 % |
+| report_power, internal, enabled and disabled | the clock at 100 MHz as above, GCLK into 1 fF | as above, less for the enabled gate the load's C·V² once a cycle, which report_power counts as switching power | 10 % |
+
 For report_power the check writes a one-instance Verilog netlist and a Tcl script that creates the clock, sets its transition to the same slew and gives each held input `set_power_activity -activity 0` with its level as the duty. It reads the internal column of the Total row. A group without `when` added on top of the `when` groups doubles the clock pin's energy, and the 10 % bound sees a factor of 1.5 either way (PowerSta.WhenGroupsAloneGiveTheHeldStatesEnergy shows both structures on a made-up flip-flop). Report_power agreed with ngspice within 0.06 % on dfrbpq_1 (1.973 µW against 1.972 µW) and 0.01 % on dlhrq_1 (1.451 µW) in the power check of 2026-12-21 on the committed libraries. On the first dfrbpq_1 library, which had a mean group beside the `when` groups of each input, OpenSTA gave 3.99 µW for the same stimulus.
 
 sg13g2_sdfbbp_1 writes its clock arc's energy per side state under `when`, with no group without it, so the check holds SCE and SCD low and compares rise_power and fall_power of the two groups whose states its stimulus passes through (`D&RESET_B&!SCD&!SCE&SET_B` for the rise of Q, `!D&RESET_B&!SCD&!SCE&SET_B` for its fall; PowerClockGroups suite). In the power check of 2026-12-21 on its committed fresh library they agreed within 0.41 % and 0.12 %, the RESET_B group within 0.42 %, the leakage with both controls low within 0.001 %, and report_power gave 1.945 µW against 1.943 µW from ngspice (0.11 %).
+
+sg13g2_slgcp_1 writes CLK to GCLK's energy per state of GATE and SCE under `when` (GCLK rises in three of them and falls in all four, the group `!GATE&!SCE` holding only the fall after the enable was dropped while CLK was high), and CLK's own energy only for the state in which it toggles with GCLK still, `!GATE&!SCE&!GCLK`. OpenSTA 3.1.0 reads that right: it carries GCLK's activity through the cell as the clock's when the held enables give a 1 and as none when they give a 0, and weights the output groups by their `when`. In the power check of the clean-clone CI run of c6bbd08 (2026-12-22) on the committed fresh library the enabled gate's rise_power and fall_power agreed within 0.29 % (11.86 fJ against 11.90 fJ) and 0.17 % (17.71 against 17.74 fJ), the disabled clock's within 1.44 % (3.38 against 3.43 fJ) and 0.69 % (11.21 against 11.29 fJ), the open latch's leakage within 0.001 %, and report_power gave 2.816 µW against 2.794 µW (0.77 %) enabled and 1.460 µW against 1.435 µW (1.69 %) disabled. The enabled gate's internal power is nearly twice the disabled gate's in ngspice (2.79 against 1.44 µW), so a library that gave one point the other's energy would be some 50 % off at it, far past the 10 % bound. Before a rising output's energy took off only the charge its load had taken (Characterisation method), the enabled rise_power missed by 1.51 %. The disabled clock's rise_power, 1.44 % under the check, is the closest to its bound. CLK's rise there leaves a supply current tail that decays over tens of nanoseconds: in a batch ngspice run of the check's deck (probe of 2026-12-22) the energy was 3.382 fJ over char's input-power window of 1.2 ns, 3.394 fJ over 2 ns, 3.425 fJ over 10 ns and 3.433 fJ over the check's 15 ns, while the supply drew 16.4 nA at 1.2 ns and 1.3 nA at 15 ns against 0.32 nA before the edge. The input-power window was not lengthened for it in this change.
 
 The energy bound is 1.5 % because the two runs agreed within 0.17 to 0.82 % on all four clock-arc energies of the first cells (CI run of 2026-12-20, and again on 2026-12-21), while rise and fall differ by 3.1 to 4.4 % there (dfrbpq_1 21.6 and 22.4 fJ, dlhrq_1 18.1 and 18.9 fJ). A swap of the two labels therefore fails both figures of both cells (PowerCompare.LabelSwapOfTheFirstCellsIsRefused), and it is planted as the fault energy_labels_swapped. The load's C·V² alone is about 430 fJ at 300 fF, so energy with that term on the wrong edge fails too (fault load_energy_on_wrong_edge). The clear check names a state, so a `when` group holding another state's energy, some 10 % away, fails it.
 
 ### Sign-off
 
-signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds with its ECSM groups just before, and the committed NLDM views of the other four cells in lib/fresh/tt. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed NLDM view of dlhrq_1 to the view of the one just built.
+signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds with its ECSM groups just before, and the committed NLDM views of the other five cells in lib/fresh/tt. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed NLDM view of dlhrq_1 to the view of the one just built.
 
 Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entries of signoff/fresh.toml:
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| load_energy_on_wrong_edge | the load's C·V² comes off the falling edge's energy instead of the rising one's | the MeasureEnergy and MeasureEdge unit tests |
+| load_energy_on_wrong_edge | the load's energy (VDD times the charge it took, C·V² for a whole swing) comes off the falling edge's energy instead of the rising one's | the MeasureEnergy and MeasureEdge unit tests |
 | runt_passes | the steady rule looks only at its window's end | the TrialSteady unit tests |
 | truncated_run_counts | a transient that stopped early counts as complete | the SpiceValidity unit tests |
 | energy_labels_swapped | the library writer swaps rise_power and fall_power of the output energy that is not split by side state | `make fault-powercheck`: the fault tree rewrites the sample's library (dlhrq_1) from the result cache that `make check` filled, in a few seconds, and the energy figures of `forecastlib powercheck` fail on it |
@@ -410,9 +451,11 @@ Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entr
 
 signoff runs each fault's command in a clean copy and in a patched copy of the project. Each command runs the least that catches its fault: the unit tests of the part it breaks, the power check's energy figures alone, or the playback of the one arc whose waveforms it swaps. The command (`make fault-test`, `make fault-powercheck` or `make fault-playback`) builds a fresh tree in build-fault, because a copied CMake tree still names the folder it was configured in, and runs what catches the fault. ccache keys the compiler calls on paths relative to the project's root and keeps its store outside the project. build-fault lies beside build, so its compiler calls read the same relative paths, and ccache serves a copy everything but the patched file (4 s on two cores instead of 252 s for the whole tree); the test sources get the project folders from one generated file for the same reason.
 
-signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed NLDM views of the other four cells in lib/aged/tt_aged, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
+signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_aged sets unlike_kit because an aged corner differs from the kit's tables on purpose. It judges build/lib/aged/tt_aged/sg13g2_dlhrq_1.lib, which CI characterises through the callback path just before, and the committed NLDM views of the other five cells in lib/aged/tt_aged, and it simulates the fixed-source netlists in build/aged/tt_aged that CI writes for all six cells. Its [[rebuilt]] entry holds the committed aged latch to the one just built, and its three [[fault]] entries are the ageing faults of the Ageing section.
 
-The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement, the bounds over side states and other outputs' loads, the window check and the arcs of the six cells (the clock gate's refusal). Their inputs are in tests/cases/.
+The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement, the bounds over side states and other outputs' loads, the window check and the arcs of the six cells, and hold values that signoff does not simulate (sg13g2_sdfbbp_1's SET_B against RESET_B, sg13g2_slgcp_1's high clock pulse) to plain batch ngspice runs. Their inputs are in tests/cases/.
+
+signoff's arcs check notes for sg13g2_slgcp_1, fresh and aged, "not simulated, since no allowed input sequence shows them: sg13g2_slgcp_1 pulse/CLK-CLK/rise", although GCLK shows a high clock pulse whenever the gate is enabled. That stands in signoff/pending as `plan:tool:clock-gate-high-pulse`. The off-grid check's min_pulse_width class re-runs the table at three points between index values, and ClockGateSecondRun runs the committed fresh value at 18.6 ps in a plain batch ngspice deck written in the test, with GATE high: 5 % wider (156.2 ps), GCLK was at 1.114 V when CLK's return crossed 50 %, and 30 % narrower (104.1 ps) at 0.632 V, against the rule's 1.08 V. All the other arcs of the clock gate, its low clock pulse included, passed signoff's arcs check (28 of 28 items in each configuration in the runs of 2026-12-22 on the cell alone).
 
 ### Playback
 
@@ -441,6 +484,12 @@ sg13g2_sdfbbp_1 is played back from the full libraries of the runs in Budgets (2
 | SET_B->Q | 3.83 of 10.61 | 1.50 of 2.04 | 3.83 of 10.60 | 1.50 of 2.04 | 589, 269 |
 | SET_B->Q_N | 4.32 of 8.58 | 2.47 of 2.84 | 4.31 of 8.56 | 2.51 of 2.86 | 379, 303 |
 
+sg13g2_slgcp_1 is played back the same way from the full libraries of its runs in Budgets (2026-12-22), CLK to GCLK in the three enabling states for the rise and four for the fall, on two processes; fresh took 37 s and aged 39 s, and both passed. Worst error against its bound, in ps:
+
+| Arc | Fresh delay | Fresh slew | Aged delay | Aged slew |
+|---|---|---|---|---|
+| CLK->GCLK | 3.65 of 7.88 (rise at 66.2 ps, 2.7 fF) | 2.13 of 2.26 (rise at 2,022 ps, 2.0 fF) | 3.78 of 8.02 (the same point) | 2.15 of 2.27 (the same point) |
+
 The slew at the smallest load is the tightest figure. There the receiver's gate is most of the load, and the replay, which sees a fixed capacitance rather than the receiver's non-linear gate, comes out a little faster than the real cell every time. A swap of the rise and fall waveforms of one arc is planted as the fault ecsm_swapped and caught by `make fault-playback`, which rewrites the sample's library in the fault tree from the result cache and plays it back.
 
 ### Kit table report
@@ -462,6 +511,18 @@ In the reference file that signoff's fresh run left in the clean-clone CI run of
 | non_seq_setup, non_seq_hold | 90, 56 | 13.69, 19.80 | 31.90, 25.57 |
 | min_pulse_width | 31 | 60.09 | 490.83 |
 
+sg13g2_slgcp_1's, in the reference file of the clean-clone CI run of c6bbd08 (2026-12-22, doc/kit_errors.txt):
+
+| Class | Entries | Median (%) | Median (ps) |
+|---|---|---|---|
+| delay CLK to GCLK | 170 | 1.71 | 5.67 |
+| slew CLK to GCLK | 170 | 1.13 | 2.01 |
+| setup | 361 | 10.46 | 18.31 |
+| hold | 428 | 17.47 | 18.00 |
+| min_pulse_width | 10 | 65.11 | 554.80 |
+
+Its setup of a rising GATE lies above the kit's at the fastest slews (87.0 ps against 64.2 ps at 18.6 ps on both pins); our rule asks for GCLK's whole high phase as well as an edge at most 10 % late, and the kit does not say what its rule is. Its holds, mostly negative, are large percentages of small numbers.
+
 The kit's pulse widths grow with the slew as the whole ramp does (4,138 ps at a 2,507 ps slew, where ours are 441 to 673 ps), which is a difference of definition that the other cells show too, and signoff judges only delays and slews against the kit.
 
 ## Budgets
@@ -479,6 +540,8 @@ The figures below come from runs on machines of the project's kind (8 cores of a
 | `char --dvth`, the same day and machine | dfrbpq_1, dlhrq_1 and dllrq_1 | 3 | 30,231 | 8,741 | 2,924 s |
 | `char`, empty cache, seven workers on eight cores, 2026-12-21 | sdfbbp_1 | 7 | 99,656 | 29,333 | 4,212 s |
 | `char --dvth`, six workers; 22,704 results came from the cache of a first run on three workers, stopped after 51 minutes | sdfbbp_1 | 6 | 72,584 | 19,961 | 3,345 s |
+| `char --no-cache`, six workers on eight cores, 2026-12-22 | slgcp_1 | 6 | 11,736 | 1,246 | 217 s |
+| `char --dvth`, six workers, empty cache of the aged decks, 2026-12-22 | slgcp_1 with dlhrq_1 | 6 | 11,851 and 9,614 | 1,378 and 1,105 | 421 s for both |
 | `make offgrid`, four cells fresh, pinned to two cores, empty cache, 2026-12-21 | all four | 2 | | | 368 s, 276 s with the screen of side conditions |
 | `make offgrid-aged`, four cells aged, the same | all four | 2 | | | 555 s, 389 s with the screen |
 
@@ -511,6 +574,20 @@ sg13g2_sdfbbp_1 by kind in the two runs above (runs, worker seconds; searches an
 | input power and capacitance | 1,400, 827 | 1,400, 848 | |
 | leakage and settled states | 160, 53 | 80, 28 | |
 | all | 99,656, 29,333 | 72,584, 19,961 | |
+
+sg13g2_slgcp_1 by kind in its two runs above (runs, worker seconds; transients per search):
+
+| Kind | Fresh | Aged | Transients per search, fresh and aged |
+|---|---|---|---|
+| delay and slew | 1,292, 303 | 1,271, 311 | |
+| setup | 4,549, 401 | 4,679, 469 | 5.65 over 798 searches, 5.87 over 792 |
+| hold | 5,245, 460 | 5,246, 519 | 5.53 over 938, 5.60 over 927 |
+| min_pulse_width | 535, 42 | 540, 40 | 8.91 over 54, 9.00 over 54 |
+| input power and capacitance | 91, 32 | 91, 32 | |
+| leakage and settled states | 24, 8 | 24, 7 | |
+| all | 11,736, 1,246 | 11,851, 1,378 | |
+
+The clock gate costs somewhat more than the latch (sg13g2_dlhrq_1 took 9,204 runs and 892 worker seconds in a fresh run on the same machine that morning): one output, seven side states of its one delay arc, and four constraint tables of one case a direction, whose refined grids reach 7 to 14 index values per axis as the latch's do.
 
 The scan flop costs about seven times dfrbp_2. Its clear and preset arcs each take 16 side states at three loads of the other output, so a refined delay point is 48 delay runs, and each of D, SCD and SCE carries a hold table of eight cases a direction. The searches per kind count those answered from the cache, so the aged transients per search cover both aged runs.
 
@@ -611,7 +688,7 @@ No trial is stopped early now. Of the runs that stop, the delay runs, 786 of 1,1
 | one trial after the circuit is loaded | under 0.3 s on one core | 0.06 to 0.29 s (bench above) |
 | transients per constraint search | fewer than halving on every kind | 4.3 to 7.9 by kind and cell, against 7.5 to 10.9 with halving (Search) |
 | both cells at tt, fresh | | 2,974 s on two cores |
-| CI on two cores | under 60 minutes, aiming at 45; under 35 minutes before the last cells and tools (R24) | 1,819 s and 1,368 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clones of 7e4fedf and 42310bc, empty ccache store, Room in CI); 2,795 s with sg13g2_sdfbbp_1 judged too (clean clone of 8ec6a62, The scan flop's share of CI) |
+| CI on two cores | under 60 minutes, aiming at 45; under 35 minutes before the last cells and tools (R24) | 1,819 s and 1,368 s with four cells judged fresh and aged, the latch fresh and aged as the sample (clean clones of 7e4fedf and 42310bc, empty ccache store, Room in CI); 2,795 s with sg13g2_sdfbbp_1 judged too (clean clone of 8ec6a62, The scan flop's share of CI); 3,138 s with all six (clean clone of c6bbd08, The clock gate's share of CI) |
 | memory per worker | under 200 MB | 11 to 13 MB over 1,000 decks (SpiceWorker.ResidentMemoryStaysBoundedOverAThousandDecks) |
 
 ### The scan flop's share of CI
@@ -630,6 +707,24 @@ CI judges sg13g2_sdfbbp_1 from its committed NLDM views and does not characteris
 | all | 2,795 | 1,368 to 2,421 |
 
 The scan flop's share is almost all in the off-grid checks, about 570 s fresh and 560 s aged: its clear and preset arcs are each run in 16 side states at three loads of Q_N at every delay point, and its pulse-width tables screen 16 side states at three loads. Its power check adds about 10 s, its signoff items about 100 s (the checks other than the faults took 77 s a configuration, against 26 to 30 s before), and its four new unit tests that run ngspice about 50 s of test time, some 25 s of wall time on two workers, together about 1,265 s. That leaves CI inside the specification's 60 minutes, but 95 s past the aim of 45 minutes, with the clock gate and the remaining tools still to come.
+
+### The clock gate's share of CI
+
+CI judges sg13g2_slgcp_1 from its committed NLDM views as well. The clean-clone CI run of c6bbd08 on 2026-12-22, pinned to two cores with an empty HOME and an empty ccache store while other work used the machine's other cores, passed with SIGNOFF PASS on both configurations, each judging six cells, in 3,138 s, 462 s inside the specification's 60 minutes and 438 s past the aim of 45:
+
+| Step | c6bbd08, six cells judged (s) | 7a196bf, five cells judged (s) |
+|---|---|---|
+| apt, build and unit tests | 298 | 265 |
+| `char` of the latch, fresh | 420 | 354 |
+| `age` for the six cells | 5 | 4 |
+| `char` of the latch, aged | 453 | 407 |
+| off-grid check, fresh and aged | 755 and 808 | 690 and 748 |
+| window and power checks | 0 and 95 | 0 and 67 |
+| playback of the sample, fresh and aged | 32 and 36 | 33 and 40 |
+| signoff, both configurations with their faults and the kit error report | 236 | 229 |
+| all | 3,138 | 2,837 |
+
+The clock gate's own part, measured apart, is about 125 s: its off-grid checks took 38 s fresh and 28 s aged on two cores when run on the cell alone, its power check adds two 22-cycle report_power runs and four energy runs (28 s more than before), signoff's checks of the cell alone took 10 s fresh and 9 s aged, and ClockGateSecondRun 21 s of test time on two workers. The rest of the 301 s between the two runs lies mostly in steps the clock gate does not touch: the sample's fresh characterisation, 9,193 runs in 833 worker seconds, took 420 s against 354 s in the run before, and its aged one 453 s against 407 s. The change moved only energy runs there, and builds, unit tests and probes of this change used other cores of the machine during the run; which of the two slowed the steps was not established. CI thus stays inside the 60 minutes with all six cells judged, with about 460 s left for the remaining tools (`plan:tool:merge`, `plan:tool:scale`, `plan:tool:roundtrip`, `plan:sta:timed-paths`, `plan:proof:per-time-step`).
 
 ## Ageing
 
