@@ -446,10 +446,9 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
   // the ngspice figure.
   using TableAt = std::function<double(const liberty::Group&, const char*)>;
   auto add_clock_gate_parts = [&](const Read& x, TableAt table_at, std::function<std::vector<Comparison>()> leakage_part) {
-    const CellModel& cell = x.cell;
-    const std::string& name = cell.name;
-    std::map<std::string, int> enabled{{*cell.enable, 1}}, disabled{{*cell.enable, 0}};
-    if (cell.scan_enable) enabled[*cell.scan_enable] = disabled[*cell.scan_enable] = 0;
+    const std::string& name = x.cell.name;
+    std::map<std::string, int> enabled{{*x.cell.enable, 1}}, disabled{{*x.cell.enable, 0}};
+    if (x.cell.scan_enable) enabled[*x.cell.scan_enable] = disabled[*x.cell.scan_enable] = 0;
     auto levels = [](const std::map<std::string, int>& held) {
       std::string text;
       for (const auto& [pin, level] : held) text += (text.empty() ? "" : ", ") + pin + "=" + std::to_string(level);
@@ -471,7 +470,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
 
     // enabled: the clock's rise raises the output into the largest load, its fall lowers it
     add("energy", [=, &kit, &x]() {
-      auto groups = clock_power_groups(*x.pin, cell, x.output, enabled, x.file.string());
+      auto groups = clock_power_groups(*x.pin, x.cell, x.output, enabled, x.file.string());
       std::string when = *groups.rise->simple("when");
       double library_rise = table_at(*groups.rise, "rise_power"), library_fall = table_at(*groups.fall, "fall_power");
       auto values = read_values(run_ngspice(x.folder, energy_deck(name + " enabled", stimulus(enabled, {rise_at, fall_at})), kit),
@@ -480,7 +479,7 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
         throw Error(name + ": the enabled gate's stimulus did not switch " + x.output.pin + " as planned");
       auto hand = hand_energy(vdd, load, values["rise_charge"], values["rise_current"], window, values["fall_charge"],
                               values["fall_current"], window);
-      std::string arc = name + " " + cell.clock.pin + "->" + x.output.pin;
+      std::string arc = name + " " + x.cell.clock.pin + "->" + x.output.pin;
       std::string point = " when " + when + ", enabled (" + levels(enabled) + ")";
       return std::vector<Comparison>{compare(arc + " rise_power" + point, library_rise, hand.rise, kEnergyPercent),
                                      compare(arc + " fall_power" + point, library_fall, hand.fall, kEnergyPercent)};
@@ -488,9 +487,9 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
 
     // disabled: the clock toggles alone and its pin's own group holds the energy
     add("energy", [=, &kit, &header, &x]() {
-      const auto* clock_pin = x.cell_group->group("pin", cell.clock.pin);
-      if (!clock_pin) throw Error(x.file.string() + ": no pin " + cell.clock.pin);
-      const auto& power = disabled_clock_power_group(*clock_pin, cell, disabled, x.file.string());
+      const auto* clock_pin = x.cell_group->group("pin", x.cell.clock.pin);
+      if (!clock_pin) throw Error(x.file.string() + ": no pin " + x.cell.clock.pin);
+      const auto& power = disabled_clock_power_group(*clock_pin, x.cell, disabled, x.file.string());
       std::string when = *power.simple("when");
       auto one_d = [&](const char* type) {
         return liberty::read_table(*power.groups(type).front(), &x.library).interpolate(slew / header.time_unit) *
@@ -505,8 +504,8 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
                               values["fall_current"], window);
       std::string point = " when " + when + ", disabled (" + levels(disabled) + ")";
       return std::vector<Comparison>{
-          compare(name + " " + cell.clock.pin + " rise_power" + point, one_d("rise_power"), hand.rise, kEnergyPercent),
-          compare(name + " " + cell.clock.pin + " fall_power" + point, one_d("fall_power"), hand.fall, kEnergyPercent)};
+          compare(name + " " + x.cell.clock.pin + " rise_power" + point, one_d("rise_power"), hand.rise, kEnergyPercent),
+          compare(name + " " + x.cell.clock.pin + " fall_power" + point, one_d("fall_power"), hand.fall, kEnergyPercent)};
     });
 
     add("leakage", leakage_part);
@@ -528,11 +527,12 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
         double before_fall = before_rise + period / 2;                      // settled, clock high
         double first_load = header.loads.front() * header.capacitance_unit;
         std::string label = on ? "enabled" : "disabled";
-        auto deck = clocked_deck(name + " clock at 100 MHz, " + label, kit, corner, x.subckt, cell, stimulus(held, toggles),
+        auto deck = clocked_deck(name + " clock at 100 MHz, " + label, kit, corner, x.subckt, x.cell, stimulus(held, toggles),
                                  x.output.pin, first_load, slew, vdd, start, stop, before_rise, before_fall);
         auto values =
             read_values(run_ngspice(root / "build" / "powercheck" / (name + "-clocked-" + label), deck, kit), kClockedValues);
-        // a fast clock edge couples into the 1 fF output past the rails by some 5 % of VDD
+        // a fast clock edge couples into the 1 fF output past the rails: 63 mV below ground and
+        // 93 mV above VDD in the enabled run of 2026-12-22
         bool followed = on ? values["lowest"] < 0.1 * vdd && values["highest"] > 0.9 * vdd : values["highest"] < 0.1 * vdd;
         if (!followed)
           throw Error(name + ": " + x.output.pin + " did not " + (on ? "follow" : "stay low with") + " the clock in the " +
@@ -542,11 +542,11 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
         // report_power counts the output load's C*V^2 as switching power, once a cycle
         if (on) spice_power -= first_load * vdd * vdd * frequency;
         std::vector<std::string> outputs;
-        for (const auto& each : cell.outputs) outputs.push_back(each.pin);
+        for (const auto& each : x.cell.outputs) outputs.push_back(each.pin);
         double sta_power = sta_internal_power(root / "build" / "powercheck" / (name + "-sta-" + label), x.file, name,
-                                              cell.inputs, outputs, cell.clock.pin, held, frequency, slew, first_load,
+                                              x.cell.inputs, outputs, x.cell.clock.pin, held, frequency, slew, first_load,
                                               header.time_unit, header.capacitance_unit);
-        return std::vector<Comparison>{compare(name + " report_power internal, " + cell.clock.pin + " at 100 MHz, " + label +
+        return std::vector<Comparison>{compare(name + " report_power internal, " + x.cell.clock.pin + " at 100 MHz, " + label +
                                                    " (" + levels(held) + ")",
                                                sta_power, spice_power, kStaPowerPercent)};
       });
