@@ -584,24 +584,21 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
       const auto& [file, library, cell_group, subckt, cell, pin, folder, output, clear] = x;
       std::vector<Comparison> found;
       const liberty::Group* state = nullptr;
+      // the pin whose level fixes the stored value: the clear asserted, or a clock gate's clock
+      // at the level that opens its latch
+      bool gate = cell.storage == Storage::ClockGate;
+      const Control& fixing = gate ? cell.clock : clear;
+      std::map<std::string, int> levels;
       for (const auto* group : cell_group->groups("leakage_power")) {
-        auto when = group->simple("when").value_or("");
-        bool fixed = false;
-        if (cell.storage == Storage::ClockGate) {
-          auto levels = when_levels(when);
-          auto at = levels.find(cell.clock.pin);
-          fixed = at != levels.end() && at->second == cell.clock.active;
-        } else {
-          fixed = when.find("!" + clear.pin) != std::string::npos || (clear.active && when.find(clear.pin) == 0);
-        }
-        if (fixed) {
+        levels = when_levels(group->simple("when").value_or(""));
+        auto at = levels.find(fixing.pin);
+        if (at != levels.end() && at->second == fixing.active) {
           state = group;
           break;
         }
       }
       if (!state)
-        throw Error(file.string() + ": no leakage_power state with " +
-                    (cell.storage == Storage::ClockGate ? "the latch open" : clear.pin + " asserted"));
+        throw Error(file.string() + ": no leakage_power state with " + (gate ? "the latch open" : clear.pin + " asserted"));
       std::string when = *state->simple("when");
       std::ostringstream op;
       op << "* forecastlib power check: leakage of " << name << " when " << when << "\n"
@@ -611,9 +608,9 @@ int run_power_check(const fs::path& root, const kit::Kit& kit, const kit::Corner
          << "vground " << lower(kit.ground_pin) << " 0 0\n";
       std::vector<std::string> high;
       for (const auto& input : cell.inputs) {
-        bool negated = when.find("!" + input) != std::string::npos;
-        bool named = std::regex_search(when, std::regex("(^|[&!])" + input + "($|&)"));
-        if (!named) throw Error(file.string() + ": leakage state " + when + " does not name " + input);
+        auto level = levels.find(input);
+        if (level == levels.end()) throw Error(file.string() + ": leakage state " + when + " does not name " + input);
+        bool negated = level->second == 0;
         op << "v_" << lower(input) << " " << lower(input) << " 0 " << (negated ? "0" : number(vdd)) << "\n";
         if (!negated) high.push_back("v_" + lower(input));
       }
