@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25), and with the clock gate (R26). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
+These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25), with the clock gate (R26), and for the clock pulses (R27). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
 
 .. list-table::
    :header-rows: 1
@@ -129,5 +129,9 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - SideStates.DelayFallingWithTheOtherLoadTakesTheSmallestLoad (delay from one load, transition from another); ``forecastlib offgrid``, which draws every off-grid point at all three loads
    * - R26. A rising output's internal energy took the load's whole C·V² off, while the event window ends with the output within 0.1 % of VDD, so up to 0.43 fJ at 300 fF that the supply had not yet delivered was counted as the load's. The clock gate's CLK to GCLK rise_power at 300 fF came out 11.72 fJ against 11.90 fJ from the power check's 15 ns run, 1.51 % apart against a bound of 1.5 %.
      - medium
-     - The load's share is VDD times the charge it took over the window (its capacitance times the output's rise there). The clock gate's table gives 11.86 fJ, 0.29 % from the power check. The energy runs carry a new cache description and the library header states the rule. The sample's views were rebuilt (only rise_power moved, by at most 0.146 fJ, 0.57 %); the four other cells' committed libraries keep the old rule until rebuilt.
-     - MeasureEnergy.RisingOutputShortOfItsRailTakesOffOnlyTheChargeTheLoadTook, Provenance.StatesTheBoundingRuleWithTheOtherLoads; ``forecastlib powercheck`` (the clock gate's enabled rise_power); planted fault tests/faults/load_energy_on_wrong_edge.patch; ``plan:rebuild:energy-load-charge``
+     - The load's share is VDD times the charge it took over the window (its capacitance times the output's rise there). The clock gate's table gives 11.86 fJ, 0.29 % from the power check. The energy runs carry a new cache description and the library header states the rule. Every committed library is now written with it; rebuilding moved rise_power by at most 0.176 fJ.
+     - MeasureEnergy.RisingOutputShortOfItsRailTakesOffOnlyTheChargeTheLoadTook, Provenance.StatesTheBoundingRuleWithTheOtherLoads; ``forecastlib powercheck`` (the clock gate's enabled rise_power); planted fault tests/faults/load_energy_on_wrong_edge.patch
+   * - R27. Clock and enable pulses were tried storing a 1 only; storing a 0 needs up to 109 ps more (dllrq_1, GATE_N low at 1.9 ns).
+     - high
+     - Each is tried storing either value; the widest is written.
+     - ClockPulseSecondRun suite; planted fault tests/faults/pulse_stores_one_value.patch

@@ -151,26 +151,33 @@ TEST_F(FlipFlopArcs, RecoveryAndRemovalOfResetRising) {
   }
 }
 
-TEST_F(FlipFlopArcs, ClockPulsesHighAndLow) {
+// each clock pulse stores a 1 over a 0 and a 0 over a 1
+TEST_F(FlipFlopArcs, ClockPulsesHighAndLowStoringEitherValue) {
   const auto& high = pulse(arcs, "CLK", 1);
-  EXPECT_EQ(high.output_to, 1);
   EXPECT_FALSE(high.event_on_return);
-  ASSERT_EQ(high.cases.size(), 1u);
+  ASSERT_EQ(high.cases.size(), 2u);
   EXPECT_EQ(key(high.cases[0].initial), "CLK=0 D=1 RESET_B=1 s=0");
+  EXPECT_EQ(high.cases[0].output_to, 1);
+  EXPECT_EQ(key(high.cases[1].initial), "CLK=0 D=0 RESET_B=1 s=1");
+  EXPECT_EQ(high.cases[1].output_to, 0);
   EXPECT_EQ(high.label(), "pulse high CLK");
 
   const auto& low = pulse(arcs, "CLK", 0);
-  EXPECT_EQ(low.output_to, 1);
   EXPECT_TRUE(low.event_on_return);
-  ASSERT_EQ(low.cases.size(), 1u);
+  ASSERT_EQ(low.cases.size(), 2u);
   EXPECT_EQ(key(low.cases[0].initial), "CLK=1 D=1 RESET_B=1 s=0");
+  EXPECT_EQ(low.cases[0].output_to, 1);
+  EXPECT_EQ(key(low.cases[1].initial), "CLK=1 D=0 RESET_B=1 s=1");
+  EXPECT_EQ(low.cases[1].output_to, 0);
 }
 
 TEST_F(FlipFlopArcs, ResetPulseLowInFourStates) {
   const auto& arc = pulse(arcs, "RESET_B", 0);
-  EXPECT_EQ(arc.output_to, 0);
   std::vector<State> states;
-  for (const auto& each : arc.cases) states.push_back(each.initial);
+  for (const auto& each : arc.cases) {
+    states.push_back(each.initial);
+    EXPECT_EQ(each.output_to, 0);
+  }
   EXPECT_EQ(states.size(), 4u);
   EXPECT_EQ(keys(states),
             (std::set<std::string>{"CLK=0 D=0 RESET_B=1 s=1", "CLK=0 D=1 RESET_B=1 s=1", "CLK=1 D=0 RESET_B=1 s=1",
@@ -268,20 +275,24 @@ TEST_F(LatchArcs, ConstraintsAgainstTheClosingEdge) {
   }
 }
 
-TEST_F(LatchArcs, EnableHighPulseOnly) {
+TEST_F(LatchArcs, EnableHighPulseOnlyStoringEitherValue) {
   const auto& arc = pulse(arcs, "GATE", 1);
-  EXPECT_EQ(arc.output_to, 1);
   EXPECT_FALSE(arc.event_on_return);
-  ASSERT_EQ(arc.cases.size(), 1u);
+  ASSERT_EQ(arc.cases.size(), 2u);
   EXPECT_EQ(key(arc.cases[0].initial), "D=1 GATE=0 RESET_B=1 s=0");
+  EXPECT_EQ(arc.cases[0].output_to, 1);
+  EXPECT_EQ(key(arc.cases[1].initial), "D=0 GATE=0 RESET_B=1 s=1");
+  EXPECT_EQ(arc.cases[1].output_to, 0);
   EXPECT_THROW(pulse(arcs, "GATE", 0), std::runtime_error);
 }
 
 TEST_F(LatchArcs, ResetPulseLowInTwoClosedStates) {
   const auto& arc = pulse(arcs, "RESET_B", 0);
-  EXPECT_EQ(arc.output_to, 0);
   std::vector<State> states;
-  for (const auto& each : arc.cases) states.push_back(each.initial);
+  for (const auto& each : arc.cases) {
+    states.push_back(each.initial);
+    EXPECT_EQ(each.output_to, 0);
+  }
   EXPECT_EQ(states.size(), 2u);
   EXPECT_EQ(keys(states), (std::set<std::string>{"D=0 GATE=0 RESET_B=1 s=1", "D=1 GATE=0 RESET_B=1 s=1"}));
 }
@@ -313,8 +324,14 @@ TEST(ArcsTwoOutputFlipFlop, CountsAndKinds) {
   EXPECT_EQ(constraints, (std::set<std::string>{"D setup_rising", "D hold_rising", "RESET_B recovery_rising",
                                                 "RESET_B removal_rising"}));
   for (const auto& arc : arcs.constraints) EXPECT_EQ(arc.output.pin, "Q");
-  EXPECT_EQ(pulse(arcs, "CLK", 1).output.pin, "Q");
-  EXPECT_EQ(pulse(arcs, "CLK", 0).output.pin, "Q");
+  // Q is watched, and Q_N falls where Q rises
+  for (int level : {1, 0}) {
+    const auto& clock = pulse(arcs, "CLK", level);
+    EXPECT_EQ(clock.output.pin, "Q");
+    ASSERT_EQ(clock.cases.size(), 2u);
+    EXPECT_EQ(clock.cases[0].output_to, 1);
+    EXPECT_EQ(clock.cases[1].output_to, 0);
+  }
   EXPECT_EQ(pulse(arcs, "RESET_B", 0).cases.size(), 4u);
 }
 
@@ -368,8 +385,11 @@ TEST(ArcsActiveLowLatch, CountsAndKinds) {
     EXPECT_TRUE(arc.single_related_edge);
   }
   const auto& open = pulse(arcs, "GATE_N", 0);
-  ASSERT_EQ(open.cases.size(), 1u);
+  ASSERT_EQ(open.cases.size(), 2u);
   EXPECT_EQ(key(open.cases[0].initial), "D=1 GATE_N=1 RESET_B=1 s=0");
+  EXPECT_EQ(open.cases[0].output_to, 1);
+  EXPECT_EQ(key(open.cases[1].initial), "D=0 GATE_N=1 RESET_B=1 s=1");
+  EXPECT_EQ(open.cases[1].output_to, 0);
   EXPECT_THROW(pulse(arcs, "GATE_N", 1), std::runtime_error);
   EXPECT_EQ(pulse(arcs, "RESET_B", 0).cases.size(), 2u);
   for (const auto& arc : arcs.constraints)
@@ -548,9 +568,16 @@ TEST_F(ScanFlopArcs, SetAgainstResetFromBothAsserted) {
 }
 
 TEST_F(ScanFlopArcs, PulsesOfClockAndBothControls) {
+  // the clock pulses store through D with SCE low, either value
   const auto& high = pulse(arcs, "CLK", 1);
-  ASSERT_EQ(high.cases.size(), 1u);
+  ASSERT_EQ(high.cases.size(), 2u);
   EXPECT_EQ(key(high.cases[0].initial), "CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=0");
+  EXPECT_EQ(key(high.cases[1].initial), "CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 s=1");
+  const auto& low = pulse(arcs, "CLK", 0);
+  ASSERT_EQ(low.cases.size(), 2u);
+  EXPECT_EQ(key(low.cases[0].initial), "CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 s=0");
+  EXPECT_EQ(key(low.cases[1].initial), "CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 s=1");
+  EXPECT_EQ(low.cases[1].output_to, 0);
   EXPECT_EQ(pulse(arcs, "RESET_B", 0).cases.size(), 16u);
   EXPECT_EQ(pulse(arcs, "SET_B", 0).cases.size(), 16u);
   for (const auto& each : pulse(arcs, "SET_B", 0).cases) EXPECT_EQ(each.initial.inputs.at("RESET_B"), 1);
@@ -644,16 +671,20 @@ TEST_F(ClockGateArcs, EnablesAgainstTheClosingEdgeWithTheOtherEnableLow) {
 TEST_F(ClockGateArcs, ClockPulsesInTheEnablingStates) {
   const auto& high = pulse(arcs, "CLK", 1);
   EXPECT_FALSE(high.event_on_return);
-  EXPECT_EQ(high.output_to, 1);
   std::set<std::string> states;
-  for (const auto& each : high.cases) states.insert(key(each.initial));
+  for (const auto& each : high.cases) {
+    states.insert(key(each.initial));
+    EXPECT_EQ(each.output_to, 1);
+  }
   EXPECT_EQ(states, (std::set<std::string>{"CLK=0 GATE=0 SCE=1 s=1", "CLK=0 GATE=1 SCE=0 s=1", "CLK=0 GATE=1 SCE=1 s=1"}));
   // the low pulse is the open phase: a 0 is stored before it and the enable must be taken during it
   const auto& low = pulse(arcs, "CLK", 0);
   EXPECT_TRUE(low.event_on_return);
-  EXPECT_EQ(low.output_to, 1);
   states.clear();
-  for (const auto& each : low.cases) states.insert(key(each.initial));
+  for (const auto& each : low.cases) {
+    states.insert(key(each.initial));
+    EXPECT_EQ(each.output_to, 1);
+  }
   EXPECT_EQ(states, (std::set<std::string>{"CLK=1 GATE=0 SCE=1 s=0", "CLK=1 GATE=1 SCE=0 s=0", "CLK=1 GATE=1 SCE=1 s=0"}));
 }
 

@@ -192,7 +192,6 @@ PulseArc gated_clock_high_pulse() {
   arc.pin = "CLK";
   arc.level = 1;
   arc.output = {"GCLK", false, true};
-  arc.output_to = 1;
   return arc;
 }
 

@@ -271,18 +271,27 @@ void add_pulses(const CellModel& cell, const Output& output, Arcs& arcs) {
   Vector quiet = inactive_controls(cell);
   bool ff = cell.storage == Storage::FlipFlop;
 
+  // each value the pulse can store, from the opposite one: a scan flop takes it through D
+  auto storing = [&](int idle) {
+    std::vector<PulseCase> cases;
+    for (int value : {1, 0}) {
+      PulseCase c;
+      c.initial.inputs = joined(quiet, feeding(cell, value));
+      c.initial.inputs[cell.clock.pin] = idle;
+      c.initial.stored = 1 - value;
+      c.output_to = cell.output_value(output, value);
+      cases.push_back(c);
+    }
+    return cases;
+  };
+
   // clock: the active phase must pass data; a flip-flop's idle phase must let the master take it
   {
     PulseArc arc;
     arc.pin = cell.clock.pin;
     arc.level = cell.clock.active;
     arc.output = output;
-    arc.output_to = cell.output_value(output, 1);
-    PulseCase c;
-    c.initial.inputs = joined(quiet, feeding(cell, 1));
-    c.initial.inputs[cell.clock.pin] = 1 - cell.clock.active;
-    c.initial.stored = 0;
-    arc.cases.push_back(c);
+    arc.cases = storing(1 - cell.clock.active);
     arcs.pulses.push_back(arc);
   }
   if (ff) {
@@ -290,13 +299,8 @@ void add_pulses(const CellModel& cell, const Output& output, Arcs& arcs) {
     arc.pin = cell.clock.pin;
     arc.level = 1 - cell.clock.active;
     arc.output = output;
-    arc.output_to = cell.output_value(output, 1);
     arc.event_on_return = true;
-    PulseCase c;
-    c.initial.inputs = joined(quiet, feeding(cell, 1));
-    c.initial.inputs[cell.clock.pin] = cell.clock.active;
-    c.initial.stored = 0;
-    arc.cases.push_back(c);
+    arc.cases = storing(cell.clock.active);
     arcs.pulses.push_back(arc);
   }
 
@@ -308,11 +312,11 @@ void add_pulses(const CellModel& cell, const Output& output, Arcs& arcs) {
     arc.pin = (*control)->pin;
     arc.level = (*control)->active;
     arc.output = output;
-    arc.output_to = cell.output_value(output, is_clear ? 0 : 1);
+    int output_to = cell.output_value(output, is_clear ? 0 : 1);
     Vector fixed = quiet;
     for (const auto& state : states_with(cell, fixed, is_clear ? 1 : 0)) {
       if (cell.transparent(state.inputs)) continue;   // an open latch follows its data again afterwards
-      arc.cases.push_back({state});
+      arc.cases.push_back({state, output_to});
     }
     arcs.pulses.push_back(arc);
   }
@@ -383,13 +387,12 @@ void add_clock_gate_arcs(const CellModel& cell, Arcs& arcs) {
     arc.pin = clock;
     arc.level = level;
     arc.output = output;
-    arc.output_to = 1;
     // a low pulse is the open phase: the latch holds a 0 before it and must take a 1 during it
     bool open_phase = level == cell.clock.active;
     arc.event_on_return = open_phase;
     for (const auto& state : states_with(cell, {{clock, 1 - level}}, open_phase ? 0 : 1)) {
       if (cell.captured(state.inputs) != 1) continue;
-      arc.cases.push_back({state});
+      arc.cases.push_back({state, 1});
     }
     arcs.pulses.push_back(arc);
   }

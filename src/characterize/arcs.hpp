@@ -51,13 +51,13 @@ struct ConstraintArc {
 
 struct PulseCase {
   State initial;                  // pin at its idle level; the worst of the states is written
+  int output_to = 1;              // the output edge the pulse must cause from this state
 };
 
 struct PulseArc {
   std::string pin;
   int level = 1;                  // 1: a high pulse (rise_constraint), 0: a low pulse (fall_constraint)
   Output output;
-  int output_to = 1;              // the output edge the pulse must cause
   bool event_on_return = false;   // the output edge follows the pulse's second ramp (flip-flop clock low)
   std::vector<PulseCase> cases;
   std::string label() const;

@@ -328,7 +328,7 @@ PulseTrials::PulseTrials(spice::Session& session, const CellWork& cell, const Pu
   pin_ = deck.drives[arc.pin];
   deck.drives[arc.pin] = drive(0.1e-9, 1e-9);
   deck.loads = output_loads(cell.model, arc.output.pin, load, other_load);
-  watched_ = watched_outputs(cell.model, arc.output, 1 - arc.output_to, c.initial);
+  watched_ = watched_outputs(cell.model, arc.output, 1 - c.output_to, c.initial);
   deck.saves = {"v(" + node(arc.pin) + ")"};
   for (const auto& output : watched_) deck.saves.push_back("v(" + node(output.pin) + ")");
   deck.initial = state_initial(cell, c.initial);
@@ -360,7 +360,7 @@ Verdict PulseTrials::trial(double slew, double width, const std::vector<double>&
   point.alters = alter_commands({{arc_.pin, drive(slew, width)}}, {}, vdd_);
   point.tstop = end + 1e-12;
   point.tmax = step_;
-  int output_from = 1 - arc_.output_to;
+  int output_from = 1 - case_.output_to;
   nlohmann::json description{{"kind", "pulse trial"}, {"reference_delay", references.at(0)}, {"output_from", output_from},
                              {"with", "margin"}};
   describe_others(description, watched_, references);

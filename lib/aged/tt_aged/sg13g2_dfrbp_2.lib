@@ -9,6 +9,7 @@
   forecastlib: 0.1.0
   delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
   internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
+  internal energy of an output event: supply energy over the event window less leakage and, for a rising output, less VDD times the charge its load took in the window
   subset: cells sg13g2_dfrbp_2 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
@@ -230,13 +231,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0154213, 0.0156143, 0.015704, 0.0157854, 0.0158471, 0.0158823, 0.0158881", \
-            "0.015187, 0.0153779, 0.0154674, 0.0155489, 0.0156108, 0.0156457, 0.0156516", \
-            "0.0151526, 0.015343, 0.0154322, 0.0155138, 0.0155754, 0.0156106, 0.0156169", \
-            "0.0152377, 0.0154272, 0.0155159, 0.015597, 0.0156591, 0.0156947, 0.0157016", \
-            "0.0155972, 0.0157849, 0.0158747, 0.0159537, 0.0160148, 0.0160512, 0.0160597", \
-            "0.0165879, 0.0168314, 0.0168991, 0.016935, 0.0169909, 0.0170289, 0.0170363", \
-            "0.0189368, 0.0192005, 0.0192819, 0.0193464, 0.0193708, 0.0193595, 0.0193626" \
+            "0.0154213, 0.0156149, 0.0157107, 0.0157995, 0.0158722, 0.0159254, 0.0159614", \
+            "0.015187, 0.0153785, 0.0154741, 0.015563, 0.0156358, 0.0156889, 0.0157249", \
+            "0.0151526, 0.0153436, 0.0154389, 0.0155279, 0.0156004, 0.0156537, 0.0156903", \
+            "0.0152377, 0.0154278, 0.0155226, 0.0156111, 0.0156841, 0.0157378, 0.0157749", \
+            "0.0155972, 0.0157855, 0.0158813, 0.0159677, 0.0160397, 0.0160943, 0.0161329", \
+            "0.0165879, 0.0168335, 0.0169124, 0.0169413, 0.0170158, 0.0170719, 0.0171096", \
+            "0.0189368, 0.0192007, 0.0192883, 0.0193651, 0.0194062, 0.0193915, 0.0194359" \
           );
         }
         fall_power (sg13g2_dfrbp_2_energy) {
@@ -422,13 +423,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0155235, 0.0157715, 0.0158505, 0.015934, 0.016004, 0.0160503, 0.0160676", \
-            "0.0153509, 0.0155994, 0.0156771, 0.015759, 0.0158279, 0.0158734, 0.0158916", \
-            "0.0153906, 0.015639, 0.0157155, 0.015795, 0.015863, 0.0159086, 0.0159272", \
-            "0.0155756, 0.0158225, 0.015897, 0.0159742, 0.0160407, 0.0160865, 0.016106", \
-            "0.0160546, 0.0162969, 0.0163699, 0.0164458, 0.0165086, 0.0165547, 0.0165762", \
-            "0.0171571, 0.0174716, 0.0175149, 0.0175361, 0.0175897, 0.0176363, 0.0176573", \
-            "0.0195493, 0.0198741, 0.0199451, 0.0200057, 0.0200262, 0.0200143, 0.020029" \
+            "0.0155235, 0.0157738, 0.0158576, 0.0159481, 0.0160292, 0.0160937, 0.0161413", \
+            "0.0153509, 0.0156017, 0.0156843, 0.0157731, 0.0158531, 0.0159168, 0.0159653", \
+            "0.0153906, 0.0156413, 0.0157226, 0.0158091, 0.0158881, 0.015952, 0.0160009", \
+            "0.0155756, 0.0158248, 0.0159042, 0.0159883, 0.0160659, 0.01613, 0.0161799", \
+            "0.0160546, 0.0162991, 0.0163769, 0.0164598, 0.0165337, 0.016598, 0.0166498", \
+            "0.0171572, 0.017477, 0.0175293, 0.0175633, 0.0176149, 0.0176798, 0.0177313", \
+            "0.0195493, 0.0198743, 0.0199503, 0.0200242, 0.0200627, 0.0200492, 0.0201042" \
           );
         }
         fall_power (sg13g2_dfrbp_2_energy) {
@@ -452,13 +453,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0140974, 0.014178, 0.0142574, 0.0143542, 0.0144418, 0.0145021, 0.0145303", \
-            "0.0140082, 0.0140853, 0.0141633, 0.0142593, 0.0143454, 0.0144039, 0.0144295", \
-            "0.0139785, 0.0140548, 0.0141323, 0.0142274, 0.0143139, 0.0143736, 0.0143991", \
-            "0.0139742, 0.0140474, 0.0141233, 0.0142171, 0.014304, 0.014365, 0.0143923", \
-            "0.0140709, 0.0141369, 0.0142092, 0.0143, 0.0143864, 0.014449, 0.0144783", \
-            "0.0143823, 0.0144369, 0.0145028, 0.0145809, 0.0146656, 0.0147304, 0.0147635", \
-            "0.0150806, 0.0151075, 0.0151653, 0.0152462, 0.0153339, 0.0153764, 0.0154157" \
+            "0.0140975, 0.0141795, 0.0142627, 0.0143659, 0.0144635, 0.0145403, 0.0145958", \
+            "0.0140083, 0.0140868, 0.0141686, 0.0142712, 0.0143674, 0.0144425, 0.0144955", \
+            "0.0139786, 0.0140563, 0.0141376, 0.0142393, 0.0143358, 0.0144121, 0.0144651", \
+            "0.0139742, 0.0140489, 0.0141286, 0.014229, 0.014326, 0.0144035, 0.0144583", \
+            "0.0140709, 0.0141384, 0.0142145, 0.014312, 0.0144085, 0.0144878, 0.0145447", \
+            "0.0143823, 0.0144369, 0.014503, 0.0145928, 0.0146876, 0.014769, 0.0148297", \
+            "0.0150806, 0.0151075, 0.0151653, 0.0152462, 0.0153341, 0.0154149, 0.0154817" \
           );
         }
       }
@@ -469,13 +470,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0195357, 0.0196367, 0.0197237, 0.0198323, 0.0199337, 0.0200082, 0.0200498", \
-            "0.0193182, 0.019412, 0.0194982, 0.0196067, 0.0197085, 0.019784, 0.0198255", \
-            "0.0192577, 0.0193507, 0.0194357, 0.019543, 0.0196453, 0.0197218, 0.0197642", \
-            "0.0192421, 0.0193284, 0.019412, 0.0195184, 0.0196203, 0.0196977, 0.0197419", \
-            "0.019504, 0.0195761, 0.0196546, 0.0197565, 0.0198558, 0.0199322, 0.0199762", \
-            "0.0203613, 0.0204199, 0.0204878, 0.0205768, 0.0206781, 0.0207577, 0.0208048", \
-            "0.0223605, 0.022398, 0.0224594, 0.0225439, 0.0226347, 0.0226915, 0.0227491" \
+            "0.0195357, 0.0196377, 0.0197275, 0.0198421, 0.0199534, 0.0200444, 0.0201136", \
+            "0.0193182, 0.019413, 0.019502, 0.0196165, 0.0197282, 0.0198202, 0.0198893", \
+            "0.0192578, 0.0193517, 0.0194395, 0.0195528, 0.019665, 0.019758, 0.0198279", \
+            "0.0192421, 0.0193294, 0.0194158, 0.0195282, 0.01964, 0.0197338, 0.0198056", \
+            "0.019504, 0.019577, 0.0196585, 0.0197665, 0.0198759, 0.0199689, 0.0200407", \
+            "0.0203613, 0.0204198, 0.0204879, 0.0205851, 0.0206974, 0.0207941, 0.020869", \
+            "0.0223604, 0.022398, 0.0224594, 0.0225439, 0.0226349, 0.0227253, 0.0228126" \
           );
         }
       }
@@ -486,13 +487,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018225, 0.018451, 0.0185383, 0.0186374, 0.0187227, 0.0187775, 0.0187978", \
-            "0.018052, 0.0182742, 0.0183597, 0.0184567, 0.0185397, 0.0185921, 0.0186095", \
-            "0.0179577, 0.0181789, 0.0182629, 0.0183579, 0.0184403, 0.0184931, 0.0185111", \
-            "0.0179121, 0.0181207, 0.0182003, 0.0182922, 0.0183747, 0.0184311, 0.0184533", \
-            "0.0180909, 0.0182666, 0.0183378, 0.0184247, 0.0185081, 0.0185699, 0.0185994", \
-            "0.0187654, 0.0188949, 0.0189543, 0.0190243, 0.019107, 0.0191729, 0.0192111", \
-            "0.0203554, 0.0204233, 0.0204697, 0.0205403, 0.0206234, 0.020665, 0.0207117" \
+            "0.0182251, 0.0184536, 0.0185453, 0.018651, 0.018747, 0.0188198, 0.0188702", \
+            "0.018052, 0.0182769, 0.0183668, 0.0184705, 0.0185644, 0.0186348, 0.0186824", \
+            "0.0179577, 0.0181816, 0.01827, 0.0183717, 0.0184651, 0.018536, 0.0185842", \
+            "0.0179121, 0.0181234, 0.0182074, 0.018306, 0.0183994, 0.018474, 0.0185265", \
+            "0.0180909, 0.0182693, 0.0183449, 0.0184386, 0.018533, 0.0186131, 0.018673", \
+            "0.0187654, 0.0188949, 0.0189547, 0.0190381, 0.0191318, 0.0192159, 0.0192845", \
+            "0.0203554, 0.0204233, 0.0204697, 0.0205403, 0.0206239, 0.0207078, 0.0207848" \
           );
         }
       }
@@ -503,13 +504,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0196987, 0.0199294, 0.0200203, 0.0201234, 0.0202127, 0.0202706, 0.0202937", \
-            "0.0194764, 0.019702, 0.0197914, 0.0198936, 0.0199822, 0.0200404, 0.0200639", \
-            "0.0193954, 0.0196202, 0.019708, 0.0198079, 0.0198965, 0.0199559, 0.0199797", \
-            "0.0194097, 0.0196219, 0.0197057, 0.0198026, 0.0198913, 0.0199541, 0.0199831", \
-            "0.0197492, 0.0199279, 0.0200043, 0.0200977, 0.0201881, 0.0202568, 0.0202932", \
-            "0.0208009, 0.0209334, 0.0209936, 0.0210751, 0.0211682, 0.0212433, 0.0212896", \
-            "0.0232334, 0.0233087, 0.0233575, 0.0234309, 0.0235161, 0.0235715, 0.0236299" \
+            "0.0196987, 0.0199317, 0.0200267, 0.0201363, 0.0202364, 0.0203124, 0.0203657", \
+            "0.0194764, 0.0197042, 0.0197978, 0.0199066, 0.020006, 0.0200823, 0.020136", \
+            "0.0193954, 0.0196224, 0.0197144, 0.0198209, 0.0199203, 0.0199978, 0.0200519", \
+            "0.0194097, 0.0196241, 0.0197121, 0.0198156, 0.0199151, 0.0199961, 0.0200554", \
+            "0.0197492, 0.0199298, 0.0200104, 0.0201105, 0.0202119, 0.0202989, 0.0203659", \
+            "0.0208009, 0.0209333, 0.0209941, 0.0210864, 0.0211912, 0.0212849, 0.0213618", \
+            "0.0232334, 0.0233087, 0.0233575, 0.0234309, 0.0235166, 0.0236108, 0.0237012" \
           );
         }
       }
@@ -531,7 +532,7 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
         fall_constraint (sg13g2_dfrbp_2_pulse) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.140872, 0.144119, 0.169826, 0.216222, 0.280106, 0.397356, 0.517606" \
+            "0.1635, 0.161919, 0.17246, 0.216222, 0.280106, 0.397356, 0.517606" \
           );
         }
       }

@@ -9,6 +9,7 @@
   forecastlib: 0.1.0
   delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
   internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
+  internal energy of an output event: supply energy over the event window less leakage and, for a rising output, less VDD times the charge its load took in the window
   subset: cells sg13g2_dfrbpq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
@@ -230,13 +231,13 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0211534, 0.0216261, 0.0216894, 0.0217226, 0.0217288, 0.0217085, 0.0216552", \
-            "0.020666, 0.0211365, 0.0211996, 0.0212329, 0.021239, 0.0212189, 0.0211656", \
-            "0.0205942, 0.0210627, 0.0211256, 0.02116, 0.0211667, 0.0211464, 0.0210937", \
-            "0.0207728, 0.0212362, 0.0213005, 0.0213358, 0.0213445, 0.0213268, 0.0212756", \
-            "0.0215301, 0.0219797, 0.0220481, 0.0220865, 0.0220977, 0.0220814, 0.0220318", \
-            "0.0235661, 0.0239941, 0.024056, 0.0240965, 0.0241151, 0.0241019, 0.0240553", \
-            "0.0285126, 0.0289042, 0.0289514, 0.0289133, 0.0288301, 0.0288277, 0.0287857" \
+            "0.0211534, 0.0216376, 0.0217102, 0.0217585, 0.0217899, 0.0218115, 0.0218279", \
+            "0.020666, 0.0211479, 0.0212204, 0.0212688, 0.0213001, 0.0213218, 0.0213383", \
+            "0.0205942, 0.0210741, 0.0211463, 0.0211959, 0.0212278, 0.0212493, 0.0212664", \
+            "0.0207728, 0.0212475, 0.0213211, 0.0213714, 0.0214052, 0.0214292, 0.0214473", \
+            "0.0215301, 0.0219908, 0.0220686, 0.0221221, 0.0221584, 0.0221839, 0.0222038", \
+            "0.0235661, 0.0239941, 0.0240694, 0.0241322, 0.0241762, 0.0242051, 0.0242287", \
+            "0.0285126, 0.0289133, 0.0289832, 0.0289741, 0.0288913, 0.0289319, 0.0289614" \
           );
         }
         fall_power (sg13g2_dfrbpq_1_energy) {
@@ -337,9 +338,9 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.135227, 0.140485, 0.167994, 0.214533, 0.278477, 0.395227, 0.515477" \
+            "0.15775, 0.278477, 0.395227, 0.515477" \
           );
         }
       }

@@ -9,6 +9,7 @@
   forecastlib: 0.1.0
   delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
   internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
+  internal energy of an output event: supply energy over the event window less leakage and, for a rising output, less VDD times the charge its load took in the window
   subset: cells sg13g2_dllrq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dllrq_1_tt_aged) {
@@ -319,13 +320,13 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0227738, 0.0232183, 0.0233005, 0.023355, 0.0233819, 0.0233824, 0.0233519", \
-            "0.022503, 0.0229449, 0.0230273, 0.0230817, 0.0231088, 0.023109, 0.0230785", \
-            "0.0225137, 0.0229561, 0.0230379, 0.0230923, 0.0231198, 0.0231196, 0.0230892", \
-            "0.0227308, 0.0231736, 0.0232557, 0.0233094, 0.0233362, 0.0233371, 0.0233074", \
-            "0.0234207, 0.0238593, 0.0239407, 0.0239944, 0.0240203, 0.0240198, 0.0239897", \
-            "0.0251493, 0.0255803, 0.0256471, 0.0257011, 0.0257274, 0.0257266, 0.0256957", \
-            "0.0290402, 0.0294711, 0.0295506, 0.0296061, 0.0295995, 0.0295994, 0.0295683" \
+            "0.0227738, 0.0232267, 0.0233166, 0.0233836, 0.0234316, 0.0234672, 0.0234953", \
+            "0.022503, 0.0229532, 0.0230433, 0.0231103, 0.0231584, 0.0231938, 0.0232218", \
+            "0.0225138, 0.0229644, 0.0230538, 0.0231209, 0.0231694, 0.0232044, 0.0232326", \
+            "0.0227308, 0.0231818, 0.0232716, 0.0233379, 0.0233859, 0.0234219, 0.0234507", \
+            "0.0234207, 0.0238675, 0.0239566, 0.024023, 0.0240702, 0.0241051, 0.0241341", \
+            "0.0251493, 0.0255803, 0.0256626, 0.0257293, 0.0257769, 0.0258114, 0.0258394", \
+            "0.0290402, 0.0294711, 0.0295506, 0.0296066, 0.0296491, 0.0296845, 0.0297127" \
           );
         }
         fall_power (sg13g2_dllrq_1_energy) {
@@ -348,13 +349,13 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0154236, 0.0158702, 0.0159525, 0.0160071, 0.0160345, 0.0160353, 0.0160062", \
-            "0.0151349, 0.0155804, 0.0156626, 0.0157173, 0.0157445, 0.0157459, 0.0157165", \
-            "0.0151233, 0.0155674, 0.0156492, 0.0157043, 0.0157319, 0.0157333, 0.015704", \
-            "0.015246, 0.0156875, 0.0157689, 0.0158238, 0.0158518, 0.0158534, 0.0158252", \
-            "0.0156669, 0.0161016, 0.0161837, 0.0162383, 0.0162658, 0.0162682, 0.0162407", \
-            "0.0167541, 0.0171778, 0.0172476, 0.0172985, 0.0173283, 0.0173302, 0.0173026", \
-            "0.0192524, 0.0198213, 0.0198733, 0.019859, 0.0198012, 0.0198058, 0.0197788" \
+            "0.0154236, 0.0158785, 0.0159685, 0.0160358, 0.0160842, 0.0161201, 0.0161497", \
+            "0.015135, 0.0155887, 0.0156786, 0.015746, 0.0157942, 0.0158307, 0.0158599", \
+            "0.0151233, 0.0155757, 0.0156652, 0.0157329, 0.0157816, 0.0158181, 0.0158473", \
+            "0.015246, 0.0156957, 0.0157848, 0.0158524, 0.0159014, 0.0159382, 0.0159686", \
+            "0.0156669, 0.0161096, 0.0161994, 0.0162666, 0.0163152, 0.0163527, 0.0163836", \
+            "0.0167541, 0.0171778, 0.0172582, 0.0173266, 0.0173776, 0.0174147, 0.0174457", \
+            "0.0192524, 0.0198304, 0.0198985, 0.0199062, 0.0198506, 0.0198908, 0.0199229" \
           );
         }
         fall_power (sg13g2_dllrq_1_energy) {
@@ -408,13 +409,13 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00696616, 0.00744034, 0.00749676, 0.0075243, 0.00752717, 0.0075077, 0.00746078", \
-            "0.00671169, 0.00713476, 0.0072032, 0.00724477, 0.00725897, 0.0072467, 0.00720402", \
-            "0.00665588, 0.00702659, 0.00710254, 0.00715557, 0.00717994, 0.00717566, 0.00713805", \
-            "0.00671422, 0.00699769, 0.00707798, 0.00714355, 0.00718344, 0.00719227, 0.00716337", \
-            "0.00716656, 0.00730035, 0.00737706, 0.00744664, 0.00750057, 0.00752464, 0.00750879", \
-            "0.00871938, 0.0086384, 0.00868825, 0.00874446, 0.00880012, 0.00883451, 0.00883272", \
-            "0.0126617, 0.0122584, 0.0124371, 0.0123808, 0.0123228, 0.0123573, 0.0123619" \
+            "0.00696618, 0.00745046, 0.00751441, 0.00755441, 0.00757819, 0.00759369, 0.00760517", \
+            "0.00671171, 0.00714488, 0.00722085, 0.00727488, 0.00731, 0.00733269, 0.0073484", \
+            "0.0066559, 0.00703664, 0.00712013, 0.00718563, 0.00723094, 0.00726162, 0.0072824", \
+            "0.00671424, 0.0070073, 0.00709498, 0.00717282, 0.00723332, 0.00727663, 0.00730602", \
+            "0.0071666, 0.00730945, 0.00739356, 0.0074754, 0.00754999, 0.00760863, 0.00765054", \
+            "0.00871942, 0.00863853, 0.00869543, 0.00877234, 0.00884864, 0.0089176, 0.00897362", \
+            "0.0126617, 0.0122584, 0.01246, 0.0124299, 0.0123697, 0.0124385, 0.0125006" \
           );
         }
       }
@@ -585,9 +586,9 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dllrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.107072, 0.116033, 0.142928, 0.186481, 0.252572, 0.387036, 0.54192" \
+            "0.107072, 0.225062, 0.31065, 0.478722, 0.668596" \
           );
         }
       }

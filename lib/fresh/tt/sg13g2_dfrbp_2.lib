@@ -7,6 +7,7 @@
   forecastlib: 0.1.0
   delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
   internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
+  internal energy of an output event: supply energy over the event window less leakage and, for a rising output, less VDD times the charge its load took in the window
   subset: cells sg13g2_dfrbp_2 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dfrbp_2_tt) {
@@ -228,13 +229,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0154605, 0.0156372, 0.0157262, 0.0158084, 0.015872, 0.015909, 0.015917", \
-            "0.0152347, 0.0154098, 0.0154986, 0.0155807, 0.0156442, 0.0156811, 0.0156892", \
-            "0.0152211, 0.0153956, 0.0154841, 0.0155664, 0.0156299, 0.0156669, 0.015675", \
-            "0.015353, 0.0155266, 0.0156149, 0.0156965, 0.0157604, 0.0157984, 0.0158069", \
-            "0.0158133, 0.0159856, 0.0160748, 0.0161546, 0.0162174, 0.0162559, 0.0162658", \
-            "0.0170227, 0.0172504, 0.0173177, 0.0173552, 0.0174126, 0.0174526, 0.0174617", \
-            "0.019834, 0.0200758, 0.0201581, 0.0202271, 0.0202539, 0.0202433, 0.0202494" \
+            "0.0154605, 0.0156378, 0.0157329, 0.0158225, 0.015897, 0.0159522, 0.0159905", \
+            "0.0152347, 0.0154104, 0.0155053, 0.0155948, 0.0156693, 0.0157243, 0.0157626", \
+            "0.0152211, 0.0153962, 0.0154908, 0.0155805, 0.015655, 0.0157101, 0.0157484", \
+            "0.015353, 0.0155272, 0.0156215, 0.0157106, 0.0157854, 0.0158415, 0.0158804", \
+            "0.0158133, 0.0159862, 0.0160813, 0.0161686, 0.0162424, 0.016299, 0.0163391", \
+            "0.0170227, 0.0172524, 0.017331, 0.0173619, 0.0174376, 0.0174957, 0.017535", \
+            "0.019834, 0.0200759, 0.020163, 0.0202451, 0.0202892, 0.0202776, 0.0203229" \
           );
         }
         fall_power (sg13g2_dfrbp_2_energy) {
@@ -420,13 +421,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156994, 0.0158944, 0.0159669, 0.0160447, 0.0161131, 0.0161572, 0.0161726", \
-            "0.0155349, 0.0157301, 0.0158019, 0.0158784, 0.0159452, 0.0159891, 0.0160046", \
-            "0.0155899, 0.0157857, 0.0158561, 0.0159312, 0.0159962, 0.01604, 0.0160566", \
-            "0.015811, 0.0160053, 0.0160739, 0.0161468, 0.0162112, 0.0162548, 0.0162728", \
-            "0.0163738, 0.0165638, 0.01663, 0.016702, 0.0167628, 0.0168063, 0.0168256", \
-            "0.0176623, 0.0179263, 0.0179669, 0.0179882, 0.01803, 0.0180744, 0.0180933", \
-            "0.0205492, 0.0207103, 0.020774, 0.0208405, 0.0208665, 0.02084, 0.0208575" \
+            "0.0156994, 0.0158966, 0.0159742, 0.0160592, 0.0161391, 0.0162021, 0.016249", \
+            "0.0155349, 0.0157323, 0.0158092, 0.0158929, 0.0159712, 0.016034, 0.016081", \
+            "0.0155899, 0.0157879, 0.0158633, 0.0159458, 0.0160222, 0.0160849, 0.0161329", \
+            "0.015811, 0.0160076, 0.0160811, 0.0161613, 0.0162371, 0.0162996, 0.0163489", \
+            "0.0163738, 0.0165656, 0.0166372, 0.0167165, 0.0167888, 0.0168511, 0.0169019", \
+            "0.0176623, 0.0179311, 0.017981, 0.0180152, 0.018056, 0.0181195, 0.01817", \
+            "0.0205492, 0.0207103, 0.0207765, 0.0208569, 0.0209031, 0.0209037, 0.0209357" \
           );
         }
         fall_power (sg13g2_dfrbp_2_energy) {
@@ -450,13 +451,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0143934, 0.0143443, 0.0144066, 0.0144921, 0.0145717, 0.0146268, 0.0146506", \
-            "0.0143054, 0.014253, 0.0143143, 0.0143988, 0.0144777, 0.0145313, 0.0145523", \
-            "0.0142787, 0.0142255, 0.0142864, 0.0143698, 0.0144491, 0.0145037, 0.0145254", \
-            "0.0142826, 0.014226, 0.0142845, 0.0143668, 0.0144462, 0.0145023, 0.0145256", \
-            "0.0143985, 0.0143335, 0.0143884, 0.0144666, 0.0145455, 0.0146033, 0.0146287", \
-            "0.0147489, 0.0146693, 0.0147176, 0.0147824, 0.0148585, 0.0149184, 0.0149467", \
-            "0.0155206, 0.015406, 0.0154445, 0.015511, 0.01559, 0.0156246, 0.0156596" \
+            "0.0143934, 0.0143458, 0.0144118, 0.0145041, 0.0145942, 0.0146662, 0.0147184", \
+            "0.0143054, 0.0142545, 0.0143196, 0.0144109, 0.0145003, 0.0145711, 0.0146206", \
+            "0.0142787, 0.014227, 0.0142917, 0.0143819, 0.0144718, 0.0145436, 0.0145938", \
+            "0.0142826, 0.0142275, 0.0142898, 0.0143789, 0.0144689, 0.0145421, 0.014594", \
+            "0.0143985, 0.014335, 0.0143936, 0.0144788, 0.0145683, 0.0146433, 0.0146975", \
+            "0.0147489, 0.0146693, 0.0147177, 0.014794, 0.0148812, 0.0149583, 0.0150152", \
+            "0.0155206, 0.015406, 0.0154445, 0.015511, 0.0155901, 0.0156646, 0.0157279" \
           );
         }
       }
@@ -467,13 +468,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0198418, 0.019812, 0.0198812, 0.0199776, 0.0200712, 0.0201401, 0.0201768", \
-            "0.0196272, 0.0195905, 0.0196589, 0.0197553, 0.0198491, 0.0199188, 0.0199556", \
-            "0.0195751, 0.0195375, 0.0196046, 0.0196999, 0.0197944, 0.0198655, 0.0199028", \
-            "0.0195804, 0.0195359, 0.0196015, 0.0196954, 0.0197894, 0.0198612, 0.0199007", \
-            "0.019893, 0.0198335, 0.0198942, 0.0199834, 0.0200754, 0.0201466, 0.0201862", \
-            "0.0208481, 0.0207738, 0.0208236, 0.0208974, 0.0209909, 0.0210661, 0.0211083", \
-            "0.0230419, 0.0229385, 0.0229806, 0.0230511, 0.0231336, 0.0231798, 0.0232333" \
+            "0.0198418, 0.0198129, 0.0198849, 0.0199877, 0.0200916, 0.0201775, 0.0202428", \
+            "0.0196272, 0.0195914, 0.0196627, 0.0197654, 0.0198694, 0.0199563, 0.0200216", \
+            "0.0195751, 0.0195384, 0.0196083, 0.0197099, 0.0198148, 0.0199029, 0.0199688", \
+            "0.0195804, 0.0195368, 0.0196052, 0.0197054, 0.0198098, 0.0198986, 0.0199667", \
+            "0.019893, 0.0198344, 0.019898, 0.0199936, 0.0200961, 0.0201846, 0.0202529", \
+            "0.0208481, 0.0207737, 0.0208237, 0.0209054, 0.0210107, 0.0211036, 0.0211747", \
+            "0.0230419, 0.0229385, 0.0229806, 0.0230511, 0.0231337, 0.0232139, 0.0232989" \
           );
         }
       }
@@ -484,13 +485,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0184311, 0.0185979, 0.0186774, 0.0187701, 0.0188523, 0.0189042, 0.0189215", \
-            "0.0182594, 0.0184227, 0.0185007, 0.0185914, 0.0186716, 0.0187213, 0.018736", \
-            "0.0181718, 0.018334, 0.0184103, 0.0184991, 0.0185788, 0.0186291, 0.0186442", \
-            "0.0181461, 0.0182939, 0.0183652, 0.0184506, 0.0185302, 0.0185841, 0.0186039", \
-            "0.0183751, 0.018484, 0.0185453, 0.0186246, 0.0187045, 0.0187634, 0.01879", \
-            "0.0191504, 0.0192032, 0.0192506, 0.0193098, 0.0193866, 0.0194492, 0.0194832", \
-            "0.020917, 0.0208939, 0.020924, 0.0209817, 0.0210572, 0.021091, 0.0211316" \
+            "0.0184311, 0.0186005, 0.0186845, 0.0187842, 0.0188777, 0.0189485, 0.0189973", \
+            "0.0182594, 0.0184253, 0.018508, 0.0186056, 0.0186972, 0.018766, 0.0188123", \
+            "0.0181718, 0.0183366, 0.0184176, 0.0185134, 0.0186046, 0.0186738, 0.0187206", \
+            "0.0181461, 0.0182966, 0.0183725, 0.0184649, 0.018556, 0.0186289, 0.0186804", \
+            "0.0183751, 0.0184867, 0.0185527, 0.018639, 0.0187304, 0.0188084, 0.0188669", \
+            "0.0191504, 0.0192032, 0.0192508, 0.019324, 0.0194124, 0.0194941, 0.0195599", \
+            "0.020917, 0.0208939, 0.020924, 0.0209817, 0.0210575, 0.0211357, 0.0212081" \
           );
         }
       }
@@ -501,13 +502,13 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0199041, 0.0200758, 0.0201589, 0.0202556, 0.0203419, 0.0203975, 0.0204179", \
-            "0.0196848, 0.0198511, 0.0199331, 0.0200287, 0.0201146, 0.0201704, 0.0201911", \
-            "0.0196136, 0.0197792, 0.019859, 0.0199531, 0.0200386, 0.0200956, 0.0201171", \
-            "0.0196552, 0.0198067, 0.0198819, 0.0199724, 0.020058, 0.0201188, 0.0201451", \
-            "0.0200614, 0.0201728, 0.0202393, 0.0203254, 0.0204121, 0.0204779, 0.0205117", \
-            "0.0212495, 0.021305, 0.0213533, 0.0214222, 0.0215102, 0.0215826, 0.0216246", \
-            "0.0239305, 0.0239152, 0.0239479, 0.024008, 0.0240858, 0.0241303, 0.0241844" \
+            "0.0199041, 0.020078, 0.0201654, 0.020269, 0.0203666, 0.0204412, 0.0204933", \
+            "0.0196848, 0.0198533, 0.0199397, 0.0200421, 0.0201394, 0.0202142, 0.0202665", \
+            "0.0196136, 0.0197814, 0.0198656, 0.0199665, 0.0200634, 0.0201394, 0.0201926", \
+            "0.0196552, 0.0198088, 0.0198884, 0.0199857, 0.0200828, 0.0201627, 0.0202206", \
+            "0.0200614, 0.0201747, 0.0202455, 0.0203385, 0.0204368, 0.0205219, 0.0205876", \
+            "0.0212495, 0.021305, 0.0213534, 0.0214336, 0.0215341, 0.021626, 0.0217001", \
+            "0.0239305, 0.0239152, 0.0239479, 0.024008, 0.024086, 0.0241708, 0.0242587" \
           );
         }
       }
@@ -527,9 +528,9 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
           );
         }
         fall_constraint (sg13g2_dfrbp_2_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.13869, 0.141311, 0.164013, 0.204839, 0.26019, 0.35594, 0.443506" \
+            "0.151416, 0.26019, 0.35594, 0.443506" \
           );
         }
       }

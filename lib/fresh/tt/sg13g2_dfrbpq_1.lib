@@ -7,6 +7,7 @@
   forecastlib: 0.1.0
   delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
   internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
+  internal energy of an output event: supply energy over the event window less leakage and, for a rising output, less VDD times the charge its load took in the window
   subset: cells sg13g2_dfrbpq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dfrbpq_1_tt) {
@@ -228,13 +229,13 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0211071, 0.0215763, 0.0216422, 0.0216783, 0.0216868, 0.0216684, 0.0216162", \
-            "0.0206367, 0.021104, 0.0211698, 0.021206, 0.0212147, 0.0211963, 0.0211438", \
-            "0.0206062, 0.0210715, 0.0211377, 0.0211747, 0.021184, 0.0211655, 0.0211136", \
-            "0.0208761, 0.021337, 0.021404, 0.0214421, 0.0214531, 0.021437, 0.0213866", \
-            "0.021831, 0.0222786, 0.0223489, 0.0223895, 0.022403, 0.0223884, 0.0223399", \
-            "0.0242875, 0.0247126, 0.0247759, 0.0248189, 0.0248391, 0.024828, 0.0247826", \
-            "0.0300904, 0.0304774, 0.0305339, 0.0304992, 0.0304213, 0.030419, 0.0303779" \
+            "0.0211071, 0.0215877, 0.021663, 0.0217142, 0.0217479, 0.0217714, 0.021789", \
+            "0.0206367, 0.0211154, 0.0211906, 0.0212419, 0.0212758, 0.0212993, 0.0213167", \
+            "0.0206062, 0.0210829, 0.0211585, 0.0212106, 0.0212452, 0.0212685, 0.0212864", \
+            "0.0208761, 0.0213483, 0.0214245, 0.0214777, 0.0215138, 0.0215394, 0.0215584", \
+            "0.021831, 0.0222897, 0.0223694, 0.0224251, 0.0224638, 0.022491, 0.022512", \
+            "0.0242875, 0.0247126, 0.0247902, 0.0248546, 0.0249001, 0.0249312, 0.0249559", \
+            "0.0300904, 0.0304835, 0.0305642, 0.0305601, 0.0304828, 0.0305235, 0.030554" \
           );
         }
         fall_power (sg13g2_dfrbpq_1_energy) {
@@ -335,9 +336,9 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.133015, 0.137242, 0.161761, 0.203356, 0.258515, 0.353765, 0.441515" \
+            "0.145919, 0.258515, 0.353765, 0.441515" \
           );
         }
       }

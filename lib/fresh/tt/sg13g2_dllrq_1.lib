@@ -7,6 +7,7 @@
   forecastlib: 0.1.0
   delay and transition tables without when: the slowest delay and, apart from it, the largest transition over the arc's side states and, in a cell with more than one output, over the other outputs' loads of 1 fF, 10 fF and 300 fF; the ECSM waveform is that of the largest transition, moved to cross 50 % at the delay
   internal power with the other outputs at 10 fF; constraint and pulse-width trials with the arc's own output at 10 fF, constraint trials with the other outputs at 1 fF and pulse-width trials with them at each of 1 fF, 10 fF and 300 fF, the widest pulse written
+  internal energy of an output event: supply energy over the event window less leakage and, for a rising output, less VDD times the charge its load took in the window
   subset: cells sg13g2_dllrq_1 with ECSM groups dropped
 */
 library (forecastlib_sg13g2_dllrq_1_tt) {
@@ -319,13 +320,13 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0227588, 0.0231997, 0.0232841, 0.0233406, 0.0233697, 0.0233715, 0.0233417", \
-            "0.0225086, 0.0229472, 0.0230316, 0.0230881, 0.0231172, 0.0231189, 0.0230893", \
-            "0.0225556, 0.0229937, 0.0230776, 0.0231341, 0.0231637, 0.0231653, 0.0231355", \
-            "0.0228479, 0.0232868, 0.0233709, 0.0234267, 0.0234559, 0.0234583, 0.0234292", \
-            "0.0237015, 0.024135, 0.0242189, 0.0242743, 0.0243026, 0.0243034, 0.0242741", \
-            "0.0257693, 0.0261965, 0.0262659, 0.026321, 0.0263495, 0.0263498, 0.02632", \
-            "0.0303527, 0.0307798, 0.0308613, 0.0309194, 0.0309137, 0.0309151, 0.0308847" \
+            "0.0227589, 0.0232081, 0.0233001, 0.0233692, 0.0234194, 0.0234563, 0.0234852", \
+            "0.0225086, 0.0229555, 0.0230476, 0.0231168, 0.0231669, 0.0232038, 0.0232327", \
+            "0.0225556, 0.023002, 0.0230936, 0.0231627, 0.0232134, 0.0232501, 0.0232789", \
+            "0.0228479, 0.0232951, 0.0233868, 0.0234553, 0.0235056, 0.0235431, 0.0235726", \
+            "0.0237015, 0.0241432, 0.0242348, 0.0243029, 0.0243525, 0.0243888, 0.0244186", \
+            "0.0257693, 0.0261965, 0.0262806, 0.0263493, 0.0263991, 0.0264347, 0.0264639", \
+            "0.0303527, 0.0307798, 0.0308613, 0.0309197, 0.0309634, 0.0310005, 0.0310295" \
           );
         }
         fall_power (sg13g2_dllrq_1_energy) {
@@ -348,13 +349,13 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0153441, 0.015787, 0.015871, 0.0159281, 0.0159574, 0.0159596, 0.0159316", \
-            "0.0150849, 0.0155272, 0.0156112, 0.0156682, 0.0156974, 0.0156994, 0.0156714", \
-            "0.0151245, 0.0155652, 0.0156496, 0.0157071, 0.0157364, 0.0157384, 0.0157109", \
-            "0.0153637, 0.0158017, 0.0158859, 0.0159426, 0.0159725, 0.0159757, 0.0159484", \
-            "0.0160443, 0.0164766, 0.0165604, 0.0166172, 0.016647, 0.0166503, 0.016624", \
-            "0.0176902, 0.0181114, 0.0181803, 0.0182369, 0.0182682, 0.0182713, 0.0182444", \
-            "0.0213439, 0.0218867, 0.0219529, 0.0219426, 0.0218964, 0.0219015, 0.021875" \
+            "0.0153441, 0.0157954, 0.0158871, 0.0159567, 0.0160072, 0.0160445, 0.0160751", \
+            "0.0150849, 0.0155355, 0.0156272, 0.0156969, 0.0157472, 0.0157843, 0.0158149", \
+            "0.0151245, 0.0155735, 0.0156656, 0.0157357, 0.0157861, 0.0158233, 0.0158544", \
+            "0.0153637, 0.0158099, 0.0159018, 0.0159711, 0.0160222, 0.0160605, 0.0160919", \
+            "0.0160443, 0.0164847, 0.0165762, 0.0166455, 0.0166965, 0.0167348, 0.0167671", \
+            "0.0176902, 0.0181114, 0.0181939, 0.0182651, 0.0183177, 0.0183559, 0.0183878", \
+            "0.0213439, 0.0218912, 0.021976, 0.0219898, 0.0219461, 0.021987, 0.0220198" \
           );
         }
         fall_power (sg13g2_dllrq_1_energy) {
@@ -408,13 +409,13 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00696367, 0.00743911, 0.00749762, 0.00752677, 0.00753094, 0.00751216, 0.00746552", \
-            "0.0067114, 0.00713314, 0.00720343, 0.00724723, 0.00726325, 0.00725176, 0.00720966", \
-            "0.00666312, 0.00702948, 0.00710742, 0.00716169, 0.00718874, 0.00718585, 0.00714856", \
-            "0.00674559, 0.00701876, 0.0071001, 0.0071675, 0.00720927, 0.00721967, 0.00719162", \
-            "0.00727358, 0.00738935, 0.00746512, 0.00753522, 0.00759, 0.00761553, 0.00760189", \
-            "0.00901176, 0.00890095, 0.00894879, 0.00900254, 0.0090579, 0.00909285, 0.00909334", \
-            "0.0133175, 0.0128639, 0.0130404, 0.0129813, 0.0129151, 0.0129482, 0.0129539" \
+            "0.00696369, 0.00744925, 0.00751529, 0.00755691, 0.007582, 0.0075982, 0.00761", \
+            "0.00671143, 0.00714328, 0.0072211, 0.00727737, 0.00731432, 0.00733781, 0.00735414", \
+            "0.00666314, 0.00703954, 0.00712502, 0.00719176, 0.00723976, 0.00727184, 0.00729298", \
+            "0.00674561, 0.00702838, 0.00711711, 0.00719677, 0.00725917, 0.00730403, 0.00733417", \
+            "0.00727363, 0.00739844, 0.00748162, 0.00756399, 0.00763944, 0.00769954, 0.00774367", \
+            "0.00901179, 0.008901, 0.00895472, 0.00903043, 0.00910643, 0.00917595, 0.00923425", \
+            "0.0133175, 0.0128639, 0.0130623, 0.0130303, 0.0129619, 0.0130294, 0.0130926" \
           );
         }
       }
@@ -585,9 +586,9 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dllrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.106914, 0.113501, 0.137275, 0.175495, 0.233281, 0.348031, 0.473126" \
+            "0.106914, 0.21236, 0.288946, 0.370522, 0.433733, 0.588757" \
           );
         }
       }

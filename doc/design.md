@@ -97,14 +97,14 @@ A constraint or pulse-width trial judges every output of the cell, each under th
 | | RESET_B to Q | clear (positive_unate) | all four CLK and D states with Q = 1 |
 | | D against CLK | setup_rising, hold_rising | rise and fall constraint |
 | | RESET_B against CLK | recovery_rising, removal_rising | release of the reset |
-| | min_pulse_width | CLK high, CLK low, RESET_B low | RESET_B in the four states with Q = 1 |
+| | min_pulse_width | CLK high, CLK low, RESET_B low | CLK storing a 1 over a 0 and a 0 over a 1; RESET_B in the four states with Q = 1 |
 | dlhrq_1 | GATE to Q | rising_edge (non_unate) | one per output edge |
 | | D to Q | combinational (positive_unate) | GATE high |
 | | RESET_B to Q on assertion | clear (positive_unate) | the three side states with Q = 1 |
 | | RESET_B to Q on release | combinational_rise (positive_unate), when "GATE&D" | latch transparent with D high |
 | | D against GATE | setup_falling, hold_falling | closing edge |
 | | RESET_B against GATE | recovery_falling, removal_falling | closing edge |
-| | min_pulse_width | GATE high, RESET_B low | RESET_B in the two closed states (GATE low) |
+| | min_pulse_width | GATE high, RESET_B low | GATE storing either value over the other; RESET_B in the two closed states (GATE low) |
 | dfrbp_2 | CLK to Q, CLK to Q_N | rising_edge (non_unate) | one per output edge, the other output at 1, 10 and 300 fF |
 | | RESET_B to Q | clear (positive_unate) | all four CLK and D states with Q = 1 |
 | | RESET_B to Q_N | preset (negative_unate) | the same four states, Q_N rises |
@@ -115,7 +115,7 @@ A constraint or pulse-width trial judges every output of the cell, each under th
 | | RESET_B to Q on release | combinational_rise (positive_unate), when "!GATE_N&D" | latch transparent with D high |
 | | D against GATE_N | setup_rising, hold_rising | the closing edge |
 | | RESET_B against GATE_N | recovery_rising, removal_rising | the closing edge |
-| | min_pulse_width | GATE_N low, RESET_B low | |
+| | min_pulse_width | GATE_N low, RESET_B low | GATE_N storing either value over the other |
 
 | sdfbbp_1 | CLK to Q, CLK to Q_N | rising_edge (non_unate) | per output edge, the four states of D, SCD and SCE that capture the new value; the other output at 1, 10 and 300 fF |
 | | RESET_B to Q, RESET_B to Q_N | clear (positive_unate), preset (negative_unate) | SET_B high, all 16 states of CLK, D, SCD and SCE |
@@ -125,13 +125,15 @@ A constraint or pulse-width trial judges every output of the cell, each under th
 | | SCE against CLK | setup_rising, hold_rising | D and SCD opposite, so each SCE edge stores a 1 in one case and a 0 in the other; hold from both stored values |
 | | RESET_B, SET_B against CLK | recovery_rising, removal_rising | the other pin high, SCE low, D and SCD opposing the forced value |
 | | SET_B against RESET_B | non_seq_setup_rising, non_seq_hold_rising | from both low (below) |
-| | min_pulse_width | CLK high, CLK low, RESET_B low, SET_B low | RESET_B and SET_B in the 16 states that hold the value they force |
+| | min_pulse_width | CLK high, CLK low, RESET_B low, SET_B low | CLK storing either value through D with SCE low; RESET_B and SET_B in the 16 states that hold the value they force |
 | slgcp_1 | CLK to GCLK | combinational (positive_unate) | rise: the three states of GATE and SCE that enable the open latch; fall: CLK high with a 1 stored, all four states of GATE and SCE |
 | | GATE against CLK | setup_rising, hold_rising | SCE low; the closing edge |
 | | SCE against CLK | setup_rising, hold_rising | GATE low; the closing edge |
 | | min_pulse_width | CLK high, CLK low | the three enabling states of GATE and SCE |
 
 The latch rows for RESET_B answer case 3 of the second plan review (the latch's clear-to-output arcs and clear pulse).
+
+A clock or enable pulse is tried twice at each point, storing a 1 over a stored 0 and a 0 over a stored 1, with the data pin at the value to store (in the scan flip-flop D, with SCE low and SCD at the same value), and the wider of the two is written. Neither value binds everywhere. In the fresh run of 2026-12-23 (build/reports/char-tt.json, whose searches name the stored value in their series) sg13g2_sdfbbp_1's low CLK pulse at 18.6 ps needed 130.71 ps to store a 1 and 182.48 ps to store a 0, sg13g2_dllrq_1's GATE_N pulse at 2,507 ps 473.13 ps and 588.76 ps, while sg13g2_dfrbpq_1's low CLK pulse needed 133.02 ps and 145.92 ps at 18.6 ps but 203.36 ps and 188.77 ps at 267.5 ps. ClockPulseSecondRun holds the committed fresh values at 18.6 ps of the first two to plain batch ngspice runs written in the test, with three copies of the cell per stored value: 5 % wider (191.6 ps and 112.3 ps) both values were stored, and 30 % narrower (127.7 ps and 74.8 ps) the 0 was not stored in time: Q was still at 1.1998 V and 1.193 V at 1.1 times the delay after a wide pulse.
 
 sg13g2_slgcp_1's skeleton carries clock_gating_integrated_cell "latch_posedge_precontrol" and a statetable: a latch open while CLK is low that stores GATE | SCE, and GCLK = CLK & IQ. Loading the skeleton reads the pins from their clock_gate_* attributes and refuses a statetable that is not that latch (a table that opens on CLK high is refused at its line, ClockGateSkeleton suite), and arc inference builds the arcs below and no others (ClockGateArcs suite). It has 12 stored states. The clock to GCLK arc carries no `when`, as the kit's does not, and bounds the slowest of the enabling states. The enables are constrained against the rising edge of CLK, which closes the latch, each with the other enable low. The output follows the clock, not the data, so every clock gate trial's event is a clock edge and its reference delay is the CLK to GCLK delay with a distant enable edge, simulated once per clock slew. What the closing edge captures decides the rule:
 
@@ -208,7 +210,7 @@ Thresholds and derate come from the kit's header for the corner. At tt the delay
 | cell_rise, cell_fall | input 50 % to output 50 %, the slowest over the side conditions (each side state and, in a cell with more than one output, each load of the other outputs) at each grid point |
 | rise_transition, fall_transition | output 20 % to 80 % time times the derate, the largest over the side conditions at each grid point, which need not be those of the delay |
 | setup, hold, recovery, removal | least data-to-clock separation (50 % to 50 %) at which the trial passes |
-| min_pulse_width | least 50 % pulse width at which the trial passes, widest over the side states |
+| min_pulse_width | least 50 % pulse width at which the trial passes, widest over the side states (for a clock or enable pulse, both values it can store) |
 | capacitance | charge drawn through the pin's source over the swing, divided by VDD, at the first index slew, for a rising and a falling ramp in each state where the pin toggles with no output change (the mean is written, with rise/fall_capacitance_range) |
 | leakage_power | VDD times the current of the supply and of each input held high, at an operating point of each state, written under `when` |
 | cell_leakage_power | mean of the states' leakage |
@@ -223,7 +225,7 @@ No internal_power group without `when` is written beside `when` groups, for inpu
 
 The energy window starts 10 ps before the input ramp. It ends when the output is within 0.1 % of its rail and the supply current is within 0.1 % of the run's whole current swing about its final value, and both have stayed there for at least 50 ps or a tenth of the event, whichever is longer. A run that ends earlier is repeated with a longer stop time, twice at most, and then the cell fails. Leakage over the window is the supply current before the input ramp, held up to the output's 50 % crossing, and the run's final current after it. A large load makes the internal energy a small difference of large numbers (at 300 fF the load takes about 432 fJ of some 457 fJ), which is why the window waits for the supply current and not only for the output.
 
-For a rising output, the load's share is VDD times the charge it took over the window, the load's capacitance times the output's rise from the window's start to its end, and not its whole C·V². At the window's end the output may still be 0.1 % short of VDD, and at 300 fF the charge of that last 1.2 mV, which the supply delivers after the window, is up to 0.43 fJ. Taking the whole C·V² off counted that energy as the load's although the window never paid for it. The clock gate showed it: its CLK to GCLK rise at 18.6 ps and 300 fF has about 11.9 fJ of internal energy, and the power check's 15 ns run gave 11.90 fJ where the table said 11.72 fJ, 1.51 % apart against a bound of 1.5 %. A batch ngspice run of the same edge, integrated to several window ends (probe of 2026-12-22), gave 11.73 fJ at 10 ns with the whole C·V² taken off, where the output was 0.40 mV short, and 11.88 fJ with the load's actual charge, which stayed within 0.03 fJ of the 15 ns value from there on. With the load's charge the table gives 11.86 fJ, 0.29 % from the power check. Rebuilt this way, the sample sg13g2_dlhrq_1 moved only in its rise_power tables, by at most 0.146 fJ (0.57 %), fresh and aged. The committed libraries of the other four cells were written before and are not rebuilt yet (`plan:rebuild:energy-load-charge`); the library header states the rule of the file.
+For a rising output, the load's share is VDD times the charge it took over the window, the load's capacitance times the output's rise from the window's start to its end, and not its whole C·V². At the window's end the output may still be 0.1 % short of VDD, and at 300 fF the charge of that last 1.2 mV, which the supply delivers after the window, is up to 0.43 fJ. Taking the whole C·V² off counted that energy as the load's although the window never paid for it. The clock gate showed it: its CLK to GCLK rise at 18.6 ps and 300 fF has about 11.9 fJ of internal energy, and the power check's 15 ns run gave 11.90 fJ where the table said 11.72 fJ, 1.51 % apart against a bound of 1.5 %. A batch ngspice run of the same edge, integrated to several window ends (probe of 2026-12-22), gave 11.73 fJ at 10 ns with the whole C·V² taken off, where the output was 0.40 mV short, and 11.88 fJ with the load's actual charge, which stayed within 0.03 fJ of the 15 ns value from there on. With the load's charge the table gives 11.86 fJ, 0.29 % from the power check. Rebuilt this way, the sample sg13g2_dlhrq_1 moved only in its rise_power tables, by at most 0.146 fJ (0.57 %), fresh and aged (2026-12-22). The four flip-flops and sg13g2_dllrq_1, rebuilt on 2026-12-23 with the clock pulses of Arcs, moved in their rise_power tables by at most 0.176 fJ (sg13g2_dfrbpq_1) and 2.02 % (sg13g2_dllrq_1 at its smallest values), fresh and aged, and in no table but those and the clock and enable pulse widths. The library header states the rule of the file.
 
 For input power, the pin rises and falls back 1.2 ns after its rising ramp ends. The rise window runs from 10 ps before the rising ramp to 10 ps before the falling one, the fall window from there to 1.2 ns after the falling ramp, and leakage is the current at each window's start. If an output moves by more than 10 % of VDD, the run fails.
 
