@@ -131,7 +131,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - medium
      - The load's share is VDD times the charge it took over the window (its capacitance times the output's rise there). The clock gate's table gives 11.86 fJ, 0.29 % from the power check. The energy runs carry a new cache description and the library header states the rule. Every committed library is now written with it; rebuilding moved rise_power by at most 0.176 fJ.
      - MeasureEnergy.RisingOutputShortOfItsRailTakesOffOnlyTheChargeTheLoadTook, Provenance.StatesTheBoundingRuleWithTheOtherLoads; ``forecastlib powercheck`` (the clock gate's enabled rise_power); planted fault tests/faults/load_energy_on_wrong_edge.patch
-   * - R27. Clock and enable pulses were tried storing a 1 only; storing a 0 needs up to 109 ps more (dllrq_1, GATE_N low at 1.9 ns).
+   * - R27. Clock and enable pulses were tried storing a 1 only; a 0 needs up to 109 ps more (dllrq_1 GATE_N low, 1.9 ns).
      - high
-     - Each is tried storing either value; the widest is written.
-     - ClockPulseSecondRun suite; planted fault tests/faults/pulse_stores_one_value.patch
+     - Both values are tried, the widest written; 1-D grids also check quarter points.
+     - ClockPulseSecondRun; faults pulse_stores_one_value, pulse_grid_centre_only

@@ -229,8 +229,39 @@ TEST(GridRefine, OneDimensionalGrid) {
   EXPECT_EQ(refiner.axis_2(), (std::vector<double>{0}));
   EXPECT_TRUE(refiner.misses().empty());
   EXPECT_TRUE(counting.repeats.empty()) << joined(counting.repeats);
-  // 4 grid points and 3 centres; each inserted point is a centre already simulated, so a round costs its new centres
-  EXPECT_EQ(counting.evaluations, 4 + 3 + 6 + 12 + 24);
+  // 4 grid points and 3 intervals of three checks; each inserted point is a centre already
+  // simulated and each half's centre a quarter point already simulated, so a round costs the new
+  // intervals' quarter points
+  EXPECT_EQ(counting.evaluations, 4 + 9 + 12 + 24 + 48);
+}
+
+// the widest of two cases, whose corner at x = 0.2 lies off the interval's centre: the centre
+// misses the chord by 0.2 and the quarter point at 1 by 0.3
+double widest_of_two(double x) { return std::max(0.4 - x, x); }
+
+TEST(GridRefine, OneDimensionalQuarterPointMissInsertsTheMidpoint) {
+  Counting counting{[](double x1, double) { return widest_of_two(x1); }};
+  auto refiner = refine({0, 4}, {}, counting.evaluate(), absolute(0.25));
+  EXPECT_EQ(refiner.rounds(), 3);
+  EXPECT_EQ(refiner.axis_1(), (std::vector<double>{0, 0.5, 1, 2, 4}));
+  EXPECT_TRUE(refiner.misses().empty());
+  EXPECT_TRUE(counting.repeats.empty()) << joined(counting.repeats);
+}
+
+TEST(GridRefine, OneDimensionalQuarterPointJustInsideTheTriggerInsertsNothing) {
+  Counting counting{[](double x1, double) { return widest_of_two(x1); }};
+  auto refiner = refine({0, 4}, {}, counting.evaluate(), absolute(0.31));
+  EXPECT_EQ(refiner.rounds(), 0);
+  EXPECT_EQ(refiner.axis_1(), (std::vector<double>{0, 4}));
+  EXPECT_EQ(counting.evaluations, 2 + 3);
+}
+
+TEST(GridRefine, OneDimensionalCornerOnTheOtherSide) {
+  // the mirror image: the corner at x = 3.8, so the quarter point at 3 misses
+  Counting counting{[](double x1, double) { return widest_of_two(4 - x1); }};
+  auto refiner = refine({0, 4}, {}, counting.evaluate(), absolute(0.25));
+  EXPECT_EQ(refiner.axis_1(), (std::vector<double>{0, 2, 3, 3.5, 4}));
+  EXPECT_TRUE(refiner.misses().empty());
 }
 
 TEST(GridRefine, InsertionsStopAtTheRoundLimitAndMissesAreReported) {
@@ -259,7 +290,8 @@ TEST(GridRefine, OneDimensionalRoundLimit) {
   auto refiner = refine({0, 1, 2, 3}, {}, counting.evaluate(), absolute(0.01), 1);
   EXPECT_EQ(refiner.rounds(), 1);
   EXPECT_EQ(refiner.axis_1(), dyadic(0, 3, 6));
-  EXPECT_EQ(refiner.misses().size(), 6u);
+  // each of the 6 intervals misses at its centre (0.0625) and both quarter points (0.046875)
+  EXPECT_EQ(refiner.misses().size(), 18u);
 }
 
 // a batch must never ask again for a point that was already simulated

@@ -26,6 +26,15 @@ GridPoint centre(const std::pair<GridPoint, GridPoint>& cell) {
   return {0.5 * (cell.first.first + cell.second.first), 0.5 * (cell.first.second + cell.second.second)};
 }
 
+// The points at which a cell is checked: its centre and, on a one-dimensional grid, its two
+// quarter points too. The widest of several cases has a corner where the case that binds changes,
+// and that corner need not lie near an interval's centre.
+std::vector<GridPoint> checks(const std::pair<GridPoint, GridPoint>& cell, bool two_d) {
+  if (two_d) return {centre(cell)};
+  double low = cell.first.first, high = cell.second.first;
+  return {{0.75 * low + 0.25 * high, cell.first.second}, centre(cell), {0.25 * low + 0.75 * high, cell.first.second}};
+}
+
 }  // namespace
 
 double bilinear(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
@@ -86,11 +95,14 @@ void Refiner::plan_fill() {
 
 void Refiner::plan_centres() {
   wanted_.clear();
+  checking_.clear();
   size_t j_count = two_d_ ? axis_2_.size() - 1 : 1;
   for (size_t i = 0; i + 1 < axis_1_.size(); ++i)
     for (size_t j = 0; j < j_count; ++j) {
       std::pair<GridPoint, GridPoint> cell{{axis_1_[i], axis_2_[j]}, {axis_1_[i + 1], axis_2_[two_d_ ? j + 1 : j]}};
-      if (checked_.insert(cell).second) wanted_.push_back(centre(cell));
+      if (!checked_.insert(cell).second) continue;
+      checking_.push_back(cell);
+      for (const auto& point : checks(cell, two_d_)) wanted_.push_back(point);
     }
   stage_ = wanted_.empty() ? Stage::Done : Stage::Centres;
 }
@@ -131,11 +143,10 @@ void Refiner::advance() {
     case Stage::Centres: {
       misses_.clear();
       missed_cells_.clear();
-      for (const auto& point : wanted_) {
-        if (!miss(known_.at(point), point, &misses_)) continue;
-        // the checked cell whose centre this is
-        for (const auto& cell : checked_)
-          if (centre(cell) == point) missed_cells_.push_back(cell);
+      for (const auto& cell : checking_) {
+        bool missed = false;
+        for (const auto& point : checks(cell, two_d_)) missed = miss(known_.at(point), point, &misses_) || missed;
+        if (missed) missed_cells_.push_back(cell);
       }
       if (missed_cells_.empty() || inserted_ == rounds_) {
         stage_ = Stage::Done;

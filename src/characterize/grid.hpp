@@ -29,11 +29,12 @@ double bilinear(const std::vector<double>& axis_1, const std::vector<double>& ax
 
 // Midpoint refinement, driven from outside so that many grids can share one batch of runs:
 // ask requests(), simulate them, give the values to provide(), until done().
-// The grid is filled, then the centre of every cell not yet checked is simulated; where
-// interpolation misses a centre by more than the trigger, the two edge midpoints of that cell
-// decide the axis (the one whose edge misses more when neither misses alone) and the midpoint
-// is inserted. At most
-// `rounds` insertions are made, and the centres made by the last are checked once more.
+// The grid is filled, then the centre of every cell not yet checked is simulated, and on a
+// one-dimensional grid its two quarter points too. Where interpolation misses a 2-D cell's centre
+// by more than the trigger, the two edge midpoints of that cell decide the axis (the one whose
+// edge misses more when neither misses alone) and the midpoint is inserted; a 1-D interval that
+// misses at any of its three points gains its midpoint. At most `rounds` insertions are made, and
+// the cells made by the last are checked once more.
 class Refiner {
  public:
   Refiner(std::vector<double> axis_1, std::vector<double> axis_2, Trigger trigger, int rounds = 3);
@@ -49,7 +50,7 @@ class Refiner {
   const std::vector<double>& complete_axis_2() const { return complete_2_; }
   const std::vector<double>& axis_2() const { return axis_2_; }
   const std::map<GridPoint, PointValues>& values() const { return values_; }
-  const std::vector<GridMiss>& misses() const { return misses_; }   // centres still missed at the end
+  const std::vector<GridMiss>& misses() const { return misses_; }   // checks still missed at the end
   int rounds() const { return inserted_; }
   int evaluations() const { return evaluations_; }
   double interpolate(size_t table, double x1, double x2) const;
@@ -76,6 +77,7 @@ class Refiner {
   std::map<GridPoint, PointValues> values_;
   std::map<GridPoint, PointValues> known_;    // every point simulated, grid or not
   std::set<std::pair<GridPoint, GridPoint>> checked_;
+  std::vector<std::pair<GridPoint, GridPoint>> checking_;   // the cells whose checks the stage runs
   std::vector<std::pair<GridPoint, GridPoint>> missed_cells_;
   std::vector<GridMiss> misses_;
 };

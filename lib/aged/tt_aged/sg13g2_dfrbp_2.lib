@@ -524,15 +524,15 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (sg13g2_dfrbp_2_pulse) {
-          index_1 ("0.0186, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.169411, 0.312736, 0.395749, 0.459207, 0.606847" \
+            "0.169411, 0.178946, 0.197335, 0.238472, 0.312736, 0.395749, 0.459207, 0.606847" \
           );
         }
         fall_constraint (sg13g2_dfrbp_2_pulse) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.1635, 0.161919, 0.17246, 0.216222, 0.280106, 0.397356, 0.517606" \
+            "0.1635, 0.161915, 0.17246, 0.216222, 0.280106, 0.397356, 0.517606" \
           );
         }
       }

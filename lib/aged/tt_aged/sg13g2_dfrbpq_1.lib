@@ -334,13 +334,13 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
         rise_constraint (sg13g2_dfrbpq_1_pulse) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.0833086, 0.113924, 0.150511, 0.206008, 0.282405, 0.359008, 0.415044, 0.539914" \
+            "0.0833086, 0.11408, 0.150511, 0.206008, 0.282405, 0.359008, 0.415044, 0.539914" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_pulse) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.15775, 0.278477, 0.395227, 0.515477" \
+            "0.15775, 0.156917, 0.169319, 0.214533, 0.278477, 0.395227, 0.515477" \
           );
         }
       }

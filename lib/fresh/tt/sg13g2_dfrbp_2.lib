@@ -522,15 +522,15 @@ library (forecastlib_sg13g2_dfrbp_2_tt) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (sg13g2_dfrbp_2_pulse) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.17062, 0.317437, 0.474711, 0.643711" \
+            "0.17062, 0.200692, 0.241648, 0.317437, 0.474711, 0.643711" \
           );
         }
         fall_constraint (sg13g2_dfrbp_2_pulse) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.151416, 0.26019, 0.35594, 0.443506" \
+            "0.151416, 0.149417, 0.164013, 0.204839, 0.26019, 0.35594, 0.443506" \
           );
         }
       }

@@ -332,13 +332,13 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         rise_constraint (sg13g2_dfrbpq_1_pulse) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.085, 0.114694, 0.150907, 0.206979, 0.285756, 0.368252, 0.430787, 0.580188" \
+            "0.085, 0.114567, 0.150907, 0.206979, 0.285756, 0.368252, 0.430787, 0.580188" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_pulse) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.145919, 0.258515, 0.353765, 0.441515" \
+            "0.145919, 0.144641, 0.161761, 0.203356, 0.258515, 0.353765, 0.441515" \
           );
         }
       }

@@ -299,7 +299,7 @@ As an example, take the setup of D rising on dfrbpq_1 at a 100 ps data slew and 
 
 Tables are refined on grids of their own. A delay table shares its grid with the slew table of the same arc and output edge, and each constraint and pulse-width table has a grid to itself. Grids start from the kit's index: 7 slews from 18.6 ps to 2.507 ns by 7 loads from 1 fF to 300 fF for delays, the 4 by 4 constraint index, and its 4 slews for pulse widths.
 
-Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid simply gains the midpoint of each interval it misses. For constraints the two 0.25 ps search tolerances come off the bound before it is halved. At most three insertions are made, the centres made by the last one are checked once more, and misses that remain are listed in the run report (build/reports/char-CORNER.json). A delay point's value is the slowest delay over the side conditions at that point, and its slew the largest slew over them.
+Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid checks each interval at its two quarter points as well as its centre and gains the interval's midpoint where any of the three misses. A pulse table is the widest of several cases, and where the case that binds changes (storing a 1 and storing a 0 of a clock pulse, Arcs) the curve has a corner that need not lie near a centre: with centres alone, sg13g2_dfrbp_2's low CLK pulse table kept only 18.6 and 516.4 ps in its first kit interval and lay 17.5 ps above the cell at 100 ps, against a bound of 7.6 ps. With the quarter points, every pulse table of the six cells held at 70, 100 and 1,900 ps, fresh and aged, the worst 4.75 of 5.71 ps (sg13g2_dllrq_1's GATE_N pulse at 70 ps, fresh). Both figures come from `forecastlib offgrid` on a copy patched to search those three points alone (2026-12-23); the committed check's pulse points stay at 202.8, 971.8 and 2,022 ps. GridRefine.OneDimensionalQuarterPointMissInsertsTheMidpoint holds the rule on a made-up corner. For constraints the two 0.25 ps search tolerances come off the bound before it is halved. At most three insertions are made, the centres made by the last one are checked once more, and misses that remain are listed in the run report (build/reports/char-CORNER.json). A delay point's value is the slowest delay over the side conditions at that point, and its slew the largest slew over them.
 
 The run report also gives, per table, the final index sizes, the insertions made and the points simulated, and for the whole run the number of runs, cache hits, retries, workers and seconds.
 
@@ -363,7 +363,7 @@ A falling output lists its voltages downwards. Before a table is written, each w
 
 `forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. All the points of all the cells are run together in two batches, the delays and one screening trial per constraint and pulse condition in the first and the searches that the screen leaves in the second, so no arc waits for the last task of another. On two cores this took the four fresh libraries from 276 s to 247 s with the same report, and the stops of delay runs and a first bracket of ±1 ps instead of ±4 ps took them to 196 s (runs of 2026-12-21 with an empty cache). The tables missed the direct values by 0.5 to 0.75 ps at the median and by up to 9.25 ps, and the narrower bracket gave the same direct value at every point, within 1e-13 ps. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±1 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
 
-`make offgrid` on the four fresh libraries committed on 2026-12-21 passed. Worst error of each class against its bound, in ps:
+`make offgrid` on the four fresh libraries committed on 2026-12-21 passed, and `forecastlib offgrid` of the six cells on the libraries rebuilt on 2026-12-23 with the clock pulses of Arcs passed with the same figures but for min_pulse_width, whose row gives the later run (four workers). Worst error of each class against its bound, in ps:
 
 | Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
 |---|---|---|---|---|
@@ -373,9 +373,9 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | hold | 2.50 of 14.90 | 3.50 of 12.23 | 3.00 of 14.20 | 3.00 of 10.35 |
 | recovery | 4.25 of 16.26 | 0.75 of 4.71 | 4.00 of 16.39 | 0.75 of 4.11 |
 | removal | 4.25 of 15.48 | 0.50 of 5.91 | 0.75 of 2.27 | 0.50 of 4.50 |
-| min_pulse_width | 6.75 of 16.17 | 7.00 of 21.25 | 5.00 of 11.00 | 6.25 of 15.48 |
+| min_pulse_width | 6.75 of 16.17 | 7.00 of 21.25 | 6.75 of 16.27 | 2.75 of 9.74 |
 
-`make offgrid` and `make offgrid-aged` passed with sg13g2_sdfbbp_1's committed libraries in the clean-clone CI run of 2026-12-22 (the aged check against the fixed-source netlists). That cell's worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
+`make offgrid` and `make offgrid-aged` passed with sg13g2_sdfbbp_1's committed libraries in the clean-clone CI run of 2026-12-22 (the aged check against the fixed-source netlists), and on the libraries rebuilt on 2026-12-23 with the same figures. That cell's worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
 
 | Class | sdfbbp_1 fresh | sdfbbp_1 aged |
 |---|---|---|
@@ -389,7 +389,7 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | non_seq_setup | 7.00 of 16.09 (1,723 ps on both pins) | 6.25 of 16.83 (1,723 ps on both pins) |
 | non_seq_hold | 2.25 of 8.14 (971.8 ps on both pins) | 2.00 of 8.55 (971.8 ps on both pins) |
 
-sg13g2_slgcp_1's committed libraries passed both checks (`forecastlib offgrid` on the cell alone, fresh and aged against the fixed-source netlists, 2026-12-22, 38 s and 28 s on two cores, and with the same figures in the clean-clone CI run of c6bbd08). Worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
+sg13g2_slgcp_1's committed libraries passed both checks (`forecastlib offgrid` on the cell alone, fresh and aged against the fixed-source netlists, 2026-12-22, 38 s and 28 s on two cores, and with the same figures in the clean-clone CI run of c6bbd08), and the libraries rebuilt on 2026-12-23 with the pulse grids of Grids and refinement gave the same figures within 0.01 ps. Worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
 
 | Class | slgcp_1 fresh | slgcp_1 aged |
 |---|---|---|
@@ -544,6 +544,10 @@ The figures below come from runs on machines of the project's kind (8 cores of a
 | `char --dvth`, six workers; 22,704 results came from the cache of a first run on three workers, stopped after 51 minutes | sdfbbp_1 | 6 | 72,584 | 19,961 | 3,345 s |
 | `char --no-cache`, six workers on eight cores, 2026-12-22 | slgcp_1 | 6 | 11,736 | 1,246 | 217 s |
 | `char --dvth`, six workers, empty cache of the aged decks, 2026-12-22 | slgcp_1 with dlhrq_1 | 6 | 11,851 and 9,614 | 1,378 and 1,105 | 421 s for both |
+| `char`, empty cache, clock pulses storing either value, beside the next run on eight cores, 2026-12-23 | dfrbpq_1, dlhrq_1, dfrbp_2, dllrq_1 and sdfbbp_1 | 4 | 148,166 | 31,346 | 7,851 s |
+| `char --dvth`, the same | the same five | 4 | 142,952 | 33,058 | 8,281 s |
+| `char` with the pulse grids' quarter checks, on the cache of those two runs (152,062 results from it), beside the next run | the five and slgcp_1 | 4 | 24,738 | 3,421 | 866 s |
+| `char --dvth`, the same (146,016 results from the cache) | the same six | 4 | 27,686 | 4,266 | 1,079 s |
 | `make offgrid`, four cells fresh, pinned to two cores, empty cache, 2026-12-21 | all four | 2 | | | 368 s, 276 s with the screen of side conditions |
 | `make offgrid-aged`, four cells aged, the same | all four | 2 | | | 555 s, 389 s with the screen |
 
@@ -819,7 +823,7 @@ The aged libraries against the fresh ones, read at the index points both tables 
 
 The largest changes sit at the slowest input slews. There a shift of a few tens of millivolts on an input inverter moves its switching point along a ramp of about 0.3 mV per picosecond, so the data's crossing moves by some 100 ps against the clock's, and setup and hold move with it in opposite directions. The table above compares the first two cells as committed before the transition rule of R22, which moved only their RESET_B to Q slews.
 
-The aged off-grid check against the fixed-source netlists passed on all four cells (`make offgrid-aged` on the libraries committed with the aged corner of the two newer cells, 2026-12-21). Worst error of each class against its bound, in ps:
+The aged off-grid check against the fixed-source netlists passed on all four cells (`make offgrid-aged` on the libraries committed with the aged corner of the two newer cells, 2026-12-21), and on all six rebuilt on 2026-12-23 with the same figures but for min_pulse_width, whose row gives the later run. Worst error of each class against its bound, in ps:
 
 | Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
 |---|---|---|---|---|
@@ -829,7 +833,7 @@ The aged off-grid check against the fixed-source netlists passed on all four cel
 | hold | 2.50 of 12.66 | 0.75 of 9.04 | 3.50 of 19.54 | 3.50 of 13.59 |
 | recovery | 4.75 of 13.62 | 1.00 of 5.63 | 4.50 of 13.73 | 0.50 of 3.29 |
 | removal | 4.00 of 16.91 | 0.75 of 6.94 | 4.50 of 12.76 | 0.50 of 3.89 |
-| min_pulse_width | 7.00 of 17.83 | 7.25 of 19.86 | 5.75 of 10.83 | 6.75 of 17.07 |
+| min_pulse_width | 7.00 of 17.83 | 7.25 of 19.86 | 7.25 of 17.94 | 8.75 of 21.10 |
 
 ## Liberty toolkit
 
