@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25), with the clock gate (R26), and for the clock pulses (R27). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
+These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25), with the clock gate (R26), and for the clock pulses (R27, R28). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +135,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - high
      - Both values are tried, the widest written; 1-D grids also check quarter points.
      - ClockPulseSecondRun; faults pulse_stores_one_value, pulse_grid_centre_only
+   * - R28. Pulse grids left 18.6 to 80.8 ps unsplit, so aged slgcp_1's low CLK table lay 12.25 ps high at 70 ps.
+     - high
+     - Five pulse rounds, unfinished tables left out, two off-grid points below 70 ps.
+     - GridRefine.PulseRoundsReachTheBendAtSmallSlews, fault pulse_rounds_of_a_2d_grid

@@ -2,6 +2,8 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include <cmath>
 #include <functional>
 #include <map>
@@ -11,6 +13,8 @@
 #include <string>
 #include <utility>
 #include <vector>
+
+#include "characterize/characterizer.hpp"
 
 namespace fl::charz {
 namespace {
@@ -292,6 +296,54 @@ TEST(GridRefine, OneDimensionalRoundLimit) {
   EXPECT_EQ(refiner.axis_1(), dyadic(0, 3, 6));
   // each of the 6 intervals misses at its centre (0.0625) and both quarter points (0.046875)
   EXPECT_EQ(refiner.misses().size(), 18u);
+}
+
+TEST(GridRefine, HoldsOnlyWhenDoneWithNoCheckMissed) {
+  Counting short_of_rounds{[](double x1, double) { return x1 * x1; }};
+  EXPECT_FALSE(refine({0, 1, 2, 3}, {}, short_of_rounds.evaluate(), absolute(0.01), 1).holds());
+  Counting enough{[](double x1, double) { return x1 * x1; }};
+  EXPECT_TRUE(refine({0, 1, 2, 3}, {}, enough.evaluate(), absolute(0.01)).holds());
+  // the 2-D grid of InsertionsStopAtTheRoundLimitAndMissesAreReported
+  Counting two_d{[](double x1, double) { return x1 * x1; }};
+  EXPECT_FALSE(refine({0, 1, 2, 3}, {0, 1, 2}, two_d.evaluate(), absolute(0.01), 2).holds());
+  // a grid still waiting for its first values is not done
+  Refiner waiting({0, 1, 2, 3}, {}, absolute(0.01), 3);
+  EXPECT_FALSE(waiting.holds());
+}
+
+// A pulse width in ps against the constrained pin's slew in ps, piecewise linear through the
+// clock gate's committed low CLK pulse values and a made-up point at 40 ps, which puts a corner a
+// twentieth of the way into the kit's first constraint interval. The grid starts from the kit's
+// four index values and takes the characteriser's constraint trigger.
+double bent_pulse(double slew) {
+  const std::vector<double> x{18.6, 40, 80.8, 143, 267.5, 516.4, 1263, 2507};
+  const std::vector<double> y{108.19, 108.4, 122.49, 152.11, 197.27, 260.32, 382.9, 516.9};
+  size_t k = 0;
+  while (k + 2 < x.size() && slew > x[k + 1]) ++k;
+  return y[k] + (slew - x[k]) / (x[k + 1] - x[k]) * (y[k + 1] - y[k]);
+}
+
+Trigger pulse_trigger() {
+  return [](size_t, double value) { return 0.5 * (std::max(0.05 * std::abs(value), 2.0) - 2 * 0.25); };
+}
+
+TEST(GridRefine, PulseRoundsReachTheBendAtSmallSlews) {
+  const std::vector<double> kit{18.6, 516.4, 1263, 2507};
+  Counting counting{[](double x1, double) { return bent_pulse(x1); }};
+  auto refiner = refine(kit, {}, counting.evaluate(), pulse_trigger(), Options{}.pulse_rounds);
+  EXPECT_TRUE(refiner.holds());
+  EXPECT_GT(refiner.axis_1().size(), 6u);
+  // within the bound, less the two search tolerances, at every picosecond, the last interval too
+  for (double slew = 18.6; slew <= 2507; slew += 1) {
+    double bound = std::max(0.05 * bent_pulse(slew), 2.0) - 0.5;
+    ASSERT_LE(std::abs(refiner.interpolate(0, slew, 0) - bent_pulse(slew)), bound) << slew;
+  }
+  // the delay and constraint grids' three rounds stop at 18.6, 80.8 ps, whose quarter point at
+  // 49.71 ps lies 3.59 ps above the curve
+  Counting three{[](double x1, double) { return bent_pulse(x1); }};
+  auto short_grid = refine(kit, {}, three.evaluate(), pulse_trigger(), Options{}.refine_rounds);
+  EXPECT_FALSE(short_grid.holds());
+  EXPECT_NEAR(short_grid.interpolate(0, 49.71, 0) - bent_pulse(49.71), 3.59, 0.01);
 }
 
 // a batch must never ask again for a point that was already simulated

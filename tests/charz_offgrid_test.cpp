@@ -96,15 +96,24 @@ TEST(OffgridPoints, FourRoundsOfMidpointsNeverReachThem) {
 
 TEST(OffgridPoints, OneDimensionalSet) {
   auto points = offgrid_points(kConstraintSlews);
-  auto refined = dyadic_refinement(kConstraintSlews, 4);
+  ASSERT_EQ(points.size(), 5u);
+  // the pulse grids' five rounds of midpoints
+  auto refined = dyadic_refinement(kConstraintSlews, 5);
   bool last = false;
+  int first = 0;
   for (double x : points) {
     EXPECT_FALSE(on_axis(kConstraintSlews, x)) << x;
     EXPECT_FALSE(on_axis(refined, x)) << x;
-    EXPECT_GT(clearance(refined, x), 0.05) << x;
+    EXPECT_GT(clearance(refined, x), 0.15) << x;
     last = last || in_last_interval(kConstraintSlews, x);
+    if (x > kConstraintSlews[0] && x < kConstraintSlews[1]) ++first;
   }
   EXPECT_TRUE(last);
+  EXPECT_EQ(first, 3);
+  // two of them in the first tenth of the first interval, where pulse widths bend
+  EXPECT_NEAR(points[0], 0.02 + 0.055 * 0.48, 1e-12);
+  EXPECT_NEAR(points[1], 0.02 + 0.1 * 0.48, 1e-12);
+  EXPECT_TRUE(std::is_sorted(points.begin(), points.end()));
 }
 
 TEST(OffgridPoints, ShortAxesAreRefused) {

@@ -345,8 +345,10 @@ nlohmann::json Characterizer::report() const {
       for (const auto& [direction, grid] : cell->constraint_grids[a])
         tables.push_back(grid_report(*grid, arc.label() + (direction ? " rise" : " fall")));
     }
-    for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
+    for (size_t a = 0; a < cell->arcs.pulses.size(); ++a) {
       tables.push_back(grid_report(*cell->pulse_grids[a], cell->arcs.pulses[a].label()));
+      tables.back()["written"] = cell->pulse_grids[a]->holds();
+    }
     // transients per search, by table and by kind, and each search's first guess
     std::map<std::string, std::pair<long, long>> by_table, by_kind;   // searches, trials
     nlohmann::json searches = nlohmann::json::array();

@@ -31,7 +31,11 @@ inline constexpr int kMeasurementVersion = 9;
 struct Options {
   std::filesystem::path root = ".";       // decks/ and cells/ live here
   double constraint_load = 10e-15;        // F, on the watched output of constraint and pulse trials
-  int refine_rounds = 3;
+  int refine_rounds = 3;                  // midpoint insertion rounds of a delay or constraint grid
+  // Pulse widths bend within the first tenth of the kit's first constraint interval (18.6 to
+  // 516.4 ps), so a pulse grid gets five rounds, which narrow it to 15.6 ps. A pulse table whose
+  // grid still misses a check after them is left out of the library.
+  int pulse_rounds = 5;
   double bound_percent = 5;               // the accuracy bound the grids are refined for
   double bound_seconds = 2e-12;
   double bisection_tolerance = 0.25e-12;

@@ -51,6 +51,7 @@ class Refiner {
   const std::vector<double>& axis_2() const { return axis_2_; }
   const std::map<GridPoint, PointValues>& values() const { return values_; }
   const std::vector<GridMiss>& misses() const { return misses_; }   // checks still missed at the end
+  bool holds() const { return done() && misses_.empty(); }          // done, and no check missed
   int rounds() const { return inserted_; }
   int evaluations() const { return evaluations_; }
   double interpolate(size_t table, double x1, double x2) const;

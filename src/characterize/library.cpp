@@ -210,8 +210,11 @@ liberty::Group Characterizer::library(const std::string& name) const {
                            grid_table(constraint_template, *found->second, 0, t, t, t, false));
     }
   }
+  // a pulse table whose grid ran out of rounds with a check still missed is left out; the run
+  // report names it (Characterizer::report)
   for (size_t a = 0; a < cell.arcs.pulses.size(); ++a) {
     const auto& arc = cell.arcs.pulses[a];
+    if (!cell.pulse_grids.at(a)->holds()) continue;
     auto& timing = timing_group(pin_group(group, arc.pin), arc.pin, "min_pulse_width", "", "");
     liberty::write_table(timing, arc.level ? "rise_constraint" : "fall_constraint",
                          grid_table(pulse_template, *cell.pulse_grids.at(a), 0, t, 1, t, true));

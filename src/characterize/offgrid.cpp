@@ -48,7 +48,8 @@ std::vector<GridPoint> offgrid_points(const std::vector<double>& axis_1, const s
 std::vector<double> offgrid_points(const std::vector<double>& axis) {
   if (axis.size() < 3) throw Error("an off-grid set needs three or more index values");
   size_t last = axis.size() - 2;
-  return {inside(axis, 0, 0.37), inside(axis, last / 2, 0.61), inside(axis, last, 0.61)};
+  return {inside(axis, 0, 0.055), inside(axis, 0, 0.1), inside(axis, 0, 0.37), inside(axis, last / 2, 0.61),
+          inside(axis, last, 0.61)};
 }
 
 double allowed_error(double direct, double percent, double seconds) {

@@ -17,6 +17,10 @@ namespace fl::charz {
 // covers the last interval of each axis. Dyadic refinement never reaches 0.37 or 0.61 of an
 // interval.
 std::vector<GridPoint> offgrid_points(const std::vector<double>& axis_1, const std::vector<double>& axis_2);
+// A pulse-width axis gets 0.37 of its first interval and 0.61 of its middle and last ones, and
+// also 0.055 and 0.1 of the first, because pulse widths bend within the first tenth of the kit's
+// first constraint interval. Five rounds of midpoints come no closer to any of them than 0.16 of
+// their own interval.
 std::vector<double> offgrid_points(const std::vector<double>& axis);
 
 // 5 % of the direct value or 2 ps, whichever is larger

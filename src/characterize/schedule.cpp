@@ -263,7 +263,7 @@ void Characterizer::run() {
     }
     for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
       cell->pulse_grids.push_back(
-          std::make_unique<Refiner>(constraint_slews, std::vector<double>{}, constraint_trigger, options_.refine_rounds));
+          std::make_unique<Refiner>(constraint_slews, std::vector<double>{}, constraint_trigger, options_.pulse_rounds));
   }
 
   // tables finished per cell, counted between batches and read by the progress line

@@ -129,6 +129,12 @@ int run_char(const fs::path& root, const std::string& kit_name, const std::strin
   fs::create_directories(where.parent_path());
   std::ofstream(where) << report.dump(2) << "\n";
   for (const auto& name : names)
+    for (const auto& table : report[name]["tables"])
+      if (table.contains("written") && !table["written"].get<bool>())
+        std::cerr << name << " " << table["table"].get<std::string>() << ": left out of the library, "
+                  << table["misses"].size() << " checks still missed after " << table["insertions"].get<int>()
+                  << " insertions\n";
+  for (const auto& name : names)
     for (const auto& [kind, tally] : report[name]["search_kinds"].items())
       std::cerr << name << " " << kind << ": " << tally["searches"].get<long>() << " searches, "
                 << tally["trials"].get<long>() << " transients, " << tally["trials_per_search"].get<double>()
@@ -225,7 +231,7 @@ int main(int argc, char** argv) {
   characterize->add_option("--jobs", jobs, "workers (default: the number of cores)");
   characterize->add_option("--report", report, "run report (default build/reports/char-CORNER.json)");
   characterize->add_flag("--no-cache", no_cache, "simulate every point again");
-  characterize->add_option("--refine-rounds", refine_rounds, "midpoint insertion rounds per table (default 3)");
+  characterize->add_option("--refine-rounds", refine_rounds, "midpoint insertion rounds per delay or constraint table (default 3)");
   characterize->add_option("--dvth", dvth_file, "age every transistor by the shifts in this dvth.json");
   characterize->add_flag("--force", force, "overwrite libraries made with other shifts");
 

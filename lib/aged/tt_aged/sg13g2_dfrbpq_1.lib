@@ -332,9 +332,9 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (sg13g2_dfrbpq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.0833086, 0.11408, 0.150511, 0.206008, 0.282405, 0.359008, 0.415044, 0.539914" \
+            "0.0833086, 0.0941094, 0.11408, 0.150511, 0.206008, 0.282405, 0.359008, 0.415044, 0.539914" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_pulse) {

@@ -591,9 +591,9 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (sg13g2_dlhrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.08175, 0.105211, 0.135119, 0.181348, 0.24375, 0.303195, 0.343485, 0.419785" \
+            "0.08175, 0.0891704, 0.105211, 0.135119, 0.181348, 0.24375, 0.303195, 0.343485, 0.419785" \
           );
         }
       }
@@ -713,9 +713,9 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dlhrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.034155, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.075, 0.12212, 0.164858, 0.222273, 0.294713, 0.3631, 0.410772, 0.512291" \
+            "0.075, 0.0825017, 0.0937605, 0.12212, 0.164858, 0.222273, 0.294713, 0.3631, 0.410772, 0.512291" \
           );
         }
       }

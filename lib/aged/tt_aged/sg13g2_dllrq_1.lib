@@ -586,9 +586,9 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dllrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.107072, 0.126334, 0.165006, 0.225062, 0.31065, 0.478722, 0.668596" \
+            "0.107072, 0.105592, 0.126334, 0.165006, 0.225062, 0.31065, 0.478722, 0.668596" \
           );
         }
       }
@@ -708,9 +708,9 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dllrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.034155, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.07525, 0.122201, 0.164905, 0.222303, 0.29475, 0.363163, 0.410855, 0.512421" \
+            "0.07525, 0.0824171, 0.0938839, 0.122201, 0.164905, 0.222303, 0.29475, 0.363163, 0.410855, 0.512421" \
           );
         }
       }

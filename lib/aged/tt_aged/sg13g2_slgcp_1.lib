@@ -331,9 +331,9 @@ library (forecastlib_sg13g2_slgcp_1_tt_aged) {
           );
         }
         fall_constraint (sg13g2_slgcp_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.115219, 0.128139, 0.16025, 0.210645, 0.282969, 0.428969, 0.599219" \
+            "0.115219, 0.116171, 0.128139, 0.16025, 0.210645, 0.282969, 0.428969, 0.599219" \
           );
         }
       }

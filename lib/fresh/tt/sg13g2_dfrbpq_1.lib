@@ -330,9 +330,9 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (sg13g2_dfrbpq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.085, 0.114567, 0.150907, 0.206979, 0.285756, 0.368252, 0.430787, 0.580188" \
+            "0.085, 0.0950904, 0.114567, 0.150907, 0.206979, 0.285756, 0.368252, 0.430787, 0.580188" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_pulse) {

@@ -590,9 +590,9 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (sg13g2_dlhrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.0826557, 0.105721, 0.135722, 0.182457, 0.247406, 0.311895, 0.358107, 0.456317" \
+            "0.0826557, 0.0899596, 0.105721, 0.135722, 0.182457, 0.247406, 0.311895, 0.358107, 0.456317" \
           );
         }
       }
@@ -712,9 +712,9 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dlhrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.034155, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.07375, 0.121828, 0.164406, 0.221899, 0.29525, 0.366102, 0.417295, 0.532909" \
+            "0.07375, 0.0813669, 0.0935763, 0.121828, 0.164406, 0.221899, 0.29525, 0.366102, 0.417295, 0.532909" \
           );
         }
       }

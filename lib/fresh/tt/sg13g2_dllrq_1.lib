@@ -586,9 +586,9 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dllrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.04971, 0.065265, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.106914, 0.121426, 0.157715, 0.21236, 0.288946, 0.370522, 0.433733, 0.588757" \
+            "0.106914, 0.104921, 0.110764, 0.121426, 0.157715, 0.21236, 0.288946, 0.370522, 0.433733, 0.588757" \
           );
         }
       }
@@ -709,9 +709,9 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (sg13g2_dllrq_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.034155, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           values ( \
-            "0.07375, 0.121793, 0.164371, 0.221898, 0.29525, 0.366106, 0.417294, 0.532913" \
+            "0.07375, 0.0813661, 0.0933402, 0.121793, 0.164371, 0.221898, 0.29525, 0.366106, 0.417294, 0.532913" \
           );
         }
       }

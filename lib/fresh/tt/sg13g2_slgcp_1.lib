@@ -329,9 +329,9 @@ library (forecastlib_sg13g2_slgcp_1_tt) {
           );
         }
         fall_constraint (sg13g2_slgcp_1_pulse) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.04971, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.108189, 0.122491, 0.15211, 0.197267, 0.260321, 0.382901, 0.516901" \
+            "0.108189, 0.109638, 0.122491, 0.15211, 0.197267, 0.260321, 0.382901, 0.516901" \
           );
         }
       }

@@ -299,7 +299,9 @@ As an example, take the setup of D rising on dfrbpq_1 at a 100 ps data slew and 
 
 Tables are refined on grids of their own. A delay table shares its grid with the slew table of the same arc and output edge, and each constraint and pulse-width table has a grid to itself. Grids start from the kit's index: 7 slews from 18.6 ps to 2.507 ns by 7 loads from 1 fF to 300 fF for delays, the 4 by 4 constraint index, and its 4 slews for pulse widths.
 
-Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid checks each interval at its two quarter points as well as its centre and gains the interval's midpoint where any of the three misses. A pulse table is the widest of several cases, and where the case that binds changes (storing a 1 and storing a 0 of a clock pulse, Arcs) the curve has a corner that need not lie near a centre: with centres alone, sg13g2_dfrbp_2's low CLK pulse table kept only 18.6 and 516.4 ps in its first kit interval and lay 17.5 ps above the cell at 100 ps, against a bound of 7.6 ps. With the quarter points, every pulse table of the six cells held at 70, 100 and 1,900 ps, fresh and aged, the worst 4.75 of 5.71 ps (sg13g2_dllrq_1's GATE_N pulse at 70 ps, fresh). Both figures come from `forecastlib offgrid` on a copy patched to search those three points alone (2026-12-23); the committed check's pulse points stay at 202.8, 971.8 and 2,022 ps. GridRefine.OneDimensionalQuarterPointMissInsertsTheMidpoint holds the rule on a made-up corner. For constraints the two 0.25 ps search tolerances come off the bound before it is halved. At most three insertions are made, the centres made by the last one are checked once more, and misses that remain are listed in the run report (build/reports/char-CORNER.json). A delay point's value is the slowest delay over the side conditions at that point, and its slew the largest slew over them.
+Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid checks each interval at its two quarter points as well as its centre and gains the interval's midpoint where any of the three misses. A pulse table is the widest of several cases, and where the case that binds changes (storing a 1 and storing a 0 of a clock pulse, Arcs) the curve has a corner that need not lie near a centre: with centres alone, sg13g2_dfrbp_2's low CLK pulse table kept only 18.6 and 516.4 ps in its first kit interval and lay 17.5 ps above the cell at 100 ps, against a bound of 7.6 ps (`forecastlib offgrid` on a copy patched to search 70, 100 and 1,900 ps, 2026-12-23). GridRefine.OneDimensionalQuarterPointMissInsertsTheMidpoint holds the rule on a made-up corner. For constraints the two 0.25 ps search tolerances come off the bound before it is halved.
+
+A delay or constraint grid takes at most three insertions and a pulse grid five, and the cells made by the last insertion are checked once more. Pulse widths stay nearly flat at small slews and then rise steeply, with the bend within the first tenth of the kit's first constraint interval, 18.6 to 516.4 ps. Three rounds leave that interval's first part 62.2 ps wide, and five take it to 15.6 ps. With three, sg13g2_slgcp_1's low CLK pulse table lay 9.75 ps above the cell at 70 ps against a bound of 5.84 ps, and 12.25 ps against 6.13 ps aged. sg13g2_dllrq_1's GATE_N pulse lay 8.25 ps above at 46.0 ps against 5.25 ps, and 10.00 ps against 5.28 ps aged. The first figures come from the patched copy at 40, 70, 100 and 140 ps, the others from the off-grid check, both on the libraries committed before the five rounds (2026-12-23). With five rounds, every pulse table of the six cells passed all its checks in the rebuild of 2026-12-23, fresh and aged. Three tables used all five rounds: sg13g2_dlhrq_1's and sg13g2_dllrq_1's RESET_B pulses, fresh and aged, and sg13g2_dllrq_1's GATE_N pulse fresh. On the patched copy, the clock gate's low CLK table then held at all four points within 1.25 ps, fresh and aged. A pulse table whose grid still misses a check when its rounds run out is left out of the library: char names it on its error output and marks it `"written": false` in the run report. A delay or constraint table is written with the misses that remain, and they are listed in the run report (build/reports/char-CORNER.json). In the same rebuild, four such misses exceeded the full bound. Fresh, sg13g2_sdfbbp_1's SET_B removal missed by +2.37 ps and sg13g2_dlhrq_1's RESET_B recovery by −2.03 ps, both at (80.8 ps, 49.7 ps). Aged, sg13g2_sdfbbp_1's SET_B removal missed by +2.20 ps at the same point, and sg13g2_dfrbp_2's setup of a falling D by +2.02 ps at (80.8 ps, 703.0 ps). Each was against 2 ps, at points that the off-grid check does not search. GridRefine.PulseRoundsReachTheBendAtSmallSlews holds the five rounds on a made-up curve shaped like the clock gate's, which three rounds leave 3.59 ps above at 49.71 ps. A delay point's value is the slowest delay over the side conditions at that point, and its slew the largest slew over them.
 
 The run report also gives, per table, the final index sizes, the insertions made and the points simulated, and for the whole run the number of runs, cache hits, retries, workers and seconds.
 
@@ -350,7 +352,7 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | first bracket, half width | 0.25 ps, 1 ps, 30 ps or 100 ps by the guess (see Search) |
 | bracket widening | doubled at most 6 times |
 | ITP truncation | 0.004 per ps times the bracket width squared; no slack over halving |
-| refinement | half of 5 % or 2 ps, 3 insertions |
+| refinement | half of 5 % or 2 ps, 3 insertions, 5 for a pulse grid |
 | energy window settling | 0.1 % of VDD and of the current swing, held 50 ps or a tenth of the event |
 | early end of a delay run without energy | the output's 98 % crossing |
 | off-grid search, first bracket | 1 ps either side of the table's value; screen of side conditions 4 ps below it |
@@ -361,9 +363,9 @@ A falling output lists its voltages downwards. Before a table is written, each w
 
 ### Off-grid check
 
-`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. All the points of all the cells are run together in two batches, the delays and one screening trial per constraint and pulse condition in the first and the searches that the screen leaves in the second, so no arc waits for the last task of another. On two cores this took the four fresh libraries from 276 s to 247 s with the same report, and the stops of delay runs and a first bracket of ±1 ps instead of ±4 ps took them to 196 s (runs of 2026-12-21 with an empty cache). The tables missed the direct values by 0.5 to 0.75 ps at the median and by up to 9.25 ps, and the narrower bracket gave the same direct value at every point, within 1e-13 ps. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets three. Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points (OffgridPoints.FourRoundsOfMidpointsNeverReachThem). Each point is found by the same method as the tables, with the table's interpolation ±1 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
+`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. All the points of all the cells are run together in two batches, the delays and one screening trial per constraint and pulse condition in the first and the searches that the screen leaves in the second, so no arc waits for the last task of another. On two cores this took the four fresh libraries from 276 s to 247 s with the same report, and the stops of delay runs and a first bracket of ±1 ps instead of ±4 ps took them to 196 s (runs of 2026-12-21 with an empty cache). The tables missed the direct values by 0.5 to 0.75 ps at the median and by up to 9.25 ps, and the narrower bracket gave the same direct value at every point, within 1e-13 ps. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets five: 0.37 of the first interval and 0.61 of the middle and last ones, and 0.055 and 0.1 of the first (46.0 and 68.4 ps), where pulse widths bend (Grids and refinement). Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points, and five rounds of it come no closer to a pulse point than 0.16 of their own interval (OffgridPoints.FourRoundsOfMidpointsNeverReachThem, OffgridPoints.OneDimensionalSet). Each point is found by the same method as the tables, with the table's interpolation ±1 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
 
-`make offgrid` on the four fresh libraries committed on 2026-12-21 passed, and `forecastlib offgrid` of the six cells on the libraries rebuilt on 2026-12-23 with the clock pulses of Arcs passed with the same figures but for min_pulse_width, whose row gives the later run (four workers). Worst error of each class against its bound, in ps:
+`make offgrid` on the four fresh libraries committed on 2026-12-21 passed. `forecastlib offgrid` of the six cells with the five pulse points passed on the libraries rebuilt on 2026-12-23 with five rounds of pulse grids (four workers). It gave the same figures but for min_pulse_width, whose row gives that run. Worst error of each class against its bound, in ps:
 
 | Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
 |---|---|---|---|---|
@@ -373,9 +375,9 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | hold | 2.50 of 14.90 | 3.50 of 12.23 | 3.00 of 14.20 | 3.00 of 10.35 |
 | recovery | 4.25 of 16.26 | 0.75 of 4.71 | 4.00 of 16.39 | 0.75 of 4.11 |
 | removal | 4.25 of 15.48 | 0.50 of 5.91 | 0.75 of 2.27 | 0.50 of 4.50 |
-| min_pulse_width | 6.75 of 16.17 | 7.00 of 21.25 | 6.75 of 16.27 | 2.75 of 9.74 |
+| min_pulse_width | 6.75 of 16.17 | 7.00 of 21.25 | 4.50 of 8.91 | 2.75 of 9.74 |
 
-`make offgrid` and `make offgrid-aged` passed with sg13g2_sdfbbp_1's committed libraries in the clean-clone CI run of 2026-12-22 (the aged check against the fixed-source netlists), and on the libraries rebuilt on 2026-12-23 with the same figures. That cell's worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
+`make offgrid` and `make offgrid-aged` passed with sg13g2_sdfbbp_1's committed libraries in the clean-clone CI run of 2026-12-22 (the aged check against the fixed-source netlists), and on the libraries rebuilt on 2026-12-23 with the same figures, the last time with the five pulse points. That cell's worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
 
 | Class | sdfbbp_1 fresh | sdfbbp_1 aged |
 |---|---|---|
@@ -389,7 +391,7 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | non_seq_setup | 7.00 of 16.09 (1,723 ps on both pins) | 6.25 of 16.83 (1,723 ps on both pins) |
 | non_seq_hold | 2.25 of 8.14 (971.8 ps on both pins) | 2.00 of 8.55 (971.8 ps on both pins) |
 
-sg13g2_slgcp_1's committed libraries passed both checks (`forecastlib offgrid` on the cell alone, fresh and aged against the fixed-source netlists, 2026-12-22, 38 s and 28 s on two cores, and with the same figures in the clean-clone CI run of c6bbd08), and the libraries rebuilt on 2026-12-23 with the pulse grids of Grids and refinement gave the same figures within 0.01 ps. Worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
+sg13g2_slgcp_1's committed libraries passed both checks (`forecastlib offgrid` on the cell alone, fresh and aged against the fixed-source netlists, 2026-12-22, 38 s and 28 s on two cores, and with the same figures in the clean-clone CI run of c6bbd08), and the libraries rebuilt on 2026-12-23 with the pulse grids of Grids and refinement gave the same figures within 0.01 ps, the last time with the five pulse points. Worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
 
 | Class | slgcp_1 fresh | slgcp_1 aged |
 |---|---|---|
@@ -457,7 +459,7 @@ signoff/aged.toml includes the locked signoff/aged.limits.toml, whose corner tt_
 
 The unit tests (tests/, one GoogleTest binary) cover the Liberty layer, the kit description, the worker and cache, the measurements, the trial rules and their margins, the search, the first guesses, refinement, the bounds over side states and other outputs' loads, the window check and the arcs of the six cells, and hold values that signoff does not simulate (sg13g2_sdfbbp_1's SET_B against RESET_B, sg13g2_slgcp_1's high clock pulse) to plain batch ngspice runs. Their inputs are in tests/cases/.
 
-signoff's arcs check notes for sg13g2_slgcp_1, fresh and aged, "not simulated, since no allowed input sequence shows them: sg13g2_slgcp_1 pulse/CLK-CLK/rise", although GCLK shows a high clock pulse whenever the gate is enabled. That stands in signoff/pending as `plan:tool:clock-gate-high-pulse`. The off-grid check's min_pulse_width class re-runs the table at three points between index values, and ClockGateSecondRun runs the committed fresh value at 18.6 ps in a plain batch ngspice deck written in the test, with GATE high: 5 % wider (156.2 ps), GCLK was at 1.114 V when CLK's return crossed 50 %, and 30 % narrower (104.1 ps) at 0.632 V, against the rule's 1.08 V. All the other arcs of the clock gate, its low clock pulse included, passed signoff's arcs check (28 of 28 items in each configuration in the runs of 2026-12-22 on the cell alone).
+signoff's arcs check notes for sg13g2_slgcp_1, fresh and aged, "not simulated, since no allowed input sequence shows them: sg13g2_slgcp_1 pulse/CLK-CLK/rise", although GCLK shows a high clock pulse whenever the gate is enabled. That stands in signoff/pending as `plan:tool:clock-gate-high-pulse`. The off-grid check's min_pulse_width class re-runs the table at five points between index values, and ClockGateSecondRun runs the committed fresh value at 18.6 ps in a plain batch ngspice deck written in the test, with GATE high: 5 % wider (156.2 ps), GCLK was at 1.114 V when CLK's return crossed 50 %, and 30 % narrower (104.1 ps) at 0.632 V, against the rule's 1.08 V. All the other arcs of the clock gate, its low clock pulse included, passed signoff's arcs check (28 of 28 items in each configuration in the runs of 2026-12-22 on the cell alone).
 
 ### Playback
 
@@ -548,6 +550,8 @@ The figures below come from runs on machines of the project's kind (8 cores of a
 | `char --dvth`, the same | the same five | 4 | 142,952 | 33,058 | 8,281 s |
 | `char` with the pulse grids' quarter checks, on the cache of those two runs (152,062 results from it), beside the next run | the five and slgcp_1 | 4 | 24,738 | 3,421 | 866 s |
 | `char --dvth`, the same (146,016 results from the cache) | the same six | 4 | 27,686 | 4,266 | 1,079 s |
+| `char` with five rounds of pulse grids, on the cache of those runs (176,811 results from it), beside the next run and four off-grid runs, 2026-12-23 | the same six | 2 | 2,107 | 393 | 197 s |
+| `char --dvth`, the same (173,724 results from the cache) | the same six | 2 | 2,079 | 391 | 196 s |
 | `make offgrid`, four cells fresh, pinned to two cores, empty cache, 2026-12-21 | all four | 2 | | | 368 s, 276 s with the screen of side conditions |
 | `make offgrid-aged`, four cells aged, the same | all four | 2 | | | 555 s, 389 s with the screen |
 
@@ -823,7 +827,7 @@ The aged libraries against the fresh ones, read at the index points both tables 
 
 The largest changes sit at the slowest input slews. There a shift of a few tens of millivolts on an input inverter moves its switching point along a ramp of about 0.3 mV per picosecond, so the data's crossing moves by some 100 ps against the clock's, and setup and hold move with it in opposite directions. The table above compares the first two cells as committed before the transition rule of R22, which moved only their RESET_B to Q slews.
 
-The aged off-grid check against the fixed-source netlists passed on all four cells (`make offgrid-aged` on the libraries committed with the aged corner of the two newer cells, 2026-12-21), and on all six rebuilt on 2026-12-23 with the same figures but for min_pulse_width, whose row gives the later run. Worst error of each class against its bound, in ps:
+The aged off-grid check against the fixed-source netlists passed on all four cells (`make offgrid-aged` on the libraries committed with the aged corner of the two newer cells, 2026-12-21), and on all six rebuilt on 2026-12-23 with the same figures but for min_pulse_width, whose row gives the later runs; the last, with five rounds of pulse grids and the five pulse points, gave the same row. Worst error of each class against its bound, in ps:
 
 | Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
 |---|---|---|---|---|
