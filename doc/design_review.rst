@@ -139,3 +139,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - high
      - Five pulse rounds, unfinished tables left out, two off-grid points below 70 ps.
      - GridRefine.PulseRoundsReachTheBendAtSmallSlews, fault pulse_rounds_of_a_2d_grid
+   * - R29. Constraint grids checked cell centres only, where setup's opposite bends cancel: aged sdfbbp_1's falling-D setup lay 9.50 ps high.
+     - high
+     - Edge midpoints checked too; an off-grid point there.
+     - GridRefineEdges suite, fault constraint_grid_centre_only

@@ -346,6 +346,138 @@ TEST(GridRefine, PulseRoundsReachTheBendAtSmallSlews) {
   EXPECT_NEAR(short_grid.interpolate(0, 49.71, 0) - bent_pulse(49.71), 3.59, 0.01);
 }
 
+// 2-D cells checked at their edge midpoints too (CellChecks::CentreAndEdges)
+
+// A saddle: on a unit cell bilinear interpolation misses each edge midpoint by 0.25, along axis 1
+// above the surface and along axis 2 below it, and the two cancel at the centre.
+double saddle(double x1, double x2) { return x1 * x1 - x2 * x2; }
+
+TEST(GridRefineEdges, CentresAloneMissASaddle) {
+  Counting counting{saddle};
+  auto refiner = refine({0, 1, 2}, {0, 1, 2}, counting.evaluate(), absolute(0.01));
+  EXPECT_EQ(refiner.rounds(), 0);
+  EXPECT_TRUE(refiner.holds());
+  EXPECT_NEAR(refiner.interpolate(0, 0.5, 0) - saddle(0.5, 0), 0.25, 1e-12);
+  EXPECT_NEAR(refiner.interpolate(0, 0, 1.5) - saddle(0, 1.5), -0.25, 1e-12);
+}
+
+TEST(GridRefineEdges, EdgeMidpointsRefineASaddleOnBothAxes) {
+  Counting counting{saddle};
+  auto refiner = refine({0, 1, 2}, {0, 1, 2}, counting.evaluate(), absolute(0.01), 3, CellChecks::CentreAndEdges);
+  EXPECT_EQ(refiner.rounds(), 3);
+  EXPECT_EQ(refiner.axis_1(), dyadic(0, 2, 16));
+  EXPECT_EQ(refiner.axis_2(), dyadic(0, 2, 16));
+  EXPECT_TRUE(refiner.holds());
+  EXPECT_TRUE(counting.repeats.empty()) << joined(counting.repeats);
+  // within the trigger off the grid in both axes and in the last interval: h^2 / 4 at h = 1/8
+  for (double x1 = 0.013; x1 < 2; x1 += 0.031)
+    for (double x2 = 0.017; x2 < 2; x2 += 0.029)
+      ASSERT_LE(std::abs(refiner.interpolate(0, x1, x2) - saddle(x1, x2)), 0.01) << x1 << " " << x2;
+}
+
+TEST(GridRefineEdges, FirstRoundAsksForEachEdgeMidpointOnce) {
+  // 9 grid points, then 4 centres and the 12 edge midpoints of a 2 by 2 grid, shared edges once
+  Counting counting{[](double x1, double x2) { return 2 + 3 * x1 - x2 + 0.5 * x1 * x2; }};
+  auto refiner = refine({0, 1, 2}, {0, 1, 2}, counting.evaluate(), absolute(1e-9), 3, CellChecks::CentreAndEdges);
+  EXPECT_EQ(refiner.rounds(), 0);
+  EXPECT_EQ(counting.evaluations, 9 + 4 + 12);
+  EXPECT_TRUE(counting.repeats.empty()) << joined(counting.repeats);
+}
+
+TEST(GridRefineEdges, ASharedEdgeMidpointIsMissedOnce) {
+  // no rounds: the saddle's 2 by 2 grid keeps its 12 edge midpoints, each missed once, 4 of
+  // them shared by two cells
+  Counting counting{saddle};
+  auto refiner = refine({0, 1, 2}, {0, 1, 2}, counting.evaluate(), absolute(0.01), 0, CellChecks::CentreAndEdges);
+  EXPECT_EQ(refiner.misses().size(), 12u);
+  std::set<GridPoint> points;
+  for (const auto& miss : refiner.misses()) points.insert(miss.point);
+  EXPECT_EQ(points.size(), 12u);
+}
+
+TEST(GridRefineEdges, EdgeMissJustPastTheTrigger) {
+  // the saddle's edge midpoints miss by 0.25 and its centres by nothing
+  Counting inside{saddle};
+  EXPECT_EQ(refine({0, 1, 2}, {0, 1, 2}, inside.evaluate(), absolute(0.2501), 1, CellChecks::CentreAndEdges).rounds(),
+            0);
+  Counting past{saddle};
+  auto refiner = refine({0, 1, 2}, {0, 1, 2}, past.evaluate(), absolute(0.2499), 1, CellChecks::CentreAndEdges);
+  EXPECT_EQ(refiner.rounds(), 1);
+  EXPECT_EQ(refiner.axis_1(), dyadic(0, 2, 4));
+  EXPECT_EQ(refiner.axis_2(), dyadic(0, 2, 4));
+}
+
+TEST(GridRefineEdges, TheUpperEdgeAloneDecides) {
+  // x1^2 x2 on the unit cell: the lower edge along axis 1 is flat, the upper one misses by 0.25,
+  // the centre by 0.125 and the edges along axis 2 by nothing
+  Counting counting{[](double x1, double x2) { return x1 * x1 * x2; }};
+  auto refiner = refine({0, 1}, {0, 1}, counting.evaluate(), absolute(0.2), 1, CellChecks::CentreAndEdges);
+  EXPECT_EQ(refiner.rounds(), 1);
+  EXPECT_EQ(refiner.axis_1(), (std::vector<double>{0, 0.5, 1}));
+  EXPECT_EQ(refiner.axis_2(), (std::vector<double>{0, 1}));
+  // centre checks alone never see it
+  Counting centres{[](double x1, double x2) { return x1 * x1 * x2; }};
+  EXPECT_EQ(refine({0, 1}, {0, 1}, centres.evaluate(), absolute(0.2), 1).rounds(), 0);
+}
+
+TEST(GridRefineEdges, CentreMissAloneGoesToTheAxisThatMissesMoreInEitherOrder) {
+  // on the unit cell the edges miss by 0.25 along the axis with x^2 and 0.5 along the one with
+  // 2 x^2, and the centre by 0.75; a trigger of 0.6 lets only the centre miss
+  Counting more_in_two{[](double x1, double x2) { return x1 * x1 + 2 * x2 * x2; }};
+  auto two = refine({0, 1}, {0, 1}, more_in_two.evaluate(), absolute(0.6), 1, CellChecks::CentreAndEdges);
+  EXPECT_EQ(two.axis_1(), (std::vector<double>{0, 1}));
+  EXPECT_EQ(two.axis_2(), (std::vector<double>{0, 0.5, 1}));
+  Counting more_in_one{[](double x1, double x2) { return 2 * x1 * x1 + x2 * x2; }};
+  auto one = refine({0, 1}, {0, 1}, more_in_one.evaluate(), absolute(0.6), 1, CellChecks::CentreAndEdges);
+  EXPECT_EQ(one.axis_1(), (std::vector<double>{0, 0.5, 1}));
+  EXPECT_EQ(one.axis_2(), (std::vector<double>{0, 1}));
+}
+
+TEST(GridRefineEdges, AOneDimensionalGridIgnoresTheSetting) {
+  Counting plain{[](double x1, double) { return widest_of_two(x1); }};
+  Counting edges{[](double x1, double) { return widest_of_two(x1); }};
+  auto a = refine({0, 4}, {}, plain.evaluate(), absolute(0.25));
+  auto b = refine({0, 4}, {}, edges.evaluate(), absolute(0.25), 3, CellChecks::CentreAndEdges);
+  EXPECT_EQ(a.axis_1(), b.axis_1());
+  EXPECT_EQ(plain.evaluations, edges.evaluations);
+}
+
+// A setup time in ps against the data and clock slews in ps, made up in the shape of the aged
+// sg13g2_sdfbbp_1 table for a falling D: it rises concavely with the data's slew and falls
+// convexly with the clock's, both bends inside the kit's first constraint interval, and it is
+// linear past it. Its values at the kit's first index points are that table's, rounded.
+double bent_setup(double data, double clock) {
+  double x = (data - 18.6) / 497.8, y = (clock - 18.6) / 497.8;
+  double d = std::clamp(x, 0.0, 1.0), c = std::clamp(y, 0.0, 1.0);
+  // both bends are nothing at the ends of the first interval
+  double data_bend = (1 - c) * d * (1 - d);
+  double clock_bend = (1 - std::exp(-c / 0.3)) / (1 - std::exp(-1 / 0.3)) - c;
+  return 200 + 178 * x - 133 * y + 27 * data_bend - 60 * clock_bend;
+}
+
+TEST(GridRefineEdges, ConstraintGridsCheckEdges) {
+  EXPECT_EQ(Options{}.constraint_checks, CellChecks::CentreAndEdges);
+  const std::vector<double> kit{18.6, 516.4, 1263, 2507};
+  // the off-grid check's point in the first interval of both slews
+  const double data = 45.98, clock = 133.1;
+  double bound = std::max(0.05 * bent_setup(data, clock), 2.0);
+  // centres alone, with the characteriser's constraint trigger, end as the aged table did: one
+  // clock slew inserted and the cell's centres within the trigger, 9.02 ps above at the point
+  Counting centres{bent_setup};
+  auto plain = refine(kit, kit, centres.evaluate(), pulse_trigger(), Options{}.refine_rounds);
+  EXPECT_EQ(plain.axis_1(), kit);
+  EXPECT_EQ(plain.axis_2(), (std::vector<double>{18.6, 267.5, 516.4, 1263, 2507}));
+  EXPECT_TRUE(plain.holds());
+  EXPECT_NEAR(plain.interpolate(0, data, clock) - bent_setup(data, clock), 9.02, 0.01);
+  EXPECT_GT(plain.interpolate(0, data, clock) - bent_setup(data, clock), bound);
+  // the constraint grids' edge checks: the left edge's midpoint misses and 143.05 ps goes in
+  Counting edges{bent_setup};
+  auto checked = refine(kit, kit, edges.evaluate(), pulse_trigger(), Options{}.refine_rounds, Options{}.constraint_checks);
+  EXPECT_EQ(checked.axis_2(), (std::vector<double>{18.6, 143.05, 267.5, 516.4, 1263, 2507}));
+  EXPECT_TRUE(checked.holds());
+  EXPECT_LT(std::abs(checked.interpolate(0, data, clock) - bent_setup(data, clock)), bound);
+}
+
 // a batch must never ask again for a point that was already simulated
 
 TEST(GridRefine, NoRepeatsWhenRefiningAxisOne) {

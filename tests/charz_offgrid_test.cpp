@@ -94,6 +94,22 @@ TEST(OffgridPoints, FourRoundsOfMidpointsNeverReachThem) {
   }
 }
 
+TEST(OffgridPoints, ConstraintSetAddsAPointInTheFirstIntervalOfBoth) {
+  auto points = constraint_offgrid_points(kConstraintSlews);
+  auto plain = offgrid_points(kConstraintSlews, kConstraintSlews);
+  ASSERT_EQ(points.size(), plain.size() + 1);
+  EXPECT_TRUE(std::equal(plain.begin(), plain.end(), points.begin()));
+  const auto& [data, clock] = points.back();
+  EXPECT_NEAR(data, 0.02 + 0.055 * 0.48, 1e-12);
+  EXPECT_NEAR(clock, 0.02 + 0.23 * 0.48, 1e-12);
+  // off four rounds of midpoints by more than a tenth of their interval on both axes
+  auto refined = dyadic_refinement(kConstraintSlews, 4);
+  EXPECT_GT(clearance(refined, data), 0.1) << data;
+  EXPECT_GT(clearance(refined, clock), 0.1) << clock;
+  EXPECT_LT(clearance(refined, data), 0.13) << data;
+  EXPECT_THROW(constraint_offgrid_points({0.1, 0.2}), Error);
+}
+
 TEST(OffgridPoints, OneDimensionalSet) {
   auto points = offgrid_points(kConstraintSlews);
   ASSERT_EQ(points.size(), 5u);

@@ -36,6 +36,10 @@ struct Options {
   // 516.4 ps), so a pulse grid gets five rounds, which narrow it to 15.6 ps. A pulse table whose
   // grid still misses a check after them is left out of the library.
   int pulse_rounds = 5;
+  // A constraint grid checks each cell's edge midpoints as well as its centre: a setup table falls
+  // convexly with the clock's slew and rises concavely with the data's, and the two interpolation
+  // errors cancel at a centre. Delay grids check centres alone.
+  CellChecks constraint_checks = CellChecks::CentreAndEdges;
   double bound_percent = 5;               // the accuracy bound the grids are refined for
   double bound_seconds = 2e-12;
   double bisection_tolerance = 0.25e-12;

@@ -26,11 +26,33 @@ GridPoint centre(const std::pair<GridPoint, GridPoint>& cell) {
   return {0.5 * (cell.first.first + cell.second.first), 0.5 * (cell.first.second + cell.second.second)};
 }
 
-// The points at which a cell is checked: its centre and, on a one-dimensional grid, its two
-// quarter points too. The widest of several cases has a corner where the case that binds changes,
-// and that corner need not lie near an interval's centre.
-std::vector<GridPoint> checks(const std::pair<GridPoint, GridPoint>& cell, bool two_d) {
-  if (two_d) return {centre(cell)};
+// the midpoints of a 2-D cell's two edges along axis 1 (`along_1`) or axis 2; with `both` false,
+// only the one on the cell's lower side
+std::vector<GridPoint> edge_midpoints(const std::pair<GridPoint, GridPoint>& cell, bool along_1, bool both) {
+  GridPoint middle = centre(cell);
+  std::vector<GridPoint> points;
+  if (along_1) {
+    points.push_back({middle.first, cell.first.second});
+    if (both) points.push_back({middle.first, cell.second.second});
+  } else {
+    points.push_back({cell.first.first, middle.second});
+    if (both) points.push_back({cell.second.first, middle.second});
+  }
+  return points;
+}
+
+// The points at which a cell is checked: a 2-D cell's centre, and its edge midpoints where the
+// grid asks for them (CellChecks); a one-dimensional interval's centre and two quarter points. The
+// widest of several cases has a corner where the case that binds changes, and that corner need not
+// lie near an interval's centre.
+std::vector<GridPoint> checks(const std::pair<GridPoint, GridPoint>& cell, bool two_d, bool edges) {
+  if (two_d) {
+    std::vector<GridPoint> points{centre(cell)};
+    if (edges)
+      for (bool along_1 : {true, false})
+        for (const auto& point : edge_midpoints(cell, along_1, true)) points.push_back(point);
+    return points;
+  }
   double low = cell.first.first, high = cell.second.first;
   return {{0.75 * low + 0.25 * high, cell.first.second}, centre(cell), {0.25 * low + 0.75 * high, cell.first.second}};
 }
@@ -46,11 +68,13 @@ double bilinear(const std::vector<double>& axis_1, const std::vector<double>& ax
   return (1 - u) * (1 - v) * at(i, j) + u * (1 - v) * at(i1, j) + (1 - u) * v * at(i, j1) + u * v * at(i1, j1);
 }
 
-Refiner::Refiner(std::vector<double> axis_1, std::vector<double> axis_2, Trigger trigger, int rounds)
+Refiner::Refiner(std::vector<double> axis_1, std::vector<double> axis_2, Trigger trigger, int rounds,
+                 CellChecks cell_checks)
     : axis_1_(std::move(axis_1)), axis_2_(std::move(axis_2)), trigger_(std::move(trigger)), rounds_(rounds) {
   if (axis_2_.empty()) axis_2_ = {0};
   if (axis_1_.empty()) throw std::invalid_argument("a grid needs at least one index value");
   two_d_ = axis_2_.size() > 1;
+  edges_ = two_d_ && cell_checks == CellChecks::CentreAndEdges;
   plan_fill();
   settle();
 }
@@ -102,7 +126,9 @@ void Refiner::plan_centres() {
       std::pair<GridPoint, GridPoint> cell{{axis_1_[i], axis_2_[j]}, {axis_1_[i + 1], axis_2_[two_d_ ? j + 1 : j]}};
       if (!checked_.insert(cell).second) continue;
       checking_.push_back(cell);
-      for (const auto& point : checks(cell, two_d_)) wanted_.push_back(point);
+      // neighbouring cells share an edge midpoint, which is asked for once, where it first comes
+      for (const auto& point : checks(cell, two_d_, edges_))
+        if (std::find(wanted_.begin(), wanted_.end(), point) == wanted_.end()) wanted_.push_back(point);
     }
   stage_ = wanted_.empty() ? Stage::Done : Stage::Centres;
 }
@@ -145,9 +171,17 @@ void Refiner::advance() {
       missed_cells_.clear();
       for (const auto& cell : checking_) {
         bool missed = false;
-        for (const auto& point : checks(cell, two_d_)) missed = miss(known_.at(point), point, &misses_) || missed;
+        for (const auto& point : checks(cell, two_d_, edges_)) missed = miss(known_.at(point), point, &misses_) || missed;
         if (missed) missed_cells_.push_back(cell);
       }
+      // an edge midpoint that two cells share is one check, missed once
+      std::vector<GridMiss> distinct;
+      for (const auto& found : misses_)
+        if (std::none_of(distinct.begin(), distinct.end(), [&](const GridMiss& other) {
+              return other.point == found.point && other.table == found.table;
+            }))
+          distinct.push_back(found);
+      misses_ = std::move(distinct);
       if (missed_cells_.empty() || inserted_ == rounds_) {
         stage_ = Stage::Done;
         wanted_.clear();
@@ -160,11 +194,11 @@ void Refiner::advance() {
         plan_fill();
         return;
       }
+      // the edge midpoints that decide the axis; with edge checks they are simulated already
       wanted_.clear();
-      for (const auto& cell : missed_cells_) {
-        wanted_.push_back({centre(cell).first, cell.first.second});
-        wanted_.push_back({cell.first.first, centre(cell).second});
-      }
+      for (const auto& cell : missed_cells_)
+        for (bool along_1 : {true, false})
+          for (const auto& point : edge_midpoints(cell, along_1, edges_)) wanted_.push_back(point);
       std::sort(wanted_.begin(), wanted_.end());
       wanted_.erase(std::unique(wanted_.begin(), wanted_.end()), wanted_.end());
       stage_ = Stage::Edges;
@@ -175,13 +209,16 @@ void Refiner::advance() {
       // decide every cell on the old grid before inserting anything
       std::vector<double> new_1, new_2;
       for (const auto& cell : missed_cells_) {
-        GridPoint along_1{centre(cell).first, cell.first.second};
-        GridPoint along_2{cell.first.first, centre(cell).second};
-        double excess_1 = excess(known_.at(along_1), along_1);
-        double excess_2 = excess(known_.at(along_2), along_2);
+        auto worst_edge = [&](bool along_1) {
+          double worst = -1e300;
+          for (const auto& point : edge_midpoints(cell, along_1, edges_))
+            worst = std::max(worst, excess(known_.at(point), point));
+          return worst;
+        };
+        double excess_1 = worst_edge(true), excess_2 = worst_edge(false);
         bool miss_1 = excess_1 > 0, miss_2 = excess_2 > 0;
-        if (miss_1 || (!miss_2 && excess_1 >= excess_2)) new_1.push_back(along_1.first);
-        if (miss_2 || (!miss_1 && excess_2 > excess_1)) new_2.push_back(along_2.second);
+        if (miss_1 || (!miss_2 && excess_1 >= excess_2)) new_1.push_back(centre(cell).first);
+        if (miss_2 || (!miss_1 && excess_2 > excess_1)) new_2.push_back(centre(cell).second);
       }
       for (double x : new_1) insert_sorted(axis_1_, x);
       for (double x : new_2) insert_sorted(axis_2_, x);
@@ -296,8 +333,8 @@ size_t worst_index(const std::vector<double>& values) {
 }
 
 Refiner refine(std::vector<double> axis_1, std::vector<double> axis_2, const Evaluate& evaluate,
-               const Trigger& trigger, int rounds) {
-  Refiner refiner(std::move(axis_1), std::move(axis_2), trigger, rounds);
+               const Trigger& trigger, int rounds, CellChecks cell_checks) {
+  Refiner refiner(std::move(axis_1), std::move(axis_2), trigger, rounds, cell_checks);
   while (!refiner.done()) refiner.provide(evaluate(refiner.requests()));
   return refiner;
 }

@@ -27,17 +27,29 @@ struct GridMiss {
 double bilinear(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
                 const std::function<double(size_t, size_t)>& at, double x1, double x2);
 
+// The points at which a 2-D cell is checked. At its centre alone, bilinear interpolation can hit a
+// surface that bends one way along one axis and the other way along the other (a setup table falls
+// convexly with the clock's slew and rises concavely with the data's), since the two errors cancel
+// there; the midpoints of the cell's edges see each axis's bend by itself.
+enum class CellChecks {
+  Centre,            // the centre
+  CentreAndEdges,    // the centre and the midpoints of the four edges
+};
+
 // Midpoint refinement, driven from outside so that many grids can share one batch of runs:
 // ask requests(), simulate them, give the values to provide(), until done().
-// The grid is filled, then the centre of every cell not yet checked is simulated, and on a
-// one-dimensional grid its two quarter points too. Where interpolation misses a 2-D cell's centre
-// by more than the trigger, the two edge midpoints of that cell decide the axis (the one whose
-// edge misses more when neither misses alone) and the midpoint is inserted; a 1-D interval that
-// misses at any of its three points gains its midpoint. At most `rounds` insertions are made, and
-// the cells made by the last are checked once more.
+// The grid is filled, then every cell not yet checked is simulated at its checks: a 2-D cell at
+// those of `cell_checks`, a one-dimensional interval at its centre and two quarter points. Where
+// interpolation misses a 2-D cell's check by more than the trigger, its edge midpoints decide the
+// axis: each axis whose edge midpoint misses gains the cell's midpoint on it, and when neither
+// misses alone, the axis whose edge misses more. With centre checks alone the two edge midpoints
+// on the cell's lower sides are simulated for that decision. A 1-D interval that misses at any
+// of its three points gains its midpoint. At most `rounds` insertions are made, and the cells made
+// by the last are checked once more.
 class Refiner {
  public:
-  Refiner(std::vector<double> axis_1, std::vector<double> axis_2, Trigger trigger, int rounds = 3);
+  Refiner(std::vector<double> axis_1, std::vector<double> axis_2, Trigger trigger, int rounds = 3,
+          CellChecks cell_checks = CellChecks::Centre);
 
   bool done() const { return stage_ == Stage::Done; }
   bool filled() const { return stage_ != Stage::Fill; }      // every grid point has its value
@@ -68,6 +80,7 @@ class Refiner {
   std::vector<double> axis_1_, axis_2_;
   std::vector<double> complete_1_, complete_2_;
   bool two_d_;
+  bool edges_;        // a 2-D cell is checked at its edge midpoints too
   Trigger trigger_;
   int rounds_;
   int inserted_ = 0;
@@ -101,6 +114,6 @@ size_t worst_index(const std::vector<double>& values);
 
 // convenience loop around one Refiner
 Refiner refine(std::vector<double> axis_1, std::vector<double> axis_2, const Evaluate& evaluate,
-               const Trigger& trigger, int rounds = 3);
+               const Trigger& trigger, int rounds = 3, CellChecks cell_checks = CellChecks::Centre);
 
 }  // namespace fl::charz

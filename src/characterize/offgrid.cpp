@@ -45,6 +45,12 @@ std::vector<GridPoint> offgrid_points(const std::vector<double>& axis_1, const s
           {inside(axis_1, middle_1, 0.61), inside(axis_2, middle_2, 0.61)}};
 }
 
+std::vector<GridPoint> constraint_offgrid_points(const std::vector<double>& axis) {
+  auto points = offgrid_points(axis, axis);
+  points.push_back({inside(axis, 0, 0.055), inside(axis, 0, 0.23)});
+  return points;
+}
+
 std::vector<double> offgrid_points(const std::vector<double>& axis) {
   if (axis.size() < 3) throw Error("an off-grid set needs three or more index values");
   size_t last = axis.size() - 2;
@@ -86,7 +92,7 @@ int run_offgrid(const std::filesystem::path& root, const kit::Kit& kit, const ki
   for (double value : header.loads) loads.push_back(value * c);
   for (double value : header.constraint_slews) constraint_slews.push_back(value * t);
   auto delay_points = offgrid_points(slews, loads);
-  auto constraint_points = offgrid_points(constraint_slews, constraint_slews);
+  auto constraint_points = constraint_offgrid_points(constraint_slews);
   auto pulse_slews = offgrid_points(constraint_slews);
 
   std::map<std::string, ClassWorst> classes;

@@ -17,6 +17,11 @@ namespace fl::charz {
 // covers the last interval of each axis. Dyadic refinement never reaches 0.37 or 0.61 of an
 // interval.
 std::vector<GridPoint> offgrid_points(const std::vector<double>& axis_1, const std::vector<double>& axis_2);
+// A constraint table's points: those of offgrid_points on its axis in both axes, and one more in
+// the first interval of both, at 0.055 of it in the constrained pin's slew and 0.23 in the related
+// pin's (46.0 and 133.1 ps on the kit's index), where setup and recovery bend most. Four rounds of
+// midpoints come no closer to it than 0.12 of their own interval.
+std::vector<GridPoint> constraint_offgrid_points(const std::vector<double>& axis);
 // A pulse-width axis gets 0.37 of its first interval and 0.61 of its middle and last ones, and
 // also 0.055 and 0.1 of the first, because pulse widths bend within the first tenth of the kit's
 // first constraint interval. Five rounds of midpoints come no closer to any of them than 0.16 of

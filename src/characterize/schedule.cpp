@@ -259,7 +259,8 @@ void Characterizer::run() {
       for (const auto& the_case : arc.cases)
         if (!cell->constraint_grids.back().count(the_case.constrained_to))
           cell->constraint_grids.back()[the_case.constrained_to] =
-              std::make_unique<Refiner>(constraint_slews, constraint_slews, constraint_trigger, options_.refine_rounds);
+              std::make_unique<Refiner>(constraint_slews, constraint_slews, constraint_trigger, options_.refine_rounds,
+                                        options_.constraint_checks);
     }
     for (size_t a = 0; a < cell->arcs.pulses.size(); ++a)
       cell->pulse_grids.push_back(

@@ -611,30 +611,34 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (sg13g2_dfrbp_2_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
             "0.12625, 0.100909, 0.0874648, 0.0714068, 0.052, 0.0314979, 0.0165, 0.00622869, -0.00218671, -0.0155", \
             "0.17361, 0.148093, 0.134384, 0.117907, 0.0975867, 0.0767077, 0.0612094, 0.0508528, 0.0423702, 0.0288026", \
+            "0.195802, 0.170683, 0.156594, 0.139543, 0.118496, 0.0968936, 0.0812103, 0.0708068, 0.0619801, 0.0483461", \
             "0.217167, 0.19201, 0.177421, 0.159326, 0.137324, 0.115024, 0.0990014, 0.0884233, 0.0793828, 0.0656253", \
+            "0.254583, 0.228746, 0.213238, 0.193714, 0.169709, 0.146151, 0.129334, 0.118296, 0.109004, 0.0949566", \
             "0.286187, 0.259828, 0.243646, 0.222583, 0.196822, 0.171939, 0.154322, 0.143057, 0.133514, 0.119072", \
             "0.361397, 0.333379, 0.315188, 0.291044, 0.261057, 0.232539, 0.212778, 0.200092, 0.189563, 0.173889", \
             "0.417697, 0.388659, 0.369056, 0.342711, 0.309674, 0.278367, 0.256594, 0.242808, 0.23145, 0.214594", \
+            "0.488994, 0.458088, 0.436979, 0.407983, 0.370915, 0.335825, 0.311993, 0.296705, 0.284203, 0.265699", \
             "0.542871, 0.510523, 0.487916, 0.456673, 0.416993, 0.37932, 0.353493, 0.336954, 0.323508, 0.303663" \
           );
         }
         fall_constraint (sg13g2_dfrbp_2_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.136795, 0.0853075, 0.0528852, 0.00954531, -0.0343552, -0.0664547, -0.0883856, -0.107072, -0.123408, -0.137955", \
-            "0.193389, 0.141939, 0.109862, 0.0662519, 0.022129, -0.0104805, -0.0324602, -0.0510577, -0.0675466, -0.0823361", \
-            "0.247549, 0.196622, 0.164411, 0.120458, 0.0754536, 0.0423772, 0.0202548, 0.000943312, -0.0157192, -0.0305563", \
-            "0.296703, 0.246004, 0.214237, 0.170241, 0.124967, 0.0915343, 0.0689721, 0.049833, 0.032769, 0.0177194", \
-            "0.340633, 0.290438, 0.258677, 0.214883, 0.169617, 0.136057, 0.113299, 0.0938951, 0.0769248, 0.0618074", \
-            "0.450917, 0.400018, 0.368881, 0.326004, 0.280986, 0.247472, 0.224983, 0.205213, 0.187967, 0.172554", \
-            "0.541784, 0.489562, 0.458332, 0.416534, 0.372447, 0.339236, 0.316756, 0.297328, 0.280158, 0.264736", \
-            "0.783086, 0.723107, 0.68912, 0.648086, 0.606823, 0.575573, 0.55431, 0.535362, 0.518767, 0.503811" \
+            "0.136795, 0.108073, 0.0853075, 0.0676146, 0.0528852, 0.0290116, 0.00954531, -0.0142171, -0.0343552, -0.0514065, -0.0664547, -0.0883856, -0.107072, -0.123408, -0.137955", \
+            "0.193389, 0.164587, 0.141939, 0.124391, 0.109741, 0.0859413, 0.0662491, 0.0421174, 0.0219988, 0.0047207, -0.0104571, -0.0324602, -0.0511415, -0.0675466, -0.0824917", \
+            "0.247549, 0.218961, 0.196622, 0.179148, 0.164411, 0.140277, 0.120458, 0.095881, 0.0754536, 0.0578409, 0.0423772, 0.0202548, 0.000943312, -0.0157192, -0.0305563", \
+            "0.296747, 0.268356, 0.246004, 0.228817, 0.214216, 0.190169, 0.170229, 0.145574, 0.124747, 0.107076, 0.0915688, 0.0690137, 0.0496303, 0.0328357, 0.0178028", \
+            "0.340633, 0.312458, 0.290438, 0.273253, 0.258677, 0.2347, 0.214883, 0.19023, 0.169617, 0.151759, 0.136057, 0.113299, 0.0938951, 0.0769248, 0.0618074", \
+            "0.399084, 0.370811, 0.348644, 0.331583, 0.317149, 0.29345, 0.273762, 0.249316, 0.228707, 0.210695, 0.19511, 0.172349, 0.152798, 0.135636, 0.120285", \
+            "0.450917, 0.422193, 0.400112, 0.38316, 0.368881, 0.345518, 0.326004, 0.301519, 0.280986, 0.263418, 0.247472, 0.224762, 0.205213, 0.187989, 0.172554", \
+            "0.541784, 0.51232, 0.489562, 0.472456, 0.458332, 0.435589, 0.416534, 0.392646, 0.372447, 0.354794, 0.339236, 0.316756, 0.297328, 0.280158, 0.264736", \
+            "0.783086, 0.749226, 0.723107, 0.704033, 0.68912, 0.666218, 0.648086, 0.625766, 0.606823, 0.59054, 0.575573, 0.55431, 0.535362, 0.518767, 0.503811" \
           );
         }
       }
@@ -642,7 +646,7 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (sg13g2_dfrbp_2_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
             "-0.0335772, -0.0208181, -0.0149938, -0.00705629, -0.000908528, 0.00455634, 0.0178649, 0.0284078, 0.0419224, 0.0520917", \
@@ -650,6 +654,7 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
             "-0.0724527, -0.0624983, -0.0585534, -0.051195, -0.0448762, -0.0395239, -0.0257785, -0.0152035, -0.00130166, 0.00931393", \
             "-0.0854682, -0.076431, -0.0749977, -0.0690351, -0.0632977, -0.0580915, -0.0447656, -0.0341007, -0.0199378, -0.00937046", \
             "-0.0963129, -0.0871783, -0.0880727, -0.0839535, -0.0787083, -0.0736835, -0.0607232, -0.0503386, -0.0363153, -0.0258298", \
+            "-0.105223, -0.0962497, -0.0989041, -0.0966881, -0.0917574, -0.0871129, -0.074528, -0.0642563, -0.0504569, -0.0400843", \
             "-0.112896, -0.104498, -0.107451, -0.108221, -0.103784, -0.0991317, -0.0867858, -0.0763147, -0.0629862, -0.0526883", \
             "-0.125713, -0.117746, -0.121576, -0.127246, -0.124037, -0.120022, -0.107924, -0.0978407, -0.0845445, -0.0743309", \
             "-0.139651, -0.132821, -0.137689, -0.149356, -0.148656, -0.145177, -0.133885, -0.124135, -0.110876, -0.100609", \
@@ -660,20 +665,22 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
           );
         }
         fall_constraint (sg13g2_dfrbp_2_constraint) {
-          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.60969, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0223959, -0.00156719, 0.015286, 0.0398948, 0.0586879, 0.0736414, 0.0926112, 0.10811, 0.133891, 0.151627, 0.167231, 0.193891", \
-            "-0.0778453, -0.056757, -0.0398573, -0.0152326, 0.00337309, 0.0183859, 0.0371493, 0.0529214, 0.0786094, 0.096623, 0.112446, 0.139363", \
-            "-0.101215, -0.0816264, -0.065286, -0.0410402, -0.0224634, -0.0074325, 0.0112759, 0.0270989, 0.0530114, 0.0712188, 0.0869883, 0.114244", \
-            "-0.121026, -0.103075, -0.0874905, -0.0638724, -0.0459287, -0.0310244, -0.0125097, 0.00318284, 0.029039, 0.0472102, 0.0632126, 0.0905765", \
-            "-0.152594, -0.139109, -0.125845, -0.103655, -0.0865301, -0.0720169, -0.0540102, -0.0387563, -0.0133108, 0.00454256, 0.0202797, 0.0475913", \
-            "-0.177932, -0.168884, -0.158016, -0.137888, -0.121469, -0.107932, -0.0904773, -0.0755304, -0.0506821, -0.0330512, -0.0173454, 0.00981791", \
-            "-0.209877, -0.205991, -0.198946, -0.18219, -0.167489, -0.154726, -0.138319, -0.124035, -0.100367, -0.0829409, -0.0675088, -0.0408", \
-            "-0.237301, -0.236787, -0.233719, -0.220553, -0.207578, -0.195902, -0.180638, -0.167178, -0.144248, -0.127642, -0.112553, -0.0859541", \
-            "-0.284068, -0.288427, -0.291938, -0.286014, -0.276178, -0.267008, -0.253908, -0.242273, -0.221258, -0.205568, -0.191495, -0.165758", \
-            "-0.348551, -0.358743, -0.36951, -0.374749, -0.370426, -0.364775, -0.355415, -0.346445, -0.329185, -0.315332, -0.302429, -0.278547", \
-            "-0.403471, -0.418589, -0.43476, -0.449165, -0.449956, -0.447471, -0.441752, -0.435051, -0.421333, -0.409356, -0.397691, -0.375833" \
+            "-0.0223959, -0.00156719, 0.015286, 0.028548, 0.0398948, 0.0586879, 0.0736414, 0.0926112, 0.10811, 0.133891, 0.151627, 0.167231, 0.193891", \
+            "-0.0778453, -0.056757, -0.0398573, -0.0265372, -0.0152326, 0.00337309, 0.0183859, 0.0371493, 0.0529214, 0.0786094, 0.096623, 0.112446, 0.139363", \
+            "-0.101215, -0.0816264, -0.065286, -0.0522963, -0.0410402, -0.0224634, -0.0074325, 0.0112759, 0.0270989, 0.0530114, 0.0712188, 0.0869883, 0.114244", \
+            "-0.121026, -0.103075, -0.0874905, -0.0749893, -0.0638724, -0.0459287, -0.0310244, -0.0125097, 0.00318284, 0.029039, 0.0472102, 0.0632126, 0.0905765", \
+            "-0.1378, -0.122213, -0.107594, -0.0952989, -0.0845518, -0.066784, -0.0522054, -0.0341818, -0.0187314, 0.00695989, 0.0249557, 0.040781, 0.0683883", \
+            "-0.152594, -0.139109, -0.125845, -0.114181, -0.103655, -0.0865301, -0.0720169, -0.0540102, -0.0387563, -0.0133108, 0.00454256, 0.0202797, 0.0475913", \
+            "-0.177932, -0.168884, -0.158016, -0.147679, -0.137888, -0.121469, -0.107932, -0.0904773, -0.0755304, -0.0506821, -0.0330512, -0.0173454, 0.00981791", \
+            "-0.194569, -0.188402, -0.1794, -0.17006, -0.160899, -0.145329, -0.132117, -0.115163, -0.100514, -0.0763311, -0.0586881, -0.0433548, -0.01623", \
+            "-0.209877, -0.205991, -0.198946, -0.190639, -0.18219, -0.167489, -0.154726, -0.138319, -0.124035, -0.100367, -0.0829409, -0.0675088, -0.0408", \
+            "-0.237301, -0.236787, -0.233719, -0.227599, -0.220553, -0.207578, -0.195902, -0.180638, -0.167178, -0.144248, -0.127642, -0.112553, -0.0859541", \
+            "-0.284068, -0.288427, -0.291938, -0.290315, -0.286014, -0.276178, -0.267008, -0.253908, -0.242273, -0.221258, -0.205568, -0.191495, -0.165758", \
+            "-0.348551, -0.358682, -0.369465, -0.375106, -0.374749, -0.370556, -0.364747, -0.355605, -0.346445, -0.329315, -0.315255, -0.302429, -0.278505", \
+            "-0.403471, -0.418589, -0.43476, -0.445558, -0.449165, -0.449956, -0.447471, -0.441752, -0.435051, -0.421333, -0.409356, -0.397691, -0.375833" \
           );
         }
       }
@@ -781,13 +788,14 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (sg13g2_dfrbp_2_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
             "0.135404, 0.110172, 0.0966922, 0.0810424, 0.0614038, 0.0411145, 0.0259038, 0.0156805, 0.00731851, -0.00588438", \
             "0.181532, 0.156226, 0.142652, 0.126359, 0.106496, 0.0859752, 0.0707852, 0.0605031, 0.0520816, 0.0385634", \
             "0.224049, 0.198911, 0.184889, 0.167776, 0.146784, 0.125987, 0.11036, 0.0999909, 0.0914179, 0.0777138", \
             "0.295923, 0.269863, 0.254602, 0.235066, 0.211923, 0.189449, 0.173139, 0.162573, 0.153843, 0.139898", \
+            "0.380952, 0.353998, 0.33706, 0.315326, 0.28916, 0.264305, 0.246654, 0.235351, 0.225823, 0.21149", \
             "0.452308, 0.425068, 0.406989, 0.383342, 0.354847, 0.328134, 0.309347, 0.29735, 0.28721, 0.271828", \
             "0.646644, 0.617273, 0.597381, 0.570119, 0.536607, 0.505544, 0.483899, 0.47038, 0.459371, 0.44208" \
           );
@@ -797,13 +805,15 @@ library (forecastlib_sg13g2_dfrbp_2_tt_aged) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (sg13g2_dfrbp_2_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
             "-0.102021, -0.0839349, -0.0740409, -0.0613505, -0.044653, -0.0353884, -0.0276408, -0.0150265, 0.000554693, 0.0119998", \
+            "-0.125504, -0.107587, -0.0975964, -0.0846656, -0.0677793, -0.0584286, -0.0508726, -0.0382825, -0.0226056, -0.0108618", \
             "-0.147973, -0.129892, -0.119726, -0.106562, -0.0895511, -0.0801097, -0.0724642, -0.0597112, -0.0439378, -0.0322889", \
             "-0.190144, -0.17152, -0.160792, -0.146784, -0.129106, -0.119528, -0.111679, -0.0991338, -0.0832162, -0.0713099", \
             "-0.256797, -0.237149, -0.225479, -0.21009, -0.191421, -0.181591, -0.173477, -0.160421, -0.144737, -0.132889", \
+            "-0.333874, -0.31342, -0.300893, -0.284215, -0.263797, -0.253238, -0.244713, -0.231279, -0.214905, -0.202817", \
             "-0.39747, -0.376907, -0.36355, -0.346449, -0.325092, -0.31405, -0.305118, -0.291019, -0.274146, -0.262044", \
             "-0.566372, -0.545986, -0.532352, -0.514724, -0.492561, -0.48094, -0.471608, -0.456978, -0.439594, -0.42719" \
           );

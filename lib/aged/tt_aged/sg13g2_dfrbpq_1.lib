@@ -419,31 +419,34 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
             "0.121383, 0.0969968, 0.0838286, 0.068509, 0.0496329, 0.0387317, 0.029906, 0.0148829, -0.00365562, -0.0169342", \
             "0.168784, 0.14414, 0.131063, 0.114972, 0.0951221, 0.0840997, 0.0749979, 0.0598331, 0.0410444, 0.0271846", \
+            "0.190997, 0.166723, 0.153117, 0.136497, 0.116003, 0.104682, 0.095248, 0.0796999, 0.0607366, 0.0467812", \
             "0.212223, 0.187861, 0.173682, 0.156099, 0.13471, 0.123063, 0.113329, 0.0974869, 0.0782191, 0.0641053", \
+            "0.24921, 0.224177, 0.208903, 0.190083, 0.166769, 0.154491, 0.144239, 0.127955, 0.107984, 0.0935102", \
             "0.280197, 0.254732, 0.238631, 0.21848, 0.193561, 0.180489, 0.169857, 0.152983, 0.13258, 0.117733", \
             "0.353435, 0.326527, 0.308941, 0.285572, 0.256954, 0.242035, 0.230081, 0.21138, 0.188756, 0.172896", \
             "0.408019, 0.380128, 0.361275, 0.335946, 0.304625, 0.288566, 0.275571, 0.255051, 0.230717, 0.21363", \
+            "0.475815, 0.446511, 0.426244, 0.39881, 0.364651, 0.346714, 0.332421, 0.310181, 0.283695, 0.265263", \
             "0.525982, 0.495956, 0.474812, 0.445535, 0.409184, 0.390061, 0.374898, 0.351423, 0.32343, 0.303739" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_constraint) {
           index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.131, 0.102504, 0.0799661, 0.0478826, 0.0242724, 0.005, -0.0186988, -0.0385087, -0.0556929, -0.07075, -0.0923819, -0.110978, -0.127345, -0.142", \
-            "0.187391, 0.159021, 0.136663, 0.104859, 0.0809828, 0.0616658, 0.0375884, 0.0177612, 0.000708624, -0.0145297, -0.0363829, -0.0551913, -0.0717659, -0.0863912", \
-            "0.241711, 0.213564, 0.19128, 0.15955, 0.135578, 0.11584, 0.0914988, 0.0709121, 0.05347, 0.0381345, 0.0159414, -0.00303881, -0.0196789, -0.0345309", \
-            "0.290552, 0.262965, 0.240908, 0.209434, 0.185248, 0.165638, 0.141008, 0.12045, 0.10284, 0.0871327, 0.0647239, 0.0454604, 0.0287924, 0.0136525", \
-            "0.334219, 0.307069, 0.28534, 0.253829, 0.229968, 0.210219, 0.185624, 0.165043, 0.14718, 0.131515, 0.10899, 0.0896128, 0.0725494, 0.0572653", \
-            "0.391907, 0.364663, 0.343228, 0.312169, 0.288547, 0.268914, 0.244263, 0.223939, 0.206083, 0.19038, 0.167785, 0.148164, 0.130989, 0.115589", \
-            "0.44263, 0.415664, 0.39443, 0.363735, 0.340329, 0.320994, 0.29659, 0.276058, 0.258436, 0.242847, 0.220155, 0.200351, 0.183144, 0.167701", \
-            "0.531, 0.503887, 0.482959, 0.452833, 0.429978, 0.41125, 0.387426, 0.367264, 0.349633, 0.334089, 0.311618, 0.292191, 0.275018, 0.259589", \
-            "0.761646, 0.733577, 0.711368, 0.681242, 0.659705, 0.642146, 0.619907, 0.600999, 0.584729, 0.56976, 0.548228, 0.529499, 0.512869, 0.497873" \
+            "0.131, 0.102504, 0.0799661, 0.0624547, 0.0478826, 0.0242724, 0.005, -0.0186988, -0.0385087, -0.0556929, -0.07075, -0.0923819, -0.110978, -0.127345, -0.142", \
+            "0.187391, 0.159021, 0.136663, 0.119421, 0.104859, 0.0809828, 0.0616658, 0.0375884, 0.0177612, 0.000708624, -0.0145297, -0.0363829, -0.0551913, -0.0717659, -0.0863912", \
+            "0.241711, 0.213564, 0.19128, 0.174116, 0.15955, 0.135578, 0.11584, 0.0914988, 0.0709121, 0.05347, 0.0381345, 0.0159414, -0.00303881, -0.0196789, -0.0345309", \
+            "0.29055, 0.262975, 0.240908, 0.223715, 0.209412, 0.185237, 0.165634, 0.141029, 0.12049, 0.102854, 0.0871256, 0.0647575, 0.0455273, 0.0286113, 0.0137231", \
+            "0.334219, 0.307069, 0.28534, 0.268308, 0.253829, 0.229968, 0.210219, 0.185624, 0.165043, 0.14718, 0.131515, 0.10899, 0.0896128, 0.0725494, 0.0572653", \
+            "0.391907, 0.364571, 0.343312, 0.326489, 0.312169, 0.288547, 0.268914, 0.244263, 0.223939, 0.206083, 0.19038, 0.167785, 0.148164, 0.130969, 0.115589", \
+            "0.44263, 0.415557, 0.394352, 0.377889, 0.363735, 0.340206, 0.320994, 0.296497, 0.276058, 0.258464, 0.242847, 0.219971, 0.200351, 0.183113, 0.167701", \
+            "0.531, 0.503887, 0.482959, 0.466687, 0.452833, 0.429978, 0.41125, 0.387426, 0.367264, 0.349633, 0.334089, 0.311618, 0.292191, 0.275018, 0.259589", \
+            "0.761646, 0.733577, 0.711368, 0.694768, 0.681242, 0.659705, 0.642146, 0.619907, 0.600999, 0.584729, 0.56976, 0.548228, 0.529499, 0.512869, 0.497873" \
           );
         }
       }
@@ -452,35 +455,36 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
         timing_type : hold_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
           index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0474034, -0.0268345, -0.0167283, -0.00290339, 0.0119022, 0.0230966, 0.0370558, 0.0473466", \
-            "-0.0931305, -0.0720938, -0.0614317, -0.0471499, -0.0322577, -0.020884, -0.00642753, 0.00422504", \
-            "-0.110541, -0.0906794, -0.0802863, -0.0663768, -0.0512801, -0.0399514, -0.0253555, -0.0145446", \
-            "-0.125087, -0.106182, -0.0962809, -0.0825178, -0.0676887, -0.0561724, -0.041954, -0.0311516", \
-            "-0.147725, -0.131831, -0.122597, -0.108856, -0.0940289, -0.0829195, -0.0689546, -0.0583502", \
-            "-0.164744, -0.152179, -0.144024, -0.130712, -0.115994, -0.104712, -0.0905134, -0.0799619", \
-            "-0.198443, -0.194373, -0.190732, -0.179277, -0.165041, -0.153821, -0.13969, -0.129021", \
-            "-0.218774, -0.219451, -0.22144, -0.213303, -0.199916, -0.189122, -0.17488, -0.164495", \
-            "-0.237438, -0.242567, -0.253364, -0.251828, -0.240891, -0.230601, -0.217172, -0.206801", \
-            "-0.245507, -0.253272, -0.269736, -0.276185, -0.268428, -0.259435, -0.246859, -0.237036" \
+            "-0.0474034, -0.0339984, -0.0268345, -0.0167283, -0.00290339, 0.0119022, 0.0230966, 0.0370558, 0.0473466", \
+            "-0.0931305, -0.0795959, -0.0720938, -0.0614317, -0.0471499, -0.0322577, -0.020884, -0.00642753, 0.00422504", \
+            "-0.110541, -0.0976391, -0.0908091, -0.0802863, -0.0663768, -0.0512801, -0.0399514, -0.0253555, -0.0145446", \
+            "-0.125087, -0.112783, -0.106182, -0.0962809, -0.0825178, -0.0676887, -0.0561724, -0.041954, -0.0311516", \
+            "-0.147725, -0.13722, -0.131831, -0.122597, -0.108856, -0.0940289, -0.0829195, -0.0689546, -0.0583502", \
+            "-0.164744, -0.156106, -0.152179, -0.144024, -0.130712, -0.115994, -0.104712, -0.0905134, -0.0799619", \
+            "-0.198443, -0.193214, -0.194373, -0.190732, -0.179277, -0.165041, -0.153821, -0.13969, -0.129021", \
+            "-0.218774, -0.214366, -0.219451, -0.22144, -0.213303, -0.199916, -0.189122, -0.17488, -0.164495", \
+            "-0.237438, -0.234495, -0.242567, -0.253364, -0.251828, -0.240891, -0.230601, -0.217172, -0.206801", \
+            "-0.245507, -0.243271, -0.253272, -0.269736, -0.276185, -0.268428, -0.259435, -0.246859, -0.237036" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0283571, -0.00718313, 0.00949374, 0.0227919, 0.0342069, 0.0531605, 0.0689457, 0.0885967, 0.105265, 0.132746, 0.151979, 0.168769, 0.197229", \
-            "-0.084569, -0.0632096, -0.0460698, -0.032537, -0.021095, -0.00231844, 0.0134286, 0.0331461, 0.0496463, 0.0775833, 0.0968838, 0.114011, 0.142995", \
-            "-0.10951, -0.0889165, -0.0722577, -0.0588631, -0.0473102, -0.0284578, -0.012629, 0.00710227, 0.0239225, 0.0518552, 0.0714027, 0.0884301, 0.117942", \
-            "-0.13098, -0.111595, -0.0955657, -0.0823363, -0.0710337, -0.0523347, -0.0366265, -0.0170047, -0.000197141, 0.0277512, 0.0473812, 0.0647365, 0.0945306", \
-            "-0.166706, -0.149997, -0.135322, -0.123076, -0.111979, -0.0938126, -0.0785476, -0.059262, -0.0428415, -0.0148429, 0.00475947, 0.0221791, 0.0522223", \
-            "-0.195793, -0.182438, -0.169364, -0.157753, -0.147473, -0.130006, -0.115354, -0.0962929, -0.079863, -0.0523959, -0.0328669, -0.0154612, 0.0146569", \
-            "-0.23189, -0.223244, -0.212913, -0.202905, -0.19362, -0.177316, -0.163396, -0.145005, -0.129208, -0.101992, -0.0824348, -0.0653021, -0.0351411", \
-            "-0.262849, -0.257924, -0.250433, -0.241939, -0.233661, -0.218662, -0.205624, -0.188094, -0.172908, -0.146334, -0.127096, -0.109851, -0.0798426", \
-            "-0.315464, -0.31651, -0.314052, -0.308616, -0.302053, -0.289748, -0.278455, -0.262903, -0.248694, -0.2238, -0.20544, -0.188735, -0.159251", \
-            "-0.387923, -0.395465, -0.400214, -0.399318, -0.396146, -0.38782, -0.378779, -0.366285, -0.354297, -0.332203, -0.315447, -0.29971, -0.271743", \
-            "-0.449766, -0.462006, -0.47262, -0.475794, -0.475093, -0.470574, -0.464266, -0.454155, -0.44433, -0.425252, -0.410022, -0.395667, -0.369509" \
+            "-0.0283571, -0.00718313, 0.00949374, 0.0227919, 0.0342069, 0.0531605, 0.0689457, 0.0885967, 0.105265, 0.119736, 0.132746, 0.151979, 0.168769, 0.197229", \
+            "-0.084569, -0.0632096, -0.0460698, -0.032537, -0.021095, -0.00231844, 0.0134286, 0.0331461, 0.0496463, 0.064218, 0.0775833, 0.0968838, 0.114011, 0.142995", \
+            "-0.10951, -0.0889165, -0.0722577, -0.0588631, -0.0473102, -0.0284578, -0.012629, 0.00710227, 0.0239225, 0.0386061, 0.0518552, 0.0714027, 0.0884301, 0.117942", \
+            "-0.13098, -0.111595, -0.0955657, -0.0823363, -0.0710337, -0.0523347, -0.0366265, -0.0170047, -0.000197141, 0.0144849, 0.0277512, 0.0473812, 0.0647365, 0.0945306", \
+            "-0.149881, -0.131756, -0.116265, -0.103417, -0.0922657, -0.0737957, -0.0585218, -0.0390877, -0.0222996, -0.00753104, 0.00553948, 0.025165, 0.0425675, 0.0725189", \
+            "-0.166706, -0.149997, -0.135322, -0.123076, -0.111979, -0.0938126, -0.0785476, -0.059262, -0.0428415, -0.028008, -0.0148429, 0.00475947, 0.0221791, 0.0522223", \
+            "-0.195793, -0.182438, -0.169364, -0.157753, -0.147473, -0.130006, -0.115354, -0.0962929, -0.079863, -0.0654931, -0.0523959, -0.0328669, -0.0154612, 0.0146569", \
+            "-0.23189, -0.223244, -0.212913, -0.202905, -0.19362, -0.177316, -0.163396, -0.145005, -0.129208, -0.114914, -0.101992, -0.0824348, -0.0653021, -0.0351411", \
+            "-0.262849, -0.257924, -0.250433, -0.241939, -0.233661, -0.218662, -0.205624, -0.188094, -0.172908, -0.158831, -0.146334, -0.127096, -0.109851, -0.0798426", \
+            "-0.315464, -0.31651, -0.314052, -0.308616, -0.302053, -0.289748, -0.278455, -0.262903, -0.248694, -0.235831, -0.2238, -0.20544, -0.188735, -0.159251", \
+            "-0.387923, -0.395534, -0.400264, -0.399353, -0.396146, -0.387734, -0.37883, -0.366345, -0.354297, -0.342869, -0.332333, -0.315369, -0.29971, -0.271701", \
+            "-0.449766, -0.462006, -0.47262, -0.475794, -0.475093, -0.470574, -0.464266, -0.454155, -0.44433, -0.434497, -0.425252, -0.410022, -0.395667, -0.369509" \
           );
         }
       }
@@ -588,13 +592,15 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
             "0.1305, 0.106067, 0.0932692, 0.0781079, 0.059, 0.0392347, 0.02425, 0.0143483, 0.00606594, -0.00734884", \
+            "0.154106, 0.129462, 0.116607, 0.101376, 0.0823784, 0.0625008, 0.0474508, 0.0374288, 0.0290084, 0.015686", \
             "0.17653, 0.152043, 0.139202, 0.123481, 0.104015, 0.0842094, 0.0690363, 0.0589331, 0.0506581, 0.0370477", \
             "0.219089, 0.194719, 0.181129, 0.164574, 0.144267, 0.124116, 0.108745, 0.098531, 0.090046, 0.0764089", \
             "0.289759, 0.264764, 0.249743, 0.231352, 0.208933, 0.187397, 0.171747, 0.161295, 0.152578, 0.138501", \
+            "0.372891, 0.347015, 0.330675, 0.310211, 0.285334, 0.262012, 0.245348, 0.234351, 0.224916, 0.21044", \
             "0.442137, 0.41596, 0.398658, 0.376597, 0.349856, 0.325075, 0.307856, 0.296305, 0.286712, 0.271299", \
             "0.628907, 0.601774, 0.583264, 0.558344, 0.527916, 0.500401, 0.481499, 0.469469, 0.459437, 0.443247" \
           );
@@ -604,14 +610,16 @@ library (forecastlib_sg13g2_dfrbpq_1_tt_aged) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
             "-0.0988281, -0.0812958, -0.0714145, -0.0586075, -0.0416406, -0.0321154, -0.024205, -0.0114063, 0.00430127, 0.0157812", \
+            "-0.12233, -0.104778, -0.0950266, -0.0818759, -0.0647123, -0.0550663, -0.0473433, -0.0344778, -0.0187994, -0.00711148", \
             "-0.144715, -0.127258, -0.11728, -0.103788, -0.0864102, -0.0769538, -0.0687968, -0.0559201, -0.040103, -0.0285507", \
             "-0.186735, -0.168688, -0.158047, -0.144047, -0.12585, -0.116256, -0.108292, -0.0954123, -0.0793466, -0.0675848", \
+            "-0.222083, -0.203187, -0.192304, -0.177596, -0.159089, -0.149191, -0.141197, -0.128182, -0.112211, -0.100557", \
             "-0.252734, -0.233489, -0.222085, -0.206561, -0.187578, -0.177451, -0.169278, -0.156406, -0.140399, -0.12875", \
-            "-0.328942, -0.308807, -0.29647, -0.280041, -0.259498, -0.248646, -0.239985, -0.226436, -0.210095, -0.198282", \
+            "-0.328942, -0.308812, -0.296473, -0.280041, -0.259498, -0.248659, -0.239985, -0.226436, -0.210095, -0.198282", \
             "-0.391601, -0.371212, -0.358497, -0.341476, -0.320117, -0.308981, -0.300009, -0.285898, -0.269083, -0.25707", \
             "-0.557813, -0.53754, -0.524323, -0.506896, -0.485391, -0.47404, -0.464884, -0.450469, -0.43326, -0.420937" \
           );

@@ -458,21 +458,23 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
           );
         }
         fall_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.0618227, 0.0100699, -0.0253789, -0.0390875, -0.0511316, -0.0716773, -0.0971623, -0.118578, -0.137445, -0.154677, -0.180019, -0.202892, -0.223504, -0.242955", \
-            "0.0877797, 0.0366121, 0.00133073, -0.0123836, -0.0244266, -0.0451158, -0.07054, -0.0918645, -0.110839, -0.127864, -0.15348, -0.17653, -0.197434, -0.216965", \
-            "0.110219, 0.059073, 0.0237007, 0.00986633, -0.00198726, -0.0229318, -0.0483517, -0.0702033, -0.0891633, -0.106463, -0.132112, -0.155332, -0.176557, -0.196122", \
-            "0.128717, 0.0769274, 0.0417161, 0.0277757, 0.0157959, -0.00502629, -0.030948, -0.0526712, -0.0719528, -0.0891908, -0.115061, -0.138524, -0.159768, -0.179592", \
-            "0.144259, 0.0925063, 0.0569338, 0.0430721, 0.0308703, 0.010015, -0.01591, -0.0377068, -0.0571112, -0.0744446, -0.100748, -0.124051, -0.145557, -0.165366", \
-            "0.170643, 0.118696, 0.0828945, 0.0689632, 0.0566639, 0.0355778, 0.00918518, -0.012968, -0.0323813, -0.0500619, -0.0762333, -0.0999608, -0.12167, -0.141697", \
-            "0.193165, 0.141043, 0.104906, 0.0910618, 0.0786782, 0.0571651, 0.0306392, 0.00837197, -0.0114086, -0.0290849, -0.0558492, -0.0796006, -0.101287, -0.121757", \
-            "0.222629, 0.169724, 0.133599, 0.119285, 0.106746, 0.0851819, 0.0583931, 0.0356789, 0.0157991, -0.002258, -0.0290723, -0.0533085, -0.0752545, -0.0956888", \
-            "0.248346, 0.194895, 0.158582, 0.144119, 0.131662, 0.109598, 0.0825295, 0.0595446, 0.0394784, 0.0211443, -0.00597014, -0.0303915, -0.0526328, -0.0730804", \
-            "0.292872, 0.238691, 0.201781, 0.18704, 0.174342, 0.151872, 0.124261, 0.100986, 0.0804652, 0.0617408, 0.0341772, 0.00935936, -0.013238, -0.0340092", \
-            "0.3548, 0.299205, 0.261556, 0.246735, 0.2336, 0.210869, 0.182406, 0.158477, 0.137268, 0.118323, 0.0901108, 0.0649764, 0.0416996, 0.0203248", \
-            "0.4075, 0.351355, 0.312608, 0.297718, 0.284341, 0.261, 0.232019, 0.207724, 0.186204, 0.167, 0.13803, 0.112385, 0.0887839, 0.0670735" \
+            "0.0618227, 0.0343894, 0.0100699, -0.00936131, -0.0253789, -0.0390875, -0.0511316, -0.0716773, -0.0971623, -0.118578, -0.137497, -0.154677, -0.180019, -0.202892, -0.223504, -0.242955", \
+            "0.0877797, 0.060846, 0.0366121, 0.0172549, 0.00133073, -0.0123836, -0.0244266, -0.0451158, -0.07054, -0.0918645, -0.110823, -0.127864, -0.15363, -0.176588, -0.197384, -0.216965", \
+            "0.110219, 0.0832778, 0.059073, 0.0396814, 0.0237007, 0.00986633, -0.00198726, -0.0229318, -0.0483517, -0.0702033, -0.0891633, -0.106463, -0.132101, -0.155374, -0.176446, -0.196122", \
+            "0.128493, 0.101421, 0.0769274, 0.0576955, 0.0416798, 0.0279886, 0.0157581, -0.00500317, -0.0309887, -0.0527132, -0.0717878, -0.0892315, -0.115101, -0.138327, -0.159874, -0.179562", \
+            "0.144259, 0.116888, 0.0925063, 0.0730622, 0.0569338, 0.0430721, 0.0308703, 0.010015, -0.01591, -0.0377068, -0.057156, -0.0744446, -0.100748, -0.124051, -0.145557, -0.165366", \
+            "0.17054, 0.14313, 0.118696, 0.0992311, 0.0830404, 0.0691625, 0.0568162, 0.0354847, 0.00934888, -0.0127991, -0.0322153, -0.0498983, -0.0762165, -0.0997962, -0.121667, -0.14182", \
+            "0.193165, 0.165505, 0.141043, 0.121229, 0.104906, 0.0910618, 0.0786782, 0.0571651, 0.0306392, 0.00837197, -0.0114527, -0.0290849, -0.0556572, -0.0796653, -0.101328, -0.121757", \
+            "0.222629, 0.194782, 0.169726, 0.150078, 0.133599, 0.119318, 0.106729, 0.0851819, 0.0583546, 0.0356789, 0.0158073, -0.002258, -0.0290842, -0.0533301, -0.0752645, -0.0956888", \
+            "0.248346, 0.220025, 0.194831, 0.175105, 0.158582, 0.144125, 0.131669, 0.109598, 0.0823878, 0.0595446, 0.0394446, 0.0211443, -0.00597014, -0.0303915, -0.0526328, -0.0730804", \
+            "0.271682, 0.243135, 0.217672, 0.197704, 0.181011, 0.166651, 0.153865, 0.131757, 0.104399, 0.0810466, 0.0606625, 0.0424168, 0.0148598, -0.00955368, -0.0320988, -0.052836", \
+            "0.292872, 0.2643, 0.238691, 0.218364, 0.201781, 0.18704, 0.174342, 0.151872, 0.124261, 0.100986, 0.0804131, 0.0617408, 0.0341897, 0.00937335, -0.013229, -0.0340092", \
+            "0.325419, 0.296335, 0.270443, 0.249926, 0.233168, 0.218242, 0.205421, 0.18281, 0.154761, 0.131153, 0.11011, 0.0915216, 0.0634377, 0.0383665, 0.0155456, -0.0056476", \
+            "0.3548, 0.32567, 0.299428, 0.27875, 0.261556, 0.24663, 0.233711, 0.210763, 0.182326, 0.158477, 0.137513, 0.118466, 0.0901144, 0.0649764, 0.041805, 0.0204681", \
+            "0.4075, 0.378134, 0.351355, 0.330145, 0.312608, 0.297718, 0.284341, 0.261, 0.232019, 0.207724, 0.18616, 0.167, 0.138222, 0.112321, 0.0889924, 0.0670735" \
           );
         }
       }
@@ -481,38 +483,40 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
         timing_type : hold_falling;
         rise_constraint (sg13g2_dlhrq_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0882606, -0.0684317, -0.0611801, -0.0482606, -0.0315669, -0.0165106, 0.00501337, 0.0241391", \
-            "-0.113648, -0.0939462, -0.0866144, -0.0740503, -0.0572151, -0.0422397, -0.0203932, -0.00098918", \
-            "-0.13295, -0.112636, -0.104923, -0.0926571, -0.0761127, -0.0613162, -0.0394009, -0.019942", \
-            "-0.147783, -0.126893, -0.119256, -0.106885, -0.0906682, -0.0758418, -0.0540297, -0.0345529", \
-            "-0.160181, -0.138772, -0.130914, -0.118579, -0.102576, -0.0880704, -0.0661161, -0.0466312", \
-            "-0.180339, -0.158038, -0.149448, -0.137333, -0.1216, -0.107063, -0.085585, -0.0660958", \
-            "-0.196495, -0.173305, -0.164586, -0.152043, -0.136431, -0.122339, -0.100813, -0.081339", \
-            "-0.232319, -0.207662, -0.197226, -0.183949, -0.168398, -0.154781, -0.133746, -0.114349", \
-            "-0.257668, -0.23172, -0.220319, -0.206168, -0.190379, -0.176799, -0.156028, -0.136799", \
-            "-0.287541, -0.259967, -0.247201, -0.231615, -0.215439, -0.201743, -0.181149, -0.162302", \
-            "-0.308181, -0.279224, -0.265881, -0.249176, -0.232, -0.218176, -0.197752, -0.179176" \
+            "-0.0882606, -0.0740678, -0.0684317, -0.0611801, -0.0482606, -0.0315669, -0.0165106, 0.00501337, 0.0241391", \
+            "-0.113648, -0.0997098, -0.0939462, -0.0866144, -0.0740503, -0.0572151, -0.0422397, -0.0203932, -0.00098918", \
+            "-0.13295, -0.118565, -0.112636, -0.104923, -0.0926571, -0.0761127, -0.0613162, -0.0394009, -0.019942", \
+            "-0.147783, -0.13324, -0.126893, -0.119256, -0.106885, -0.0906682, -0.0758418, -0.0540297, -0.0345529", \
+            "-0.160181, -0.145412, -0.138772, -0.130914, -0.118579, -0.102576, -0.0880704, -0.0661161, -0.0466312", \
+            "-0.180339, -0.165157, -0.158038, -0.149448, -0.137333, -0.1216, -0.107063, -0.085585, -0.0660958", \
+            "-0.196495, -0.181101, -0.173305, -0.164586, -0.152043, -0.136431, -0.122339, -0.100813, -0.081339", \
+            "-0.232319, -0.216256, -0.207662, -0.197226, -0.183949, -0.168398, -0.154781, -0.133746, -0.114349", \
+            "-0.257668, -0.240961, -0.23172, -0.220319, -0.206168, -0.190379, -0.176799, -0.156028, -0.136799", \
+            "-0.287541, -0.27008, -0.259954, -0.247201, -0.231629, -0.215439, -0.201757, -0.181149, -0.162316", \
+            "-0.308181, -0.290068, -0.279224, -0.265881, -0.249176, -0.232, -0.218176, -0.197752, -0.179176" \
           );
         }
         fall_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.60969, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.60969, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "-0.0487878, 0.000184599, 0.0343313, 0.0591818, 0.0794622, 0.104869, 0.126789, 0.146067, 0.163462, 0.213732, 0.256388", \
-            "-0.0763487, -0.0270047, 0.00695486, 0.031761, 0.0520639, 0.0776487, 0.0993605, 0.118667, 0.136113, 0.186384, 0.229028", \
-            "-0.0997417, -0.0500547, -0.0159369, 0.00914823, 0.0295881, 0.055015, 0.076872, 0.0961881, 0.113787, 0.164261, 0.206872", \
-            "-0.118613, -0.0686537, -0.0341652, -0.00901494, 0.0115744, 0.0372279, 0.0590438, 0.0785656, 0.0961179, 0.146874, 0.189512", \
-            "-0.134542, -0.0843509, -0.0499112, -0.0243296, -0.0036571, 0.0219481, 0.0441097, 0.0634347, 0.0812874, 0.132039, 0.17467", \
-            "-0.161653, -0.11108, -0.0761818, -0.0504128, -0.0296599, -0.00343745, 0.0187766, 0.0383064, 0.0560848, 0.107152, 0.150103", \
-            "-0.184662, -0.133637, -0.0984246, -0.0725731, -0.0515248, -0.0251557, -0.00257164, 0.0171993, 0.0349776, 0.0862292, 0.129228", \
-            "-0.214418, -0.162813, -0.127246, -0.101008, -0.0797697, -0.0530094, -0.0302193, -0.0103697, 0.00775105, 0.059433, 0.102751", \
-            "-0.240485, -0.188296, -0.15243, -0.125844, -0.104362, -0.0772842, -0.0543221, -0.034247, -0.0159305, 0.0362221, 0.0797782", \
-            "-0.264184, -0.211405, -0.175043, -0.148374, -0.126603, -0.0992645, -0.07617, -0.0557535, -0.0373511, 0.0151734, 0.0590182", \
-            "-0.285734, -0.232451, -0.196091, -0.168905, -0.146901, -0.119321, -0.0960798, -0.0754037, -0.0569012, -0.00397954, 0.0400828", \
-            "-0.348106, -0.293488, -0.256168, -0.228438, -0.205957, -0.177826, -0.153812, -0.132775, -0.11385, -0.0600566, -0.0150863", \
-            "-0.40106, -0.345511, -0.307684, -0.279481, -0.25656, -0.227722, -0.20348, -0.18197, -0.16275, -0.107961, -0.0625086" \
+            "-0.0487878, -0.0231311, 0.000184599, 0.0188912, 0.0343313, 0.0474691, 0.0591818, 0.0794622, 0.0929239, 0.104869, 0.126789, 0.145878, 0.163462, 0.189954, 0.213732, 0.235866, 0.256388", \
+            "-0.0763487, -0.050564, -0.0270047, -0.00841019, 0.00695486, 0.0200354, 0.031761, 0.0520639, 0.0654547, 0.0776487, 0.0993605, 0.118619, 0.136113, 0.162572, 0.186353, 0.208539, 0.229028", \
+            "-0.0997417, -0.0736956, -0.0500547, -0.0314274, -0.0159369, -0.00266871, 0.00914823, 0.0295881, 0.0428252, 0.055015, 0.076872, 0.0961881, 0.113787, 0.140469, 0.164393, 0.186392, 0.206872", \
+            "-0.118629, -0.0923643, -0.0686537, -0.0499098, -0.0341853, -0.020746, -0.00897366, 0.0115531, 0.0250141, 0.0372684, 0.059084, 0.0785909, 0.0963462, 0.122897, 0.146733, 0.168857, 0.189553", \
+            "-0.134542, -0.108217, -0.0843509, -0.0656123, -0.0499112, -0.0363461, -0.0243296, -0.0036571, 0.00964485, 0.0219481, 0.0441097, 0.063483, 0.0812874, 0.10787, 0.132039, 0.154198, 0.17467", \
+            "-0.161586, -0.135007, -0.11108, -0.0919338, -0.076101, -0.0626435, -0.0505791, -0.029574, -0.0160315, -0.00360026, 0.0186148, 0.0383942, 0.0561721, 0.082989, 0.107227, 0.129351, 0.149939", \
+            "-0.184662, -0.157747, -0.133637, -0.114403, -0.0984246, -0.0847478, -0.0725731, -0.0515248, -0.0375319, -0.0251557, -0.00257164, 0.0172354, 0.0349776, 0.0619257, 0.0863337, 0.10865, 0.129228", \
+            "-0.200313, -0.173043, -0.148706, -0.129493, -0.113354, -0.0996625, -0.0874321, -0.0661711, -0.0523058, -0.0394906, -0.0171526, 0.00293441, 0.0208549, 0.0479664, 0.0724478, 0.0948056, 0.115483", \
+            "-0.214418, -0.187335, -0.162749, -0.143358, -0.127246, -0.113487, -0.101173, -0.0797697, -0.0657179, -0.0529154, -0.0302193, -0.0103295, 0.00775105, 0.0349777, 0.0595515, 0.0819359, 0.102751", \
+            "-0.240485, -0.213053, -0.18824, -0.168734, -0.15243, -0.138399, -0.125919, -0.104362, -0.0900656, -0.0774095, -0.0543221, -0.0342903, -0.0159305, 0.0114361, 0.0362221, 0.0586336, 0.0797782", \
+            "-0.264004, -0.236248, -0.211408, -0.191648, -0.175134, -0.160927, -0.148285, -0.12644, -0.112328, -0.0993276, -0.0760083, -0.0556427, -0.0371625, -0.0097095, 0.0152238, 0.0377781, 0.0589568", \
+            "-0.285734, -0.25742, -0.232451, -0.212462, -0.196091, -0.181683, -0.168905, -0.146901, -0.132457, -0.119321, -0.0960798, -0.0755843, -0.0569012, -0.0290545, -0.0042037, 0.0188135, 0.0400828", \
+            "-0.318288, -0.289744, -0.264453, -0.24441, -0.227593, -0.213092, -0.200165, -0.177784, -0.163151, -0.14985, -0.126329, -0.105642, -0.086642, -0.0585469, -0.0332618, -0.0104093, 0.0110281", \
+            "-0.348106, -0.319228, -0.293394, -0.273113, -0.256168, -0.241664, -0.228623, -0.20585, -0.191222, -0.177796, -0.153812, -0.13302, -0.113994, -0.0853961, -0.0600566, -0.0367145, -0.0152296", \
+            "-0.40106, -0.372003, -0.345511, -0.324956, -0.307684, -0.292755, -0.279481, -0.25656, -0.241446, -0.227722, -0.20348, -0.181926, -0.16275, -0.133665, -0.107935, -0.0842695, -0.0625086" \
           );
         }
       }
@@ -671,19 +675,21 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
         related_pin : "GATE";
         timing_type : recovery_falling;
         rise_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.00735245, -0.0314249, -0.0507339, -0.0656012, -0.0783066, -0.099331, -0.117067, -0.139377, -0.158356, -0.190802, -0.234375, -0.270424", \
-            "0.0295245, 0.00443087, -0.0166603, -0.0328589, -0.0465805, -0.0691308, -0.0879214, -0.111645, -0.132333, -0.167539, -0.215729, -0.25589", \
-            "0.0416023, 0.0163195, -0.00516428, -0.0219146, -0.0360419, -0.0592446, -0.0783434, -0.102786, -0.123887, -0.15997, -0.209541, -0.251265", \
-            "0.0511122, 0.025835, 0.00442245, -0.0125913, -0.0270058, -0.050698, -0.0703991, -0.0953937, -0.117214, -0.154084, -0.20485, -0.247737", \
-            "0.0658107, 0.0406924, 0.0189754, 0.00172652, -0.013022, -0.0374372, -0.0575614, -0.0833875, -0.105861, -0.144083, -0.196845, -0.241438", \
-            "0.077284, 0.0521845, 0.0305215, 0.0130433, -0.00188423, -0.0265738, -0.047216, -0.0736798, -0.0964319, -0.135463, -0.189523, -0.23559", \
-            "0.103596, 0.0788334, 0.0569987, 0.0391966, 0.0242101, -0.00130499, -0.0225993, -0.049559, -0.0732403, -0.113459, -0.169728, -0.217749", \
-            "0.12625, 0.101349, 0.0796078, 0.0616389, 0.0465194, 0.0207965, -0.00075, -0.0282746, -0.0521395, -0.0933123, -0.150283, -0.199312", \
-            "0.160026, 0.135488, 0.113787, 0.0960394, 0.0806775, 0.055008, 0.0333131, 0.00537329, -0.0188287, -0.0605356, -0.118338, -0.168237", \
-            "0.190633, 0.166049, 0.144631, 0.126882, 0.111527, 0.085877, 0.0641332, 0.0361098, 0.0117389, -0.030388, -0.0887434, -0.138951" \
+            "-0.00735245, -0.0314249, -0.0507339, -0.0656012, -0.0783066, -0.0893064, -0.099331, -0.117067, -0.139377, -0.158356, -0.175337, -0.190802, -0.213736, -0.234375, -0.270424", \
+            "0.0132909, -0.0115337, -0.0315379, -0.0474442, -0.0604052, -0.0718315, -0.0821899, -0.10039, -0.123547, -0.143451, -0.161019, -0.177225, -0.201274, -0.22304, -0.261313", \
+            "0.0295245, 0.00443087, -0.0166603, -0.0328589, -0.0465805, -0.058425, -0.0691308, -0.0879214, -0.111645, -0.132333, -0.15072, -0.167539, -0.192781, -0.215729, -0.25589", \
+            "0.0416023, 0.0163195, -0.00516428, -0.0219146, -0.0360419, -0.0482313, -0.0592446, -0.0783434, -0.102786, -0.123887, -0.142693, -0.15997, -0.186124, -0.209541, -0.251265", \
+            "0.0511122, 0.025835, 0.00442245, -0.0125913, -0.0270058, -0.0397083, -0.050698, -0.0703991, -0.0953937, -0.117214, -0.136383, -0.154084, -0.180624, -0.20485, -0.247737", \
+            "0.0658107, 0.0406924, 0.0189754, 0.00172652, -0.013022, -0.02589, -0.0374372, -0.0575614, -0.0833875, -0.105861, -0.125638, -0.144083, -0.171763, -0.196845, -0.241438", \
+            "0.077284, 0.0521845, 0.0305215, 0.0130433, -0.00188423, -0.0148386, -0.0265738, -0.047216, -0.0736798, -0.0964319, -0.116692, -0.135463, -0.163894, -0.189523, -0.23559", \
+            "0.0913846, 0.0663809, 0.0445725, 0.0270024, 0.0118899, -0.00131825, -0.0132417, -0.034144, -0.0608906, -0.0842074, -0.105016, -0.124118, -0.153059, -0.179598, -0.226832", \
+            "0.103596, 0.0788334, 0.0569987, 0.0391966, 0.0242101, 0.010815, -0.00130499, -0.0225993, -0.049559, -0.0732403, -0.0943097, -0.113459, -0.143027, -0.169728, -0.217749", \
+            "0.12625, 0.101349, 0.0796078, 0.0616389, 0.0465194, 0.0330308, 0.0207965, -0.00075, -0.0282746, -0.0521395, -0.0735172, -0.0933123, -0.123163, -0.150283, -0.199312", \
+            "0.160026, 0.135488, 0.113787, 0.0960394, 0.0806775, 0.0672555, 0.055008, 0.0333131, 0.00537329, -0.0188287, -0.0404742, -0.0605356, -0.0907872, -0.118338, -0.168237", \
+            "0.190633, 0.166049, 0.144631, 0.126882, 0.111527, 0.098128, 0.085877, 0.0641332, 0.0361098, 0.0117389, -0.0101276, -0.030388, -0.0609608, -0.0887434, -0.138951" \
           );
         }
       }
@@ -691,21 +697,22 @@ library (forecastlib_sg13g2_dlhrq_1_tt_aged) {
         related_pin : "GATE";
         timing_type : removal_falling;
         rise_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.0238891, 0.0497329, 0.0722013, 0.0901885, 0.105325, 0.131077, 0.152389, 0.180135, 0.204242, 0.245889, 0.304251, 0.354639", \
-            "0.00463613, 0.0304149, 0.0530203, 0.0710356, 0.0864093, 0.11195, 0.133542, 0.161084, 0.185136, 0.226742, 0.284925, 0.335411", \
-            "-0.00907659, 0.0166589, 0.0394734, 0.0576484, 0.0732259, 0.0990609, 0.120653, 0.148511, 0.172473, 0.214049, 0.272106, 0.322329", \
-            "-0.0291134, -0.00317595, 0.019707, 0.038404, 0.0540256, 0.0804257, 0.102444, 0.130406, 0.154722, 0.196754, 0.255135, 0.305372", \
-            "-0.0439484, -0.0180714, 0.0047655, 0.0234871, 0.0395164, 0.066079, 0.0883151, 0.11687, 0.141395, 0.183825, 0.242793, 0.293499", \
-            "-0.0560463, -0.0303828, -0.00731103, 0.0113762, 0.0274044, 0.0540014, 0.0764537, 0.105377, 0.130307, 0.17306, 0.232539, 0.28356", \
-            "-0.0713682, -0.0459983, -0.0231424, -0.00438764, 0.0117682, 0.0386661, 0.0611108, 0.0899914, 0.115076, 0.158547, 0.21854, 0.27024", \
-            "-0.0848851, -0.0594573, -0.0367364, -0.0181476, -0.002075, 0.02476, 0.0474094, 0.0764877, 0.101713, 0.145191, 0.20563, 0.257477", \
-            "-0.109, -0.0837602, -0.0612158, -0.0425874, -0.0268143, 0.000105226, 0.02275, 0.051655, 0.0768833, 0.120582, 0.181273, 0.233244", \
-            "-0.127313, -0.102285, -0.0798569, -0.061331, -0.045605, -0.0187115, 0.0036797, 0.0328354, 0.0580424, 0.101607, 0.162375, 0.214517", \
-            "-0.144538, -0.119519, -0.0973988, -0.0788716, -0.0631822, -0.0363973, -0.0138055, 0.0151473, 0.0403318, 0.0838361, 0.144752, 0.196864", \
-            "-0.175868, -0.151065, -0.128882, -0.110755, -0.0949987, -0.0685864, -0.0461179, -0.017081, 0.00813456, 0.0516321, 0.11243, 0.164693" \
+            "0.0238891, 0.0497329, 0.0722013, 0.0901885, 0.105325, 0.11888, 0.131077, 0.152389, 0.180135, 0.204242, 0.226041, 0.245889, 0.304251, 0.354639", \
+            "0.00463613, 0.0304149, 0.0530203, 0.0710356, 0.0864093, 0.0998918, 0.11195, 0.133542, 0.161084, 0.185136, 0.206784, 0.226742, 0.285101, 0.335411", \
+            "-0.00907659, 0.0166589, 0.0394734, 0.0576484, 0.0732259, 0.0867829, 0.0990609, 0.120653, 0.148511, 0.172473, 0.194072, 0.214049, 0.272053, 0.322329", \
+            "-0.0199906, 0.00582005, 0.0287829, 0.0471502, 0.0628405, 0.0766875, 0.0890468, 0.110645, 0.138682, 0.16285, 0.184463, 0.204409, 0.262787, 0.312923", \
+            "-0.0291134, -0.00317595, 0.019707, 0.038404, 0.0540256, 0.0678883, 0.0804257, 0.102444, 0.130406, 0.154722, 0.176773, 0.196754, 0.255135, 0.305372", \
+            "-0.0439484, -0.0180714, 0.0047655, 0.0234871, 0.0395164, 0.053448, 0.066079, 0.0883151, 0.11687, 0.141395, 0.163709, 0.183825, 0.242811, 0.293499", \
+            "-0.0560463, -0.0303828, -0.00731103, 0.0113762, 0.0274044, 0.0413166, 0.0540014, 0.0764537, 0.105377, 0.130307, 0.152475, 0.17306, 0.232511, 0.28356", \
+            "-0.0713682, -0.0459983, -0.0231424, -0.00438764, 0.0117682, 0.0258901, 0.0386661, 0.0611108, 0.0899914, 0.115076, 0.13782, 0.158547, 0.218673, 0.27024", \
+            "-0.0848851, -0.0594573, -0.0367364, -0.0181476, -0.002075, 0.0122126, 0.02476, 0.0474094, 0.0764877, 0.101713, 0.124259, 0.145191, 0.20563, 0.257477", \
+            "-0.109, -0.0837602, -0.0612158, -0.0425874, -0.0268143, -0.0127174, 0.000105226, 0.02275, 0.051655, 0.0768833, 0.09956, 0.120582, 0.181167, 0.233244", \
+            "-0.127313, -0.102285, -0.0798569, -0.061331, -0.045605, -0.0314756, -0.0187115, 0.0036797, 0.0328354, 0.0580424, 0.0807232, 0.101607, 0.162452, 0.214517", \
+            "-0.144538, -0.119519, -0.0973988, -0.0788716, -0.0631822, -0.0491678, -0.0363973, -0.0138055, 0.0151473, 0.0403318, 0.0630972, 0.0838361, 0.144752, 0.196864", \
+            "-0.175868, -0.151065, -0.128882, -0.110755, -0.0949987, -0.0812173, -0.0685864, -0.0461179, -0.017081, 0.00813456, 0.0309103, 0.0516321, 0.112402, 0.164693" \
           );
         }
       }

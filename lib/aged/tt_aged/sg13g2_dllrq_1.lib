@@ -445,21 +445,23 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
         related_pin : "GATE_N";
         timing_type : setup_rising;
         rise_constraint (sg13g2_dllrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.0835057, 0.0550618, 0.0343986, 0.0184296, 0.0055629, -0.005424, -0.0147302, -0.0299943, -0.0470261, -0.0600745, -0.0700856, -0.0784943, -0.0891714, -0.0970965, -0.108123", \
-            "0.107941, 0.0795915, 0.0588559, 0.0432362, 0.0304852, 0.0197698, 0.0104558, -0.0048285, -0.0219594, -0.0349651, -0.0450414, -0.053279, -0.0641978, -0.0722836, -0.0833645", \
-            "0.126309, 0.098053, 0.0774297, 0.062015, 0.0491138, 0.0383398, 0.0291204, 0.0138278, -0.0032971, -0.016365, -0.0268486, -0.0351914, -0.0462326, -0.0543664, -0.0656343", \
-            "0.140908, 0.112436, 0.0920452, 0.0764365, 0.0636937, 0.0529937, 0.0436924, 0.0283872, 0.0109614, -0.00210773, -0.0126875, -0.0211098, -0.0321947, -0.0407197, -0.0520945", \
-            "0.152651, 0.124464, 0.104125, 0.0884454, 0.0757878, 0.0650134, 0.0557912, 0.0404891, 0.022902, 0.00971515, -0.000963191, -0.00953187, -0.0207256, -0.0294, -0.0409793", \
-            "0.17215, 0.14414, 0.123587, 0.107962, 0.0953327, 0.0845691, 0.0753583, 0.0600794, 0.0423478, 0.028817, 0.0179545, 0.00904344, -0.00242161, -0.0111073, -0.0231693", \
-            "0.187872, 0.159715, 0.139358, 0.123876, 0.110982, 0.100308, 0.0910846, 0.0756219, 0.0577862, 0.0439606, 0.0329924, 0.0241219, 0.0121683, 0.00326339, -0.00919128", \
-            "0.207402, 0.179331, 0.158585, 0.142982, 0.130194, 0.119508, 0.110218, 0.094557, 0.0765708, 0.0625135, 0.0513378, 0.0420911, 0.0299327, 0.0207195, 0.00777929", \
-            "0.223257, 0.195182, 0.174604, 0.158884, 0.145826, 0.135067, 0.125705, 0.109891, 0.0917192, 0.0774453, 0.0660944, 0.0568417, 0.0441606, 0.0347121, 0.0216353", \
-            "0.248376, 0.220422, 0.19952, 0.183565, 0.170643, 0.159688, 0.150171, 0.134126, 0.115564, 0.100904, 0.0892653, 0.079376, 0.0664083, 0.0566097, 0.042626", \
-            "0.278717, 0.250548, 0.229462, 0.213301, 0.199824, 0.188655, 0.178957, 0.162617, 0.143426, 0.128352, 0.116158, 0.105929, 0.0922995, 0.0819307, 0.0671033", \
-            "0.299979, 0.27167, 0.250355, 0.234042, 0.220352, 0.208962, 0.199026, 0.182202, 0.162611, 0.14704, 0.134583, 0.123952, 0.11013, 0.0991048, 0.0834456" \
+            "0.0835057, 0.0550618, 0.0343986, 0.0184296, 0.0055629, -0.005424, -0.0147302, -0.0299943, -0.0470261, -0.0600745, -0.0700856, -0.0784943, -0.0891714, -0.0970965, -0.103231, -0.108123", \
+            "0.107941, 0.0795915, 0.0588559, 0.0432362, 0.0304852, 0.0197698, 0.0104558, -0.0048285, -0.0219594, -0.0349651, -0.0450414, -0.053279, -0.0641978, -0.0722836, -0.0784678, -0.0833645", \
+            "0.126309, 0.098053, 0.0774297, 0.062015, 0.0491138, 0.0383398, 0.0291204, 0.0138278, -0.0032971, -0.016365, -0.0268486, -0.0351914, -0.0462326, -0.0543664, -0.0607668, -0.0656343", \
+            "0.140921, 0.112436, 0.0920452, 0.0764406, 0.0637007, 0.0530005, 0.043699, 0.0283935, 0.0109703, -0.00209683, -0.0126735, -0.0211554, -0.0321823, -0.0407106, -0.0472966, -0.052075", \
+            "0.152651, 0.124464, 0.104125, 0.0884454, 0.0757878, 0.0650134, 0.0557912, 0.0404891, 0.022902, 0.00971515, -0.000963191, -0.00953187, -0.0207256, -0.0294, -0.0358668, -0.0409793", \
+            "0.172099, 0.144148, 0.123587, 0.107942, 0.0953046, 0.0845419, 0.0753319, 0.0600542, 0.042312, 0.0287731, 0.0178982, 0.00922678, -0.00247165, -0.0111438, -0.0178759, -0.0232479", \
+            "0.187872, 0.159715, 0.139358, 0.123876, 0.110982, 0.100308, 0.0910846, 0.0756219, 0.0577862, 0.0439606, 0.0329924, 0.0241219, 0.0121683, 0.00326339, -0.00365455, -0.00919128", \
+            "0.207402, 0.179243, 0.158588, 0.142917, 0.130194, 0.119558, 0.109997, 0.094557, 0.0763824, 0.0625135, 0.0512982, 0.0420911, 0.0300476, 0.0207195, 0.0134235, 0.00777929", \
+            "0.223257, 0.195156, 0.174586, 0.158894, 0.145826, 0.135014, 0.125644, 0.109891, 0.0916707, 0.0774453, 0.0661015, 0.0568417, 0.0441319, 0.0347121, 0.0274317, 0.0216353", \
+            "0.236746, 0.208773, 0.187775, 0.172074, 0.159234, 0.148194, 0.138726, 0.122985, 0.104352, 0.0901331, 0.0785569, 0.0690105, 0.0562408, 0.0465859, 0.0388463, 0.0329966", \
+            "0.248376, 0.220422, 0.19952, 0.183565, 0.170643, 0.159688, 0.150171, 0.134126, 0.115564, 0.100904, 0.0892653, 0.079376, 0.0664083, 0.0566097, 0.0488906, 0.042626", \
+            "0.265125, 0.236912, 0.215841, 0.199777, 0.186735, 0.175683, 0.166034, 0.149681, 0.130781, 0.115917, 0.103951, 0.0941528, 0.0808794, 0.0704534, 0.0625602, 0.0560528", \
+            "0.278717, 0.250543, 0.229459, 0.213282, 0.199824, 0.188717, 0.179027, 0.162617, 0.143265, 0.128352, 0.115998, 0.105929, 0.0922772, 0.0819307, 0.0737562, 0.0671033", \
+            "0.299979, 0.27167, 0.250355, 0.234042, 0.220352, 0.208962, 0.199026, 0.182202, 0.162611, 0.14704, 0.134583, 0.123952, 0.11013, 0.0991048, 0.0905084, 0.0834456" \
           );
         }
         fall_constraint (sg13g2_dllrq_1_constraint) {
@@ -485,29 +487,30 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
             "-0.0702683, -0.043111, -0.0232953, -0.00794369, 0.00438769, 0.0148686, 0.0237852, 0.0384817, 0.0548183, 0.0676356, 0.0778053, 0.0861915, 0.0975438, 0.106582, 0.113522, 0.119168", \
             "-0.0956627, -0.068645, -0.0487724, -0.033772, -0.0212918, -0.0107434, -0.00202396, 0.0126236, 0.0292091, 0.0421206, 0.0522084, 0.0606948, 0.0721473, 0.0810148, 0.087995, 0.0937926", \
             "-0.11498, -0.0879177, -0.0681053, -0.0529774, -0.0404043, -0.0301855, -0.0210596, -0.00648515, 0.0104971, 0.0232654, 0.0337053, 0.0422614, 0.0536668, 0.0625537, 0.069581, 0.075209", \
-            "-0.129829, -0.10263, -0.0830412, -0.0678022, -0.0553305, -0.0449428, -0.0358996, -0.0210687, -0.00429743, 0.00882533, 0.0192825, 0.027836, 0.0395057, 0.0484334, 0.0554783, 0.0612208", \
+            "-0.129833, -0.10263, -0.0830412, -0.067808, -0.0553405, -0.0449525, -0.035909, -0.0210777, -0.00405675, 0.00881578, 0.0192747, 0.0278296, 0.0395598, 0.0484242, 0.0554678, 0.0612093", \
             "-0.142238, -0.115148, -0.0953683, -0.0800779, -0.0677307, -0.0572233, -0.0482199, -0.0332632, -0.0161502, -0.00315725, 0.00741818, 0.0160705, 0.0278663, 0.0368296, 0.0439291, 0.0497213", \
-            "-0.162413, -0.135167, -0.115208, -0.100116, -0.0877951, -0.0772085, -0.0681441, -0.0530986, -0.0357593, -0.0225278, -0.0116245, -0.00267927, 0.00919763, 0.0182207, 0.0254612, 0.0312742", \
+            "-0.162396, -0.135185, -0.115208, -0.100086, -0.0877546, -0.0771693, -0.068106, -0.0530623, -0.0357218, -0.0224893, -0.011593, -0.0026535, 0.00897976, 0.018258, 0.0255035, 0.0313206", \
             "-0.178589, -0.151269, -0.131431, -0.116152, -0.103748, -0.0931707, -0.0840573, -0.068828, -0.0512454, -0.0378334, -0.026858, -0.017885, -0.00589639, 0.00361627, 0.0109247, 0.016865", \
-            "-0.198394, -0.171062, -0.151051, -0.135771, -0.123301, -0.112706, -0.103492, -0.0880475, -0.0701252, -0.0565036, -0.0451151, -0.0360071, -0.0236711, -0.0141121, -0.00666069, -0.000620548", \
-            "-0.214576, -0.187297, -0.167031, -0.151624, -0.139092, -0.128425, -0.119164, -0.10356, -0.0856435, -0.071525, -0.0601563, -0.0506053, -0.0382455, -0.0283126, -0.0206498, -0.0145423", \
-            "-0.228471, -0.201015, -0.180734, -0.165257, -0.152514, -0.141647, -0.132253, -0.116798, -0.0985069, -0.0840592, -0.07264, -0.0630305, -0.0502557, -0.0403649, -0.0324116, -0.0262996", \
+            "-0.198394, -0.171075, -0.150963, -0.13577, -0.123301, -0.112537, -0.103327, -0.0880475, -0.0701563, -0.0565036, -0.0451122, -0.0360071, -0.0237032, -0.0141121, -0.00663696, -0.000620548", \
+            "-0.214576, -0.187266, -0.16719, -0.151675, -0.139092, -0.128396, -0.119131, -0.10356, -0.085457, -0.071525, -0.0599893, -0.0506053, -0.0381731, -0.0283126, -0.0207206, -0.0145423", \
+            "-0.228471, -0.201059, -0.180656, -0.165171, -0.152514, -0.141637, -0.132309, -0.116798, -0.0984917, -0.0840592, -0.0726259, -0.0630305, -0.0501807, -0.0403649, -0.0323791, -0.0262996", \
             "-0.240365, -0.212744, -0.192424, -0.176704, -0.16398, -0.153209, -0.143833, -0.127996, -0.109436, -0.0951171, -0.0832365, -0.0735595, -0.060473, -0.0505194, -0.0423784, -0.0361846", \
-            "-0.257077, -0.229434, -0.208762, -0.193083, -0.180087, -0.169253, -0.159605, -0.143666, -0.124859, -0.110047, -0.0982146, -0.0881966, -0.0750068, -0.0645009, -0.0563119, -0.0498102", \
-            "-0.271064, -0.243105, -0.222441, -0.206497, -0.193483, -0.182393, -0.172728, -0.156376, -0.137325, -0.122481, -0.110235, -0.100315, -0.0865946, -0.076091, -0.0677046, -0.0609928", \
+            "-0.257077, -0.229565, -0.208813, -0.192946, -0.180087, -0.16919, -0.159701, -0.143666, -0.12474, -0.110047, -0.0981699, -0.0881966, -0.0748148, -0.0645009, -0.0564568, -0.0498102", \
+            "-0.271064, -0.243104, -0.222441, -0.206505, -0.193483, -0.182367, -0.172698, -0.156376, -0.137479, -0.122481, -0.110319, -0.100315, -0.0865615, -0.076091, -0.0675329, -0.0609928", \
             "-0.2925, -0.264422, -0.243387, -0.227102, -0.213812, -0.202428, -0.192624, -0.17625, -0.156735, -0.141287, -0.128791, -0.118488, -0.104339, -0.0934435, -0.0844544, -0.0774876" \
           );
         }
         fall_constraint (sg13g2_dllrq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0921223, -0.0785642, -0.0760881, -0.0756223, -0.0831223, -0.106622", \
-            "-0.142788, -0.128691, -0.126402, -0.125785, -0.133336, -0.156635", \
-            "-0.177362, -0.162461, -0.159858, -0.159403, -0.166965, -0.190136", \
-            "-0.227174, -0.210692, -0.207559, -0.206523, -0.214523, -0.237523", \
-            "-0.327173, -0.307854, -0.302891, -0.300303, -0.307553, -0.330803", \
-            "-0.44118, -0.419111, -0.412296, -0.40768, -0.41268, -0.43568" \
+            "-0.0921223, -0.0812622, -0.0785642, -0.0760881, -0.0756223, -0.0831223, -0.106622", \
+            "-0.119546, -0.108732, -0.105919, -0.103765, -0.103085, -0.110624, -0.133764", \
+            "-0.142788, -0.131612, -0.128691, -0.126402, -0.125785, -0.133336, -0.156635", \
+            "-0.177362, -0.165892, -0.162461, -0.159858, -0.159403, -0.166965, -0.190136", \
+            "-0.227174, -0.214838, -0.210692, -0.207559, -0.206523, -0.214523, -0.237523", \
+            "-0.327173, -0.313526, -0.307854, -0.302891, -0.300303, -0.307553, -0.330803", \
+            "-0.44118, -0.426059, -0.419111, -0.412296, -0.40768, -0.41268, -0.43568" \
           );
         }
       }
@@ -666,20 +669,21 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
         related_pin : "GATE_N";
         timing_type : recovery_rising;
         rise_constraint (sg13g2_dllrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0213362, -0.047064, -0.0663703, -0.0812426, -0.0935245, -0.113301, -0.129236, -0.148184, -0.16321, -0.186477, -0.201015, -0.212686, -0.229477", \
-            "-0.00289926, -0.0289719, -0.0479344, -0.0627954, -0.07499, -0.0947034, -0.110481, -0.129428, -0.144668, -0.168028, -0.182843, -0.194453, -0.211674", \
-            "0.0106667, -0.015345, -0.0346668, -0.0492679, -0.0617769, -0.0815092, -0.0970437, -0.116206, -0.13127, -0.154943, -0.169669, -0.181685, -0.199245", \
-            "0.0207363, -0.00518668, -0.0244576, -0.0394029, -0.0514197, -0.0712062, -0.0869995, -0.106098, -0.121479, -0.144924, -0.159872, -0.172057, -0.190106", \
-            "0.0286626, 0.00287714, -0.0161948, -0.0311209, -0.0434244, -0.0632052, -0.0788531, -0.0978932, -0.113095, -0.136791, -0.151792, -0.164032, -0.182073", \
-            "0.0419166, 0.0159502, -0.00311301, -0.0180139, -0.0302821, -0.0499869, -0.0659322, -0.084872, -0.100206, -0.123883, -0.138796, -0.151011, -0.169504", \
-            "0.0521393, 0.0263929, 0.00737115, -0.00750295, -0.0197808, -0.0395433, -0.0555306, -0.0743162, -0.0897573, -0.113427, -0.128437, -0.140505, -0.159177", \
-            "0.077025, 0.0511343, 0.031927, 0.0172879, 0.00498584, -0.0151046, -0.0308126, -0.0496549, -0.0647713, -0.0884463, -0.103443, -0.115503, -0.134163", \
-            "0.0981313, 0.0725597, 0.053242, 0.0383254, 0.0260291, 0.00625898, -0.00936874, -0.0283967, -0.0435402, -0.0670723, -0.081705, -0.0938959, -0.112322", \
-            "0.130465, 0.104728, 0.0855233, 0.0707903, 0.0585474, 0.0387333, 0.0230988, 0.00428056, -0.0110244, -0.0342334, -0.0491218, -0.0610001, -0.0792036", \
-            "0.159482, 0.133672, 0.114651, 0.0997801, 0.0875167, 0.0677932, 0.0522324, 0.0334854, 0.0182752, -0.00472795, -0.0196679, -0.0315022, -0.049478" \
+            "-0.0213362, -0.047064, -0.0663703, -0.0812426, -0.0935245, -0.10402, -0.113301, -0.129236, -0.148184, -0.16321, -0.175897, -0.186477, -0.201015, -0.212686, -0.229477", \
+            "-0.00289926, -0.0289719, -0.0479344, -0.0627954, -0.07499, -0.0855324, -0.0947034, -0.110481, -0.129428, -0.144668, -0.157515, -0.168028, -0.182843, -0.194453, -0.211674", \
+            "0.0106667, -0.015345, -0.0346668, -0.0492679, -0.0617769, -0.0720722, -0.0815092, -0.0970437, -0.116206, -0.13127, -0.144138, -0.154943, -0.169669, -0.181685, -0.199245", \
+            "0.0207363, -0.00518668, -0.0244576, -0.0394029, -0.0514197, -0.0620021, -0.0712062, -0.0869995, -0.106098, -0.121479, -0.134156, -0.144924, -0.159872, -0.172057, -0.190106", \
+            "0.0286626, 0.00287714, -0.0161948, -0.0311209, -0.0434244, -0.0537307, -0.0632052, -0.0788531, -0.0978932, -0.113095, -0.12596, -0.136791, -0.151792, -0.164032, -0.182073", \
+            "0.0419166, 0.0159502, -0.00311301, -0.0180139, -0.0302821, -0.0407265, -0.0499869, -0.0659322, -0.084872, -0.100206, -0.112826, -0.123883, -0.138796, -0.151011, -0.169504", \
+            "0.0521393, 0.0263929, 0.00737115, -0.00750295, -0.0197808, -0.0305068, -0.0395433, -0.0555306, -0.0743162, -0.0897573, -0.102371, -0.113427, -0.128437, -0.140505, -0.159177", \
+            "0.0655764, 0.0396107, 0.0204407, 0.00537499, -0.00691442, -0.0173082, -0.0265013, -0.042292, -0.0613179, -0.0765273, -0.0891636, -0.0999839, -0.115141, -0.127351, -0.145818", \
+            "0.077025, 0.0511343, 0.031927, 0.0172879, 0.00498584, -0.00577252, -0.0151046, -0.0308126, -0.0496549, -0.0647713, -0.0776413, -0.0884463, -0.103443, -0.115503, -0.134163", \
+            "0.0981313, 0.0725597, 0.053242, 0.0383254, 0.0260291, 0.0157262, 0.00625898, -0.00936874, -0.0283967, -0.0435402, -0.0560895, -0.0670723, -0.081705, -0.0938959, -0.112322", \
+            "0.130465, 0.104728, 0.0855233, 0.0707903, 0.0585474, 0.0479654, 0.0387333, 0.0230988, 0.00428056, -0.0110244, -0.0236164, -0.0342334, -0.0491218, -0.0610001, -0.0792036", \
+            "0.159482, 0.133672, 0.114651, 0.0997801, 0.0875167, 0.0769827, 0.0677932, 0.0522324, 0.0334854, 0.0182752, 0.00581967, -0.00472795, -0.0196679, -0.0315022, -0.049478" \
           );
         }
       }
@@ -687,20 +691,21 @@ library (forecastlib_sg13g2_dllrq_1_tt_aged) {
         related_pin : "GATE_N";
         timing_type : removal_rising;
         rise_constraint (sg13g2_dllrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.0407413, 0.0666972, 0.0863792, 0.101469, 0.11413, 0.13478, 0.151105, 0.170771, 0.186801, 0.211215, 0.239201, 0.257965", \
-            "0.0215887, 0.0474865, 0.0668319, 0.0820948, 0.0945841, 0.114855, 0.131241, 0.150884, 0.166676, 0.190996, 0.218867, 0.23781", \
-            "0.00870099, 0.0343693, 0.0536541, 0.0687189, 0.081283, 0.101677, 0.11787, 0.137434, 0.153304, 0.177443, 0.205279, 0.223966", \
-            "-0.00146611, 0.0242301, 0.0435243, 0.0587109, 0.0710456, 0.0912727, 0.107666, 0.127124, 0.142729, 0.167098, 0.194917, 0.213597", \
-            "-0.00992573, 0.0159303, 0.0351186, 0.0500741, 0.0625329, 0.0827374, 0.0990762, 0.118509, 0.134076, 0.158422, 0.186229, 0.204923", \
-            "-0.0236313, 0.00217597, 0.0215305, 0.0363142, 0.0487486, 0.0690689, 0.085028, 0.104506, 0.120251, 0.144278, 0.172065, 0.190809", \
-            "-0.0348068, -0.00899528, 0.0101808, 0.0251527, 0.0375849, 0.0576932, 0.0736932, 0.0931484, 0.108914, 0.132768, 0.160551, 0.179268", \
-            "-0.0615622, -0.0357175, -0.0164803, -0.00140168, 0.0110218, 0.0309881, 0.04684, 0.0660515, 0.0816566, 0.105312, 0.13311, 0.15162", \
-            "-0.0840335, -0.0580778, -0.0389545, -0.0240629, -0.0116783, 0.00837809, 0.0242165, 0.0433022, 0.0588137, 0.082334, 0.1098, 0.128334", \
-            "-0.117402, -0.0916015, -0.0724404, -0.0573857, -0.0450596, -0.0253534, -0.00941186, 0.00956156, 0.0247121, 0.0483326, 0.0753918, 0.0938036", \
-            "-0.147, -0.121167, -0.101893, -0.0871143, -0.0748215, -0.0549107, -0.03925, -0.0202731, -0.0051821, 0.01825, 0.0451776, 0.0632291" \
+            "0.0407413, 0.0666972, 0.0863792, 0.101469, 0.11413, 0.13478, 0.151105, 0.170771, 0.186801, 0.200064, 0.211215, 0.226836, 0.239201, 0.257965", \
+            "0.0215887, 0.0474865, 0.0668319, 0.0820948, 0.0945841, 0.114855, 0.131241, 0.150884, 0.166676, 0.179788, 0.190996, 0.206454, 0.218867, 0.23781", \
+            "0.00870099, 0.0343693, 0.0536541, 0.0687189, 0.081283, 0.101677, 0.11787, 0.137434, 0.153304, 0.166447, 0.177443, 0.192996, 0.205279, 0.223966", \
+            "-0.00146611, 0.0242301, 0.0435243, 0.0587109, 0.0710456, 0.0912727, 0.107666, 0.127124, 0.142729, 0.155983, 0.167098, 0.182434, 0.194917, 0.213597", \
+            "-0.00992573, 0.0159303, 0.0351186, 0.0500741, 0.0625329, 0.0827374, 0.0990762, 0.118509, 0.134076, 0.147313, 0.158422, 0.173683, 0.186229, 0.204923", \
+            "-0.0236313, 0.00217597, 0.0215305, 0.0363142, 0.0487486, 0.0690689, 0.085028, 0.104506, 0.120251, 0.133311, 0.144278, 0.159554, 0.172065, 0.190809", \
+            "-0.0348068, -0.00899528, 0.0101808, 0.0251527, 0.0375849, 0.0576932, 0.0736932, 0.0931484, 0.108914, 0.121829, 0.132768, 0.148258, 0.160551, 0.179268", \
+            "-0.049017, -0.0231517, -0.00379915, 0.0111716, 0.0235656, 0.0434054, 0.0594481, 0.0787895, 0.0941803, 0.107337, 0.118424, 0.133495, 0.146044, 0.164607", \
+            "-0.0615622, -0.0357175, -0.0164803, -0.00140168, 0.0110218, 0.0309881, 0.04684, 0.0660515, 0.0816566, 0.0944386, 0.105312, 0.120604, 0.13311, 0.15162", \
+            "-0.0840335, -0.0580778, -0.0389545, -0.0240629, -0.0116783, 0.00837809, 0.0242165, 0.0433022, 0.0588137, 0.0715402, 0.082334, 0.097391, 0.1098, 0.128334", \
+            "-0.117402, -0.0916015, -0.0724404, -0.0573857, -0.0450596, -0.0253534, -0.00941186, 0.00956156, 0.0247121, 0.0375459, 0.0483326, 0.0633819, 0.0753918, 0.0938036", \
+            "-0.147, -0.121167, -0.101893, -0.0871143, -0.0748215, -0.0549107, -0.03925, -0.0202731, -0.0051821, 0.00754074, 0.01825, 0.033281, 0.0451776, 0.0632291" \
           );
         }
       }

@@ -380,20 +380,22 @@ library (forecastlib_sg13g2_slgcp_1_tt_aged) {
           );
         }
         fall_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.0920592, 0.070447, 0.0555953, 0.0438019, 0.0336695, 0.0167402, 0.00305463, -0.0136637, -0.0275515, -0.0395, -0.0499454, -0.0650976, -0.0777595, -0.0970142", \
-            "0.113142, 0.0914557, 0.0766264, 0.0650189, 0.0550261, 0.0382112, 0.0245324, 0.00800204, -0.00593448, -0.0179516, -0.0284034, -0.0432988, -0.055938, -0.0751534", \
-            "0.135612, 0.114099, 0.099362, 0.0876546, 0.0776114, 0.0608302, 0.0473147, 0.0304979, 0.0167835, 0.00471765, -0.00562362, -0.0208629, -0.0332995, -0.0529145", \
-            "0.157516, 0.135897, 0.121166, 0.109614, 0.0994119, 0.0826999, 0.0689149, 0.0520887, 0.0381172, 0.0262055, 0.0156572, 0.000339129, -0.0122885, -0.032246", \
-            "0.177389, 0.155344, 0.140619, 0.129041, 0.119023, 0.102451, 0.0885418, 0.0718658, 0.0578638, 0.0457302, 0.0350856, 0.0196811, 0.0065966, -0.0137234", \
-            "0.210746, 0.187735, 0.172853, 0.161319, 0.151723, 0.135069, 0.121506, 0.104649, 0.0904637, 0.0785172, 0.0678162, 0.0522444, 0.0390354, 0.018026", \
-            "0.238238, 0.214568, 0.199564, 0.188169, 0.178387, 0.162279, 0.148852, 0.132144, 0.117934, 0.105996, 0.0950079, 0.0795153, 0.0660876, 0.044726", \
-            "0.300872, 0.277025, 0.260997, 0.249413, 0.24007, 0.224487, 0.211541, 0.195324, 0.181819, 0.169698, 0.158979, 0.143485, 0.129958, 0.108259", \
-            "0.347329, 0.323908, 0.307945, 0.295316, 0.286032, 0.271023, 0.258459, 0.242821, 0.229413, 0.217634, 0.20714, 0.191836, 0.178435, 0.156882", \
-            "0.406739, 0.38417, 0.368421, 0.356512, 0.346168, 0.330801, 0.318977, 0.303867, 0.290948, 0.279559, 0.26948, 0.254707, 0.241825, 0.220814", \
-            "0.453546, 0.431475, 0.416297, 0.404625, 0.394912, 0.378756, 0.366546, 0.351847, 0.339557, 0.328454, 0.318607, 0.304232, 0.291844, 0.272357" \
+            "0.0920592, 0.070447, 0.0555953, 0.0438252, 0.0336695, 0.0167402, 0.00305463, -0.0136827, -0.0275515, -0.0395, -0.0499454, -0.0650976, -0.0777595, -0.088128, -0.0970142", \
+            "0.113142, 0.0914557, 0.0766264, 0.0650189, 0.0550261, 0.0381213, 0.0245324, 0.00791662, -0.00593448, -0.0179516, -0.0284034, -0.0432988, -0.055938, -0.0664784, -0.0751534", \
+            "0.135612, 0.114099, 0.099362, 0.0876828, 0.0776114, 0.0608302, 0.0473147, 0.0304979, 0.0167835, 0.00471765, -0.00562362, -0.0208629, -0.0332995, -0.0440539, -0.0529145", \
+            "0.157516, 0.135897, 0.121166, 0.109614, 0.0994119, 0.0828031, 0.0689149, 0.0519725, 0.0381172, 0.0262055, 0.0156572, 0.000339129, -0.0122885, -0.0232264, -0.032246", \
+            "0.177389, 0.155344, 0.140619, 0.129001, 0.119023, 0.102451, 0.0885418, 0.0718422, 0.0578638, 0.0457302, 0.0350856, 0.0196811, 0.0065966, -0.00428186, -0.0137234", \
+            "0.194971, 0.17244, 0.15758, 0.146095, 0.136066, 0.119577, 0.10588, 0.0890684, 0.0749259, 0.0629199, 0.0522936, 0.0367576, 0.0236307, 0.0125311, 0.0029043", \
+            "0.210746, 0.187735, 0.172853, 0.161345, 0.151723, 0.135069, 0.121506, 0.104649, 0.0904637, 0.0785172, 0.0678162, 0.0522444, 0.0390354, 0.0277842, 0.018026", \
+            "0.238238, 0.214568, 0.199564, 0.188135, 0.178387, 0.162279, 0.148852, 0.132014, 0.117934, 0.105996, 0.0950079, 0.0795153, 0.0660876, 0.0547273, 0.044726", \
+            "0.272344, 0.248432, 0.233016, 0.221585, 0.212176, 0.196063, 0.18289, 0.166501, 0.152673, 0.140423, 0.129677, 0.114198, 0.100611, 0.089024, 0.0789744", \
+            "0.300872, 0.277025, 0.260997, 0.24937, 0.24007, 0.224487, 0.211541, 0.195291, 0.181819, 0.169698, 0.158979, 0.143485, 0.129958, 0.118445, 0.108259", \
+            "0.347329, 0.323908, 0.307945, 0.295458, 0.286032, 0.271023, 0.258459, 0.242811, 0.229413, 0.217634, 0.20714, 0.191836, 0.178435, 0.167008, 0.156882", \
+            "0.406739, 0.38413, 0.368392, 0.3565, 0.346168, 0.330868, 0.318806, 0.303805, 0.290948, 0.279654, 0.269559, 0.254588, 0.241825, 0.230414, 0.220721", \
+            "0.453546, 0.431475, 0.416297, 0.404479, 0.394912, 0.378756, 0.366546, 0.351815, 0.339557, 0.328454, 0.318607, 0.304232, 0.291844, 0.281203, 0.272357" \
           );
         }
       }
@@ -409,7 +411,7 @@ library (forecastlib_sg13g2_slgcp_1_tt_aged) {
             "-0.106328, -0.0950297, -0.0893936, -0.0829107, -0.0761616, -0.0725722, -0.0725259, -0.0762262, -0.0832313", \
             "-0.148112, -0.134765, -0.12837, -0.120583, -0.113235, -0.109258, -0.109163, -0.112799, -0.119773", \
             "-0.208786, -0.193618, -0.186018, -0.177088, -0.168004, -0.162968, -0.162379, -0.165973, -0.172925", \
-            "-0.274558, -0.258363, -0.249817, -0.239994, -0.229596, -0.223546, -0.222206, -0.225226, -0.231657", \
+            "-0.274558, -0.258298, -0.249951, -0.239994, -0.229596, -0.223546, -0.222206, -0.225226, -0.231657", \
             "-0.325192, -0.3086, -0.299913, -0.289445, -0.278784, -0.272022, -0.270111, -0.272673, -0.279018", \
             "-0.445894, -0.429025, -0.419868, -0.409647, -0.399486, -0.392598, -0.390813, -0.393038, -0.399016" \
           );
@@ -418,19 +420,19 @@ library (forecastlib_sg13g2_slgcp_1_tt_aged) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "-0.074, -0.0568278, -0.0428628, -0.0305154, -0.0198773, -0.00211085, 0.0123581, 0.0302685, 0.0449505, 0.0569867, 0.0671081, 0.0811826, 0.0925178, 0.10145, 0.108858", \
-            "-0.0949549, -0.0778892, -0.0640227, -0.0518588, -0.0412081, -0.0234487, -0.00922723, 0.0085682, 0.0230886, 0.0349782, 0.0453721, 0.059444, 0.070585, 0.079618, 0.0872098", \
-            "-0.117175, -0.100421, -0.0866061, -0.0747491, -0.0642748, -0.0463332, -0.0317302, -0.0141145, 0.000340962, 0.0124118, 0.0225072, 0.0367723, 0.0482062, 0.0572909, 0.0649201", \
-            "-0.138088, -0.121886, -0.108418, -0.0964591, -0.0858917, -0.0683328, -0.053756, -0.035823, -0.0212569, -0.00891362, 0.0013959, 0.0158154, 0.0273394, 0.0370057, 0.0447008", \
-            "-0.155566, -0.139973, -0.127069, -0.115717, -0.105536, -0.0878872, -0.073439, -0.0553916, -0.0407296, -0.028307, -0.0178041, -0.0032022, 0.00878979, 0.0184366, 0.0265823", \
-            "-0.170725, -0.1559, -0.143386, -0.132253, -0.122427, -0.104927, -0.0906109, -0.0724597, -0.057727, -0.0453865, -0.0346275, -0.0198281, -0.00790206, 0.00190808, 0.0101489", \
-            "-0.183983, -0.16998, -0.157945, -0.147292, -0.137526, -0.120526, -0.106102, -0.0882155, -0.0732439, -0.0608864, -0.0500503, -0.035082, -0.0228221, -0.0128614, -0.0044724", \
-            "-0.206492, -0.193875, -0.183176, -0.1731, -0.163737, -0.147198, -0.133242, -0.115664, -0.100742, -0.0881983, -0.0774917, -0.0622431, -0.0499776, -0.0397473, -0.0309917", \
-            "-0.233797, -0.223214, -0.213877, -0.205018, -0.196209, -0.18084, -0.167164, -0.150025, -0.135624, -0.122937, -0.112284, -0.0970371, -0.0845492, -0.0739744, -0.0652697", \
-            "-0.255812, -0.246866, -0.2392, -0.231137, -0.223128, -0.208623, -0.195549, -0.179025, -0.164902, -0.152521, -0.141877, -0.126587, -0.114222, -0.103861, -0.0949571", \
-            "-0.291538, -0.285255, -0.279875, -0.273457, -0.266614, -0.253569, -0.241788, -0.22611, -0.21273, -0.201011, -0.190788, -0.176023, -0.163647, -0.153499, -0.144788", \
-            "-0.335499, -0.333276, -0.330929, -0.32644, -0.321434, -0.310706, -0.300512, -0.286622, -0.274376, -0.263431, -0.253845, -0.24003, -0.228259, -0.218502, -0.21004", \
-            "-0.369019, -0.370016, -0.370154, -0.367632, -0.363678, -0.354978, -0.346143, -0.333629, -0.322424, -0.312313, -0.303393, -0.290219, -0.279323, -0.269768, -0.261893" \
+            "-0.074, -0.0568278, -0.0428628, -0.0305286, -0.0198773, -0.00211085, 0.0123581, 0.0303233, 0.0449505, 0.0569867, 0.0671081, 0.0811826, 0.0925178, 0.10145, 0.108858", \
+            "-0.0949549, -0.0778892, -0.0640227, -0.0518588, -0.0412081, -0.0236412, -0.00922723, 0.00867831, 0.0230886, 0.0349782, 0.0453721, 0.059444, 0.070585, 0.079618, 0.0872098", \
+            "-0.117175, -0.100421, -0.0866061, -0.074542, -0.0642748, -0.0463332, -0.0317302, -0.0141145, 0.000340962, 0.0124118, 0.0225072, 0.0367723, 0.0482062, 0.0572909, 0.0649201", \
+            "-0.138088, -0.121886, -0.108418, -0.0964591, -0.0858917, -0.0682524, -0.053756, -0.0357141, -0.0212569, -0.00891362, 0.0013959, 0.0158154, 0.0273394, 0.0370057, 0.0447008", \
+            "-0.155566, -0.139973, -0.127069, -0.115764, -0.105536, -0.0878872, -0.073439, -0.055318, -0.0407296, -0.028307, -0.0178041, -0.0032022, 0.00878979, 0.0184366, 0.0265823", \
+            "-0.170725, -0.1559, -0.143386, -0.132273, -0.122427, -0.105135, -0.0906109, -0.0726037, -0.057727, -0.0453865, -0.0346275, -0.0198281, -0.00790206, 0.00190808, 0.0101489", \
+            "-0.183983, -0.16998, -0.157945, -0.14729, -0.137526, -0.120526, -0.106102, -0.0882155, -0.0732439, -0.0608864, -0.0500503, -0.035082, -0.0228221, -0.0128614, -0.0044724", \
+            "-0.206492, -0.193875, -0.183176, -0.173121, -0.163737, -0.147198, -0.133242, -0.115596, -0.100742, -0.0881983, -0.0774917, -0.0622431, -0.0499776, -0.0397473, -0.0309917", \
+            "-0.233797, -0.223011, -0.213877, -0.204821, -0.196209, -0.18084, -0.167164, -0.150025, -0.135624, -0.122937, -0.112284, -0.0970371, -0.0845492, -0.0739744, -0.0652697", \
+            "-0.255812, -0.246866, -0.2392, -0.231093, -0.223128, -0.208623, -0.195549, -0.178929, -0.164902, -0.152521, -0.141877, -0.126587, -0.114222, -0.103861, -0.0949571", \
+            "-0.291538, -0.285255, -0.279875, -0.273453, -0.266614, -0.253569, -0.241788, -0.226305, -0.21273, -0.201011, -0.190788, -0.176023, -0.163647, -0.153499, -0.144788", \
+            "-0.335499, -0.333276, -0.330929, -0.326426, -0.321434, -0.310706, -0.300512, -0.286546, -0.274376, -0.263431, -0.253845, -0.24003, -0.228259, -0.218502, -0.21004", \
+            "-0.369019, -0.370016, -0.370154, -0.367596, -0.363678, -0.354978, -0.346143, -0.333561, -0.322424, -0.312313, -0.303393, -0.290219, -0.279323, -0.269768, -0.261893" \
           );
         }
       }
@@ -552,18 +554,19 @@ library (forecastlib_sg13g2_slgcp_1_tt_aged) {
           );
         }
         fall_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.100035, 0.0784214, 0.063623, 0.0417902, 0.0113121, -0.00533918, -0.0191422, -0.0414379, -0.0565284, -0.0691396, -0.0883139", \
-            "0.12464, 0.103024, 0.0881245, 0.0662168, 0.0362958, 0.0196797, 0.00600134, -0.0163442, -0.0312378, -0.0436879, -0.0631189", \
-            "0.147314, 0.125837, 0.110888, 0.0892569, 0.0591365, 0.0424739, 0.0289365, 0.00681107, -0.00828028, -0.0206409, -0.040041", \
-            "0.190555, 0.168551, 0.153814, 0.132185, 0.102076, 0.0853235, 0.0715027, 0.0492751, 0.0342879, 0.0215453, 0.00176594", \
-            "0.227517, 0.205118, 0.190215, 0.168894, 0.138891, 0.122326, 0.108612, 0.0859948, 0.07082, 0.0581863, 0.0377493", \
-            "0.259525, 0.236476, 0.221836, 0.200638, 0.170918, 0.154378, 0.140581, 0.118168, 0.102804, 0.0899672, 0.0692043", \
-            "0.3379, 0.314008, 0.298758, 0.278202, 0.249689, 0.233425, 0.21975, 0.197592, 0.182203, 0.168877, 0.148003", \
-            "0.400678, 0.377131, 0.361056, 0.340469, 0.312857, 0.297137, 0.28407, 0.261829, 0.246814, 0.233713, 0.212752", \
-            "0.561384, 0.53861, 0.523264, 0.501762, 0.474634, 0.460085, 0.447952, 0.427168, 0.413108, 0.400813, 0.381168" \
+            "0.100035, 0.0784214, 0.063623, 0.0417902, 0.0249341, 0.0113121, -0.00533918, -0.0191422, -0.0414379, -0.0565284, -0.0691396, -0.079465, -0.0883139", \
+            "0.12464, 0.103024, 0.0881245, 0.0662168, 0.0497683, 0.0362958, 0.0196797, 0.00600134, -0.0163442, -0.0312378, -0.0436879, -0.0542099, -0.0631189", \
+            "0.147314, 0.125837, 0.110888, 0.0892569, 0.0726184, 0.0591365, 0.0424739, 0.0289365, 0.00681107, -0.00828028, -0.0206409, -0.0311463, -0.040041", \
+            "0.190555, 0.168551, 0.153814, 0.132185, 0.115611, 0.102076, 0.0853235, 0.0715027, 0.0492751, 0.0342879, 0.0215453, 0.0109564, 0.00176594", \
+            "0.227425, 0.205019, 0.190215, 0.169067, 0.152629, 0.139041, 0.12226, 0.108573, 0.0861716, 0.0707881, 0.0581881, 0.0472292, 0.0379745", \
+            "0.259525, 0.236476, 0.221836, 0.200638, 0.184554, 0.170918, 0.154378, 0.140581, 0.118168, 0.102804, 0.0899672, 0.0789186, 0.0692043", \
+            "0.301376, 0.27748, 0.262722, 0.242026, 0.226146, 0.212962, 0.196516, 0.182893, 0.160182, 0.1449, 0.131724, 0.120573, 0.111151", \
+            "0.3379, 0.314023, 0.29877, 0.278202, 0.262666, 0.249689, 0.233375, 0.21975, 0.197592, 0.182144, 0.168877, 0.157743, 0.148003", \
+            "0.400678, 0.377131, 0.361056, 0.340469, 0.32539, 0.312857, 0.297137, 0.28407, 0.261829, 0.246814, 0.233713, 0.222585, 0.212752", \
+            "0.561384, 0.53861, 0.523264, 0.501762, 0.48644, 0.474634, 0.460085, 0.447952, 0.427168, 0.413108, 0.400813, 0.390133, 0.381168" \
           );
         }
       }
@@ -571,31 +574,35 @@ library (forecastlib_sg13g2_slgcp_1_tt_aged) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0574202, -0.0428658, -0.0368893, -0.0307006, -0.0271847, -0.0269506, -0.0310325, -0.0382006", \
-            "-0.110794, -0.0940513, -0.087454, -0.0807064, -0.0772142, -0.0771095, -0.0809995, -0.0879532", \
-            "-0.153632, -0.134271, -0.126689, -0.119174, -0.115263, -0.11496, -0.118847, -0.125572", \
-            "-0.215036, -0.192645, -0.183774, -0.174724, -0.169729, -0.169099, -0.17258, -0.179411", \
-            "-0.27843, -0.254129, -0.244342, -0.234062, -0.227982, -0.226372, -0.229374, -0.235614", \
-            "-0.324607, -0.299616, -0.289404, -0.278669, -0.271608, -0.269763, -0.27197, -0.277966", \
-            "-0.422847, -0.397034, -0.386818, -0.376204, -0.368867, -0.366594, -0.36807, -0.37339" \
+            "-0.0574202, -0.0474482, -0.0428658, -0.0368893, -0.0307006, -0.0271847, -0.0269506, -0.0310325, -0.0382006", \
+            "-0.0845563, -0.0743953, -0.0694052, -0.063131, -0.0570891, -0.0535544, -0.0532828, -0.0571989, -0.0645444", \
+            "-0.110794, -0.0994707, -0.0940513, -0.087454, -0.0807064, -0.0772142, -0.0771095, -0.0809995, -0.0879532", \
+            "-0.153632, -0.140764, -0.134271, -0.126689, -0.119174, -0.115263, -0.11496, -0.118847, -0.125572", \
+            "-0.215036, -0.200166, -0.192645, -0.183774, -0.174724, -0.169729, -0.169099, -0.17258, -0.179411", \
+            "-0.27843, -0.262433, -0.254188, -0.244342, -0.234062, -0.227982, -0.226372, -0.229374, -0.235614", \
+            "-0.324607, -0.308139, -0.299616, -0.289404, -0.278669, -0.271608, -0.269763, -0.27197, -0.277966", \
+            "-0.422847, -0.406162, -0.397034, -0.386818, -0.376204, -0.368867, -0.366594, -0.36807, -0.37339" \
           );
         }
         fall_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "-0.082, -0.050945, -0.0280371, -0.0103777, 0.00409027, 0.0219918, 0.0362908, 0.0484347, 0.0585903, 0.08386, 0.10009", \
-            "-0.10641, -0.0753592, -0.0527834, -0.0350082, -0.0206363, -0.00320732, 0.011097, 0.0230622, 0.0331861, 0.0585072, 0.0748849", \
-            "-0.129253, -0.0981905, -0.0756503, -0.0579347, -0.0436686, -0.026234, -0.0118575, 3.70522e-05, 0.0102746, 0.0354031, 0.0520855", \
-            "-0.17035, -0.140928, -0.118694, -0.101121, -0.086508, -0.0689455, -0.0544447, -0.0426284, -0.0321853, -0.00640991, 0.0107658", \
-            "-0.203699, -0.1762, -0.155279, -0.137891, -0.123554, -0.105736, -0.0912573, -0.0791179, -0.0687149, -0.04255, -0.0249323", \
-            "-0.232134, -0.206782, -0.186578, -0.169973, -0.155634, -0.137955, -0.123545, -0.11111, -0.100634, -0.0742572, -0.0563837", \
-            "-0.299797, -0.280005, -0.262759, -0.247396, -0.234272, -0.217562, -0.20335, -0.191248, -0.180719, -0.153611, -0.135164", \
-            "-0.352837, -0.338029, -0.323126, -0.309304, -0.297087, -0.281187, -0.267853, -0.256202, -0.246087, -0.219425, -0.201087", \
-            "-0.486628, -0.48371, -0.475263, -0.465646, -0.456144, -0.442964, -0.43155, -0.421579, -0.412394, -0.388602, -0.371644" \
+            "-0.082, -0.0648178, -0.0509037, -0.0386276, -0.0280095, -0.0102768, 0.00409027, 0.0219918, 0.0362908, 0.0484347, 0.0585903, 0.07259, 0.08386, 0.0927343, 0.10009", \
+            "-0.10641, -0.0893683, -0.0754139, -0.0630706, -0.0527216, -0.0350462, -0.0206363, -0.00320732, 0.011097, 0.0230622, 0.0331861, 0.0472895, 0.0585072, 0.067528, 0.0748849", \
+            "-0.129253, -0.112089, -0.0981142, -0.0860954, -0.075608, -0.0579775, -0.0436686, -0.026234, -0.0118575, 3.70522e-05, 0.0102746, 0.0242261, 0.0354031, 0.044587, 0.0520855", \
+            "-0.150885, -0.134088, -0.12027, -0.108253, -0.0979608, -0.0800177, -0.0657063, -0.0481761, -0.0339505, -0.0220023, -0.0116026, 0.00245482, 0.0139199, 0.0229924, 0.030611", \
+            "-0.17035, -0.154299, -0.140928, -0.129092, -0.118694, -0.101128, -0.086508, -0.0689455, -0.0544447, -0.0426284, -0.0321853, -0.0180265, -0.00640991, 0.00291009, 0.0107658", \
+            "-0.187841, -0.172257, -0.159331, -0.147806, -0.137842, -0.12023, -0.10588, -0.0880996, -0.0736111, -0.0616684, -0.0512766, -0.0368104, -0.0253437, -0.0157764, -0.00794552", \
+            "-0.203815, -0.188928, -0.176308, -0.165102, -0.15509, -0.137962, -0.123447, -0.105895, -0.0914282, -0.0790507, -0.0686577, -0.0543169, -0.042571, -0.0329055, -0.0249894", \
+            "-0.232134, -0.218279, -0.206692, -0.196124, -0.186517, -0.169885, -0.155634, -0.137955, -0.123545, -0.11111, -0.100634, -0.0859492, -0.0742572, -0.0643415, -0.0563837", \
+            "-0.268567, -0.256332, -0.246199, -0.23624, -0.227154, -0.211382, -0.197665, -0.180466, -0.16602, -0.153567, -0.14311, -0.128264, -0.116355, -0.1063, -0.0980459", \
+            "-0.299797, -0.28916, -0.280005, -0.271254, -0.262759, -0.2474, -0.234272, -0.217363, -0.20335, -0.191174, -0.180719, -0.165893, -0.153611, -0.143644, -0.135164", \
+            "-0.352837, -0.34484, -0.33799, -0.330585, -0.3231, -0.309236, -0.297087, -0.281187, -0.267853, -0.256202, -0.246087, -0.231548, -0.219425, -0.209537, -0.201087", \
+            "-0.486628, -0.485221, -0.483613, -0.479877, -0.475198, -0.465555, -0.456144, -0.442964, -0.43155, -0.421579, -0.412394, -0.399568, -0.388602, -0.379522, -0.371644" \
           );
         }
       }

@@ -417,12 +417,14 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
             "0.120166, 0.0958255, 0.082666, 0.0668529, 0.0459157, 0.0231709, 0.00497135, -0.00756773, -0.0185618, -0.0372787", \
             "0.167892, 0.143584, 0.130235, 0.113587, 0.0920284, 0.0686711, 0.0501845, 0.0373395, 0.0261139, 0.00720664", \
+            "0.190516, 0.166185, 0.152515, 0.135273, 0.113081, 0.0891648, 0.0704932, 0.057529, 0.0461626, 0.027006", \
             "0.211802, 0.187771, 0.173408, 0.155423, 0.132101, 0.107591, 0.0885901, 0.0754544, 0.06401, 0.0446513", \
+            "0.24952, 0.224699, 0.209344, 0.18983, 0.164889, 0.139249, 0.119484, 0.105975, 0.0944557, 0.0747771", \
             "0.281317, 0.256219, 0.240087, 0.219294, 0.192894, 0.165829, 0.145644, 0.131605, 0.119926, 0.0998937", \
             "0.358395, 0.331774, 0.314047, 0.29036, 0.260368, 0.230545, 0.208301, 0.193144, 0.180321, 0.159291", \
             "0.418004, 0.39063, 0.371722, 0.34617, 0.313574, 0.281533, 0.257653, 0.241765, 0.228351, 0.206403", \
@@ -430,19 +432,21 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.26748, 0.3297, 0.39192, 0.51636, 0.60969, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.11638, 0.0879394, 0.0656086, 0.033871, 0.00998202, -0.00937019, -0.0336182, -0.0542898, -0.0723825, -0.0886202, -0.112458, -0.133479, -0.152338, -0.169477", \
-            "0.169375, 0.140758, 0.118757, 0.0871411, 0.0632664, 0.0435198, 0.0186633, -0.0021992, -0.0205527, -0.0368834, -0.0608842, -0.0821112, -0.101187, -0.118448", \
-            "0.217368, 0.189213, 0.167516, 0.135815, 0.111551, 0.0916319, 0.0661819, 0.0448682, 0.0264304, 0.00983644, -0.0146721, -0.0361812, -0.0554084, -0.0728349", \
-            "0.258975, 0.231302, 0.209597, 0.178259, 0.154028, 0.133955, 0.10854, 0.0871928, 0.0684726, 0.051584, 0.0270037, 0.00530215, -0.0141321, -0.0319212", \
-            "0.29456, 0.267112, 0.245749, 0.214453, 0.190252, 0.17031, 0.144824, 0.123328, 0.104645, 0.0878102, 0.062961, 0.0410481, 0.0213911, 0.00352643", \
-            "0.340413, 0.313179, 0.291758, 0.260804, 0.237192, 0.217136, 0.191843, 0.170588, 0.1517, 0.13467, 0.109904, 0.0878005, 0.0680812, 0.0500448", \
-            "0.379976, 0.35293, 0.331716, 0.301077, 0.277453, 0.257871, 0.23285, 0.211461, 0.192707, 0.175818, 0.150707, 0.128948, 0.109149, 0.0911154", \
-            "0.44725, 0.420148, 0.398953, 0.368855, 0.345933, 0.3265, 0.302123, 0.281061, 0.262468, 0.245683, 0.220901, 0.198941, 0.179422, 0.161156", \
-            "0.538786, 0.51112, 0.489611, 0.459607, 0.437377, 0.418856, 0.395145, 0.374675, 0.356601, 0.340111, 0.315832, 0.294319, 0.274896, 0.256815", \
-            "0.61525, 0.586818, 0.564582, 0.534501, 0.512403, 0.49425, 0.471297, 0.451467, 0.433962, 0.418, 0.394178, 0.372956, 0.353778, 0.33625" \
+            "0.11638, 0.0879394, 0.0656086, 0.0484183, 0.033871, 0.00998202, -0.00937019, -0.0335956, -0.0542898, -0.0723825, -0.0886202, -0.112458, -0.133479, -0.152338, -0.169477", \
+            "0.169375, 0.140758, 0.118757, 0.101652, 0.0871411, 0.0632664, 0.0435198, 0.0186633, -0.0021992, -0.0205527, -0.0368834, -0.0608842, -0.0821112, -0.101187, -0.118448", \
+            "0.217368, 0.189213, 0.167516, 0.150196, 0.135815, 0.111551, 0.0916319, 0.0662479, 0.0448682, 0.0264304, 0.00983644, -0.0146721, -0.0361812, -0.0554084, -0.0728349", \
+            "0.23904, 0.211118, 0.189403, 0.172374, 0.157944, 0.133697, 0.113645, 0.0882423, 0.0669262, 0.0482858, 0.0314774, 0.00697287, -0.0146272, -0.0339531, -0.0516152", \
+            "0.258975, 0.231302, 0.209597, 0.192533, 0.178259, 0.154028, 0.133955, 0.10854, 0.0871928, 0.0684726, 0.051584, 0.0270037, 0.00530215, -0.0141321, -0.0319212", \
+            "0.29456, 0.267112, 0.245749, 0.228707, 0.214453, 0.190252, 0.17031, 0.144882, 0.123328, 0.104645, 0.0878102, 0.062961, 0.0410481, 0.0213911, 0.00352643", \
+            "0.318404, 0.291031, 0.269626, 0.252785, 0.238504, 0.214706, 0.194598, 0.169456, 0.147886, 0.129038, 0.112045, 0.0873159, 0.06521, 0.0455254, 0.0277935", \
+            "0.340413, 0.313179, 0.291758, 0.27507, 0.260804, 0.237192, 0.217136, 0.191843, 0.170588, 0.1517, 0.13467, 0.109904, 0.0878005, 0.0680812, 0.0500448", \
+            "0.379976, 0.35293, 0.331716, 0.31501, 0.301077, 0.277453, 0.257871, 0.232882, 0.211461, 0.192707, 0.175818, 0.150707, 0.128948, 0.109149, 0.0911154", \
+            "0.44725, 0.420148, 0.398953, 0.382718, 0.368855, 0.345933, 0.3265, 0.302146, 0.281061, 0.262468, 0.245683, 0.220901, 0.198941, 0.179422, 0.161156", \
+            "0.538758, 0.511137, 0.489444, 0.473205, 0.459607, 0.437465, 0.418671, 0.395146, 0.374675, 0.356572, 0.340176, 0.315923, 0.294319, 0.274799, 0.256959", \
+            "0.61525, 0.586818, 0.564582, 0.547904, 0.534501, 0.512403, 0.49425, 0.471355, 0.451467, 0.433962, 0.418, 0.394178, 0.372956, 0.353778, 0.33625" \
           );
         }
       }
@@ -450,36 +454,40 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0489532, -0.0292238, -0.0191469, -0.00395319, 0.0131027, 0.0270652, 0.046565, 0.0625652", \
-            "-0.0954368, -0.0749295, -0.064103, -0.04877, -0.0313374, -0.0169987, 0.00248907, 0.0187922", \
-            "-0.113902, -0.0941337, -0.0835875, -0.0682956, -0.0506091, -0.0364737, -0.0167207, -0.000399827", \
-            "-0.129186, -0.110401, -0.100006, -0.0850273, -0.0675873, -0.0533175, -0.0337908, -0.0172464", \
-            "-0.153844, -0.137635, -0.127884, -0.112772, -0.0953258, -0.0814464, -0.0618664, -0.0456927", \
-            "-0.17323, -0.159987, -0.151063, -0.13623, -0.118836, -0.104732, -0.0851431, -0.0691264", \
-            "-0.215382, -0.209874, -0.204314, -0.190948, -0.173802, -0.15956, -0.140025, -0.124046", \
-            "-0.244754, -0.245095, -0.243434, -0.232662, -0.216074, -0.202235, -0.182704, -0.166571", \
-            "-0.279354, -0.285696, -0.291515, -0.285607, -0.271386, -0.258086, -0.239082, -0.223253", \
-            "-0.304439, -0.314314, -0.326067, -0.326138, -0.314445, -0.302452, -0.284209, -0.268862" \
+            "-0.0489532, -0.0362675, -0.0292238, -0.0191469, -0.00395319, 0.0131027, 0.0270652, 0.046565, 0.0625652", \
+            "-0.0726334, -0.0598124, -0.0523584, -0.0421592, -0.0269156, -0.00953407, 0.00454195, 0.0240117, 0.0399056", \
+            "-0.0954368, -0.0821976, -0.0749295, -0.064103, -0.04877, -0.0313374, -0.0169987, 0.00248907, 0.0187922", \
+            "-0.113902, -0.101164, -0.0942592, -0.0835875, -0.0682956, -0.0506091, -0.0364737, -0.0167207, -0.000399827", \
+            "-0.129186, -0.117236, -0.110401, -0.100006, -0.0850273, -0.0675873, -0.0533175, -0.0337908, -0.0172464", \
+            "-0.142369, -0.131041, -0.125024, -0.114659, -0.0995328, -0.0823278, -0.0681227, -0.048561, -0.0322416", \
+            "-0.153844, -0.143573, -0.137635, -0.127884, -0.112772, -0.0953258, -0.0814464, -0.0618664, -0.0456927", \
+            "-0.17323, -0.164636, -0.159987, -0.151063, -0.13623, -0.118836, -0.104732, -0.0851431, -0.0691264", \
+            "-0.215382, -0.21036, -0.209874, -0.204314, -0.190948, -0.173802, -0.15956, -0.140025, -0.124046", \
+            "-0.244754, -0.241387, -0.245095, -0.243434, -0.232662, -0.216074, -0.202235, -0.182704, -0.166571", \
+            "-0.279354, -0.277987, -0.285705, -0.291515, -0.28545, -0.271386, -0.258086, -0.239082, -0.22316", \
+            "-0.304439, -0.304166, -0.314314, -0.326067, -0.326138, -0.314445, -0.302452, -0.284209, -0.268862" \
           );
         }
         fall_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0229001, -0.00180079, 0.0150107, 0.0399767, 0.0592006, 0.0750999, 0.0954571, 0.112997, 0.128521, 0.142308, 0.163435, 0.182313, 0.215058", \
-            "-0.0747189, -0.0534595, -0.0364102, -0.0110706, 0.00817727, 0.024084, 0.0445573, 0.0621342, 0.0776503, 0.0920184, 0.113157, 0.132245, 0.165489", \
-            "-0.0956251, -0.0750752, -0.0585264, -0.0337765, -0.014552, 0.00153218, 0.021779, 0.0394593, 0.0553528, 0.0695237, 0.0908098, 0.110049, 0.143774", \
-            "-0.113015, -0.0937051, -0.0777317, -0.0532791, -0.0345571, -0.0185473, 0.00177362, 0.0191779, 0.0348536, 0.0491937, 0.0705329, 0.0898281, 0.123683", \
-            "-0.141182, -0.124502, -0.109902, -0.0866837, -0.0684032, -0.0528057, -0.0330265, -0.0155385, 9.28201e-05, 0.0141378, 0.0354719, 0.0547647, 0.0884738", \
-            "-0.163308, -0.149428, -0.136317, -0.114492, -0.0970612, -0.0821349, -0.0625787, -0.0453676, -0.029904, -0.0160919, 0.00531676, 0.0242872, 0.0581581", \
-            "-0.189654, -0.179899, -0.169356, -0.149971, -0.133624, -0.119241, -0.100453, -0.0839119, -0.0689784, -0.0553095, -0.0341252, -0.0151599, 0.0182869", \
-            "-0.211376, -0.204981, -0.197094, -0.179997, -0.164716, -0.151316, -0.133355, -0.117503, -0.102703, -0.0894002, -0.0686276, -0.0501058, -0.0168115", \
-            "-0.24629, -0.245573, -0.242148, -0.229404, -0.216755, -0.20507, -0.188785, -0.17418, -0.160436, -0.147877, -0.128036, -0.109866, -0.0776027", \
-            "-0.290862, -0.297145, -0.299913, -0.294205, -0.285499, -0.276208, -0.263009, -0.250481, -0.238194, -0.226826, -0.20863, -0.191671, -0.161073", \
-            "-0.326438, -0.337202, -0.345435, -0.346123, -0.340666, -0.333973, -0.323258, -0.312444, -0.302321, -0.292127, -0.275611, -0.259806, -0.230627" \
+            "-0.0229001, -0.00180079, 0.0150107, 0.0284259, 0.0399767, 0.0592006, 0.0750999, 0.0954571, 0.112997, 0.128521, 0.142308, 0.163435, 0.182313, 0.215058", \
+            "-0.0747189, -0.0534595, -0.0364102, -0.0227287, -0.0110706, 0.00817727, 0.024084, 0.0445573, 0.0621342, 0.0776503, 0.0920184, 0.113157, 0.132245, 0.165489", \
+            "-0.0956251, -0.0750752, -0.0585264, -0.0453516, -0.0337765, -0.014552, 0.00153218, 0.021779, 0.0394593, 0.0553528, 0.0695237, 0.0908098, 0.110049, 0.143774", \
+            "-0.113015, -0.0937051, -0.0777317, -0.0645659, -0.0532791, -0.0345571, -0.0185473, 0.00177362, 0.0191779, 0.0348536, 0.0491937, 0.0705329, 0.0898281, 0.123683", \
+            "-0.128078, -0.109952, -0.0947071, -0.0818602, -0.0708303, -0.052244, -0.0366354, -0.0163946, 0.00112273, 0.0165512, 0.0307337, 0.0523045, 0.0714123, 0.105384", \
+            "-0.141182, -0.124502, -0.109902, -0.0975258, -0.0866837, -0.0684032, -0.0528057, -0.0330265, -0.0155385, 9.28201e-05, 0.0141378, 0.0354719, 0.0547647, 0.0884738", \
+            "-0.163308, -0.149428, -0.136317, -0.124994, -0.114492, -0.0970612, -0.0821349, -0.0625787, -0.0453676, -0.029904, -0.0160919, 0.00531676, 0.0242872, 0.0581581", \
+            "-0.189654, -0.179899, -0.169356, -0.159293, -0.149971, -0.133624, -0.119241, -0.100453, -0.0839119, -0.0689784, -0.0553095, -0.0341252, -0.0151599, 0.0182869", \
+            "-0.211376, -0.204981, -0.197094, -0.188183, -0.179997, -0.164716, -0.151316, -0.133355, -0.117503, -0.102703, -0.0894002, -0.0686276, -0.0501058, -0.0168115", \
+            "-0.229883, -0.226701, -0.220856, -0.213457, -0.206011, -0.192253, -0.179554, -0.162485, -0.147145, -0.133119, -0.119961, -0.0996659, -0.081224, -0.0484408", \
+            "-0.24629, -0.245573, -0.242148, -0.236254, -0.229404, -0.216755, -0.20507, -0.188785, -0.17418, -0.160436, -0.147877, -0.128036, -0.109866, -0.0776027", \
+            "-0.290862, -0.297145, -0.299913, -0.298166, -0.294205, -0.285499, -0.276208, -0.263009, -0.250481, -0.238194, -0.226826, -0.20863, -0.191671, -0.161073", \
+            "-0.326438, -0.337202, -0.345435, -0.347542, -0.346123, -0.340666, -0.333973, -0.323258, -0.312444, -0.302321, -0.292127, -0.275611, -0.259806, -0.230627" \
           );
         }
       }
@@ -587,14 +595,17 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
             "0.129, 0.104732, 0.0916638, 0.0759922, 0.05525, 0.0323589, 0.0141088, 0.00155549, -0.00944016, -0.0281412", \
+            "0.151777, 0.127647, 0.114701, 0.0986522, 0.0777436, 0.0548597, 0.0367841, 0.024032, 0.0130579, -0.00576822", \
             "0.173742, 0.149263, 0.136196, 0.120082, 0.0989188, 0.0757639, 0.0575738, 0.0449359, 0.0336752, 0.0149092", \
+            "0.194646, 0.170503, 0.157144, 0.140529, 0.118948, 0.0956306, 0.077306, 0.0645231, 0.0532858, 0.0345009", \
             "0.214714, 0.190408, 0.176784, 0.159655, 0.137593, 0.113965, 0.0955325, 0.0826455, 0.0713782, 0.0522508", \
+            "0.250741, 0.226025, 0.211505, 0.193418, 0.170403, 0.14604, 0.127437, 0.114403, 0.103022, 0.0839173", \
             "0.281829, 0.257039, 0.241983, 0.222982, 0.19873, 0.173978, 0.15473, 0.141629, 0.130232, 0.11098", \
-            "0.360321, 0.334717, 0.318318, 0.297185, 0.270698, 0.243971, 0.22372, 0.209728, 0.197764, 0.17782", \
+            "0.360321, 0.334803, 0.31838, 0.297185, 0.270698, 0.243971, 0.22372, 0.209748, 0.197764, 0.17782", \
             "0.425415, 0.399517, 0.382449, 0.359729, 0.331456, 0.303191, 0.282118, 0.267724, 0.255274, 0.234368", \
             "0.6, 0.572889, 0.554528, 0.529365, 0.497248, 0.466432, 0.443708, 0.428274, 0.414969, 0.392708" \
           );
@@ -604,15 +615,17 @@ library (forecastlib_sg13g2_dfrbpq_1_tt) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (sg13g2_dfrbpq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
             "-0.0994135, -0.081726, -0.0717733, -0.0583836, -0.0401166, -0.020287, -0.00472598, 0.00651935, 0.0161711, 0.0334771", \
             "-0.122239, -0.104614, -0.0944882, -0.0808454, -0.0625619, -0.0427977, -0.0270921, -0.0158634, -0.00608048, 0.01116", \
             "-0.144026, -0.126256, -0.116048, -0.102237, -0.0837386, -0.0637036, -0.0479276, -0.0366738, -0.0267969, -0.00939284", \
+            "-0.165023, -0.146985, -0.136575, -0.122405, -0.103374, -0.0834412, -0.0676019, -0.0562595, -0.0462824, -0.0290897", \
             "-0.184677, -0.166082, -0.155338, -0.140798, -0.121433, -0.101408, -0.0855458, -0.0742443, -0.0642365, -0.0470289", \
+            "-0.218382, -0.199175, -0.187945, -0.172715, -0.152951, -0.132545, -0.116684, -0.105599, -0.0956109, -0.0781289", \
             "-0.24746, -0.227916, -0.216287, -0.200446, -0.180195, -0.159361, -0.143398, -0.132247, -0.122275, -0.10496", \
-            "-0.319613, -0.299327, -0.2867, -0.269803, -0.248101, -0.226048, -0.209629, -0.198052, -0.187866, -0.170229", \
+            "-0.319613, -0.29939, -0.286745, -0.269803, -0.248101, -0.226048, -0.209629, -0.1981, -0.187866, -0.170229", \
             "-0.37871, -0.358197, -0.34517, -0.327636, -0.305117, -0.282441, -0.265507, -0.25361, -0.243234, -0.225663", \
             "-0.534375, -0.513654, -0.500173, -0.482399, -0.459609, -0.436319, -0.419063, -0.407215, -0.396739, -0.37875" \
           );

@@ -458,22 +458,24 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
           );
         }
         fall_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "0.0548723, 0.00614033, -0.0114772, -0.0258785, -0.0381856, -0.0488717, -0.0668777, -0.0891733, -0.107421, -0.137628, -0.158673, -0.177201, -0.208878", \
-            "0.0790042, 0.0302996, 0.0127343, -0.00162617, -0.0138124, -0.0243422, -0.0425323, -0.0645857, -0.0831015, -0.11362, -0.134806, -0.153272, -0.185461", \
-            "0.0975371, 0.0488074, 0.0310921, 0.0166737, 0.00446001, -0.00626283, -0.0245408, -0.0467491, -0.0654592, -0.0960368, -0.117333, -0.136291, -0.169057", \
-            "0.112013, 0.0629579, 0.0452598, 0.030763, 0.0185155, 0.00772834, -0.0107459, -0.0331437, -0.0519996, -0.082848, -0.104352, -0.123401, -0.156325", \
-            "0.123745, 0.0744672, 0.0569463, 0.042446, 0.0299405, 0.0190565, 0.000671553, -0.0218666, -0.0408477, -0.0719468, -0.0935354, -0.112733, -0.145877", \
-            "0.143349, 0.0937725, 0.0759198, 0.0613208, 0.0487216, 0.0380045, 0.0190892, -0.00365325, -0.0228422, -0.0543815, -0.0761205, -0.095523, -0.129143", \
-            "0.159207, 0.109429, 0.0915312, 0.0768198, 0.0642968, 0.0532231, 0.0342071, 0.0109654, -0.00818924, -0.0400429, -0.062163, -0.0817763, -0.115543", \
-            "0.179312, 0.129024, 0.110917, 0.0959793, 0.0831541, 0.0719484, 0.0529425, 0.0294674, 0.00975618, -0.0223371, -0.0448606, -0.0644571, -0.0987901", \
-            "0.196248, 0.145299, 0.12707, 0.11201, 0.0990717, 0.0877507, 0.0685198, 0.0447177, 0.0247943, -0.00767153, -0.0303758, -0.050463, -0.084971", \
-            "0.224, 0.171825, 0.153361, 0.138122, 0.125122, 0.113596, 0.09375, 0.0696453, 0.0493244, 0.016, -0.00713577, -0.027322, -0.06275", \
-            "0.242656, 0.190047, 0.171531, 0.156093, 0.142752, 0.131042, 0.111086, 0.0863383, 0.0658658, 0.0322324, 0.00883628, -0.011891, -0.047546", \
-            "0.259036, 0.205882, 0.186774, 0.171353, 0.157833, 0.14599, 0.125848, 0.10092, 0.0800464, 0.0460204, 0.0221263, 0.00141481, -0.0346676", \
-            "0.285731, 0.231833, 0.212411, 0.196478, 0.182971, 0.170963, 0.150231, 0.124937, 0.103634, 0.0687311, 0.0445562, 0.0231806, -0.0135189" \
+            "0.0548723, 0.0288563, 0.00614033, -0.0114772, -0.0258785, -0.0381856, -0.0488717, -0.0668777, -0.0891733, -0.107421, -0.12333, -0.137628, -0.158673, -0.177201, -0.193803, -0.208878", \
+            "0.0790042, 0.052874, 0.0302996, 0.0127343, -0.00162617, -0.0138124, -0.0243422, -0.0425323, -0.0645857, -0.0831015, -0.0990687, -0.11362, -0.134794, -0.153415, -0.170233, -0.185461", \
+            "0.0975371, 0.0715808, 0.0488074, 0.0310921, 0.0166737, 0.00446001, -0.00626283, -0.0245408, -0.0467491, -0.0654592, -0.0815805, -0.0960368, -0.117373, -0.136213, -0.153418, -0.169057", \
+            "0.112013, 0.0856435, 0.0629579, 0.0452598, 0.030763, 0.0185155, 0.00772834, -0.0107459, -0.0331437, -0.0519996, -0.0682386, -0.082848, -0.104289, -0.123363, -0.14062, -0.156325", \
+            "0.123745, 0.097503, 0.0744672, 0.0569463, 0.042446, 0.0299405, 0.0190565, 0.000671553, -0.0218666, -0.0408477, -0.0572223, -0.0719468, -0.0935354, -0.112733, -0.130058, -0.145877", \
+            "0.143349, 0.116812, 0.0937725, 0.0759198, 0.0613208, 0.0487216, 0.0380045, 0.0190892, -0.00365325, -0.0228422, -0.0394862, -0.0543815, -0.0762866, -0.0955924, -0.11306, -0.129143", \
+            "0.159207, 0.132574, 0.109429, 0.0915312, 0.0768198, 0.0642968, 0.0532231, 0.0342071, 0.0109654, -0.00818924, -0.0249748, -0.0400429, -0.0620799, -0.0816837, -0.099381, -0.115543", \
+            "0.179312, 0.152202, 0.129024, 0.110917, 0.0959793, 0.0831541, 0.0719484, 0.0529425, 0.0294674, 0.00975618, -0.00718893, -0.0223371, -0.0448478, -0.0646429, -0.0824298, -0.0987901", \
+            "0.196248, 0.168933, 0.145299, 0.12707, 0.11201, 0.0990717, 0.0877507, 0.0685198, 0.0447177, 0.0247943, 0.00772166, -0.00767153, -0.0303758, -0.050463, -0.0685254, -0.084971", \
+            "0.210998, 0.183177, 0.159354, 0.141024, 0.125861, 0.112848, 0.101414, 0.0819046, 0.0580178, 0.0378569, 0.0205358, 0.00489598, -0.0179339, -0.038235, -0.0564887, -0.0731636", \
+            "0.224, 0.19607, 0.171825, 0.153361, 0.138122, 0.125122, 0.113596, 0.09375, 0.0696453, 0.0493244, 0.0317553, 0.016, -0.00702696, -0.0274793, -0.0459219, -0.06275", \
+            "0.242656, 0.214473, 0.190047, 0.171531, 0.156093, 0.142752, 0.131042, 0.111086, 0.0863383, 0.0658658, 0.0482027, 0.0322324, 0.00863709, -0.0118559, -0.0305262, -0.047546", \
+            "0.259036, 0.230415, 0.205882, 0.186774, 0.171353, 0.157833, 0.14599, 0.125848, 0.10092, 0.0800464, 0.0621288, 0.0460204, 0.0221263, 0.00141481, -0.0174615, -0.0346676", \
+            "0.273151, 0.244585, 0.219646, 0.20037, 0.184657, 0.171045, 0.15923, 0.138748, 0.113532, 0.0925014, 0.0742473, 0.0580446, 0.0340489, 0.0129879, -0.00620346, -0.023461", \
+            "0.285731, 0.257125, 0.231833, 0.212411, 0.196478, 0.182971, 0.170963, 0.150231, 0.124937, 0.103634, 0.0852246, 0.0687311, 0.0443894, 0.0232733, 0.00402752, -0.0135189" \
           );
         }
       }
@@ -482,36 +484,37 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         timing_type : hold_falling;
         rise_constraint (sg13g2_dlhrq_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0902369, -0.0721239, -0.0669602, -0.0587369, -0.0389869, -0.0261419, -0.0154869", \
-            "-0.115848, -0.0976819, -0.0925064, -0.0845374, -0.0644857, -0.0517447, -0.0409628", \
-            "-0.135506, -0.116567, -0.11116, -0.1035, -0.0840306, -0.0709824, -0.0601561", \
-            "-0.163799, -0.144027, -0.138219, -0.130535, -0.111657, -0.0990434, -0.0881715", \
-            "-0.203815, -0.182882, -0.176053, -0.167815, -0.149815, -0.137481, -0.126565", \
-            "-0.247677, -0.2252, -0.217017, -0.207894, -0.190246, -0.178026, -0.167612", \
-            "-0.282337, -0.25858, -0.249525, -0.239542, -0.221542, -0.209689, -0.199298", \
-            "-0.367555, -0.341162, -0.329992, -0.317555, -0.297555, -0.286148, -0.276055" \
+            "-0.0902369, -0.076745, -0.0721239, -0.0669602, -0.0587369, -0.0389869, -0.0261419, -0.0154869", \
+            "-0.115848, -0.102336, -0.0976819, -0.0925064, -0.0845374, -0.0644857, -0.0517447, -0.0409628", \
+            "-0.135506, -0.121665, -0.116567, -0.11116, -0.1035, -0.0840306, -0.0709824, -0.0601561", \
+            "-0.163799, -0.14968, -0.144027, -0.138219, -0.130535, -0.111657, -0.0990434, -0.0881715", \
+            "-0.203815, -0.189444, -0.182882, -0.176053, -0.167815, -0.149815, -0.137481, -0.126565", \
+            "-0.247677, -0.232535, -0.225126, -0.217017, -0.207894, -0.190246, -0.178026, -0.167612", \
+            "-0.282337, -0.266617, -0.25858, -0.249525, -0.239542, -0.221542, -0.209689, -0.199298", \
+            "-0.367555, -0.350593, -0.341162, -0.329992, -0.317555, -0.297555, -0.286148, -0.276055" \
           );
         }
         fall_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "-0.04325, -0.0185709, 0.00329672, 0.0205094, 0.034174, 0.0564554, 0.0745915, 0.0968097, 0.115423, 0.131887, 0.146854, 0.168885, 0.188323, 0.222854", \
-            "-0.0686045, -0.0434252, -0.0217147, -0.00477401, 0.00912859, 0.0314813, 0.0493962, 0.0716529, 0.0904, 0.106858, 0.121848, 0.143885, 0.163503, 0.197806", \
-            "-0.0879041, -0.0625543, -0.0406746, -0.0235223, -0.00944666, 0.0130999, 0.0310963, 0.0535938, 0.0723339, 0.0887886, 0.103735, 0.125891, 0.145712, 0.180132", \
-            "-0.102641, -0.0770297, -0.0549113, -0.0378787, -0.0236562, -0.0011556, 0.0171574, 0.0397234, 0.0585426, 0.0752538, 0.0902055, 0.11233, 0.132122, 0.166706", \
-            "-0.114643, -0.0891916, -0.0669079, -0.0497035, -0.0354997, -0.0126339, 0.00555981, 0.0282411, 0.0471608, 0.0638839, 0.0789737, 0.101338, 0.120967, 0.155648", \
-            "-0.134631, -0.108886, -0.086388, -0.0690418, -0.0547684, -0.0317667, -0.0130413, 0.00968369, 0.029066, 0.0458511, 0.0608397, 0.083325, 0.103179, 0.137941", \
-            "-0.151051, -0.124754, -0.102421, -0.084624, -0.0701447, -0.0471186, -0.0283005, -0.00525289, 0.0142313, 0.0310342, 0.0462623, 0.0690312, 0.0888864, 0.123735", \
-            "-0.171301, -0.144825, -0.12204, -0.104188, -0.0895186, -0.0659945, -0.0471984, -0.0238203, -0.00413303, 0.0130891, 0.0284699, 0.0513078, 0.0715579, 0.106422", \
-            "-0.188346, -0.161507, -0.138524, -0.120565, -0.105749, -0.0819117, -0.0628861, -0.0390612, -0.0193228, -0.00199333, 0.0136216, 0.0365812, 0.0569929, 0.0922258", \
-            "-0.203184, -0.175985, -0.15283, -0.134795, -0.119846, -0.0957016, -0.0763517, -0.0525529, -0.0323283, -0.0147428, 0.000763394, 0.0239246, 0.0445353, 0.0801455", \
-            "-0.216259, -0.188779, -0.165262, -0.147265, -0.132217, -0.107741, -0.0882591, -0.0641315, -0.0438093, -0.0263198, -0.0105091, 0.0130713, 0.0335989, 0.0695249", \
-            "-0.235014, -0.207421, -0.183615, -0.165312, -0.150095, -0.125458, -0.105671, -0.0809758, -0.0605409, -0.0426288, -0.0265727, -0.00287091, 0.017808, 0.0540688", \
-            "-0.251475, -0.223494, -0.199352, -0.180763, -0.165343, -0.140424, -0.120489, -0.0956817, -0.0748114, -0.0568555, -0.0406483, -0.0167398, 0.00447202, 0.0410125", \
-            "-0.278297, -0.250087, -0.225426, -0.206262, -0.190572, -0.165487, -0.144944, -0.119488, -0.0984209, -0.0799318, -0.0633653, -0.0389893, -0.0176995, 0.0196347" \
+            "-0.04325, -0.0185709, 0.00329672, 0.0205094, 0.034174, 0.0462131, 0.0564554, 0.0745915, 0.0968097, 0.115423, 0.131947, 0.146854, 0.168885, 0.188323, 0.206298, 0.222854", \
+            "-0.0686045, -0.0434252, -0.0217147, -0.00477401, 0.00912859, 0.0211159, 0.0314813, 0.0493962, 0.0717663, 0.0904, 0.106979, 0.121848, 0.143821, 0.163557, 0.181527, 0.197806", \
+            "-0.0879041, -0.0625543, -0.0406746, -0.0235223, -0.00944666, 0.00255352, 0.0130999, 0.0310963, 0.0535938, 0.0723339, 0.0887886, 0.103735, 0.125846, 0.14557, 0.163579, 0.180132", \
+            "-0.102671, -0.0770297, -0.0549495, -0.0378787, -0.0236469, -0.0116924, -0.00114735, 0.0171119, 0.0397313, 0.0584905, 0.0751222, 0.0901894, 0.112466, 0.13206, 0.150112, 0.166693", \
+            "-0.114643, -0.0891916, -0.0669079, -0.0497035, -0.0354997, -0.0233181, -0.0126339, 0.00555981, 0.0282411, 0.0471608, 0.0638839, 0.0789737, 0.101338, 0.120967, 0.139045, 0.155648", \
+            "-0.134631, -0.10885, -0.086388, -0.0690468, -0.0547514, -0.0423427, -0.0317667, -0.0130458, 0.00968369, 0.0290537, 0.0458511, 0.0608752, 0.0833177, 0.103186, 0.121296, 0.137937", \
+            "-0.151051, -0.124754, -0.102421, -0.084624, -0.0701447, -0.0579767, -0.0471186, -0.0283005, -0.00525289, 0.0142313, 0.0310356, 0.0462623, 0.0690187, 0.0888725, 0.107075, 0.123735", \
+            "-0.171301, -0.144825, -0.12204, -0.104188, -0.0895186, -0.0770019, -0.0659945, -0.0471984, -0.0238203, -0.00413303, 0.0130891, 0.0284699, 0.0512624, 0.0714579, 0.0896822, 0.106422", \
+            "-0.188346, -0.161507, -0.138524, -0.120565, -0.105749, -0.0930616, -0.0819117, -0.0628861, -0.0390612, -0.0193228, -0.00199333, 0.0136216, 0.0365812, 0.0569929, 0.0754112, 0.0922258", \
+            "-0.203184, -0.175985, -0.15283, -0.134795, -0.119846, -0.107011, -0.0957016, -0.0763517, -0.0525529, -0.0323283, -0.0149658, 0.000763394, 0.0241591, 0.0445072, 0.0631322, 0.0801455", \
+            "-0.216259, -0.188779, -0.165262, -0.147265, -0.132217, -0.119179, -0.107741, -0.0882591, -0.0641315, -0.0438093, -0.0263184, -0.0105091, 0.0130587, 0.0335849, 0.0523619, 0.0695249", \
+            "-0.235014, -0.207421, -0.183615, -0.165312, -0.150095, -0.137006, -0.125458, -0.105671, -0.0809758, -0.0605409, -0.0426058, -0.0265727, -0.0029352, 0.0178412, 0.0367917, 0.0540688", \
+            "-0.251475, -0.223494, -0.199352, -0.180763, -0.165343, -0.15209, -0.140424, -0.120489, -0.0956817, -0.0748114, -0.0568555, -0.0406483, -0.0167398, 0.00447202, 0.0235841, 0.0410125", \
+            "-0.265659, -0.237486, -0.213182, -0.194168, -0.178684, -0.165354, -0.153713, -0.13343, -0.108315, -0.0872964, -0.0689721, -0.052684, -0.0284633, -0.00718443, 0.0119698, 0.0296752", \
+            "-0.278297, -0.250087, -0.225426, -0.206262, -0.190572, -0.177325, -0.165487, -0.144944, -0.119488, -0.0984209, -0.0799477, -0.0633653, -0.0390981, -0.0175422, 0.0018967, 0.0196347" \
           );
         }
       }
@@ -670,19 +673,20 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         related_pin : "GATE";
         timing_type : recovery_falling;
         rise_constraint (sg13g2_dlhrq_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.00628638, -0.0292288, -0.047049, -0.0607332, -0.071817, -0.0903834, -0.105761, -0.124826, -0.140961, -0.167511, -0.202268, -0.229695", \
-            "0.0290038, 0.00470053, -0.0146299, -0.0293689, -0.0416848, -0.0617064, -0.0780609, -0.0987401, -0.116224, -0.145537, -0.18459, -0.216262", \
-            "0.0403613, 0.0159795, -0.00394012, -0.0191443, -0.0318691, -0.0524611, -0.0691984, -0.0904357, -0.108388, -0.138658, -0.179178, -0.21201", \
-            "0.0491643, 0.0248648, 0.00488833, -0.0107819, -0.0237887, -0.0448194, -0.0619891, -0.0836809, -0.102309, -0.133352, -0.174784, -0.208884", \
-            "0.062576, 0.0384665, 0.0180979, 0.00242339, -0.0108114, -0.0325062, -0.0505258, -0.072941, -0.0920322, -0.124296, -0.167807, -0.203354", \
-            "0.0729325, 0.0488221, 0.0284243, 0.0124027, -0.0010329, -0.0229377, -0.041268, -0.0641473, -0.0836288, -0.116936, -0.161405, -0.198627", \
-            "0.0965794, 0.0726381, 0.0522883, 0.035887, 0.0223749, -0.000345982, -0.0190322, -0.0426556, -0.0630736, -0.0972863, -0.14386, -0.182838", \
-            "0.1165, 0.0925122, 0.0721154, 0.055924, 0.042132, 0.0193674, 0.000202323, -0.023594, -0.0443316, -0.0793208, -0.126664, -0.166366", \
-            "0.145996, 0.122332, 0.102231, 0.0858125, 0.0721837, 0.0491391, 0.0300582, 0.00561322, -0.0151577, -0.050535, -0.0987162, -0.139016", \
-            "0.171809, 0.148354, 0.128368, 0.112034, 0.0984685, 0.0755171, 0.0560948, 0.0318988, 0.0107521, -0.0250128, -0.0732375, -0.114154" \
+            "-0.00628638, -0.0292288, -0.047049, -0.0607332, -0.071817, -0.0815876, -0.0903834, -0.105761, -0.124826, -0.140961, -0.154947, -0.167511, -0.186074, -0.202268, -0.229695", \
+            "0.0136869, -0.0100449, -0.0287633, -0.0429876, -0.0547155, -0.0650489, -0.0740472, -0.0898691, -0.109587, -0.126576, -0.141407, -0.154672, -0.174305, -0.19149, -0.221158", \
+            "0.0290038, 0.00470053, -0.0146299, -0.0293689, -0.0416848, -0.0522667, -0.0617064, -0.0780609, -0.0987401, -0.116224, -0.131658, -0.145537, -0.166256, -0.18459, -0.216262", \
+            "0.0403613, 0.0159795, -0.00394012, -0.0191443, -0.0318691, -0.0426425, -0.0524611, -0.0691984, -0.0904357, -0.108388, -0.124271, -0.138658, -0.160166, -0.179178, -0.21201", \
+            "0.0491643, 0.0248648, 0.00488833, -0.0107819, -0.0237887, -0.0349058, -0.0448194, -0.0619891, -0.0836809, -0.102309, -0.118581, -0.133352, -0.155195, -0.174784, -0.208884", \
+            "0.062576, 0.0384665, 0.0180979, 0.00242339, -0.0108114, -0.0224681, -0.0325062, -0.0505258, -0.072941, -0.0920322, -0.108956, -0.124296, -0.147267, -0.167807, -0.203354", \
+            "0.0729325, 0.0488221, 0.0284243, 0.0124027, -0.0010329, -0.0127729, -0.0229377, -0.041268, -0.0641473, -0.0836288, -0.101086, -0.116936, -0.140254, -0.161405, -0.198627", \
+            "0.0965794, 0.0726381, 0.0522883, 0.035887, 0.0223749, 0.0103917, -0.000345982, -0.0190322, -0.0426556, -0.0630736, -0.080915, -0.0972863, -0.121709, -0.14386, -0.182838", \
+            "0.1165, 0.0925122, 0.0721154, 0.055924, 0.042132, 0.030214, 0.0193674, 0.000202323, -0.023594, -0.0443316, -0.062607, -0.0793208, -0.104131, -0.126664, -0.166366", \
+            "0.145996, 0.122332, 0.102231, 0.0858125, 0.0721837, 0.0600553, 0.0491391, 0.0300582, 0.00561322, -0.0151577, -0.0336042, -0.050535, -0.0758053, -0.0987162, -0.139016", \
+            "0.171809, 0.148354, 0.128368, 0.112034, 0.0984685, 0.0862226, 0.0755171, 0.0560948, 0.0318988, 0.0107521, -0.00794557, -0.0250128, -0.0504382, -0.0732375, -0.114154" \
           );
         }
       }
@@ -691,20 +695,20 @@ library (forecastlib_sg13g2_dlhrq_1_tt) {
         timing_type : removal_falling;
         rise_constraint (sg13g2_dlhrq_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.8852, 2.5074");
           values ( \
-            "0.021653, 0.0467314, 0.0675421, 0.083693, 0.0974757, 0.120257, 0.139094, 0.163151, 0.183694, 0.218844, 0.267164, 0.307892", \
-            "0.00294157, 0.0280663, 0.0490859, 0.0653664, 0.0792183, 0.102071, 0.120985, 0.144974, 0.165542, 0.200754, 0.248894, 0.289673", \
-            "-0.010124, 0.0149111, 0.0361576, 0.0528244, 0.06686, 0.0898198, 0.108906, 0.133008, 0.153603, 0.188774, 0.236766, 0.277503", \
-            "-0.0202185, 0.00466779, 0.0262234, 0.0430641, 0.0571276, 0.0803014, 0.0995298, 0.123904, 0.144595, 0.179944, 0.228195, 0.268769", \
-            "-0.0286729, -0.00370833, 0.0177835, 0.0346089, 0.0489304, 0.0725554, 0.0919217, 0.116238, 0.137372, 0.172952, 0.221228, 0.26188", \
-            "-0.0424428, -0.017591, 0.00388123, 0.0210441, 0.0355197, 0.0592278, 0.0788431, 0.103698, 0.125022, 0.161084, 0.210157, 0.251218", \
-            "-0.0534739, -0.0287786, -0.00726468, 0.00994906, 0.0244854, 0.0483162, 0.0680261, 0.0931751, 0.114634, 0.151276, 0.200828, 0.242276", \
-            "-0.0673676, -0.0426884, -0.021472, -0.00432029, 0.0102618, 0.0342947, 0.0540633, 0.0792461, 0.101101, 0.137816, 0.188048, 0.229957", \
-            "-0.079475, -0.0549745, -0.0338267, -0.016721, -0.00216751, 0.0218319, 0.0417469, 0.0670447, 0.0889646, 0.125772, 0.176266, 0.218464", \
-            "-0.10098, -0.0766031, -0.0556375, -0.0384944, -0.0242645, -0.000248756, 0.0196798, 0.0449552, 0.066929, 0.10393, 0.154441, 0.19693", \
-            "-0.131674, -0.107761, -0.0870157, -0.070259, -0.0559089, -0.0321249, -0.0122728, 0.0130724, 0.0350488, 0.0719722, 0.122686, 0.165254", \
-            "-0.158126, -0.134138, -0.11361, -0.0971223, -0.0828999, -0.0591959, -0.0394321, -0.0140333, 0.00763983, 0.0446386, 0.0955048, 0.137889" \
+            "0.021653, 0.0467314, 0.0675421, 0.083693, 0.0974757, 0.120257, 0.139094, 0.163151, 0.183694, 0.202227, 0.218844, 0.267164, 0.307892", \
+            "0.00294157, 0.0280663, 0.0490859, 0.0653664, 0.0792183, 0.102071, 0.120985, 0.144974, 0.165542, 0.183986, 0.200754, 0.248965, 0.289673", \
+            "-0.010124, 0.0149111, 0.0361576, 0.0528244, 0.06686, 0.0898198, 0.108906, 0.133008, 0.153603, 0.172085, 0.188774, 0.236817, 0.277503", \
+            "-0.0202185, 0.00466779, 0.0262234, 0.0430641, 0.0571276, 0.0803014, 0.0995298, 0.123904, 0.144595, 0.163288, 0.179944, 0.228222, 0.268769", \
+            "-0.0286729, -0.00370833, 0.0177835, 0.0346089, 0.0489304, 0.0725554, 0.0919217, 0.116238, 0.137372, 0.155943, 0.172952, 0.221228, 0.26188", \
+            "-0.0424428, -0.017591, 0.00388123, 0.0210441, 0.0355197, 0.0592278, 0.0788431, 0.103698, 0.125022, 0.14401, 0.161084, 0.210106, 0.251218", \
+            "-0.0534739, -0.0287786, -0.00726468, 0.00994906, 0.0244854, 0.0483162, 0.0680261, 0.0931751, 0.114634, 0.133777, 0.151276, 0.200814, 0.242276", \
+            "-0.0673676, -0.0426884, -0.021472, -0.00432029, 0.0102618, 0.0342947, 0.0540633, 0.0792461, 0.101101, 0.120308, 0.137816, 0.188021, 0.229957", \
+            "-0.079475, -0.0549745, -0.0338267, -0.016721, -0.00216751, 0.0218319, 0.0417469, 0.0670447, 0.0889646, 0.108119, 0.125772, 0.176266, 0.218464", \
+            "-0.10098, -0.0766031, -0.0556375, -0.0384944, -0.0242645, -0.000248756, 0.0196798, 0.0449552, 0.066929, 0.0862035, 0.10393, 0.154506, 0.19693", \
+            "-0.131674, -0.107761, -0.0870157, -0.070259, -0.0559089, -0.0321249, -0.0122728, 0.0130724, 0.0350488, 0.0542583, 0.0719722, 0.122686, 0.165254", \
+            "-0.158126, -0.134138, -0.11361, -0.0971223, -0.0828999, -0.0591959, -0.0394321, -0.0140333, 0.00763983, 0.0271523, 0.0446386, 0.0953195, 0.137889" \
           );
         }
       }

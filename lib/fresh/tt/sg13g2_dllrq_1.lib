@@ -451,14 +451,14 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
             "0.0851542, 0.056759, 0.0360803, 0.0200773, 0.00720552, -0.0130655, -0.0288458, -0.0472326, -0.0612524, -0.0726286, -0.0820958, -0.0950862, -0.105467, -0.121407", \
             "0.109682, 0.0814207, 0.0607175, 0.0450424, 0.0322509, 0.0118967, -0.00381018, -0.0218065, -0.0360629, -0.0472906, -0.0570448, -0.06995, -0.0805851, -0.0966553", \
             "0.128385, 0.100203, 0.0795542, 0.0638748, 0.0511765, 0.031061, 0.0154302, -0.00285415, -0.0172476, -0.0286219, -0.0384225, -0.0516269, -0.062192, -0.0784307", \
-            "0.143316, 0.1151, 0.0946013, 0.079018, 0.0662937, 0.0461162, 0.0303899, 0.0120684, -0.00220322, -0.0139741, -0.0237291, -0.0370718, -0.0478261, -0.064339", \
+            "0.143295, 0.1151, 0.0946013, 0.0790039, 0.0662694, 0.0460923, 0.0303663, 0.012046, -0.00222466, -0.013997, -0.0237531, -0.0370929, -0.0480326, -0.0643543", \
             "0.155784, 0.127755, 0.107159, 0.091783, 0.0788338, 0.058657, 0.0431401, 0.0247546, 0.0101817, -0.00148462, -0.0112941, -0.0250405, -0.0359176, -0.052417", \
-            "0.177047, 0.148954, 0.12856, 0.113073, 0.100106, 0.0799996, 0.0641946, 0.0456619, 0.0310788, 0.0191462, 0.00912676, -0.00464592, -0.0156765, -0.0328434", \
+            "0.177132, 0.148915, 0.12856, 0.112895, 0.100204, 0.0800959, 0.0642898, 0.045752, 0.0311652, 0.0192382, 0.00922354, -0.00456126, -0.0158517, -0.0327816", \
             "0.194725, 0.166884, 0.146341, 0.130991, 0.118062, 0.0979181, 0.0819751, 0.0635027, 0.0486219, 0.0364834, 0.026301, 0.0123816, 0.000837974, -0.016449", \
-            "0.217738, 0.189927, 0.169297, 0.153896, 0.141123, 0.120732, 0.104838, 0.0859594, 0.0708981, 0.0586907, 0.0483279, 0.0338116, 0.0221871, 0.00449369", \
-            "0.237908, 0.209905, 0.189437, 0.173626, 0.160829, 0.140568, 0.124369, 0.105487, 0.090298, 0.0776542, 0.0671226, 0.0525324, 0.0407432, 0.0226374", \
+            "0.217738, 0.189814, 0.169493, 0.153871, 0.141123, 0.120799, 0.104838, 0.0859795, 0.0708981, 0.0587436, 0.0483279, 0.0338448, 0.0221871, 0.00449369", \
+            "0.237908, 0.209805, 0.189364, 0.173615, 0.160829, 0.140534, 0.124369, 0.10533, 0.090298, 0.0776889, 0.0671226, 0.0524832, 0.0407432, 0.0226374", \
             "0.272099, 0.244023, 0.223606, 0.207604, 0.194609, 0.173974, 0.157849, 0.138375, 0.123012, 0.110182, 0.0993495, 0.0841824, 0.0719827, 0.0530995", \
-            "0.318851, 0.290676, 0.270037, 0.253913, 0.240678, 0.219474, 0.202913, 0.183147, 0.167067, 0.153901, 0.142748, 0.127115, 0.11434, 0.0945401", \
+            "0.318851, 0.290727, 0.270074, 0.253919, 0.240678, 0.219487, 0.202913, 0.183117, 0.167067, 0.153909, 0.142748, 0.127044, 0.11434, 0.0945401", \
             "0.357749, 0.329456, 0.30859, 0.292267, 0.278868, 0.257398, 0.240225, 0.219915, 0.203774, 0.190224, 0.178725, 0.162548, 0.149441, 0.128975" \
           );
         }
@@ -486,28 +486,28 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
             "-0.0726235, -0.0453176, -0.0255254, -0.0103266, 0.00207957, 0.0127623, 0.0218637, 0.0368888, 0.0545998, 0.0683644, 0.0796301, 0.0892452, 0.102836, 0.113951, 0.131495", \
             "-0.0982318, -0.0710016, -0.0511435, -0.0361092, -0.0236042, -0.0130724, -0.00391005, 0.0111147, 0.0288868, 0.0426352, 0.0540713, 0.0638184, 0.0772603, 0.0884272, 0.105918", \
             "-0.117672, -0.0906113, -0.0707996, -0.0555199, -0.0430994, -0.0327154, -0.0233619, -0.0082539, 0.00959596, 0.0234079, 0.0351191, 0.0447428, 0.0584762, 0.0695199, 0.0871698", \
-            "-0.133214, -0.105884, -0.0859898, -0.0708645, -0.0584761, -0.0478672, -0.0388911, -0.0234972, -0.00558607, 0.00835925, 0.0199687, 0.029999, 0.0436944, 0.0548821, 0.0725153", \
+            "-0.133185, -0.105884, -0.0859898, -0.0708831, -0.0585083, -0.0479001, -0.0389247, -0.0234698, -0.00562188, 0.00838466, 0.0199947, 0.0299634, 0.0437184, 0.0549041, 0.0725428", \
             "-0.146084, -0.118813, -0.0990871, -0.0839781, -0.0715879, -0.0609151, -0.0517525, -0.0364997, -0.0185298, -0.00410601, 0.00754385, 0.0174171, 0.0311977, 0.0425113, 0.0604519", \
-            "-0.167862, -0.14071, -0.120908, -0.105655, -0.0932473, -0.0827033, -0.0735173, -0.0579844, -0.039909, -0.0252342, -0.0133546, -0.00337976, 0.0106922, 0.0222179, 0.040072", \
+            "-0.167979, -0.14079, -0.120908, -0.105562, -0.0931177, -0.0825206, -0.0733819, -0.0580947, -0.0397648, -0.0253365, -0.0134591, -0.00323607, 0.0105957, 0.0221294, 0.0399614", \
             "-0.18632, -0.159102, -0.139241, -0.123991, -0.111495, -0.100757, -0.0915036, -0.0760344, -0.0577263, -0.0429582, -0.0309715, -0.0207844, -0.00637325, 0.00522034, 0.023169", \
-            "-0.209717, -0.182487, -0.162522, -0.14736, -0.134762, -0.12406, -0.114757, -0.0990688, -0.0803725, -0.0656067, -0.0533161, -0.0427224, -0.0284218, -0.0165734, 0.0017672", \
-            "-0.2303, -0.202977, -0.182873, -0.167368, -0.154729, -0.143966, -0.134596, -0.118765, -0.100081, -0.0849266, -0.0724168, -0.0619009, -0.0471361, -0.0350961, -0.0164375", \
+            "-0.209717, -0.18258, -0.162468, -0.147245, -0.134762, -0.124081, -0.114782, -0.0990688, -0.0803396, -0.0656067, -0.0533032, -0.0427224, -0.0284599, -0.0165734, 0.0017672", \
+            "-0.2303, -0.202927, -0.182837, -0.167569, -0.154729, -0.144104, -0.134751, -0.118765, -0.100108, -0.0849266, -0.0724593, -0.0619009, -0.0473284, -0.0350961, -0.0164375", \
             "-0.265297, -0.237772, -0.217298, -0.201817, -0.189059, -0.178071, -0.168551, -0.152547, -0.133294, -0.118016, -0.105201, -0.094344, -0.0790878, -0.0667673, -0.0476051", \
-            "-0.31257, -0.284889, -0.264123, -0.248419, -0.235416, -0.224178, -0.214433, -0.198035, -0.17812, -0.162527, -0.149183, -0.138016, -0.122315, -0.109444, -0.0895276", \
+            "-0.31257, -0.284807, -0.264245, -0.248199, -0.235416, -0.224189, -0.214445, -0.198035, -0.178277, -0.162527, -0.149259, -0.138016, -0.122472, -0.109444, -0.0895276", \
             "-0.351766, -0.323875, -0.30303, -0.286977, -0.273739, -0.262357, -0.252448, -0.235703, -0.215422, -0.199282, -0.18572, -0.174203, -0.157987, -0.144836, -0.124281" \
           );
         }
         fall_constraint (sg13g2_dllrq_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.084867, -0.071364, -0.0679825, -0.0652426, -0.0656496, -0.0764803", \
-            "-0.10998, -0.0963918, -0.0932605, -0.0906262, -0.0909455, -0.101407", \
-            "-0.129214, -0.114935, -0.11161, -0.108992, -0.109648, -0.120014", \
-            "-0.155899, -0.140936, -0.137213, -0.134596, -0.135362, -0.145654", \
-            "-0.191844, -0.17532, -0.171156, -0.168094, -0.168993, -0.179243", \
-            "-0.256185, -0.236952, -0.231121, -0.226741, -0.226773, -0.237023", \
-            "-0.317071, -0.29537, -0.287721, -0.281321, -0.279071, -0.289321" \
+            "-0.084867, -0.0745101, -0.071364, -0.0679825, -0.0652426, -0.0656496, -0.0764803", \
+            "-0.10998, -0.0995144, -0.0963918, -0.0932605, -0.0906262, -0.0909455, -0.101407", \
+            "-0.129214, -0.1184, -0.114935, -0.11161, -0.108992, -0.109648, -0.120014", \
+            "-0.155899, -0.144437, -0.140936, -0.137213, -0.134596, -0.135362, -0.145654", \
+            "-0.191844, -0.179739, -0.17532, -0.171156, -0.168094, -0.168993, -0.179243", \
+            "-0.256185, -0.242799, -0.236952, -0.231121, -0.226741, -0.226773, -0.237023", \
+            "-0.317071, -0.302191, -0.29537, -0.287721, -0.281321, -0.279071, -0.289321" \
           );
         }
       }
@@ -667,19 +667,19 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
         timing_type : recovery_rising;
         rise_constraint (sg13g2_dllrq_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "-0.0197189, -0.045364, -0.0645799, -0.0793176, -0.0915976, -0.111515, -0.127552, -0.147285, -0.163273, -0.188552, -0.218771, -0.240338", \
-            "-0.00214582, -0.0280118, -0.0469902, -0.0615685, -0.0737393, -0.0937206, -0.109697, -0.129341, -0.145454, -0.170894, -0.201368, -0.223065", \
-            "0.0105798, -0.0152697, -0.0342157, -0.048946, -0.06121, -0.0810891, -0.0971601, -0.116542, -0.132655, -0.158284, -0.189196, -0.211356", \
-            "0.0198886, -0.00581528, -0.0248637, -0.0395109, -0.0518707, -0.071601, -0.0875581, -0.107242, -0.123566, -0.149146, -0.180411, -0.202897", \
-            "0.0273299, 0.00154921, -0.0173848, -0.0321606, -0.0443755, -0.0640607, -0.0803106, -0.0997568, -0.115838, -0.141757, -0.172867, -0.195803", \
-            "0.038986, 0.0132295, -0.00566553, -0.0203888, -0.0325945, -0.0523101, -0.0685367, -0.0879613, -0.104106, -0.130067, -0.161343, -0.184237", \
-            "0.0482755, 0.0225648, 0.00365464, -0.0110491, -0.0233121, -0.0432172, -0.0592245, -0.0787403, -0.0948385, -0.120724, -0.152037, -0.175233", \
-            "0.0703093, 0.0443862, 0.0256233, 0.0107518, -0.00153171, -0.0213135, -0.0372989, -0.0569959, -0.0730347, -0.0985153, -0.129694, -0.152752", \
-            "0.0886046, 0.0630804, 0.0442102, 0.0295243, 0.0172664, -0.00264348, -0.0186454, -0.0382467, -0.0542274, -0.0796454, -0.110674, -0.133645", \
-            "0.11661, 0.0909216, 0.0720034, 0.0572224, 0.045017, 0.0253652, 0.00949996, -0.0100259, -0.0259341, -0.0512203, -0.0820685, -0.10489", \
-            "0.140824, 0.115098, 0.0962829, 0.0816177, 0.0694854, 0.0499214, 0.0338242, 0.0145958, -0.0012423, -0.0266758, -0.0573752, -0.0800726" \
+            "-0.0197189, -0.045364, -0.0645799, -0.0793176, -0.0915976, -0.111515, -0.127552, -0.147285, -0.163273, -0.17688, -0.188552, -0.205154, -0.218771, -0.240338", \
+            "-0.00214582, -0.0280118, -0.0469902, -0.0615685, -0.0737393, -0.0937206, -0.109697, -0.129341, -0.145454, -0.158934, -0.170894, -0.187519, -0.201368, -0.223065", \
+            "0.0105798, -0.0152697, -0.0342157, -0.048946, -0.06121, -0.0810891, -0.0971601, -0.116542, -0.132655, -0.146472, -0.158284, -0.175027, -0.189196, -0.211356", \
+            "0.0198886, -0.00581528, -0.0248637, -0.0395109, -0.0518707, -0.071601, -0.0875581, -0.107242, -0.123566, -0.137241, -0.149146, -0.166285, -0.180411, -0.202897", \
+            "0.0273299, 0.00154921, -0.0173848, -0.0321606, -0.0443755, -0.0640607, -0.0803106, -0.0997568, -0.115838, -0.129777, -0.141757, -0.1587, -0.172867, -0.195803", \
+            "0.038986, 0.0132295, -0.00566553, -0.0203888, -0.0325945, -0.0523101, -0.0685367, -0.0879613, -0.104106, -0.117968, -0.130067, -0.147011, -0.161343, -0.184237", \
+            "0.0482755, 0.0225648, 0.00365464, -0.0110491, -0.0233121, -0.0432172, -0.0592245, -0.0787403, -0.0948385, -0.108735, -0.120724, -0.137755, -0.152037, -0.175233", \
+            "0.0703093, 0.0443862, 0.0256233, 0.0107518, -0.00153171, -0.0213135, -0.0372989, -0.0569959, -0.0730347, -0.0866776, -0.0985153, -0.115482, -0.129694, -0.152752", \
+            "0.0886046, 0.0630804, 0.0442102, 0.0295243, 0.0172664, -0.00264348, -0.0186454, -0.0382467, -0.0542274, -0.0678443, -0.0796454, -0.0965248, -0.110674, -0.133645", \
+            "0.11661, 0.0909216, 0.0720034, 0.0572224, 0.045017, 0.0253652, 0.00949996, -0.0100259, -0.0259341, -0.0394824, -0.0512203, -0.0680049, -0.0820685, -0.10489", \
+            "0.140824, 0.115098, 0.0962829, 0.0816177, 0.0694854, 0.0499214, 0.0338242, 0.0145958, -0.0012423, -0.0149028, -0.0266758, -0.0431323, -0.0573752, -0.0800726" \
           );
         }
       }
@@ -688,20 +688,20 @@ library (forecastlib_sg13g2_dllrq_1_tt) {
         timing_type : removal_rising;
         rise_constraint (sg13g2_dllrq_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.0385, 0.0642746, 0.0836302, 0.0987555, 0.111356, 0.131789, 0.14837, 0.168695, 0.18559, 0.21187, 0.243949, 0.26712", \
-            "0.0200247, 0.0459026, 0.0650139, 0.0800237, 0.0923276, 0.112945, 0.12929, 0.149671, 0.166271, 0.192466, 0.224473, 0.247747", \
-            "0.00788477, 0.0335557, 0.0526539, 0.0674613, 0.0799576, 0.100434, 0.116755, 0.136887, 0.153571, 0.179698, 0.211512, 0.234771", \
-            "-0.00176863, 0.0240118, 0.0431246, 0.0580308, 0.0702886, 0.090808, 0.107121, 0.127358, 0.143816, 0.170137, 0.201849, 0.225084", \
-            "-0.00961042, 0.0161484, 0.0353084, 0.0502506, 0.0626978, 0.0828826, 0.0992218, 0.119402, 0.13581, 0.16184, 0.193832, 0.217041", \
-            "-0.0220649, 0.00373769, 0.0227933, 0.0376007, 0.04999, 0.0701524, 0.0865758, 0.106478, 0.122987, 0.148956, 0.180877, 0.204035", \
-            "-0.032095, -0.0062967, 0.0127182, 0.0274511, 0.0398451, 0.0601025, 0.076405, 0.0961562, 0.112702, 0.138604, 0.170536, 0.193604", \
-            "-0.0448621, -0.0190443, -4.34306e-05, 0.0149429, 0.0270543, 0.0472124, 0.0634849, 0.0832764, 0.0997015, 0.125485, 0.157337, 0.180446", \
-            "-0.0559948, -0.03031, -0.011104, 0.00356147, 0.0158864, 0.0360148, 0.0522216, 0.0721265, 0.0883239, 0.11404, 0.145585, 0.168902", \
-            "-0.0758658, -0.0501311, -0.030968, -0.0163519, -0.00406456, 0.0160075, 0.0321342, 0.0518708, 0.0679811, 0.0936342, 0.125072, 0.14824", \
-            "-0.104421, -0.0789132, -0.0599199, -0.045054, -0.0327578, -0.0129327, 0.00304916, 0.0226358, 0.0386925, 0.0643635, 0.0954939, 0.118267", \
-            "-0.129175, -0.103375, -0.0846278, -0.0697094, -0.0574693, -0.0378662, -0.0216752, -0.00216641, 0.0137378, 0.0390327, 0.0699854, 0.0927593" \
+            "0.0385, 0.0642746, 0.0836302, 0.0987555, 0.111356, 0.131789, 0.14837, 0.168695, 0.18559, 0.199669, 0.21187, 0.229438, 0.243949, 0.26712", \
+            "0.0200247, 0.0459026, 0.0650139, 0.0800237, 0.0923276, 0.112945, 0.12929, 0.149671, 0.166271, 0.180254, 0.192466, 0.209818, 0.224497, 0.247747", \
+            "0.00788477, 0.0335557, 0.0526539, 0.0674613, 0.0799576, 0.100434, 0.116755, 0.136887, 0.153571, 0.167523, 0.179698, 0.197084, 0.211529, 0.234771", \
+            "-0.00176863, 0.0240118, 0.0431246, 0.0580308, 0.0702886, 0.090808, 0.107121, 0.127358, 0.143816, 0.15776, 0.170137, 0.187404, 0.201848, 0.225084", \
+            "-0.00961042, 0.0161484, 0.0353084, 0.0502506, 0.0626978, 0.0828826, 0.0992218, 0.119402, 0.13581, 0.149733, 0.16184, 0.17934, 0.193832, 0.217041", \
+            "-0.0220649, 0.00373769, 0.0227933, 0.0376007, 0.04999, 0.0701524, 0.0865758, 0.106478, 0.122987, 0.136853, 0.148956, 0.166266, 0.180899, 0.204035", \
+            "-0.032095, -0.0062967, 0.0127182, 0.0274511, 0.0398451, 0.0601025, 0.076405, 0.0961562, 0.112702, 0.126554, 0.138604, 0.156021, 0.170458, 0.193604", \
+            "-0.0448621, -0.0190443, -4.34306e-05, 0.0149429, 0.0270543, 0.0472124, 0.0634849, 0.0832764, 0.0997015, 0.113467, 0.125485, 0.142648, 0.15716, 0.180446", \
+            "-0.0559948, -0.03031, -0.011104, 0.00356147, 0.0158864, 0.0360148, 0.0522216, 0.0721265, 0.0883239, 0.102085, 0.11404, 0.131208, 0.145585, 0.168902", \
+            "-0.0758658, -0.0501311, -0.030968, -0.0163519, -0.00406456, 0.0160075, 0.0321342, 0.0518708, 0.0679811, 0.0819696, 0.0936342, 0.110687, 0.124993, 0.14824", \
+            "-0.104421, -0.0789132, -0.0599199, -0.045054, -0.0327578, -0.0129327, 0.00304916, 0.0226358, 0.0386925, 0.0524659, 0.0643635, 0.081104, 0.0954939, 0.118267", \
+            "-0.129175, -0.103375, -0.0846278, -0.0697094, -0.0574693, -0.0378662, -0.0216752, -0.00216641, 0.0137378, 0.0272639, 0.0390327, 0.0560533, 0.0701567, 0.0927593" \
           );
         }
       }

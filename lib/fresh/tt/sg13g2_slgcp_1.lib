@@ -365,10 +365,11 @@ library (forecastlib_sg13g2_slgcp_1_tt) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
           values ( \
             "0.086978, 0.0653919, 0.0565766, 0.0496216, 0.0460819, 0.0481013, 0.057275", \
+            "0.113707, 0.0922165, 0.0829206, 0.0756147, 0.0718071, 0.0741081, 0.0830153", \
             "0.138622, 0.116811, 0.107045, 0.0989893, 0.0947562, 0.0967733, 0.105887", \
             "0.179759, 0.157255, 0.146405, 0.137133, 0.13173, 0.133183, 0.142226", \
             "0.240066, 0.216653, 0.204298, 0.193135, 0.186017, 0.186163, 0.19425", \
@@ -378,20 +379,22 @@ library (forecastlib_sg13g2_slgcp_1_tt) {
           );
         }
         fall_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
-            "0.09075, 0.0691066, 0.054198, 0.0423556, 0.0321809, 0.0154733, 0.00143764, -0.0160941, -0.031114, -0.0560936, -0.0732783, -0.088323, -0.112666", \
-            "0.112299, 0.0905777, 0.0757349, 0.0640669, 0.0540297, 0.0370229, 0.0232056, 0.00575705, -0.0091302, -0.0337797, -0.0511745, -0.0661398, -0.0904966", \
-            "0.135225, 0.113368, 0.0987917, 0.0870264, 0.0769083, 0.0602402, 0.0463065, 0.0287088, 0.0140171, -0.0110727, -0.0284368, -0.0433184, -0.0680676", \
-            "0.157531, 0.135447, 0.120846, 0.108963, 0.098952, 0.0821395, 0.068032, 0.0504971, 0.0356032, 0.0102839, -0.00707113, -0.022388, -0.0472207", \
-            "0.177678, 0.155099, 0.140481, 0.128803, 0.118707, 0.10182, 0.0880149, 0.070191, 0.0552551, 0.0298142, 0.0120587, -0.00319453, -0.0286229", \
-            "0.211396, 0.187813, 0.172975, 0.161548, 0.151564, 0.134743, 0.12088, 0.103264, 0.0883083, 0.0627611, 0.0448278, 0.0292301, 0.00315241", \
-            "0.239436, 0.215342, 0.200233, 0.188636, 0.178979, 0.162268, 0.148552, 0.131061, 0.115875, 0.0903326, 0.0725032, 0.0565665, 0.0301438", \
-            "0.274507, 0.25068, 0.234514, 0.222702, 0.213278, 0.197022, 0.183315, 0.166001, 0.151026, 0.125491, 0.107595, 0.0915719, 0.0650804", \
-            "0.303864, 0.280219, 0.263627, 0.251759, 0.242167, 0.226386, 0.212863, 0.195611, 0.180936, 0.155603, 0.13752, 0.121722, 0.0949226", \
-            "0.352782, 0.32951, 0.313358, 0.300529, 0.290581, 0.274726, 0.261668, 0.244985, 0.230386, 0.205668, 0.187755, 0.172093, 0.145504", \
-            "0.4682, 0.446133, 0.43079, 0.418804, 0.40862, 0.391931, 0.3782, 0.362203, 0.348516, 0.3247, 0.307918, 0.294006, 0.2717" \
+            "0.09075, 0.0691066, 0.054198, 0.0423063, 0.0321809, 0.0154733, 0.00143764, -0.0160941, -0.031114, -0.0440702, -0.0560936, -0.0732783, -0.088323, -0.112666", \
+            "0.112299, 0.0905777, 0.0757349, 0.0640669, 0.0540297, 0.0372171, 0.0232056, 0.00573004, -0.0091302, -0.0221649, -0.0337797, -0.0511745, -0.0661398, -0.0904966", \
+            "0.135225, 0.113368, 0.0987917, 0.0869877, 0.0769083, 0.0602402, 0.0463065, 0.0287088, 0.0140171, 0.000743, -0.0110727, -0.0284368, -0.0433184, -0.0680676", \
+            "0.157531, 0.135447, 0.120846, 0.108963, 0.098952, 0.0821072, 0.068032, 0.0504679, 0.0356032, 0.0223402, 0.0102839, -0.00707113, -0.022388, -0.0472207", \
+            "0.177678, 0.155099, 0.140481, 0.128812, 0.118707, 0.10182, 0.0880149, 0.070191, 0.0552551, 0.0420736, 0.0298142, 0.0120587, -0.00319453, -0.0286229", \
+            "0.19565, 0.172372, 0.157512, 0.145986, 0.135958, 0.119095, 0.10522, 0.087515, 0.0726114, 0.0592419, 0.047346, 0.029447, 0.0137731, -0.0120354", \
+            "0.211396, 0.187813, 0.172975, 0.161553, 0.151564, 0.134743, 0.12088, 0.103264, 0.0883083, 0.0749215, 0.0627611, 0.0448278, 0.0292301, 0.00315241", \
+            "0.239436, 0.215342, 0.200233, 0.188649, 0.178979, 0.162268, 0.148552, 0.131061, 0.115875, 0.102453, 0.0903326, 0.0725032, 0.0565665, 0.0301438", \
+            "0.274507, 0.250462, 0.234514, 0.22283, 0.213278, 0.197022, 0.183315, 0.166001, 0.151026, 0.137646, 0.125491, 0.107595, 0.0915719, 0.0650804", \
+            "0.303864, 0.280219, 0.263627, 0.251661, 0.242167, 0.226386, 0.212863, 0.195611, 0.180936, 0.167664, 0.155603, 0.13752, 0.121722, 0.0949226", \
+            "0.352782, 0.32951, 0.313358, 0.300451, 0.290581, 0.274726, 0.261668, 0.244985, 0.230386, 0.217488, 0.205668, 0.187755, 0.172093, 0.145504", \
+            "0.41669, 0.3939, 0.378229, 0.365943, 0.35567, 0.338959, 0.326091, 0.309854, 0.295615, 0.282998, 0.271467, 0.254152, 0.23883, 0.213734", \
+            "0.4682, 0.446133, 0.43079, 0.418782, 0.40862, 0.391931, 0.3782, 0.362203, 0.348516, 0.336171, 0.3247, 0.307918, 0.294006, 0.2717" \
           );
         }
       }
@@ -400,34 +403,35 @@ library (forecastlib_sg13g2_slgcp_1_tt) {
         timing_type : hold_rising;
         rise_constraint (sg13g2_slgcp_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.05, -0.0352343, -0.0281958, -0.0195302, -0.0119427, -0.00781147, -0.00510448, -0.00570186", \
-            "-0.076705, -0.0608437, -0.0536269, -0.0449202, -0.0375287, -0.0334239, -0.0305474, -0.0307573", \
-            "-0.10181, -0.0842119, -0.0763719, -0.0672308, -0.0598804, -0.0557368, -0.0526237, -0.0527919", \
-            "-0.140797, -0.120949, -0.112069, -0.102183, -0.0943573, -0.0901398, -0.0871548, -0.0873474", \
-            "-0.196875, -0.174296, -0.164446, -0.153045, -0.144443, -0.139685, -0.136534, -0.136403", \
-            "-0.256093, -0.232251, -0.221687, -0.209396, -0.199529, -0.194247, -0.190518, -0.190003", \
-            "-0.300973, -0.276807, -0.266015, -0.253392, -0.243123, -0.237455, -0.233173, -0.232767", \
-            "-0.404097, -0.380074, -0.3698, -0.358391, -0.348726, -0.343155, -0.338956, -0.337999" \
+            "-0.05, -0.0403771, -0.0352343, -0.0281958, -0.0195302, -0.0119427, -0.00781147, -0.00510448, -0.00570186", \
+            "-0.076705, -0.0666026, -0.0608437, -0.0536269, -0.0449202, -0.0375287, -0.0334239, -0.0305474, -0.0307573", \
+            "-0.10181, -0.0903634, -0.0842119, -0.0763719, -0.0672308, -0.0598804, -0.0557368, -0.0526237, -0.0527919", \
+            "-0.140797, -0.127655, -0.120949, -0.112069, -0.102183, -0.0943573, -0.0901398, -0.0871548, -0.0873474", \
+            "-0.196875, -0.182084, -0.174296, -0.164446, -0.153045, -0.144443, -0.139685, -0.136534, -0.136403", \
+            "-0.256093, -0.240785, -0.232236, -0.221687, -0.209396, -0.199529, -0.194247, -0.190518, -0.190003", \
+            "-0.300973, -0.285268, -0.276807, -0.266015, -0.253392, -0.243123, -0.237455, -0.233173, -0.232767", \
+            "-0.404097, -0.388257, -0.380074, -0.3698, -0.358391, -0.348726, -0.343155, -0.338956, -0.337999" \
           );
         }
         fall_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.60969, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "-0.07325, -0.0559376, -0.0414461, -0.0292432, -0.0185747, -0.000638855, 0.0142358, 0.0328363, 0.0483256, 0.0611929, 0.0727358, 0.0888655, 0.102137, 0.123236", \
-            "-0.0945955, -0.0773291, -0.0632875, -0.0509158, -0.0402961, -0.0223344, -0.00771689, 0.0107786, 0.026024, 0.0390603, 0.0504553, 0.0664914, 0.0800466, 0.101386", \
-            "-0.11725, -0.100284, -0.0860938, -0.0742098, -0.0636591, -0.0457363, -0.0307164, -0.0124068, 0.00301903, 0.016238, 0.0275475, 0.043845, 0.0573981, 0.0788335", \
-            "-0.138451, -0.121744, -0.108067, -0.0961849, -0.0857405, -0.0676621, -0.0528907, -0.0342662, -0.0187316, -0.00530748, 0.00621092, 0.0225546, 0.0363193, 0.0584348", \
-            "-0.156297, -0.140443, -0.127272, -0.115452, -0.105338, -0.0875609, -0.0727, -0.0540099, -0.0383893, -0.0248948, -0.0131995, 0.00357573, 0.0175519, 0.040089", \
-            "-0.185481, -0.170971, -0.158588, -0.147679, -0.137689, -0.120286, -0.105572, -0.0871215, -0.0712792, -0.0578025, -0.0458167, -0.0288327, -0.0144672, 0.00856302", \
-            "-0.208974, -0.195619, -0.184316, -0.174075, -0.164511, -0.147645, -0.133224, -0.114936, -0.0992471, -0.0854598, -0.0734743, -0.0564847, -0.0418181, -0.0184743", \
-            "-0.237494, -0.226193, -0.216288, -0.206625, -0.197904, -0.182058, -0.168037, -0.150099, -0.134647, -0.121045, -0.109164, -0.0917952, -0.0771143, -0.0535863", \
-            "-0.261294, -0.251627, -0.24283, -0.234072, -0.225964, -0.210598, -0.197436, -0.179929, -0.164824, -0.151502, -0.139711, -0.12237, -0.107758, -0.0838992", \
-            "-0.299971, -0.292934, -0.286412, -0.278986, -0.27185, -0.258175, -0.245721, -0.229246, -0.214794, -0.201913, -0.190471, -0.173864, -0.159298, -0.135721", \
-            "-0.349395, -0.34622, -0.3423, -0.336985, -0.331301, -0.319514, -0.30843, -0.293563, -0.280228, -0.268181, -0.257384, -0.241611, -0.227605, -0.204688", \
-            "-0.388382, -0.388137, -0.38673, -0.383135, -0.378376, -0.368377, -0.358777, -0.34488, -0.332426, -0.321181, -0.311027, -0.295901, -0.282745, -0.260527" \
+            "-0.07325, -0.0559376, -0.0414461, -0.029237, -0.0185747, -0.000638855, 0.0142358, 0.0241883, 0.0327517, 0.0483256, 0.0611929, 0.0727358, 0.0888655, 0.102137, 0.113669, 0.123236", \
+            "-0.0945955, -0.0773291, -0.0632875, -0.0509158, -0.0402961, -0.0225484, -0.00771689, 0.00203797, 0.0106507, 0.026024, 0.0390603, 0.0504553, 0.0664914, 0.0800466, 0.0914567, 0.101386", \
+            "-0.11725, -0.100284, -0.0860938, -0.0741997, -0.0636591, -0.0457363, -0.0307164, -0.0211267, -0.0124068, 0.00301903, 0.016238, 0.0275475, 0.043845, 0.0573981, 0.0688952, 0.0788335", \
+            "-0.138451, -0.121744, -0.108067, -0.0961849, -0.0857405, -0.0678312, -0.0528907, -0.0430731, -0.0341923, -0.0187316, -0.00530748, 0.00621092, 0.0225546, 0.0363193, 0.0481629, 0.0584348", \
+            "-0.156297, -0.140443, -0.127272, -0.115456, -0.105338, -0.0875609, -0.0727, -0.0628417, -0.0539566, -0.0383893, -0.0248948, -0.0131995, 0.00357573, 0.0175519, 0.029555, 0.040089", \
+            "-0.171791, -0.156406, -0.143793, -0.132463, -0.122357, -0.104732, -0.0899136, -0.0801722, -0.0713568, -0.0555527, -0.0421325, -0.0302363, -0.0133178, 0.000617545, 0.0128359, 0.023433", \
+            "-0.185481, -0.170971, -0.158588, -0.147684, -0.137689, -0.120286, -0.105572, -0.0959633, -0.0871215, -0.0712792, -0.0578025, -0.0458167, -0.0288327, -0.0144672, -0.00213379, 0.00856302", \
+            "-0.208974, -0.195619, -0.184316, -0.174075, -0.164511, -0.147645, -0.133224, -0.123628, -0.114855, -0.0992471, -0.0854598, -0.0734743, -0.0564847, -0.0418181, -0.0293998, -0.0184743", \
+            "-0.237494, -0.226193, -0.216288, -0.206829, -0.197904, -0.182058, -0.168037, -0.158705, -0.150099, -0.134647, -0.121045, -0.109164, -0.0917952, -0.0771143, -0.0646304, -0.0535863", \
+            "-0.261294, -0.251627, -0.24283, -0.234108, -0.225964, -0.210598, -0.197436, -0.1883, -0.179892, -0.164824, -0.151502, -0.139711, -0.12237, -0.107758, -0.0950952, -0.0838992", \
+            "-0.299971, -0.292934, -0.286412, -0.278949, -0.27185, -0.258175, -0.245721, -0.237159, -0.229201, -0.214794, -0.201913, -0.190471, -0.173864, -0.159298, -0.146814, -0.135721", \
+            "-0.349395, -0.34622, -0.3423, -0.336964, -0.331301, -0.319514, -0.30843, -0.300756, -0.29352, -0.280228, -0.268181, -0.257384, -0.241611, -0.227605, -0.215509, -0.204688", \
+            "-0.388382, -0.388137, -0.38673, -0.383127, -0.378376, -0.368377, -0.358777, -0.351617, -0.344858, -0.332426, -0.321181, -0.311027, -0.295901, -0.282745, -0.271062, -0.260527" \
           );
         }
       }
@@ -549,18 +553,21 @@ library (forecastlib_sg13g2_slgcp_1_tt) {
           );
         }
         fall_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074");
           values ( \
             "0.0976168, 0.0756152, 0.0609753, 0.0390177, 0.0221181, 0.00838117, -0.00909352, -0.0240572, -0.0489325, -0.0660393, -0.0810128, -0.10523", \
             "0.119033, 0.0972188, 0.0823397, 0.0606701, 0.0440013, 0.0302286, 0.0126719, -0.00208021, -0.0268172, -0.0440712, -0.0589625, -0.0832714", \
             "0.13861, 0.116743, 0.101989, 0.0802985, 0.0635187, 0.0497543, 0.0322039, 0.0174889, -0.00718456, -0.0244995, -0.0393409, -0.0638454", \
+            "0.157506, 0.135315, 0.120656, 0.0990172, 0.082173, 0.0681937, 0.0509231, 0.0360309, 0.0110491, -0.00627331, -0.0211744, -0.0460181", \
             "0.174773, 0.152213, 0.137298, 0.115995, 0.0989646, 0.0852238, 0.0677047, 0.0530013, 0.0279064, 0.0105221, -0.00475038, -0.0295721", \
+            "0.18996, 0.167082, 0.15242, 0.130757, 0.11408, 0.100296, 0.082934, 0.0678095, 0.0430208, 0.0252934, 0.0102616, -0.0151444", \
             "0.203766, 0.180492, 0.165717, 0.144338, 0.127837, 0.114024, 0.0964773, 0.0815149, 0.056425, 0.0388674, 0.0235773, -0.00181608", \
             "0.228133, 0.204605, 0.189673, 0.168586, 0.152147, 0.138302, 0.121122, 0.10612, 0.0807655, 0.0630739, 0.0477695, 0.0220703", \
+            "0.259346, 0.235345, 0.220352, 0.199274, 0.183209, 0.16946, 0.152289, 0.137423, 0.112263, 0.0944454, 0.0789427, 0.0532133", \
             "0.286219, 0.262293, 0.246407, 0.225746, 0.209615, 0.196335, 0.179111, 0.164561, 0.139576, 0.121732, 0.106262, 0.0802216", \
             "0.331099, 0.307559, 0.291349, 0.270027, 0.254527, 0.241292, 0.224701, 0.21015, 0.18547, 0.167882, 0.152569, 0.126684", \
-            "0.390937, 0.367593, 0.351811, 0.329088, 0.313901, 0.301416, 0.285036, 0.271024, 0.247083, 0.229921, 0.214737, 0.189502", \
+            "0.390937, 0.367539, 0.351914, 0.329088, 0.313894, 0.301323, 0.285186, 0.271024, 0.24699, 0.229723, 0.214737, 0.189488", \
             "0.438723, 0.416011, 0.400321, 0.378208, 0.361811, 0.349314, 0.333733, 0.319927, 0.296314, 0.279617, 0.264932, 0.242314" \
           );
         }
@@ -570,33 +577,35 @@ library (forecastlib_sg13g2_slgcp_1_tt) {
         timing_type : hold_rising;
         rise_constraint (sg13g2_slgcp_1_constraint) {
           index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.0550763, -0.0397739, -0.0327298, -0.0241388, -0.0167248, -0.0126536, -0.0099655, -0.010544", \
-            "-0.0821124, -0.0662721, -0.0590482, -0.0502059, -0.0430399, -0.038826, -0.036103, -0.0365479", \
-            "-0.108469, -0.0910065, -0.083208, -0.0741721, -0.0667249, -0.0625147, -0.0597394, -0.0600218", \
-            "-0.151043, -0.131441, -0.122637, -0.11283, -0.104831, -0.100663, -0.0978054, -0.0978386", \
-            "-0.212888, -0.190685, -0.180894, -0.169527, -0.160676, -0.156167, -0.152766, -0.152885", \
-            "-0.278867, -0.255232, -0.244935, -0.232512, -0.222639, -0.217352, -0.213468, -0.213093", \
-            "-0.329294, -0.305417, -0.29488, -0.282182, -0.271821, -0.26601, -0.261484, -0.260853", \
-            "-0.448824, -0.424806, -0.414607, -0.402887, -0.392516, -0.38648, -0.381737, -0.380387" \
+            "-0.0550763, -0.044987, -0.0397739, -0.0327298, -0.0241388, -0.0167248, -0.0126536, -0.0099655, -0.010544", \
+            "-0.0821124, -0.0717566, -0.0662465, -0.0590482, -0.0502059, -0.0430399, -0.038826, -0.036103, -0.0365479", \
+            "-0.108469, -0.0971201, -0.0910065, -0.083208, -0.0741721, -0.0667249, -0.0625147, -0.0597394, -0.0600218", \
+            "-0.151043, -0.138079, -0.131441, -0.122637, -0.11283, -0.104831, -0.100663, -0.0978054, -0.0978386", \
+            "-0.212888, -0.198395, -0.190685, -0.180894, -0.169527, -0.160676, -0.156167, -0.152766, -0.152885", \
+            "-0.278867, -0.263677, -0.255269, -0.244935, -0.232512, -0.222639, -0.217352, -0.213468, -0.213093", \
+            "-0.329294, -0.313963, -0.305417, -0.29488, -0.282182, -0.271821, -0.26601, -0.261484, -0.260853", \
+            "-0.448824, -0.433199, -0.424806, -0.414607, -0.402887, -0.392516, -0.38648, -0.381737, -0.380387" \
           );
         }
         fall_constraint (sg13g2_slgcp_1_constraint) {
-          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           values ( \
-            "-0.08, -0.0482996, -0.0254429, -0.00732328, 0.00723296, 0.0258806, 0.041137, 0.054214, 0.065483, 0.0815945, 0.0948638, 0.115983", \
-            "-0.10152, -0.0696922, -0.0469924, -0.0290856, -0.0145022, 0.0038359, 0.018956, 0.0321208, 0.0433429, 0.0595506, 0.0728593, 0.0939234", \
-            "-0.12085, -0.0894526, -0.0667707, -0.0487683, -0.0341214, -0.0158924, -0.000718868, 0.0124306, 0.0237217, 0.0399003, 0.0533562, 0.0747065", \
-            "-0.15407, -0.124467, -0.102257, -0.084532, -0.0697815, -0.0511675, -0.0358669, -0.0227661, -0.0113432, 0.00525804, 0.0189602, 0.0408222", \
-            "-0.179826, -0.151868, -0.130757, -0.113402, -0.098723, -0.0801187, -0.0645996, -0.0512691, -0.039616, -0.0232336, -0.00915607, 0.0131932", \
-            "-0.20116, -0.174938, -0.154512, -0.137592, -0.12316, -0.104908, -0.089226, -0.0758256, -0.0641597, -0.0473143, -0.0332822, -0.0106597", \
-            "-0.22768, -0.203897, -0.184786, -0.168649, -0.154522, -0.136512, -0.121181, -0.107746, -0.0959197, -0.0790064, -0.0649277, -0.0419675", \
-            "-0.249647, -0.228566, -0.210569, -0.194861, -0.181154, -0.163806, -0.148739, -0.135486, -0.123753, -0.106889, -0.092536, -0.0694515", \
-            "-0.286182, -0.26918, -0.253231, -0.238968, -0.226182, -0.209509, -0.19483, -0.182182, -0.170932, -0.154302, -0.140238, -0.117182", \
-            "-0.333042, -0.321958, -0.309107, -0.29662, -0.285028, -0.269558, -0.256071, -0.244163, -0.233312, -0.217531, -0.203884, -0.181217", \
-            "-0.369722, -0.363677, -0.353281, -0.34223, -0.331722, -0.317657, -0.30477, -0.293446, -0.283222, -0.267875, -0.254749, -0.232972" \
+            "-0.08, -0.062418, -0.048225, -0.0254429, -0.00732328, 0.00723296, 0.0258806, 0.041137, 0.054214, 0.065483, 0.0815945, 0.0948638, 0.106403, 0.115983", \
+            "-0.10152, -0.0839922, -0.0696961, -0.0469924, -0.0290856, -0.0145022, 0.0038359, 0.018956, 0.0321208, 0.0433429, 0.0595506, 0.0728593, 0.0841398, 0.0939234", \
+            "-0.12085, -0.103548, -0.0894526, -0.0667707, -0.0487683, -0.0341214, -0.0158924, -0.000718868, 0.0124306, 0.0237217, 0.0399003, 0.0533562, 0.06479, 0.0747065", \
+            "-0.138892, -0.121949, -0.107865, -0.0855391, -0.0676401, -0.052707, -0.03439, -0.0189335, -0.00586859, 0.00546819, 0.0217039, 0.0353139, 0.0468849, 0.0569206", \
+            "-0.15407, -0.137789, -0.124423, -0.102257, -0.084532, -0.0697815, -0.0511675, -0.0358669, -0.0227661, -0.0113432, 0.00525804, 0.0189602, 0.0306386, 0.0408222", \
+            "-0.167674, -0.151903, -0.138776, -0.117252, -0.099722, -0.084767, -0.0662872, -0.0508488, -0.037632, -0.0260766, -0.00977147, 0.00420603, 0.0160561, 0.0263338", \
+            "-0.179882, -0.164734, -0.151868, -0.130787, -0.113461, -0.0985523, -0.0801699, -0.0646294, -0.0513312, -0.0397053, -0.0231011, -0.00929664, 0.00266209, 0.013034", \
+            "-0.20116, -0.186908, -0.175053, -0.154512, -0.137592, -0.12316, -0.104908, -0.089226, -0.0758256, -0.0641597, -0.0473143, -0.0332822, -0.0212329, -0.0106597", \
+            "-0.22768, -0.214726, -0.204068, -0.184786, -0.168564, -0.154522, -0.136503, -0.121181, -0.107699, -0.0959197, -0.0792448, -0.0649277, -0.0526318, -0.0419675", \
+            "-0.249647, -0.238229, -0.228544, -0.210569, -0.194788, -0.181154, -0.163721, -0.148739, -0.135426, -0.123753, -0.107016, -0.092536, -0.0802621, -0.0694515", \
+            "-0.286182, -0.277202, -0.269267, -0.253231, -0.238968, -0.226182, -0.209509, -0.19483, -0.182182, -0.170932, -0.154302, -0.140238, -0.127765, -0.117182", \
+            "-0.333042, -0.327494, -0.322092, -0.309107, -0.296579, -0.285028, -0.269557, -0.256071, -0.244045, -0.233312, -0.217482, -0.203884, -0.191922, -0.181217", \
+            "-0.369722, -0.367075, -0.363614, -0.353281, -0.34223, -0.331722, -0.317657, -0.30477, -0.293446, -0.283222, -0.267875, -0.254749, -0.243242, -0.232972" \
           );
         }
       }

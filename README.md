@@ -4,7 +4,7 @@ forecastlib characterises sequential standard cells of the IHP SG13G2 kit and wr
 
 ## Set-up on a fresh machine
 
-Characterise the six cells (sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_dfrbp_2, sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_slgcp_1) at the typical corner with their ECSM waveforms into `build/lib/`, and write their NLDM views into `lib/fresh/tt/`, fresh, and into `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof, with `lib/ecsm/tt/sg13g2_dfrbpq_1.lib` as the full ECSM sample. The fresh part took about 12,800 worker seconds for the first four cells and 29,333 for sg13g2_sdfbbp_1 in the runs of 2026-12-21, and 1,246 for sg13g2_slgcp_1 in the run of 2026-12-22 (doc/design.md, Budgets), which is roughly 1.5 hours on eight cores and 6 on two, and the aged part costs about as much.
+Characterise the six cells (sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_dfrbp_2, sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_slgcp_1) at the typical corner with their ECSM waveforms into `build/lib/`, and write their NLDM views into `lib/fresh/tt/`, fresh, and into `lib/aged/tt_aged/`, aged by the mission profile tests/cases/idle_then_burst.prof, with `lib/ecsm/tt/sg13g2_dfrbpq_1.lib` as the full ECSM sample. The fresh part took about 12,800 worker seconds for the first four cells and 29,333 for sg13g2_sdfbbp_1 in the runs of 2026-12-21, and 1,246 for sg13g2_slgcp_1 in the run of 2026-12-22, which is roughly 1.5 hours on eight cores and 6 on two, and the aged part costs about as much. The constraint grids' edge checks came later: on the cache of the earlier runs, they took 17,471 more worker seconds fresh and 18,854 aged for the six cells (doc/design.md, Budgets).
 
     make deps char char-aged
 

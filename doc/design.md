@@ -299,9 +299,9 @@ As an example, take the setup of D rising on dfrbpq_1 at a 100 ps data slew and 
 
 Tables are refined on grids of their own. A delay table shares its grid with the slew table of the same arc and output edge, and each constraint and pulse-width table has a grid to itself. Grids start from the kit's index: 7 slews from 18.6 ps to 2.507 ns by 7 loads from 1 fF to 300 fF for delays, the 4 by 4 constraint index, and its 4 slews for pulse widths.
 
-Once a grid is filled, the centre of each cell not yet checked is simulated. Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps, whichever is larger), the two edge midpoints of that cell are simulated and decide the axis. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A 1-D pulse grid checks each interval at its two quarter points as well as its centre and gains the interval's midpoint where any of the three misses. A pulse table is the widest of several cases, and where the case that binds changes (storing a 1 and storing a 0 of a clock pulse, Arcs) the curve has a corner that need not lie near a centre: with centres alone, sg13g2_dfrbp_2's low CLK pulse table kept only 18.6 and 516.4 ps in its first kit interval and lay 17.5 ps above the cell at 100 ps, against a bound of 7.6 ps (`forecastlib offgrid` on a copy patched to search 70, 100 and 1,900 ps, 2026-12-23). GridRefine.OneDimensionalQuarterPointMissInsertsTheMidpoint holds the rule on a made-up corner. For constraints the two 0.25 ps search tolerances come off the bound before it is halved.
+Once a grid is filled, each cell not yet checked is simulated at its check points: a delay cell at its centre, a constraint cell at its centre and the midpoints of its four edges. Where bilinear interpolation misses a check by more than half the bound (5 % or 2 ps, whichever is larger), the cell's edge midpoints decide the axis; a delay cell has the two on its lower sides simulated for that. The axis whose edge midpoint misses gets the new index value. When both miss, both axes get one, and when neither misses alone, the one that misses more gets it. A setup or recovery table rises concavely with the constrained pin's slew and falls convexly with the related pin's, so the two interpolation errors have opposite signs and cancel at a centre, and only the edges see them. With centre checks alone, the aged sg13g2_sdfbbp_1 table for a falling D kept the kit's whole first interval of the data's slew and one inserted clock slew, 4 by 5 index values where the fresh table had 11 by 15, and lay 9.50 ps above the cell at (46.0 ps, 133.1 ps) against a bound of 8.02 ps (`forecastlib offgrid` on a copy patched to search nine points in the first interval of both slews, 2026-12-23). GridRefineEdges.ConstraintGridsCheckEdges holds the rule on a made-up surface of that shape, which centre checks leave 9.02 ps above there. Delay grids keep centre checks; whether a delay surface hides such opposite bends was not measured. A 1-D pulse grid checks each interval at its two quarter points as well as its centre and gains the interval's midpoint where any of the three misses. A pulse table is the widest of several cases, and where the case that binds changes (storing a 1 and storing a 0 of a clock pulse, Arcs) the curve has a corner that need not lie near a centre: with centres alone, sg13g2_dfrbp_2's low CLK pulse table kept only 18.6 and 516.4 ps in its first kit interval and lay 17.5 ps above the cell at 100 ps, against a bound of 7.6 ps (`forecastlib offgrid` on a copy patched to search 70, 100 and 1,900 ps, 2026-12-23). GridRefine.OneDimensionalQuarterPointMissInsertsTheMidpoint holds the rule on a made-up corner. For constraints the two 0.25 ps search tolerances come off the bound before it is halved.
 
-A delay or constraint grid takes at most three insertions and a pulse grid five, and the cells made by the last insertion are checked once more. Pulse widths stay nearly flat at small slews and then rise steeply, with the bend within the first tenth of the kit's first constraint interval, 18.6 to 516.4 ps. Three rounds leave that interval's first part 62.2 ps wide, and five take it to 15.6 ps. With three, sg13g2_slgcp_1's low CLK pulse table lay 9.75 ps above the cell at 70 ps against a bound of 5.84 ps, and 12.25 ps against 6.13 ps aged. sg13g2_dllrq_1's GATE_N pulse lay 8.25 ps above at 46.0 ps against 5.25 ps, and 10.00 ps against 5.28 ps aged. The first figures come from the patched copy at 40, 70, 100 and 140 ps, the others from the off-grid check, both on the libraries committed before the five rounds (2026-12-23). With five rounds, every pulse table of the six cells passed all its checks in the rebuild of 2026-12-23, fresh and aged. Three tables used all five rounds: sg13g2_dlhrq_1's and sg13g2_dllrq_1's RESET_B pulses, fresh and aged, and sg13g2_dllrq_1's GATE_N pulse fresh. On the patched copy, the clock gate's low CLK table then held at all four points within 1.25 ps, fresh and aged. A pulse table whose grid still misses a check when its rounds run out is left out of the library: char names it on its error output and marks it `"written": false` in the run report. A delay or constraint table is written with the misses that remain, and they are listed in the run report (build/reports/char-CORNER.json). In the same rebuild, four such misses exceeded the full bound. Fresh, sg13g2_sdfbbp_1's SET_B removal missed by +2.37 ps and sg13g2_dlhrq_1's RESET_B recovery by −2.03 ps, both at (80.8 ps, 49.7 ps). Aged, sg13g2_sdfbbp_1's SET_B removal missed by +2.20 ps at the same point, and sg13g2_dfrbp_2's setup of a falling D by +2.02 ps at (80.8 ps, 703.0 ps). Each was against 2 ps, at points that the off-grid check does not search. GridRefine.PulseRoundsReachTheBendAtSmallSlews holds the five rounds on a made-up curve shaped like the clock gate's, which three rounds leave 3.59 ps above at 49.71 ps. A delay point's value is the slowest delay over the side conditions at that point, and its slew the largest slew over them.
+A delay or constraint grid takes at most three insertions and a pulse grid five, and the cells made by the last insertion are checked once more. Pulse widths stay nearly flat at small slews and then rise steeply, with the bend within the first tenth of the kit's first constraint interval, 18.6 to 516.4 ps. Three rounds leave that interval's first part 62.2 ps wide, and five take it to 15.6 ps. With three, sg13g2_slgcp_1's low CLK pulse table lay 9.75 ps above the cell at 70 ps against a bound of 5.84 ps, and 12.25 ps against 6.13 ps aged. sg13g2_dllrq_1's GATE_N pulse lay 8.25 ps above at 46.0 ps against 5.25 ps, and 10.00 ps against 5.28 ps aged. The first figures come from the patched copy at 40, 70, 100 and 140 ps, the others from the off-grid check, both on the libraries committed before the five rounds (2026-12-23). With five rounds, every pulse table of the six cells passed all its checks in both rebuilds of 2026-12-23 (Budgets), fresh and aged. Three tables used all five rounds: sg13g2_dlhrq_1's and sg13g2_dllrq_1's RESET_B pulses, fresh and aged, and sg13g2_dllrq_1's GATE_N pulse fresh. On the patched copy, the clock gate's low CLK table then held at all four points within 1.25 ps, fresh and aged. A pulse table whose grid still misses a check when its rounds run out is left out of the library: char names it on its error output and marks it `"written": false` in the run report. A delay or constraint table is written with the misses that remain, and they are listed in the run report (build/reports/char-CORNER.json). In the rebuild with the constraint grids' edge checks, 84 checks fresh and 78 aged still missed half the bound when the rounds ran out, and none missed the full bound. The largest was sg13g2_sdfbbp_1's non_seq_hold at (18.6 ps, 49.7 ps), −1.67 ps against 2.41 ps fresh and −1.79 ps against 2.51 ps aged. GridRefine.PulseRoundsReachTheBendAtSmallSlews holds the five rounds on a made-up curve shaped like the clock gate's, which three rounds leave 3.59 ps above at 49.71 ps. A delay point's value is the slowest delay over the side conditions at that point, and its slew the largest slew over them.
 
 The run report also gives, per table, the final index sizes, the insertions made and the points simulated, and for the whole run the number of runs, cache hits, retries, workers and seconds.
 
@@ -326,8 +326,10 @@ A falling output lists its voltages downwards. Before a table is written, each w
 
 | Library | NLDM view | with ECSM |
 |---|---|---|
-| sg13g2_dfrbpq_1, tt | 34.9 kB | 93.1 kB |
-| sg13g2_dlhrq_1, tt | 43.9 kB | 187.2 kB |
+| sg13g2_dfrbpq_1, tt | 37.9 kB | 96.1 kB |
+| sg13g2_dlhrq_1, tt | 46.7 kB | 186.3 kB |
+
+The sizes are those of the libraries rebuilt on 2026-12-23 with the constraint grids' edge checks (Budgets).
 
 ### Settings
 
@@ -352,7 +354,7 @@ A falling output lists its voltages downwards. Before a table is written, each w
 | first bracket, half width | 0.25 ps, 1 ps, 30 ps or 100 ps by the guess (see Search) |
 | bracket widening | doubled at most 6 times |
 | ITP truncation | 0.004 per ps times the bracket width squared; no slack over halving |
-| refinement | half of 5 % or 2 ps, 3 insertions, 5 for a pulse grid |
+| refinement | half of 5 % or 2 ps, 3 insertions, 5 for a pulse grid; checks at a delay cell's centre, a constraint cell's centre and edge midpoints, a pulse interval's centre and quarter points |
 | energy window settling | 0.1 % of VDD and of the current swing, held 50 ps or a tenth of the event |
 | early end of a delay run without energy | the output's 98 % crossing |
 | off-grid search, first bracket | 1 ps either side of the table's value; screen of side conditions 4 ps below it |
@@ -363,42 +365,42 @@ A falling output lists its voltages downwards. Before a table is written, each w
 
 ### Off-grid check
 
-`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. All the points of all the cells are run together in two batches, the delays and one screening trial per constraint and pulse condition in the first and the searches that the screen leaves in the second, so no arc waits for the last task of another. On two cores this took the four fresh libraries from 276 s to 247 s with the same report, and the stops of delay runs and a first bracket of ±1 ps instead of ±4 ps took them to 196 s (runs of 2026-12-21 with an empty cache). The tables missed the direct values by 0.5 to 0.75 ps at the median and by up to 9.25 ps, and the narrower bracket gave the same direct value at every point, within 1e-13 ps. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A pulse table gets five: 0.37 of the first interval and 0.61 of the middle and last ones, and 0.055 and 0.1 of the first (46.0 and 68.4 ps), where pulse widths bend (Grids and refinement). Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points, and five rounds of it come no closer to a pulse point than 0.16 of their own interval (OffgridPoints.FourRoundsOfMidpointsNeverReachThem, OffgridPoints.OneDimensionalSet). Each point is found by the same method as the tables, with the table's interpolation ±1 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
+`forecastlib offgrid` reads the written libraries and simulates fixed points that no grid contains. All the points of all the cells are run together in two batches, the delays and one screening trial per constraint and pulse condition in the first and the searches that the screen leaves in the second, so no arc waits for the last task of another. On two cores this took the four fresh libraries from 276 s to 247 s with the same report, and the stops of delay runs and a first bracket of ±1 ps instead of ±4 ps took them to 196 s (runs of 2026-12-21 with an empty cache). The tables missed the direct values by 0.5 to 0.75 ps at the median and by up to 9.25 ps, and the narrower bracket gave the same direct value at every point, within 1e-13 ps. A 2-D table gets four points, each off the kit's index in both axes at 0.37 or 0.61 of an interval, and together they cover the last interval of each axis. A constraint table gets a fifth in the first interval of both, at 0.055 of it in the constrained pin's slew and 0.23 in the related pin's (46.0 and 133.1 ps), where setup and recovery bend most (Grids and refinement). A pulse table gets five: 0.37 of the first interval and 0.61 of the middle and last ones, and 0.055 and 0.1 of the first (46.0 and 68.4 ps), where pulse widths bend (Grids and refinement). Midpoint refinement only ever inserts dyadic fractions of a kit interval, so it cannot land on these points. Four rounds of it come no closer to the constraint point in the first interval than 0.12 of their own interval, and five no closer to a pulse point than 0.16 (OffgridPoints.FourRoundsOfMidpointsNeverReachThem, OffgridPoints.ConstraintSetAddsAPointInTheFirstIntervalOfBoth, OffgridPoints.OneDimensionalSet). Each point is found by the same method as the tables, with the table's interpolation ±1 ps as the first bracket, over the same side states and, in a cell with more than one output, with the other outputs at each of 1, 10 and 300 fF for delays, slews and pulses and at 1 fF for constraints, so that the slowest delay, the largest transition and the widest pulse are compared. Each side condition of a constraint or pulse is first tried once at the table's value less 4 ps. A condition that passes there has its own value below that, so it cannot hold the largest value while another condition fails there, and it is not searched. Where every condition of a point passes, all are searched. On the four cells' libraries this gave the same direct value at all 294 compared points as searching every condition, fresh and aged, and took 276 s instead of 368 s fresh and 389 s instead of 555 s aged (runs of 2026-12-21 on two cores with an empty cache; the aged pair ran back to back on a quiet machine). The worst error is kept per class (delay, slew, setup, hold, recovery, removal, min_pulse_width), and the check fails when any class exceeds 5 % or 2 ps, when a table is missing, or when nothing was compared.
 
-`make offgrid` on the four fresh libraries committed on 2026-12-21 passed. `forecastlib offgrid` of the six cells with the five pulse points passed on the libraries rebuilt on 2026-12-23 with five rounds of pulse grids (four workers). It gave the same figures but for min_pulse_width, whose row gives that run. Worst error of each class against its bound, in ps:
+`forecastlib offgrid` of the six cells, with the constraint point in the first interval, passed on the libraries rebuilt on 2026-12-23 with the constraint grids' edge checks, fresh on four workers and aged on eight (Budgets). Fresh, worst error of each class against its bound, in ps:
 
 | Class | dfrbpq_1 | dlhrq_1 | dfrbp_2 | dllrq_1 |
 |---|---|---|---|---|
 | delay | 6.66 of 22.08 | 8.66 of 21.98 | 7.42 of 24.19 | 7.13 of 19.77 |
 | slew | 0.78 of 2.00 | 1.25 of 2.56 | 0.68 of 2.00 | 1.13 of 2.54 |
 | setup | 5.50 of 14.23 | 2.50 of 15.70 | 5.50 of 14.39 | 2.75 of 14.01 |
-| hold | 2.50 of 14.90 | 3.50 of 12.23 | 3.00 of 14.20 | 3.00 of 10.35 |
-| recovery | 4.25 of 16.26 | 0.75 of 4.71 | 4.00 of 16.39 | 0.75 of 4.11 |
-| removal | 4.25 of 15.48 | 0.50 of 5.91 | 0.75 of 2.27 | 0.50 of 4.50 |
+| hold | 2.50 of 14.90 | 3.50 of 12.23 | 1.50 of 8.89 | 3.00 of 10.35 |
+| recovery | 4.25 of 16.26 | 0.25 of 2.00 | 4.00 of 16.39 | 0.25 of 2.68 |
+| removal | 4.25 of 15.48 | 0.75 of 2.77 | 3.75 of 15.76 | 0.75 of 3.58 |
 | min_pulse_width | 6.75 of 16.17 | 7.00 of 21.25 | 4.50 of 8.91 | 2.75 of 9.74 |
 
-`make offgrid` and `make offgrid-aged` passed with sg13g2_sdfbbp_1's committed libraries in the clean-clone CI run of 2026-12-22 (the aged check against the fixed-source netlists), and on the libraries rebuilt on 2026-12-23 with the same figures, the last time with the five pulse points. That cell's worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
+In the same two runs (the aged one against the fixed-source netlists), sg13g2_sdfbbp_1's worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
 
 | Class | sdfbbp_1 fresh | sdfbbp_1 aged |
 |---|---|---|
 | delay | 11.09 of 26.30 (CLK to Q_N rise at 2,022 ps and 9.3 fF) | 11.34 of 26.56 (CLK to Q_N rise at 2,022 ps and 9.3 fF) |
 | slew | 1.16 of 2.00 (RESET_B to Q fall at 2,022 ps and 9.3 fF) | 1.17 of 2.04 (RESET_B to Q fall at 2,022 ps and 9.3 fF) |
-| setup | 6.25 of 15.14 (SCD fall at 1,723 ps on both pins) | 1.25 of 2.53 (SCD fall at 202.8 ps data, 2,022 ps clock) |
-| hold | 1.50 of 4.03 (D fall at 202.8 ps data, 2,022 ps clock) | 7.75 of 17.27 (SCD fall at 1,723 ps on both pins) |
+| setup | 5.50 of 16.60 (D rise at 1,723 ps on both pins) | 7.50 of 19.29 (D fall at 1,723 ps on both pins) |
+| hold | 5.50 of 15.47 (D rise at 1,723 ps on both pins) | 6.25 of 14.59 (D rise at 1,723 ps on both pins) |
 | recovery | 2.50 of 9.25 (SET_B at 1,723 ps on both pins) | 3.00 of 10.73 (SET_B at 1,723 ps on both pins) |
-| removal | 1.00 of 5.89 (RESET_B at 1,723 ps on both pins) | 1.00 of 7.78 (RESET_B at 1,723 ps on both pins) |
+| removal | 0.50 of 2.00 (RESET_B at 46.0 ps, clock at 133.1 ps) | 1.00 of 7.77 (RESET_B at 1,723 ps on both pins) |
 | min_pulse_width | 4.25 of 11.87 (SET_B low at 202.8 ps) | 7.50 of 17.76 (CLK low at 971.8 ps) |
 | non_seq_setup | 7.00 of 16.09 (1,723 ps on both pins) | 6.25 of 16.83 (1,723 ps on both pins) |
-| non_seq_hold | 2.25 of 8.14 (971.8 ps on both pins) | 2.00 of 8.55 (971.8 ps on both pins) |
+| non_seq_hold | 1.00 of 2.87 (SET_B at 46.0 ps, RESET_B at 133.1 ps) | 1.00 of 2.97 (the same point) |
 
-sg13g2_slgcp_1's committed libraries passed both checks (`forecastlib offgrid` on the cell alone, fresh and aged against the fixed-source netlists, 2026-12-22, 38 s and 28 s on two cores, and with the same figures in the clean-clone CI run of c6bbd08), and the libraries rebuilt on 2026-12-23 with the pulse grids of Grids and refinement gave the same figures within 0.01 ps, the last time with the five pulse points. Worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
+In the same two runs, sg13g2_slgcp_1's worst error of each class against its bound, in ps, with the point as the ratio to the bound picks it:
 
 | Class | slgcp_1 fresh | slgcp_1 aged |
 |---|---|---|
-| delay | 5.54 of 18.04 (CLK to GCLK fall at 2,022 ps and 9.3 fF) | 5.45 of 18.02 (CLK to GCLK rise at 2,022 ps and 9.3 fF) |
+| delay | 5.53 of 18.04 (CLK to GCLK fall at 2,022 ps and 9.3 fF) | 5.45 of 18.02 (CLK to GCLK rise at 2,022 ps and 9.3 fF) |
 | slew | 1.07 of 4.63 (CLK to GCLK rise at 2,022 ps and 9.3 fF) | 1.02 of 4.70 (the same) |
-| setup | 5.75 of 11.54 (GATE fall at 1,723 ps on both pins) | 6.25 of 15.42 (SCE fall at 1,723 ps on both pins) |
-| hold | 1.25 of 3.52 (GATE rise at 202.8 ps GATE, 2,022 ps CLK) | 6.00 of 14.73 (SCE fall at 1,723 ps on both pins) |
+| setup | 5.25 of 16.95 (GATE rise at 1,723 ps on both pins) | 6.25 of 15.42 (SCE fall at 1,723 ps on both pins) |
+| hold | 1.25 of 3.52 (GATE rise at 202.8 ps GATE, 2,022 ps CLK) | 6.75 of 14.74 (SCE fall at 1,723 ps on both pins) |
 | min_pulse_width | 6.75 of 17.09 (CLK low at 971.8 ps) | 7.50 of 18.98 (CLK high at 971.8 ps) |
 
 signoff's arcs check does not simulate the non-sequential types (it notes "entry types that are not simulated: non_seq_setup, non_seq_hold"), which stands in signoff/pending as `plan:tool:non-seq-arcs`. The off-grid check's two classes above stand in for it, and because they use the characteriser's own trials, NonSequentialSecondRun also runs the committed fresh values at 18.6 ps on both pins in plain batch ngspice decks written in the test. SET_B released 108.75 ps before RESET_B, the setup value, let Q fall to 0 V, and 32.6 ps less left it at 1.2 V. SET_B released 51.4 ps before RESET_B, the (negative) hold value, kept Q above 1.198 V and Q_N below 0.119 V, and 15.4 ps earlier Q_N reached 0.660 V. A table off by a factor of 2 either way, or with the two pins exchanged, fails these runs.
@@ -409,7 +411,7 @@ The same check on the sg13g2_dfrbp_2 library committed before the bounds of R20 
 
 `forecastlib windows` adds each setup table to the hold table of the same pin edge against the same clock edge, and each recovery table to its removal table, at every index point that both tables hold. A window below −0.25 ps, the search tolerance, cannot be physical there, so one of the two tables would be wrong, and the check fails. It also prints the least window between index points, with both tables interpolated over the union of their grids, and does not judge that figure. Two tables refined on different grids each carry their own interpolation error, which the off-grid check bounds at 5 % or 2 ps, so their sum can dip below zero between points where the cell's window is a few picoseconds wide. A missing partner table, a table kind missing from the partner, a pair without a shared point or a library without a time unit fails the check (Windows suites). `make check` runs it on every library that the off-grid checks judge.
 
-On the libraries committed on 2026-12-21 no window at a shared point lies below the tolerance. The least is 4.24 ps fresh (dfrbp_2's recovery and removal at an 18.6 ps RESET_B slew and a 2.507 ns clock slew) and 4.23 ps aged (dlhrq_1's window for a falling D at a 2.507 ns data slew and a 1.076 ns GATE slew). Between index points sg13g2_dlhrq_1's window for a rising D is −2.14 ps fresh and −1.76 ps aged, at an 889.7 ps data slew and an 80.8 ps GATE slew, where the setup table lacks that data slew and the hold table that GATE slew. This stands in signoff/pending as `miss:windows:dlhrq_1-between-points`.
+On the six cells' libraries rebuilt on 2026-12-23 with the constraint grids' edge checks (`forecastlib windows` on lib/fresh/tt and lib/aged/tt_aged) no window at a shared point lies below the tolerance. The least is 4.24 ps fresh (dfrbp_2's recovery and removal at an 18.6 ps RESET_B slew and a 2.507 ns clock slew) and 4.23 ps aged (dlhrq_1's window for a falling D at a 2.507 ns data slew and a 1.076 ns GATE slew). Between index points the least is sg13g2_dlhrq_1's window for a rising D at an 889.7 ps data slew, 1.74 ps fresh at an 18.6 ps GATE slew and 1.98 ps aged at 80.8 ps.
 
 ### Power check
 
@@ -443,11 +445,15 @@ The energy bound is 1.5 % because the two runs agreed within 0.17 to 0.82 % on a
 
 signoff/fresh.toml includes the locked signoff/fresh.limits.toml and judges build/lib/fresh/tt/sg13g2_dlhrq_1.lib, which CI builds with its ECSM groups just before, and the committed NLDM views of the other five cells in lib/fresh/tt. signoff re-simulates the kit netlists with the same models. Its liberty check reads the files with OpenSTA and Yosys, its arcs check compares delays and slews on and between grid points, constraints, capacitance, leakage and energy with fresh runs, and its reference check compares our tables with the kit's. The [[rebuilt]] entry holds the committed NLDM view of dlhrq_1 to the view of the one just built.
 
-Five planted faults, each a patch in tests/faults/, are listed as [[fault]] entries of signoff/fresh.toml:
+Nine planted faults, each a patch in tests/faults/, are listed as [[fault]] entries of signoff/fresh.toml:
 
 | Fault | Planted in | Caught by |
 |---|---|---|
 | load_energy_on_wrong_edge | the load's energy (VDD times the charge it took, C·V² for a whole swing) comes off the falling edge's energy instead of the rising one's | the MeasureEnergy and MeasureEdge unit tests |
+| pulse_stores_one_value | a clock or enable pulse is tried storing a 1 only | the arc inference unit tests of the flip-flops, the latches and the scan flop |
+| pulse_grid_centre_only | a one-dimensional grid is checked at the centre of each interval only | the GridRefine unit tests |
+| constraint_grid_centre_only | a 2-D grid that asks for edge checks is checked at its cells' centres alone | the GridRefineEdges unit tests |
+| pulse_rounds_of_a_2d_grid | a pulse-width grid gets the three insertion rounds of a 2-D grid | GridRefine.PulseRoundsReachTheBendAtSmallSlews |
 | runt_passes | the steady rule looks only at its window's end | the TrialSteady unit tests |
 | truncated_run_counts | a transient that stopped early counts as complete | the SpiceValidity unit tests |
 | energy_labels_swapped | the library writer swaps rise_power and fall_power of the output energy that is not split by side state | `make fault-powercheck`: the fault tree rewrites the sample's library (dlhrq_1) from the result cache that `make check` filled, in a few seconds, and the energy figures of `forecastlib powercheck` fail on it |
@@ -552,6 +558,10 @@ The figures below come from runs on machines of the project's kind (8 cores of a
 | `char --dvth`, the same (146,016 results from the cache) | the same six | 4 | 27,686 | 4,266 | 1,079 s |
 | `char` with five rounds of pulse grids, on the cache of those runs (176,811 results from it), beside the next run and four off-grid runs, 2026-12-23 | the same six | 2 | 2,107 | 393 | 197 s |
 | `char --dvth`, the same (173,724 results from the cache) | the same six | 2 | 2,079 | 391 | 196 s |
+| `char` with the constraint grids' edge checks, on the cache of those runs (154,122 results from it), beside the next run, 2026-12-23 | the same six | 4 | 96,064 | 17,471 | 4,375 s |
+| `char --dvth`, the same (150,753 results from the cache) | the same six | 4 | 97,084 | 18,854 | 4,721 s |
+| `offgrid` with the constraint point in the first interval, on those fresh libraries, beside the aged run | the same six | 4 | | | 407 s |
+| `offgrid --netlists` on the aged libraries, alone on eight cores | the same six | 8 | | | 262 s |
 | `make offgrid`, four cells fresh, pinned to two cores, empty cache, 2026-12-21 | all four | 2 | | | 368 s, 276 s with the screen of side conditions |
 | `make offgrid-aged`, four cells aged, the same | all four | 2 | | | 555 s, 389 s with the screen |
 
