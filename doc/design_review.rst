@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25), with the clock gate (R26), and for the clock pulses (R27, R28). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
+These are the findings R1 to R11 of the review of the plan, made before any code, the four cases of a second review of the plan that held against it, the findings made after the first cells landed (R11 again, R12 to R14), in the review of the changed plan (R15 to R19) and after the ageing, ECSM and next-cells landing (R20 to R22, R24, R25), with the clock gate (R26), for the clock pulses (R27, R28), for the constraint grids (R29), and for what the tables describe (R30). Each row gives the fix in the design as built or planned, and what covers it: a unit test (GoogleTest suite.name), a command, a planted fault, a signoff check, or the row of signoff/pending where the part is not built yet. The severities of R1 to R11 are the first review's, and those of the four cases are ours.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +143,7 @@ These are the findings R1 to R11 of the review of the plan, made before any code
      - high
      - Edge midpoints checked too; an off-grid point there.
      - GridRefineEdges suite, fault constraint_grid_centre_only
+   * - R30. The kit's netlist has no wiring parasitics; against the extracted layouts the tables miss 5 % or 2 ps.
+     - low
+     - README.md and doc/design.md say the tables describe the cells without parasitics.
+     - the docs alone

@@ -1,6 +1,6 @@
 # forecastlib
 
-forecastlib characterises sequential standard cells of the IHP SG13G2 kit and writes Liberty for them, fresh and aged by a BTI mission profile, with NLDM tables and ECSM voltage waveforms. Each cell is simulated from the kit's own transistor netlist and PSP models in ngspice, through worker processes that each load libngspice once, and every number in a written library comes from those runs: NLDM delay and slew tables refined between the kit's index values, setup, hold, recovery, removal and minimum pulse width found by a bracketed search to 0.25 ps, pin capacitance, leakage by state and internal energy by side state. The header (units, thresholds, slew derate, operating conditions) is read from the kit's Liberty for the corner; the kit's tables are only a reference for comparison. The design is described in [doc/design.md](doc/design.md), and the review findings it answers are tracked in [doc/design_review.rst](doc/design_review.rst).
+forecastlib characterises sequential standard cells of the IHP SG13G2 kit and writes Liberty for them, fresh and aged by a BTI mission profile, with NLDM tables and ECSM voltage waveforms. Each cell is simulated from the kit's own transistor netlist and PSP models in ngspice. That netlist has no wiring parasitics, so the tables describe the cells without them. Against the extracted layouts they miss the specification's 5 % or 2 ps, most in the flip-flops' setup and recovery and the pin capacitance of the asynchronous pins, which the laid-out cells have larger. The runs go through worker processes that each load libngspice once, and every number in a written library comes from them: NLDM delay and slew tables refined between the kit's index values, setup, hold, recovery, removal and minimum pulse width found by a bracketed search to 0.25 ps, pin capacitance, leakage by state and internal energy by side state. The header (units, thresholds, slew derate, operating conditions) is read from the kit's Liberty for the corner; the kit's tables are only a reference for comparison. The design is described in [doc/design.md](doc/design.md), and the review findings it answers are tracked in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up on a fresh machine
 

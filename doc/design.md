@@ -1,6 +1,6 @@
 # forecastlib design
 
-forecastlib writes Liberty models of sequential standard cells of the IHP SG13G2 kit. We simulate each cell from the kit's transistor netlist and PSP models in ngspice, and every number in a library we write comes from those runs. The kit's shipped Liberty for the corner supplies the header (units, thresholds, slew derate, operating conditions) and the index values our grids start from. Its tables are used for comparison only.
+forecastlib writes Liberty models of sequential standard cells of the IHP SG13G2 kit. We simulate each cell from the kit's transistor netlist and PSP models in ngspice. That netlist has no wiring parasitics, so the tables describe the cells without them. Against the extracted layouts they miss the specification's 5 % or 2 ps, most in the flip-flops' setup and recovery and the pin capacitance of the asynchronous pins, which the laid-out cells have larger. Every number in a library we write comes from those runs. The kit's shipped Liberty for the corner supplies the header (units, thresholds, slew derate, operating conditions) and the index values our grids start from. Its tables are used for comparison only.
 
 The current build characterises the six cells of the first release at the typical corner (tt, 1.20 V, 25 C), fresh and aged by a ten-year mission profile: sg13g2_dfrbpq_1 and sg13g2_dfrbp_2, rising-edge flip-flops with an active-low reset (the second with both Q and Q_N), sg13g2_sdfbbp_1, a rising-edge scan flip-flop with Q and Q_N and active-low set and reset, sg13g2_dlhrq_1 and sg13g2_dllrq_1, latches that are transparent while GATE is high and while GATE_N is low, also with an active-low reset, and sg13g2_slgcp_1, an integrated clock gate whose latch is open while CLK is low and whose GCLK is CLK and the stored GATE | SCE. The ageing engine works out shifts for all six. The ss and ff corners (`plan:corner:ss`, `plan:corner:ff`) and most of the Liberty toolkit are planned. Each of them has a row in signoff/pending, and this document names the row where the part is described.
 
