@@ -120,6 +120,7 @@ void Refiner::plan_fill() {
 void Refiner::plan_centres() {
   wanted_.clear();
   checking_.clear();
+  std::set<GridPoint> asked;
   size_t j_count = two_d_ ? axis_2_.size() - 1 : 1;
   for (size_t i = 0; i + 1 < axis_1_.size(); ++i)
     for (size_t j = 0; j < j_count; ++j) {
@@ -128,7 +129,7 @@ void Refiner::plan_centres() {
       checking_.push_back(cell);
       // neighbouring cells share an edge midpoint, which is asked for once, where it first comes
       for (const auto& point : checks(cell, two_d_, edges_))
-        if (std::find(wanted_.begin(), wanted_.end(), point) == wanted_.end()) wanted_.push_back(point);
+        if (asked.insert(point).second) wanted_.push_back(point);
     }
   stage_ = wanted_.empty() ? Stage::Done : Stage::Centres;
 }
@@ -167,21 +168,17 @@ void Refiner::advance() {
       return;
 
     case Stage::Centres: {
+      // each check is judged once, though two cells may share it (wanted_ holds each once)
       misses_.clear();
+      std::set<GridPoint> missed_points;
+      for (const auto& point : wanted_)
+        if (miss(known_.at(point), point, &misses_)) missed_points.insert(point);
       missed_cells_.clear();
       for (const auto& cell : checking_) {
-        bool missed = false;
-        for (const auto& point : checks(cell, two_d_, edges_)) missed = miss(known_.at(point), point, &misses_) || missed;
-        if (missed) missed_cells_.push_back(cell);
+        auto points = checks(cell, two_d_, edges_);
+        if (std::any_of(points.begin(), points.end(), [&](const GridPoint& point) { return missed_points.count(point); }))
+          missed_cells_.push_back(cell);
       }
-      // an edge midpoint that two cells share is one check, missed once
-      std::vector<GridMiss> distinct;
-      for (const auto& found : misses_)
-        if (std::none_of(distinct.begin(), distinct.end(), [&](const GridMiss& other) {
-              return other.point == found.point && other.table == found.table;
-            }))
-          distinct.push_back(found);
-      misses_ = std::move(distinct);
       if (missed_cells_.empty() || inserted_ == rounds_) {
         stage_ = Stage::Done;
         wanted_.clear();
